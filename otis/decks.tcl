@@ -1,0 +1,210 @@
+# decks.tcl -- SPICE deck templates: render, cache by hash, run ngspice.
+#
+# A deck is rendered from a template of otis/decks/ by `string map` of its
+# @FIELD@ placeholders.  Its text is hashed (sha256); the cache folder
+# $OTIS_CACHE/<hash>/ keeps the run's output files and log, so a deck
+# whose text was run before is not run again.  Each run has its own
+# folder ($OTIS_RUN_DIR/work/<hash>), one ngspice process per deck, one
+# thread per process (OMP_NUM_THREADS=1), at most OTIS_JOBS at a time
+# (default: the number of processors).
+
+namespace eval ::otis::decks {
+    variable runs 0     ;# ngspice runs made in this session
+}
+
+proc ::otis::decks::run_dir {} {
+    if {[info exists ::env(OTIS_RUN_DIR)]} {
+        return [file normalize $::env(OTIS_RUN_DIR)]
+    }
+    return [file normalize otis_run]
+}
+proc ::otis::decks::cache_dir {} {
+    if {[info exists ::env(OTIS_CACHE)]} {
+        return [file normalize $::env(OTIS_CACHE)]
+    }
+    return [file join [run_dir] cache]
+}
+proc ::otis::decks::jobs {} {
+    if {[info exists ::env(OTIS_JOBS)] && [string is integer -strict $::env(OTIS_JOBS)] && $::env(OTIS_JOBS) > 0} {
+        return $::env(OTIS_JOBS)
+    }
+    set n 2
+    catch {set n [exec nproc]}
+    return $n
+}
+
+# Template text of NAME (a file of otis/decks/).
+proc ::otis::decks::template {name} {
+    set path [file join $::otis::home decks $name]
+    if {![file isfile $path]} {
+        ::otis::Error DECK 100 "deck template '$name' not found"
+    }
+    set f [open $path]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+# Render template NAME with MAP (dict FIELD value, without the @s).
+# A field left unfilled is an error.
+proc ::otis::decks::render {name map} {
+    set m {}
+    dict for {k v} $map {
+        lappend m @$k@ $v
+    }
+    set text [string map $m [template $name]]
+    if {[regexp {@[A-Z0-9_]+@} $text field]} {
+        ::otis::Error DECK 101 "deck $name: field $field not filled"
+    }
+    return $text
+}
+
+proc ::otis::decks::hash {text} {
+    return [::sha2::sha256 -hex $text]
+}
+
+# Run DECKS, a list of deck texts (each writes out.txt in its folder).
+# Returns a list, in the same order, of the cache folders holding each
+# deck's out.txt and log.  Decks already in the cache are not run.
+# A run that fails (non-zero exit, no out.txt, or an error in its log)
+# is an error naming its log; no value is made up for it.
+proc ::otis::decks::run {decks} {
+    variable runs
+    set cache [cache_dir]
+    file mkdir $cache
+    set result {}
+    set todo {}
+    foreach text $decks {
+        set h [hash $text]
+        set dir [file join $cache $h]
+        lappend result $dir
+        if {[file isfile [file join $dir done]]} continue
+        if {[lsearch -exact $todo $h] >= 0} continue
+        lappend todo $h
+        set pending($h) $text
+    }
+    if {[llength $todo] == 0} {
+        return $result
+    }
+    if {[auto_execok ngspice] eq ""} {
+        ::otis::Error TOOL 102 "ngspice is not on PATH"
+    }
+    set work [file join [run_dir] work]
+    set limit [jobs]
+    set running [dict create]
+    set failed {}
+    set ::otis::decks::_done {}
+    set queue $todo
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $limit} {
+            set h [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set wdir [file join $work $h]
+            file delete -force $wdir
+            file mkdir $wdir
+            set f [open [file join $wdir deck.sp] w]
+            puts -nonewline $f $pending($h)
+            close $f
+            set here [pwd]
+            cd $wdir
+            set env_save [array get ::env OMP_NUM_THREADS]
+            set ::env(OMP_NUM_THREADS) 1
+            set chan [open [list |ngspice -b deck.sp 2>@1] r]
+            cd $here
+            if {$env_save eq ""} {unset ::env(OMP_NUM_THREADS)} else {array set ::env $env_save}
+            fconfigure $chan -blocking 0
+            set ::otis::decks::_log($h) ""
+            fileevent $chan readable [list ::otis::decks::_reap $chan $h $wdir]
+            dict set running $h $chan
+            incr runs
+        }
+        vwait ::otis::decks::_done
+        foreach item $::otis::decks::_done {
+            lassign $item h status
+            dict unset running $h
+            set wdir [file join $work $h]
+            set log [file join $wdir log]
+            set bad ""
+            if {$status != 0} {
+                set bad "ngspice exited with status $status"
+            } elseif {![file isfile [file join $wdir out.txt]]} {
+                set bad "ngspice wrote no out.txt"
+            } else {
+                set lf [open $log]
+                set ltext [read $lf]
+                close $lf
+                if {[regexp -line {^.*(Error|error:|aborted|singular|Timestep too small).*$} $ltext line]} {
+                    set bad "ngspice log: [string trim $line]"
+                }
+            }
+            if {$bad ne ""} {
+                lappend failed "$bad (deck and log in $wdir)"
+                continue
+            }
+            set dir [file join $cache $h]
+            file delete -force $dir
+            file mkdir $dir
+            foreach fn {deck.sp out.txt log} {
+                file copy -force [file join $wdir $fn] [file join $dir $fn]
+            }
+            close [open [file join $dir done] w]
+            file delete -force $wdir
+        }
+        set ::otis::decks::_done {}
+    }
+    if {[llength $failed]} {
+        ::otis::Error RUN 103 "[llength $failed] ngspice run(s) failed; first: [lindex $failed 0]"
+    }
+    return $result
+}
+
+proc ::otis::decks::_reap {chan h wdir} {
+    append ::otis::decks::_log($h) [read $chan]
+    if {![eof $chan]} return
+    set f [open [file join $wdir log] w]
+    puts -nonewline $f $::otis::decks::_log($h)
+    close $f
+    unset ::otis::decks::_log($h)
+    fconfigure $chan -blocking 1
+    set status 0
+    if {[catch {close $chan} msg opts]} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        } elseif {[lindex $code 0] ne "NONE"} {
+            set status -1
+        }
+    }
+    lappend ::otis::decks::_done [list $h $status]
+}
+
+# Read the columns of a wrdata file (with wr_vecnames, wr_singlescale):
+# returns dict {names {..} rows {{..} ..}}.  Any non-numeric cell is an
+# error.
+proc ::otis::decks::read_wrdata {path {ncols ""}} {
+    if {![file isfile $path]} {
+        ::otis::Error RUN 104 "output file $path not found"
+    }
+    set f [open $path]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set cells [regexp -all -inline {\S+} $line]
+        if {[llength $cells] == 0} continue
+        if {[llength $cells] != [llength $names]} {
+            ::otis::Error RUN 105 "$path: row of [llength $cells] values under [llength $names] names"
+        }
+        foreach c $cells {
+            if {![string is double -strict $c] || [string match -nocase *nan* $c]} {
+                ::otis::Error RUN 105 "$path: value '$c' is not a number"
+            }
+        }
+        lappend rows $cells
+    }
+    if {$ncols ne "" && [llength $names] != $ncols} {
+        ::otis::Error RUN 105 "$path: [llength $names] columns, expected $ncols"
+    }
+    return [dict create names $names rows $rows]
+}

@@ -1,0 +1,150 @@
+# kit.tcl -- the ASAP7 kit on this machine, and otis::corner (S2.1).
+#
+# The kit is found under $PDK_ROOT (default /opt/pdk) as $PDK_ROOT/asap7,
+# or under $OTIS_KIT when that is set (a test points it at 'nokit' to
+# check the error).  Nothing of the kit is copied into the repository.
+
+namespace eval ::otis::kit {}
+
+# Kit root folder.
+proc ::otis::kit::root {} {
+    if {[info exists ::env(OTIS_KIT)]} {
+        return $::env(OTIS_KIT)
+    }
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    return [file join $pdk asap7]
+}
+
+# Check that the kit is on the machine; return its root.
+proc ::otis::kit::require {} {
+    set root [root]
+    foreach sub {models/ngspice models/osdi/bsimcmg.osdi netlist} {
+        if {![file exists [file join $root $sub]]} {
+            ::otis::Error KIT 10 "kit '$root' is not on this machine (no $sub)"
+        }
+    }
+    return $root
+}
+
+proc ::otis::kit::osdi {} {
+    return [file join [require] models osdi bsimcmg.osdi]
+}
+
+# Resolve a model card: a name of the kit's models/ngspice, or a path.
+proc ::otis::kit::card {name} {
+    set root [require]
+    if {[file exists $name] && [file isfile $name]} {
+        return [file normalize $name]
+    }
+    set path [file join $root models ngspice $name]
+    if {![file isfile $path]} {
+        set known [lsort [glob -nocomplain -tails -directory [file join $root models ngspice] *.pm]]
+        ::otis::Error CARD 11 "unknown model card '$name' (the kit's models/ngspice has: [join $known {, }])"
+    }
+    return [file normalize $path]
+}
+
+# Liberty flavour letter of a cell name's suffix (R, L, SL) and its
+# device threshold flavour (rvt, lvt, slvt).
+proc ::otis::kit::flavour {cell} {
+    if {![regexp {_ASAP7_75t_(R|L|SL)$} $cell -> f]} {
+        ::otis::Error CELL 12 "cell '$cell' has no ASAP7 flavour suffix (_R, _L, _SL)"
+    }
+    return $f
+}
+proc ::otis::kit::vt {flavour} {
+    return [dict get {R rvt L lvt SL slvt} $flavour]
+}
+proc ::otis::kit::netlist {flavour {ext cdl}} {
+    return [file join [require] netlist asap7sc7p5t_28_$flavour.$ext]
+}
+
+# The shipped NLDM Liberty of a flavour and corner (read for its header
+# and, in verify, for comparison values only).
+proc ::otis::kit::shipped_lib {flavour corner {group SEQ}} {
+    set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
+    set dir [file join $flow platforms asap7 lib NLDM]
+    set vt [string toupper [vt $flavour]]
+    set c [string toupper $corner]
+    set hits [lsort [glob -nocomplain -directory $dir asap7sc7p5t_${group}_${vt}_${c}_nldm_*.lib]]
+    if {[llength $hits] == 0} {
+        ::otis::Error KIT 13 "no shipped $group $vt $c NLDM Liberty under $dir"
+    }
+    return [lindex $hits end]
+}
+
+# Read the BSIM-CMG flags of a card's model (S2.5): a dict
+# {igcmod 1 igbmod 0 gidlmod 1 iimod 0 ...} for the named model.
+proc ::otis::kit::card_params {card model} {
+    set f [open $card]
+    set text [read $f]
+    close $f
+    set params [dict create]
+    set in 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.model\s+(\S+)\s+(\S+)(.*)$} $line -> name type rest]} {
+            set in [string equal -nocase $name $model]
+            if {$in} {
+                dict set params _type $type
+                set line "+$rest"
+            }
+        }
+        if {$in && [string match +* [string trim $line]]} {
+            foreach {all k v} [regexp -all -inline {(\w+)\s*=\s*([^\s=]+)} $line] {
+                dict set params [string tolower $k] $v
+            }
+        }
+    }
+    if {![dict exists $params _type]} {
+        ::otis::Error CARD 14 "model '$model' not found in card $card"
+    }
+    return $params
+}
+
+# otis::corner NAME -models CARD -vdd V -temp T
+otis::Declare corner {
+    synopsis {otis::corner NAME -models CARD -vdd V -temp T}
+    args {name}
+    options {
+        {-models required {} "a card of the kit's models/ngspice (7nm_TT.pm), or a path"}
+        {-vdd required {} "supply voltage in V, positive"}
+        {-temp required {} "temperature in C, -55 to 150"}
+    }
+    help {Sets the corner that learn, predict, write_lib and verify use. The
+card is checked on the kit; the matching shipped NLDM header must agree
+with VDD and temperature when write_lib reads it.}
+} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        ::otis::Error USAGE 15 "corner name '$name' is not a plain word"
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        ::otis::Error VALUE 16 "VDD '$vdd' is not a positive number of volts"
+    }
+    if {![string is double -strict $temp] || $temp < -55 || $temp > 150} {
+        ::otis::Error VALUE 17 "temperature '$temp' is outside -55..150 C"
+    }
+    set card [::otis::kit::card $models]
+    set ::otis::corner [dict create name $name models $card \
+        card [file tail $card] vdd [expr {double($vdd)}] temp [expr {double($temp)}]]
+    set ::otis::tables {}
+    set ::otis::predicted {}
+    return $::otis::corner
+}
+
+# The corner that is set, or an error.
+proc ::otis::kit::corner {} {
+    if {$::otis::corner eq ""} {
+        ::otis::Error ORDER 18 "no corner set: call otis::corner first"
+    }
+    return $::otis::corner
+}
+
+# The specification's corners (S4 values list): card, VDD, temperature.
+# tt is built; ss and ff are S5.2 and stand in UNMET.md.
+namespace eval ::otis::kit {
+    variable corners {
+        tt {models 7nm_TT.pm vdd 0.7 temp 25}
+        ss {models 7nm_SS.pm vdd 0.63 temp 100}
+        ff {models 7nm_FF.pm vdd 0.77 temp 0}
+    }
+}

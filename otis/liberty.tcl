@@ -1,0 +1,708 @@
+# liberty.tcl -- write the state-dependent leakage Liberty (S2.6), and a
+# strict small Liberty reader for what OTIS writes and for the leakage
+# groups of the kit's shipped SEQ Liberty (verify compares with those).
+#
+# Units and operating conditions are read from the header of the shipped
+# NLDM Liberty of the cells' flavour and the corner's name; nothing of
+# that header is typed in here.  Numbers 40-58 are errors, 59 the
+# message of a write.
+
+namespace eval ::otis::liberty {
+    # Groups the reader reads, by the group they sit in.  Every other
+    # group is skipped by brace count (its text is never interpreted).
+    variable reads {
+        library {cell operating_conditions}
+        cell    {pg_pin leakage_power pin ff latch}
+    }
+    # Header attributes write_lib takes from the shipped header.
+    variable unit_attrs {time_unit voltage_unit current_unit
+        leakage_power_unit pulling_resistance_unit}
+    variable nom_attrs {nom_process nom_temperature nom_voltage}
+    # Power units: name -> pW per unit.
+    variable power_units {fW 1e-3 pW 1.0 nW 1e3 uW 1e6 mW 1e9 W 1e12}
+}
+
+# ---------------------------------------------------------------------
+# Reader
+# ---------------------------------------------------------------------
+
+# Text of a Liberty file as a list of {lineno text}: comments removed
+# (line numbers kept), lines ending in a backslash joined to the next.
+proc ::otis::liberty::Lines {path} {
+    if {![file isfile $path]} {
+        ::otis::Error LIBERTY 40 "Liberty file '$path' not found"
+    }
+    set f [open $path]
+    set text [::read $f]
+    close $f
+    # Remove /* ... */ comments, keeping their newlines.
+    set out ""
+    set pos 0
+    while {[set a [string first /* $text $pos]] >= 0} {
+        set b [string first */ $text [expr {$a + 2}]]
+        if {$b < 0} {
+            set n [regexp -all \n [string range $text 0 $a]]
+            ::otis::Error LIBERTY 41 "$path:[incr n]: comment not closed"
+        }
+        append out [string range $text $pos [expr {$a - 1}]]
+        append out [string repeat \n [regexp -all \n [string range $text $a $b]]]
+        set pos [expr {$b + 2}]
+    }
+    append out [string range $text $pos end]
+    set lines {}
+    set n 0
+    set pending ""
+    set start 0
+    foreach line [split $out \n] {
+        incr n
+        set line [string trimright $line "\r"]
+        if {$pending eq ""} {set start $n}
+        if {[regexp {^(.*)\\\s*$} $line -> body]} {
+            append pending $body " "
+            continue
+        }
+        append pending $line
+        lappend lines [list $start $pending]
+        set pending ""
+    }
+    if {$pending ne ""} {
+        lappend lines [list $start $pending]
+    }
+    return $lines
+}
+
+# Brace balance of a line with its quoted strings removed.
+proc ::otis::liberty::Balance {text} {
+    regsub -all {"[^"]*"} $text {} bare
+    return [expr {[regexp -all \{ $bare] - [regexp -all \} $bare]}]
+}
+
+# A simple attribute's value without its quotes.
+proc ::otis::liberty::Unquote {v} {
+    set v [string trim $v]
+    if {[regexp {^"(.*)"$} $v -> inner]} {return $inner}
+    return $v
+}
+
+# Parse PATH into a tree of read groups.  Each node is a dict
+#   type NAME args ARGS line N attrs {name value ...}
+#   complex {{name args} ...} groups {node ...}
+# With header_only, parsing stops at the library's first cell group.
+proc ::otis::liberty::Tree {path {header_only 0}} {
+    variable reads
+    set stack {}
+    set root {}
+    set skip 0
+    set skipline 0
+    set done 0
+    foreach item [Lines $path] {
+        lassign $item n line
+        set t [string trim $line]
+        if {$skip > 0} {
+            incr skip [Balance $t]
+            if {$skip < 0} {
+                ::otis::Error LIBERTY 41 "$path:$n: unbalanced '\}'"
+            }
+            continue
+        }
+        if {$t eq ""} continue
+        if {$done} {
+            ::otis::Error LIBERTY 42 "$path:$n: text after the library group: '$t'"
+        }
+        # Group opening.
+        if {[regexp {^(\w+)\s*\(([^()]*)\)\s*\{(.*)$} $t -> gtype gargs rest]} {
+            if {[llength $stack] == 0} {
+                if {$gtype ne "library" || [string trim $rest] ne ""} {
+                    ::otis::Error LIBERTY 43 "$path:$n: expected 'library (NAME) \{', found '$t'"
+                }
+                lappend stack [dict create type library args [string trim $gargs] line $n attrs {} complex {} groups {}]
+                continue
+            }
+            set parent [dict get [lindex $stack end] type]
+            set readable [expr {[dict exists $reads $parent] && $gtype in [dict get $reads $parent]}]
+            if {$parent eq "library" && $gtype eq "cell" && $header_only} {
+                set root [lindex $stack 0]
+                return $root
+            }
+            if {!$readable} {
+                set skip [expr {1 + [Balance $rest]}]
+                set skipline $n
+                continue
+            }
+            if {[string trim $rest] ne ""} {
+                ::otis::Error LIBERTY 44 "$path:$n: cannot read '$t' (text after '\{')"
+            }
+            lappend stack [dict create type $gtype args [Unquote $gargs] line $n attrs {} complex {} groups {}]
+            continue
+        }
+        if {[llength $stack] == 0} {
+            ::otis::Error LIBERTY 43 "$path:$n: expected 'library (NAME) \{', found '$t'"
+        }
+        if {$t eq "\}"} {
+            set node [lindex $stack end]
+            set stack [lrange $stack 0 end-1]
+            if {[llength $stack] == 0} {
+                set root $node
+                set done 1
+            } else {
+                set parent [lindex $stack end]
+                dict lappend parent groups $node
+                lset stack end $parent
+            }
+            continue
+        }
+        # A simple attribute; the shipped Liberty leaves the semicolon
+        # off a few plain values (area : 0.69984), which is read too.
+        if {[regexp {^(\w+)\s*:\s*(.*?)\s*;$} $t -> name value]
+            || [regexp {^(\w+)\s*:\s*([-+.\w]+)$} $t -> name value]} {
+            if {[string match {*[;{}]*} $value] || [regexp {^"[^"]*$|^[^"]+"} $value]} {
+                ::otis::Error LIBERTY 44 "$path:$n: cannot read attribute '$t'"
+            }
+            set node [lindex $stack end]
+            if {[dict exists $node attrs $name]} {
+                ::otis::Error LIBERTY 44 "$path:$n: attribute $name given twice in group [dict get $node type] ([dict get $node args])"
+            }
+            dict set node attrs $name [Unquote $value]
+            lset stack end $node
+            continue
+        }
+        if {[regexp {^(\w+)\s*\(([^()]*)\)\s*;$} $t -> name cargs]} {
+            set node [lindex $stack end]
+            set vals {}
+            foreach v [split $cargs ,] {
+                lappend vals [Unquote $v]
+            }
+            dict lappend node complex [list $name $vals]
+            lset stack end $node
+            continue
+        }
+        ::otis::Error LIBERTY 44 "$path:$n: cannot read line '$t' in group [dict get [lindex $stack end] type] ([dict get [lindex $stack end] args]) of line [dict get [lindex $stack end] line]"
+    }
+    if {$skip > 0} {
+        ::otis::Error LIBERTY 41 "$path: group opened at line $skipline is not closed (unbalanced braces)"
+    }
+    if {[llength $stack] > 0} {
+        set node [lindex $stack end]
+        ::otis::Error LIBERTY 41 "$path: group [dict get $node type] ([dict get $node args]) opened at line [dict get $node line] is not closed (unbalanced braces)"
+    }
+    if {$root eq ""} {
+        ::otis::Error LIBERTY 43 "$path: no library group"
+    }
+    return $root
+}
+
+# pW per unit of a leakage_power_unit string such as 1pW or 10nW.
+proc ::otis::liberty::scale_pW {unit} {
+    variable power_units
+    if {![regexp {^(1|10|100)(fW|pW|nW|uW|mW|W)$} [string trim $unit] -> num name]} {
+        ::otis::Error LIBERTY 45 "unknown leakage_power_unit '$unit' (known: 1, 10 or 100 of [join [dict keys $power_units] {, }])"
+    }
+    return [expr {$num * [dict get $power_units $name]}]
+}
+
+# The header of a library node: units, nominal values, voltage maps,
+# operating conditions.
+proc ::otis::liberty::HeaderOf {root} {
+    variable unit_attrs
+    variable nom_attrs
+    set attrs [dict get $root attrs]
+    set units {}
+    foreach a $unit_attrs {
+        if {[dict exists $attrs $a]} {dict set units $a [dict get $attrs $a]}
+    }
+    set nom {}
+    foreach a $nom_attrs {
+        if {[dict exists $attrs $a]} {dict set nom $a [dict get $attrs $a]}
+    }
+    set vmap {}
+    foreach c [dict get $root complex] {
+        lassign $c name vals
+        switch -- $name {
+            capacitive_load_unit {dict set units capacitive_load_unit $vals}
+            voltage_map {
+                if {[llength $vals] != 2} {
+                    ::otis::Error LIBERTY 44 "voltage_map ([join $vals ,]) is not (NAME, VOLTS)"
+                }
+                dict set vmap {*}$vals
+            }
+        }
+    }
+    set oc {}
+    foreach g [dict get $root groups] {
+        if {[dict get $g type] eq "operating_conditions"} {
+            dict set oc [dict get $g args] [dict get $g attrs]
+        }
+    }
+    set h [dict create library [dict get $root args] units $units nom $nom \
+        voltage_map $vmap operating_conditions $oc]
+    if {[dict exists $attrs default_operating_conditions]} {
+        dict set h default_operating_conditions [dict get $attrs default_operating_conditions]
+    }
+    if {[dict exists $units leakage_power_unit]} {
+        dict set h scale_pW [scale_pW [dict get $units leakage_power_unit]]
+    }
+    return $h
+}
+
+# otis::liberty::header FILE -> the header dict of FILE (library units
+# nom voltage_map operating_conditions default_operating_conditions
+# scale_pW); reads up to the first cell group.
+proc ::otis::liberty::header {path} {
+    return [HeaderOf [Tree $path 1]]
+}
+
+# otis::liberty::read FILE -> dict
+#   library NAME units {...} scale_pW F header {...}
+#   cells {CELL {pins {PIN {direction .. function .. clock ..}}
+#                pg_pins {VDD {pg_type .. voltage_name ..}}
+#                leakage {{when W value V pg VDD} ...}
+#                cell_leakage_power V attrs {...}
+#                seq {kind ff vars {IQ IQN} clocked_on .. next_state ..}}}
+# Values are in the file's leakage_power_unit; scale_pW converts to pW.
+# A leakage group without `when` has when "".
+proc ::otis::liberty::read {path} {
+    set root [Tree $path]
+    set h [HeaderOf $root]
+    if {![dict exists $h scale_pW]} {
+        ::otis::Error LIBERTY 45 "$path: library has no leakage_power_unit"
+    }
+    set cells [dict create]
+    foreach g [dict get $root groups] {
+        if {[dict get $g type] ne "cell"} continue
+        set cell [dict get $g args]
+        if {[dict exists $cells $cell]} {
+            ::otis::Error LIBERTY 46 "$path:[dict get $g line]: cell $cell defined twice"
+        }
+        set rec [dict create pins {} pg_pins {} leakage {} seq {} attrs {}]
+        set attrs [dict get $g attrs]
+        if {[dict exists $attrs cell_leakage_power]} {
+            set v [dict get $attrs cell_leakage_power]
+            if {![string is double -strict $v]} {
+                ::otis::Error LIBERTY 47 "$path:[dict get $g line]: cell $cell: cell_leakage_power '$v' is not a number"
+            }
+            dict set rec cell_leakage_power $v
+            dict unset attrs cell_leakage_power
+        }
+        dict set rec attrs $attrs
+        foreach sub [dict get $g groups] {
+            set sa [dict get $sub attrs]
+            set where "$path:[dict get $sub line]: cell $cell"
+            switch -- [dict get $sub type] {
+                pg_pin {
+                    dict set rec pg_pins [dict get $sub args] $sa
+                }
+                pin {
+                    dict set rec pins [dict get $sub args] $sa
+                }
+                leakage_power {
+                    if {![dict exists $sa value] || ![string is double -strict [dict get $sa value]]} {
+                        ::otis::Error LIBERTY 47 "$where: leakage_power without a numeric value"
+                    }
+                    set when [expr {[dict exists $sa when] ? [dict get $sa when] : ""}]
+                    set pg [expr {[dict exists $sa related_pg_pin] ? [dict get $sa related_pg_pin] : ""}]
+                    dict lappend rec leakage [dict create when $when value [dict get $sa value] pg $pg]
+                }
+                ff - latch {
+                    set vars [split [dict get $sub args] ,]
+                    if {[llength $vars] != 2} {
+                        ::otis::Error LIBERTY 48 "$where: [dict get $sub type] ([dict get $sub args]) does not name two variables"
+                    }
+                    set seq [dict create kind [dict get $sub type] vars [lmap v $vars {string trim $v}]]
+                    dict set rec seq [dict merge $seq $sa]
+                }
+            }
+        }
+        dict set cells $cell $rec
+    }
+    return [dict create library [dict get $h library] units [dict get $h units] \
+        scale_pW [dict get $h scale_pW] header $h cells $cells]
+}
+
+# ---------------------------------------------------------------------
+# when strings
+# ---------------------------------------------------------------------
+
+# otis::liberty::when_state WHEN PINS -> dict pin -> 0/1, in PINS order,
+# when WHEN is one full minterm over PINS: literals PIN or !PIN joined by
+# &, * or spaces, with optional outer parentheses.  Anything else is an
+# OTIS error.
+proc ::otis::liberty::when_state {when pins} {
+    set t [string trim $when]
+    while {[string index $t 0] eq "(" && [string index $t end] eq ")"} {
+        set t [string trim [string range $t 1 end-1]]
+    }
+    if {$t eq ""} {
+        ::otis::Error WHEN 49 "when '$when' is empty"
+    }
+    set got [dict create]
+    set expect literal
+    set i 0
+    set len [string length $t]
+    while {$i < $len} {
+        if {![regexp -start $i {\A(\s*)(?:(&|\*)|(!?)\s*([A-Za-z_][A-Za-z0-9_]*)|(\S))} $t all space op neg name other]} {
+            break
+        }
+        set i [expr {$i + [string length $all]}]
+        if {$other ne ""} {
+            ::otis::Error WHEN 50 "when '$when': cannot read '[string range $t [expr {$i - 1}] end]' (only PIN, !PIN and & * or spaces between them)"
+        }
+        if {$op ne ""} {
+            if {$expect ne "either"} {
+                ::otis::Error WHEN 50 "when '$when': '$op' without a pin before it"
+            }
+            set expect literal
+            continue
+        }
+        if {$expect eq "either" && $space eq ""} {
+            ::otis::Error WHEN 50 "when '$when': '$neg$name' follows a pin without '&', '*' or a space"
+        }
+        if {$name ni $pins} {
+            ::otis::Error WHEN 51 "when '$when': unknown pin '$name' (pins: $pins)"
+        }
+        if {[dict exists $got $name]} {
+            ::otis::Error WHEN 52 "when '$when': pin '$name' appears twice"
+        }
+        dict set got $name [expr {$neg eq "!" ? 0 : 1}]
+        set expect either
+    }
+    if {[string trim [string range $t $i end]] ne ""} {
+        ::otis::Error WHEN 50 "when '$when': cannot read '[string trim [string range $t $i end]]'"
+    }
+    if {$expect eq "literal"} {
+        ::otis::Error WHEN 50 "when '$when': ends in an operator"
+    }
+    set out [dict create]
+    foreach p $pins {
+        if {![dict exists $got $p]} {
+            ::otis::Error WHEN 53 "when '$when': pin '$p' missing (a state names every pin of $pins)"
+        }
+        dict set out $p [dict get $got $p]
+    }
+    return $out
+}
+
+# The when string OTIS writes for a state: "(CLK * D * !QN)".
+proc ::otis::liberty::when_of {pins state} {
+    set lits {}
+    foreach p $pins {
+        lappend lits [expr {[dict get $state $p] ? $p : "!$p"}]
+    }
+    return "([join $lits { * }])"
+}
+
+# ---------------------------------------------------------------------
+# Writer
+# ---------------------------------------------------------------------
+
+# Format a number for Liberty.
+proc ::otis::liberty::Num {v} {
+    set s [format %.9g $v]
+    return $s
+}
+
+# The header (a dict as from `header`) read from the shipped NLDM Liberty
+# of each flavour in FLAVOURS at CORNER; they must agree, and match the
+# corner's VDD and temperature.  Returns {header source-path}.
+proc ::otis::liberty::ShippedHeader {flavours corner} {
+    variable unit_attrs
+    variable nom_attrs
+    set cname [dict get $corner name]
+    set first {}
+    set firstpath {}
+    foreach f $flavours {
+        set path [::otis::kit::shipped_lib $f $cname]
+        set h [header $path]
+        foreach a $unit_attrs {
+            if {![dict exists $h units $a]} {
+                ::otis::Error LIBERTY 54 "shipped header [file tail $path] has no $a"
+            }
+        }
+        if {![dict exists $h units capacitive_load_unit]} {
+            ::otis::Error LIBERTY 54 "shipped header [file tail $path] has no capacitive_load_unit"
+        }
+        foreach a $nom_attrs {
+            if {![dict exists $h nom $a] || ![string is double -strict [dict get $h nom $a]]} {
+                ::otis::Error LIBERTY 54 "shipped header [file tail $path] has no numeric $a"
+            }
+        }
+        foreach v {VDD VSS} {
+            if {![dict exists $h voltage_map $v]} {
+                ::otis::Error LIBERTY 54 "shipped header [file tail $path] has no voltage_map for $v"
+            }
+        }
+        if {![dict exists $h default_operating_conditions]
+            || ![dict exists $h operating_conditions [dict get $h default_operating_conditions]]} {
+            ::otis::Error LIBERTY 54 "shipped header [file tail $path] has no default_operating_conditions group"
+        }
+        # The corner must be the header's.
+        foreach {what key want} [list voltage nom_voltage [dict get $corner vdd] \
+                                     temperature nom_temperature [dict get $corner temp]] {
+            set have [dict get $h nom $key]
+            if {abs($have - $want) > 1e-9 * max(1.0, abs($want))} {
+                ::otis::Error CORNER 55 "corner $cname has $what $want but the shipped header [file tail $path] has $key $have; set the corner to the header's values or pick the matching corner"
+            }
+        }
+        set oc [dict get $h operating_conditions [dict get $h default_operating_conditions]]
+        foreach {key want} [list voltage [dict get $corner vdd] temperature [dict get $corner temp]] {
+            if {![dict exists $oc $key] || abs([dict get $oc $key] - $want) > 1e-9 * max(1.0, abs($want))} {
+                ::otis::Error CORNER 55 "corner $cname: $key $want differs from operating_conditions ([dict get $h default_operating_conditions]) of [file tail $path]"
+            }
+        }
+        if {abs([dict get $h voltage_map VDD] - [dict get $corner vdd]) > 1e-9} {
+            ::otis::Error CORNER 55 "corner $cname: VDD [dict get $corner vdd] differs from voltage_map (VDD, [dict get $h voltage_map VDD]) of [file tail $path]"
+        }
+        if {$first eq ""} {
+            set first $h
+            set firstpath $path
+        } else {
+            foreach k {units nom voltage_map operating_conditions default_operating_conditions} {
+                if {[dict get $h $k] ne [dict get $first $k]} {
+                    ::otis::Error LIBERTY 54 "shipped headers [file tail $firstpath] and [file tail $path] differ in $k; one merged Liberty cannot hold both"
+                }
+            }
+        }
+    }
+    return [list $first $firstpath]
+}
+
+# Header text of a library written by OTIS.
+proc ::otis::liberty::HeaderText {libname h source} {
+    variable unit_attrs
+    variable nom_attrs
+    set out "/* Written by OTIS [set ::otis::version]: state-dependent leakage.\n"
+    append out "   Units and operating conditions read from [file tail $source]. */\n"
+    append out "library ($libname) \{\n"
+    foreach a $unit_attrs {
+        append out "  $a : \"[dict get $h units $a]\";\n"
+    }
+    append out "  capacitive_load_unit ([join [dict get $h units capacitive_load_unit] ,]);\n"
+    foreach a $nom_attrs {
+        append out "  $a : [dict get $h nom $a];\n"
+    }
+    dict for {name v} [dict get $h voltage_map] {
+        append out "  voltage_map ($name, $v);\n"
+    }
+    dict for {name attrs} [dict get $h operating_conditions] {
+        append out "  operating_conditions ($name) \{\n"
+        dict for {k v} $attrs {
+            append out "    $k : $v;\n"
+        }
+        append out "  \}\n"
+    }
+    append out "  default_operating_conditions : [dict get $h default_operating_conditions];\n"
+    return $out
+}
+
+# Cell group text.  STATES: list of {when VALUE-in-unit}.
+proc ::otis::liberty::CellText {cell fn states} {
+    set out "  cell ($cell) \{\n"
+    if {[dict exists $fn clock_gating_integrated_cell]} {
+        append out "    clock_gating_integrated_cell : [dict get $fn clock_gating_integrated_cell];\n"
+    }
+    append out "    pg_pin (VDD) \{\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    \}\n"
+    append out "    pg_pin (VSS) \{\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    \}\n"
+    set sum 0.0
+    foreach s $states {
+        lassign $s when value
+        append out "    leakage_power () \{\n"
+        append out "      when : \"$when\";\n"
+        append out "      value : [Num $value];\n"
+        append out "      related_pg_pin : VDD;\n"
+        append out "    \}\n"
+        set sum [expr {$sum + $value}]
+    }
+    append out "    cell_leakage_power : [Num [expr {$sum / [llength $states]}]];\n"
+    set seq [dict get $fn seq]
+    set kind [lindex $seq 0]
+    set vars [lindex $seq 1]
+    append out "    $kind ([join $vars ,]) \{\n"
+    foreach {k v} [lrange $seq 2 end] {
+        if {$k in {clocked_on next_state enable data_in clear preset}} {
+            append out "      $k : \"$v\";\n"
+        } else {
+            append out "      $k : $v;\n"
+        }
+    }
+    append out "    \}\n"
+    set outputs [dict get $fn outputs]
+    dict for {pin dir} [dict get $fn pins] {
+        append out "    pin ($pin) \{\n"
+        append out "      direction : $dir;\n"
+        if {[dict exists $fn clock] && $pin eq [dict get $fn clock]} {
+            append out "      clock : true;\n"
+        }
+        if {[dict exists $outputs $pin]} {
+            append out "      function : \"[dict get $outputs $pin]\";\n"
+        }
+        append out "      related_power_pin : VDD;\n"
+        append out "      related_ground_pin : VSS;\n"
+        append out "    \}\n"
+    }
+    append out "  \}\n"
+    return $out
+}
+
+# The Makefile that merges the per-cell files into ../TAIL.
+proc ::otis::liberty::MakefileText {tail files} {
+    set out "# Written by OTIS: merges the per-cell Liberty files of this folder\n"
+    append out "# into one library: the header of the first file once, then every\n"
+    append out "# cell group, then the closing brace.  Run: make\n"
+    append out "OUT ?= ../$tail\n"
+    append out "CELLS = [join $files { }]\n\n"
+    append out "\$(OUT): \$(CELLS) Makefile\n"
+    append out "\tsed '/^  cell (/,\$\$d' \$(firstword \$(CELLS)) > \$(OUT).part\n"
+    append out "\tfor f in \$(CELLS); do sed -n '/^  cell (/,\$\$p' \$\$f | sed '\$\$d' >> \$(OUT).part || exit 1; done\n"
+    append out "\techo '\}' >> \$(OUT).part\n"
+    append out "\tmv \$(OUT).part \$(OUT)\n"
+    return $out
+}
+
+proc ::otis::liberty::WriteFile {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# Write the per-cell files and the Makefile into a staging folder beside
+# PATH, run make there into a temporary file, read both back, then swap
+# the staging folder and the merged file in.  On any error the staged
+# files are removed and what was there before is left in place.
+proc ::otis::liberty::Commit {path head texts todo} {
+    set tail [file tail $path]
+    set cellsdir [file rootname $path].cells
+    set tag [pid]-[clock clicks]
+    set stage $cellsdir.new-$tag
+    set tmpout $path.new-$tag
+    set old $cellsdir.old-$tag
+    if {[catch {Stage $stage $tmpout $tail $head $texts $todo} msg opts]} {
+        file delete -force $stage $tmpout
+        return -options $opts $msg
+    }
+    if {[catch {
+        if {[file exists $cellsdir]} {
+            file rename $cellsdir $old
+        }
+        file rename $stage $cellsdir
+        file rename -force $tmpout $path
+    } msg opts]} {
+        if {[file exists $old] && ![file exists $cellsdir]} {
+            file rename $old $cellsdir
+        }
+        file delete -force $stage $tmpout
+        ::otis::Error TOOL 58 "could not move the new Liberty into place ($msg); the files before are kept"
+    }
+    file delete -force $old
+}
+
+proc ::otis::liberty::Stage {stage tmpout tail head texts todo} {
+    file mkdir $stage
+    set files {}
+    foreach {cell text} $texts {
+        WriteFile [file join $stage $cell.lib] "$head$text\}\n"
+        lappend files $cell.lib
+    }
+    WriteFile [file join $stage Makefile] [MakefileText $tail $files]
+    if {[catch {exec make -s -C $stage OUT=$tmpout 2>@1} out]} {
+        ::otis::Error TOOL 58 "make in $stage failed: $out"
+    }
+    if {![file isfile $tmpout]} {
+        ::otis::Error TOOL 58 "make did not write $tmpout"
+    }
+    # The merged file and each per-cell file must read back.
+    set back [read $tmpout]
+    if {[lsort [dict keys [dict get $back cells]]] ne [lsort $todo]} {
+        ::otis::Error TOOL 58 "merged Liberty holds cells '[dict keys [dict get $back cells]]', not '$todo'"
+    }
+    foreach f $files {
+        read [file join $stage $f]
+    }
+}
+
+# otis::write_lib FILE
+otis::Declare write_lib {
+    synopsis {otis::write_lib FILE}
+    args {file}
+    options {}
+    help {Writes one Liberty file per predicted cell into the folder
+FILE's rootname + .cells (each a whole library: header and one cell),
+with a Makefile there that merges them, and runs make to build FILE.
+Each cell has pg_pin VDD and VSS, one leakage_power group per predicted
+state (when over the state pins, related_pg_pin VDD), cell_leakage_power
+as the mean of those states, pin directions and functions, and its ff or
+latch group.  Units and operating conditions are read from the shipped
+NLDM Liberty of the cells' flavour and the corner; its nom_voltage and
+nom_temperature must equal the corner's.  Nothing written before is lost
+when writing fails.  Returns FILE.}
+} {
+    set corner [::otis::kit::corner]
+    if {$::otis::predicted eq "" || [dict size $::otis::predicted] == 0} {
+        ::otis::Error ORDER 56 "nothing predicted: call otis::predict first"
+    }
+    set path [file normalize $file]
+    # Cells, in the order otis::cells confirmed them.
+    set todo {}
+    set flavours {}
+    dict for {cell states} $::otis::predicted {
+        if {![dict exists $::otis::cells $cell]} {
+            ::otis::Error ORDER 56 "predicted cell $cell is not among otis::cells"
+        }
+    }
+    dict for {cell rec} $::otis::cells {
+        if {![dict exists $::otis::predicted $cell]} continue
+        lappend todo $cell
+        if {[dict get $rec flavour] ni $flavours} {
+            lappend flavours [dict get $rec flavour]
+        }
+    }
+    lassign [::otis::liberty::ShippedHeader $flavours $corner] h source
+    set scale [dict get $h scale_pW]
+    set libname otis_[dict get $corner name]
+    set head [::otis::liberty::HeaderText $libname $h $source]
+    # Cell texts, checked before anything is written.
+    set texts {}
+    set nstates 0
+    foreach cell $todo {
+        set fn [dict get $::otis::cells $cell function]
+        set spins [dict get $fn states]
+        set pred [dict get $::otis::predicted $cell]
+        if {![dict exists $pred states] || [llength [dict get $pred states]] == 0} {
+            ::otis::Error VALUE 57 "$cell: predicted record has no states"
+        }
+        set rows {}
+        set seen {}
+        foreach st [dict get $pred states] {
+            if {![dict exists $st pins] || ![dict exists $st power]} {
+                ::otis::Error VALUE 57 "$cell: a predicted state lacks pins or power: $st"
+            }
+            set pins [dict get $st pins]
+            if {[lsort [dict keys $pins]] ne [lsort $spins]} {
+                ::otis::Error VALUE 57 "$cell: state pins '[dict keys $pins]' are not the function's state pins '$spins'"
+            }
+            dict for {p v} $pins {
+                if {$v ni {0 1}} {
+                    ::otis::Error VALUE 57 "$cell: pin $p has value '$v', not 0 or 1"
+                }
+            }
+            set when [::otis::liberty::when_of $spins $pins]
+            if {$when in $seen} {
+                ::otis::Error VALUE 57 "$cell: state $when predicted twice"
+            }
+            lappend seen $when
+            set p [dict get $st power]
+            if {![string is double -strict $p] || $p != $p || $p < 0 || $p > 1e300} {
+                ::otis::Error VALUE 57 "$cell: state $when has power '$p', not a finite number >= 0 pW"
+            }
+            lappend rows [list $when [expr {$p / $scale}]]
+            incr nstates
+        }
+        lappend texts $cell [::otis::liberty::CellText $cell $fn $rows]
+    }
+    # Stage everything beside FILE, merge there, then swap in.
+    ::otis::liberty::Commit $path $head $texts $todo
+    if {![file isfile $path]} {
+        ::otis::Error TOOL 58 "$path was not written"
+    }
+    set ::otis::written $path
+    ::otis::Msg 59 "wrote $file: [llength $todo] cell(s), $nstates leakage state(s), leakage in [dict get $h units leakage_power_unit] (header of [file tail $source]); per-cell files and Makefile in [file rootname $path].cells"
+    return $file
+}

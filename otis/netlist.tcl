@@ -1,0 +1,246 @@
+# netlist.tcl -- read a cell's subckt from the kit's plain netlist, and
+# otis::cells (S2.2).
+#
+# This parser feeds learn and predict.  verify takes the subckt text from
+# the kit file by its own reader (verify.tcl), not through this one.
+
+namespace eval ::otis::netlist {
+    # Functions OTIS knows, by cell-name class.  Each class gives the
+    # Liberty view that write_lib writes and S4.4 checks by simulation.
+    #   pins     {name direction ...} in the subckt's order (no pg pins)
+    #   states   the pins a leakage state is taken over
+    #   seq      ff or latch group: vars, clocked_on, next_state
+    #   outputs  output pin -> function
+    variable classes {
+        DFFHQN {
+            what "positive-edge D flip-flop, QN output"
+            pins {CLK input D input QN output}
+            clock CLK
+            states {CLK D QN}
+            seq {ff {IQ IQN} clocked_on CLK next_state D}
+            outputs {QN IQN}
+        }
+    }
+    # Name patterns of every function class in S1, built or not, used to
+    # find the nearest kit cell for a name that is not in the kit.
+    # Cells whose leakage is built and measured in CI (S4.1 to S4.6).
+    # Others of a known class are reported and left out until they are.
+    variable built {DFFHQNx1_ASAP7_75t_R}
+    variable kinds {
+        {^ASYNC_DFFH|^DFFASRHQN} {DFFASRHQN "set/reset flip-flop"}
+        {^SDFH}                  {SDFH "scan flip-flop (positive edge)"}
+        {^ICG}                   {ICG "integrated clock gate"}
+        {^DFFHQN}                {DFFHQN "flip-flop (positive edge)"}
+        {^DFFLQN}                {DFFLQN "flip-flop (negative edge)"}
+        {^DHL}                   {DHL "latch (transparent high)"}
+        {^DLL}                   {DLL "latch (transparent low)"}
+    }
+}
+
+# Parse a value with an SI suffix (20n, 81.0n, 1e-9) to a double.
+proc ::otis::netlist::value {text} {
+    if {[string is double -strict $text]} {return [expr {double($text)}]}
+    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[afpnumk])$} $text -> num suf]} {
+        ::otis::Error NETLIST 20 "cannot read value '$text'"
+    }
+    if {![string is double -strict $num]} {
+        ::otis::Error NETLIST 20 "cannot read value '$text'"
+    }
+    set scale [dict get {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6} [string tolower $suf]]
+    return [expr {$num * $scale}]
+}
+
+# Lines of a netlist file with '+' continuations joined.
+proc ::otis::netlist::lines {path} {
+    if {![file isfile $path]} {
+        ::otis::Error NETLIST 21 "netlist '$path' not found"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set out {}
+    foreach line [split $text \n] {
+        set line [string trimright $line "\r"]
+        if {[string match +* $line] && [llength $out]} {
+            lset out end "[lindex $out end] [string range $line 1 end]"
+        } else {
+            lappend out $line
+        }
+    }
+    return $out
+}
+
+# Names of all subckts in a netlist file.
+proc ::otis::netlist::subckts {path} {
+    set names {}
+    foreach line [lines $path] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# Parse one subckt of a plain (CDL) netlist into a record:
+#   name pins devices file
+# devices: list of dicts {name d g s b model type l nfin}
+proc ::otis::netlist::parse {path cell} {
+    set in 0
+    set rec {}
+    set devices {}
+    set n 0
+    foreach line [lines $path] {
+        incr n
+        set t [string trim $line]
+        if {!$in} {
+            if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $t -> name pins] && $name eq $cell} {
+                set in 1
+                set rec [dict create name $cell pins $pins file $path]
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $t]} {
+            dict set rec devices $devices
+            if {[llength $devices] == 0} {
+                ::otis::Error NETLIST 22 "subckt $cell in $path has no devices"
+            }
+            return $rec
+        }
+        if {$t eq "" || [string match {\**} $t] || [string match {$*} $t]} continue
+        if {![regexp -nocase {^[mx]} $t]} {
+            ::otis::Error NETLIST 23 "$path:$n: cannot read line in $cell: '$t'"
+        }
+        if {![string match -nocase m* $t]} {
+            ::otis::Error NETLIST 23 "$path:$n: subckt call in $cell is not read: '$t'"
+        }
+        set words [regexp -all -inline {\S+} $t]
+        if {[llength $words] < 6} {
+            ::otis::Error NETLIST 23 "$path:$n: transistor line too short: '$t'"
+        }
+        lassign $words name d g s b model
+        set dev [dict create name $name d $d g $g s $s b $b model $model]
+        if {![regexp {^(n|p)mos_(rvt|lvt|slvt|sram)$} $model -> type vt]} {
+            ::otis::Error NETLIST 24 "$path:$n: unknown device model '$model'"
+        }
+        dict set dev type $type
+        foreach kv [lrange $words 6 end] {
+            if {![regexp {^(\w+)=(\S+)$} $kv -> k v]} {
+                ::otis::Error NETLIST 23 "$path:$n: cannot read parameter '$kv'"
+            }
+            dict set dev [string tolower $k] [value $v]
+        }
+        foreach need {l nfin} {
+            if {![dict exists $dev $need]} {
+                ::otis::Error NETLIST 25 "$path:$n: device $name has no $need"
+            }
+        }
+        dict set dev nfin [expr {int(round([dict get $dev nfin]))}]
+        lappend devices $dev
+    }
+    if {$in} {
+        ::otis::Error NETLIST 26 "subckt $cell in $path has no .ENDS"
+    }
+    ::otis::Error CELL 27 "cell '$cell' is not in $path"
+}
+
+# The function class of a cell name, or "" when OTIS has not built it.
+proc ::otis::netlist::class {cell} {
+    variable classes
+    variable built
+    if {[lsearch -exact $built $cell] < 0} {return ""}
+    foreach key [dict keys $classes] {
+        if {[string match ${key}* $cell]} {return $key}
+    }
+    return ""
+}
+proc ::otis::netlist::function {cell} {
+    variable classes
+    set key [class $cell]
+    if {$key eq ""} {
+        ::otis::Error CELL 28 "OTIS has no function for '$cell' yet (see UNMET.md)"
+    }
+    return [dict get $classes $key]
+}
+
+# Nearest kit cell of the same function for a name not in the kit:
+# the same kind, flavour and the smallest drive.  Returns {cell why} or {}.
+proc ::otis::netlist::nearest {cell} {
+    variable kinds
+    set f ""
+    regexp {_ASAP7_75t_(R|L|SL)$} $cell -> f
+    foreach {re info} $kinds {
+        if {[regexp $re $cell]} {
+            lassign $info prefix what
+            set fl [expr {$f eq "" ? "R" : $f}]
+            set hits [lsearch -all -inline -regexp [subckts [::otis::kit::netlist $fl]] "^${prefix}x\[0-9\]"]
+            if {[llength $hits] == 0} {return {}}
+            set hits [lsort -dictionary $hits]
+            return [list [lindex $hits 0] "$what; same flavour ($fl), smallest drive"]
+        }
+    }
+    return {}
+}
+
+# Validate pins and bulk ties against the declared function.
+proc ::otis::netlist::check {rec fn} {
+    set cell [dict get $rec name]
+    set want [concat [dict keys [dict get $fn pins]] VDD VSS]
+    if {[lsort [dict get $rec pins]] ne [lsort $want]} {
+        ::otis::Error NETLIST 29 "$cell pins '[dict get $rec pins]' differ from the function's '$want'"
+    }
+    foreach dev [dict get $rec devices] {
+        set want [expr {[dict get $dev type] eq "n" ? "VSS" : "VDD"}]
+        if {[dict get $dev b] ne $want} {
+            ::otis::Error NETLIST 30 "$cell device [dict get $dev name]: bulk on '[dict get $dev b]', not $want"
+        }
+    }
+}
+
+# otis::cells LIST
+otis::Declare cells {
+    synopsis {otis::cells LIST}
+    args {names}
+    options {}
+    help {Looks each name up in the kit's plain netlists (and the extracted
+ones); returns the confirmed list and prints one line for each name that
+differs: not in the kit (with the nearest kit cell of the same function),
+or in the kit but not built by OTIS yet.}
+} {
+    ::otis::kit::require
+    if {[llength $names] == 0} {
+        ::otis::Error USAGE 31 "otis::cells: empty cell list"
+    }
+    set ::otis::cells [dict create]
+    set ::otis::predicted {}
+    set confirmed {}
+    foreach cell $names {
+        if {![regexp {_ASAP7_75t_(R|L|SL)$} $cell -> f]} {
+            ::otis::Msg 32 "$cell: not an ASAP7 cell name (no _R, _L or _SL suffix); left out"
+            continue
+        }
+        set cdl [::otis::kit::netlist $f cdl]
+        if {[lsearch -exact [::otis::netlist::subckts $cdl] $cell] < 0} {
+            set near [::otis::netlist::nearest $cell]
+            if {$near eq ""} {
+                ::otis::Msg 33 "$cell: not in the kit ([file tail $cdl]); no kit cell of the same function found; left out"
+            } else {
+                ::otis::Msg 33 "$cell: not in the kit ([file tail $cdl]); nearest kit cell of the same function: [lindex $near 0] ([lindex $near 1]); not built yet, left out"
+            }
+            continue
+        }
+        set sp [::otis::kit::netlist $f sp]
+        set in_sp [expr {[file isfile $sp] && [lsearch -exact -nocase [::otis::netlist::subckts $sp] $cell] >= 0}]
+        if {[::otis::netlist::class $cell] eq ""} {
+            ::otis::Msg 34 "$cell: in the kit ([file tail $cdl][expr {$in_sp ? ", [file tail $sp]" : ""}]); not built by OTIS yet (UNMET.md); left out"
+            continue
+        }
+        set rec [::otis::netlist::parse $cdl $cell]
+        set fn [::otis::netlist::function $cell]
+        ::otis::netlist::check $rec $fn
+        dict set rec function $fn
+        dict set rec flavour $f
+        dict set ::otis::cells $cell $rec
+        lappend confirmed $cell
+    }
+    return $confirmed
+}

@@ -1,0 +1,114 @@
+# table.tcl -- look-up tables of device terminal currents, and their
+# interpolation.  Pure helpers: no SPICE here, tested on made-up tables.
+#
+# A device table holds, for one device (model, nfin, l) with its gate and
+# body held at rails, the current into each terminal (d g s b) over a
+# square grid of source and drain voltages.  Values are indexed
+# [is][id]: row = source-voltage index, column = drain-voltage index.
+
+namespace eval ::otis::table {}
+
+# Index i of the interval grid(i) <= x <= grid(i+1); x may lie on the last
+# point.  Outside the grid (beyond a tolerance of 1e-9 of its span) is an
+# error: tables are never extrapolated.
+proc ::otis::table::interval {grid x} {
+    set n [llength $grid]
+    if {$n < 2} {
+        ::otis::Error TABLE 90 "grid of $n point(s) cannot be interpolated"
+    }
+    set lo [lindex $grid 0]
+    set hi [lindex $grid end]
+    set tol [expr {1e-9 * abs($hi - $lo)}]
+    if {$x < $lo - $tol || $x > $hi + $tol} {
+        ::otis::Error TABLE 91 "value $x outside the table's grid $lo..$hi"
+    }
+    set a 0
+    set b [expr {$n - 1}]
+    while {$b - $a > 1} {
+        set m [expr {($a + $b) / 2}]
+        if {[lindex $grid $m] <= $x} {set a $m} else {set b $m}
+    }
+    return $a
+}
+
+# Interpolate between two values with weight t in [0,1]: geometric when
+# both have the same sign and neither is 0 (currents that vary
+# exponentially with voltage, such as subthreshold current), linear
+# otherwise.
+proc ::otis::table::mix {a b t} {
+    if {($a > 0 && $b > 0) || ($a < 0 && $b < 0)} {
+        set s [expr {$a > 0 ? 1.0 : -1.0}]
+        return [expr {$s * exp((1.0 - $t) * log(abs($a)) + $t * log(abs($b)))}]
+    }
+    return [expr {(1.0 - $t) * $a + $t * $b}]
+}
+
+# One-dimensional interpolation on GRID of VALUES at x.
+proc ::otis::table::interp1 {grid values x} {
+    if {[llength $values] != [llength $grid]} {
+        ::otis::Error TABLE 92 "table has [llength $values] values for [llength $grid] grid points"
+    }
+    set i [interval $grid $x]
+    set x0 [lindex $grid $i]
+    set x1 [lindex $grid $i+1]
+    set t [expr {($x - $x0) / double($x1 - $x0)}]
+    return [mix [lindex $values $i] [lindex $values $i+1] $t]
+}
+
+# Two-dimensional interpolation: VALUES is a list of rows, row i at
+# GRIDX(i), column j at GRIDY(j).  First along y in the two rows, then
+# along x; each step uses mix.
+proc ::otis::table::interp2 {gridx gridy values x y} {
+    if {[llength $values] != [llength $gridx]} {
+        ::otis::Error TABLE 92 "table has [llength $values] rows for [llength $gridx] grid points"
+    }
+    set i [interval $gridx $x]
+    set j [interval $gridy $y]
+    set x0 [lindex $gridx $i]
+    set x1 [lindex $gridx $i+1]
+    set y0 [lindex $gridy $j]
+    set y1 [lindex $gridy $j+1]
+    set tx [expr {($x - $x0) / double($x1 - $x0)}]
+    set ty [expr {($y - $y0) / double($y1 - $y0)}]
+    set r0 [lindex $values $i]
+    set r1 [lindex $values $i+1]
+    if {[llength $r0] != [llength $gridy] || [llength $r1] != [llength $gridy]} {
+        ::otis::Error TABLE 92 "table row has the wrong length"
+    }
+    set v0 [mix [lindex $r0 $j] [lindex $r0 $j+1] $ty]
+    set v1 [mix [lindex $r1 $j] [lindex $r1 $j+1] $ty]
+    return [mix $v0 $v1 $tx]
+}
+
+# Terminal currents (A, into the device) of a device table at source
+# voltage VS and drain voltage VD (V, rail frame): dict d g s b.
+proc ::otis::table::currents {table vs vd} {
+    set grid [dict get $table grid]
+    set out [dict create]
+    foreach t {d g s b} {
+        dict set out $t [interp2 $grid $grid [dict get $table I$t] $vs $vd]
+    }
+    return $out
+}
+
+# Save and load a table (a Tcl dict) as text.
+proc ::otis::table::save {table path} {
+    file mkdir [file dirname $path]
+    set tmp $path.tmp[pid]
+    set f [open $tmp w]
+    puts $f $table
+    close $f
+    file rename -force $tmp $path
+}
+proc ::otis::table::load {path} {
+    if {![file isfile $path]} {
+        ::otis::Error TABLE 93 "table file $path not found"
+    }
+    set f [open $path]
+    set t [read $f]
+    close $f
+    if {[catch {dict size $t}]} {
+        ::otis::Error TABLE 94 "table file $path is not a table"
+    }
+    return $t
+}

@@ -1,0 +1,507 @@
+# verify_function.tcl -- S4.4: the function a Liberty file writes for a
+# sequential cell (its ff group and output function) against a transient
+# ngspice run of the cell's transistor netlist from the kit.
+#
+#   ::otis::verify::function CELL LIBFILE
+#
+# The deck (otis/decks/transient.sp) drives the cell's clock with a
+# train of rising and falling edges and its data pin with a pattern that
+# changes between edges, so that rising and falling edges each see both
+# data values and every falling edge sees a data value opposite to the
+# one the last rising edge stored.  The output is sampled shortly before
+# and well after each clock edge.  The Liberty's clocked_on, next_state
+# and output function are evaluated over the same inputs to give the
+# expected output at each sample.
+#
+# What counts as a failure (never a pass):
+#   - a sample whose simulated output is not within 10% of VDD of a rail
+#     (undecided);
+#   - a sample whose simulated level differs from the Liberty's;
+#   - an edge that the Liberty's clocked_on does not make active (for
+#     clocked_on "CLK": every falling edge) across which the simulated
+#     output changes;
+#   - no sample at which the Liberty defines the output at all.
+# A check that cannot be made (the cell or Liberty lacks what is needed,
+# ngspice fails, its output cannot be read) is an OTIS error.
+#
+# Error numbers 70-79.
+
+namespace eval ::otis::verify::fn {
+    # Stimulus timing, in seconds.  A 7 nm flop at 0.7 V switches its
+    # output in some tens of ps after the clock edge; half a clock period
+    # of 500 ps leaves room for the data to settle (it changes 250 ps
+    # after each edge, so 250 ps before the next) and for the output to
+    # settle before it is sampled 200 ps after the edge.
+    variable timing {
+        half   500e-12
+        slew   20e-12
+        dshift 250e-12
+        before 50e-12
+        after  200e-12
+        cload  1e-15
+        tstep  1e-12
+        tmax   5e-12
+    }
+    # Data value at each clock edge, edge 0 first.  Edges alternate
+    # rising (even index) and falling (odd index), starting from a low
+    # clock.  Edge 0 (rising) and 1 (falling) set a known state; the
+    # rising edges that follow see data 1 0 0 1 1 0, so a stored value is
+    # overwritten both ways and kept both ways; each falling edge sees
+    # the opposite of the value the rising edge before it stored.
+    variable data {0 1 1 0 0 1 0 1 1 0 1 0 0 1}
+    # A simulated level within this fraction of VDD from a rail is that
+    # rail's logic value; anything else is undecided.
+    variable rail_band 0.10
+}
+
+# ---------------------------------------------------------------------
+# Liberty boolean expressions
+# ---------------------------------------------------------------------
+# Operators, from the tightest: postfix ' and prefix ! (not), ^ (xor),
+# & * or juxtaposition (and), | + (or); parentheses; constants 0 and 1.
+
+proc ::otis::verify::fn::Tokens {text} {
+    set toks {}
+    set s [string trim $text]
+    while {$s ne ""} {
+        if {[regexp {^\s+(.*)$} $s -> s]} continue
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_.\[\]]*|[01]|[!'&*|+^()])(.*)$} $s -> tok s]} {
+            lappend toks $tok
+            continue
+        }
+        ::otis::Error FUNCTION 73 "cannot read boolean expression '$text' at '[string range $s 0 9]'"
+    }
+    if {[llength $toks] == 0} {
+        ::otis::Error FUNCTION 73 "empty boolean expression"
+    }
+    return $toks
+}
+
+# Evaluate TEXT with ENV (dict name -> 0, 1 or x).  Returns 0, 1, or x
+# when a name it uses is x.  An unknown name or a syntax error is an
+# OTIS error.
+proc ::otis::verify::fn::eval_bool {text env} {
+    variable P
+    set P [dict create toks [Tokens $text] i 0 env $env text $text]
+    set v [Or]
+    if {[dict get $P i] < [llength [dict get $P toks]]} {
+        ::otis::Error FUNCTION 73 "boolean expression '$text': unexpected '[lindex [dict get $P toks] [dict get $P i]]'"
+    }
+    return $v
+}
+
+proc ::otis::verify::fn::Peek {} {
+    variable P
+    return [lindex [dict get $P toks] [dict get $P i]]
+}
+proc ::otis::verify::fn::Next {} {
+    variable P
+    set t [Peek]
+    dict incr P i
+    return $t
+}
+proc ::otis::verify::fn::Op2 {op a b} {
+    if {$a eq "x" || $b eq "x"} {
+        # A known dominant operand decides and/or even so.
+        if {$op eq "&" && ($a eq "0" || $b eq "0")} {return 0}
+        if {$op eq "|" && ($a eq "1" || $b eq "1")} {return 1}
+        return x
+    }
+    switch -- $op {
+        & {return [expr {$a && $b}]}
+        | {return [expr {$a || $b}]}
+        ^ {return [expr {$a != $b}]}
+    }
+}
+proc ::otis::verify::fn::Not {a} {
+    if {$a eq "x"} {return x}
+    return [expr {!$a}]
+}
+proc ::otis::verify::fn::Or {} {
+    set v [And]
+    while {[Peek] in {| +}} {
+        Next
+        set v [Op2 | $v [And]]
+    }
+    return $v
+}
+proc ::otis::verify::fn::And {} {
+    set v [Xor]
+    while 1 {
+        set t [Peek]
+        if {$t in {& *}} {
+            Next
+        } elseif {$t eq "" || $t in {| + ^ ) '}} {
+            break
+        }
+        # Juxtaposition (a space) is an and as well.
+        set v [Op2 & $v [Xor]]
+    }
+    return $v
+}
+proc ::otis::verify::fn::Xor {} {
+    set v [Unary]
+    while {[Peek] eq "^"} {
+        Next
+        set v [Op2 ^ $v [Unary]]
+    }
+    return $v
+}
+proc ::otis::verify::fn::Unary {} {
+    variable P
+    set t [Next]
+    if {$t eq "!"} {
+        set v [Not [Unary]]
+    } elseif {$t eq "("} {
+        set v [Or]
+        if {[Next] ne ")"} {
+            ::otis::Error FUNCTION 73 "boolean expression '[dict get $P text]': '(' not closed"
+        }
+    } elseif {$t in {0 1}} {
+        set v $t
+    } elseif {[regexp {^[A-Za-z_]} $t]} {
+        if {![dict exists [dict get $P env] $t]} {
+            ::otis::Error FUNCTION 73 "boolean expression '[dict get $P text]': unknown name '$t' (known: [join [dict keys [dict get $P env]] {, }])"
+        }
+        set v [dict get [dict get $P env] $t]
+    } else {
+        ::otis::Error FUNCTION 73 "boolean expression '[dict get $P text]': unexpected '[expr {$t eq "" ? "end" : $t}]'"
+    }
+    while {[Peek] eq "'"} {
+        Next
+        set v [Not $v]
+    }
+    return $v
+}
+
+# ---------------------------------------------------------------------
+# The Liberty's view of the cell
+# ---------------------------------------------------------------------
+
+# The function view of CELL in the Liberty dict LIB (as read by
+# ::otis::liberty::read): dict {kind vars clocked_on next_state
+# inputs {..} output PIN function TEXT}.
+proc ::otis::verify::fn::lib_view {lib cell path} {
+    if {![dict exists $lib cells $cell]} {
+        ::otis::Error LIBERTY 71 "$path has no cell $cell (it has: [join [dict keys [dict get $lib cells]] {, }])"
+    }
+    set rec [dict get $lib cells $cell]
+    set seq [expr {[dict exists $rec seq] ? [dict get $rec seq] : ""}]
+    if {$seq eq "" || ![dict exists $seq kind]} {
+        ::otis::Error LIBERTY 71 "$path: cell $cell has no ff or latch group"
+    }
+    set kind [dict get $seq kind]
+    if {$kind ne "ff"} {
+        ::otis::Error FUNCTION 72 "$path: cell $cell has a $kind group; the function check covers ff groups only (see UNMET.md)"
+    }
+    foreach k {clear preset clear_preset_var1 clear_preset_var2} {
+        if {[dict exists $seq $k]} {
+            ::otis::Error FUNCTION 72 "$path: cell $cell: ff attribute $k is not covered by the function check yet (see UNMET.md)"
+        }
+    }
+    foreach k {clocked_on next_state} {
+        if {![dict exists $seq $k] || [string trim [dict get $seq $k]] eq ""} {
+            ::otis::Error LIBERTY 71 "$path: cell $cell: ff group has no $k"
+        }
+    }
+    set vars [dict get $seq vars]
+    if {[llength $vars] != 2} {
+        ::otis::Error LIBERTY 71 "$path: cell $cell: ff group names '$vars', not two variables"
+    }
+    set inputs {}
+    set outputs {}
+    dict for {pin attrs} [dict get $rec pins] {
+        set dir [expr {[dict exists $attrs direction] ? [dict get $attrs direction] : ""}]
+        switch -- $dir {
+            input {lappend inputs $pin}
+            output {
+                if {![dict exists $attrs function] || [string trim [dict get $attrs function]] eq ""} {
+                    ::otis::Error LIBERTY 71 "$path: cell $cell: output pin $pin has no function"
+                }
+                lappend outputs $pin [dict get $attrs function]
+            }
+            default {
+                ::otis::Error FUNCTION 72 "$path: cell $cell: pin $pin has direction '$dir'; the function check covers input and output pins"
+            }
+        }
+    }
+    if {[llength $outputs] != 2} {
+        ::otis::Error FUNCTION 72 "$path: cell $cell has [expr {[llength $outputs] / 2}] output pins; the function check covers one"
+    }
+    return [dict create kind $kind vars $vars \
+        clocked_on [dict get $seq clocked_on] next_state [dict get $seq next_state] \
+        inputs $inputs output [lindex $outputs 0] function [lindex $outputs 1]]
+}
+
+# ---------------------------------------------------------------------
+# Stimulus
+# ---------------------------------------------------------------------
+
+# The edges of the stimulus: list of dicts {t T kind rise|fall clk_before
+# clk_after d D}.
+proc ::otis::verify::fn::edges {} {
+    variable timing
+    variable data
+    set half [dict get $timing half]
+    set out {}
+    set k 0
+    foreach d $data {
+        set rise [expr {$k % 2 == 0}]
+        lappend out [dict create t [expr {($k + 1) * $half}] \
+            kind [expr {$rise ? "rise" : "fall"}] \
+            clk_before [expr {$rise ? 0 : 1}] clk_after [expr {$rise ? 1 : 0}] d $d]
+        incr k
+    }
+    return $out
+}
+
+# PWL source text for NODE from a list of {time level} steps (level 0/1)
+# with transitions of `slew` starting at each step time.
+proc ::otis::verify::fn::Pwl {name node steps vdd} {
+    variable timing
+    set slew [dict get $timing slew]
+    lassign [lindex $steps 0] t0 l0
+    set pts [list 0 [expr {$l0 * $vdd}]]
+    set level $l0
+    foreach step [lrange $steps 1 end] {
+        lassign $step t l
+        if {$l == $level} continue
+        lappend pts [format %.6g $t] [expr {$level * $vdd}] \
+            [format %.6g [expr {$t + $slew}]] [expr {$l * $vdd}]
+        set level $l
+    }
+    return "v$name $node 0 PWL([join $pts { }])"
+}
+
+# Deck text for CELL (kit subckt text SUBCKT, its pin order PINS) with
+# clock pin CLK and data pin DATA, output OUT, at corner CORNER.
+proc ::otis::verify::fn::deck {cell subckt pins clk data out corner} {
+    variable timing
+    set vdd [dict get $corner vdd]
+    set edges [edges]
+    set clk_steps [list [list 0 0]]
+    set d_steps [list [list 0 [dict get [lindex $edges 0] d]]]
+    foreach e $edges {
+        lappend clk_steps [list [dict get $e t] [dict get $e clk_after]]
+        lappend d_steps [list [expr {[dict get $e t] - [dict get $timing dshift]}] [dict get $e d]]
+    }
+    set sources [join [list [Pwl [string tolower $clk] $clk $clk_steps $vdd] \
+        [Pwl [string tolower $data] $data $d_steps $vdd]] \n]
+    set tstop [expr {[dict get [lindex $edges end] t] + [dict get $timing after] + 4 * [dict get $timing slew]}]
+    set map [dict create \
+        CELL $cell CORNER [dict get $corner name] CARD [dict get $corner models] \
+        VDD [dict get $corner vdd] TEMP [dict get $corner temp] \
+        CLOAD [format %gf [expr {[dict get $timing cload] * 1e15}]] \
+        SUBCKT $subckt SOURCES $sources NODES [join $pins] \
+        LOADS "cload_[string tolower $out] $out 0 [format %gf [expr {[dict get $timing cload] * 1e15}]]" \
+        OSDI [::otis::kit::osdi] \
+        TSTEP [format %g [dict get $timing tstep]] TSTOP [format %.6g $tstop] \
+        TMAX [format %g [dict get $timing tmax]] \
+        VECTORS "v($clk) v($data) v($out)"]
+    return [list [::otis::decks::render transient.sp $map] $tstop]
+}
+
+# ---------------------------------------------------------------------
+# Waveform
+# ---------------------------------------------------------------------
+
+# Value of column COL at time T in ROWS (sorted by time in column 0),
+# interpolated linearly.
+proc ::otis::verify::fn::At {rows col t} {
+    set lo 0
+    set hi [expr {[llength $rows] - 1}]
+    if {$t <= [lindex $rows 0 0]} {return [lindex $rows 0 $col]}
+    if {$t >= [lindex $rows $hi 0]} {return [lindex $rows $hi $col]}
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $rows $mid 0] <= $t} {set lo $mid} else {set hi $mid}
+    }
+    set t0 [lindex $rows $lo 0]
+    set t1 [lindex $rows $hi 0]
+    set v0 [lindex $rows $lo $col]
+    set v1 [lindex $rows $hi $col]
+    if {$t1 == $t0} {return $v1}
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Logic level of voltage V at supply VDD: 0, 1 or x (undecided).
+proc ::otis::verify::fn::level {v vdd} {
+    variable rail_band
+    set band [expr {$rail_band * $vdd}]
+    if {abs($v) <= $band} {return 0}
+    if {abs($v - $vdd) <= $band} {return 1}
+    return x
+}
+
+# ---------------------------------------------------------------------
+# The judgement (no simulator here: WAVE is a function of time)
+# ---------------------------------------------------------------------
+
+# judge VIEW CLK DATA WAVE VDD
+#   VIEW   the Liberty view (lib_view)
+#   CLK DATA  the cell's clock and data pin names
+#   WAVE   a command prefix: {*}$WAVE T returns the output voltage at T
+#   VDD    the supply
+# Returns the result dict of ::otis::verify::function (without deck
+# facts).
+proc ::otis::verify::fn::judge {view clk data wave vdd} {
+    variable timing
+    lassign [dict get $view vars] iq iqn
+    set state x
+    set samples {}
+    set mismatches 0
+    set undecided 0
+    set compared 0
+    set inactive 0
+    set inactive_changed 0
+    set active 0
+    set first 1
+    foreach e [edges] {
+        set t [dict get $e t]
+        set d [dict get $e d]
+        set cb [dict get $e clk_before]
+        set ca [dict get $e clk_after]
+        # Liberty: is this edge active?
+        set co_b [eval_bool [dict get $view clocked_on] [dict create $clk $cb $data $d $iq $state $iqn [Not $state]]]
+        set co_a [eval_bool [dict get $view clocked_on] [dict create $clk $ca $data $d $iq $state $iqn [Not $state]]]
+        set is_active [expr {$co_b eq "0" && $co_a eq "1"}]
+        if {$co_b eq "x" || $co_a eq "x"} {
+            ::otis::Error FUNCTION 73 "clocked_on '[dict get $view clocked_on]' does not depend on the pins alone"
+        }
+        set state_b $state
+        if {$is_active} {
+            incr active
+            set state [eval_bool [dict get $view next_state] [dict create $clk $cb $data $d $iq $state $iqn [Not $state]]]
+        }
+        set rows {}
+        foreach {when tt clkv st} [list before [expr {$t - [dict get $timing before]}] $cb $state_b \
+                                        after  [expr {$t + [dict get $timing after]}]  $ca $state] {
+            if {$first && $when eq "before"} continue
+            set env [dict create $clk $clkv $data $d $iq $st $iqn [Not $st]]
+            set lib [eval_bool [dict get $view function] $env]
+            set v [{*}$wave $tt]
+            set sim [level $v $vdd]
+            if {$sim eq "x"} {
+                incr undecided
+            }
+            if {$lib ne "x"} {
+                incr compared
+                if {$sim ne $lib} {incr mismatches}
+            }
+            set rec [list [format %.4g $tt] $clkv $d $sim $lib [format %.4f $v]]
+            lappend samples $rec
+            lappend rows $rec
+        }
+        # An edge that the Liberty does not make active must change
+        # nothing in the simulation.
+        if {!$is_active && !$first} {
+            incr inactive
+            lassign $rows b a
+            if {[lindex $b 3] ne [lindex $a 3]} {incr inactive_changed}
+        }
+        set first 0
+    }
+    set ok [expr {$compared > 0 && $mismatches == 0 && $undecided == 0 && $inactive_changed == 0}]
+    return [dict create verdict [expr {$ok ? "pass" : "fail"}] samples $samples \
+        mismatches $mismatches undecided $undecided compared $compared \
+        active_edges $active inactive_edges $inactive inactive_changed $inactive_changed]
+}
+
+# ---------------------------------------------------------------------
+# ::otis::verify::function CELL LIBFILE
+# ---------------------------------------------------------------------
+
+# Returns dict {verdict pass|fail samples {{t clk d qn_sim qn_lib qn_v} ..}
+# mismatches N undecided N compared N active_edges N inactive_edges N
+# inactive_changed N output PIN runs N out PATH}.  qn_sim is the
+# simulated level (0, 1, or x when undecided), qn_lib the Liberty's (x
+# before the Liberty's first active edge, not compared), qn_v the
+# simulated voltage.  runs is the number of ngspice runs made (0 when the
+# same deck's result was in the cache).
+proc ::otis::verify::function {cell libfile} {
+    set corner [::otis::kit::corner]
+    if {![dict exists $::otis::cells $cell]} {
+        ::otis::Error ORDER 70 "cell $cell is not among the confirmed cells: call otis::cells first"
+    }
+    set rec [dict get $::otis::cells $cell]
+    set fn [dict get $rec function]
+    set flavour [expr {[dict exists $rec flavour] ? [dict get $rec flavour] : [::otis::kit::flavour $cell]}]
+    if {![dict exists $fn clock]} {
+        ::otis::Error FUNCTION 72 "$cell has no clock pin in its function record"
+    }
+    set clk [dict get $fn clock]
+
+    # The Liberty's view, checked against the cell's pins.
+    set view [fn::lib_view [::otis::liberty::read $libfile] $cell $libfile]
+    set want_in {}
+    set want_out {}
+    dict for {pin dir} [dict get $fn pins] {
+        if {$dir eq "input"} {lappend want_in $pin} else {lappend want_out $pin}
+    }
+    if {[lsort [dict get $view inputs]] ne [lsort $want_in] || [list [dict get $view output]] ne $want_out} {
+        ::otis::Error LIBERTY 71 "$libfile: cell $cell has inputs '[dict get $view inputs]' and output '[dict get $view output]'; the kit cell has inputs '$want_in' and outputs '$want_out'"
+    }
+    set data [lsearch -all -inline -not -exact $want_in $clk]
+    if {[llength $data] != 1} {
+        ::otis::Error FUNCTION 72 "$cell: inputs other than the clock are '$data'; the function check covers one data pin"
+    }
+    set out [dict get $view output]
+
+    # The kit's netlist, its pin order, the deck.
+    set subckt [::otis::verify::subckt_text $cell $flavour]
+    set first [lindex [split $subckt \n] 0]
+    set pins [lrange [regexp -all -inline {\S+} $first] 2 end]
+    set need [concat $want_in $want_out VDD VSS]
+    if {[lsort $pins] ne [lsort $need]} {
+        ::otis::Error NETLIST 74 "$cell: kit subckt pins '$pins' are not the cell's pins and supplies '$need'"
+    }
+    lassign [fn::deck $cell $subckt $pins $clk $data $out $corner] text tstop
+
+    # One ngspice run (none when the same deck ran before).
+    set before $::otis::decks::runs
+    if {[catch {::otis::decks::run [list $text]} msg opts]} {
+        if {[lindex [dict get $opts -errorcode] 0] eq "OTIS"} {
+            ::otis::Error RUN 76 "function check of $cell: $msg"
+        }
+        return -options $opts $msg
+    }
+    set dir [lindex $msg 0]
+    set runs [expr {$::otis::decks::runs - $before}]
+    set outfile [file join $dir out.txt]
+    set w [::otis::decks::read_wrdata $outfile]
+    set names [lmap n [dict get $w names] {string tolower $n}]
+    set rows [dict get $w rows]
+    set cols {}
+    foreach pin [list $clk $data $out] {
+        set i [lsearch -exact $names "v([string tolower $pin])"]
+        if {$i < 0} {
+            ::otis::Error RUN 75 "$outfile: no column v($pin) (columns: [join $names])"
+        }
+        dict set cols $pin $i
+    }
+    if {[lindex $names 0] ne "time" || [llength $rows] < 2} {
+        ::otis::Error RUN 75 "$outfile: not a transient waveform (columns: [join $names], [llength $rows] rows)"
+    }
+    if {[lindex $rows end 0] < $tstop * (1 - 1e-6)} {
+        ::otis::Error RUN 75 "$outfile: waveform ends at [lindex $rows end 0] s, before the deck's stop time $tstop s"
+    }
+    set vdd [dict get $corner vdd]
+    # The inputs in the waveform must be what the deck drives (a check
+    # that the columns were read as meant).
+    foreach e [fn::edges] {
+        set ta [expr {[dict get $e t] + [dict get $fn::timing after]}]
+        foreach {pin want} [list $clk [dict get $e clk_after] $data [dict get $e d]] {
+            set got [fn::level [fn::At $rows [dict get $cols $pin] $ta] $vdd]
+            if {$got ne $want} {
+                ::otis::Error RUN 75 "$outfile: input $pin is '$got' at $ta s where the deck drives $want"
+            }
+        }
+    }
+    set result [fn::judge $view $clk $data \
+        [list ::otis::verify::fn::At $rows [dict get $cols $out]] $vdd]
+    dict set result output $out
+    dict set result runs $runs
+    dict set result out $outfile
+    ::otis::Msg 79 "$cell against [file tail $libfile] (S4.4): [dict get $result verdict]; [llength [dict get $result samples]] samples of $out, [dict get $result compared] compared, [dict get $result mismatches] mismatched, [dict get $result undecided] undecided; [dict get $result inactive_changed] of [dict get $result inactive_edges] inactive clock edges changed $out"
+    return $result
+}

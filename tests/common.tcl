@@ -1,0 +1,76 @@
+# common.tcl -- sourced by every tests/*.test file.
+#   - finds the package in this checkout
+#   - a tolerance matcher for tcltest (-match tol)
+#   - the constraint knownMiss: a case that fails today, kept and listed
+#     in UNMET.md; it runs only with -constraints knownMiss
+#   - otis_test::copy_project: a copy of the project with a patch applied
+#   - otis_test::pipeline: the S1 session restricted to the built cells,
+#     run once into the tests' run folder (ngspice decks are cached)
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+namespace eval ::otis_test {
+    variable repo [file dirname [file dirname [file normalize [info script]]]]
+    variable tests [file join $repo tests]
+}
+if {[lsearch -exact $::auto_path $::otis_test::repo] < 0} {
+    set ::auto_path [linsert $::auto_path 0 $::otis_test::repo]
+}
+if {![info exists ::env(OTIS_RUN_DIR)]} {
+    set ::env(OTIS_RUN_DIR) [file join $::otis_test::tests run]
+}
+if {![info exists ::env(OTIS_CACHE)]} {
+    set ::env(OTIS_CACHE) [file join $::env(OTIS_RUN_DIR) cache]
+}
+package require otis
+
+testConstraint knownMiss [expr {"knownMiss" in [configure -constraints]}]
+
+# -match tol: expected is {value rel ?abs?}; the result must lie within
+# max(rel*|value|, abs) of value.  Lists compare element by element.
+proc ::otis_test::tolMatch {expected actual} {
+    lassign $expected want rel abs
+    if {$abs eq ""} {set abs 0}
+    if {[llength $want] != [llength $actual]} {return 0}
+    foreach w $want a $actual {
+        if {![string is double -strict $a]} {return 0}
+        if {abs($a - $w) > max($rel * abs($w), $abs)} {return 0}
+    }
+    return 1
+}
+customMatch tol ::otis_test::tolMatch
+
+# Copy the project (without .git and run folders) to a new folder under
+# DIR and apply PATCH (a path) there with patch -p1.  Returns the copy's
+# root.  A patch that does not apply is an error.
+proc ::otis_test::copy_project {dir patch} {
+    variable repo
+    set dest [file join $dir [file rootname [file tail $patch]]]
+    file delete -force $dest
+    file mkdir $dest
+    foreach item [glob -nocomplain -directory $repo -tails * .ci] {
+        if {$item in {tests .git}} continue
+        file copy -force [file join $repo $item] [file join $dest $item]
+    }
+    file mkdir [file join $dest tests]
+    foreach item [glob -nocomplain -directory [file join $repo tests] -tails *] {
+        if {$item eq "run"} continue
+        file copy -force [file join $repo tests $item] [file join $dest tests $item]
+    }
+    exec patch -p1 -d $dest --no-backup-if-mismatch -s -i [file normalize $patch]
+    return $dest
+}
+
+# Run a Tcl script in a fresh tclsh whose package path is ROOT (a copy
+# of the project, or the project).  Returns the last line it prints,
+# which such scripts make a Tcl dict.
+proc ::otis_test::run_in {root script} {
+    set f [file tempfile path otis_script.tcl]
+    puts $f "set ::auto_path \[linsert \$::auto_path 0 [list $root]\]"
+    puts $f $script
+    close $f
+    set out [exec tclsh $path 2>@1]
+    file delete $path
+    return [lindex [split [string trimright $out \n] \n] end]
+}

@@ -1,0 +1,350 @@
+# function.test -- S4.4: the function a Liberty writes for a sequential
+# cell against a transient ngspice run of its kit netlist
+# (::otis::verify::function, otis/verify_function.tcl).
+#
+# ngspice runs: the deck of the real cell is the same in every test that
+# checks a Liberty, so it runs once (then comes from the deck cache);
+# the garbled-netlist test runs it once more, and fails.  The two planted
+# patches (tests/cases/faults/s44_*.patch) each run the S1 session in a
+# copy of the project (its decks come from the same cache).
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval ::otis_test::fn {
+    variable cell DFFHQNx1_ASAP7_75t_R
+    variable dir [file join $::env(OTIS_RUN_DIR) function]
+    variable faults [file join $::otis_test::tests cases faults]
+    # Fake kits (netlists holding kit text) live outside the checkout.
+    variable tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] otis_function_[pid]]
+}
+file delete -force $::otis_test::fn::dir $::otis_test::fn::tmp
+file mkdir $::otis_test::fn::dir $::otis_test::fn::tmp
+
+testConstraint haveWriteLib [llength [info commands ::otis::write_lib]]
+
+# A minimal Liberty holding CELL with the pins of the DFFHQN class and an
+# ff group with CLOCKED and NEXT, QN's function QN.  Returns its path.
+proc ::otis_test::fn::liberty {name clocked next qn {cell ""}} {
+    variable dir
+    if {$cell eq ""} {variable cell}
+    set path [file join $dir $name.lib]
+    set f [open $path w]
+    puts $f [string map [list @CELL@ $cell @CLOCKED@ $clocked @NEXT@ $next @QN@ $qn] {library (otis_function_test) {
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  cell (@CELL@) {
+    ff (IQ,IQN) {
+      clocked_on : "@CLOCKED@";
+      next_state : "@NEXT@";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+    }
+    pin (D) {
+      direction : input;
+    }
+    pin (QN) {
+      direction : output;
+      function : "@QN@";
+    }
+  }
+}}]
+    close $f
+    return $path
+}
+
+# The result without its samples, and the set of simulated levels.
+proc ::otis_test::fn::brief {r} {
+    set out [dict remove $r samples out runs]
+    dict set out levels [lsort -unique [lmap s [dict get $r samples] {lindex $s 3}]]
+    return $out
+}
+
+# A fake kit: the real kit's models (linked, not copied) and a netlist
+# folder holding the files given as {name text ...}.  Returns its root.
+proc ::otis_test::fn::fake_kit {name files} {
+    variable tmp
+    set root [file join $tmp $name]
+    file delete -force $root
+    file mkdir [file join $root netlist]
+    set real [::otis::kit::root]
+    file link -symbolic [file join $root models] [file join $real models]
+    foreach {fname text} $files {
+        set f [open [file join $root netlist $fname] w]
+        puts $f $text
+        close $f
+    }
+    return $root
+}
+
+# Run BODY with OTIS_KIT set to ROOT, restoring it after.
+proc ::otis_test::fn::with_kit {root body} {
+    set saved [array get ::env OTIS_KIT]
+    set ::env(OTIS_KIT) $root
+    try {
+        uplevel 1 $body
+    } finally {
+        unset ::env(OTIS_KIT)
+        array set ::env $saved
+    }
+}
+
+# The raw subckt text of CELL in the kit's R netlist (read where it
+# lies; the fake kits below live in a temporary folder outside the
+# checkout, removed at the end).
+proc ::otis_test::fn::kit_subckt {cell} {
+    set f [open [::otis::kit::netlist R cdl]]
+    set text [read $f]
+    close $f
+    set a [string first ".SUBCKT $cell " $text]
+    set b [string first .ENDS $text $a]
+    if {$a < 0 || $b < 0} {error "subckt $cell not found in the kit"}
+    return [string range $text $a [expr {$b + 4}]]
+}
+
+otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
+otis::cells [list $::otis_test::fn::cell]
+
+# ---------------------------------------------------------------------
+# Liberty boolean expressions and the stimulus (no simulator)
+# ---------------------------------------------------------------------
+
+test function-1.1 {boolean expressions in Liberty syntax} -body {
+    set env {A 1 B 0 C 1 D 0}
+    lmap e {D !D D' A&B A*B {A B} A|B A+B A^C {!(A & B)} {(A+B)*C} {A B' C}
+            {!A | B ^ C} {A & !B | D} 0 1 "!0"} {
+        ::otis::verify::fn::eval_bool $e $env
+    }
+} -result {0 1 1 0 0 0 1 1 0 1 1 1 1 1 0 1 1}
+
+test function-1.2 {an unknown value propagates unless an operand decides} -body {
+    set env {D 1 IQ x IQN x}
+    lmap e {IQ !IQ {D & IQ} {!D & IQ} {D | IQ} {!D | IQ} D} {
+        ::otis::verify::fn::eval_bool $e $env
+    }
+} -result {x x x 0 1 x 1}
+
+test function-1.3 {a bad expression is an OTIS error} -body {
+    lmap e {{D &} {(D} {D)} {Q} {D # D} {}} {
+        catch {::otis::verify::fn::eval_bool $e {D 1}} msg opts
+        dict get $opts -errorcode
+    }
+} -result [lrepeat 6 {OTIS FUNCTION 73}]
+
+test function-1.4 {stimulus: rising and falling edges each see both data values;
+    each falling edge sees the opposite of the value stored at the rising edge before} -body {
+    set rise {}
+    set fall {}
+    set opposite 1
+    set stored ""
+    set last 0
+    set gaps {}
+    foreach e [::otis::verify::fn::edges] {
+        set t [dict get $e t]
+        lappend gaps [expr {$t > $last}]
+        set last $t
+        if {[dict get $e kind] eq "rise"} {
+            lappend rise [dict get $e d]
+            set stored [dict get $e d]
+        } else {
+            lappend fall [dict get $e d]
+            if {[dict get $e d] eq $stored} {set opposite 0}
+        }
+    }
+    list [lsort -unique $rise] [lsort -unique $fall] $opposite [llength $rise] [llength $fall] [lsort -unique $gaps]
+} -result {{0 1} {0 1} 1 7 7 1}
+
+# An ideal positive-edge flop with QN output, as a waveform: QN is !D of
+# the last rising edge at least 30 ps before T; VDD before any edge.
+proc ::otis_test::fn::ideal {vdd t} {
+    set qn $vdd
+    foreach e [::otis::verify::fn::edges] {
+        if {[dict get $e t] + 30e-12 > $t} break
+        if {[dict get $e kind] eq "rise"} {
+            set qn [expr {[dict get $e d] ? 0.0 : $vdd}]
+        }
+    }
+    return $qn
+}
+# The same with the level at one time SPOT replaced by V.
+proc ::otis_test::fn::spoiled {vdd spot v t} {
+    if {abs($t - $spot) < 1e-13} {return $v}
+    return [ideal $vdd $t]
+}
+set ::otis_test::fn::view {kind ff vars {IQ IQN} clocked_on CLK next_state D
+    inputs {CLK D} output QN function IQN}
+
+test function-1.5 {judge: an ideal waveform passes} -body {
+    set r [::otis::verify::fn::judge $::otis_test::fn::view CLK D {::otis_test::fn::ideal 0.7} 0.7]
+    ::otis_test::fn::brief $r
+} -result {verdict pass mismatches 0 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 levels {0 1}}
+
+test function-1.6 {judge: one sample half-way between the rails is undecided, a fail} -body {
+    # The sample 200 ps after the fourth edge.
+    set spot [expr {[dict get [lindex [::otis::verify::fn::edges] 3] t] + 200e-12}]
+    set r [::otis::verify::fn::judge $::otis_test::fn::view CLK D \
+        [list ::otis_test::fn::spoiled 0.7 $spot 0.35] 0.7]
+    ::otis_test::fn::brief $r
+} -result {verdict fail mismatches 1 undecided 1 compared 27 active_edges 7 inactive_edges 7 inactive_changed 1 levels {0 1 x}}
+
+test function-1.7 {judge: 11% of VDD off a rail is undecided; 9% is the rail} -body {
+    lmap v {0.077 0.063 0.623 0.637} {::otis::verify::fn::level $v 0.7}
+} -result {x 0 x 1}
+
+test function-1.8 {judge: a Liberty whose clock never makes an edge active is a fail} -body {
+    set view [dict replace $::otis_test::fn::view clocked_on 0]
+    set r [::otis::verify::fn::judge $view CLK D {::otis_test::fn::ideal 0.7} 0.7]
+    list [dict get $r verdict] [dict get $r compared]
+} -result {fail 0}
+
+# ---------------------------------------------------------------------
+# The real cell (one ngspice run, then the deck cache)
+# ---------------------------------------------------------------------
+
+test function-2.1 {the kit cell agrees with clocked_on CLK, next_state D, QN = IQN} -body {
+    set r [::otis::verify::function $::otis_test::fn::cell \
+        [::otis_test::fn::liberty good CLK D IQN]]
+    list [::otis_test::fn::brief $r] [expr {[dict get $r runs] <= 1}]
+} -result {{verdict pass mismatches 0 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 output QN levels {0 1}} 1}
+
+test function-2.2 {the simulated QN: !D of the last rising edge, at the rails} -body {
+    set r [::otis::verify::function $::otis_test::fn::cell \
+        [::otis_test::fn::liberty good CLK D IQN]]
+    set bad {}
+    foreach s [dict get $r samples] {
+        lassign $s t clk d sim lib v
+        set want [::otis_test::fn::ideal 0.7 $t]
+        if {abs($v - $want) > 0.035} {lappend bad $s}
+    }
+    set bad
+} -result {}
+
+test function-2.3 {QN = !IQ is the same function and passes} -body {
+    set r [::otis::verify::function $::otis_test::fn::cell \
+        [::otis_test::fn::liberty not_iq CLK D !IQ]]
+    dict get $r verdict
+} -result pass
+
+test function-2.4 {clocked_on !CLK fails: mismatches, and rising edges (inactive) change QN} -body {
+    set r [::otis::verify::function $::otis_test::fn::cell \
+        [::otis_test::fn::liberty neg_clk !CLK D IQN]]
+    list [dict get $r verdict] [expr {[dict get $r mismatches] > 0}] \
+        [expr {[dict get $r inactive_changed] > 0}] [dict get $r undecided]
+} -result {fail 1 1 0}
+
+test function-2.5 {next_state !D fails at every sample} -body {
+    set r [::otis::verify::function $::otis_test::fn::cell \
+        [::otis_test::fn::liberty not_d CLK !D IQN]]
+    list [dict get $r verdict] [expr {[dict get $r mismatches] == [dict get $r compared]}] [dict get $r compared]
+} -result {fail 1 27}
+
+test function-2.6 {QN = IQ fails at every sample} -body {
+    set r [::otis::verify::function $::otis_test::fn::cell \
+        [::otis_test::fn::liberty qn_iq CLK D IQ]]
+    list [dict get $r verdict] [expr {[dict get $r mismatches] == [dict get $r compared]}] [dict get $r compared]
+} -result {fail 1 27}
+
+# ---------------------------------------------------------------------
+# Checks that cannot be made are OTIS errors
+# ---------------------------------------------------------------------
+
+test function-3.1 {a Liberty without the cell is an OTIS error} -body {
+    set lib [::otis_test::fn::liberty other CLK D IQN DFFHQNx2_ASAP7_75t_R]
+    catch {::otis::verify::function $::otis_test::fn::cell $lib} msg opts
+    list [dict get $opts -errorcode] [string match *DFFHQNx2* $msg]
+} -result {{OTIS LIBERTY 71} 1}
+
+test function-3.2 {a missing Liberty is an OTIS error} -body {
+    catch {::otis::verify::function $::otis_test::fn::cell \
+        [file join $::otis_test::fn::dir none.lib]} msg opts
+    lindex [dict get $opts -errorcode] 0
+} -result OTIS
+
+test function-3.3 {a cell that otis::cells did not confirm is an OTIS error} -body {
+    catch {::otis::verify::function DFFHQNx3_ASAP7_75t_R \
+        [::otis_test::fn::liberty good CLK D IQN]} msg opts
+    dict get $opts -errorcode
+} -result {OTIS ORDER 70}
+
+test function-3.4 {a missing kit netlist is an OTIS error} -body {
+    set root [::otis_test::fn::fake_kit nonetlist {}]
+    ::otis_test::fn::with_kit $root {
+        catch {::otis::verify::function $::otis_test::fn::cell \
+            [::otis_test::fn::liberty good CLK D IQN]} msg opts
+    }
+    dict get $opts -errorcode
+} -result {OTIS NETLIST 60}
+
+test function-3.5 {a kit netlist whose cell has no .ENDS is an OTIS error} -body {
+    set text [::otis_test::fn::kit_subckt $::otis_test::fn::cell]
+    set text [string range $text 0 [string last .ENDS $text]-1]
+    set root [::otis_test::fn::fake_kit noends [list asap7sc7p5t_28_R.cdl $text]]
+    ::otis_test::fn::with_kit $root {
+        catch {::otis::verify::function $::otis_test::fn::cell \
+            [::otis_test::fn::liberty good CLK D IQN]} msg opts
+    }
+    dict get $opts -errorcode
+} -result {OTIS NETLIST 61}
+
+test function-3.6 {a garbled netlist that makes ngspice fail is an OTIS error} -body {
+    # One device's model name garbled: ngspice finds no such model.
+    set text [::otis_test::fn::kit_subckt $::otis_test::fn::cell]
+    set n [regsub {(\nMM\S+ [^\n]*?)nmos_rvt} $text {\1nmos_garbled} text]
+    set root [::otis_test::fn::fake_kit garbled [list asap7sc7p5t_28_R.cdl $text]]
+    set runs $::otis::decks::runs
+    ::otis_test::fn::with_kit $root {
+        catch {::otis::verify::function $::otis_test::fn::cell \
+            [::otis_test::fn::liberty good CLK D IQN]} msg opts
+    }
+    list $n [dict get $opts -errorcode] [expr {$::otis::decks::runs - $runs}] [string match *ngspice* $msg]
+} -result {1 {OTIS RUN 76} 1 1}
+
+test function-3.7 {a Liberty expression that cannot be read is an OTIS error} -body {
+    catch {::otis::verify::function $::otis_test::fn::cell \
+        [::otis_test::fn::liberty bad_expr CLK {D &} IQN]} msg opts
+    dict get $opts -errorcode
+} -result {OTIS FUNCTION 73}
+
+# ---------------------------------------------------------------------
+# Planted patches: the class table write_lib writes from, changed in a
+# copy of the project; the copy's S1 session writes the Liberty, and the
+# function check of that copy must fail on it.
+# ---------------------------------------------------------------------
+
+proc ::otis_test::fn::patched {patch} {
+    variable dir
+    variable cell
+    set root [::otis_test::copy_project $dir [file join $::otis_test::fn::faults $patch]]
+    set lib [file join $dir [file rootname $patch].lib]
+    return [::otis_test::run_in $root [string map [list @CELL@ $cell @LIB@ $lib] {
+        package require otis
+        otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
+        otis::cells {@CELL@}
+        otis::learn -stacks {1 2 3}
+        otis::predict -states all
+        otis::write_lib {@LIB@}
+        set seq [dict get [::otis::liberty::read {@LIB@}] cells @CELL@ seq]
+        set r [::otis::verify::function @CELL@ {@LIB@}]
+        puts [list clocked_on [dict get $seq clocked_on] next_state [dict get $seq next_state] \
+            verdict [dict get $r verdict] mismatches [dict get $r mismatches] \
+            compared [dict get $r compared] inactive_changed [dict get $r inactive_changed]]
+    }]]
+}
+
+test function-4.1 {planted s44_clocked_on.patch: the copy writes clocked_on !CLK, and the check fails} -constraints haveWriteLib -body {
+    set r [::otis_test::fn::patched s44_clocked_on.patch]
+    list [dict get $r clocked_on] [dict get $r next_state] [dict get $r verdict] \
+        [expr {[dict get $r mismatches] > 0}] [expr {[dict get $r inactive_changed] > 0}]
+} -result {!CLK D fail 1 1}
+
+test function-4.2 {planted s44_next_state.patch: the copy writes next_state !D, and the check fails} -constraints haveWriteLib -body {
+    set r [::otis_test::fn::patched s44_next_state.patch]
+    list [dict get $r clocked_on] [dict get $r next_state] [dict get $r verdict] \
+        [expr {[dict get $r mismatches] == [dict get $r compared]}]
+} -result {CLK !D fail 1}
+
+file delete -force $::otis_test::fn::tmp
+cleanupTests

@@ -1,0 +1,510 @@
+# liberty.test -- otis::write_lib (S2.6), otis::liberty::read and
+# otis::liberty::when_state, on a synthetic prediction with unequal values
+# (no ngspice run).  Run: tclsh tests/liberty.test
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval ::otis_test::lib_t {
+    variable cell DFFHQNx1_ASAP7_75t_R
+    variable dir [file join $::env(OTIS_RUN_DIR) liberty]
+    file delete -force $dir
+    file mkdir $dir
+}
+
+# The corner and cell of the test, and a prediction by hand: every state
+# of CLK D QN with a different power (pW); the mean is none of them.
+proc ::otis_test::lib_t::setup {{vdd 0.7} {temp 25}} {
+    variable cell
+    otis::corner tt -models 7nm_TT.pm -vdd $vdd -temp $temp
+    otis::cells [list $cell]
+    set states {}
+    set i 0
+    foreach clk {1 0} {
+        foreach d {1 0} {
+            foreach qn {1 0} {
+                set p [expr {150.0 + 11.0 * $i + 3.0 * $i * $i + 0.123456}]
+                lappend states [dict create pins [dict create CLK $clk D $d QN $qn] \
+                    power $p vdd [expr {$p - 1.5}] inputs 1.5]
+                incr i
+            }
+        }
+    }
+    set ::otis::predicted [dict create $cell [dict create states $states]]
+    return $states
+}
+
+# Change state IDX of the prediction: KEY (power, pins) to VALUE.
+proc ::otis_test::lib_t::set_state {idx key value} {
+    variable cell
+    set states [dict get $::otis::predicted $cell states]
+    set st [lindex $states $idx]
+    dict set st $key $value
+    lset states $idx $st
+    dict set ::otis::predicted $cell states $states
+}
+
+proc ::otis_test::lib_t::slurp {path} {
+    set f [open $path]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+# Error code of a script, or "ok".
+proc ::otis_test::lib_t::code {script} {
+    if {[catch {uplevel 1 $script} msg opts]} {
+        return [dict get $opts -errorcode]
+    }
+    return ok
+}
+
+# Header values of a Liberty text, read by regexp (independently of
+# otis::liberty): simple unit and nominal attributes, capacitive_load_unit,
+# voltage_map lines, operating_conditions groups, default_operating_conditions.
+proc ::otis_test::lib_t::header_by_regexp {text} {
+    set text [string range $text 0 [string first "cell (" $text]]
+    set h {}
+    foreach a {time_unit voltage_unit current_unit leakage_power_unit
+               pulling_resistance_unit nom_process nom_temperature nom_voltage
+               default_operating_conditions} {
+        if {![regexp "\\n\\s*$a\\s*:\\s*\"?(\[^\";\\n\]+?)\"?\\s*;" $text -> v]} {
+            return -code error "no $a in header"
+        }
+        dict set h $a $v
+    }
+    if {![regexp {\n\s*capacitive_load_unit\s*\(([^)]*)\)} $text -> v]} {
+        return -code error "no capacitive_load_unit"
+    }
+    dict set h capacitive_load_unit [string map {" " ""} $v]
+    set vm {}
+    foreach {all name v} [regexp -all -inline {\n\s*voltage_map\s*\(\s*(\w+)\s*,\s*([^)\s]+)\s*\)} $text] {
+        lappend vm $name $v
+    }
+    dict set h voltage_map $vm
+    set oc {}
+    foreach {all name body} [regexp -all -inline {\n\s*operating_conditions\s*\(\s*(\w+)\s*\)\s*\{([^\}]*)\}} $text] {
+        set attrs {}
+        foreach {a k v} [regexp -all -inline {(\w+)\s*:\s*([^;\s]+)\s*;} $body] {
+            lappend attrs $k $v
+        }
+        lappend oc $name [lsort -stride 2 $attrs]
+    }
+    dict set h operating_conditions $oc
+    return $h
+}
+
+set ::otis_test::lib_t::states [::otis_test::lib_t::setup]
+set ::otis_test::lib_t::file [file join $::otis_test::lib_t::dir otis_tt.lib]
+
+test liberty-1.1 {write_lib returns FILE, writes it, the per-cell file and the Makefile} -body {
+    set lt $::otis_test::lib_t::dir
+    set r [otis::write_lib $::otis_test::lib_t::file]
+    list [expr {$r eq $::otis_test::lib_t::file}] \
+        [file isfile $::otis_test::lib_t::file] \
+        [lsort [glob -tails -directory [file join $lt otis_tt.cells] *]] \
+        [expr {$::otis::written eq [file normalize $::otis_test::lib_t::file]}] \
+        [lsort [glob -tails -directory $lt *]]
+} -result {1 1 {DFFHQNx1_ASAP7_75t_R.lib Makefile} 1 {otis_tt.cells otis_tt.lib}}
+
+test liberty-1.2 {the merged file is the per-cell file's header and cell} -body {
+    set cellfile [file join $::otis_test::lib_t::dir otis_tt.cells DFFHQNx1_ASAP7_75t_R.lib]
+    expr {[::otis_test::lib_t::slurp $cellfile] eq [::otis_test::lib_t::slurp $::otis_test::lib_t::file]}
+} -result 1
+
+test liberty-1.3 {running make again in the cells folder rebuilds the same FILE} -body {
+    set before [::otis_test::lib_t::slurp $::otis_test::lib_t::file]
+    file delete $::otis_test::lib_t::file
+    exec make -s -C [file join $::otis_test::lib_t::dir otis_tt.cells]
+    expr {[::otis_test::lib_t::slurp $::otis_test::lib_t::file] eq $before}
+} -result 1
+
+test liberty-2.1 {read back: one VDD group per state, values and whens as predicted} -body {
+    set d [otis::liberty::read $::otis_test::lib_t::file]
+    set rec [dict get $d cells DFFHQNx1_ASAP7_75t_R]
+    set bad {}
+    set leak [dict get $rec leakage]
+    if {[llength $leak] != [llength $::otis_test::lib_t::states]} {
+        lappend bad "[llength $leak] groups"
+    }
+    foreach st $::otis_test::lib_t::states {
+        set want [dict get $st pins]
+        set hits 0
+        foreach g $leak {
+            if {[otis::liberty::when_state [dict get $g when] {CLK D QN}] eq $want} {
+                incr hits
+                set v [expr {[dict get $g value] * [dict get $d scale_pW]}]
+                if {abs($v - [dict get $st power]) > 1e-8 * [dict get $st power]} {
+                    lappend bad "$want: $v"
+                }
+                if {[dict get $g pg] ne "VDD"} {lappend bad "$want: pg [dict get $g pg]"}
+            }
+        }
+        if {$hits != 1} {lappend bad "$want: $hits groups"}
+    }
+    list [dict get $d library] [dict get $d scale_pW] $bad
+} -result {otis_tt 1.0 {}}
+
+test liberty-2.2 {read back: pins, pg pins, ff group as the class says} -body {
+    set rec [dict get [otis::liberty::read $::otis_test::lib_t::file] cells DFFHQNx1_ASAP7_75t_R]
+    set out {}
+    foreach p {CLK D QN} {
+        set a [dict get $rec pins $p]
+        lappend out $p [dict get $a direction] \
+            [expr {[dict exists $a clock] ? [dict get $a clock] : "-"}] \
+            [expr {[dict exists $a function] ? [dict get $a function] : "-"}] \
+            [dict get $a related_power_pin] [dict get $a related_ground_pin]
+    }
+    list $out [dict get $rec pg_pins] [dict get $rec seq]
+} -result {{CLK input true - VDD VSS D input - - VDD VSS QN output - IQN VDD VSS} {VDD {pg_type primary_power voltage_name VDD} VSS {pg_type primary_ground voltage_name VSS}} {kind ff vars {IQ IQN} clocked_on CLK next_state D}}
+
+test liberty-2.3 {the per-cell file reads back as the same cell} -body {
+    set a [otis::liberty::read $::otis_test::lib_t::file]
+    set b [otis::liberty::read [file join $::otis_test::lib_t::dir otis_tt.cells DFFHQNx1_ASAP7_75t_R.lib]]
+    expr {$a eq $b}
+} -result 1
+
+test liberty-3.1 {cell_leakage_power is the mean of the states written (unequal values)} -body {
+    set rec [dict get [otis::liberty::read $::otis_test::lib_t::file] cells DFFHQNx1_ASAP7_75t_R]
+    set sum 0.0
+    set vals {}
+    foreach st $::otis_test::lib_t::states {
+        set sum [expr {$sum + [dict get $st power]}]
+        lappend vals [dict get $st power]
+    }
+    set mean [expr {$sum / [llength $vals]}]
+    set clp [dict get $rec cell_leakage_power]
+    # Unequal: the mean is none of the values; the written value is the mean.
+    list [llength [lsort -unique -real $vals]] \
+        [expr {[lsearch -real $vals $mean] < 0}] \
+        [expr {abs($clp - $mean) <= 1e-8 * $mean}]
+} -result {8 1 1}
+
+test liberty-4.1 {header values equal the shipped header's (both read by regexp)} -body {
+    set shipped [::otis_test::lib_t::header_by_regexp [::otis_test::lib_t::slurp [otis::kit::shipped_lib R tt]]]
+    set ours [::otis_test::lib_t::header_by_regexp [::otis_test::lib_t::slurp $::otis_test::lib_t::file]]
+    set diff {}
+    dict for {k v} $shipped {
+        if {$v ne [dict get $ours $k]} {lappend diff $k $v [dict get $ours $k]}
+    }
+    list [dict size $shipped] $diff
+} -result {12 {}}
+
+test liberty-4.2 {the reader's header of FILE equals that of the shipped Liberty} -body {
+    set a [otis::liberty::read $::otis_test::lib_t::file]
+    set b [otis::liberty::header [otis::kit::shipped_lib R tt]]
+    set diff {}
+    foreach k {units voltage_map operating_conditions default_operating_conditions scale_pW} {
+        if {[dict get $a header $k] ne [dict get $b $k]} {lappend diff $k}
+    }
+    if {[dict get $a header nom] ne [dict get $b nom]} {lappend diff nom}
+    list [dict get $a library] $diff
+} -result {otis_tt {}}
+
+test liberty-4.3 {every line of the per-cell file is an attribute, a group or a brace} -body {
+    set bad {}
+    set text [::otis_test::lib_t::slurp [file join $::otis_test::lib_t::dir otis_tt.cells DFFHQNx1_ASAP7_75t_R.lib]]
+    regsub -all {/\*.*?\*/} $text {} text
+    foreach line [split $text \n] {
+        set t [string trim $line]
+        if {$t eq "" || $t eq "\}"} continue
+        if {[regexp {^\w+\s*:\s*[^;]+;$} $t]} continue
+        if {[regexp {^\w+\s*\([^()]*\)\s*(;|\{)$} $t]} continue
+        lappend bad $t
+    }
+    set bad
+} -result {}
+
+# ---- failures keep what was written ---------------------------------
+
+proc ::otis_test::lib_t::snapshot {} {
+    variable dir
+    set out {}
+    foreach f [lsort [glob -nocomplain -directory $dir * */*]] {
+        if {[file isfile $f]} {
+            lappend out [file tail $f] [file mtime $f] [slurp $f]
+        } else {
+            lappend out [file tail $f] dir
+        }
+    }
+    return $out
+}
+
+test liberty-5.1 {a corner whose VDD differs from the header fails, old files kept} -body {
+    set before [::otis_test::lib_t::snapshot]
+    ::otis_test::lib_t::setup 0.75 25
+    set c [::otis_test::lib_t::code {otis::write_lib $::otis_test::lib_t::file}]
+    list $c [expr {[::otis_test::lib_t::snapshot] eq $before}]
+} -result {{OTIS CORNER 55} 1}
+
+test liberty-5.2 {a corner whose temperature differs from the header fails, old files kept} -body {
+    set before [::otis_test::lib_t::snapshot]
+    ::otis_test::lib_t::setup 0.7 100
+    set c [::otis_test::lib_t::code {otis::write_lib $::otis_test::lib_t::file}]
+    list $c [expr {[::otis_test::lib_t::snapshot] eq $before}]
+} -result {{OTIS CORNER 55} 1}
+
+test liberty-5.3 {make missing: write_lib fails, old FILE and cells kept, nothing staged left} -setup {
+    set path $::env(PATH)
+    ::otis_test::lib_t::setup
+    # Change one value so that a successful write would change the files.
+    ::otis_test::lib_t::set_state 0 power 999.0
+} -body {
+    set before [::otis_test::lib_t::snapshot]
+    set ::env(PATH) [file join $::otis_test::lib_t::dir no_bin]
+    set c [::otis_test::lib_t::code {otis::write_lib $::otis_test::lib_t::file}]
+    set ::env(PATH) $path
+    list $c [expr {[::otis_test::lib_t::snapshot] eq $before}]
+} -cleanup {
+    set ::env(PATH) $path
+} -result {{OTIS TOOL 58} 1}
+
+test liberty-5.4 {a state with a non-numeric power fails before anything is written} -setup {
+    ::otis_test::lib_t::setup
+    ::otis_test::lib_t::set_state 3 power nan
+} -body {
+    set before [::otis_test::lib_t::snapshot]
+    set c [::otis_test::lib_t::code {otis::write_lib $::otis_test::lib_t::file}]
+    list $c [expr {[::otis_test::lib_t::snapshot] eq $before}]
+} -result {{OTIS VALUE 57} 1}
+
+test liberty-5.5 {a state missing a state pin fails} -setup {
+    ::otis_test::lib_t::setup
+    ::otis_test::lib_t::set_state 2 pins {CLK 1 D 0}
+} -body {
+    ::otis_test::lib_t::code {otis::write_lib $::otis_test::lib_t::file}
+} -result {OTIS VALUE 57}
+
+test liberty-5.6 {nothing predicted is an error} -setup {
+    ::otis_test::lib_t::setup
+    set ::otis::predicted {}
+} -body {
+    ::otis_test::lib_t::code {otis::write_lib $::otis_test::lib_t::file}
+} -result {OTIS ORDER 56}
+
+test liberty-5.7 {after the failures a good write replaces the files} -setup {
+    ::otis_test::lib_t::setup
+    ::otis_test::lib_t::set_state 0 power 321.5
+} -body {
+    otis::write_lib $::otis_test::lib_t::file
+    set rec [dict get [otis::liberty::read $::otis_test::lib_t::file] cells DFFHQNx1_ASAP7_75t_R]
+    list [dict get [lindex [dict get $rec leakage] 0] value] \
+        [lsort [glob -tails -directory $::otis_test::lib_t::dir *]]
+} -result {321.5 {otis_tt.cells otis_tt.lib}}
+
+# ---- units: a made-up shipped header in nW, and one in an unknown unit
+
+proc ::otis_test::lib_t::fake_flow {unit} {
+    variable dir
+    set flow [file join $dir flow_$unit]
+    set nldm [file join $flow platforms asap7 lib NLDM]
+    file mkdir $nldm
+    set f [open [file join $nldm asap7sc7p5t_SEQ_RVT_TT_nldm_000000.lib] w]
+    puts $f "/* A made-up header for the unit test; not a kit file. */
+library (made_up_header) \{
+  capacitive_load_unit (1,ff);
+  current_unit : \"1mA\";
+  leakage_power_unit : \"$unit\";
+  pulling_resistance_unit : \"1kohm\";
+  time_unit : \"1ps\";
+  voltage_unit : \"1V\";
+  voltage_map (VDD, 0.7);
+  voltage_map (VSS, 0);
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 0.7;
+  operating_conditions (MADE_UP) \{
+    process : 1;
+    temperature : 25;
+    voltage : 0.7;
+  \}
+  default_operating_conditions : MADE_UP;
+  cell (X) \{
+  \}
+\}"
+    close $f
+    return $flow
+}
+
+test liberty-6.1 {values are written in the header's unit (1nW): pW / 1000} -setup {
+    set flow $::env(FLOW_HOME)
+    set ::env(FLOW_HOME) [::otis_test::lib_t::fake_flow 1nW]
+    ::otis_test::lib_t::setup
+} -body {
+    set out [file join $::otis_test::lib_t::dir nw otis_tt.lib]
+    file mkdir [file dirname $out]
+    otis::write_lib $out
+    set d [otis::liberty::read $out]
+    set rec [dict get $d cells DFFHQNx1_ASAP7_75t_R]
+    set p0 [dict get [lindex $::otis_test::lib_t::states 0] power]
+    list [dict get $d units leakage_power_unit] [dict get $d scale_pW] \
+        [expr {abs([dict get [lindex [dict get $rec leakage] 0] value] - $p0 / 1000.0) < 1e-9 * $p0}] \
+        [expr {abs([dict get $rec cell_leakage_power] * 1000.0 - (150.123456 + 11 * 3.5 + 3 * 17.5)) < 1e-6}]
+} -cleanup {
+    set ::env(FLOW_HOME) $flow
+} -result {1nW 1000.0 1 1}
+
+test liberty-6.2 {an unknown leakage_power_unit is an error, old files kept} -setup {
+    set flow $::env(FLOW_HOME)
+    set ::env(FLOW_HOME) [::otis_test::lib_t::fake_flow 1kW]
+    ::otis_test::lib_t::setup
+} -body {
+    set before [::otis_test::lib_t::snapshot]
+    set c [::otis_test::lib_t::code {otis::write_lib $::otis_test::lib_t::file}]
+    list $c [expr {[::otis_test::lib_t::snapshot] eq $before}]
+} -cleanup {
+    set ::env(FLOW_HOME) $flow
+} -result {{OTIS LIBERTY 45} 1}
+
+test liberty-6.3 {scale_pW of unit strings} -body {
+    set out {}
+    foreach u {1pW 1nW 10fW 100uW 1mW 1W} {
+        lappend out [otis::liberty::scale_pW $u]
+    }
+    foreach u {{1 pW} 1pw 2pW 1kW pW ""} {
+        lappend out [::otis_test::lib_t::code [list otis::liberty::scale_pW $u]]
+    }
+    set out
+} -result {1.0 1000.0 0.01 100000000.0 1000000000.0 1000000000000.0 {OTIS LIBERTY 45} {OTIS LIBERTY 45} {OTIS LIBERTY 45} {OTIS LIBERTY 45} {OTIS LIBERTY 45} {OTIS LIBERTY 45}}
+
+# ---- the reader --------------------------------------------------------
+
+test liberty-7.1 {the shipped SEQ Liberty: DFFHQNx1 leakage groups as in the file (regexp)} -body {
+    set path [otis::kit::shipped_lib R tt]
+    set d [otis::liberty::read $path]
+    set rec [dict get $d cells DFFHQNx1_ASAP7_75t_R]
+    # The same groups read by regexp from the cell's text.
+    set text [::otis_test::lib_t::slurp $path]
+    set a [string first "cell (DFFHQNx1_ASAP7_75t_R)" $text]
+    set b [string first "\n    pin (" $text $a]
+    set want {}
+    foreach body [regexp -all -inline {leakage_power \(\) \{[^\}]*\}} [string range $text $a $b]] {
+        regexp {value : ([^;]+);} $body -> v
+        set w ""
+        regexp {when : "([^"]*)";} $body -> w
+        regexp {related_pg_pin : (\w+);} $body -> pg
+        lappend want [dict create when $w value $v pg $pg]
+    }
+    list [llength $want] [expr {[dict get $rec leakage] eq $want}] \
+        [dict get $rec seq] [dict get $rec pins QN function] [dict size [dict get $d cells]]
+} -result {18 1 {kind ff vars {IQN IQNN} clocked_on CLK next_state !D power_down_function {(!VDD) + (VSS)}} IQN 33}
+
+proc ::otis_test::lib_t::write_text {name text} {
+    variable dir
+    set p [file join $dir $name]
+    set f [open $p w]
+    puts -nonewline $f $text
+    close $f
+    return $p
+}
+
+test liberty-7.2 {reader: a missing file is an OTIS error} -body {
+    ::otis_test::lib_t::code {otis::liberty::read [file join $::otis_test::lib_t::dir no_such.lib]}
+} -result {OTIS LIBERTY 40}
+
+test liberty-7.3 {reader: an unclosed group is an OTIS error} -body {
+    set t [::otis_test::lib_t::slurp $::otis_test::lib_t::file]
+    set p [::otis_test::lib_t::write_text unclosed.lib [string range $t 0 [string last "\}" $t]-1]]
+    ::otis_test::lib_t::code {otis::liberty::read $p}
+} -result {OTIS LIBERTY 41}
+
+test liberty-7.4 {reader: an extra closing brace is an OTIS error} -body {
+    set p [::otis_test::lib_t::write_text extra.lib "[::otis_test::lib_t::slurp $::otis_test::lib_t::file]\}\n"]
+    ::otis_test::lib_t::code {otis::liberty::read $p}
+} -result {OTIS LIBERTY 42}
+
+test liberty-7.5 {reader: a line it cannot read in a leakage group is an OTIS error} -body {
+    set t [::otis_test::lib_t::slurp $::otis_test::lib_t::file]
+    set t [regsub {when : "} $t {when "}]
+    set p [::otis_test::lib_t::write_text badline.lib $t]
+    ::otis_test::lib_t::code {otis::liberty::read $p}
+} -result {OTIS LIBERTY 44}
+
+test liberty-7.6 {reader: a leakage group without value is an OTIS error} -body {
+    set t [::otis_test::lib_t::slurp $::otis_test::lib_t::file]
+    set t [regsub {\n\s*value : [^;]+;} $t {}]
+    set p [::otis_test::lib_t::write_text novalue.lib $t]
+    ::otis_test::lib_t::code {otis::liberty::read $p}
+} -result {OTIS LIBERTY 47}
+
+test liberty-7.7 {reader: an unclosed comment is an OTIS error} -body {
+    set p [::otis_test::lib_t::write_text comment.lib "/* open\nlibrary (x) \{\n\}\n"]
+    ::otis_test::lib_t::code {otis::liberty::read $p}
+} -result {OTIS LIBERTY 41}
+
+test liberty-7.8 {reader: an attribute given twice in a leakage group is an OTIS error} -body {
+    set t [::otis_test::lib_t::slurp $::otis_test::lib_t::file]
+    set t [regsub {(\n\s*)(value : [^;]+;)} $t {\1\2\1\2}]
+    set p [::otis_test::lib_t::write_text twice.lib $t]
+    ::otis_test::lib_t::code {otis::liberty::read $p}
+} -result {OTIS LIBERTY 44}
+
+test liberty-7.9 {reader: the shipped SEQ Liberty of each flavour at tt reads whole} -body {
+    set out {}
+    foreach f {R L SL} {
+        set d [otis::liberty::read [otis::kit::shipped_lib $f tt]]
+        set n 0
+        dict for {c rec} [dict get $d cells] {
+            foreach g [dict get $rec leakage] {
+                if {[dict get $g pg] eq "VDD" && [dict get $g when] ne ""} {incr n}
+            }
+        }
+        lappend out $f [dict get $d scale_pW] [expr {[dict size [dict get $d cells]] > 0}] [expr {$n > 0}]
+    }
+    set out
+} -result {R 1.0 1 1 L 1.0 1 1 SL 1.0 1 1}
+
+# ---- when strings ------------------------------------------------------
+
+test liberty-8.1 {when_state: accepted spellings} -body {
+    set out {}
+    foreach w {
+        {(CLK * D * !QN)}
+        {CLK&!D&QN}
+        {CLK !D QN}
+        {!CLK*D * !QN}
+        {((CLK & D & QN))}
+        {  QN & ! D & CLK  }
+        {!CLK !D !QN}
+    } {
+        lappend out [otis::liberty::when_state $w {CLK D QN}]
+    }
+    set out
+} -result {{CLK 1 D 1 QN 0} {CLK 1 D 0 QN 1} {CLK 1 D 0 QN 1} {CLK 0 D 1 QN 0} {CLK 1 D 1 QN 1} {CLK 1 D 0 QN 1} {CLK 0 D 0 QN 0}}
+
+test liberty-8.2 {when_state: garbled and partial strings are OTIS errors} -body {
+    set out {}
+    foreach w {
+        {CLK * D}
+        {CLK * D * QN * X}
+        {CLK * D * !D * QN}
+        {CLK | D | QN}
+        {CLK + D * QN}
+        {CLK * (D * QN)}
+        {(CLK * D * QN}
+        {CLK * * D * QN}
+        {CLK * D * QN *}
+        {* CLK * D * QN}
+        {!!CLK D QN}
+        {CLK' D QN}
+        {CLK!D QN}
+        {1 * CLK * D * QN}
+        {}
+        {()}
+    } {
+        lappend out [lindex [::otis_test::lib_t::code [list otis::liberty::when_state $w {CLK D QN}]] 2]
+    }
+    set out
+} -result {53 51 52 50 50 50 50 50 50 50 50 50 50 50 49 49}
+
+test liberty-8.3 {when_state reads every when OTIS wrote back to its state} -body {
+    set bad {}
+    foreach st $::otis_test::lib_t::states {
+        set w [otis::liberty::when_of {CLK D QN} [dict get $st pins]]
+        if {[otis::liberty::when_state $w {CLK D QN}] ne [dict get $st pins]} {
+            lappend bad $w
+        }
+    }
+    set bad
+} -result {}
+
+cleanupTests
