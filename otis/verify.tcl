@@ -160,3 +160,218 @@ proc ::otis::verify::direct_all {} {
     }
     return $out
 }
+
+# A state's key: "CLK=1 D=0 QN=1".
+proc ::otis::verify::key {state} {
+    return [join [lmap {p v} $state {string cat $p = $v}] " "]
+}
+
+# Entries of a Liberty file for the chosen cells: a list of dicts
+# {cell when state value} (value in pW), one per leakage_power group
+# related to VDD, in file order.  A cell missing from the file, or with no
+# such group, is an error.
+proc ::otis::verify::entries {lib cells} {
+    set L [::otis::liberty::read $lib]
+    set scale [dict get $L scale_pW]
+    set out {}
+    foreach cell $cells {
+        if {![dict exists $L cells $cell]} {
+            ::otis::Error GATE 64 "$lib has no cell $cell"
+        }
+        set pins [dict get $::otis::cells $cell function states]
+        set n 0
+        foreach g [dict get $L cells $cell leakage] {
+            if {[dict get $g pg] ne "VDD"} continue
+            set state [::otis::liberty::when_state [dict get $g when] $pins]
+            lappend out [dict create cell $cell when [dict get $g when] state $state \
+                value [expr {[dict get $g value] * $scale}]]
+            incr n
+        }
+        if {$n == 0} {
+            ::otis::Error GATE 65 "$lib: cell $cell has no leakage_power group related to VDD"
+        }
+    }
+    return $out
+}
+
+# S4.1 verdict.  ENTRIES as from `entries` (the values read back from the
+# written Liberty); DIRECT a dict cell -> state key -> direct power (pW).
+# Each entry is compared with the direct value of the state its when
+# names; the limit of a point is max(rel x |direct|, abs).  Every direct
+# state must be covered by an entry.  Returns dict:
+#   verdict pass|fail  points {{cell key when surrogate direct err_pW rel limit ok} ...}
+#   worst {value index} (the relative error of greatest magnitude)
+#   missing {cell key ...}  misses N
+proc ::otis::verify::s41 {entries direct} {
+    variable limits
+    set rel [dict get $limits s41_rel]
+    set abs [dict get $limits s41_abs_pW]
+    if {[llength $entries] == 0} {
+        ::otis::Error GATE 66 "S4.1: no values to judge"
+    }
+    set points {}
+    set errs {}
+    set misses 0
+    set covered [dict create]
+    foreach e $entries {
+        set cell [dict get $e cell]
+        set k [key [dict get $e state]]
+        if {![dict exists $direct $cell $k]} {
+            ::otis::Error GATE 67 "S4.1: no direct value for $cell ($k)"
+        }
+        set d [dict get $direct $cell $k]
+        set s [dict get $e value]
+        foreach x [list $s $d] {
+            if {![::otis::stats::Finite $x]} {
+                ::otis::Error GATE 68 "S4.1: value '$x' for $cell ($k) is not a number"
+            }
+        }
+        set err [expr {$s - $d}]
+        set limit [expr {max($rel * abs($d), $abs)}]
+        set ok [expr {abs($err) <= $limit}]
+        if {!$ok} {incr misses}
+        set r [::otis::stats::relerr $s $d]
+        lappend errs $r
+        lappend points [dict create cell $cell key $k when [dict get $e when] \
+            surrogate $s direct $d err_pW $err rel $r limit $limit ok $ok]
+        dict set covered $cell $k 1
+    }
+    set missing {}
+    dict for {cell states} $direct {
+        dict for {k v} $states {
+            if {![dict exists $covered $cell $k]} {
+                lappend missing $cell $k
+            }
+        }
+    }
+    set verdict [expr {$misses == 0 && [llength $missing] == 0 ? "pass" : "fail"}]
+    return [dict create verdict $verdict points $points worst [::otis::stats::worst $errs] \
+        missing $missing misses $misses]
+}
+
+# Shipped values for the same when strings: a list of dicts
+# {flavour cell key ours kit} pairing each entry with the shipped value of
+# its state (related to VDD).  A state without a shipped value is an
+# error.
+proc ::otis::verify::kit_pairs {entries corner} {
+    set out {}
+    set libs [dict create]
+    foreach e $entries {
+        set cell [dict get $e cell]
+        set fl [dict get $::otis::cells $cell flavour]
+        if {![dict exists $libs $fl]} {
+            dict set libs $fl [::otis::liberty::read [::otis::kit::shipped_lib $fl $corner]]
+        }
+        set L [dict get $libs $fl]
+        if {![dict exists $L cells $cell]} {
+            ::otis::Error GATE 69 "the shipped $fl Liberty has no cell $cell"
+        }
+        set pins [dict get $::otis::cells $cell function states]
+        set kit ""
+        foreach g [dict get $L cells $cell leakage] {
+            if {[dict get $g pg] ne "VDD"} continue
+            if {[dict get $g when] eq ""} continue
+            if {[key [::otis::liberty::when_state [dict get $g when] $pins]] eq [key [dict get $e state]]} {
+                set kit [expr {[dict get $g value] * [dict get $L scale_pW]}]
+            }
+        }
+        if {$kit eq ""} {
+            ::otis::Error GATE 69 "the shipped Liberty has no value for $cell ([key [dict get $e state]])"
+        }
+        lappend out [dict create flavour $fl cell $cell key [key [dict get $e state]] \
+            ours [dict get $e value] kit $kit]
+    }
+    return $out
+}
+
+# S4.2 verdict on PAIRS (from kit_pairs): the median |error| of each
+# flavour and over all must be at most the limit.  Returns dict
+#   verdict  medians {R m ... all m}  histograms {R text ... all text}
+proc ::otis::verify::s42 {pairs} {
+    variable limits
+    set lim [dict get $limits s42_median]
+    if {[llength $pairs] == 0} {
+        ::otis::Error GATE 66 "S4.2: no values to judge"
+    }
+    set by [dict create]
+    foreach p $pairs {
+        set e [::otis::stats::relerr [dict get $p ours] [dict get $p kit]]
+        dict lappend by [dict get $p flavour] $e
+        dict lappend by all $e
+    }
+    set medians [dict create]
+    set hists [dict create]
+    set verdict pass
+    set edges {-1.0 -0.6 -0.4 -0.2 -0.1 0 0.1 0.2 0.4 0.6 1.0}
+    dict for {fl errs} $by {
+        set m [::otis::stats::median [lmap x $errs {expr {abs($x)}}]]
+        dict set medians $fl $m
+        dict set hists $fl [::otis::stats::histogram $errs $edges]
+        if {$m > $lim} {set verdict fail}
+    }
+    return [dict create verdict $verdict medians $medians histograms $hists errors $by]
+}
+
+otis::Declare verify {
+    synopsis {otis::verify ?-lib FILE? ?-unseen N?}
+    args {}
+    options {
+        {-lib value {} "the Liberty to judge; the last one write_lib wrote when empty"}
+        {-unseen value {} "a seeded sample of N (cell, state, corner) points: not built yet (UNMET.md)"}
+    }
+    help {Runs a direct ngspice .op of each full cell netlist for every state of
+each chosen cell at the set corner (CI's fixed list), reads the written
+Liberty back, prints each point (surrogate, direct, error) with the
+power's two parts (VDD's and the inputs held high), the worst error and
+the S4.1 verdict; then the S4.2 comparison with the kit's shipped values
+for the same when strings (median |error| per flavour and over all, with
+a histogram).  Returns a dict with both verdicts.}
+} {
+    if {$unseen ne ""} {
+        ::otis::Error NOTBUILT 70 "otis::verify -unseen is not built yet (UNMET.md); otis::verify without it runs every state"
+    }
+    set corner [::otis::kit::corner]
+    if {$lib eq ""} {set lib $::otis::written}
+    if {$lib eq ""} {
+        ::otis::Error ORDER 71 "no Liberty to judge: call otis::write_lib first or give -lib"
+    }
+    set cells [dict keys $::otis::cells]
+    set entries [::otis::verify::entries $lib $cells]
+    set runs [::otis::verify::direct_all]
+    set direct [dict create]
+    set parts [dict create]
+    set resolution 0.0
+    dict for {cell items} $runs {
+        foreach item $items {
+            lassign $item state r
+            set k [::otis::verify::key $state]
+            dict set direct $cell $k [dict get $r power]
+            dict set parts $cell $k $r
+            set resolution [expr {max($resolution, abs([dict get $r vdd_side_power] - [dict get $r power]))}]
+        }
+    }
+    set v41 [::otis::verify::s41 $entries $direct]
+    set lines {}
+    lappend lines [format "%-22s %-18s %12s %12s %10s %9s %8s %s" cell state surrogate_pW direct_pW direct_VDD direct_in err limit]
+    foreach p [dict get $v41 points] {
+        set r [dict get $parts [dict get $p cell] [dict get $p key]]
+        lappend lines [format "%-22s %-18s %12.3f %12.3f %10.3f %9.3f %+7.2f%% %s" \
+            [dict get $p cell] [dict get $p when] [dict get $p surrogate] [dict get $p direct] \
+            [dict get $r vdd] [dict get $r inputs] [expr {100 * [dict get $p rel]}] \
+            [expr {[dict get $p ok] ? "ok" : "MISS"}]]
+    }
+    set w [dict get $v41 worst]
+    lappend lines [format "S4.1 worst error %+.2f%% (limit max(%g%%, %g pW) a point); %d miss(es); missing states: %s; verdict: %s" \
+        [expr {100 * [dict get $w value]}] [expr {100 * [dict get $::otis::verify::limits s41_rel]}] \
+        [dict get $::otis::verify::limits s41_abs_pW] [dict get $v41 misses] \
+        [expr {[llength [dict get $v41 missing]] ? [dict get $v41 missing] : "none"}] [dict get $v41 verdict]]
+    lappend lines [format "direct read-out: the power read at the VDD side differs from the 0 V side by at most %.3f pW" $resolution]
+    set v42 [::otis::verify::s42 [::otis::verify::kit_pairs $entries [dict get $corner name]]]
+    dict for {fl m} [dict get $v42 medians] {
+        lappend lines [format "S4.2 %s: median |error| against the shipped values %.1f%% (limit %g%%)" $fl [expr {100 * $m}] [expr {100 * [dict get $::otis::verify::limits s42_median]}]]
+        lappend lines [dict get $v42 histograms $fl]
+    }
+    lappend lines "S4.2 verdict: [dict get $v42 verdict]"
+    puts [join $lines \n]
+    return [dict create s41 $v41 s42 $v42 direct $runs resolution_pW $resolution]
+}

@@ -70,7 +70,31 @@ proc ::otis_test::run_in {root script} {
     puts $f "set ::auto_path \[linsert \$::auto_path 0 [list $root]\]"
     puts $f $script
     close $f
-    set out [exec tclsh $path 2>@1]
+    # The child finds the package only through ROOT: TCLLIBPATH is cleared.
+    set out [exec env -u TCLLIBPATH tclsh $path 2>@1]
     file delete $path
     return [lindex [split [string trimright $out \n] \n] end]
+}
+
+# The S1 session restricted to the built cells, at tt, into the tests'
+# run folder; run once per test file (the deck cache makes a second run
+# make no ngspice run).  Returns dict {lib learn verify}.
+proc ::otis_test::pipeline {} {
+    variable pipeline
+    if {[info exists pipeline]} {return $pipeline}
+    set dir $::env(OTIS_RUN_DIR)
+    file mkdir $dir
+    otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
+    otis::cells {DFFHQNx1_ASAP7_75t_R}
+    set learn [otis::learn -stacks {1 2 3}]
+    otis::predict -states all
+    set lib [otis::write_lib [file join $dir otis_tt.lib]]
+    set verify [otis::verify -lib $lib]
+    set pipeline [dict create lib $lib learn $learn verify $verify]
+    return $pipeline
+}
+
+# The Liberty the pipeline wrote (with its .cells folder beside it).
+proc ::otis_test::lib {} {
+    return [dict get [pipeline] lib]
 }

@@ -18,44 +18,15 @@ namespace eval ::otis_test::s43 {
     variable design [file join $::otis_test::tests cases design]
     variable limit [dict get $::otis::verify::limits s43_rel]
     variable cell DFFHQNx1_ASAP7_75t_R
-    variable synthetic 0
     variable cache [dict create]
     file delete -force $tmp
     file mkdir $tmp
 }
 
-# The Liberty under test comes from ::otis_test::lib (tests/common.tcl,
-# the pipeline's otis_tt.lib).  Only while that proc does not exist, a
-# SYNTHETIC FALLBACK builds one with write_lib from made-up, unequal
-# values; its results say nothing about OTIS's predictions.
-if {[info commands ::otis_test::lib] eq ""} {
-    set ::otis_test::s43::synthetic 1
-    proc ::otis_test::lib {} {
-        set out [file join $::otis_test::s43::tmp synthetic_fallback otis_tt.lib]
-        if {[file isfile $out]} {return $out}
-        otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
-        otis::cells [list $::otis_test::s43::cell]
-        set states {}
-        set i 0
-        foreach clk {1 0} {
-            foreach d {1 0} {
-                foreach qn {1 0} {
-                    # Made-up values: unequal, with a strong D/QN dependence.
-                    set p [expr {150.0 + 45.0 * $d * (1 - $qn)
-                                 + 30.0 * (1 - $clk) * (1 - $d) * $qn
-                                 + 20.0 * $clk * $d * $qn + 2.5 * $i}]
-                    lappend states [dict create pins [dict create CLK $clk D $d QN $qn] \
-                        power $p vdd $p inputs 0.0]
-                    incr i
-                }
-            }
-        }
-        set ::otis::predicted [dict create $::otis_test::s43::cell [dict create states $states]]
-        file mkdir [file dirname $out]
-        otis::write_lib $out
-        return $out
-    }
-}
+# The Liberty under test is always the pipeline's otis_tt.lib
+# (::otis_test::lib in tests/common.tcl, with its .cells folder beside
+# it): OTIS's own predictions.  Made-up values appear only in the planted
+# cases that must fail (tests/cases/design/garbled_when.cell).
 
 # ---------------------------------------------------------------------
 # Helpers
@@ -488,30 +459,126 @@ proc ::otis_test::s43::plant_value {lib when factor tag} {
     return $out
 }
 
-# The state and setting where one state's value weighs most in the
-# reported leakage: max over settings and whens of P(when) x value / L.
-proc ::otis_test::s43::most_sensitive {reflib netlist} {
+# Weights of the states of CELL in the leakage computed here for one flop
+# of NETLIST under each setting: dict setting -> when -> P(when) x value
+# / leakage (every VDD group with a when, zero weights included).
+proc ::otis_test::s43::weights {reflib netlist} {
     variable settings
     variable cell
     variable design
     set ref [otis::liberty::read $reflib]
     set rec [dict get $ref cells $cell]
     set clkduty [clock_duty [file join $design flops.sdc]]
-    set conns {}
+    set conns ""
     foreach inst [instances $netlist] {
         if {[lindex $inst 0] eq $cell} {set conns [lindex $inst 2]; break}
     }
-    set best {0 {} {}}
+    if {$conns eq ""} {error "no $cell in $netlist"}
+    set out [dict create]
     foreach s $settings {
         set prob [pin_probs $rec $conns $s $clkduty]
         set total [leakage $ref $rec $prob]
         foreach g [dict get $rec leakage] {
             if {[dict get $g when] eq "" || [dict get $g pg] ne "VDD"} continue
-            set w [expr {[p_when [dict get $g when] $prob] * [dict get $g value] * [dict get $ref scale_pW] / $total}]
-            if {$w > [lindex $best 0]} {set best [list $w [dict get $g when] [lindex $s 0]]}
+            dict set out [lindex $s 0] [dict get $g when] \
+                [expr {[p_when [dict get $g when] $prob] * [dict get $g value] * [dict get $ref scale_pW] / $total}]
         }
     }
+    return $out
+}
+
+# The D duty setting and state to plant: over the settings of kind d,
+# the state with the largest weight.  Returns {weight when setting}.
+proc ::otis_test::s43::pick {weights} {
+    variable settings
+    set best {0 {} {}}
+    foreach s $settings {
+        lassign $s name kind
+        if {$kind ne "d"} continue
+        dict for {when w} [dict get $weights $name] {
+            if {$w > [lindex $best 0]} {set best [list $w $when $name]}
+        }
+    }
+    if {[lindex $best 1] eq ""} {error "no state weighs anything under a D duty setting"}
     return $best
+}
+
+# A planted single-state case: the picked state's value changed so that
+# the flop's leakage under the picked setting moves by TARGET (a signed
+# fraction), i.e. the value times 1 + TARGET / weight.  Runs the power
+# check of the planted Liberty against the sum computed from the real
+# one.  Returns a dict:
+#   verdict   pass or fail, of the power check
+#   when setting weight factor   what was planted
+#   elsewhere the state's largest weight under any other setting
+#   changed   {when ratio ...}: every group whose value differs in the
+#             planted Liberty, with planted / real (whens, pg pins and
+#             order must be the same)
+#   shifts    the measured (sta - computed) / computed of each flop under
+#             the picked setting
+#   off       rows whose measured shift is not the planned one,
+#             (factor - 1) x the state's weight under that row's setting,
+#             within 1e-5 (0.001 %)
+#   worst     the setting of the check's worst row
+proc ::otis_test::s43::plant_case {target tag} {
+    variable cell
+    set lib [lib]
+    set netlist [netlist]
+    set W [weights $lib $netlist]
+    lassign [pick $W] w when setting
+    set factor [expr {1.0 + $target / $w}]
+    set elsewhere 0.0
+    dict for {s ws} $W {
+        if {$s ne $setting && [dict get $ws $when] > $elsewhere} {
+            set elsewhere [dict get $ws $when]
+        }
+    }
+    set planted [plant_value $lib $when $factor $tag]
+    set a [dict get [otis::liberty::read $lib] cells $cell leakage]
+    set b [dict get [otis::liberty::read $planted] cells $cell leakage]
+    set changed {}
+    if {[llength $a] != [llength $b]} {
+        lappend changed "group count [llength $a] -> [llength $b]" {}
+    }
+    foreach ga $a gb $b {
+        if {[dict remove $ga value] ne [dict remove $gb value]} {
+            lappend changed "group $ga -> $gb" {}
+        } elseif {[dict get $ga value] != [dict get $gb value]} {
+            lappend changed [dict get $gb when] [expr {double([dict get $gb value]) / [dict get $ga value]}]
+        }
+    }
+    set c [power_check $planted $lib $netlist [corner_of $lib]]
+    show "planted [format %+.3f%% [expr {100 * $target}]] on $when under $setting (weight [format %.4f $w], largest elsewhere [format %.4f $elsewhere], value x [format %.6f $factor])" $c
+    set shifts {}
+    set off {}
+    foreach row [dict get $c rows] {
+        lassign $row s inst st calc
+        set got [expr {($st - $calc) / $calc}]
+        set want [expr {($factor - 1.0) * [dict get $W $s $when]}]
+        if {abs($got - $want) > 1e-5} {
+            lappend off [list $s $inst $got $want]
+        }
+        if {$s eq $setting} {lappend shifts $got}
+    }
+    return [dict create verdict [verdict $c] when $when setting $setting weight $w \
+        factor $factor elsewhere $elsewhere changed $changed shifts $shifts off $off \
+        worst [lindex [dict get $c worst] 1]]
+}
+
+# Summary of a plant_case result for the tests: verdict; 1 when exactly
+# the picked state's value changed, by the factor; 1 when the state weighs
+# no more under any other setting; the distinct measured shifts under the
+# picked setting in percent (3 decimals); the rows off plan; 1 when the
+# worst row is under the picked setting.
+proc ::otis_test::s43::plant_summary {r} {
+    set changed [dict get $r changed]
+    set one [expr {[llength $changed] == 2 && [lindex $changed 0] eq [dict get $r when]
+                   && abs([lindex $changed 1] - [dict get $r factor]) <= 1e-8 * [dict get $r factor]}]
+    set pct [lsort -unique [lmap x [dict get $r shifts] {format %.3f [expr {100 * $x}]}]]
+    list [dict get $r verdict] $one \
+        [expr {[dict get $r elsewhere] <= [dict get $r weight]}] \
+        $pct [llength [dict get $r shifts]] [dict get $r off] \
+        [expr {[dict get $r worst] eq [dict get $r setting]}]
 }
 
 # Cached: the Liberty under test, its corner and the mapped netlist.
@@ -558,8 +625,43 @@ proc ::otis_test::s43::garbled_lib {} {
 if {[catch {::otis_test::s43::lib} ::otis_test::s43::msg]} {
     puts "s43: no Liberty under test: $::otis_test::s43::msg"
 } else {
-    puts "s43: Liberty under test: $::otis_test::s43::msg[expr {$::otis_test::s43::synthetic ? { (SYNTHETIC FALLBACK from made-up values: ::otis_test::lib is not defined yet)} : {}}]"
+    puts "s43: Liberty under test: $::otis_test::s43::msg"
 }
+
+# ---------------------------------------------------------------------
+# The Liberty under test is OTIS's: the pipeline's file, its values the
+# predicted ones
+# ---------------------------------------------------------------------
+
+test s43-0.1 {the Liberty under test is the pipeline's otis_tt.lib with the predicted values, unequal} -body {
+    set lib [::otis_test::s43::lib]
+    set cell $::otis_test::s43::cell
+    set d [otis::liberty::read $lib]
+    set states [dict get $::otis::predicted $cell states]
+    set groups {}
+    foreach g [dict get $d cells $cell leakage] {
+        if {[dict get $g pg] eq "VDD" && [dict get $g when] ne ""} {lappend groups $g}
+    }
+    set bad {}
+    set vals {}
+    foreach st $states {
+        set want [dict get $st pins]
+        set hits 0
+        foreach g $groups {
+            if {[otis::liberty::when_state [dict get $g when] [dict keys $want]] ne $want} continue
+            incr hits
+            set v [expr {[dict get $g value] * [dict get $d scale_pW]}]
+            lappend vals $v
+            if {abs($v - [dict get $st power]) > 1e-8 * abs([dict get $st power])} {
+                lappend bad "$want: written $v, predicted [dict get $st power]"
+            }
+        }
+        if {$hits != 1} {lappend bad "$want: $hits groups"}
+    }
+    list [expr {[file normalize $lib] eq [file normalize [file join $::env(OTIS_RUN_DIR) otis_tt.lib]]}] \
+        [file isdirectory [file rootname $lib].cells] [llength $states] [llength $groups] \
+        [llength [lsort -unique -real $vals]] $bad
+} -result {1 1 8 8 8 {}}
 
 # ---------------------------------------------------------------------
 # (a) OpenSTA reads every Liberty written
@@ -652,45 +754,64 @@ test s43-c.1 {report_power per flop equals the computed sum of P(when) x value, 
     list [llength [dict get $c rows]] [::otis_test::s43::verdict $c]
 } -result [list [expr {4 * [llength $::otis_test::s43::settings]}] pass]
 
-test s43-c.2 {the two D duty settings give results that differ by more than the limit} -body {
+test s43-c.2 {the two D duty settings: each equal to the computed sum, results apart by more than the limit} -body {
     set c [::otis_test::s43::main_check]
+    set lim $::otis_test::s43::limit
+    set ok {}
+    foreach s {d0.1 d0.9} {
+        set worst 0.0
+        set n 0
+        foreach row [dict get $c rows] {
+            if {[lindex $row 0] ne $s} continue
+            incr n
+            set worst [expr {max($worst, [lindex $row 4])}]
+        }
+        lappend ok [expr {$n == 4 && $worst <= $lim ? "pass" : "fail"}]
+    }
     lassign [dict get $c totals d0.1] a_sta a_calc
     lassign [dict get $c totals d0.9] b_sta b_calc
-    set lim $::otis_test::s43::limit
-    list [expr {abs($a_sta - $b_sta) / max($a_sta, $b_sta) > $lim}] \
-         [expr {abs($a_calc - $b_calc) / max($a_calc, $b_calc) > $lim}]
-} -result {1 1}
+    set apart_sta [expr {abs($a_sta - $b_sta) / max($a_sta, $b_sta)}]
+    set apart_calc [expr {abs($a_calc - $b_calc) / max($a_calc, $b_calc)}]
+    puts [format "S4.3 settings d0.1 and d0.9: sta %.6f and %.6f pW (apart %.3f%%), computed %.6f and %.6f pW (apart %.3f%%), limit %.3f%%" \
+        $a_sta $b_sta [expr {100 * $apart_sta}] $a_calc $b_calc [expr {100 * $apart_calc}] [expr {100 * $lim}]]
+    list {*}$ok [expr {$apart_sta > $lim}] [expr {$apart_calc > $lim}]
+} -result {pass pass 1 1}
 
-test s43-c.3 {planted: one state's value changed by 1% makes the comparison fail} -body {
-    set lib [::otis_test::s43::lib]
-    lassign [::otis_test::s43::most_sensitive $lib [::otis_test::s43::netlist]] weight when setting
-    set planted [::otis_test::s43::plant_value $lib $when 1.01 1pct]
-    set c [::otis_test::s43::power_check $planted $lib [::otis_test::s43::netlist] [::otis_test::s43::corner_of $lib]]
-    ::otis_test::s43::show "planted +1% on $when (weight [format %.3f $weight] under $setting)" $c
-    # The change shows where that state weighs most, with its expected size.
-    set worst [dict get $c worst]
-    list [::otis_test::s43::verdict $c] [expr {[lindex $worst 1] eq $setting}] \
-        [expr {abs([lindex $worst 0] - 0.01 * $weight) < 1e-5}]
-} -result {fail 1 1}
+# Planted single-state cases.  P(CLK) = 0.5 caps a state's probability,
+# so a value changed by X moves the flop's leakage by X x weight, weight
+# about one half.  The plants are sized from the weights computed here:
+# the state with the largest weight under a D duty setting, changed so
+# that the leakage under that setting moves by 1.1 x the limit (0.55 %),
+# up and down, which must fail, and by 0.9 x the limit (0.45 %), up and
+# down, which must pass.  Each asserts the shift it planted, in every
+# row, and that the state weighs no more under any other setting.
+test s43-c.3 {planted: one state's value raised to move the leakage by 1.1 x the limit fails} -body {
+    ::otis_test::s43::plant_summary [::otis_test::s43::plant_case \
+        [expr {1.1 * $::otis_test::s43::limit}] past_up]
+} -result [list fail 1 1 [format %.3f [expr {110 * $::otis_test::s43::limit}]] 4 {} 1]
 
-test s43-c.4 {planted: the same state changed by 0.4% passes} -body {
-    set lib [::otis_test::s43::lib]
-    lassign [::otis_test::s43::most_sensitive $lib [::otis_test::s43::netlist]] weight when setting
-    set planted [::otis_test::s43::plant_value $lib $when 1.004 0p4pct]
-    set c [::otis_test::s43::power_check $planted $lib [::otis_test::s43::netlist] [::otis_test::s43::corner_of $lib]]
-    ::otis_test::s43::show "planted +0.4% on $when" $c
-    set worst [dict get $c worst]
-    list [::otis_test::s43::verdict $c] [expr {[lindex $worst 1] eq $setting}] \
-        [expr {abs([lindex $worst 0] - 0.004 * $weight) < 1e-5}]
-} -result {pass 1 1}
+test s43-c.4 {planted: one state's value lowered to move the leakage by 1.1 x the limit fails} -body {
+    ::otis_test::s43::plant_summary [::otis_test::s43::plant_case \
+        [expr {-1.1 * $::otis_test::s43::limit}] past_down]
+} -result [list fail 1 1 [format %.3f [expr {-110 * $::otis_test::s43::limit}]] 4 {} 1]
 
-test s43-c.5 {planted: a missing Liberty file makes the power check fail} -body {
+test s43-c.5 {planted: the same state raised to move the leakage by 0.9 x the limit passes} -body {
+    ::otis_test::s43::plant_summary [::otis_test::s43::plant_case \
+        [expr {0.9 * $::otis_test::s43::limit}] inside_up]
+} -result [list pass 1 1 [format %.3f [expr {90 * $::otis_test::s43::limit}]] 4 {} 1]
+
+test s43-c.6 {planted: the same state lowered to move the leakage by 0.9 x the limit passes} -body {
+    ::otis_test::s43::plant_summary [::otis_test::s43::plant_case \
+        [expr {-0.9 * $::otis_test::s43::limit}] inside_down]
+} -result [list pass 1 1 [format %.3f [expr {-90 * $::otis_test::s43::limit}]] 4 {} 1]
+
+test s43-c.7 {planted: a missing Liberty file makes the power check fail} -body {
     set lib [::otis_test::s43::lib]
     list [catch {::otis_test::s43::power_check [file join $::otis_test::s43::tmp no_such.lib] \
         $lib [::otis_test::s43::netlist] [::otis_test::s43::corner_of $lib]} msg] $msg
 } -match glob -result {1 {no Liberty *no_such.lib}}
 
-test s43-c.6 {planted: a garbled when makes the power check fail (sta error)} -body {
+test s43-c.8 {planted: a garbled when makes the power check fail (sta error)} -body {
     set lib [::otis_test::s43::lib]
     set planted [::otis_test::s43::garbled_lib]
     list [catch {::otis_test::s43::power_check $planted $lib [::otis_test::s43::netlist] \

@@ -1,0 +1,12 @@
+# The S1 session restricted to the cells OTIS builds today, at tt.
+# Run from the repository root:  TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl
+# It writes otis_tt.lib (and otis_tt.cells/) in the current folder; the
+# run folder (tables, deck cache) is $OTIS_RUN_DIR, by default ./otis_run.
+# S1's otis::explain and verify -unseen are not built yet (UNMET.md).
+package require otis
+otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
+otis::cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R DFFLQNx1_ASAP7_75t_L DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_SL ICGx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R ASYNC_DFFHx1_ASAP7_75t_R}
+otis::learn -stacks {1 2 3}
+otis::predict -states all
+otis::write_lib otis_tt.lib
+otis::verify
