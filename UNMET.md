@@ -1,0 +1,46 @@
+# UNMET
+
+The one list of unmet figures and of items of the specification that are
+not built yet. Each row cites the SPEC item. No release is cut while this
+list holds a row.
+
+## Cells (S1, S3)
+
+| item | what is missing |
+|---|---|
+| S3 DFFHQNx3_ASAP7_75t_R | not built: no leakage, no gates run on it |
+| S3 DFFLQNx1_ASAP7_75t_L | not built (negative-edge flop, lvt devices) |
+| S3 DHLx1_ASAP7_75t_R | not built (latch: S2.6 latch group) |
+| S3 DLLx1_ASAP7_75t_SL | not built (latch, slvt devices) |
+| S3 ICGx1_ASAP7_75t_R | not built (S2.6 clock_gating_integrated_cell, clock_gate_* pin attributes, statetable) |
+| S3 SDFHx1_ASAP7_75t_R | not built (scan flop) |
+| S3 ASYNC_DFFHx1_ASAP7_75t_R | not in the kit; DFFASRHQNx1_ASAP7_75t_R named in its place, not built (S2.6 clear/preset) |
+| S3 flavours L, SL | no cell of these flavours built; S4.2 has no L or SL histogram yet |
+
+## Commands (S1, S2)
+
+| item | what is missing |
+|---|---|
+| S1 session | runs today restricted to the built cell, without `otis::explain` and `verify -unseen 40` (examples/otis_tt.tcl) |
+| S2.5 `otis::explain` | not built: paths by mechanism, storage nodes, and the card flags (igcmod, igbmod, gidlmod, iimod, junction parameters) |
+| S2.7 `otis::verify -unseen N` | not built: the seeded sample; `verify` without it runs every state of every built cell (CI's fixed list) |
+| S2.4 `-states` | only `all` is built |
+| S2.6 latch, clear/preset, clock gating | the writer has no cell of these classes to write (see Cells) |
+
+## Gates and figures (S4)
+
+| item | what is missing |
+|---|---|
+| S4.4 | built for DFFHQNx1 only; latches, clear/preset and clock gating not checked |
+| S4.5 | whole design against a ngspice `.op` of the design's transistor netlist: not built |
+| S4.7 | subthreshold slope from the sweeps beside "Leakage Current in Deep-Submicron CMOS Circuits", §2.2: not built |
+| S4 values list, SDC | SPEC gives no numbers for the small design's SDC (clock name, period, input and output delays), so `tests/spec.test` case spec-sdc-3 cannot compare them with SPEC. It is kept under the constraint knownMiss. The SDC is compared with the values recorded when it was first built (clk, 500 ps, 50 ps in, 50 ps out). |
+| learn stack check, 3-stacks | pmos_rvt nfin 1 and 2: the stack solved from the device tables is 37% below the 3-stack sweep at Vds = VDD (nfin 3: 7% below; nmos: within 5%). No built cell has a 3-stack. The likely cause is the interpolation of the device tables on their 25 mV grid near Vs = Vd. |
+
+## Releases (S5)
+
+| item | what is missing |
+|---|---|
+| S5.1 | first release (S1 to S4 at tt): not cut; the rows above stand |
+| S5.2 | `otis::scale` (VDD and temperature fit, -40 to 125 C) and the SS and FF cards: not built |
+| S5.3 | hidden (internal) power for the clock gate and the latches: not built |
