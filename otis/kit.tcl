@@ -117,10 +117,10 @@ with VDD and temperature when write_lib reads it.}
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         ::otis::Error USAGE 15 "corner name '$name' is not a plain word"
     }
-    if {![string is double -strict $vdd] || $vdd <= 0} {
+    if {![::otis::kit::finite $vdd] || $vdd <= 0} {
         ::otis::Error VALUE 16 "VDD '$vdd' is not a positive number of volts"
     }
-    if {![string is double -strict $temp] || $temp < -55 || $temp > 150} {
+    if {![::otis::kit::finite $temp] || $temp < -55 || $temp > 150} {
         ::otis::Error VALUE 17 "temperature '$temp' is outside -55..150 C"
     }
     set card [::otis::kit::card $models]
@@ -129,6 +129,13 @@ with VDD and temperature when write_lib reads it.}
     set ::otis::tables {}
     set ::otis::predicted {}
     return $::otis::corner
+}
+
+# A finite number (not NaN, not infinite)?
+proc ::otis::kit::finite {x} {
+    if {![string is double -strict $x]} {return 0}
+    if {[catch {expr {double($x)}} v]} {return 0}
+    return [expr {$v == $v && abs($v) < 1e300}]
 }
 
 # The corner that is set, or an error.

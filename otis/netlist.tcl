@@ -70,14 +70,17 @@ proc ::otis::netlist::lines {path} {
     return $out
 }
 
-# Names of all subckts in a netlist file.
+# Names of all subckts in a netlist file (read once a session).
 proc ::otis::netlist::subckts {path} {
+    variable subckt_names
+    if {[info exists subckt_names($path)]} {return $subckt_names($path)}
     set names {}
     foreach line [lines $path] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
             lappend names $name
         }
     }
+    set subckt_names($path) $names
     return $names
 }
 
@@ -213,7 +216,10 @@ or in the kit but not built by OTIS yet.}
     set ::otis::cells [dict create]
     set ::otis::predicted {}
     set confirmed {}
+    set asked {}
     foreach cell $names {
+        if {$cell in $asked} continue
+        lappend asked $cell
         if {![regexp {_ASAP7_75t_(R|L|SL)$} $cell -> f]} {
             ::otis::Msg 32 "$cell: not an ASAP7 cell name (no _R, _L or _SL suffix); left out"
             continue

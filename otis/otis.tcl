@@ -108,7 +108,7 @@ proc ::otis::ParseArgs {name arglist} {
     }
     # Positional arguments; a name written ?name? is optional ("" when absent).
     set declared_args [dict get $spec args]
-    set nreq [llength [lsearch -all -inline -not -glob $declared_args ?*]]
+    set nreq [llength [lsearch -all -inline -not -glob $declared_args {\?*\?}]]
     set nmax [llength $declared_args]
     if {[llength $positional] < $nreq || [llength $positional] > $nmax} {
         Error USAGE 4 "otis::$name: expected [expr {$nreq == $nmax ? $nmax : "$nreq to $nmax"}] argument(s), got [llength $positional]; usage: [dict get $spec synopsis]"

@@ -48,18 +48,15 @@ proc ::otis::predict::on {dev values} {
 
 # Nodes reached from SOURCES through conducting devices (not through
 # other sources).
-proc ::otis::predict::reach {devices values sources} {
+proc ::otis::predict::reach {devices values sources {types {n p}}} {
     set seen [dict create]
     set queue $sources
     foreach s $sources {dict set seen $s 1}
     while {[llength $queue]} {
         set node [lindex $queue 0]
         set queue [lrange $queue 1 end]
-        if {[lsearch -exact $sources $node] >= 0 && [dict size $seen] > [llength $sources]} {
-            # sources are not expanded twice
-        }
         foreach dev $devices {
-            if {![on $dev $values]} continue
+            if {[dict get $dev type] ni $types || ![on $dev $values]} continue
             set a [dict get $dev d]
             set b [dict get $dev s]
             if {$a eq $node} {set other $b} elseif {$b eq $node} {set other $a} else continue
@@ -154,7 +151,27 @@ proc ::otis::predict::solve_logic {rec state} {
     if {[llength $found] > 1} {
         ::otis::Error STATE 123 "$cell: [llength $found] sets of node values fit state ($label); the state does not fix the storage nodes"
     }
-    return [lindex $found 0]
+    set result [lindex $found 0]
+    # A node at 1 that no chain of conducting p devices ties to a high
+    # source (it is pulled up through an n device only), or at 0 with no
+    # chain of conducting n devices to a low source, is driven weakly: its
+    # voltage sits off the rail and is solved by current balance.
+    set s1 [reach $devices $result $sources1 p]
+    set s0 [reach $devices $result $sources0 n]
+    set weak {}
+    dict for {n v} $result {
+        if {[dict exists $fixed $n] || $v eq "F"} continue
+        if {($v == 1 && $n ni $s1) || ($v == 0 && $n ni $s0)} {lappend weak $n}
+    }
+    dict set result _weak $weak
+    return $result
+}
+
+# Root of I in the union-find array named PARENTVAR (caller's).
+proc ::otis::predict::Find {parentvar i} {
+    upvar 1 $parentvar parent
+    while {$parent($i) != $i} {set i $parent($i)}
+    return $i
 }
 
 # Channel-connected groups: devices joined through source/drain nodes
@@ -162,11 +179,6 @@ proc ::otis::predict::solve_logic {rec state} {
 proc ::otis::predict::groups {devices} {
     set n [llength $devices]
     for {set i 0} {$i < $n} {incr i} {set parent($i) $i}
-    proc find {i} {
-        upvar parent parent
-        while {$parent($i) != $i} {set i $parent($i)}
-        return $i
-    }
     set owner [dict create]
     for {set i 0} {$i < $n} {incr i} {
         set dev [lindex $devices $i]
@@ -174,8 +186,8 @@ proc ::otis::predict::groups {devices} {
             set node [dict get $dev $t]
             if {$node in {VDD VSS}} continue
             if {[dict exists $owner $node]} {
-                set a [find [dict get $owner $node]]
-                set b [find $i]
+                set a [Find parent [dict get $owner $node]]
+                set b [Find parent $i]
                 if {$a != $b} {set parent($a) $b}
             } else {
                 dict set owner $node $i
@@ -184,7 +196,7 @@ proc ::otis::predict::groups {devices} {
     }
     set out [dict create]
     for {set i 0} {$i < $n} {incr i} {
-        dict lappend out [find $i] $i
+        dict lappend out [Find parent $i] $i
     }
     return [dict values $out]
 }
@@ -220,15 +232,17 @@ proc ::otis::predict::node_current {node touching V} {
     return $sum
 }
 
-# Solve the voltages of FLOATING nodes by current balance.  DEVICES with
-# their tables in TABLED (list of {dev table}); V holds the known node
-# voltages.  Returns V with the floating nodes filled in.
-proc ::otis::predict::solve_nodes {tabled floating V vdd} {
+# Solve node voltages by current balance.  FLOATING nodes (tied to no
+# rail) and WEAK nodes (tied to a rail through devices that pass it
+# weakly) are the unknowns.  TABLED: list of {dev table}; V holds the
+# known node voltages.  Returns V with the unknowns filled in.
+proc ::otis::predict::solve_nodes {tabled floating V vdd {weak {}}} {
     variable bisect_steps
     variable sweeps
     variable sweep_tol
-    if {[llength $floating] == 0} {return $V}
-    foreach x $floating {
+    set unknown [concat $floating $weak]
+    if {[llength $unknown] == 0} {return $V}
+    foreach x $unknown {
         set touching($x) {}
         foreach item $tabled {
             set dev [lindex $item 0]
@@ -239,11 +253,11 @@ proc ::otis::predict::solve_nodes {tabled floating V vdd} {
                 ::otis::Error STATE 125 "floating node $x drives the gate of [dict get $dev name]"
             }
         }
-        dict set V $x [expr {$vdd / 2.0}]
+        if {![dict exists $V $x]} {dict set V $x [expr {$vdd / 2.0}]}
     }
     for {set sweep 0} {$sweep < $sweeps} {incr sweep} {
         set change 0.0
-        foreach x $floating {
+        foreach x $unknown {
             set lo 0.0
             set hi $vdd
             dict set V $x $lo
@@ -269,12 +283,14 @@ proc ::otis::predict::solve_nodes {tabled floating V vdd} {
         }
         if {$change < $sweep_tol} {return $V}
     }
-    ::otis::Error STATE 126 "current balance at [join $floating {, }] did not settle in $sweeps sweeps"
+    ::otis::Error STATE 126 "current balance at [join $unknown {, }] did not settle in $sweeps sweeps"
 }
 
 # Leakage of one state of REC.  Returns a state record.
 proc ::otis::predict::state {rec state vdd} {
     set values [solve_logic $rec $state]
+    set weak [dict get $values _weak]
+    dict unset values _weak
     set devices [dict get $rec devices]
     set V [dict create]
     set floating {}
@@ -289,7 +305,7 @@ proc ::otis::predict::state {rec state vdd} {
     foreach dev $devices {
         lappend tabled [list $dev [table_of $dev [dict get $values [dict get $dev g]]]]
     }
-    set V [solve_nodes $tabled $floating $V $vdd]
+    set V [solve_nodes $tabled $floating $V $vdd $weak]
     set fn [dict get $rec function]
     set total 0.0
     set inputs 0.0
@@ -310,7 +326,7 @@ proc ::otis::predict::state {rec state vdd} {
             set c [terminal_current $table $dev $V $t]
             dict set cur $t $c
             set node [dict get $dev $t]
-            if {[dict exists $values $node] && [dict get $values $node] eq "1"} {
+            if {[dict exists $values $node] && [dict get $values $node] eq "1" && $node ni $weak} {
                 set into_high [expr {$into_high + $c}]
             } elseif {$t eq "b" && [dict get $dev type] eq "p"} {
                 set into_high [expr {$into_high + $c}]
@@ -331,8 +347,10 @@ proc ::otis::predict::state {rec state vdd} {
     set pin [expr {$vdd * $inputs * 1e12}]
     set fl [dict create]
     foreach x $floating {dict set fl $x [dict get $V $x]}
+    set wk [dict create]
+    foreach x $weak {dict set wk $x [dict get $V $x]}
     return [dict create pins $state power $p vdd [expr {$p - $pin}] inputs $pin \
-        nodes $values floating $fl devices $perdev groups $pergroup]
+        nodes $values floating $fl weak $wk devices $perdev groups $pergroup]
 }
 
 # Check of the stack solution against a stack sweep (used by learn).

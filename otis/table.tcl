@@ -70,11 +70,14 @@ proc ::otis::table::interp2 {gridx gridy values x y} {
     set y1 [lindex $gridy $j+1]
     set tx [expr {($x - $x0) / double($x1 - $x0)}]
     set ty [expr {($y - $y0) / double($y1 - $y0)}]
+    set ny [llength $gridy]
+    foreach row $values {
+        if {[llength $row] != $ny} {
+            ::otis::Error TABLE 92 "table row has [llength $row] values for $ny grid points"
+        }
+    }
     set r0 [lindex $values $i]
     set r1 [lindex $values $i+1]
-    if {[llength $r0] != [llength $gridy] || [llength $r1] != [llength $gridy]} {
-        ::otis::Error TABLE 92 "table row has the wrong length"
-    }
     set v0 [mix [lindex $r0 $j] [lindex $r0 $j+1] $ty]
     set v1 [mix [lindex $r1 $j] [lindex $r1 $j+1] $ty]
     return [mix $v0 $v1 $tx]
@@ -109,6 +112,14 @@ proc ::otis::table::load {path} {
     close $f
     if {[catch {dict size $t}]} {
         ::otis::Error TABLE 94 "table file $path is not a table"
+    }
+    # A device table has a grid and the four terminal currents; a stack
+    # sweep has vds, current and nodes.
+    set device [expr {[dict exists $t grid] && [dict exists $t Id] && [dict exists $t Ig]
+        && [dict exists $t Is] && [dict exists $t Ib]}]
+    set stack [expr {[dict exists $t vds] && [dict exists $t current] && [dict exists $t nodes]}]
+    if {!$device && !$stack} {
+        ::otis::Error TABLE 94 "table file $path is not a table (no grid and currents, nor a stack sweep)"
     }
     return $t
 }

@@ -65,15 +65,24 @@ proc ::otis::verify::direct_deck {rec state nodes} {
     }
     set holds {}
     set watch {}
+    set gates {}
+    foreach dev [dict get $rec devices] {lappend gates [dict get $dev g]}
     dict for {node val} $nodes {
-        if {$node in {VDD VSS} || $val eq "F"} continue
+        if {$node in {VDD VSS _weak} || $val eq "F"} continue
         if {[dict exists [dict get $fn pins] $node]} {
             if {[dict get $fn pins $node] eq "input"} continue
             set vname "v($node)"
         } else {
+            # Every node with a logic value is held at the first point
+            # (this is what lets the held point converge); all are
+            # released at the second.
             set vname "v(x1.$node)"
             lappend holds "shold_$node x1.$node [expr {$val ? "VDD" : "VSS"}] fc 0 otis_hold"
         }
+        # Only logic nodes (the gate of a device) and outputs are checked
+        # after release; a node inside a stack settles where current
+        # balance puts it (off the rail where it is driven weakly).
+        if {$node ni $gates && ![dict exists [dict get $fn pins] $node]} continue
         lappend vectors $vname
         lappend watch [list $vname $node $val]
     }

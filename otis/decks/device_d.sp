@@ -4,7 +4,7 @@
 * terminal sits at 0 V and the other terminals are referred to it by unity
 * VCVS, so that the drain current is read at 0 V, at full resolution.
 .include "@CARD@"
-.option temp=@TEMP@ reltol=1e-6 abstol=1e-16 vntol=1e-9
+.option temp=@TEMP@ reltol=1e-6 abstol=1e-18 vntol=1e-9
 vvd dn 0 0
 vvs sn 0 0
 vgr gr 0 @VG@

@@ -1,0 +1,285 @@
+# table.test -- otis::table: interval, interp1, interp2, save and load.
+#
+# The helpers are pure: they are tested on a made-up 3x4 table whose
+# values are all different (so a swapped index or axis gives another
+# number), with hand-computed values.  mix interpolates geometrically
+# when both values have the same sign and neither is 0, linearly
+# otherwise; interp2 interpolates along y within the two rows first, then
+# along x.
+#
+#   gridx (rows)    {0 0.2 0.6}
+#   gridy (columns) {0 0.1 0.3 0.7}
+#
+#              y=0      y=0.1    y=0.3    y=0.7
+#   x=0        1e-12    2e-12    8e-12    32e-12
+#   x=0.2      3e-12    6e-12   -2e-12     0
+#   x=0.6      9e-12   27e-12   -5e-12     4e-12
+#
+# The corners 1e-12, 32e-12, 9e-12, 4e-12 all differ.
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval ::table_test {
+    variable gx {0 0.2 0.6}
+    variable gy {0 0.1 0.3 0.7}
+    variable v {
+        {1e-12 2e-12 8e-12 32e-12}
+        {3e-12 6e-12 -2e-12 0}
+        {9e-12 27e-12 -5e-12 4e-12}
+    }
+    variable dir [file join $::env(OTIS_RUN_DIR) table_test]
+
+    # The errorcode of SCRIPT run in the caller, or "no error: RESULT".
+    proc code {script} {
+        if {[catch {uplevel 1 $script} msg opts]} {
+            return [dict get $opts -errorcode]
+        }
+        return "no error: $msg"
+    }
+    proc at {x y} {
+        variable gx
+        variable gy
+        variable v
+        return [otis::table::interp2 $gx $gy $v $x $y]
+    }
+}
+
+# ---- interval ----------------------------------------------------------
+
+test table-interval-1 {interior points, both axes} -body {
+    list [otis::table::interval $table_test::gx 0.1] [otis::table::interval $table_test::gx 0.45] \
+        [otis::table::interval $table_test::gy 0.05] [otis::table::interval $table_test::gy 0.2] \
+        [otis::table::interval $table_test::gy 0.5]
+} -result {0 1 0 1 2}
+
+test table-interval-2 {exactly on each grid point: its own index, the last point the last interval} -body {
+    list [lmap x $table_test::gx {otis::table::interval $table_test::gx $x}] \
+        [lmap y $table_test::gy {otis::table::interval $table_test::gy $y}]
+} -result {{0 1 1} {0 1 2 2}}
+
+test table-interval-3 {outside the grid, below and above, both axes} -body {
+    list [table_test::code {otis::table::interval $table_test::gx -0.01}] \
+        [table_test::code {otis::table::interval $table_test::gx 0.61}] \
+        [table_test::code {otis::table::interval $table_test::gy -0.1}] \
+        [table_test::code {otis::table::interval $table_test::gy 0.8}]
+} -result {{OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91}}
+
+test table-interval-4 {just past the last point errors (1e-6 past, beyond the 1e-9 span tolerance)} -body {
+    list [table_test::code {otis::table::interval $table_test::gx [expr {0.6 + 1e-6}]}] \
+        [table_test::code {otis::table::interval $table_test::gy [expr {0.7 + 1e-6}]}] \
+        [table_test::code {otis::table::interval $table_test::gy -1e-6}]
+} -result {{OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91}}
+
+test table-interval-5 {a rounding step past the last point is on the last point} -body {
+    list [otis::table::interval $table_test::gy [expr {0.7 * (1 + 1e-12)}]] \
+        [otis::table::interval $table_test::gx [expr {0.1 + 0.2 + 0.3}]]
+} -result {2 1}
+
+test table-interval-6 {a grid of 1 point (or none) errors} -body {
+    list [table_test::code {otis::table::interval {0.5} 0.5}] \
+        [table_test::code {otis::table::interval {} 0}]
+} -result {{OTIS TABLE 90} {OTIS TABLE 90}}
+
+test table-interval-7 {the error message names the value and the grid} -body {
+    catch {otis::table::interval $table_test::gy 0.75} msg
+    list [string match *0.75* $msg] [string match *0..0.7* $msg]
+} -result {1 1}
+
+# ---- interp1 -------------------------------------------------------------
+
+test table-interp1-1 {on each grid point: the value there} -body {
+    lmap y $table_test::gy {otis::table::interp1 $table_test::gy {1e-12 2e-12 8e-12 32e-12} $y}
+} -match tol -result {{1e-12 2e-12 8e-12 32e-12} 1e-12}
+
+test table-interp1-2 {geometric between two positive values (t = 0.25: 1*16^0.25 = 2)} -body {
+    otis::table::interp1 {0 1} {1e-12 16e-12} 0.25
+} -match tol -result {2e-12 1e-12}
+
+test table-interp1-3 {geometric between two negative values (t = 0.25: -(4^0.25))} -body {
+    otis::table::interp1 {0 1} {-1e-12 -4e-12} 0.25
+} -match tol -result {-1.4142135623730951e-12 1e-12}
+
+test table-interp1-4 {linear when the signs differ (t = 0.5: (-1 + 3)/2 = 1)} -body {
+    otis::table::interp1 {0 1} {-1e-12 3e-12} 0.5
+} -match tol -result {1e-12 1e-12}
+
+test table-interp1-5 {linear when a value is 0, at either end (t = 0.25)} -body {
+    list [otis::table::interp1 {0 1} {0 4e-12} 0.25] [otis::table::interp1 {0 1} {4e-12 0} 0.25]
+} -match tol -result {{1e-12 3e-12} 1e-12}
+
+test table-interp1-6 {non-uniform grid, an inner interval and the last one} -body {
+    # 0.2 lies mid-way in [0.1, 0.3]: sqrt(2*8) = 4; 0.5 mid-way in
+    # [0.3, 0.7]: sqrt(8*32) = 16.
+    list [otis::table::interp1 $table_test::gy {1e-12 2e-12 8e-12 32e-12} 0.2] \
+        [otis::table::interp1 $table_test::gy {1e-12 2e-12 8e-12 32e-12} 0.5]
+} -match tol -result {{4e-12 16e-12} 1e-12}
+
+test table-interp1-7 {outside the grid, a 1-point grid and a length mismatch error} -body {
+    list [table_test::code {otis::table::interp1 {0 1} {1 2} 1.5}] \
+        [table_test::code {otis::table::interp1 {0 1} {1 2} -0.5}] \
+        [table_test::code {otis::table::interp1 {0.5} {1} 0.5}] \
+        [table_test::code {otis::table::interp1 {0 1 2} {1 2} 0.5}]
+} -result {{OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 90} {OTIS TABLE 92}}
+
+# ---- interp2 -------------------------------------------------------------
+
+test table-interp2-1 {on every grid point: the value there} -body {
+    set out {}
+    foreach x $table_test::gx row $table_test::v {
+        foreach y $table_test::gy want $row {
+            set got [table_test::at $x $y]
+            if {abs($got - $want) > 1e-9 * abs($want)} {lappend out "($x,$y): $got, not $want"}
+        }
+    }
+    set out
+} -result {}
+
+test table-interp2-2 {on the last point of both axes} -body {
+    table_test::at 0.6 0.7
+} -match tol -result {4e-12 1e-12}
+
+test table-interp2-3 {off the grid in both axes, all positive: geometric both ways} -body {
+    # x = 0.05 (tx = 0.25), y = 0.025 (ty = 0.25):
+    #   row 0: 1^0.75 * 2^0.25 = 2^0.25;  row 1: 3^0.75 * 6^0.25 = 3 * 2^0.25
+    #   then 2^0.25^0.75 * (3*2^0.25)^0.25 = 6^0.25 = 1.5650845800732873
+    table_test::at 0.05 0.025
+} -match tol -result {1.5650845800732873e-12 1e-9}
+
+test table-interp2-4 {off the grid, signs differ in one row: linear there, geometric elsewhere} -body {
+    # x = 0.15 (tx = 0.75), y = 0.2 (ty = 0.5):
+    #   row 0: sqrt(2*8) = 4 (geometric);  row 1: (6 + -2)/2 = 2 (linear)
+    #   then 4^0.25 * 2^0.75 = 2^1.25 = 2.378414230005442
+    table_test::at 0.15 0.2
+} -match tol -result {2.378414230005442e-12 1e-9}
+
+test table-interp2-5 {in the last interval of each axis (a 0, then mixed signs: linear)} -body {
+    # x = 0.5 (last interval, tx = 0.75), y = 0.6 (last interval, ty = 0.75):
+    #   row 1: 0.25*-2 + 0.75*0 = -0.5;  row 2: 0.25*-5 + 0.75*4 = 1.75
+    #   then 0.25*-0.5 + 0.75*1.75 = 1.1875.  (Along x first it would be
+    #   about 1.256: the order y-then-x is checked too.)
+    table_test::at 0.5 0.6
+} -match tol -result {1.1875e-12 1e-9}
+
+test table-interp2-6 {on a y grid point, off in x, both negative: geometric with sign} -body {
+    # y = 0.3 (ty = 0): row 1 -2, row 2 -5; x = 0.4 (tx = 0.5): -sqrt(10)
+    table_test::at 0.4 0.3
+} -match tol -result {-3.1622776601683795e-12 1e-9}
+
+test table-interp2-7 {on the last x point, off in y} -body {
+    # x = 0.6 (last interval, tx = 1), y = 0.5 (ty = 0.5):
+    #   row 1: (-2 + 0)/2 = -1;  row 2: (-5 + 4)/2 = -0.5;  tx = 1 gives -0.5
+    table_test::at 0.6 0.5
+} -match tol -result {-0.5e-12 1e-9}
+
+test table-interp2-8 {on the last y point, off in x} -body {
+    # y = 0.7 (ty = 1): row 0 32, row 1 0; x = 0.1 (tx = 0.5): linear 16
+    table_test::at 0.1 0.7
+} -match tol -result {16e-12 1e-9}
+
+test table-interp2-9 {outside the grid in x, in y, and just past the last point} -body {
+    list [table_test::code {table_test::at -0.01 0.2}] \
+        [table_test::code {table_test::at 0.61 0.2}] \
+        [table_test::code {table_test::at 0.1 -0.01}] \
+        [table_test::code {table_test::at 0.1 0.71}] \
+        [table_test::code {table_test::at [expr {0.6 + 1e-6}] 0.7}] \
+        [table_test::code {table_test::at 0.6 [expr {0.7 + 1e-6}]}]
+} -result {{OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91}}
+
+test table-interp2-10 {a grid of 1 point errors} -body {
+    list [table_test::code {otis::table::interp2 {0.5} $table_test::gy {{1 2 3 4}} 0.5 0.2}] \
+        [table_test::code {otis::table::interp2 {0 1} {0.5} {{1} {2}} 0.5 0.5}]
+} -result {{OTIS TABLE 90} {OTIS TABLE 90}}
+
+test table-interp2-11 {wrong row length (short or long) in a row the point uses errors} -body {
+    set short $table_test::v
+    lset short 1 {3e-12 6e-12 -2e-12}
+    set long $table_test::v
+    lset long 2 {9e-12 27e-12 -5e-12 4e-12 1e-12}
+    list [table_test::code {otis::table::interp2 $table_test::gx $table_test::gy $short 0.1 0.2}] \
+        [table_test::code {otis::table::interp2 $table_test::gx $table_test::gy $long 0.5 0.2}]
+} -result {{OTIS TABLE 92} {OTIS TABLE 92}}
+
+test table-interp2-12 {wrong number of rows errors} -body {
+    table_test::code {otis::table::interp2 $table_test::gx $table_test::gy [lrange $table_test::v 0 1] 0.1 0.2}
+} -result {OTIS TABLE 92}
+
+test table-interp2-13 {a short row away from the point asked errors too} -body {
+    # interp2 checks only the two rows it uses: a table with row 2 short
+    # gives a value at x = 0.1 today.
+    set short $table_test::v
+    lset short 2 {9e-12 27e-12}
+    table_test::code {otis::table::interp2 $table_test::gx $table_test::gy $short 0.1 0.2}
+} -result {OTIS TABLE 92}
+
+test table-currents-1 {currents: the four terminal tables at one point} -body {
+    set t [dict create grid {0 0.35 0.7} \
+        Id {{1e-12 2e-12 4e-12} {1e-12 1e-12 2e-12} {0 1e-12 1e-12}} \
+        Is {{-1e-12 -2e-12 -4e-12} {-1e-12 -1e-12 -2e-12} {0 -1e-12 -1e-12}} \
+        Ig {{1e-15 1e-15 1e-15} {1e-15 1e-15 1e-15} {1e-15 1e-15 1e-15}} \
+        Ib {{-1e-15 -1e-15 -1e-15} {-1e-15 -1e-15 -1e-15} {-1e-15 -1e-15 -1e-15}}]
+    set c [otis::table::currents $t 0 0.7]
+    list [dict get $c d] [dict get $c s] [dict get $c g] [dict get $c b]
+} -match tol -result {{4e-12 -4e-12 1e-15 -1e-15} 1e-9}
+
+# ---- save and load -----------------------------------------------------------
+
+test table-save-1 {save then load gives the same table} -setup {
+    file mkdir $table_test::dir
+} -body {
+    set t [dict create model nmos_rvt nfin 3 l 2e-08 gate 0 vdd 0.7 \
+        grid $table_test::gy Id $table_test::v Is {{1.0000000000000002e-12 -3.3e-17}} \
+        Ig {{2e-15}} Ib {{-1e-15}} note {a value with spaces}]
+    set path [file join $table_test::dir round.tbl]
+    otis::table::save $t $path
+    set back [otis::table::load $path]
+    set diff {}
+    if {[lsort [dict keys $back]] ne [lsort [dict keys $t]]} {lappend diff keys}
+    dict for {k val} $t {
+        if {[dict get $back $k] ne $val} {lappend diff $k}
+    }
+    list $diff [glob -nocomplain -directory $table_test::dir round.tbl.tmp*]
+} -cleanup {
+    file delete -force $table_test::dir
+} -result {{} {}}
+
+test table-save-2 {save into a folder that does not exist yet makes it} -body {
+    set path [file join $table_test::dir a b t.tbl]
+    otis::table::save {grid {0 1} Id {} Is {} Ig {} Ib {}} $path
+    dict get [otis::table::load $path] grid
+} -cleanup {
+    file delete -force $table_test::dir
+} -result {0 1}
+
+test table-load-1 {load of a file that is not a table (not a dict) errors} -setup {
+    file mkdir $table_test::dir
+    set path [file join $table_test::dir garbled.tbl]
+    set f [open $path w]
+    puts $f "this is \{not a table"
+    close $f
+    set path2 [file join $table_test::dir odd.tbl]
+    set f [open $path2 w]
+    puts $f "grid {0 1} Id"
+    close $f
+} -body {
+    list [table_test::code {otis::table::load $path}] [table_test::code {otis::table::load $path2}]
+} -cleanup {
+    file delete -force $table_test::dir
+} -result {{OTIS TABLE 94} {OTIS TABLE 94}}
+
+test table-load-2 {load of a missing file errors} -body {
+    table_test::code {otis::table::load [file join $table_test::dir nosuch.tbl]}
+} -result {OTIS TABLE 93}
+
+test table-load-3 {load of a text that is a dict but holds no grid is not a table} -setup {
+    file mkdir $table_test::dir
+    set path [file join $table_test::dir words.tbl]
+    set f [open $path w]
+    puts $f "hello world"
+    close $f
+} -body {
+    table_test::code {otis::table::load $path}
+} -cleanup {
+    file delete -force $table_test::dir
+} -result {OTIS TABLE 94}
+
+cleanupTests
