@@ -11,7 +11,7 @@
 
 namespace eval ::otis::learn {
     # Grid steps over 0..VDD of the device tables, and of the stack sweeps.
-    variable nstep 28
+    variable nstep 56
     variable stack_nstep 28
 }
 

@@ -26,7 +26,7 @@ testConstraint haveWriteLib [llength [info commands ::otis::write_lib]]
 # ff group with CLOCKED and NEXT, QN's function QN.  Returns its path.
 proc ::otis_test::fn::liberty {name clocked next qn {cell ""}} {
     variable dir
-    if {$cell eq ""} {variable cell}
+    if {$cell eq ""} {set cell $::otis_test::fn::cell}
     set path [file join $dir $name.lib]
     set f [open $path w]
     puts $f [string map [list @CELL@ $cell @CLOCKED@ $clocked @NEXT@ $next @QN@ $qn] {library (otis_function_test) {
@@ -113,17 +113,17 @@ otis::cells [list $::otis_test::fn::cell]
 # ---------------------------------------------------------------------
 
 test function-1.1 {boolean expressions in Liberty syntax} -body {
-    set env {A 1 B 0 C 1 D 0}
+    set vals {A 1 B 0 C 1 D 0}
     lmap e {D !D D' A&B A*B {A B} A|B A+B A^C {!(A & B)} {(A+B)*C} {A B' C}
             {!A | B ^ C} {A & !B | D} 0 1 "!0"} {
-        ::otis::verify::fn::eval_bool $e $env
+        ::otis::verify::fn::eval_bool $e $vals
     }
 } -result {0 1 1 0 0 0 1 1 0 1 1 1 1 1 0 1 1}
 
 test function-1.2 {an unknown value propagates unless an operand decides} -body {
-    set env {D 1 IQ x IQN x}
+    set vals {D 1 IQ x IQN x}
     lmap e {IQ !IQ {D & IQ} {!D & IQ} {D | IQ} {!D | IQ} D} {
-        ::otis::verify::fn::eval_bool $e $env
+        ::otis::verify::fn::eval_bool $e $vals
     }
 } -result {x x x 0 1 x 1}
 
@@ -318,29 +318,48 @@ proc ::otis_test::fn::patched {patch} {
     variable dir
     variable cell
     set root [::otis_test::copy_project $dir [file join $::otis_test::fn::faults $patch]]
-    set lib [file join $dir [file rootname $patch].lib]
-    return [::otis_test::run_in $root [string map [list @CELL@ $cell @LIB@ $lib] {
+    # The copy's own run folder; the deck cache (OTIS_CACHE) is shared.
+    set run [file join $root tests run]
+    return [::otis_test::run_in $root [string map [list @CELL@ $cell @RUN@ [list $run]] {
+        set ::env(OTIS_RUN_DIR) @RUN@
         package require otis
         otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
         otis::cells {@CELL@}
         otis::learn -stacks {1 2 3}
         otis::predict -states all
-        otis::write_lib {@LIB@}
-        set seq [dict get [::otis::liberty::read {@LIB@}] cells @CELL@ seq]
-        set r [::otis::verify::function @CELL@ {@LIB@}]
+        set lib [otis::write_lib [file join $::env(OTIS_RUN_DIR) otis_tt.lib]]
+        set seq [dict get [::otis::liberty::read $lib] cells @CELL@ seq]
+        set r [::otis::verify::function @CELL@ $lib]
         puts [list clocked_on [dict get $seq clocked_on] next_state [dict get $seq next_state] \
             verdict [dict get $r verdict] mismatches [dict get $r mismatches] \
             compared [dict get $r compared] inactive_changed [dict get $r inactive_changed]]
     }]]
 }
 
-test function-4.1 {planted s44_clocked_on.patch: the copy writes clocked_on !CLK, and the check fails} -constraints haveWriteLib -body {
+test function-4.0 {each S4.4 patch says in its first line that it is a deliberate test bug} -body {
+    set bad {}
+    set files [lsort [glob -directory $::otis_test::fn::faults s44_*.patch]]
+    foreach f $files {
+        set ch [open $f]
+        set first [gets $ch]
+        close $ch
+        if {![string match "DELIBERATE TEST BUG*" $first]} {lappend bad [file tail $f]}
+    }
+    list [lmap f $files {file tail $f}] $bad
+} -result {{s44_clocked_on.patch s44_next_state.patch} {}}
+
+test function-4.1 {the unpatched project: the Liberty its write_lib writes passes} -constraints haveWriteLib -body {
+    set r [::otis::verify::function $::otis_test::fn::cell [::otis_test::lib]]
+    ::otis_test::fn::brief $r
+} -result {verdict pass mismatches 0 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 output QN levels {0 1}}
+
+test function-4.2 {planted s44_clocked_on.patch: the copy writes clocked_on !CLK, and the check fails} -constraints haveWriteLib -body {
     set r [::otis_test::fn::patched s44_clocked_on.patch]
     list [dict get $r clocked_on] [dict get $r next_state] [dict get $r verdict] \
         [expr {[dict get $r mismatches] > 0}] [expr {[dict get $r inactive_changed] > 0}]
 } -result {!CLK D fail 1 1}
 
-test function-4.2 {planted s44_next_state.patch: the copy writes next_state !D, and the check fails} -constraints haveWriteLib -body {
+test function-4.3 {planted s44_next_state.patch: the copy writes next_state !D, and the check fails} -constraints haveWriteLib -body {
     set r [::otis_test::fn::patched s44_next_state.patch]
     list [dict get $r clocked_on] [dict get $r next_state] [dict get $r verdict] \
         [expr {[dict get $r mismatches] == [dict get $r compared]}]

@@ -117,18 +117,18 @@ run on 2026-12-17 on the commit that added this README.
 
 | state (CLK D QN) | surrogate pW | direct pW | error |
 |---|---|---|---|
-| 0 0 0 | 193.389 | 190.124 | +1.72% |
-| 0 0 1 | 166.052 | 163.160 | +1.77% |
-| 0 1 0 | 178.074 | 175.985 | +1.19% |
-| 0 1 1 | 190.166 | 188.383 | +0.95% |
-| 1 0 0 | 171.822 | 171.360 | +0.27% |
-| 1 0 1 | 147.854 | 147.102 | +0.51% |
-| 1 1 0 | 146.396 | 146.239 | +0.11% |
-| 1 1 1 | 162.266 | 161.606 | +0.41% |
+| 0 0 0 | 190.109 | 190.124 | -0.01% |
+| 0 0 1 | 163.135 | 163.160 | -0.02% |
+| 0 1 0 | 175.950 | 175.985 | -0.02% |
+| 0 1 1 | 188.406 | 188.383 | +0.01% |
+| 1 0 0 | 171.355 | 171.360 | -0.00% |
+| 1 0 1 | 147.048 | 147.102 | -0.04% |
+| 1 1 0 | 146.085 | 146.239 | -0.11% |
+| 1 1 1 | 161.502 | 161.606 | -0.06% |
 
-- S4.1: the worst error is +1.77%, against a limit of max(5%, 1 pW) per
+- S4.1: the worst error is -0.11%, against a limit of max(5%, 1 pW) per
   point: pass.
-- S4.2: the median |error| against the shipped values is 26.3% for R and
+- S4.2: the median |error| against the shipped values is 27.3% for R and
   over all, against a limit of 40%: pass. All 8 states are 20% to 40%
   below the shipped values.
 - `learn`: 36 decks (24 device sweeps, 12 stack sweeps). From an empty
@@ -137,8 +137,5 @@ run on 2026-12-17 on the commit that added this README.
   cell the sweeps cost more than the direct runs; the sweeps are shared
   by every cell that uses the same device kinds.
 - Stack check printed by `learn` (solved from the device tables, against
-  the stack sweep, at Vds = VDD):
-  - 2-stacks are within 2.6%.
-  - 3-stacks of nmos are within 5%, and of pmos nfin 3 within 7%.
-  - 3-stacks of pmos nfin 1 and 2 are 37% low (UNMET.md).
-  - DFFHQNx1 has 2-stacks only.
+  the stack sweep, at Vds = VDD): every 2- and 3-stack of nmos_rvt and
+  pmos_rvt, nfin 1 to 3, within 1.8%. DFFHQNx1 has 2-stacks only.

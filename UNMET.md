@@ -35,7 +35,6 @@ list holds a row.
 | S4.5 | whole design against a ngspice `.op` of the design's transistor netlist: not built |
 | S4.7 | subthreshold slope from the sweeps beside "Leakage Current in Deep-Submicron CMOS Circuits", §2.2: not built |
 | S4 values list, SDC | SPEC gives no numbers for the small design's SDC (clock name, period, input and output delays), so `tests/spec.test` case spec-sdc-3 cannot compare them with SPEC. It is kept under the constraint knownMiss. The SDC is compared with the values recorded when it was first built (clk, 500 ps, 50 ps in, 50 ps out). |
-| learn stack check, 3-stacks | pmos_rvt nfin 1 and 2: the stack solved from the device tables is 37% below the 3-stack sweep at Vds = VDD (nfin 3: 7% below; nmos: within 5%). No built cell has a 3-stack. The likely cause is the interpolation of the device tables on their 25 mV grid near Vs = Vd. |
 
 ## Releases (S5)
 
