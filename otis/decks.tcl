@@ -193,6 +193,8 @@ proc ::otis::decks::read_wrdata {path {ncols ""}} {
     foreach line [lrange $lines 1 end] {
         set cells [regexp -all -inline {\S+} $line]
         if {[llength $cells] == 0} continue
+        # A deck that writes several sweeps appends each with its header.
+        if {$cells eq $names} continue
         if {[llength $cells] != [llength $names]} {
             ::otis::Error RUN 105 "$path: row of [llength $cells] values under [llength $names] names"
         }

@@ -53,6 +53,7 @@ proc ::otis::learn::device_decks {model nfin l gate} {
     dict set f VG [expr {$gate ? $vdd : 0.0}]
     dict set f VB [expr {$n ? 0.0 : $vdd}]
     dict set f STEP [format %.10g $step]
+    dict set f NSTEP $nstep
     dict set f VDDSTOP [format %.10g [expr {$vdd + $step / 2}]]
     return [list [::otis::decks::render device_s.sp $f] [::otis::decks::render device_d.sp $f]]
 }

@@ -24,7 +24,7 @@ namespace eval ::otis {
     variable written {}       ;# path of the last merged Liberty
     variable learn_stats {}   ;# dict runs cached wall
     namespace export corner cells learn predict write_lib verify help
-    namespace ensemble create -command ::otis::otis
+    namespace ensemble create -command ::otis
 }
 
 # otis::Error KIND NUMBER MESSAGE

@@ -334,7 +334,8 @@ Liberty back, prints each point (surrogate, direct, error) with the
 power's two parts (VDD's and the inputs held high), the worst error and
 the S4.1 verdict; then the S4.2 comparison with the kit's shipped values
 for the same when strings (median |error| per flavour and over all, with
-a histogram).  Returns a dict with both verdicts.}
+a histogram); then the S4.4 check of each cell's function against a
+transient run of its netlist.  Returns a dict with the verdicts.}
 } {
     if {$unseen ne ""} {
         ::otis::Error NOTBUILT 70 "otis::verify -unseen is not built yet (UNMET.md); otis::verify without it runs every state"
@@ -381,6 +382,14 @@ a histogram).  Returns a dict with both verdicts.}
         lappend lines [dict get $v42 histograms $fl]
     }
     lappend lines "S4.2 verdict: [dict get $v42 verdict]"
+    # S4.4: the function written against a transient run of each netlist.
+    set v44 [dict create]
+    foreach cell $cells {
+        set f [::otis::verify::function $cell $lib]
+        dict set v44 $cell [dict get $f verdict]
+        lappend lines [format "S4.4 %s: clock edge, data sense and output function against a transient run: %d sample(s) compared, %d mismatch(es), %d undecided; verdict: %s" \
+            $cell [dict get $f compared] [dict get $f mismatches] [dict get $f undecided] [dict get $f verdict]]
+    }
     puts [join $lines \n]
-    return [dict create s41 $v41 s42 $v42 direct $runs resolution_pW $resolution]
+    return [dict create s41 $v41 s42 $v42 s44 $v44 direct $runs resolution_pW $resolution]
 }

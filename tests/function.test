@@ -20,7 +20,6 @@ namespace eval ::otis_test::fn {
 file delete -force $::otis_test::fn::dir $::otis_test::fn::tmp
 file mkdir $::otis_test::fn::dir $::otis_test::fn::tmp
 
-testConstraint haveWriteLib [llength [info commands ::otis::write_lib]]
 
 # A minimal Liberty holding CELL with the pins of the DFFHQN class and an
 # ff group with CLOCKED and NEXT, QN's function QN.  Returns its path.
@@ -348,18 +347,18 @@ test function-4.0 {each S4.4 patch says in its first line that it is a deliberat
     list [lmap f $files {file tail $f}] $bad
 } -result {{s44_clocked_on.patch s44_next_state.patch} {}}
 
-test function-4.1 {the unpatched project: the Liberty its write_lib writes passes} -constraints haveWriteLib -body {
+test function-4.1 {the unpatched project: the Liberty its write_lib writes passes} -body {
     set r [::otis::verify::function $::otis_test::fn::cell [::otis_test::lib]]
     ::otis_test::fn::brief $r
 } -result {verdict pass mismatches 0 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 output QN levels {0 1}}
 
-test function-4.2 {planted s44_clocked_on.patch: the copy writes clocked_on !CLK, and the check fails} -constraints haveWriteLib -body {
+test function-4.2 {planted s44_clocked_on.patch: the copy writes clocked_on !CLK, and the check fails} -body {
     set r [::otis_test::fn::patched s44_clocked_on.patch]
     list [dict get $r clocked_on] [dict get $r next_state] [dict get $r verdict] \
         [expr {[dict get $r mismatches] > 0}] [expr {[dict get $r inactive_changed] > 0}]
 } -result {!CLK D fail 1 1}
 
-test function-4.3 {planted s44_next_state.patch: the copy writes next_state !D, and the check fails} -constraints haveWriteLib -body {
+test function-4.3 {planted s44_next_state.patch: the copy writes next_state !D, and the check fails} -body {
     set r [::otis_test::fn::patched s44_next_state.patch]
     list [dict get $r clocked_on] [dict get $r next_state] [dict get $r verdict] \
         [expr {[dict get $r mismatches] == [dict get $r compared]}]

@@ -17,6 +17,7 @@ vfc fc 0 1
 .model otis_hold sw vt=0.5 vh=0.1 ron=1e3 roff=1e18
 @HOLDS@
 .control
+pre_set num_threads=1
 pre_osdi @OSDI@
 set wr_singlescale
 set wr_vecnames

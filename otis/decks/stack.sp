@@ -10,6 +10,7 @@ vb b 0 @VB@
 vms s0 0 0
 @DEVICES@
 .control
+pre_set num_threads=1
 pre_osdi @OSDI@
 set wr_singlescale
 set wr_vecnames

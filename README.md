@@ -62,7 +62,7 @@ error has the form `OTIS-<n>: ...`, with `-errorcode {OTIS <KIND> <n>}`.
 | `decks.tcl`, `decks/*.sp` | SPICE deck templates, rendered by `string map`, cached by the sha256 of their text, run by ngspice in batch mode, one folder and one thread per run |
 | `learn.tcl` | device sweeps (terminal currents d, g, s, b of each device kind with its gate at either rail, over source and drain voltage) and stack sweeps (2 and 3 off devices in series, over Vds) |
 | `table.tcl` | the look-up tables and their interpolation (pure helpers) |
-| `predict.tcl` | storage nodes by switch-level propagation, channel-connected groups, stack nodes solved by current balance, the sum |
+| `predict.tcl` | storage nodes by switch-level propagation, channel-connected groups, nodes of off stacks and weakly driven nodes solved by current balance, the sum |
 | `liberty.tcl` | `otis::write_lib`: one Liberty file per cell, merged by `make`; a strict Liberty reader |
 | `verify.tcl` | the direct reference (ngspice `.op` of the full cell netlist per state) and the gates S4.1, S4.2 |
 | `verify_function.tcl`, `decks/transient.sp` | S4.4: a transient run of the cell netlist against the Liberty's function |
@@ -86,6 +86,12 @@ current it uses at a terminal held at 0 V:
   inputs held low), which by current balance equals the power delivered
   by VDD and the inputs held high. `otis::verify` also prints how far
   the VDD-side reading differs (0.845 pW at most on DFFHQNx1 at tt).
+
+A node pulled up only through an n device (or down only through a p
+device) is driven weakly: in DFFHQNx1 with CLK low and D low, node pd1
+(between MM5 and MM4) sits at 0.666 V in the direct run, not at 0.7 V.
+predict solves such nodes by current balance, like the middle of an off
+stack; treating them as rails put the CLK-low states 1% to 1.8% high.
 
 The direct reference takes the subckt text from the kit file by its own
 reader, not through the parser that feeds predict. Each run holds the
@@ -131,11 +137,12 @@ run on 2026-12-17 on the commit that added this README.
 - S4.2: the median |error| against the shipped values is 27.3% for R and
   over all, against a limit of 40%: pass. All 8 states are 20% to 40%
   below the shipped values.
-- `learn`: 36 decks (24 device sweeps, 12 stack sweeps). From an empty
-  cache it made 36 ngspice runs in 20.1 s with one job at a time, against
-  5.3 s for the 8 direct runs. A second `learn` makes 0 runs. For this one
-  cell the sweeps cost more than the direct runs; the sweeps are shared
-  by every cell that uses the same device kinds.
+- `learn`: 36 decks (24 device sweeps on a 12.5 mV grid, 12 stack
+  sweeps). From an empty cache with one job at a time (`OTIS_JOBS=1`),
+  it made 36 ngspice runs in 25.3 s, against 4.9 s for the 8 direct runs
+  of the cell's states; with 8 jobs it took 5.7 s. A second `learn` makes
+  0 runs. For this one cell the sweeps cost more than the direct runs;
+  the sweeps are shared by every cell that uses the same device kinds.
 - Stack check printed by `learn` (solved from the device tables, against
   the stack sweep, at Vds = VDD): every 2- and 3-stack of nmos_rvt and
   pmos_rvt, nfin 1 to 3, within 1.8%. DFFHQNx1 has 2-stacks only.
