@@ -136,7 +136,7 @@ test learn-hash-1 {a deck rendered by hand from the template equals learn's, sam
     set vdd [dict get $f VDD]
     set step [expr {$vdd / $otis::learn::nstep}]
     set f [dict merge $f [dict create MODEL nmos_rvt NFIN 1 L 2e-08 VG 0.0 VB 0.0 \
-        STEP [format %.10g $step] VDDSTOP [format %.10g [expr {$vdd + $step / 2}]]]]
+        STEP [format %.10g $step] NSTEP $otis::learn::nstep VDDSTOP [format %.10g [expr {$vdd + $step / 2}]]]]
     set mine [otis::decks::render device_s.sp $f]
     set learns [lindex [otis::learn::device_decks nmos_rvt 1 2e-08 0] 0]
     list [expr {$mine eq $learns}] [expr {[otis::decks::hash $mine] eq [otis::decks::hash $learns]}] \
@@ -151,7 +151,7 @@ test learn-hash-2 {the same deck with another step has a different hash, not cac
     foreach n [list $otis::learn::nstep 14] {
         set step [expr {$vdd / $n}]
         set f [dict merge $f [dict create MODEL nmos_rvt NFIN 1 L 2e-08 VG 0.0 VB 0.0 \
-            STEP [format %.10g $step] VDDSTOP [format %.10g [expr {$vdd + $step / 2}]]]]
+            STEP [format %.10g $step] NSTEP $n VDDSTOP [format %.10g [expr {$vdd + $step / 2}]]]]
         lappend hashes [otis::decks::hash [otis::decks::render device_s.sp $f]]
     }
     lassign $hashes h28 h14
@@ -178,7 +178,7 @@ test learn-run-1 {a deck that .includes a missing card: OTIS RUN 103, nothing ca
     set vdd [dict get $f VDD]
     set step [expr {$vdd / 4}]
     set f [dict merge $f [dict create MODEL nmos_rvt NFIN 1 L 2e-08 VG 0.0 VB 0.0 \
-        STEP [format %.10g $step] VDDSTOP [format %.10g [expr {$vdd + $step / 2}]]]]
+        STEP [format %.10g $step] NSTEP $otis::learn::nstep VDDSTOP [format %.10g [expr {$vdd + $step / 2}]]]]
     set deck [otis::decks::render device_s.sp $f]
     set h [otis::decks::hash $deck]
     set r0 $::otis::decks::runs
