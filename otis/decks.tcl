@@ -86,6 +86,8 @@ proc ::otis::decks::run {decks} {
     if {[llength $todo] == 0} {
         return $result
     }
+    # auto_execok remembers what it found: ask PATH afresh.
+    unset -nocomplain ::auto_execs(ngspice)
     if {[auto_execok ngspice] eq ""} {
         ::otis::Error TOOL 102 "ngspice is not on PATH"
     }
@@ -109,9 +111,12 @@ proc ::otis::decks::run {decks} {
             cd $wdir
             set env_save [array get ::env OMP_NUM_THREADS]
             set ::env(OMP_NUM_THREADS) 1
-            set chan [open [list |ngspice -b deck.sp 2>@1] r]
+            set started [catch {open [list |ngspice -b deck.sp 2>@1] r} chan]
             cd $here
             if {$env_save eq ""} {unset ::env(OMP_NUM_THREADS)} else {array set ::env $env_save}
+            if {$started} {
+                ::otis::Error TOOL 102 "ngspice could not be started: $chan"
+            }
             fconfigure $chan -blocking 0
             set ::otis::decks::_log($h) ""
             fileevent $chan readable [list ::otis::decks::_reap $chan $h $wdir]

@@ -350,16 +350,17 @@ transient run of its netlist.  Returns a dict with the verdicts.}
     set runs [::otis::verify::direct_all]
     set direct [dict create]
     set parts [dict create]
-    set resolution 0.0
+    set sides {}
     dict for {cell items} $runs {
         foreach item $items {
             lassign $item state r
             set k [::otis::verify::key $state]
             dict set direct $cell $k [dict get $r power]
             dict set parts $cell $k $r
-            set resolution [expr {max($resolution, abs([dict get $r vdd_side_power] - [dict get $r power]))}]
+            lappend sides [expr {[dict get $r vdd_side_power] - [dict get $r power]}]
         }
     }
+    set resolution [expr {abs([dict get [::otis::stats::worst $sides] value])}]
     set v41 [::otis::verify::s41 $entries $direct]
     set lines {}
     lappend lines [format "%-22s %-18s %12s %12s %10s %9s %8s %s" cell state surrogate_pW direct_pW direct_VDD direct_in err limit]

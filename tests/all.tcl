@@ -15,6 +15,7 @@
 #
 # The last line printed is "N passed, N failed, N skipped"; the exit
 # status is 1 when anything failed, else 0.
+set ::all_start [clock milliseconds]
 
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
@@ -80,5 +81,6 @@ foreach file $files {
 if {[llength $bad]} {
     puts "Files with failures: [lsort -unique $bad]"
 }
+puts "all.tcl: [format %.0f [expr {([clock milliseconds] - $::all_start) / 1000.0}]] s for all test files (S4.8: 60 minutes)"
 puts "$passed passed, $failed failed, $skipped skipped"
 exit [expr {$failed > 0}]

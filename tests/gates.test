@@ -48,6 +48,26 @@ test gates-res {the direct read-out difference between the VDD side and the 0 V 
     expr {[dict get [::otis_test::pipeline] verify resolution_pW] < [dict get $::L s41_abs_pW]}
 } -result 1
 
+test gates-clp {cell_leakage_power is the mean of the direct values within the S4.1 limit} -body {
+    set v [dict get [::otis_test::pipeline] verify s41]
+    set sum 0.0
+    foreach p [dict get $v points] {set sum [expr {$sum + [dict get $p direct]}]}
+    set mean [expr {$sum / [llength [dict get $v points]]}]
+    set lib [otis::liberty::read [::otis_test::lib]]
+    set clp [expr {[dict get $lib cells $::C cell_leakage_power] * [dict get $lib scale_pW]}]
+    expr {abs($clp - $mean) <= [dict get $::L s41_rel] * $mean}
+} -result 1
+
+test gates-noshipped {S4.2 without the shipped Liberty (FLOW_HOME elsewhere): an error} -setup {
+    ::otis_test::pipeline
+    set save $::env(FLOW_HOME)
+    set ::env(FLOW_HOME) /nonexistent
+} -body {
+    otis::verify::kit_pairs [otis::verify::entries [::otis_test::lib] [list $::C]] tt
+} -cleanup {
+    set ::env(FLOW_HOME) $save
+} -returnCodes error -match glob -result {OTIS-13:*}
+
 # --- S4.1 planted cases ------------------------------------------------
 # Eight states, direct values 150 pW; the surrogate equals them but for
 # one state.  DIRECT is cell -> key -> value.

@@ -397,4 +397,14 @@ test learn-order-2 {learn before corner errors (fresh tclsh)} -body {
 } -result {1 {OTIS ORDER 18} 0}
 
 file delete -force $::learn_test::dir
+test learn-tool-1 {no ngspice on PATH and a deck not in the cache: OTIS TOOL 102, not a value} -setup {
+    set save $::env(PATH)
+    set ::env(PATH) /nonexistent
+} -body {
+    set deck "* OTIS test deck that is never run [clock microseconds]\n.end\n"
+    learn_test::code {otis::decks::run [list $deck]}
+} -cleanup {
+    set ::env(PATH) $save
+} -result {OTIS TOOL 102}
+
 cleanupTests

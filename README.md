@@ -73,12 +73,12 @@ error has the form `OTIS-<n>: ...`, with `-errorcode {OTIS <KIND> <n>}`.
 The leakage power of a state (S2.8) is the power delivered by VDD and by
 each input pin held high. With this BSIM-CMG model, the source and drain
 resistances are very small. As a result, a current read through a node at
-+0.7 V is quantised: sweeping the drain of one 3-fin nmos from 0.6999 V
++0.7 V is quantised. Sweeping the drain of one 3-fin nmos from 0.6999 V
 to 0.7001 V in 10 uV steps, the drain current read there moved in steps
-of 0.114 pA, while the source current read at 0 V moved smoothly.
-(ngspice 45, 7nm_TT.pm, 2026-12-17; the sweep was run by hand in a
-scratch folder and is not part of the tests.) OTIS therefore reads every
-current it uses at a terminal held at 0 V:
+of 0.114 pA, while the source current read at 0 V moved at every step
+(ngspice 45, 7nm_TT.pm, 2026-12-17; `tests/resolution.test` runs this
+sweep and checks both). OTIS therefore reads every current it uses at a
+terminal held at 0 V:
 
 - the device sweeps put the measured terminal at 0 V and refer the other
   terminals to it through unity VCVS (source frame, drain frame);
