@@ -130,7 +130,7 @@ test learn-cache-5 {a new deck runs once into an empty cache, then comes from it
 
 # ---- deck hashes ------------------------------------------------------------
 
-test learn-hash-1 {a deck rendered by hand from the template equals learn's, same hash} -body {
+test learn-hash-1 {a deck rendered in the test from the template equals learn's, same hash} -body {
     ::otis_test::pipeline
     set f [otis::learn::common_fields]
     set vdd [dict get $f VDD]

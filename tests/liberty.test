@@ -11,7 +11,7 @@ namespace eval ::otis_test::lib_t {
     file mkdir $dir
 }
 
-# The corner and cell of the test, and a prediction by hand: every state
+# The corner and cell of the test, and a made-up prediction: every state
 # of CLK D QN with a different power (pW); the mean is none of them.
 proc ::otis_test::lib_t::setup {{vdd 0.7} {temp 25}} {
     variable cell
