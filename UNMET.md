@@ -22,7 +22,7 @@ list holds a row.
 | item | what is missing |
 |---|---|
 | S1 session | runs today restricted to the built cell, without `otis::explain` and `verify -unseen 40` (examples/otis_tt.tcl) |
-| S2.5 `otis::explain` | not built: paths by mechanism, storage nodes, and the card flags (igcmod, igbmod, gidlmod, iimod, junction parameters) |
+| S2.5 `otis::explain` | not built: paths by mechanism, storage nodes, and the card flags (igcmod, igbmod, gidlmod, iimod, junction parameters). `tests/kit.test` case kit-docs-5 (every command the S1 session types is declared) fails on it and is kept under the constraint knownMiss |
 | S2.7 `otis::verify -unseen N` | not built: the seeded sample; `verify` without it runs every state of every built cell (CI's fixed list) |
 | S2.4 `-states` | only `all` is built |
 | S2.6 latch, clear/preset, clock gating | the writer has no cell of these classes to write (see Cells) |
