@@ -4,9 +4,11 @@
 # @FIELD@ placeholders.  Its text is hashed (sha256); the cache folder
 # $OTIS_CACHE/<hash>/ keeps the run's output files and log, so a deck
 # whose text was run before is not run again.  Each run has its own
-# folder ($OTIS_RUN_DIR/work/<hash>), one ngspice process per deck, one
-# thread per process (OMP_NUM_THREADS=1), at most OTIS_JOBS at a time
-# (default: the number of processors).
+# folder (named by its hash, in the folder "work" of the run folder
+# OTIS_RUN_DIR), one ngspice process per deck and one thread per process
+# (each template sets num_threads=1; OMP_NUM_THREADS=1 alone left ngspice
+# on two threads), at most OTIS_JOBS at a time (default: the number of
+# processors).
 
 namespace eval ::otis::decks {
     variable runs 0     ;# ngspice runs made in this session

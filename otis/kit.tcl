@@ -1,8 +1,9 @@
 # kit.tcl -- the ASAP7 kit on this machine, and otis::corner (S2.1).
 #
-# The kit is found under $PDK_ROOT (default /opt/pdk) as $PDK_ROOT/asap7,
-# or under $OTIS_KIT when that is set (a test points it at 'nokit' to
-# check the error).  Nothing of the kit is copied into the repository.
+# The kit is found as $PDK_ROOT/asap7, or under $OTIS_KIT when that is
+# set (a test points it at 'nokit' to check the error); the shipped
+# Liberty under $FLOW_HOME.  Neither has a default: an unset variable is
+# an error.  Nothing of the kit is copied into the repository.
 
 namespace eval ::otis::kit {}
 
@@ -11,8 +12,10 @@ proc ::otis::kit::root {} {
     if {[info exists ::env(OTIS_KIT)]} {
         return $::env(OTIS_KIT)
     }
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    return [file join $pdk asap7]
+    if {![info exists ::env(PDK_ROOT)]} {
+        ::otis::Error KIT 10 "PDK_ROOT is not set: the kit is looked for as \$PDK_ROOT/asap7"
+    }
+    return [file join $::env(PDK_ROOT) asap7]
 }
 
 # Check that the kit is on the machine; return its root.
@@ -60,13 +63,16 @@ proc ::otis::kit::netlist {flavour {ext cdl}} {
 }
 
 # The shipped NLDM Liberty of a flavour and corner (read for its header
-# and, in verify, for comparison values only).
-proc ::otis::kit::shipped_lib {flavour corner {group SEQ}} {
-    set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
-    set dir [file join $flow platforms asap7 lib NLDM]
+# and, in verify, for comparison values only).  EXT is lib, or lib.gz for
+# the groups shipped compressed (SIMPLE, INVBUF, ...).
+proc ::otis::kit::shipped_lib {flavour corner {group SEQ} {ext lib}} {
+    if {![info exists ::env(FLOW_HOME)]} {
+        ::otis::Error KIT 13 "FLOW_HOME is not set: the shipped Liberty is looked for under \$FLOW_HOME/platforms/asap7/lib/NLDM"
+    }
+    set dir [file join $::env(FLOW_HOME) platforms asap7 lib NLDM]
     set vt [string toupper [vt $flavour]]
     set c [string toupper $corner]
-    set hits [lsort [glob -nocomplain -directory $dir asap7sc7p5t_${group}_${vt}_${c}_nldm_*.lib]]
+    set hits [lsort [glob -nocomplain -directory $dir asap7sc7p5t_${group}_${vt}_${c}_nldm_*.$ext]]
     if {[llength $hits] == 0} {
         ::otis::Error KIT 13 "no shipped $group $vt $c NLDM Liberty under $dir"
     }

@@ -377,4 +377,22 @@ test kit-docs-7 {otis::help of an unknown command errors, naming it} -body {
     kit_test::err {otis::help nosuch}
 } -match glob -result {OTIS USAGE 6 | *'nosuch'*}
 
+test kit-env-1 {PDK_ROOT unset (and no OTIS_KIT): an OTIS error naming it, no default path} -setup {
+    set save $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    kit_test::err {otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25}
+} -cleanup {
+    set ::env(PDK_ROOT) $save
+} -match glob -result {OTIS KIT 10 | *PDK_ROOT*}
+
+test kit-env-2 {FLOW_HOME unset: the shipped Liberty is an OTIS error naming it} -setup {
+    set save $::env(FLOW_HOME)
+    unset ::env(FLOW_HOME)
+} -body {
+    kit_test::err {otis::kit::shipped_lib R tt}
+} -cleanup {
+    set ::env(FLOW_HOME) $save
+} -match glob -result {OTIS KIT 13 | *FLOW_HOME*}
+
 cleanupTests

@@ -110,16 +110,9 @@ proc ::otis_test::s43::comb_libs {corner} {
     if {[dict exists $cache comb $corner]} {
         return [dict get $cache comb $corner]
     }
-    set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
-    set dir [file join $flow platforms asap7 lib NLDM]
-    set C [string toupper $corner]
     set out {}
     foreach group {SIMPLE INVBUF} {
-        set hits [lsort [glob -nocomplain -directory $dir asap7sc7p5t_${group}_RVT_${C}_nldm_*.lib.gz]]
-        if {[llength $hits] != 1} {
-            error "expected one shipped $group RVT $C Liberty under $dir, found [llength $hits]"
-        }
-        set gz [lindex $hits 0]
+        set gz [::otis::kit::shipped_lib R $corner $group lib.gz]
         set f [open $gz rb]
         set data [zlib gunzip [read $f]]
         close $f
