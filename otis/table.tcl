@@ -43,16 +43,23 @@ proc ::otis::table::mix {a b t} {
     return [expr {(1.0 - $t) * $a + $t * $b}]
 }
 
-# One-dimensional interpolation on GRID of VALUES at x.
-proc ::otis::table::interp1 {grid values x} {
+# One-dimensional interpolation on GRID of VALUES at x: with mix (for
+# currents), or straight-line when LINEAR is 1 (for waveforms).
+proc ::otis::table::interp1 {grid values x {linear 0}} {
     if {[llength $values] != [llength $grid]} {
         ::otis::Error TABLE 92 "table has [llength $values] values for [llength $grid] grid points"
     }
     set i [interval $grid $x]
     set x0 [lindex $grid $i]
     set x1 [lindex $grid $i+1]
+    if {$x1 == $x0} {return [lindex $values $i+1]}
     set t [expr {($x - $x0) / double($x1 - $x0)}]
-    return [mix [lindex $values $i] [lindex $values $i+1] $t]
+    set a [lindex $values $i]
+    set b [lindex $values $i+1]
+    if {$linear} {
+        return [expr {(1.0 - $t) * $a + $t * $b}]
+    }
+    return [mix $a $b $t]
 }
 
 # Two-dimensional interpolation: VALUES is a list of rows, row i at

@@ -306,22 +306,14 @@ proc ::otis::verify::fn::deck {cell subckt pins clk data out corner} {
 # ---------------------------------------------------------------------
 
 # Value of column COL at time T in ROWS (sorted by time in column 0),
-# interpolated linearly.
+# straight-line between rows; before the first row or after the last,
+# that row's value.
 proc ::otis::verify::fn::At {rows col t} {
-    set lo 0
-    set hi [expr {[llength $rows] - 1}]
-    if {$t <= [lindex $rows 0 0]} {return [lindex $rows 0 $col]}
-    if {$t >= [lindex $rows $hi 0]} {return [lindex $rows $hi $col]}
-    while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        if {[lindex $rows $mid 0] <= $t} {set lo $mid} else {set hi $mid}
-    }
-    set t0 [lindex $rows $lo 0]
-    set t1 [lindex $rows $hi 0]
-    set v0 [lindex $rows $lo $col]
-    set v1 [lindex $rows $hi $col]
-    if {$t1 == $t0} {return $v1}
-    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    set first [lindex $rows 0]
+    set last [lindex $rows end]
+    if {$t <= [lindex $first 0]} {return [lindex $first $col]}
+    if {$t >= [lindex $last 0]} {return [lindex $last $col]}
+    return [::otis::table::interp1 [lmap r $rows {lindex $r 0}] [lmap r $rows {lindex $r $col}] $t 1]
 }
 
 # Logic level of voltage V at supply VDD: 0, 1 or x (undecided).

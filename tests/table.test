@@ -282,4 +282,21 @@ test table-load-3 {load of a text that is a dict but holds no grid is not a tabl
     file delete -force $table_test::dir
 } -result {OTIS TABLE 94}
 
+# Straight-line mode (waveforms): values whose neighbours all differ.
+test table-interp1-lin-1 {linear interp1 off the grid, in the first and the last interval} -body {
+    set g {0.0 1.0 3.0 4.0}
+    set v {2.0 -1.0 5.0 9.0}
+    list [otis::table::interp1 $g $v 0.25 1] [otis::table::interp1 $g $v 2.0 1] [otis::table::interp1 $g $v 3.5 1] \
+         [otis::table::interp1 $g $v 4.0 1]
+} -result {1.25 2.0 7.0 9.0}
+test table-interp1-lin-2 {linear interp1 outside the grid errors} -body {
+    catch {otis::table::interp1 {0 1} {0 1} 1.5 1} m opts
+    dict get $opts -errorcode
+} -result {OTIS TABLE 91}
+test table-at-1 {S4.4 waveform sampling: between rows, and held before the first and after the last row} -body {
+    set rows {{0.0 0.0 7.0} {1.0 0.5 3.0} {3.0 0.7 1.0}}
+    list [otis::verify::fn::At $rows 1 0.5] [otis::verify::fn::At $rows 2 2.0] \
+         [otis::verify::fn::At $rows 1 -1.0] [otis::verify::fn::At $rows 2 5.0]
+} -result {0.25 2.0 0.0 1.0}
+
 cleanupTests
