@@ -383,14 +383,12 @@ transient run of its netlist.  Returns a dict with the verdicts.}
         lappend lines [dict get $v42 histograms $fl]
     }
     lappend lines "S4.2 verdict: [dict get $v42 verdict]"
-    # S4.4: the function written against a transient run of each netlist.
+    puts [join $lines \n]
+    # S4.4: the function written against a transient run of each netlist
+    # (verify::function prints its verdict, message 79).
     set v44 [dict create]
     foreach cell $cells {
-        set f [::otis::verify::function $cell $lib]
-        dict set v44 $cell [dict get $f verdict]
-        lappend lines [format "S4.4 %s: clock edge, data sense and output function against a transient run: %d sample(s) compared, %d mismatch(es), %d undecided; verdict: %s" \
-            $cell [dict get $f compared] [dict get $f mismatches] [dict get $f undecided] [dict get $f verdict]]
+        dict set v44 $cell [dict get [::otis::verify::function $cell $lib] verdict]
     }
-    puts [join $lines \n]
     return [dict create s41 $v41 s42 $v42 s44 $v44 direct $runs resolution_pW $resolution]
 }
