@@ -175,30 +175,38 @@ proc ::otis::verify::key {state} {
     return [join [lmap {p v} $state {string cat $p = $v}] " "]
 }
 
+# The leakage groups of CELL related to VDD in the Liberty dict L (as
+# read by ::otis::liberty::read), each as {cell when state value} with
+# the state over PINS and the value in pW.  Groups without a when (an
+# unconditional group) are left out; a when that is not a full state is
+# an error.
+proc ::otis::verify::vdd_groups {L cell pins} {
+    set out {}
+    foreach g [dict get $L cells $cell leakage] {
+        if {[dict get $g pg] ne "VDD" || [dict get $g when] eq ""} continue
+        lappend out [dict create cell $cell when [dict get $g when] \
+            state [::otis::liberty::when_state [dict get $g when] $pins] \
+            value [expr {[dict get $g value] * [dict get $L scale_pW]}]]
+    }
+    return $out
+}
+
 # Entries of a Liberty file for the chosen cells: a list of dicts
 # {cell when state value} (value in pW), one per leakage_power group
 # related to VDD, in file order.  A cell missing from the file, or with no
 # such group, is an error.
 proc ::otis::verify::entries {lib cells} {
     set L [::otis::liberty::read $lib]
-    set scale [dict get $L scale_pW]
     set out {}
     foreach cell $cells {
         if {![dict exists $L cells $cell]} {
             ::otis::Error GATE 64 "$lib has no cell $cell"
         }
-        set pins [dict get $::otis::cells $cell function states]
-        set n 0
-        foreach g [dict get $L cells $cell leakage] {
-            if {[dict get $g pg] ne "VDD"} continue
-            set state [::otis::liberty::when_state [dict get $g when] $pins]
-            lappend out [dict create cell $cell when [dict get $g when] state $state \
-                value [expr {[dict get $g value] * $scale}]]
-            incr n
-        }
-        if {$n == 0} {
+        set groups [vdd_groups $L $cell [dict get $::otis::cells $cell function states]]
+        if {[llength $groups] == 0} {
             ::otis::Error GATE 65 "$lib: cell $cell has no leakage_power group related to VDD"
         }
+        lappend out {*}$groups
     }
     return $out
 }
@@ -264,31 +272,31 @@ proc ::otis::verify::s41 {entries direct} {
 # error.
 proc ::otis::verify::kit_pairs {entries corner} {
     set out {}
+    set shipped [dict create]
     set libs [dict create]
     foreach e $entries {
         set cell [dict get $e cell]
         set fl [dict get $::otis::cells $cell flavour]
-        if {![dict exists $libs $fl]} {
-            dict set libs $fl [::otis::liberty::read [::otis::kit::shipped_lib $fl $corner]]
-        }
-        set L [dict get $libs $fl]
-        if {![dict exists $L cells $cell]} {
-            ::otis::Error GATE 69 "the shipped $fl Liberty has no cell $cell"
-        }
-        set pins [dict get $::otis::cells $cell function states]
-        set kit ""
-        foreach g [dict get $L cells $cell leakage] {
-            if {[dict get $g pg] ne "VDD"} continue
-            if {[dict get $g when] eq ""} continue
-            if {[key [::otis::liberty::when_state [dict get $g when] $pins]] eq [key [dict get $e state]]} {
-                set kit [expr {[dict get $g value] * [dict get $L scale_pW]}]
+        if {![dict exists $shipped $cell]} {
+            if {![dict exists $libs $fl]} {
+                dict set libs $fl [::otis::liberty::read [::otis::kit::shipped_lib $fl $corner]]
             }
+            set L [dict get $libs $fl]
+            if {![dict exists $L cells $cell]} {
+                ::otis::Error GATE 69 "the shipped $fl Liberty has no cell $cell"
+            }
+            set values [dict create]
+            foreach g [vdd_groups $L $cell [dict get $::otis::cells $cell function states]] {
+                dict set values [key [dict get $g state]] [dict get $g value]
+            }
+            dict set shipped $cell $values
         }
-        if {$kit eq ""} {
-            ::otis::Error GATE 69 "the shipped Liberty has no value for $cell ([key [dict get $e state]])"
+        set k [key [dict get $e state]]
+        if {![dict exists $shipped $cell $k]} {
+            ::otis::Error GATE 69 "the shipped Liberty has no value for $cell ($k)"
         }
-        lappend out [dict create flavour $fl cell $cell key [key [dict get $e state]] \
-            ours [dict get $e value] kit $kit]
+        lappend out [dict create flavour $fl cell $cell key $k \
+            ours [dict get $e value] kit [dict get $shipped $cell $k]]
     }
     return $out
 }
