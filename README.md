@@ -17,8 +17,10 @@ S7); `UNMET.md` lists every figure not yet met and every item not built.
 The kit is used where it lies, in `$PDK_ROOT/asap7` (netlists, the
 BSIM-CMG cards and `bsimcmg.osdi`). The shipped NLDM Liberty under
 `$FLOW_HOME/platforms/asap7/lib/NLDM` supplies the header and the
-comparison values. The tools needed are ngspice 45, `sta` (OpenSTA),
-`yosys`, and tclsh 8.6 with tcllib.
+comparison values. Both variables must be set; OTIS has no default path
+for either and stops with an error naming the one that is missing. The
+tools needed are ngspice 45, `sta` (OpenSTA), `yosys`, and tclsh 8.6
+with tcllib.
 
 Run the S1 session, restricted to the cells built today; this writes
 `otis_tt.lib`:
