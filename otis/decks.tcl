@@ -9,9 +9,22 @@
 # (each template sets num_threads=1; OMP_NUM_THREADS=1 alone left ngspice
 # on two threads), at most OTIS_JOBS at a time (default: the number of
 # processors).
+#
+# What bounds a run (S2.9).  The numerics are bounded by count in every
+# template: Newton iterations (itl1, itl2 = 100), one dynamic gmin and one
+# source-stepping pass, and the pseudo-transient operating point switched
+# off (`optran ... 0 ...`, a step of 0), so a point that cannot converge
+# ends ngspice at once.  A sweep that stops short prints a line
+# "OTIS-NOCONV <point>" and quits with status 1; run then raises an error
+# naming the deck, its folder and the point.  Behind that, a watchdog
+# (watchdog_s seconds of wall time a run, 600 by default; real runs take
+# seconds) ends a process that has stopped answering (a hung or stand-in
+# ngspice): it kills the run's process group and raises an error.  The
+# watchdog never makes a value; it only turns a hang into an error.
 
 namespace eval ::otis::decks {
     variable runs 0     ;# ngspice runs made in this session
+    variable watchdog_s 600
 }
 
 proc ::otis::decks::run_dir {} {
@@ -72,6 +85,10 @@ proc ::otis::decks::hash {text} {
 # is an error naming its log; no value is made up for it.
 proc ::otis::decks::run {decks} {
     variable runs
+    variable watchdog_s
+    if {![string is double -strict $watchdog_s] || $watchdog_s <= 0} {
+        ::otis::Error VALUE 106 "::otis::decks::watchdog_s '$watchdog_s' is not a positive number of seconds"
+    }
     set cache [cache_dir]
     file mkdir $cache
     set result {}
@@ -89,9 +106,12 @@ proc ::otis::decks::run {decks} {
         return $result
     }
     # auto_execok remembers what it found: ask PATH afresh.
-    unset -nocomplain ::auto_execs(ngspice)
+    unset -nocomplain ::auto_execs(ngspice) ::auto_execs(setsid)
     if {[auto_execok ngspice] eq ""} {
         ::otis::Error TOOL 102 "ngspice is not on PATH"
+    }
+    if {[auto_execok setsid] eq ""} {
+        ::otis::Error TOOL 102 "setsid (util-linux) is not on PATH; OTIS runs each ngspice in a process group of its own"
     }
     set work [file join [run_dir] work]
     set limit [jobs]
@@ -113,7 +133,9 @@ proc ::otis::decks::run {decks} {
             cd $wdir
             set env_save [array get ::env OMP_NUM_THREADS]
             set ::env(OMP_NUM_THREADS) 1
-            set started [catch {open [list |ngspice -b deck.sp 2>@1] r} chan]
+            # setsid: the run gets a process group of its own, which the
+            # watchdog can end whole.
+            set started [catch {open [list |setsid ngspice -b deck.sp 2>@1] r} chan]
             cd $here
             if {$env_save eq ""} {unset ::env(OMP_NUM_THREADS)} else {array set ::env $env_save}
             if {$started} {
@@ -121,6 +143,10 @@ proc ::otis::decks::run {decks} {
             }
             fconfigure $chan -blocking 0
             set ::otis::decks::_log($h) ""
+            set ::otis::decks::_late($h) 0
+            set pids [pid $chan]
+            set ::otis::decks::_timer($h) [after [expr {int(1000 * $watchdog_s)}] \
+                [list ::otis::decks::_watchdog $h $pids]]
             fileevent $chan readable [list ::otis::decks::_reap $chan $h $wdir]
             dict set running $h $chan
             incr runs
@@ -132,17 +158,34 @@ proc ::otis::decks::run {decks} {
             set wdir [file join $work $h]
             set log [file join $wdir log]
             set bad ""
-            if {$status != 0} {
-                set bad "ngspice exited with status $status"
-            } elseif {![file isfile [file join $wdir out.txt]]} {
-                set bad "ngspice wrote no out.txt"
-            } else {
+            set ltext ""
+            if {[file isfile $log]} {
                 set lf [open $log]
                 set ltext [read $lf]
                 close $lf
-                if {[regexp -line {^.*(Error|error:|aborted|singular|Timestep too small).*$} $ltext line]} {
-                    set bad "ngspice log: [string trim $line]"
+            }
+            set title [string trim [lindex [split $pending($h) \n] 0] "* "]
+            if {$::otis::decks::_late($h)} {
+                set bad "ngspice did not end within the watchdog of $watchdog_s s and was killed"
+            } elseif {[regexp -line {^OTIS-NOCONV (.*)$} $ltext -> point]} {
+                set bad "no convergence at [string trim $point] (ngspice status $status)"
+            } elseif {[string match signal* $status]} {
+                set bad "ngspice was killed by $status"
+            } elseif {$status != 0} {
+                set bad "ngspice exited with status $status"
+            } elseif {![file isfile [file join $wdir out.txt]]} {
+                set bad "ngspice wrote no out.txt"
+            } elseif {[regexp -line {^.*(Error|error:|aborted|singular|Timestep too small).*$} $ltext line]} {
+                set bad "ngspice log: [string trim $line]"
+            }
+            if {$bad ne ""} {
+                # The last sweep the deck announced names the row a
+                # failure without an OTIS-NOCONV line fell in.
+                set sweeps [regexp -all -line -inline {^OTIS-SWEEP (.*)$} $ltext]
+                if {![regexp {^no convergence} $bad] && [llength $sweeps]} {
+                    append bad " (during the sweep [string trim [lindex $sweeps end]])"
                 }
+                set bad "deck '$title': $bad"
             }
             if {$bad ne ""} {
                 lappend failed "$bad (deck and log in $wdir)"
@@ -168,6 +211,8 @@ proc ::otis::decks::run {decks} {
 proc ::otis::decks::_reap {chan h wdir} {
     append ::otis::decks::_log($h) [read $chan]
     if {![eof $chan]} return
+    after cancel $::otis::decks::_timer($h)
+    unset ::otis::decks::_timer($h)
     set f [open [file join $wdir log] w]
     puts -nonewline $f $::otis::decks::_log($h)
     close $f
@@ -176,13 +221,24 @@ proc ::otis::decks::_reap {chan h wdir} {
     set status 0
     if {[catch {close $chan} msg opts]} {
         set code [dict get $opts -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        } elseif {[lindex $code 0] ne "NONE"} {
-            set status -1
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {set status [lindex $code 2]}
+            CHILDKILLED {set status "signal [lindex $code 2]"}
+            NONE {}
+            default {set status "error: $msg"}
         }
     }
     lappend ::otis::decks::_done [list $h $status]
+}
+
+# The watchdog of one run: end its process group (setsid made it) and
+# mark the run late; the end of its output then reaps it as usual.
+proc ::otis::decks::_watchdog {h pids} {
+    set ::otis::decks::_late($h) 1
+    foreach p $pids {
+        catch {exec kill -KILL -- -$p}
+        catch {exec kill -KILL $p}
+    }
 }
 
 # Read the columns of a wrdata file (with wr_vecnames, wr_singlescale):

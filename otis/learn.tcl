@@ -1,18 +1,45 @@
 # learn.tcl -- otis::learn (S2.3): device and stack sweeps into tables.
 #
-# For each device kind that the chosen cells use (model, fin count,
-# length), learn sweeps the terminal currents of the device alone with its
-# gate held at either rail, over a grid of source and drain voltages (the
-# off-state current over Vds, the stack-lifted source, the gate-tunnelling
-# and GIDL/junction terminal currents all come from these sweeps), and
-# sweeps series stacks of two and three identical off devices over Vds.
-# The device tables feed predict; the stack sweeps check predict's stack
-# solution (learn reports the difference).
+# For each device kind (model, fin count, length) that the chosen cells
+# use, or that the kit's sequential cells use (-kinds kit), learn needs
+# the terminal currents d, g, s, b of the device with its gate held at
+# either rail, over a grid of source and drain voltages (the off-state
+# current over Vds, the stack-lifted source, the gate-tunnelling and
+# GIDL/junction terminal currents all come from these sweeps).
+#
+# Per model (and length) it runs:
+#   - one fin check: devices of every fin count from 1 to 15 on a coarse
+#     grid (every check_every-th point of the table grid), which measures
+#     how far each terminal current departs from nfin x the 1-fin current;
+#   - one device sweep of the 1-fin device on the table grid;
+#   - one stack sweep: off stacks of depth 2 and 3 (as -stacks asks), of
+#     1 and 15 fins, over Vds.
+# Where the fin check's worst departure is within fin_bound, the table of
+# a kind with n fins is n x the 1-fin table; where it is not (or for a fin
+# count outside the check), learn sweeps that fin count on the table grid.
+# The device tables feed predict; the stack sweeps are the stack gate:
+# predict's stack solution from the device tables against the sweep.
 
 namespace eval ::otis::learn {
     # Grid steps over 0..VDD of the device tables, and of the stack sweeps.
     variable nstep 56
     variable stack_nstep 28
+    # The fin check: fin counts, and its grid (every 4th table grid point).
+    variable fin_check {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+    variable check_every 4
+    # A model is scaled when every terminal current of every fin count of
+    # the check lies within fin_bound x max(|nfin x I(1 fin)|, nfin x
+    # fin_floor) of nfin x I(1 fin).
+    variable fin_bound 1e-4
+    variable fin_floor 1e-15
+    # Stack gate: |solved - swept| / swept of the stack current at Vds =
+    # VDD, for every stack swept.
+    variable stack_bound 0.03
+    variable stack_nfins {1 15}
+    # Norton drive of the device and stack decks: shunt (ohm).
+    variable rn 1e-6
+    # Kinds of the last learn, and how each table was made.
+    variable made {}
 }
 
 proc ::otis::learn::key {model nfin l gate} {
@@ -40,201 +67,493 @@ proc ::otis::learn::common_fields {} {
         TEMP [dict get $c temp] VDD [dict get $c vdd]]
 }
 
-# The two decks (source frame, drain frame) of one device table.
-proc ::otis::learn::device_decks {model nfin l gate} {
-    variable nstep
+# The grid of NSTEP steps over 0..VDD.
+proc ::otis::learn::grid {nstep} {
+    set vdd [dict get [::otis::kit::corner] vdd]
+    set g {}
+    for {set i 0} {$i <= $nstep} {incr i} {
+        lappend g [expr {$i * $vdd / $nstep}]
+    }
+    return $g
+}
+
+# Circuit tag of one frame: s0f3 = source frame, gate at 0, 3 fins.
+proc ::otis::learn::tag {frame gate nfin} {
+    return $frame${gate}f$nfin
+}
+
+# One device deck: MODEL of length L, a device of each fin count in NFINS,
+# each with its gate at 0 and at VDD, each in a source frame and a drain
+# frame, over a grid of NSTEP steps.
+proc ::otis::learn::device_deck {model l nfins nstep} {
+    variable rn
     set f [common_fields]
     set vdd [dict get $f VDD]
     set step [expr {$vdd / $nstep}]
     set n [string equal [string index $model 0] n]
+    set gn [format %.10g [expr {1.0 / $rn}]]
+    set circuits {}
+    set vectors {}
+    foreach nfin $nfins {
+        foreach gate {0 1} {
+            foreach frame {s d} {
+                set t [tag $frame $gate $nfin]
+                lappend circuits [::otis::decks::render frame_$frame.sp [dict create \
+                    TAG $t MODEL $model NFIN $nfin L [format %.4g $l] \
+                    VG [expr {$gate ? $vdd : 0.0}] GN $gn RN $rn]]
+                set other [expr {$frame eq "s" ? "d" : "s"}]
+                lappend vectors i(vm${frame}_$t) i(eg_$t) v(${other}_$t)
+            }
+        }
+    }
     dict set f MODEL $model
-    dict set f NFIN $nfin
     dict set f L [format %.4g $l]
-    dict set f VG [expr {$gate ? $vdd : 0.0}]
+    dict set f NFINS $nfins
     dict set f VB [expr {$n ? 0.0 : $vdd}]
+    dict set f GN $gn
+    dict set f RN $rn
     dict set f STEP [format %.10g $step]
     dict set f NSTEP $nstep
+    dict set f NPOINTS [expr {$nstep + 1}]
     dict set f VDDSTOP [format %.10g [expr {$vdd + $step / 2}]]
-    return [list [::otis::decks::render device_s.sp $f] [::otis::decks::render device_d.sp $f]]
+    dict set f CIRCUITS [join $circuits \n]
+    dict set f VECTORS [join $vectors " "]
+    return [::otis::decks::render device.sp $f]
 }
 
-# One stack deck: DEPTH identical devices, all off.
-proc ::otis::learn::stack_deck {model nfin l depth} {
+# Read a device deck's output.  Returns dict nfin -> gate -> table.  Every
+# point must sit on the grid, in order, and each Norton-driven terminal
+# within 1 uV of its grid voltage, else the run is an error.
+proc ::otis::learn::device_tables {model l nfins nstep dir} {
+    set vdd [dict get [::otis::kit::corner] vdd]
+    set grid [grid $nstep]
+    set n1 [expr {$nstep + 1}]
+    set data [::otis::decks::read_wrdata [file join $dir out.txt] [expr {3 + 12 * [llength $nfins]}]]
+    set names [dict get $data names]
+    set rows [dict get $data rows]
+    if {[llength $rows] != $n1 * $n1} {
+        ::otis::Error RUN 110 "$dir: [llength $rows] sweep points, expected [expr {$n1 * $n1}]"
+    }
+    set col [dict create]
+    foreach name $names {dict set col $name [lsearch -exact $names $name]}
+    set k 0
+    for {set is 0} {$is <= $nstep} {incr is} {
+        for {set id 0} {$id <= $nstep} {incr id} {
+            set row [lindex $rows $k]
+            set vs [lindex $row [dict get $col v(sn)]]
+            set vd [lindex $row [dict get $col v(dn)]]
+            if {abs($vs - [lindex $grid $is]) > 1e-6 || abs($vd - [lindex $grid $id]) > 1e-6} {
+                ::otis::Error RUN 111 "$dir: sweep point $k at ($vs, $vd), expected ([lindex $grid $is], [lindex $grid $id])"
+            }
+            foreach nfin $nfins {
+                foreach gate {0 1} {
+                    foreach frame {s d} {
+                        set t [tag $frame $gate $nfin]
+                        set other [expr {$frame eq "s" ? "d" : "s"}]
+                        set want [expr {$frame eq "s" ? $vd - $vs : $vs - $vd}]
+                        set got [lindex $row [dict get $col v(${other}_$t)]]
+                        if {abs($got - $want) > 1e-6} {
+                            ::otis::Error RUN 111 "$dir: $t: the Norton-driven terminal sits at $got V, not $want V, at Vs = $vs V, Vd = $vd V"
+                        }
+                        # Branch currents flow from the terminal's node
+                        # into the source: the current into the device is
+                        # the negative.
+                        lappend I($t,$is) [expr {-[lindex $row [dict get $col i(vm${frame}_$t)]]}]
+                        lappend G($t,$is) [expr {-[lindex $row [dict get $col i(eg_$t)]]}]
+                    }
+                }
+            }
+            incr k
+        }
+    }
+    set out [dict create]
+    foreach nfin $nfins {
+        foreach gate {0 1} {
+            set ts [tag s $gate $nfin]
+            set td [tag d $gate $nfin]
+            set Is {}; set Id {}; set Ig {}; set Igd {}; set Ib {}
+            for {set is 0} {$is <= $nstep} {incr is} {
+                lappend Is $I($ts,$is)
+                lappend Id $I($td,$is)
+                lappend Ig $G($ts,$is)
+                lappend Igd $G($td,$is)
+                set row {}
+                foreach s $I($ts,$is) d $I($td,$is) g $G($ts,$is) {
+                    lappend row [expr {-($s + $d + $g)}]
+                }
+                lappend Ib $row
+            }
+            dict set out $nfin $gate [dict create model $model nfin $nfin l $l gate $gate \
+                vdd $vdd grid $grid Id $Id Is $Is Ig $Ig Ig_drainframe $Igd Ib $Ib from swept]
+        }
+    }
+    return $out
+}
+
+# The table of NFIN fins made from the 1-fin table T1: every current
+# times NFIN.
+proc ::otis::learn::scale {t1 nfin} {
+    if {[dict get $t1 nfin] != 1} {
+        ::otis::Error TABLE 119 "only a 1-fin table is scaled (this one has [dict get $t1 nfin] fins)"
+    }
+    set t $t1
+    foreach k {Id Is Ig Ig_drainframe Ib} {
+        dict set t $k [lmap row [dict get $t1 $k] {lmap x $row {expr {$nfin * $x}}}]
+    }
+    dict set t nfin $nfin
+    dict set t from "scaled from 1 fin"
+    return $t
+}
+
+# Departure of fin scaling in TABLES (dict nfin -> gate -> table, from the
+# fin check deck): for each fin count n and each terminal current I(n) at
+# each point, |I(n) - n I(1)| / max(|n I(1)|, n x fin_floor).  Returns
+# dict {worst value nfin n gate g terminal t vs V vd V current A
+# scaled A} of the greatest departure.
+proc ::otis::learn::fin_departure {tables} {
+    variable fin_floor
+    set worst [dict create value -1.0]
+    set ref [dict get $tables 1]
+    dict for {nfin bygate} $tables {
+        if {$nfin == 1} continue
+        dict for {gate t} $bygate {
+            set grid [dict get $t grid]
+            foreach term {Id Is Ig} {
+                foreach rn [dict get $t $term] r1 [dict get $ref $gate $term] vs $grid {
+                    foreach x $rn x1 $r1 vd $grid {
+                        set want [expr {$nfin * $x1}]
+                        set d [expr {abs($x - $want) / max(abs($want), $nfin * $fin_floor)}]
+                        if {$d > [dict get $worst value]} {
+                            set worst [dict create value $d nfin $nfin gate $gate terminal $term \
+                                vs $vs vd $vd current $x scaled $want]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    if {[dict get $worst value] < 0} {
+        ::otis::Error TABLE 119 "fin check: no fin count other than 1 to compare"
+    }
+    return $worst
+}
+
+# One stack deck: off stacks of MODEL, of each depth in DEPTHS and each
+# fin count in NFINS (learn gives one stack a deck).
+proc ::otis::learn::stack_deck {model l nfins depths} {
     variable stack_nstep
+    variable rn
     set f [common_fields]
     set vdd [dict get $f VDD]
     set n [string equal [string index $model 0] n]
     set vstop [expr {$n ? $vdd : -$vdd}]
     set step [expr {$vstop / $stack_nstep}]
-    set lines {}
-    set nodes {}
-    set below s0
-    for {set i 1} {$i <= $depth} {incr i} {
-        set above [expr {$i == $depth ? "top" : "x$i"}]
-        lappend lines "N$i $above g $below b $model l=[format %.4g $l] nfin=$nfin"
-        if {$i < $depth} {lappend nodes "v(x$i)"}
-        set below $above
+    set gn [format %.10g [expr {1.0 / $rn}]]
+    set stacks {}
+    set vectors {}
+    set guess 0.02
+    set nodeset {}
+    foreach nfin $nfins {
+        foreach depth $depths {
+            set t d${depth}f$nfin
+            set lines {}
+            set below s0_$t
+            for {set i 1} {$i <= $depth} {incr i} {
+                set above [expr {$i == $depth ? "top_$t" : "x${i}_$t"}]
+                lappend lines "N${i}_$t $above g $below b $model l=[format %.4g $l] nfin=$nfin"
+                set below $above
+            }
+            lappend stacks [::otis::decks::render stack_one.sp [dict create TAG $t \
+                DEPTH $depth MODEL $model NFIN $nfin GN $gn RN $rn DEVICES [join $lines \n]]]
+            lappend vectors i(vms_$t) v(top_$t)
+            for {set i 1} {$i < $depth} {incr i} {
+                lappend vectors v(x${i}_$t)
+                lappend nodeset "v(x${i}_$t)=[format %.4g [expr {($n ? 1 : -1) * $guess * $i}]]"
+            }
+        }
     }
     dict set f MODEL $model
-    dict set f NFIN $nfin
     dict set f L [format %.4g $l]
-    dict set f DEPTH $depth
-    dict set f VG 0
-    dict set f VB 0
-    dict set f VSTOP [format %.10g [expr {$vstop + $step / 2}]]
+    dict set f NFINS $nfins
+    dict set f DEPTHS $depths
+    dict set f GN $gn
+    dict set f RN $rn
+    dict set f VSTOP [format %.10g $vstop]
+    dict set f ZEROX [format %.10g [expr {-$step / 2}]]
+    dict set f MSTEP [format %.10g [expr {-$step}]]
     dict set f NSTEP $stack_nstep
+    dict set f NPOINTS [expr {$stack_nstep + 1}]
     dict set f STEP [format %.10g $step]
-    dict set f DEVICES [join $lines \n]
-    dict set f NODES [join $nodes " "]
+    dict set f STACKS [join $stacks \n]
+    dict set f GUESS $guess
+    dict set f NODESET [join $nodeset " "]
+    dict set f VECTORS [join $vectors " "]
     return [::otis::decks::render stack.sp $f]
 }
 
-# Read a device table from the two frames' outputs.
-proc ::otis::learn::device_table {model nfin l gate dirS dirD} {
-    variable nstep
-    set vdd [dict get [::otis::kit::corner] vdd]
-    set n1 [expr {$nstep + 1}]
-    set grid {}
-    for {set i 0} {$i <= $nstep} {incr i} {
-        lappend grid [expr {$i * $vdd / $nstep}]
-    }
-    foreach frame {S D} dir [list $dirS $dirD] {
-        set data [::otis::decks::read_wrdata [file join $dir out.txt] 5]
-        set rows [dict get $data rows]
-        if {[llength $rows] != $n1 * $n1} {
-            ::otis::Error RUN 110 "$dir: [llength $rows] sweep points, expected [expr {$n1 * $n1}]"
-        }
-        set k 0
-        for {set is 0} {$is <= $nstep} {incr is} {
-            set rowI {}
-            set rowG {}
-            for {set id 0} {$id <= $nstep} {incr id} {
-                lassign [lindex $rows $k] - vs vd imeas igsrc
-                if {abs($vs - [lindex $grid $is]) > 1e-6 || abs($vd - [lindex $grid $id]) > 1e-6} {
-                    ::otis::Error RUN 111 "$dir: sweep point $k at ($vs, $vd), expected ([lindex $grid $is], [lindex $grid $id])"
-                }
-                # Branch currents flow from the terminal's node into the
-                # source: the current into the device is the negative.
-                lappend rowI [expr {-$imeas}]
-                lappend rowG [expr {-$igsrc}]
-                incr k
-            }
-            lappend I($frame) $rowI
-            lappend G($frame) $rowG
-        }
-    }
-    set Ib {}
-    foreach rs $I(S) rd $I(D) rg $G(S) {
-        set row {}
-        foreach s $rs d $rd g $rg {
-            lappend row [expr {-($s + $d + $g)}]
-        }
-        lappend Ib $row
-    }
-    return [dict create model $model nfin $nfin l $l gate $gate vdd $vdd \
-        grid $grid Id $I(D) Is $I(S) Ig $G(S) Ig_drainframe $G(D) Ib $Ib]
-}
-
-# Read a stack sweep: dict {vds {..} current {..} nodes {{..} ..}} with
-# the current flowing across the stack (A, positive) and the internal
-# node voltages in the rail frame.
-proc ::otis::learn::stack_table {model nfin l depth dir} {
+# Read a stack deck: dict {nfin depth} -> {model nfin l depth vds {..}
+# current {..} nodes {{..} ..}} with the current flowing across the stack
+# (A, positive) and the internal node voltages in the rail frame.
+proc ::otis::learn::stack_tables {model l nfins depths dir} {
+    variable stack_nstep
     set vdd [dict get [::otis::kit::corner] vdd]
     set n [string equal [string index $model 0] n]
-    set data [::otis::decks::read_wrdata [file join $dir out.txt] [expr {2 + $depth}]]
-    set vds {}
-    set cur {}
-    set nodes {}
-    foreach row [dict get $data rows] {
-        set top [lindex $row 1]
-        set i [lindex $row 2]
-        lappend vds [expr {abs($top)}]
-        lappend cur [expr {$n ? $i : -$i}]
-        set xs {}
-        foreach v [lrange $row 3 end] {
-            lappend xs [expr {$n ? $v : $vdd + $v}]
+    set ncols 2
+    foreach nfin $nfins {foreach depth $depths {incr ncols [expr {1 + $depth}]}}
+    set data [::otis::decks::read_wrdata [file join $dir out.txt] $ncols]
+    set names [dict get $data names]
+    set rows [dict get $data rows]
+    if {[llength $rows] != $stack_nstep + 1} {
+        ::otis::Error RUN 112 "$dir: [llength $rows] stack sweep points, expected [expr {$stack_nstep + 1}]"
+    }
+    set out [dict create]
+    foreach nfin $nfins {
+        foreach depth $depths {
+            set t d${depth}f$nfin
+            set ci [lsearch -exact $names i(vms_$t)]
+            set ct [lsearch -exact $names v(top_$t)]
+            set vds {}
+            set cur {}
+            set nodes {}
+            foreach row $rows {
+                set top [lindex $row $ct]
+                if {abs($top - [lindex $row [lsearch -exact $names v(topr)]]) > 1e-6} {
+                    ::otis::Error RUN 112 "$dir: stack $t: top at $top V, not at the swept [lindex $row 1] V"
+                }
+                lappend vds [expr {abs($top)}]
+                set i [lindex $row $ci]
+                lappend cur [expr {$n ? $i : -$i}]
+                set xs {}
+                for {set k 1} {$k < $depth} {incr k} {
+                    set v [lindex $row [lsearch -exact $names v(x${k}_$t)]]
+                    lappend xs [expr {$n ? $v : $vdd + $v}]
+                }
+                lappend nodes $xs
+            }
+            # The sweep runs from the supply down to 0: ascending order.
+            set vds [lreverse $vds]
+            set cur [lreverse $cur]
+            set nodes [lreverse $nodes]
+            # A sweep that settled off the rails, or with no current
+            # across the stack at the supply, is a failed run.
+            foreach xs $nodes v $vds {
+                foreach x $xs {
+                    if {![::otis::kit::finite $x] || $x < -0.05 * $vdd || $x > 1.05 * $vdd} {
+                        ::otis::Error RUN 112 "$dir: stack $t: a node at $x V (Vds = $v V), off the rails 0..$vdd V"
+                    }
+                }
+            }
+            if {!([lindex $cur end] > 0)} {
+                ::otis::Error RUN 112 "$dir: stack $t: current [lindex $cur end] A across the stack at Vds = VDD, not positive"
+            }
+            if {abs([lindex $vds 0]) > 1e-6 || abs([lindex $vds end] - $vdd) > 1e-6} {
+                ::otis::Error RUN 112 "$dir: stack sweep covers [lindex $vds 0]..[lindex $vds end] V, not 0..VDD"
+            }
+            dict set out [list $nfin $depth] [dict create model $model nfin $nfin l $l \
+                depth $depth vds $vds current $cur nodes $nodes]
         }
-        lappend nodes $xs
     }
-    if {abs([lindex $vds end] - $vdd) > 1e-6} {
-        ::otis::Error RUN 112 "$dir: stack sweep ends at [lindex $vds end] V, not VDD"
+    return $out
+}
+
+# The stack gate: CHECKS is a dict key -> result of predict::stack_check
+# (with err, the relative error of the solved stack current).  Passes when
+# every |err| is at most BOUND.  Returns dict {verdict worst {key value}
+# misses {key ...}}.
+proc ::otis::learn::stack_verdict {checks {bound ""}} {
+    variable stack_bound
+    if {$bound eq ""} {set bound $stack_bound}
+    if {[dict size $checks] == 0} {
+        ::otis::Error GATE 117 "stack gate: no stack to judge"
     }
-    return [dict create model $model nfin $nfin l $l depth $depth vds $vds current $cur nodes $nodes]
+    set misses {}
+    set worst [list "" 0.0]
+    dict for {k r} $checks {
+        set e [dict get $r err]
+        if {![::otis::kit::finite $e]} {
+            ::otis::Error GATE 117 "stack gate: error '$e' of $k is not a number"
+        }
+        if {abs($e) > $bound} {lappend misses $k}
+        if {[lindex $worst 0] eq "" || abs($e) > abs([lindex $worst 1])} {
+            set worst [list $k $e]
+        }
+    }
+    return [dict create verdict [expr {[llength $misses] ? "fail" : "pass"}] \
+        worst $worst misses $misses bound $bound]
 }
 
 otis::Declare learn {
-    synopsis {otis::learn -stacks {1 2 3}}
+    synopsis {otis::learn -stacks {1 2 3} ?-kinds cells|kit?}
     args {}
     options {
         {-stacks value {1 2 3} "stack depths: 1 is the device alone (always swept), 2 and 3 series stacks"}
+        {-kinds value cells "whose device kinds: cells (the chosen cells'), or kit (every device kind of the kit's sequential cells, read from its netlists)"}
     }
-    help {For each device kind the chosen cells use (n and p, each threshold
-flavour, fin count and length), runs ngspice sweeps of the device alone
-with its gate at either rail (terminal currents d, g, s, b over source and
-drain voltage) and of series stacks of 2 and 3 off devices over Vds.
+    help {For each model (n and p, each threshold flavour) that the chosen
+cells (or, with -kinds kit, the kit's sequential cells) use, runs ngspice
+sweeps of the device alone with its gate at either rail (terminal
+currents d, g, s, b over source and drain voltage), a fin check (devices
+of 1 to 15 fins on a coarse grid: how far each current departs from
+nfin x the 1-fin current), and series stacks of 2 and 3 off devices (1
+and 15 fins) over Vds.  A kind with n fins gets n x the 1-fin table where
+the fin check of its model is within the bound, else a sweep of its own.
 Decks are cached by the sha256 of their text: a second learn with the
-same decks makes no ngspice run.  Reports the number of runs.}
+same decks makes no ngspice run.  Reports the runs, decks, wall time, the
+fin check per model and the stack gate.}
 } {
+    variable ::otis::learn::fin_check
+    variable ::otis::learn::check_every
+    variable ::otis::learn::nstep
+    variable ::otis::learn::fin_bound
+    variable ::otis::learn::stack_nfins
     set corner [::otis::kit::corner]
-    if {[dict size $::otis::cells] == 0} {
-        ::otis::Error ORDER 113 "no cells chosen: call otis::cells first"
-    }
     foreach d $stacks {
         if {$d ni {1 2 3}} {
             ::otis::Error VALUE 114 "stack depth '$d' is not 1, 2 or 3"
         }
     }
+    switch -- $kinds {
+        cells {
+            if {[dict size $::otis::cells] == 0} {
+                ::otis::Error ORDER 113 "no cells chosen: call otis::cells first (or learn -kinds kit)"
+            }
+            set want [::otis::learn::kinds]
+        }
+        kit {set want [::otis::netlist::kit_kinds]}
+        default {
+            ::otis::Error VALUE 114 "-kinds '$kinds' is not cells or kit"
+        }
+    }
+    set depths [lsort -unique [lsearch -all -inline -not $stacks 1]]
     set t0 [clock milliseconds]
     set runs0 $::otis::decks::runs
+    set ndecks 0
+    # Models (with their length) and the fin counts wanted of each.
+    set models [dict create]
+    foreach k $want {
+        lassign $k model nfin l
+        dict lappend models [list $model $l] $nfin
+    }
+    # First batch: per model, the fin check, the 1-fin sweep, the stacks.
     set decks {}
     set jobs {}
-    foreach k [::otis::learn::kinds] {
-        lassign $k model nfin l
-        foreach gate {0 1} {
-            foreach text [::otis::learn::device_decks $model $nfin $l $gate] {
-                lappend decks $text
+    set check_nstep [expr {$nstep / $check_every}]
+    dict for {ml nfins} $models {
+        lassign $ml model l
+        lappend decks [::otis::learn::device_deck $model $l $fin_check $check_nstep]
+        lappend jobs [list check $model $l $fin_check $check_nstep]
+        lappend decks [::otis::learn::device_deck $model $l 1 $nstep]
+        lappend jobs [list device $model $l 1 $nstep]
+        # One stack a deck: stacks that shared a deck did not converge
+        # together (each one alone did).
+        foreach nfin $stack_nfins {
+            foreach depth $depths {
+                lappend decks [::otis::learn::stack_deck $model $l $nfin $depth]
+                lappend jobs [list stack $model $l $nfin $depth]
             }
-            lappend jobs [list device $model $nfin $l $gate]
-        }
-        foreach depth $stacks {
-            if {$depth == 1} continue
-            lappend decks [::otis::learn::stack_deck $model $nfin $l $depth]
-            lappend jobs [list stack $model $nfin $l $depth]
         }
     }
     set dirs [::otis::decks::run $decks]
-    set made [expr {$::otis::decks::runs - $runs0}]
+    incr ndecks [llength $decks]
     set tables [dict create]
-    set tdir [file join [::otis::decks::run_dir] [dict get $corner name] tables]
-    set i 0
-    foreach job $jobs {
-        lassign $job what model nfin l x
-        if {$what eq "device"} {
-            set t [::otis::learn::device_table $model $nfin $l $x [lindex $dirs $i] [lindex $dirs $i+1]]
-            incr i 2
-            set key [::otis::learn::key $model $nfin $l $x]
-        } else {
-            set t [::otis::learn::stack_table $model $nfin $l $x [lindex $dirs $i]]
-            incr i
-            set key [::otis::learn::stack_key $model $nfin $l $x]
+    set made [dict create]
+    set fins [dict create]
+    set stackt [dict create]
+    foreach job $jobs dir $dirs {
+        lassign $job what model l nf x
+        switch -- $what {
+            check {
+                set d [::otis::learn::fin_departure [::otis::learn::device_tables $model $l $nf $x $dir]]
+                dict set d scaled [expr {[dict get $d value] <= $fin_bound}]
+                dict set fins [list $model $l] $d
+            }
+            device {
+                dict for {nfin bygate} [::otis::learn::device_tables $model $l $nf $x $dir] {
+                    dict for {gate t} $bygate {
+                        dict set tables [::otis::learn::key $model $nfin $l $gate] $t
+                    }
+                }
+            }
+            stack {
+                dict for {nd st} [::otis::learn::stack_tables $model $l $nf $x $dir] {
+                    lassign $nd nfin depth
+                    dict set stackt [::otis::learn::stack_key $model $nfin $l $depth] $st
+                }
+            }
         }
-        dict set tables $key $t
+    }
+    # Second batch: the fin counts that are not scaled (the model's fin
+    # check missed its bound, or the count lies outside the check), each
+    # swept on the table grid.  The stacks' fin counts are needed too.
+    set decks {}
+    set jobs {}
+    dict for {ml nfins} $models {
+        lassign $ml model l
+        set scaled [dict get $fins $ml scaled]
+        set need [lsort -unique -integer [concat $nfins [expr {[llength $depths] ? $stack_nfins : {}}]]]
+        foreach nfin $need {
+            if {$nfin == 1} continue
+            if {$scaled && $nfin in $fin_check} {
+                foreach gate {0 1} {
+                    dict set tables [::otis::learn::key $model $nfin $l $gate] \
+                        [::otis::learn::scale [dict get $tables [::otis::learn::key $model 1 $l $gate]] $nfin]
+                }
+            } else {
+                lappend decks [::otis::learn::device_deck $model $l $nfin $nstep]
+                lappend jobs [list $model $l $nfin]
+            }
+        }
+    }
+    if {[llength $decks]} {
+        set dirs [::otis::decks::run $decks]
+        incr ndecks [llength $decks]
+        foreach job $jobs dir $dirs {
+            lassign $job model l nfin
+            dict for {nf bygate} [::otis::learn::device_tables $model $l $nfin $nstep $dir] {
+                dict for {gate t} $bygate {
+                    dict set tables [::otis::learn::key $model $nf $l $gate] $t
+                }
+            }
+        }
+    }
+    set made [expr {$::otis::decks::runs - $runs0}]
+    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+    # Save the tables beside the run.
+    set tdir [file join [::otis::decks::run_dir] [dict get $corner name] tables]
+    dict for {key t} [dict merge $tables $stackt] {
         ::otis::table::save $t [file join $tdir [string map {| _} $key].tbl]
     }
-    set ::otis::tables $tables
-    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set ::otis::learn_stats [dict create decks [llength $decks] runs $made \
-        cached [expr {[llength $decks] - $made}] wall_s $wall]
-    ::otis::Msg 115 "learn: [llength $decks] decks, $made ngspice run(s) made, [expr {[llength $decks] - $made}] from the cache, [format %.1f $wall] s"
-    # Check the stack solution of predict against the stack sweeps.
-    foreach key [dict keys $tables stack|*] {
-        set st [dict get $tables $key]
+    set ::otis::tables [dict merge $tables $stackt]
+    set nkinds [llength $want]
+    set ::otis::learn_stats [dict create kinds $nkinds decks $ndecks runs $made \
+        cached [expr {$ndecks - $made}] wall_s $wall fins $fins]
+    ::otis::Msg 115 "learn: $nkinds device kind(s) of [dict size $models] model(s), $ndecks decks, $made ngspice run(s) made, [expr {$ndecks - $made}] from the cache, [format %.1f $wall] s"
+    dict for {ml d} $fins {
+        lassign $ml model l
+        ::otis::Msg 117 [format "learn: fin check %s l=%s, nfin %d..%d on a %dx%d grid: worst departure from nfin x the 1-fin current %.2e (bound %.0e) at nfin=%d gate=%d %s, Vs=%.4f V, Vd=%.4f V; %s" \
+            $model [format %.4g $l] [lindex $fin_check 0] [lindex $fin_check end] \
+            [expr {$check_nstep + 1}] [expr {$check_nstep + 1}] [dict get $d value] $fin_bound \
+            [dict get $d nfin] [dict get $d gate] [dict get $d terminal] [dict get $d vs] [dict get $d vd] \
+            [expr {[dict get $d scaled] ? "other fin counts scaled from 1 fin" : "each fin count swept"}]]
+    }
+    # The stack gate: predict's stack solution against the stack sweeps.
+    set checks [dict create]
+    foreach key [lsort [dict keys $stackt]] {
+        set st [dict get $stackt $key]
         set r [::otis::predict::stack_check $st]
+        dict set checks $key $r
         ::otis::Msg 116 [format "learn: stack %d x %s nfin=%d: swept %.4g pA, solved %.4g pA (%+.2f%%), node(s) swept %s V, solved %s V" \
             [dict get $st depth] [dict get $st model] [dict get $st nfin] \
             [expr {[dict get $r swept] * 1e12}] [expr {[dict get $r solved] * 1e12}] \
             [expr {100.0 * [dict get $r err]}] [dict get $r swept_nodes] [dict get $r solved_nodes]]
-        dict set ::otis::learn_stats stacks $key $r
+    }
+    dict set ::otis::learn_stats stacks $checks
+    if {[dict size $checks]} {
+        set v [::otis::learn::stack_verdict $checks]
+        dict set ::otis::learn_stats stack_verdict $v
+        ::otis::Msg 118 [format "learn: stack gate: %d stack(s), worst %+.2f%% (%s), bound %g%%: %s" \
+            [dict size $checks] [expr {100.0 * [lindex [dict get $v worst] 1]}] \
+            [lindex [dict get $v worst] 0] [expr {100.0 * [dict get $v bound]}] [dict get $v verdict]]
     }
     return $::otis::learn_stats
 }

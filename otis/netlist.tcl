@@ -37,6 +37,37 @@ namespace eval ::otis::netlist {
     }
 }
 
+# The kit's sequential cells (S3): the cell types of every class that
+# OTIS is to build, in each flavour (33 types a flavour).
+namespace eval ::otis::netlist {
+    variable sequential {^(DFFHQN|DFFHQ|DFFLQN|DFFLQ|DHL|DLL|ICG|SDFH|SDFL|DFFASRHQN)x[0-9]}
+}
+
+# Names of the kit's sequential cells in the plain netlist of FLAVOUR.
+proc ::otis::netlist::kit_sequential {flavour} {
+    variable sequential
+    return [lsearch -all -inline -regexp [subckts [::otis::kit::netlist $flavour]] $sequential]
+}
+
+# Every device kind {model nfin l} of the kit's sequential cells, in all
+# three flavours, read from the kit's plain netlists.
+proc ::otis::netlist::kit_kinds {} {
+    set out {}
+    foreach f {R L SL} {
+        set path [::otis::kit::netlist $f]
+        foreach cell [kit_sequential $f] {
+            foreach dev [dict get [parse $path $cell] devices] {
+                set k [list [dict get $dev model] [dict get $dev nfin] [dict get $dev l]]
+                if {$k ni $out} {lappend out $k}
+            }
+        }
+    }
+    if {[llength $out] == 0} {
+        ::otis::Error NETLIST 35 "no sequential cell found in the kit's netlists"
+    }
+    return [lsort $out]
+}
+
 # Parse a value with an SI suffix (20n, 81.0n, 1e-9) to a double.
 proc ::otis::netlist::value {text} {
     if {[string is double -strict $text]} {return [expr {double($text)}]}
@@ -52,8 +83,13 @@ proc ::otis::netlist::value {text} {
 
 # Lines of a netlist file with '+' continuations joined.
 proc ::otis::netlist::lines {path} {
+    variable lines_of
     if {![file isfile $path]} {
         ::otis::Error NETLIST 21 "netlist '$path' not found"
+    }
+    set mtime [list [file mtime $path] [file size $path]]
+    if {[info exists lines_of($path)] && [lindex $lines_of($path) 0] eq $mtime} {
+        return [lindex $lines_of($path) 1]
     }
     set f [open $path]
     set text [read $f]
@@ -67,6 +103,7 @@ proc ::otis::netlist::lines {path} {
             lappend out $line
         }
     }
+    set lines_of($path) [list $mtime $out]
     return $out
 }
 

@@ -1,0 +1,56 @@
+* OTIS device sweep: @MODEL@ l=@L@, nfin @NFINS@, gate at 0 V and at @VDD@ V
+* Each device below sits in a circuit of its own (a frame): the terminal
+* whose current is read (the source in a source frame, the drain in a
+* drain frame) is held at 0 V by an ammeter, and the other terminals are
+* referred to it: the gate by a unity VCVS (its current is read there),
+* the other channel terminal and the body by a Norton drive (a VCCS of
+* @GN@ S into a @RN@ ohm shunt), which has no branch current for Newton
+* to resolve.  The rail-frame source voltage v(sn) steps over 0..@VDD@ V
+* in @NSTEP@ steps of @STEP@ V; for each, one DC sweep of the drain
+* voltage v(dn) over the same grid.  A sweep that stops short (a point
+* that did not converge within the iteration limits) ends ngspice with
+* status 1 and a line naming the point; the line OTIS-SWEEP before each
+* sweep names the row a failure fell in.
+.include "@CARD@"
+.option temp=@TEMP@ reltol=1e-6 abstol=1e-18 vntol=1e-9 itl1=100 itl2=100
+vvd dn 0 0
+vvs sn 0 0
+vbr br 0 @VB@
+@CIRCUITS@
+.control
+pre_set num_threads=1
+pre_osdi @OSDI@
+* operating point by Newton, gmin and source stepping, each bounded by
+* count; the pseudo-transient operating point is switched off (step 0)
+optran 1 1 1 0 1n 0
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+let k = 0
+while k <= @NSTEP@
+  let vsv = k * @STEP@
+  alter vvs dc = $&vsv
+  let npt = 0
+  echo OTIS-SWEEP Vs = $&vsv V, Vd from 0 to @VDD@ V
+  dc vvd 0 @VDDSTOP@ @STEP@
+  let npt = length(v(dn))
+  let vs0 = v(sn)[0]
+  if abs(vs0 - vsv) > 1e-9
+    let npt = 0
+  end
+  if npt < @NPOINTS@
+    let nok = npt - 1
+    if nok < 0
+      let nok = 0
+    end
+    let vdv = nok * @STEP@
+    echo OTIS-NOCONV Vs = $&vsv V, Vd = $&vdv V
+    quit 1
+  end
+  wrdata out.txt v(sn) v(dn) @VECTORS@
+  set appendwrite
+  let k = k + 1
+end
+quit
+.endc
+.end
