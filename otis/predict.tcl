@@ -14,8 +14,15 @@
 #   3. each device's terminal currents are looked up at its gate rail and
 #      its source and drain voltages (subthreshold with DIBL and body
 #      effect, gate tunnelling, GIDL/junction: all in the tables), and the
-#      power delivered from the high rail and the high input pins (S2.8)
-#      is the sum of the currents into device terminals on high nodes.
+#      power delivered from the high rail and the high input pins (the
+#      specification, S2.8) is the sum of the currents into device
+#      terminals on high nodes;
+#   4. the two parts of that power (S2.8) are summed each on its own: a
+#      high node belongs to the source (VDD, or an input pin held high)
+#      that reaches it through conducting devices without passing another
+#      source, and a source's part is VDD x the currents into device
+#      terminals on its nodes.  Neither part is the total minus the
+#      other; what the parts leave of the total is returned as residual.
 
 namespace eval ::otis::predict {
     # Current balance at solved nodes: bisection steps and Gauss-Seidel
@@ -286,7 +293,30 @@ proc ::otis::predict::solve_nodes {tabled floating V vdd {weak {}}} {
     ::otis::Error STATE 126 "current balance at [join $unknown {, }] did not settle in $sweeps sweeps"
 }
 
-# Leakage of one state of REC.  Returns a state record.
+# The nodes SRC reaches through devices that conduct at VALUES, without
+# passing through any node of STOPS (the other sources); SRC included.
+proc ::otis::predict::component {devices values src stops} {
+    set seen [dict create $src 1]
+    set queue [list $src]
+    while {[llength $queue]} {
+        set node [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        foreach dev $devices {
+            if {![on $dev $values]} continue
+            set a [dict get $dev d]
+            set b [dict get $dev s]
+            if {$a eq $node} {set other $b} elseif {$b eq $node} {set other $a} else continue
+            if {[dict exists $seen $other] || $other in $stops} continue
+            dict set seen $other 1
+            lappend queue $other
+        }
+    }
+    return [dict keys $seen]
+}
+
+# Leakage of one state of REC.  Returns a state record: power (the
+# total), vdd and inputs (its two parts, S2.8) and residual (total - vdd
+# - inputs), all in pW, with the node values and per-device currents.
 proc ::otis::predict::state {rec state vdd} {
     set values [solve_logic $rec $state]
     set weak [dict get $values _weak]
@@ -307,7 +337,25 @@ proc ::otis::predict::state {rec state vdd} {
     }
     set V [solve_nodes $tabled $floating $V $vdd $weak]
     set fn [dict get $rec function]
+    # The sources: VDD and each input pin held high.  owner: node -> the
+    # sources that reach it (S2.8 parts); a node two sources reach is
+    # left to the residual.
+    set pins_in {}
+    set high_in {}
+    dict for {pin dir} [dict get $fn pins] {
+        if {$dir ne "input"} continue
+        lappend pins_in $pin
+        if {[dict exists $values $pin] && [dict get $values $pin] eq "1"} {lappend high_in $pin}
+    }
+    set stops [concat VDD VSS $pins_in]
+    set owner [dict create]
+    foreach src [concat VDD $high_in] {
+        foreach n [component $devices $values $src $stops] {
+            dict lappend owner $n $src
+        }
+    }
     set total 0.0
+    set into_vdd 0.0
     set inputs 0.0
     set perdev [dict create]
     set pergroup [dict create]
@@ -328,12 +376,18 @@ proc ::otis::predict::state {rec state vdd} {
             set node [dict get $dev $t]
             if {[dict exists $values $node] && [dict get $values $node] eq "1" && $node ni $weak} {
                 set into_high [expr {$into_high + $c}]
+                set by [expr {[dict exists $owner $node] ? [dict get $owner $node] : {}}]
+                if {$by eq "VDD"} {
+                    set into_vdd [expr {$into_vdd + $c}]
+                } elseif {[llength $by] == 1} {
+                    set inputs [expr {$inputs + $c}]
+                }
             } elseif {$t eq "b" && [dict get $dev type] eq "p"} {
+                # A p body on a node that no drain, gate or source names
+                # (an n-well): counted as tied to VDD, in the total and
+                # in VDD's part.
                 set into_high [expr {$into_high + $c}]
-            }
-            if {$t eq "g" && [dict exists [dict get $fn pins] $node]
-                && [dict get $fn pins $node] eq "input" && [dict get $values $node] == 1} {
-                set inputs [expr {$inputs + $c}]
+                set into_vdd [expr {$into_vdd + $c}]
             }
         }
         set total [expr {$total + $into_high}]
@@ -344,12 +398,13 @@ proc ::otis::predict::state {rec state vdd} {
         incr i
     }
     set p [expr {$vdd * $total * 1e12}]
+    set pv [expr {$vdd * $into_vdd * 1e12}]
     set pin [expr {$vdd * $inputs * 1e12}]
     set fl [dict create]
     foreach x $floating {dict set fl $x [dict get $V $x]}
     set wk [dict create]
     foreach x $weak {dict set wk $x [dict get $V $x]}
-    return [dict create pins $state power $p vdd [expr {$p - $pin}] inputs $pin \
+    return [dict create pins $state power $p vdd $pv inputs $pin residual [expr {$p - $pv - $pin}] \
         nodes $values floating $fl weak $wk devices $perdev groups $pergroup]
 }
 
@@ -393,7 +448,9 @@ otis::Declare predict {
     help {For every state of each chosen cell finds the storage-node values by
 propagating the pin values, solves the nodes of off stacks by current
 balance from the learned tables, and sums the terminal currents into
-high nodes: the power delivered by VDD and by the input pins held high.}
+high nodes: the power delivered by VDD and by the input pins held high.
+Each of its two parts (S2.8), VDD's and the inputs', is summed on its
+own over the nodes that source reaches through conducting devices.}
 } {
     set corner [::otis::kit::corner]
     if {$states ne "all"} {

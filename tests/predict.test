@@ -286,16 +286,49 @@ test predict-power-2 {the inputs part is exactly 0 where every input is low, and
     set out
 } -result {zero zero positive positive positive positive positive positive}
 
-test predict-power-3 {power = VDD part + inputs part} -body {
-    set bad {}
-    foreach r [dict get $::otis::predicted $predict_test::cell states] {
-        set sum [expr {[dict get $r vdd] + [dict get $r inputs]}]
-        if {abs($sum - [dict get $r power]) > 1e-9 * abs([dict get $r power])} {
-            lappend bad [predict_test::label [dict get $r pins]]
+# The two parts of the power (the specification, S2.8) are summed each
+# on its own.  A made-up cell (written here, rvt devices of 1 fin, whose
+# tables the DFF's learn made), at D = 1, G = 1, GB = 0 (Y = 0):
+#   MN1/MP1  a pass pair D -> X (on): X is high, reached from input D;
+#   MN2/MP2  Y = !X = 0;  MN5/MP5  W = !Y = 1, reached from VDD;
+#   MP3      D -> Z (on), MP4 VDD -> Z (on): Z is reached from both
+#            sources, and MN3 (gate Y, off) leaks from Z to VSS.
+# Expected: VDD part = VDD x the currents into terminals on VDD and W;
+# inputs part = on D, X and G; residual = on Z (neither part takes it).
+test predict-parts-1 {the VDD part, the inputs part and the residual each sum the currents on the nodes their source reaches} -body {
+    set devs {}
+    foreach {name type d g s} {
+        MN1 n X G D   MP1 p X GB D   MN2 n Y X VSS   MP2 p Y X VDD
+        MP3 p Z GB D  MP4 p Z GB VDD MN3 n Z Y VSS
+        MN5 n W Y VSS MP5 p W Y VDD
+    } {
+        lappend devs [dict create name $name type $type model ${type}mos_rvt nfin 1 l 2e-8 \
+            d $d g $g s $s b [expr {$type eq "n" ? "VSS" : "VDD"}]]
+    }
+    set rec [dict create name OTIS_TEST_PARTS devices $devs \
+        function {pins {D input G input GB input Y output} states {D G GB Y}}]
+    set vdd [dict get $::otis::corner vdd]
+    set r [otis::predict::state $rec {D 1 G 1 GB 0 Y 0} $vdd]
+    set on [dict create VDD vdd W vdd D inputs X inputs G inputs Z residual]
+    set want [dict create vdd 0.0 inputs 0.0 residual 0.0]
+    foreach dev $devs {
+        set cur [dict get $r devices [dict get $dev name] currents]
+        foreach t {d g s b} {
+            set n [dict get $dev $t]
+            if {[dict exists $on $n]} {
+                dict set want [dict get $on $n] [expr {[dict get $want [dict get $on $n]] + $vdd * [dict get $cur $t] * 1e12}]
+            }
         }
     }
-    set bad
-} -result {}
+    set bad {}
+    foreach part {vdd inputs residual} {
+        set w [dict get $want $part]
+        if {abs([dict get $r $part] - $w) > 1e-9 * abs($w) || $w == 0} {
+            lappend bad "$part [dict get $r $part], not $w"
+        }
+    }
+    list [dict get $r nodes X] [dict get $r nodes W] [dict get $r nodes Z] $bad
+} -result {1 1 1 {}}
 
 test predict-power-4 {the predicted states' storage nodes are those of the logic solve} -body {
     set bad {}
