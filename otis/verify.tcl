@@ -2,8 +2,9 @@
 # netlist per state, and the gates that compare against it (S4.1, S4.2).
 
 namespace eval ::otis::verify {
-    # The specification's limits (S4).  tests/spec.test compares them
-    # with SPEC.md.
+    # The specification's limits: S4.1 (5% or 1 pW a point), S4.2 (40%
+    # median), S4.3 (0.5%), S4.5 (10%).  tests/spec.test compares them
+    # with the specification's text.
     variable limits {
         s41_rel      0.05
         s41_abs_pW   1.0
@@ -266,20 +267,99 @@ proc ::otis::verify::s41 {entries direct} {
         missing $missing misses $misses]
 }
 
+# S2.8 check: each part of the power (VDD's, and the inputs' held high)
+# of the surrogate against the same part of the direct run, within the
+# S4.1 limit max(rel x |direct part|, abs) a point.  SURROGATE and DIRECT
+# are dicts cell -> state key -> dict {vdd pW inputs pW}.  Every direct
+# state must have the surrogate's parts; a surrogate state without a
+# direct run is an error.  Returns dict:
+#   verdict pass|fail
+#   points {{cell key part surrogate direct err_pW limit ok} ...}
+#   worst {vdd {value index} inputs {value index}}: the error in pW of
+#     greatest magnitude of each part, signed; index counts that part's
+#     points only
+#   missing {cell key ...}  misses N
+proc ::otis::verify::parts {surrogate direct} {
+    variable limits
+    set rel [dict get $limits s41_rel]
+    set abs [dict get $limits s41_abs_pW]
+    if {[dict size $surrogate] == 0} {
+        ::otis::Error GATE 66 "S2.8 parts: no surrogate parts to judge"
+    }
+    if {[dict size $direct] == 0} {
+        ::otis::Error GATE 66 "S2.8 parts: no direct parts to judge"
+    }
+    set points {}
+    set errs [dict create vdd {} inputs {}]
+    set misses 0
+    dict for {cell states} $surrogate {
+        dict for {k sp} $states {
+            if {![dict exists $direct $cell $k]} {
+                ::otis::Error GATE 67 "S2.8 parts: no direct value for $cell ($k)"
+            }
+            set dp [dict get $direct $cell $k]
+            foreach part {vdd inputs} {
+                foreach {who x} [list surrogate $sp direct $dp] {
+                    if {![dict exists $x $part] || ![::otis::stats::Finite [dict get $x $part]]} {
+                        ::otis::Error GATE 68 "S2.8 parts: the $who's $part part for $cell ($k) is not a number"
+                    }
+                }
+                set s [dict get $sp $part]
+                set d [dict get $dp $part]
+                set err [expr {$s - $d}]
+                set limit [expr {max($rel * abs($d), $abs)}]
+                set ok [expr {abs($err) <= $limit}]
+                if {!$ok} {incr misses}
+                dict lappend errs $part $err
+                lappend points [dict create cell $cell key $k part $part \
+                    surrogate $s direct $d err_pW $err limit $limit ok $ok]
+            }
+        }
+    }
+    set missing {}
+    dict for {cell states} $direct {
+        dict for {k v} $states {
+            if {![dict exists $surrogate $cell $k]} {
+                lappend missing $cell $k
+            }
+        }
+    }
+    set worst [dict create]
+    foreach part {vdd inputs} {
+        dict set worst $part [::otis::stats::worst [dict get $errs $part]]
+    }
+    set verdict [expr {$misses == 0 && [llength $missing] == 0 ? "pass" : "fail"}]
+    return [dict create verdict $verdict points $points worst $worst \
+        missing $missing misses $misses]
+}
+
 # Shipped values for the same when strings: a list of dicts
 # {flavour cell key ours kit} pairing each entry with the shipped value of
-# its state (related to VDD).  A state without a shipped value is an
-# error.
+# its state (related to VDD), read from the kit's shipped Liberty of each
+# entry's flavour at CORNER.  A cell or a state without a shipped value is
+# an error (shipped_pairs).
 proc ::otis::verify::kit_pairs {entries corner} {
+    set libs [dict create]
+    foreach e $entries {
+        set fl [dict get $::otis::cells [dict get $e cell] flavour]
+        if {![dict exists $libs $fl]} {
+            dict set libs $fl [::otis::liberty::read [::otis::kit::shipped_lib $fl $corner]]
+        }
+    }
+    return [shipped_pairs $entries $libs]
+}
+
+# The pairing of kit_pairs against LIBS, a dict flavour -> Liberty dict
+# (as read by ::otis::liberty::read).
+proc ::otis::verify::shipped_pairs {entries libs} {
     set out {}
     set shipped [dict create]
-    set libs [dict create]
     foreach e $entries {
         set cell [dict get $e cell]
         set fl [dict get $::otis::cells $cell flavour]
         if {![dict exists $shipped $cell]} {
             if {![dict exists $libs $fl]} {
-                dict set libs $fl [::otis::liberty::read [::otis::kit::shipped_lib $fl $corner]]
+                ::otis::Error GATE 69 "no shipped $fl Liberty for cell $cell"
             }
             set L [dict get $libs $fl]
             if {![dict exists $L cells $cell]} {
@@ -338,9 +418,12 @@ otis::Declare verify {
     }
     help {Runs a direct ngspice .op of each full cell netlist for every state of
 each chosen cell at the set corner (CI's fixed list), reads the written
-Liberty back, prints each point (surrogate, direct, error) with the
-power's two parts (VDD's and the inputs held high), the worst error and
-the S4.1 verdict; then the S4.2 comparison with the kit's shipped values
+Liberty back, prints each point: the surrogate's total (from the
+Liberty) and its two parts (VDD's and the inputs' held high, S2.8, from
+this session's predict), the direct run's total and two parts, the
+error and the verdicts; then the worst error and the S4.1 verdict, and
+the S2.8 verdict (each part against the direct part within the S4.1
+limit); then the S4.2 comparison with the kit's shipped values
 for the same when strings (median |error| per flavour and over all, with
 a histogram); then the S4.4 check of each cell's function against a
 transient run of its netlist.  Returns a dict with the verdicts.}
@@ -370,20 +453,58 @@ transient run of its netlist.  Returns a dict with the verdicts.}
     }
     set resolution [expr {abs([dict get [::otis::stats::worst $sides] value])}]
     set v41 [::otis::verify::s41 $entries $direct]
+    # The surrogate's parts (S2.8) are those predict computed in this
+    # session; the Liberty holds the total only.
+    set surr [dict create]
+    set residuals {}
+    foreach cell $cells {
+        if {![dict exists $::otis::predicted $cell]} continue
+        foreach r [dict get $::otis::predicted $cell states] {
+            dict set surr $cell [::otis::verify::key [dict get $r pins]] $r
+            lappend residuals [dict get $r residual]
+        }
+    }
+    set v28 [::otis::verify::parts $surr $parts]
+    set pok [dict create]
+    foreach p [dict get $v28 points] {
+        set pk [list [dict get $p cell] [dict get $p key]]
+        set was [expr {[dict exists $pok $pk] ? [dict get $pok $pk] : 1}]
+        dict set pok $pk [expr {$was && [dict get $p ok]}]
+    }
     set lines {}
-    lappend lines [format "%-22s %-18s %12s %12s %10s %9s %8s %s" cell state surrogate_pW direct_pW direct_VDD direct_in err limit]
+    lappend lines "powers in pW; surrogate = this OTIS, direct = ngspice .op of the full netlist; VDD, in: the parts (S2.8)"
+    lappend lines [format "%-22s %-18s %10s %10s %9s %10s %10s %9s %8s %-5s %s" \
+        cell state surrogate surr_VDD surr_in direct direct_VDD direct_in err S4.1 S2.8]
     foreach p [dict get $v41 points] {
-        set r [dict get $parts [dict get $p cell] [dict get $p key]]
-        lappend lines [format "%-22s %-18s %12.3f %12.3f %10.3f %9.3f %+7.2f%% %s" \
-            [dict get $p cell] [dict get $p when] [dict get $p surrogate] [dict get $p direct] \
+        set c [dict get $p cell]
+        set k [dict get $p key]
+        set r [dict get $parts $c $k]
+        if {[dict exists $surr $c $k]} {
+            set sv [format %.3f [dict get $surr $c $k vdd]]
+            set si [format %.3f [dict get $surr $c $k inputs]]
+            set pv [expr {[dict get $pok [list $c $k]] ? "ok" : "MISS"}]
+        } else {
+            lassign {- - MISSING} sv si pv
+        }
+        lappend lines [format "%-22s %-18s %10.3f %10s %9s %10.3f %10.3f %9.3f %+7.2f%% %-5s %s" \
+            $c [dict get $p when] [dict get $p surrogate] $sv $si [dict get $p direct] \
             [dict get $r vdd] [dict get $r inputs] [expr {100 * [dict get $p rel]}] \
-            [expr {[dict get $p ok] ? "ok" : "MISS"}]]
+            [expr {[dict get $p ok] ? "ok" : "MISS"}] $pv]
     }
     set w [dict get $v41 worst]
     lappend lines [format "S4.1 worst error %+.2f%% (limit max(%g%%, %g pW) a point); %d miss(es); missing states: %s; verdict: %s" \
         [expr {100 * [dict get $w value]}] [expr {100 * [dict get $::otis::verify::limits s41_rel]}] \
         [dict get $::otis::verify::limits s41_abs_pW] [dict get $v41 misses] \
         [expr {[llength [dict get $v41 missing]] ? [dict get $v41 missing] : "none"}] [dict get $v41 verdict]]
+    lappend lines [format "S2.8 parts against the direct parts: worst VDD-part error %+.3f pW, worst inputs-part error %+.3f pW (limit max(%g%%, %g pW) a point); %d miss(es); missing states: %s; verdict: %s" \
+        [dict get $v28 worst vdd value] [dict get $v28 worst inputs value] \
+        [expr {100 * [dict get $::otis::verify::limits s41_rel]}] [dict get $::otis::verify::limits s41_abs_pW] \
+        [dict get $v28 misses] [expr {[llength [dict get $v28 missing]] ? [dict get $v28 missing] : "none"}] \
+        [dict get $v28 verdict]]
+    if {[llength $residuals]} {
+        lappend lines [format "surrogate: total - VDD part - inputs part at most %.3g pW in magnitude (what neither part takes: nodes two sources reach, and rounding)" \
+            [expr {abs([dict get [::otis::stats::worst $residuals] value])}]]
+    }
     lappend lines [format "direct read-out: the power read at the VDD side differs from the 0 V side by at most %.3f pW" $resolution]
     set v42 [::otis::verify::s42 [::otis::verify::kit_pairs $entries [dict get $corner name]]]
     dict for {fl m} [dict get $v42 medians] {
@@ -398,5 +519,5 @@ transient run of its netlist.  Returns a dict with the verdicts.}
     foreach cell $cells {
         dict set v44 $cell [dict get [::otis::verify::function $cell $lib] verdict]
     }
-    return [dict create s41 $v41 s42 $v42 s44 $v44 direct $runs resolution_pW $resolution]
+    return [dict create s41 $v41 s28 $v28 s42 $v42 s44 $v44 direct $runs resolution_pW $resolution]
 }

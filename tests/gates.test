@@ -8,6 +8,25 @@ source [file join [file dirname [info script]] common.tcl]
 set ::C DFFHQNx1_ASAP7_75t_R
 set ::L $::otis::verify::limits
 
+# Capture what SCRIPT prints on stdout: returns {result printed}.
+proc ::sink {cmd handle args} {
+    switch -- $cmd {
+        initialize {return {initialize finalize write}}
+        finalize {return}
+        write {append ::captured [lindex $args 0]; return ""}
+    }
+}
+proc ::capture {script} {
+    set ::captured ""
+    flush stdout
+    chan push stdout ::sink
+    set code [catch {uplevel 1 $script} res opts]
+    flush stdout
+    chan pop stdout
+    if {$code == 1} {return -options $opts $res}
+    return [list $res $::captured]
+}
+
 # --- the real verdicts -------------------------------------------------
 
 test gates-41.real {S4.1 on the written Liberty against the direct runs passes} -body {
@@ -29,20 +48,119 @@ test gates-41.values {the direct values are the cell's leakage: 100 to 300 pW a 
     set bad
 } -result {}
 
-test gates-28.parts {S2.8: both parts of each direct value; the inputs part is 0 where no input is high} -body {
+test gates-28.real {S2.8: each part of every state (VDD's, the inputs') against the direct part passes} -body {
+    set v [dict get [::otis_test::pipeline] verify s28]
+    set parts {}
+    foreach p [dict get $v points] {dict incr parts [dict get $p part]}
+    list [dict get $v verdict] $parts [dict get $v misses] [dict get $v missing]
+} -result {pass {vdd 8 inputs 8} 0 {}}
+
+test gates-28.zero {S2.8: the inputs part is 0 where no input is high and positive where one is, in the surrogate and the direct run} -body {
     set bad {}
     dict for {cell items} [dict get [::otis_test::pipeline] verify direct] {
         foreach item $items {
             lassign $item state r
             set high [expr {[dict get $state CLK] || [dict get $state D]}]
-            set sum [expr {[dict get $r vdd] + [dict get $r inputs]}]
-            if {abs($sum - [dict get $r power]) > 1e-9} {lappend bad sum $state}
-            if {!$high && [dict get $r inputs] != 0} {lappend bad zero $state}
-            if {$high && [dict get $r inputs] <= 0} {lappend bad positive $state}
+            foreach rec [dict get $::otis::predicted $cell states] {
+                if {[dict get $rec pins] eq $state} {set s $rec}
+            }
+            foreach {who x} [list direct $r surrogate $s] {
+                if {!$high && [dict get $x inputs] != 0} {lappend bad $who zero $state}
+                if {$high && [dict get $x inputs] <= 0} {lappend bad $who positive $state}
+            }
         }
     }
     set bad
 } -result {}
+
+test gates-28.print {verify prints, for each state, the surrogate's total and parts beside the direct run's, the error and both verdicts} -setup {
+    ::otis_test::pipeline
+} -body {
+    set out [lindex [capture {otis::verify -lib [::otis_test::lib]}] 1]
+    set v [dict get [::otis_test::pipeline] verify]
+    set bad {}
+    set n 0
+    foreach line [split $out \n] {
+        if {![regexp {^(\S+)\s+(\([^)]*\))\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)%\s+(\S+)\s+(\S+)$} \
+                $line -> cell when st sv si dt dv di err ok41 ok28]} continue
+        incr n
+        foreach p [dict get $v s41 points] {
+            if {[dict get $p when] eq $when} {set k [dict get $p key]; set pt $p}
+        }
+        foreach r [dict get $::otis::predicted $cell states] {
+            if {[otis::verify::key [dict get $r pins]] eq $k} {set s $r}
+        }
+        foreach item [dict get $v direct $cell] {
+            if {[otis::verify::key [lindex $item 0]] eq $k} {set d [lindex $item 1]}
+        }
+        set want [list [dict get $pt surrogate] [dict get $s vdd] [dict get $s inputs] \
+            [dict get $d power] [dict get $d vdd] [dict get $d inputs] [expr {100 * [dict get $pt rel]}]]
+        foreach got [list $st $sv $si $dt $dv $di $err] w $want {
+            if {abs($got - $w) > 0.0051} {lappend bad "$when: printed $got, not $w"}
+        }
+        if {$ok41 ne "ok" || $ok28 ne "ok"} {lappend bad "$when: $ok41 $ok28"}
+    }
+    # The worst values printed are the errors of greatest magnitude.
+    set rels [lmap p [dict get $v s41 points] {dict get $p rel}]
+    set w41 [lindex [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : abs($a) > abs($b)}}}} $rels] end]
+    if {![regexp -line {^S4\.1 worst error (\S+)%} $out -> p41] || abs($p41 - 100 * $w41) > 0.0051} {
+        lappend bad "S4.1 worst printed [expr {[info exists p41] ? $p41 : {nothing}}], not [expr {100 * $w41}]"
+    }
+    regexp -line {^S2\.8 parts .*worst VDD-part error (\S+) pW, worst inputs-part error (\S+) pW} $out -> pv pi
+    foreach part {vdd inputs} got [list $pv $pi] {
+        set errs [lmap p [dict get $v s28 points] {
+            if {[dict get $p part] ne $part} continue
+            dict get $p err_pW
+        }]
+        set w [lindex [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : abs($a) > abs($b)}}}} $errs] end]
+        if {abs($got - $w) > 0.00051} {lappend bad "S2.8 worst $part printed $got, not $w"}
+    }
+    list $n $bad [regexp -line {^S2\.8 parts .*verdict: pass$} $out]
+} -result {8 {} 1}
+
+# A planted copy of the project whose predict doubles one part (the
+# total left as it is): the S2.8 check misses on that part only, by
+# value, and the S4.1 check of the total still passes.
+proc ::fault28 {name} {
+    set work [file join $::env(OTIS_RUN_DIR) faults]
+    set patch [file join $::otis_test::tests cases faults $name.patch]
+    set root [::otis_test::copy_project $work $patch]
+    set script [string map [list @RUN@ [list [file join $root tests run]]] {
+        set ::env(OTIS_RUN_DIR) @RUN@
+        package require otis
+        otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
+        otis::cells {DFFHQNx1_ASAP7_75t_R}
+        otis::learn -stacks {1 2 3}
+        otis::predict -states all
+        set lib [otis::write_lib [file join $::env(OTIS_RUN_DIR) otis_tt.lib]]
+        set r [otis::verify -lib $lib]
+        puts [list s28 [dict get $r s28] s41 [dict get $r s41 verdict]]
+    }]
+    set r [::otis_test::run_in $root $script]
+    set parts {}
+    foreach p [dict get $r s28 points] {
+        if {![dict get $p ok]} {lappend parts [dict get $p part]}
+    }
+    return [list [dict get $r s28 verdict] [lsort -unique $parts] \
+        [expr {[llength $parts] > 0}] [dict get $r s41]]
+}
+test gates-28.fault-vdd {a copy whose predict doubles the VDD part fails the S2.8 check on the VDD part (S4.1 on the total passes)} -body {
+    fault28 s28_vdd_doubled
+} -result {fail vdd 1 pass}
+test gates-28.fault-inputs {a copy whose predict doubles the inputs part fails the S2.8 check on the inputs part (S4.1 on the total passes)} -body {
+    fault28 s28_inputs_doubled
+} -result {fail inputs 1 pass}
+test gates-28.fault-first-line {each S2.8 patch says in its first line that it is a deliberate test bug} -body {
+    set bad {}
+    set files [glob -directory [file join $::otis_test::tests cases faults] s28_*.patch]
+    foreach f $files {
+        set ch [open $f]
+        set first [gets $ch]
+        close $ch
+        if {![string match "DELIBERATE TEST BUG*" $first]} {lappend bad [file tail $f]}
+    }
+    list [llength $files] $bad
+} -result {2 {}}
 
 test gates-res {the direct read-out difference between the VDD side and the 0 V side is below the 1 pW term} -body {
     expr {[dict get [::otis_test::pipeline] verify resolution_pW] < [dict get $::L s41_abs_pW]}
@@ -66,7 +184,112 @@ test gates-noshipped {S4.2 without the shipped Liberty (FLOW_HOME elsewhere): an
     otis::verify::kit_pairs [otis::verify::entries [::otis_test::lib] [list $::C]] tt
 } -cleanup {
     set ::env(FLOW_HOME) $save
-} -returnCodes error -match glob -result {OTIS-13:*}
+} -returnCodes error -errorCode {OTIS KIT 13} -match glob -result {OTIS-13:*}
+
+# --- S2.8 planted cases --------------------------------------------------
+# Eight states of one cell, direct parts VDD and IN (pW); the surrogate's
+# parts equal them but for PART of state WHICH, which is set to the
+# direct value + OFFSET (pW).
+
+proc ::planted28 {which part offset {vdd 150.0} {in 2.0} {cell ""}} {
+    if {$cell eq ""} {set cell $::C}
+    set sur [dict create]
+    set dir [dict create]
+    foreach st [otis::predict::states {CLK D QN}] {
+        set k [otis::verify::key $st]
+        set d [dict create vdd $vdd inputs $in]
+        dict set dir $cell $k $d
+        if {$k eq $which} {dict set d $part [expr {[dict get $d $part] + $offset}]}
+        dict set sur $cell $k $d
+    }
+    return [list $sur $dir]
+}
+proc ::verdict28 {which part offset args} {
+    set v [otis::verify::parts {*}[planted28 $which $part $offset {*}$args]]
+    set missed {}
+    foreach p [dict get $v points] {
+        if {![dict get $p ok]} {lappend missed [dict get $p key] [dict get $p part]}
+    }
+    return [list [dict get $v verdict] $missed]
+}
+set ::K {CLK=1 D=0 QN=1}
+set ::rel [dict get $::L s41_rel]
+set ::abs [dict get $::L s41_abs_pW]
+
+test gates-28.vdd-rel {the VDD part of one state alone just past +5% and just past -5% fails; just inside each side passes} -body {
+    list [verdict28 $::K vdd [expr {150 * $::rel * 1.002}]] \
+         [verdict28 $::K vdd [expr {-150 * $::rel * 1.002}]] \
+         [verdict28 $::K vdd [expr {150 * $::rel * 0.998}]] \
+         [verdict28 $::K vdd [expr {-150 * $::rel * 0.998}]]
+} -result [list [list fail [list $::K vdd]] [list fail [list $::K vdd]] {pass {}} {pass {}}]
+test gates-28.inputs-rel {the inputs part (100 pW) of one state alone just past +5% and -5% fails; just inside passes} -body {
+    list [verdict28 $::K inputs [expr {100 * $::rel * 1.002}] 150.0 100.0] \
+         [verdict28 $::K inputs [expr {-100 * $::rel * 1.002}] 150.0 100.0] \
+         [verdict28 $::K inputs [expr {100 * $::rel * 0.998}] 150.0 100.0] \
+         [verdict28 $::K inputs [expr {-100 * $::rel * 0.998}] 150.0 100.0]
+} -result [list [list fail [list $::K inputs]] [list fail [list $::K inputs]] {pass {}} {pass {}}]
+test gates-28.inputs-abs {the 1 pW term on the inputs part (2 pW): +1.01 and -1.01 pW fail, +0.99 and -0.99 pW pass} -body {
+    list [verdict28 $::K inputs [expr {1.01 * $::abs}]] [verdict28 $::K inputs [expr {-1.01 * $::abs}]] \
+         [verdict28 $::K inputs [expr {0.99 * $::abs}]] [verdict28 $::K inputs [expr {-0.99 * $::abs}]]
+} -result [list [list fail [list $::K inputs]] [list fail [list $::K inputs]] {pass {}} {pass {}}]
+test gates-28.vdd-abs {the 1 pW term on the VDD part (10 pW): +1.01 and -1.01 pW fail, +0.99 and -0.99 pW pass} -body {
+    list [verdict28 $::K vdd [expr {1.01 * $::abs}] 10.0] [verdict28 $::K vdd [expr {-1.01 * $::abs}] 10.0] \
+         [verdict28 $::K vdd [expr {0.99 * $::abs}] 10.0] [verdict28 $::K vdd [expr {-0.99 * $::abs}] 10.0]
+} -result [list [list fail [list $::K vdd]] [list fail [list $::K vdd]] {pass {}} {pass {}}]
+test gates-28.cell-missing {one cell of two without the surrogate's parts fails, the other cell's states all pass} -body {
+    lassign [planted28 none vdd 0] sur dir
+    lassign [planted28 none vdd 0 150.0 2.0 OTHER_CELL] sur2 dir2
+    set v [otis::verify::parts $sur [dict merge $dir $dir2]]
+    list [dict get $v verdict] [dict get $v misses] [llength [dict get $v points]] \
+        [lsort -unique [lmap {c k} [dict get $v missing] {set c}]] [expr {[llength [dict get $v missing]] / 2}]
+} -result {fail 0 16 OTHER_CELL 8}
+test gates-28.cell-one {one state of one cell of two past the limit fails, naming it} -body {
+    lassign [planted28 none vdd 0] sur dir
+    lassign [planted28 $::K inputs 1.5 150.0 2.0 OTHER_CELL] sur2 dir2
+    set v [otis::verify::parts [dict merge $sur $sur2] [dict merge $dir $dir2]]
+    set missed {}
+    foreach p [dict get $v points] {
+        if {![dict get $p ok]} {lappend missed [dict get $p cell] [dict get $p key] [dict get $p part]}
+    }
+    list [dict get $v verdict] $missed
+} -result [list fail [list OTHER_CELL $::K inputs]]
+test gates-28.nodirect {a surrogate state with no direct run: an error} -body {
+    lassign [planted28 none vdd 0] sur dir
+    dict unset dir $::C $::K
+    otis::verify::parts $sur $dir
+} -returnCodes error -errorCode {OTIS GATE 67} -match glob -result {OTIS-67:*}
+test gates-28.empty {no parts on either side: an error, not a pass} -body {
+    lassign [planted28 none vdd 0] sur dir
+    list [catch {otis::verify::parts {} $dir} m1 o1] [dict get $o1 -errorcode] \
+         [catch {otis::verify::parts $sur {}} m2 o2] [dict get $o2 -errorcode]
+} -result {1 {OTIS GATE 66} 1 {OTIS GATE 66}}
+test gates-28.nan {a part that is not a number, or absent, on either side: an error} -body {
+    set out {}
+    foreach {side val} {sur nan dir nan sur {} dir {}} {
+        lassign [planted28 none vdd 0] sur dir
+        if {$val eq ""} {dict unset $side $::C $::K inputs} else {dict set $side $::C $::K inputs $val}
+        catch {otis::verify::parts $sur $dir} m o
+        lappend out [dict get $o -errorcode]
+    }
+    set out
+} -result {{OTIS GATE 68} {OTIS GATE 68} {OTIS GATE 68} {OTIS GATE 68}}
+# Worst of each part: the error of greatest magnitude, signed.  In case A
+# it is negative (-3 pW beside +2 pW), in case B positive (+3 pW beside
+# -2 pW), each in both orders of the states; min or max in its place
+# fails one case.
+test gates-28.worst {the worst error of each part is the one of greatest magnitude, positive or negative, in either order} -body {
+    set out {}
+    foreach {a b} {-3.0 2.0 2.0 -3.0 3.0 -2.0 -2.0 3.0} {
+        foreach part {vdd inputs} {
+            lassign [planted28 none vdd 0 150.0 100.0] sur dir
+            set sts [otis::predict::states {CLK D QN}]
+            dict set sur $::C [otis::verify::key [lindex $sts 1]] $part [expr {([dict get $dir $::C [otis::verify::key [lindex $sts 1]] $part]) + $a}]
+            dict set sur $::C [otis::verify::key [lindex $sts 6]] $part [expr {([dict get $dir $::C [otis::verify::key [lindex $sts 6]] $part]) + $b}]
+            lappend out [format %.1f [dict get [otis::verify::parts $sur $dir] worst $part value]]
+        }
+    }
+    set out
+} -result {-3.0 -3.0 -3.0 -3.0 3.0 3.0 3.0 3.0}
 
 # --- S4.1 planted cases ------------------------------------------------
 # Eight states, direct values 150 pW; the surrogate equals them but for
@@ -84,9 +307,6 @@ proc ::planted41 {which factor {base 150.0}} {
     }
     return [otis::verify::s41 $entries $direct]
 }
-set ::K {CLK=1 D=0 QN=1}
-set ::rel [dict get $::L s41_rel]
-
 test gates-41.high {one state alone just past +5% fails} -body {
     set v [planted41 $::K [expr {1 + $::rel * 1.002}]]
     list [dict get $v verdict] [dict get $v misses]
@@ -99,31 +319,35 @@ test gates-41.inside {one state just inside +5% and one just inside -5% pass} -b
     list [dict get [planted41 $::K [expr {1 + $::rel * 0.998}]] verdict] \
          [dict get [planted41 $::K [expr {1 - $::rel * 0.998}]] verdict]
 } -result {pass pass}
-test gates-41.abs {the 1 pW term: at 10 pW, +1.01 pW and -1.01 pW fail, +0.99 pW passes} -body {
+test gates-41.abs {the 1 pW term: at 10 pW, +1.01 pW and -1.01 pW fail, +0.99 pW and -0.99 pW pass} -body {
     list [dict get [planted41 $::K 1.101 10.0] verdict] \
          [dict get [planted41 $::K 0.899 10.0] verdict] \
-         [dict get [planted41 $::K 1.099 10.0] verdict]
-} -result {fail fail pass}
-test gates-41.worst {worst is the error of greatest magnitude, whichever sign, in either order} -body {
-    set a {}
-    set b {}
-    set direct [dict create]
-    set i 0
-    foreach st [otis::predict::states {CLK D QN}] {
-        set k [otis::verify::key $st]
-        dict set direct $::C $k 100.0
-        set f [expr {$i == 1 ? 0.97 : ($i == 6 ? 1.02 : 1.0)}]
-        set g [expr {$i == 1 ? 1.02 : ($i == 6 ? 0.97 : 1.0)}]
-        lappend a [dict create cell $::C when w state $st value [expr {100 * $f}]]
-        lappend b [dict create cell $::C when w state $st value [expr {100 * $g}]]
-        incr i
+         [dict get [planted41 $::K 1.099 10.0] verdict] \
+         [dict get [planted41 $::K 0.901 10.0] verdict]
+} -result {fail fail pass pass}
+# Worst: in case A the error of greatest magnitude is negative (-3%
+# beside +2%), in case B positive (+3% beside -2%); each case in both
+# orders of the states.  A worst that took the minimum (or the maximum)
+# in place of the greatest magnitude fails case B (or A).
+test gates-41.worst {worst is the error of greatest magnitude, negative in one case and positive in the other, in either order} -body {
+    set out {}
+    foreach {fa fb} {0.97 1.02 1.02 0.97 1.03 0.98 0.98 1.03} {
+        set entries {}
+        set direct [dict create]
+        set i 0
+        foreach st [otis::predict::states {CLK D QN}] {
+            set k [otis::verify::key $st]
+            dict set direct $::C $k 100.0
+            set f [expr {$i == 1 ? $fa : ($i == 6 ? $fb : 1.0)}]
+            lappend entries [dict create cell $::C when w state $st value [expr {100 * $f}]]
+            incr i
+        }
+        set w [dict get [otis::verify::s41 $entries $direct] worst]
+        lappend out [format %.3f [dict get $w value]] [dict get $w index]
     }
-    list [format %.3f [dict get [otis::verify::s41 $a $direct] worst value]] \
-         [format %.3f [dict get [otis::verify::s41 $b $direct] worst value]]
-} -result {-0.030 -0.030}
+    set out
+} -result {-0.030 1 -0.030 6 0.030 1 0.030 6}
 test gates-41.missing {a state with no entry fails the verdict even when every value is right} -body {
-    set v [planted41 none 1.0]
-    set entries [lrange [dict get [planted41 none 1.0] points] 0 end]
     set e2 {}
     foreach st [lrange [otis::predict::states {CLK D QN}] 1 end] {
         lappend e2 [dict create cell $::C when w state $st value 150.0]
@@ -133,19 +357,57 @@ test gates-41.missing {a state with no entry fails the verdict even when every v
     set v [otis::verify::s41 $e2 $direct]
     list [dict get $v verdict] [dict get $v misses] [dict get $v missing]
 } -result {fail 0 {DFFHQNx1_ASAP7_75t_R {CLK=0 D=0 QN=0}}}
+# Two cells, each with eight states at 150 pW.  ENTRIES of a cell hold
+# the surrogate's values; a cell left out of ENTRY_CELLS has none.
+proc ::two_cells {entry_cells {which {}} {factor 1.0}} {
+    set entries {}
+    set direct [dict create]
+    foreach cell [list $::C OTHER_CELL] {
+        foreach st [otis::predict::states {CLK D QN}] {
+            set k [otis::verify::key $st]
+            dict set direct $cell $k 150.0
+            if {$cell ni $entry_cells} continue
+            set s [expr {[list $cell $k] eq $which ? 150.0 * $factor : 150.0}]
+            lappend entries [dict create cell $cell when w state $st value $s]
+        }
+    }
+    return [list $entries $direct]
+}
+test gates-41.cell-missing {one cell of two with no entry at all fails, while the other cell's states all pass} -body {
+    set v [otis::verify::s41 {*}[two_cells [list $::C]]]
+    list [dict get $v verdict] [dict get $v misses] [llength [dict get $v points]] \
+        [lsort -unique [lmap {c k} [dict get $v missing] {set c}]] [expr {[llength [dict get $v missing]] / 2}]
+} -result {fail 0 8 OTHER_CELL 8}
+test gates-41.cell-control {control: both cells with every value right pass} -body {
+    dict get [otis::verify::s41 {*}[two_cells [list $::C OTHER_CELL]]] verdict
+} -result pass
+test gates-41.cell-nodirect {entries of a cell that has no direct values: an error} -body {
+    lassign [two_cells [list $::C OTHER_CELL]] entries direct
+    dict unset direct OTHER_CELL
+    otis::verify::s41 $entries $direct
+} -returnCodes error -errorCode {OTIS GATE 67} -match glob -result {OTIS-67:*OTHER_CELL*}
+test gates-41.cell-one {one state of the second of two cells just past +5% or -5% fails with one miss; just inside passes} -body {
+    set out {}
+    foreach f [list [expr {1 + $::rel * 1.002}] [expr {1 - $::rel * 1.002}] \
+                    [expr {1 + $::rel * 0.998}] [expr {1 - $::rel * 0.998}]] {
+        set v [otis::verify::s41 {*}[two_cells [list $::C OTHER_CELL] [list OTHER_CELL $::K] $f]]
+        lappend out [dict get $v verdict] [dict get $v misses]
+    }
+    set out
+} -result {fail 1 fail 1 pass 0 pass 0}
 test gates-41.empty {no values: an error, not a pass} -body {
     otis::verify::s41 {} {}
-} -returnCodes error -match glob -result {OTIS-66:*}
+} -returnCodes error -errorCode {OTIS GATE 66} -match glob -result {OTIS-66:*}
 test gates-41.nan {a non-number value: an error} -body {
     otis::verify::s41 [list [dict create cell $::C when w state {CLK 0 D 0 QN 0} value nan]] \
         [dict create $::C [dict create {CLK=0 D=0 QN=0} 1.0]]
-} -returnCodes error -match glob -result {OTIS-68:*}
+} -returnCodes error -errorCode {OTIS GATE 68} -match glob -result {OTIS-68:*}
 
 # --- S4.1 inputs removed or garbled -------------------------------------
 
 test gates-41.nofile {a missing Liberty: an error} -setup {::otis_test::pipeline} -body {
     otis::verify::entries /nonexistent/otis_tt.lib [list $::C]
-} -returnCodes error -match glob -result {OTIS-40:*}
+} -returnCodes error -errorCode {OTIS LIBERTY 40} -match glob -result {OTIS-40:*}
 proc ::garbled {from to} {
     set f [open [::otis_test::lib]]
     set t [read $f]
@@ -161,10 +423,10 @@ proc ::garbled {from to} {
 }
 test gates-41.garbled {a garbled when in the written Liberty: an error} -body {
     otis::verify::entries [garbled {"(CLK * D * QN)"} {"(CLK * D * QQ)"}] [list $::C]
-} -returnCodes error -match glob -result {OTIS-51:*}
+} -returnCodes error -errorCode {OTIS WHEN 51} -match glob -result {OTIS-51:*}
 test gates-41.nocell {a Liberty without the cell: an error} -body {
     otis::verify::entries [garbled "cell ($::C)" "cell (OTHER)"] [list $::C]
-} -returnCodes error -match glob -result {OTIS-64:*}
+} -returnCodes error -errorCode {OTIS GATE 64} -match glob -result {OTIS-64:*}
 test gates-41.nogroups {a cell whose groups relate to VSS only: an error} -body {
     set p [::otis_test::lib]
     set f [open $p]; set t [read $f]; close $f
@@ -172,7 +434,7 @@ test gates-41.nogroups {a cell whose groups relate to VSS only: an error} -body 
     set g [file join $::env(OTIS_RUN_DIR) vss_only.lib]
     set f [open $g w]; puts -nonewline $f $t; close $f
     otis::verify::entries $g [list $::C]
-} -returnCodes error -match glob -result {OTIS-65:*}
+} -returnCodes error -errorCode {OTIS GATE 65} -match glob -result {OTIS-65:*}
 
 # --- direct reference: a state not held is an error, never a value -------
 
@@ -189,11 +451,11 @@ test gates-direct.held {a run whose storage node is not at its intended rail: an
         lappend w2 [list $v $n [expr {$n eq "SH" ? 1 - $val : $val}]]
     }
     otis::verify::direct_result $rec $state $dir $w2 $vectors
-} -returnCodes error -match glob -result {OTIS-63:*node SH*}
+} -returnCodes error -errorCode {OTIS STATE 63} -match glob -result {OTIS-63:*node SH*}
 
 test gates-direct.nosub {verify's subckt reader: an unknown cell is an error} -body {
     otis::verify::subckt_text NOCELL_ASAP7_75t_R R
-} -returnCodes error -match glob -result {OTIS-61:*}
+} -returnCodes error -errorCode {OTIS NETLIST 61} -match glob -result {OTIS-61:*}
 
 test gates-direct.text {verify's subckt text is the kit's, N-prefixed, without w=} -body {
     set t [otis::verify::subckt_text $::C R]
@@ -243,12 +505,104 @@ test gates-42.overall {the overall median is the median of |error| over every pa
 } -result {0.200 0.100 0.700 fail}
 test gates-42.empty {no pairs: an error} -body {
     otis::verify::s42 {}
-} -returnCodes error -match glob -result {OTIS-66:*}
+} -returnCodes error -errorCode {OTIS GATE 66} -match glob -result {OTIS-66:*}
 test gates-42.zero {a shipped value of 0: an error, not an infinite error} -body {
     otis::verify::s42 [pairs {{R 100 0}}]
-} -returnCodes error -match glob -result {OTIS-82:*}
+} -returnCodes error -errorCode {OTIS STATS 82} -match glob -result {OTIS-82:*}
 test gates-42.kitstate {a state the shipped Liberty lacks: an error} -setup {::otis_test::pipeline} -body {
     otis::verify::kit_pairs [list [dict create cell $::C when w state {CLK 1 D 1 QN 1 X 1} value 1.0]] tt
-} -returnCodes error -match glob -result {OTIS-*}
+} -returnCodes error -errorCode {OTIS GATE 69} -match glob -result {OTIS-69:*no value*}
+
+# One flavour of three alone just past the 40% limit, with its errors on
+# one side (ours below the kit's, or above), while the other flavours
+# and the overall median pass: the verdict fails.  Just inside: passes.
+proc ::one_flavour {bad factor} {
+    set spec {}
+    foreach fl {R L SL} {
+        set o [expr {$fl eq $bad ? 100 * $factor : 100.0}]
+        lappend spec [list $fl $o 100] [list $fl $o 100] [list $fl 100 100]
+    }
+    set v [otis::verify::s42 [pairs $spec]]
+    set over {}
+    dict for {fl m} [dict get $v medians] {
+        if {$m > $::m} {lappend over $fl}
+    }
+    return [list [dict get $v verdict] $over]
+}
+test gates-42.flavour-low {one flavour alone, ours below the kit's, median just past 40%: fails; just inside: passes} -body {
+    set out {}
+    foreach fl {R L SL} {
+        lappend out [one_flavour $fl [expr {1 - $::m * 1.01}]] [one_flavour $fl [expr {1 - $::m * 0.99}]]
+    }
+    set out
+} -result {{fail R} {pass {}} {fail L} {pass {}} {fail SL} {pass {}}}
+test gates-42.flavour-high {one flavour alone, ours above the kit's, median just past 40%: fails; just inside: passes} -body {
+    set out {}
+    foreach fl {R L SL} {
+        lappend out [one_flavour $fl [expr {1 + $::m * 1.01}]] [one_flavour $fl [expr {1 + $::m * 0.99}]]
+    }
+    set out
+} -result {{fail R} {pass {}} {fail L} {pass {}} {fail SL} {pass {}}}
+
+# The shipped Liberty is read through kit_pairs from the kit; the pairing
+# itself (shipped_pairs) takes the read Liberty of each flavour, so a
+# made-up one, written here into the run folder, stands in for it.
+proc ::made_up_shipped {cell} {
+    set path [file join $::env(OTIS_RUN_DIR) made_up_shipped.lib]
+    set f [open $path w]
+    puts $f [string map [list @CELL@ $cell] {library (made_up_shipped) {
+  leakage_power_unit : "1pW";
+  cell (@CELL@) {
+    leakage_power () {
+      when : "(CLK * D * QN)";
+      value : 123.0;
+      related_pg_pin : VDD;
+    }
+  }
+}}]
+    close $f
+    return [otis::liberty::read $path]
+}
+set ::E111 [list [dict create cell $::C when w state {CLK 1 D 1 QN 1} value 150.0]]
+test gates-42.shipped-control {control: a made-up shipped Liberty with the cell pairs its value} -setup {::otis_test::pipeline} -body {
+    set p [lindex [otis::verify::shipped_pairs $::E111 [dict create R [made_up_shipped $::C]]] 0]
+    list [dict get $p flavour] [dict get $p key] [dict get $p ours] [dict get $p kit]
+} -result {R {CLK=1 D=1 QN=1} 150.0 123.0}
+test gates-42.shipped-nocell {the shipped Liberty lacking the cell: an error} -setup {::otis_test::pipeline} -body {
+    otis::verify::shipped_pairs $::E111 [dict create R [made_up_shipped OTHER_CELL]]
+} -returnCodes error -errorCode {OTIS GATE 69} -match glob -result "OTIS-69:*no cell $::C"
+test gates-42.shipped-noflavour {no shipped Liberty of the cell's flavour: an error} -setup {::otis_test::pipeline} -body {
+    otis::verify::shipped_pairs $::E111 [dict create L [made_up_shipped $::C]]
+} -returnCodes error -errorCode {OTIS GATE 69} -match glob -result {OTIS-69:*no shipped R Liberty*}
+
+# --- a direct run with a wrong point count ----------------------------------
+# The real run of one state is copied into the run folder, and its
+# out.txt rewritten with one point fewer or one more than it has.
+
+proc ::direct_copy {rows_of} {
+    set rec [dict get $::otis::cells $::C]
+    set state {CLK 0 D 1 QN 0}
+    lassign [otis::verify::direct_deck $rec $state [otis::predict::solve_logic $rec $state]] deck watch vectors
+    set src [lindex [otis::decks::run [list $deck]] 0]
+    set f [open [file join $src out.txt]]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    set dir [file join $::env(OTIS_RUN_DIR) direct_count]
+    file delete -force $dir
+    file copy $src $dir
+    set f [open [file join $dir out.txt] w]
+    puts $f [join [concat [lrange $lines 0 0] [{*}$rows_of [lrange $lines 1 end]]] \n]
+    close $f
+    return [otis::verify::direct_result $rec $state $dir $watch $vectors]
+}
+test gates-direct.count-control {control: the run copied unchanged reads back} -setup {::otis_test::pipeline} -body {
+    lsort [dict keys [direct_copy {apply {rows {set rows}}}]]
+} -result {inputs power vdd vdd_side_power}
+test gates-direct.count-fewer {a direct run with one point fewer than its deck writes: an error} -setup {::otis_test::pipeline} -body {
+    direct_copy {apply {rows {lrange $rows 0 end-1}}}
+} -returnCodes error -errorCode {OTIS RUN 62} -match glob -result {OTIS-62:*}
+test gates-direct.count-more {a direct run with one point more than its deck writes: an error} -setup {::otis_test::pipeline} -body {
+    direct_copy {apply {rows {concat $rows [lrange $rows end end]}}}
+} -returnCodes error -errorCode {OTIS RUN 62} -match glob -result {OTIS-62:*}
 
 cleanupTests
