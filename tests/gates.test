@@ -1,7 +1,10 @@
-# gates.test -- S4.1 (surrogate against direct ngspice .op) and S4.2
-# (against the kit's shipped values): the real verdicts, which fail CI
-# when missed, and planted cases just past each limit on each side, for
-# each term of the verdict, plus garbled and missing inputs.
+# gates.test -- S4.1 (surrogate against direct ngspice .op), the S2.8
+# check of the power's two parts (each against the direct run's part,
+# within the S4.1 limit) and S4.2 (against the kit's shipped values): the
+# real verdicts, which fail CI when missed, and planted cases just past
+# each limit on each side, for each term of the verdict and for one item
+# of several, plus garbled and missing inputs and two planted patches
+# (tests/cases/faults/s28_*.patch) that double one part.
 
 source [file join [file dirname [info script]] common.tcl]
 
