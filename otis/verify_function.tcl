@@ -13,16 +13,20 @@
 # and output function are evaluated over the same inputs to give the
 # expected output at each sample.
 #
-# What counts as a failure (never a pass):
-#   - a sample whose simulated output is not within 10% of VDD of a rail
-#     (undecided);
-#   - a sample whose simulated level differs from the Liberty's;
+# What counts as a failure (never a pass), the four terms of the verdict
+# in fn::judge:
+#   - a sample whose simulated output is not within 10% of VDD of a rail,
+#     on either side of it (at 0.7 V: outside -0.07..0.07 V and
+#     0.63..0.77 V), is undecided;
+#   - a sample whose simulated level differs from the Liberty's, where
+#     the Liberty defines it (an undecided sample there counts here too);
 #   - an edge that the Liberty's clocked_on does not make active (for
 #     clocked_on "CLK": every falling edge) across which the simulated
-#     output changes;
+#     level changes (an undecided level on one side counts as a change);
 #   - no sample at which the Liberty defines the output at all.
 # A check that cannot be made (the cell or Liberty lacks what is needed,
-# ngspice fails, its output cannot be read) is an OTIS error.
+# ngspice fails, its waveform cannot be read or is cut short) is an OTIS
+# error.
 #
 # Error numbers 70-79.
 
@@ -325,6 +329,58 @@ proc ::otis::verify::fn::level {v vdd} {
     return x
 }
 
+# Read the waveform OUTFILE that the deck's wrdata wrote, for the cell's
+# clock CLK, data DATA and output OUT, from a deck that stops at TSTOP, at
+# supply VDD.  Returns dict {rows ROWS cols {PIN column ...}}.  Each of
+# these is an OTIS error 75, never a value: a file that cannot be read
+# (missing, a row of the wrong length, a value that is not a number), a
+# first column that is not time, a missing v(PIN) column, fewer than two
+# rows, times that go backwards, a waveform that ends before TSTOP, and an
+# input whose level at a sample time is not what the deck drives (a check
+# that the columns were read as meant).
+proc ::otis::verify::fn::read_wave {outfile clk data out tstop vdd} {
+    variable timing
+    if {[catch {::otis::decks::read_wrdata $outfile} w opts]} {
+        if {[lindex [dict get $opts -errorcode] 0] eq "OTIS"} {
+            ::otis::Error RUN 75 "waveform of the function check cannot be read: $w"
+        }
+        return -options $opts $w
+    }
+    set names [lmap n [dict get $w names] {string tolower $n}]
+    set rows [dict get $w rows]
+    set cols {}
+    foreach pin [list $clk $data $out] {
+        set i [lsearch -exact $names "v([string tolower $pin])"]
+        if {$i < 0} {
+            ::otis::Error RUN 75 "$outfile: no column v($pin) (columns: [join $names])"
+        }
+        dict set cols $pin $i
+    }
+    if {[lindex $names 0] ne "time" || [llength $rows] < 2} {
+        ::otis::Error RUN 75 "$outfile: not a transient waveform (columns: [join $names], [llength $rows] rows)"
+    }
+    set last -Inf
+    foreach r $rows {
+        if {[lindex $r 0] < $last} {
+            ::otis::Error RUN 75 "$outfile: time goes back from $last s to [lindex $r 0] s"
+        }
+        set last [lindex $r 0]
+    }
+    if {[lindex $rows end 0] < $tstop * (1 - 1e-6)} {
+        ::otis::Error RUN 75 "$outfile: waveform ends at [lindex $rows end 0] s, before the deck's stop time $tstop s"
+    }
+    foreach e [edges] {
+        set ta [expr {[dict get $e t] + [dict get $timing after]}]
+        foreach {pin want} [list $clk [dict get $e clk_after] $data [dict get $e d]] {
+            set got [level [At $rows [dict get $cols $pin] $ta] $vdd]
+            if {$got ne $want} {
+                ::otis::Error RUN 75 "$outfile: input $pin is '$got' at $ta s where the deck drives $want"
+            }
+        }
+    }
+    return [dict create rows $rows cols $cols]
+}
+
 # ---------------------------------------------------------------------
 # The judgement (no simulator here: WAVE is a function of time)
 # ---------------------------------------------------------------------
@@ -460,35 +516,10 @@ proc ::otis::verify::function {cell libfile} {
     set dir [lindex $msg 0]
     set runs [expr {$::otis::decks::runs - $before}]
     set outfile [file join $dir out.txt]
-    set w [::otis::decks::read_wrdata $outfile]
-    set names [lmap n [dict get $w names] {string tolower $n}]
-    set rows [dict get $w rows]
-    set cols {}
-    foreach pin [list $clk $data $out] {
-        set i [lsearch -exact $names "v([string tolower $pin])"]
-        if {$i < 0} {
-            ::otis::Error RUN 75 "$outfile: no column v($pin) (columns: [join $names])"
-        }
-        dict set cols $pin $i
-    }
-    if {[lindex $names 0] ne "time" || [llength $rows] < 2} {
-        ::otis::Error RUN 75 "$outfile: not a transient waveform (columns: [join $names], [llength $rows] rows)"
-    }
-    if {[lindex $rows end 0] < $tstop * (1 - 1e-6)} {
-        ::otis::Error RUN 75 "$outfile: waveform ends at [lindex $rows end 0] s, before the deck's stop time $tstop s"
-    }
     set vdd [dict get $corner vdd]
-    # The inputs in the waveform must be what the deck drives (a check
-    # that the columns were read as meant).
-    foreach e [fn::edges] {
-        set ta [expr {[dict get $e t] + [dict get $fn::timing after]}]
-        foreach {pin want} [list $clk [dict get $e clk_after] $data [dict get $e d]] {
-            set got [fn::level [fn::At $rows [dict get $cols $pin] $ta] $vdd]
-            if {$got ne $want} {
-                ::otis::Error RUN 75 "$outfile: input $pin is '$got' at $ta s where the deck drives $want"
-            }
-        }
-    }
+    set w [fn::read_wave $outfile $clk $data $out $tstop $vdd]
+    set rows [dict get $w rows]
+    set cols [dict get $w cols]
     set result [fn::judge $view $clk $data \
         [list ::otis::verify::fn::At $rows [dict get $cols $out]] $vdd]
     dict set result output $out

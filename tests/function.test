@@ -6,7 +6,10 @@
 # checks a Liberty, so it runs once (then comes from the deck cache);
 # the garbled-netlist test runs it once more, and fails.  The two planted
 # patches (tests/cases/faults/s44_*.patch) each run the S1 session in a
-# copy of the project (its decks come from the same cache).
+# copy of the project (its decks come from the same cache).  The judgement
+# (fn::judge) and the waveform reader (fn::read_wave) are also tested
+# without ngspice, on waveforms made here: the fake kits and the waveform
+# files are written into the run folder.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -14,8 +17,9 @@ namespace eval ::otis_test::fn {
     variable cell DFFHQNx1_ASAP7_75t_R
     variable dir [file join $::env(OTIS_RUN_DIR) function]
     variable faults [file join $::otis_test::tests cases faults]
-    # Fake kits (netlists holding kit text) live outside the checkout.
-    variable tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] otis_function_[pid]]
+    # Fake kits (netlists holding kit text) live in the run folder and are
+    # removed at the end.
+    variable tmp [file join $::env(OTIS_RUN_DIR) function_kits]
 }
 file delete -force $::otis_test::fn::dir $::otis_test::fn::tmp
 file mkdir $::otis_test::fn::dir $::otis_test::fn::tmp
@@ -62,12 +66,14 @@ proc ::otis_test::fn::brief {r} {
     return $out
 }
 
-# A fake kit: the real kit's models (linked, not copied) and a netlist
-# folder holding the files given as {name text ...}.  Returns its root.
+# A fake kit: a PDK_ROOT whose asap7 folder holds the real kit's models
+# (linked, not copied) and a netlist folder holding the files given as
+# {name text ...}.  Returns the folder to use as PDK_ROOT.
 proc ::otis_test::fn::fake_kit {name files} {
     variable tmp
-    set root [file join $tmp $name]
-    file delete -force $root
+    set pdk [file join $tmp $name]
+    set root [file join $pdk asap7]
+    file delete -force $pdk
     file mkdir [file join $root netlist]
     set real [::otis::kit::root]
     file link -symbolic [file join $root models] [file join $real models]
@@ -76,24 +82,24 @@ proc ::otis_test::fn::fake_kit {name files} {
         puts $f $text
         close $f
     }
-    return $root
+    return $pdk
 }
 
-# Run BODY with OTIS_KIT set to ROOT, restoring it after.
-proc ::otis_test::fn::with_kit {root body} {
-    set saved [array get ::env OTIS_KIT]
-    set ::env(OTIS_KIT) $root
+# Run BODY with PDK_ROOT set to PDK, restoring it after.
+proc ::otis_test::fn::with_kit {pdk body} {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) $pdk
     try {
         uplevel 1 $body
     } finally {
-        unset ::env(OTIS_KIT)
+        unset -nocomplain ::env(PDK_ROOT)
         array set ::env $saved
     }
 }
 
 # The raw subckt text of CELL in the kit's R netlist (read where it
-# lies; the fake kits below live in a temporary folder outside the
-# checkout, removed at the end).
+# lies; the fake kits below hold it in the run folder, removed at the
+# end).
 proc ::otis_test::fn::kit_subckt {cell} {
     set f [open [::otis::kit::netlist R cdl]]
     set text [read $f]
@@ -199,6 +205,105 @@ test function-1.8 {judge: a Liberty whose clock never makes an edge active is a 
     list [dict get $r verdict] [dict get $r compared]
 } -result {fail 0}
 
+test function-1.9 {the rail band on the far side of each rail: below 0 V and above VDD} -body {
+    # 9% of VDD below 0 V is 0, 11% below is undecided; 9% above VDD is
+    # 1, 11% above is undecided; a full VDD beyond either rail is undecided.
+    lmap v {-0.063 -0.077 0.763 0.777 -0.7 1.4} {::otis::verify::fn::level $v 0.7}
+} -result {0 x 1 x x x}
+
+# The time of the sample WHEN (before or after) of edge K.
+proc ::otis_test::fn::sample_t {k when} {
+    set t [dict get [lindex [::otis::verify::fn::edges] $k] t]
+    set off [dict get $::otis::verify::fn::timing $when]
+    return [expr {$when eq "before" ? $t - $off : $t + $off}]
+}
+
+# The verdict's terms alone.  A term alone needs the others clean, and
+# with this view an undecided sample is also a mismatch wherever the
+# Liberty defines the output, and an output that changes across an
+# inactive edge disagrees with the Liberty on one side of it.  So the
+# undecided and inactive-edge cases use a view whose first active edge is
+# late (clocked_on "CLK & D": rising edges with D = 1 only, the first of
+# them edge 2), which leaves the Liberty's output undefined at the four
+# samples before it, and a waveform that agrees with that view.
+set ::otis_test::fn::late_view {kind ff vars {IQ IQN} clocked_on {CLK & D} next_state D
+    inputs {CLK D} output QN function IQN}
+# QN of the late view: VDD until 30 ps after edge 2, 0 after (D is 1 at
+# every active edge, so IQ is 1 from then on).
+proc ::otis_test::fn::late {vdd t} {
+    if {$t < [dict get [lindex [::otis::verify::fn::edges] 2] t] + 30e-12} {return $vdd}
+    return 0.0
+}
+proc ::otis_test::fn::late_spoiled {vdd spot v t} {
+    if {abs($t - $spot) < 1e-13} {return $v}
+    return [late $vdd $t]
+}
+proc ::otis_test::fn::constant {v t} {
+    return $v
+}
+
+test function-1.10 {judge, late view: its own waveform passes; four samples are not compared} -body {
+    ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::late_view CLK D \
+        {::otis_test::fn::late 0.7} 0.7]
+} -result {verdict pass mismatches 0 undecided 0 compared 23 active_edges 3 inactive_edges 10 inactive_changed 0 levels {0 1}}
+
+test function-1.11 {judge, a mismatch alone: one sample after an active edge at the wrong rail fails} -body {
+    # Edge 2 rises with D = 1, so QN is 0 after it; the sample 200 ps
+    # after it is put at VDD.  The next sample (before edge 3) is clean.
+    set spot [::otis_test::fn::sample_t 2 after]
+    ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::view CLK D \
+        [list ::otis_test::fn::spoiled 0.7 $spot 0.7] 0.7]
+} -result {verdict fail mismatches 1 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 levels {0 1}}
+
+test function-1.12 {judge, an undecided sample alone (where the Liberty is undefined) fails} -body {
+    # The sample 200 ps after edge 0 (the first, so no inactive edge is
+    # judged across it), half-way between the rails.
+    set spot [::otis_test::fn::sample_t 0 after]
+    ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::late_view CLK D \
+        [list ::otis_test::fn::late_spoiled 0.7 $spot 0.35] 0.7]
+} -result {verdict fail mismatches 0 undecided 1 compared 23 active_edges 3 inactive_edges 10 inactive_changed 0 levels {0 1 x}}
+
+test function-1.13 {judge, an inactive edge that changes QN alone (at the rails, where the Liberty is undefined) fails} -body {
+    # Edge 1 falls (inactive); the sample after it is put at 0 V while
+    # the one before it is at VDD.
+    set spot [::otis_test::fn::sample_t 1 after]
+    ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::late_view CLK D \
+        [list ::otis_test::fn::late_spoiled 0.7 $spot 0.0] 0.7]
+} -result {verdict fail mismatches 0 undecided 0 compared 23 active_edges 3 inactive_edges 10 inactive_changed 1 levels {0 1}}
+
+test function-1.14 {judge, nothing compared alone: no active edge and a steady output fails} -body {
+    set view [dict replace $::otis_test::fn::view clocked_on 0]
+    ::otis_test::fn::brief [::otis::verify::fn::judge $view CLK D {::otis_test::fn::constant 0.7} 0.7]
+} -result {verdict fail mismatches 0 undecided 0 compared 0 active_edges 0 inactive_edges 13 inactive_changed 0 levels 1}
+
+# The rail band in the judgement, below 0 V where the Liberty says 0 (the
+# sample after edge 2) and above VDD where it says 1 (the sample after
+# edge 0): 9% of VDD beyond the rail passes, 11% fails as undecided (and,
+# the Liberty defining the output there, as a mismatch).
+test function-1.15 {judge: 9% of VDD below 0 V where QN is 0 passes} -body {
+    set spot [::otis_test::fn::sample_t 2 after]
+    ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::view CLK D \
+        [list ::otis_test::fn::spoiled 0.7 $spot -0.063] 0.7]
+} -result {verdict pass mismatches 0 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 levels {0 1}}
+
+test function-1.16 {judge: 11% of VDD below 0 V where QN is 0 fails} -body {
+    set spot [::otis_test::fn::sample_t 2 after]
+    ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::view CLK D \
+        [list ::otis_test::fn::spoiled 0.7 $spot -0.077] 0.7]
+} -result {verdict fail mismatches 1 undecided 1 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 levels {0 1 x}}
+
+test function-1.17 {judge: 9% of VDD above VDD where QN is 1 passes} -body {
+    set spot [::otis_test::fn::sample_t 0 after]
+    ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::view CLK D \
+        [list ::otis_test::fn::spoiled 0.7 $spot 0.763] 0.7]
+} -result {verdict pass mismatches 0 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 levels {0 1}}
+
+test function-1.18 {judge: 11% of VDD above VDD where QN is 1 fails} -body {
+    set spot [::otis_test::fn::sample_t 0 after]
+    ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::view CLK D \
+        [list ::otis_test::fn::spoiled 0.7 $spot 0.777] 0.7]
+} -result {verdict fail mismatches 1 undecided 1 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 levels {0 1 x}}
+
 # ---------------------------------------------------------------------
 # The real cell (one ngspice run, then the deck cache)
 # ---------------------------------------------------------------------
@@ -259,8 +364,8 @@ test function-3.1 {a Liberty without the cell is an OTIS error} -body {
 test function-3.2 {a missing Liberty is an OTIS error} -body {
     catch {::otis::verify::function $::otis_test::fn::cell \
         [file join $::otis_test::fn::dir none.lib]} msg opts
-    lindex [dict get $opts -errorcode] 0
-} -result OTIS
+    dict get $opts -errorcode
+} -result {OTIS LIBERTY 40}
 
 test function-3.3 {a cell that otis::cells did not confirm is an OTIS error} -body {
     catch {::otis::verify::function DFFHQNx3_ASAP7_75t_R \
@@ -306,6 +411,146 @@ test function-3.7 {a Liberty expression that cannot be read is an OTIS error} -b
         [::otis_test::fn::liberty bad_expr CLK {D &} IQN]} msg opts
     dict get $opts -errorcode
 } -result {OTIS FUNCTION 73}
+
+# ---------------------------------------------------------------------
+# The waveform ngspice writes, read by fn::read_wave: a file that is
+# garbled, lacks a column or ends early is an OTIS error 75.  The files
+# are written here into the run folder, from the ideal flop above, in the
+# layout of ngspice's wrdata (a header of names, one row of numbers a
+# time point).
+# ---------------------------------------------------------------------
+
+# The deck's stop time, as fn::deck sets it.
+proc ::otis_test::fn::tstop {} {
+    set timing $::otis::verify::fn::timing
+    return [expr {[dict get [lindex [::otis::verify::fn::edges] end] t] + [dict get $timing after] \
+        + 4 * [dict get $timing slew]}]
+}
+
+# Rows {time clk d qn} every 10 ps from 0 to the stop time STOP (the
+# deck's by default): the clock and data as the deck drives them (steps,
+# no slew), QN from the ideal flop.
+proc ::otis_test::fn::wave_rows {vdd {stop ""}} {
+    if {$stop eq ""} {set stop [tstop]}
+    set edges [::otis::verify::fn::edges]
+    set dshift [dict get $::otis::verify::fn::timing dshift]
+    set times {}
+    for {set k 0} {$k * 10e-12 < $stop} {incr k} {lappend times [expr {$k * 10e-12}]}
+    lappend times $stop
+    set rows {}
+    foreach t $times {
+        set clk 0
+        set d [dict get [lindex $edges 0] d]
+        foreach e $edges {
+            if {[dict get $e t] <= $t} {set clk [dict get $e clk_after]}
+            if {[dict get $e t] - $dshift <= $t} {set d [dict get $e d]}
+        }
+        lappend rows [list $t [expr {$clk * $vdd}] [expr {$d * $vdd}] [ideal $vdd $t]]
+    }
+    return $rows
+}
+
+# Write NAMES and ROWS (lists of numbers, or the word nan) as a wrdata
+# file NAME in the run folder; returns its path.
+proc ::otis_test::fn::wave_file {name names rows} {
+    variable dir
+    set path [file join $dir $name.txt]
+    set f [open $path w]
+    puts $f " [join [lmap n $names {format %-16s $n}] { }]"
+    foreach r $rows {
+        puts $f " [join [lmap c $r {if {$c eq "nan"} {set c} else {format %.9e $c}}] { }]"
+    }
+    close $f
+    return $path
+}
+
+# read_wave of PATH for CLK, D, QN at 0.7 V; the errorcode and a word of
+# the message, or "read N rows" when it reads.
+proc ::otis_test::fn::read {path {stop ""}} {
+    if {$stop eq ""} {set stop [tstop]}
+    if {[catch {::otis::verify::fn::read_wave $path CLK D QN $stop 0.7} r opts]} {
+        return [list [dict get $opts -errorcode] $r]
+    }
+    return "read [llength [dict get $r rows]] rows, columns [dict get $r cols]"
+}
+
+set ::otis_test::fn::names {time v(CLK) v(D) v(QN)}
+
+test function-5.1 {read_wave: a whole waveform reads, and the ideal flop in it passes} -body {
+    set rows [::otis_test::fn::wave_rows 0.7]
+    set path [::otis_test::fn::wave_file whole $::otis_test::fn::names $rows]
+    set w [::otis::verify::fn::read_wave $path CLK D QN [::otis_test::fn::tstop] 0.7]
+    set r [::otis::verify::fn::judge $::otis_test::fn::view CLK D \
+        [list ::otis::verify::fn::At [dict get $w rows] [dict get $w cols QN]] 0.7]
+    list [::otis_test::fn::read $path] [dict get $r verdict] [dict get $r compared]
+} -result {{read 730 rows, columns CLK 1 D 2 QN 3} pass 27}
+
+test function-5.2 {read_wave: a waveform without the output's column is an OTIS error 75} -body {
+    set rows [lmap r [::otis_test::fn::wave_rows 0.7] {lrange $r 0 2}]
+    set path [::otis_test::fn::wave_file no_qn [lrange $::otis_test::fn::names 0 2] $rows]
+    ::otis_test::fn::read $path
+} -match glob -result {{OTIS RUN 75} {*no column v(QN)*}}
+
+test function-5.3 {read_wave: a waveform without the data input's column is an OTIS error 75} -body {
+    set rows [lmap r [::otis_test::fn::wave_rows 0.7] {lreplace $r 2 2}]
+    set path [::otis_test::fn::wave_file no_d {time v(CLK) v(QN)} $rows]
+    ::otis_test::fn::read $path
+} -match glob -result {{OTIS RUN 75} {*no column v(D)*}}
+
+test function-5.4 {read_wave: a row that lacks a value (one column cut in one row) is an OTIS error 75} -body {
+    set rows [::otis_test::fn::wave_rows 0.7]
+    lset rows 400 [lrange [lindex $rows 400] 0 2]
+    set path [::otis_test::fn::wave_file short_row $::otis_test::fn::names $rows]
+    ::otis_test::fn::read $path
+} -match glob -result {{OTIS RUN 75} {*row of 3 values under 4 names*}}
+
+test function-5.5 {read_wave: a value that is not a number is an OTIS error 75} -body {
+    set rows [::otis_test::fn::wave_rows 0.7]
+    lset rows 400 3 nan
+    set path [::otis_test::fn::wave_file nan $::otis_test::fn::names $rows]
+    ::otis_test::fn::read $path
+} -match glob -result {{OTIS RUN 75} {*not a number*}}
+
+test function-5.6 {read_wave: a waveform that ends early (half-way) is an OTIS error 75} -body {
+    set rows [::otis_test::fn::wave_rows 0.7]
+    set path [::otis_test::fn::wave_file half $::otis_test::fn::names [lrange $rows 0 389]]
+    ::otis_test::fn::read $path
+} -match glob -result {{OTIS RUN 75} {*ends at 3.89* before the deck's stop time*}}
+
+test function-5.7 {read_wave: the stop-time tolerance, 1e-6 of the stop time: 2e-6 short fails, 0.5e-6 short reads} -body {
+    set stop [::otis_test::fn::tstop]
+    set out {}
+    foreach short {2e-6 0.5e-6} {
+        set rows [::otis_test::fn::wave_rows 0.7 [expr {$stop * (1 - $short)}]]
+        set path [::otis_test::fn::wave_file short_$short $::otis_test::fn::names $rows]
+        lappend out [lindex [::otis_test::fn::read $path $stop] 0]
+    }
+    set out
+} -result {{OTIS RUN 75} read}
+
+test function-5.8 {read_wave: a file with one row, a first column that is not time, no file: OTIS errors 75} -body {
+    set rows [::otis_test::fn::wave_rows 0.7]
+    set one [::otis_test::fn::wave_file one_row $::otis_test::fn::names [lrange $rows 0 0]]
+    set notime [::otis_test::fn::wave_file no_time {v(CLK) time v(D) v(QN)} \
+        [lmap r $rows {list [lindex $r 1] [lindex $r 0] [lindex $r 2] [lindex $r 3]}]]
+    list [lindex [::otis_test::fn::read $one] 0] [lindex [::otis_test::fn::read $notime] 0] \
+        [lindex [::otis_test::fn::read [file join $::otis_test::fn::dir no_such_wave.txt]] 0]
+} -result {{OTIS RUN 75} {OTIS RUN 75} {OTIS RUN 75}}
+
+test function-5.9 {read_wave: time that goes back is an OTIS error 75} -body {
+    set rows [::otis_test::fn::wave_rows 0.7]
+    set r [lindex $rows 300]
+    lset rows 300 [lindex $rows 301]
+    lset rows 301 $r
+    set path [::otis_test::fn::wave_file back $::otis_test::fn::names $rows]
+    ::otis_test::fn::read $path
+} -match glob -result {{OTIS RUN 75} {*time goes back*}}
+
+test function-5.10 {read_wave: clock and data columns swapped (an input not as the deck drives it) is an OTIS error 75} -body {
+    set rows [::otis_test::fn::wave_rows 0.7]
+    set path [::otis_test::fn::wave_file swapped {time v(D) v(CLK) v(QN)} $rows]
+    ::otis_test::fn::read $path
+} -match glob -result {{OTIS RUN 75} {*where the deck drives*}}
 
 # ---------------------------------------------------------------------
 # Planted patches: the class table write_lib writes from, changed in a
