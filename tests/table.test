@@ -2,10 +2,14 @@
 #
 # The helpers are pure: they are tested on a made-up 3x4 table whose
 # values are all different (so a swapped index or axis gives another
-# number), with hand-computed values.  mix interpolates geometrically
-# when both values have the same sign and neither is 0, linearly
-# otherwise; interp2 interpolates along y within the two rows first, then
-# along x.
+# number).  Each expected value is worked out in the test's comment from
+# the interpolation formulas below, not by calling the code under test.
+# Off-grid points are asked in both axes, in the first and in the last
+# interval of each, with different fractions along x and y (so that the
+# two fractions changing places gives another number).  mix interpolates
+# geometrically when both values have the same sign and neither is 0,
+# linearly otherwise; interp2 interpolates along y within the two rows
+# first, then along x.
 #
 #   gridx (rows)    {0 0.2 0.6}
 #   gridy (columns) {0 0.1 0.3 0.7}
@@ -204,12 +208,51 @@ test table-interp2-12 {wrong number of rows errors} -body {
 } -result {OTIS TABLE 92}
 
 test table-interp2-13 {a short row away from the point asked errors too} -body {
-    # interp2 checks only the two rows it uses: a table with row 2 short
-    # gives a value at x = 0.1 today.
+    # interp2 checks the length of every row before it interpolates, not
+    # only the two rows it uses: x = 0.1 uses rows 0 and 1, and row 2 is
+    # short.
     set short $table_test::v
     lset short 2 {9e-12 27e-12}
     table_test::code {otis::table::interp2 $table_test::gx $table_test::gy $short 0.1 0.2}
 } -result {OTIS TABLE 92}
+
+test table-interp2-14 {off the grid in both axes, first interval of each, different fractions} -body {
+    # x = 0.05 (tx = 0.25), y = 0.075 (ty = 0.75), all positive:
+    #   row 0: 1^0.25 * 2^0.75 = 2^0.75;  row 1: 3^0.25 * 6^0.75 = 3 * 2^0.75
+    #   then (2^0.75)^0.75 * (3 * 2^0.75)^0.25 = 2^0.75 * 3^0.25 = 2.213363839400643
+    #   (tx and ty changing places would give 2^0.25 * 3^0.75 = 2.71)
+    table_test::at 0.05 0.075
+} -match tol -result {2.213363839400643e-12 1e-9}
+
+test table-interp2-15 {off the grid in both axes, last interval of each, different fractions} -body {
+    # x = 0.5 (tx = 0.75), y = 0.4 (ty = 0.25):
+    #   row 1: -2 and 0, linear: 0.75*-2 + 0.25*0 = -1.5
+    #   row 2: -5 and 4, linear: 0.75*-5 + 0.25*4 = -2.75
+    #   then both negative, geometric: -(1.5^0.25 * 2.75^0.75) = -2.3633189381010813
+    #   (tx and ty changing places would give 0.0625)
+    table_test::at 0.5 0.4
+} -match tol -result {-2.3633189381010813e-12 1e-9}
+
+test table-interp2-16 {off the grid in both axes, last interval in x, first in y} -body {
+    # x = 0.5 (tx = 0.75), y = 0.025 (ty = 0.25):
+    #   row 1: 3^0.75 * 6^0.25 = 3 * 2^0.25;  row 2: 9^0.75 * 27^0.25 = 3^2.25
+    #   then (3 * 2^0.25)^0.25 * (3^2.25)^0.75 = 3^1.9375 * 2^0.0625 = 8.774791497311226
+    table_test::at 0.5 0.025
+} -match tol -result {8.774791497311226e-12 1e-9}
+
+test table-interp2-17 {off the grid in both axes, first interval in x, last in y} -body {
+    # x = 0.05 (tx = 0.25), y = 0.6 (ty = 0.75):
+    #   row 0: 8^0.25 * 32^0.75 = 2^4.5;  row 1: -2 and 0, linear: -0.5
+    #   then signs differ, linear: 0.75 * 2^4.5 + 0.25 * -0.5 = 16.845562748477143
+    table_test::at 0.05 0.6
+} -match tol -result {16.845562748477143e-12 1e-9}
+
+test table-interp1-8 {geometric off the grid in the last interval, away from its middle} -body {
+    # y = 0.4 in [0.3, 0.7] (t = 0.25): 8^0.75 * 32^0.25 = 2^2.25 * 2^1.25
+    #   = 2^3.5 = 11.313708498984761 (the two ends changing places would
+    #   give 2^4.5)
+    otis::table::interp1 $table_test::gy {1e-12 2e-12 8e-12 32e-12} 0.4
+} -match tol -result {11.313708498984761e-12 1e-9}
 
 test table-currents-1 {currents: the four terminal tables at one point} -body {
     set t [dict create grid {0 0.35 0.7} \
