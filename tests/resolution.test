@@ -1,9 +1,9 @@
 # resolution.test -- why OTIS reads currents at 0 V terminals ("OTIS:
 # Off-state Table Inference Surrogate", section "How leakage is
-# measured"): with this BSIM-CMG card a current read
-# through a node at +0.7 V moves in steps of 0.05 to 0.3 pA (about 0.1
-# pA), while the same device's current read at 0 V moves at every step,
-# by less than 0.01 pA.  The deck is tests/cases/decks/resolution.sp.
+# measured"): with this BSIM-CMG card a current read through a node at
+# +0.7 V moves in steps of 0.05 to 0.3 pA (about 0.1 pA), while the same
+# device's current read at 0 V moves at every step, by less than 0.01
+# pA.  The deck is tests/cases/decks/resolution.sp.
 
 source [file join [file dirname [info script]] common.tcl]
 

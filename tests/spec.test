@@ -47,7 +47,8 @@ namespace eval ::spec_test {
         return $t
     }
 
-    # The text of item ID (e.g. S4.1) in SPEC: its "- ID " line.
+    # The text of item ID (e.g. S4.1) in the specification's text SPEC:
+    # its "- ID " line.
     proc item {spec id} {
         set re "(?n)^- [string map {. \\.} $id] (.*)$"
         if {![regexp $re $spec -> body]} {
