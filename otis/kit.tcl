@@ -1,17 +1,13 @@
 # kit.tcl -- the ASAP7 kit on this machine, and otis::corner (S2.1).
 #
-# The kit is found as $PDK_ROOT/asap7, or under $OTIS_KIT when that is
-# set (a test points it at 'nokit' to check the error); the shipped
+# The kit is found as $PDK_ROOT/asap7 and nowhere else; the shipped
 # Liberty under $FLOW_HOME.  Neither has a default: an unset variable is
 # an error.  Nothing of the kit is copied into the repository.
 
 namespace eval ::otis::kit {}
 
-# Kit root folder.
+# Kit root folder: $PDK_ROOT/asap7.
 proc ::otis::kit::root {} {
-    if {[info exists ::env(OTIS_KIT)]} {
-        return $::env(OTIS_KIT)
-    }
     if {![info exists ::env(PDK_ROOT)]} {
         ::otis::Error KIT 10 "PDK_ROOT is not set: the kit is looked for as \$PDK_ROOT/asap7"
     }

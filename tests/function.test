@@ -62,32 +62,32 @@ proc ::otis_test::fn::brief {r} {
     return $out
 }
 
-# A fake kit: the real kit's models (linked, not copied) and a netlist
-# folder holding the files given as {name text ...}.  Returns its root.
+# A fake kit: a PDK_ROOT whose asap7 holds the real kit's models (linked,
+# not copied) and a netlist folder holding the files given as
+# {name text ...}.  Returns that PDK_ROOT.
 proc ::otis_test::fn::fake_kit {name files} {
     variable tmp
     set root [file join $tmp $name]
     file delete -force $root
-    file mkdir [file join $root netlist]
+    file mkdir [file join $root asap7 netlist]
     set real [::otis::kit::root]
-    file link -symbolic [file join $root models] [file join $real models]
+    file link -symbolic [file join $root asap7 models] [file join $real models]
     foreach {fname text} $files {
-        set f [open [file join $root netlist $fname] w]
+        set f [open [file join $root asap7 netlist $fname] w]
         puts $f $text
         close $f
     }
     return $root
 }
 
-# Run BODY with OTIS_KIT set to ROOT, restoring it after.
+# Run BODY with PDK_ROOT set to ROOT, restoring it after.
 proc ::otis_test::fn::with_kit {root body} {
-    set saved [array get ::env OTIS_KIT]
-    set ::env(OTIS_KIT) $root
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $root
     try {
         uplevel 1 $body
     } finally {
-        unset ::env(OTIS_KIT)
-        array set ::env $saved
+        set ::env(PDK_ROOT) $saved
     }
 }
 

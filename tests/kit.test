@@ -1,10 +1,13 @@
-# kit.test -- otis::corner (S2.1), otis::cells (S2.2, S3), the netlist
-# reader, and the command documentation.
+# kit.test -- otis::corner (the specification, S2.1), otis::cells (S2.2,
+# S3), the netlist reader, the kit root, and the command documentation.
 #
 # Every error must be an OTIS error (errorcode starting with OTIS) whose
-# message names the bad value.  The kit that is not on the machine is the
-# made-up name 'nokit'.  The garbled netlists are small files written for
-# these tests in tests/cases/netlists/.
+# message names the bad value.  OTIS finds the kit as $PDK_ROOT/asap7
+# only: a test that needs another kit points PDK_ROOT at a made-up folder
+# named 'nokit' or at the fixture kit tests/cases/kit (a made-up card, a
+# placeholder OSDI file and a one-cell netlist, written for these tests),
+# and restores PDK_ROOT after.  The garbled netlists are small files
+# written for these tests in tests/cases/netlists/.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -47,7 +50,20 @@ namespace eval ::kit_test {
         return [list $res $captured]
     }
 
-    # The corner of S4's value list, the one every valid call below uses.
+    # Run SCRIPT in the caller with PDK_ROOT set to ROOT; PDK_ROOT is
+    # restored after, also when SCRIPT fails.
+    proc with_pdk_root {root script} {
+        set saved $::env(PDK_ROOT)
+        set ::env(PDK_ROOT) $root
+        try {
+            uplevel 1 $script
+        } finally {
+            set ::env(PDK_ROOT) $saved
+        }
+    }
+
+    # The tt corner of the specification's values (S4), the one every
+    # valid call below uses.
     proc tt {args} {
         set opts [dict create -models 7nm_TT.pm -vdd 0.7 -temp 25]
         foreach {k v} $args {dict set opts $k $v}
@@ -57,7 +73,7 @@ namespace eval ::kit_test {
 
 # ---- otis::corner: errors name the bad value ----------------------------
 
-test kit-corner-1 {the tt corner of S4's list is accepted} -body {
+test kit-corner-1 {the tt corner of the specification's values (S4) is accepted} -body {
     set c [kit_test::tt]
     list [dict get $c card] [dict get $c vdd] [dict get $c temp] \
         [file exists [dict get $c models]]
@@ -71,31 +87,27 @@ test kit-corner-3 {a card given as a path that does not exist is unknown too} -b
     kit_test::err {kit_test::tt -models /nonexistent/otis/7nm_TT.pm}
 } -match glob -result {OTIS CARD 11 | */nonexistent/otis/7nm_TT.pm*}
 
-test kit-corner-4 {kit not on the machine (OTIS_KIT -> an empty folder nokit)} -setup {
-    set had [info exists ::env(OTIS_KIT)]
-    if {$had} {set old $::env(OTIS_KIT)}
+test kit-corner-4 {kit not on the machine (PDK_ROOT -> an empty folder nokit)} -setup {
     set nokit [file join $::env(OTIS_RUN_DIR) kit_test nokit]
     file delete -force $nokit
     file mkdir $nokit
-    set ::env(OTIS_KIT) $nokit
 } -body {
-    kit_test::err {kit_test::tt}
+    kit_test::with_pdk_root $nokit {kit_test::err {kit_test::tt}}
 } -cleanup {
-    if {$had} {set ::env(OTIS_KIT) $old} else {unset ::env(OTIS_KIT)}
     file delete -force [file dirname $nokit]
-} -match glob -result {OTIS KIT 10 | *nokit*}
+} -match glob -result {OTIS KIT 10 | *'*nokit/asap7'*}
 
-test kit-corner-5 {kit named nokit that does not exist at all} -setup {
-    set had [info exists ::env(OTIS_KIT)]
-    if {$had} {set old $::env(OTIS_KIT)}
-    set ::env(OTIS_KIT) nokit
+test kit-corner-5 {kit under a PDK_ROOT named nokit that does not exist at all} -setup {
+    set nokit [file join $::env(OTIS_RUN_DIR) kit_test nokit]
+    file delete -force $nokit
 } -body {
-    list [kit_test::err {kit_test::tt}] [kit_test::err {otis::cells {DFFHQNx1_ASAP7_75t_R}}]
-} -cleanup {
-    if {$had} {set ::env(OTIS_KIT) $old} else {unset ::env(OTIS_KIT)}
-} -match glob -result {{OTIS KIT 10 | *'nokit'*} {OTIS KIT 10 | *'nokit'*}}
+    kit_test::with_pdk_root $nokit {
+        list [file exists $nokit] [kit_test::err {kit_test::tt}] \
+            [kit_test::err {otis::cells {DFFHQNx1_ASAP7_75t_R}}]
+    }
+} -match glob -result {0 {OTIS KIT 10 | *'*nokit/asap7'*} {OTIS KIT 10 | *'*nokit/asap7'*}}
 
-test kit-corner-6 {the kit is found again once OTIS_KIT is restored} -body {
+test kit-corner-6 {the kit is found again once PDK_ROOT is restored} -body {
     dict get [kit_test::tt] card
 } -result 7nm_TT.pm
 
@@ -116,14 +128,14 @@ test kit-corner-10 {negative VDD names the value} -body {
 } -match glob -result {OTIS VALUE 16 | *'-0.7'*}
 
 test kit-corner-11 {VDD NaN is not a number of volts: OTIS error naming it} -body {
-    # Today Tcl's own "floating point value is Not a Number" escapes.
+    # otis::kit::finite refuses NaN before VDD is compared with 0.
     kit_test::err {kit_test::tt -vdd NaN}
-} -match glob -result {OTIS VALUE * | *'NaN'*}
+} -match glob -result {OTIS VALUE 16 | *'NaN'*}
 
 test kit-corner-12 {VDD Inf (or 1e400) is no supply: OTIS error naming it} -body {
-    # Today both are taken and the corner gets vdd Inf.
+    # otis::kit::finite refuses both (1e400 reads as Inf in Tcl).
     list [kit_test::err {kit_test::tt -vdd Inf}] [kit_test::err {kit_test::tt -vdd 1e400}]
-} -match glob -result {{OTIS VALUE * | *'Inf'*} {OTIS VALUE * | *'1e400'*}}
+} -match glob -result {{OTIS VALUE 16 | *'Inf'*} {OTIS VALUE 16 | *'1e400'*}}
 
 test kit-corner-13 {temperature -55.1 C fails, naming it} -body {
     kit_test::err {kit_test::tt -temp -55.1}
@@ -144,9 +156,9 @@ test kit-corner-16 {non-numeric temperature names the value} -body {
 } -match glob -result {OTIS VALUE 17 | *'warm'*}
 
 test kit-corner-17 {temperature NaN: OTIS error naming it} -body {
-    # Today Tcl's own "floating point value is Not a Number" escapes.
+    # otis::kit::finite refuses NaN before the range -55..150 C is checked.
     kit_test::err {kit_test::tt -temp NaN}
-} -match glob -result {OTIS VALUE * | *'NaN'*}
+} -match glob -result {OTIS VALUE 17 | *'NaN'*}
 
 test kit-corner-18 {unknown option names the option} -body {
     kit_test::err {otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25 -volts 0.7}
@@ -162,14 +174,14 @@ test kit-corner-20 {an option with no value names the option} -body {
     kit_test::err {otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp}
 } -match glob -result {OTIS USAGE 3 | *'-temp'*}
 
-test kit-corner-21 {missing corner name is a usage error} -body {
+test kit-corner-21 {missing corner name is a usage error (USAGE 4)} -body {
     kit_test::err {otis::corner -models 7nm_TT.pm -vdd 0.7 -temp 25}
-} -match glob -result {OTIS USAGE * | *}
+} -match glob -result {OTIS USAGE 4 | *}
 
 test kit-corner-21b {missing corner name: the argument count is checked (USAGE 4)} -body {
-    # ParseArgs counts required positionals with the glob ?* (which every
-    # name matches), so none is ever required; the name is then caught
-    # only by corner's own word check (USAGE 15, "corner name ''").
+    # ParseArgs counts as required every declared positional not written
+    # ?name?: corner has one (NAME) and cells one (LIST), so a call with
+    # none is USAGE 4 before the command's own checks run.
     list [kit_test::err {otis::corner -models 7nm_TT.pm -vdd 0.7 -temp 25}] \
         [kit_test::err {otis::cells}]
 } -match glob -result {{OTIS USAGE 4 | *expected 1*} {OTIS USAGE 4 | *expected 1*}}
@@ -196,16 +208,16 @@ test kit-corner-23 {a failed corner call leaves the corner set before unchanged}
     list [dict get $::otis::corner vdd] [dict get $::otis::corner card]
 } -result {0.7 7nm_TT.pm}
 
-# ---- otis::cells: the S1 names -------------------------------------------
+# ---- otis::cells: the names of the specification's S1 -----------------------
 
-test kit-cells-1 {S1 list: the built cell is confirmed, the others left out} -setup {
+test kit-cells-1 {the S1 list: the built cell is confirmed, the others left out} -setup {
     kit_test::tt
 } -body {
     lassign [kit_test::capture {otis::cells $kit_test::s1}] confirmed out
     list $confirmed [dict keys $::otis::cells]
 } -result {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R}
 
-test kit-cells-2 {S1 list: exactly one report line for each of the other seven} -setup {
+test kit-cells-2 {the S1 list: exactly one report line for each of the other seven} -setup {
     kit_test::tt
 } -body {
     lassign [kit_test::capture {otis::cells $kit_test::s1}] confirmed out
@@ -323,15 +335,15 @@ test kit-netlist-10 {unreadable values each raise OTIS NETLIST 20} -body {
 
 # ---- documentation: README and otis::help ---------------------------------
 
-test kit-docs-1 {README.md exists at the repository root} -body {
+test kit-docs-1 {the README exists at the repository root} -body {
     file isfile [file join $::otis_test::repo README.md]
 } -result 1
 
-test kit-docs-2 {every declared command's synopsis is in README.md verbatim} -body {
+test kit-docs-2 {every declared command's synopsis is in the README verbatim} -body {
     set path [file join $::otis_test::repo README.md]
     if {![file isfile $path]} {
         # No README: the check cannot run, so it fails.
-        return "README.md not found"
+        return "the README is not found at the repository root"
     }
     set f [open $path]
     set text [read $f]
@@ -356,11 +368,11 @@ test kit-docs-3 {otis::help prints each declared synopsis} -body {
     list [dict size $::otis::declared] $missing [expr {$res eq $out}]
 } -match glob -result {* {} 1}
 
-test kit-docs-4 {the user commands of S2 are declared} -body {
+test kit-docs-4 {the user commands of the specification's S2 are declared} -body {
     lsort [dict keys $::otis::declared]
 } -match glob -result {*cells corner help learn predict*verify write_lib}
 
-test kit-docs-5 {every command the S1 session types is declared (explain too)} -constraints knownMiss -body {
+test kit-docs-5 {every command the specification's S1 session types is declared (explain too)} -constraints knownMiss -body {
     set missing {}
     foreach name {corner cells learn predict explain write_lib verify} {
         if {![dict exists $::otis::declared $name]} {lappend missing $name}
@@ -377,7 +389,7 @@ test kit-docs-7 {otis::help of an unknown command errors, naming it} -body {
     kit_test::err {otis::help nosuch}
 } -match glob -result {OTIS USAGE 6 | *'nosuch'*}
 
-test kit-env-1 {PDK_ROOT unset (and no OTIS_KIT): an OTIS error naming it, no default path} -setup {
+test kit-env-1 {PDK_ROOT unset: an OTIS error naming it, no default path} -setup {
     set save $::env(PDK_ROOT)
     unset ::env(PDK_ROOT)
 } -body {
@@ -394,5 +406,92 @@ test kit-env-2 {FLOW_HOME unset: the shipped Liberty is an OTIS error naming it}
 } -cleanup {
     set ::env(FLOW_HOME) $save
 } -match glob -result {OTIS KIT 13 | *FLOW_HOME*}
+
+test kit-env-3 {the kit code reads no environment variable but PDK_ROOT and FLOW_HOME} -body {
+    set f [open [file join $::otis_test::repo otis kit.tcl]]
+    set text [read $f]
+    close $f
+    lsort -unique [regexp -all -inline {env\([A-Za-z_0-9]+\)} $text]
+} -result {env(FLOW_HOME) env(PDK_ROOT)}
+
+# ---- the fixture kit (tests/cases/kit): OTIS reads the kit at PDK_ROOT -----
+
+namespace eval ::kit_test {
+    variable fixture [file join $::otis_test::tests cases kit]
+    # The three parts of a kit that otis::kit::require checks.
+    variable parts {models/ngspice models/osdi/bsimcmg.osdi netlist}
+
+    # A kit tree in the run folder named NAME whose parts are links to the
+    # fixture kit's, but for the parts in LEAVE_OUT.  Returns its PDK_ROOT.
+    proc part_kit {name leave_out} {
+        variable fixture
+        variable parts
+        set root [file join $::env(OTIS_RUN_DIR) kit_test parts $name]
+        file delete -force $root
+        file mkdir [file join $root asap7 models osdi]
+        foreach part $parts {
+            if {$part in $leave_out} continue
+            file link -symbolic [file join $root asap7 $part] \
+                [file join $fixture asap7 $part]
+        }
+        return $root
+    }
+}
+
+test kit-fixture-1 {PDK_ROOT at the fixture kit: its made-up card is a card of the kit} -body {
+    kit_test::with_pdk_root $kit_test::fixture {
+        set c [otis::corner fx -models otis_fixture.pm -vdd 0.7 -temp 25]
+        list [dict get $c card] \
+            [expr {[dict get $c models] eq [file normalize [file join $kit_test::fixture asap7 models ngspice otis_fixture.pm]]}]
+    }
+} -cleanup {
+    kit_test::tt
+} -result {otis_fixture.pm 1}
+
+test kit-fixture-2 {PDK_ROOT at the fixture kit: 7nm_TT.pm is unknown, the fixture's cards are listed} -body {
+    kit_test::with_pdk_root $kit_test::fixture {kit_test::err {kit_test::tt}}
+} -cleanup {
+    kit_test::tt
+} -match glob -result {OTIS CARD 11 | *'7nm_TT.pm'*(the kit's models/ngspice has: otis_fixture.pm)}
+
+test kit-fixture-3 {PDK_ROOT at the fixture kit: cells are looked up in its one-cell netlist} -body {
+    kit_test::with_pdk_root $kit_test::fixture {
+        lassign [kit_test::capture {otis::cells {OTISFIX_INVx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R}}] confirmed out
+    }
+    set lines [split [string trim $out \n] \n]
+    list $confirmed [llength $lines] \
+        [string match "*OTISFIX_INVx1_ASAP7_75t_R: in the kit (asap7sc7p5t_28_R.cdl); not built*" [lindex $lines 0]] \
+        [string match "*DFFHQNx1_ASAP7_75t_R: not in the kit (asap7sc7p5t_28_R.cdl)*" [lindex $lines 1]]
+} -cleanup {
+    kit_test::tt
+    kit_test::capture {otis::cells {DFFHQNx1_ASAP7_75t_R}}
+} -result {{} 2 1 1}
+
+test kit-fixture-4 {PDK_ROOT at the fixture kit: the card flags come from its made-up card} -body {
+    kit_test::with_pdk_root $kit_test::fixture {
+        set card [otis::kit::card otis_fixture.pm]
+        set out {}
+        foreach model {nmos_rvt pmos_rvt} {
+            set p [otis::kit::card_params $card $model]
+            lappend out [dict get $p igcmod] [dict get $p gidlmod]
+        }
+        set out
+    }
+} -result {1 1 0 0}
+
+test kit-fixture-5 {a kit with all three parts passes; each part missing alone is KIT 10 naming it} -body {
+    set out {}
+    set root [kit_test::part_kit all {}]
+    lappend out [kit_test::with_pdk_root $root {
+        expr {[otis::kit::require] eq [file join $root asap7]}
+    }]
+    foreach part $kit_test::parts {
+        set root [kit_test::part_kit [string map {/ _} $part] [list $part]]
+        lappend out [kit_test::with_pdk_root $root {kit_test::err {otis::kit::require}}]
+    }
+    set out
+} -cleanup {
+    file delete -force [file join $::env(OTIS_RUN_DIR) kit_test parts]
+} -match glob -result {1 {OTIS KIT 10 | *(no models/ngspice)} {OTIS KIT 10 | *(no models/osdi/bsimcmg.osdi)} {OTIS KIT 10 | *(no netlist)}}
 
 cleanupTests
