@@ -1,5 +1,6 @@
 # kit.test -- otis::corner (the specification, S2.1), otis::cells (S2.2,
-# S3), the netlist reader, the kit root, and the command documentation.
+# S3), the netlist reader, the kit root, the command documentation, and
+# the tool checks of .ci/run.
 #
 # Every error must be an OTIS error (errorcode starting with OTIS) whose
 # message names the bad value.  OTIS finds the kit as $PDK_ROOT/asap7
@@ -493,5 +494,271 @@ test kit-fixture-5 {a kit with all three parts passes; each part missing alone i
 } -cleanup {
     file delete -force [file join $::env(OTIS_RUN_DIR) kit_test parts]
 } -match glob -result {1 {OTIS KIT 10 | *(no models/ngspice)} {OTIS KIT 10 | *(no models/osdi/bsimcmg.osdi)} {OTIS KIT 10 | *(no netlist)}}
+
+# ---- .ci/run --tools: install what is missing, print versions, load OSDI ---
+#
+# .ci/run runs here with PATH set to a bin folder in the run folder that
+# holds links to the commands it calls and to the tools not hidden, and
+# stand-ins for apt-get, apt-cache and sudo (they log their arguments;
+# nothing is installed on this machine), with HOME an empty folder.
+
+namespace eval ::kit_test::ci {
+    variable dir [file join $::env(OTIS_RUN_DIR) kit_test ci]
+    # Commands .ci/run calls besides the tools and apt.
+    variable commands {bash env dirname id mktemp rm timeout cat grep head sed tr tclsh patch make}
+    variable tools {ngspice sta yosys}
+    variable package {ngspice ngspice sta opensta yosys yosys}
+
+    # Path of the command NAME on this test's PATH; a command that is not
+    # there is an error, so the test that needs it fails.
+    proc real {name} {
+        set path [lindex [auto_execok $name] 0]
+        if {$path eq ""} {
+            error "$name is not on PATH: the .ci/run test cannot run"
+        }
+        return $path
+    }
+
+    proc write {path text} {
+        set f [open $path w]
+        puts -nonewline $f $text
+        close $f
+        file attributes $path -permissions 0755
+    }
+
+    # Make the bin folder of case NAME.  OPTIONS:
+    #   -hide TOOLS       tools left out of the bin folder
+    #   -serves DICT      package -> candidate version apt-cache shows
+    #                     (a package not in DICT shows "(none)")
+    #   -installs TOOLS   tools the stand-in apt-get install links in
+    #   -noapt 1          no apt-get stand-in at all
+    #   -standin DICT     tool -> bash script text put in place of the tool
+    # Returns the case folder; bin/ and home/ are in it, apt.log logs apt.
+    proc bin {name args} {
+        variable dir
+        variable commands
+        variable tools
+        variable package
+        set o [dict merge {-hide {} -serves {} -installs {} -noapt 0 -standin {}} $args]
+        set case [file join $dir $name]
+        file delete -force $case
+        set bin [file join $case bin]
+        file mkdir $bin [file join $case home]
+        foreach cmd $commands {
+            file link -symbolic [file join $bin $cmd] [real $cmd]
+        }
+        foreach tool $tools {
+            if {[dict exists [dict get $o -standin] $tool]} {
+                write [file join $bin $tool] "#!/bin/sh\n[dict get $o -standin $tool]\n"
+            } elseif {$tool ni [dict get $o -hide]} {
+                file link -symbolic [file join $bin $tool] [real $tool]
+            }
+        }
+        set log [file join $case apt.log]
+        close [open $log w]
+        set links ""
+        foreach tool [dict get $o -installs] {
+            append links "        [dict get $package $tool]) [real ln] -s [real $tool] [file join $bin $tool] ;;\n"
+        }
+        if {![dict get $o -noapt]} {
+            write [file join $bin apt-get] [string map [list @LOG@ $log @LINKS@ $links] {#!/bin/sh
+# Stand-in apt-get of kit.test: logs its arguments; install links in the
+# tools the test allows, and nothing else.
+echo "apt-get $*" >> "@LOG@"
+if [ "$1" = install ]; then
+    for p in "$@"; do
+        case "$p" in
+@LINKS@        *) ;;
+        esac
+    done
+fi
+exit 0
+}]
+        }
+        set policy ""
+        dict for {pkg version} [dict get $o -serves] {
+            append policy "    $pkg) candidate='$version' ;;\n"
+        }
+        write [file join $bin apt-cache] [string map [list @LOG@ $log @POLICY@ $policy] {#!/bin/sh
+# Stand-in apt-cache of kit.test: answers policy with the candidate the
+# test gives, "(none)" for any other package.
+echo "apt-cache $*" >> "@LOG@"
+[ "$1" = policy ] || exit 100
+candidate='(none)'
+case "$2" in
+@POLICY@    *) ;;
+esac
+echo "$2:"
+echo "  Installed: (none)"
+echo "  Candidate: $candidate"
+exit 0
+}]
+        write [file join $bin sudo] {#!/bin/sh
+# Stand-in sudo of kit.test: runs the command as the same user.
+exec "$@"
+}
+        return $case
+    }
+
+    # Run .ci/run --tools in CASE with PDK_ROOT (the real one unless
+    # given; "" unsets it).  Returns {status output apt.log}.
+    proc run {case {pdk_root _real}} {
+        set env [list PATH=[file join $case bin] HOME=[file join $case home]]
+        if {$pdk_root eq "_real"} {
+            lappend env PDK_ROOT=$::env(PDK_ROOT)
+        } elseif {$pdk_root ne ""} {
+            lappend env PDK_ROOT=$pdk_root
+        }
+        set cmd [list [real env] -i {*}$env [real bash] \
+            [file join $::otis_test::repo .ci run] --tools]
+        set status 0
+        if {[catch {exec {*}$cmd 2>@1} out opts]} {
+            set code [dict get $opts -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                return -options $opts $out
+            }
+            set status [lindex $code 2]
+        }
+        set f [open [file join $case apt.log]]
+        set log [string trim [read $f]]
+        close $f
+        return [list $status $out $log]
+    }
+
+    # The version line each tool prints, as .ci/run must print it.
+    proc version {tool} {
+        switch -- $tool {
+            ngspice {
+                regexp {ngspice-[0-9][^ ]*} [exec [real ngspice] -v </dev/null] v
+                return $v
+            }
+            sta {return [lindex [split [string trim [exec [real sta] -version </dev/null]] \n] 0]}
+            yosys {return [lindex [split [string trim [exec [real yosys] -V </dev/null]] \n] 0]}
+        }
+    }
+}
+
+test kit-ci-1 {.ci/run --tools with every tool on PATH: versions printed, the OSDI model loads, no apt call} -body {
+    lassign [kit_test::ci::run [kit_test::ci::bin all]] status out log
+    list $status \
+        [string match "*ngspice*: [kit_test::ci::version ngspice]\n*" $out] \
+        [string match "*sta*: [kit_test::ci::version sta]\n*" $out] \
+        [string match "*yosys*: [kit_test::ci::version yosys]\n*" $out] \
+        [string match "*[kit_test::ci::version ngspice] loads the kit's OSDI model*i(vd) = -*" $out] \
+        $log
+} -result {0 1 1 1 1 {}}
+
+test kit-ci-2 {.ci/run --tools: each tool hidden alone is installed from its Debian package, then its version printed} -body {
+    set out {}
+    foreach tool $kit_test::ci::tools {
+        set pkg [dict get $kit_test::ci::package $tool]
+        set case [kit_test::ci::bin hide_$tool -hide $tool -installs $tool \
+            -serves [list $pkg 9.9-test]]
+        lassign [kit_test::ci::run $case] status text log
+        lappend out $tool $status \
+            [string match "*$tool is not on PATH: installing the Debian package $pkg 9.9-test*" $text] \
+            [string match "*: [kit_test::ci::version $tool]\n*" $text] \
+            [expr {"apt-get install -y --no-install-recommends $pkg" in [split $log \n]}] \
+            [expr {"apt-get update" in [split $log \n]}]
+    }
+    set out
+} -result {ngspice 0 1 1 1 1 sta 0 1 1 1 1 yosys 0 1 1 1 1}
+
+test kit-ci-3 {.ci/run --tools: a tool hidden alone whose Debian package has no candidate fails, naming tool and package, installing nothing} -body {
+    set out {}
+    foreach tool $kit_test::ci::tools {
+        set pkg [dict get $kit_test::ci::package $tool]
+        # The other two packages are served; only this one is not.
+        set serves {}
+        foreach other $kit_test::ci::tools {
+            if {$other ne $tool} {dict set serves [dict get $kit_test::ci::package $other] 9.9-test}
+        }
+        set case [kit_test::ci::bin none_$tool -hide $tool -installs $tool -serves $serves]
+        lassign [kit_test::ci::run $case] status text log
+        lappend out $tool $status \
+            [string match "*.ci/run: $tool (*) is not on PATH, and Debian serves no $pkg package here*" $text] \
+            [string match "*apt-get install*" $log]
+    }
+    set out
+} -result {ngspice 1 1 0 sta 1 1 0 yosys 1 1 0}
+
+test kit-ci-4 {.ci/run --tools: sta hidden and no opensta package: the message names OpenSTA} -body {
+    set case [kit_test::ci::bin none_opensta -hide sta -serves {ngspice 9.9-test yosys 9.9-test}]
+    lassign [kit_test::ci::run $case] status text log
+    list $status [string match "*sta (OpenSTA) is not on PATH, and Debian serves no opensta package here (apt-cache policy opensta shows no candidate); install OpenSTA and put sta on PATH*" $text]
+} -result {1 1}
+
+test kit-ci-5 {.ci/run --tools: a tool still missing after apt-get install fails, naming it} -body {
+    set out {}
+    foreach tool $kit_test::ci::tools {
+        set pkg [dict get $kit_test::ci::package $tool]
+        set case [kit_test::ci::bin stillmissing_$tool -hide $tool -serves [list $pkg 9.9-test]]
+        lassign [kit_test::ci::run $case] status text log
+        lappend out $tool $status \
+            [string match "*$tool (*) is still not on PATH after apt-get install $pkg*" $text]
+    }
+    set out
+} -result {ngspice 1 1 sta 1 1 yosys 1 1}
+
+test kit-ci-6 {.ci/run --tools: a tool missing and no apt-get: fails, naming the tool} -body {
+    set case [kit_test::ci::bin noapt -hide yosys -noapt 1]
+    lassign [kit_test::ci::run $case] status text log
+    list $status [string match "*apt-get not found; cannot install what is missing:*yosys*" $text]
+} -result {1 1}
+
+test kit-ci-7 {.ci/run --tools: a tool whose version command fails, or prints nothing, fails naming it} -body {
+    set out {}
+    foreach tool $kit_test::ci::tools {
+        set case [kit_test::ci::bin badversion_$tool -standin [list $tool "exit 3"]]
+        lassign [kit_test::ci::run $case] status text log
+        lappend out $tool $status [string match "*.ci/run: $tool -* failed (status 3;*" $text]
+        set case [kit_test::ci::bin noversion_$tool -standin [list $tool "exit 0"]]
+        lassign [kit_test::ci::run $case] status text log
+        lappend out $status [string match "*.ci/run: $tool -* printed*" $text]
+    }
+    set out
+} -result {ngspice 1 1 1 1 sta 1 1 1 1 yosys 1 1 1 1}
+
+test kit-ci-8 {.ci/run --tools: the kit's OSDI file not loadable: fails naming the ngspice version} -setup {
+    # A kit tree of links: the real kit's cards, the fixture's placeholder
+    # OSDI file (not a compiled model).
+    set root [file join $::env(OTIS_RUN_DIR) kit_test ci osdi_kit]
+    file delete -force $root
+    file mkdir [file join $root asap7 models]
+    file link -symbolic [file join $root asap7 models ngspice] \
+        [file join $::env(PDK_ROOT) asap7 models ngspice]
+    file link -symbolic [file join $root asap7 models osdi] \
+        [file join $kit_test::fixture asap7 models osdi]
+} -body {
+    lassign [kit_test::ci::run [kit_test::ci::bin osdi] $root] status text log
+    list $status [string match "*.ci/run: [kit_test::ci::version ngspice] (*) cannot load the kit's OSDI model [file join $root asap7 models osdi bsimcmg.osdi]*status 1*" $text]
+} -result {1 1}
+
+test kit-ci-9 {.ci/run --tools: an ngspice that ends with status 0 but gives no current, -0, or a positive current, fails naming its version} -body {
+    set out {}
+    foreach {name reply} {silent {} zero {echo "i(vd) = -0.00000e+00"} positive {echo "i(vd) = 3.58119e-05"}} {
+        set script "case \"\$1\" in -v) echo '** ngspice-0-standin : stand-in of kit.test' ;; *) $reply ;; esac\nexit 0"
+        set case [kit_test::ci::bin ngspice_$name -standin [list ngspice $script]]
+        lassign [kit_test::ci::run $case] status text log
+        lappend out $name $status [string match "*.ci/run: ngspice-0-standin (*) cannot load the kit's OSDI model*status 0*" $text]
+    }
+    set out
+} -result {silent 1 1 zero 1 1 positive 1 1}
+
+test kit-ci-10 {.ci/run --tools: PDK_ROOT at nokit, or unset: fails naming it} -body {
+    set case [kit_test::ci::bin nokit]
+    set nokit [file join $::env(OTIS_RUN_DIR) kit_test ci nokit_root]
+    file delete -force $nokit
+    lassign [kit_test::ci::run $case $nokit] s1 t1
+    lassign [kit_test::ci::run $case ""] s2 t2
+    list $s1 [string match "*the kit's OSDI model *nokit_root/asap7/models/osdi/bsimcmg.osdi is not on this machine*" $t1] \
+        $s2 [string match "*PDK_ROOT is not set*" $t2]
+} -result {1 1 1 1}
+
+test kit-ci-11 {.ci/run with an unknown argument fails} -body {
+    lassign [kit_test::ci::run [kit_test::ci::bin all]] status
+    set cmd [list env HOME=[file join $kit_test::ci::dir all home] bash [file join $::otis_test::repo .ci run] --nosuch]
+    list $status [catch {exec {*}$cmd 2>@1} msg] [string match "*unknown argument '--nosuch'*" $msg]
+} -result {0 1 1}
 
 cleanupTests
