@@ -1,10 +1,14 @@
-# kit.test -- otis::corner (S2.1), otis::cells (S2.2, S3), the netlist
-# reader, and the command documentation.
+# kit.test -- otis::corner (the specification, S2.1), otis::cells (S2.2,
+# S3), the netlist reader, the kit root, the command documentation, and
+# the tool checks of .ci/run.
 #
 # Every error must be an OTIS error (errorcode starting with OTIS) whose
-# message names the bad value.  The kit that is not on the machine is the
-# made-up name 'nokit'.  The garbled netlists are small files written for
-# these tests in tests/cases/netlists/.
+# message names the bad value.  OTIS finds the kit as $PDK_ROOT/asap7
+# only: a test that needs another kit points PDK_ROOT at a made-up folder
+# named 'nokit' or at the fixture kit tests/cases/kit (a made-up card, a
+# placeholder OSDI file and a one-cell netlist, written for these tests),
+# and restores PDK_ROOT after.  The garbled netlists are small files
+# written for these tests in tests/cases/netlists/.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -47,7 +51,20 @@ namespace eval ::kit_test {
         return [list $res $captured]
     }
 
-    # The corner of S4's value list, the one every valid call below uses.
+    # Run SCRIPT in the caller with PDK_ROOT set to ROOT; PDK_ROOT is
+    # restored after, also when SCRIPT fails.
+    proc with_pdk_root {root script} {
+        set saved $::env(PDK_ROOT)
+        set ::env(PDK_ROOT) $root
+        try {
+            uplevel 1 $script
+        } finally {
+            set ::env(PDK_ROOT) $saved
+        }
+    }
+
+    # The tt corner of the specification's values (S4), the one every
+    # valid call below uses.
     proc tt {args} {
         set opts [dict create -models 7nm_TT.pm -vdd 0.7 -temp 25]
         foreach {k v} $args {dict set opts $k $v}
@@ -57,7 +74,7 @@ namespace eval ::kit_test {
 
 # ---- otis::corner: errors name the bad value ----------------------------
 
-test kit-corner-1 {the tt corner of S4's list is accepted} -body {
+test kit-corner-1 {the tt corner of the specification's values (S4) is accepted} -body {
     set c [kit_test::tt]
     list [dict get $c card] [dict get $c vdd] [dict get $c temp] \
         [file exists [dict get $c models]]
@@ -71,31 +88,27 @@ test kit-corner-3 {a card given as a path that does not exist is unknown too} -b
     kit_test::err {kit_test::tt -models /nonexistent/otis/7nm_TT.pm}
 } -match glob -result {OTIS CARD 11 | */nonexistent/otis/7nm_TT.pm*}
 
-test kit-corner-4 {kit not on the machine (OTIS_KIT -> an empty folder nokit)} -setup {
-    set had [info exists ::env(OTIS_KIT)]
-    if {$had} {set old $::env(OTIS_KIT)}
+test kit-corner-4 {kit not on the machine (PDK_ROOT -> an empty folder nokit)} -setup {
     set nokit [file join $::env(OTIS_RUN_DIR) kit_test nokit]
     file delete -force $nokit
     file mkdir $nokit
-    set ::env(OTIS_KIT) $nokit
 } -body {
-    kit_test::err {kit_test::tt}
+    kit_test::with_pdk_root $nokit {kit_test::err {kit_test::tt}}
 } -cleanup {
-    if {$had} {set ::env(OTIS_KIT) $old} else {unset ::env(OTIS_KIT)}
     file delete -force [file dirname $nokit]
-} -match glob -result {OTIS KIT 10 | *nokit*}
+} -match glob -result {OTIS KIT 10 | *'*nokit/asap7'*}
 
-test kit-corner-5 {kit named nokit that does not exist at all} -setup {
-    set had [info exists ::env(OTIS_KIT)]
-    if {$had} {set old $::env(OTIS_KIT)}
-    set ::env(OTIS_KIT) nokit
+test kit-corner-5 {kit under a PDK_ROOT named nokit that does not exist at all} -setup {
+    set nokit [file join $::env(OTIS_RUN_DIR) kit_test nokit]
+    file delete -force $nokit
 } -body {
-    list [kit_test::err {kit_test::tt}] [kit_test::err {otis::cells {DFFHQNx1_ASAP7_75t_R}}]
-} -cleanup {
-    if {$had} {set ::env(OTIS_KIT) $old} else {unset ::env(OTIS_KIT)}
-} -match glob -result {{OTIS KIT 10 | *'nokit'*} {OTIS KIT 10 | *'nokit'*}}
+    kit_test::with_pdk_root $nokit {
+        list [file exists $nokit] [kit_test::err {kit_test::tt}] \
+            [kit_test::err {otis::cells {DFFHQNx1_ASAP7_75t_R}}]
+    }
+} -match glob -result {0 {OTIS KIT 10 | *'*nokit/asap7'*} {OTIS KIT 10 | *'*nokit/asap7'*}}
 
-test kit-corner-6 {the kit is found again once OTIS_KIT is restored} -body {
+test kit-corner-6 {the kit is found again once PDK_ROOT is restored} -body {
     dict get [kit_test::tt] card
 } -result 7nm_TT.pm
 
@@ -116,14 +129,14 @@ test kit-corner-10 {negative VDD names the value} -body {
 } -match glob -result {OTIS VALUE 16 | *'-0.7'*}
 
 test kit-corner-11 {VDD NaN is not a number of volts: OTIS error naming it} -body {
-    # Today Tcl's own "floating point value is Not a Number" escapes.
+    # otis::kit::finite refuses NaN before VDD is compared with 0.
     kit_test::err {kit_test::tt -vdd NaN}
-} -match glob -result {OTIS VALUE * | *'NaN'*}
+} -match glob -result {OTIS VALUE 16 | *'NaN'*}
 
 test kit-corner-12 {VDD Inf (or 1e400) is no supply: OTIS error naming it} -body {
-    # Today both are taken and the corner gets vdd Inf.
+    # otis::kit::finite refuses both (1e400 reads as Inf in Tcl).
     list [kit_test::err {kit_test::tt -vdd Inf}] [kit_test::err {kit_test::tt -vdd 1e400}]
-} -match glob -result {{OTIS VALUE * | *'Inf'*} {OTIS VALUE * | *'1e400'*}}
+} -match glob -result {{OTIS VALUE 16 | *'Inf'*} {OTIS VALUE 16 | *'1e400'*}}
 
 test kit-corner-13 {temperature -55.1 C fails, naming it} -body {
     kit_test::err {kit_test::tt -temp -55.1}
@@ -144,9 +157,9 @@ test kit-corner-16 {non-numeric temperature names the value} -body {
 } -match glob -result {OTIS VALUE 17 | *'warm'*}
 
 test kit-corner-17 {temperature NaN: OTIS error naming it} -body {
-    # Today Tcl's own "floating point value is Not a Number" escapes.
+    # otis::kit::finite refuses NaN before the range -55..150 C is checked.
     kit_test::err {kit_test::tt -temp NaN}
-} -match glob -result {OTIS VALUE * | *'NaN'*}
+} -match glob -result {OTIS VALUE 17 | *'NaN'*}
 
 test kit-corner-18 {unknown option names the option} -body {
     kit_test::err {otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25 -volts 0.7}
@@ -162,14 +175,14 @@ test kit-corner-20 {an option with no value names the option} -body {
     kit_test::err {otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp}
 } -match glob -result {OTIS USAGE 3 | *'-temp'*}
 
-test kit-corner-21 {missing corner name is a usage error} -body {
+test kit-corner-21 {missing corner name is a usage error (USAGE 4)} -body {
     kit_test::err {otis::corner -models 7nm_TT.pm -vdd 0.7 -temp 25}
-} -match glob -result {OTIS USAGE * | *}
+} -match glob -result {OTIS USAGE 4 | *}
 
 test kit-corner-21b {missing corner name: the argument count is checked (USAGE 4)} -body {
-    # ParseArgs counts required positionals with the glob ?* (which every
-    # name matches), so none is ever required; the name is then caught
-    # only by corner's own word check (USAGE 15, "corner name ''").
+    # ParseArgs counts as required every declared positional not written
+    # ?name?: corner has one (NAME) and cells one (LIST), so a call with
+    # none is USAGE 4 before the command's own checks run.
     list [kit_test::err {otis::corner -models 7nm_TT.pm -vdd 0.7 -temp 25}] \
         [kit_test::err {otis::cells}]
 } -match glob -result {{OTIS USAGE 4 | *expected 1*} {OTIS USAGE 4 | *expected 1*}}
@@ -196,16 +209,16 @@ test kit-corner-23 {a failed corner call leaves the corner set before unchanged}
     list [dict get $::otis::corner vdd] [dict get $::otis::corner card]
 } -result {0.7 7nm_TT.pm}
 
-# ---- otis::cells: the S1 names -------------------------------------------
+# ---- otis::cells: the names of the specification's S1 -----------------------
 
-test kit-cells-1 {S1 list: the built cell is confirmed, the others left out} -setup {
+test kit-cells-1 {the S1 list: the built cell is confirmed, the others left out} -setup {
     kit_test::tt
 } -body {
     lassign [kit_test::capture {otis::cells $kit_test::s1}] confirmed out
     list $confirmed [dict keys $::otis::cells]
 } -result {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R}
 
-test kit-cells-2 {S1 list: exactly one report line for each of the other seven} -setup {
+test kit-cells-2 {the S1 list: exactly one report line for each of the other seven} -setup {
     kit_test::tt
 } -body {
     lassign [kit_test::capture {otis::cells $kit_test::s1}] confirmed out
@@ -323,15 +336,15 @@ test kit-netlist-10 {unreadable values each raise OTIS NETLIST 20} -body {
 
 # ---- documentation: README and otis::help ---------------------------------
 
-test kit-docs-1 {README.md exists at the repository root} -body {
+test kit-docs-1 {the README exists at the repository root} -body {
     file isfile [file join $::otis_test::repo README.md]
 } -result 1
 
-test kit-docs-2 {every declared command's synopsis is in README.md verbatim} -body {
+test kit-docs-2 {every declared command's synopsis is in the README verbatim} -body {
     set path [file join $::otis_test::repo README.md]
     if {![file isfile $path]} {
         # No README: the check cannot run, so it fails.
-        return "README.md not found"
+        return "the README is not found at the repository root"
     }
     set f [open $path]
     set text [read $f]
@@ -356,11 +369,11 @@ test kit-docs-3 {otis::help prints each declared synopsis} -body {
     list [dict size $::otis::declared] $missing [expr {$res eq $out}]
 } -match glob -result {* {} 1}
 
-test kit-docs-4 {the user commands of S2 are declared} -body {
+test kit-docs-4 {the user commands of the specification's S2 are declared} -body {
     lsort [dict keys $::otis::declared]
 } -match glob -result {*cells corner help learn predict*verify write_lib}
 
-test kit-docs-5 {every command the S1 session types is declared (explain too)} -constraints knownMiss -body {
+test kit-docs-5 {every command the specification's S1 session types is declared (explain too)} -constraints knownMiss -body {
     set missing {}
     foreach name {corner cells learn predict explain write_lib verify} {
         if {![dict exists $::otis::declared $name]} {lappend missing $name}
@@ -377,7 +390,7 @@ test kit-docs-7 {otis::help of an unknown command errors, naming it} -body {
     kit_test::err {otis::help nosuch}
 } -match glob -result {OTIS USAGE 6 | *'nosuch'*}
 
-test kit-env-1 {PDK_ROOT unset (and no OTIS_KIT): an OTIS error naming it, no default path} -setup {
+test kit-env-1 {PDK_ROOT unset: an OTIS error naming it, no default path} -setup {
     set save $::env(PDK_ROOT)
     unset ::env(PDK_ROOT)
 } -body {
@@ -394,5 +407,358 @@ test kit-env-2 {FLOW_HOME unset: the shipped Liberty is an OTIS error naming it}
 } -cleanup {
     set ::env(FLOW_HOME) $save
 } -match glob -result {OTIS KIT 13 | *FLOW_HOME*}
+
+test kit-env-3 {the kit code reads no environment variable but PDK_ROOT and FLOW_HOME} -body {
+    set f [open [file join $::otis_test::repo otis kit.tcl]]
+    set text [read $f]
+    close $f
+    lsort -unique [regexp -all -inline {env\([A-Za-z_0-9]+\)} $text]
+} -result {env(FLOW_HOME) env(PDK_ROOT)}
+
+# ---- the fixture kit (tests/cases/kit): OTIS reads the kit at PDK_ROOT -----
+
+namespace eval ::kit_test {
+    variable fixture [file join $::otis_test::tests cases kit]
+    # The three parts of a kit that otis::kit::require checks.
+    variable parts {models/ngspice models/osdi/bsimcmg.osdi netlist}
+
+    # A kit tree in the run folder named NAME whose parts are links to the
+    # fixture kit's, but for the parts in LEAVE_OUT.  Returns its PDK_ROOT.
+    proc part_kit {name leave_out} {
+        variable fixture
+        variable parts
+        set root [file join $::env(OTIS_RUN_DIR) kit_test parts $name]
+        file delete -force $root
+        file mkdir [file join $root asap7 models osdi]
+        foreach part $parts {
+            if {$part in $leave_out} continue
+            file link -symbolic [file join $root asap7 $part] \
+                [file join $fixture asap7 $part]
+        }
+        return $root
+    }
+}
+
+test kit-fixture-1 {PDK_ROOT at the fixture kit: its made-up card is a card of the kit} -body {
+    kit_test::with_pdk_root $kit_test::fixture {
+        set c [otis::corner fx -models otis_fixture.pm -vdd 0.7 -temp 25]
+        list [dict get $c card] \
+            [expr {[dict get $c models] eq [file normalize [file join $kit_test::fixture asap7 models ngspice otis_fixture.pm]]}]
+    }
+} -cleanup {
+    kit_test::tt
+} -result {otis_fixture.pm 1}
+
+test kit-fixture-2 {PDK_ROOT at the fixture kit: 7nm_TT.pm is unknown, the fixture's cards are listed} -body {
+    kit_test::with_pdk_root $kit_test::fixture {kit_test::err {kit_test::tt}}
+} -cleanup {
+    kit_test::tt
+} -match glob -result {OTIS CARD 11 | *'7nm_TT.pm'*(the kit's models/ngspice has: otis_fixture.pm)}
+
+test kit-fixture-3 {PDK_ROOT at the fixture kit: cells are looked up in its one-cell netlist} -body {
+    kit_test::with_pdk_root $kit_test::fixture {
+        lassign [kit_test::capture {otis::cells {OTISFIX_INVx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R}}] confirmed out
+    }
+    set lines [split [string trim $out \n] \n]
+    list $confirmed [llength $lines] \
+        [string match "*OTISFIX_INVx1_ASAP7_75t_R: in the kit (asap7sc7p5t_28_R.cdl); not built*" [lindex $lines 0]] \
+        [string match "*DFFHQNx1_ASAP7_75t_R: not in the kit (asap7sc7p5t_28_R.cdl)*" [lindex $lines 1]]
+} -cleanup {
+    kit_test::tt
+    kit_test::capture {otis::cells {DFFHQNx1_ASAP7_75t_R}}
+} -result {{} 2 1 1}
+
+test kit-fixture-4 {PDK_ROOT at the fixture kit: the card flags come from its made-up card} -body {
+    kit_test::with_pdk_root $kit_test::fixture {
+        set card [otis::kit::card otis_fixture.pm]
+        set out {}
+        foreach model {nmos_rvt pmos_rvt} {
+            set p [otis::kit::card_params $card $model]
+            lappend out [dict get $p igcmod] [dict get $p gidlmod]
+        }
+        set out
+    }
+} -result {1 1 0 0}
+
+test kit-fixture-5 {a kit with all three parts passes; each part missing alone is KIT 10 naming it} -body {
+    set out {}
+    set root [kit_test::part_kit all {}]
+    lappend out [kit_test::with_pdk_root $root {
+        expr {[otis::kit::require] eq [file join $root asap7]}
+    }]
+    foreach part $kit_test::parts {
+        set root [kit_test::part_kit [string map {/ _} $part] [list $part]]
+        lappend out [kit_test::with_pdk_root $root {kit_test::err {otis::kit::require}}]
+    }
+    set out
+} -cleanup {
+    file delete -force [file join $::env(OTIS_RUN_DIR) kit_test parts]
+} -match glob -result {1 {OTIS KIT 10 | *(no models/ngspice)} {OTIS KIT 10 | *(no models/osdi/bsimcmg.osdi)} {OTIS KIT 10 | *(no netlist)}}
+
+# ---- .ci/run --tools: install what is missing, print versions, load OSDI ---
+#
+# .ci/run runs here with PATH set to a bin folder in the run folder that
+# holds links to the commands it calls and to the tools not hidden, and
+# stand-ins for apt-get, apt-cache and sudo (they log their arguments;
+# nothing is installed on this machine), with HOME an empty folder.
+
+namespace eval ::kit_test::ci {
+    variable dir [file join $::env(OTIS_RUN_DIR) kit_test ci]
+    # Commands .ci/run calls besides the tools and apt.
+    variable commands {bash env dirname id mktemp rm timeout cat grep head sed tr tclsh patch make}
+    variable tools {ngspice sta yosys}
+    variable package {ngspice ngspice sta opensta yosys yosys}
+
+    # Path of the command NAME on this test's PATH; a command that is not
+    # there is an error, so the test that needs it fails.
+    proc real {name} {
+        set path [lindex [auto_execok $name] 0]
+        if {$path eq ""} {
+            error "$name is not on PATH: the .ci/run test cannot run"
+        }
+        return $path
+    }
+
+    proc write {path text} {
+        set f [open $path w]
+        puts -nonewline $f $text
+        close $f
+        file attributes $path -permissions 0755
+    }
+
+    # Make the bin folder of case NAME.  OPTIONS:
+    #   -hide TOOLS       tools left out of the bin folder
+    #   -serves DICT      package -> candidate version apt-cache shows
+    #                     (a package not in DICT shows "(none)")
+    #   -installs TOOLS   tools the stand-in apt-get install links in
+    #   -noapt 1          no apt-get stand-in at all
+    #   -standin DICT     tool -> bash script text put in place of the tool
+    # Returns the case folder; bin/ and home/ are in it, apt.log logs apt.
+    proc bin {name args} {
+        variable dir
+        variable commands
+        variable tools
+        variable package
+        set o [dict merge {-hide {} -serves {} -installs {} -noapt 0 -standin {}} $args]
+        set case [file join $dir $name]
+        file delete -force $case
+        set bin [file join $case bin]
+        file mkdir $bin [file join $case home]
+        foreach cmd $commands {
+            file link -symbolic [file join $bin $cmd] [real $cmd]
+        }
+        foreach tool $tools {
+            if {[dict exists [dict get $o -standin] $tool]} {
+                write [file join $bin $tool] "#!/bin/sh\n[dict get $o -standin $tool]\n"
+            } elseif {$tool ni [dict get $o -hide]} {
+                file link -symbolic [file join $bin $tool] [real $tool]
+            }
+        }
+        set log [file join $case apt.log]
+        close [open $log w]
+        set links ""
+        foreach tool [dict get $o -installs] {
+            append links "        [dict get $package $tool]) [real ln] -s [real $tool] [file join $bin $tool] ;;\n"
+        }
+        if {![dict get $o -noapt]} {
+            write [file join $bin apt-get] [string map [list @LOG@ $log @LINKS@ $links] {#!/bin/sh
+# Stand-in apt-get of kit.test: logs its arguments; install links in the
+# tools the test allows, and nothing else.
+echo "apt-get $*" >> "@LOG@"
+if [ "$1" = install ]; then
+    for p in "$@"; do
+        case "$p" in
+@LINKS@        *) ;;
+        esac
+    done
+fi
+exit 0
+}]
+        }
+        set policy ""
+        dict for {pkg version} [dict get $o -serves] {
+            append policy "    $pkg) candidate='$version' ;;\n"
+        }
+        write [file join $bin apt-cache] [string map [list @LOG@ $log @POLICY@ $policy] {#!/bin/sh
+# Stand-in apt-cache of kit.test: answers policy with the candidate the
+# test gives, "(none)" for any other package.
+echo "apt-cache $*" >> "@LOG@"
+[ "$1" = policy ] || exit 100
+candidate='(none)'
+case "$2" in
+@POLICY@    *) ;;
+esac
+echo "$2:"
+echo "  Installed: (none)"
+echo "  Candidate: $candidate"
+exit 0
+}]
+        write [file join $bin sudo] {#!/bin/sh
+# Stand-in sudo of kit.test: runs the command as the same user.
+exec "$@"
+}
+        return $case
+    }
+
+    # Run .ci/run --tools in CASE with PDK_ROOT (the real one unless
+    # given; "" unsets it).  Returns {status output apt.log}.
+    proc run {case {pdk_root _real}} {
+        set env [list PATH=[file join $case bin] HOME=[file join $case home]]
+        if {$pdk_root eq "_real"} {
+            lappend env PDK_ROOT=$::env(PDK_ROOT)
+        } elseif {$pdk_root ne ""} {
+            lappend env PDK_ROOT=$pdk_root
+        }
+        set cmd [list [real env] -i {*}$env [real bash] \
+            [file join $::otis_test::repo .ci run] --tools]
+        set status 0
+        if {[catch {exec {*}$cmd 2>@1} out opts]} {
+            set code [dict get $opts -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                return -options $opts $out
+            }
+            set status [lindex $code 2]
+        }
+        set f [open [file join $case apt.log]]
+        set log [string trim [read $f]]
+        close $f
+        return [list $status $out $log]
+    }
+
+    # The version line each tool prints, as .ci/run must print it.
+    proc version {tool} {
+        switch -- $tool {
+            ngspice {
+                regexp {ngspice-[0-9][^ ]*} [exec [real ngspice] -v </dev/null] v
+                return $v
+            }
+            sta {return [lindex [split [string trim [exec [real sta] -version </dev/null]] \n] 0]}
+            yosys {return [lindex [split [string trim [exec [real yosys] -V </dev/null]] \n] 0]}
+        }
+    }
+}
+
+test kit-ci-1 {.ci/run --tools with every tool on PATH: versions printed, the OSDI model loads, no apt call} -body {
+    lassign [kit_test::ci::run [kit_test::ci::bin all]] status out log
+    list $status \
+        [string match "*ngspice*: [kit_test::ci::version ngspice]\n*" $out] \
+        [string match "*sta*: [kit_test::ci::version sta]\n*" $out] \
+        [string match "*yosys*: [kit_test::ci::version yosys]\n*" $out] \
+        [string match "*[kit_test::ci::version ngspice] loads the kit's OSDI model*i(vd) = -*" $out] \
+        $log
+} -result {0 1 1 1 1 {}}
+
+test kit-ci-2 {.ci/run --tools: each tool hidden alone is installed from its Debian package, then its version printed} -body {
+    set out {}
+    foreach tool $kit_test::ci::tools {
+        set pkg [dict get $kit_test::ci::package $tool]
+        set case [kit_test::ci::bin hide_$tool -hide $tool -installs $tool \
+            -serves [list $pkg 9.9-test]]
+        lassign [kit_test::ci::run $case] status text log
+        lappend out $tool $status \
+            [string match "*$tool is not on PATH: installing the Debian package $pkg 9.9-test*" $text] \
+            [string match "*: [kit_test::ci::version $tool]\n*" $text] \
+            [expr {"apt-get install -y --no-install-recommends $pkg" in [split $log \n]}] \
+            [expr {"apt-get update" in [split $log \n]}]
+    }
+    set out
+} -result {ngspice 0 1 1 1 1 sta 0 1 1 1 1 yosys 0 1 1 1 1}
+
+test kit-ci-3 {.ci/run --tools: a tool hidden alone whose Debian package has no candidate fails, naming tool and package, installing nothing} -body {
+    set out {}
+    foreach tool $kit_test::ci::tools {
+        set pkg [dict get $kit_test::ci::package $tool]
+        # The other two packages are served; only this one is not.
+        set serves {}
+        foreach other $kit_test::ci::tools {
+            if {$other ne $tool} {dict set serves [dict get $kit_test::ci::package $other] 9.9-test}
+        }
+        set case [kit_test::ci::bin none_$tool -hide $tool -installs $tool -serves $serves]
+        lassign [kit_test::ci::run $case] status text log
+        lappend out $tool $status \
+            [string match "*.ci/run: $tool (*) is not on PATH, and Debian serves no $pkg package here*" $text] \
+            [string match "*apt-get install*" $log]
+    }
+    set out
+} -result {ngspice 1 1 0 sta 1 1 0 yosys 1 1 0}
+
+test kit-ci-4 {.ci/run --tools: sta hidden and no opensta package: the message names OpenSTA} -body {
+    set case [kit_test::ci::bin none_opensta -hide sta -serves {ngspice 9.9-test yosys 9.9-test}]
+    lassign [kit_test::ci::run $case] status text log
+    list $status [string match "*sta (OpenSTA) is not on PATH, and Debian serves no opensta package here (apt-cache policy opensta shows no candidate); install OpenSTA and put sta on PATH*" $text]
+} -result {1 1}
+
+test kit-ci-5 {.ci/run --tools: a tool still missing after apt-get install fails, naming it} -body {
+    set out {}
+    foreach tool $kit_test::ci::tools {
+        set pkg [dict get $kit_test::ci::package $tool]
+        set case [kit_test::ci::bin stillmissing_$tool -hide $tool -serves [list $pkg 9.9-test]]
+        lassign [kit_test::ci::run $case] status text log
+        lappend out $tool $status \
+            [string match "*$tool (*) is still not on PATH after apt-get install $pkg*" $text]
+    }
+    set out
+} -result {ngspice 1 1 sta 1 1 yosys 1 1}
+
+test kit-ci-6 {.ci/run --tools: a tool missing and no apt-get: fails, naming the tool} -body {
+    set case [kit_test::ci::bin noapt -hide yosys -noapt 1]
+    lassign [kit_test::ci::run $case] status text log
+    list $status [string match "*apt-get not found; cannot install what is missing:*yosys*" $text]
+} -result {1 1}
+
+test kit-ci-7 {.ci/run --tools: a tool whose version command fails, or prints nothing, fails naming it} -body {
+    set out {}
+    foreach tool $kit_test::ci::tools {
+        set case [kit_test::ci::bin badversion_$tool -standin [list $tool "exit 3"]]
+        lassign [kit_test::ci::run $case] status text log
+        lappend out $tool $status [string match "*.ci/run: $tool -* failed (status 3;*" $text]
+        set case [kit_test::ci::bin noversion_$tool -standin [list $tool "exit 0"]]
+        lassign [kit_test::ci::run $case] status text log
+        lappend out $status [string match "*.ci/run: $tool -* printed*" $text]
+    }
+    set out
+} -result {ngspice 1 1 1 1 sta 1 1 1 1 yosys 1 1 1 1}
+
+test kit-ci-8 {.ci/run --tools: the kit's OSDI file not loadable: fails naming the ngspice version} -setup {
+    # A kit tree of links: the real kit's cards, the fixture's placeholder
+    # OSDI file (not a compiled model).
+    set root [file join $::env(OTIS_RUN_DIR) kit_test ci osdi_kit]
+    file delete -force $root
+    file mkdir [file join $root asap7 models]
+    file link -symbolic [file join $root asap7 models ngspice] \
+        [file join $::env(PDK_ROOT) asap7 models ngspice]
+    file link -symbolic [file join $root asap7 models osdi] \
+        [file join $kit_test::fixture asap7 models osdi]
+} -body {
+    lassign [kit_test::ci::run [kit_test::ci::bin osdi] $root] status text log
+    list $status [string match "*.ci/run: [kit_test::ci::version ngspice] (*) cannot load the kit's OSDI model [file join $root asap7 models osdi bsimcmg.osdi]*status 1*" $text]
+} -result {1 1}
+
+test kit-ci-9 {.ci/run --tools: an ngspice that ends with status 0 but gives no current, -0, or a positive current, fails naming its version} -body {
+    set out {}
+    foreach {name reply} {silent {} zero {echo "i(vd) = -0.00000e+00"} positive {echo "i(vd) = 3.58119e-05"}} {
+        set script "case \"\$1\" in -v) echo '** ngspice-0-standin : stand-in of kit.test' ;; *) $reply ;; esac\nexit 0"
+        set case [kit_test::ci::bin ngspice_$name -standin [list ngspice $script]]
+        lassign [kit_test::ci::run $case] status text log
+        lappend out $name $status [string match "*.ci/run: ngspice-0-standin (*) cannot load the kit's OSDI model*status 0*" $text]
+    }
+    set out
+} -result {silent 1 1 zero 1 1 positive 1 1}
+
+test kit-ci-10 {.ci/run --tools: PDK_ROOT at nokit, or unset: fails naming it} -body {
+    set case [kit_test::ci::bin nokit]
+    set nokit [file join $::env(OTIS_RUN_DIR) kit_test ci nokit_root]
+    file delete -force $nokit
+    lassign [kit_test::ci::run $case $nokit] s1 t1
+    lassign [kit_test::ci::run $case ""] s2 t2
+    list $s1 [string match "*the kit's OSDI model *nokit_root/asap7/models/osdi/bsimcmg.osdi is not on this machine*" $t1] \
+        $s2 [string match "*PDK_ROOT is not set*" $t2]
+} -result {1 1 1 1}
+
+test kit-ci-11 {.ci/run with an unknown argument fails} -body {
+    lassign [kit_test::ci::run [kit_test::ci::bin all]] status
+    set cmd [list env HOME=[file join $kit_test::ci::dir all home] bash [file join $::otis_test::repo .ci run] --nosuch]
+    list $status [catch {exec {*}$cmd 2>@1} msg] [string match "*unknown argument '--nosuch'*" $msg]
+} -result {0 1 1}
 
 cleanupTests
