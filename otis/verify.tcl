@@ -49,20 +49,33 @@ proc ::otis::verify::subckt_text {cell flavour} {
 
 # The deck of one direct run: CELL (a record of ::otis::cells) at STATE
 # (dict pin -> 0/1), with the storage-node values NODES (from the state
-# solve) held until released.  Returns {deck watch}: watch is the list of
-# {vector node intended} checked after the run.
+# solve) held until released.  Returns {deck watch vectors}: watch is the
+# list of {vector node intended} checked after the run.
+namespace eval ::otis::verify {
+    # Shunt of the Norton drives of VDD and of the inputs held high (ohm):
+    # its drop, I x rn, is well under a microvolt at the cells' leakage,
+    # and large enough to read each source's current from it.
+    variable rn 1e3
+}
 proc ::otis::verify::direct_deck {rec state nodes} {
+    variable rn
     set corner [::otis::kit::corner]
     set vdd [dict get $corner vdd]
     set cell [dict get $rec name]
     set fn [dict get $rec function]
     set inputs {}
-    set vectors [list i(vvss) i(vvdd)]
+    set lets {}
+    set vectors [list i(vvss) idd]
     foreach {pin dir} [dict get $fn pins] {
         if {$dir ne "input"} continue
-        set v [expr {[dict get $state $pin] ? $vdd : 0.0}]
-        lappend inputs "vin_$pin $pin 0 $v"
-        lappend vectors i(vin_$pin)
+        if {[dict get $state $pin]} {
+            lappend inputs "iin_$pin 0 $pin dc [format %.12g [expr {$vdd / $rn}]]" "rin_$pin $pin 0 $rn"
+            lappend lets "let iin_$pin = ($vdd - v($pin)) / $rn"
+            lappend vectors iin_$pin
+        } else {
+            lappend inputs "vin_$pin $pin 0 0"
+            lappend vectors i(vin_$pin)
+        }
     }
     set holds {}
     set watch {}
@@ -97,14 +110,19 @@ proc ::otis::verify::direct_deck {rec state nodes} {
     set deck [::otis::decks::render cell_op.sp [dict create \
         CELL $cell STATE $label CARD [dict get $corner models] TEMP [dict get $corner temp] \
         SUBCKT [subckt_text $cell [dict get $rec flavour]] \
-        PINS [dict get $rec pins] VDD $vdd INPUTS [join $inputs \n] \
+        PINS [dict get $rec pins] VDD $vdd RN $rn INORTON [format %.12g [expr {$vdd / $rn}]] \
+        INPUTS [join $inputs \n] LETS [join $lets \n] \
         HOLDS [join $holds \n] OSDI [::otis::kit::osdi] VECTORS [join $vectors " "]]]
     return [list $deck $watch $vectors]
 }
 
 # Read one direct run.  Every watched node must sit within 5% of VDD of
 # its intended rail at the released point, or the run is an error.
-# Returns dict {power vdd inputs vdd_side_power} in pW.
+# Returns dict {power vdd inputs vdd_side_power} in pW: power read at the
+# 0 V side (VSS and the inputs held low); vdd, the power delivered by VDD,
+# read from its Norton drive; inputs, the power delivered by the inputs
+# held high, read from theirs; vdd_side_power = vdd + inputs, the same
+# total read at the high side.  None is derived from another.
 proc ::otis::verify::direct_result {rec state dir watch vectors} {
     set vdd [dict get [::otis::kit::corner] vdd]
     set data [::otis::decks::read_wrdata [file join $dir out.txt] [expr {[llength $vectors] + 1}]]
@@ -128,24 +146,21 @@ proc ::otis::verify::direct_result {rec state dir watch vectors} {
             ::otis::Error STATE 63 "[dict get $rec name] ($label): node $node at [dict get $val $vname] V after release, not at its intended rail $want V"
         }
     }
-    # Power at the 0 V side, and the parts.
+    # Power at the 0 V side, and the parts at the high side.
     set sink [dict get $val i(vvss)]
     set in_high 0.0
     dict for {pin dir} [dict get [dict get $rec function] pins] {
         if {$dir ne "input"} continue
-        set i [dict get $val i(vin_$pin)]
         if {[dict get $state $pin]} {
-            set in_high [expr {$in_high - $i}]
+            set in_high [expr {$in_high + [dict get $val iin_$pin]}]
         } else {
-            set sink [expr {$sink + $i}]
+            set sink [expr {$sink + [dict get $val i(vin_$pin)]}]
         }
     }
     set p [expr {$vdd * $sink * 1e12}]
     set pin [expr {$vdd * $in_high * 1e12}]
-    # The same power read at the VDD side (quantised there); printed as
-    # the measured read-out resolution, not used as a value.
-    set pv [expr {$vdd * (-[dict get $val i(vvdd)] + $in_high) * 1e12}]
-    return [dict create power $p vdd [expr {$p - $pin}] inputs $pin vdd_side_power $pv]
+    set pvdd [expr {$vdd * [dict get $val idd] * 1e12}]
+    return [dict create power $p vdd $pvdd inputs $pin vdd_side_power [expr {$pvdd + $pin}]]
 }
 
 # Direct runs of every state of every chosen cell (the CI fixed list at

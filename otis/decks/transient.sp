@@ -13,6 +13,9 @@ xdut @NODES@ @CELL@
 .control
 pre_set num_threads=1
 pre_osdi @OSDI@
+* operating point by Newton, gmin and source stepping, each bounded by
+* count; the pseudo-transient operating point is switched off (step 0)
+optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 set numdgt=9
