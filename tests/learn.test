@@ -1,13 +1,15 @@
 # learn.test -- otis::learn (S2.3) and the deck machinery under it:
-# the deck cache, ngspice failures, the wrdata reader, and physical
-# checks of the learned device tables.
+# the deck cache, ngspice failures and what bounds a run (S2.9), the
+# wrdata reader, the fin check, and physical checks of the learned
+# device tables.
 #
 # The pipeline (S1 session on DFFHQNx1_ASAP7_75t_R at tt) runs first; its
 # ngspice runs are cached in tests/run/cache.  Its cell uses nmos_rvt and
-# pmos_rvt devices of 1, 2 and 3 fins, all l = 20n: six device kinds, each
-# with two device tables (gate at 0 and at VDD), each table from two decks
-# (source frame and drain frame), and two stack decks (depth 2 and 3):
-# 6 x (2 x 2 + 2) = 36 decks.
+# pmos_rvt devices of 1, 2 and 3 fins, all l = 20n.  Per model learn runs
+# a fin check, a 1-fin device sweep and one deck for each stack (depth 2
+# and 3, 1 and 15 fins): 2 x (1 + 1 + 4) = 12 decks.  Tables of 2, 3 and
+# 15 fins are the 1-fin table scaled, the fin check being within its
+# bound.  tests/kinds.test learns every device kind of the kit.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -78,10 +80,10 @@ test learn-pipeline-0 {the pipeline ran} -body {
 
 # ---- the cache: a second learn makes no ngspice run ---------------------------
 
-test learn-cache-1 {the pipeline's learn: 36 decks for the one cell, runs + cached = decks} -body {
+test learn-cache-1 {the pipeline's learn: 12 decks for the one cell, runs + cached = decks} -body {
     set s [dict get [::otis_test::pipeline] learn]
-    list [dict get $s decks] [expr {[dict get $s runs] + [dict get $s cached]}]
-} -result {36 36}
+    list [dict get $s decks] [expr {[dict get $s runs] + [dict get $s cached]}] [dict get $s kinds]
+} -result {12 12 6}
 
 test learn-cache-2 {a second learn -stacks {1 2 3} makes 0 ngspice runs} -body {
     ::otis_test::pipeline
@@ -89,8 +91,8 @@ test learn-cache-2 {a second learn -stacks {1 2 3} makes 0 ngspice runs} -body {
     lassign [learn_test::capture {otis::learn -stacks {1 2 3}}] s out
     list [dict get $s runs] [expr {$::otis::decks::runs - $before}] \
         [dict get $s decks] [dict get $s cached] \
-        [regexp {36 decks, 0 ngspice run\(s\) made, 36 from the cache} $out]
-} -result {0 0 36 36 1}
+        [regexp {6 device kind\(s\) of 2 model\(s\), 12 decks, 0 ngspice run\(s\) made, 12 from the cache, [0-9.]+ s} $out]
+} -result {0 0 12 12 1}
 
 test learn-cache-3 {learn_stats holds what learn returned} -body {
     ::otis_test::pipeline
@@ -98,14 +100,14 @@ test learn-cache-3 {learn_stats holds what learn returned} -body {
     expr {$s eq $::otis::learn_stats}
 } -result 1
 
-test learn-cache-4 {tables: 6 kinds x 2 gate values, and 6 x 2 stacks} -body {
+test learn-cache-4 {tables: 8 kinds (6 of the cell, 15 fins for the stacks) x 2 gate values, and 2 x 4 stacks} -body {
     ::otis_test::pipeline
-    set kinds [lsort -unique [lmap k [dict keys [learn_test::device_tables]] {
+    set kinds [lsort -unique -dictionary [lmap k [dict keys [learn_test::device_tables]] {
         join [lrange [split $k |] 0 1] |
     }]]
     list [dict size [learn_test::device_tables]] \
         [llength [dict keys $::otis::tables stack|*]] $kinds
-} -result {12 12 {nmos_rvt|1 nmos_rvt|2 nmos_rvt|3 pmos_rvt|1 pmos_rvt|2 pmos_rvt|3}}
+} -result {16 8 {nmos_rvt|1 nmos_rvt|2 nmos_rvt|3 nmos_rvt|15 pmos_rvt|1 pmos_rvt|2 pmos_rvt|3 pmos_rvt|15}}
 
 test learn-cache-5 {a new deck runs once into an empty cache, then comes from it} -setup {
     set oldcache $::env(OTIS_CACHE)
@@ -113,7 +115,7 @@ test learn-cache-5 {a new deck runs once into an empty cache, then comes from it
     file delete -force $::env(OTIS_CACHE)
 } -body {
     # A tiny deck (a divider, swept), written for this test.
-    set deck "* OTIS learn.test: divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\ndc v1 0 1 0.5\nwrdata out.txt v(a) v(b)\nquit\n.endc\n.end\n"
+    set deck "* OTIS learn.test: divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\npre_set num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\ndc v1 0 1 0.5\nwrdata out.txt v(a) v(b)\nquit\n.endc\n.end\n"
     set r0 $::otis::decks::runs
     set d1 [otis::decks::run [list $deck]]
     set r1 $::otis::decks::runs
@@ -130,33 +132,39 @@ test learn-cache-5 {a new deck runs once into an empty cache, then comes from it
 
 # ---- deck hashes ------------------------------------------------------------
 
-test learn-hash-1 {a deck rendered in the test from the template equals learn's, same hash} -body {
+test learn-hash-1 {a deck rendered in the test from the templates equals learn's, same hash, cached} -body {
     ::otis_test::pipeline
     set f [otis::learn::common_fields]
     set vdd [dict get $f VDD]
-    set step [expr {$vdd / $otis::learn::nstep}]
-    set f [dict merge $f [dict create MODEL nmos_rvt NFIN 1 L 2e-08 VG 0.0 VB 0.0 \
-        STEP [format %.10g $step] NSTEP $otis::learn::nstep VDDSTOP [format %.10g [expr {$vdd + $step / 2}]]]]
-    set mine [otis::decks::render device_s.sp $f]
-    set learns [lindex [otis::learn::device_decks nmos_rvt 1 2e-08 0] 0]
+    set n $otis::learn::nstep
+    set step [expr {$vdd / $n}]
+    set rn $otis::learn::rn
+    set gn [format %.10g [expr {1.0 / $rn}]]
+    set circuits {}
+    set vectors {}
+    foreach gate {0 1} {
+        foreach frame {s d} other {d s} {
+            set t ${frame}${gate}f1
+            lappend circuits [otis::decks::render frame_$frame.sp [dict create TAG $t MODEL nmos_rvt \
+                NFIN 1 L 2e-08 VG [expr {$gate ? $vdd : 0.0}] GN $gn RN $rn]]
+            lappend vectors i(vm${frame}_$t) i(eg_$t) v(${other}_$t)
+        }
+    }
+    set f [dict merge $f [dict create MODEL nmos_rvt L 2e-08 NFINS 1 VB 0.0 GN $gn RN $rn \
+        STEP [format %.10g $step] NSTEP $n NPOINTS [expr {$n + 1}] \
+        VDDSTOP [format %.10g [expr {$vdd + $step / 2}]] CIRCUITS [join $circuits \n] VECTORS [join $vectors " "]]]
+    set mine [otis::decks::render device.sp $f]
+    set learns [otis::learn::device_deck nmos_rvt 2e-08 1 $n]
     list [expr {$mine eq $learns}] [expr {[otis::decks::hash $mine] eq [otis::decks::hash $learns]}] \
         [file isfile [file join [otis::decks::cache_dir] [otis::decks::hash $mine] done]]
 } -result {1 1 1}
 
-test learn-hash-2 {the same deck with another step has a different hash, not cached} -body {
+test learn-hash-2 {the same deck on another grid has a different hash, not cached} -body {
     ::otis_test::pipeline
-    set f [otis::learn::common_fields]
-    set vdd [dict get $f VDD]
-    set hashes {}
-    foreach n [list $otis::learn::nstep 14] {
-        set step [expr {$vdd / $n}]
-        set f [dict merge $f [dict create MODEL nmos_rvt NFIN 1 L 2e-08 VG 0.0 VB 0.0 \
-            STEP [format %.10g $step] NSTEP $n VDDSTOP [format %.10g [expr {$vdd + $step / 2}]]]]
-        lappend hashes [otis::decks::hash [otis::decks::render device_s.sp $f]]
-    }
-    lassign $hashes h28 h14
-    list [expr {$h28 ne $h14}] [string length $h14] \
-        [file exists [file join [otis::decks::cache_dir] $h14]]
+    set a [otis::learn::device_deck nmos_rvt 2e-08 1 $otis::learn::nstep]
+    set b [otis::learn::device_deck nmos_rvt 2e-08 1 13]
+    list [expr {[otis::decks::hash $a] ne [otis::decks::hash $b]}] [string length [otis::decks::hash $b]] \
+        [file exists [file join [otis::decks::cache_dir] [otis::decks::hash $b]]]
 } -result {1 64 0}
 
 test learn-hash-3 {one character more in a deck changes its hash} -body {
@@ -166,20 +174,14 @@ test learn-hash-3 {one character more in a deck changes its hash} -body {
 } -result {1 1}
 
 test learn-render-1 {a field left unfilled is an error} -body {
-    learn_test::code {otis::decks::render device_s.sp {MODEL nmos_rvt}}
+    learn_test::code {otis::decks::render device.sp {MODEL nmos_rvt}}
 } -result {OTIS DECK 101}
 
 # ---- a failing ngspice run -------------------------------------------------------
 
 test learn-run-1 {a deck that .includes a missing card: OTIS RUN 103, nothing cached} -body {
     ::otis_test::pipeline
-    set f [otis::learn::common_fields]
-    dict set f CARD [file join $learn_test::dir no such folder 7nm_TT.pm]
-    set vdd [dict get $f VDD]
-    set step [expr {$vdd / 4}]
-    set f [dict merge $f [dict create MODEL nmos_rvt NFIN 1 L 2e-08 VG 0.0 VB 0.0 \
-        STEP [format %.10g $step] NSTEP $otis::learn::nstep VDDSTOP [format %.10g [expr {$vdd + $step / 2}]]]]
-    set deck [otis::decks::render device_s.sp $f]
+    set deck "* OTIS learn.test: include of a missing card, run twice\n.include \"[file join $learn_test::dir no such folder 7nm_TT.pm]\"\nv1 a 0 1\nr1 a 0 1k\n.control\npre_set num_threads=1\noptran 1 1 1 0 1n 0\ndc v1 0 1 0.5\nwrdata out.txt v(a)\nquit\n.endc\n.end\n"
     set h [otis::decks::hash $deck]
     set r0 $::otis::decks::runs
     set first [learn_test::code {otis::decks::run [list $deck]}]
@@ -190,7 +192,7 @@ test learn-run-1 {a deck that .includes a missing card: OTIS RUN 103, nothing ca
 
 test learn-run-2 {the failure message names the deck's folder} -body {
     ::otis_test::pipeline
-    set deck "* OTIS learn.test: include of a missing card\n.include \"[file join $learn_test::dir no such folder card.pm]\"\nv1 a 0 1\nr1 a 0 1k\n.control\ndc v1 0 1 0.5\nwrdata out.txt v(a)\nquit\n.endc\n.end\n"
+    set deck "* OTIS learn.test: include of a missing card\n.include \"[file join $learn_test::dir no such folder card.pm]\"\nv1 a 0 1\nr1 a 0 1k\n.control\npre_set num_threads=1\noptran 1 1 1 0 1n 0\ndc v1 0 1 0.5\nwrdata out.txt v(a)\nquit\n.endc\n.end\n"
     catch {otis::decks::run [list $deck]} msg
     list [string match *[otis::decks::hash $deck]* $msg] \
         [file exists [file join [otis::decks::cache_dir] [otis::decks::hash $deck]]]
@@ -235,9 +237,11 @@ test learn-wrdata-7 {a missing file} -body {
 # ---- the learned device tables -------------------------------------------------
 
 test learn-table-1 {Ig from the source frame and the drain frame agree within 1e-3 where |Ig| > 1e-15} -body {
-    # With the decks' abstol at 1e-16 A the pmos tables with the gate at
-    # VDD disagreed by up to 0.34% where |Ig| is near 1.5e-14 A; the
-    # device decks now use abstol=1e-18.
+    # The gate current is read through the gate's VCVS in both frames;
+    # the two frames' circuits share a deck but no node.  (With abstol
+    # 1e-16 A, an earlier version of the device decks, the pmos tables
+    # with the gate at VDD disagreed by up to 0.34% near 1.5e-14 A; the
+    # device decks use abstol 1e-18 A.)
     ::otis_test::pipeline
     set bad {}
     dict for {key t} [learn_test::device_tables] {
@@ -252,7 +256,7 @@ test learn-table-1 {Ig from the source frame and the drain frame agree within 1e
     set bad
 } -result {}
 
-test learn-table-2 {Ig of the two frames agree within 1e-3, or within the decks' abstol 1e-16 A} -body {
+test learn-table-2 {Ig of the two frames agree within 1e-3, or within 1e-16 A, and thousands of points are compared} -body {
     ::otis_test::pipeline
     set bad {}
     set compared 0
@@ -268,8 +272,8 @@ test learn-table-2 {Ig of the two frames agree within 1e-3, or within the decks'
         }
         if {$n} {lappend bad $key $n}
     }
-    # 12 tables of 29 x 29 points; the n tables with the gate at 0 have
-    # |Ig| above 1e-15 at most points, so thousands are compared.
+    # 16 tables of 57 x 57 points; the n tables with the gate at 0 have
+    # |Ig| above 1e-15 at most points.
     list $bad [expr {$compared > 5000}]
 } -result {{} 1}
 
@@ -287,28 +291,118 @@ test learn-table-3 {the terminal currents of each table sum to zero (Ib closes t
     expr {$worst < 1e-9}
 } -result 1
 
-test learn-table-4 {off nmos_rvt at Vds = VDD: nfin=3 leaks 3x nfin=1 (within 10%)} -body {
-    ::otis_test::pipeline
-    set t1 [dict get $::otis::tables [otis::learn::key nmos_rvt 1 2e-08 0]]
-    set t3 [dict get $::otis::tables [otis::learn::key nmos_rvt 3 2e-08 0]]
-    set vdd [dict get $::otis::corner vdd]
-    set g [dict get $t1 grid]
-    # source at 0 V (row 0), drain at VDD (last column): current into the drain
-    set i1 [lindex [dict get $t1 Id] [learn_test::index $g 0.0] [learn_test::index $g $vdd]]
-    set i3 [lindex [dict get $t3 Id] [learn_test::index $g 0.0] [learn_test::index $g $vdd]]
-    list [expr {$i1 > 0 && $i3 > 0}] [expr {abs($i3 / $i1 - 3.0) <= 0.3}]
-} -result {1 1}
+# ---- fin count (S2.3): the fin check, scaling, and the sweep of each count --
 
-test learn-table-5 {off pmos_rvt at Vds = VDD: nfin=3 leaks 3x nfin=1 (within 10%)} -body {
+test learn-fin-1 {the pipeline's fin check: each model within the stated bound 1e-4, so 2, 3 and 15 fins are scaled} -body {
+    set s [dict get [::otis_test::pipeline] learn]
+    set out {}
+    dict for {ml d} [dict get $s fins] {
+        lappend out [lindex $ml 0] [expr {[dict get $d value] <= 1e-4}] [dict get $d scaled]
+    }
+    set from {}
+    foreach nfin {1 2 3 15} {
+        lappend from $nfin [dict get $::otis::tables [otis::learn::key nmos_rvt $nfin 2e-08 0] from]
+    }
+    list $otis::learn::fin_bound $out $from
+} -result {1e-4 {nmos_rvt 1 1 pmos_rvt 1 1} {1 swept 2 {scaled from 1 fin} 3 {scaled from 1 fin} 15 {scaled from 1 fin}}}
+
+test learn-fin-2 {a scaled table is nfin x the 1-fin table, term by term (a factor of 2 or an unscaled table fails)} -body {
     ::otis_test::pipeline
-    set t1 [dict get $::otis::tables [otis::learn::key pmos_rvt 1 2e-08 1]]
-    set t3 [dict get $::otis::tables [otis::learn::key pmos_rvt 3 2e-08 1]]
-    set vdd [dict get $::otis::corner vdd]
-    set g [dict get $t1 grid]
-    set i1 [lindex [dict get $t1 Is] [learn_test::index $g $vdd] [learn_test::index $g 0.0]]
-    set i3 [lindex [dict get $t3 Is] [learn_test::index $g $vdd] [learn_test::index $g 0.0]]
-    list [expr {$i1 > 0 && $i3 > 0}] [expr {abs($i3 / $i1 - 3.0) <= 0.3}]
-} -result {1 1}
+    set bad 0
+    foreach model {nmos_rvt pmos_rvt} {
+        foreach gate {0 1} {
+            set t1 [dict get $::otis::tables [otis::learn::key $model 1 2e-08 $gate]]
+            set t3 [dict get $::otis::tables [otis::learn::key $model 3 2e-08 $gate]]
+            foreach term {Id Is Ig Ib} {
+                foreach r1 [dict get $t1 $term] r3 [dict get $t3 $term] {
+                    foreach a $r1 b $r3 {
+                        if {abs($b - 3.0 * $a) > 1e-12 * abs($a)} {incr bad}
+                    }
+                }
+            }
+        }
+    }
+    set bad
+} -result 0
+
+test learn-fin-3 {scale takes only a 1-fin table} -body {
+    ::otis_test::pipeline
+    learn_test::code {otis::learn::scale [dict get $::otis::tables [otis::learn::key nmos_rvt 3 2e-08 0]] 2}
+} -result {OTIS TABLE 119}
+
+# fin_departure on made-up tables: 1-fin currents all 1e-12 A, and the
+# n-fin tables given as departures at one point each.
+proc ::learn_test::fin_tables {departures} {
+    set grid {0.0 0.35 0.7}
+    set one [lrepeat 3 [lrepeat 3 1e-12]]
+    set out [dict create]
+    foreach gate {0 1} {
+        dict set out 1 $gate [dict create grid $grid Id $one Is $one Ig $one]
+    }
+    foreach {nfin dep} $departures {
+        foreach gate {0 1} {
+            set m [lrepeat 3 [lrepeat 3 [expr {$nfin * 1e-12}]]]
+            set t [dict create grid $grid Id $m Is $m Ig $m]
+            if {$gate == 1} {
+                lset m 2 1 [expr {$nfin * 1e-12 * (1.0 + $dep)}]
+                dict set t Is $m
+            }
+            dict set out $nfin $gate $t
+        }
+    }
+    return $out
+}
+
+test learn-fin-4 {fin_departure: exact scaling departs by 0} -body {
+    dict get [otis::learn::fin_departure [learn_test::fin_tables {2 0.0 3 0.0}]] value
+} -result 0.0
+
+test learn-fin-5 {fin_departure is the greatest departure, either fin count first, either sign} -body {
+    set out {}
+    foreach case {{2 2e-4 3 -5e-4} {2 -5e-4 3 2e-4} {3 2e-4 2 -5e-4} {3 -5e-4 2 2e-4}} {
+        set d [otis::learn::fin_departure [learn_test::fin_tables $case]]
+        lappend out [format %.3g [dict get $d value]] [dict get $d terminal] [dict get $d gate]
+    }
+    set out
+} -result {0.0005 Is 1 0.0005 Is 1 0.0005 Is 1 0.0005 Is 1}
+
+test learn-fin-6 {fin_departure names the fin count and the point of the greatest departure} -body {
+    set d [otis::learn::fin_departure [learn_test::fin_tables {2 1e-5 9 -3e-4}]]
+    list [dict get $d nfin] [dict get $d vs] [dict get $d vd]
+} -result {9 0.7 0.35}
+
+test learn-fin-7 {fin_departure: a current below the floor is judged against nfin x 1e-15 A} -body {
+    set t [learn_test::fin_tables {2 0.0}]
+    # 1-fin current 1e-20 A at one point; 2-fin 2e-20 + 1e-18 A there
+    dict set t 1 0 Id [list [list 1e-20 1e-12 1e-12] [lrepeat 3 1e-12] [lrepeat 3 1e-12]]
+    dict set t 2 0 Id [list [list [expr {2e-20 + 1e-18}] 2e-12 2e-12] [lrepeat 3 2e-12] [lrepeat 3 2e-12]]
+    format %.3g [dict get [otis::learn::fin_departure $t] value]
+} -result 0.0005
+
+test learn-fin-8 {fin_departure with no fin count but 1 to compare: OTIS TABLE 119} -body {
+    learn_test::code {otis::learn::fin_departure [learn_test::fin_tables {}]}
+} -result {OTIS TABLE 119}
+
+test learn-fin-9 {a fin check past its bound: learn sweeps each fin count, and the swept tables agree with the scaled ones within the measured departure} -setup {
+    ::otis_test::pipeline
+    set scaled [dict get $::otis::tables [otis::learn::key nmos_rvt 3 2e-08 0]]
+    set saved $otis::learn::fin_bound
+    set otis::learn::fin_bound 1e-12
+} -body {
+    lassign [learn_test::capture {otis::learn -stacks {1 2 3}}] s out
+    set swept [dict get $::otis::tables [otis::learn::key nmos_rvt 3 2e-08 0]]
+    set worst 0.0
+    foreach rs [dict get $scaled Id] rw [dict get $swept Id] {
+        foreach a $rs b $rw {
+            if {abs($a) > 3e-15} {set worst [expr {max($worst, abs($b - $a) / abs($a))}]}
+        }
+    }
+    list [dict get $s decks] [dict get $swept from] \
+        [regexp {each fin count swept} $out] [expr {$worst < 1e-4}] [expr {$worst > 0}]
+} -cleanup {
+    set otis::learn::fin_bound $saved
+    learn_test::capture {otis::learn -stacks {1 2 3}}
+} -result {18 swept 1 1 1}
 
 test learn-table-6 {pmos, gate at VDD, Vs = VDD, Vd = 0: current into the source is positive, out of the drain} -body {
     ::otis_test::pipeline
@@ -397,11 +491,139 @@ test learn-order-2 {learn before corner errors (fresh tclsh)} -body {
 } -result {1 {OTIS ORDER 18} 0}
 
 file delete -force $::learn_test::dir
+
+# ---- what bounds a run (S2.9) --------------------------------------------------
+
+# Each deck below is new to the cache it runs in: a cache folder of its
+# own, emptied first, so that it is run, never taken from the cache.
+namespace eval ::learn_test {
+    variable serial 0
+    proc fresh_cache {} {
+        variable dir
+        variable serial
+        incr serial
+        set c [file join $dir cache_bound_$serial]
+        file delete -force $c
+        return $c
+    }
+    # A stand-in ngspice (a shell script BODY) first on PATH.
+    proc standin {name body} {
+        variable dir
+        set bin [file join $dir bin_$name]
+        file delete -force $bin
+        file mkdir $bin
+        set f [open [file join $bin ngspice] w]
+        puts $f "#!/bin/sh\n# OTIS learn.test: a stand-in ngspice ($name)\n$body"
+        close $f
+        file attributes [file join $bin ngspice] -permissions 0755
+        return $bin
+    }
+    # Run DECKS in a fresh cache with PATH led by BIN (when given) and the
+    # watchdog at WD seconds.  Returns {errorcode message seconds}.
+    proc bounded {decks {bin ""} {wd ""}} {
+        set saved [list $::env(PATH) $::env(OTIS_CACHE) $::otis::decks::watchdog_s]
+        if {$bin ne ""} {set ::env(PATH) $bin:$::env(PATH)}
+        if {$wd ne ""} {set ::otis::decks::watchdog_s $wd}
+        set ::env(OTIS_CACHE) [fresh_cache]
+        set t0 [clock milliseconds]
+        try {
+            set r [catch {otis::decks::run $decks} msg opts]
+        } finally {
+            lassign $saved ::env(PATH) ::env(OTIS_CACHE) ::otis::decks::watchdog_s
+        }
+        set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+        if {!$r} {return [list "no error" $msg $secs]}
+        return [list [dict get $opts -errorcode] $msg $secs]
+    }
+    proc case_deck {name} {
+        set f [open [file join $::otis_test::tests cases decks $name]]
+        set t [read $f]
+        close $f
+        set c [::otis::kit::corner]
+        return [string map [list @CARD@ [dict get $c models] @TEMP@ [dict get $c temp] \
+            @OSDI@ [::otis::kit::osdi]] $t]
+    }
+}
+
+test learn-bound-1 {a committed deck that cannot converge: OTIS RUN 103 naming the deck and the point, by count (no watchdog), nothing cached} -body {
+    ::otis_test::pipeline
+    lassign [learn_test::bounded [list [learn_test::case_deck noconv.sp]]] code msg secs
+    list $code [regexp {deck 'OTIS test deck \(learn.test\): a node with no DC solution past vin = 0.55 V': no convergence at vin = 0.6 V} $msg] \
+        [regexp {watchdog} $msg] [regexp {deck and log in } $msg]
+} -result {{OTIS RUN 103} 1 0 1}
+
+test learn-bound-2 {the device deck as it was (source driven by a VCVS), bounded: ends at once with the point named} -body {
+    ::otis_test::pipeline
+    lassign [learn_test::bounded [list [learn_test::case_deck stall_vcvs.sp]]] code msg secs
+    list $code [regexp {no convergence at at Vs = 0 V and Vd = 0.65 V|no convergence at Vs = 0 V and Vd = 0.65 V} $msg] [regexp {watchdog} $msg]
+} -result {{OTIS RUN 103} 1 0}
+
+test learn-bound-3 {a stand-in ngspice that sleeps: the watchdog ends it with an OTIS error, no value} -body {
+    ::otis_test::pipeline
+    set bin [learn_test::standin sleeps "exec sleep 600"]
+    incr learn_test::serial
+    lassign [learn_test::bounded [list "* OTIS learn.test: deck for a sleeping ngspice $learn_test::serial\n.end\n"] $bin 2] code msg secs
+    list $code [regexp {did not end within the watchdog of 2 s and was killed} $msg] [expr {$secs < 30}]
+} -result {{OTIS RUN 103} 1 1}
+
+test learn-bound-4 {a stand-in ngspice whose child sleeps (no exec): the watchdog ends the whole process group} -body {
+    ::otis_test::pipeline
+    set bin [learn_test::standin child "sleep 600\necho done"]
+    incr learn_test::serial
+    lassign [learn_test::bounded [list "* OTIS learn.test: deck for a sleeping child $learn_test::serial\n.end\n"] $bin 2] code msg secs
+    list $code [regexp {watchdog of 2 s} $msg] [expr {$secs < 30}]
+} -result {{OTIS RUN 103} 1 1}
+
+test learn-bound-5 {ngspice killed by a signal: OTIS RUN 103 naming the signal} -body {
+    ::otis_test::pipeline
+    set bin [learn_test::standin killed {kill -KILL $$}]
+    incr learn_test::serial
+    lassign [learn_test::bounded [list "* OTIS learn.test: deck for a killed ngspice $learn_test::serial\n.end\n"] $bin] code msg secs
+    list $code [regexp {ngspice was killed by signal SIGKILL} $msg]
+} -result {{OTIS RUN 103} 1}
+
+test learn-bound-6 {ngspice exiting with status 3 and no output: OTIS RUN 103 naming the status} -body {
+    ::otis_test::pipeline
+    set bin [learn_test::standin status3 "exit 3"]
+    incr learn_test::serial
+    lassign [learn_test::bounded [list "* OTIS learn.test: deck for an ngspice exiting 3 $learn_test::serial\n.end\n"] $bin] code msg secs
+    list $code [regexp {ngspice exited with status 3} $msg]
+} -result {{OTIS RUN 103} 1}
+
+test learn-bound-7 {a stand-in that exits 0 but writes no out.txt: OTIS RUN 103} -body {
+    ::otis_test::pipeline
+    set bin [learn_test::standin nothing "exit 0"]
+    incr learn_test::serial
+    lassign [learn_test::bounded [list "* OTIS learn.test: deck for an ngspice doing nothing $learn_test::serial\n.end\n"] $bin] code msg secs
+    list $code [regexp {ngspice wrote no out.txt} $msg]
+} -result {{OTIS RUN 103} 1}
+
+test learn-bound-8 {a watchdog that is not a positive number of seconds: OTIS VALUE 106} -body {
+    ::otis_test::pipeline
+    set out {}
+    foreach wd {0 -1 abc} {
+        incr learn_test::serial
+        lappend out [lindex [learn_test::bounded [list "* OTIS learn.test: never run $learn_test::serial\n.end\n"] "" $wd] 0]
+    }
+    set out
+} -result {{OTIS VALUE 106} {OTIS VALUE 106} {OTIS VALUE 106}}
+
+test learn-bound-9 {every template OTIS renders switches the pseudo-transient operating point off and sets one thread} -body {
+    set bad {}
+    foreach t {device.sp stack.sp cell_op.sp transient.sp} {
+        set text [otis::decks::template $t]
+        if {![regexp -line {^optran 1 1 1 0 1n 0$} $text]} {lappend bad $t optran}
+        if {![regexp -line {^pre_set num_threads=1$} $text]} {lappend bad $t threads}
+    }
+    set bad
+} -result {}
+
 test learn-tool-1 {no ngspice on PATH and a deck not in the cache: OTIS TOOL 102, not a value} -setup {
     set save $::env(PATH)
     set ::env(PATH) /nonexistent
 } -body {
-    set deck "* OTIS test deck that is never run [clock microseconds]\n.end\n"
+    incr learn_test::serial
+    set deck "* OTIS test deck that is never run, number $learn_test::serial\n.end\n"
     learn_test::code {otis::decks::run [list $deck]}
 } -cleanup {
     set ::env(PATH) $save

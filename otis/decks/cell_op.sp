@@ -43,7 +43,7 @@ if npt < 2
   if nok < 0
     let nok = 0
   end
-  echo OTIS-NOCONV state @STATE@, vfc point $&nok (0 held, 1 released)
+  echo OTIS-NOCONV state @STATE@ at vfc point $&nok (0 held and 1 released)
   quit 1
 end
 let idd = (@VDD@ - v(VDD)) / @RN@

@@ -31,7 +31,7 @@ while k <= @NSTEP@
   let vsv = k * @STEP@
   alter vvs dc = $&vsv
   let npt = 0
-  echo OTIS-SWEEP Vs = $&vsv V, Vd from 0 to @VDD@ V
+  echo OTIS-SWEEP at Vs = $&vsv V with Vd from 0 to @VDD@ V
   dc vvd 0 @VDDSTOP@ @STEP@
   let npt = length(v(dn))
   let vs0 = v(sn)[0]
@@ -44,7 +44,7 @@ while k <= @NSTEP@
       let nok = 0
     end
     let vdv = nok * @STEP@
-    echo OTIS-NOCONV Vs = $&vsv V, Vd = $&vdv V
+    echo OTIS-NOCONV at Vs = $&vsv V and Vd = $&vdv V
     quit 1
   end
   wrdata out.txt v(sn) v(dn) @VECTORS@

@@ -11,6 +11,7 @@ N1 d g s b nmos_rvt l=20n nfin=3
 .control
 pre_set num_threads=1
 pre_osdi @OSDI@
+optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
