@@ -9,23 +9,31 @@ It then writes a Liberty file that OpenSTA and Yosys read, and checks that
 file against direct ngspice runs of the full cell netlist and against the
 kit's shipped tables.
 
-The specification is `SPEC.md` in the project's shared folder (items S1 to
-S7); `UNMET.md` lists every figure not yet met and every item not built.
+The specification (items S1 to S7) lies in the project's shared folder;
+`UNMET.md` lists every figure not yet met and every item not built.
 
 ## Set-up
 
 The kit is used where it lies, in `$PDK_ROOT/asap7` (netlists, the
-BSIM-CMG cards and `bsimcmg.osdi`). The shipped NLDM Liberty under
+BSIM-CMG cards and `bsimcmg.osdi`); OTIS looks for it nowhere else. The shipped NLDM Liberty under
 `$FLOW_HOME/platforms/asap7/lib/NLDM` supplies the header and the
 comparison values. Both variables must be set; OTIS has no default path
 for either and stops with an error naming the one that is missing. The
-tools needed are ngspice 45, `sta` (OpenSTA), `yosys`, and tclsh 8.6
-with tcllib.
+tools needed are ngspice 45, `sta` (OpenSTA), `yosys`, tclsh 8.6 with
+tcllib, and `setsid` (util-linux), which gives each ngspice run a process
+group of its own.
 
 Run the S1 session, restricted to the cells built today; this writes
 `otis_tt.lib`:
 
     TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl
+
+Learn the tables of every device kind of the kit's sequential cells
+(33 types in each of R, L and SL; no `otis::cells` needed):
+
+    package require otis
+    otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
+    otis::learn -stacks {1 2 3} -kinds kit
 
 Run the tests (what `.ci/run` calls):
 
@@ -48,7 +56,7 @@ error has the form `OTIS-<n>: ...`, with `-errorcode {OTIS <KIND> <n>}`.
     otis::help ?COMMAND?
     otis::corner NAME -models CARD -vdd V -temp T
     otis::cells LIST
-    otis::learn -stacks {1 2 3}
+    otis::learn -stacks {1 2 3} ?-kinds cells|kit?
     otis::predict -states all
     otis::write_lib FILE
     otis::verify ?-lib FILE? ?-unseen N?
@@ -61,8 +69,8 @@ error has the form `OTIS-<n>: ...`, with `-errorcode {OTIS <KIND> <n>}`.
 |---|---|
 | `kit.tcl` | the kit on this machine; `otis::corner` (card, VDD, temperature) |
 | `netlist.tcl` | reads a cell's subckt from the kit's plain netlist; the function of each built cell class; `otis::cells` |
-| `decks.tcl`, `decks/*.sp` | SPICE deck templates, rendered by `string map`, cached by the sha256 of their text, run by ngspice in batch mode, one folder and one thread per run |
-| `learn.tcl` | device sweeps (terminal currents d, g, s, b of each device kind with its gate at either rail, over source and drain voltage) and stack sweeps (2 and 3 off devices in series, over Vds) |
+| `decks.tcl`, `decks/*.sp` | SPICE deck templates, rendered by `string map`, cached by the sha256 of their text, run by ngspice in batch mode, one folder and one thread per run, each run bounded (below) |
+| `learn.tcl` | per model: a fin check (1 to 15 fins), a device sweep (terminal currents d, g, s, b with the gate at either rail, over source and drain voltage), fin scaling, and stack sweeps (2 and 3 off devices in series, over Vds) with the stack gate |
 | `table.tcl` | the look-up tables and their interpolation (pure helpers) |
 | `predict.tcl` | storage nodes by switch-level propagation, channel-connected groups, nodes of off stacks and weakly driven nodes solved by current balance, the sum |
 | `liberty.tcl` | `otis::write_lib`: one Liberty file per cell, merged by `make`; a strict Liberty reader |
@@ -73,21 +81,63 @@ error has the form `OTIS-<n>: ...`, with `-errorcode {OTIS <KIND> <n>}`.
 ### How leakage is measured
 
 The leakage power of a state (S2.8) is the power delivered by VDD and by
-each input pin held high. With this BSIM-CMG model, the source and drain
-resistances are very small. As a result, a current read through a node at
-+0.7 V is quantised. Sweeping the drain of one 3-fin nmos from 0.6999 V
-to 0.7001 V in 10 uV steps, the drain current read there moved in steps
-of 0.114 pA, while the source current read at 0 V moved at every step
-(ngspice 45, 7nm_TT.pm, 2026-12-17; `tests/resolution.test` runs this
-sweep and checks both). OTIS therefore reads every current it uses at a
-terminal held at 0 V:
+each input pin held high. With this BSIM-CMG card the source and drain
+resistances are clamped to 1 mohm inside the device (the card sets them
+to 0), so a source or drain at V volts carries terms of about 1000 S x V.
+Two things follow.
 
-- the device sweeps put the measured terminal at 0 V and refer the other
-  terminals to it through unity VCVS (source frame, drain frame);
-- the direct reference reads VDD x (current into VSS + currents into the
-  inputs held low), which by current balance equals the power delivered
-  by VDD and the inputs held high. `otis::verify` also prints how far
-  the VDD-side reading differs (0.845 pW at most on DFFHQNx1 at tt).
+- A current read through a terminal at +0.7 V is quantised. Sweeping the
+  drain of one 3-fin nmos from 0.6999 V to 0.7001 V in 10 uV steps, the
+  drain current read there moved in steps of 0.114 pA, while the source
+  current read at 0 V moved at every step (ngspice 45, 7nm_TT.pm,
+  2026-12-17; `tests/resolution.test` runs this sweep and checks both).
+  OTIS therefore reads every current it uses at a terminal held at 0 V.
+- A voltage source (V or E) on such a terminal gives Newton a branch
+  current that it can resolve only to one rounding step (7e-15 A at
+  50 mV), far above its tolerance: the device deck as it was up to commit
+  cc838af, the source driven by a unity VCVS, stopped converging at
+  points such as Vs = 0.1375 V, Vd = 0 of nmos_slvt nfin=2, where ngspice
+  then ran its pseudo-transient operating point for minutes a point.
+  `tests/cases/decks/stall_vcvs.sp` is that deck, bounded:
+  `tests/learn.test` case learn-bound-2 shows it end at once with the
+  first point it cannot converge (Vs = 0, Vd = 0.65 V).
+
+So the decks are written thus:
+
+- Device sweeps (`decks/device.sp`, `frame_s.sp`, `frame_d.sp`): each
+  device sits in a frame whose 0 V is the terminal read (the source in
+  the source frame, the drain in the drain frame), behind an ammeter.
+  The gate is referred to it by a unity VCVS, whose current is the gate
+  current (the gate carries no source or drain terms). The other channel
+  terminal and the body are driven by a Norton drive: a VCCS of 1e6 S
+  into a 1 uohm shunt, which has no branch current; its drop is under
+  1 nV, and the reader checks that each driven terminal sits within 1 uV
+  of its grid voltage. One deck holds both frames and both gate values
+  of a fin count. `tests/kinds.test` case kinds-plain-1 compares the
+  tables with a plain-source `.op` read at 0 V at 70 grid points of slvt
+  and 15-fin devices (among them Vs = 0.1375 V, Vd = 0): worst relative
+  difference 4.6e-7 where |I| > 1e-15 A (tt, 2026-12-17).
+- Stack sweeps (`decks/stack.sp`, `stack_one.sp`): the stack's rail end
+  at 0 V behind an ammeter, the far end Norton-driven, swept from the
+  supply down to 0. From a cold start the floating stack nodes do not
+  converge by Newton, gmin or source stepping (the earlier sweep upwards
+  from 0 reached its first point only through the pseudo-transient
+  operating point); stacks that shared a deck did not converge together,
+  so each stack has a deck of its own; and a `.nodeset` guess keeps the
+  3-stack of one-fin pmos_rvt off a false solution (a node at -1.7e20 V
+  with no current), which the reader now rejects as a failed run.
+- The direct reference (`decks/cell_op.sp`): VSS and the inputs held low
+  are 0 V sources (ammeters); VDD and the inputs held high are Norton
+  drives (a current source into a 1 kohm shunt). The power is read at
+  the 0 V side: VDD x (current into VSS + currents into the inputs held
+  low), which by current balance equals the power delivered by VDD and
+  the inputs held high. The parts (S2.8) are read from each high
+  source's shunt drop, (V - v(node)) / 1 kohm: VDD's part and the inputs'
+  part, each measured. The drop itself is a fraction of a microvolt.
+  Their sum, the same total read at the high side, differs from the 0 V
+  side by at most 0.908 pW on DFFHQNx1 at tt (`otis::verify` prints it):
+  the high side adds the quantised terminal currents of the devices on
+  VDD.
 
 A node pulled up only through an n device (or down only through a p
 device) is driven weakly: in DFFHQNx1 with CLK low and D low, node pd1
@@ -100,6 +150,58 @@ reader, not through the parser that feeds predict. Each run holds the
 storage nodes at their intended rails through switches, then opens them
 in a DC sweep, and checks that each node stayed at its rail; a run in
 which one did not is an error, never a value.
+
+### What bounds a run (S2.9)
+
+- By count, in every template: Newton iterations (`itl1`, `itl2`: 100
+  in the device decks, 1000 in the stack and cell decks, whose floating
+  nodes converge slowly), one pass of dynamic gmin and of source stepping,
+  and the pseudo-transient operating point switched off (`optran 1 1 1 0
+  1n 0`: a step of 0). A point that cannot converge ends the sweep at
+  once. Each sweep announces itself (`OTIS-SWEEP ...`); one that stops
+  short prints `OTIS-NOCONV` with the point and quits with status 1.
+  `otis::decks::run` then raises OTIS-103 naming the deck (its first
+  line), the point and the folder holding the deck and its log; nothing
+  is cached and no value is kept. `tests/cases/decks/noconv.sp` (no DC
+  solution past 0.55 V) must give that error, at vin = 0.6 V
+  (learn-bound-1).
+- Behind that, a watchdog: each ngspice runs in a process group of its
+  own (`setsid`), and a run still going after `::otis::decks::watchdog_s`
+  seconds of wall time (600 by default; the runs here take seconds) is
+  killed with its whole group and raises OTIS-103. The watchdog decides
+  no value; it only turns a hung process into an error. A stand-in
+  ngspice that sleeps, one whose child sleeps, one killed by SIGKILL,
+  one exiting 3, and one writing nothing each end in OTIS-103
+  (learn-bound-3 to 7).
+- The tests run sta and yosys under coreutils `timeout` (TERM after
+  600 s, KILL 10 s later: `tool_limit` and `tool_kill` in
+  `tests/s43.test`); a run ended so, killed by a signal, or exiting
+  non-zero fails the check (stand-ins in s43-t.1 to t.9).
+
+### Fin count (S2.3)
+
+Per model, learn runs a fin check: devices of 1 to 15 fins, both gate
+values and both frames, on every 4th point of the table grid (15 x 15
+points). Each terminal current I(n) is compared with n x I(1 fin):
+departure = |I(n) - n I(1)| / max(|n I(1)|, n x 1e-15 A). Where the worst
+departure is within the stated bound, 1e-4, the table of n fins is n x
+the 1-fin table; where it is not (or for a fin count outside 1..15),
+learn sweeps that fin count on the table grid (learn-fin-9 forces this
+path). Measured worst departure, tt (`otis::learn -kinds kit`,
+2026-12-17): nmos_rvt 4.5e-6, nmos_lvt 5.0e-6, nmos_slvt 1.3e-5,
+pmos_rvt 3.3e-6, pmos_lvt 3.8e-6, pmos_slvt 4.7e-6: every model is
+scaled.
+
+### The stack gate
+
+learn solves each swept stack from the device tables, as predict solves
+the middle nodes of an off stack, and compares its current at Vds = VDD
+with the sweep. Bound: 3% on every 2- and 3-deep stack of each model, 1
+and 15 fins (`otis::learn::stack_bound`). Measured, tt
+(`otis::learn -kinds kit`, 2026-12-17): all 24 within -0.45% to
+-1.92% (the worst, 3 x pmos_slvt of 15 fins). `tests/kinds.test` asserts
+the bound and plants a stack 1% past it on each side, alone among the
+real ones, which must fail.
 
 ## Cells (S3)
 
@@ -120,31 +222,60 @@ the kit cell and the reason.
 ## Figures
 
 Every figure below comes from `TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl`
-(`otis::verify` output), corner tt (7nm_TT.pm, 0.7 V, 25 C), ngspice 45,
-run on 2026-12-17 on the commit that added this README.
+(`otis::learn` and `otis::verify` output) with an empty run folder,
+corner tt (7nm_TT.pm, 0.7 V, 25 C), ngspice 45, run on 2026-12-17 with
+the code of commit dc00bd3 (`otis/` unchanged since), except where a line
+names another run. Parts (S2.8): VDD's and the inputs' held high.
 
-| state (CLK D QN) | surrogate pW | direct pW | error |
-|---|---|---|---|
-| 0 0 0 | 190.109 | 190.124 | -0.01% |
-| 0 0 1 | 163.135 | 163.160 | -0.02% |
-| 0 1 0 | 175.950 | 175.985 | -0.02% |
-| 0 1 1 | 188.406 | 188.383 | +0.01% |
-| 1 0 0 | 171.355 | 171.360 | -0.00% |
-| 1 0 1 | 147.048 | 147.102 | -0.04% |
-| 1 1 0 | 146.085 | 146.239 | -0.11% |
-| 1 1 1 | 161.502 | 161.606 | -0.06% |
+| state (CLK D QN) | surrogate pW | VDD | inputs | direct pW | VDD | inputs | error |
+|---|---|---|---|---|---|---|---|
+| 0 0 0 | 190.109 | 190.109 | 0.000 | 190.125 | 190.149 | 0.000 | -0.01% |
+| 0 0 1 | 163.135 | 163.135 | 0.000 | 163.154 | 163.053 | 0.000 | -0.01% |
+| 0 1 0 | 175.950 | 174.772 | 1.178 | 176.077 | 174.898 | 1.178 | -0.07% |
+| 0 1 1 | 188.406 | 187.228 | 1.178 | 188.445 | 187.302 | 1.178 | -0.02% |
+| 1 0 0 | 171.355 | 170.568 | 0.786 | 171.358 | 170.621 | 0.786 | -0.00% |
+| 1 0 1 | 147.048 | 146.261 | 0.786 | 147.082 | 147.204 | 0.786 | -0.02% |
+| 1 1 0 | 146.085 | 144.138 | 1.947 | 146.261 | 143.761 | 1.947 | -0.12% |
+| 1 1 1 | 161.502 | 159.557 | 1.944 | 161.524 | 159.407 | 1.944 | -0.01% |
 
-- S4.1: the worst error is -0.11%, against a limit of max(5%, 1 pW) per
-  point: pass.
+- S4.1: the worst error is -0.12%, against a limit of max(5%, 1 pW) per
+  point: pass. (The direct values moved by up to 0.176 pW from those of
+  commit cc838af, whose decks drove VDD with a voltage source; the
+  surrogate's are unchanged to the printed digit.)
+- S2.8: each surrogate part against the direct run's part, same limit:
+  worst VDD-part error -0.943 pW, inputs part -0.000 pW: pass. The
+  direct VDD part carries the high-side read-out difference (0.908 pW at
+  most, above).
 - S4.2: the median |error| against the shipped values is 27.3% for R and
   over all, against a limit of 40%: pass. All 8 states are 20% to 40%
   below the shipped values.
-- `learn`: 36 decks (24 device sweeps on a 12.5 mV grid, 12 stack
-  sweeps). From an empty cache with one job at a time (`OTIS_JOBS=1`),
-  it made 36 ngspice runs in 25.3 s, against 4.9 s for the 8 direct runs
-  of the cell's states; with 8 jobs it took 5.7 s. A second `learn` makes
-  0 runs. For this one cell the sweeps cost more than the direct runs;
-  the sweeps are shared by every cell that uses the same device kinds.
-- Stack check printed by `learn` (solved from the device tables, against
-  the stack sweep, at Vds = VDD): every 2- and 3-stack of nmos_rvt and
-  pmos_rvt, nfin 1 to 3, within 1.8%. DFFHQNx1 has 2-stacks only.
+- S4.4: 27 of 27 samples of QN match; 0 of 7 inactive clock edges
+  changed QN: pass.
+- `learn` for DFFHQNx1 (2 models): 12 decks (per model a fin check, a
+  1-fin device sweep, 4 stack decks). Timed apart from the session, with
+  a script that calls learn, predict and the direct runs
+  (`otis::verify::direct_all`), each from an empty run folder, same
+  date and code: with `OTIS_JOBS=1`, learn made 12 runs in 4.7 s and the
+  8 direct runs took 2.6 s; with 8 jobs, 3.1 s and 0.9 s; predict 0.4 s.
+  A second learn makes 0 runs (2.0 s, reading the tables and solving the
+  stacks). Commit cc838af took 36 runs and 25.3 s at one job.
+- `otis::learn -stacks {1 2 3} -kinds kit` (every device kind of the
+  kit's 99 sequential cells: 48 kinds of 6 models), same date and code,
+  empty cache: 36 decks and 36 runs: 12 make the tables of all 48 kinds
+  (6 fin checks, 6 one-fin sweeps), 24 are the stack gate's; 11.6 s with
+  one job, 5.6 s with 8; cached, 0 runs, 4.0 s.
+- Stack gate printed by learn: for DFFHQNx1, 8 stacks within -0.69% to
+  -1.71%; for every kind, see "The stack gate" above.
+
+## Tools and versions
+
+The figures in this README were made with ngspice-45, OpenSTA 3.1.0
+(`sta -version`) and Yosys 0.69+post (git sha1 v0.69), on Debian 13 with
+tclsh 8.6.16. `bash .ci/run` prints each tool's version before the
+tests. Where a tool is not on PATH it installs the Debian 13 package:
+ngspice 44.2+ds-1, opensta 0~20191111gitc018cb2+dfsg-1.1 (`sta -version`
+2.0.17) or yosys 0.52-2. It then checks that ngspice loads the kit's
+`bsimcmg.osdi`, and stops with a message naming the ngspice version if
+it does not. Debian's ngspice 44.2 loads it. Debian's OpenSTA stops on
+the Liberty OTIS writes ("missing one or more thresholds"), so S4.3
+fails with it (UNMET.md). `bash .ci/run --tools` runs only these checks.

@@ -33,8 +33,10 @@ list holds a row.
 |---|---|
 | S4.4 | built for DFFHQNx1 only; latches, clear/preset and clock gating not checked |
 | S4.5 | whole design against a ngspice `.op` of the design's transistor netlist: not built |
+| S4.9 | explain's split by mechanism against direct runs with card copies (gate tunnelling, junction/GIDL flags off), within max(10%, 1 pW) a state, and the tables' subthreshold slope against a gate-voltage sweep within 2 mV/decade: not built (explain is not built) |
 | S4.7 | subthreshold slope from the sweeps beside "Leakage Current in Deep-Submicron CMOS Circuits", §2.2: not built |
-| S4 values list, SDC | SPEC gives no numbers for the small design's SDC (clock name, period, input and output delays), so `tests/spec.test` case spec-sdc-3 cannot compare them with SPEC. It is kept under the constraint knownMiss. The SDC is compared with the values recorded when it was first built (clk, 500 ps, 50 ps in, 50 ps out). |
+| S4.3 with Debian's OpenSTA | Where `sta` is missing, `.ci/run` installs Debian 13's opensta 0~20191111gitc018cb2 (`sta -version` 2.0.17). It stops on the Liberty OTIS writes ("Library otis_tt is missing one or more thresholds": OTIS writes no input/output threshold attributes), and 8 of 17 cases of `tests/s43.test` fail with it (run with the Debian tools unpacked first on PATH, 2026-12-17). With `sta` 3.1.0 of this machine they pass. |
+| `.ci/run` tool checks | A version command that hangs is cut off by `timeout 60`, but no test plants one (it would add 60 s or more to the suite). With Debian's ngspice 44.2 only the OSDI load was checked; the suite was not run with it. |
 
 ## Releases (S5)
 
