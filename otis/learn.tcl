@@ -364,14 +364,14 @@ proc ::otis::learn::stack_verdict {checks {bound ""}} {
     variable stack_bound
     if {$bound eq ""} {set bound $stack_bound}
     if {[dict size $checks] == 0} {
-        ::otis::Error GATE 117 "stack gate: no stack to judge"
+        ::otis::Error GATE 107 "stack gate: no stack to judge"
     }
     set misses {}
     set worst [list "" 0.0]
     dict for {k r} $checks {
         set e [dict get $r err]
         if {![::otis::kit::finite $e]} {
-            ::otis::Error GATE 117 "stack gate: error '$e' of $k is not a number"
+            ::otis::Error GATE 107 "stack gate: error '$e' of $k is not a number"
         }
         if {abs($e) > $bound} {lappend misses $k}
         if {[lindex $worst 0] eq "" || abs($e) > abs([lindex $worst 1])} {

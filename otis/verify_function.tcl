@@ -187,12 +187,12 @@ proc ::otis::verify::fn::Unary {} {
 # inputs {..} output PIN function TEXT}.
 proc ::otis::verify::fn::lib_view {lib cell path} {
     if {![dict exists $lib cells $cell]} {
-        ::otis::Error LIBERTY 71 "$path has no cell $cell (it has: [join [dict keys [dict get $lib cells]] {, }])"
+        ::otis::Error LIBERTY 78 "$path has no cell $cell (it has: [join [dict keys [dict get $lib cells]] {, }])"
     }
     set rec [dict get $lib cells $cell]
     set seq [expr {[dict exists $rec seq] ? [dict get $rec seq] : ""}]
     if {$seq eq "" || ![dict exists $seq kind]} {
-        ::otis::Error LIBERTY 71 "$path: cell $cell has no ff or latch group"
+        ::otis::Error LIBERTY 78 "$path: cell $cell has no ff or latch group"
     }
     set kind [dict get $seq kind]
     if {$kind ne "ff"} {
@@ -205,12 +205,12 @@ proc ::otis::verify::fn::lib_view {lib cell path} {
     }
     foreach k {clocked_on next_state} {
         if {![dict exists $seq $k] || [string trim [dict get $seq $k]] eq ""} {
-            ::otis::Error LIBERTY 71 "$path: cell $cell: ff group has no $k"
+            ::otis::Error LIBERTY 78 "$path: cell $cell: ff group has no $k"
         }
     }
     set vars [dict get $seq vars]
     if {[llength $vars] != 2} {
-        ::otis::Error LIBERTY 71 "$path: cell $cell: ff group names '$vars', not two variables"
+        ::otis::Error LIBERTY 78 "$path: cell $cell: ff group names '$vars', not two variables"
     }
     set inputs {}
     set outputs {}
@@ -220,7 +220,7 @@ proc ::otis::verify::fn::lib_view {lib cell path} {
             input {lappend inputs $pin}
             output {
                 if {![dict exists $attrs function] || [string trim [dict get $attrs function]] eq ""} {
-                    ::otis::Error LIBERTY 71 "$path: cell $cell: output pin $pin has no function"
+                    ::otis::Error LIBERTY 78 "$path: cell $cell: output pin $pin has no function"
                 }
                 lappend outputs $pin [dict get $attrs function]
             }
@@ -469,7 +469,7 @@ proc ::otis::verify::fn::judge {view clk data wave vdd} {
 proc ::otis::verify::function {cell libfile} {
     set corner [::otis::kit::corner]
     if {![dict exists $::otis::cells $cell]} {
-        ::otis::Error ORDER 70 "cell $cell is not among the confirmed cells: call otis::cells first"
+        ::otis::Error ORDER 77 "cell $cell is not among the confirmed cells: call otis::cells first"
     }
     set rec [dict get $::otis::cells $cell]
     set fn [dict get $rec function]
@@ -487,7 +487,7 @@ proc ::otis::verify::function {cell libfile} {
         if {$dir eq "input"} {lappend want_in $pin} else {lappend want_out $pin}
     }
     if {[lsort [dict get $view inputs]] ne [lsort $want_in] || [list [dict get $view output]] ne $want_out} {
-        ::otis::Error LIBERTY 71 "$libfile: cell $cell has inputs '[dict get $view inputs]' and output '[dict get $view output]'; the kit cell has inputs '$want_in' and outputs '$want_out'"
+        ::otis::Error LIBERTY 78 "$libfile: cell $cell has inputs '[dict get $view inputs]' and output '[dict get $view output]'; the kit cell has inputs '$want_in' and outputs '$want_out'"
     }
     set data [lsearch -all -inline -not -exact $want_in $clk]
     if {[llength $data] != 1} {

@@ -359,7 +359,7 @@ test function-3.1 {a Liberty without the cell is an OTIS error} -body {
     set lib [::otis_test::fn::liberty other CLK D IQN DFFHQNx2_ASAP7_75t_R]
     catch {::otis::verify::function $::otis_test::fn::cell $lib} msg opts
     list [dict get $opts -errorcode] [string match *DFFHQNx2* $msg]
-} -result {{OTIS LIBERTY 71} 1}
+} -result {{OTIS LIBERTY 78} 1}
 
 test function-3.2 {a missing Liberty is an OTIS error} -body {
     catch {::otis::verify::function $::otis_test::fn::cell \
@@ -371,7 +371,7 @@ test function-3.3 {a cell that otis::cells did not confirm is an OTIS error} -bo
     catch {::otis::verify::function DFFHQNx3_ASAP7_75t_R \
         [::otis_test::fn::liberty good CLK D IQN]} msg opts
     dict get $opts -errorcode
-} -result {OTIS ORDER 70}
+} -result {OTIS ORDER 77}
 
 test function-3.4 {a missing kit netlist is an OTIS error} -body {
     set root [::otis_test::fn::fake_kit nonetlist {}]

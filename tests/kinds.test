@@ -263,11 +263,11 @@ test kinds-stack-4 {stack gate: the worst is the greatest magnitude, either orde
     set out
 } -result {-0.02 -0.02 0.02 0.02}
 
-test kinds-stack-5 {stack gate on no stacks, or on an error that is not a number: OTIS GATE 117} -body {
+test kinds-stack-5 {stack gate on no stacks, or on an error that is not a number: OTIS GATE 107} -body {
     list [kinds_test::code {otis::learn::stack_verdict {}}] \
         [kinds_test::code {otis::learn::stack_verdict [dict create a [dict create err NaN]]}] \
         [kinds_test::code {otis::learn::stack_verdict [dict create a [dict create err -Inf]]}]
-} -result {{OTIS GATE 117} {OTIS GATE 117} {OTIS GATE 117}}
+} -result {{OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107}}
 
 test kinds-stack-6 {a stack sweep that settled off the rails (a node at -1.7e20 V) is a failed run: OTIS RUN 112} -body {
     # A made-up out.txt of a 2-stack of nmos_rvt, 1 fin, written here: its

@@ -761,4 +761,24 @@ test kit-ci-11 {.ci/run with an unknown argument fails} -body {
     list $status [catch {exec {*}$cmd 2>@1} msg] [string match "*unknown argument '--nosuch'*" $msg]
 } -result {0 1 1}
 
+test kit-numbers-1 {each message number belongs to one kind of error (or to one informational message)} -body {
+    set kinds [dict create]
+    foreach file [glob -directory [file join $::otis_test::repo otis] *.tcl] {
+        set f [open $file]
+        set text [read $f]
+        close $f
+        foreach {all kind n} [regexp -all -inline {::otis::Error ([A-Z]+) ([0-9]+) } $text] {
+            dict lappend kinds $n $kind
+        }
+        foreach {all n} [regexp -all -inline {::otis::Msg ([0-9]+) } $text] {
+            dict lappend kinds $n MSG
+        }
+    }
+    set bad {}
+    dict for {n ks} $kinds {
+        if {[llength [lsort -unique $ks]] > 1} {lappend bad $n [lsort -unique $ks]}
+    }
+    list [expr {[dict size $kinds] > 50}] $bad
+} -result {1 {}}
+
 cleanupTests
