@@ -1,8 +1,8 @@
 # UNMET
 
 The one list of unmet figures and of items of the specification that are
-not built yet. Each row cites the SPEC item. No release is cut while this
-list holds a row.
+not built yet. Each row cites the item of the specification. No release
+is cut while this list holds a row.
 
 ## Cells (S1, S3)
 
