@@ -41,6 +41,36 @@ proc ::otis_test::tolMatch {expected actual} {
 }
 customMatch tol ::otis_test::tolMatch
 
+# The errorcode of SCRIPT run in the caller, or "no error: RESULT".
+proc ::otis_test::code {script} {
+    if {[catch {uplevel 1 $script} msg opts]} {
+        return [dict get $opts -errorcode]
+    }
+    return "no error: $msg"
+}
+
+# Run SCRIPT in the caller with stdout captured: returns {result output}.
+# An error of SCRIPT is raised again after stdout is restored.
+namespace eval ::otis_test {variable captured ""}
+proc ::otis_test::sink {cmd handle args} {
+    variable captured
+    switch -- $cmd {
+        initialize {return {initialize finalize write}}
+        finalize {return}
+        write {append captured [lindex $args 0]; return ""}
+    }
+}
+proc ::otis_test::capture {script} {
+    variable captured ""
+    flush stdout
+    chan push stdout ::otis_test::sink
+    set code [catch {uplevel 1 $script} res opts]
+    flush stdout
+    chan pop stdout
+    if {$code == 1} {return -options $opts $res}
+    return [list $res $captured]
+}
+
 # Copy the project (without .git and run folders) to a new folder under
 # DIR and apply PATCH (a path) there with patch -p1.  Returns the copy's
 # root.  A patch that does not apply is an error.

@@ -11,24 +11,6 @@ source [file join [file dirname [info script]] common.tcl]
 set ::C DFFHQNx1_ASAP7_75t_R
 set ::L $::otis::verify::limits
 
-# Capture what SCRIPT prints on stdout: returns {result printed}.
-proc ::sink {cmd handle args} {
-    switch -- $cmd {
-        initialize {return {initialize finalize write}}
-        finalize {return}
-        write {append ::captured [lindex $args 0]; return ""}
-    }
-}
-proc ::capture {script} {
-    set ::captured ""
-    flush stdout
-    chan push stdout ::sink
-    set code [catch {uplevel 1 $script} res opts]
-    flush stdout
-    chan pop stdout
-    if {$code == 1} {return -options $opts $res}
-    return [list $res $::captured]
-}
 
 # --- the real verdicts -------------------------------------------------
 
@@ -79,7 +61,7 @@ test gates-28.zero {S2.8: the inputs part is 0 where no input is high and positi
 test gates-28.print {verify prints, for each state, the surrogate's total and parts beside the direct run's, the error and both verdicts} -setup {
     ::otis_test::pipeline
 } -body {
-    set out [lindex [capture {otis::verify -lib [::otis_test::lib]}] 1]
+    set out [lindex [::otis_test::capture {otis::verify -lib [::otis_test::lib]}] 1]
     set v [dict get [::otis_test::pipeline] verify]
     set bad {}
     set n 0

@@ -10,40 +10,12 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-namespace eval ::kinds_test {
-    variable captured ""
-    proc code {script} {
-        if {[catch {uplevel 1 $script} msg opts]} {
-            return [dict get $opts -errorcode]
-        }
-        return "no error: $msg"
-    }
-    proc sink {cmd handle args} {
-        variable captured
-        switch -- $cmd {
-            initialize {return {initialize finalize write}}
-            finalize {return}
-            write {append captured [lindex $args 0]; return ""}
-        }
-    }
-    proc capture {script} {
-        variable captured ""
-        flush stdout
-        chan push stdout ::kinds_test::sink
-        set code [catch {uplevel 1 $script} res opts]
-        flush stdout
-        chan pop stdout
-        if {$code == 1} {return -options $opts $res}
-        return [list $res $captured]
-    }
-}
-
 # The all-kinds learn runs once, before the tests; each test that needs it
 # fails (never skips) when it did not run.
-set ::kinds_test::error ""
+namespace eval ::kinds_test {variable error ""}
 if {[catch {
     otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
-    lassign [kinds_test::capture {otis::learn -stacks {1 2 3} -kinds kit}] ::kinds_test::stats ::kinds_test::out
+    lassign [::otis_test::capture {otis::learn -stacks {1 2 3} -kinds kit}] ::kinds_test::stats ::kinds_test::out
     puts $::kinds_test::out
 } msg]} {
     set ::kinds_test::error $msg
@@ -85,12 +57,12 @@ test kinds-3 {learn prints the kinds, decks, runs and wall time} -body {
 
 test kinds-4 {a second learn -kinds kit makes no ngspice run} -body {
     set r0 $::otis::decks::runs
-    lassign [kinds_test::capture {otis::learn -stacks {1 2 3} -kinds kit}] s out
+    lassign [::otis_test::capture {otis::learn -stacks {1 2 3} -kinds kit}] s out
     list [dict get $s runs] [expr {$::otis::decks::runs - $r0}] [dict get $s cached]
 } -result {0 0 36}
 
 test kinds-5 {-kinds other than cells or kit: OTIS VALUE 114} -body {
-    kinds_test::code {otis::learn -kinds nokit}
+    ::otis_test::code {otis::learn -kinds nokit}
 } -result {OTIS VALUE 114}
 
 # ---- the fin check -------------------------------------------------------------
@@ -264,9 +236,9 @@ test kinds-stack-4 {stack gate: the worst is the greatest magnitude, either orde
 } -result {-0.02 -0.02 0.02 0.02}
 
 test kinds-stack-5 {stack gate on no stacks, or on an error that is not a number: OTIS GATE 107} -body {
-    list [kinds_test::code {otis::learn::stack_verdict {}}] \
-        [kinds_test::code {otis::learn::stack_verdict [dict create a [dict create err NaN]]}] \
-        [kinds_test::code {otis::learn::stack_verdict [dict create a [dict create err -Inf]]}]
+    list [::otis_test::code {otis::learn::stack_verdict {}}] \
+        [::otis_test::code {otis::learn::stack_verdict [dict create a [dict create err NaN]]}] \
+        [::otis_test::code {otis::learn::stack_verdict [dict create a [dict create err -Inf]]}]
 } -result {{OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107}}
 
 test kinds-stack-6 {a stack sweep that settled off the rails (a node at -1.7e20 V) is a failed run: OTIS RUN 112} -body {
@@ -282,7 +254,7 @@ test kinds-stack-6 {a stack sweep that settled off the rails (a node at -1.7e20 
         puts $f "$v $v 0.0 $v -1.707e+20"
     }
     close $f
-    kinds_test::code {otis::learn::stack_tables nmos_rvt 2e-08 1 2 $dir}
+    ::otis_test::code {otis::learn::stack_tables nmos_rvt 2e-08 1 2 $dir}
 } -result {OTIS RUN 112}
 
 cleanupTests

@@ -17,7 +17,6 @@ namespace eval ::kit_test {
     variable s1 {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R DFFLQNx1_ASAP7_75t_L
         DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_SL ICGx1_ASAP7_75t_R
         SDFHx1_ASAP7_75t_R ASYNC_DFFHx1_ASAP7_75t_R}
-    variable captured ""
 
     # "errorcode | message" of SCRIPT run in the caller, or "no error: ..."
     proc err {script} {
@@ -25,30 +24,6 @@ namespace eval ::kit_test {
             return "[dict get $opts -errorcode] | $msg"
         }
         return "no error: $msg"
-    }
-
-    # Channel transform that swallows what is written to stdout and keeps it.
-    proc sink {cmd handle args} {
-        variable captured
-        switch -- $cmd {
-            initialize {return {initialize finalize write}}
-            finalize {return}
-            write {append captured [lindex $args 0]; return ""}
-        }
-    }
-    # Run SCRIPT in the caller with stdout captured: returns {result output}.
-    # An error of SCRIPT is raised again after stdout is restored.
-    proc capture {script} {
-        variable captured ""
-        flush stdout
-        chan push stdout ::kit_test::sink
-        set code [catch {uplevel 1 $script} res opts]
-        flush stdout
-        chan pop stdout
-        if {$code == 1} {
-            return -options $opts $res
-        }
-        return [list $res $captured]
     }
 
     # Run SCRIPT in the caller with PDK_ROOT set to ROOT; PDK_ROOT is
@@ -214,14 +189,14 @@ test kit-corner-23 {a failed corner call leaves the corner set before unchanged}
 test kit-cells-1 {the S1 list: the built cell is confirmed, the others left out} -setup {
     kit_test::tt
 } -body {
-    lassign [kit_test::capture {otis::cells $kit_test::s1}] confirmed out
+    lassign [::otis_test::capture {otis::cells $kit_test::s1}] confirmed out
     list $confirmed [dict keys $::otis::cells]
 } -result {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R}
 
 test kit-cells-2 {the S1 list: exactly one report line for each of the other seven} -setup {
     kit_test::tt
 } -body {
-    lassign [kit_test::capture {otis::cells $kit_test::s1}] confirmed out
+    lassign [::otis_test::capture {otis::cells $kit_test::s1}] confirmed out
     set lines [split [string trim $out \n] \n]
     set counts {}
     foreach name [lrange $kit_test::s1 1 end] {
@@ -233,7 +208,7 @@ test kit-cells-2 {the S1 list: exactly one report line for each of the other sev
 test kit-cells-3 {each report line says the cell is left out} -setup {
     kit_test::tt
 } -body {
-    lassign [kit_test::capture {otis::cells $kit_test::s1}] confirmed out
+    lassign [::otis_test::capture {otis::cells $kit_test::s1}] confirmed out
     set bad {}
     foreach line [split [string trim $out \n] \n] {
         if {![string match OTIS-* $line] || ![string match "*left out*" $line]} {
@@ -246,7 +221,7 @@ test kit-cells-3 {each report line says the cell is left out} -setup {
 test kit-cells-4 {ASYNC_DFFHx1: not in the kit; the line names DFFASRHQNx1_ASAP7_75t_R} -setup {
     kit_test::tt
 } -body {
-    lassign [kit_test::capture {otis::cells $kit_test::s1}] confirmed out
+    lassign [::otis_test::capture {otis::cells $kit_test::s1}] confirmed out
     set line [lsearch -inline [split $out \n] *ASYNC_DFFHx1_ASAP7_75t_R*]
     list [string match "*not in the kit*" $line] \
         [string match *DFFASRHQNx1_ASAP7_75t_R* $line] \
@@ -272,13 +247,13 @@ test kit-cells-6 {an empty list errors} -setup {
 test kit-cells-7 {a name without a flavour suffix is reported and left out} -setup {
     kit_test::tt
 } -body {
-    lassign [kit_test::capture {otis::cells {DFFHQNx1_ASAP7_75t_R DFFHQNx1}}] confirmed out
+    lassign [::otis_test::capture {otis::cells {DFFHQNx1_ASAP7_75t_R DFFHQNx1}}] confirmed out
     list $confirmed [llength [split [string trim $out \n] \n]] [string match *DFFHQNx1* $out]
 } -result {DFFHQNx1_ASAP7_75t_R 1 1}
 
 test kit-cells-8 {the confirmed cell's record: pins, 24 devices, flavour R} -setup {
     kit_test::tt
-    kit_test::capture {otis::cells {DFFHQNx1_ASAP7_75t_R}}
+    ::otis_test::capture {otis::cells {DFFHQNx1_ASAP7_75t_R}}
 } -body {
     set rec [dict get $::otis::cells DFFHQNx1_ASAP7_75t_R]
     list [dict get $rec pins] [llength [dict get $rec devices]] [dict get $rec flavour]
@@ -359,7 +334,7 @@ test kit-docs-2 {every declared command's synopsis is in the README verbatim} -b
 } -result {}
 
 test kit-docs-3 {otis::help prints each declared synopsis} -body {
-    lassign [kit_test::capture {otis::help}] res out
+    lassign [::otis_test::capture {otis::help}] res out
     set missing {}
     dict for {name spec} $::otis::declared {
         if {[string first [dict get $spec synopsis] $out] < 0} {
@@ -382,7 +357,7 @@ test kit-docs-5 {every command the specification's S1 session types is declared 
 } -result {}
 
 test kit-docs-6 {otis::help of one command prints only its synopsis first} -body {
-    lassign [kit_test::capture {otis::help corner}] res out
+    lassign [::otis_test::capture {otis::help corner}] res out
     lindex [split $out \n] 0
 } -result {otis::corner NAME -models CARD -vdd V -temp T}
 
@@ -457,7 +432,7 @@ test kit-fixture-2 {PDK_ROOT at the fixture kit: 7nm_TT.pm is unknown, the fixtu
 
 test kit-fixture-3 {PDK_ROOT at the fixture kit: cells are looked up in its one-cell netlist} -body {
     kit_test::with_pdk_root $kit_test::fixture {
-        lassign [kit_test::capture {otis::cells {OTISFIX_INVx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R}}] confirmed out
+        lassign [::otis_test::capture {otis::cells {OTISFIX_INVx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R}}] confirmed out
     }
     set lines [split [string trim $out \n] \n]
     list $confirmed [llength $lines] \
@@ -465,7 +440,7 @@ test kit-fixture-3 {PDK_ROOT at the fixture kit: cells are looked up in its one-
         [string match "*DFFHQNx1_ASAP7_75t_R: not in the kit (asap7sc7p5t_28_R.cdl)*" [lindex $lines 1]]
 } -cleanup {
     kit_test::tt
-    kit_test::capture {otis::cells {DFFHQNx1_ASAP7_75t_R}}
+    ::otis_test::capture {otis::cells {DFFHQNx1_ASAP7_75t_R}}
 } -result {{} 2 1 1}
 
 test kit-fixture-4 {PDK_ROOT at the fixture kit: the card flags come from its made-up card} -body {

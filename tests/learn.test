@@ -14,34 +14,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval ::learn_test {
-    variable captured ""
     variable dir [file join $::env(OTIS_RUN_DIR) learn_test]
 
-    proc code {script} {
-        if {[catch {uplevel 1 $script} msg opts]} {
-            return [dict get $opts -errorcode]
-        }
-        return "no error: $msg"
-    }
-    proc sink {cmd handle args} {
-        variable captured
-        switch -- $cmd {
-            initialize {return {initialize finalize write}}
-            finalize {return}
-            write {append captured [lindex $args 0]; return ""}
-        }
-    }
-    # Run SCRIPT with stdout captured: returns {result output}.
-    proc capture {script} {
-        variable captured ""
-        flush stdout
-        chan push stdout ::learn_test::sink
-        set code [catch {uplevel 1 $script} res opts]
-        flush stdout
-        chan pop stdout
-        if {$code == 1} {return -options $opts $res}
-        return [list $res $captured]
-    }
     # Write TEXT to a file NAME in the test folder; returns its path.
     proc write {name text} {
         variable dir
@@ -70,7 +44,7 @@ namespace eval ::learn_test {
 # The pipeline runs before any test: every test below that needs it fails
 # (never skips) if it did not run.
 set ::learn_test::pipeline_error ""
-if {[catch {learn_test::capture {::otis_test::pipeline}} msg]} {
+if {[catch {::otis_test::capture {::otis_test::pipeline}} msg]} {
     set ::learn_test::pipeline_error $msg
 }
 
@@ -88,7 +62,7 @@ test learn-cache-1 {the pipeline's learn: 12 decks for the one cell, runs + cach
 test learn-cache-2 {a second learn -stacks {1 2 3} makes 0 ngspice runs} -body {
     ::otis_test::pipeline
     set before $::otis::decks::runs
-    lassign [learn_test::capture {otis::learn -stacks {1 2 3}}] s out
+    lassign [::otis_test::capture {otis::learn -stacks {1 2 3}}] s out
     list [dict get $s runs] [expr {$::otis::decks::runs - $before}] \
         [dict get $s decks] [dict get $s cached] \
         [regexp {6 device kind\(s\) of 2 model\(s\), 12 decks, 0 ngspice run\(s\) made, 12 from the cache, [0-9.]+ s} $out]
@@ -96,7 +70,7 @@ test learn-cache-2 {a second learn -stacks {1 2 3} makes 0 ngspice runs} -body {
 
 test learn-cache-3 {learn_stats holds what learn returned} -body {
     ::otis_test::pipeline
-    lassign [learn_test::capture {otis::learn -stacks {1 2 3}}] s out
+    lassign [::otis_test::capture {otis::learn -stacks {1 2 3}}] s out
     expr {$s eq $::otis::learn_stats}
 } -result 1
 
@@ -174,7 +148,7 @@ test learn-hash-3 {one character more in a deck changes its hash} -body {
 } -result {1 1}
 
 test learn-render-1 {a field left unfilled is an error} -body {
-    learn_test::code {otis::decks::render device.sp {MODEL nmos_rvt}}
+    ::otis_test::code {otis::decks::render device.sp {MODEL nmos_rvt}}
 } -result {OTIS DECK 101}
 
 # ---- a failing ngspice run -------------------------------------------------------
@@ -184,8 +158,8 @@ test learn-run-1 {a deck that .includes a missing card: OTIS RUN 103, nothing ca
     set deck "* OTIS learn.test: include of a missing card, run twice\n.include \"[file join $learn_test::dir no such folder 7nm_TT.pm]\"\nv1 a 0 1\nr1 a 0 1k\n.control\npre_set num_threads=1\noptran 1 1 1 0 1n 0\ndc v1 0 1 0.5\nwrdata out.txt v(a)\nquit\n.endc\n.end\n"
     set h [otis::decks::hash $deck]
     set r0 $::otis::decks::runs
-    set first [learn_test::code {otis::decks::run [list $deck]}]
-    set second [learn_test::code {otis::decks::run [list $deck]}]
+    set first [::otis_test::code {otis::decks::run [list $deck]}]
+    set second [::otis_test::code {otis::decks::run [list $deck]}]
     list $first $second [expr {$::otis::decks::runs - $r0}] \
         [file exists [file join [otis::decks::cache_dir] $h]]
 } -result {{OTIS RUN 103} {OTIS RUN 103} 2 0}
@@ -207,31 +181,31 @@ test learn-wrdata-1 {control: a well-formed file is read} -body {
 
 test learn-wrdata-2 {a value that is not a number} -body {
     set p [learn_test::write word.txt " v-sweep v(a) i(v1)\n 0.0 0.0 0.0\n 5.0e-01 abc -5.0e-04\n"]
-    learn_test::code {otis::decks::read_wrdata $p 3}
+    ::otis_test::code {otis::decks::read_wrdata $p 3}
 } -result {OTIS RUN 105}
 
 test learn-wrdata-3 {a nan value} -body {
     set p [learn_test::write nan.txt " v-sweep v(a) i(v1)\n 0.0 nan 0.0\n"]
-    learn_test::code {otis::decks::read_wrdata $p 3}
+    ::otis_test::code {otis::decks::read_wrdata $p 3}
 } -result {OTIS RUN 105}
 
 test learn-wrdata-4 {a row shorter than the names} -body {
     set p [learn_test::write short.txt " v-sweep v(a) i(v1)\n 0.0 0.0 0.0\n 5.0e-01 5.0e-01\n"]
-    learn_test::code {otis::decks::read_wrdata $p 3}
+    ::otis_test::code {otis::decks::read_wrdata $p 3}
 } -result {OTIS RUN 105}
 
 test learn-wrdata-5 {a row cut in the middle of a number} -body {
     set p [learn_test::write cut.txt " v-sweep v(a) i(v1)\n 0.0 0.0 0.0\n 5.0e-01 5.0e-01 -5.0e-\n"]
-    learn_test::code {otis::decks::read_wrdata $p 3}
+    ::otis_test::code {otis::decks::read_wrdata $p 3}
 } -result {OTIS RUN 105}
 
 test learn-wrdata-6 {columns other than expected} -body {
     set p [learn_test::write cols.txt " v-sweep v(a)\n 0.0 0.0\n"]
-    learn_test::code {otis::decks::read_wrdata $p 5}
+    ::otis_test::code {otis::decks::read_wrdata $p 5}
 } -result {OTIS RUN 105}
 
 test learn-wrdata-7 {a missing file} -body {
-    learn_test::code {otis::decks::read_wrdata [file join $learn_test::dir nosuch.txt] 3}
+    ::otis_test::code {otis::decks::read_wrdata [file join $learn_test::dir nosuch.txt] 3}
 } -result {OTIS RUN 104}
 
 # ---- the learned device tables -------------------------------------------------
@@ -327,7 +301,7 @@ test learn-fin-2 {a scaled table is nfin x the 1-fin table, term by term (a fact
 
 test learn-fin-3 {scale takes only a 1-fin table} -body {
     ::otis_test::pipeline
-    learn_test::code {otis::learn::scale [dict get $::otis::tables [otis::learn::key nmos_rvt 3 2e-08 0]] 2}
+    ::otis_test::code {otis::learn::scale [dict get $::otis::tables [otis::learn::key nmos_rvt 3 2e-08 0]] 2}
 } -result {OTIS TABLE 119}
 
 # fin_departure on made-up tables: 1-fin currents all 1e-12 A, and the
@@ -380,7 +354,7 @@ test learn-fin-7 {fin_departure: a current below the floor is judged against nfi
 } -result 0.0005
 
 test learn-fin-8 {fin_departure with no fin count but 1 to compare: OTIS TABLE 119} -body {
-    learn_test::code {otis::learn::fin_departure [learn_test::fin_tables {}]}
+    ::otis_test::code {otis::learn::fin_departure [learn_test::fin_tables {}]}
 } -result {OTIS TABLE 119}
 
 test learn-fin-9 {a fin check past its bound: learn sweeps each fin count, and the swept tables agree with the scaled ones within the measured departure} -setup {
@@ -389,7 +363,7 @@ test learn-fin-9 {a fin check past its bound: learn sweeps each fin count, and t
     set saved $otis::learn::fin_bound
     set otis::learn::fin_bound 1e-12
 } -body {
-    lassign [learn_test::capture {otis::learn -stacks {1 2 3}}] s out
+    lassign [::otis_test::capture {otis::learn -stacks {1 2 3}}] s out
     set swept [dict get $::otis::tables [otis::learn::key nmos_rvt 3 2e-08 0]]
     set worst 0.0
     foreach rs [dict get $scaled Id] rw [dict get $swept Id] {
@@ -401,7 +375,7 @@ test learn-fin-9 {a fin check past its bound: learn sweeps each fin count, and t
         [regexp {each fin count swept} $out] [expr {$worst < 1e-4}] [expr {$worst > 0}]
 } -cleanup {
     set otis::learn::fin_bound $saved
-    learn_test::capture {otis::learn -stacks {1 2 3}}
+    ::otis_test::capture {otis::learn -stacks {1 2 3}}
 } -result {18 swept 1 1 1}
 
 test learn-table-6 {pmos, gate at VDD, Vs = VDD, Vd = 0: current into the source is positive, out of the drain} -body {
@@ -462,7 +436,7 @@ test learn-table-9 {the table files are saved beside the run} -body {
 
 test learn-args-1 {learn -stacks {1 4} errors, naming the depth} -body {
     ::otis_test::pipeline
-    list [learn_test::code {otis::learn -stacks {1 4}}] \
+    list [::otis_test::code {otis::learn -stacks {1 4}}] \
         [catch {otis::learn -stacks {1 4}} msg] [string match *'4'* $msg]
 } -result {{OTIS VALUE 114} 1 1}
 
@@ -624,7 +598,7 @@ test learn-tool-1 {no ngspice on PATH and a deck not in the cache: OTIS TOOL 102
 } -body {
     incr learn_test::serial
     set deck "* OTIS test deck that is never run, number $learn_test::serial\n.end\n"
-    learn_test::code {otis::decks::run [list $deck]}
+    ::otis_test::code {otis::decks::run [list $deck]}
 } -cleanup {
     set ::env(PATH) $save
 } -result {OTIS TOOL 102}

@@ -44,32 +44,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 namespace eval ::predict_test {
     variable cell DFFHQNx1_ASAP7_75t_R
     variable cases [file join $::otis_test::tests cases netlists]
-    variable captured ""
 
-    proc code {script} {
-        if {[catch {uplevel 1 $script} msg opts]} {
-            return [dict get $opts -errorcode]
-        }
-        return "no error: $msg"
-    }
-    proc sink {cmd handle args} {
-        variable captured
-        switch -- $cmd {
-            initialize {return {initialize finalize write}}
-            finalize {return}
-            write {append captured [lindex $args 0]; return ""}
-        }
-    }
-    proc capture {script} {
-        variable captured ""
-        flush stdout
-        chan push stdout ::predict_test::sink
-        set code [catch {uplevel 1 $script} res opts]
-        flush stdout
-        chan pop stdout
-        if {$code == 1} {return -options $opts $res}
-        return [list $res $captured]
-    }
     # The DFF's record read straight from the kit's plain netlist, with
     # its function (no corner, no ngspice).
     proc dff {} {
@@ -175,7 +150,7 @@ test predict-logic-3 {the floating stack nodes in each state are those the struc
 } -result {}
 
 test predict-logic-4 {a state without a value for an input errors} -body {
-    predict_test::code {otis::predict::solve_logic [predict_test::dff] {CLK 1 QN 0}}
+    ::otis_test::code {otis::predict::solve_logic [predict_test::dff] {CLK 1 QN 0}}
 } -result {OTIS STATE 120}
 
 # ---- channel-connected groups ---------------------------------------------
@@ -216,21 +191,21 @@ test predict-groups-4 {every device is in exactly one group} -body {
 
 test predict-madeup-1 {a bare cross-coupled pair no input reaches: OTIS STATE error} -body {
     set rec [predict_test::made_up OTIS_TEST_PAIR {pins {A input Z output} states {A Z}}]
-    list [predict_test::code {otis::predict::solve_logic $rec {A 0 Z 1}}] \
-        [predict_test::code {otis::predict::solve_logic $rec {A 1 Z 0}}] \
-        [predict_test::code {otis::predict::solve_logic $rec {A 0}}]
+    list [::otis_test::code {otis::predict::solve_logic $rec {A 0 Z 1}}] \
+        [::otis_test::code {otis::predict::solve_logic $rec {A 1 Z 0}}] \
+        [::otis_test::code {otis::predict::solve_logic $rec {A 0}}]
 } -result {{OTIS STATE 123} {OTIS STATE 123} {OTIS STATE 123}}
 
 test predict-madeup-2 {an odd ring of inverters has no consistent values: OTIS STATE error} -body {
     set rec [predict_test::made_up OTIS_TEST_RING {pins {A input Z output} states {A Z}}]
-    predict_test::code {otis::predict::solve_logic $rec {A 0 Z 1}}
+    ::otis_test::code {otis::predict::solve_logic $rec {A 0 Z 1}}
 } -result {OTIS STATE 122}
 
 test predict-madeup-3 {a state whose output contradicts the logic: OTIS STATE error} -body {
     # Y = !A in the inverter, so A = 0 with Y = 0 is no state of the cell.
     set inv [otis::netlist::parse [file join $predict_test::cases inverter.cdl] OTIS_TEST_INV]
     dict set inv function {pins {A input Y output} states {A Y}}
-    predict_test::code {otis::predict::solve_logic $inv {A 0 Y 0}}
+    ::otis_test::code {otis::predict::solve_logic $inv {A 0 Y 0}}
 } -result {OTIS STATE 122}
 
 test predict-madeup-4 {control: the same pair written through a pass device is fixed when G = 1} -body {
@@ -240,7 +215,7 @@ test predict-madeup-4 {control: the same pair written through a pass device is f
         set v [otis::predict::solve_logic $rec [list D $d G 1]]
         lappend out [dict get $v X] [dict get $v Y]
     }
-    lappend out [predict_test::code {otis::predict::solve_logic $rec {D 1 G 0}}]
+    lappend out [::otis_test::code {otis::predict::solve_logic $rec {D 1 G 0}}]
 } -result {0 1 1 0 {OTIS STATE 123}}
 
 test predict-madeup-5 {the error message names the cell and the state} -body {
@@ -252,7 +227,7 @@ test predict-madeup-5 {the error message names the cell and the state} -body {
 # ---- after the pipeline: powers and solved nodes ------------------------------
 
 set ::predict_test::pipeline_error ""
-if {[catch {predict_test::capture {::otis_test::pipeline}} msg]} {
+if {[catch {::otis_test::capture {::otis_test::pipeline}} msg]} {
     set ::predict_test::pipeline_error $msg
 }
 
@@ -379,7 +354,7 @@ test predict-order-1 {predict before learn errors (fresh tclsh)} -body {
 } -result {1 {OTIS ORDER 128}}
 
 test predict-args-1 {-states other than all errors, naming it} -body {
-    list [predict_test::code {otis::predict -states some}] \
+    list [::otis_test::code {otis::predict -states some}] \
         [expr {[catch {otis::predict -states some} msg] && [string match *'some'* $msg]}]
 } -result {{OTIS VALUE 127} 1}
 

@@ -7,15 +7,6 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-namespace eval ::stats_test {
-    # The errorcode of SCRIPT run in the caller, or "no error".
-    proc code {script} {
-        if {[catch {uplevel 1 $script} msg opts]} {
-            return [dict get $opts -errorcode]
-        }
-        return "no error: $msg"
-    }
-}
 
 # ---- worst ------------------------------------------------------------
 
@@ -52,13 +43,13 @@ test stats-worst-7 {one element} -body {
 } -result {value -3 index 0}
 
 test stats-worst-8 {empty list errors} -body {
-    stats_test::code {otis::stats::worst {}}
+    ::otis_test::code {otis::stats::worst {}}
 } -result {OTIS STATS 80}
 
 test stats-worst-9 {garbled element errors} -body {
-    list [stats_test::code {otis::stats::worst {0.1 abc}}] \
-        [stats_test::code {otis::stats::worst {0.1 NaN}}] \
-        [stats_test::code {otis::stats::worst "0.1 \{0.2"}]
+    list [::otis_test::code {otis::stats::worst {0.1 abc}}] \
+        [::otis_test::code {otis::stats::worst {0.1 NaN}}] \
+        [::otis_test::code {otis::stats::worst "0.1 \{0.2"}]
 } -result {{OTIS STATS 81} {OTIS STATS 81} {OTIS STATS 81}}
 
 # ---- median -----------------------------------------------------------
@@ -86,14 +77,14 @@ test stats-median-5 {one element} -body {
 } -result 0.4
 
 test stats-median-6 {empty list errors} -body {
-    stats_test::code {otis::stats::median {}}
+    ::otis_test::code {otis::stats::median {}}
 } -result {OTIS STATS 80}
 
 test stats-median-7 {garbled input errors} -body {
-    list [stats_test::code {otis::stats::median {1 x 2}}] \
-        [stats_test::code {otis::stats::median {1 Inf 2}}] \
-        [stats_test::code {otis::stats::median "1 \{2"}] \
-        [stats_test::code {otis::stats::median {1 {2 3}}}]
+    list [::otis_test::code {otis::stats::median {1 x 2}}] \
+        [::otis_test::code {otis::stats::median {1 Inf 2}}] \
+        [::otis_test::code {otis::stats::median "1 \{2"}] \
+        [::otis_test::code {otis::stats::median {1 {2 3}}}]
 } -result {{OTIS STATS 81} {OTIS STATS 81} {OTIS STATS 81} {OTIS STATS 81}}
 
 # ---- histogram --------------------------------------------------------
@@ -121,20 +112,20 @@ test stats-histogram-5 {bars scale to the width; a non-zero count keeps one #} -
 } -result {60 1}
 
 test stats-histogram-6 {edges in descending order (min and max swapped) error} -body {
-    stats_test::code {otis::stats::histogram {0.05} {0.2 0.1 0}}
+    ::otis_test::code {otis::stats::histogram {0.05} {0.2 0.1 0}}
 } -result {OTIS STATS 84}
 
 test stats-histogram-7 {empty values or too few edges error} -body {
-    list [stats_test::code {otis::stats::histogram {} {0 1}}] \
-        [stats_test::code {otis::stats::histogram {0.5} {0}}] \
-        [stats_test::code {otis::stats::histogram {0.5} {}}] \
-        [stats_test::code {otis::stats::histogram {0.5} {1 1}}]
+    list [::otis_test::code {otis::stats::histogram {} {0 1}}] \
+        [::otis_test::code {otis::stats::histogram {0.5} {0}}] \
+        [::otis_test::code {otis::stats::histogram {0.5} {}}] \
+        [::otis_test::code {otis::stats::histogram {0.5} {1 1}}]
 } -result {{OTIS STATS 80} {OTIS STATS 83} {OTIS STATS 83} {OTIS STATS 84}}
 
 test stats-histogram-8 {garbled values or edges error} -body {
-    list [stats_test::code {otis::stats::histogram {0.5 oops} {0 1}}] \
-        [stats_test::code {otis::stats::histogram {0.5} {0 one}}] \
-        [stats_test::code {otis::stats::histogram "\{0.5" {0 1}}]
+    list [::otis_test::code {otis::stats::histogram {0.5 oops} {0 1}}] \
+        [::otis_test::code {otis::stats::histogram {0.5} {0 one}}] \
+        [::otis_test::code {otis::stats::histogram "\{0.5" {0 1}}]
 } -result {{OTIS STATS 81} {OTIS STATS 81} {OTIS STATS 81}}
 
 # ---- relerr -----------------------------------------------------------
@@ -156,16 +147,16 @@ test stats-relerr-4 {integers do not divide as integers} -body {
 } -result 0.5
 
 test stats-relerr-5 {zero reference errors} -body {
-    list [stats_test::code {otis::stats::relerr 1 0}] \
-        [stats_test::code {otis::stats::relerr 1 0.0}] \
-        [stats_test::code {otis::stats::relerr 1 -0e0}]
+    list [::otis_test::code {otis::stats::relerr 1 0}] \
+        [::otis_test::code {otis::stats::relerr 1 0.0}] \
+        [::otis_test::code {otis::stats::relerr 1 -0e0}]
 } -result {{OTIS STATS 82} {OTIS STATS 82} {OTIS STATS 82}}
 
 test stats-relerr-6 {empty or garbled arguments error} -body {
-    list [stats_test::code {otis::stats::relerr {} 1}] \
-        [stats_test::code {otis::stats::relerr 1 {}}] \
-        [stats_test::code {otis::stats::relerr 1pW 1}] \
-        [stats_test::code {otis::stats::relerr 1 NaN}]
+    list [::otis_test::code {otis::stats::relerr {} 1}] \
+        [::otis_test::code {otis::stats::relerr 1 {}}] \
+        [::otis_test::code {otis::stats::relerr 1pW 1}] \
+        [::otis_test::code {otis::stats::relerr 1 NaN}]
 } -result {{OTIS STATS 81} {OTIS STATS 81} {OTIS STATS 81} {OTIS STATS 81}}
 
 cleanupTests

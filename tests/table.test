@@ -33,13 +33,6 @@ namespace eval ::table_test {
     }
     variable dir [file join $::env(OTIS_RUN_DIR) table_test]
 
-    # The errorcode of SCRIPT run in the caller, or "no error: RESULT".
-    proc code {script} {
-        if {[catch {uplevel 1 $script} msg opts]} {
-            return [dict get $opts -errorcode]
-        }
-        return "no error: $msg"
-    }
     proc at {x y} {
         variable gx
         variable gy
@@ -62,16 +55,16 @@ test table-interval-2 {exactly on each grid point: its own index, the last point
 } -result {{0 1 1} {0 1 2 2}}
 
 test table-interval-3 {outside the grid, below and above, both axes} -body {
-    list [table_test::code {otis::table::interval $table_test::gx -0.01}] \
-        [table_test::code {otis::table::interval $table_test::gx 0.61}] \
-        [table_test::code {otis::table::interval $table_test::gy -0.1}] \
-        [table_test::code {otis::table::interval $table_test::gy 0.8}]
+    list [::otis_test::code {otis::table::interval $table_test::gx -0.01}] \
+        [::otis_test::code {otis::table::interval $table_test::gx 0.61}] \
+        [::otis_test::code {otis::table::interval $table_test::gy -0.1}] \
+        [::otis_test::code {otis::table::interval $table_test::gy 0.8}]
 } -result {{OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91}}
 
 test table-interval-4 {just past the last point errors (1e-6 past, beyond the 1e-9 span tolerance)} -body {
-    list [table_test::code {otis::table::interval $table_test::gx [expr {0.6 + 1e-6}]}] \
-        [table_test::code {otis::table::interval $table_test::gy [expr {0.7 + 1e-6}]}] \
-        [table_test::code {otis::table::interval $table_test::gy -1e-6}]
+    list [::otis_test::code {otis::table::interval $table_test::gx [expr {0.6 + 1e-6}]}] \
+        [::otis_test::code {otis::table::interval $table_test::gy [expr {0.7 + 1e-6}]}] \
+        [::otis_test::code {otis::table::interval $table_test::gy -1e-6}]
 } -result {{OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91}}
 
 test table-interval-5 {a rounding step past the last point is on the last point} -body {
@@ -80,8 +73,8 @@ test table-interval-5 {a rounding step past the last point is on the last point}
 } -result {2 1}
 
 test table-interval-6 {a grid of 1 point (or none) errors} -body {
-    list [table_test::code {otis::table::interval {0.5} 0.5}] \
-        [table_test::code {otis::table::interval {} 0}]
+    list [::otis_test::code {otis::table::interval {0.5} 0.5}] \
+        [::otis_test::code {otis::table::interval {} 0}]
 } -result {{OTIS TABLE 90} {OTIS TABLE 90}}
 
 test table-interval-7 {the error message names the value and the grid} -body {
@@ -119,10 +112,10 @@ test table-interp1-6 {non-uniform grid, an inner interval and the last one} -bod
 } -match tol -result {{4e-12 16e-12} 1e-12}
 
 test table-interp1-7 {outside the grid, a 1-point grid and a length mismatch error} -body {
-    list [table_test::code {otis::table::interp1 {0 1} {1 2} 1.5}] \
-        [table_test::code {otis::table::interp1 {0 1} {1 2} -0.5}] \
-        [table_test::code {otis::table::interp1 {0.5} {1} 0.5}] \
-        [table_test::code {otis::table::interp1 {0 1 2} {1 2} 0.5}]
+    list [::otis_test::code {otis::table::interp1 {0 1} {1 2} 1.5}] \
+        [::otis_test::code {otis::table::interp1 {0 1} {1 2} -0.5}] \
+        [::otis_test::code {otis::table::interp1 {0.5} {1} 0.5}] \
+        [::otis_test::code {otis::table::interp1 {0 1 2} {1 2} 0.5}]
 } -result {{OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 90} {OTIS TABLE 92}}
 
 # ---- interp2 -------------------------------------------------------------
@@ -181,17 +174,17 @@ test table-interp2-8 {on the last y point, off in x} -body {
 } -match tol -result {16e-12 1e-9}
 
 test table-interp2-9 {outside the grid in x, in y, and just past the last point} -body {
-    list [table_test::code {table_test::at -0.01 0.2}] \
-        [table_test::code {table_test::at 0.61 0.2}] \
-        [table_test::code {table_test::at 0.1 -0.01}] \
-        [table_test::code {table_test::at 0.1 0.71}] \
-        [table_test::code {table_test::at [expr {0.6 + 1e-6}] 0.7}] \
-        [table_test::code {table_test::at 0.6 [expr {0.7 + 1e-6}]}]
+    list [::otis_test::code {table_test::at -0.01 0.2}] \
+        [::otis_test::code {table_test::at 0.61 0.2}] \
+        [::otis_test::code {table_test::at 0.1 -0.01}] \
+        [::otis_test::code {table_test::at 0.1 0.71}] \
+        [::otis_test::code {table_test::at [expr {0.6 + 1e-6}] 0.7}] \
+        [::otis_test::code {table_test::at 0.6 [expr {0.7 + 1e-6}]}]
 } -result {{OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91}}
 
 test table-interp2-10 {a grid of 1 point errors} -body {
-    list [table_test::code {otis::table::interp2 {0.5} $table_test::gy {{1 2 3 4}} 0.5 0.2}] \
-        [table_test::code {otis::table::interp2 {0 1} {0.5} {{1} {2}} 0.5 0.5}]
+    list [::otis_test::code {otis::table::interp2 {0.5} $table_test::gy {{1 2 3 4}} 0.5 0.2}] \
+        [::otis_test::code {otis::table::interp2 {0 1} {0.5} {{1} {2}} 0.5 0.5}]
 } -result {{OTIS TABLE 90} {OTIS TABLE 90}}
 
 test table-interp2-11 {wrong row length (short or long) in a row the point uses errors} -body {
@@ -199,12 +192,12 @@ test table-interp2-11 {wrong row length (short or long) in a row the point uses 
     lset short 1 {3e-12 6e-12 -2e-12}
     set long $table_test::v
     lset long 2 {9e-12 27e-12 -5e-12 4e-12 1e-12}
-    list [table_test::code {otis::table::interp2 $table_test::gx $table_test::gy $short 0.1 0.2}] \
-        [table_test::code {otis::table::interp2 $table_test::gx $table_test::gy $long 0.5 0.2}]
+    list [::otis_test::code {otis::table::interp2 $table_test::gx $table_test::gy $short 0.1 0.2}] \
+        [::otis_test::code {otis::table::interp2 $table_test::gx $table_test::gy $long 0.5 0.2}]
 } -result {{OTIS TABLE 92} {OTIS TABLE 92}}
 
 test table-interp2-12 {wrong number of rows errors} -body {
-    table_test::code {otis::table::interp2 $table_test::gx $table_test::gy [lrange $table_test::v 0 1] 0.1 0.2}
+    ::otis_test::code {otis::table::interp2 $table_test::gx $table_test::gy [lrange $table_test::v 0 1] 0.1 0.2}
 } -result {OTIS TABLE 92}
 
 test table-interp2-13 {a short row away from the point asked errors too} -body {
@@ -213,7 +206,7 @@ test table-interp2-13 {a short row away from the point asked errors too} -body {
     # short.
     set short $table_test::v
     lset short 2 {9e-12 27e-12}
-    table_test::code {otis::table::interp2 $table_test::gx $table_test::gy $short 0.1 0.2}
+    ::otis_test::code {otis::table::interp2 $table_test::gx $table_test::gy $short 0.1 0.2}
 } -result {OTIS TABLE 92}
 
 test table-interp2-14 {off the grid in both axes, first interval of each, different fractions} -body {
@@ -304,13 +297,13 @@ test table-load-1 {load of a file that is not a table (not a dict) errors} -setu
     puts $f "grid {0 1} Id"
     close $f
 } -body {
-    list [table_test::code {otis::table::load $path}] [table_test::code {otis::table::load $path2}]
+    list [::otis_test::code {otis::table::load $path}] [::otis_test::code {otis::table::load $path2}]
 } -cleanup {
     file delete -force $table_test::dir
 } -result {{OTIS TABLE 94} {OTIS TABLE 94}}
 
 test table-load-2 {load of a missing file errors} -body {
-    table_test::code {otis::table::load [file join $table_test::dir nosuch.tbl]}
+    ::otis_test::code {otis::table::load [file join $table_test::dir nosuch.tbl]}
 } -result {OTIS TABLE 93}
 
 test table-load-3 {load of a text that is a dict but holds no grid is not a table} -setup {
@@ -320,7 +313,7 @@ test table-load-3 {load of a text that is a dict but holds no grid is not a tabl
     puts $f "hello world"
     close $f
 } -body {
-    table_test::code {otis::table::load $path}
+    ::otis_test::code {otis::table::load $path}
 } -cleanup {
     file delete -force $table_test::dir
 } -result {OTIS TABLE 94}
