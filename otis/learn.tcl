@@ -38,8 +38,6 @@ namespace eval ::otis::learn {
     variable stack_nfins {1 15}
     # Norton drive of the device and stack decks: shunt (ohm).
     variable rn 1e-6
-    # Kinds of the last learn, and how each table was made.
-    variable made {}
 }
 
 proc ::otis::learn::key {model nfin l gate} {
@@ -238,9 +236,10 @@ proc ::otis::learn::fin_departure {tables} {
     return $worst
 }
 
-# One stack deck: off stacks of MODEL, of each depth in DEPTHS and each
-# fin count in NFINS (learn gives one stack a deck).
-proc ::otis::learn::stack_deck {model l nfins depths} {
+# One stack deck: DEPTH off devices of MODEL with NFIN fins in series.
+# One stack a deck: stacks that shared a deck did not converge together
+# (each one alone did).
+proc ::otis::learn::stack_deck {model l nfin depth} {
     variable stack_nstep
     variable rn
     set f [common_fields]
@@ -248,35 +247,25 @@ proc ::otis::learn::stack_deck {model l nfins depths} {
     set n [string equal [string index $model 0] n]
     set vstop [expr {$n ? $vdd : -$vdd}]
     set step [expr {$vstop / $stack_nstep}]
-    set gn [format %.10g [expr {1.0 / $rn}]]
-    set stacks {}
-    set vectors {}
     set guess 0.02
+    set lines {}
+    set vectors {}
     set nodeset {}
-    foreach nfin $nfins {
-        foreach depth $depths {
-            set t d${depth}f$nfin
-            set lines {}
-            set below s0_$t
-            for {set i 1} {$i <= $depth} {incr i} {
-                set above [expr {$i == $depth ? "top_$t" : "x${i}_$t"}]
-                lappend lines "N${i}_$t $above g $below b $model l=[format %.4g $l] nfin=$nfin"
-                set below $above
-            }
-            lappend stacks [::otis::decks::render stack_one.sp [dict create TAG $t \
-                DEPTH $depth MODEL $model NFIN $nfin GN $gn RN $rn DEVICES [join $lines \n]]]
-            lappend vectors i(vms_$t) v(top_$t)
-            for {set i 1} {$i < $depth} {incr i} {
-                lappend vectors v(x${i}_$t)
-                lappend nodeset "v(x${i}_$t)=[format %.4g [expr {($n ? 1 : -1) * $guess * $i}]]"
-            }
+    set below s0
+    for {set i 1} {$i <= $depth} {incr i} {
+        set above [expr {$i == $depth ? "top" : "x$i"}]
+        lappend lines "N$i $above g $below b $model l=[format %.4g $l] nfin=$nfin"
+        if {$i < $depth} {
+            lappend vectors v(x$i)
+            lappend nodeset "v(x$i)=[format %.4g [expr {($n ? 1 : -1) * $guess * $i}]]"
         }
+        set below $above
     }
     dict set f MODEL $model
     dict set f L [format %.4g $l]
-    dict set f NFINS $nfins
-    dict set f DEPTHS $depths
-    dict set f GN $gn
+    dict set f NFIN $nfin
+    dict set f DEPTH $depth
+    dict set f GN [format %.10g [expr {1.0 / $rn}]]
     dict set f RN $rn
     dict set f VSTOP [format %.10g $vstop]
     dict set f ZEROX [format %.10g [expr {-$step / 2}]]
@@ -284,76 +273,55 @@ proc ::otis::learn::stack_deck {model l nfins depths} {
     dict set f NSTEP $stack_nstep
     dict set f NPOINTS [expr {$stack_nstep + 1}]
     dict set f STEP [format %.10g $step]
-    dict set f STACKS [join $stacks \n]
+    dict set f DEVICES [join $lines \n]
     dict set f GUESS $guess
     dict set f NODESET [join $nodeset " "]
     dict set f VECTORS [join $vectors " "]
     return [::otis::decks::render stack.sp $f]
 }
 
-# Read a stack deck: dict {nfin depth} -> {model nfin l depth vds {..}
-# current {..} nodes {{..} ..}} with the current flowing across the stack
-# (A, positive) and the internal node voltages in the rail frame.
-proc ::otis::learn::stack_tables {model l nfins depths dir} {
+# Read a stack deck: dict {model nfin l depth vds {..} current {..} nodes
+# {{..} ..}} with the current flowing across the stack (A, positive) and
+# the internal node voltages in the rail frame, in ascending Vds.
+proc ::otis::learn::stack_table {model l nfin depth dir} {
     variable stack_nstep
     set vdd [dict get [::otis::kit::corner] vdd]
     set n [string equal [string index $model 0] n]
-    set ncols 2
-    foreach nfin $nfins {foreach depth $depths {incr ncols [expr {1 + $depth}]}}
-    set data [::otis::decks::read_wrdata [file join $dir out.txt] $ncols]
-    set names [dict get $data names]
+    set data [::otis::decks::read_wrdata [file join $dir out.txt] [expr {3 + $depth}]]
     set rows [dict get $data rows]
     if {[llength $rows] != $stack_nstep + 1} {
         ::otis::Error RUN 112 "$dir: [llength $rows] stack sweep points, expected [expr {$stack_nstep + 1}]"
     }
-    set out [dict create]
-    foreach nfin $nfins {
-        foreach depth $depths {
-            set t d${depth}f$nfin
-            set ci [lsearch -exact $names i(vms_$t)]
-            set ct [lsearch -exact $names v(top_$t)]
-            set vds {}
-            set cur {}
-            set nodes {}
-            foreach row $rows {
-                set top [lindex $row $ct]
-                if {abs($top - [lindex $row [lsearch -exact $names v(topr)]]) > 1e-6} {
-                    ::otis::Error RUN 112 "$dir: stack $t: top at $top V, not at the swept [lindex $row 1] V"
-                }
-                lappend vds [expr {abs($top)}]
-                set i [lindex $row $ci]
-                lappend cur [expr {$n ? $i : -$i}]
-                set xs {}
-                for {set k 1} {$k < $depth} {incr k} {
-                    set v [lindex $row [lsearch -exact $names v(x${k}_$t)]]
-                    lappend xs [expr {$n ? $v : $vdd + $v}]
-                }
-                lappend nodes $xs
+    set vds {}
+    set cur {}
+    set nodes {}
+    # Columns: sweep, v(topr), i(vms), v(top), v(x1) ...  The sweep runs
+    # from the supply down to 0: read in reverse, for ascending Vds.
+    foreach row [lreverse $rows] {
+        lassign $row - topr i top
+        if {abs($top - $topr) > 1e-6} {
+            ::otis::Error RUN 112 "$dir: top at $top V, not at the swept $topr V"
+        }
+        lappend vds [expr {abs($top)}]
+        lappend cur [expr {$n ? $i : -$i}]
+        lappend nodes [lmap v [lrange $row 4 end] {expr {$n ? $v : $vdd + $v}}]
+    }
+    # A sweep that settled off the rails, or with no current across the
+    # stack at the supply, is a failed run.
+    foreach xs $nodes v $vds {
+        foreach x $xs {
+            if {![::otis::kit::finite $x] || $x < -0.05 * $vdd || $x > 1.05 * $vdd} {
+                ::otis::Error RUN 112 "$dir: a node at $x V (Vds = $v V), off the rails 0..$vdd V"
             }
-            # The sweep runs from the supply down to 0: ascending order.
-            set vds [lreverse $vds]
-            set cur [lreverse $cur]
-            set nodes [lreverse $nodes]
-            # A sweep that settled off the rails, or with no current
-            # across the stack at the supply, is a failed run.
-            foreach xs $nodes v $vds {
-                foreach x $xs {
-                    if {![::otis::kit::finite $x] || $x < -0.05 * $vdd || $x > 1.05 * $vdd} {
-                        ::otis::Error RUN 112 "$dir: stack $t: a node at $x V (Vds = $v V), off the rails 0..$vdd V"
-                    }
-                }
-            }
-            if {!([lindex $cur end] > 0)} {
-                ::otis::Error RUN 112 "$dir: stack $t: current [lindex $cur end] A across the stack at Vds = VDD, not positive"
-            }
-            if {abs([lindex $vds 0]) > 1e-6 || abs([lindex $vds end] - $vdd) > 1e-6} {
-                ::otis::Error RUN 112 "$dir: stack sweep covers [lindex $vds 0]..[lindex $vds end] V, not 0..VDD"
-            }
-            dict set out [list $nfin $depth] [dict create model $model nfin $nfin l $l \
-                depth $depth vds $vds current $cur nodes $nodes]
         }
     }
-    return $out
+    if {!([lindex $cur end] > 0)} {
+        ::otis::Error RUN 112 "$dir: current [lindex $cur end] A across the stack at Vds = VDD, not positive"
+    }
+    if {abs([lindex $vds 0]) > 1e-6 || abs([lindex $vds end] - $vdd) > 1e-6} {
+        ::otis::Error RUN 112 "$dir: stack sweep covers [lindex $vds 0]..[lindex $vds end] V, not 0..VDD"
+    }
+    return [dict create model $model nfin $nfin l $l depth $depth vds $vds current $cur nodes $nodes]
 }
 
 # The stack gate: CHECKS is a dict key -> result of predict::stack_check
@@ -444,8 +412,6 @@ fin check per model and the stack gate.}
         lappend jobs [list check $model $l $fin_check $check_nstep]
         lappend decks [::otis::learn::device_deck $model $l 1 $nstep]
         lappend jobs [list device $model $l 1 $nstep]
-        # One stack a deck: stacks that shared a deck did not converge
-        # together (each one alone did).
         foreach nfin $stack_nfins {
             foreach depth $depths {
                 lappend decks [::otis::learn::stack_deck $model $l $nfin $depth]
@@ -456,7 +422,6 @@ fin check per model and the stack gate.}
     set dirs [::otis::decks::run $decks]
     incr ndecks [llength $decks]
     set tables [dict create]
-    set made [dict create]
     set fins [dict create]
     set stackt [dict create]
     foreach job $jobs dir $dirs {
@@ -475,10 +440,8 @@ fin check per model and the stack gate.}
                 }
             }
             stack {
-                dict for {nd st} [::otis::learn::stack_tables $model $l $nf $x $dir] {
-                    lassign $nd nfin depth
-                    dict set stackt [::otis::learn::stack_key $model $nfin $l $depth] $st
-                }
+                dict set stackt [::otis::learn::stack_key $model $nf $l $x] \
+                    [::otis::learn::stack_table $model $l $nf $x $dir]
             }
         }
     }

@@ -247,14 +247,14 @@ test kinds-stack-6 {a stack sweep that settled off the rails (a node at -1.7e20 
     set dir [file join $::env(OTIS_RUN_DIR) kinds_test offrails]
     file mkdir $dir
     set f [open [file join $dir out.txt] w]
-    puts $f " v-sweep v(topr) i(vms_d2f1) v(top_d2f1) v(x1_d2f1)"
+    puts $f " v-sweep v(topr) i(vms) v(top) v(x1)"
     set n $otis::learn::stack_nstep
     for {set i 0} {$i <= $n} {incr i} {
         set v [expr {0.7 - $i * 0.7 / $n}]
         puts $f "$v $v 0.0 $v -1.707e+20"
     }
     close $f
-    ::otis_test::code {otis::learn::stack_tables nmos_rvt 2e-08 1 2 $dir}
+    ::otis_test::code {otis::learn::stack_table nmos_rvt 2e-08 1 2 $dir}
 } -result {OTIS RUN 112}
 
 cleanupTests

@@ -1,7 +1,7 @@
-* OTIS stack sweep: @MODEL@ l=@L@, off stacks of depth @DEPTHS@, nfin @NFINS@
-* Each stack below (learn puts one in a deck) is a circuit of its own: its rail end sits at 0 V
-* behind an ammeter, where its current is read; gates and bodies sit at
-* 0 V (the off rail, in a frame whose 0 V is the stack's rail end); its
+* OTIS stack sweep: @DEPTH@ x @MODEL@ l=@L@ nfin=@NFIN@ in series, all off
+* The stack's rail end (s0) sits at 0 V behind an ammeter, where its
+* current is read; gates and bodies sit at 0 V (the off rail, in a frame
+* whose 0 V is the stack's rail end); its
 * far end (top) is driven from v(topr) by a Norton drive (a VCCS of @GN@ S
 * into a @RN@ ohm shunt), which has no branch current for Newton to
 * resolve.  v(topr) is swept from @VSTOP@ V (the supply across the stack)
@@ -21,7 +21,10 @@
 vtop topr 0 0
 vg g 0 0
 vb b 0 0
-@STACKS@
+vms s0 0 0
+gt 0 top topr 0 @GN@
+rt top 0 @RN@
+@DEVICES@
 * A starting guess for the floating nodes (@GUESS@ V a device up from the
 * rail end, where the sweeps find them): from a cold start the 3-stack of
 * one-fin pmos_rvt "converged" to a node at -1.7e20 V carrying no
@@ -49,7 +52,7 @@ if npt < @NPOINTS@
   echo OTIS-NOCONV Vtop = $&vtv V
   quit 1
 end
-wrdata out.txt v(topr) @VECTORS@
+wrdata out.txt v(topr) i(vms) v(top) @VECTORS@
 quit
 .endc
 .end

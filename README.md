@@ -117,7 +117,7 @@ So the decks are written thus:
   tables with a plain-source `.op` read at 0 V at 70 grid points of slvt
   and 15-fin devices (among them Vs = 0.1375 V, Vd = 0): worst relative
   difference 4.6e-7 where |I| > 1e-15 A (tt, 2026-12-17).
-- Stack sweeps (`decks/stack.sp`, `stack_one.sp`): the stack's rail end
+- Stack sweeps (`decks/stack.sp`): the stack's rail end
   at 0 V behind an ammeter, the far end Norton-driven, swept from the
   supply down to 0. From a cold start the floating stack nodes do not
   converge by Newton, gmin or source stepping (the earlier sweep upwards
