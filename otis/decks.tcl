@@ -165,7 +165,9 @@ proc ::otis::decks::run {decks} {
                 close $lf
             }
             set title [string trim [lindex [split $pending($h) \n] 0] "* "]
-            if {$::otis::decks::_late($h)} {
+            set late $::otis::decks::_late($h)
+            unset ::otis::decks::_late($h)
+            if {$late} {
                 set bad "ngspice did not end within the watchdog of $watchdog_s s and was killed"
             } elseif {[regexp -line {^OTIS-NOCONV (.*)$} $ltext -> point]} {
                 set bad "no convergence at [string trim $point] (ngspice status $status)"

@@ -53,9 +53,9 @@ proc ::otis::predict::on {dev values} {
     return [expr {[dict get $dev type] eq "n" ? $g == 1 : $g == 0}]
 }
 
-# Nodes reached from SOURCES through conducting devices (not through
-# other sources).
-proc ::otis::predict::reach {devices values sources {types {n p}}} {
+# Nodes reached from SOURCES through conducting devices of TYPES, the
+# sources included; a node of STOPS is never entered.
+proc ::otis::predict::reach {devices values sources {types {n p}} {stops {}}} {
     set seen [dict create]
     set queue $sources
     foreach s $sources {dict set seen $s 1}
@@ -67,7 +67,7 @@ proc ::otis::predict::reach {devices values sources {types {n p}}} {
             set a [dict get $dev d]
             set b [dict get $dev s]
             if {$a eq $node} {set other $b} elseif {$b eq $node} {set other $a} else continue
-            if {[dict exists $seen $other]} continue
+            if {[dict exists $seen $other] || $other in $stops} continue
             dict set seen $other 1
             lappend queue $other
         }
@@ -293,27 +293,6 @@ proc ::otis::predict::solve_nodes {tabled floating V vdd {weak {}}} {
     ::otis::Error STATE 126 "current balance at [join $unknown {, }] did not settle in $sweeps sweeps"
 }
 
-# The nodes SRC reaches through devices that conduct at VALUES, without
-# passing through any node of STOPS (the other sources); SRC included.
-proc ::otis::predict::component {devices values src stops} {
-    set seen [dict create $src 1]
-    set queue [list $src]
-    while {[llength $queue]} {
-        set node [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        foreach dev $devices {
-            if {![on $dev $values]} continue
-            set a [dict get $dev d]
-            set b [dict get $dev s]
-            if {$a eq $node} {set other $b} elseif {$b eq $node} {set other $a} else continue
-            if {[dict exists $seen $other] || $other in $stops} continue
-            dict set seen $other 1
-            lappend queue $other
-        }
-    }
-    return [dict keys $seen]
-}
-
 # Leakage of one state of REC.  Returns a state record: power (the
 # total), vdd and inputs (its two parts, S2.8) and residual (total - vdd
 # - inputs), all in pW, with the node values and per-device currents.
@@ -350,7 +329,7 @@ proc ::otis::predict::state {rec state vdd} {
     set stops [concat VDD VSS $pins_in]
     set owner [dict create]
     foreach src [concat VDD $high_in] {
-        foreach n [component $devices $values $src $stops] {
+        foreach n [reach $devices $values [list $src] {n p} $stops] {
             dict lappend owner $n $src
         }
     }
