@@ -41,6 +41,20 @@ proc ::otis_test::tolMatch {expected actual} {
 }
 customMatch tol ::otis_test::tolMatch
 
+# The text of the file PATH; write TEXT to PATH (returns PATH).
+proc ::otis_test::slurp {path} {
+    set f [open $path]
+    set t [read $f]
+    close $f
+    return $t
+}
+proc ::otis_test::spit {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
 # The errorcode of SCRIPT run in the caller, or "no error: RESULT".
 proc ::otis_test::code {script} {
     if {[catch {uplevel 1 $script} msg opts]} {

@@ -43,12 +43,6 @@ proc ::otis_test::lib_t::set_state {idx key value} {
     dict set ::otis::predicted $cell states $states
 }
 
-proc ::otis_test::lib_t::slurp {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
 
 # Error code of a script, or "ok".
 proc ::otis_test::lib_t::code {script} {
@@ -108,14 +102,14 @@ test liberty-1.1 {write_lib returns FILE, writes it, the per-cell file and the M
 
 test liberty-1.2 {the merged file is the per-cell file's header and cell} -body {
     set cellfile [file join $::otis_test::lib_t::dir otis_tt.cells DFFHQNx1_ASAP7_75t_R.lib]
-    expr {[::otis_test::lib_t::slurp $cellfile] eq [::otis_test::lib_t::slurp $::otis_test::lib_t::file]}
+    expr {[::otis_test::slurp $cellfile] eq [::otis_test::slurp $::otis_test::lib_t::file]}
 } -result 1
 
 test liberty-1.3 {running make again in the cells folder rebuilds the same FILE} -body {
-    set before [::otis_test::lib_t::slurp $::otis_test::lib_t::file]
+    set before [::otis_test::slurp $::otis_test::lib_t::file]
     file delete $::otis_test::lib_t::file
     exec make -s -C [file join $::otis_test::lib_t::dir otis_tt.cells]
-    expr {[::otis_test::lib_t::slurp $::otis_test::lib_t::file] eq $before}
+    expr {[::otis_test::slurp $::otis_test::lib_t::file] eq $before}
 } -result 1
 
 test liberty-2.1 {read back: one VDD group per state, values and whens as predicted} -body {
@@ -180,8 +174,8 @@ test liberty-3.1 {cell_leakage_power is the mean of the states written (unequal 
 } -result {8 1 1}
 
 test liberty-4.1 {header values equal the shipped header's (both read by regexp)} -body {
-    set shipped [::otis_test::lib_t::header_by_regexp [::otis_test::lib_t::slurp [otis::kit::shipped_lib R tt]]]
-    set ours [::otis_test::lib_t::header_by_regexp [::otis_test::lib_t::slurp $::otis_test::lib_t::file]]
+    set shipped [::otis_test::lib_t::header_by_regexp [::otis_test::slurp [otis::kit::shipped_lib R tt]]]
+    set ours [::otis_test::lib_t::header_by_regexp [::otis_test::slurp $::otis_test::lib_t::file]]
     set diff {}
     dict for {k v} $shipped {
         if {$v ne [dict get $ours $k]} {lappend diff $k $v [dict get $ours $k]}
@@ -202,7 +196,7 @@ test liberty-4.2 {the reader's header of FILE equals that of the shipped Liberty
 
 test liberty-4.3 {every line of the per-cell file is an attribute, a group or a brace} -body {
     set bad {}
-    set text [::otis_test::lib_t::slurp [file join $::otis_test::lib_t::dir otis_tt.cells DFFHQNx1_ASAP7_75t_R.lib]]
+    set text [::otis_test::slurp [file join $::otis_test::lib_t::dir otis_tt.cells DFFHQNx1_ASAP7_75t_R.lib]]
     regsub -all {/\*.*?\*/} $text {} text
     foreach line [split $text \n] {
         set t [string trim $line]
@@ -221,7 +215,7 @@ proc ::otis_test::lib_t::snapshot {} {
     set out {}
     foreach f [lsort [glob -nocomplain -directory $dir * */*]] {
         if {[file isfile $f]} {
-            lappend out [file tail $f] [file mtime $f] [slurp $f]
+            lappend out [file tail $f] [file mtime $f] [::otis_test::slurp $f]
         } else {
             lappend out [file tail $f] dir
         }
@@ -373,7 +367,7 @@ test liberty-7.1 {the shipped SEQ Liberty: DFFHQNx1 leakage groups as in the fil
     set d [otis::liberty::read $path]
     set rec [dict get $d cells DFFHQNx1_ASAP7_75t_R]
     # The same groups read by regexp from the cell's text.
-    set text [::otis_test::lib_t::slurp $path]
+    set text [::otis_test::slurp $path]
     set a [string first "cell (DFFHQNx1_ASAP7_75t_R)" $text]
     set b [string first "\n    pin (" $text $a]
     set want {}
@@ -402,25 +396,25 @@ test liberty-7.2 {reader: a missing file is an OTIS error} -body {
 } -result {OTIS LIBERTY 40}
 
 test liberty-7.3 {reader: an unclosed group is an OTIS error} -body {
-    set t [::otis_test::lib_t::slurp $::otis_test::lib_t::file]
+    set t [::otis_test::slurp $::otis_test::lib_t::file]
     set p [::otis_test::lib_t::write_text unclosed.lib [string range $t 0 [string last "\}" $t]-1]]
     ::otis_test::lib_t::code {otis::liberty::read $p}
 } -result {OTIS LIBERTY 41}
 
 test liberty-7.4 {reader: an extra closing brace is an OTIS error} -body {
-    set p [::otis_test::lib_t::write_text extra.lib "[::otis_test::lib_t::slurp $::otis_test::lib_t::file]\}\n"]
+    set p [::otis_test::lib_t::write_text extra.lib "[::otis_test::slurp $::otis_test::lib_t::file]\}\n"]
     ::otis_test::lib_t::code {otis::liberty::read $p}
 } -result {OTIS LIBERTY 42}
 
 test liberty-7.5 {reader: a line it cannot read in a leakage group is an OTIS error} -body {
-    set t [::otis_test::lib_t::slurp $::otis_test::lib_t::file]
+    set t [::otis_test::slurp $::otis_test::lib_t::file]
     set t [regsub {when : "} $t {when "}]
     set p [::otis_test::lib_t::write_text badline.lib $t]
     ::otis_test::lib_t::code {otis::liberty::read $p}
 } -result {OTIS LIBERTY 44}
 
 test liberty-7.6 {reader: a leakage group without value is an OTIS error} -body {
-    set t [::otis_test::lib_t::slurp $::otis_test::lib_t::file]
+    set t [::otis_test::slurp $::otis_test::lib_t::file]
     set t [regsub {\n\s*value : [^;]+;} $t {}]
     set p [::otis_test::lib_t::write_text novalue.lib $t]
     ::otis_test::lib_t::code {otis::liberty::read $p}
@@ -432,7 +426,7 @@ test liberty-7.7 {reader: an unclosed comment is an OTIS error} -body {
 } -result {OTIS LIBERTY 41}
 
 test liberty-7.8 {reader: an attribute given twice in a leakage group is an OTIS error} -body {
-    set t [::otis_test::lib_t::slurp $::otis_test::lib_t::file]
+    set t [::otis_test::slurp $::otis_test::lib_t::file]
     set t [regsub {(\n\s*)(value : [^;]+;)} $t {\1\2\1\2}]
     set p [::otis_test::lib_t::write_text twice.lib $t]
     ::otis_test::lib_t::code {otis::liberty::read $p}

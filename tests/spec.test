@@ -37,15 +37,9 @@ namespace eval ::spec_test {
         if {![file isfile $p]} {
             error "the specification is not found at '$p' (set OTIS_SPEC, or put the project's shared folder beside the repository)"
         }
-        return [slurp $p]
+        return [::otis_test::slurp $p]
     }
 
-    proc slurp {p} {
-        set f [open $p]
-        set t [read $f]
-        close $f
-        return $t
-    }
 
     # The text of item ID (e.g. S4.1) in the specification's text SPEC:
     # its "- ID " line.
@@ -201,7 +195,7 @@ namespace eval ::spec_test {
         if {![file isfile $p]} {
             error "SDC not found at '$p'"
         }
-        return [slurp $p]
+        return [::otis_test::slurp $p]
     }
 
     # The specification's SDC values: dict clock period input_delay
@@ -293,7 +287,7 @@ namespace eval ::spec_test {
         foreach p [lsort $files] {
             if {![file isfile $p]} continue
             set n 0
-            foreach line [split [slurp $p] \n] {
+            foreach line [split [::otis_test::slurp $p] \n] {
                 incr n
                 if {[regexp {^\s*#} $line]} continue
                 if {[regexp -nocase {write_parasitics|read_parasitics|read_spef|write_spef|spef|\.spf\M|dspf|rc_corner|set_load\M|set_resistance\M|set_wire_load} $line]} {
@@ -428,7 +422,7 @@ test spec-sdc-3 {no timing derates: the specification says so and the SDC has no
 } -result {}
 
 test spec-sdc-4 {the SDC's times are in ps: the shipped TT sequential Liberty, whose header OTIS copies, has time_unit 1ps} -body {
-    set text [spec_test::slurp [otis::kit::shipped_lib R tt]]
+    set text [::otis_test::slurp [otis::kit::shipped_lib R tt]]
     regexp {time_unit\s*:\s*"([^"]+)"} $text -> unit
     set unit
 } -result 1ps
