@@ -75,6 +75,57 @@ proc ::otis::kit::shipped_lib {flavour corner {group SEQ} {ext lib}} {
     return [lindex $hits end]
 }
 
+# The kit's cell LEF of a flavour, as the flow installs it under
+# $FLOW_HOME/platforms/asap7/lef (the 1x LEF: sizes in um).
+proc ::otis::kit::lef {flavour} {
+    if {![info exists ::env(FLOW_HOME)]} {
+        ::otis::Error KIT 13 "FLOW_HOME is not set: the kit's LEF is looked for under \$FLOW_HOME/platforms/asap7/lef"
+    }
+    set dir [file join $::env(FLOW_HOME) platforms asap7 lef]
+    set hits [lsort [glob -nocomplain -directory $dir asap7sc7p5t_28_${flavour}_1x_*.lef]]
+    if {[llength $hits] == 0} {
+        ::otis::Error KIT 36 "no LEF of flavour $flavour (asap7sc7p5t_28_${flavour}_1x_*.lef) under $dir"
+    }
+    return [lindex $hits end]
+}
+
+# Area of CELL in um^2: SIZE width BY height of its MACRO in the LEF of
+# its flavour.  A cell without a MACRO, or a MACRO without one SIZE of
+# two positive numbers, is an error naming the cell and the file.
+proc ::otis::kit::area {cell} {
+    variable sizes
+    set path [lef [flavour $cell]]
+    if {![info exists sizes($path)]} {
+        set f [open $path]
+        set text [read $f]
+        close $f
+        set d [dict create]
+        set macro ""
+        foreach line [split $text \n] {
+            if {[regexp {^\s*MACRO\s+(\S+)} $line -> macro]} {
+                dict set d $macro {}
+            } elseif {$macro ne "" && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> w h]} {
+                dict lappend d $macro [list $w $h]
+            } elseif {[regexp {^\s*END\s+(\S+)} $line -> name] && $name eq $macro} {
+                set macro ""
+            }
+        }
+        set sizes($path) $d
+    }
+    if {![dict exists $sizes($path) $cell]} {
+        ::otis::Error KIT 36 "$cell: no MACRO in [file tail $path]"
+    }
+    set s [dict get $sizes($path) $cell]
+    if {[llength $s] != 1} {
+        ::otis::Error KIT 36 "$cell: [llength $s] SIZE lines in its MACRO of [file tail $path], not one"
+    }
+    lassign [lindex $s 0] w h
+    if {![finite $w] || ![finite $h] || $w <= 0 || $h <= 0} {
+        ::otis::Error KIT 36 "$cell: SIZE '$w BY $h' in [file tail $path] is not two positive numbers"
+    }
+    return [expr {double($w) * double($h)}]
+}
+
 # Read the BSIM-CMG flags of a card's model (S2.5): a dict
 # {igcmod 1 igbmod 0 gidlmod 1 iimod 0 ...} for the named model.
 proc ::otis::kit::card_params {card model} {

@@ -496,6 +496,7 @@ proc ::otis::liberty::HeaderText {libname h source} {
 # Cell group text.  STATES: list of {when VALUE-in-unit}.
 proc ::otis::liberty::CellText {cell fn states} {
     set out "  cell ($cell) \{\n"
+    append out "    area : [Num [::otis::kit::area $cell]];\n"
     if {[dict exists $fn clock_gating_integrated_cell]} {
         append out "    clock_gating_integrated_cell : [dict get $fn clock_gating_integrated_cell];\n"
     }

@@ -5,9 +5,14 @@
 # the kit file by its own reader (verify.tcl), not through this one.
 
 namespace eval ::otis::netlist {
-    # Functions OTIS knows, by cell-name class.  Each class gives the
+    # The function classes OTIS builds.  A kit cell belongs to a class by
+    # its name (CLASSxDRIVE_ASAP7_75t_FLAVOUR), in every drive and flavour
+    # the kit has, and otis::cells confirms the class against the cell's
+    # netlist pins before it characterises it.  Each class gives the
     # Liberty view that write_lib writes and S4.4 checks by simulation.
-    #   pins     {name direction ...} in the subckt's order (no pg pins)
+    #   what     what the class is, in words
+    #   pins     {name direction ...} (no pg pins)
+    #   clock    the clock pin
     #   states   the pins a leakage state is taken over
     #   seq      ff or latch group: vars, clocked_on, next_state
     #   outputs  output pin -> function
@@ -20,18 +25,42 @@ namespace eval ::otis::netlist {
             seq {ff {IQ IQN} clocked_on CLK next_state D}
             outputs {QN IQN}
         }
+        DFFHQ {
+            what "positive-edge D flip-flop, Q output"
+            pins {CLK input D input Q output}
+            clock CLK
+            states {CLK D Q}
+            seq {ff {IQ IQN} clocked_on CLK next_state D}
+            outputs {Q IQ}
+        }
+        DFFLQN {
+            what "negative-edge D flip-flop, QN output"
+            pins {CLK input D input QN output}
+            clock CLK
+            states {CLK D QN}
+            seq {ff {IQ IQN} clocked_on !CLK next_state D}
+            outputs {QN IQN}
+        }
+        DFFLQ {
+            what "negative-edge D flip-flop, Q output"
+            pins {CLK input D input Q output}
+            clock CLK
+            states {CLK D Q}
+            seq {ff {IQ IQN} clocked_on !CLK next_state D}
+            outputs {Q IQ}
+        }
     }
     # Name patterns of every function class in S1, built or not, used to
     # find the nearest kit cell for a name that is not in the kit.
-    # Cells whose leakage is built and measured in CI (S4.1 to S4.6).
-    # Others of a known class are reported and left out until they are.
-    variable built {DFFHQNx1_ASAP7_75t_R}
     variable kinds {
         {^ASYNC_DFFH|^DFFASRHQN} {DFFASRHQN "set/reset flip-flop"}
         {^SDFH}                  {SDFH "scan flip-flop (positive edge)"}
+        {^SDFL}                  {SDFL "scan flip-flop (negative edge)"}
         {^ICG}                   {ICG "integrated clock gate"}
-        {^DFFHQN}                {DFFHQN "flip-flop (positive edge)"}
-        {^DFFLQN}                {DFFLQN "flip-flop (negative edge)"}
+        {^DFFHQNx}               {DFFHQN "flip-flop (positive edge, QN output)"}
+        {^DFFHQx}                {DFFHQ "flip-flop (positive edge, Q output)"}
+        {^DFFLQNx}               {DFFLQN "flip-flop (negative edge, QN output)"}
+        {^DFFLQx}                {DFFLQ "flip-flop (negative edge, Q output)"}
         {^DHL}                   {DHL "latch (transparent high)"}
         {^DLL}                   {DLL "latch (transparent low)"}
     }
@@ -183,14 +212,15 @@ proc ::otis::netlist::parse {path cell} {
     ::otis::Error CELL 27 "cell '$cell' is not in $path"
 }
 
-# The function class of a cell name, or "" when OTIS has not built it.
+# The function class of a cell name (a key of `classes`), or "" when
+# its name is of no class OTIS builds.  The class is the name's prefix
+# before the drive (DFFHQ of DFFHQx4_ASAP7_75t_R, not DFFHQN).
 proc ::otis::netlist::class {cell} {
     variable classes
-    variable built
-    if {[lsearch -exact $built $cell] < 0} {return ""}
-    foreach key [dict keys $classes] {
-        if {[string match ${key}* $cell]} {return $key}
+    if {![regexp {^([A-Z]+)x[0-9]+[A-Za-z0-9]*_ASAP7_75t_(R|L|SL)$} $cell -> prefix]} {
+        return ""
     }
+    if {[dict exists $classes $prefix]} {return $prefix}
     return ""
 }
 proc ::otis::netlist::function {cell} {
@@ -221,12 +251,16 @@ proc ::otis::netlist::nearest {cell} {
     return {}
 }
 
-# Validate pins and bulk ties against the declared function.
+# Confirm the class of REC (a parsed subckt) against its netlist: its
+# pins are the class's pins and the two supplies, and every device's
+# bulk is on its rail.  A cell whose pins do not fit is an error naming
+# the cell, its class and both pin lists.
 proc ::otis::netlist::check {rec fn} {
     set cell [dict get $rec name]
     set want [concat [dict keys [dict get $fn pins]] VDD VSS]
     if {[lsort [dict get $rec pins]] ne [lsort $want]} {
-        ::otis::Error NETLIST 29 "$cell pins '[dict get $rec pins]' differ from the function's '$want'"
+        set what [expr {[dict exists $fn what] ? " ([dict get $fn what])" : ""}]
+        ::otis::Error NETLIST 29 "$cell: its name gives class [class $cell]$what with pins '$want', but its netlist's pins are '[dict get $rec pins]'"
     }
     foreach dev [dict get $rec devices] {
         set want [expr {[dict get $dev type] eq "n" ? "VSS" : "VDD"}]
@@ -243,8 +277,11 @@ otis::Declare cells {
     options {}
     help {Looks each name up in the kit's plain netlists (and the extracted
 ones); returns the confirmed list and prints one line for each name that
-differs: not in the kit (with the nearest kit cell of the same function),
-or in the kit but not built by OTIS yet.}
+differs: not in the kit (with the nearest kit cell of the same function,
+characterised in its place where OTIS builds its class), or in the kit
+but of a class OTIS does not build yet.  Every kit cell of a built class
+is accepted, in every drive and flavour; its class (from its name) is
+confirmed against its netlist's pins before it is characterised.}
 } {
     ::otis::kit::require
     if {[llength $names] == 0} {
@@ -266,10 +303,17 @@ or in the kit but not built by OTIS yet.}
             set near [::otis::netlist::nearest $cell]
             if {$near eq ""} {
                 ::otis::Msg 33 "$cell: not in the kit ([file tail $cdl]); no kit cell of the same function found; left out"
-            } else {
-                ::otis::Msg 33 "$cell: not in the kit ([file tail $cdl]); nearest kit cell of the same function: [lindex $near 0] ([lindex $near 1]); not built yet, left out"
+                continue
             }
-            continue
+            lassign $near kitcell why
+            if {[::otis::netlist::class $kitcell] eq ""} {
+                ::otis::Msg 33 "$cell: not in the kit ([file tail $cdl]); nearest kit cell of the same function: $kitcell ($why); not built yet, left out"
+                continue
+            }
+            ::otis::Msg 33 "$cell: not in the kit ([file tail $cdl]); characterised in its place: $kitcell ($why)"
+            if {$kitcell in $asked} continue
+            lappend asked $kitcell
+            set cell $kitcell
         }
         set sp [::otis::kit::netlist $f sp]
         set in_sp [expr {[file isfile $sp] && [lsearch -exact -nocase [::otis::netlist::subckts $sp] $cell] >= 0}]
