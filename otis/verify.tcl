@@ -49,32 +49,50 @@ proc ::otis::verify::subckt_text {cell flavour} {
 
 # The deck of one direct run: CELL (a record of ::otis::cells) at STATE
 # (dict pin -> 0/1), with the storage-node values NODES (from the state
-# solve) held until released.  Returns {deck watch vectors}: watch is the
-# list of {vector node intended} checked after the run.
+# solve) held until released.  GROUND is the rail that is the deck's
+# 0 V (otis/decks/cell_op.sp): VDD (the high side read: VDD's and each
+# input held high's current, at 0 V sources) or VSS (the low side read:
+# VSS's and each input held low's).  The other rail and the pins held at
+# it get Norton drives.  Returns {deck watch vectors}: watch is the list
+# of {vector node intended} checked after the run.
 namespace eval ::otis::verify {
-    # Shunt of the Norton drives of VDD and of the inputs held high (ohm):
-    # its drop, I x rn, is well under a microvolt at the cells' leakage,
-    # and large enough to read each source's current from it.
+    # Shunt of the Norton drives (ohm): the drop, I x rn, is well under a
+    # microvolt at the cells' leakage.
     variable rn 1e3
 }
-proc ::otis::verify::direct_deck {rec state nodes} {
+proc ::otis::verify::direct_deck {rec state nodes {ground VDD}} {
     variable rn
+    if {$ground ni {VDD VSS}} {
+        error "direct_deck: ground '$ground' is not VDD or VSS"
+    }
     set corner [::otis::kit::corner]
     set vdd [dict get $corner vdd]
     set cell [dict get $rec name]
     set fn [dict get $rec function]
-    set inputs {}
-    set lets {}
-    set vectors [list i(vvss) idd]
+    set inorton [format %.12g [expr {$vdd / $rn}]]
+    # The rail at 0 V has a 0 V source; the other rail a Norton drive
+    # that sets it VDD above (ground VSS) or below (ground VDD).
+    set other [expr {$ground eq "VDD" ? "VSS" : "VDD"}]
+    set o [string tolower $other]
+    set g [string tolower $ground]
+    set sources [list "v$g $ground 0 0"]
+    if {$ground eq "VSS"} {
+        lappend sources "i$o 0 $other dc $inorton" "r$o $other 0 $rn"
+    } else {
+        lappend sources "i$o $other 0 dc $inorton" "r$o $other 0 $rn"
+    }
+    set vectors [list i(v$g)]
+    set readhigh [expr {$ground eq "VDD"}]
     foreach {pin dir} [dict get $fn pins] {
         if {$dir ne "input"} continue
-        if {[dict get $state $pin]} {
-            lappend inputs "iin_$pin 0 $pin dc [format %.12g [expr {$vdd / $rn}]]" "rin_$pin $pin 0 $rn"
-            lappend lets "let iin_$pin = ($vdd - v($pin)) / $rn"
-            lappend vectors iin_$pin
-        } else {
-            lappend inputs "vin_$pin $pin 0 0"
+        if {[dict get $state $pin] == $readhigh} {
+            # at the ground rail: a 0 V source, read
+            lappend sources "vin_$pin $pin 0 0"
             lappend vectors i(vin_$pin)
+        } elseif {$ground eq "VSS"} {
+            lappend sources "iin_$pin 0 $pin dc $inorton" "rin_$pin $pin 0 $rn"
+        } else {
+            lappend sources "iin_$pin $pin 0 dc $inorton" "rin_$pin $pin 0 $rn"
         }
     }
     set holds {}
@@ -108,22 +126,28 @@ proc ::otis::verify::direct_deck {rec state nodes} {
     }
     set label [join [lmap {p v} $state {expr {$v ? $p : "!$p"}}] " "]
     set deck [::otis::decks::render cell_op.sp [dict create \
-        CELL $cell STATE $label CARD [dict get $corner models] TEMP [dict get $corner temp] \
+        CELL $cell STATE $label GROUND $ground OTHER $other \
+        CARD [dict get $corner models] TEMP [dict get $corner temp] \
         SUBCKT [subckt_text $cell [dict get $rec flavour]] \
-        PINS [dict get $rec pins] VDD $vdd RN $rn INORTON [format %.12g [expr {$vdd / $rn}]] \
-        INPUTS [join $inputs \n] LETS [join $lets \n] \
+        PINS [dict get $rec pins] VDD $vdd RN $rn \
+        SOURCES [join $sources \n] \
         HOLDS [join $holds \n] OSDI [::otis::kit::osdi] VECTORS [join $vectors " "]]]
     return [list $deck $watch $vectors]
 }
 
-# Read one direct run.  Every watched node must sit within 5% of VDD of
-# its intended rail at the released point, or the run is an error.
-# Returns dict {power vdd inputs vdd_side_power} in pW: power read at the
-# 0 V side (VSS and the inputs held low); vdd, the power delivered by VDD,
-# read from its Norton drive; inputs, the power delivered by the inputs
-# held high, read from theirs; vdd_side_power = vdd + inputs, the same
-# total read at the high side.  None is derived from another.
-proc ::otis::verify::direct_result {rec state dir watch vectors} {
+# Read one direct run of GROUND (as direct_deck).  Every watched node
+# must sit within 5% of VDD of its intended rail at the released point,
+# or the run is an error (a node's voltage is read against the deck's
+# ground and taken above VSS).  All currents are read at 0 V sources.
+# Returns a dict in pW:
+#   ground VDD: {power vdd inputs}: vdd, the power delivered by VDD (VDD
+#     x its source's current); inputs, by the inputs held high (each read
+#     at its own source); power = vdd + inputs (S2.8).  The parts are
+#     each read, the total is their sum.
+#   ground VSS: {low_side_power}: VDD x (the current into VSS + the
+#     currents into the inputs held low), the same total read at the
+#     other side.
+proc ::otis::verify::direct_result {rec state dir watch vectors {ground VDD}} {
     set vdd [dict get [::otis::kit::corner] vdd]
     set data [::otis::decks::read_wrdata [file join $dir out.txt] [expr {[llength $vectors] + 1}]]
     set rows [dict get $data rows]
@@ -139,49 +163,57 @@ proc ::otis::verify::direct_result {rec state dir watch vectors} {
         dict set val $name $x
     }
     set label [join [lmap {p v} $state {expr {$v ? $p : "!$p"}}] " "]
+    set shift [expr {$ground eq "VDD" ? $vdd : 0.0}]
     foreach w $watch {
         lassign $w vname node intended
         set want [expr {$intended ? $vdd : 0.0}]
-        if {abs([dict get $val $vname] - $want) > 0.05 * $vdd} {
-            ::otis::Error STATE 63 "[dict get $rec name] ($label): node $node at [dict get $val $vname] V after release, not at its intended rail $want V"
+        set got [expr {[dict get $val $vname] + $shift}]
+        if {abs($got - $want) > 0.05 * $vdd} {
+            ::otis::Error STATE 63 "[dict get $rec name] ($label): node $node at [format %.6g $got] V above VSS after release, not at its intended rail $want V"
         }
     }
-    # Power at the 0 V side, and the parts at the high side.
-    set sink [dict get $val i(vvss)]
-    set in_high 0.0
+    set readhigh [expr {$ground eq "VDD"}]
+    set pins_read 0.0
     dict for {pin dir} [dict get [dict get $rec function] pins] {
-        if {$dir ne "input"} continue
-        if {[dict get $state $pin]} {
-            set in_high [expr {$in_high + [dict get $val iin_$pin]}]
-        } else {
-            set sink [expr {$sink + [dict get $val i(vin_$pin)]}]
-        }
+        if {$dir ne "input" || [dict get $state $pin] != $readhigh} continue
+        set pins_read [expr {$pins_read + [dict get $val i(vin_$pin)]}]
     }
-    set p [expr {$vdd * $sink * 1e12}]
-    set pin [expr {$vdd * $in_high * 1e12}]
-    set pvdd [expr {$vdd * [dict get $val idd] * 1e12}]
-    return [dict create power $p vdd $pvdd inputs $pin vdd_side_power [expr {$pvdd + $pin}]]
+    if {$ground eq "VDD"} {
+        # Current delivered: out of the + node of each 0 V source.
+        set pv [expr {-$vdd * [dict get $val i(vvdd)] * 1e12}]
+        set pin [expr {-$vdd * $pins_read * 1e12}]
+        return [dict create power [expr {$pv + $pin}] vdd $pv inputs $pin]
+    }
+    return [dict create low_side_power [expr {$vdd * ([dict get $val i(vvss)] + $pins_read) * 1e12}]]
 }
 
 # Direct runs of every state of every chosen cell (the CI fixed list at
-# the set corner).  Returns dict cell -> list of {state result}.
+# the set corner): for each state a run read at the high side and one
+# read at the low side.  Returns dict cell -> list of {state result},
+# result {power vdd inputs low_side_power} (direct_result).
 proc ::otis::verify::direct_all {} {
     set decks {}
     set jobs {}
     dict for {cell rec} $::otis::cells {
         foreach state [::otis::predict::states [dict get $rec function states]] {
             set nodes [::otis::predict::solve_logic $rec $state]
-            lassign [direct_deck $rec $state $nodes] deck watch vectors
-            lappend decks $deck
-            lappend jobs [list $cell $state $watch $vectors]
+            foreach ground {VDD VSS} {
+                lassign [direct_deck $rec $state $nodes $ground] deck watch vectors
+                lappend decks $deck
+                lappend jobs [list $cell $state $watch $vectors $ground]
+            }
         }
     }
     set dirs [::otis::decks::run $decks]
     set out [dict create]
+    set r {}
     foreach job $jobs dir $dirs {
-        lassign $job cell state watch vectors
-        set r [direct_result [dict get $::otis::cells $cell] $state $dir $watch $vectors]
-        dict lappend out $cell [list $state $r]
+        lassign $job cell state watch vectors ground
+        set r [dict merge $r [direct_result [dict get $::otis::cells $cell] $state $dir $watch $vectors $ground]]
+        if {$ground eq "VSS"} {
+            dict lappend out $cell [list $state $r]
+            set r {}
+        }
     }
     return $out
 }
@@ -457,16 +489,19 @@ transient run of its netlist.  Returns a dict with the verdicts.}
     set direct [dict create]
     set parts [dict create]
     set sides {}
+    set sides_rel {}
     dict for {cell items} $runs {
         foreach item $items {
             lassign $item state r
             set k [::otis::verify::key $state]
             dict set direct $cell $k [dict get $r power]
             dict set parts $cell $k $r
-            lappend sides [expr {[dict get $r vdd_side_power] - [dict get $r power]}]
+            lappend sides [expr {[dict get $r low_side_power] - [dict get $r power]}]
+            lappend sides_rel [::otis::stats::relerr [dict get $r low_side_power] [dict get $r power]]
         }
     }
     set resolution [expr {abs([dict get [::otis::stats::worst $sides] value])}]
+    set resolution_rel [expr {abs([dict get [::otis::stats::worst $sides_rel] value])}]
     set v41 [::otis::verify::s41 $entries $direct]
     # The surrogate's parts (S2.8) are those predict computed in this
     # session; the Liberty holds the total only.
@@ -520,7 +555,7 @@ transient run of its netlist.  Returns a dict with the verdicts.}
         lappend lines [format "surrogate: total - VDD part - inputs part at most %.3g pW in magnitude (what neither part takes: nodes two sources reach, and rounding)" \
             [expr {abs([dict get [::otis::stats::worst $residuals] value])}]]
     }
-    lappend lines [format "direct read-out: the power read at the VDD side differs from the 0 V side by at most %.3f pW" $resolution]
+    lappend lines [format "direct read-out: the power read at the low side (VSS and the inputs held low, a run of its own) differs from the high side by at most %.3f pW, and by at most %.4f%% of a state's power" $resolution [expr {100 * $resolution_rel}]]
     set v42 [::otis::verify::s42 [::otis::verify::kit_pairs $entries [dict get $corner name]]]
     dict for {fl m} [dict get $v42 medians] {
         lappend lines [format "S4.2 %s: median |error| against the shipped values %.1f%% (limit %g%%)" $fl [expr {100 * $m}] [expr {100 * [dict get $::otis::verify::limits s42_median]}]]
@@ -534,5 +569,5 @@ transient run of its netlist.  Returns a dict with the verdicts.}
     foreach cell $cells {
         dict set v44 $cell [dict get [::otis::verify::function $cell $lib] verdict]
     }
-    return [dict create s41 $v41 s28 $v28 s42 $v42 s44 $v44 direct $runs resolution_pW $resolution]
+    return [dict create s41 $v41 s28 $v28 s42 $v42 s44 $v44 direct $runs resolution_pW $resolution resolution_rel $resolution_rel]
 }

@@ -4,8 +4,9 @@
 #   - the constraint knownMiss: a case that fails today, kept and listed
 #     in UNMET.md; it runs only with -constraints knownMiss
 #   - otis_test::copy_project: a copy of the project with a patch applied
-#   - otis_test::pipeline: the S1 session restricted to the built cells,
-#     run once into the tests' run folder (ngspice decks are cached)
+#   - otis_test::pipeline: the session of the built cells (the 24
+#     flip-flops in otis_test::flops), run once into the tests' run
+#     folder (ngspice decks are cached)
 
 package require tcltest 2.5
 namespace import -force ::tcltest::*
@@ -120,16 +121,30 @@ proc ::otis_test::run_in {root script} {
     return [lindex [split [string trimright $out \n] \n] end]
 }
 
-# The S1 session restricted to the built cells, at tt, into the tests'
-# run folder; run once per test file (the deck cache makes a second run
-# make no ngspice run).  Returns dict {lib learn verify}.
+# The cells CI builds: every flip-flop of the kit (issue 6), in the three
+# flavours, 24 cells.
+namespace eval ::otis_test {
+    variable flops {}
+    foreach f {R L SL} {
+        foreach c {DFFHQNx1 DFFHQNx2 DFFHQNx3 DFFHQx4 DFFLQNx1 DFFLQNx2 DFFLQNx3 DFFLQx4} {
+            lappend flops ${c}_ASAP7_75t_$f
+        }
+    }
+    unset f c
+}
+
+# The session of the built cells at tt (corner, cells, learn, predict,
+# write_lib, verify), into the tests' run folder; run once per test file
+# (the deck cache makes a second run make no ngspice run).  Returns dict
+# {lib learn verify}.
 proc ::otis_test::pipeline {} {
     variable pipeline
+    variable flops
     if {[info exists pipeline]} {return $pipeline}
     set dir $::env(OTIS_RUN_DIR)
     file mkdir $dir
     otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
-    otis::cells {DFFHQNx1_ASAP7_75t_R}
+    otis::cells $flops
     set learn [otis::learn -stacks {1 2 3}]
     otis::predict -states all
     set lib [otis::write_lib [file join $dir otis_tt.lib]]

@@ -186,24 +186,24 @@ test kit-corner-23 {a failed corner call leaves the corner set before unchanged}
 
 # ---- otis::cells: the names of the specification's S1 -----------------------
 
-test kit-cells-1 {the S1 list: the built cell is confirmed, the others left out} -setup {
+test kit-cells-1 {the S1 list: the three flip-flops are confirmed, the five others left out} -setup {
     kit_test::tt
 } -body {
     lassign [::otis_test::capture {otis::cells $kit_test::s1}] confirmed out
     list $confirmed [dict keys $::otis::cells]
-} -result {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R}
+} -result {{DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R DFFLQNx1_ASAP7_75t_L} {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R DFFLQNx1_ASAP7_75t_L}}
 
-test kit-cells-2 {the S1 list: exactly one report line for each of the other seven} -setup {
+test kit-cells-2 {the S1 list: exactly one report line for each of the five others, none for a confirmed cell} -setup {
     kit_test::tt
 } -body {
     lassign [::otis_test::capture {otis::cells $kit_test::s1}] confirmed out
     set lines [split [string trim $out \n] \n]
     set counts {}
-    foreach name [lrange $kit_test::s1 1 end] {
+    foreach name $kit_test::s1 {
         lappend counts $name [llength [lsearch -all $lines "*$name*"]]
     }
-    list [llength $lines] $counts [llength [lsearch -all $lines *DFFHQNx1_ASAP7_75t_R*]]
-} -result {7 {DFFHQNx3_ASAP7_75t_R 1 DFFLQNx1_ASAP7_75t_L 1 DHLx1_ASAP7_75t_R 1 DLLx1_ASAP7_75t_SL 1 ICGx1_ASAP7_75t_R 1 SDFHx1_ASAP7_75t_R 1 ASYNC_DFFHx1_ASAP7_75t_R 1} 0}
+    list [llength $lines] $counts
+} -result {5 {DFFHQNx1_ASAP7_75t_R 0 DFFHQNx3_ASAP7_75t_R 0 DFFLQNx1_ASAP7_75t_L 0 DHLx1_ASAP7_75t_R 1 DLLx1_ASAP7_75t_SL 1 ICGx1_ASAP7_75t_R 1 SDFHx1_ASAP7_75t_R 1 ASYNC_DFFHx1_ASAP7_75t_R 1}}
 
 test kit-cells-3 {each report line says the cell is left out} -setup {
     kit_test::tt
@@ -258,6 +258,62 @@ test kit-cells-8 {the confirmed cell's record: pins, 24 devices, flavour R} -set
     set rec [dict get $::otis::cells DFFHQNx1_ASAP7_75t_R]
     list [dict get $rec pins] [llength [dict get $rec devices]] [dict get $rec flavour]
 } -result {{CLK D QN VDD VSS} 24 R}
+
+# ---- classes by function (S3) --------------------------------------------
+
+test kit-class-1 {the class of a name: DFFHQx4 is DFFHQ (not DFFHQN), and so on; other names have none} -body {
+    lmap c {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_SL DFFHQx4_ASAP7_75t_L DFFLQNx2_ASAP7_75t_R DFFLQx4_ASAP7_75t_SL
+            DHLx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R ICGx1_ASAP7_75t_R DFFHQNx1 DFFHQN_ASAP7_75t_R} {otis::netlist::class $c}
+} -result {DFFHQN DFFHQN DFFHQ DFFLQN DFFLQ {} {} {} {} {}}
+
+test kit-class-2 {every kit cell of a built class, in R, L and SL, is one of CI's 24 flip-flops and each of those is in the kit} -body {
+    set kit {}
+    foreach f {R L SL} {
+        foreach c [otis::netlist::kit_sequential $f] {
+            if {[otis::netlist::class $c] ne ""} {lappend kit $c}
+        }
+    }
+    list [llength $kit] [expr {[lsort $kit] eq [lsort $::otis_test::flops]}]
+} -result {24 1}
+
+test kit-class-3 {a name of the DFFHQ class whose netlist pins are a QN flop's: NETLIST 29 naming the cell, its class and both pin lists} -body {
+    kit_test::with_pdk_root [file join $::otis_test::tests cases kit] {
+        kit_test::err {otis::cells {DFFHQx9_ASAP7_75t_R}}
+    }
+} -cleanup {
+    kit_test::tt
+} -result {OTIS NETLIST 29 | OTIS-29: DFFHQx9_ASAP7_75t_R: its name gives class DFFHQ (positive-edge D flip-flop, Q output) with pins 'CLK D Q VDD VSS', but its netlist's pins are 'CLK D QN VDD VSS'}
+
+test kit-class-4 {each class's Liberty view: edge, data sense, output function} -body {
+    lmap c {DFFHQN DFFHQ DFFLQN DFFLQ} {
+        set fn [dict get $otis::netlist::classes $c]
+        list $c [dict get $fn seq] [dict get $fn outputs] [dict get $fn states]
+    }
+} -result {{DFFHQN {ff {IQ IQN} clocked_on CLK next_state D} {QN IQN} {CLK D QN}} {DFFHQ {ff {IQ IQN} clocked_on CLK next_state D} {Q IQ} {CLK D Q}} {DFFLQN {ff {IQ IQN} clocked_on !CLK next_state D} {QN IQN} {CLK D QN}} {DFFLQ {ff {IQ IQN} clocked_on !CLK next_state D} {Q IQ} {CLK D Q}}}
+
+test kit-class-5 {a name not in the kit whose nearest kit cell is of a built class: that cell is characterised in its place, the line says so} -setup {
+    kit_test::tt
+} -body {
+    lassign [::otis_test::capture {otis::cells {DFFLQNx9_ASAP7_75t_L DFFLQNx1_ASAP7_75t_L}}] confirmed out
+    set lines [split [string trim $out \n] \n]
+    list $confirmed [llength $lines] \
+        [string match "OTIS-33: DFFLQNx9_ASAP7_75t_L: not in the kit (asap7sc7p5t_28_L.cdl); characterised in its place: DFFLQNx1_ASAP7_75t_L (*)" [lindex $lines 0]]
+} -result {DFFLQNx1_ASAP7_75t_L 1 1}
+
+test kit-class-6 {every one of the 24 flip-flops is confirmed with its class and flavour} -setup {
+    kit_test::tt
+} -body {
+    lassign [::otis_test::capture {otis::cells $::otis_test::flops}] confirmed out
+    set bad {}
+    foreach c $::otis_test::flops {
+        set rec [dict get $::otis::cells $c]
+        regexp {^([A-Z]+)x[0-9]+_ASAP7_75t_(R|L|SL)$} $c -> cls f
+        if {[dict get $rec function] ne [dict get $otis::netlist::classes $cls] || [dict get $rec flavour] ne $f} {
+            lappend bad $c
+        }
+    }
+    list [llength $confirmed] [string trim $out] $bad
+} -result {24 {} {}}
 
 # ---- netlist::parse on garbled netlists ------------------------------------
 
@@ -430,7 +486,7 @@ test kit-fixture-2 {PDK_ROOT at the fixture kit: 7nm_TT.pm is unknown, the fixtu
     kit_test::tt
 } -match glob -result {OTIS CARD 11 | *'7nm_TT.pm'*(the kit's models/ngspice has: otis_fixture.pm)}
 
-test kit-fixture-3 {PDK_ROOT at the fixture kit: cells are looked up in its one-cell netlist} -body {
+test kit-fixture-3 {PDK_ROOT at the fixture kit: cells are looked up in its netlist} -body {
     kit_test::with_pdk_root $kit_test::fixture {
         lassign [::otis_test::capture {otis::cells {OTISFIX_INVx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R}}] confirmed out
     }

@@ -1,27 +1,32 @@
-* OTIS direct reference: @CELL@ at state (@STATE@), .op of the full netlist
+* OTIS direct reference: @CELL@ at state (@STATE@), .op of the full netlist, read at @GROUND@
 * The subckt below is the kit's text (transistors renamed with an N prefix
 * for the OSDI model, w= dropped).  Storage nodes are first held at their
 * intended rails through switches (ron 1 kohm), which the sweep of vfc
 * then opens (roff 1e18 ohm); each DC point starts from the previous one,
 * so the cell stays in the intended state.
-* Sources.  VSS and the inputs held low are 0 V sources (ammeters at
-* 0 V).  VDD and the inputs held high are Norton drives: a current source
-* of V/@RN@ A into a @RN@ ohm shunt, which leaves Newton no branch current
-* to resolve on a node that carries the devices' source and drain terms
-* (a V source there can stall Newton in a two-cycle of one rounding step).
-* The leakage power is read at the 0 V side: VDD x (current into VSS +
-* currents into the inputs held low), which equals the power delivered
-* by VDD and the inputs held high.  Each high source's own current is
-* read from its shunt's drop (V - v(node)) / @RN@ (S2.8 parts); the drop
-* (a fraction of a microvolt) is left in place.
+* Sources.  The deck's 0 V (node 0) is the @GROUND@ rail.  @GROUND@ and
+* the inputs held at it are 0 V sources, and every current OTIS uses is
+* read there: a current read through a terminal at +0.7 V is quantised
+* in steps of about 0.1 pA with this card (README, "How leakage is
+* measured").  @OTHER@ and the inputs held at it have Norton drives: a
+* current source of @VDD@/@RN@ A into a @RN@ ohm shunt, whose drop is a
+* fraction of a microvolt; no current is read there.  (A V source there
+* gives Newton a branch current it can resolve only to a rounding step:
+* with the ground at VSS and V sources on VDD and the inputs held high,
+* the held point did not converge in 3 of the 192 states of the kit's 24
+* flip-flops, with the ground at VDD and V sources at -0.7 V in 13; with
+* Norton drives every state converged.  And a Norton drive's own current,
+* 0.7 mA, dwarfs the leakage: the current read from its shunt was off by
+* up to 2.1 nW, so none is read there.  2026-12-17.)
+* otis::verify runs each state twice: with the ground at VDD, for the
+* power delivered by VDD and by the inputs held high, each read at its
+* source (S2.8); and with the ground at VSS, for the same total read at
+* the low side.  Only potential differences enter the devices.
 .include "@CARD@"
 .option temp=@TEMP@ reltol=1e-4 abstol=1e-15 vntol=1e-9 itl1=1000 itl2=1000
 @SUBCKT@
 X1 @PINS@ @CELL@
-ivdd 0 VDD dc @INORTON@
-rvdd VDD 0 @RN@
-vvss VSS 0 0
-@INPUTS@
+@SOURCES@
 vfc fc 0 1
 .model otis_hold sw vt=0.5 vh=0.1 ron=1e3 roff=1e18
 @HOLDS@
@@ -38,16 +43,12 @@ let npt = 0
 echo OTIS-SWEEP state @STATE@: held, then released
 dc vfc 1 0 -1
 let npt = length(v(fc))
+* the sweep's vectors hold the points that converged: the first point
+* that did not is point npt
 if npt < 2
-  let nok = npt - 1
-  if nok < 0
-    let nok = 0
-  end
-  echo OTIS-NOCONV state @STATE@ at vfc point $&nok (0 held and 1 released)
+  echo OTIS-NOCONV state @STATE@, vfc point $&npt (0 held, 1 released)
   quit 1
 end
-let idd = (@VDD@ - v(VDD)) / @RN@
-@LETS@
 wrdata out.txt @VECTORS@
 quit
 .endc
