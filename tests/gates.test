@@ -17,28 +17,39 @@ set ::L $::otis::verify::limits
 test gates-41.real {S4.1 on the written Liberty against the direct runs passes} -body {
     set v [dict get [::otis_test::pipeline] verify s41]
     list [dict get $v verdict] [llength [dict get $v points]] [dict get $v missing]
-} -result {pass 8 {}}
+} -result {pass 192 {}}
 
 test gates-42.real {S4.2 median against the shipped values passes, per flavour and over all} -body {
     set v [dict get [::otis_test::pipeline] verify s42]
     list [dict get $v verdict] [lsort [dict keys [dict get $v medians]]]
-} -result {pass {R all}}
+} -result {pass {L R SL all}}
 
-test gates-41.values {the direct values are the cell's leakage: 100 to 300 pW a state (a factor 2 or 1000 off fails)} -body {
-    set bad {}
+# The kit's shipped values are an independent reference of the scale:
+# the direct values of the 192 states lie at 0.60 to 0.77 of them (tt,
+# 2026-12-17), inside 0.55 to 0.9; a direct value a factor 2 or 1000 off
+# falls outside.
+test gates-41.values {the direct value of every state is 0.55 to 0.9 of the kit's shipped value of that state (a factor 2 or 1000 off fails)} -body {
+    ::otis_test::pipeline
+    set direct [dict create]
     foreach p [dict get [::otis_test::pipeline] verify s41 points] {
-        set d [dict get $p direct]
-        if {$d < 100 || $d > 300} {lappend bad $p}
+        dict set direct [dict get $p cell] [dict get $p key] [dict get $p direct]
     }
-    set bad
-} -result {}
+    set bad {}
+    set n 0
+    foreach p [otis::verify::kit_pairs [otis::verify::entries [::otis_test::lib] $::otis_test::flops] tt] {
+        set r [expr {[dict get $direct [dict get $p cell] [dict get $p key]] / [dict get $p kit]}]
+        incr n
+        if {!($r >= 0.55 && $r <= 0.9)} {lappend bad [dict get $p cell] [dict get $p key] $r}
+    }
+    list $n $bad
+} -result {192 {}}
 
 test gates-28.real {S2.8: each part of every state (VDD's, the inputs') against the direct part passes} -body {
     set v [dict get [::otis_test::pipeline] verify s28]
     set parts {}
     foreach p [dict get $v points] {dict incr parts [dict get $p part]}
     list [dict get $v verdict] $parts [dict get $v misses] [dict get $v missing]
-} -result {pass {vdd 8 inputs 8} 0 {}}
+} -result {pass {vdd 192 inputs 192} 0 {}}
 
 test gates-28.zero {S2.8: the inputs part is 0 where no input is high and positive where one is, in the surrogate and the direct run} -body {
     set bad {}
@@ -147,19 +158,40 @@ test gates-28.fault-first-line {each S2.8 patch says in its first line that it i
     list [llength $files] $bad
 } -result {2 {}}
 
-test gates-res {the direct read-out difference between the VDD side and the 0 V side is below the 1 pW term} -body {
-    expr {[dict get [::otis_test::pipeline] verify resolution_pW] < [dict get $::L s41_abs_pW]}
-} -result 1
+# Each state is run twice, read at the high side (the power and its
+# parts) and at the low side; the two reads differ by at most 0.11 pW on
+# R cells, 0.19 pW on L cells and 12.6 pW (0.06%) on SL cells (tt,
+# 2026-12-17).
+test gates-res {the power read at the low side differs from the high side's by under a tenth of the S4.1 limit, in every state} -body {
+    set bad {}
+    set n 0
+    dict for {cell items} [dict get [::otis_test::pipeline] verify direct] {
+        foreach item $items {
+            lassign $item state r
+            set p [dict get $r power]
+            set lim [expr {0.1 * max([dict get $::L s41_rel] * $p, [dict get $::L s41_abs_pW])}]
+            incr n
+            if {!(abs([dict get $r low_side_power] - $p) < $lim)} {lappend bad $cell $state}
+        }
+    }
+    list $n $bad
+} -result {192 {}}
 
-test gates-clp {cell_leakage_power is the mean of the direct values within the S4.1 limit} -body {
+test gates-clp {each cell's cell_leakage_power is the mean of its direct values within the S4.1 limit} -body {
     set v [dict get [::otis_test::pipeline] verify s41]
-    set sum 0.0
-    foreach p [dict get $v points] {set sum [expr {$sum + [dict get $p direct]}]}
-    set mean [expr {$sum / [llength [dict get $v points]]}]
+    set sums [dict create]
+    foreach p [dict get $v points] {
+        dict lappend sums [dict get $p cell] [dict get $p direct]
+    }
     set lib [otis::liberty::read [::otis_test::lib]]
-    set clp [expr {[dict get $lib cells $::C cell_leakage_power] * [dict get $lib scale_pW]}]
-    expr {abs($clp - $mean) <= [dict get $::L s41_rel] * $mean}
-} -result 1
+    set bad {}
+    dict for {cell ds} $sums {
+        set mean [expr {[tcl::mathop::+ {*}$ds] / [llength $ds]}]
+        set clp [expr {[dict get $lib cells $cell cell_leakage_power] * [dict get $lib scale_pW]}]
+        if {!(abs($clp - $mean) <= [dict get $::L s41_rel] * $mean)} {lappend bad $cell}
+    }
+    list [dict size $sums] $bad
+} -result {24 {}}
 
 test gates-noshipped {S4.2 without the shipped Liberty (FLOW_HOME elsewhere): an error} -setup {
     ::otis_test::pipeline
@@ -582,7 +614,7 @@ proc ::direct_copy {rows_of} {
 }
 test gates-direct.count-control {control: the run copied unchanged reads back} -setup {::otis_test::pipeline} -body {
     lsort [dict keys [direct_copy {apply {rows {set rows}}}]]
-} -result {inputs power vdd vdd_side_power}
+} -result {inputs power vdd}
 test gates-direct.count-fewer {a direct run with one point fewer than its deck writes: an error} -setup {::otis_test::pipeline} -body {
     direct_copy {apply {rows {lrange $rows 0 end-1}}}
 } -returnCodes error -errorCode {OTIS RUN 62} -match glob -result {OTIS-62:*}

@@ -316,6 +316,11 @@ library (made_up_header) \{
   \}
 \}"
     close $f
+    # The kit's LEF where it lies (a link), for the cells' area.
+    set lef [file join $flow platforms asap7 lef]
+    if {![file exists $lef]} {
+        file link -symbolic $lef [file join $::env(FLOW_HOME) platforms asap7 lef]
+    }
     return $flow
 }
 
@@ -500,5 +505,116 @@ test liberty-8.3 {when_state reads every when OTIS wrote back to its state} -bod
     }
     set bad
 } -result {}
+
+# ---- the 24 flip-flops: area, ff group, functions by class ---------------
+
+# A made-up prediction of each of CELLS: every state with a different
+# power (pW).  Written to FILE in the run folder; returns the read dict.
+proc ::otis_test::lib_t::many {cells file} {
+    otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
+    ::otis_test::capture {otis::cells $cells}
+    set pred [dict create]
+    set k 0
+    foreach cell $cells {
+        set spins [dict get $::otis::cells $cell function states]
+        set states {}
+        foreach st [otis::predict::states $spins] {
+            set p [expr {200.0 + 7.0 * [incr k]}]
+            lappend states [dict create pins $st power $p vdd $p inputs 0.0]
+        }
+        dict set pred $cell [dict create states $states]
+    }
+    set ::otis::predicted $pred
+    otis::write_lib $file
+    return [otis::liberty::read $file]
+}
+
+test liberty-9.1 {area of each of the 24 flip-flops: the kit's LEF size, equal to the shipped Liberty's area} -body {
+    set d [::otis_test::lib_t::many $::otis_test::flops [file join $::otis_test::lib_t::dir many.lib]]
+    set bad {}
+    foreach f {R L SL} {
+        set shipped [::otis_test::slurp [otis::kit::shipped_lib $f tt]]
+        foreach cell $::otis_test::flops {
+            if {![string match *_$f $cell]} continue
+            set a [string first "cell ($cell)" $shipped]
+            if {$a < 0 || ![regexp -start $a {area\s*:\s*([0-9.eE+-]+)} $shipped -> want]} {
+                lappend bad "$cell: no shipped area"
+                continue
+            }
+            set got [dict get $d cells $cell attrs area]
+            if {abs($got - $want) > 1e-9} {lappend bad "$cell: $got, shipped $want"}
+        }
+    }
+    set bad
+} -result {}
+
+test liberty-9.2 {area grows with drive within a class (the smallest drive is the smallest cell)} -body {
+    set d [otis::liberty::read [file join $::otis_test::lib_t::dir many.lib]]
+    lmap c {DFFHQNx1 DFFHQNx2 DFFHQNx3 DFFLQNx1 DFFLQNx2 DFFLQNx3} {
+        dict get $d cells ${c}_ASAP7_75t_R attrs area
+    }
+} -result {0.2916 0.30618 0.32076 0.2916 0.30618 0.32076}
+
+test liberty-9.3 {ff group and output function of each class as written} -body {
+    set d [otis::liberty::read [file join $::otis_test::lib_t::dir many.lib]]
+    set out {}
+    foreach c {DFFHQNx1_ASAP7_75t_L DFFHQx4_ASAP7_75t_SL DFFLQNx2_ASAP7_75t_R DFFLQx4_ASAP7_75t_L} {
+        set rec [dict get $d cells $c]
+        set outpin [lindex [dict keys [dict filter [dict get $rec pins] script {p a} {expr {[dict get $a direction] eq "output"}}]] 0]
+        lappend out [list $c [dict get $rec seq clocked_on] [dict get $rec seq next_state] $outpin \
+            [dict get $rec pins $outpin function] [dict get $rec pins CLK clock]]
+    }
+    set out
+} -result {{DFFHQNx1_ASAP7_75t_L CLK D QN IQN true} {DFFHQx4_ASAP7_75t_SL CLK D Q IQ true} {DFFLQNx2_ASAP7_75t_R !CLK D QN IQN true} {DFFLQx4_ASAP7_75t_L !CLK D Q IQ true}}
+
+test liberty-9.4 {the when strings of a Q-output cell are over CLK D Q, each state once} -body {
+    set d [otis::liberty::read [file join $::otis_test::lib_t::dir many.lib]]
+    set keys {}
+    foreach g [dict get $d cells DFFLQx4_ASAP7_75t_R leakage] {
+        lappend keys [otis::liberty::when_state [dict get $g when] {CLK D Q}]
+    }
+    list [llength $keys] [llength [lsort -unique $keys]]
+} -result {8 8}
+
+# kit::area on a made-up LEF (tests/cases/flow): FLOW_HOME points there.
+proc ::otis_test::lib_t::with_flow {script} {
+    set saved $::env(FLOW_HOME)
+    set ::env(FLOW_HOME) [file join $::otis_test::tests cases flow]
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::env(FLOW_HOME) $saved
+    }
+}
+test liberty-9.5 {kit::area: SIZE width BY height of the cell's MACRO} -body {
+    ::otis_test::lib_t::with_flow {otis::kit::area DFFHQNx1_ASAP7_75t_R}
+} -match tol -result {0.5832 1e-12}
+test liberty-9.6 {kit::area: a MACRO without SIZE, with two, with a SIZE not a number, no MACRO, no LEF of the flavour: each KIT 36} -body {
+    ::otis_test::lib_t::with_flow {
+        lmap c {DFFHQNx2_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R DFFHQx4_ASAP7_75t_R DFFLQx4_ASAP7_75t_R DFFHQNx1_ASAP7_75t_L} {
+            ::otis_test::code {otis::kit::area $c}
+        }
+    }
+} -result {{OTIS KIT 36} {OTIS KIT 36} {OTIS KIT 36} {OTIS KIT 36} {OTIS KIT 36}}
+test liberty-9.7 {write_lib of a cell whose area cannot be read (no SIZE in its MACRO) fails with KIT 36, and the files before are kept} -body {
+    # A flow folder in the run folder: the shipped Liberty where it lies
+    # (a link), the made-up LEF in place of the kit's.
+    set root [file join $::otis_test::lib_t::dir flowfix]
+    file delete -force $root
+    file mkdir [file join $root platforms asap7 lef]
+    file link -symbolic [file join $root platforms asap7 lib] [file join $::env(FLOW_HOME) platforms asap7 lib]
+    file copy [file join $::otis_test::tests cases flow platforms asap7 lef asap7sc7p5t_28_R_1x_otis.lef] \
+        [file join $root platforms asap7 lef]
+    set target [file join $::otis_test::lib_t::dir many.lib]
+    set before [::otis_test::slurp $target]
+    set saved $::env(FLOW_HOME)
+    set ::env(FLOW_HOME) $root
+    try {
+        set c [::otis_test::code {::otis_test::lib_t::many {DFFHQNx2_ASAP7_75t_R} $target}]
+    } finally {
+        set ::env(FLOW_HOME) $saved
+    }
+    list $c [expr {[::otis_test::slurp $target] eq $before}]
+} -result {{OTIS KIT 36} 1}
 
 cleanupTests
