@@ -35,7 +35,10 @@ namespace eval ::otis::verify::fn {
     # output in some tens of ps after the clock edge; half a clock period
     # of 500 ps leaves room for the data to settle (it changes 250 ps
     # after each edge, so 250 ps before the next) and for the output to
-    # settle before it is sampled 200 ps after the edge.
+    # settle before it is sampled 200 ps after the edge.  tstep and tmax
+    # are the transient's print step and longest step; why tmax is 2 ps
+    # (a 5 ps step failed on 18 of the 24 flip-flops) is told in the
+    # deck template, otis/decks/transient.sp.
     variable timing {
         half   500e-12
         slew   20e-12
@@ -44,7 +47,7 @@ namespace eval ::otis::verify::fn {
         after  200e-12
         cload  1e-15
         tstep  1e-12
-        tmax   5e-12
+        tmax   2e-12
     }
     # Data value at each clock edge, edge 0 first.  Edges alternate
     # rising (even index) and falling (odd index), starting from a low
