@@ -2,11 +2,13 @@
 # cell against a transient ngspice run of its kit netlist
 # (::otis::verify::function, otis/verify_function.tcl).
 #
-# ngspice runs: the deck of the real cell is the same in every test that
-# checks a Liberty, so it runs once (then comes from the deck cache);
-# the garbled-netlist test runs it once more, and fails.  The two planted
-# patches (tests/cases/faults/s44_*.patch) each run the S1 session in a
-# copy of the project (its decks come from the same cache).  The judgement
+# ngspice runs: one transient a cell, and the deck of a cell is the same
+# in every test that checks a Liberty on it, so it runs once (then comes
+# from the deck cache): DFFHQNx1_R, and one cell of each flip-flop class
+# (section 6: DFFHQNx1_R, DFFHQx4_SL, DFFLQNx1_L, DFFLQx4_R); the
+# garbled-netlist test runs one more, and fails.  The planted patches
+# (tests/cases/faults/s44_*.patch) each run the S1 session in a copy of
+# the project (its decks come from the same cache).  The judgement
 # (fn::judge) and the waveform reader (fn::read_wave) are also tested
 # without ngspice, on waveforms made here: the fake kits and the waveform
 # files are written into the run folder.
@@ -20,19 +22,29 @@ namespace eval ::otis_test::fn {
     # Fake kits (netlists holding kit text) live in the run folder and are
     # removed at the end.
     variable tmp [file join $::env(OTIS_RUN_DIR) function_kits]
+    # One kit cell of each flip-flop class (one L, one SL among them):
+    # class cell edge (rise, fall) output pin, its Liberty clocked_on and
+    # output function.
+    variable classes {
+        DFFHQN DFFHQNx1_ASAP7_75t_R  rise QN CLK  IQN
+        DFFHQ  DFFHQx4_ASAP7_75t_SL  rise Q  CLK  IQ
+        DFFLQN DFFLQNx1_ASAP7_75t_L  fall QN !CLK IQN
+        DFFLQ  DFFLQx4_ASAP7_75t_R   fall Q  !CLK IQ
+    }
 }
 file delete -force $::otis_test::fn::dir $::otis_test::fn::tmp
 file mkdir $::otis_test::fn::dir $::otis_test::fn::tmp
 
 
-# A minimal Liberty holding CELL with the pins of the DFFHQN class and an
-# ff group with CLOCKED and NEXT, QN's function QN.  Returns its path.
-proc ::otis_test::fn::liberty {name clocked next qn {cell ""}} {
+# A minimal Liberty holding CELL with the pins CLK, D and the output OUT
+# (QN by default: the pins of the DFFHQN class) and an ff group with
+# CLOCKED and NEXT, OUT's function QN.  Returns its path.
+proc ::otis_test::fn::liberty {name clocked next qn {cell ""} {out QN}} {
     variable dir
     if {$cell eq ""} {set cell $::otis_test::fn::cell}
     set path [file join $dir $name.lib]
     set f [open $path w]
-    puts $f [string map [list @CELL@ $cell @CLOCKED@ $clocked @NEXT@ $next @QN@ $qn] {library (otis_function_test) {
+    puts $f [string map [list @CELL@ $cell @CLOCKED@ $clocked @NEXT@ $next @QN@ $qn @OUT@ $out] {library (otis_function_test) {
   time_unit : "1ps";
   voltage_unit : "1V";
   current_unit : "1uA";
@@ -49,7 +61,7 @@ proc ::otis_test::fn::liberty {name clocked next qn {cell ""}} {
     pin (D) {
       direction : input;
     }
-    pin (QN) {
+    pin (@OUT@) {
       direction : output;
       function : "@QN@";
     }
@@ -162,17 +174,25 @@ test function-1.4 {stimulus: rising and falling edges each see both data values;
     list [lsort -unique $rise] [lsort -unique $fall] $opposite [llength $rise] [llength $fall] [lsort -unique $gaps]
 } -result {{0 1} {0 1} 1 7 7 1}
 
-# An ideal positive-edge flop with QN output, as a waveform: QN is !D of
-# the last rising edge at least 30 ps before T; VDD before any edge.
-proc ::otis_test::fn::ideal {vdd t} {
-    set qn $vdd
+# An ideal flip-flop as a waveform: it stores D at each EDGE (rise or
+# fall) of the clock at least 30 ps before T, 0 before its first such
+# edge; its output OUT is the stored value (Q) or its inverse (QN), at 0
+# or VDD.
+proc ::otis_test::fn::flop {edge out vdd t} {
+    set q 0
     foreach e [::otis::verify::fn::edges] {
         if {[dict get $e t] + 30e-12 > $t} break
-        if {[dict get $e kind] eq "rise"} {
-            set qn [expr {[dict get $e d] ? 0.0 : $vdd}]
+        if {[dict get $e kind] eq $edge} {
+            set q [dict get $e d]
         }
     }
-    return $qn
+    if {$out eq "QN"} {set q [expr {!$q}]}
+    return [expr {$q ? $vdd : 0.0}]
+}
+# The ideal positive-edge flop with QN output: QN is !D of the last
+# rising edge at least 30 ps before T; VDD before any edge.
+proc ::otis_test::fn::ideal {vdd t} {
+    return [flop rise QN $vdd $t]
 }
 # The same with the level at one time SPOT replaced by V.
 proc ::otis_test::fn::spoiled {vdd spot v t} {
@@ -303,6 +323,71 @@ test function-1.18 {judge: 11% of VDD above VDD where QN is 1 fails} -body {
     ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::view CLK D \
         [list ::otis_test::fn::spoiled 0.7 $spot 0.777] 0.7]
 } -result {verdict fail mismatches 1 undecided 1 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 levels {0 1 x}}
+
+# The negative edge and the Q output, on ideal waveforms: a view whose
+# clocked_on, next_state D and output function are given.  Negative-edge
+# views store at the falling edges, the first of them edge 1, so the two
+# samples before it (after edge 0, before edge 1) are not compared: 25 of
+# the 27; edge 0, the first, is not judged as an inactive edge either, so
+# 6 inactive (rising) edges remain.
+proc ::otis_test::fn::view_of {clocked fn {out QN}} {
+    return [dict create kind ff vars {IQ IQN} clocked_on $clocked next_state D \
+        inputs {CLK D} output $out function $fn]
+}
+# judge of VIEW on the ideal flop of EDGE and OUT, as brief.
+proc ::otis_test::fn::judge_ideal {view edge out} {
+    return [brief [::otis::verify::fn::judge $view CLK D \
+        [list ::otis_test::fn::flop $edge $out 0.7] 0.7]]
+}
+
+test function-1.19 {judge: an ideal negative-edge flop (QN) passes under clocked_on !CLK} -body {
+    ::otis_test::fn::judge_ideal [::otis_test::fn::view_of !CLK IQN] fall QN
+} -result {verdict pass mismatches 0 undecided 0 compared 25 active_edges 7 inactive_edges 6 inactive_changed 0 levels {0 1}}
+
+test function-1.20 {judge: the ideal negative-edge flop fails under clocked_on CLK; 5 of its 7 falling edges change QN} -body {
+    # The falling edges see D = 1 0 1 1 0 0 1 from a stored 0: QN changes
+    # at all but the fourth and the sixth.
+    set r [::otis_test::fn::judge_ideal [::otis_test::fn::view_of CLK IQN] fall QN]
+    list [dict get $r verdict] [expr {[dict get $r mismatches] > 0}] \
+        [dict get $r inactive_edges] [dict get $r inactive_changed] [dict get $r undecided]
+} -result {fail 1 7 5 0}
+
+test function-1.21 {judge: the ideal positive-edge flop fails under clocked_on !CLK; 4 of its 6 judged rising edges change QN} -body {
+    # The rising edges after the first see D = 1 0 0 1 1 0 from a stored
+    # 0: QN changes at all but the third and the fifth.
+    set r [::otis_test::fn::judge_ideal [::otis_test::fn::view_of !CLK IQN] rise QN]
+    list [dict get $r verdict] [expr {[dict get $r mismatches] > 0}] \
+        [dict get $r inactive_edges] [dict get $r inactive_changed] [dict get $r undecided]
+} -result {fail 1 6 4 0}
+
+test function-1.22 {judge: an ideal positive-edge flop with a Q output passes under function IQ} -body {
+    ::otis_test::fn::judge_ideal [::otis_test::fn::view_of CLK IQ Q] rise Q
+} -result {verdict pass mismatches 0 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 levels {0 1}}
+
+test function-1.23 {judge: the Q output fails under function IQN at every sample; a QN output fails under IQ at every sample} -body {
+    set out {}
+    foreach {fn pin} {IQN Q IQ QN} {
+        set r [::otis_test::fn::judge_ideal [::otis_test::fn::view_of CLK $fn $pin] rise $pin]
+        lappend out [dict get $r verdict] [dict get $r mismatches] [dict get $r compared]
+    }
+    set out
+} -result {fail 27 27 fail 27 27}
+
+test function-1.24 {judge: an ideal negative-edge flop with a Q output passes under !CLK and IQ, fails under CLK or IQN} -body {
+    set out {}
+    foreach {clocked fn} {!CLK IQ CLK IQ !CLK IQN} {
+        set r [::otis_test::fn::judge_ideal [::otis_test::fn::view_of $clocked $fn Q] fall Q]
+        lappend out [list $clocked $fn [dict get $r verdict] [dict get $r mismatches] [dict get $r compared]]
+    }
+    # Under CLK the mismatches are counted, not fixed here; all the others are.
+    lset out 1 3 [expr {[lindex $out 1 3] > 0}]
+    set out
+} -result {{!CLK IQ pass 0 25} {CLK IQ fail 1 27} {!CLK IQN fail 25 25}}
+
+test function-1.25 {lib_view: a Liberty's Q output, its function IQ and clocked_on !CLK are read as written} -body {
+    set path [::otis_test::fn::liberty view_q !CLK D IQ DFFLQx4_ASAP7_75t_R Q]
+    ::otis::verify::fn::lib_view [::otis::liberty::read $path] DFFLQx4_ASAP7_75t_R $path
+} -result {kind ff vars {IQ IQN} clocked_on !CLK next_state D inputs {CLK D} output Q function IQ}
 
 # ---------------------------------------------------------------------
 # The real cell (one ngspice run, then the deck cache)
@@ -553,31 +638,162 @@ test function-5.10 {read_wave: clock and data columns swapped (an input not as t
 } -match glob -result {{OTIS RUN 75} {*where the deck drives*}}
 
 # ---------------------------------------------------------------------
-# Planted patches: the class table write_lib writes from, changed in a
-# copy of the project; the copy's S1 session writes the Liberty, and the
-# function check of that copy must fail on it.
+# One cell of each flip-flop class (one ngspice run each, then the deck
+# cache) against the Liberty OTIS writes: DFFHQN and DFFHQ capture on the
+# rising edge, DFFLQN and DFFLQ on the falling edge (clocked_on !CLK); the
+# Q outputs have the function IQ, the QN outputs IQN.
 # ---------------------------------------------------------------------
 
+# The Liberty that OTIS's write_lib writes for the class cells: the
+# pipeline's (::otis_test::lib) when it holds them all, else one that the
+# S1 session for the class cells writes here into the run folder.  Either
+# way ::otis::cells holds the class cells after it.
+proc ::otis_test::fn::class_lib {} {
+    variable class_lib
+    variable classes
+    variable dir
+    if {[info exists class_lib]} {return $class_lib}
+    set cells [lmap {class cell edge pin clocked fn} $classes {set cell}]
+    set lib [::otis_test::lib]
+    set have [dict keys [dict get [::otis::liberty::read $lib] cells]]
+    if {[llength [lmap c $cells {if {$c in $have} continue; set c}]] > 0} {
+        otis::cells $cells
+        otis::learn -stacks {1 2 3}
+        otis::predict -states all
+        set lib [otis::write_lib [file join $dir classes.lib]]
+    }
+    set class_lib $lib
+}
+
+test function-6.1 {one cell of each class: the Liberty OTIS writes has its class's edge and output function, and the check passes} -body {
+    set lib [::otis_test::fn::class_lib]
+    set out {}
+    foreach {class cell edge pin clocked fn} $::otis_test::fn::classes {
+        set rec [dict get [::otis::liberty::read $lib] cells $cell]
+        set r [::otis::verify::function $cell $lib]
+        lappend out [list $class [dict get $rec seq clocked_on] [dict get $rec seq next_state] \
+            $pin [dict get $rec pins $pin function] [dict get $r output] [dict get $r verdict] \
+            [dict get $r compared] [dict get $r mismatches] [dict get $r undecided] \
+            [dict get $r active_edges] [dict get $r inactive_edges] [dict get $r inactive_changed]]
+    }
+    join $out \n
+} -result {DFFHQN CLK D QN IQN QN pass 27 0 0 7 7 0
+DFFHQ CLK D Q IQ Q pass 27 0 0 7 7 0
+DFFLQN !CLK D QN IQN QN pass 25 0 0 7 6 0
+DFFLQ !CLK D Q IQ Q pass 25 0 0 7 6 0}
+
+test function-6.2 {one cell of each class: the simulated output is the ideal flop of its class, within 5% of VDD, wherever the Liberty defines it} -body {
+    # Before the class's first active edge the stored value is the one the
+    # operating point found; those samples are not compared.
+    set lib [::otis_test::fn::class_lib]
+    set bad {}
+    set n {}
+    foreach {class cell edge pin clocked fn} $::otis_test::fn::classes {
+        set r [::otis::verify::function $cell $lib]
+        set k 0
+        foreach s [dict get $r samples] {
+            lassign $s t clk d sim want_lib v
+            if {$want_lib eq "x"} continue
+            incr k
+            set want [::otis_test::fn::flop $edge $pin 0.7 $t]
+            if {abs($v - $want) > 0.035} {lappend bad [list $class $s]}
+        }
+        lappend n $class $k
+    }
+    list $n $bad
+} -result {{DFFHQN 27 DFFHQ 27 DFFLQN 25 DFFLQ 25} {}}
+
+test function-6.3 {one cell of each class against the four edge and output views: only its own class's passes} -body {
+    # For each cell, Liberty files with clocked_on CLK or !CLK and output
+    # function IQN or IQ on its own output pin.
+    ::otis_test::fn::class_lib
+    set out {}
+    foreach {class cell edge pin clocked fn} $::otis_test::fn::classes {
+        set row [list $class]
+        foreach {c f} {CLK IQN CLK IQ !CLK IQN !CLK IQ} {
+            set name [string map {! not_} "view_${class}_${c}_$f"]
+            set r [::otis::verify::function $cell \
+                [::otis_test::fn::liberty $name $c D $f $cell $pin]]
+            lappend row [dict get $r verdict]
+        }
+        lappend out $row
+    }
+    join $out \n
+} -result {DFFHQN pass fail fail fail
+DFFHQ fail pass fail fail
+DFFLQN fail fail pass fail
+DFFLQ fail fail fail pass}
+
+# ---------------------------------------------------------------------
+# Planted patches: the class table write_lib writes from, changed in a
+# copy of the project for one class or two; the copy's S1 session writes
+# the Liberty for one cell of each class, and the function check of that
+# copy must fail on the cells of the changed classes and pass on the
+# others.
+# ---------------------------------------------------------------------
+
+# Run the S1 session for the class cells (one of each class) in a copy
+# of the project with PATCH applied, and the function check of each cell
+# against the Liberty the copy writes.  Returns a dict cell -> {clocked_on
+# next_state function verdict mismatches compared inactive_changed}.
 proc ::otis_test::fn::patched {patch} {
     variable dir
-    variable cell
+    variable classes
+    set cells [lmap {class cell edge pin clocked fn} $classes {set cell}]
     set root [::otis_test::copy_project $dir [file join $::otis_test::fn::faults $patch]]
     # The copy's own run folder; the deck cache (OTIS_CACHE) is shared.
     set run [file join $root tests run]
-    return [::otis_test::run_in $root [string map [list @CELL@ $cell @RUN@ [list $run]] {
+    return [::otis_test::run_in $root [string map [list @CELLS@ [list $cells] @RUN@ [list $run]] {
         set ::env(OTIS_RUN_DIR) @RUN@
         package require otis
         otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
-        otis::cells {@CELL@}
+        otis::cells @CELLS@
         otis::learn -stacks {1 2 3}
         otis::predict -states all
         set lib [otis::write_lib [file join $::env(OTIS_RUN_DIR) otis_tt.lib]]
-        set seq [dict get [::otis::liberty::read $lib] cells @CELL@ seq]
-        set r [::otis::verify::function @CELL@ $lib]
-        puts [list clocked_on [dict get $seq clocked_on] next_state [dict get $seq next_state] \
-            verdict [dict get $r verdict] mismatches [dict get $r mismatches] \
-            compared [dict get $r compared] inactive_changed [dict get $r inactive_changed]]
+        set out {}
+        foreach cell @CELLS@ {
+            set rec [dict get [::otis::liberty::read $lib] cells $cell]
+            set seq [dict get $rec seq]
+            set r [::otis::verify::function $cell $lib]
+            dict set out $cell [list clocked_on [dict get $seq clocked_on] \
+                next_state [dict get $seq next_state] \
+                function [dict get $rec pins [dict get $r output] function] \
+                verdict [dict get $r verdict] mismatches [dict get $r mismatches] \
+                compared [dict get $r compared] inactive_changed [dict get $r inactive_changed]]
+        }
+        puts $out
     }]]
+}
+# The function check of CELL against the Liberty LIB in a copy of the
+# project with PATCH applied (no learn or predict there: the Liberty is
+# the one given).  Returns {errorcode message}, or {none VERDICT} when
+# the check ends in a verdict.
+proc ::otis_test::fn::patched_check {patch cell lib} {
+    variable dir
+    set root [::otis_test::copy_project $dir [file join $::otis_test::fn::faults $patch]]
+    set run [file join $root tests run]
+    return [::otis_test::run_in $root [string map [list @CELL@ [list $cell] @LIB@ [list $lib] @RUN@ [list $run]] {
+        set ::env(OTIS_RUN_DIR) @RUN@
+        package require otis
+        otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
+        otis::cells [list @CELL@]
+        if {[catch {::otis::verify::function @CELL@ @LIB@} r opts]} {
+            puts [list [dict get $opts -errorcode] $r]
+        } else {
+            puts [list none [dict get $r verdict]]
+        }
+    }]]
+}
+# The verdict of each class's cell in the result R of patched: {class
+# verdict ...}.
+proc ::otis_test::fn::verdicts {r} {
+    variable classes
+    set out {}
+    foreach {class cell edge pin clocked fn} $classes {
+        lappend out $class [dict get $r $cell verdict]
+    }
+    return $out
 }
 
 test function-4.0 {each S4.4 patch says in its first line that it is a deliberate test bug} -body {
@@ -590,24 +806,56 @@ test function-4.0 {each S4.4 patch says in its first line that it is a deliberat
         if {![string match "DELIBERATE TEST BUG*" $first]} {lappend bad [file tail $f]}
     }
     list [lmap f $files {file tail $f}] $bad
-} -result {{s44_clocked_on.patch s44_next_state.patch} {}}
+} -result {{s44_clocked_on.patch s44_deck_steps.patch s44_negative_edge.patch s44_next_state.patch s44_q_function.patch} {}}
 
 test function-4.1 {the unpatched project: the Liberty its write_lib writes passes} -body {
     set r [::otis::verify::function $::otis_test::fn::cell [::otis_test::lib]]
     ::otis_test::fn::brief $r
 } -result {verdict pass mismatches 0 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 output QN levels {0 1}}
 
-test function-4.2 {planted s44_clocked_on.patch: the copy writes clocked_on !CLK, and the check fails} -body {
+test function-4.2 {planted s44_clocked_on.patch: the copy writes clocked_on !CLK for DFFHQN, whose cell fails; the other classes' cells pass} -body {
     set r [::otis_test::fn::patched s44_clocked_on.patch]
-    list [dict get $r clocked_on] [dict get $r next_state] [dict get $r verdict] \
-        [expr {[dict get $r mismatches] > 0}] [expr {[dict get $r inactive_changed] > 0}]
-} -result {!CLK D fail 1 1}
+    set q [dict get $r DFFHQNx1_ASAP7_75t_R]
+    list [dict get $q clocked_on] [dict get $q next_state] [dict get $q verdict] \
+        [expr {[dict get $q mismatches] > 0}] [expr {[dict get $q inactive_changed] > 0}] \
+        [::otis_test::fn::verdicts $r]
+} -result {!CLK D fail 1 1 {DFFHQN fail DFFHQ pass DFFLQN pass DFFLQ pass}}
 
-test function-4.3 {planted s44_next_state.patch: the copy writes next_state !D, and the check fails} -body {
+test function-4.3 {planted s44_next_state.patch: the copy writes next_state !D for DFFHQN, whose cell fails at every sample; the other classes' cells pass} -body {
     set r [::otis_test::fn::patched s44_next_state.patch]
-    list [dict get $r clocked_on] [dict get $r next_state] [dict get $r verdict] \
-        [expr {[dict get $r mismatches] == [dict get $r compared]}]
-} -result {CLK !D fail 1}
+    set q [dict get $r DFFHQNx1_ASAP7_75t_R]
+    list [dict get $q clocked_on] [dict get $q next_state] [dict get $q verdict] \
+        [expr {[dict get $q mismatches] == [dict get $q compared]}] \
+        [::otis_test::fn::verdicts $r]
+} -result {CLK !D fail 1 {DFFHQN fail DFFHQ pass DFFLQN pass DFFLQ pass}}
+
+test function-4.4 {planted s44_negative_edge.patch: the copy writes clocked_on CLK for DFFLQN and DFFLQ, whose cells fail; the positive-edge cells pass} -body {
+    set r [::otis_test::fn::patched s44_negative_edge.patch]
+    set out {}
+    foreach cell {DFFLQNx1_ASAP7_75t_L DFFLQx4_ASAP7_75t_R} {
+        set q [dict get $r $cell]
+        lappend out [list [dict get $q clocked_on] [dict get $q verdict] \
+            [expr {[dict get $q mismatches] > 0}] [expr {[dict get $q inactive_changed] > 0}]]
+    }
+    list {*}$out [::otis_test::fn::verdicts $r]
+} -result {{CLK fail 1 1} {CLK fail 1 1} {DFFHQN pass DFFHQ pass DFFLQN fail DFFLQ fail}}
+
+test function-4.5 {planted s44_q_function.patch: the copy writes function IQN on the Q outputs of DFFHQ and DFFLQ, whose cells fail at every sample; the QN cells pass} -body {
+    set r [::otis_test::fn::patched s44_q_function.patch]
+    set out {}
+    foreach cell {DFFHQx4_ASAP7_75t_SL DFFLQx4_ASAP7_75t_R} {
+        set q [dict get $r $cell]
+        lappend out [list [dict get $q function] [dict get $q verdict] \
+            [expr {[dict get $q mismatches] == [dict get $q compared]}]]
+    }
+    list {*}$out [::otis_test::fn::verdicts $r]
+} -result {{IQN fail 1} {IQN fail 1} {DFFHQN pass DFFHQ fail DFFLQN pass DFFLQ fail}}
+
+test function-4.6 {planted s44_deck_steps.patch: with the deck's former step options the transient of DFFLQNx1_L stops, and the check is an OTIS error 76, not a verdict} -body {
+    lassign [::otis_test::fn::patched_check s44_deck_steps.patch DFFLQNx1_ASAP7_75t_L \
+        [::otis_test::fn::class_lib]] code msg
+    list $code [string match {*Timestep too small*} $msg]
+} -result {{OTIS RUN 76} 1}
 
 file delete -force $::otis_test::fn::tmp
 cleanupTests
