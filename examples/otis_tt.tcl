@@ -1,4 +1,4 @@
-# The S1 session restricted to the cells OTIS builds today, at tt.
+# The S1 session at tt, without the commands not built yet.
 # Run from the repository root:  TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl
 # It writes otis_tt.lib (and otis_tt.cells/) in the current folder; the
 # run folder (tables, deck cache) is $OTIS_RUN_DIR, by default ./otis_run.

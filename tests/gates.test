@@ -81,7 +81,7 @@ test gates-28.print {verify prints, for each state, the surrogate's total and pa
                 $line -> cell when st sv si dt dv di err ok41 ok28]} continue
         incr n
         foreach p [dict get $v s41 points] {
-            if {[dict get $p when] eq $when} {set k [dict get $p key]; set pt $p}
+            if {[dict get $p cell] eq $cell && [dict get $p when] eq $when} {set k [dict get $p key]; set pt $p}
         }
         foreach r [dict get $::otis::predicted $cell states] {
             if {[otis::verify::key [dict get $r pins]] eq $k} {set s $r}
@@ -112,7 +112,7 @@ test gates-28.print {verify prints, for each state, the surrogate's total and pa
         if {abs($got - $w) > 0.00051} {lappend bad "S2.8 worst $part printed $got, not $w"}
     }
     list $n $bad [regexp -line {^S2\.8 parts .*verdict: pass$} $out]
-} -result {8 {} 1}
+} -result {192 {} 1}
 
 # A planted copy of the project whose predict doubles one part (the
 # total left as it is): the S2.8 check misses on that part only, by
