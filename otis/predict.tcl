@@ -3,10 +3,16 @@
 #
 # For a state (a value on each of the function's state pins):
 #   1. the storage nodes (master and slave latch of a flop) are found by
-#      propagating the pin values through the switch network: every
-#      assignment of the internal logic nodes is tried and the one in
-#      which each node is driven, through conducting devices, to exactly
-#      the value it holds is kept; none or several is an error;
+#      propagating the pin values through the switch network, with
+#      branching: with some internal logic nodes known, each device is
+#      surely on, surely off or maybe on; a node that surely-on devices
+#      tie to a source of one value, and no maybe-on path to a source of
+#      the other, is forced to that value, a contradiction ends the
+#      branch, and where nothing more is forced one open logic node is
+#      tried at 0 and then at 1.  Each full assignment reached is checked
+#      as a whole (each node driven, through conducting devices, to
+#      exactly the value it holds); none or several that pass is an
+#      error;
 #   2. the cell is split into channel-connected groups; a node that no
 #      conducting path ties to a rail (the middle of an off stack) is
 #      solved by current balance from the device tables, which gives the
@@ -23,13 +29,41 @@
 #      source, and a source's part is VDD x the currents into device
 #      terminals on its nodes.  Neither part is the total minus the
 #      other; what the parts leave of the total is returned as residual.
+#
+# Within one otis::predict, work that depends only on what it is given is
+# done once and kept (the memo, cleared by each otis::predict and each
+# otis::predict::state): the logic solve of a state of a switch network
+# (cells of one structure in several drives and flavours share it), the
+# current balance of a set of coupled nodes with the same devices and
+# the same voltages around them, and a table's currents at one point.
 
 namespace eval ::otis::predict {
-    # Current balance at solved nodes: bisection steps and Gauss-Seidel
-    # sweeps (limits by count).
-    variable bisect_steps 48
+    # Current balance at solved nodes (limits by count): Gauss-Seidel
+    # sweeps over the coupled nodes, until no node moves by sweep_tol V;
+    # the root of one node's balance, bracketed on 0..VDD, by Brent's
+    # method (bisection, secant and inverse quadratic steps) until the
+    # bracket is narrower than root_tol V, in at most root_steps
+    # evaluations.
     variable sweeps 200
     variable sweep_tol 1e-9
+    variable root_steps 200
+    variable root_tol 1e-14
+    # The logic solve of one state tries at most branch_limit branches
+    # (each value tried at an open logic node is one).
+    variable branch_limit 10000
+    variable memo
+    array set memo {}
+    # Table keys of each device kind {model nfin l}: its two keys, gate at
+    # 0 and at 1.
+    variable tkey
+    array set tkey {}
+}
+
+# Forget the memo (the tables may have changed since it was made).
+proc ::otis::predict::begin {} {
+    variable memo
+    array unset memo
+    array set memo {}
 }
 
 # All states over PINS: a list of dicts pin -> 0/1, first pin most
@@ -59,9 +93,10 @@ proc ::otis::predict::reach {devices values sources {types {n p}} {stops {}}} {
     set seen [dict create]
     set queue $sources
     foreach s $sources {dict set seen $s 1}
-    while {[llength $queue]} {
-        set node [lindex $queue 0]
-        set queue [lrange $queue 1 end]
+    set k 0
+    while {$k < [llength $queue]} {
+        set node [lindex $queue $k]
+        incr k
         foreach dev $devices {
             if {[dict get $dev type] ni $types || ![on $dev $values]} continue
             set a [dict get $dev d]
@@ -75,83 +110,296 @@ proc ::otis::predict::reach {devices values sources {types {n p}} {stops {}}} {
     return [dict keys $seen]
 }
 
-# Logic solve of one state.  Returns dict node -> 1, 0 or F (floating:
-# tied to no rail, solved by current balance) for every node of the cell.
-proc ::otis::predict::solve_logic {rec state} {
-    set cell [dict get $rec name]
+# The switch network of REC, by node index, for the logic solve and for
+# predict's state loop.  A dict:
+#   cell inputs outputs  names and pins
+#   nodes idx N          the d, g and s nodes in order of first use, and
+#                        node -> index
+#   type onv g d s       per device: n/p, the gate value that turns it on
+#                        (1 for n, 0 for p), node indices
+#   adj                  per node: {device other-node ...} over d-s
+#   gates                node indices that drive a gate
+#   topo                 the network's text (pins and {type d g s} of each
+#                        device): cells with the same text share logic
+#                        solves
+#   devices groups       the device records, and the group of each
+#   names tkeys          per device: {name d g s}; its table keys with the
+#                        gate at 0 and at 1
+proc ::otis::predict::compile {rec} {
+    variable tkey
     set fn [dict get $rec function]
-    set devices [dict get $rec devices]
     set inputs {}
     set outputs {}
     dict for {pin dir} [dict get $fn pins] {
         if {$dir eq "input"} {lappend inputs $pin} else {lappend outputs $pin}
     }
-    set fixed [dict create VDD 1 VSS 0]
-    foreach pin $inputs {
-        if {![dict exists $state $pin]} {
-            ::otis::Error STATE 120 "$cell: state gives no value for input $pin"
-        }
-        dict set fixed $pin [dict get $state $pin]
-    }
-    # Internal logic nodes: gates that are not pins or rails.
-    set unknown {}
+    set devices [dict get $rec devices]
     set nodes {}
+    set idx [dict create]
     foreach dev $devices {
         foreach t {d g s} {
             set n [dict get $dev $t]
-            if {$n ni $nodes} {lappend nodes $n}
-        }
-        set g [dict get $dev g]
-        if {![dict exists $fixed $g] && $g ni $outputs && $g ni $unknown} {
-            lappend unknown $g
+            if {![dict exists $idx $n]} {
+                dict set idx $n [llength $nodes]
+                lappend nodes $n
+            }
         }
     }
-    if {[llength $unknown] > 16} {
-        ::otis::Error STATE 121 "$cell: [llength $unknown] internal logic nodes, more than the 16 tried"
+    set N [llength $nodes]
+    set adj [lrepeat $N {}]
+    set type {}; set onv {}; set gl {}; set dl {}; set sl {}
+    set topo [list $inputs $outputs]
+    set gates {}
+    set k 0
+    foreach dev $devices {
+        set t [dict get $dev type]
+        set g [dict get $idx [dict get $dev g]]
+        set d [dict get $idx [dict get $dev d]]
+        set s [dict get $idx [dict get $dev s]]
+        lappend type $t
+        lappend onv [expr {$t eq "n" ? 1 : 0}]
+        lappend gl $g
+        lappend dl $d
+        lappend sl $s
+        if {$g ni $gates} {lappend gates $g}
+        lset adj $d [concat [lindex $adj $d] $k $s]
+        if {$s != $d} {lset adj $s [concat [lindex $adj $s] $k $d]}
+        lappend topo [list $t [dict get $dev d] [dict get $dev g] [dict get $dev s]]
+        incr k
     }
-    set sources1 [list VDD]
-    set sources0 [list VSS]
-    foreach pin $inputs {
-        if {[dict get $fixed $pin]} {lappend sources1 $pin} else {lappend sources0 $pin}
+    set names {}
+    set tkeys {}
+    foreach dev $devices {
+        lappend names [list [dict get $dev name] [dict get $dev d] [dict get $dev g] [dict get $dev s]]
+        set kind [list [dict get $dev model] [dict get $dev nfin] [dict get $dev l]]
+        if {![info exists tkey($kind)]} {
+            set tkey($kind) [lmap gate {0 1} {::otis::learn::key {*}$kind $gate}]
+        }
+        lappend tkeys $tkey($kind)
+    }
+    set grp [lrepeat [llength $devices] 0]
+    set gi 0
+    foreach members [groups $devices] {
+        foreach i $members {lset grp $i $gi}
+        incr gi
+    }
+    return [dict create cell [dict get $rec name] inputs $inputs outputs $outputs \
+        nodes $nodes idx $idx N $N type $type onv $onv g $gl d $dl s $sl adj $adj \
+        gates $gates topo $topo devices $devices groups $grp names $names tkeys $tkeys]
+}
+
+# Nodes reached from the node indices SRCS through devices whose entry
+# in MASK is true: a list of N flags.  A node whose flag in STOP is true
+# is never entered (STOP empty: none).
+proc ::otis::predict::Bfs {adj mask srcs N {stop {}}} {
+    set seen [lrepeat $N 0]
+    foreach u $srcs {lset seen $u 1}
+    set q $srcs
+    set k 0
+    while {$k < [llength $q]} {
+        set u [lindex $q $k]
+        incr k
+        foreach {dv o} [lindex $adj $u] {
+            if {[lindex $mask $dv] && ![lindex $seen $o]} {
+                if {$stop ne "" && [lindex $stop $o]} continue
+                lset seen $o 1
+                lappend q $o
+            }
+        }
+    }
+    return $seen
+}
+
+# One round after another of the three-valued propagation on the partial
+# assignment in the caller's VALVAR (per node: 0, 1 or "" for open),
+# until a round forces nothing more.  ROLE per node: 0 fixed (a rail or
+# an input), 1 logic node (open or assigned), 2 output given by the
+# state, 3 other, 4 output the state does not give.  Returns 0 where no
+# completion of the assignment can be consistent, else 1.
+#
+# A device is surely on (its gate known, at its on value), surely off, or
+# maybe on (its gate open).  S1/S0: nodes that surely-on devices tie to a
+# high/low source; M1/M0: nodes that maybe-on (or on) devices tie to one.
+# Every completion conducts through at least the surely-on devices and at
+# most the maybe-on ones, so a node the completion ties to a high source
+# lies in S1 at least and in M1 at most.  A completion is consistent
+# when no node is tied to both kinds, each logic node and given output
+# is tied to its own value's kind and not to the other, and each output
+# the state does not give is tied to one.  Hence: a node in S1 and S0
+# ends the branch; a node can be 1 only if in M1 and not in S0, 0 only
+# if in M0 and not in S1; an open logic node that can be only one value
+# is forced to it, and one that can be neither ends the branch.
+proc ::otis::predict::Propagate {c role src1 src0 valvar} {
+    upvar 1 $valvar val
+    set adj [dict get $c adj]
+    set N [dict get $c N]
+    set gl [dict get $c g]
+    set onv [dict get $c onv]
+    while 1 {
+        set sm {}
+        set mm {}
+        foreach g $gl o $onv {
+            set v [lindex $val $g]
+            if {$v eq ""} {
+                lappend sm 0
+                lappend mm 1
+            } elseif {$v == $o} {
+                lappend sm 1
+                lappend mm 1
+            } else {
+                lappend sm 0
+                lappend mm 0
+            }
+        }
+        set M1 [Bfs $adj $mm $src1 $N]
+        set M0 [Bfs $adj $mm $src0 $N]
+        if {$sm eq $mm} {
+            # no open gate: what maybe-on devices reach, on ones reach
+            set S1 $M1
+            set S0 $M0
+        } else {
+            set S1 [Bfs $adj $sm $src1 $N]
+            set S0 [Bfs $adj $sm $src0 $N]
+        }
+        set changed 0
+        set n 0
+        foreach r $role s1 $S1 s0 $S0 m1 $M1 m0 $M0 {
+            if {$r} {
+                if {$s1 && $s0} {return 0}
+                if {$r <= 2} {
+                    set can1 [expr {$m1 && !$s0}]
+                    set can0 [expr {$m0 && !$s1}]
+                    set v [lindex $val $n]
+                    if {$v eq ""} {
+                        if {$can1 && $can0} {
+                        } elseif {$can1} {
+                            lset val $n 1
+                            set changed 1
+                        } elseif {$can0} {
+                            lset val $n 0
+                            set changed 1
+                        } else {
+                            return 0
+                        }
+                    } elseif {$v ? !$can1 : !$can0} {
+                        return 0
+                    }
+                } elseif {$r == 4 && !$m1 && !$m0} {
+                    return 0
+                }
+            }
+            incr n
+        }
+        if {!$changed} {return 1}
+    }
+}
+
+# The check of one full assignment VAL (every gate known), as the logic
+# solve has always made it: the nodes reached from the high and from the
+# low sources through conducting devices; a node (not a rail or input)
+# reached from both fails; a logic node or given output must be reached
+# from its own value's sources only; an output the state does not give
+# must be reached.  Returns {} on failure, else dict node -> 1, 0 or F
+# (reached from neither: floating) for every node, in node order.
+proc ::otis::predict::Check {c role src1 src0 val state} {
+    set N [dict get $c N]
+    set mask {}
+    foreach g [dict get $c g] o [dict get $c onv] {
+        lappend mask [expr {[lindex $val $g] == $o}]
+    }
+    set r1 [Bfs [dict get $c adj] $mask $src1 $N]
+    set r0 [Bfs [dict get $c adj] $mask $src0 $N]
+    set result [dict create]
+    foreach name [dict get $c nodes] r $role h $r1 l $r0 v $val {
+        if {$r == 0} {
+            dict set result $name $v
+            continue
+        }
+        if {$h && $l} {return {}}
+        set x [expr {$h ? 1 : ($l ? 0 : "F")}]
+        if {($r == 1 || $r == 2) && $x ne $v} {return {}}
+        dict set result $name $x
+    }
+    foreach pin [dict get $c outputs] {
+        if {![dict exists $state $pin] && [dict get $result $pin] eq "F"} {return {}}
+    }
+    return $result
+}
+
+# Logic solve of one state of the compiled network C.  Returns dict node
+# -> 1, 0 or F (floating: tied to no rail, solved by current balance) for
+# every node of the cell, and _weak: the nodes driven weakly.
+proc ::otis::predict::logic {c state} {
+    variable branch_limit
+    set cell [dict get $c cell]
+    set idx [dict get $c idx]
+    set N [dict get $c N]
+    set val [lrepeat $N ""]
+    set role [lrepeat $N 3]
+    set src1 {}
+    set src0 {}
+    foreach rail {VDD VSS} v {1 0} {
+        if {[dict exists $idx $rail]} {
+            set i [dict get $idx $rail]
+            lset val $i $v
+            lset role $i 0
+            lappend src[expr {$v}] $i
+        }
+    }
+    foreach pin [dict get $c inputs] {
+        if {![dict exists $state $pin]} {
+            ::otis::Error STATE 120 "$cell: state gives no value for input $pin"
+        }
+        if {[dict exists $idx $pin]} {
+            set i [dict get $idx $pin]
+            set v [dict get $state $pin]
+            lset val $i $v
+            lset role $i 0
+            lappend src[expr {$v ? 1 : 0}] $i
+        }
+    }
+    set gates [dict get $c gates]
+    foreach pin [dict get $c outputs] {
+        if {![dict exists $idx $pin]} continue
+        set i [dict get $idx $pin]
+        if {[dict exists $state $pin]} {
+            lset val $i [dict get $state $pin]
+            lset role $i 2
+        } elseif {$i in $gates} {
+            lset role $i 1
+        } else {
+            lset role $i 4
+        }
+    }
+    # Internal logic nodes: gates that are not pins or rails.
+    set open {}
+    foreach i $gates {
+        if {[lindex $role $i] == 3} {lset role $i 1}
+        if {[lindex $role $i] == 1} {lappend open $i}
     }
     set found {}
-    set nu [llength $unknown]
-    for {set k 0} {$k < (1 << $nu)} {incr k} {
-        set values $fixed
-        foreach pin $outputs {
-            if {[dict exists $state $pin]} {dict set values $pin [dict get $state $pin]}
-        }
-        for {set i 0} {$i < $nu} {incr i} {
-            dict set values [lindex $unknown $i] [expr {($k >> $i) & 1}]
-        }
-        set r1 [reach $devices $values $sources1]
-        set r0 [reach $devices $values $sources0]
-        set ok 1
-        set result [dict create]
-        foreach n $nodes {
-            if {[dict exists $fixed $n]} {
-                dict set result $n [dict get $fixed $n]
-                continue
-            }
-            set h [expr {$n in $r1}]
-            set l [expr {$n in $r0}]
-            if {$h && $l} {set ok 0; break}
-            set v [expr {$h ? 1 : ($l ? 0 : "F")}]
-            if {[dict exists $values $n]} {
-                # a logic node (or an output given by the state) must be
-                # driven to the value it holds
-                if {$v ne [dict get $values $n]} {set ok 0; break}
-            }
-            dict set result $n $v
-        }
-        if {$ok} {
-            foreach pin $outputs {
-                if {![dict exists $state $pin] && [dict get $result $pin] eq "F"} {set ok 0}
-            }
-        }
-        if {$ok} {lappend found $result}
-    }
+    set tried 0
     set label [join [lmap {p v} $state {expr {$v ? $p : "!$p"}}] " "]
+    set stack [list $val]
+    while {[llength $stack]} {
+        set val [lindex $stack end]
+        set stack [lreplace $stack end end]
+        if {![Propagate $c $role $src1 $src0 val]} continue
+        set pick -1
+        foreach i $open {
+            if {[lindex $val $i] eq ""} {set pick $i; break}
+        }
+        if {$pick < 0} {
+            set result [Check $c $role $src1 $src0 $val $state]
+            if {$result ne ""} {lappend found $result}
+            continue
+        }
+        if {$tried + 2 > $branch_limit} {
+            ::otis::Error STATE 121 "$cell: state ($label): the logic solve reached its limit of $branch_limit branches"
+        }
+        incr tried 2
+        lappend stack [lreplace $val $pick $pick 1] [lreplace $val $pick $pick 0]
+    }
     if {[llength $found] == 0} {
         ::otis::Error STATE 122 "$cell: no consistent node values for state ($label)"
     }
@@ -163,47 +411,60 @@ proc ::otis::predict::solve_logic {rec state} {
     # source (it is pulled up through an n device only), or at 0 with no
     # chain of conducting n devices to a low source, is driven weakly: its
     # voltage sits off the rail and is solved by current balance.
-    set s1 [reach $devices $result $sources1 p]
-    set s0 [reach $devices $result $sources0 n]
+    set pm {}
+    set nm {}
+    foreach g [dict get $c g] t [dict get $c type] o [dict get $c onv] {
+        set on [expr {[dict get $result [lindex [dict get $c nodes] $g]] == $o}]
+        lappend pm [expr {$on && $t eq "p"}]
+        lappend nm [expr {$on && $t eq "n"}]
+    }
+    set s1 [Bfs [dict get $c adj] $pm $src1 $N]
+    set s0 [Bfs [dict get $c adj] $nm $src0 $N]
     set weak {}
-    dict for {n v} $result {
-        if {[dict exists $fixed $n] || $v eq "F"} continue
-        if {($v == 1 && $n ni $s1) || ($v == 0 && $n ni $s0)} {lappend weak $n}
+    foreach n [dict get $c nodes] r $role a $s1 b $s0 {
+        if {$r == 0} continue
+        set v [dict get $result $n]
+        if {$v eq "F"} continue
+        if {($v == 1 && !$a) || ($v == 0 && !$b)} {lappend weak $n}
     }
     dict set result _weak $weak
     return $result
 }
 
-# Root of I in the union-find array named PARENTVAR (caller's).
-proc ::otis::predict::Find {parentvar i} {
-    upvar 1 $parentvar parent
-    while {$parent($i) != $i} {set i $parent($i)}
-    return $i
+# Logic solve of one state.  Returns dict node -> 1, 0 or F (floating:
+# tied to no rail, solved by current balance) for every node of the cell,
+# and _weak: the nodes at 1 or 0 that are driven weakly.
+proc ::otis::predict::solve_logic {rec state} {
+    return [logic [compile $rec] $state]
 }
 
 # Channel-connected groups: devices joined through source/drain nodes
-# other than the rails.  Returns a list of lists of device indices.
+# other than the rails.  Returns a list of lists of device indices, each
+# group in the order of its first device.
 proc ::otis::predict::groups {devices} {
     set n [llength $devices]
     for {set i 0} {$i < $n} {incr i} {set parent($i) $i}
-    set owner [dict create]
-    for {set i 0} {$i < $n} {incr i} {
-        set dev [lindex $devices $i]
-        foreach t {d s} {
-            set node [dict get $dev $t]
-            if {$node in {VDD VSS}} continue
-            if {[dict exists $owner $node]} {
-                set a [Find parent [dict get $owner $node]]
-                set b [Find parent $i]
+    set i 0
+    foreach dev $devices {
+        foreach node [list [dict get $dev d] [dict get $dev s]] {
+            if {$node eq "VDD" || $node eq "VSS"} continue
+            if {[info exists owner($node)]} {
+                set a $owner($node)
+                while {$parent($a) != $a} {set a $parent($a)}
+                set b $i
+                while {$parent($b) != $b} {set b $parent($b)}
                 if {$a != $b} {set parent($a) $b}
             } else {
-                dict set owner $node $i
+                set owner($node) $i
             }
         }
+        incr i
     }
     set out [dict create]
     for {set i 0} {$i < $n} {incr i} {
-        dict lappend out [Find parent $i] $i
+        set r $i
+        while {$parent($r) != $r} {set r $parent($r)}
+        dict lappend out $r $i
     }
     return [dict values $out]
 }
@@ -241,10 +502,14 @@ proc ::otis::predict::node_current {node touching V} {
 
 # Solve node voltages by current balance.  FLOATING nodes (tied to no
 # rail) and WEAK nodes (tied to a rail through devices that pass it
-# weakly) are the unknowns.  TABLED: list of {dev table}; V holds the
-# known node voltages.  Returns V with the unknowns filled in.
+# weakly) are the unknowns.  TABLED: list of {dev table ?prepared?} (the
+# table made ready by ::otis::table::prepare, made here when not given);
+# V holds the known node voltages.  Returns V with the unknowns filled
+# in.  Gauss-Seidel: each sweep solves each unknown's balance in turn,
+# the others held, until a sweep moves no node by sweep_tol V.  A node is
+# solved again only when an unknown beside it has moved since its last
+# solve (else the solve would give the same root).
 proc ::otis::predict::solve_nodes {tabled floating V vdd {weak {}}} {
-    variable bisect_steps
     variable sweeps
     variable sweep_tol
     set unknown [concat $floating $weak]
@@ -265,26 +530,36 @@ proc ::otis::predict::solve_nodes {tabled floating V vdd {weak {}}} {
     for {set sweep 0} {$sweep < $sweeps} {incr sweep} {
         set change 0.0
         foreach x $unknown {
-            set lo 0.0
-            set hi $vdd
-            dict set V $x $lo
-            set flo [node_current $x $touching($x) $V]
-            dict set V $x $hi
-            set fhi [node_current $x $touching($x) $V]
-            if {$flo >= 0} {
-                set v $lo
-            } elseif {$fhi <= 0} {
-                set v $hi
-            } else {
-                for {set i 0} {$i < $bisect_steps} {incr i} {
-                    set mid [expr {($lo + $hi) / 2.0}]
-                    dict set V $x $mid
-                    if {[node_current $x $touching($x) $V] > 0} {set hi $mid} else {set lo $mid}
+            if {![info exists terms($x)]} {
+                # x's terms: {grid Irows s d} for each terminal of a
+                # touching device on x (its current flows out of x), in
+                # device order, d before s; and the unknowns beside x.
+                set terms($x) {}
+                set beside($x) {}
+                foreach item $touching($x) {
+                    lassign $item dev table prep
+                    if {$prep eq ""} {set prep [::otis::table::prepare $table]}
+                    set d [dict get $dev d]
+                    set s [dict get $dev s]
+                    if {$d eq $x} {lappend terms($x) [lindex $prep 0] [lindex $prep 1] $s $d}
+                    if {$s eq $x} {lappend terms($x) [lindex $prep 0] [lindex $prep 3] $s $d}
+                    foreach n [list $d $s] {
+                        if {$n ne $x && $n in $unknown && $n ni $beside($x)} {lappend beside($x) $n}
+                    }
                 }
-                set v [expr {($lo + $hi) / 2.0}]
+                set dirty($x) 1
+            }
+            if {$dirty($x)} {
+                set v [Balance $x $terms($x) $V $vdd]
+                set dirty($x) 0
+            } else {
+                set v $prev($x)
             }
             set old [expr {$sweep == 0 ? 1e9 : $prev($x)}]
             set change [expr {max($change, abs($v - $old))}]
+            if {$v != [dict get $V $x]} {
+                foreach n $beside($x) {set dirty($n) 1}
+            }
             set prev($x) $v
             dict set V $x $v
         }
@@ -293,85 +568,290 @@ proc ::otis::predict::solve_nodes {tabled floating V vdd {weak {}}} {
     ::otis::Error STATE 126 "current balance at [join $unknown {, }] did not settle in $sweeps sweeps"
 }
 
+# Net current out of node X into the terminals TERMS (flat {gridinfo
+# rows s d ...}, as solve_nodes makes them) with X at v and the other
+# nodes at their voltages in V.
+proc ::otis::predict::Outflow {terms x v V} {
+    set sum 0.0
+    foreach {gi rows s d} $terms {
+        set vs [expr {$s eq $x ? $v : [dict get $V $s]}]
+        set vd [expr {$d eq $x ? $v : [dict get $V $d]}]
+        set sum [expr {$sum + [lindex [::otis::table::at $gi $gi [list $rows] $vs $vd] 0]}]
+    }
+    return $sum
+}
+
+# The voltage of node X in 0..VDD at which the current out of it into
+# TERMS is 0, the other nodes held at V.  A node whose outflow is already
+# >= 0 at 0 V sits at 0 V; one whose outflow is still <= 0 at VDD sits at
+# VDD.  Otherwise the root lies inside the bracket and Brent's method
+# (after Numerical Recipes' zbrent: inverse quadratic and secant steps,
+# bisection where they would not shrink the bracket enough) narrows it
+# to root_tol; more than root_steps evaluations is an error.
+proc ::otis::predict::Balance {x terms V vdd} {
+    variable root_steps
+    variable root_tol
+    set a 0.0
+    set b $vdd
+    set fa [Outflow $terms $x $a $V]
+    if {$fa >= 0} {return $a}
+    set fb [Outflow $terms $x $b $V]
+    if {$fb <= 0} {return $b}
+    set c $b
+    set fc $fb
+    set d [expr {$b - $a}]
+    set e $d
+    for {set k 0} {$k < $root_steps} {incr k} {
+        if {($fb > 0 && $fc > 0) || ($fb < 0 && $fc < 0)} {
+            set c $a
+            set fc $fa
+            set d [expr {$b - $a}]
+            set e $d
+        }
+        if {abs($fc) < abs($fb)} {
+            set a $b
+            set b $c
+            set c $a
+            set fa $fb
+            set fb $fc
+            set fc $fa
+        }
+        set tol1 [expr {4.440892098500626e-16 * abs($b) + 0.5 * $root_tol}]
+        set xm [expr {0.5 * ($c - $b)}]
+        if {abs($xm) <= $tol1 || $fb == 0} {return $b}
+        if {abs($e) >= $tol1 && abs($fa) > abs($fb)} {
+            set s [expr {$fb / $fa}]
+            if {$a == $c} {
+                set p [expr {2.0 * $xm * $s}]
+                set q [expr {1.0 - $s}]
+            } else {
+                set q [expr {$fa / $fc}]
+                set r [expr {$fb / $fc}]
+                set p [expr {$s * (2.0 * $xm * $q * ($q - $r) - ($b - $a) * ($r - 1.0))}]
+                set q [expr {($q - 1.0) * ($r - 1.0) * ($s - 1.0)}]
+            }
+            if {$p > 0} {set q [expr {-$q}]}
+            set p [expr {abs($p)}]
+            if {2.0 * $p < min(3.0 * $xm * $q - abs($tol1 * $q), abs($e * $q))} {
+                set e $d
+                set d [expr {$p / $q}]
+            } else {
+                set d $xm
+                set e $d
+            }
+        } else {
+            set d $xm
+            set e $d
+        }
+        set a $b
+        set fa $fb
+        set b [expr {abs($d) > $tol1 ? $b + $d : ($xm > 0 ? $b + $tol1 : $b - $tol1)}]
+        set fb [Outflow $terms $x $b $V]
+    }
+    ::otis::Error STATE 126 "current balance at $x: no root within $root_steps evaluations"
+}
+
+# Id of a network's text (compile's topo): cells whose networks read
+# the same share logic solves.
+proc ::otis::predict::Topo {topo} {
+    variable memo
+    if {![info exists memo(T,$topo)]} {
+        set memo(T,$topo) [llength [array names memo T,*]]
+    }
+    return $memo(T,$topo)
+}
+
+# What a state's logic fixes for the power sums, for the compiled network
+# C: {values weak owner classes}.  values: node -> 1/0/F; weak: the
+# weakly driven nodes; owner: node -> the sources that reach it (VDD and
+# each input pin held high, through conducting devices, never entering
+# another source or VSS); classes: per device, for each terminal d g s
+# b, where its current goes: 0 nowhere (a low or floating node), 1 the
+# VDD part (a high node VDD alone reaches, or a p body on a node that
+# no drain, gate or source names: an n-well, counted as tied to VDD), 2
+# the inputs part (a high node one input alone reaches), 3 only the total
+# (a high node that two sources, or none, reach).
+proc ::otis::predict::Fixed {c state} {
+    set values [logic $c $state]
+    set weak [dict get $values _weak]
+    dict unset values _weak
+    set idx [dict get $c idx]
+    set N [dict get $c N]
+    set stop [lrepeat $N 0]
+    set high_in {}
+    foreach pin [concat VDD VSS [dict get $c inputs]] {
+        if {[dict exists $idx $pin]} {lset stop [dict get $idx $pin] 1}
+    }
+    foreach pin [dict get $c inputs] {
+        if {[dict exists $values $pin] && [dict get $values $pin] eq "1"} {lappend high_in $pin}
+    }
+    set mask {}
+    set nodes [dict get $c nodes]
+    foreach g [dict get $c g] o [dict get $c onv] {
+        lappend mask [expr {[dict get $values [lindex $nodes $g]] == $o}]
+    }
+    set owner [dict create]
+    foreach src [concat VDD $high_in] {
+        if {![dict exists $idx $src]} {
+            dict lappend owner $src $src
+            continue
+        }
+        set seen [Bfs [dict get $c adj] $mask [list [dict get $idx $src]] $N $stop]
+        foreach n $nodes f $seen {
+            if {$f} {dict lappend owner $n $src}
+        }
+    }
+    set classes {}
+    foreach dev [dict get $c devices] {
+        set cls {}
+        foreach t {d g s b} {
+            set node [dict get $dev $t]
+            if {[dict exists $values $node] && [dict get $values $node] eq "1" && $node ni $weak} {
+                set by [expr {[dict exists $owner $node] ? [dict get $owner $node] : {}}]
+                if {$by eq "VDD"} {
+                    lappend cls 1
+                } elseif {[llength $by] == 1} {
+                    lappend cls 2
+                } else {
+                    lappend cls 3
+                }
+            } elseif {$t eq "b" && [dict get $dev type] eq "p"} {
+                lappend cls 1
+            } else {
+                lappend cls 0
+            }
+        }
+        lappend classes $cls
+    }
+    set bits [lmap g [dict get $c g] {dict get $values [lindex $nodes $g]}]
+    # The unknowns (floating, then weak), none of which may drive a gate,
+    # by sets of coupled nodes; per set {floating weak devices}, with the
+    # devices that touch the set as {index d s}, d and s each the node's
+    # place among the set's unknowns (floating, then weak) or -1.
+    set floating [dict keys [dict filter $values value F]]
+    set unknown [concat $floating $weak]
+    foreach x $unknown {
+        foreach dev [dict get $c devices] {
+            if {[dict get $dev g] eq $x} {
+                ::otis::Error STATE 125 "floating node $x drives the gate of [dict get $dev name]"
+            }
+        }
+    }
+    set sets {}
+    foreach members [Coupled [dict get $c devices] $unknown] {
+        set fl {}
+        set wk {}
+        foreach x $members {
+            if {$x in $floating} {lappend fl $x} else {lappend wk $x}
+        }
+        set order [concat $fl $wk]
+        set touch {}
+        set i 0
+        foreach nm [dict get $c names] {
+            lassign $nm - d - s
+            set di [lsearch -exact $order $d]
+            set si [lsearch -exact $order $s]
+            if {$di >= 0 || $si >= 0} {lappend touch [list $i $di $si]}
+            incr i
+        }
+        lappend sets [list $fl $wk $touch]
+    }
+    return [list $values $weak $owner $classes $bits $floating $sets]
+}
+
 # Leakage of one state of REC.  Returns a state record: power (the
 # total), vdd and inputs (its two parts, S2.8) and residual (total - vdd
 # - inputs), all in pW, with the node values and per-device currents.
 proc ::otis::predict::state {rec state vdd} {
-    set values [solve_logic $rec $state]
-    set weak [dict get $values _weak]
-    dict unset values _weak
-    set devices [dict get $rec devices]
+    begin
+    return [state_of [compile $rec] $state $vdd]
+}
+
+# The same for the compiled network C (compile), with the memo.
+proc ::otis::predict::state_of {c state vdd} {
+    variable memo
+    set mk "L,[Topo [dict get $c topo]],$state"
+    if {![info exists memo($mk)]} {
+        set memo($mk) [Fixed $c $state]
+    }
+    lassign $memo($mk) values weak owner classes bits floating sets
+    set devices [dict get $c devices]
     set V [dict create]
-    set floating {}
     dict for {n v} $values {
-        if {$v eq "F"} {
-            lappend floating $n
-        } else {
-            dict set V $n [expr {$v ? $vdd : 0.0}]
+        if {$v ne "F"} {dict set V $n [expr {$v ? $vdd : 0.0}]}
+    }
+    # Each device's table at its gate value, made ready once a predict.
+    set keys {}
+    foreach kk [dict get $c tkeys] bit $bits nm [dict get $c names] {
+        set key [lindex $kk $bit]
+        if {![info exists memo(P,$key)]} {
+            if {![dict exists $::otis::tables $key]} {
+                ::otis::Error ORDER 124 "no table for [lindex $nm 0] ($key): run otis::learn for these cells"
+            }
+            set memo(P,$key) [::otis::table::prepare [dict get $::otis::tables $key]]
         }
+        lappend keys $key
     }
-    set tabled {}
-    foreach dev $devices {
-        lappend tabled [list $dev [table_of $dev [dict get $values [dict get $dev g]]]]
-    }
-    set V [solve_nodes $tabled $floating $V $vdd $weak]
-    set fn [dict get $rec function]
-    # The sources: VDD and each input pin held high.  owner: node -> the
-    # sources that reach it (S2.8 parts); a node two sources reach is
-    # left to the residual.
-    set pins_in {}
-    set high_in {}
-    dict for {pin dir} [dict get $fn pins] {
-        if {$dir ne "input"} continue
-        lappend pins_in $pin
-        if {[dict exists $values $pin] && [dict get $values $pin] eq "1"} {lappend high_in $pin}
-    }
-    set stops [concat VDD VSS $pins_in]
-    set owner [dict create]
-    foreach src [concat VDD $high_in] {
-        foreach n [reach $devices $values [list $src] {n p} $stops] {
-            dict lappend owner $n $src
+    # Each set of coupled unknowns is solved on its own, once a predict
+    # for the same devices (tables) and the same voltages around it.
+    foreach set $sets {
+        lassign $set fl wk touch
+        set key [list N $vdd [llength $fl] [lmap x $wk {dict get $V $x}]]
+        foreach t $touch {
+            lassign $t i di si
+            lassign [lindex [dict get $c names] $i] - d - s
+            lappend key [lindex $keys $i] [expr {$di < 0 ? [dict get $V $d] : "u$di"}] \
+                [expr {$si < 0 ? [dict get $V $s] : "u$si"}]
         }
+        if {![info exists memo($key)]} {
+            set tabled {}
+            foreach t $touch {
+                set i [lindex $t 0]
+                set k [lindex $keys $i]
+                lappend tabled [list [lindex $devices $i] [dict get $::otis::tables $k] $memo(P,$k)]
+            }
+            set W [solve_nodes $tabled $fl $V $vdd $wk]
+            set memo($key) [lmap x [concat $fl $wk] {dict get $W $x}]
+        }
+        foreach x [concat $fl $wk] v $memo($key) {dict set V $x $v}
     }
     set total 0.0
     set into_vdd 0.0
     set inputs 0.0
     set perdev [dict create]
     set pergroup [dict create]
-    set gidx [dict create]
-    set gi 0
-    foreach grp [groups $devices] {
-        foreach i $grp {dict set gidx $i $gi}
-        incr gi
-    }
     set i 0
-    foreach item $tabled {
-        lassign $item dev table
-        set cur [dict create]
+    foreach nm [dict get $c names] key $keys cls $classes g [dict get $c groups] {
+        lassign $nm name d - s
+        set vs [dict get $V $s]
+        set vd [dict get $V $d]
+        set ck "C,$key,$vs,$vd"
+        if {![info exists memo($ck)]} {
+            set p $memo(P,$key)
+            set gi [lindex $p 0]
+            lassign [::otis::table::at $gi $gi [lrange $p 1 4] $vs $vd] cd cg cs cb
+            set memo($ck) [dict create d $cd g $cg s $cs b $cb]
+        }
+        set cur $memo($ck)
         set into_high 0.0
-        foreach t {d g s b} {
-            set c [terminal_current $table $dev $V $t]
-            dict set cur $t $c
-            set node [dict get $dev $t]
-            if {[dict exists $values $node] && [dict get $values $node] eq "1" && $node ni $weak} {
-                set into_high [expr {$into_high + $c}]
-                set by [expr {[dict exists $owner $node] ? [dict get $owner $node] : {}}]
-                if {$by eq "VDD"} {
-                    set into_vdd [expr {$into_vdd + $c}]
-                } elseif {[llength $by] == 1} {
-                    set inputs [expr {$inputs + $c}]
+        foreach {t cu} $cur k $cls {
+            switch -- $k {
+                0 {}
+                1 {
+                    set into_high [expr {$into_high + $cu}]
+                    set into_vdd [expr {$into_vdd + $cu}]
                 }
-            } elseif {$t eq "b" && [dict get $dev type] eq "p"} {
-                # A p body on a node that no drain, gate or source names
-                # (an n-well): counted as tied to VDD, in the total and
-                # in VDD's part.
-                set into_high [expr {$into_high + $c}]
-                set into_vdd [expr {$into_vdd + $c}]
+                2 {
+                    set into_high [expr {$into_high + $cu}]
+                    set inputs [expr {$inputs + $cu}]
+                }
+                3 {
+                    set into_high [expr {$into_high + $cu}]
+                }
             }
         }
         set total [expr {$total + $into_high}]
-        dict set perdev [dict get $dev name] [dict create currents $cur power_pW [expr {$vdd * $into_high * 1e12}] group [dict get $gidx $i]]
-        set g [dict get $gidx $i]
+        dict set perdev $name [dict create currents $cur power_pW [expr {$vdd * $into_high * 1e12}] group $g]
         set before [expr {[dict exists $pergroup $g] ? [dict get $pergroup $g] : 0.0}]
         dict set pergroup $g [expr {$before + $vdd * $into_high * 1e12}]
         incr i
@@ -385,6 +865,28 @@ proc ::otis::predict::state {rec state vdd} {
     foreach x $weak {dict set wk $x [dict get $V $x]}
     return [dict create pins $state power $p vdd $pv inputs $pin residual [expr {$p - $pv - $pin}] \
         nodes $values floating $fl weak $wk devices $perdev groups $pergroup]
+}
+
+# The UNKNOWN nodes in sets coupled through DEVICES (a device whose drain
+# and source are both unknown joins their sets); each set in the order of
+# UNKNOWN, the sets in the order of their first node.
+proc ::otis::predict::Coupled {devices unknown} {
+    foreach x $unknown {set root($x) $x}
+    foreach dev $devices {
+        set d [dict get $dev d]
+        set s [dict get $dev s]
+        if {![info exists root($d)] || ![info exists root($s)]} continue
+        while {$root($d) ne $d} {set d $root($d)}
+        while {$root($s) ne $s} {set s $root($s)}
+        if {$d ne $s} {set root($s) $d}
+    }
+    set sets [dict create]
+    foreach x $unknown {
+        set r $x
+        while {$root($r) ne $r} {set r $root($r)}
+        dict lappend sets $r $x
+    }
+    return [dict values $sets]
 }
 
 # Check of the stack solution against a stack sweep (used by learn).
@@ -440,11 +942,13 @@ own over the nodes that source reaches through conducting devices.}
     }
     set vdd [dict get $corner vdd]
     set ::otis::predicted [dict create]
+    ::otis::predict::begin
     dict for {cell rec} $::otis::cells {
         set fn [dict get $rec function]
+        set c [::otis::predict::compile $rec]
         set recs {}
         foreach st [::otis::predict::states [dict get $fn states]] {
-            lappend recs [::otis::predict::state $rec $st $vdd]
+            lappend recs [::otis::predict::state_of $c $st $vdd]
         }
         dict set ::otis::predicted $cell [dict create states $recs]
         ::otis::Msg 129 "predict: $cell, [llength $recs] states"

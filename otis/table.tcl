@@ -90,6 +90,101 @@ proc ::otis::table::interp2 {gridx gridy values x y} {
     return [mix $v0 $v1 $tx]
 }
 
+# The fast path of interp2, for predict's inner loop: the same interval
+# rule, the same fractions and the same mix, so the same value as interp2
+# to the last bit, without interp2's checks of every row on each call
+# (prepare makes them once a table).
+#
+# grid_info GRID: {n lo hi tol h grid}, with h the mean step, from which
+# `at` guesses a point's interval before it settles it on the grid
+# itself (any ascending grid; a uniform one needs no step of settling).
+proc ::otis::table::grid_info {grid} {
+    set n [llength $grid]
+    if {$n < 2} {
+        ::otis::Error TABLE 90 "grid of $n point(s) cannot be interpolated"
+    }
+    set lo [lindex $grid 0]
+    set hi [lindex $grid end]
+    set h [expr {($hi - $lo) / double($n - 1)}]
+    if {!($h > 0)} {
+        ::otis::Error TABLE 90 "grid $lo..$hi of $n points does not ascend"
+    }
+    return [list $n $lo $hi [expr {1e-9 * abs($hi - $lo)}] $h $grid]
+}
+
+# Interval index of X on a grid given by grid_info: the same index as
+# interval (the last i with grid(i) <= x, at most n-2; 0 below the grid).
+proc ::otis::table::index {gi x} {
+    lassign $gi n lo hi tol h grid
+    if {$x < $lo - $tol || $x > $hi + $tol} {
+        ::otis::Error TABLE 91 "value $x outside the table's grid $lo..$hi"
+    }
+    set i [expr {int(($x - $lo) / $h)}]
+    set last [expr {$n - 2}]
+    if {$i < 0} {set i 0} elseif {$i > $last} {set i $last}
+    while {$i > 0 && $x < [lindex $grid $i]} {incr i -1}
+    while {$i < $last && [lindex $grid $i+1] <= $x} {incr i}
+    return $i
+}
+
+# Values of each table of TABLES (each a list of rows, as for interp2,
+# all on the grids GX and GY from grid_info) at (x, y): a list, in the
+# order of TABLES.  The rows are not checked here: prepare checks them.
+proc ::otis::table::at {gx gy tables x y} {
+    set i [index $gx $x]
+    set j [index $gy $y]
+    set gridx [lindex $gx 5]
+    set gridy [lindex $gy 5]
+    set x0 [lindex $gridx $i]
+    set y0 [lindex $gridy $j]
+    set tx [expr {($x - $x0) / double([lindex $gridx $i+1] - $x0)}]
+    set ty [expr {($y - $y0) / double([lindex $gridy $j+1] - $y0)}]
+    set i1 [expr {$i + 1}]
+    set j1 [expr {$j + 1}]
+    set out {}
+    foreach values $tables {
+        set r0 [lindex $values $i]
+        set r1 [lindex $values $i1]
+        set a [lindex $r0 $j]
+        set b [lindex $r0 $j1]
+        set v0 [expr {$a > 0 && $b > 0 ? exp((1.0 - $ty) * log($a) + $ty * log($b))
+            : ($a < 0 && $b < 0 ? -exp((1.0 - $ty) * log(-$a) + $ty * log(-$b))
+            : (1.0 - $ty) * $a + $ty * $b)}]
+        set a [lindex $r1 $j]
+        set b [lindex $r1 $j1]
+        set v1 [expr {$a > 0 && $b > 0 ? exp((1.0 - $ty) * log($a) + $ty * log($b))
+            : ($a < 0 && $b < 0 ? -exp((1.0 - $ty) * log(-$a) + $ty * log(-$b))
+            : (1.0 - $ty) * $a + $ty * $b)}]
+        lappend out [expr {$v0 > 0 && $v1 > 0 ? exp((1.0 - $tx) * log($v0) + $tx * log($v1))
+            : ($v0 < 0 && $v1 < 0 ? -exp((1.0 - $tx) * log(-$v0) + $tx * log(-$v1))
+            : (1.0 - $tx) * $v0 + $tx * $v1)}]
+    }
+    return $out
+}
+
+# A device table made ready for `at`: {gridinfo Id Ig Is Ib} (terminals
+# in the order d g s b).  Every row of the four terminal tables is
+# checked here once, with interp2's errors.
+proc ::otis::table::prepare {table} {
+    set grid [dict get $table grid]
+    set gi [grid_info $grid]
+    set n [llength $grid]
+    set out [list $gi]
+    foreach t {Id Ig Is Ib} {
+        set values [dict get $table $t]
+        if {[llength $values] != $n} {
+            ::otis::Error TABLE 92 "table has [llength $values] rows for $n grid points"
+        }
+        foreach row $values {
+            if {[llength $row] != $n} {
+                ::otis::Error TABLE 92 "table row has [llength $row] values for $n grid points"
+            }
+        }
+        lappend out $values
+    }
+    return $out
+}
+
 # Terminal currents (A, into the device) of a device table at source
 # voltage VS and drain voltage VD (V, rail frame): dict d g s b.
 proc ::otis::table::currents {table vs vd} {
