@@ -236,6 +236,214 @@ proc ::otis::learn::fin_departure {tables} {
     return $worst
 }
 
+# What learn reads from a deck's output is kept beside that output in the
+# deck cache, so that a learn whose decks are all cached reads its tables
+# back instead of parsing the sweeps again.  Each kept value carries a
+# signature that names what made it (the text of the procs that read and
+# derive it, and their arguments); a kept file whose signature differs,
+# or that is cut short or not of its form, is not used: the value is
+# made again from the deck's output and kept anew.
+#
+# A device table is kept as two files, PATH.bin and PATH.tbl.  PATH.bin
+# holds the signature and the table, each grid and current table as
+# 8-byte IEEE doubles (so the doubles read back are the ones computed,
+# bit for bit), the other fields as text.  PATH.tbl holds the text that
+# ::otis::table::save writes for the same table, made once: learn copies
+# it beside the run instead of writing the tables' text again.
+namespace eval ::otis::learn {
+    # Fields of a device table kept as doubles: lists, and lists of rows.
+    variable kept_lists {grid}
+    variable kept_rows {Id Is Ig Ig_drainframe Ib}
+}
+
+proc ::otis::learn::keep_table {path sig table} {
+    variable kept_lists
+    variable kept_rows
+    set fields {}
+    set doubles {}
+    dict for {k v} $table {
+        if {$k in $kept_rows} {
+            set cols [llength [lindex $v 0]]
+            foreach row $v {
+                if {[llength $row] != $cols} {
+                    ::otis::Error TABLE 94 "table $path: $k has rows of unequal length"
+                }
+                lappend doubles {*}$row
+            }
+            lappend fields $k rows [list [llength $v] $cols]
+        } elseif {$k in $kept_lists} {
+            lappend doubles {*}$v
+            lappend fields $k list [llength $v]
+        } else {
+            lappend fields $k text $v
+        }
+    }
+    set head [encoding convertto utf-8 [list $sig $fields]]
+    set data [binary format a4Ia*q* OTIS [string length $head] $head $doubles]
+    foreach {file text} [list $path.bin $data $path.tbl $table\n] {
+        set tmp $file.tmp[pid]
+        set f [open $tmp w]
+        if {$file eq "$path.bin"} {fconfigure $f -translation binary}
+        puts -nonewline $f $text
+        close $f
+        file rename -force $tmp $file
+    }
+}
+
+# The table kept at PATH with signature SIG, or {} where there is none.
+proc ::otis::learn::kept_table {path sig} {
+    if {![file isfile $path.bin] || ![file isfile $path.tbl]} {return {}}
+    set f [open $path.bin]
+    fconfigure $f -translation binary
+    set data [read $f]
+    close $f
+    if {[binary scan $data a4I magic n] != 2 || $magic ne "OTIS" || $n < 0 || 8 + $n > [string length $data]} {
+        return {}
+    }
+    if {[catch {encoding convertfrom utf-8 [string range $data 8 [expr {7 + $n}]]} head]
+        || [catch {llength $head} len] || $len != 2 || [lindex $head 0] ne $sig} {
+        return {}
+    }
+    set fields [lindex $head 1]
+    set count 0
+    foreach {k kind v} $fields {
+        switch -- $kind {
+            rows {incr count [expr {[lindex $v 0] * [lindex $v 1]}]}
+            list {incr count $v}
+        }
+    }
+    if {[string length $data] != 8 + $n + 8 * $count} {return {}}
+    binary scan $data @[expr {8 + $n}]q$count doubles
+    set table [dict create]
+    set at 0
+    foreach {k kind v} $fields {
+        switch -- $kind {
+            text {dict set table $k $v}
+            list {
+                dict set table $k [lrange $doubles $at [expr {$at + $v - 1}]]
+                incr at $v
+            }
+            rows {
+                lassign $v nrows cols
+                set m {}
+                for {set r 0} {$r < $nrows} {incr r} {
+                    lappend m [lrange $doubles $at [expr {$at + $cols - 1}]]
+                    incr at $cols
+                }
+                dict set table $k $m
+            }
+        }
+    }
+    return $table
+}
+
+# The signature of the device tables read from a deck.
+proc ::otis::learn::tables_sig {model l nfins nstep} {
+    set procs {}
+    foreach p {::otis::learn::device_tables ::otis::learn::tag ::otis::learn::grid ::otis::decks::read_wrdata} {
+        lappend procs [info args $p] [info body $p]
+    }
+    return [list device_tables 1 $procs $model $l $nfins $nstep [dict get [::otis::kit::corner] vdd]]
+}
+
+# device_tables of the deck in the cache folder DIR, kept there (one
+# kept table per fin count and gate value).  Returns what device_tables
+# returns; TBLVAR (in the caller, when given) gets a dict nfin -> gate
+# -> the kept save text of that table.
+proc ::otis::learn::read_tables {model l nfins nstep dir {tblvar ""}} {
+    if {$tblvar ne ""} {upvar 1 $tblvar tbl}
+    set tbl [dict create]
+    set sig [tables_sig $model $l $nfins $nstep]
+    set out [dict create]
+    foreach nfin $nfins {
+        foreach gate {0 1} {
+            set path [file join $dir otis_table_f${nfin}_g$gate]
+            set t [kept_table $path $sig]
+            if {$t eq ""} {
+                set out {}
+                break
+            }
+            dict set out $nfin $gate $t
+            dict set tbl $nfin $gate $path.tbl
+        }
+        if {$out eq ""} break
+    }
+    if {$out ne ""} {return $out}
+    set out [device_tables $model $l $nfins $nstep $dir]
+    dict for {nfin bygate} $out {
+        dict for {gate t} $bygate {
+            set path [file join $dir otis_table_f${nfin}_g$gate]
+            keep_table $path $sig $t
+            dict set tbl $nfin $gate $path.tbl
+        }
+    }
+    return $out
+}
+
+# The tables of NFIN fins (dict gate -> table) scaled from the 1-fin
+# tables of the device deck in DIR, kept in DIR.  TBLVAR as for
+# read_tables: dict gate -> kept save text.
+proc ::otis::learn::read_scaled {model l nstep nfin dir {tblvar ""}} {
+    if {$tblvar ne ""} {upvar 1 $tblvar tbl}
+    set tbl [dict create]
+    set sig [list [tables_sig $model $l 1 $nstep] [info args ::otis::learn::scale] \
+        [info body ::otis::learn::scale] $nfin]
+    set out [dict create]
+    foreach gate {0 1} {
+        set path [file join $dir otis_scaled_f${nfin}_g$gate]
+        set t [kept_table $path $sig]
+        if {$t eq ""} {
+            set t [scale [dict get [read_tables $model $l 1 $nstep $dir] 1 $gate] $nfin]
+            keep_table $path $sig $t
+        }
+        dict set out $gate $t
+        dict set tbl $gate $path.tbl
+    }
+    return $out
+}
+
+# The fin check's departure (fin_departure of the check deck's tables),
+# kept in the check deck's folder DIR as the text {signature value},
+# each number of it written so that it reads back as the same double.
+proc ::otis::learn::read_departure {model l nfins nstep dir} {
+    variable fin_floor
+    set sig [list [tables_sig $model $l $nfins $nstep] [info body ::otis::learn::fin_departure] $fin_floor]
+    set path [file join $dir otis_departure.txt]
+    if {[file isfile $path]} {
+        set f [open $path]
+        set text [read $f]
+        close $f
+        if {![catch {llength $text} n] && $n == 2 && [lindex $text 0] eq $sig
+            && ![catch {dict size [lindex $text 1]}]} {
+            return [lindex $text 1]
+        }
+    }
+    set value [dict map {k v} [fin_departure [device_tables $model $l $nfins $nstep $dir]] {
+        exact_number $v
+    }]
+    set tmp $path.tmp[pid]
+    set f [open $tmp w]
+    puts -nonewline $f [list $sig $value]
+    close $f
+    file rename -force $tmp $path
+    return $value
+}
+
+# X as text that reads back as the same double: Tcl's shortest form
+# where that reads back the same, else 17 digits (Tcl 8.6 writes 2^-97
+# as 6.310887241768094e-30, which reads back one step lower).  A word
+# that is not a number, or an integer, is returned as it is.
+proc ::otis::learn::exact_number {x} {
+    # The double first, before any string test could read it again from
+    # its text (which is what goes wrong).
+    if {[catch {expr {double($x)}} d] || [string is wide -strict $x]} {return $x}
+    # s: the text alone, in an object of its own (format %s may hand
+    # back the double itself), read back as a number here.
+    set s [string range "=$d" 1 end]
+    if {double($s) == $d} {return $s}
+    return [format %.17g $d]
+}
+
 # One stack deck: DEPTH off devices of MODEL with NFIN fins in series.
 # One stack a deck: stacks that shared a deck did not converge together
 # (each one alone did).
@@ -424,18 +632,25 @@ fin check per model and the stack gate.}
     set tables [dict create]
     set fins [dict create]
     set stackt [dict create]
+    set devdir [dict create]
+    # key -> the kept save text of that device table (a copy of it is
+    # the table's file beside the run)
+    set saved [dict create]
     foreach job $jobs dir $dirs {
         lassign $job what model l nf x
         switch -- $what {
             check {
-                set d [::otis::learn::fin_departure [::otis::learn::device_tables $model $l $nf $x $dir]]
+                set d [::otis::learn::read_departure $model $l $nf $x $dir]
                 dict set d scaled [expr {[dict get $d value] <= $fin_bound}]
                 dict set fins [list $model $l] $d
             }
             device {
-                dict for {nfin bygate} [::otis::learn::device_tables $model $l $nf $x $dir] {
+                dict set devdir [list $model $l] $dir
+                dict for {nfin bygate} [::otis::learn::read_tables $model $l $nf $x $dir tbl] {
                     dict for {gate t} $bygate {
-                        dict set tables [::otis::learn::key $model $nfin $l $gate] $t
+                        set key [::otis::learn::key $model $nfin $l $gate]
+                        dict set tables $key $t
+                        dict set saved $key [dict get $tbl $nfin $gate]
                     }
                 }
             }
@@ -457,9 +672,10 @@ fin check per model and the stack gate.}
         foreach nfin $need {
             if {$nfin == 1} continue
             if {$scaled && $nfin in $fin_check} {
-                foreach gate {0 1} {
-                    dict set tables [::otis::learn::key $model $nfin $l $gate] \
-                        [::otis::learn::scale [dict get $tables [::otis::learn::key $model 1 $l $gate]] $nfin]
+                dict for {gate t} [::otis::learn::read_scaled $model $l $nstep $nfin [dict get $devdir $ml] tbl] {
+                    set key [::otis::learn::key $model $nfin $l $gate]
+                    dict set tables $key $t
+                    dict set saved $key [dict get $tbl $gate]
                 }
             } else {
                 lappend decks [::otis::learn::device_deck $model $l $nfin $nstep]
@@ -472,9 +688,11 @@ fin check per model and the stack gate.}
         incr ndecks [llength $decks]
         foreach job $jobs dir $dirs {
             lassign $job model l nfin
-            dict for {nf bygate} [::otis::learn::device_tables $model $l $nfin $nstep $dir] {
+            dict for {nf bygate} [::otis::learn::read_tables $model $l $nfin $nstep $dir tbl] {
                 dict for {gate t} $bygate {
-                    dict set tables [::otis::learn::key $model $nf $l $gate] $t
+                    set key [::otis::learn::key $model $nf $l $gate]
+                    dict set tables $key $t
+                    dict set saved $key [dict get $tbl $nf $gate]
                 }
             }
         }
@@ -484,7 +702,13 @@ fin check per model and the stack gate.}
     # Save the tables beside the run.
     set tdir [file join [::otis::decks::run_dir] [dict get $corner name] tables]
     dict for {key t} [dict merge $tables $stackt] {
-        ::otis::table::save $t [file join $tdir [string map {| _} $key].tbl]
+        set path [file join $tdir [string map {| _} $key].tbl]
+        if {[dict exists $saved $key]} {
+            file mkdir $tdir
+            file copy -force [dict get $saved $key] $path
+        } else {
+            ::otis::table::save $t $path
+        }
     }
     set ::otis::tables [dict merge $tables $stackt]
     set nkinds [llength $want]

@@ -92,8 +92,10 @@ proc ::otis::table::interp2 {gridx gridy values x y} {
 
 # The fast path of interp2, for predict's inner loop: the same interval
 # rule, the same fractions and the same mix, so the same value as interp2
-# to the last bit, without interp2's checks of every row on each call
-# (prepare makes them once a table).
+# to the last bit.  interp2 checks the length of every row on each call;
+# here prepare checks the number of rows once a table and `at` the length
+# of the two rows it reads (a table read from text is made into lists
+# only where it is read).
 #
 # grid_info GRID: {n lo hi tol h grid}, with h the mean step, from which
 # `at` guesses a point's interval before it settles it on the grid
@@ -129,7 +131,8 @@ proc ::otis::table::index {gi x} {
 
 # Values of each table of TABLES (each a list of rows, as for interp2,
 # all on the grids GX and GY from grid_info) at (x, y): a list, in the
-# order of TABLES.  The rows are not checked here: prepare checks them.
+# order of TABLES.  A row read that has not one value for each point of
+# GY is an error.
 proc ::otis::table::at {gx gy tables x y} {
     set i [index $gx $x]
     set j [index $gy $y]
@@ -141,10 +144,14 @@ proc ::otis::table::at {gx gy tables x y} {
     set ty [expr {($y - $y0) / double([lindex $gridy $j+1] - $y0)}]
     set i1 [expr {$i + 1}]
     set j1 [expr {$j + 1}]
+    set ny [lindex $gy 0]
     set out {}
     foreach values $tables {
         set r0 [lindex $values $i]
         set r1 [lindex $values $i1]
+        if {[llength $r0] != $ny || [llength $r1] != $ny} {
+            ::otis::Error TABLE 92 "table row has [llength [expr {[llength $r0] != $ny ? $r0 : $r1}]] values for $ny grid points"
+        }
         set a [lindex $r0 $j]
         set b [lindex $r0 $j1]
         set v0 [expr {$a > 0 && $b > 0 ? exp((1.0 - $ty) * log($a) + $ty * log($b))
@@ -163,8 +170,8 @@ proc ::otis::table::at {gx gy tables x y} {
 }
 
 # A device table made ready for `at`: {gridinfo Id Ig Is Ib} (terminals
-# in the order d g s b).  Every row of the four terminal tables is
-# checked here once, with interp2's errors.
+# in the order d g s b), its grid and its number of rows checked with
+# interp2's errors.
 proc ::otis::table::prepare {table} {
     set grid [dict get $table grid]
     set gi [grid_info $grid]
@@ -174,11 +181,6 @@ proc ::otis::table::prepare {table} {
         set values [dict get $table $t]
         if {[llength $values] != $n} {
             ::otis::Error TABLE 92 "table has [llength $values] rows for $n grid points"
-        }
-        foreach row $values {
-            if {[llength $row] != $n} {
-                ::otis::Error TABLE 92 "table row has [llength $row] values for $n grid points"
-            }
         }
         lappend out $values
     }
