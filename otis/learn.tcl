@@ -429,17 +429,17 @@ proc ::otis::learn::read_departure {model l nfins nstep dir} {
     return $value
 }
 
-# X as text that reads back as the same double: Tcl's shortest form
-# where that reads back the same, else 17 digits (Tcl 8.6 writes 2^-97
-# as 6.310887241768094e-30, which reads back one step lower).  A word
-# that is not a number, or an integer, is returned as it is.
+# X as text that reads back as the same double: X's own text where that
+# reads back the same (for a computed double, Tcl's shortest form), else
+# 17 digits (Tcl 8.6 writes 2^-97 as 6.310887241768094e-30, which reads
+# back one step lower).  A word that is not a number, or an integer, is
+# returned as it is.
 proc ::otis::learn::exact_number {x} {
     # The double first, before any string test could read it again from
     # its text (which is what goes wrong).
     if {[catch {expr {double($x)}} d] || [string is wide -strict $x]} {return $x}
-    # s: the text alone, in an object of its own (format %s may hand
-    # back the double itself), read back as a number here.
-    set s [string range "=$d" 1 end]
+    # s: the text alone, in an object of its own, read back here.
+    set s [string range "=$x" 1 end]
     if {double($s) == $d} {return $s}
     return [format %.17g $d]
 }

@@ -1,4 +1,6 @@
-# table.test -- otis::table: interval, interp1, interp2, save and load.
+# table.test -- otis::table: interval, interp1, interp2, the fast path
+# `at` (equal to interp2), save and load; and learn's kept tables (the
+# tables read from a deck kept beside its output in the deck cache).
 #
 # The helpers are pure: they are tested on a made-up 3x4 table whose
 # values are all different (so a swapped index or axis gives another
@@ -256,6 +258,217 @@ test table-currents-1 {currents: the four terminal tables at one point} -body {
     set c [otis::table::currents $t 0 0.7]
     list [dict get $c d] [dict get $c s] [dict get $c g] [dict get $c b]
 } -match tol -result {{4e-12 -4e-12 1e-15 -1e-15} 1e-9}
+
+# ---- the fast path (at, index, grid_info, prepare) ---------------------------
+# predict reads its tables through `at`: the same value as interp2 to the
+# last bit, with the rows checked once (prepare: the number of rows) or
+# where read (at: the two rows used).
+
+namespace eval ::table_test {
+    proc fast {x y} {
+        variable gx
+        variable gy
+        variable v
+        lindex [otis::table::at [otis::table::grid_info $gx] [otis::table::grid_info $gy] [list $v] $x $y] 0
+    }
+    # Points asked: every grid point, the last point of both axes, and
+    # off the grid in both axes in the first and the last interval of
+    # each, with different fractions (the points of interp2's tests).
+    variable points {
+        {0.05 0.075} {0.5 0.4} {0.5 0.025} {0.05 0.6} {0.05 0.025} {0.15 0.2}
+        {0.5 0.6} {0.4 0.3} {0.6 0.5} {0.1 0.7} {0.6 0.7} {0.6 0.0} {0.0 0.7}
+    }
+}
+
+test table-fast-1 {at equals interp2 bit for bit on every grid point and off the grid in both axes, first and last intervals} -body {
+    set pts $table_test::points
+    foreach x $table_test::gx {foreach y $table_test::gy {lappend pts [list $x $y]}}
+    set bad {}
+    foreach p $pts {
+        lassign $p x y
+        set a [table_test::at $x $y]
+        set b [table_test::fast $x $y]
+        if {$a != $b} {lappend bad "($x,$y): at $b, interp2 $a"}
+    }
+    list [llength $pts] $bad
+} -result {25 {}}
+
+test table-fast-2 {at off the grid in both axes (values worked out in interp2's tests): first intervals, last intervals, last in x and first in y} -body {
+    list [table_test::fast 0.05 0.075] [table_test::fast 0.5 0.4] [table_test::fast 0.5 0.025] [table_test::fast 0.05 0.6]
+} -match tol -result {{2.213363839400643e-12 -2.3633189381010813e-12 8.774791497311226e-12 16.845562748477143e-12} 1e-9}
+
+test table-fast-3 {at on a uniform grid of 57 points over 0..0.7: equal to interp2 at 2000 points off and on the grid} -body {
+    set g {}
+    for {set i 0} {$i <= 56} {incr i} {lappend g [expr {$i * 0.7 / 56}]}
+    set rows {}
+    for {set i 0} {$i <= 56} {incr i} {
+        set r {}
+        for {set j 0} {$j <= 56} {incr j} {lappend r [expr {($i - 2 * $j + 7) * 1e-13 * exp(($i - $j) / 9.0)}]}
+        lappend rows $r
+    }
+    set gi [otis::table::grid_info $g]
+    expr {srand(17)}
+    set bad 0
+    for {set k 0} {$k < 2000} {incr k} {
+        set x [expr {$k % 3 == 0 ? [lindex $g [expr {int(57 * rand())}]] : 0.7 * rand()}]
+        set y [expr {$k % 4 == 0 ? [lindex $g [expr {int(57 * rand())}]] : 0.7 * rand()}]
+        if {[lindex [otis::table::at $gi $gi [list $rows] $x $y] 0] != [otis::table::interp2 $g $g $rows $x $y]} {incr bad}
+    }
+    set bad
+} -result 0
+
+test table-fast-4 {index is interval's index on and off the grid, both axes} -body {
+    set bad {}
+    foreach grid [list $table_test::gx $table_test::gy] {
+        set gi [otis::table::grid_info $grid]
+        foreach x [concat $grid {0.01 0.1 0.15 0.25 0.3 0.45 0.59 0.65 0.69}] {
+            if {$x > [lindex $grid end]} continue
+            if {[otis::table::index $gi $x] != [otis::table::interval $grid $x]} {lappend bad "$grid $x"}
+        }
+    }
+    set bad
+} -result {}
+
+test table-fast-5 {at: several tables at one point, in order; outside the grid in x and in y, both sides, errors} -body {
+    set gx [otis::table::grid_info $table_test::gx]
+    set gy [otis::table::grid_info $table_test::gy]
+    set neg [lmap row $table_test::v {lmap x $row {expr {-$x}}}]
+    set two [otis::table::at $gx $gy [list $table_test::v $neg] 0.05 0.075]
+    list [expr {[lindex $two 0] == -[lindex $two 1]}] \
+        [::otis_test::code {otis::table::at $gx $gy [list $table_test::v] -0.01 0.2}] \
+        [::otis_test::code {otis::table::at $gx $gy [list $table_test::v] 0.61 0.2}] \
+        [::otis_test::code {otis::table::at $gx $gy [list $table_test::v] 0.1 -0.01}] \
+        [::otis_test::code {otis::table::at $gx $gy [list $table_test::v] 0.1 [expr {0.7 + 1e-6}]}]
+} -result {1 {OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 91}}
+
+test table-fast-6 {at: a short or long row that the point reads errors; grid_info of 1 point errors; a short row it does not read is not read} -body {
+    set gx [otis::table::grid_info $table_test::gx]
+    set gy [otis::table::grid_info $table_test::gy]
+    set short $table_test::v
+    lset short 1 {3e-12 6e-12 -2e-12}
+    set long $table_test::v
+    lset long 2 {9e-12 27e-12 -5e-12 4e-12 1e-12}
+    list [::otis_test::code {otis::table::at $gx $gy [list $short] 0.1 0.2}] \
+        [::otis_test::code {otis::table::at $gx $gy [list $long] 0.5 0.2}] \
+        [::otis_test::code {otis::table::grid_info {0.5}}] \
+        [expr {[lindex [otis::table::at $gx $gy [list $long] 0.1 0.2] 0] == [table_test::at 0.1 0.2]}]
+} -result {{OTIS TABLE 92} {OTIS TABLE 92} {OTIS TABLE 90} 1}
+
+test table-fast-7 {prepare: the four terminal tables in the order d g s b with the grid's info; a table with a row missing errors} -body {
+    set t [dict create grid {0 0.35 0.7} \
+        Id {{1 2 3} {4 5 6} {7 8 9}} Is {{-1 -2 -3} {-4 -5 -6} {-7 -8 -9}} \
+        Ig {{10 11 12} {13 14 15} {16 17 18}} Ib {{-10 -11 -12} {-13 -14 -15} {-16 -17 -18}}]
+    set p [otis::table::prepare $t]
+    set bad $t
+    dict set bad Ig {{10 11 12} {13 14 15}}
+    list [lrange [lindex $p 0] 0 2] [lmap m [lrange $p 1 end] {lindex $m 1 2}] \
+        [::otis_test::code {otis::table::prepare $bad}]
+} -result {{3 0 0.7} {6 15 -6 -15} {OTIS TABLE 92}}
+
+# ---- learn's kept tables ----------------------------------------------------
+# learn keeps each device table it reads from a deck's output beside that
+# output (a file of doubles and the table's save text), under a signature
+# of what made it; a later learn reads the table back from there.
+
+namespace eval ::table_test {
+    # A device table with awkward numbers: 2^-97 (which Tcl writes as a
+    # text that reads back one step lower), -0.0, a tiny and a huge value.
+    proc awkward {} {
+        set odd [expr {2.0 ** -97}]
+        return [dict create model pmos_lvt nfin 2 l 2e-08 gate 1 vdd 0.7 grid {0.0 0.35 0.7} \
+            Id [list [list $odd -0.0 1e-300] {1e-12 2e-12 3e-12} {4e-12 5e-12 6e-12}] \
+            Is {{1 2 3} {4 5 6} {7 8 9}} Ig {{1e-15 2e-15 3e-15} {4e-15 5e-15 6e-15} {7e-15 8e-15 9e-15}} \
+            Ig_drainframe {{1 1 1} {2 2 2} {3 3 3}} Ib [list [list [expr {-$odd}] 1e300 0.0] {1 2 3} {4 5 6}] \
+            from swept]
+    }
+    # Fields of A and B whose numbers differ (compared as doubles).
+    proc differ {a b} {
+        set out {}
+        if {[dict keys $a] ne [dict keys $b]} {lappend out keys}
+        dict for {k v} $a {
+            set w [dict get $b $k]
+            if {[llength $v] != [llength $w]} {lappend out $k; continue}
+            foreach x $v y $w {
+                if {[llength $x] != [llength $y]} {lappend out $k; break}
+                set bad 0
+                foreach xx $x yy $y {
+                    if {[string is double -strict $xx] ? $xx != $yy : $xx ne $yy} {set bad 1}
+                }
+                if {$bad} {lappend out $k; break}
+            }
+        }
+        return $out
+    }
+}
+
+test table-kept-1 {a kept table reads back with every double bit for bit, its fields in order; its save text is what save writes} -setup {
+    file mkdir $table_test::dir
+} -body {
+    set t [table_test::awkward]
+    set path [file join $table_test::dir k1]
+    otis::learn::keep_table $path {sig 1} $t
+    set back [otis::learn::kept_table $path {sig 1}]
+    otis::table::save $t [file join $table_test::dir saved.tbl]
+    list [table_test::differ $t $back] [dict keys $back] \
+        [expr {[::otis_test::slurp $path.tbl] eq [::otis_test::slurp [file join $table_test::dir saved.tbl]]}] \
+        [expr {[lindex [dict get $back Id] 0 0] == 2.0 ** -97}]
+} -cleanup {
+    file delete -force $table_test::dir
+} -result {{} {model nfin l gate vdd grid Id Is Ig Ig_drainframe Ib from} 1 1}
+
+test table-kept-2 {a kept table is not used (an empty answer) under another signature, cut short, with its save text missing, or garbled} -setup {
+    file mkdir $table_test::dir
+} -body {
+    set t [table_test::awkward]
+    set path [file join $table_test::dir k2]
+    set out {}
+    otis::learn::keep_table $path {sig 1} $t
+    lappend out [expr {[otis::learn::kept_table $path {sig 1}] ne ""}] [otis::learn::kept_table $path {sig 2}]
+    set data [::otis_test::slurp $path.bin]
+    set f [open $path.bin w]
+    fconfigure $f -translation binary
+    puts -nonewline $f [string range [encoding convertto iso8859-1 $data] 0 end-8]
+    close $f
+    lappend out [otis::learn::kept_table $path {sig 1}]
+    otis::learn::keep_table $path {sig 1} $t
+    file delete $path.tbl
+    lappend out [otis::learn::kept_table $path {sig 1}]
+    otis::learn::keep_table $path {sig 1} $t
+    ::otis_test::spit $path.bin "not a kept table"
+    lappend out [otis::learn::kept_table $path {sig 1}]
+} -cleanup {
+    file delete -force $table_test::dir
+} -result {1 {} {} {} {}}
+
+test table-kept-3 {exact_number: 2^-97 as a text that reads back the same double; shortest form where it reads back; words and integers as they are} -body {
+    set odd [expr {2.0 ** -97}]
+    set s [otis::learn::exact_number $odd]
+    # the text of the number in an object of its own, read back
+    list [expr {[string range "=$s" 1 end] == $odd}] [otis::learn::exact_number 0.5] \
+        [otis::learn::exact_number 2e-08] [otis::learn::exact_number 15] [otis::learn::exact_number nmos_rvt]
+} -result {1 0.5 2e-08 15 nmos_rvt}
+
+test table-kept-4 {after the pipeline: the tables learn read back from the deck cache equal the tables read again from the decks' sweeps, bit for bit, and its saved table files are their save text} -body {
+    ::otis_test::pipeline
+    set bad {}
+    set n 0
+    foreach model {nmos_rvt pmos_rvt} {
+        set deck [otis::learn::device_deck $model 2e-08 1 $otis::learn::nstep]
+        set dir [lindex [otis::decks::run [list $deck]] 0]
+        set fresh [otis::learn::device_tables $model 2e-08 1 $otis::learn::nstep $dir]
+        set kept [otis::learn::read_tables $model 2e-08 1 $otis::learn::nstep $dir]
+        foreach gate {0 1} {
+            incr n
+            set key [otis::learn::key $model 1 2e-08 $gate]
+            set d [table_test::differ [dict get $fresh 1 $gate] [dict get $kept 1 $gate]]
+            set e [table_test::differ [dict get $fresh 1 $gate] [dict get $::otis::tables $key]]
+            set file [file join [otis::decks::run_dir] tt tables [string map {| _} $key].tbl]
+            set saved [expr {[::otis_test::slurp $file] eq "[dict get $::otis::tables $key]\n"}]
+            if {$d ne "" || $e ne "" || !$saved} {lappend bad [list $key $d $e $saved]}
+        }
+    }
+    list $n $bad
+} -result {4 {}}
 
 # ---- save and load -----------------------------------------------------------
 
