@@ -4,15 +4,18 @@
 # For a state (a value on each of the function's state pins):
 #   1. the storage nodes (master and slave latch of a flop) are found by
 #      propagating the pin values through the switch network, with
-#      branching: with some internal logic nodes known, each device is
-#      surely on, surely off or maybe on; a node that surely-on devices
-#      tie to a source of one value, and no maybe-on path to a source of
-#      the other, is forced to that value, a contradiction ends the
-#      branch, and where nothing more is forced one open logic node is
-#      tried at 0 and then at 1.  Each full assignment reached is checked
-#      as a whole (each node driven, through conducting devices, to
-#      exactly the value it holds); none or several that pass is an
-#      error;
+#      branching: with some internal logic nodes (gates that are not pins
+#      or rails) known, each device is surely on, surely off or maybe on
+#      (its gate open); an open logic node that can hold only one value
+#      in any completion (1 only where maybe-on devices tie it to a high
+#      source and surely-on ones do not tie it to a low one; the mirror
+#      for 0) is forced to it, a node that can hold neither, or that
+#      surely-on devices tie to both kinds of source, ends the branch,
+#      and where nothing more is forced the first open logic node is
+#      tried at 0 and then at 1 (a count of branches bounds the search).
+#      Each full assignment reached is checked as a whole (each node
+#      driven, through conducting devices, to exactly the value it
+#      holds); none or several that pass is an error;
 #   2. the cell is split into channel-connected groups; a node that no
 #      conducting path ties to a rail (the middle of an off stack) is
 #      solved by current balance from the device tables, which gives the
@@ -79,35 +82,6 @@ proc ::otis::predict::states {pins} {
         lappend out $s
     }
     return $out
-}
-
-# Device on?  n conducts with its gate at 1, p with its gate at 0.
-proc ::otis::predict::on {dev values} {
-    set g [dict get $values [dict get $dev g]]
-    return [expr {[dict get $dev type] eq "n" ? $g == 1 : $g == 0}]
-}
-
-# Nodes reached from SOURCES through conducting devices of TYPES, the
-# sources included; a node of STOPS is never entered.
-proc ::otis::predict::reach {devices values sources {types {n p}} {stops {}}} {
-    set seen [dict create]
-    set queue $sources
-    foreach s $sources {dict set seen $s 1}
-    set k 0
-    while {$k < [llength $queue]} {
-        set node [lindex $queue $k]
-        incr k
-        foreach dev $devices {
-            if {[dict get $dev type] ni $types || ![on $dev $values]} continue
-            set a [dict get $dev d]
-            set b [dict get $dev s]
-            if {$a eq $node} {set other $b} elseif {$b eq $node} {set other $a} else continue
-            if {[dict exists $seen $other] || $other in $stops} continue
-            dict set seen $other 1
-            lappend queue $other
-        }
-    }
-    return [dict keys $seen]
 }
 
 # The switch network of REC, by node index, for the logic solve and for
@@ -294,8 +268,9 @@ proc ::otis::predict::Propagate {c role src1 src0 valvar} {
     }
 }
 
-# The check of one full assignment VAL (every gate known), as the logic
-# solve has always made it: the nodes reached from the high and from the
+# The check of one full assignment VAL (every gate known), the same that
+# each assignment passed when every assignment was tried in turn (before
+# this propagation): the nodes reached from the high and from the
 # low sources through conducting devices; a node (not a rail or input)
 # reached from both fails; a logic node or given output must be reached
 # from its own value's sources only; an output the state does not give
@@ -484,20 +459,6 @@ proc ::otis::predict::terminal_current {table dev V t} {
     set vd [dict get $V [dict get $dev d]]
     set grid [dict get $table grid]
     return [::otis::table::interp2 $grid $grid [dict get $table I$t] $vs $vd]
-}
-
-# Net current flowing out of NODE into the devices touching it.
-proc ::otis::predict::node_current {node touching V} {
-    set sum 0.0
-    foreach item $touching {
-        lassign $item dev table
-        foreach t {d s} {
-            if {[dict get $dev $t] eq $node} {
-                set sum [expr {$sum + [terminal_current $table $dev $V $t]}]
-            }
-        }
-    }
-    return $sum
 }
 
 # Solve node voltages by current balance.  FLOATING nodes (tied to no
@@ -794,8 +755,8 @@ proc ::otis::predict::state_of {c state vdd} {
     }
     # Each set of coupled unknowns is solved on its own, once a predict
     # for the same devices (tables) and the same voltages around it.
-    foreach set $sets {
-        lassign $set fl wk touch
+    foreach one $sets {
+        lassign $one fl wk touch
         set key [list N $vdd [llength $fl] [lmap x $wk {dict get $V $x}]]
         foreach t $touch {
             lassign $t i di si
