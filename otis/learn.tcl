@@ -240,9 +240,10 @@ proc ::otis::learn::fin_departure {tables} {
 # deck cache, so that a learn whose decks are all cached reads its tables
 # back instead of parsing the sweeps again.  Each kept value carries a
 # signature that names what made it (the text of the procs that read and
-# derive it, and their arguments); a kept file whose signature differs,
-# or that is cut short or not of its form, is not used: the value is
-# made again from the deck's output and kept anew.
+# derive it, and their arguments, a tag of which is in the file's name);
+# a kept file whose signature differs, or that is cut short or not of
+# its form, is not used: the value is made again from the deck's output
+# and kept anew.
 #
 # A device table is kept as two files, PATH.bin and PATH.tbl.  PATH.bin
 # holds the signature and the table, each grid and current table as
@@ -337,6 +338,13 @@ proc ::otis::learn::kept_table {path sig} {
     return $table
 }
 
+# A short tag of a signature (its CRC-32, in hex) for the kept files'
+# names: learns of other versions of these procs, sharing a deck cache,
+# keep their files beside these instead of over them.
+proc ::otis::learn::sig_tag {sig} {
+    return [format %08x [zlib crc32 $sig]]
+}
+
 # The signature of the device tables read from a deck.
 proc ::otis::learn::tables_sig {model l nfins nstep} {
     set procs {}
@@ -357,7 +365,7 @@ proc ::otis::learn::read_tables {model l nfins nstep dir {tblvar ""}} {
     set out [dict create]
     foreach nfin $nfins {
         foreach gate {0 1} {
-            set path [file join $dir otis_table_f${nfin}_g$gate]
+            set path [file join $dir otis_table_[sig_tag $sig]_f${nfin}_g$gate]
             set t [kept_table $path $sig]
             if {$t eq ""} {
                 set out {}
@@ -372,7 +380,7 @@ proc ::otis::learn::read_tables {model l nfins nstep dir {tblvar ""}} {
     set out [device_tables $model $l $nfins $nstep $dir]
     dict for {nfin bygate} $out {
         dict for {gate t} $bygate {
-            set path [file join $dir otis_table_f${nfin}_g$gate]
+            set path [file join $dir otis_table_[sig_tag $sig]_f${nfin}_g$gate]
             keep_table $path $sig $t
             dict set tbl $nfin $gate $path.tbl
         }
@@ -390,7 +398,7 @@ proc ::otis::learn::read_scaled {model l nstep nfin dir {tblvar ""}} {
         [info body ::otis::learn::scale] $nfin]
     set out [dict create]
     foreach gate {0 1} {
-        set path [file join $dir otis_scaled_f${nfin}_g$gate]
+        set path [file join $dir otis_scaled_[sig_tag $sig]_f${nfin}_g$gate]
         set t [kept_table $path $sig]
         if {$t eq ""} {
             set t [scale [dict get [read_tables $model $l 1 $nstep $dir] 1 $gate] $nfin]
@@ -408,7 +416,7 @@ proc ::otis::learn::read_scaled {model l nstep nfin dir {tblvar ""}} {
 proc ::otis::learn::read_departure {model l nfins nstep dir} {
     variable fin_floor
     set sig [list [tables_sig $model $l $nfins $nstep] [info body ::otis::learn::fin_departure] $fin_floor]
-    set path [file join $dir otis_departure.txt]
+    set path [file join $dir otis_departure_[sig_tag $sig].txt]
     if {[file isfile $path]} {
         set f [open $path]
         set text [read $f]
