@@ -257,6 +257,7 @@ namespace eval ::otis::learn {
     variable kept_rows {Id Is Ig Ig_drainframe Ib}
 }
 
+# Keep TABLE at PATH (PATH.bin and PATH.tbl) under the signature SIG.
 proc ::otis::learn::keep_table {path sig table} {
     variable kept_lists
     variable kept_rows
@@ -357,7 +358,7 @@ proc ::otis::learn::tables_sig {model l nfins nstep} {
 # device_tables of the deck in the cache folder DIR, kept there (one
 # kept table per fin count and gate value).  Returns what device_tables
 # returns; TBLVAR (in the caller, when given) gets a dict nfin -> gate
-# -> the kept save text of that table.
+# -> the path of that table's kept save text.
 proc ::otis::learn::read_tables {model l nfins nstep dir {tblvar ""}} {
     if {$tblvar ne ""} {upvar 1 $tblvar tbl}
     set tbl [dict create]
@@ -390,7 +391,7 @@ proc ::otis::learn::read_tables {model l nfins nstep dir {tblvar ""}} {
 
 # The tables of NFIN fins (dict gate -> table) scaled from the 1-fin
 # tables of the device deck in DIR, kept in DIR.  TBLVAR as for
-# read_tables: dict gate -> kept save text.
+# read_tables: dict gate -> the path of the kept save text.
 proc ::otis::learn::read_scaled {model l nstep nfin dir {tblvar ""}} {
     if {$tblvar ne ""} {upvar 1 $tblvar tbl}
     set tbl [dict create]
@@ -641,8 +642,8 @@ fin check per model and the stack gate.}
     set fins [dict create]
     set stackt [dict create]
     set devdir [dict create]
-    # key -> the kept save text of that device table (a copy of it is
-    # the table's file beside the run)
+    # key -> the path of the kept save text of that device table (a copy
+    # of it is the table's file beside the run)
     set saved [dict create]
     foreach job $jobs dir $dirs {
         lassign $job what model l nf x
