@@ -12,8 +12,9 @@
 #   b. a second session (a new tclsh) with the same cache, now full: its
 #      ngspice runs (none are expected: any is an error here), learn's
 #      wall time (loading the tables) and predict's;
-#   c. the direct ngspice .op of every state of the same cells
-#      (otis::verify::direct_all) from an empty cache of its own, so that
+#   c. the direct ngspice .op of every state of the same cells, one run a
+#      state (otis::verify::direct_deck read at the high side, as verify's
+#      first run of a state), from an empty cache of its own, so that
 #      every state runs: its runs and wall time;
 #   d. the three side by side, the ratio of the session from an empty
 #      cache (a: learn + predict) to the direct runs (c), and predict's
@@ -102,11 +103,26 @@ set direct [format {
     set cells %s
     otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
     otis::cells $cells
+    # One run a state: the direct .op read at the high side, which gives
+    # the state's power (otis::verify runs a second one, read at the low
+    # side, as a check; that one is not brute force's cost).
     set t0 [clock milliseconds]
-    set d [otis::verify::direct_all]
-    set t1 [clock milliseconds]
+    set decks {}
+    set jobs {}
+    dict for {cell rec} $::otis::cells {
+        foreach st [otis::predict::states [dict get $rec function states]] {
+            lassign [otis::verify::direct_deck $rec $st [otis::predict::solve_logic $rec $st] VDD] deck watch vectors
+            lappend decks $deck
+            lappend jobs [list $rec $st $watch $vectors]
+        }
+    }
     set n 0
-    dict for {cell states} $d {incr n [llength $states]}
+    foreach job $jobs dir [otis::decks::run $decks] {
+        lassign $job rec st watch vectors
+        otis::verify::direct_result $rec $st $dir $watch $vectors VDD
+        incr n
+    }
+    set t1 [clock milliseconds]
     puts [list RESULT runs $::otis::decks::runs states $n wall_s [expr {($t1 - $t0) / 1000.0}]]
 } [list $cells]]
 

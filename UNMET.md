@@ -8,20 +8,18 @@ is cut while this list holds a row.
 
 | item | what is missing |
 |---|---|
-| S3 DFFHQNx3_ASAP7_75t_R | not built: no leakage, no gates run on it |
-| S3 DFFLQNx1_ASAP7_75t_L | not built (negative-edge flop, lvt devices) |
 | S3 DHLx1_ASAP7_75t_R | not built (latch: S2.6 latch group) |
 | S3 DLLx1_ASAP7_75t_SL | not built (latch, slvt devices) |
 | S3 ICGx1_ASAP7_75t_R | not built (S2.6 clock_gating_integrated_cell, clock_gate_* pin attributes, statetable) |
 | S3 SDFHx1_ASAP7_75t_R | not built (scan flop) |
 | S3 ASYNC_DFFHx1_ASAP7_75t_R | not in the kit; DFFASRHQNx1_ASAP7_75t_R named in its place, not built (S2.6 clear/preset) |
-| S3 flavours L, SL | no cell of these flavours built; S4.2 has no L or SL histogram yet |
+| S3 classes | built: the four flip-flop classes (DFFHQN x1-x3, DFFHQ x4, DFFLQN x1-x3, DFFLQ x4; 24 cells in R, L, SL). Not built, in any drive or flavour: DHL, DLL, ICG and its DC variants, SDFH, SDFL, DFFASRHQN (25 of the 33 types a flavour) |
 
 ## Commands (S1, S2)
 
 | item | what is missing |
 |---|---|
-| S1 session | runs today restricted to the built cell, without `otis::explain` and `verify -unseen 40` (examples/otis_tt.tcl) |
+| S1 session | runs today without `otis::explain` and `verify -unseen 40`, and builds 3 of its 8 cells (DFFHQNx1_R, DFFHQNx3_R, DFFLQNx1_L; examples/otis_tt.tcl); the other five rows above stand |
 | S2.5 `otis::explain` | not built: paths by mechanism, storage nodes, and the card flags (igcmod, igbmod, gidlmod, iimod, junction parameters). `tests/kit.test` case kit-docs-5 (every command the S1 session types is declared) fails on it and is kept under the constraint knownMiss |
 | S2.7 `otis::verify -unseen N` | not built: the seeded sample; `verify` without it runs every state of every built cell (CI's fixed list) |
 | S2.4 `-states` | only `all` is built |
@@ -31,7 +29,7 @@ is cut while this list holds a row.
 
 | item | what is missing |
 |---|---|
-| S4.4 | built for DFFHQNx1 only; latches, clear/preset and clock gating not checked |
+| S4.4 | built for the four flip-flop classes (all 24 flip-flops are checked by otis::verify); latches, clear/preset and clock gating not checked |
 | S4.5 | whole design against a ngspice `.op` of the design's transistor netlist: not built |
 | S4.9 | explain's split by mechanism against direct runs with card copies (gate tunnelling, junction/GIDL flags off), within max(10%, 1 pW) a state, and the tables' subthreshold slope against a gate-voltage sweep within 2 mV/decade: not built (explain is not built) |
 | S4.7 | subthreshold slope from the sweeps beside "Leakage Current in Deep-Submicron CMOS Circuits", §2.2: not built |
