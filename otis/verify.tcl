@@ -546,6 +546,25 @@ transient run of its netlist.  Returns a dict with the verdicts.}
         [expr {100 * [dict get $w value]}] [expr {100 * [dict get $::otis::verify::limits s41_rel]}] \
         [dict get $::otis::verify::limits s41_abs_pW] [dict get $v41 misses] \
         [expr {[llength [dict get $v41 missing]] ? [dict get $v41 missing] : "none"}] [dict get $v41 verdict]]
+    # The worst S4.1 error of each flavour (the error of greatest
+    # magnitude, signed), in the order R, L, SL of those present.
+    set byfl [dict create]
+    foreach p [dict get $v41 points] {
+        dict lappend byfl [dict get $::otis::cells [dict get $p cell] flavour] [dict get $p rel]
+    }
+    set perfl {}
+    set worst_fl [dict create]
+    set fls [lmap p [dict get $v41 points] {dict get $::otis::cells [dict get $p cell] flavour}]
+    foreach fl {R L SL} {
+        if {![dict exists $byfl $fl]} continue
+        set wf [::otis::stats::worst [dict get $byfl $fl]]
+        set wp [lindex [dict get $v41 points] [lindex [lsearch -all -exact $fls $fl] [dict get $wf index]]]
+        dict set worst_fl $fl [dict create value [dict get $wf value] cell [dict get $wp cell] \
+            when [dict get $wp when] states [llength [dict get $byfl $fl]]]
+        lappend perfl [format "%s %+.2f%% (%s %s, %d states)" $fl [expr {100 * [dict get $wf value]}] \
+            [dict get $wp cell] [dict get $wp when] [llength [dict get $byfl $fl]]]
+    }
+    lappend lines "S4.1 worst error by flavour: [join $perfl {; }]"
     lappend lines [format "S2.8 parts against the direct parts: worst VDD-part error %+.3f pW, worst inputs-part error %+.3f pW (limit max(%g%%, %g pW) a point); %d miss(es); missing states: %s; verdict: %s" \
         [dict get $v28 worst vdd value] [dict get $v28 worst inputs value] \
         [expr {100 * [dict get $::otis::verify::limits s41_rel]}] [dict get $::otis::verify::limits s41_abs_pW] \
@@ -569,5 +588,6 @@ transient run of its netlist.  Returns a dict with the verdicts.}
     foreach cell $cells {
         dict set v44 $cell [dict get [::otis::verify::function $cell $lib] verdict]
     }
-    return [dict create s41 $v41 s28 $v28 s42 $v42 s44 $v44 direct $runs resolution_pW $resolution resolution_rel $resolution_rel]
+    return [dict create s41 $v41 s28 $v28 s42 $v42 s44 $v44 direct $runs resolution_pW $resolution resolution_rel $resolution_rel \
+        s41_flavours $worst_fl]
 }

@@ -44,6 +44,33 @@ test gates-41.values {the direct value of every state is 0.55 to 0.9 of the kit'
     list $n $bad
 } -result {192 {}}
 
+# The worst S4.1 error of each flavour, worked out here from the points
+# (greatest magnitude, signed; spelled out, not through stats::worst),
+# against what verify returns and prints.
+test gates-41.flavours {verify's worst S4.1 error of each flavour is the point of greatest |error| of that flavour, signed, returned and printed} -body {
+    set v [dict get [::otis_test::pipeline] verify]
+    set want [dict create]
+    foreach p [dict get $v s41 points] {
+        regexp {_(R|L|SL)$} [dict get $p cell] -> fl
+        set r [dict get $p rel]
+        if {![dict exists $want $fl] || abs($r) > abs([dict get $want $fl])} {dict set want $fl $r}
+    }
+    set bad {}
+    foreach fl {R L SL} {
+        set got [dict get $v s41_flavours $fl value]
+        if {$got != [dict get $want $fl]} {lappend bad "$fl: $got, not [dict get $want $fl]"}
+    }
+    set out [lindex [::otis_test::capture {otis::verify -lib [::otis_test::lib]}] 1]
+    if {![regexp -line {^S4\.1 worst error by flavour: R (\S+)% .*; L (\S+)% .*; SL (\S+)% } $out -> pr pl psl]} {
+        lappend bad "no line"
+    } else {
+        foreach fl {R L SL} p [list $pr $pl $psl] {
+            if {abs($p - 100 * [dict get $want $fl]) > 0.0051} {lappend bad "$fl printed $p"}
+        }
+    }
+    list [lsort [dict keys [dict get $v s41_flavours]]] $bad
+} -result {{L R SL} {}}
+
 test gates-28.real {S2.8: each part of every state (VDD's, the inputs') against the direct part passes} -body {
     set v [dict get [::otis_test::pipeline] verify s28]
     set parts {}

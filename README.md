@@ -23,10 +23,15 @@ tools needed are ngspice 45, `sta` (OpenSTA), `yosys`, tclsh 8.6 with
 tcllib, and `setsid` (util-linux), which gives each ngspice run a process
 group of its own.
 
-Run the S1 session, restricted to the cells built today; this writes
-`otis_tt.lib`:
+Run the S1 session (without the commands not built yet; it builds the
+three S1 cells of a built class); this writes `otis_tt.lib`:
 
     TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl
+
+Characterise every flip-flop of the kit at tt (the 24 cells CI builds)
+and verify them; this writes `otis_flops_tt.lib`:
+
+    TCLLIBPATH=$PWD tclsh examples/flops_tt.tcl
 
 Learn the tables of every device kind of the kit's sequential cells
 (33 types in each of R, L and SL; no `otis::cells` needed):
@@ -68,15 +73,16 @@ error has the form `OTIS-<n>: ...`, with `-errorcode {OTIS <KIND> <n>}`.
 | file | step |
 |---|---|
 | `kit.tcl` | the kit on this machine; `otis::corner` (card, VDD, temperature) |
-| `netlist.tcl` | reads a cell's subckt from the kit's plain netlist; the function of each built cell class; `otis::cells` |
+| `netlist.tcl` | reads a cell's subckt from the kit's plain netlist; the built classes by function (DFFHQN, DFFHQ, DFFLQN, DFFLQ), each confirmed against a cell's pins; `otis::cells` |
 | `decks.tcl`, `decks/*.sp` | SPICE deck templates, rendered by `string map`, cached by the sha256 of their text, run by ngspice in batch mode, one folder and one thread per run, each run bounded (below) |
 | `learn.tcl` | per model: a fin check (1 to 15 fins), a device sweep (terminal currents d, g, s, b with the gate at either rail, over source and drain voltage), fin scaling, and stack sweeps (2 and 3 off devices in series, over Vds) with the stack gate |
 | `table.tcl` | the look-up tables and their interpolation (pure helpers) |
-| `predict.tcl` | storage nodes by switch-level propagation, channel-connected groups, nodes of off stacks and weakly driven nodes solved by current balance, the sum |
-| `liberty.tcl` | `otis::write_lib`: one Liberty file per cell, merged by `make`; a strict Liberty reader |
+| `predict.tcl` | storage nodes by three-valued switch-level propagation with branching (a count of branches bounds it: OTIS-121), channel-connected groups, nodes of off stacks and weakly driven nodes solved by current balance (Brent's method in 0..VDD), the sum; work kept for one predict (logic per netlist and state, balances, table values) |
+| `liberty.tcl` | `otis::write_lib`: one Liberty file per cell (with `area` from the kit's LEF), merged by `make`; a strict Liberty reader |
 | `verify.tcl` | the direct reference (ngspice `.op` of the full cell netlist per state) and the gates S4.1, S4.2 |
 | `verify_function.tcl`, `decks/transient.sp` | S4.4: a transient run of the cell netlist against the Liberty's function |
 | `stats.tcl` | worst, median, histogram |
+| `bench/side_by_side.tcl` | not a step: a benchmark of the session against direct runs (below, Figures) |
 
 ### How leakage is measured
 
@@ -126,18 +132,26 @@ So the decks are written thus:
   so each stack has a deck of its own; and a `.nodeset` guess keeps the
   3-stack of one-fin pmos_rvt off a false solution (a node at -1.7e20 V
   with no current), which the reader now rejects as a failed run.
-- The direct reference (`decks/cell_op.sp`): VSS and the inputs held low
-  are 0 V sources (ammeters); VDD and the inputs held high are Norton
-  drives (a current source into a 1 kohm shunt). The power is read at
-  the 0 V side: VDD x (current into VSS + currents into the inputs held
-  low), which by current balance equals the power delivered by VDD and
-  the inputs held high. The parts (S2.8) are read from each high
-  source's shunt drop, (V - v(node)) / 1 kohm: VDD's part and the inputs'
-  part, each measured. The drop itself is a fraction of a microvolt.
-  Their sum, the same total read at the high side, differs from the 0 V
-  side by at most 0.908 pW on DFFHQNx1 at tt (`otis::verify` prints it):
-  the high side adds the quantised terminal currents of the devices on
-  VDD.
+- The direct reference (`decks/cell_op.sp`): every current is read at a
+  0 V source, so each state is run twice. In the first run the deck's
+  0 V is the VDD rail: VDD and the inputs held high are 0 V sources, and
+  their currents give VDD's part and the inputs' part (S2.8), each read at
+  its own source; the power is their sum. In the second run the 0 V is
+  the VSS rail, and VSS and the inputs held low give the same total, read
+  at the low side. The rail that is not at 0 V, and the pins held at it,
+  have Norton drives (a current source into a 1 kohm shunt; the drop is a
+  fraction of a microvolt); no current is read there. Only potential
+  differences enter the devices. On the 24 flip-flops at tt the two reads
+  differ by at most 0.11 pW (R), 0.19 pW (L) and 12.6 pW, 0.06% of the
+  state (SL) (`otis::verify` prints it; `tests/gates.test` case
+  gates-res). Why so: with the VDD rail driven by a V source at +0.7 V,
+  Newton, gmin and source stepping failed at the held point in 3 of the
+  192 states, and with the VDD rail at 0 V and V sources at -0.7 V in
+  13; with Norton drives all converged. And the current of a Norton drive
+  (0.7 mA) dwarfs the leakage: Newton's current check, relative to it,
+  let that node stop microvolts off, and a part read from the shunt's
+  drop was off by up to 2.1 nW (DFFHQNx2_ASAP7_75t_R, CLK D QN; up to
+  commit d3f69bb VDD's part was read that way).
 
 A node pulled up only through an n device (or down only through a p
 device) is driven weakly: in DFFHQNx1 with CLK low and D low, node pd1
@@ -173,6 +187,15 @@ which one did not is an error, never a value.
   ngspice that sleeps, one whose child sleeps, one killed by SIGKILL,
   one exiting 3, and one writing nothing each end in OTIS-103
   (learn-bound-3 to 7).
+- The transient deck of S4.4 (`decks/transient.sp`): `itl1` 100 for its
+  operating point and `itl4` 10 a time point, with `chgtol` 1e-18 C and a
+  2 ps maximum step. ngspice's default `chgtol` (1e-14 C) is larger than
+  every charge in these cells, so its step control never shortened a
+  step; with it and a 5 ps maximum step 18 of the 24 flip-flops stopped
+  with "Timestep too small" (measured, 2026-12-17; the template's
+  comments give the counts for each setting tried). A run that stops
+  still is OTIS-76, never a verdict (`tests/function.test` case 4.6
+  plants the old settings).
 - The tests run sta and yosys under coreutils `timeout` (TERM after
   600 s, KILL 10 s later: `tool_limit` and `tool_kill` in
   `tests/s43.test`); a run ended so, killed by a signal, or exiting
@@ -205,19 +228,40 @@ real ones, which must fail.
 
 ## Cells (S3)
 
+OTIS builds cells by function class. A kit cell belongs to a class by
+its name (CLASSxDRIVE_ASAP7_75t_FLAVOUR) and is accepted in every drive
+and flavour the kit has; `otis::cells` confirms the class against the
+cell's netlist pins before it characterises it (a name whose pins do
+not fit is OTIS-29, naming the cell, its class and both pin lists).
+
+| class | function (as written in Liberty) | kit cells, each in R, L and SL |
+|---|---|---|
+| DFFHQN | `ff (IQ,IQN)`, `clocked_on : "CLK"`, `next_state : "D"`, QN = `IQN` | DFFHQNx1, x2, x3 |
+| DFFHQ | the same, Q = `IQ` | DFFHQx4 |
+| DFFLQN | `clocked_on : "!CLK"`, QN = `IQN` | DFFLQNx1, x2, x3 |
+| DFFLQ | `clocked_on : "!CLK"`, Q = `IQ` | DFFLQx4 |
+
+These 24 cells are CI's fixed list (`tests/common.tcl`,
+`examples/flops_tt.tcl`). Latches, the clock gate, the scan flops and
+the set/reset flop are not built yet (UNMET.md).
+
+The eight names of S1:
+
 | asked name | kit cell used | built | why |
 |---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | DFFHQNx1_ASAP7_75t_R | yes, tt | in the kit's R netlist |
-| DFFHQNx3_ASAP7_75t_R | DFFHQNx3_ASAP7_75t_R | no | in the kit; not built yet |
-| DFFLQNx1_ASAP7_75t_L | DFFLQNx1_ASAP7_75t_L | no | in the kit; not built yet |
-| DHLx1_ASAP7_75t_R | DHLx1_ASAP7_75t_R | no | in the kit; not built yet |
-| DLLx1_ASAP7_75t_SL | DLLx1_ASAP7_75t_SL | no | in the kit; not built yet |
-| ICGx1_ASAP7_75t_R | ICGx1_ASAP7_75t_R | no | in the kit; not built yet |
-| SDFHx1_ASAP7_75t_R | SDFHx1_ASAP7_75t_R | no | in the kit; not built yet |
-| ASYNC_DFFHx1_ASAP7_75t_R | DFFASRHQNx1_ASAP7_75t_R | no | ASYNC_DFFHx1 is in neither the kit's .cdl nor its .sp; DFFASRHQNx1 is the kit's set/reset flip-flop of the same flavour and the smallest drive |
+| DFFHQNx1_ASAP7_75t_R | DFFHQNx1_ASAP7_75t_R | yes, tt | in the kit's R netlist; class DFFHQN |
+| DFFHQNx3_ASAP7_75t_R | DFFHQNx3_ASAP7_75t_R | yes, tt | in the kit's R netlist; class DFFHQN |
+| DFFLQNx1_ASAP7_75t_L | DFFLQNx1_ASAP7_75t_L | yes, tt | in the kit's L netlist; class DFFLQN |
+| DHLx1_ASAP7_75t_R | DHLx1_ASAP7_75t_R | no | in the kit; latch class not built yet |
+| DLLx1_ASAP7_75t_SL | DLLx1_ASAP7_75t_SL | no | in the kit; latch class not built yet |
+| ICGx1_ASAP7_75t_R | ICGx1_ASAP7_75t_R | no | in the kit; clock gate class not built yet |
+| SDFHx1_ASAP7_75t_R | SDFHx1_ASAP7_75t_R | no | in the kit; scan flop class not built yet |
+| ASYNC_DFFHx1_ASAP7_75t_R | DFFASRHQNx1_ASAP7_75t_R | no | ASYNC_DFFHx1 is in neither the kit's .cdl nor its .sp; DFFASRHQNx1 is the kit's set/reset flip-flop of the same flavour and the smallest drive; its class is not built yet |
 
-`otis::cells` prints one line for each name that is not built, naming
-the kit cell and the reason.
+`otis::cells` prints one line for each name that it leaves out or
+replaces, naming the kit cell and the reason. A name not in the kit
+whose nearest kit cell is of a built class (DFFLQNx9_ASAP7_75t_L, say)
+is replaced by that cell, and the line says so.
 
 ## Figures
 
