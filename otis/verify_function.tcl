@@ -6,10 +6,14 @@
 #
 # The deck (otis/decks/transient.sp) drives the cell's clock with a
 # train of rising and falling edges and its data pin with a pattern that
-# changes between edges, so that rising and falling edges each see both
-# data values and every falling edge sees a data value opposite to the
-# one the last rising edge stored.  The output is sampled shortly before
-# and well after each clock edge.  The Liberty's clocked_on, next_state
+# changes between edges, in two stretches: in the first every falling
+# edge sees a data value opposite to the one the last rising edge stored
+# (the strong test of a positive-edge flop's inactive edge), in the
+# second every rising edge sees the opposite of what the last falling
+# edge stored (the same for a negative-edge flop); rising and falling
+# edges each see both data values in each stretch (the counts are in the
+# comment of `data` below).  The output is sampled shortly before and
+# well after each clock edge.  The Liberty's clocked_on, next_state
 # and output function are evaluated over the same inputs to give the
 # expected output at each sample.
 #
@@ -51,11 +55,34 @@ namespace eval ::otis::verify::fn {
     }
     # Data value at each clock edge, edge 0 first.  Edges alternate
     # rising (even index) and falling (odd index), starting from a low
-    # clock.  Edge 0 (rising) and 1 (falling) set a known state; the
-    # rising edges that follow see data 1 0 0 1 1 0, so a stored value is
-    # overwritten both ways and kept both ways; each falling edge sees
-    # the opposite of the value the rising edge before it stored.
-    variable data {0 1 1 0 0 1 0 1 1 0 1 0 0 1}
+    # clock; 22 edges, 11 of each kind.  An inactive edge tests the
+    # flop's hold only when its data is opposite to the stored value, so
+    # the pattern has two stretches, each of which gives each kind of
+    # flop both data values at its active edges and a stored value kept
+    # and overwritten both ways:
+    #   edges 0-13  (0 1 1 0 0 1 0 1 1 0 1 0 0 1): each falling edge
+    #     sees the opposite of the value the rising edge before it stored;
+    #     rising edges 0-12 see 0 1 0 0 1 1 0, falling edges 1-13 see
+    #     1 0 1 1 0 0 1;
+    #   edges 14-21 (0 0 1 0 1 1 0 1): each rising edge sees the opposite
+    #     of the value the falling edge before it stored; rising edges
+    #     14-20 see 0 1 1 0, falling edges 15-21 see 0 0 1 1.
+    # Counted over the edges that fn::judge judges (every edge but edge
+    # 0):
+    #   positive-edge flop (active at the 11 rising edges): 9 of its 11
+    #     falling edges see data opposite to the stored value (all 7 of
+    #     the first stretch, 2 of the 4 of the second); at the 10 rising
+    #     edges after edge 0 the stored value is kept at 0 twice, kept at
+    #     1 twice, set 0 to 1 three times and 1 to 0 three times;
+    #   negative-edge flop (active at the 11 falling edges): 6 of its 10
+    #     judged rising edges see data opposite to the stored value (2 of
+    #     the 6 of the first stretch, all 4 of the second); at the 10
+    #     falling edges after edge 1 (its first, which stores into an
+    #     unknown state) kept at 0 twice, at 1 twice, set 0 to 1 three
+    #     times and 1 to 0 three times.
+    # tests/function.test (function-1.4) computes these counts from
+    # `edges` and asserts them.
+    variable data {0 1 1 0 0 1 0 1 1 0 1 0 0 1  0 0 1 0 1 1 0 1}
     # A simulated level within this fraction of VDD from a rail is that
     # rail's logic value; anything else is undecided.
     variable rail_band 0.10

@@ -151,38 +151,89 @@ test function-1.3 {a bad expression is an OTIS error} -body {
     }
 } -result [lrepeat 6 {OTIS FUNCTION 73}]
 
-test function-1.4 {stimulus: rising and falling edges each see both data values;
-    each falling edge sees the opposite of the value stored at the rising edge before} -body {
-    set rise {}
-    set fall {}
-    set opposite 1
-    set stored ""
+# What the stimulus gives a flop that stores D at its ACTIVE edge (rise
+# or fall), counted from fn::edges over the edges fn::judge judges (every
+# edge but edge 0): dict {active N values {..} judged N opposite N keep0
+# N keep1 N set01 N set10 N}.  active: its active edges; values: the data
+# values they store; judged: its inactive edges after edge 0; opposite:
+# those of them whose data is opposite to the stored value (none before
+# its first active edge, where the value is unknown); keep0 .. set10: its
+# active edges after the first that keep 0, keep 1, set 0 to 1 and 1 to 0.
+proc ::otis_test::fn::stimulus_counts {active} {
+    set out [dict create active 0 values {} judged 0 opposite 0 keep0 0 keep1 0 set01 0 set10 0]
+    set stored x
+    set k 0
+    foreach e [::otis::verify::fn::edges] {
+        set d [dict get $e d]
+        if {[dict get $e kind] eq $active} {
+            dict incr out active
+            dict lappend out values $d
+            if {$stored ne "x"} {
+                dict incr out [dict get {00 keep0 11 keep1 01 set01 10 set10} $stored$d]
+            }
+            set stored $d
+        } elseif {$k > 0} {
+            dict incr out judged
+            if {$stored ne "x" && $d ne $stored} {dict incr out opposite}
+        }
+        incr k
+    }
+    dict set out values [lsort -unique [dict get $out values]]
+    return $out
+}
+
+test function-1.4 {stimulus: a positive-edge flop has at least 7 judged inactive edges with data opposite to its stored value, a negative-edge flop at least 6; each stores both values and keeps and overwrites a stored value each way} -body {
+    # The floors (7, 6, both values, each of keep0 .. set10 at least
+    # once), then the counts that the comment of fn::data gives.
+    set out {}
+    foreach {active floor} {rise 7 fall 6} {
+        set c [::otis_test::fn::stimulus_counts $active]
+        set ok [expr {[dict get $c opposite] >= $floor && [dict get $c values] eq {0 1}}]
+        foreach k {keep0 keep1 set01 set10} {
+            if {[dict get $c $k] < 1} {set ok 0}
+        }
+        lappend out [list $active floors $ok {*}$c]
+    }
+    join $out \n
+} -result {rise floors 1 active 11 values {0 1} judged 11 opposite 9 keep0 2 keep1 2 set01 3 set10 3
+fall floors 1 active 11 values {0 1} judged 10 opposite 6 keep0 2 keep1 2 set01 3 set10 3}
+
+test function-1.26 {stimulus: edge times increase; in edges 0-13 each falling edge sees the opposite of the value the rising edge before it stored, in edges 14-21 each rising edge the opposite of what the falling edge before it stored; in each stretch rising and falling edges each see both data values} -body {
+    set edges [::otis::verify::fn::edges]
     set last 0
     set gaps {}
-    foreach e [::otis::verify::fn::edges] {
-        set t [dict get $e t]
-        lappend gaps [expr {$t > $last}]
-        set last $t
-        if {[dict get $e kind] eq "rise"} {
-            lappend rise [dict get $e d]
-            set stored [dict get $e d]
-        } else {
-            lappend fall [dict get $e d]
-            if {[dict get $e d] eq $stored} {set opposite 0}
+    set out {}
+    foreach {first end} {0 13 14 21} {
+        set seen [dict create rise {} fall {}]
+        set opposite {}
+        for {set k $first} {$k <= $end} {incr k} {
+            set e [lindex $edges $k]
+            set t [dict get $e t]
+            lappend gaps [expr {$t > $last}]
+            set last $t
+            dict lappend seen [dict get $e kind] [dict get $e d]
+            # The stretch's favoured kind of inactive edge: falling in the
+            # first, rising in the second.
+            set judged [expr {$first == 0 ? "fall" : "rise"}]
+            if {[dict get $e kind] eq $judged} {
+                lappend opposite [expr {[dict get $e d] ne [dict get [lindex $edges $k-1] d]}]
+            }
         }
+        lappend out [list $first-$end [lsort -unique [dict get $seen rise]] \
+            [lsort -unique [dict get $seen fall]] [lsort -unique $opposite] [llength $opposite]]
     }
-    list [lsort -unique $rise] [lsort -unique $fall] $opposite [llength $rise] [llength $fall] [lsort -unique $gaps]
-} -result {{0 1} {0 1} 1 7 7 1}
+    list [llength $edges] [lsort -unique $gaps] {*}$out
+} -result {22 1 {0-13 {0 1} {0 1} 1 7} {14-21 {0 1} {0 1} 1 4}}
 
 # An ideal flip-flop as a waveform: it stores D at each EDGE (rise or
-# fall) of the clock at least 30 ps before T, 0 before its first such
-# edge; its output OUT is the stored value (Q) or its inverse (QN), at 0
+# fall, or both: a flop that is wrongly active at both edges) of the
+# clock at least 30 ps before T, 0 before its first such edge; its output OUT is the stored value (Q) or its inverse (QN), at 0
 # or VDD.
 proc ::otis_test::fn::flop {edge out vdd t} {
     set q 0
     foreach e [::otis::verify::fn::edges] {
         if {[dict get $e t] + 30e-12 > $t} break
-        if {[dict get $e kind] eq $edge} {
+        if {$edge eq "both" || [dict get $e kind] eq $edge} {
             set q [dict get $e d]
         }
     }
@@ -205,7 +256,7 @@ set ::otis_test::fn::view {kind ff vars {IQ IQN} clocked_on CLK next_state D
 test function-1.5 {judge: an ideal waveform passes} -body {
     set r [::otis::verify::fn::judge $::otis_test::fn::view CLK D {::otis_test::fn::ideal 0.7} 0.7]
     ::otis_test::fn::brief $r
-} -result {verdict pass mismatches 0 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 levels {0 1}}
+} -result {verdict pass mismatches 0 undecided 0 compared 43 active_edges 11 inactive_edges 11 inactive_changed 0 levels {0 1}}
 
 test function-1.6 {judge: one sample half-way between the rails is undecided, a fail} -body {
     # The sample 200 ps after the fourth edge.
@@ -213,7 +264,7 @@ test function-1.6 {judge: one sample half-way between the rails is undecided, a 
     set r [::otis::verify::fn::judge $::otis_test::fn::view CLK D \
         [list ::otis_test::fn::spoiled 0.7 $spot 0.35] 0.7]
     ::otis_test::fn::brief $r
-} -result {verdict fail mismatches 1 undecided 1 compared 27 active_edges 7 inactive_edges 7 inactive_changed 1 levels {0 1 x}}
+} -result {verdict fail mismatches 1 undecided 1 compared 43 active_edges 11 inactive_edges 11 inactive_changed 1 levels {0 1 x}}
 
 test function-1.7 {judge: 11% of VDD off a rail is undecided; 9% is the rail} -body {
     lmap v {0.077 0.063 0.623 0.637} {::otis::verify::fn::level $v 0.7}
@@ -265,7 +316,7 @@ proc ::otis_test::fn::constant {v t} {
 test function-1.10 {judge, late view: its own waveform passes; four samples are not compared} -body {
     ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::late_view CLK D \
         {::otis_test::fn::late 0.7} 0.7]
-} -result {verdict pass mismatches 0 undecided 0 compared 23 active_edges 3 inactive_edges 10 inactive_changed 0 levels {0 1}}
+} -result {verdict pass mismatches 0 undecided 0 compared 39 active_edges 5 inactive_edges 16 inactive_changed 0 levels {0 1}}
 
 test function-1.11 {judge, a mismatch alone: one sample after an active edge at the wrong rail fails} -body {
     # Edge 2 rises with D = 1, so QN is 0 after it; the sample 200 ps
@@ -273,7 +324,7 @@ test function-1.11 {judge, a mismatch alone: one sample after an active edge at 
     set spot [::otis_test::fn::sample_t 2 after]
     ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::view CLK D \
         [list ::otis_test::fn::spoiled 0.7 $spot 0.7] 0.7]
-} -result {verdict fail mismatches 1 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 levels {0 1}}
+} -result {verdict fail mismatches 1 undecided 0 compared 43 active_edges 11 inactive_edges 11 inactive_changed 0 levels {0 1}}
 
 test function-1.12 {judge, an undecided sample alone (where the Liberty is undefined) fails} -body {
     # The sample 200 ps after edge 0 (the first, so no inactive edge is
@@ -281,7 +332,7 @@ test function-1.12 {judge, an undecided sample alone (where the Liberty is undef
     set spot [::otis_test::fn::sample_t 0 after]
     ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::late_view CLK D \
         [list ::otis_test::fn::late_spoiled 0.7 $spot 0.35] 0.7]
-} -result {verdict fail mismatches 0 undecided 1 compared 23 active_edges 3 inactive_edges 10 inactive_changed 0 levels {0 1 x}}
+} -result {verdict fail mismatches 0 undecided 1 compared 39 active_edges 5 inactive_edges 16 inactive_changed 0 levels {0 1 x}}
 
 test function-1.13 {judge, an inactive edge that changes QN alone (at the rails, where the Liberty is undefined) fails} -body {
     # Edge 1 falls (inactive); the sample after it is put at 0 V while
@@ -289,12 +340,12 @@ test function-1.13 {judge, an inactive edge that changes QN alone (at the rails,
     set spot [::otis_test::fn::sample_t 1 after]
     ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::late_view CLK D \
         [list ::otis_test::fn::late_spoiled 0.7 $spot 0.0] 0.7]
-} -result {verdict fail mismatches 0 undecided 0 compared 23 active_edges 3 inactive_edges 10 inactive_changed 1 levels {0 1}}
+} -result {verdict fail mismatches 0 undecided 0 compared 39 active_edges 5 inactive_edges 16 inactive_changed 1 levels {0 1}}
 
 test function-1.14 {judge, nothing compared alone: no active edge and a steady output fails} -body {
     set view [dict replace $::otis_test::fn::view clocked_on 0]
     ::otis_test::fn::brief [::otis::verify::fn::judge $view CLK D {::otis_test::fn::constant 0.7} 0.7]
-} -result {verdict fail mismatches 0 undecided 0 compared 0 active_edges 0 inactive_edges 13 inactive_changed 0 levels 1}
+} -result {verdict fail mismatches 0 undecided 0 compared 0 active_edges 0 inactive_edges 21 inactive_changed 0 levels 1}
 
 # The rail band in the judgement, below 0 V where the Liberty says 0 (the
 # sample after edge 2) and above VDD where it says 1 (the sample after
@@ -304,32 +355,32 @@ test function-1.15 {judge: 9% of VDD below 0 V where QN is 0 passes} -body {
     set spot [::otis_test::fn::sample_t 2 after]
     ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::view CLK D \
         [list ::otis_test::fn::spoiled 0.7 $spot -0.063] 0.7]
-} -result {verdict pass mismatches 0 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 levels {0 1}}
+} -result {verdict pass mismatches 0 undecided 0 compared 43 active_edges 11 inactive_edges 11 inactive_changed 0 levels {0 1}}
 
 test function-1.16 {judge: 11% of VDD below 0 V where QN is 0 fails} -body {
     set spot [::otis_test::fn::sample_t 2 after]
     ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::view CLK D \
         [list ::otis_test::fn::spoiled 0.7 $spot -0.077] 0.7]
-} -result {verdict fail mismatches 1 undecided 1 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 levels {0 1 x}}
+} -result {verdict fail mismatches 1 undecided 1 compared 43 active_edges 11 inactive_edges 11 inactive_changed 0 levels {0 1 x}}
 
 test function-1.17 {judge: 9% of VDD above VDD where QN is 1 passes} -body {
     set spot [::otis_test::fn::sample_t 0 after]
     ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::view CLK D \
         [list ::otis_test::fn::spoiled 0.7 $spot 0.763] 0.7]
-} -result {verdict pass mismatches 0 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 levels {0 1}}
+} -result {verdict pass mismatches 0 undecided 0 compared 43 active_edges 11 inactive_edges 11 inactive_changed 0 levels {0 1}}
 
 test function-1.18 {judge: 11% of VDD above VDD where QN is 1 fails} -body {
     set spot [::otis_test::fn::sample_t 0 after]
     ::otis_test::fn::brief [::otis::verify::fn::judge $::otis_test::fn::view CLK D \
         [list ::otis_test::fn::spoiled 0.7 $spot 0.777] 0.7]
-} -result {verdict fail mismatches 1 undecided 1 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 levels {0 1 x}}
+} -result {verdict fail mismatches 1 undecided 1 compared 43 active_edges 11 inactive_edges 11 inactive_changed 0 levels {0 1 x}}
 
 # The negative edge and the Q output, on ideal waveforms: a view whose
 # clocked_on, next_state D and output function are given.  Negative-edge
 # views store at the falling edges, the first of them edge 1, so the two
-# samples before it (after edge 0, before edge 1) are not compared: 25 of
-# the 27; edge 0, the first, is not judged as an inactive edge either, so
-# 6 inactive (rising) edges remain.
+# samples before it (after edge 0, before edge 1) are not compared: 41 of
+# the 43; edge 0, the first, is not judged as an inactive edge either, so
+# 10 inactive (rising) edges remain.
 proc ::otis_test::fn::view_of {clocked fn {out QN}} {
     return [dict create kind ff vars {IQ IQN} clocked_on $clocked next_state D \
         inputs {CLK D} output $out function $fn]
@@ -342,27 +393,40 @@ proc ::otis_test::fn::judge_ideal {view edge out} {
 
 test function-1.19 {judge: an ideal negative-edge flop (QN) passes under clocked_on !CLK} -body {
     ::otis_test::fn::judge_ideal [::otis_test::fn::view_of !CLK IQN] fall QN
-} -result {verdict pass mismatches 0 undecided 0 compared 25 active_edges 7 inactive_edges 6 inactive_changed 0 levels {0 1}}
+} -result {verdict pass mismatches 0 undecided 0 compared 41 active_edges 11 inactive_edges 10 inactive_changed 0 levels {0 1}}
 
-test function-1.20 {judge: the ideal negative-edge flop fails under clocked_on CLK; 5 of its 7 falling edges change QN} -body {
-    # The falling edges see D = 1 0 1 1 0 0 1 from a stored 0: QN changes
-    # at all but the fourth and the sixth.
+test function-1.20 {judge: the ideal negative-edge flop fails under clocked_on CLK; 7 of its 11 falling edges change QN} -body {
+    # The falling edges see D = 1 0 1 1 0 0 1 0 0 1 1 from a stored 0: QN
+    # changes at all but the 4th, 6th, 9th and 11th.
     set r [::otis_test::fn::judge_ideal [::otis_test::fn::view_of CLK IQN] fall QN]
     list [dict get $r verdict] [expr {[dict get $r mismatches] > 0}] \
         [dict get $r inactive_edges] [dict get $r inactive_changed] [dict get $r undecided]
-} -result {fail 1 7 5 0}
+} -result {fail 1 11 7 0}
 
-test function-1.21 {judge: the ideal positive-edge flop fails under clocked_on !CLK; 4 of its 6 judged rising edges change QN} -body {
-    # The rising edges after the first see D = 1 0 0 1 1 0 from a stored
-    # 0: QN changes at all but the third and the fifth.
+test function-1.21 {judge: the ideal positive-edge flop fails under clocked_on !CLK; 6 of its 10 judged rising edges change QN} -body {
+    # The rising edges after the first see D = 1 0 0 1 1 0 0 1 1 0 from a
+    # stored 0: QN changes at all but the 3rd, 5th, 7th and 9th.
     set r [::otis_test::fn::judge_ideal [::otis_test::fn::view_of !CLK IQN] rise QN]
     list [dict get $r verdict] [expr {[dict get $r mismatches] > 0}] \
         [dict get $r inactive_edges] [dict get $r inactive_changed] [dict get $r undecided]
-} -result {fail 1 6 4 0}
+} -result {fail 1 10 6 0}
+
+test function-1.27 {judge: an ideal flop wrongly active at both edges fails under CLK with 9 of its 11 falling edges changing QN, under !CLK with 6 of its 10 judged rising edges; the counts of function-1.4} -body {
+    # Such a flop changes QN at an edge exactly when the edge's data is
+    # opposite to the value it holds, so the inactive edges that change
+    # are the ones with opposite data that function-1.4 counts.
+    set out {}
+    foreach clocked {CLK !CLK} {
+        set r [::otis_test::fn::judge_ideal [::otis_test::fn::view_of $clocked IQN] both QN]
+        lappend out [list $clocked [dict get $r verdict] [dict get $r inactive_edges] \
+            [dict get $r inactive_changed] [dict get $r undecided]]
+    }
+    set out
+} -result {{CLK fail 11 9 0} {!CLK fail 10 6 0}}
 
 test function-1.22 {judge: an ideal positive-edge flop with a Q output passes under function IQ} -body {
     ::otis_test::fn::judge_ideal [::otis_test::fn::view_of CLK IQ Q] rise Q
-} -result {verdict pass mismatches 0 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 levels {0 1}}
+} -result {verdict pass mismatches 0 undecided 0 compared 43 active_edges 11 inactive_edges 11 inactive_changed 0 levels {0 1}}
 
 test function-1.23 {judge: the Q output fails under function IQN at every sample; a QN output fails under IQ at every sample} -body {
     set out {}
@@ -371,7 +435,7 @@ test function-1.23 {judge: the Q output fails under function IQN at every sample
         lappend out [dict get $r verdict] [dict get $r mismatches] [dict get $r compared]
     }
     set out
-} -result {fail 27 27 fail 27 27}
+} -result {fail 43 43 fail 43 43}
 
 test function-1.24 {judge: an ideal negative-edge flop with a Q output passes under !CLK and IQ, fails under CLK or IQN} -body {
     set out {}
@@ -382,7 +446,7 @@ test function-1.24 {judge: an ideal negative-edge flop with a Q output passes un
     # Under CLK the mismatches are counted, not fixed here; all the others are.
     lset out 1 3 [expr {[lindex $out 1 3] > 0}]
     set out
-} -result {{!CLK IQ pass 0 25} {CLK IQ fail 1 27} {!CLK IQN fail 25 25}}
+} -result {{!CLK IQ pass 0 41} {CLK IQ fail 1 43} {!CLK IQN fail 41 41}}
 
 test function-1.25 {lib_view: a Liberty's Q output, its function IQ and clocked_on !CLK are read as written} -body {
     set path [::otis_test::fn::liberty view_q !CLK D IQ DFFLQx4_ASAP7_75t_R Q]
@@ -397,7 +461,7 @@ test function-2.1 {the kit cell agrees with clocked_on CLK, next_state D, QN = I
     set r [::otis::verify::function $::otis_test::fn::cell \
         [::otis_test::fn::liberty good CLK D IQN]]
     list [::otis_test::fn::brief $r] [expr {[dict get $r runs] <= 1}]
-} -result {{verdict pass mismatches 0 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 output QN levels {0 1}} 1}
+} -result {{verdict pass mismatches 0 undecided 0 compared 43 active_edges 11 inactive_edges 11 inactive_changed 0 output QN levels {0 1}} 1}
 
 test function-2.2 {the simulated QN: !D of the last rising edge, at the rails} -body {
     set r [::otis::verify::function $::otis_test::fn::cell \
@@ -428,13 +492,13 @@ test function-2.5 {next_state !D fails at every sample} -body {
     set r [::otis::verify::function $::otis_test::fn::cell \
         [::otis_test::fn::liberty not_d CLK !D IQN]]
     list [dict get $r verdict] [expr {[dict get $r mismatches] == [dict get $r compared]}] [dict get $r compared]
-} -result {fail 1 27}
+} -result {fail 1 43}
 
 test function-2.6 {QN = IQ fails at every sample} -body {
     set r [::otis::verify::function $::otis_test::fn::cell \
         [::otis_test::fn::liberty qn_iq CLK D IQ]]
     list [dict get $r verdict] [expr {[dict get $r mismatches] == [dict get $r compared]}] [dict get $r compared]
-} -result {fail 1 27}
+} -result {fail 1 43}
 
 # ---------------------------------------------------------------------
 # Checks that cannot be made are OTIS errors
@@ -568,7 +632,7 @@ test function-5.1 {read_wave: a whole waveform reads, and the ideal flop in it p
     set r [::otis::verify::fn::judge $::otis_test::fn::view CLK D \
         [list ::otis::verify::fn::At [dict get $w rows] [dict get $w cols QN]] 0.7]
     list [::otis_test::fn::read $path] [dict get $r verdict] [dict get $r compared]
-} -result {{read 730 rows, columns CLK 1 D 2 QN 3} pass 27}
+} -result {{read 1130 rows, columns CLK 1 D 2 QN 3} pass 43}
 
 test function-5.2 {read_wave: a waveform without the output's column is an OTIS error 75} -body {
     set rows [lmap r [::otis_test::fn::wave_rows 0.7] {lrange $r 0 2}]
@@ -598,9 +662,9 @@ test function-5.5 {read_wave: a value that is not a number is an OTIS error 75} 
 
 test function-5.6 {read_wave: a waveform that ends early (half-way) is an OTIS error 75} -body {
     set rows [::otis_test::fn::wave_rows 0.7]
-    set path [::otis_test::fn::wave_file half $::otis_test::fn::names [lrange $rows 0 389]]
+    set path [::otis_test::fn::wave_file half $::otis_test::fn::names [lrange $rows 0 563]]
     ::otis_test::fn::read $path
-} -match glob -result {{OTIS RUN 75} {*ends at 3.89* before the deck's stop time*}}
+} -match glob -result {{OTIS RUN 75} {*ends at 5.63* before the deck's stop time*}}
 
 test function-5.7 {read_wave: the stop-time tolerance, 1e-6 of the stop time: 2e-6 short fails, 0.5e-6 short reads} -body {
     set stop [::otis_test::fn::tstop]
@@ -677,10 +741,10 @@ test function-6.1 {one cell of each class: the Liberty OTIS writes has its class
             [dict get $r active_edges] [dict get $r inactive_edges] [dict get $r inactive_changed]]
     }
     join $out \n
-} -result {DFFHQN CLK D QN IQN QN pass 27 0 0 7 7 0
-DFFHQ CLK D Q IQ Q pass 27 0 0 7 7 0
-DFFLQN !CLK D QN IQN QN pass 25 0 0 7 6 0
-DFFLQ !CLK D Q IQ Q pass 25 0 0 7 6 0}
+} -result {DFFHQN CLK D QN IQN QN pass 43 0 0 11 11 0
+DFFHQ CLK D Q IQ Q pass 43 0 0 11 11 0
+DFFLQN !CLK D QN IQN QN pass 41 0 0 11 10 0
+DFFLQ !CLK D Q IQ Q pass 41 0 0 11 10 0}
 
 test function-6.2 {one cell of each class: the simulated output is the ideal flop of its class, within 5% of VDD, wherever the Liberty defines it} -body {
     # Before the class's first active edge the stored value is the one the
@@ -701,7 +765,7 @@ test function-6.2 {one cell of each class: the simulated output is the ideal flo
         lappend n $class $k
     }
     list $n $bad
-} -result {{DFFHQN 27 DFFHQ 27 DFFLQN 25 DFFLQ 25} {}}
+} -result {{DFFHQN 43 DFFHQ 43 DFFLQN 41 DFFLQ 41} {}}
 
 test function-6.3 {one cell of each class against the four edge and output views: only its own class's passes} -body {
     # For each cell, Liberty files with clocked_on CLK or !CLK and output
@@ -811,7 +875,7 @@ test function-4.0 {each S4.4 patch says in its first line that it is a deliberat
 test function-4.1 {the unpatched project: the Liberty its write_lib writes passes} -body {
     set r [::otis::verify::function $::otis_test::fn::cell [::otis_test::lib]]
     ::otis_test::fn::brief $r
-} -result {verdict pass mismatches 0 undecided 0 compared 27 active_edges 7 inactive_edges 7 inactive_changed 0 output QN levels {0 1}}
+} -result {verdict pass mismatches 0 undecided 0 compared 43 active_edges 11 inactive_edges 11 inactive_changed 0 output QN levels {0 1}}
 
 test function-4.2 {planted s44_clocked_on.patch: the copy writes clocked_on !CLK for DFFHQN, whose cell fails; the other classes' cells pass} -body {
     set r [::otis_test::fn::patched s44_clocked_on.patch]
