@@ -31,8 +31,14 @@
 * 0.5 or 2 fF or the input edges at 10 or 40 ps (chgtol 1e-18 C alone
 * stopped 4 of 24 with 40 ps edges).  The waveform then stays within
 * 0.017 V below 0 V and 0.029 V above VDD, as with a 1 ps maximum step.
-* About 4000 time points, 2 to 3 s a run.  reltol, abstol and vntol are
-* ngspice's defaults.  Bounded by count: itl1 Newton iterations for the
+* Those measurements used the earlier 14-edge stimulus (about 4000 time
+* points, 2 to 3 s a run).  With the 22-edge stimulus of today (the
+* check's `data`), rerun on the 24 flip-flops with chgtol 1e-18 C and
+* the 2 ps step: none stopped, the output stayed within 0.017 V below 0 V
+* and 0.029 V above VDD, 6200 to 6400 time points, 2.4 to 4.4 s a run
+* (two sessions of the 24, on a machine shared with other jobs).
+* reltol, abstol and vntol are ngspice's defaults.  Bounded by count:
+* itl1 Newton iterations for the
 * operating point, itl4 a time point; a run that cannot go on stops with
 * an error in its log, which fails the check.
 .include "@CARD@"
