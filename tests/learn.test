@@ -280,7 +280,7 @@ test learn-fin-1 {the pipeline's fin check: each model within the stated bound 1
         lappend from $nfin [dict get $::otis::tables [otis::learn::key nmos_rvt $nfin 2e-08 0] from]
     }
     list $otis::learn::fin_bound $out $from
-} -result {1e-4 {nmos_rvt 1 1 pmos_rvt 1 1} {1 swept 2 {scaled from 1 fin} 3 {scaled from 1 fin} 15 {scaled from 1 fin}}}
+} -result {1e-4 {nmos_lvt 1 1 nmos_rvt 1 1 nmos_slvt 1 1 pmos_lvt 1 1 pmos_rvt 1 1 pmos_slvt 1 1} {1 swept 2 {scaled from 1 fin} 3 {scaled from 1 fin} 15 {scaled from 1 fin}}}
 
 test learn-fin-2 {a scaled table is nfin x the 1-fin table, term by term (a factor of 2 or an unscaled table fails)} -body {
     ::otis_test::pipeline
@@ -359,7 +359,7 @@ test learn-fin-8 {fin_departure with no fin count but 1 to compare: OTIS TABLE 1
     ::otis_test::code {otis::learn::fin_departure [learn_test::fin_tables {}]}
 } -result {OTIS TABLE 119}
 
-test learn-fin-9 {a fin check past its bound: learn sweeps each fin count, and the swept tables agree with the scaled ones within the measured departure} -setup {
+test learn-fin-9 {a fin check past its bound: learn sweeps each fin count (6 models x (a fin check, 7 fin counts, 4 stacks) = 72 decks), and the swept tables agree with the scaled ones within the measured departure} -setup {
     ::otis_test::pipeline
     set scaled [dict get $::otis::tables [otis::learn::key nmos_rvt 3 2e-08 0]]
     set saved $otis::learn::fin_bound
@@ -378,7 +378,7 @@ test learn-fin-9 {a fin check past its bound: learn sweeps each fin count, and t
 } -cleanup {
     set otis::learn::fin_bound $saved
     ::otis_test::capture {otis::learn -stacks {1 2 3}}
-} -result {18 swept 1 1 1}
+} -result {72 swept 1 1 1}
 
 test learn-table-6 {pmos, gate at VDD, Vs = VDD, Vd = 0: current into the source is positive, out of the drain} -body {
     ::otis_test::pipeline
