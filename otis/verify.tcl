@@ -180,8 +180,8 @@ proc ::otis::verify::direct_result {rec state dir watch vectors {ground VDD}} {
     }
     if {$ground eq "VDD"} {
         # Current delivered: out of the + node of each 0 V source.
-        set pv [expr {-$vdd * [dict get $val i(vvdd)] * 1e12}]
-        set pin [expr {-$vdd * $pins_read * 1e12}]
+        set pv [expr {$vdd * (0.0 - [dict get $val i(vvdd)]) * 1e12}]
+        set pin [expr {$vdd * (0.0 - $pins_read) * 1e12}]
         return [dict create power [expr {$pv + $pin}] vdd $pv inputs $pin]
     }
     return [dict create low_side_power [expr {$vdd * ([dict get $val i(vvss)] + $pins_read) * 1e12}]]

@@ -265,52 +265,102 @@ is replaced by that cell, and the line says so.
 
 ## Figures
 
-Every figure below comes from `TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl`
-(`otis::learn` and `otis::verify` output) with an empty run folder,
-corner tt (7nm_TT.pm, 0.7 V, 25 C), ngspice 45, run on 2026-12-17 with
-the code of commit dc00bd3 (`otis/` unchanged since), except where a line
-names another run. Parts (S2.8): VDD's and the inputs' held high.
+Unless a line names another run, every figure below comes from
+`TCLLIBPATH=$PWD tclsh examples/flops_tt.tcl` (the 24 flip-flops; the
+`otis::learn` and `otis::verify` output) with an empty run folder and
+deck cache, corner tt (7nm_TT.pm, 0.7 V, 25 C), ngspice 45,
+`OTIS_JOBS=8`, run on 2026-12-17 with the code of commit 4a18aa1 (`otis/` since
+changed only in how verify prints a part that is zero). Parts
+(S2.8): VDD's and the inputs' held high. Errors are (surrogate -
+reference) / reference.
 
-| state (CLK D QN) | surrogate pW | VDD | inputs | direct pW | VDD | inputs | error |
-|---|---|---|---|---|---|---|---|
-| 0 0 0 | 190.109 | 190.109 | 0.000 | 190.125 | 190.149 | 0.000 | -0.01% |
-| 0 0 1 | 163.135 | 163.135 | 0.000 | 163.154 | 163.053 | 0.000 | -0.01% |
-| 0 1 0 | 175.950 | 174.772 | 1.178 | 176.077 | 174.898 | 1.178 | -0.07% |
-| 0 1 1 | 188.406 | 187.228 | 1.178 | 188.445 | 187.302 | 1.178 | -0.02% |
-| 1 0 0 | 171.355 | 170.568 | 0.786 | 171.358 | 170.621 | 0.786 | -0.00% |
-| 1 0 1 | 147.048 | 146.261 | 0.786 | 147.082 | 147.204 | 0.786 | -0.02% |
-| 1 1 0 | 146.085 | 144.138 | 1.947 | 146.261 | 143.761 | 1.947 | -0.12% |
-| 1 1 1 | 161.502 | 159.557 | 1.944 | 161.524 | 159.407 | 1.944 | -0.01% |
+S4.1, surrogate against the direct run of each state, per cell (8 states
+each; the worst is the error of greatest magnitude):
 
-- S4.1: the worst error is -0.12%, against a limit of max(5%, 1 pW) per
-  point: pass. (The direct values moved by up to 0.176 pW from those of
-  commit cc838af, whose decks drove VDD with a voltage source; the
-  surrogate's are unchanged to the printed digit.)
+| cell | surrogate pW, least to greatest state | worst S4.1 error |
+|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | 146.1 to 190.1 | -0.06% |
+| DFFHQNx2_ASAP7_75t_R | 182.5 to 228.9 | -0.06% |
+| DFFHQNx3_ASAP7_75t_R | 217.9 to 267.7 | -0.09% |
+| DFFHQx4_ASAP7_75t_R | 326.5 to 379.0 | -0.05% |
+| DFFLQNx1_ASAP7_75t_R | 146.1 to 190.1 | -0.09% |
+| DFFLQNx2_ASAP7_75t_R | 182.5 to 228.9 | -0.07% |
+| DFFLQNx3_ASAP7_75t_R | 217.9 to 267.7 | -0.11% |
+| DFFLQx4_ASAP7_75t_R | 326.5 to 379.0 | -0.06% |
+| DFFHQNx1_ASAP7_75t_L | 1216.7 to 1735.5 | -0.13% |
+| DFFHQNx2_ASAP7_75t_L | 1508.1 to 2120.7 | -0.10% |
+| DFFHQNx3_ASAP7_75t_L | 1799.5 to 2505.9 | -0.09% |
+| DFFHQx4_ASAP7_75t_L | 2894.1 to 3530.1 | -0.06% |
+| DFFLQNx1_ASAP7_75t_L | 1216.7 to 1735.5 | -0.13% |
+| DFFLQNx2_ASAP7_75t_L | 1508.1 to 2120.7 | -0.10% |
+| DFFLQNx3_ASAP7_75t_L | 1799.5 to 2505.9 | -0.08% |
+| DFFLQx4_ASAP7_75t_L | 2894.1 to 3530.1 | -0.06% |
+| DFFHQNx1_ASAP7_75t_SL | 12230.1 to 17766.3 | -0.17% |
+| DFFHQNx2_ASAP7_75t_SL | 15114.0 to 21799.0 | -0.14% |
+| DFFHQNx3_ASAP7_75t_SL | 17997.9 to 25831.8 | -0.12% |
+| DFFHQx4_ASAP7_75t_SL | 29413.5 to 36331.2 | -0.10% |
+| DFFLQNx1_ASAP7_75t_SL | 12230.1 to 17766.3 | -0.16% |
+| DFFLQNx2_ASAP7_75t_SL | 15114.0 to 21799.0 | -0.13% |
+| DFFLQNx3_ASAP7_75t_SL | 17997.9 to 25831.8 | -0.12% |
+| DFFLQx4_ASAP7_75t_SL | 29413.5 to 36331.2 | -0.09% |
+
+- S4.1: 192 states, 0 misses; worst error by flavour R -0.11%
+  (DFFLQNx3_R, !CLK D !QN), L -0.13% (DFFHQNx1_L, CLK D !QN), SL -0.17%
+  (DFFHQNx1_SL, CLK D !QN); the limit is max(5%, 1 pW) a point: pass.
 - S2.8: each surrogate part against the direct run's part, same limit:
-  worst VDD-part error -0.943 pW, inputs part -0.000 pW: pass. The
-  direct VDD part carries the high-side read-out difference (0.908 pW at
-  most, above).
-- S4.2: the median |error| against the shipped values is 27.3% for R and
-  over all, against a limit of 40%: pass. All 8 states are 20% to 40%
-  below the shipped values.
-- S4.4: 27 of 27 samples of QN match; 0 of 7 inactive clock edges
-  changed QN: pass.
-- `learn` for DFFHQNx1 (2 models): 12 decks (per model a fin check, a
-  1-fin device sweep, 4 stack decks). Timed apart from the session, with
-  a script that calls learn, predict and the direct runs
-  (`otis::verify::direct_all`), each from an empty run folder, same
-  date and code: with `OTIS_JOBS=1`, learn made 12 runs in 4.7 s and the
-  8 direct runs took 2.6 s; with 8 jobs, 3.1 s and 0.9 s; predict 0.4 s.
-  A second learn makes 0 runs (2.0 s, reading the tables and solving the
-  stacks). Commit cc838af took 36 runs and 25.3 s at one job.
-- `otis::learn -stacks {1 2 3} -kinds kit` (every device kind of the
-  kit's 99 sequential cells: 48 kinds of 6 models), same date and code,
-  empty cache: 36 decks and 36 runs: 12 make the tables of all 48 kinds
-  (6 fin checks, 6 one-fin sweeps), 24 are the stack gate's; 11.6 s with
-  one job, 5.6 s with 8; cached, 0 runs, 4.0 s.
-- Stack gate printed by learn: for DFFHQNx1, 8 stacks within -0.69% to
-  -1.71%; for every kind, see "The stack gate" above.
+  worst VDD-part error -28.6 pW (DFFHQx4_SL, CLK D Q: -0.10% of its
+  part), inputs part +0.001 pW: pass. The direct run read at the low side differs
+  from the high side by at most 12.6 pW, 0.06% of a state's power.
+- S4.2, against the kit's shipped values of the same `when`: median
+  |error| 27.3% (R), 32.6% (L), 32.2% (SL), 29.7% over all; limit 40%:
+  pass. Every state is below the shipped value: 190 of the 192 by 20% to
+  40%, two L states by 40% to 60%. Histograms of the error as printed
+  (bins of (surrogate - shipped) / shipped; the bins above -0.2 are
+  empty in every flavour):
 
+      flavour   [-0.6, -0.4)   [-0.4, -0.2)
+      R               0             64
+      L               2             62
+      SL              0             64
+      all             2            190
+
+- S4.4: all 24 pass. A positive-edge flop: 43 of 43 samples match and 0
+  of 11 inactive clock edges change its output; a negative-edge flop: 41
+  of 41 compared samples match (two fall before its first active edge),
+  0 of 10 inactive edges change it. The stimulus has 22 clock edges in
+  two stretches, so that 9 of the 11 judged falling edges of a
+  positive-edge flop and 6 of the 10 judged rising edges of a
+  negative-edge flop see data opposite to the stored value
+  (`tests/function.test` case 1.4 counts them).
+- learn for the 24 cells (6 models, 36 device kinds): 36 decks, 36 runs
+  (per model a fin check, a 1-fin device sweep and 4 stack decks); the
+  stack gate passes on 24 stacks, worst -1.92%.
+- S4.3 (`tests/s43.test`): yosys 0.69's `dfflibmap` prefers the Q-output
+  cells, so the small design (four rising-edge and two falling-edge
+  flops, `tests/cases/design/flops.v`) is mapped in two `dfflibmap`
+  runs: the flops on d0, d1 and d4 with the Q-output cells excluded
+  (`-dont_use`), then the rest. Each flop's cell is checked by its
+  `clocked_on`, and `report_power` by one flop of each class.
+
+Learn and predict against direct runs, side by side, one ngspice job
+(`TCLLIBPATH=$PWD tclsh bench/side_by_side.tcl`, 24 flip-flops at tt,
+commit 4a18aa1, 2026-12-17; a benchmark, not a test):
+
+| | ngspice runs | learn s | predict s | total s |
+|---|---|---|---|---|
+| session, empty deck cache | 36 | 14.4 | 0.115 | 14.5 |
+| session again, the same cache (a new tclsh) | 0 | 1.25 | 0.110 | 1.36 |
+| direct `.op` of every state, one run a state | 192 | - | - | 49.3 |
+
+- The session from an empty cache takes 0.295 of the wall time of the
+  direct runs of its 192 states (goal: less than the direct runs).
+- predict: 0.60 ms a state (0.57 ms with the cache full); goal at most
+  1 ms a state: met.
+- A second session with the cache full makes no ngspice run; its learn
+  reads the tables kept beside each deck's output in the cache.
+- The direct run here is the first of the two that `otis::verify` makes
+  of a state (read at the high side): 49.3 s / 192, about 0.26 s a
+  state, deck rendering and reading included.
 ## Tools and versions
 
 The figures in this README were made with ngspice-45, OpenSTA 3.1.0
