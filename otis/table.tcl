@@ -10,25 +10,9 @@ namespace eval ::otis::table {}
 
 # Index i of the interval grid(i) <= x <= grid(i+1); x may lie on the last
 # point.  Outside the grid (beyond a tolerance of 1e-9 of its span) is an
-# error: tables are never extrapolated.
+# error: tables are never extrapolated.  (index, below, on grid_info.)
 proc ::otis::table::interval {grid x} {
-    set n [llength $grid]
-    if {$n < 2} {
-        ::otis::Error TABLE 90 "grid of $n point(s) cannot be interpolated"
-    }
-    set lo [lindex $grid 0]
-    set hi [lindex $grid end]
-    set tol [expr {1e-9 * abs($hi - $lo)}]
-    if {$x < $lo - $tol || $x > $hi + $tol} {
-        ::otis::Error TABLE 91 "value $x outside the table's grid $lo..$hi"
-    }
-    set a 0
-    set b [expr {$n - 1}]
-    while {$b - $a > 1} {
-        set m [expr {($a + $b) / 2}]
-        if {[lindex $grid $m] <= $x} {set a $m} else {set b $m}
-    }
-    return $a
+    return [index [grid_info $grid] $x]
 }
 
 # Interpolate between two values with weight t in [0,1]: geometric when
@@ -64,38 +48,28 @@ proc ::otis::table::interp1 {grid values x {linear 0}} {
 
 # Two-dimensional interpolation: VALUES is a list of rows, row i at
 # GRIDX(i), column j at GRIDY(j).  First along y in the two rows, then
-# along x; each step uses mix.
+# along x; each step uses mix (written out in `at`, below, which this
+# calls).  Every row's length is checked, not only the two rows read.
 proc ::otis::table::interp2 {gridx gridy values x y} {
     if {[llength $values] != [llength $gridx]} {
         ::otis::Error TABLE 92 "table has [llength $values] rows for [llength $gridx] grid points"
     }
-    set i [interval $gridx $x]
-    set j [interval $gridy $y]
-    set x0 [lindex $gridx $i]
-    set x1 [lindex $gridx $i+1]
-    set y0 [lindex $gridy $j]
-    set y1 [lindex $gridy $j+1]
-    set tx [expr {($x - $x0) / double($x1 - $x0)}]
-    set ty [expr {($y - $y0) / double($y1 - $y0)}]
+    set gx [grid_info $gridx]
+    set gy [grid_info $gridy]
     set ny [llength $gridy]
     foreach row $values {
         if {[llength $row] != $ny} {
             ::otis::Error TABLE 92 "table row has [llength $row] values for $ny grid points"
         }
     }
-    set r0 [lindex $values $i]
-    set r1 [lindex $values $i+1]
-    set v0 [mix [lindex $r0 $j] [lindex $r0 $j+1] $ty]
-    set v1 [mix [lindex $r1 $j] [lindex $r1 $j+1] $ty]
-    return [mix $v0 $v1 $tx]
+    return [lindex [at $gx $gy [list $values] $x $y] 0]
 }
 
-# The fast path of interp2, for predict's inner loop: the same interval
-# rule, the same fractions and the same mix, so the same value as interp2
-# to the last bit.  interp2 checks the length of every row on each call;
-# here prepare checks the number of rows once a table and `at` the length
-# of the two rows it reads (a table read from text is made into lists
-# only where it is read).
+# The interpolation itself, on grids made ready by grid_info: interp2
+# calls it, and so does predict's inner loop, where prepare checks the
+# number of rows once a table and `at` the length of the two rows it
+# reads (a table read from text is made into lists only where it is
+# read).  mix is written out in `at`, not called, for speed.
 #
 # grid_info GRID: {n lo hi tol h grid}, with h the mean step, from which
 # `at` guesses a point's interval before it settles it on the grid

@@ -1,5 +1,5 @@
-# table.test -- otis::table: interval, interp1, interp2, the fast path
-# `at` (equal to interp2), save and load; and learn's kept tables (the
+# table.test -- otis::table: interval, interp1, interp2 and `at` (which
+# interp2 calls), save and load; and learn's kept tables (the
 # tables read from a deck kept beside its output in the deck cache).
 #
 # The helpers are pure: they are tested on a made-up 3x4 table whose
@@ -280,15 +280,40 @@ namespace eval ::table_test {
     }
 }
 
-test table-fast-1 {at equals interp2 bit for bit on every grid point and off the grid in both axes, first and last intervals} -body {
+# A reference written here, not the code under test: the interval by a
+# scan of the grid (the last i with grid(i) <= x, at most n-2), mix as
+# the header above says, along y in the two rows, then along x.
+proc ::table_test::ref_index {grid x} {
+    set i 0
+    for {set k 0} {$k <= [llength $grid] - 2} {incr k} {
+        if {[lindex $grid $k] <= $x} {set i $k}
+    }
+    return $i
+}
+proc ::table_test::ref_mix {a b t} {
+    if {$a > 0 && $b > 0} {return [expr {exp((1.0 - $t) * log($a) + $t * log($b))}]}
+    if {$a < 0 && $b < 0} {return [expr {-exp((1.0 - $t) * log(-$a) + $t * log(-$b))}]}
+    return [expr {(1.0 - $t) * $a + $t * $b}]
+}
+proc ::table_test::ref {gx gy v x y} {
+    set i [ref_index $gx $x]
+    set j [ref_index $gy $y]
+    set tx [expr {($x - [lindex $gx $i]) / double([lindex $gx $i+1] - [lindex $gx $i])}]
+    set ty [expr {($y - [lindex $gy $j]) / double([lindex $gy $j+1] - [lindex $gy $j])}]
+    set v0 [ref_mix [lindex $v $i $j] [lindex $v $i $j+1] $ty]
+    set v1 [ref_mix [lindex $v $i+1 $j] [lindex $v $i+1 $j+1] $ty]
+    return [ref_mix $v0 $v1 $tx]
+}
+
+test table-fast-1 {at (which interp2 calls) equals the reference written here on every grid point and off the grid in both axes, first and last intervals} -body {
     set pts $table_test::points
     foreach x $table_test::gx {foreach y $table_test::gy {lappend pts [list $x $y]}}
     set bad {}
     foreach p $pts {
         lassign $p x y
-        set a [table_test::at $x $y]
+        set a [table_test::ref $table_test::gx $table_test::gy $table_test::v $x $y]
         set b [table_test::fast $x $y]
-        if {$a != $b} {lappend bad "($x,$y): at $b, interp2 $a"}
+        if {abs($a - $b) > 1e-12 * abs($a)} {lappend bad "($x,$y): at $b, reference $a"}
     }
     list [llength $pts] $bad
 } -result {25 {}}
@@ -297,7 +322,7 @@ test table-fast-2 {at off the grid in both axes (values worked out in interp2's 
     list [table_test::fast 0.05 0.075] [table_test::fast 0.5 0.4] [table_test::fast 0.5 0.025] [table_test::fast 0.05 0.6]
 } -match tol -result {{2.213363839400643e-12 -2.3633189381010813e-12 8.774791497311226e-12 16.845562748477143e-12} 1e-9}
 
-test table-fast-3 {at on a uniform grid of 57 points over 0..0.7: equal to interp2 at 2000 points off and on the grid} -body {
+test table-fast-3 {at on a uniform grid of 57 points over 0..0.7: equal to the reference written here at 2000 points off and on the grid} -body {
     set g {}
     for {set i 0} {$i <= 56} {incr i} {lappend g [expr {$i * 0.7 / 56}]}
     set rows {}
@@ -312,18 +337,19 @@ test table-fast-3 {at on a uniform grid of 57 points over 0..0.7: equal to inter
     for {set k 0} {$k < 2000} {incr k} {
         set x [expr {$k % 3 == 0 ? [lindex $g [expr {int(57 * rand())}]] : 0.7 * rand()}]
         set y [expr {$k % 4 == 0 ? [lindex $g [expr {int(57 * rand())}]] : 0.7 * rand()}]
-        if {[lindex [otis::table::at $gi $gi [list $rows] $x $y] 0] != [otis::table::interp2 $g $g $rows $x $y]} {incr bad}
+        set a [table_test::ref $g $g $rows $x $y]
+        if {abs([lindex [otis::table::at $gi $gi [list $rows] $x $y] 0] - $a) > 1e-12 * abs($a)} {incr bad}
     }
     set bad
 } -result 0
 
-test table-fast-4 {index is interval's index on and off the grid, both axes} -body {
+test table-fast-4 {index is the reference's interval (a scan of the grid) on and off the grid, both axes} -body {
     set bad {}
     foreach grid [list $table_test::gx $table_test::gy] {
         set gi [otis::table::grid_info $grid]
         foreach x [concat $grid {0.01 0.1 0.15 0.25 0.3 0.45 0.59 0.65 0.69}] {
             if {$x > [lindex $grid end]} continue
-            if {[otis::table::index $gi $x] != [otis::table::interval $grid $x]} {lappend bad "$grid $x"}
+            if {[otis::table::index $gi $x] != [table_test::ref_index $grid $x]} {lappend bad "$grid $x"}
         }
     }
     set bad
