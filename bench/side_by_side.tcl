@@ -13,9 +13,9 @@
 #      ngspice runs (none are expected: any is an error here), learn's
 #      wall time (loading the tables) and predict's;
 #   c. the direct ngspice .op of every state of the same cells, one run a
-#      state (otis::verify::direct_deck read at the high side, as verify's
-#      first run of a state), from an empty cache of its own, so that
-#      every state runs: its runs and wall time;
+#      state (otis::verify::direct_all VDD: read at the high side, as
+#      verify's first run of a state), from an empty cache of its own, so
+#      that every state runs: its runs and wall time;
 #   d. the three side by side, the ratio of the session from an empty
 #      cache (a: learn + predict) to the direct runs (c), and predict's
 #      milliseconds a state against the goal of 1 ms.
@@ -27,12 +27,10 @@
 # ngspice run in session b, ends the benchmark with a non-zero exit.
 
 set repo [file dirname [file dirname [file normalize [info script]]]]
-set cells {}
-foreach flavour {R L SL} {
-    foreach type {DFFHQNx1 DFFHQNx2 DFFHQNx3 DFFHQx4 DFFLQNx1 DFFLQNx2 DFFLQNx3 DFFLQx4} {
-        lappend cells ${type}_ASAP7_75t_$flavour
-    }
-}
+# The cells: every kit cell of a class OTIS builds (the 24 flip-flops).
+set ::auto_path [linsert $::auto_path 0 $repo]
+package require otis
+set cells [otis::netlist::kit_built]
 set goal_ms 1.0
 
 proc fail {msg} {
@@ -107,22 +105,10 @@ set direct [format {
     # the state's power (otis::verify runs a second one, read at the low
     # side, as a check; that one is not brute force's cost).
     set t0 [clock milliseconds]
-    set decks {}
-    set jobs {}
-    dict for {cell rec} $::otis::cells {
-        foreach st [otis::predict::states [dict get $rec function states]] {
-            lassign [otis::verify::direct_deck $rec $st [otis::predict::solve_logic $rec $st] VDD] deck watch vectors
-            lappend decks $deck
-            lappend jobs [list $rec $st $watch $vectors]
-        }
-    }
-    set n 0
-    foreach job $jobs dir [otis::decks::run $decks] {
-        lassign $job rec st watch vectors
-        otis::verify::direct_result $rec $st $dir $watch $vectors VDD
-        incr n
-    }
+    set d [otis::verify::direct_all VDD]
     set t1 [clock milliseconds]
+    set n 0
+    dict for {cell states} $d {incr n [llength $states]}
     puts [list RESULT runs $::otis::decks::runs states $n wall_s [expr {($t1 - $t0) / 1000.0}]]
 } [list $cells]]
 

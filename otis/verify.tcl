@@ -188,16 +188,18 @@ proc ::otis::verify::direct_result {rec state dir watch vectors {ground VDD}} {
 }
 
 # Direct runs of every state of every chosen cell (the CI fixed list at
-# the set corner): for each state a run read at the high side and one
-# read at the low side.  Returns dict cell -> list of {state result},
-# result {power vdd inputs low_side_power} (direct_result).
-proc ::otis::verify::direct_all {} {
+# the set corner): for each state a run read at each rail of GROUNDS
+# (direct_deck: VDD for the power and its parts, VSS for the same total
+# read at the low side).  Returns dict cell -> list of {state result},
+# result the merge of direct_result's dicts of its runs: {power vdd
+# inputs low_side_power} with both grounds.
+proc ::otis::verify::direct_all {{grounds {VDD VSS}}} {
     set decks {}
     set jobs {}
     dict for {cell rec} $::otis::cells {
         foreach state [::otis::predict::states [dict get $rec function states]] {
             set nodes [::otis::predict::solve_logic $rec $state]
-            foreach ground {VDD VSS} {
+            foreach ground $grounds {
                 lassign [direct_deck $rec $state $nodes $ground] deck watch vectors
                 lappend decks $deck
                 lappend jobs [list $cell $state $watch $vectors $ground]
@@ -210,7 +212,7 @@ proc ::otis::verify::direct_all {} {
     foreach job $jobs dir $dirs {
         lassign $job cell state watch vectors ground
         set r [dict merge $r [direct_result [dict get $::otis::cells $cell] $state $dir $watch $vectors $ground]]
-        if {$ground eq "VSS"} {
+        if {$ground eq [lindex $grounds end]} {
             dict lappend out $cell [list $state $r]
             set r {}
         }
@@ -550,19 +552,19 @@ transient run of its netlist.  Returns a dict with the verdicts.}
     # magnitude, signed), in the order R, L, SL of those present.
     set byfl [dict create]
     foreach p [dict get $v41 points] {
-        dict lappend byfl [dict get $::otis::cells [dict get $p cell] flavour] [dict get $p rel]
+        dict lappend byfl [dict get $::otis::cells [dict get $p cell] flavour] $p
     }
     set perfl {}
     set worst_fl [dict create]
-    set fls [lmap p [dict get $v41 points] {dict get $::otis::cells [dict get $p cell] flavour}]
     foreach fl {R L SL} {
         if {![dict exists $byfl $fl]} continue
-        set wf [::otis::stats::worst [dict get $byfl $fl]]
-        set wp [lindex [dict get $v41 points] [lindex [lsearch -all -exact $fls $fl] [dict get $wf index]]]
+        set pts [dict get $byfl $fl]
+        set wf [::otis::stats::worst [lmap p $pts {dict get $p rel}]]
+        set wp [lindex $pts [dict get $wf index]]
         dict set worst_fl $fl [dict create value [dict get $wf value] cell [dict get $wp cell] \
-            when [dict get $wp when] states [llength [dict get $byfl $fl]]]
+            when [dict get $wp when] states [llength $pts]]
         lappend perfl [format "%s %+.2f%% (%s %s, %d states)" $fl [expr {100 * [dict get $wf value]}] \
-            [dict get $wp cell] [dict get $wp when] [llength [dict get $byfl $fl]]]
+            [dict get $wp cell] [dict get $wp when] [llength $pts]]
     }
     lappend lines "S4.1 worst error by flavour: [join $perfl {; }]"
     lappend lines [format "S2.8 parts against the direct parts: worst VDD-part error %+.3f pW, worst inputs-part error %+.3f pW (limit max(%g%%, %g pW) a point); %d miss(es); missing states: %s; verdict: %s" \
