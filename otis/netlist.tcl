@@ -78,6 +78,20 @@ proc ::otis::netlist::kit_sequential {flavour} {
     return [lsearch -all -inline -regexp [subckts [::otis::kit::netlist $flavour]] $sequential]
 }
 
+# The kit's cells of the classes OTIS builds, in FLAVOURS (each
+# flavour's cells in dictionary order: DFFHQNx1 ... DFFLQx4).
+proc ::otis::netlist::kit_built {{flavours {R L SL}}} {
+    set out {}
+    foreach f $flavours {
+        set cells {}
+        foreach c [kit_sequential $f] {
+            if {[class $c] ne ""} {lappend cells $c}
+        }
+        lappend out {*}[lsort -dictionary $cells]
+    }
+    return $out
+}
+
 # Every device kind {model nfin l} of the kit's sequential cells, in all
 # three flavours, read from the kit's plain netlists.
 proc ::otis::netlist::kit_kinds {} {

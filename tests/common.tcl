@@ -121,16 +121,11 @@ proc ::otis_test::run_in {root script} {
     return [lindex [split [string trimright $out \n] \n] end]
 }
 
-# The cells CI builds: every flip-flop of the kit (issue 6), in the three
-# flavours, 24 cells.
+# The cells CI builds: every kit cell of a built class, in the three
+# flavours (the 24 flip-flops; tests/kit.test case kit-class-2 names
+# them).
 namespace eval ::otis_test {
-    variable flops {}
-    foreach f {R L SL} {
-        foreach c {DFFHQNx1 DFFHQNx2 DFFHQNx3 DFFHQx4 DFFLQNx1 DFFLQNx2 DFFLQNx3 DFFLQx4} {
-            lappend flops ${c}_ASAP7_75t_$f
-        }
-    }
-    unset f c
+    variable flops [::otis::netlist::kit_built]
 }
 
 # The session of the built cells at tt (corner, cells, learn, predict,

@@ -266,15 +266,22 @@ test kit-class-1 {the class of a name: DFFHQx4 is DFFHQ (not DFFHQN), and so on;
             DHLx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R ICGx1_ASAP7_75t_R DFFHQNx1 DFFHQN_ASAP7_75t_R} {otis::netlist::class $c}
 } -result {DFFHQN DFFHQN DFFHQ DFFLQN DFFLQ {} {} {} {} {}}
 
-test kit-class-2 {every kit cell of a built class, in R, L and SL, is one of CI's 24 flip-flops and each of those is in the kit} -body {
-    set kit {}
+test kit-class-2 {the kit cells of the built classes (CI's list) are the 24 flip-flops, named here, R then L then SL} -body {
+    set want {}
     foreach f {R L SL} {
-        foreach c [otis::netlist::kit_sequential $f] {
-            if {[otis::netlist::class $c] ne ""} {lappend kit $c}
+        foreach c {DFFHQNx1 DFFHQNx2 DFFHQNx3 DFFHQx4 DFFLQNx1 DFFLQNx2 DFFLQNx3 DFFLQx4} {
+            lappend want ${c}_ASAP7_75t_$f
         }
     }
-    list [llength $kit] [expr {[lsort $kit] eq [lsort $::otis_test::flops]}]
-} -result {24 1}
+    set all {}
+    foreach f {R L SL} {
+        foreach c [otis::netlist::kit_sequential $f] {
+            if {[otis::netlist::class $c] ne ""} {lappend all $c}
+        }
+    }
+    list [expr {[otis::netlist::kit_built] eq $want}] [expr {$::otis_test::flops eq $want}] \
+        [expr {[lsort $all] eq [lsort $want]}] [otis::netlist::kit_built SL]
+} -result {1 1 1 {DFFHQNx1_ASAP7_75t_SL DFFHQNx2_ASAP7_75t_SL DFFHQNx3_ASAP7_75t_SL DFFHQx4_ASAP7_75t_SL DFFLQNx1_ASAP7_75t_SL DFFLQNx2_ASAP7_75t_SL DFFLQNx3_ASAP7_75t_SL DFFLQx4_ASAP7_75t_SL}}
 
 test kit-class-3 {a name of the DFFHQ class whose netlist pins are a QN flop's: NETLIST 29 naming the cell, its class and both pin lists} -body {
     kit_test::with_pdk_root [file join $::otis_test::tests cases kit] {

@@ -241,8 +241,10 @@ not fit is OTIS-29, naming the cell, its class and both pin lists).
 | DFFLQN | `clocked_on : "!CLK"`, QN = `IQN` | DFFLQNx1, x2, x3 |
 | DFFLQ | `clocked_on : "!CLK"`, Q = `IQ` | DFFLQx4 |
 
-These 24 cells are CI's fixed list (`tests/common.tcl`,
-`examples/flops_tt.tcl`). Latches, the clock gate, the scan flops and
+These 24 cells are CI's fixed list: `tests/common.tcl` takes them from
+`otis::netlist::kit_built` (the kit's cells of the built classes), and
+`tests/kit.test` case kit-class-2 names them; `examples/flops_tt.tcl`
+writes them out. Latches, the clock gate, the scan flops and
 the set/reset flop are not built yet (UNMET.md).
 
 The eight names of S1:
