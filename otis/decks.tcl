@@ -74,8 +74,35 @@ proc ::otis::decks::render {name map} {
     return $text
 }
 
+# The hash of a deck's text.  The path of the run folder, where a deck
+# may name a file OTIS made there (a card copy, named by its own hash), is
+# hashed as the token @RUN_DIR@: the same deck from another run folder
+# finds its cached run.
 proc ::otis::decks::hash {text} {
-    return [::sha2::sha256 -hex $text]
+    return [::sha2::sha256 -hex [string map [list [run_dir] @RUN_DIR@] $text]]
+}
+
+# The first line of a run's log LOG that makes the run a failure, or ""
+# when there is none: a line with Error, error:, aborted or "Timestep too
+# small"; and a "singular matrix" warning that no "... stepping
+# completed" note follows (ngspice's Newton met a node with no conductance
+# and then reached the point by gmin or source stepping: with the card's
+# gate tunnelling switched off, the middle node of an off stack starts
+# with none).  The recovered point is then judged by ngspice's own
+# convergence test, like any other.
+proc ::otis::decks::log_failure {log} {
+    set pending ""
+    foreach line [split $log \n] {
+        if {[regexp {Error|error:|aborted|Timestep too small} $line]} {
+            return [string trim $line]
+        }
+        if {[regexp {singular} $line]} {
+            if {$pending eq ""} {set pending [string trim $line]}
+        } elseif {[regexp {stepping completed} $line]} {
+            set pending ""
+        }
+    }
+    return $pending
 }
 
 # Run DECKS, a list of deck texts (each writes out.txt in its folder).
@@ -177,8 +204,8 @@ proc ::otis::decks::run {decks} {
                 set bad "ngspice exited with status $status"
             } elseif {![file isfile [file join $wdir out.txt]]} {
                 set bad "ngspice wrote no out.txt"
-            } elseif {[regexp -line {^.*(Error|error:|aborted|singular|Timestep too small).*$} $ltext line]} {
-                set bad "ngspice log: [string trim $line]"
+            } elseif {[set line [log_failure $ltext]] ne ""} {
+                set bad "ngspice log: $line"
             }
             if {$bad ne ""} {
                 # The last sweep the deck announced names the row a

@@ -23,7 +23,7 @@ namespace eval ::otis {
     variable predicted {}     ;# dict cell -> list of state records
     variable written {}       ;# path of the last merged Liberty
     variable learn_stats {}   ;# dict runs cached wall
-    namespace export corner cells learn predict write_lib verify help
+    namespace export corner cells learn predict explain write_lib verify help
     namespace ensemble create -command ::otis
 }
 
@@ -159,7 +159,7 @@ otis::Declare help {
 }
 
 # The flow, one file a step.
-foreach part {kit netlist table decks learn predict liberty verify verify_function stats} {
+foreach part {kit netlist table decks learn learn_slope predict explain liberty verify verify_function verify_unseen stats} {
     source [file join $::otis::home $part.tcl]
 }
 unset part

@@ -459,11 +459,12 @@ proc ::otis::verify::s42 {pairs} {
 }
 
 otis::Declare verify {
-    synopsis {otis::verify ?-lib FILE? ?-unseen N?}
+    synopsis {otis::verify ?-lib FILE? ?-unseen N? ?-seed S?}
     args {}
     options {
         {-lib value {} "the Liberty to judge; the last one write_lib wrote when empty"}
-        {-unseen value {} "a seeded sample of N (cell, state, corner) points: not built yet (UNMET.md)"}
+        {-unseen value {} "instead of CI's fixed list: N (cell, state, corner) points drawn from those learn never saw (S2.7)"}
+        {-seed value {} "the seed of the -unseen draw (a fixed default when not given)"}
     }
     help {Runs a direct ngspice .op of each full cell netlist for every state of
 each chosen cell at the set corner (CI's fixed list), reads the written
@@ -478,7 +479,10 @@ a histogram); then the S4.4 check of each cell's function against a
 transient run of its netlist.  Returns a dict with the verdicts.}
 } {
     if {$unseen ne ""} {
-        ::otis::Error NOTBUILT 70 "otis::verify -unseen is not built yet (UNMET.md); otis::verify without it runs every state"
+        return [::otis::verify::unseen $unseen $seed]
+    }
+    if {$seed ne ""} {
+        ::otis::Error USAGE 70 "otis::verify: -seed is the seed of the -unseen draw; give -unseen N with it"
     }
     set corner [::otis::kit::corner]
     if {$lib eq ""} {set lib $::otis::written}

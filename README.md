@@ -63,8 +63,9 @@ error has the form `OTIS-<n>: ...`, with `-errorcode {OTIS <KIND> <n>}`.
     otis::cells LIST
     otis::learn -stacks {1 2 3} ?-kinds cells|kit?
     otis::predict -states all
+    otis::explain CELL STATE ?-full?
     otis::write_lib FILE
-    otis::verify ?-lib FILE? ?-unseen N?
+    otis::verify ?-lib FILE? ?-unseen N? ?-seed S?
 
 `otis::verify -unseen N` and `otis::explain` are not built yet (UNMET.md).
 
