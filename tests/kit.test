@@ -409,7 +409,7 @@ test kit-docs-3 {otis::help prints each declared synopsis} -body {
 
 test kit-docs-4 {the user commands of the specification's S2 are declared} -body {
     lsort [dict keys $::otis::declared]
-} -match glob -result {*cells corner help learn predict*verify write_lib}
+} -result {cells corner explain help learn predict verify write_lib}
 
 test kit-docs-5 {every command the specification's S1 session types is declared (explain too)} -constraints knownMiss -body {
     set missing {}
