@@ -3,14 +3,18 @@
 
 namespace eval ::otis::verify {
     # The specification's limits: S4.1 (5% or 1 pW a point), S4.2 (40%
-    # median), S4.3 (0.5%), S4.5 (10%).  tests/spec.test compares them
-    # with the specification's text.
+    # median), S4.3 (0.5%), S4.5 (10%), S4.9 (10% or 1 pW a mechanism
+    # and state; 2 mV/decade for the subthreshold slope).
+    # tests/spec.test compares them with the specification's text.
     variable limits {
         s41_rel      0.05
         s41_abs_pW   1.0
         s42_median   0.40
         s43_rel      0.005
         s45_rel      0.10
+        s49_rel      0.10
+        s49_abs_pW   1.0
+        s49_slope_mV_dec 2.0
     }
 }
 

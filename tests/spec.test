@@ -1,7 +1,7 @@
 # spec.test -- the project's values against the specification's S4 items
 # and its list "Values the tests compare with this specification" (the
 # specification, S4), read from the specification's text at run time:
-#   - the limits of S4.1, S4.2, S4.3 and S4.5 (::otis::verify::limits);
+#   - the limits of S4.1, S4.2, S4.3, S4.5 and S4.9 (::otis::verify::limits);
 #   - the corners tt, ss, ff (::otis::kit::corners);
 #   - the small design's SDC (tests/cases/design/flops.sdc): one clock,
 #     its name and period, the input and output delays, no other
@@ -108,6 +108,13 @@ namespace eval ::spec_test {
             {agreement must also be within ([0-9]+(?:\.[0-9]+)?)%} $t]]
         dict set out s45_rel [pct [extract "the S4.5 limit" \
             {\|error\| at most ([0-9]+(?:\.[0-9]+)?)%} [item $spec S4.5]]]
+        set t [item $spec S4.9]
+        dict set out s49_rel [pct [extract "the S4.9 relative limit" \
+            {within max\(([0-9]+(?:\.[0-9]+)?)%, [0-9.]+ pW\)} $t]]
+        dict set out s49_abs_pW [extract "the S4.9 absolute limit" \
+            {within max\([0-9.]+%, ([0-9]+(?:\.[0-9]+)?) pW\)} $t]
+        dict set out s49_slope_mV_dec [extract "the S4.9 slope limit" \
+            {within ([0-9]+(?:\.[0-9]+)?) mV/decade} $t]
         return $out
     }
 
@@ -118,7 +125,7 @@ namespace eval ::spec_test {
     proc check_limits {spec limits} {
         set want [spec_limits $spec]
         set out {}
-        foreach key {s41_rel s41_abs_pW s42_median s43_rel s45_rel} {
+        foreach key {s41_rel s41_abs_pW s42_median s43_rel s45_rel s49_rel s49_abs_pW s49_slope_mV_dec} {
             if {![dict exists $limits $key]} {
                 lappend out "$key: not among the project's limits"
                 continue
@@ -129,7 +136,7 @@ namespace eval ::spec_test {
             lappend out [same "s43_rel (S4.3 agreement)" [dict get $want s43_agree] [dict get $limits s43_rel]]
         }
         foreach key [dict keys $limits] {
-            if {$key ni {s41_rel s41_abs_pW s42_median s43_rel s45_rel}} {
+            if {$key ni {s41_rel s41_abs_pW s42_median s43_rel s45_rel s49_rel s49_abs_pW s49_slope_mV_dec}} {
                 lappend out "$key: a project limit that the specification's list does not give"
             }
         }
@@ -325,12 +332,12 @@ test spec-file-1 {the specification is found and has the S4 values paragraph} -b
     expr {[string length [spec_test::values_paragraph [spec_test::text]]] > 0}
 } -result 1
 
-# ---- limits (S4.1, S4.2, S4.3, S4.5) ---------------------------------------
+# ---- limits (S4.1, S4.2, S4.3, S4.5, S4.9) ---------------------------------------
 
-test spec-limits-1 {the specification's limits as read: S4.1 5% or 1 pW, S4.2 40%, S4.3 0.5% twice, S4.5 10%} -body {
+test spec-limits-1 {the specification's limits as read: S4.1 5% or 1 pW, S4.2 40%, S4.3 0.5% twice, S4.5 10%, S4.9 10% or 1 pW and 2 mV/decade} -body {
     set d [spec_test::spec_limits [spec_test::text]]
-    lmap k {s41_rel s41_abs_pW s42_median s43_rel s43_agree s45_rel} {dict get $d $k}
-} -match tol -result {{0.05 1 0.4 0.005 0.005 0.1} 1e-12}
+    lmap k {s41_rel s41_abs_pW s42_median s43_rel s43_agree s45_rel s49_rel s49_abs_pW s49_slope_mV_dec} {dict get $d $k}
+} -match tol -result {{0.05 1 0.4 0.005 0.005 0.1 0.1 1 2} 1e-12}
 
 test spec-limits-2 {the project's limits equal the specification's, S4.3's 0.5% included} -body {
     spec_test::check_limits [spec_test::text] $::otis::verify::limits
@@ -338,7 +345,7 @@ test spec-limits-2 {the project's limits equal the specification's, S4.3's 0.5% 
 
 test spec-limits-3 {no limit in the project that this file does not compare} -body {
     lsort [dict keys $::otis::verify::limits]
-} -result {s41_abs_pW s41_rel s42_median s43_rel s45_rel}
+} -result {s41_abs_pW s41_rel s42_median s43_rel s45_rel s49_abs_pW s49_rel s49_slope_mV_dec}
 
 test spec-limits-4 {planted: each project limit alone moved by 1e-10 of itself, up and down, is a mismatch on that limit only (s43_rel: against both S4.3 numbers)} -body {
     set spec [spec_test::text]
@@ -352,7 +359,7 @@ test spec-limits-4 {planted: each project limit alone moved by 1e-10 of itself, 
         }
     }
     set out
-} -result {{s41_abs_pW 1 1} {s41_abs_pW 1 1} {s41_rel 1 1} {s41_rel 1 1} {s42_median 1 1} {s42_median 1 1} {s43_rel 2 2} {s43_rel 2 2} {s45_rel 1 1} {s45_rel 1 1}}
+} -result {{s41_abs_pW 1 1} {s41_abs_pW 1 1} {s41_rel 1 1} {s41_rel 1 1} {s42_median 1 1} {s42_median 1 1} {s43_rel 2 2} {s43_rel 2 2} {s45_rel 1 1} {s45_rel 1 1} {s49_abs_pW 1 1} {s49_abs_pW 1 1} {s49_rel 1 1} {s49_rel 1 1} {s49_slope_mV_dec 1 1} {s49_slope_mV_dec 1 1}}
 
 test spec-limits-5 {planted: a step of 1e-14 of a limit is rounding, not a mismatch} -body {
     set l $::otis::verify::limits
@@ -370,12 +377,15 @@ test spec-limits-6 {planted: each of the specification's limits alone changed is
         s43_rel     {(differ by more than the tolerance of )0\.5%} {\10.6%}
         s43_agree   {(agreement must also be within )0\.5%}   {\10.4%}
         s45_rel     {(whole design's transistor netlist: \|error\| at most )10%} {\111%}
+        s49_rel     {(within max\()10%(, 1 pW\))}                 {\19.9%\2}
+        s49_abs_pW  {(within max\(10%, )1 pW\)}                    {\11.1 pW)}
+        s49_slope_mV_dec {(within )2 mV/decade}                   {\11.9 mV/decade}
     } {
         set m [spec_test::check_limits [spec_test::plant $spec $re $sub] $::otis::verify::limits]
         lappend out $key [llength $m] [expr {[lsearch -glob $m "s43_rel (S4.3 agreement)*"] >= 0}]
     }
     set out
-} -result {s41_rel 1 0 s41_abs_pW 1 0 s42_median 1 0 s43_rel 1 0 s43_agree 1 1 s45_rel 1 0}
+} -result {s41_rel 1 0 s41_abs_pW 1 0 s42_median 1 0 s43_rel 1 0 s43_agree 1 1 s45_rel 1 0 s49_rel 1 0 s49_abs_pW 1 0 s49_slope_mV_dec 1 0}
 
 test spec-limits-7 {planted: a specification without S4.3's number fails (an error naming it)} -body {
     set spec [spec_test::plant [spec_test::text] {the tolerance of 0\.5%} {the tolerance}]
