@@ -1,22 +1,532 @@
 # explain.tcl -- otis::explain (S2.5): which paths of a cell state leak,
 # and by which mechanism.
 #
-# (Filled by issue 7.)
-namespace eval ::otis::explain {}
+# For one state of a chosen cell, explain
+#   - solves the state as predict does (storage nodes by propagation,
+#     the nodes of off stacks and the weakly driven nodes by current
+#     balance) and names the storage nodes: the nodes of each feedback
+#     loop (a strongly connected set of the graph "node A drives the gate
+#     of a device whose channel reaches node B", through the middle nodes
+#     of stacks), the loops ordered by how far the data pins are from
+#     them (master, then slave, for a flip-flop);
+#   - splits the cell's devices into leaking paths: devices joined
+#     through nodes that current balance solves (an off stack is one
+#     path), every other device a path of its own; a path's power is VDD
+#     x the current into its terminals on high nodes, as predict counts
+#     it, so the paths add up to the total;
+#   - splits each path's power, and the total, by mechanism, after
+#     "Leakage Current in Deep-Submicron CMOS Circuits", section 2: gate
+#     tunnelling (section 2.3) and junction/GIDL (sections 2.1 and 2.5)
+#     are each the power with the card less the power with the tables of
+#     the card copy that switches that mechanism off (learn sweeps both);
+#     subthreshold (section 2.2, with DIBL) is the rest.  A mechanism the
+#     card does not switch on is shown off, with no value.  otis::verify
+#     checks the split against direct runs of the full cell with the same
+#     card copies (S4.9).
+
+namespace eval ::otis::explain {
+    # Paths printed without -full: the largest, up to this count.
+    variable screen_paths 14
+}
+
+# The state dict (pin -> 0/1, in the order of the function's state pins)
+# of EXPR, Liberty boolean syntax, for the cell record REC.  An unknown
+# pin, a garbled expression, or a pin left out (the state then does not
+# fix the storage nodes) is an error naming it.
+proc ::otis::explain::parse_state {rec expr} {
+    set cell [dict get $rec name]
+    set pins [dict get $rec function states]
+    if {[catch {::otis::liberty::when_state $expr $pins} state opts]} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] ne "OTIS"} {
+            return -options $opts $state
+        }
+        regsub {^OTIS-[0-9]+: } $state {} why
+        if {[lindex $code 2] == 53} {
+            regexp {pin '([^']+)' missing} $why -> pin
+            ::otis::Error STATE 134 "otis::explain $cell: state '$expr' does not fix the storage nodes: pin $pin is not given (a state of $cell names every one of $pins)"
+        }
+        ::otis::Error STATE 133 "otis::explain $cell: state '$expr': $why"
+    }
+    return $state
+}
+
+# Storage nodes of the compiled network C: a list of {label nodes}, one
+# per feedback loop, labelled master and slave where there are two,
+# latch where there is one, loop 1, 2, ... otherwise.
+proc ::otis::explain::storage {c fn} {
+    set devices [dict get $c devices]
+    set pins [dict keys [dict get $fn pins]]
+    set rails {VDD VSS}
+    set gates [lsort -unique [lmap d $devices {dict get $d g}]]
+    set logic [lsort -unique [concat [lsearch -all -inline -not -regexp $gates {^(VDD|VSS)$}] \
+        [lmap {p dir} [dict get $fn pins] {expr {$dir eq "output" ? $p : [continue]}}]]]
+    # Channel neighbours of each node.
+    foreach dev $devices {
+        set d [dict get $dev d]
+        set s [dict get $dev s]
+        lappend chan($d) $s
+        lappend chan($s) $d
+    }
+    # Edges: the gate of a device to the logic nodes its channel reaches.
+    set edges [dict create]
+    foreach n $logic {dict set edges $n {}}
+    foreach dev $devices {
+        set g [dict get $dev g]
+        if {$g ni $logic} continue
+        set to {}
+        foreach end [list [dict get $dev d] [dict get $dev s]] {
+            if {$end in $rails} continue
+            if {$end in $logic} {
+                lappend to $end
+            } elseif {$end ni $pins} {
+                lappend to {*}[Reach $end $logic $pins $rails chan]
+            }
+        }
+        foreach t $to {
+            if {$t ne $g && $t ni [dict get $edges $g]} {dict lappend edges $g $t}
+        }
+    }
+    set loops [Scc $edges]
+    # Distance from the data pins (inputs other than the clock) through
+    # gate edges and channels (a pass device joins its two ends).
+    set data {}
+    dict for {p dir} [dict get $fn pins] {
+        if {$dir eq "input" && $p ne [dict get $fn clock]} {lappend data $p}
+    }
+    set dist [dict create]
+    foreach p $data {dict set dist $p 0}
+    set front $data
+    while {[llength $front]} {
+        set next {}
+        foreach n $front {
+            set nb [expr {[dict exists $edges $n] ? [dict get $edges $n] : {}}]
+            foreach m [Reach $n $logic $pins $rails chan] {lappend nb $m}
+            foreach m $nb {
+                if {![dict exists $dist $m]} {
+                    dict set dist $m [expr {[dict get $dist $n] + 1}]
+                    lappend next $m
+                }
+            }
+        }
+        set front $next
+    }
+    set keyed {}
+    foreach loop $loops {
+        set d 1e9
+        foreach n $loop {
+            if {[dict exists $dist $n]} {set d [expr {min($d, [dict get $dist $n])}]}
+        }
+        lappend keyed [list $d [lsort -dictionary $loop]]
+    }
+    set keyed [lsort -real -index 0 [lsort -dictionary -index 1 $keyed]]
+    set labels [switch -- [llength $keyed] {
+        1 {list latch}
+        2 {list master slave}
+        default {
+            set l {}
+            for {set i 1} {$i <= [llength $keyed]} {incr i} {lappend l "loop $i"}
+            set l
+        }
+    }]
+    set out {}
+    foreach k $keyed label $labels {
+        lappend out [list $label [lindex $k 1]]
+    }
+    return $out
+}
+
+# Logic nodes reached from node X through channels (CHANVAR: the
+# caller's array node -> channel neighbours), crossing only middle nodes
+# (neither LOGIC, PINS nor RAILS).
+proc ::otis::explain::Reach {x logic pins rails chanvar} {
+    upvar 1 $chanvar chan
+    set out {}
+    set seen [list $x]
+    set todo [list $x]
+    while {[llength $todo]} {
+        set n [lindex $todo 0]
+        set todo [lrange $todo 1 end]
+        if {![info exists chan($n)]} continue
+        foreach m $chan($n) {
+            if {$m in $seen} continue
+            lappend seen $m
+            if {$m in $logic} {
+                lappend out $m
+            } elseif {$m ni $rails && $m ni $pins} {
+                lappend todo $m
+            }
+        }
+    }
+    return $out
+}
+
+# Strongly connected sets of two or more nodes of the graph EDGES (dict
+# node -> successors), by Tarjan's method.
+proc ::otis::explain::Scc {edges} {
+    set index 0
+    set stack {}
+    set out {}
+    set nodes [dict keys $edges]
+    foreach v $nodes {
+        if {[info exists idx($v)]} continue
+        # iterative depth-first search: frames {node next-successor}
+        set work [list [list $v 0]]
+        set idx($v) $index
+        set low($v) $index
+        incr index
+        lappend stack $v
+        set on($v) 1
+        while {[llength $work]} {
+            lassign [lindex $work end] n i
+            set succ [dict get $edges $n]
+            if {$i < [llength $succ]} {
+                lset work end 1 [expr {$i + 1}]
+                set w [lindex $succ $i]
+                if {![dict exists $edges $w]} continue
+                if {![info exists idx($w)]} {
+                    set idx($w) $index
+                    set low($w) $index
+                    incr index
+                    lappend stack $w
+                    set on($w) 1
+                    lappend work [list $w 0]
+                } elseif {[info exists on($w)]} {
+                    set low($n) [expr {min($low($n), $idx($w))}]
+                }
+                continue
+            }
+            set work [lrange $work 0 end-1]
+            if {[llength $work]} {
+                set p [lindex $work end 0]
+                set low($p) [expr {min($low($p), $low($n))}]
+            }
+            if {$low($n) == $idx($n)} {
+                set comp {}
+                while 1 {
+                    set w [lindex $stack end]
+                    set stack [lrange $stack 0 end-1]
+                    unset on($w)
+                    lappend comp $w
+                    if {$w eq $n} break
+                }
+                if {[llength $comp] > 1} {lappend out $comp}
+            }
+        }
+    }
+    return $out
+}
+
+# The leaking paths of a state: REC the cell record, R the state record
+# of predict (card's tables), OFF dict mech -> the state record with that
+# mechanism's card copy.  A path: devices joined through the nodes that
+# current balance solved.  Returns a list of dicts {devices {name ...}
+# nodes {node value ...} from {node ...} to {node ...} power_pW P
+# current_A I mechanisms {subthreshold P gate P junction P}}, largest
+# power first.
+proc ::otis::explain::paths {rec r off vdd} {
+    set devices [dict get $rec devices]
+    set unknown [concat [dict keys [dict get $r floating]] [dict keys [dict get $r weak]]]
+    set n [llength $devices]
+    for {set i 0} {$i < $n} {incr i} {set parent($i) $i}
+    set owner [dict create]
+    set i 0
+    foreach dev $devices {
+        foreach t {d s} {
+            set node [dict get $dev $t]
+            if {$node ni $unknown} continue
+            if {[dict exists $owner $node]} {
+                set a [dict get $owner $node]
+                while {$parent($a) != $a} {set a $parent($a)}
+                set b $i
+                while {$parent($b) != $b} {set b $parent($b)}
+                if {$a != $b} {set parent($b) $a}
+            } else {
+                dict set owner $node $i
+            }
+        }
+        incr i
+    }
+    set members [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        set a $i
+        while {$parent($a) != $a} {set a $parent($a)}
+        dict lappend members $a $i
+    }
+    set values [dict get $r nodes]
+    set out {}
+    dict for {root idxs} $members {
+        set names {}
+        set p 0.0
+        set mech [dict create]
+        dict for {m -} $off {dict set mech $m 0.0}
+        set nodes [dict create]
+        set from {}
+        set to {}
+        foreach i $idxs {
+            set dev [lindex $devices $i]
+            set name [dict get $dev name]
+            lappend names $name
+            set dp [dict get $r devices $name power_pW]
+            set p [expr {$p + $dp}]
+            dict for {m ro} $off {
+                dict set mech $m [expr {[dict get $mech $m] + $dp - [dict get $ro devices $name power_pW]}]
+            }
+            foreach t {d g s} {
+                set node [dict get $dev $t]
+                set v [Value $r $node]
+                dict set nodes $node $v
+                if {$node in $unknown} continue
+                # current into the terminal (A)
+                set cur [dict get $r devices $name currents $t]
+                if {$v eq "1" && $cur > 0 && $node ni $from} {lappend from $node}
+                if {$v eq "0" && $cur < 0 && $node ni $to} {lappend to $node}
+            }
+        }
+        set sub $p
+        dict for {m x} $mech {set sub [expr {$sub - $x}]}
+        lappend out [dict create devices $names nodes $nodes from $from to $to \
+            power_pW $p current_A [expr {$p * 1e-12 / $vdd}] \
+            mechanisms [dict merge [dict create subthreshold $sub] $mech]]
+    }
+    return [lsort -real -decreasing -command {apply {{a b} {
+        set x [dict get $a power_pW]
+        set y [dict get $b power_pW]
+        expr {$x < $y ? -1 : ($x > $y ? 1 : 0)}
+    }}} $out]
+}
+
+# A node's value in the state record R: 1 or 0 (a rail value), or its
+# solved voltage (a node of an off stack, or one driven weakly).
+proc ::otis::explain::Value {r node} {
+    foreach k {floating weak} {
+        if {[dict exists $r $k $node]} {return [dict get $r $k $node]}
+    }
+    if {$node eq "VDD"} {return 1}
+    if {$node eq "VSS"} {return 0}
+    return [dict get $r nodes $node]
+}
+
+# The explanation of STATE (a state dict) of the chosen cell CELL: the
+# dict that otis::explain returns (its help says which keys).
+proc ::otis::explain::of {cell state} {
+    set corner [::otis::kit::corner]
+    set vdd [dict get $corner vdd]
+    set rec [dict get $::otis::cells $cell]
+    set fn [dict get $rec function]
+    set models [lsort -unique [lmap d [dict get $rec devices] {dict get $d model}]]
+    set flags [::otis::kit::card_flags [dict get $corner models] $models]
+    set cards [expr {[dict exists $::otis::learn_stats cards] ? [dict get $::otis::learn_stats cards] : {}}]
+    set on {}
+    set offm {}
+    dict for {mech m} [dict get $flags mechanisms] {
+        if {[dict get $m on]} {
+            if {![dict exists $cards $mech]} {
+                ::otis::Error ORDER 136 "otis::explain: no tables with [dict get $::otis::kit::mechanisms $mech label] switched off: run otis::learn with this corner first"
+            }
+            lappend on $mech
+        } else {
+            lappend offm $mech
+        }
+    }
+    ::otis::predict::begin
+    set c [::otis::predict::compile $rec]
+    if {[catch {::otis::predict::state_of $c $state $vdd} r opts]} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] eq "OTIS" && [lindex $code 1] eq "STATE"} {
+            regsub {^OTIS-[0-9]+: } $r {} why
+            ::otis::Error STATE 135 "otis::explain $cell: state [::otis::liberty::when_of [dict keys $state] $state] does not fix the storage nodes: $why"
+        }
+        return -options $opts $r
+    }
+    set off [dict create]
+    foreach mech $on {
+        dict set off $mech [::otis::predict::state_of $c $state $vdd $mech]
+    }
+    set power [dict create]
+    set sub [dict get $r power]
+    foreach mech $on {
+        set x [expr {[dict get $r power] - [dict get $off $mech power]}]
+        dict set power $mech $x
+        set sub [expr {$sub - $x}]
+    }
+    set power [dict merge [dict create subthreshold $sub] $power]
+    set stor {}
+    foreach loop [storage $c $fn] {
+        lassign $loop label nodes
+        set vals [dict create]
+        foreach n $nodes {dict set vals $n [Value $r $n]}
+        lappend stor $label $vals
+    }
+    return [dict create cell $cell state $state \
+        when [::otis::liberty::when_of [dict keys $state] $state] \
+        corner [dict get $corner name] card [dict get $corner card] vdd $vdd \
+        storage $stor nodes [dict remove [dict get $r nodes] _weak] \
+        weak [dict get $r weak] floating [dict get $r floating] \
+        paths [paths $rec $r $off $vdd] \
+        total [dict get $r power] vdd_part [dict get $r vdd] inputs_part [dict get $r inputs] \
+        power $power off $offm flags $flags]
+}
+
+# The text explain prints for the explanation E (of); FULL: every path.
+proc ::otis::explain::text {e full} {
+    variable screen_paths
+    set labels [dict create subthreshold "subthreshold (with DIBL)"]
+    set sections [dict create subthreshold "§2.2" gate "§2.3" junction "§2.1, §2.5"]
+    dict for {mech m} $::otis::kit::mechanisms {dict set labels $mech [dict get $m label]}
+    set vdd [dict get $e vdd]
+    set L {}
+    lappend L "[dict get $e cell] at [dict get $e when], corner [dict get $e corner] ([dict get $e card], [format %g $vdd] V); powers in pW"
+    lappend L "pins: [join [lmap {p v} [dict get $e state] {string cat $p = $v}] {, }]"
+    foreach {label vals} [dict get $e storage] {
+        lappend L [format "%-7s %s" "$label:" [join [lmap {n v} $vals {string cat $n = $v}] {, }]]
+    }
+    set wk [dict get $e weak]
+    set fl [dict get $e floating]
+    set parts {}
+    if {[dict size $fl]} {
+        lappend parts "floating (between off devices) [join [lmap {n v} $fl {format "%s %.4f V" $n $v}] {, }]"
+    }
+    if {[dict size $wk]} {
+        lappend parts "driven weakly [join [lmap {n v} $wk {format "%s %.4f V" $n $v}] {, }]"
+    }
+    if {[llength $parts]} {
+        lappend L "solved by current balance: [join $parts {; }]"
+    } else {
+        lappend L "solved by current balance: none (every node sits at a rail)"
+    }
+    set total [dict get $e total]
+    lappend L [format "total %.3f pW: VDD part %.3f, inputs part %.3f (S2.8)" \
+        $total [dict get $e vdd_part] [dict get $e inputs_part]]
+    set mparts {}
+    dict for {mech x} [dict get $e power] {
+        lappend mparts [format "%-26s %9.3f  %5.1f%%  (%s)" [dict get $labels $mech] [Round $x] \
+            [expr {$total != 0 ? 100.0 * $x / $total : 0.0}] [dict get $sections $mech]]
+    }
+    foreach mech [dict get $e off] {
+        lappend mparts [format "%-26s %9s" [dict get $labels $mech] "off in the card: no value"]
+    }
+    lappend L "by mechanism, after \"Leakage Current in Deep-Submicron CMOS Circuits\":"
+    foreach m $mparts {lappend L "  $m"}
+    # The card's flags.
+    set flags [dict get $e flags]
+    set fl {}
+    dict for {mech m} [dict get $flags mechanisms] {
+        foreach k [dict get $::otis::kit::mechanisms $mech flags] {
+            set v [dict get $m set $k]
+            lappend fl "$k $v [expr {[regexp {^0(/0)*$} $v] ? "off" : "on"}]"
+        }
+    }
+    dict for {k bym} [dict get $flags other] {
+        set vals [lsort -unique [dict values $bym]]
+        set v [join $vals /]
+        lappend fl "$k $v [expr {[regexp {^0(/0)*$} $v] ? "off" : "on (not split)"}]"
+    }
+    set dens [dict get $::otis::kit::mechanisms junction densities]
+    set dset [dict remove [dict get $flags mechanisms junction set] {*}[dict get $::otis::kit::mechanisms junction flags]]
+    if {[dict size $dset]} {
+        set jtext "junction parameters set: [join [lmap {k v} $dset {string cat $k = $v}] {, }]"
+    } else {
+        set jtext "junction parameters ([lindex $dens 0] ... [lindex $dens end]): none in the card (the model's defaults)"
+    }
+    lappend L "card flags, read from [dict get $e card] ([join [dict keys [dict get $flags models]] {, }]): [join $fl {, }]"
+    lappend L "  $jtext"
+    # Paths.
+    set paths [dict get $e paths]
+    set show [expr {$full ? [llength $paths] : min($screen_paths, [llength $paths])}]
+    set mnames [dict keys [dict get $e power]]
+    lappend L [format "leaking paths, largest first (%d; %s):" [llength $paths] \
+        [expr {$show < [llength $paths] ? "the first $show, -full for all" : "all"}]]
+    set head [format "  %9s %9s" "pW" "pA"]
+    foreach m $mnames {
+        append head [format " %8s" [dict get {subthreshold subthr gate gate junction jn/GIDL} $m]]
+    }
+    lappend L "$head  devices: nodes"
+    set i 0
+    foreach p $paths {
+        if {$i >= $show} break
+        incr i
+        set line [format "  %9.3f %9.3f" [Round [dict get $p power_pW]] [Round [expr {[dict get $p current_A] * 1e12}]]]
+        foreach m $mnames {
+            append line [format " %8.3f" [Round [dict get $p mechanisms $m]]]
+        }
+        lappend L "$line  [PathText $e $p]"
+    }
+    if {$show < [llength $paths]} {
+        set rest 0.0
+        foreach p [lrange $paths $show end] {set rest [expr {$rest + [dict get $p power_pW]}]}
+        lappend L [format "  %9.3f pW in the other %d paths" $rest [expr {[llength $paths] - $show}]]
+    }
+    return [join $L \n]
+}
+
+# X for printing with 3 decimals: a value that rounds to zero is 0 (no
+# "-0.000").
+proc ::otis::explain::Round {x} {
+    return [expr {abs($x) < 5e-4 ? 0.0 : $x}]
+}
+
+# One path as text: each device (name, type and fins, on or off, its
+# gate node) and its channel's nodes, drain-source.
+proc ::otis::explain::PathText {e p} {
+    set rec [dict get $::otis::cells [dict get $e cell]]
+    set out {}
+    foreach name [dict get $p devices] {
+        foreach dev [dict get $rec devices] {
+            if {[dict get $dev name] ne $name} continue
+            set on [expr {[NodeBit $e [dict get $dev g]] == ([dict get $dev type] eq "n")}]
+            lappend out [format "%s %s%s %s(%s) %s-%s" $name [dict get $dev type] [dict get $dev nfin] \
+                [expr {$on ? "on" : "off"}] [NodeText $e [dict get $dev g]] \
+                [NodeText $e [dict get $dev d]] [NodeText $e [dict get $dev s]]]
+        }
+    }
+    return [join $out {; }]
+}
+proc ::otis::explain::NodeBit {e node} {
+    if {$node eq "VDD"} {return 1}
+    if {$node eq "VSS"} {return 0}
+    return [dict get $e nodes $node]
+}
+proc ::otis::explain::NodeText {e node} {
+    if {$node in {VDD VSS}} {return $node}
+    foreach k {floating weak} {
+        if {[dict exists $e $k $node]} {return [format "%s=%.3fV" $node [dict get $e $k $node]]}
+    }
+    return "$node=[dict get $e nodes $node]"
+}
 
 otis::Declare explain {
     synopsis {otis::explain CELL STATE ?-full?}
     args {cell state}
-    options {{-full flag 0 "print every leaking path (by default those that fit one screen)"}}
+    options {{-full flag 0 "print every leaking path (by default the largest that fit one screen)"}}
     help {Prints, for one state of a chosen cell (STATE in Liberty boolean
-syntax over its pins: CLK&!D&QN, CLK * !D * QN), the pin values, the
-storage nodes (master and slave) and the nodes driven weakly or left
-floating with their solved voltages; each leaking path (its devices,
-nodes, current and power), largest first; the total, split into its VDD
-and inputs parts (S2.8) and into subthreshold (with DIBL), gate
-tunnelling and junction/GIDL (after "Leakage Current in Deep-Submicron
-CMOS Circuits", section 2); and the card's flags as read from the card.
-Returns the same content as a dict.}
+syntax over its state pins: CLK&!D&QN, CLK * !D * QN), the pin values,
+the storage nodes (master and slave of a flip-flop) and the nodes solved
+by current balance (floating between off devices, or driven weakly)
+with their voltages; the total, split into its VDD and inputs parts
+(S2.8) and into subthreshold (with DIBL), gate tunnelling and
+junction/GIDL (after "Leakage Current in Deep-Submicron CMOS Circuits",
+section 2: a mechanism's power is the power with the card less the power
+with a card copy that switches it off; subthreshold is the rest); the
+card's flags as read from the card (a mechanism the card switches off is
+shown off, with no value); and each leaking path (devices joined through
+solved nodes) with its power, current and split, largest first.  Returns
+a dict: cell state when corner card vdd storage {label {node value ...}
+...} nodes weak floating paths {{devices nodes from to power_pW
+current_A mechanisms} ...} total vdd_part inputs_part power {subthreshold
+pW gate pW junction pW} off {mechanisms off in the card} flags.}
 } {
-    ::otis::Error NOTBUILT 130 "otis::explain is not built yet"
+    ::otis::kit::corner
+    if {![dict exists $::otis::cells $cell]} {
+        set chosen [dict keys $::otis::cells]
+        ::otis::Error CELL 130 "otis::explain: '$cell' is not a chosen cell (chosen: [expr {[llength $chosen] ? [join $chosen {, }] : "none; call otis::cells"}])"
+    }
+    if {[dict size $::otis::tables] == 0} {
+        ::otis::Error ORDER 136 "otis::explain: no tables: call otis::learn first"
+    }
+    set rec [dict get $::otis::cells $cell]
+    set st [::otis::explain::parse_state $rec $state]
+    set e [::otis::explain::of $cell $st]
+    puts [::otis::explain::text $e $full]
+    return $e
 }

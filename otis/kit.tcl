@@ -154,6 +154,180 @@ proc ::otis::kit::card_params {card model} {
     return $params
 }
 
+# The leakage mechanisms that OTIS splits (S2.5, S4.9), after "Leakage
+# Current in Deep-Submicron CMOS Circuits", section 2, each with the
+# BSIM-CMG card parameters that switch it on, and the values a card copy
+# sets to switch it off.  Subthreshold leakage (with DIBL, section 2.2)
+# is not among them: it is what remains of the total.
+#   gate: gate tunnelling (section 2.3): igcmod (gate to channel, and
+#     gate to source/drain overlap), igbmod (gate to body).
+#   junction: junction/GIDL (sections 2.1 and 2.5): gidlmod (gate-induced
+#     drain and source leakage) and the junction diodes' saturation and
+#     trap-assisted tunnelling current densities.
+# A mechanism is off in a card only when the card itself sets every flag
+# of it to 0 and every current density of it to 0 (a parameter the card
+# does not set takes the model's default, which OTIS does not assume).
+namespace eval ::otis::kit {
+    variable mechanisms {
+        gate {
+            label "gate tunnelling"
+            flags {igcmod igbmod}
+            densities {}
+        }
+        junction {
+            label "junction/GIDL"
+            flags {gidlmod}
+            densities {jss jsd jsws jswd jswgs jswgd jtss jtsd jtssws jtsswd jtsswgs jtsswgd}
+        }
+    }
+    # Flags that OTIS reads and prints but does not split: impact
+    # ionisation (iimod), a current of a conducting channel, not a
+    # leakage of an off device.
+    variable other_flags {iimod}
+}
+
+# The card's switches of each mechanism, for the models MODELS of CARD:
+# dict {models {model {param value ...} ...} mechanisms {mech {on 0|1
+# set {param value ...}} ...} other {iimod {model value ...}}}.  A
+# mechanism is on when, in any of the models, a flag of it is not 0 or a
+# current density of it is not set to 0 (set: what the card sets, over
+# all models, as "value" or "value1/value2" where models differ).  A
+# flag that a model does not set is an error: OTIS does not guess the
+# model's default.
+proc ::otis::kit::card_flags {card models} {
+    variable mechanisms
+    variable other_flags
+    set out [dict create models [dict create] mechanisms [dict create] other [dict create]]
+    foreach model $models {
+        set p [card_params $card $model]
+        set mine [dict create]
+        dict for {mech m} $mechanisms {
+            foreach k [concat [dict get $m flags] [dict get $m densities]] {
+                if {[dict exists $p $k]} {dict set mine $k [dict get $p $k]}
+            }
+        }
+        foreach k $other_flags {
+            if {[dict exists $p $k]} {dict set mine $k [dict get $p $k]}
+        }
+        dict set out models $model $mine
+    }
+    dict for {mech m} $mechanisms {
+        set on 0
+        set set [dict create]
+        foreach k [concat [dict get $m flags] [dict get $m densities]] {
+            set vals {}
+            foreach model $models {
+                set mine [dict get $out models $model]
+                if {![dict exists $mine $k]} {
+                    if {$k in [dict get $m flags]} {
+                        ::otis::Error CARD 37 "card $card: model $model does not set $k; OTIS reads the [dict get $m label] flags from the card and does not assume the model's default"
+                    }
+                    # a density not set: the model's default applies
+                    set on 1
+                    continue
+                }
+                set v [dict get $mine $k]
+                if {![finite $v]} {
+                    ::otis::Error CARD 37 "card $card: model $model has $k = '$v', not a number"
+                }
+                if {$v != 0} {set on 1}
+                if {$v ni $vals} {lappend vals $v}
+            }
+            if {[llength $vals]} {dict set set $k [join $vals /]}
+        }
+        dict set out mechanisms $mech [dict create on $on set $set]
+    }
+    foreach k $other_flags {
+        foreach model $models {
+            set mine [dict get $out models $model]
+            if {![dict exists $mine $k]} {
+                ::otis::Error CARD 37 "card $card: model $model does not set $k; OTIS reads it from the card and does not assume the model's default"
+            }
+            dict set out other $k $model [dict get $mine $k]
+        }
+    }
+    return $out
+}
+
+# A copy of CARD with mechanism MECH switched off in every model (its
+# flags and current densities set to 0: a parameter the model sets is
+# given the value 0 where it stands, one it does not set is added on a
+# line of its own after the .model line).  The copy is made in the run
+# folder, under cards/, named by the card, the mechanism and the hash of
+# its text (so a deck that names it names its content); it is never
+# committed.  The copy is read back: each of its models must set every
+# parameter of MECH to 0, else the copy is an error.  Returns its path.
+proc ::otis::kit::card_copy {card mech} {
+    variable mechanisms
+    if {![dict exists $mechanisms $mech]} {
+        ::otis::Error CARD 38 "no mechanism '$mech' (OTIS splits: [join [dict keys $mechanisms] {, }])"
+    }
+    set m [dict get $mechanisms $mech]
+    set params [concat [dict get $m flags] [dict get $m densities]]
+    if {[catch {open $card} f]} {
+        ::otis::Error CARD 38 "card $card cannot be read: $f"
+    }
+    set text [read $f]
+    close $f
+    set out {}
+    set models {}
+    set lines [split $text \n]
+    set n [llength $lines]
+    for {set i 0} {$i < $n} {incr i} {
+        set line [lindex $lines $i]
+        if {![regexp -nocase {^\s*\.model\s+(\S+)\s} $line -> name]} {
+            lappend out $line
+            continue
+        }
+        # The block of this model: its .model line and what follows up
+        # to the next .model line or the end.
+        set j [expr {$i + 1}]
+        while {$j < $n && ![regexp -nocase {^\s*\.model\s} [lindex $lines $j]]} {incr j}
+        set block [join [lrange $lines $i [expr {$j - 1}]] \n]
+        set added {}
+        foreach k $params {
+            set re "(?i)(\\m$k\\s*=\\s*)\[^\\s=\]+"
+            if {[regexp $re $block]} {
+                regsub -all $re $block {\10} block
+            } else {
+                lappend added "+$k = 0"
+            }
+        }
+        set blines [split $block \n]
+        lappend out [lindex $blines 0]
+        if {[llength $added]} {
+            lappend out "* OTIS card copy: [dict get $m label] switched off (the model does not set these)" {*}$added
+        }
+        lappend out {*}[lrange $blines 1 end]
+        lappend models $name
+        set i [expr {$j - 1}]
+    }
+    if {[llength $models] == 0} {
+        ::otis::Error CARD 38 "card $card has no .model line"
+    }
+    set copy "* OTIS card copy of [file tail $card]: [dict get $m label] switched off ([join $params {, }] = 0).\n* Made by otis::learn and otis::verify in the run folder; not a kit file.\n[join $out \n]"
+    set h [string range [::sha2::sha256 -hex $copy] 0 11]
+    set dir [file join [::otis::decks::run_dir] cards]
+    file mkdir $dir
+    set path [file join $dir "[file rootname [file tail $card]].no-$mech.$h.pm"]
+    if {![file isfile $path]} {
+        set tmp $path.tmp[pid]
+        set f [open $tmp w]
+        puts -nonewline $f $copy
+        close $f
+        file rename -force $tmp $path
+    }
+    foreach model $models {
+        set p [card_params $path $model]
+        foreach k $params {
+            if {![dict exists $p $k] || [dict get $p $k] != 0} {
+                ::otis::Error CARD 39 "card copy $path: model $model has [expr {[dict exists $p $k] ? "$k = [dict get $p $k]" : "no $k"}], not 0"
+            }
+        }
+    }
+    return $path
+}
+
 # otis::corner NAME -models CARD -vdd V -temp T
 otis::Declare corner {
     synopsis {otis::corner NAME -models CARD -vdd V -temp T}

@@ -40,8 +40,13 @@ namespace eval ::otis::learn {
     variable rn 1e-6
 }
 
-proc ::otis::learn::key {model nfin l gate} {
-    return [format "%s|%d|%.4g|%d" $model $nfin $l $gate]
+# The key of a device table; MECH names the card copy it was swept with
+# (a mechanism switched off, ::otis::kit::card_copy), empty for the card
+# as it is.
+proc ::otis::learn::key {model nfin l gate {mech ""}} {
+    set k [format "%s|%d|%.4g|%d" $model $nfin $l $gate]
+    if {$mech ne ""} {append k |no-$mech}
+    return $k
 }
 proc ::otis::learn::stack_key {model nfin l depth} {
     return [format "stack|%s|%d|%.4g|%d" $model $nfin $l $depth]
@@ -59,9 +64,12 @@ proc ::otis::learn::kinds {} {
     return [lsort $out]
 }
 
-proc ::otis::learn::common_fields {} {
+# Fields every deck of learn fills: the card (the corner's, or CARD: a
+# card copy), the OSDI model, temperature and VDD.
+proc ::otis::learn::common_fields {{card ""}} {
     set c [::otis::kit::corner]
-    return [dict create CARD [dict get $c models] OSDI [::otis::kit::osdi] \
+    if {$card eq ""} {set card [dict get $c models]}
+    return [dict create CARD $card OSDI [::otis::kit::osdi] \
         TEMP [dict get $c temp] VDD [dict get $c vdd]]
 }
 
@@ -82,10 +90,10 @@ proc ::otis::learn::tag {frame gate nfin} {
 
 # One device deck: MODEL of length L, a device of each fin count in NFINS,
 # each with its gate at 0 and at VDD, each in a source frame and a drain
-# frame, over a grid of NSTEP steps.
-proc ::otis::learn::device_deck {model l nfins nstep} {
+# frame, over a grid of NSTEP steps; with the corner's card, or CARD.
+proc ::otis::learn::device_deck {model l nfins nstep {card ""}} {
     variable rn
-    set f [common_fields]
+    set f [common_fields $card]
     set vdd [dict get $f VDD]
     set step [expr {$vdd / $nstep}]
     set n [string equal [string index $model 0] n]
@@ -619,20 +627,34 @@ fin check per model and the stack gate.}
         lassign $k model nfin l
         dict lappend models [list $model $l] $nfin
     }
-    # First batch: per model, the fin check, the 1-fin sweep, the stacks.
+    # The cards: the corner's (variant ""), and a card copy for each
+    # mechanism that the card switches on (explain's split, S2.5, S4.9).
+    set mlist [lsort -unique [lmap ml [dict keys $models] {lindex $ml 0}]]
+    set flags [::otis::kit::card_flags [dict get $corner models] $mlist]
+    set cards [dict create "" ""]
+    dict for {mech m} [dict get $flags mechanisms] {
+        if {[dict get $m on]} {
+            dict set cards $mech [::otis::kit::card_copy [dict get $corner models] $mech]
+        }
+    }
+    # First batch: per card and model, the fin check and the 1-fin sweep;
+    # per model (the corner's card), the stacks.
     set decks {}
     set jobs {}
     set check_nstep [expr {$nstep / $check_every}]
-    dict for {ml nfins} $models {
-        lassign $ml model l
-        lappend decks [::otis::learn::device_deck $model $l $fin_check $check_nstep]
-        lappend jobs [list check $model $l $fin_check $check_nstep]
-        lappend decks [::otis::learn::device_deck $model $l 1 $nstep]
-        lappend jobs [list device $model $l 1 $nstep]
-        foreach nfin $stack_nfins {
-            foreach depth $depths {
-                lappend decks [::otis::learn::stack_deck $model $l $nfin $depth]
-                lappend jobs [list stack $model $l $nfin $depth]
+    dict for {mech card} $cards {
+        dict for {ml nfins} $models {
+            lassign $ml model l
+            lappend decks [::otis::learn::device_deck $model $l $fin_check $check_nstep $card]
+            lappend jobs [list check $model $l $fin_check $check_nstep $mech]
+            lappend decks [::otis::learn::device_deck $model $l 1 $nstep $card]
+            lappend jobs [list device $model $l 1 $nstep $mech]
+            if {$mech ne ""} continue
+            foreach nfin $stack_nfins {
+                foreach depth $depths {
+                    lappend decks [::otis::learn::stack_deck $model $l $nfin $depth]
+                    lappend jobs [list stack $model $l $nfin $depth ""]
+                }
             }
         }
     }
@@ -646,18 +668,18 @@ fin check per model and the stack gate.}
     # of it is the table's file beside the run)
     set saved [dict create]
     foreach job $jobs dir $dirs {
-        lassign $job what model l nf x
+        lassign $job what model l nf x mech
         switch -- $what {
             check {
                 set d [::otis::learn::read_departure $model $l $nf $x $dir]
                 dict set d scaled [expr {[dict get $d value] <= $fin_bound}]
-                dict set fins [list $model $l] $d
+                dict set fins [list $model $l $mech] $d
             }
             device {
-                dict set devdir [list $model $l] $dir
+                dict set devdir [list $model $l $mech] $dir
                 dict for {nfin bygate} [::otis::learn::read_tables $model $l $nf $x $dir tbl] {
                     dict for {gate t} $bygate {
-                        set key [::otis::learn::key $model $nfin $l $gate]
+                        set key [::otis::learn::key $model $nfin $l $gate $mech]
                         dict set tables $key $t
                         dict set saved $key [dict get $tbl $nfin $gate]
                     }
@@ -674,21 +696,23 @@ fin check per model and the stack gate.}
     # swept on the table grid.  The stacks' fin counts are needed too.
     set decks {}
     set jobs {}
-    dict for {ml nfins} $models {
-        lassign $ml model l
-        set scaled [dict get $fins $ml scaled]
-        set need [lsort -unique -integer [concat $nfins [expr {[llength $depths] ? $stack_nfins : {}}]]]
-        foreach nfin $need {
-            if {$nfin == 1} continue
-            if {$scaled && $nfin in $fin_check} {
-                dict for {gate t} [::otis::learn::read_scaled $model $l $nstep $nfin [dict get $devdir $ml] tbl] {
-                    set key [::otis::learn::key $model $nfin $l $gate]
-                    dict set tables $key $t
-                    dict set saved $key [dict get $tbl $gate]
+    dict for {mech card} $cards {
+        dict for {ml nfins} $models {
+            lassign $ml model l
+            set scaled [dict get $fins [list $model $l $mech] scaled]
+            set need [lsort -unique -integer [concat $nfins [expr {[llength $depths] ? $stack_nfins : {}}]]]
+            foreach nfin $need {
+                if {$nfin == 1} continue
+                if {$scaled && $nfin in $fin_check} {
+                    dict for {gate t} [::otis::learn::read_scaled $model $l $nstep $nfin [dict get $devdir [list $model $l $mech]] tbl] {
+                        set key [::otis::learn::key $model $nfin $l $gate $mech]
+                        dict set tables $key $t
+                        dict set saved $key [dict get $tbl $gate]
+                    }
+                } else {
+                    lappend decks [::otis::learn::device_deck $model $l $nfin $nstep $card]
+                    lappend jobs [list $model $l $nfin $mech]
                 }
-            } else {
-                lappend decks [::otis::learn::device_deck $model $l $nfin $nstep]
-                lappend jobs [list $model $l $nfin]
             }
         }
     }
@@ -696,10 +720,10 @@ fin check per model and the stack gate.}
         set dirs [::otis::decks::run $decks]
         incr ndecks [llength $decks]
         foreach job $jobs dir $dirs {
-            lassign $job model l nfin
+            lassign $job model l nfin mech
             dict for {nf bygate} [::otis::learn::read_tables $model $l $nfin $nstep $dir tbl] {
                 dict for {gate t} $bygate {
-                    set key [::otis::learn::key $model $nf $l $gate]
+                    set key [::otis::learn::key $model $nf $l $gate $mech]
                     dict set tables $key $t
                     dict set saved $key [dict get $tbl $nf $gate]
                 }
@@ -722,12 +746,17 @@ fin check per model and the stack gate.}
     set ::otis::tables [dict merge $tables $stackt]
     set nkinds [llength $want]
     set ::otis::learn_stats [dict create kinds $nkinds decks $ndecks runs $made \
-        cached [expr {$ndecks - $made}] wall_s $wall fins $fins]
-    ::otis::Msg 115 "learn: $nkinds device kind(s) of [dict size $models] model(s), $ndecks decks, $made ngspice run(s) made, [expr {$ndecks - $made}] from the cache, [format %.1f $wall] s"
-    dict for {ml d} $fins {
-        lassign $ml model l
-        ::otis::Msg 117 [format "learn: fin check %s l=%s, nfin %d..%d on a %dx%d grid: worst departure from nfin x the 1-fin current %.2e (bound %.0e) at nfin=%d gate=%d %s, Vs=%.4f V, Vd=%.4f V; %s" \
-            $model [format %.4g $l] [lindex $fin_check 0] [lindex $fin_check end] \
+        cached [expr {$ndecks - $made}] wall_s $wall fins $fins flags $flags cards $cards]
+    set copies [lmap mech [dict keys $cards] {
+        if {$mech eq ""} continue
+        dict get $::otis::kit::mechanisms $mech label
+    }]
+    ::otis::Msg 115 "learn: $nkinds device kind(s) of [dict size $models] model(s), $ndecks decks, $made ngspice run(s) made, [expr {$ndecks - $made}] from the cache, [format %.1f $wall] s; device sweeps with the card and with [llength $copies] card cop[expr {[llength $copies] == 1 ? "y" : "ies"}] ([expr {[llength $copies] ? "[join $copies {, }] switched off" : "no mechanism is on in the card"}])"
+    dict for {mml d} $fins {
+        lassign $mml model l mech
+        set which [expr {$mech eq "" ? "" : " ([dict get $::otis::kit::mechanisms $mech label] off)"}]
+        ::otis::Msg 117 [format "learn: fin check %s l=%s%s, nfin %d..%d on a %dx%d grid: worst departure from nfin x the 1-fin current %.2e (bound %.0e) at nfin=%d gate=%d %s, Vs=%.4f V, Vd=%.4f V; %s" \
+            $model [format %.4g $l] $which [lindex $fin_check 0] [lindex $fin_check end] \
             [expr {$check_nstep + 1}] [expr {$check_nstep + 1}] [dict get $d value] $fin_bound \
             [dict get $d nfin] [dict get $d gate] [dict get $d terminal] [dict get $d vs] [dict get $d vd] \
             [expr {[dict get $d scaled] ? "other fin counts scaled from 1 fin" : "each fin count swept"}]]

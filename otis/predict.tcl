@@ -723,13 +723,15 @@ proc ::otis::predict::Fixed {c state} {
 # Leakage of one state of REC.  Returns a state record: power (the
 # total), vdd and inputs (its two parts, S2.8) and residual (total - vdd
 # - inputs), all in pW, with the node values and per-device currents.
-proc ::otis::predict::state {rec state vdd} {
+# MECH, when given, names a mechanism switched off: the tables swept
+# with that card copy (otis::learn) are used instead of the card's.
+proc ::otis::predict::state {rec state vdd {mech ""}} {
     begin
-    return [state_of [compile $rec] $state $vdd]
+    return [state_of [compile $rec] $state $vdd $mech]
 }
 
 # The same for the compiled network C (compile), with the memo.
-proc ::otis::predict::state_of {c state vdd} {
+proc ::otis::predict::state_of {c state vdd {mech ""}} {
     variable memo
     set mk "L,[Topo [dict get $c topo]],$state"
     if {![info exists memo($mk)]} {
@@ -743,8 +745,9 @@ proc ::otis::predict::state_of {c state vdd} {
     }
     # Each device's table at its gate value, made ready once a predict.
     set keys {}
+    set suffix [expr {$mech eq "" ? "" : "|no-$mech"}]
     foreach kk [dict get $c tkeys] bit $bits nm [dict get $c names] {
-        set key [lindex $kk $bit]
+        set key [lindex $kk $bit]$suffix
         if {![info exists memo(P,$key)]} {
             if {![dict exists $::otis::tables $key]} {
                 ::otis::Error ORDER 124 "no table for [lindex $nm 0] ($key): run otis::learn for these cells"

@@ -57,14 +57,16 @@ proc ::otis::verify::subckt_text {cell flavour} {
 # 0 V (otis/decks/cell_op.sp): VDD (the high side read: VDD's and each
 # input held high's current, at 0 V sources) or VSS (the low side read:
 # VSS's and each input held low's).  The other rail and the pins held at
-# it get Norton drives.  Returns {deck watch vectors}: watch is the list
-# of {vector node intended} checked after the run.
+# it get Norton drives.  CARD, when given, is the card to include (a card
+# copy with a mechanism switched off, S4.9) instead of the corner's.
+# Returns {deck watch vectors}: watch is the list of {vector node
+# intended} checked after the run.
 namespace eval ::otis::verify {
     # Shunt of the Norton drives (ohm): the drop, I x rn, is well under a
     # microvolt at the cells' leakage.
     variable rn 1e3
 }
-proc ::otis::verify::direct_deck {rec state nodes {ground VDD}} {
+proc ::otis::verify::direct_deck {rec state nodes {ground VDD} {card ""}} {
     variable rn
     if {$ground ni {VDD VSS}} {
         error "direct_deck: ground '$ground' is not VDD or VSS"
@@ -131,7 +133,7 @@ proc ::otis::verify::direct_deck {rec state nodes {ground VDD}} {
     set label [join [lmap {p v} $state {expr {$v ? $p : "!$p"}}] " "]
     set deck [::otis::decks::render cell_op.sp [dict create \
         CELL $cell STATE $label GROUND $ground OTHER $other \
-        CARD [dict get $corner models] TEMP [dict get $corner temp] \
+        CARD [expr {$card eq "" ? [dict get $corner models] : $card}] TEMP [dict get $corner temp] \
         SUBCKT [subckt_text $cell [dict get $rec flavour]] \
         PINS [dict get $rec pins] VDD $vdd RN $rn \
         SOURCES [join $sources \n] \
@@ -462,6 +464,99 @@ proc ::otis::verify::s42 {pairs} {
     return [dict create verdict $verdict medians $medians histograms $hists errors $by]
 }
 
+# S4.9, its first sentence: explain's split against direct runs.  For
+# each mechanism that the card switches on (learn made a card copy with
+# it off) and each state of each chosen cell, the surrogate's share is
+# predict's power with the card's tables less predict's power with the
+# card copy's tables; the direct share is the power of a direct .op of
+# the full cell with the card (FULL: dict cell -> state key -> pW, the
+# runs read at VDD's side that verify makes anyway) less that of a
+# direct .op with the card copy (made here, read the same way: the power
+# delivered by VDD and by the inputs held high, S2.8).  Returns a list of
+# dicts {cell key mech surrogate direct}, in pW.
+proc ::otis::verify::mechanism_points {full} {
+    set vdd [dict get [::otis::kit::corner] vdd]
+    if {![dict exists $::otis::learn_stats cards]} {
+        ::otis::Error ORDER 131 "S4.9: no card copies: call otis::learn first"
+    }
+    set cards [dict remove [dict get $::otis::learn_stats cards] ""]
+    if {[dict size $cards] == 0} {
+        ::otis::Error GATE 132 "S4.9: the card switches no mechanism on (learn made no card copy): nothing to judge"
+    }
+    set decks {}
+    set jobs {}
+    dict for {mech card} $cards {
+        dict for {cell rec} $::otis::cells {
+            foreach state [::otis::predict::states [dict get $rec function states]] {
+                set nodes [::otis::predict::solve_logic $rec $state]
+                lassign [direct_deck $rec $state $nodes VDD $card] deck watch vectors
+                lappend decks $deck
+                lappend jobs [list $mech $cell $state $watch $vectors]
+            }
+        }
+    }
+    set dirs [::otis::decks::run $decks]
+    ::otis::predict::begin
+    set compiled [dict create]
+    set out {}
+    foreach job $jobs dir $dirs {
+        lassign $job mech cell state watch vectors
+        set rec [dict get $::otis::cells $cell]
+        set k [key $state]
+        if {![dict exists $full $cell $k]} {
+            ::otis::Error GATE 67 "S4.9: no direct value with the card for $cell ($k)"
+        }
+        set off [dict get [direct_result $rec $state $dir $watch $vectors VDD] power]
+        if {![dict exists $compiled $cell]} {
+            dict set compiled $cell [::otis::predict::compile $rec]
+        }
+        set c [dict get $compiled $cell]
+        set s_full [dict get [::otis::predict::state_of $c $state $vdd] power]
+        set s_off [dict get [::otis::predict::state_of $c $state $vdd $mech] power]
+        lappend out [dict create cell $cell key $k mech $mech \
+            surrogate [expr {$s_full - $s_off}] direct [expr {[dict get $full $cell $k] - $off}]]
+    }
+    return $out
+}
+
+# S4.9 verdict on POINTS (from mechanism_points): each surrogate share
+# against its direct share within max(s49_rel x |direct|, s49_abs_pW).
+# Returns dict {verdict pass|fail points {... err_pW limit ok} misses N
+# worst {mech {value index} ...}}: per mechanism, the error in pW of
+# greatest magnitude (signed), index counting that mechanism's points.
+proc ::otis::verify::s49 {points} {
+    variable limits
+    set rel [dict get $limits s49_rel]
+    set abs [dict get $limits s49_abs_pW]
+    if {[llength $points] == 0} {
+        ::otis::Error GATE 66 "S4.9: no shares to judge"
+    }
+    set out {}
+    set misses 0
+    set errs [dict create]
+    foreach p $points {
+        foreach who {surrogate direct} {
+            if {![dict exists $p $who] || ![::otis::stats::Finite [dict get $p $who]]} {
+                ::otis::Error GATE 68 "S4.9: the $who share of [dict get $p mech] for [dict get $p cell] ([dict get $p key]) is not a number"
+            }
+        }
+        set s [dict get $p surrogate]
+        set d [dict get $p direct]
+        set err [expr {$s - $d}]
+        set limit [expr {max($rel * abs($d), $abs)}]
+        set ok [expr {abs($err) <= $limit}]
+        if {!$ok} {incr misses}
+        dict lappend errs [dict get $p mech] $err
+        lappend out [dict merge $p [dict create err_pW $err limit $limit ok $ok]]
+    }
+    set worst [dict create]
+    dict for {mech e} $errs {
+        dict set worst $mech [::otis::stats::worst $e]
+    }
+    return [dict create verdict [expr {$misses ? "fail" : "pass"}] points $out \
+        misses $misses worst $worst]
+}
+
 otis::Declare verify {
     synopsis {otis::verify ?-lib FILE? ?-unseen N? ?-seed S?}
     args {}
@@ -591,6 +686,31 @@ transient run of its netlist.  Returns a dict with the verdicts.}
         lappend lines [dict get $v42 histograms $fl]
     }
     lappend lines "S4.2 verdict: [dict get $v42 verdict]"
+    # S4.9: explain's split by mechanism against direct runs with the
+    # card copies, every state of every chosen cell.
+    set v49 [::otis::verify::s49 [::otis::verify::mechanism_points $direct]]
+    set labels [dict create]
+    dict for {mech m} $::otis::kit::mechanisms {dict set labels $mech [dict get $m label]}
+    lappend lines [format "S4.9 each mechanism's power, surrogate (predict with the card less predict with the card copy) against direct (.op with the card less .op with the card copy), limit max(%g%%, %g pW) a state:" \
+        [expr {100 * [dict get $::otis::verify::limits s49_rel]}] [dict get $::otis::verify::limits s49_abs_pW]]
+    set bycm [dict create]
+    foreach p [dict get $v49 points] {
+        dict lappend bycm [list [dict get $p cell] [dict get $p mech]] $p
+    }
+    dict for {cm pts} $bycm {
+        lassign $cm cell mech
+        set w [::otis::stats::worst [lmap p $pts {dict get $p err_pW}]]
+        set wp [lindex $pts [dict get $w index]]
+        set nok [llength [lsearch -all [lmap p $pts {dict get $p ok}] 1]]
+        lappend lines [format "  %-22s %-16s %d of %d states within; worst %+.3f pW at %s (surrogate %.3f, direct %.3f pW)" \
+            $cell [dict get $labels $mech] $nok [llength $pts] [dict get $w value] [dict get $wp key] \
+            [dict get $wp surrogate] [dict get $wp direct]]
+    }
+    set ws {}
+    dict for {mech w} [dict get $v49 worst] {
+        lappend ws [format "%s %+.3f pW" [dict get $labels $mech] [dict get $w value]]
+    }
+    lappend lines "S4.9 split: worst error [join $ws {, }]; [dict get $v49 misses] miss(es) of [llength [dict get $v49 points]]; verdict: [dict get $v49 verdict]"
     puts [join $lines \n]
     # S4.4: the function written against a transient run of each netlist
     # (verify::function prints its verdict, message 79).
@@ -598,6 +718,6 @@ transient run of its netlist.  Returns a dict with the verdicts.}
     foreach cell $cells {
         dict set v44 $cell [dict get [::otis::verify::function $cell $lib] verdict]
     }
-    return [dict create s41 $v41 s28 $v28 s42 $v42 s44 $v44 direct $runs resolution_pW $resolution resolution_rel $resolution_rel \
+    return [dict create s41 $v41 s28 $v28 s42 $v42 s44 $v44 s49 $v49 direct $runs resolution_pW $resolution resolution_rel $resolution_rel \
         s41_flavours $worst_fl]
 }

@@ -23,7 +23,15 @@
 * source (S2.8); and with the ground at VSS, for the same total read at
 * the low side.  Only potential differences enter the devices.
 .include "@CARD@"
-.option temp=@TEMP@ reltol=1e-4 abstol=1e-15 vntol=1e-9 itl1=1000 itl2=1000
+* rshunt: 1e15 ohm from every node to the deck's 0 V.  With the card's
+* gate tunnelling switched off (a card copy, S4.9) the middle node of an
+* off pmos stack has no conductance that Newton can use, and the held
+* point of some states did not converge at all (DFFHQNx1_R, !CLK !D !QN:
+* gmin and source stepping failed, 2026-12-17).  A shunt passes 0.7 fA at
+* most (a node a rail away from the deck's 0 V), and its current does not
+* flow through any source that is read.  Every direct run has it, with
+* the card as it is too, so a difference of two runs holds none of it.
+.option temp=@TEMP@ reltol=1e-4 abstol=1e-15 vntol=1e-9 itl1=1000 itl2=1000 rshunt=1e15
 @SUBCKT@
 X1 @PINS@ @CELL@
 @SOURCES@
