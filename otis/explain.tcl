@@ -372,7 +372,7 @@ proc ::otis::explain::of {cell state} {
 proc ::otis::explain::text {e full} {
     variable screen_paths
     set labels [dict create subthreshold "subthreshold (with DIBL)"]
-    set sections [dict create subthreshold "§2.2" gate "§2.3" junction "§2.1, §2.5"]
+    set sections [dict create subthreshold "section 2.2" gate "section 2.3" junction "sections 2.1, 2.5"]
     dict for {mech m} $::otis::kit::mechanisms {dict set labels $mech [dict get $m label]}
     set vdd [dict get $e vdd]
     set L {}

@@ -51,6 +51,107 @@ proc ::otis::verify::subckt_text {cell flavour} {
     ::otis::Error NETLIST 61 "subckt $cell not found (or without .ENDS) in $path"
 }
 
+# The subckt TEXT (subckt_text) with an ammeter on each terminal of
+# METERS (a list of {device terminal}, terminal one of d g s b): the
+# device's terminal moves to a node of its own, joined to the node it
+# was on by a 0 V source vm_<device>_<terminal>, whose branch current is
+# the current into the device's terminal.  A device or terminal not in
+# the text is an error.
+proc ::otis::verify::metered_subckt {text meters} {
+    if {[llength $meters] == 0} {return $text}
+    set want [dict create]
+    foreach m $meters {
+        lassign $m dev t
+        if {$t ni {d g s b}} {
+            ::otis::Error NETLIST 137 "meter on terminal '$t' of $dev: not d, g, s or b"
+        }
+        dict lappend want [string toupper $dev] $t
+    }
+    set out {}
+    set added {}
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^N(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(\s.*)$} $line -> name d g s b rest]
+                && [dict exists $want [string toupper $name]]} {
+            set nodes [dict create d $d g $g s $s b $b]
+            foreach t [dict get $want [string toupper $name]] {
+                set node [dict get $nodes $t]
+                set meter "om_${name}_$t"
+                lappend added "vm_${name}_$t $node $meter 0"
+                dict set nodes $t $meter
+            }
+            set line "N$name [dict get $nodes d] [dict get $nodes g] [dict get $nodes s] [dict get $nodes b]$rest"
+            lappend found [string toupper $name]
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            lappend out {*}$added
+        }
+        lappend out $line
+    }
+    foreach dev [dict keys $want] {
+        if {$dev ni $found} {
+            ::otis::Error NETLIST 137 "meter on $dev: no such transistor in the subckt"
+        }
+    }
+    return [join $out \n]
+}
+
+# The vector of the ammeter on terminal T of DEVICE (metered_subckt).
+proc ::otis::verify::meter_vector {dev t} {
+    return [string tolower "i(v.x1.vm_${dev}_$t)"]
+}
+
+# explain's paths of STATE of CELL (a chosen cell) against a direct run:
+# every terminal that predict counts (one on a high node, not driven
+# weakly; the body of a p device, on the n-well) gets an ammeter, and a
+# path's direct power is VDD x the currents into its devices' counted
+# terminals, read at the deck's 0 V, which is VDD (so each metered node
+# sits within a few mV of 0 V).  Returns a list of dicts {cell key
+# devices surrogate direct} in pW, one per path of explain.
+proc ::otis::verify::path_points {cell state} {
+    set vdd [dict get [::otis::kit::corner] vdd]
+    set rec [dict get $::otis::cells $cell]
+    set e [::otis::explain::of $cell $state]
+    set high {}
+    dict for {n v} [dict get $e nodes] {
+        if {$v eq "1" && ![dict exists $e weak $n]} {lappend high $n}
+    }
+    lappend high VDD
+    set meters {}
+    foreach dev [dict get $rec devices] {
+        foreach t {d g s b} {
+            if {[dict get $dev $t] in $high || ($t eq "b" && [dict get $dev type] eq "p")} {
+                lappend meters [list [dict get $dev name] $t]
+            }
+        }
+    }
+    set nodes [::otis::predict::solve_logic $rec $state]
+    lassign [direct_deck $rec $state $nodes VDD "" $meters] deck watch vectors
+    set dir [lindex [::otis::decks::run [list $deck]] 0]
+    # the run's own checks (nodes held, points) first
+    direct_result $rec $state $dir $watch $vectors VDD
+    set data [::otis::decks::read_wrdata [file join $dir out.txt] [expr {[llength $vectors] + 1}]]
+    set last [lindex [dict get $data rows] end]
+    set cur [dict create]
+    foreach m $meters {
+        set i [lsearch -exact $vectors [meter_vector {*}$m]]
+        dict lappend cur [string toupper [lindex $m 0]] [lindex $last [expr {$i + 1}]]
+    }
+    set out {}
+    foreach p [dict get $e paths] {
+        set sum 0.0
+        foreach name [dict get $p devices] {
+            set k [string toupper $name]
+            if {[dict exists $cur $k]} {
+                foreach x [dict get $cur $k] {set sum [expr {$sum + $x}]}
+            }
+        }
+        lappend out [dict create cell $cell key [key $state] devices [dict get $p devices] \
+            surrogate [dict get $p power_pW] direct [expr {$vdd * $sum * 1e12}]]
+    }
+    return $out
+}
+
 # The deck of one direct run: CELL (a record of ::otis::cells) at STATE
 # (dict pin -> 0/1), with the storage-node values NODES (from the state
 # solve) held until released.  GROUND is the rail that is the deck's
@@ -59,14 +160,16 @@ proc ::otis::verify::subckt_text {cell flavour} {
 # VSS's and each input held low's).  The other rail and the pins held at
 # it get Norton drives.  CARD, when given, is the card to include (a card
 # copy with a mechanism switched off, S4.9) instead of the corner's.
-# Returns {deck watch vectors}: watch is the list of {vector node
-# intended} checked after the run.
+# METERS, when given, is a list of {device terminal}: each such terminal
+# is joined to its node through a 0 V source of its own (metered_subckt),
+# whose current is read too.  Returns {deck watch vectors}: watch is the
+# list of {vector node intended} checked after the run.
 namespace eval ::otis::verify {
     # Shunt of the Norton drives (ohm): the drop, I x rn, is well under a
     # microvolt at the cells' leakage.
     variable rn 1e3
 }
-proc ::otis::verify::direct_deck {rec state nodes {ground VDD} {card ""}} {
+proc ::otis::verify::direct_deck {rec state nodes {ground VDD} {card ""} {meters {}}} {
     variable rn
     if {$ground ni {VDD VSS}} {
         error "direct_deck: ground '$ground' is not VDD or VSS"
@@ -130,11 +233,14 @@ proc ::otis::verify::direct_deck {rec state nodes {ground VDD} {card ""}} {
             lappend holds "shold_$pin $pin [expr {[dict get $state $pin] ? "VDD" : "VSS"}] fc 0 otis_hold"
         }
     }
+    foreach m $meters {
+        lappend vectors [meter_vector {*}$m]
+    }
     set label [join [lmap {p v} $state {expr {$v ? $p : "!$p"}}] " "]
     set deck [::otis::decks::render cell_op.sp [dict create \
         CELL $cell STATE $label GROUND $ground OTHER $other \
         CARD [expr {$card eq "" ? [dict get $corner models] : $card}] TEMP [dict get $corner temp] \
-        SUBCKT [subckt_text $cell [dict get $rec flavour]] \
+        SUBCKT [metered_subckt [subckt_text $cell [dict get $rec flavour]] $meters] \
         PINS [dict get $rec pins] VDD $vdd RN $rn \
         SOURCES [join $sources \n] \
         HOLDS [join $holds \n] OSDI [::otis::kit::osdi] VECTORS [join $vectors " "]]]

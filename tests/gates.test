@@ -4,7 +4,9 @@
 # real verdicts, which fail CI when missed, and planted cases just past
 # each limit on each side, for each term of the verdict and for one item
 # of several, plus garbled and missing inputs and two planted patches
-# (tests/cases/faults/s28_*.patch) that double one part.
+# (tests/cases/faults/s28_*.patch) that double one part.  S4.9's real
+# verdict on the 24 flip-flops is here too (its planted cases are in
+# tests/explain.test).
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -18,6 +20,12 @@ test gates-41.real {S4.1 on the written Liberty against the direct runs passes} 
     set v [dict get [::otis_test::pipeline] verify s41]
     list [dict get $v verdict] [llength [dict get $v points]] [dict get $v missing]
 } -result {pass 192 {}}
+
+test gates-49.real {S4.9 (the split by mechanism against direct runs with the card copies) through otis::verify passes on every state of the 24 flip-flops, both mechanisms} -body {
+    set v [dict get [::otis_test::pipeline] verify s49]
+    list [dict get $v verdict] [llength [dict get $v points]] [dict get $v misses] \
+        [lsort [dict keys [dict get $v worst]]]
+} -result {pass 384 0 {gate junction}}
 
 test gates-42.real {S4.2 median against the shipped values passes, per flavour and over all} -body {
     set v [dict get [::otis_test::pipeline] verify s42]

@@ -37,29 +37,31 @@ test kinds-1 {the kit's sequential cells: 33 types a flavour, 48 device kinds (n
     list $types [llength $kinds] $models $fins $ls
 } -result {{33 33 33} 48 {nmos_lvt nmos_rvt nmos_slvt pmos_lvt pmos_rvt pmos_slvt} {1 2 3 4 6 9 12 15} 2e-8}
 
-test kinds-2 {learn -kinds kit: 48 kinds of 6 models; per model a fin check, a 1-fin sweep and 4 stack decks (36 decks); a table for every kind and gate} -body {
+test kinds-2 {learn -kinds kit: 48 kinds of 6 models; per model a fin check, a 1-fin sweep and 4 stack decks, and a fin check and a 1-fin sweep with each of the 2 card copies (60 decks); a table for every kind, gate and card} -body {
     set s $::kinds_test::stats
     set missing {}
     foreach k [otis::netlist::kit_kinds] {
         lassign $k model nfin l
         foreach gate {0 1} {
-            if {![dict exists $::otis::tables [otis::learn::key $model $nfin $l $gate]]} {
-                lappend missing $k $gate
+            foreach mech {{} gate junction} {
+                if {![dict exists $::otis::tables [otis::learn::key $model $nfin $l $gate $mech]]} {
+                    lappend missing $k $gate $mech
+                }
             }
         }
     }
     list [dict get $s kinds] [dict get $s decks] [expr {[dict get $s runs] + [dict get $s cached]}] $missing
-} -result {48 36 36 {}}
+} -result {48 60 60 {}}
 
 test kinds-3 {learn prints the kinds, decks, runs and wall time} -body {
-    regexp {OTIS-115: learn: 48 device kind\(s\) of 6 model\(s\), 36 decks, [0-9]+ ngspice run\(s\) made, [0-9]+ from the cache, [0-9.]+ s} $::kinds_test::out
+    regexp {OTIS-115: learn: 48 device kind\(s\) of 6 model\(s\), 60 decks, [0-9]+ ngspice run\(s\) made, [0-9]+ from the cache, [0-9.]+ s; device sweeps with the card and with 2 card copies \(gate tunnelling, junction/GIDL switched off\)} $::kinds_test::out
 } -result 1
 
 test kinds-4 {a second learn -kinds kit makes no ngspice run} -body {
     set r0 $::otis::decks::runs
     lassign [::otis_test::capture {otis::learn -stacks {1 2 3} -kinds kit}] s out
     list [dict get $s runs] [expr {$::otis::decks::runs - $r0}] [dict get $s cached]
-} -result {0 0 36}
+} -result {0 0 60}
 
 test kinds-5 {-kinds other than cells or kit: OTIS VALUE 114} -body {
     ::otis_test::code {otis::learn -kinds nokit}
@@ -67,7 +69,7 @@ test kinds-5 {-kinds other than cells or kit: OTIS VALUE 114} -body {
 
 # ---- the fin check -------------------------------------------------------------
 
-test kinds-fin-1 {every model's fin check is within the bound 1e-4 (measured: about 1e-5 at most)} -body {
+test kinds-fin-1 {every model's fin check, with the card and with each card copy, is within the bound 1e-4 (measured: about 1e-5 at most)} -body {
     set out {}
     dict for {ml d} [dict get $::kinds_test::stats fins] {
         if {!([dict get $d value] <= $otis::learn::fin_bound) || ![dict get $d scaled]} {
@@ -75,7 +77,7 @@ test kinds-fin-1 {every model's fin check is within the bound 1e-4 (measured: ab
         }
     }
     list [dict size [dict get $::kinds_test::stats fins]] $out
-} -result {6 {}}
+} -result {18 {}}
 
 # ---- the frames against plain-source .op read at 0 V ----------------------------
 

@@ -54,10 +54,10 @@ test learn-pipeline-0 {the pipeline ran} -body {
 
 # ---- the cache: a second learn makes no ngspice run ---------------------------
 
-test learn-cache-1 {the pipeline's learn: 36 decks for the 24 flip-flops (36 device kinds of 6 models), runs + cached = decks} -body {
+test learn-cache-1 {the pipeline's learn: 60 decks for the 24 flip-flops (36 device kinds of 6 models: per model 6 decks with the card and 2 with each of the 2 card copies), runs + cached = decks} -body {
     set s [dict get [::otis_test::pipeline] learn]
     list [dict get $s decks] [expr {[dict get $s runs] + [dict get $s cached]}] [dict get $s kinds]
-} -result {36 36 36}
+} -result {60 60 36}
 
 test learn-cache-2 {a second learn -stacks {1 2 3} makes 0 ngspice runs} -body {
     ::otis_test::pipeline
@@ -65,8 +65,8 @@ test learn-cache-2 {a second learn -stacks {1 2 3} makes 0 ngspice runs} -body {
     lassign [::otis_test::capture {otis::learn -stacks {1 2 3}}] s out
     list [dict get $s runs] [expr {$::otis::decks::runs - $before}] \
         [dict get $s decks] [dict get $s cached] \
-        [regexp {36 device kind\(s\) of 6 model\(s\), 36 decks, 0 ngspice run\(s\) made, 36 from the cache, [0-9.]+ s} $out]
-} -result {0 0 36 36 1}
+        [regexp {36 device kind\(s\) of 6 model\(s\), 60 decks, 0 ngspice run\(s\) made, 60 from the cache, [0-9.]+ s} $out]
+} -result {0 0 60 60 1}
 
 test learn-cache-3 {learn_stats holds what learn returned} -body {
     ::otis_test::pipeline
@@ -74,7 +74,7 @@ test learn-cache-3 {learn_stats holds what learn returned} -body {
     expr {$s eq $::otis::learn_stats}
 } -result 1
 
-test learn-cache-4 {tables: 42 kinds (6 models; the 24 flip-flops' fin counts 1 2 3 6 9 12, and 15 for the stacks) x 2 gate values, and 6 x 4 stacks} -body {
+test learn-cache-4 {tables: 42 kinds (6 models; the 24 flip-flops' fin counts 1 2 3 6 9 12, and 15 for the stacks) x 2 gate values x 3 cards (the card and 2 copies), and 6 x 4 stacks} -body {
     ::otis_test::pipeline
     set kinds [lsort -unique -dictionary [lmap k [dict keys [learn_test::device_tables]] {
         join [lrange [split $k |] 0 1] |
@@ -83,7 +83,7 @@ test learn-cache-4 {tables: 42 kinds (6 models; the 24 flip-flops' fin counts 1 
     set fins [lsort -unique -integer [lmap k $kinds {lindex [split $k |] 1}]]
     list [dict size [learn_test::device_tables]] \
         [llength [dict keys $::otis::tables stack|*]] [llength $kinds] $models $fins
-} -result {84 24 42 {nmos_lvt nmos_rvt nmos_slvt pmos_lvt pmos_rvt pmos_slvt} {1 2 3 6 9 12 15}}
+} -result {252 24 42 {nmos_lvt nmos_rvt nmos_slvt pmos_lvt pmos_rvt pmos_slvt} {1 2 3 6 9 12 15}}
 
 test learn-cache-5 {a new deck runs once into an empty cache, then comes from it} -setup {
     set oldcache $::env(OTIS_CACHE)
