@@ -19,6 +19,13 @@
 # count outside the check), learn sweeps that fin count on the table grid.
 # The device tables feed predict; the stack sweeps are the stack gate:
 # predict's stack solution from the device tables against the sweep.
+#
+# For each mechanism that the card switches on (gate tunnelling,
+# junction/GIDL: ::otis::kit::mechanisms), learn makes a card copy with
+# it switched off (::otis::kit::card_copy, in the run folder) and runs
+# the fin check and the device sweeps again with that copy; its tables
+# have keys ending in |no-MECH.  explain's share of a mechanism is
+# predict's power with the card's tables less that with the copy's.
 
 namespace eval ::otis::learn {
     # Grid steps over 0..VDD of the device tables, and of the stack sweeps.
@@ -590,6 +597,9 @@ of 1 to 15 fins on a coarse grid: how far each current departs from
 nfin x the 1-fin current), and series stacks of 2 and 3 off devices (1
 and 15 fins) over Vds.  A kind with n fins gets n x the 1-fin table where
 the fin check of its model is within the bound, else a sweep of its own.
+The fin check and the device sweeps are made again with a card copy for
+each mechanism the card switches on (gate tunnelling, junction/GIDL),
+with that mechanism switched off: explain's split (S2.5).
 Decks are cached by the sha256 of their text: a second learn with the
 same decks makes no ngspice run.  Reports the runs, decks, wall time, the
 fin check per model and the stack gate.}

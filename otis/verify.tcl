@@ -680,8 +680,12 @@ error and the verdicts; then the worst error and the S4.1 verdict, and
 the S2.8 verdict (each part against the direct part within the S4.1
 limit); then the S4.2 comparison with the kit's shipped values
 for the same when strings (median |error| per flavour and over all, with
-a histogram); then the S4.4 check of each cell's function against a
-transient run of its netlist.  Returns a dict with the verdicts.}
+a histogram); then S4.9: explain's split by mechanism (predict with the
+card less predict with each card copy) against direct runs of the full
+cell with the card and with each card copy, every state of each chosen
+cell; then the S4.4 check of each cell's function against a transient
+run of its netlist.  With -unseen N, instead, N (cell, state, corner)
+points drawn by the seed (S2.7).  Returns a dict with the verdicts.}
 } {
     if {$unseen ne ""} {
         return [::otis::verify::unseen $unseen $seed]
