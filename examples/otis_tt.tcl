@@ -1,12 +1,14 @@
-# The S1 session at tt, without the commands not built yet.
+# The specification's S1 session at tt, as it stands there.
 # Run from the repository root:  TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl
 # It writes otis_tt.lib (and otis_tt.cells/) in the current folder; the
 # run folder (tables, deck cache) is $OTIS_RUN_DIR, by default ./otis_run.
-# S1's otis::explain and verify -unseen are not built yet (UNMET.md).
+# otis::cells reports each of the eight names whose class is not built
+# yet and leaves it out (UNMET.md); the rest runs on the cells confirmed.
 package require otis
 otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
 otis::cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R DFFLQNx1_ASAP7_75t_L DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_SL ICGx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R ASYNC_DFFHx1_ASAP7_75t_R}
 otis::learn -stacks {1 2 3}
 otis::predict -states all
+otis::explain DFFHQNx1_ASAP7_75t_R {CLK&!D&QN}
 otis::write_lib otis_tt.lib
-otis::verify
+otis::verify -unseen 40

@@ -411,7 +411,7 @@ test kit-docs-4 {the user commands of the specification's S2 are declared} -body
     lsort [dict keys $::otis::declared]
 } -result {cells corner explain help learn predict verify write_lib}
 
-test kit-docs-5 {every command the specification's S1 session types is declared (explain too)} -constraints knownMiss -body {
+test kit-docs-5 {every command the specification's S1 session types is declared (explain too)} -body {
     set missing {}
     foreach name {corner cells learn predict explain write_lib verify} {
         if {![dict exists $::otis::declared $name]} {lappend missing $name}

@@ -533,4 +533,66 @@ test spec-parasitics-3 {planted: a file that reads parasitics, or a specificatio
     file delete -force $spec_test::dir
 } -match glob -result {{{planted.tcl:2: read_spef design.spef}} 1 {*no corner-RC pairs apply*}}
 
+# ---- the S1 session ------------------------------------------------------------
+
+namespace eval ::spec_test {
+    # The lines of the S1 session in the specification's text SPEC (its
+    # ```tcl block), trimmed.
+    proc s1_lines {spec} {
+        if {![regexp {(?s)## S1\.[^\n]*\n.*?```tcl\n(.*?)```} $spec -> block]} {
+            error "the specification has no S1 session block"
+        }
+        return [lmap l [split [string trim $block] \n] {string trim $l}]
+    }
+    # Mismatch lines between the S1 LINES and the Tcl lines (not comments
+    # nor blank) of the script text SCRIPT.
+    proc check_s1 {lines script} {
+        set got {}
+        foreach l [split $script \n] {
+            set l [string trim $l]
+            if {$l eq "" || [string index $l 0] eq "#"} continue
+            lappend got $l
+        }
+        set out {}
+        set n [expr {max([llength $lines], [llength $got])}]
+        for {set i 0} {$i < $n} {incr i} {
+            if {[lindex $lines $i] ne [lindex $got $i]} {
+                lappend out "line [expr {$i + 1}]: the specification '[lindex $lines $i]', the script '[lindex $got $i]'"
+            }
+        }
+        return $out
+    }
+}
+
+test spec-s1-1 {examples/otis_tt.tcl is the specification's S1 session, line by line, and nothing else} -body {
+    spec_test::check_s1 [spec_test::s1_lines [spec_test::text]] \
+        [::otis_test::slurp [file join $spec_test::repo examples otis_tt.tcl]]
+} -result {}
+
+test spec-s1-2 {the README shows the S1 session verbatim (each line, in order, indented as a code block)} -body {
+    set readme [split [::otis_test::slurp [file join $spec_test::repo README.md]] \n]
+    set lines [spec_test::s1_lines [spec_test::text]]
+    set at [lsearch -exact $readme "    [lindex $lines 0]"]
+    set bad {}
+    if {$at < 0} {
+        lappend bad "no line '[lindex $lines 0]'"
+    } else {
+        foreach l $lines {
+            if {[lindex $readme $at] ne "    $l"} {lappend bad $l}
+            incr at
+        }
+    }
+    set bad
+} -result {}
+
+test spec-s1-3 {planted: a script with one S1 line changed, one left out or one added fails, naming the line} -body {
+    set lines [spec_test::s1_lines [spec_test::text]]
+    set script [join $lines \n]
+    set changed [string map {{-unseen 40} {-unseen 41}} $script]
+    set short [join [lrange $lines 0 end-1] \n]
+    set long "$script\nputs extra"
+    list [llength [spec_test::check_s1 $lines $changed]] [llength [spec_test::check_s1 $lines $short]] \
+        [llength [spec_test::check_s1 $lines $long]] [llength $lines]
+} -result {1 1 1 8}
+
 cleanupTests
