@@ -8,9 +8,9 @@
 # order (cells in ::otis::netlist::kit_built order, states in
 # ::otis::predict::states order, corners in the order of unseen_corners);
 # the draw takes N of them without replacement with a generator written
-# here (splitmix64) seeded from the seed alone: the same seed gives the
-# same draw on any machine, commit or day, and Tcl's rand/srand, whose
-# state other code shares, are not used.
+# here (splitmix64) seeded from the seed alone: from the same population
+# the same seed gives the same draw on any machine, commit or day, and
+# Tcl's rand/srand, whose state other code shares, are not used.
 #
 # Messages (errorcode {OTIS KIND N}):
 #   85  N is not a positive integer
@@ -228,8 +228,11 @@ proc ::otis::verify::unseen_lines {judged seed n size} {
 #   inputs held high, S2.8); judges by S4.1 (unseen_judge) and prints
 #   unseen_lines.  The user's session (::otis::corner, cells, tables,
 #   predicted, learn_stats, written) is put back as it was, also when a
-#   step fails; the flow's files go to the folder "unseen" of the run
-#   folder, so the files of the user's own learn stay as they were.
+#   step fails; the flow's files (learn's tables, the runs' work
+#   folders) go to the folder "unseen" of the run folder, so the files of
+#   the user's own learn stay as they were, and the decks are looked up
+#   in the user's deck cache (OTIS_CACHE, or the cache of the run folder
+#   when it is not set); OTIS_RUN_DIR and OTIS_CACHE are put back too.
 #   Errors of the flow (a run that fails, a state that does not hold)
 #   are raised as they come.  Returns dict {seed n points worst verdict}.
 proc ::otis::verify::unseen {n seed} {
@@ -247,10 +250,15 @@ proc ::otis::verify::unseen {n seed} {
     }
     set session {corner cells tables predicted learn_stats written}
     foreach v $session {set saved($v) [set ::otis::$v]}
-    set had_run [info exists ::env(OTIS_RUN_DIR)]
-    if {$had_run} {set run_before $::env(OTIS_RUN_DIR)}
+    set envs {OTIS_RUN_DIR OTIS_CACHE}
+    foreach e $envs {
+        if {[info exists ::env($e)]} {set env_before($e) $::env($e)}
+    }
     set results {}
     try {
+        # The deck cache stays the user's (a cache in the run folder
+        # included): it is named before the run folder moves.
+        set ::env(OTIS_CACHE) [::otis::decks::cache_dir]
         set ::env(OTIS_RUN_DIR) [file join [::otis::decks::run_dir] unseen]
         foreach c $unseen_corners {
             set pts {}
@@ -269,7 +277,6 @@ proc ::otis::verify::unseen {n seed} {
             otis::cells $cells
             otis::learn -stacks {1 2 3}
             otis::predict -states all
-            set vdd [dict get $::otis::corner vdd]
             set decks {}
             set jobs {}
             foreach p $pts {
@@ -304,10 +311,12 @@ proc ::otis::verify::unseen {n seed} {
         }
     } finally {
         foreach v $session {set ::otis::$v $saved($v)}
-        if {$had_run} {
-            set ::env(OTIS_RUN_DIR) $run_before
-        } else {
-            unset -nocomplain ::env(OTIS_RUN_DIR)
+        foreach e $envs {
+            if {[info exists env_before($e)]} {
+                set ::env($e) $env_before($e)
+            } else {
+                unset -nocomplain ::env($e)
+            }
         }
         # predict's memo holds tables of the flow above: forget it.
         ::otis::predict::begin

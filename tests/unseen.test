@@ -4,7 +4,8 @@
 # (planted misses just past the limit on each side and for each term of
 # the limit, one point among several; the worst in both orders), and the
 # command end to end on the real kit (decks cached), with the user's
-# session as it was after it, also when the flow fails.
+# session as it was after it, also when the flow fails, and the deck
+# cache and run folder its flow uses.
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -35,7 +36,9 @@ namespace eval ::unseen_test {
         foreach v {corner cells tables predicted learn_stats written} {
             lappend out $v [set ::otis::$v]
         }
-        lappend out OTIS_RUN_DIR $::env(OTIS_RUN_DIR)
+        foreach e {OTIS_RUN_DIR OTIS_CACHE} {
+            lappend out $e [expr {[info exists ::env($e)] ? $::env($e) : "(not set)"}]
+        }
         return $out
     }
     # The point lines of unseen's output: {cell when corner} each.
@@ -299,5 +302,34 @@ test unseen-e2e-fail {a flow step that fails (an invalid watchdog: decks::run re
 } -cleanup {
     set ::otis::decks::watchdog_s $keep
 } -result {{OTIS VALUE 106} 1}
+
+# Where the flow's files and decks go: a trace on decks::run (set here,
+# in the test) notes the deck cache and the run folder at the first run
+# of the flow and stops it there, before any run.
+namespace eval ::unseen_test {
+    variable seen {}
+    proc stop {args} {
+        variable seen
+        lappend seen [::otis::decks::cache_dir] [::otis::decks::run_dir]
+        return -code error -errorcode {UNSEEN_TEST STOP} "stopped by the test before the first run"
+    }
+}
+test unseen-env {the flow's runs use the user's deck cache (OTIS_CACHE; the run folder's cache when it is not set) and the folder unseen of the run folder; both variables put back} -setup {
+    set keep $::env(OTIS_CACHE)
+    set ::unseen_test::seen {}
+    trace add execution ::otis::decks::run enter ::unseen_test::stop
+} -body {
+    set run [::otis::decks::run_dir]
+    set code1 [::otis_test::code {::otis_test::capture {otis::verify -unseen 3 -seed 11}}]
+    set after1 $::env(OTIS_CACHE)
+    unset ::env(OTIS_CACHE)
+    set code2 [::otis_test::code {::otis_test::capture {otis::verify -unseen 3 -seed 11}}]
+    list $code1 $code2 [expr {$::unseen_test::seen eq [list [file normalize $keep] [file join $run unseen] \
+        [file join $run cache] [file join $run unseen]]}] [expr {$after1 eq $keep}] \
+        [info exists ::env(OTIS_CACHE)] [expr {[::otis::decks::run_dir] eq $run}]
+} -cleanup {
+    trace remove execution ::otis::decks::run enter ::unseen_test::stop
+    set ::env(OTIS_CACHE) $keep
+} -result {{UNSEEN_TEST STOP} {UNSEEN_TEST STOP} 1 1 0 1}
 
 cleanupTests
