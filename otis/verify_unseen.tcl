@@ -16,7 +16,8 @@
 #   85  N is not a positive integer
 #   86  N is above the population's size
 #   87  the seed is not an integer
-#   88  the population is empty or holds a malformed or repeated point
+#   88  the population, or the points to judge, empty or with a
+#       malformed or repeated point
 #   89  a drawn point the flow cannot serve: a corner that is not built,
 #       a cell not confirmed, or a state predict gave no record for
 
@@ -152,7 +153,7 @@ proc ::otis::verify::unseen_draw {population n seed} {
 #     misses  the number of points past the limit
 proc ::otis::verify::unseen_judge {results} {
     if {[llength $results] == 0} {
-        ::otis::Error GATE 66 "S4.1 (unseen): no values to judge"
+        ::otis::Error GATE 88 "S4.1 (unseen): no points to judge"
     }
     set entries [dict create]
     set direct [dict create]

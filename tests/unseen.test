@@ -184,6 +184,12 @@ test unseen-err-corner {a built corner that ::otis::kit::corners does not know: 
 
 # --- the judging (S4.1), without SPICE -----------------------------------------
 
+test unseen-judge-err {no points to judge, or one point twice (same cell, state and corner): OTIS-88} -body {
+    set p [lindex [::unseen_test::three] 0]
+    list [::otis_test::code {otis::verify::unseen_judge {}}] \
+        [::otis_test::code {otis::verify::unseen_judge [list $p $p]}]
+} -result {{OTIS GATE 88} {OTIS GATE 88}}
+
 test unseen-judge-pass {three points within the limit: pass, no miss, in the order given} -body {
     set j [otis::verify::unseen_judge [::unseen_test::three]]
     list [dict get $j verdict] [dict get $j misses] [lmap p [dict get $j points] {dict get $p ok}] \
