@@ -688,6 +688,9 @@ run of its netlist.  With -unseen N, instead, N (cell, state, corner)
 points drawn by the seed (S2.7).  Returns a dict with the verdicts.}
 } {
     if {$unseen ne ""} {
+        if {$lib ne ""} {
+            ::otis::Error USAGE 108 "otis::verify: -unseen judges predict's values of the drawn cells, not a Liberty file; -lib does not go with it"
+        }
         return [::otis::verify::unseen $unseen $seed]
     }
     if {$seed ne ""} {

@@ -172,6 +172,10 @@ test unseen-err-seed-alone {otis::verify -seed 3 without -unseen: OTIS-70} -body
     ::otis_test::code {otis::verify -seed 3}
 } -result {OTIS USAGE 70}
 
+test unseen-err-lib {otis::verify -unseen 3 -lib FILE: OTIS-108 (-unseen judges predict's values, not a Liberty)} -body {
+    ::otis_test::code {otis::verify -unseen 3 -lib nokit.lib}
+} -result {OTIS USAGE 108}
+
 test unseen-err-corner {a built corner that ::otis::kit::corners does not know: OTIS-89, before any run} -setup {
     set keep $::otis::verify::unseen_corners
     set ::otis::verify::unseen_corners {tt zz}
