@@ -4,8 +4,10 @@
 #
 # The slope is read from the channel current at the SOURCE terminal (the
 # table's Is), never from the drain terminal's Id: the drain terminal
-# also carries GIDL into the body (with the card's gidlmod = 1), which
-# grows as the drain rises above the gate and would steepen the fit.
+# also carries GIDL into the body (the tt card has gidlmod = 1), which
+# grows as the drain moves away from the gate and makes the fitted
+# mV/decade larger (at |Vds| = 0.6 V, tt: nmos_rvt about 251 mV/decade
+# from Id against 61 from Is; pmos_rvt 60.5 against 60.0).
 #
 # The table's frame holds the gate and the body at their rails and
 # raises the source off its rail (so the body moves with the gate as seen
@@ -18,12 +20,18 @@
 #             diagonal that is not positive and finite, a current that
 #             does not fall as the gate goes further off), or a model of
 #             the learned tables without its 1-fin off table
-#   VALUE 96  a SPAN that leaves the grid, a bad VDS or SPAN of a sweep
+#   VALUE 96  a SPAN that leaves the grid; a sweep's model that is
+#             neither n nor p, or its L, VDS or SPAN not a positive
+#             number (or VDS, SPAN beyond VDD)
 #   RUN 97    a gate sweep's output that does not hold the sweep asked
-#             for (points, voltages, current)
-#   GATE 98   the S4.9 slope verdict without rows, or with a value that
-#             is not a number
-#   99        the printed lines (S4.7 report, S4.9 check)
+#             for (columns, points, voltages, a channel current that is
+#             not positive, a current that does not fall)
+#   GATE 98   the S4.9 slope verdict without rows, with a row lacking a
+#             field or a value that is not a number, or a bad bound
+#   99        the printed lines (otis::Msg: S4.7 report, S4.9 check)
+# A run that fails (no convergence, no ngspice, no out.txt) is the error
+# of ::otis::decks::run (RUN 103, TOOL 102); a non-number in out.txt is
+# that of ::otis::decks::read_wrdata (RUN 105).
 
 namespace eval ::otis::slope {
     # The span of |Vgs| beyond off that the slope is fitted over (V); the
@@ -108,6 +116,9 @@ proc ::otis::slope::from_table {table {span ""}} {
     set vdd [dict get $table vdd]
     set grid [dict get $table grid]
     set rows [dict get $table Is]
+    if {[catch {llength $grid}] || [catch {llength $rows}] || [catch {foreach row $rows {llength $row}}]} {
+        ::otis::Error TABLE 95 "slope: the table of $model has a grid or Is that is not a list"
+    }
     set N [expr {[llength $grid] - 1}]
     if {![::otis::kit::finite $vdd] || $vdd <= 0} {
         ::otis::Error TABLE 95 "slope: the table of $model has VDD '$vdd', not a positive number"

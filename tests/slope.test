@@ -215,14 +215,16 @@ test slope-table-13 {contrast to slope-table-12: the same values off the diagona
     dict get [::otis::slope::from_table $t] slope_mV_dec
 } -match tol -result {75 1e-9}
 
-test slope-table-14 {a grid that is not 0..VDD in equal steps, rows of the wrong count or length: TABLE 95} -body {
+test slope-table-14 {a grid that is not 0..VDD in equal steps, rows of the wrong count or length, a grid or Is that is not a list: TABLE 95} -body {
     set t [slope_test::synth n 75]
     set g [dict get $t grid]
     list [::otis_test::code {::otis::slope::from_table [dict replace $t grid [lreplace $g 3 3 0.04]]}] \
         [::otis_test::code {::otis::slope::from_table [dict replace $t Is [lrange [dict get $t Is] 0 end-1]]}] \
         [::otis_test::code {::otis::slope::from_table [dict replace $t Is [lreplace [dict get $t Is] 5 5 [lrange [lindex [dict get $t Is] 5] 0 end-1]]]}] \
-        [::otis_test::code {::otis::slope::from_table [dict replace $t grid {0.0}]}]
-} -result {{OTIS TABLE 95} {OTIS TABLE 95} {OTIS TABLE 95} {OTIS TABLE 95}}
+        [::otis_test::code {::otis::slope::from_table [dict replace $t grid {0.0}]}] \
+        [::otis_test::code {::otis::slope::from_table [dict replace $t grid "\{0.0"]}] \
+        [::otis_test::code {::otis::slope::from_table [dict replace $t Is "\{1e-12"]}]
+} -result [lrepeat 6 {OTIS TABLE 95}]
 
 test slope-table-15 {a current that rises as the gate goes further off: TABLE 95} -body {
     set t [slope_test::synth n 75]
