@@ -790,5 +790,8 @@ fin check per model and the stack gate.}
             [dict size $checks] [expr {100.0 * [lindex [dict get $v worst] 1]}] \
             [lindex [dict get $v worst] 0] [expr {100.0 * [dict get $v bound]}] [dict get $v verdict]]
     }
+    # S4.7: the subthreshold slope of each model, from its 1-fin off
+    # table, printed beside the first reference document's figures.
+    dict set ::otis::learn_stats slopes [::otis::slope::report]
     return $::otis::learn_stats
 }

@@ -43,7 +43,7 @@ namespace eval ::otis::slope {
     # The Norton drive of the sweep's drain: shunt (ohm), drive 1/rn S.
     variable rn 1e-6
     # The reference the slope is printed beside (S4.7).
-    variable reference {"Leakage Current in Deep-Submicron CMOS Circuits", §2.2: about 60 mV/decade ideal, 80 to 120 mV/decade typical}
+    variable reference {"Leakage Current in Deep-Submicron CMOS Circuits", section 2.2: about 60 mV/decade ideal, 80 to 120 mV/decade typical}
 }
 
 # 1 for an n model, 0 for a p model (by the first letter of its name, as

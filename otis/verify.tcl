@@ -683,7 +683,8 @@ for the same when strings (median |error| per flavour and over all, with
 a histogram); then S4.9: explain's split by mechanism (predict with the
 card less predict with each card copy) against direct runs of the full
 cell with the card and with each card copy, every state of each chosen
-cell; then the S4.4 check of each cell's function against a transient
+cell, and each model's subthreshold slope from the tables against an
+independent gate-voltage sweep; then the S4.4 check of each cell's function against a transient
 run of its netlist.  With -unseen N, instead, N (cell, state, corner)
 points drawn by the seed (S2.7).  Returns a dict with the verdicts.}
 } {
@@ -825,12 +826,15 @@ points drawn by the seed (S2.7).  Returns a dict with the verdicts.}
     }
     lappend lines "S4.9 split: worst error [join $ws {, }]; [dict get $v49 misses] miss(es) of [llength [dict get $v49 points]]; verdict: [dict get $v49 verdict]"
     puts [join $lines \n]
+    # S4.9, its second sentence: the tables' subthreshold slope against an
+    # independent gate-voltage sweep of each model (it prints its lines).
+    set v49s [::otis::slope::check]
     # S4.4: the function written against a transient run of each netlist
     # (verify::function prints its verdict, message 79).
     set v44 [dict create]
     foreach cell $cells {
         dict set v44 $cell [dict get [::otis::verify::function $cell $lib] verdict]
     }
-    return [dict create s41 $v41 s28 $v28 s42 $v42 s44 $v44 s49 $v49 direct $runs resolution_pW $resolution resolution_rel $resolution_rel \
+    return [dict create s41 $v41 s28 $v28 s42 $v42 s44 $v44 s49 $v49 s49_slope $v49s direct $runs resolution_pW $resolution resolution_rel $resolution_rel \
         s41_flavours $worst_fl]
 }

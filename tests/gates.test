@@ -27,6 +27,11 @@ test gates-49.real {S4.9 (the split by mechanism against direct runs with the ca
         [lsort [dict keys [dict get $v worst]]]
 } -result {pass 384 0 {gate junction}}
 
+test gates-49.slope {S4.9's slope check through otis::verify passes on the six models of the 24 flip-flops} -body {
+    set v [dict get [::otis_test::pipeline] verify s49_slope]
+    list [dict get $v verdict] [lsort [lmap r [dict get $v rows] {dict get $r model}]]
+} -result {pass {nmos_lvt nmos_rvt nmos_slvt pmos_lvt pmos_rvt pmos_slvt}}
+
 test gates-42.real {S4.2 median against the shipped values passes, per flavour and over all} -body {
     set v [dict get [::otis_test::pipeline] verify s42]
     list [dict get $v verdict] [lsort [dict keys [dict get $v medians]]]

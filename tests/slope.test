@@ -335,16 +335,13 @@ test slope-kit-0 {learn on DFFHQNx1_ASAP7_75t_R with -stacks {1} ran} -body {
 
 test slope-kit-1 {report: the 1-fin off slope of nmos_rvt and pmos_rvt lies between 55 and 75 mV/decade; one line a model beside the reference, naming Is} -body {
     lassign [::otis_test::capture {::otis::slope::report}] r out
-    # capture keeps the bytes written to stdout: decode them (the
-    # reference's "§").
-    set out [encoding convertfrom [chan configure stdout -encoding] $out]
     set ok {}
     foreach m {nmos_rvt pmos_rvt} {
         set s [dict get $r $m slope_mV_dec]
         lappend ok $m [expr {$s >= 55 && $s <= 75}]
     }
     list [dict keys $r] $ok \
-        [llength [lsearch -all -glob [split $out \n] {OTIS-99: S4.7 subthreshold slope ?mos_rvt: * mV/decade (the source current Is *"Leakage Current in Deep-Submicron CMOS Circuits", §2.2: about 60 mV/decade ideal, 80 to 120 mV/decade typical}]]
+        [llength [lsearch -all -glob [split $out \n] {OTIS-99: S4.7 subthreshold slope ?mos_rvt: * mV/decade (the source current Is *"Leakage Current in Deep-Submicron CMOS Circuits", section 2.2: about 60 mV/decade ideal, 80 to 120 mV/decade typical}]]
 } -result {{nmos_rvt pmos_rvt} {nmos_rvt 1 pmos_rvt 1} 2}
 
 test slope-kit-2 {check passes: each model's table and sweep slopes within 2 mV/decade; the verdict line printed} -body {
