@@ -357,7 +357,7 @@ proc ::otis::slope::report {} {
     dict for {label t} [off_tables] {
         set r [from_table $t]
         dict set out $label $r
-        ::otis::Msg 99 [format "S4.7 subthreshold slope %s: %.2f mV/decade (the source current Is of the 1-fin table, gate off; the drain current also carries GIDL and is not read) at |Vds| = %.4g V over |Vgs| %.4g..%.4g V beyond off (%d points, %.4g pA at Vgs = 0); beside %s" \
+        ::otis::Msg 99 [format "S4.7 subthreshold slope %s: %.2f mV/decade (the source current Is of the 1-fin table: the drain's carries GIDL too) at |Vds| = %.4g V over |Vgs| %.4g..%.4g V beyond off (%d points, %.4g pA at Vgs = 0); %s" \
             $label [dict get $r slope_mV_dec] [dict get $r vds] [dict get $r vgs_from] \
             [dict get $r vgs_to] [dict get $r points] [expr {1e12 * [dict get $r current_at_off]}] \
             $reference]

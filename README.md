@@ -23,10 +23,29 @@ tools needed are ngspice 45, `sta` (OpenSTA), `yosys`, tclsh 8.6 with
 tcllib, and `setsid` (util-linux), which gives each ngspice run a process
 group of its own.
 
-Run the S1 session (without the commands not built yet; it builds the
-three S1 cells of a built class); this writes `otis_tt.lib`:
+The specification's S1 session, as it stands there, is
+`examples/otis_tt.tcl` (`tests/spec.test` compares both with the
+specification, line by line):
+
+    package require otis
+    otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
+    otis::cells {DFFHQNx1_ASAP7_75t_R DFFHQNx3_ASAP7_75t_R DFFLQNx1_ASAP7_75t_L DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_SL ICGx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R ASYNC_DFFHx1_ASAP7_75t_R}
+    otis::learn -stacks {1 2 3}
+    otis::predict -states all
+    otis::explain DFFHQNx1_ASAP7_75t_R {CLK&!D&QN}
+    otis::write_lib otis_tt.lib
+    otis::verify -unseen 40
+
+Run it from the repository root; it writes `otis_tt.lib`:
 
     TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl
+
+`otis::cells` confirms three of the eight names (DFFHQNx1_R, DFFHQNx3_R,
+DFFLQNx1_L) and reports each of the other five with one line: four are
+kit cells of classes not built yet, and ASYNC_DFFHx1 is not in the kit
+(the nearest kit cell, DFFASRHQNx1_R, is of a class not built yet); all
+five are left out, and stand in UNMET.md. Every other command runs as
+written (section Cells, S3, has the table).
 
 Characterise every flip-flop of the kit at tt (the 24 cells CI builds)
 and verify them; this writes `otis_flops_tt.lib`:
@@ -67,20 +86,33 @@ error has the form `OTIS-<n>: ...`, with `-errorcode {OTIS <KIND> <n>}`.
     otis::write_lib FILE
     otis::verify ?-lib FILE? ?-unseen N? ?-seed S?
 
-`otis::verify -unseen N` and `otis::explain` are not built yet (UNMET.md).
+`otis::explain CELL STATE` prints why one state of a chosen cell leaks
+(section explain, below) and returns the same content as a dict.
+`otis::verify` runs CI's fixed list (every state of every chosen cell at
+the corner set); `otis::verify -unseen N ?-seed S?` instead draws N of
+the (cell, state, corner) points that learn never saw (every state of
+every built cell at every built corner: 192 at tt) by a splitmix64
+generator written in the package and seeded by S alone (default 1), runs
+learn and predict for the drawn cells and a direct `.op` of each drawn
+state, prints each point, the worst and the S4.1 verdict, and puts the
+session back as it was. Its files go to `unseen/` in the run folder; its
+decks come from the deck cache.
 
 ## The flow, one file a step (`otis/`)
 
 | file | step |
 |---|---|
-| `kit.tcl` | the kit on this machine; `otis::corner` (card, VDD, temperature) |
+| `kit.tcl` | the kit on this machine; `otis::corner` (card, VDD, temperature); the card's flags of each leakage mechanism, and card copies with one mechanism switched off |
 | `netlist.tcl` | reads a cell's subckt from the kit's plain netlist; the built classes by function (DFFHQN, DFFHQ, DFFLQN, DFFLQ), each confirmed against a cell's pins; `otis::cells` |
 | `decks.tcl`, `decks/*.sp` | SPICE deck templates, rendered by `string map`, cached by the sha256 of their text, run by ngspice in batch mode, one folder and one thread per run, each run bounded (below) |
 | `learn.tcl` | per model: a fin check (1 to 15 fins), a device sweep (terminal currents d, g, s, b with the gate at either rail, over source and drain voltage), fin scaling, and stack sweeps (2 and 3 off devices in series, over Vds) with the stack gate |
+| `learn_slope.tcl`, `decks/gate_sweep.sp` | S4.7: each model's subthreshold slope from its off table; S4.9: the same against an independent gate-voltage sweep |
 | `table.tcl` | the look-up tables and their interpolation (pure helpers) |
 | `predict.tcl` | storage nodes by three-valued switch-level propagation with branching (a count of branches bounds it: OTIS-121), channel-connected groups, nodes of off stacks and weakly driven nodes solved by current balance (Brent's method in 0..VDD), the sum; work kept for one predict (logic per netlist and state, balances, table values) |
+| `explain.tcl` | `otis::explain`: storage nodes (feedback loops), leaking paths, the split by mechanism, the card's flags |
 | `liberty.tcl` | `otis::write_lib`: one Liberty file per cell (with `area` from the kit's LEF), merged by `make`; a strict Liberty reader |
-| `verify.tcl` | the direct reference (ngspice `.op` of the full cell netlist per state) and the gates S4.1, S4.2 |
+| `verify.tcl` | the direct reference (ngspice `.op` of the full cell netlist per state, with the card or a card copy, with ammeters on chosen terminals) and the gates S4.1, S2.8, S4.2, S4.9 |
+| `verify_unseen.tcl` | `otis::verify -unseen N ?-seed S?` (S2.7): the points, the seeded draw, the flow for the drawn cells, S4.1 |
 | `verify_function.tcl`, `decks/transient.sp` | S4.4: a transient run of the cell netlist against the Liberty's function |
 | `stats.tcl` | worst, median, histogram |
 | `bench/side_by_side.tcl` | not a step: a benchmark of the session against direct runs (below, Figures) |
@@ -159,6 +191,17 @@ device) is driven weakly: in DFFHQNx1 with CLK low and D low, node pd1
 (between MM5 and MM4) sits at 0.666 V in the direct run, not at 0.7 V.
 predict solves such nodes by current balance, like the middle of an off
 stack; treating them as rails put the CLK-low states 1% to 1.8% high.
+
+Every direct deck sets ngspice's `rshunt` to 1e15 ohm (a resistor from
+each node to the deck's 0 V). With the card's gate tunnelling switched
+off (a card copy, S4.9), the middle node of an off pmos stack has no
+conductance that Newton can use, and the held point of one state
+(DFFHQNx1_R, !CLK !D !QN) did not converge even by gmin and source
+stepping; with the shunts every state converged. A shunt passes at most
+0.7 fA and no source that is read carries its current; every direct run,
+with the card as it is too, has them. A "singular matrix" warning that
+gmin or source stepping then recovers (ngspice prints "... stepping
+completed") is not a failure; one that nothing recovers is.
 
 The direct reference takes the subckt text from the kit file by its own
 reader, not through the parser that feeds predict. Each run holds the
