@@ -4,11 +4,14 @@
 # @FIELD@ placeholders.  Its text is hashed (sha256); the cache folder
 # $OTIS_CACHE/<hash>/ keeps the run's output files and log, so a deck
 # whose text was run before is not run again.  Each run has its own
-# folder (named by its hash, in the folder "work" of the run folder
-# OTIS_RUN_DIR), one ngspice process per deck and one thread per process
-# (each template sets num_threads=1; OMP_NUM_THREADS=1 alone left ngspice
-# on two threads), at most OTIS_JOBS at a time (default: the number of
-# processors).
+# folder (named by the process and the deck's hash, in the folder "work"
+# of the run folder OTIS_RUN_DIR, so that two sessions sharing a run
+# folder never write into one folder: two learns that did, 2026-12-17,
+# left a cut out.txt, which learn's reader then refused), one ngspice
+# process per deck and one thread per process (each template sets
+# num_threads=1; OMP_NUM_THREADS=1 alone left ngspice on two threads), at
+# most OTIS_JOBS at a time (default: the number of processors).  A run's
+# cache folder is published whole, by a rename.
 #
 # What bounds a run (S2.9).  The numerics are bounded by count in every
 # template: Newton iterations (itl1, itl2 = 100), one dynamic gmin and one
@@ -150,7 +153,7 @@ proc ::otis::decks::run {decks} {
         while {[llength $queue] && [dict size $running] < $limit} {
             set h [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            set wdir [file join $work $h]
+            set wdir [file join $work [pid]-$h]
             file delete -force $wdir
             file mkdir $wdir
             set f [open [file join $wdir deck.sp] w]
@@ -182,7 +185,7 @@ proc ::otis::decks::run {decks} {
         foreach item $::otis::decks::_done {
             lassign $item h status
             dict unset running $h
-            set wdir [file join $work $h]
+            set wdir [file join $work [pid]-$h]
             set log [file join $wdir log]
             set bad ""
             set ltext ""
@@ -220,13 +223,26 @@ proc ::otis::decks::run {decks} {
                 lappend failed "$bad (deck and log in $wdir)"
                 continue
             }
+            # Published whole: copied into a folder of this process,
+            # then renamed into place.  Another process (sharing the
+            # cache, or the run folder) that published the same deck
+            # first keeps its folder, and this copy is dropped.
             set dir [file join $cache $h]
-            file delete -force $dir
-            file mkdir $dir
+            set tmp [file join $cache .tmp-[pid]-$h]
+            file delete -force $tmp
+            file mkdir $tmp
             foreach fn {deck.sp out.txt log} {
-                file copy -force [file join $wdir $fn] [file join $dir $fn]
+                file copy -force [file join $wdir $fn] [file join $tmp $fn]
             }
-            close [open [file join $dir done] w]
+            close [open [file join $tmp done] w]
+            if {[file isfile [file join $dir done]]} {
+                file delete -force $tmp
+            } else {
+                file delete -force $dir
+                if {[catch {file rename $tmp $dir}]} {
+                    file delete -force $tmp
+                }
+            }
             file delete -force $wdir
         }
         set ::otis::decks::_done {}
