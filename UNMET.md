@@ -19,9 +19,8 @@ is cut while this list holds a row.
 
 | item | what is missing |
 |---|---|
-| S1 session | runs today without `otis::explain` and `verify -unseen 40`, and builds 3 of its 8 cells (DFFHQNx1_R, DFFHQNx3_R, DFFLQNx1_L; examples/otis_tt.tcl); the other five rows above stand |
-| S2.5 `otis::explain` | not built: paths by mechanism, storage nodes, and the card flags (igcmod, igbmod, gidlmod, iimod, junction parameters). `tests/kit.test` case kit-docs-5 (every command the S1 session types is declared) fails on it and is kept under the constraint knownMiss |
-| S2.7 `otis::verify -unseen N` | not built: the seeded sample; `verify` without it runs every state of every built cell (CI's fixed list) |
+| S1 session | runs as the specification gives it (examples/otis_tt.tcl), and builds 3 of its 8 cells (DFFHQNx1_R, DFFHQNx3_R, DFFLQNx1_L); the other five are reported and left out, and their rows above stand |
+| S2.7 corners | `verify -unseen` draws from tt only (`::otis::verify::unseen_corners`); ss and ff join the draw with S5.2 |
 | S2.4 `-states` | only `all` is built |
 | S2.6 latch, clear/preset, clock gating | the writer has no cell of these classes to write (see Cells) |
 
@@ -31,8 +30,6 @@ is cut while this list holds a row.
 |---|---|
 | S4.4 | built for the four flip-flop classes (all 24 flip-flops are checked by otis::verify); latches, clear/preset and clock gating not checked |
 | S4.5 | whole design against a ngspice `.op` of the design's transistor netlist: not built |
-| S4.9 | explain's split by mechanism against direct runs with card copies (gate tunnelling, junction/GIDL flags off), within max(10%, 1 pW) a state, and the tables' subthreshold slope against a gate-voltage sweep within 2 mV/decade: not built (explain is not built) |
-| S4.7 | subthreshold slope from the sweeps beside "Leakage Current in Deep-Submicron CMOS Circuits", §2.2: not built |
 | S4.3 with Debian's OpenSTA | Where `sta` is missing, `.ci/run` installs Debian 13's opensta 0~20191111gitc018cb2 (`sta -version` 2.0.17). It stops on the Liberty OTIS writes ("Library otis_tt is missing one or more thresholds": OTIS writes no input/output threshold attributes), and 8 of 17 cases of `tests/s43.test` fail with it (run with the Debian tools unpacked first on PATH, 2026-12-17). With `sta` 3.1.0 of this machine they pass. |
 | `.ci/run` tool checks | A version command that hangs is cut off by `timeout 60`, but no test plants one (it would add 60 s or more to the suite). With Debian's ngspice 44.2 only the OSDI load was checked; the suite was not run with it. |
 
