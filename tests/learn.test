@@ -269,18 +269,20 @@ test learn-table-3 {the terminal currents of each table sum to zero (Ib closes t
 
 # ---- fin count (S2.3): the fin check, scaling, and the sweep of each count --
 
-test learn-fin-1 {the pipeline's fin check: each model within the stated bound 1e-4, so 2, 3 and 15 fins are scaled} -body {
+test learn-fin-1 {the pipeline's fin check: each model, with the card and with each card copy, within the stated bound 1e-4, so 2, 3 and 15 fins are scaled} -body {
     set s [dict get [::otis_test::pipeline] learn]
     set out {}
-    dict for {ml d} [dict get $s fins] {
-        lappend out [lindex $ml 0] [expr {[dict get $d value] <= 1e-4}] [dict get $d scaled]
+    dict for {mlm d} [dict get $s fins] {
+        lassign $mlm model l mech
+        if {![dict get $d scaled] || !([dict get $d value] <= 1e-4)} {lappend out $model $mech [dict get $d value]}
     }
+    lappend out [dict size [dict get $s fins]] [lsort -unique [lmap k [dict keys [dict get $s fins]] {lindex $k 0}]]
     set from {}
     foreach nfin {1 2 3 15} {
         lappend from $nfin [dict get $::otis::tables [otis::learn::key nmos_rvt $nfin 2e-08 0] from]
     }
     list $otis::learn::fin_bound $out $from
-} -result {1e-4 {nmos_lvt 1 1 nmos_rvt 1 1 nmos_slvt 1 1 pmos_lvt 1 1 pmos_rvt 1 1 pmos_slvt 1 1} {1 swept 2 {scaled from 1 fin} 3 {scaled from 1 fin} 15 {scaled from 1 fin}}}
+} -result {1e-4 {18 {nmos_lvt nmos_rvt nmos_slvt pmos_lvt pmos_rvt pmos_slvt}} {1 swept 2 {scaled from 1 fin} 3 {scaled from 1 fin} 15 {scaled from 1 fin}}}
 
 test learn-fin-2 {a scaled table is nfin x the 1-fin table, term by term (a factor of 2 or an unscaled table fails)} -body {
     ::otis_test::pipeline
@@ -359,7 +361,7 @@ test learn-fin-8 {fin_departure with no fin count but 1 to compare: OTIS TABLE 1
     ::otis_test::code {otis::learn::fin_departure [learn_test::fin_tables {}]}
 } -result {OTIS TABLE 119}
 
-test learn-fin-9 {a fin check past its bound: learn sweeps each fin count (6 models x (a fin check, 7 fin counts, 4 stacks) = 72 decks), and the swept tables agree with the scaled ones within the measured departure} -setup {
+test learn-fin-9 {a fin check past its bound: learn sweeps each fin count (6 models x (a fin check, 7 fin counts, 4 stacks; and with each of the 2 card copies a fin check and 7 fin counts) = 168 decks), and the swept tables agree with the scaled ones within the measured departure} -setup {
     ::otis_test::pipeline
     set scaled [dict get $::otis::tables [otis::learn::key nmos_rvt 3 2e-08 0]]
     set saved $otis::learn::fin_bound
@@ -378,7 +380,7 @@ test learn-fin-9 {a fin check past its bound: learn sweeps each fin count (6 mod
 } -cleanup {
     set otis::learn::fin_bound $saved
     ::otis_test::capture {otis::learn -stacks {1 2 3}}
-} -result {72 swept 1 1 1}
+} -result {168 swept 1 1 1}
 
 test learn-table-6 {pmos, gate at VDD, Vs = VDD, Vd = 0: current into the source is positive, out of the drain} -body {
     ::otis_test::pipeline

@@ -1,0 +1,32 @@
+#!/bin/sh
+# Writes the two planted patches of this folder again, against the
+# project's files as they are (run from the repository root).  Each is
+# a deliberate test bug for tests/explain.test; see its first lines.
+set -e
+here=tests/cases/explain
+tmp=$(mktemp -d)
+mkdir -p "$tmp/a/otis" "$tmp/b/otis"
+cp otis/learn.tcl "$tmp/a/otis/learn.tcl"
+sed 's/^    set f \[common_fields \$card\]$/    set f [common_fields]/' otis/learn.tcl > "$tmp/b/otis/learn.tcl"
+cp otis/verify.tcl "$tmp/a/otis/verify.tcl"
+sed 's/CARD \[expr {\$card eq "" ? \[dict get \$corner models\] : \$card}\] TEMP/CARD [dict get $corner models] TEMP/' otis/verify.tcl > "$tmp/b/otis/verify.tcl"
+for f in learn verify; do
+    if cmp -s "$tmp/a/otis/$f.tcl" "$tmp/b/otis/$f.tcl"; then
+        echo "regenerate.sh: the edit of otis/$f.tcl found nothing to change" >&2
+        exit 1
+    fi
+done
+{
+    printf '%s\n' "DELIBERATE TEST BUG: for tests/explain.test (S4.9) only; never apply it to the project." \
+        "learn renders the device decks of the card copies with the card as it is," \
+        "so the tables of a mechanism switched off equal the card's and the" \
+        "surrogate's share of each mechanism is 0." ""
+    (cd "$tmp" && diff -u a/otis/learn.tcl b/otis/learn.tcl || true)
+} > $here/s49_learn_no_copy.patch
+{
+    printf '%s\n' "DELIBERATE TEST BUG: for tests/explain.test (S4.9) only; never apply it to the project." \
+        "The direct deck includes the corner's card even when a card copy is" \
+        "given, so the direct share of each mechanism is 0." ""
+    (cd "$tmp" && diff -u a/otis/verify.tcl b/otis/verify.tcl || true)
+} > $here/s49_direct_no_copy.patch
+rm -rf "$tmp"
