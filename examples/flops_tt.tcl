@@ -3,9 +3,11 @@
 # Run from the repository root:  TCLLIBPATH=$PWD tclsh examples/flops_tt.tcl
 # It writes otis_flops_tt.lib (and otis_flops_tt.cells/) in the current
 # folder; the run folder (tables, deck cache) is $OTIS_RUN_DIR, by default
-# ./otis_run.  verify prints every state (surrogate, direct, error), the
-# S4.1, S2.8 and S4.2 verdicts with a histogram per flavour, and the S4.4
-# check of each cell.
+# ./otis_run.  learn prints each model's subthreshold slope (S4.7);
+# verify prints every state (surrogate, direct, error), the S4.1, S2.8
+# and S4.2 verdicts with a histogram per flavour, explain's split by
+# mechanism and the slope against direct runs (S4.9), and the S4.4 check
+# of each cell.
 package require otis
 otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
 set cells {}
