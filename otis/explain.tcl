@@ -227,35 +227,8 @@ proc ::otis::explain::Scc {edges} {
 proc ::otis::explain::paths {rec r off vdd} {
     set devices [dict get $rec devices]
     set unknown [concat [dict keys [dict get $r floating]] [dict keys [dict get $r weak]]]
-    set n [llength $devices]
-    for {set i 0} {$i < $n} {incr i} {set parent($i) $i}
-    set owner [dict create]
-    set i 0
-    foreach dev $devices {
-        foreach t {d s} {
-            set node [dict get $dev $t]
-            if {$node ni $unknown} continue
-            if {[dict exists $owner $node]} {
-                set a [dict get $owner $node]
-                while {$parent($a) != $a} {set a $parent($a)}
-                set b $i
-                while {$parent($b) != $b} {set b $parent($b)}
-                if {$a != $b} {set parent($b) $a}
-            } else {
-                dict set owner $node $i
-            }
-        }
-        incr i
-    }
-    set members [dict create]
-    for {set i 0} {$i < $n} {incr i} {
-        set a $i
-        while {$parent($a) != $a} {set a $parent($a)}
-        dict lappend members $a $i
-    }
-    set values [dict get $r nodes]
     set out {}
-    dict for {root idxs} $members {
+    foreach idxs [::otis::predict::groups $devices $unknown] {
         set names {}
         set p 0.0
         set mech [dict create]

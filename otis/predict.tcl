@@ -414,15 +414,18 @@ proc ::otis::predict::solve_logic {rec state} {
 }
 
 # Channel-connected groups: devices joined through source/drain nodes
-# other than the rails.  Returns a list of lists of device indices, each
-# group in the order of its first device.
-proc ::otis::predict::groups {devices} {
+# other than the rails (or, when JOINS is given, through the nodes of
+# JOINS only: explain's paths join through the solved nodes).  Returns a
+# list of lists of device indices, each group in the order of its first
+# device.
+proc ::otis::predict::groups {devices {joins *}} {
     set n [llength $devices]
     for {set i 0} {$i < $n} {incr i} {set parent($i) $i}
     set i 0
     foreach dev $devices {
         foreach node [list [dict get $dev d] [dict get $dev s]] {
             if {$node eq "VDD" || $node eq "VSS"} continue
+            if {$joins ne "*" && $node ni $joins} continue
             if {[info exists owner($node)]} {
                 set a $owner($node)
                 while {$parent($a) != $a} {set a $parent($a)}
