@@ -1,5 +1,8 @@
-# verify.tcl -- the direct reference (S2.7): ngspice .op of the full cell
-# netlist per state, and the gates that compare against it (S4.1, S4.2).
+# verify.tcl -- the direct reference: ngspice .op of the full cell
+# netlist per state (with the card, or with a card copy that switches a
+# mechanism off; with ammeters on chosen terminals), and the gates that
+# compare against it: S4.1, S2.8, S4.2 and S4.9 (explain's split); S4.4
+# is verify_function.tcl, the -unseen draw (S2.7) verify_unseen.tcl.
 
 namespace eval ::otis::verify {
     # The specification's limits: S4.1 (5% or 1 pW a point), S4.2 (40%
