@@ -585,8 +585,11 @@ commit 7eafb05, 2026-12-17; a benchmark, not a test):
   check and a 1-fin sweep a model and copy), which explain's split needs.
   Run alone, nmos_rvt's 1-fin sweep took 0.38 s with the card and 0.37 s
   with either copy, its fin check 0.83 s and 0.81 to 0.82 s: the copies'
-  decks are not slower. Where the rest of the 26.7 s added went was not
-  measured.
+  decks are not slower. A profile of the same learn (empty cache,
+  OTIS_JOBS=1, commit 3e14a15, 2026-12-17) spent 24.0 s of its 39.7 s in
+  the 60 ngspice runs and the other 15.7 s in Tcl, reading the runs'
+  output into tables (each kept in the cache, so that a second learn
+  reads it back: 3.4 s above) and checking them.
 - predict: 0.66 ms a state (0.64 ms with the cache full); goal at most
   1 ms a state: met.
 - A second session with the cache full makes no ngspice run; its learn
