@@ -422,7 +422,7 @@ test s49-real-1 {S4.9 on every state of DFFHQNx1_R, DFFLQNx1_L and DFFHQx4_SL, e
 
 # A card copy that switched nothing off would give shares of 0 on both
 # sides, and pass; the direct shares are far from 0 (tt, 2026-12-17: gate
-# tunnelling 5.4 to 16.5 pW, junction/GIDL 13.6 to 43.8 pW a state).
+# tunnelling 5.4 to 21.6 pW, junction/GIDL 15.2 to 66.3 pW a state).
 test s49-real-2 {the direct shares are not 0: gate tunnelling above 4 pW and junction/GIDL above 10 pW in every state of the three flops} -body {
     set low {}
     foreach p [dict get [::explain_test::s49] points] {
