@@ -373,8 +373,9 @@ Reading the two outputs side by side:
 
 - The second state leaks 29 pW more (176.0 against 147.0 pW), though the
   two share most paths: the clock buffer leaks 25.1 + 23.3 pW in both
-  (MM21 and MM23 off with CLK high, MM22 and MM20 with CLK low), and so
-  does each latch's inverter pair (12.5 + 11.6 pW).
+  (MM21 and MM23 off with CLK high, MM22 and MM20 with CLK low), and the
+  two latches' inverters leak 12.5 + 11.6 pW in both (MM7 and MM14 in
+  the first state, MM15 and MM6 in the second).
 - The output stage swaps kinds. With QN high the 3-fin nmos MM24 is off
   (34.9 pW), and 12.7 pW of it is junction/GIDL: its drain sits 0.7 V
   above its gate. With QN low the 3-fin pmos MM25 is off (37.6 pW), and
