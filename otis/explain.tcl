@@ -269,8 +269,10 @@ proc ::otis::explain::paths {rec r off vdd} {
     }}} $out]
 }
 
-# A node's value in the state record R: 1 or 0 (a rail value), or its
-# solved voltage (a node of an off stack, or one driven weakly).
+# A node's value in R (predict's state record, or explain's dict, which
+# has the same keys nodes, floating, weak): 1 or 0 (a rail value), or its
+# solved voltage (a node of an off stack, or one driven weakly; never a
+# gate: predict refuses a solved node that drives one).
 proc ::otis::explain::Value {r node} {
     foreach k {floating weak} {
         if {[dict exists $r $k $node]} {return [dict get $r $k $node]}
@@ -447,18 +449,13 @@ proc ::otis::explain::PathText {e p} {
     foreach name [dict get $p devices] {
         foreach dev [dict get $rec devices] {
             if {[dict get $dev name] ne $name} continue
-            set on [expr {[NodeBit $e [dict get $dev g]] == ([dict get $dev type] eq "n")}]
+            set on [expr {[Value $e [dict get $dev g]] == ([dict get $dev type] eq "n")}]
             lappend out [format "%s %s%s %s(%s) %s-%s" $name [dict get $dev type] [dict get $dev nfin] \
                 [expr {$on ? "on" : "off"}] [NodeText $e [dict get $dev g]] \
                 [NodeText $e [dict get $dev d]] [NodeText $e [dict get $dev s]]]
         }
     }
     return [join $out {; }]
-}
-proc ::otis::explain::NodeBit {e node} {
-    if {$node eq "VDD"} {return 1}
-    if {$node eq "VSS"} {return 0}
-    return [dict get $e nodes $node]
 }
 proc ::otis::explain::NodeText {e node} {
     if {$node in {VDD VSS}} {return $node}

@@ -302,6 +302,30 @@ proc ::otis::verify::direct_result {rec state dir watch vectors {ground VDD}} {
     return [dict create low_side_power [expr {$vdd * ([dict get $val i(vvss)] + $pins_read) * 1e12}]]
 }
 
+# Direct runs of RUNS, a list of {rec state ground card} (a cell record,
+# a state dict, the rail read, as direct_deck, and the card: "" for the
+# corner's, or a card copy), in one batch of ngspice runs.  Returns the
+# list of direct_result's dicts, in the order of RUNS.
+proc ::otis::verify::direct_runs {runs} {
+    set decks {}
+    set jobs {}
+    foreach run $runs {
+        lassign $run rec state ground card
+        set nodes [::otis::predict::solve_logic $rec $state]
+        lassign [direct_deck $rec $state $nodes $ground $card] deck watch vectors
+        lappend decks $deck
+        lappend jobs [list $watch $vectors]
+    }
+    set dirs [::otis::decks::run $decks]
+    set out {}
+    foreach run $runs job $jobs dir $dirs {
+        lassign $run rec state ground
+        lassign $job watch vectors
+        lappend out [direct_result $rec $state $dir $watch $vectors $ground]
+    }
+    return $out
+}
+
 # Direct runs of every state of every chosen cell (the CI fixed list at
 # the set corner): for each state a run read at each rail of GROUNDS
 # (direct_deck: VDD for the power and its parts, VSS for the same total
@@ -309,28 +333,26 @@ proc ::otis::verify::direct_result {rec state dir watch vectors {ground VDD}} {
 # result the merge of direct_result's dicts of its runs: {power vdd
 # inputs low_side_power} with both grounds.
 proc ::otis::verify::direct_all {{grounds {VDD VSS}}} {
-    set decks {}
-    set jobs {}
+    set runs {}
+    set at {}
     dict for {cell rec} $::otis::cells {
         foreach state [::otis::predict::states [dict get $rec function states]] {
-            set nodes [::otis::predict::solve_logic $rec $state]
+            lappend at $cell $state
             foreach ground $grounds {
-                lassign [direct_deck $rec $state $nodes $ground] deck watch vectors
-                lappend decks $deck
-                lappend jobs [list $cell $state $watch $vectors $ground]
+                lappend runs [list $rec $state $ground ""]
             }
         }
     }
-    set dirs [::otis::decks::run $decks]
+    set results [direct_runs $runs]
     set out [dict create]
-    set r {}
-    foreach job $jobs dir $dirs {
-        lassign $job cell state watch vectors ground
-        set r [dict merge $r [direct_result [dict get $::otis::cells $cell] $state $dir $watch $vectors $ground]]
-        if {$ground eq [lindex $grounds end]} {
-            dict lappend out $cell [list $state $r]
-            set r {}
+    set i 0
+    foreach {cell state} $at {
+        set r {}
+        foreach ground $grounds {
+            set r [dict merge $r [lindex $results $i]]
+            incr i
         }
+        dict lappend out $cell [list $state $r]
     }
     return $out
 }
@@ -592,30 +614,28 @@ proc ::otis::verify::mechanism_points {full} {
     if {[dict size $cards] == 0} {
         ::otis::Error GATE 132 "S4.9: the card switches no mechanism on (learn made no card copy): nothing to judge"
     }
-    set decks {}
+    set runs {}
     set jobs {}
     dict for {mech card} $cards {
         dict for {cell rec} $::otis::cells {
             foreach state [::otis::predict::states [dict get $rec function states]] {
-                set nodes [::otis::predict::solve_logic $rec $state]
-                lassign [direct_deck $rec $state $nodes VDD $card] deck watch vectors
-                lappend decks $deck
-                lappend jobs [list $mech $cell $state $watch $vectors]
+                lappend runs [list $rec $state VDD $card]
+                lappend jobs [list $mech $cell $state]
             }
         }
     }
-    set dirs [::otis::decks::run $decks]
+    set results [direct_runs $runs]
     ::otis::predict::begin
     set compiled [dict create]
     set out {}
-    foreach job $jobs dir $dirs {
-        lassign $job mech cell state watch vectors
+    foreach job $jobs d $results {
+        lassign $job mech cell state
         set rec [dict get $::otis::cells $cell]
         set k [key $state]
         if {![dict exists $full $cell $k]} {
             ::otis::Error GATE 67 "S4.9: no direct value with the card for $cell ($k)"
         }
-        set off [dict get [direct_result $rec $state $dir $watch $vectors VDD] power]
+        set off [dict get $d power]
         if {![dict exists $compiled $cell]} {
             dict set compiled $cell [::otis::predict::compile $rec]
         }

@@ -278,7 +278,7 @@ proc ::otis::verify::unseen {n seed} {
             otis::cells $cells
             otis::learn -stacks {1 2 3}
             otis::predict -states all
-            set decks {}
+            set runs {}
             set jobs {}
             foreach p $pts {
                 set cell [dict get $p cell]
@@ -295,16 +295,12 @@ proc ::otis::verify::unseen {n seed} {
                 if {$srec eq ""} {
                     ::otis::Error GATE 89 "otis::verify -unseen: predict gave no record for $cell ($k) at $c"
                 }
-                set nodes [::otis::predict::solve_logic $rec $state]
-                lassign [direct_deck $rec $state $nodes VDD] deck watch vectors
-                lappend decks $deck
-                lappend jobs [list $p $rec $srec $watch $vectors]
+                lappend runs [list $rec $state VDD ""]
+                lappend jobs [list $p $rec $srec]
             }
-            set dirs [::otis::decks::run $decks]
-            foreach job $jobs dir $dirs {
-                lassign $job p rec srec watch vectors
+            foreach job $jobs d [direct_runs $runs] {
+                lassign $job p rec srec
                 set state [dict get $p state]
-                set d [direct_result $rec $state $dir $watch $vectors VDD]
                 lappend results [dict create cell [dict get $p cell] state $state corner $c \
                     when [::otis::liberty::when_of [dict get $rec function states] $state] \
                     surrogate [dict get $srec power] direct [dict get $d power]]

@@ -21,12 +21,12 @@ done
         "learn renders the device decks of the card copies with the card as it is," \
         "so the tables of a mechanism switched off equal the card's and the" \
         "surrogate's share of each mechanism is 0." ""
-    (cd "$tmp" && diff -u a/otis/learn.tcl b/otis/learn.tcl || true)
+    (cd "$tmp" && diff -u --label a/otis/learn.tcl --label b/otis/learn.tcl a/otis/learn.tcl b/otis/learn.tcl || true)
 } > $here/s49_learn_no_copy.patch
 {
     printf '%s\n' "DELIBERATE TEST BUG: for tests/explain.test (S4.9) only; never apply it to the project." \
         "The direct deck includes the corner's card even when a card copy is" \
         "given, so the direct share of each mechanism is 0." ""
-    (cd "$tmp" && diff -u a/otis/verify.tcl b/otis/verify.tcl || true)
+    (cd "$tmp" && diff -u --label a/otis/verify.tcl --label b/otis/verify.tcl a/otis/verify.tcl b/otis/verify.tcl || true)
 } > $here/s49_direct_no_copy.patch
 rm -rf "$tmp"
