@@ -639,9 +639,10 @@ exec "$@"
     }
 
     # Run .ci/run --tools in CASE with PDK_ROOT (the real one unless
-    # given; "" unsets it).  Returns {status output apt.log}.
-    proc run {case {pdk_root _real}} {
-        set env [list PATH=[file join $case bin] HOME=[file join $case home]]
+    # given; "" unsets it) and the further environment EXTRA (a list of
+    # NAME=VALUE).  Returns {status output apt.log}.
+    proc run {case {pdk_root _real} {extra {}}} {
+        set env [list PATH=[file join $case bin] HOME=[file join $case home] {*}$extra]
         if {$pdk_root eq "_real"} {
             lappend env PDK_ROOT=$::env(PDK_ROOT)
         } elseif {$pdk_root ne ""} {
@@ -798,6 +799,21 @@ test kit-ci-11 {.ci/run with an unknown argument fails} -body {
     set cmd [list env HOME=[file join $kit_test::ci::dir all home] bash [file join $::otis_test::repo .ci run] --nosuch]
     list $status [catch {exec {*}$cmd 2>@1} msg] [string match "*unknown argument '--nosuch'*" $msg]
 } -result {0 1 1}
+
+test kit-ci-12 {.ci/run unsets TERM: a tool it runs, started with TERM=xterm and TERM=dumb in its environment, sees no TERM} -body {
+    # A stand-in yosys logs what TERM it sees, then answers -V as yosys
+    # does (the version line .ci/run prints).
+    set out {}
+    foreach term {xterm dumb} {
+        set seen [file join $kit_test::ci::dir term_$term.seen]
+        file delete $seen
+        set script "if \[ -n \"\${TERM+x}\" \]; then echo \"set:\$TERM\" >> $seen; else echo unset >> $seen; fi\nexec [kit_test::ci::real yosys] \"\$@\""
+        set case [kit_test::ci::bin term_$term -standin [list yosys $script]]
+        lassign [kit_test::ci::run $case _real [list TERM=$term]] status text log
+        lappend out $term $status [string trim [::otis_test::slurp $seen]]
+    }
+    set out
+} -result {xterm 0 unset dumb 0 unset}
 
 test kit-numbers-1 {each message number belongs to one kind of error (or to one informational message)} -body {
     set kinds [dict create]
