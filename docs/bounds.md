@@ -1,0 +1,36 @@
+# What bounds a run (S2.9)
+
+- By count, in every template: Newton iterations (`itl1`, `itl2`: 100
+  in the device decks, 1000 in the stack and cell decks, whose floating
+  nodes converge slowly), one pass of dynamic gmin and of source stepping,
+  and the pseudo-transient operating point switched off (`optran 1 1 1 0
+  1n 0`: a step of 0). A point that cannot converge ends the sweep at
+  once. Each sweep announces itself (`OTIS-SWEEP ...`); one that stops
+  short prints `OTIS-NOCONV` with the point and quits with status 1.
+  `otis::decks::run` then raises OTIS-103 naming the deck (its first
+  line), the point and the folder holding the deck and its log; nothing
+  is cached and no value is kept. `tests/cases/decks/noconv.sp` (no DC
+  solution past 0.55 V) must give that error, at vin = 0.6 V
+  (learn-bound-1).
+- Behind that, a watchdog: each ngspice runs in a process group of its
+  own (`setsid`), and a run still going after `::otis::decks::watchdog_s`
+  seconds of wall time (600 by default; the runs here take seconds) is
+  killed with its whole group and raises OTIS-103. The watchdog decides
+  no value; it only turns a hung process into an error. A stand-in
+  ngspice that sleeps, one whose child sleeps, one killed by SIGKILL,
+  one exiting 3, and one writing nothing each end in OTIS-103
+  (learn-bound-3 to 7).
+- The transient deck of S4.4 (`decks/transient.sp`): `itl1` 100 for its
+  operating point and `itl4` 10 a time point, with `chgtol` 1e-18 C and a
+  2 ps maximum step. ngspice's default `chgtol` (1e-14 C) is larger than
+  every charge in these cells, so its step control never shortened a
+  step; with it and a 5 ps maximum step 18 of the 24 flip-flops stopped
+  with "Timestep too small" (measured, 2026-12-17; the template's
+  comments give the counts for each setting tried). A run that stops
+  still is OTIS-76, never a verdict (`tests/function.test` case 4.6
+  plants the old settings).
+- The tests run sta and yosys under coreutils `timeout` (TERM after
+  600 s, KILL 10 s later: `tool_limit` and `tool_kill` in
+  `tests/s43.test`); a run ended so, killed by a signal, or exiting
+  non-zero fails the check (stand-ins in s43-t.1 to t.9).
+

@@ -1,0 +1,29 @@
+# Checks of the split, the paths and the slope (S4.9, S4.7)
+
+- S4.9, the split: `otis::verify` runs each state of each chosen cell
+  directly with the card and with each card copy; a mechanism's direct
+  share is the difference of the two runs, against the surrogate's
+  within max(10%, 1 pW) a state. It is a gate (it fails CI on a miss):
+  `tests/gates.test` judges the 24 flip-flops, `tests/explain.test`
+  DFFHQNx1_R, DFFLQNx1_L and DFFHQx4_SL, with planted points just past
+  the limit and two planted patches (the card copies not used by learn,
+  or not by the direct runs), which it catches.
+- Each path of every state of those three flops against a direct run
+  with an ammeter on each terminal that predict counts (`tests/explain.test`
+  case explain-direct-1, within max(10%, 1 pW) a path): the paths of
+  DFFHQNx1_R agree within 0.05 pW (tt, 2026-12-17).
+- S4.7: learn prints each model's subthreshold slope, read from the
+  1-fin off table's source current (the drain's also carries GIDL:
+  read there, nmos_rvt's slope comes out near 251 mV/decade) at
+  |Vds| = VDD - 0.1 V over 0.1 V of Vgs beyond off, beside "Leakage Current
+  in Deep-Submicron CMOS Circuits", section 2.2 (about 60 mV/decade ideal, 80 to 120 typical).
+  It is a comparison, not a pass mark. S4.9 checks it against an
+  independent gate sweep (`decks/gate_sweep.sp`: source and body at
+  0 V, gate swept in 1 mV steps) within 2 mV/decade; `tests/slope.test`
+  plants a slope tilted past the bound on one model, and a patch that
+  reads the drain current.
+
+The measured figures of these checks (the S4.9 split over the 24
+flip-flops, the slope of each model beside its gate sweep) are in
+[figures.md](figures.md).
+

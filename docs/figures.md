@@ -1,0 +1,146 @@
+# Figures
+
+The README gives the headline figures; here they are in full. The fin
+check's and the stack gate's measured figures are in [fins.md](fins.md)
+and [stack-gate.md](stack-gate.md), the two explain outputs and the
+`jss` probe in [explain.md](explain.md).
+
+## The 24 flip-flops at tt
+
+Unless a line names another run, every figure below comes from
+`TCLLIBPATH=$PWD tclsh examples/flops_tt.tcl` (the 24 flip-flops; the
+`otis::learn` and `otis::verify` output) with an empty run folder and
+deck cache, corner tt (7nm_TT.pm, 0.7 V, 25 C), ngspice 45,
+`OTIS_JOBS=8`, run on 2026-12-17 with the code of commit 7eafb05 (2 min
+17 s of wall time). Parts (S2.8): VDD's and the inputs' held high.
+Errors are (surrogate - reference) / reference.
+
+S4.1, surrogate against the direct run of each state, per cell (8 states
+each; the worst is the error of greatest magnitude):
+
+| cell | surrogate pW, least to greatest state | worst S4.1 error |
+|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | 146.1 to 190.1 | -0.06% |
+| DFFHQNx2_ASAP7_75t_R | 182.5 to 228.9 | -0.06% |
+| DFFHQNx3_ASAP7_75t_R | 217.9 to 267.7 | -0.09% |
+| DFFHQx4_ASAP7_75t_R | 326.5 to 379.0 | -0.05% |
+| DFFLQNx1_ASAP7_75t_R | 146.1 to 190.1 | -0.09% |
+| DFFLQNx2_ASAP7_75t_R | 182.5 to 228.9 | -0.11% |
+| DFFLQNx3_ASAP7_75t_R | 217.9 to 267.7 | -0.06% |
+| DFFLQx4_ASAP7_75t_R | 326.5 to 379.0 | -0.03% |
+| DFFHQNx1_ASAP7_75t_L | 1216.7 to 1735.5 | -0.13% |
+| DFFHQNx2_ASAP7_75t_L | 1508.1 to 2120.7 | -0.10% |
+| DFFHQNx3_ASAP7_75t_L | 1799.5 to 2505.9 | -0.09% |
+| DFFHQx4_ASAP7_75t_L | 2894.1 to 3530.1 | -0.06% |
+| DFFLQNx1_ASAP7_75t_L | 1216.7 to 1735.5 | -0.13% |
+| DFFLQNx2_ASAP7_75t_L | 1508.1 to 2120.7 | -0.10% |
+| DFFLQNx3_ASAP7_75t_L | 1799.5 to 2505.9 | -0.08% |
+| DFFLQx4_ASAP7_75t_L | 2894.1 to 3530.1 | -0.06% |
+| DFFHQNx1_ASAP7_75t_SL | 12230.1 to 17766.3 | -0.17% |
+| DFFHQNx2_ASAP7_75t_SL | 15114.0 to 21799.0 | -0.14% |
+| DFFHQNx3_ASAP7_75t_SL | 17997.9 to 25831.8 | -0.12% |
+| DFFHQx4_ASAP7_75t_SL | 29413.5 to 36331.2 | -0.10% |
+| DFFLQNx1_ASAP7_75t_SL | 12230.1 to 17766.3 | -0.16% |
+| DFFLQNx2_ASAP7_75t_SL | 15114.0 to 21799.0 | -0.13% |
+| DFFLQNx3_ASAP7_75t_SL | 17997.9 to 25831.8 | -0.12% |
+| DFFLQx4_ASAP7_75t_SL | 29413.5 to 36331.2 | -0.09% |
+
+- S4.1: 192 states, 0 misses; worst error by flavour R -0.11%
+  (DFFLQNx2_R, !CLK D !QN), L -0.13% (DFFHQNx1_L, CLK D !QN), SL -0.17%
+  (DFFHQNx1_SL, CLK D !QN); the limit is max(5%, 1 pW) a point: pass.
+  (With the code of 4a18aa1, before every direct deck had `rshunt`, the
+  R figures differed by up to 0.05 points, e.g. DFFLQNx3_R -0.11% then,
+  -0.06% now: within the direct runs' read-out difference below.)
+- S2.8: each surrogate part against the direct run's part, same limit:
+  worst VDD-part error -28.6 pW (DFFHQx4_SL, CLK D Q: -0.10% of its
+  part), inputs part +0.001 pW: pass. The direct run read at the low side differs
+  from the high side by at most 12.6 pW, 0.05% of a state's power.
+- S4.2, against the kit's shipped values of the same `when`: median
+  |error| 27.3% (R), 32.6% (L), 32.2% (SL), 29.7% over all; limit 40%:
+  pass. Every state is below the shipped value: 190 of the 192 by 20% to
+  40%, two L states by 40% to 60%. Histograms of the error as printed
+  (bins of (surrogate - shipped) / shipped; the bins above -0.2 are
+  empty in every flavour):
+
+      flavour   [-0.6, -0.4)   [-0.4, -0.2)
+      R               0             64
+      L               2             62
+      SL              0             64
+      all             2            190
+
+- S4.4: all 24 pass. A positive-edge flop: 43 of 43 samples match and 0
+  of 11 inactive clock edges change its output; a negative-edge flop: 41
+  of 41 compared samples match (two fall before its first active edge),
+  0 of 10 inactive edges change it. The stimulus has 22 clock edges in
+  two stretches, so that 9 of the 11 judged falling edges of a
+  positive-edge flop and 6 of the 10 judged rising edges of a
+  negative-edge flop see data opposite to the stored value
+  (`tests/function.test` case 1.4 counts them).
+- learn for the 24 cells (6 models, 36 device kinds): 60 decks, 60 runs
+  in 21.9 s (per model a fin check, a 1-fin device sweep and 4 stack
+  decks with the card, and a fin check and a 1-fin sweep with each of
+  the 2 card copies); every fin check, the copies' too, is within its
+  bound; the stack gate passes on 24 stacks, worst -1.92%.
+- S4.9, explain's split: 384 points (24 cells x 8 states x 2
+  mechanisms), 0 misses of the limit max(10%, 1 pW) a state; worst
+  error gate tunnelling -0.174 pW (DFFHQNx1_SL, !CLK !D !QN: surrogate
+  9.548, direct 9.722 pW), junction/GIDL +0.249 pW (DFFLQNx3_L, !CLK !D
+  QN: 60.448 against 60.199 pW): pass.
+- S4.7 and S4.9, the subthreshold slope of each model (1 fin, |Vds| =
+  0.6 V, |Vgs| 0 to 0.1 V beyond off), from the table's source current
+  and from the independent gate sweep (101 points), in mV/decade; "Leakage
+  Current in Deep-Submicron CMOS Circuits", section 2.2, gives about 60
+  ideal and 80 to 120 typical, so these FinFET devices sit near the
+  ideal:
+
+      model       table    gate sweep   table - sweep
+      nmos_rvt    60.717   60.886       -0.169
+      nmos_lvt    61.403   61.407       -0.003
+      nmos_slvt   61.527   61.527       +0.000
+      pmos_rvt    59.958   59.969       -0.011
+      pmos_lvt    60.235   60.237       -0.002
+      pmos_slvt   60.547   60.541       +0.006
+
+  The bound is 2 mV/decade: pass.
+- S2.7, `otis::verify -unseen 40` (default seed 1) in the S1 session
+  (`TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl`, commit c727f83,
+  2026-12-17): 40 of the 192 points, worst -0.14% (DFFHQNx2_SL, CLK D
+  !QN: surrogate 17877.820, direct 17903.125 pW), 0 misses: pass.
+- S4.3 (`tests/s43.test`): yosys 0.69's `dfflibmap` prefers the Q-output
+  cells, so the small design (four rising-edge and two falling-edge
+  flops, `tests/cases/design/flops.v`) is mapped in two `dfflibmap`
+  runs: the flops on d0, d1 and d4 with the Q-output cells excluded
+  (`-dont_use`), then the rest. Each flop's cell is checked by its
+  `clocked_on`, and `report_power` by one flop of each class.
+
+## Benchmark
+
+Learn and predict against direct runs, side by side, one ngspice job
+(`TCLLIBPATH=$PWD tclsh bench/side_by_side.tcl`, 24 flip-flops at tt,
+commit 7eafb05, 2026-12-17; a benchmark, not a test):
+
+| | ngspice runs | learn s | predict s | total s |
+|---|---|---|---|---|
+| session, empty deck cache | 60 | 41.1 | 0.127 | 41.2 |
+| session again, the same cache (a new tclsh) | 0 | 3.40 | 0.123 | 3.53 |
+| direct `.op` of every state, one run a state | 192 | - | - | 50.0 |
+
+- The session from an empty cache takes 0.825 of the wall time of the
+  direct runs of its 192 states (goal: less than the direct runs): met,
+  with less margin than before the card copies (commit 4a18aa1: 36 runs,
+  14.4 s, 0.295). The 24 more decks are those of the card copies (a fin
+  check and a 1-fin sweep a model and copy), which explain's split needs.
+  Run alone, nmos_rvt's 1-fin sweep took 0.38 s with the card and 0.37 s
+  with either copy, its fin check 0.83 s and 0.81 to 0.82 s: the copies'
+  decks are not slower. A profile of the same learn (empty cache,
+  OTIS_JOBS=1, commit 3e14a15, 2026-12-17) spent 24.0 s of its 39.7 s in
+  the 60 ngspice runs and the other 15.7 s in Tcl, reading the runs'
+  output into tables (each kept in the cache, so that a second learn
+  reads it back: 3.4 s above) and checking them.
+- predict: 0.66 ms a state (0.64 ms with the cache full); goal at most
+  1 ms a state: met.
+- A second session with the cache full makes no ngspice run; its learn
+  reads the tables kept beside each deck's output in the cache.
+- The direct run here is the first of the two that `otis::verify` makes
+  of a state (read at the high side): 50.0 s / 192, about 0.26 s a
+  state, deck rendering and reading included.

@@ -1,0 +1,92 @@
+# How leakage is measured: the decks and why
+
+The leakage power of a state (S2.8) is the power delivered by VDD and by
+each input pin held high. With this BSIM-CMG card the source and drain
+resistances are clamped to 1 mohm inside the device (the card sets them
+to 0), so a source or drain at V volts carries terms of about 1000 S x V.
+Two things follow.
+
+- A current read through a terminal at +0.7 V is quantised. Sweeping the
+  drain of one 3-fin nmos from 0.6999 V to 0.7001 V in 10 uV steps, the
+  drain current read there moved in steps of 0.114 pA, while the source
+  current read at 0 V moved at every step (ngspice 45, 7nm_TT.pm,
+  2026-12-17; `tests/resolution.test` runs this sweep and checks both).
+  OTIS therefore reads every current it uses at a terminal held at 0 V.
+- A voltage source (V or E) on such a terminal gives Newton a branch
+  current that it can resolve only to one rounding step (7e-15 A at
+  50 mV), far above its tolerance: the device deck as it was up to commit
+  cc838af, the source driven by a unity VCVS, stopped converging at
+  points such as Vs = 0.1375 V, Vd = 0 of nmos_slvt nfin=2, where ngspice
+  then ran its pseudo-transient operating point for minutes a point.
+  `tests/cases/decks/stall_vcvs.sp` is that deck, bounded:
+  `tests/learn.test` case learn-bound-2 shows it end at once with the
+  first point it cannot converge (Vs = 0, Vd = 0.65 V).
+
+So the decks are written thus:
+
+- Device sweeps (`decks/device.sp`, `frame_s.sp`, `frame_d.sp`): each
+  device sits in a frame whose 0 V is the terminal read (the source in
+  the source frame, the drain in the drain frame), behind an ammeter.
+  The gate is referred to it by a unity VCVS, whose current is the gate
+  current (the gate carries no source or drain terms). The other channel
+  terminal and the body are driven by a Norton drive: a VCCS of 1e6 S
+  into a 1 uohm shunt, which has no branch current; its drop is under
+  1 nV, and the reader checks that each driven terminal sits within 1 uV
+  of its grid voltage. One deck holds both frames and both gate values
+  of a fin count. `tests/kinds.test` case kinds-plain-1 compares the
+  tables with a plain-source `.op` read at 0 V at 70 grid points of slvt
+  and 15-fin devices (among them Vs = 0.1375 V, Vd = 0): worst relative
+  difference 4.6e-7 where |I| > 1e-15 A (tt, 2026-12-17).
+- Stack sweeps (`decks/stack.sp`): the stack's rail end
+  at 0 V behind an ammeter, the far end Norton-driven, swept from the
+  supply down to 0. From a cold start the floating stack nodes do not
+  converge by Newton, gmin or source stepping (the earlier sweep upwards
+  from 0 reached its first point only through the pseudo-transient
+  operating point); stacks that shared a deck did not converge together,
+  so each stack has a deck of its own; and a `.nodeset` guess keeps the
+  3-stack of one-fin pmos_rvt off a false solution (a node at -1.7e20 V
+  with no current), which the reader now rejects as a failed run.
+- The direct reference (`decks/cell_op.sp`): every current is read at a
+  0 V source, so each state is run twice. In the first run the deck's
+  0 V is the VDD rail: VDD and the inputs held high are 0 V sources, and
+  their currents give VDD's part and the inputs' part (S2.8), each read at
+  its own source; the power is their sum. In the second run the 0 V is
+  the VSS rail, and VSS and the inputs held low give the same total, read
+  at the low side. The rail that is not at 0 V, and the pins held at it,
+  have Norton drives (a current source into a 1 kohm shunt; the drop is a
+  fraction of a microvolt); no current is read there. Only potential
+  differences enter the devices. On the 24 flip-flops at tt the two reads
+  differ by at most 0.11 pW (R), 0.19 pW (L) and 12.6 pW, 0.06% of the
+  state (SL) (`otis::verify` prints it; `tests/gates.test` case
+  gates-res). Why so: with the VDD rail driven by a V source at +0.7 V,
+  Newton, gmin and source stepping failed at the held point in 3 of the
+  192 states, and with the VDD rail at 0 V and V sources at -0.7 V in
+  13; with Norton drives all converged. And the current of a Norton drive
+  (0.7 mA) dwarfs the leakage: Newton's current check, relative to it,
+  let that node stop microvolts off, and a part read from the shunt's
+  drop was off by up to 2.1 nW (DFFHQNx2_ASAP7_75t_R, CLK D QN; up to
+  commit d3f69bb VDD's part was read that way).
+
+A node pulled up only through an n device (or down only through a p
+device) is driven weakly: in DFFHQNx1 with CLK low and D low, node pd1
+(between MM5 and MM4) sits at 0.666 V in the direct run, not at 0.7 V.
+predict solves such nodes by current balance, like the middle of an off
+stack; treating them as rails put the CLK-low states 1% to 1.8% high.
+
+Every direct deck sets ngspice's `rshunt` to 1e15 ohm (a resistor from
+each node to the deck's 0 V). With the card's gate tunnelling switched
+off (a card copy, S4.9), the middle node of an off pmos stack has no
+conductance that Newton can use, and the held point of one state
+(DFFHQNx1_R, !CLK !D !QN) did not converge even by gmin and source
+stepping; with the shunts every state converged. A shunt passes at most
+0.7 fA and no source that is read carries its current; every direct run,
+with the card as it is too, has them. A "singular matrix" warning that
+gmin or source stepping then recovers (ngspice prints "... stepping
+completed") is not a failure; one that nothing recovers is.
+
+The direct reference takes the subckt text from the kit file by its own
+reader, not through the parser that feeds predict. Each run holds the
+storage nodes at their intended rails through switches, then opens them
+in a DC sweep, and checks that each node stayed at its rail; a run in
+which one did not is an error, never a value.
+
