@@ -1,8 +1,10 @@
 # verify.tcl -- the direct reference: ngspice .op of the full cell
 # netlist per state (with the card, or with a card copy that switches a
 # mechanism off; with ammeters on chosen terminals), and the gates that
-# compare against it: S4.1, S2.8, S4.2 and S4.9 (explain's split); S4.4
-# is verify_function.tcl, the -unseen draw (S2.7) verify_unseen.tcl.
+# compare against it: S4.1, S2.8, S4.2 and S4.9 (explain's split), and
+# explain's paths against metered direct runs (path_check, with a limit
+# of the project's: S4.9's applied to a path); S4.4 is
+# verify_function.tcl, the -unseen draw (S2.7) verify_unseen.tcl.
 
 namespace eval ::otis::verify {
     # The specification's limits: S4.1 (5% or 1 pW a point), S4.2 (40%
@@ -153,6 +155,40 @@ proc ::otis::verify::path_points {cell state} {
             surrogate [dict get $p power_pW] direct [expr {$vdd * $sum * 1e12}]]
     }
     return $out
+}
+
+# The verdict on POINTS (from path_points, of one or more states): each
+# path's surrogate power against its direct power within max(s49_rel x
+# |direct|, s49_abs_pW).  The specification sets no limit for a single
+# path: this limit is the project's, S4.9's limit of a mechanism and
+# state (max(10%, 1 pW)) applied to each path.  Returns dict {verdict
+# pass|fail points {... err_pW limit ok} misses N}.  No points, or a
+# power that is not a number: an error, never a pass.
+proc ::otis::verify::path_check {points} {
+    variable limits
+    set rel [dict get $limits s49_rel]
+    set abs [dict get $limits s49_abs_pW]
+    if {[llength $points] == 0} {
+        ::otis::Error GATE 160 "explain's paths against direct runs: no paths to judge"
+    }
+    set out {}
+    set misses 0
+    foreach p $points {
+        foreach who {surrogate direct} {
+            if {![dict exists $p $who] || ![::otis::stats::Finite [dict get $p $who]]} {
+                set devs [expr {[dict exists $p devices] ? [dict get $p devices] : "?"}]
+                ::otis::Error GATE 161 "explain's path ($devs) of [dict get $p cell] ([dict get $p key]): the $who power is not a number"
+            }
+        }
+        set s [dict get $p surrogate]
+        set d [dict get $p direct]
+        set err [expr {$s - $d}]
+        set limit [expr {max($rel * abs($d), $abs)}]
+        set ok [expr {abs($err) <= $limit}]
+        if {!$ok} {incr misses}
+        lappend out [dict merge $p [dict create err_pW $err limit $limit ok $ok]]
+    }
+    return [dict create verdict [expr {$misses ? "fail" : "pass"}] points $out misses $misses]
 }
 
 # The deck of one direct run: CELL (a record of ::otis::cells) at STATE
@@ -686,6 +722,44 @@ proc ::otis::verify::s49 {points} {
         misses $misses worst $worst]
 }
 
+# The lines otis::verify prints for the S4.9 verdict V49 (from s49): a
+# head line with the limit; one line per cell and mechanism, in the order
+# of the points, with the states within the limit and the worst error of
+# that cell and mechanism (the error in pW of greatest magnitude,
+# signed), the state it is at and its two shares; and the overall line,
+# the worst error of each mechanism over every cell (s49's worst), the
+# misses and the verdict.
+proc ::otis::verify::s49_lines {v49} {
+    variable limits
+    set labels [dict create]
+    dict for {mech m} $::otis::kit::mechanisms {dict set labels $mech [dict get $m label]}
+    set lines {}
+    lappend lines [format "S4.9 each mechanism's power, surrogate (predict with the card less predict with the card copy) against direct (.op with the card less .op with the card copy), limit max(%g%%, %g pW) a state:" \
+        [expr {100 * [dict get $limits s49_rel]}] [dict get $limits s49_abs_pW]]
+    set bycm [dict create]
+    foreach p [dict get $v49 points] {
+        dict lappend bycm [list [dict get $p cell] [dict get $p mech]] $p
+    }
+    dict for {cm pts} $bycm {
+        lassign $cm cell mech
+        set w [::otis::stats::worst [lmap p $pts {dict get $p err_pW}]]
+        set wp [lindex $pts [dict get $w index]]
+        set nok [llength [lsearch -all [lmap p $pts {dict get $p ok}] 1]]
+        lappend lines [format "  %-22s %-16s %d of %d states within; worst %+.3f pW at %s (surrogate %.3f, direct %.3f pW)" \
+            $cell [dict get $labels $mech] $nok [llength $pts] [dict get $w value] [dict get $wp key] \
+            [dict get $wp surrogate] [dict get $wp direct]]
+    }
+    # each mechanism in the order of ::otis::kit::mechanisms, whatever
+    # the order of the points
+    set ws {}
+    foreach mech [dict keys $::otis::kit::mechanisms] {
+        if {![dict exists $v49 worst $mech]} continue
+        lappend ws [format "%s %+.3f pW" [dict get $labels $mech] [dict get $v49 worst $mech value]]
+    }
+    lappend lines "S4.9 split: worst error [join $ws {, }]; [dict get $v49 misses] miss(es) of [llength [dict get $v49 points]]; verdict: [dict get $v49 verdict]"
+    return $lines
+}
+
 otis::Declare verify {
     synopsis {otis::verify ?-lib FILE? ?-unseen N? ?-seed S?}
     args {}
@@ -826,28 +900,7 @@ points drawn by the seed (S2.7).  Returns a dict with the verdicts.}
     # S4.9: explain's split by mechanism against direct runs with the
     # card copies, every state of every chosen cell.
     set v49 [::otis::verify::s49 [::otis::verify::mechanism_points $direct]]
-    set labels [dict create]
-    dict for {mech m} $::otis::kit::mechanisms {dict set labels $mech [dict get $m label]}
-    lappend lines [format "S4.9 each mechanism's power, surrogate (predict with the card less predict with the card copy) against direct (.op with the card less .op with the card copy), limit max(%g%%, %g pW) a state:" \
-        [expr {100 * [dict get $::otis::verify::limits s49_rel]}] [dict get $::otis::verify::limits s49_abs_pW]]
-    set bycm [dict create]
-    foreach p [dict get $v49 points] {
-        dict lappend bycm [list [dict get $p cell] [dict get $p mech]] $p
-    }
-    dict for {cm pts} $bycm {
-        lassign $cm cell mech
-        set w [::otis::stats::worst [lmap p $pts {dict get $p err_pW}]]
-        set wp [lindex $pts [dict get $w index]]
-        set nok [llength [lsearch -all [lmap p $pts {dict get $p ok}] 1]]
-        lappend lines [format "  %-22s %-16s %d of %d states within; worst %+.3f pW at %s (surrogate %.3f, direct %.3f pW)" \
-            $cell [dict get $labels $mech] $nok [llength $pts] [dict get $w value] [dict get $wp key] \
-            [dict get $wp surrogate] [dict get $wp direct]]
-    }
-    set ws {}
-    dict for {mech w} [dict get $v49 worst] {
-        lappend ws [format "%s %+.3f pW" [dict get $labels $mech] [dict get $w value]]
-    }
-    lappend lines "S4.9 split: worst error [join $ws {, }]; [dict get $v49 misses] miss(es) of [llength [dict get $v49 points]]; verdict: [dict get $v49 verdict]"
+    lappend lines {*}[::otis::verify::s49_lines $v49]
     puts [join $lines \n]
     # S4.9, its second sentence: the tables' subthreshold slope against an
     # independent gate-voltage sweep of each model (it prints its lines).

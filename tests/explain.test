@@ -1,14 +1,17 @@
 # explain.test -- otis::explain (S2.5) and its split by mechanism (S4.9):
-#   - what explain prints and returns for DFFHQNx1_R {CLK&!D&QN}, and that
-#     its parts add up (paths to the total, mechanisms to the total) and
-#     equal predict's;
+#   - what explain prints and returns for DFFHQNx1_R {CLK&!D&QN}; its
+#     paths, total, parts (S2.8) and mechanisms against direct runs of
+#     every state of three flops, and each path against a direct run with
+#     ammeters (a limit of the project's, with planted cases);
 #   - the storage nodes against relations read off the netlists;
 #   - the card's flags and the card copies (otis/kit.tcl);
 #   - STATE parsing and its errors;
 #   - S4.9's first sentence, the real verdict on every state of
 #     DFFHQNx1_R, DFFLQNx1_L and DFFHQx4_SL (tests/gates.test judges the 24
 #     flip-flops through otis::verify), planted points just past the limit
-#     on each side, for each mechanism and each term, and garbled inputs;
+#     on each side, for each mechanism and each term, the worst of each
+#     mechanism and the lines verify prints (both signs, both orders), and
+#     garbled inputs;
 #   - planted patches (tests/cases/explain/*.patch, each applied to a copy
 #     of the project) that break the split on one side, caught by S4.9.
 
@@ -103,46 +106,130 @@ test explain-out-4 {-full prints every path; without it the largest 14 and a lin
     list [expr {$nfull == $n}] $nshort [expr {$rn == $n - 14}] [expr {abs($rp - $rest) < 1e-3}]
 } -result {1 14 1 1}
 
-# --- the parts add up, and equal predict's --------------------------------------
+# --- the parts against direct runs -----------------------------------------------
 
-test explain-sum-1 {every state of the three flops: the paths add up to the total, each mechanism's paths to its total, the mechanisms to the total} -body {
+# The direct runs of this file (ngspice .op of the full cell netlist,
+# read at VDD's side: the power and its two parts, S2.8), every state of
+# the three flops, once: dict cell -> state key -> {power vdd inputs}.
+namespace eval ::explain_test {variable direct ""}
+proc ::explain_test::direct {} {
+    variable direct
+    if {$direct ne ""} {return $direct}
+    set d [dict create]
+    dict for {cell items} [otis::verify::direct_all VDD] {
+        foreach item $items {
+            lassign $item st r
+            dict set d $cell [otis::verify::key $st] $r
+        }
+    }
+    set direct $d
+    return $direct
+}
+
+# S4.9 on the direct runs above (the card copies' runs made here), once.
+namespace eval ::explain_test {variable s49 ""}
+proc ::explain_test::s49 {} {
+    variable s49
+    if {$s49 ne ""} {return $s49}
+    set full [dict create]
+    dict for {cell states} [direct] {
+        dict for {k r} $states {
+            dict set full $cell $k [dict get $r power]
+        }
+    }
+    set s49 [otis::verify::s49 [otis::verify::mechanism_points $full]]
+    return $s49
+}
+
+# The transistor names of CELL's subckt, read here from the kit's plain
+# netlist of its flavour (lines of the subckt that start with M).
+proc ::explain_test::netlist_devices {cell} {
+    regexp {_ASAP7_75t_(R|L|SL)$} $cell -> fl
+    set path [file join $::env(PDK_ROOT) asap7 netlist asap7sc7p5t_28_$fl.cdl]
+    set in 0
+    set out {}
+    foreach line [split [::otis_test::slurp $path] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {set in 1; continue}
+        if {!$in} continue
+        if {[regexp -nocase {^\.ends} $line]} break
+        if {[regexp -nocase {^(m\S*)\s} $line -> name]} {lappend out $name}
+    }
+    return $out
+}
+
+# That the paths add up to explain's total, and the mechanisms to the
+# total, holds by construction (a path's power is the sum of its
+# devices' powers, which make the total; subthreshold is the rest), so
+# neither is judged here.  Instead, every state of the three flops is
+# judged against direct runs: the paths' sum against the direct total
+# within S4.1's limit, max(5%, 1 pW); each mechanism's power, summed over
+# the paths and as explain's total of it, against the direct share of
+# S4.9 (the .op with the card less the .op with the card copy) within
+# S4.9's limit, max(10%, 1 pW).  Subthreshold, the rest, is not judged
+# on its own: its error is the total's less the two shares'.  The paths
+# are also checked to hold every transistor of the netlist (read here
+# from the kit's .cdl) exactly once.
+test explain-sum-1 {every state of the three flops: the paths' sum against the direct total (S4.1's limit), each mechanism over the paths and explain's total of it against the direct share (S4.9's limit), and every transistor of the netlist in exactly one path} -body {
+    set direct [::explain_test::direct]
+    set shares [dict create]
+    foreach p [dict get [::explain_test::s49] points] {
+        dict set shares [dict get $p cell] [dict get $p key] [dict get $p mech] [dict get $p direct]
+    }
+    set bad {}
+    set n 0
+    set nm 0
+    foreach cell $::explain_test::cells {
+        set devs [lsort [::explain_test::netlist_devices $cell]]
+        foreach st [otis::predict::states [dict get $::otis::cells $cell function states]] {
+            set k [otis::verify::key $st]
+            set e [otis::explain::of $cell $st]
+            set sp 0.0
+            set sm [dict create]
+            set names {}
+            foreach p [dict get $e paths] {
+                set sp [expr {$sp + [dict get $p power_pW]}]
+                lappend names {*}[dict get $p devices]
+                dict for {m x} [dict get $p mechanisms] {
+                    dict set sm $m [expr {([dict exists $sm $m] ? [dict get $sm $m] : 0.0) + $x}]
+                }
+            }
+            if {[lsort $names] ne $devs} {lappend bad $cell $k devices}
+            set d [dict get $direct $cell $k power]
+            if {abs($sp - $d) > max(0.05 * abs($d), 1.0)} {lappend bad $cell $k "paths $sp, direct $d"}
+            foreach m {gate junction} {
+                set dm [dict get $shares $cell $k $m]
+                foreach {who x} [list paths [dict get $sm $m] explain [dict get $e power $m]] {
+                    if {abs($x - $dm) > max(0.1 * abs($dm), 1.0)} {lappend bad $cell $k "$m $who $x, direct $dm"}
+                }
+                incr nm
+            }
+            incr n
+        }
+    }
+    list $n $nm $bad
+} -result {24 48 {}}
+
+# explain's total and its two parts (S2.8) against the direct run's
+# total and parts of the same state (read at VDD's source and at the
+# sources of the inputs held high), within S4.1's limit, max(5%, 1 pW).
+test explain-sum-2 {explain's total, VDD part and inputs part against the direct run's of the same state (S4.1's limit), every state of the three flops} -body {
+    set direct [::explain_test::direct]
     set bad {}
     set n 0
     foreach cell $::explain_test::cells {
         foreach st [otis::predict::states [dict get $::otis::cells $cell function states]] {
+            set k [otis::verify::key $st]
             set e [otis::explain::of $cell $st]
-            set tot [dict get $e total]
-            set sp 0.0
-            set sm [dict create subthreshold 0.0 gate 0.0 junction 0.0]
-            foreach p [dict get $e paths] {
-                set sp [expr {$sp + [dict get $p power_pW]}]
-                dict for {m x} [dict get $p mechanisms] {dict set sm $m [expr {[dict get $sm $m] + $x}]}
+            foreach {a b} {total power vdd_part vdd inputs_part inputs} {
+                set x [dict get $e $a]
+                set d [dict get $direct $cell $k $b]
+                if {abs($x - $d) > max(0.05 * abs($d), 1.0)} {lappend bad $cell $k "$a $x, direct $d"}
+                incr n
             }
-            set smech 0.0
-            dict for {m x} [dict get $e power] {
-                set smech [expr {$smech + $x}]
-                if {abs([dict get $sm $m] - $x) > 1e-9 * $tot} {lappend bad $cell $st $m}
-            }
-            if {abs($sp - $tot) > 1e-9 * $tot} {lappend bad $cell $st paths}
-            if {abs($smech - $tot) > 1e-9 * $tot} {lappend bad $cell $st mechanisms}
-            incr n
         }
     }
     list $n $bad
-} -result {24 {}}
-
-test explain-sum-2 {the total and its two parts (S2.8) are predict's for the same state, every state of the three flops} -body {
-    set bad {}
-    foreach cell $::explain_test::cells {
-        foreach r [dict get $::otis::predicted $cell states] {
-            set e [otis::explain::of $cell [dict get $r pins]]
-            foreach {a b} {total power vdd_part vdd inputs_part inputs} {
-                if {[dict get $e $a] != [dict get $r $b]} {lappend bad $cell [dict get $r pins] $a}
-            }
-        }
-    }
-    set bad
-} -result {}
+} -result {72 {}}
 
 test explain-sum-3 {each mechanism of DFFHQNx1_R is a share of the state (0 < share < total), the two states of the README differ, and gate tunnelling is the smallest there} -body {
     set out {}
@@ -227,28 +314,76 @@ test explain-scc-1 {the feedback loops of a graph of two loops joined one way, i
 
 # --- each path against a direct run with ammeters ----------------------------------
 
-# The limit of a path is S4.9's, max(10%, 1 pW), which the specification
-# sets for explain's split; measured (tt, 2026-12-17) the paths of
-# DFFHQNx1_R agree within 0.05 pW.
-test explain-direct-1 {every path of every state of the three flops against a direct run with an ammeter on each terminal predict counts: within max(10%, 1 pW), and the largest path of each state above 10 pW} -body {
-    set bad {}
-    set n 0
+# The limit of a path is the project's, not the specification's: the
+# specification sets none for a single path, and otis::verify::path_check
+# applies S4.9's limit of a mechanism and state, max(10%, 1 pW), to each
+# path.  Measured (tt, 2026-12-17) the paths of DFFHQNx1_R agree within
+# 0.05 pW.
+test explain-direct-1 {every path of every state of the three flops against a direct run with an ammeter on each terminal predict counts: path_check passes (max(10%, 1 pW) a path), and the largest path of each state above 10 pW} -body {
+    set pts {}
     set small {}
     foreach cell $::explain_test::cells {
         foreach st [otis::predict::states [dict get $::otis::cells $cell function states]] {
-            set pts [otis::verify::path_points $cell $st]
-            if {!([dict get [lindex $pts 0] direct] > 10.0)} {lappend small $cell $st}
-            foreach p $pts {
-                set d [dict get $p direct]
-                incr n
-                if {abs([dict get $p surrogate] - $d) > max(0.1 * abs($d), 1.0)} {
-                    lappend bad $cell $st [dict get $p devices] [dict get $p surrogate] $d
-                }
-            }
+            set one [otis::verify::path_points $cell $st]
+            if {!([dict get [lindex $one 0] direct] > 10.0)} {lappend small $cell $st}
+            lappend pts {*}$one
         }
     }
-    list [expr {$n > 24 * 10}] $bad $small
-} -result {1 {} {}}
+    set v [otis::verify::path_check $pts]
+    set bad [lmap p [dict get $v points] {
+        expr {[dict get $p ok] ? [continue] : [list [dict get $p cell] [dict get $p key] [dict get $p devices] [dict get $p surrogate] [dict get $p direct]]}
+    }]
+    list [expr {[llength $pts] > 24 * 10}] [dict get $v verdict] $bad $small
+} -result {1 pass {} {}}
+
+# Planted paths for path_check: ten paths of one state, each within its
+# limit (1% off); the limit worked out here from the numbers, not read
+# from the product: a path of 50 pW has the relative term, 10% = 5 pW;
+# one of 3 pW the absolute term, 1 pW (10% would be 0.3 pW).
+proc ::explain_test::paths_planted {} {
+    set pts {}
+    foreach d {50.0 3.0 20.0 12.0 8.0 6.0 2.0 1.5 0.5 0.2} i {1 2 3 4 5 6 7 8 9 10} {
+        lappend pts [dict create cell C key k devices MM$i surrogate [expr {$d * 1.01}] direct $d]
+    }
+    return $pts
+}
+# The verdict and the devices of the paths missed when path I (1-based)
+# of the planted ten has surrogate S.
+proc ::explain_test::paths_with {i s} {
+    set pts [paths_planted]
+    lset pts [expr {$i - 1}] [dict replace [lindex $pts [expr {$i - 1}]] surrogate $s]
+    set v [otis::verify::path_check $pts]
+    set missed [lmap p [dict get $v points] {expr {[dict get $p ok] ? [continue] : [dict get $p devices]}}]
+    return [list [dict get $v verdict] $missed]
+}
+
+test explain-direct-4 {path_check, the relative term: a path of 50 pW just past 10% (5 pW) above and below fails alone, the other nine passing; just inside each side passes} -body {
+    list [::explain_test::paths_with 1 [expr {50.0 + 5.0 * (1 + 1e-9)}]] \
+        [::explain_test::paths_with 1 [expr {50.0 - 5.0 * (1 + 1e-9)}]] \
+        [::explain_test::paths_with 1 [expr {50.0 + 5.0 * (1 - 1e-9)}]] \
+        [::explain_test::paths_with 1 [expr {50.0 - 5.0 * (1 - 1e-9)}]]
+} -result {{fail MM1} {fail MM1} {pass {}} {pass {}}}
+
+test explain-direct-5 {path_check, the absolute term: a path of 3 pW just past 1 pW above and below fails alone, the other nine passing; just inside each side passes (10% alone, 0.3 pW, would fail them)} -body {
+    list [::explain_test::paths_with 2 [expr {3.0 + 1.0 * (1 + 1e-9)}]] \
+        [::explain_test::paths_with 2 [expr {3.0 - 1.0 * (1 + 1e-9)}]] \
+        [::explain_test::paths_with 2 [expr {3.0 + 1.0 * (1 - 1e-9)}]] \
+        [::explain_test::paths_with 2 [expr {3.0 - 1.0 * (1 - 1e-9)}]]
+} -result {{fail MM2} {fail MM2} {pass {}} {pass {}}}
+
+test explain-direct-6 {path_check: one path of ten failing, in the middle and last, the rest passing: fail with that path alone; all ten within: pass} -body {
+    list [::explain_test::paths_with 5 [expr {8.0 + 1.01}]] \
+        [::explain_test::paths_with 10 [expr {0.2 - 1.01}]] \
+        [::explain_test::paths_with 3 [expr {20.0 * 1.01}]]
+} -result {{fail MM5} {fail MM10} {pass {}}}
+
+test explain-direct-7 {path_check: no paths: OTIS GATE 160; a power that is not a number or is missing: OTIS GATE 161} -body {
+    set good [lindex [::explain_test::paths_planted] 0]
+    list [::otis_test::code {otis::verify::path_check {}}] \
+        [::otis_test::code {otis::verify::path_check [list $good [dict replace $good direct nan]]}] \
+        [::otis_test::code {otis::verify::path_check [list $good [dict replace $good surrogate x]]}] \
+        [::otis_test::code {otis::verify::path_check [list [dict remove $good surrogate]]}]
+} -result {{OTIS GATE 160} {OTIS GATE 161} {OTIS GATE 161} {OTIS GATE 161}}
 
 test explain-direct-2 {the ammeters: a terminal that is not d, g, s or b, or a transistor not in the subckt: OTIS NETLIST 137; no meter: the text unchanged} -body {
     set text [otis::verify::subckt_text $::explain_test::R R]
@@ -400,20 +535,6 @@ test explain-off-1 {with a card whose gate tunnelling is off (a card copy given 
 
 # --- S4.9: the split against direct runs with the card copies -------------------------
 
-namespace eval ::explain_test {variable s49 ""}
-proc ::explain_test::s49 {} {
-    variable s49
-    if {$s49 ne ""} {return $s49}
-    set full [dict create]
-    dict for {cell items} [otis::verify::direct_all VDD] {
-        foreach item $items {
-            lassign $item st r
-            dict set full $cell [otis::verify::key $st] [dict get $r power]
-        }
-    }
-    set s49 [otis::verify::s49 [otis::verify::mechanism_points $full]]
-    return $s49
-}
 
 test s49-real-1 {S4.9 on every state of DFFHQNx1_R, DFFLQNx1_L and DFFHQx4_SL, each mechanism: pass} -body {
     set v [::explain_test::s49]
@@ -483,16 +604,65 @@ test s49-plant-2 {just inside the limit, each side and term: pass} -body {
     set out
 } -result {pass pass pass pass}
 
-test s49-worst-1 {the worst of each mechanism is the error of greatest magnitude, signed, in both orders of the points} -body {
+# Planted points for the worst of S4.9, errors (surrogate - direct, pW)
+# on a direct share of 50 pW (all within the limit, 5 pW):
+#   C1 gate      +3.0 -2.0 +0.5   worst +3.0 (min -2.0; least +0.5)
+#   C2 gate      -2.5 +1.0 -0.2   worst -2.5 (max +1.0; least -0.2)
+#   C1 junction  -3.0 +2.0 -0.5   worst -3.0 (max +2.0; least -0.5)
+#   C2 junction  +2.5 -1.0 +0.2   worst +2.5 (min -1.0; least +0.2)
+#   over the cells: gate +3.0 (min -2.5), junction -3.0 (max +2.5)
+# The worst is the error of greatest magnitude, signed: taking the
+# minimum, the maximum or the least magnitude instead gives another
+# value in at least one line, and so does taking the magnitude unsigned.
+proc ::explain_test::worst_points {} {
     set pts {}
-    foreach {m s d} {gate 10.2 10.0 gate 9.5 10.0 junction 20.1 20.0 junction 19.7 20.0} {
-        lappend pts [dict create cell C key k mech $m surrogate $s direct $d]
+    foreach {cell mech errs} {
+        C1 gate {3.0 -2.0 0.5}  C2 gate {-2.5 1.0 -0.2}
+        C1 junction {-3.0 2.0 -0.5}  C2 junction {2.5 -1.0 0.2}
+    } {
+        foreach e $errs k {a b c} {
+            lappend pts [dict create cell $cell key "S=$k" mech $mech surrogate [expr {50.0 + $e}] direct 50.0]
+        }
     }
-    set a [otis::verify::s49 $pts]
-    set b [otis::verify::s49 [lreverse $pts]]
-    list [format %.3f [dict get $a worst gate value]] [format %.3f [dict get $b worst gate value]] \
-        [format %.3f [dict get $a worst junction value]] [format %.3f [dict get $b worst junction value]]
-} -result {-0.500 -0.500 -0.300 -0.300}
+    return $pts
+}
+
+test s49-worst-1 {the worst of each mechanism over the cells is the error of greatest magnitude, signed (one positive, one negative, each above the other sign's largest), in both orders of the points} -body {
+    set out {}
+    foreach pts [list [::explain_test::worst_points] [lreverse [::explain_test::worst_points]]] {
+        set v [otis::verify::s49 $pts]
+        lappend out [format %+.3f [dict get $v worst gate value]] [format %+.3f [dict get $v worst junction value]]
+    }
+    set out
+} -result {+3.000 -3.000 +3.000 -3.000}
+
+# The lines otis::verify prints for S4.9 (otis::verify::s49_lines, which
+# otis::verify prints as they are): one per cell and mechanism with its
+# worst error, the state it is at and the two shares, and the overall
+# line with the worst of each mechanism.
+test s49-print-1 {the printed S4.9 lines on the planted points, in both orders: each cell and mechanism's worst, signed, at its state with its shares, and the overall worst of each mechanism} -body {
+    set out {}
+    foreach pts [list [::explain_test::worst_points] [lreverse [::explain_test::worst_points]]] {
+        set lines [otis::verify::s49_lines [otis::verify::s49 $pts]]
+        set per {}
+        foreach line $lines {
+            if {[regexp {^  (\S+) +(gate tunnelling|junction/GIDL) +(\d+) of (\d+) states within; worst (\S+) pW at (\S+) \(surrogate (\S+), direct (\S+) pW\)$} \
+                    $line -> cell mech nok n w key s d]} {
+                lappend per [list $cell $mech $nok $n $w $key $s $d]
+            }
+        }
+        set overall [lsearch -all -inline -regexp $lines {^S4\.9 split:}]
+        lappend out [lsort $per] $overall [llength $lines]
+    }
+    set out
+} -result [lrepeat 2 {{C1 junction/GIDL 3 3 -3.000 S=a 47.000 50.000} {C1 {gate tunnelling} 3 3 +3.000 S=a 53.000 50.000} {C2 junction/GIDL 3 3 +2.500 S=a 52.500 50.000} {C2 {gate tunnelling} 3 3 -2.500 S=a 47.500 50.000}} {{S4.9 split: worst error gate tunnelling +3.000 pW, junction/GIDL -3.000 pW; 0 miss(es) of 12; verdict: pass}} 6]
+
+test s49-print-2 {the printed S4.9 lines count the states within per cell and mechanism, and the overall line the misses: one state of C2's junction/GIDL past its limit} -body {
+    set pts [::explain_test::worst_points]
+    lset pts 10 [dict replace [lindex $pts 10] surrogate 56.0]
+    set lines [otis::verify::s49_lines [otis::verify::s49 $pts]]
+    list [lsearch -inline -regexp $lines {^  C2 +junction/GIDL}] [lsearch -inline -regexp $lines {^S4\.9 split:}]
+} -match regexp -result {^\{  C2 +junction/GIDL +2 of 3 states within; worst \+6\.000 pW at S=b \(surrogate 56\.000, direct 50\.000 pW\)\} \{S4\.9 split: worst error gate tunnelling \+3\.000 pW, junction/GIDL \+6\.000 pW; 1 miss\(es\) of 12; verdict: fail\}$}
 
 test s49-garbled-1 {no points: OTIS GATE 66; a share that is not a number or is missing: OTIS GATE 68} -body {
     set good [dict create cell C key k mech gate surrogate 1.0 direct 1.0]

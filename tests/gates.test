@@ -13,6 +13,15 @@ source [file join [file dirname [info script]] common.tcl]
 set ::C DFFHQNx1_ASAP7_75t_R
 set ::L $::otis::verify::limits
 
+# What otis::verify prints on the pipeline's Liberty (the deck cache makes
+# its runs no ngspice run), captured once for the cases that read it.
+proc ::gates_printed {} {
+    if {![info exists ::gates_out]} {
+        set ::gates_out [lindex [::otis_test::capture {otis::verify -lib [::otis_test::lib]}] 1]
+    }
+    return $::gates_out
+}
+
 
 # --- the real verdicts -------------------------------------------------
 
@@ -73,7 +82,7 @@ test gates-41.flavours {verify's worst S4.1 error of each flavour is the point o
         set got [dict get $v s41_flavours $fl value]
         if {$got != [dict get $want $fl]} {lappend bad "$fl: $got, not [dict get $want $fl]"}
     }
-    set out [lindex [::otis_test::capture {otis::verify -lib [::otis_test::lib]}] 1]
+    set out [::gates_printed]
     if {![regexp -line {^S4\.1 worst error by flavour: R (\S+)% .*; L (\S+)% .*; SL (\S+)% } $out -> pr pl psl]} {
         lappend bad "no line"
     } else {
@@ -91,28 +100,50 @@ test gates-28.real {S2.8: each part of every state (VDD's, the inputs') against 
     list [dict get $v verdict] $parts [dict get $v misses] [dict get $v missing]
 } -result {pass {vdd 192 inputs 192} 0 {}}
 
-test gates-28.zero {S2.8: the inputs part is 0 where no input is high and positive where one is, in the surrogate and the direct run} -body {
+# Where every input is low the inputs part is S2.8's empty sum (no
+# input held high), 0 in the surrogate and in the direct run by that
+# definition alone: no run can contradict it, so it is not judged.
+# What is judged there instead is that VDD's part alone carries the
+# state's power: the surrogate's VDD part, and the direct run's, against
+# the power read at the low side, VDD x (the current into VSS + the
+# currents into the inputs held low, each read from ngspice at its own
+# 0 V source, in a run of its own), within S4.1's limit max(5%, 1 pW).
+# Where an input is high the inputs part must be positive in both.
+test gates-28.zero {S2.8: where every input is low, the VDD part of the surrogate and of the direct run against the direct power read at VSS and the low inputs (S4.1's limit); where an input is high, the inputs part positive in both} -body {
     set bad {}
+    set nlow 0
+    set nhigh 0
     dict for {cell items} [dict get [::otis_test::pipeline] verify direct] {
         foreach item $items {
             lassign $item state r
             set high [expr {[dict get $state CLK] || [dict get $state D]}]
+            set s ""
             foreach rec [dict get $::otis::predicted $cell states] {
                 if {[dict get $rec pins] eq $state} {set s $rec}
             }
-            foreach {who x} [list direct $r surrogate $s] {
-                if {!$high && [dict get $x inputs] != 0} {lappend bad $who zero $state}
-                if {$high && [dict get $x inputs] <= 0} {lappend bad $who positive $state}
+            if {$s eq ""} {lappend bad $cell $state "no surrogate"; continue}
+            if {$high} {
+                incr nhigh
+                foreach {who x} [list direct $r surrogate $s] {
+                    if {!([dict get $x inputs] > 0)} {lappend bad $who positive $cell $state}
+                }
+            } else {
+                incr nlow
+                set low [dict get $r low_side_power]
+                foreach {who x} [list direct $r surrogate $s] {
+                    set v [dict get $x vdd]
+                    if {abs($v - $low) > max(0.05 * abs($low), 1.0)} {lappend bad $who "VDD part $v, low side $low" $cell $state}
+                }
             }
         }
     }
-    set bad
-} -result {}
+    list $nlow $nhigh $bad
+} -result {48 144 {}}
 
 test gates-28.print {verify prints, for each state, the surrogate's total and parts beside the direct run's, the error and both verdicts} -setup {
     ::otis_test::pipeline
 } -body {
-    set out [lindex [::otis_test::capture {otis::verify -lib [::otis_test::lib]}] 1]
+    set out [::gates_printed]
     set v [dict get [::otis_test::pipeline] verify]
     set bad {}
     set n 0
@@ -153,6 +184,57 @@ test gates-28.print {verify prints, for each state, the surrogate's total and pa
     }
     list $n $bad [regexp -line {^S2\.8 parts .*verdict: pass$} $out]
 } -result {192 {} 1}
+
+# What verify prints for S4.9, against the points it returned: each
+# cell and mechanism's worst worked out here (the error of greatest
+# magnitude, signed, by a loop of this test, not through stats::worst),
+# with its state and shares, and the overall worst of each mechanism.
+# The planted points (both signs, both orders) are in tests/explain.test
+# (s49-print-1, s49-print-2).
+test gates-49.print {verify prints one S4.9 line per cell and mechanism with that pair's worst error, signed, its state and shares, and the overall line with each mechanism's worst} -setup {
+    ::otis_test::pipeline
+} -body {
+    set out [::gates_printed]
+    set v [dict get [::otis_test::pipeline] verify s49]
+    set labels {gate {gate tunnelling} junction junction/GIDL}
+    set want [dict create]
+    set all [dict create]
+    set npts [dict create]
+    set nok [dict create]
+    foreach p [dict get $v points] {
+        set cm [list [dict get $p cell] [dict get $labels [dict get $p mech]]]
+        set e [dict get $p err_pW]
+        dict incr npts $cm
+        dict incr nok $cm [dict get $p ok]
+        if {![dict exists $want $cm] || abs($e) > abs([dict get $want $cm err_pW])} {dict set want $cm $p}
+        set m [dict get $p mech]
+        if {![dict exists $all $m] || abs($e) > abs([dict get $all $m])} {dict set all $m $e}
+    }
+    set bad {}
+    set seen 0
+    foreach line [split $out \n] {
+        if {![regexp {^  (\S+) +(gate tunnelling|junction/GIDL) +(\d+) of (\d+) states within; worst (\S+) pW at (.+) \(surrogate (\S+), direct (\S+) pW\)$} \
+                $line -> cell mech k nn w key sv dv]} continue
+        incr seen
+        set cm [list $cell $mech]
+        if {![dict exists $want $cm]} {lappend bad "$cm: not a pair of the points"; continue}
+        set p [dict get $want $cm]
+        if {abs($w - [dict get $p err_pW]) > 0.00051 || $key ne [dict get $p key]
+                || abs($sv - [dict get $p surrogate]) > 0.00051 || abs($dv - [dict get $p direct]) > 0.00051
+                || $k != [dict get $nok $cm] || $nn != [dict get $npts $cm]} {
+            lappend bad "$cm: printed $w at $key ($sv, $dv; $k of $nn), not [dict get $p err_pW] at [dict get $p key]"
+        }
+    }
+    if {![regexp -line {^S4\.9 split: worst error gate tunnelling (\S+) pW, junction/GIDL (\S+) pW; (\d+) miss\(es\) of (\d+); verdict: (\S+)$} $out -> wg wj miss np verdict]} {
+        lappend bad "no overall line"
+    } else {
+        foreach m {gate junction} got [list $wg $wj] {
+            if {abs($got - [dict get $all $m]) > 0.00051} {lappend bad "overall $m printed $got, not [dict get $all $m]"}
+        }
+        lappend bad {*}[expr {$miss == 0 && $np == 384 && $verdict eq "pass" ? {} : [list "overall: $miss of $np, $verdict"]}]
+    }
+    list $seen $bad
+} -result {48 {}}
 
 # A planted copy of the project whose predict doubles one part (the
 # total left as it is): the S2.8 check misses on that part only, by

@@ -307,20 +307,91 @@ test kit-class-5 {a name not in the kit whose nearest kit cell is of a built cla
         [string match "OTIS-33: DFFLQNx9_ASAP7_75t_L: not in the kit (asap7sc7p5t_28_L.cdl); characterised in its place: DFFLQNx1_ASAP7_75t_L (*)" [lindex $lines 0]]
 } -result {DFFLQNx1_ASAP7_75t_L 1 1}
 
-test kit-class-6 {every one of the 24 flip-flops is confirmed with its class and flavour} -setup {
-    kit_test::tt
-} -body {
-    lassign [::otis_test::capture {otis::cells $::otis_test::flops}] confirmed out
-    set bad {}
-    foreach c $::otis_test::flops {
-        set rec [dict get $::otis::cells $c]
-        regexp {^([A-Z]+)x[0-9]+_ASAP7_75t_(R|L|SL)$} $c -> cls f
-        if {[dict get $rec function] ne [dict get $otis::netlist::classes $cls] || [dict get $rec flavour] ne $f} {
-            lappend bad $c
+# The class of each flop read here from the kit's plain netlists, apart
+# from the product's class table and name patterns: the flops are the
+# subckts named DFF* whose pins are CLK, D, one output (Q or QN) and the
+# two supplies; the flavour is the threshold flavour of the models its
+# transistors use (rvt R, lvt L, slvt SL); the output is the pin's name;
+# the edge is read off the transistors: ckn is the drain of the n device
+# that CLK gates with its source on VSS (!CLK), ckb the drain of the n
+# device that ckn gates with its source on VSS (CLK); the n device that
+# D gates (its source on VSS) feeds the master through the n device on
+# its drain, whose gate is ckn (the master takes D while CLK is low: it
+# stores on the rising edge, clocked_on CLK) or ckb (falling edge,
+# clocked_on !CLK).
+proc ::kit_test::flops_read {} {
+    set out [dict create]
+    foreach f {R L SL} {
+        set path [file join $::env(PDK_ROOT) asap7 netlist asap7sc7p5t_28_$f.cdl]
+        set cell ""
+        foreach line [split [::otis_test::slurp $path] \n] {
+            set line [string trim $line]
+            if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name pins]} {
+                set sig [lsearch -all -inline -not -regexp $pins {^(VDD|VSS)$}]
+                if {[string match DFF* $name] && [lrange $sig 0 1] eq {CLK D} && [llength $sig] == 3
+                        && [lindex $sig 2] in {Q QN} && "VDD" in $pins && "VSS" in $pins} {
+                    set cell $name
+                    set out_pin [lindex $sig 2]
+                    set devs {}
+                }
+                continue
+            }
+            if {$cell eq ""} continue
+            if {[regexp -nocase {^\.ends} $line]} {
+                dict set out $cell [list $devs $out_pin $f]
+                set cell ""
+                continue
+            }
+            if {[regexp {^(M\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> n d g s b model]} {
+                lappend devs [list $n $d $g $s $b $model]
+            }
         }
     }
-    list [llength $confirmed] [string trim $out] $bad
-} -result {24 {} {}}
+    set res [dict create]
+    dict for {cell v} $out {
+        lassign $v devs out_pin file_fl
+        set vts [lsort -unique [lmap dv $devs {regsub {^[np]mos_} [lindex $dv 5] {}}]]
+        set fl [expr {[llength $vts] == 1 ? [dict get {rvt R lvt L slvt SL} [lindex $vts 0]] : "mixed $vts"}]
+        # n devices as {drain gate source}
+        set nd [lmap dv $devs {expr {[string match nmos* [lindex $dv 5]] ? [lrange $dv 1 3] : [continue]}}]
+        set ckn [lsearch -all -inline -index 1 [lsearch -all -inline -index 2 $nd VSS] CLK]
+        set ckn [expr {[llength $ckn] == 1 ? [lindex $ckn 0 0] : "?"}]
+        set ckb [lsearch -all -inline -index 1 [lsearch -all -inline -index 2 $nd VSS] $ckn]
+        set ckb [expr {[llength $ckb] == 1 ? [lindex $ckb 0 0] : "?"}]
+        set din [lsearch -all -inline -index 1 [lsearch -all -inline -index 2 $nd VSS] D]
+        set edge ?
+        if {[llength $din] == 1} {
+            set x [lindex $din 0 0]
+            set feed [lsearch -all -inline -index 2 $nd $x]
+            if {[llength $feed] == 1} {
+                set g [lindex $feed 0 1]
+                set edge [expr {$g eq $ckn ? "CLK" : ($g eq $ckb ? "!CLK" : "?")}]
+            }
+        }
+        dict set res $cell [list $fl $out_pin $edge]
+    }
+    return $res
+}
+
+test kit-class-6 {every one of the 24 flip-flops is confirmed, with the flavour, output pin and clock edge read here from its netlist} -setup {
+    kit_test::tt
+} -body {
+    set read [::kit_test::flops_read]
+    lassign [::otis_test::capture {otis::cells $::otis_test::flops}] confirmed out
+    set bad {}
+    set edges {}
+    dict for {c want} $read {
+        if {![dict exists $::otis::cells $c]} {lappend bad "$c: not confirmed"; continue}
+        set rec [dict get $::otis::cells $c]
+        set fn [dict get $rec function]
+        set outs [lmap {p d} [dict get $fn pins] {expr {$d eq "output" ? $p : [continue]}}]
+        set got [list [dict get $rec flavour] [join $outs] [dict get $fn seq clocked_on]]
+        if {$got ne $want} {lappend bad "$c: $got, read $want"}
+        dict incr edges [lindex $want 2]
+    }
+    list [dict size $read] [llength $confirmed] [expr {[lsort $confirmed] eq [lsort [dict keys $read]]}] \
+        [string trim $out] $edges $bad
+} -result {24 24 1 {} {CLK 12 !CLK 12} {}}
 
 # ---- netlist::parse on garbled netlists ------------------------------------
 

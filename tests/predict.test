@@ -565,19 +565,33 @@ test predict-power-1 {every predicted power, and its VDD part, is positive} -bod
     set bad
 } -result {}
 
-test predict-power-2 {the inputs part is exactly 0 where every input is low, and positive elsewhere} -body {
+# Where every input is low the inputs part is S2.8's empty sum (no input
+# held high): 0 by that definition alone, which no run can contradict,
+# so it is not judged.  Judged instead: there the VDD part alone carries
+# the state's power, against the pipeline's direct run read at the low
+# side (VDD x the currents into VSS and into the inputs held low, each
+# read from ngspice at its own 0 V source) within S4.1's limit, max(5%,
+# 1 pW); elsewhere the inputs part is positive.
+test predict-power-2 {where every input is low the VDD part against the direct power read at VSS and the low inputs (S4.1's limit); elsewhere the inputs part positive} -body {
+    set direct [dict create]
+    foreach item [dict get [::otis_test::pipeline] verify direct $predict_test::cell] {
+        lassign $item st r
+        dict set direct [otis::verify::key $st] [dict get $r low_side_power]
+    }
     set out {}
     foreach r [dict get $::otis::predicted $predict_test::cell states] {
         set p [dict get $r pins]
         set in [dict get $r inputs]
         if {[dict get $p CLK] == 0 && [dict get $p D] == 0} {
-            lappend out [expr {$in == 0.0 ? "zero" : "nonzero $in"}]
+            set low [dict get $direct [otis::verify::key $p]]
+            set v [dict get $r vdd]
+            lappend out [expr {abs($v - $low) <= max(0.05 * abs($low), 1.0) ? "vdd-all" : "vdd $v, low side $low"}]
         } else {
             lappend out [expr {$in > 0 ? "positive" : "not positive $in"}]
         }
     }
     set out
-} -result {zero zero positive positive positive positive positive positive}
+} -result {vdd-all vdd-all positive positive positive positive positive positive}
 
 # The two parts of the power (the specification, S2.8) are summed each
 # on its own.  A made-up cell (written here, rvt devices of 1 fin, whose

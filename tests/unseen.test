@@ -56,16 +56,48 @@ namespace eval ::unseen_test {
 
 # --- the population ------------------------------------------------------
 
-test unseen-pop-1 {the population is every state of every built cell at tt, in the canonical order, each point once} -body {
+# The population worked out here, apart from the product's lists: every
+# subckt of the kit's three plain netlists (read here, R then L then SL,
+# each flavour's names in dictionary order) that is a D flip-flop (a name
+# starting DFF) with the pins CLK, D and one output Q or QN and the two
+# supplies; each cell's states counted here in binary over its pins in
+# the netlist's order (the first pin the most significant), at tt.
+proc ::unseen_test::expected_population {} {
+    set out {}
+    foreach f {R L SL} {
+        set path [file join $::env(PDK_ROOT) asap7 netlist asap7sc7p5t_28_$f.cdl]
+        set cells [dict create]
+        foreach line [split [::otis_test::slurp $path] \n] {
+            if {![regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} [string trim $line] -> name pins]} continue
+            if {![string match DFF* $name]} continue
+            set sig [lsearch -all -inline -not -regexp $pins {^(VDD|VSS)$}]
+            if {[lrange $sig 0 1] ne {CLK D} || [llength $sig] != 3 || [lindex $sig 2] ni {Q QN}
+                    || "VDD" ni $pins || "VSS" ni $pins} continue
+            dict set cells $name $sig
+        }
+        foreach name [lsort -dictionary [dict keys $cells]] {
+            set sig [dict get $cells $name]
+            for {set k 0} {$k < 8} {incr k} {
+                set st {}
+                foreach pin $sig bit [list [expr {$k / 4}] [expr {($k / 2) % 2}] [expr {$k % 2}]] {
+                    lappend st "$pin=$bit"
+                }
+                lappend out [list $name [join $st " "] tt]
+            }
+        }
+    }
+    return $out
+}
+
+test unseen-pop-1 {the population is every state of every D flip-flop of the kit's netlists (CLK, D and Q or QN) at tt, in the canonical order, each point once: against an enumeration written here} -body {
     set pop $::unseen_test::pop
-    set cells {}
-    foreach p $pop {dict incr cells [dict get $p cell]}
-    set corners [lsort -unique [lmap p $pop {dict get $p corner}]]
-    set keys [lmap p $pop {list [dict get $p cell] [dict get $p state] [dict get $p corner]}]
-    list [llength $pop] [expr {[dict keys $cells] eq $::otis_test::flops}] \
-        [lsort -unique [dict values $cells]] $corners [llength [lsort -unique $keys]] \
-        [lindex $pop 0] [lindex $pop 7] [lindex $pop end]
-} -result {192 1 8 tt 192 {cell DFFHQNx1_ASAP7_75t_R state {CLK 0 D 0 QN 0} corner tt} {cell DFFHQNx1_ASAP7_75t_R state {CLK 1 D 1 QN 1} corner tt} {cell DFFLQx4_ASAP7_75t_SL state {CLK 1 D 1 Q 1} corner tt}}
+    set got [lmap p $pop {
+        list [dict get $p cell] [join [lmap {pin v} [dict get $p state] {string cat $pin = $v}] " "] [dict get $p corner]
+    }]
+    set want [::unseen_test::expected_population]
+    list [llength $want] [expr {$got eq $want}] [llength [lsort -unique $got]] \
+        [lindex $got 0] [lindex $got 7] [lindex $got end]
+} -result {192 1 192 {DFFHQNx1_ASAP7_75t_R {CLK=0 D=0 QN=0} tt} {DFFHQNx1_ASAP7_75t_R {CLK=1 D=1 QN=1} tt} {DFFLQx4_ASAP7_75t_SL {CLK=1 D=1 Q=1} tt}}
 
 # --- the generator ----------------------------------------------------------
 
