@@ -231,7 +231,7 @@ test explain-sum-2 {explain's total, VDD part and inputs part against the direct
     list $n $bad
 } -result {72 {}}
 
-test explain-sum-3 {each mechanism of DFFHQNx1_R is a share of the state (0 < share < total), the two states of the README differ, and gate tunnelling is the smallest there} -body {
+test explain-sum-3 {each mechanism of DFFHQNx1_R is a share of the state (0 < share < total), the two states of docs/explain.md differ, and gate tunnelling is the smallest there} -body {
     set out {}
     foreach st {{CLK 1 D 0 QN 1} {CLK 0 D 1 QN 0}} {
         set e [otis::explain::of $::explain_test::R $st]

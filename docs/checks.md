@@ -10,8 +10,28 @@
   or not by the direct runs), which it catches.
 - Each path of every state of those three flops against a direct run
   with an ammeter on each terminal that predict counts (`tests/explain.test`
-  case explain-direct-1, within max(10%, 1 pW) a path): the paths of
-  DFFHQNx1_R agree within 0.05 pW (tt, 2026-12-17).
+  case explain-direct-1, within max(10%, 1 pW) a path). That limit is
+  the project's, not the specification's: S4.9's limit of a state
+  applied to each path (`otis::verify::path_check`); explain-direct-4
+  to 7 plant paths just past and just inside it, on each side and each
+  term, and one path of ten past it while the rest pass. Over the 520
+  paths of the three flops the worst error is -17.86 pW (DFFHQx4_SL,
+  CLK=0 D=0 Q=1, the path of MM25), 0.13 of its limit (tt, working tree
+  on commit 09d0ef2, 2026-12-17, `tclsh tests/explain.test`); the paths
+  of DFFHQNx1_R agree within 0.05 pW (tt, 2026-12-17).
+- explain's totals against the direct runs (`tests/explain.test`
+  explain-sum-1 and 2): on all 24 states of the three flops, the sum of
+  the paths and explain's total, VDD part and inputs part against the
+  direct run's, within S4.1's limit; each mechanism against S4.9's
+  direct share, within S4.9's limit; and every transistor of the
+  netlist (read from the kit's `.cdl` in the test) in exactly one path.
+  Subthreshold is not judged on its own: it is defined as the rest. That
+  the inputs part is 0 where no input is high is S2.8's empty sum, in
+  the surrogate and in the direct reading alike, so no run can
+  contradict it and it is not tested as such; where every input is low
+  the VDD part is judged instead against the direct power read at the
+  low side (VSS's current and the inputs held low), `gates-28.zero` and
+  `predict-power-2`.
 - S4.7: learn prints each model's subthreshold slope, read from the
   1-fin off table's source current (the drain's also carries GIDL:
   read there, nmos_rvt's slope comes out near 251 mV/decade) at
