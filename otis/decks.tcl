@@ -14,12 +14,16 @@
 # cache folder is published whole, by a rename.
 #
 # What bounds a run (S2.9).  The numerics are bounded by count in every
-# template: Newton iterations (itl1, itl2 = 100), one dynamic gmin and one
-# source-stepping pass, and the pseudo-transient operating point switched
-# off (`optran ... 0 ...`, a step of 0), so a point that cannot converge
-# ends ngspice at once.  A sweep that stops short prints a line
-# "OTIS-NOCONV <point>" and quits with status 1; run then raises an error
-# naming the deck, its folder and the point.  Behind that, a watchdog
+# template: Newton iterations (itl1, itl2: 100 in the device decks, 1000
+# in the stack and cell decks), one pass of each of ngspice's stepping
+# methods (dynamic gmin, true gmin, source stepping), and the
+# pseudo-transient operating point switched off (`optran ... 0 ...`, a
+# step of 0), so a point that cannot converge ends ngspice at once.  A
+# sweep that stops short prints a line "OTIS-NOCONV <point>", the point
+# that failed (the sweep's vectors hold the points that converged, so
+# the failed point is the one after the last of them), and quits with
+# status 1; run then raises an error naming the deck, its folder and the
+# point.  Behind that, a watchdog
 # (watchdog_s seconds of wall time a run, 600 by default; real runs take
 # seconds) ends a process that has stopped answering (a hung or stand-in
 # ngspice): it kills the run's process group and raises an error.  The
@@ -87,25 +91,116 @@ proc ::otis::decks::hash {text} {
 
 # The first line of a run's log LOG that makes the run a failure, or ""
 # when there is none: a line with Error, error:, aborted or "Timestep too
-# small"; and a "singular matrix" warning that no "... stepping
-# completed" note follows (ngspice's Newton met a node with no conductance
-# and then reached the point by gmin or source stepping: with the card's
-# gate tunnelling switched off, the middle node of an off stack starts
-# with none).  The recovered point is then judged by ngspice's own
-# convergence test, like any other.
+# small"; or a "singular matrix" warning that the same point does not
+# recover.  (ngspice's Newton met a node with no conductance and then
+# reached the point by gmin or source stepping: with the card's gate
+# tunnelling switched off, the middle node of an off stack starts with
+# none.  The recovered point is then judged by ngspice's own convergence
+# test, like any other.)
+#
+# What ngspice 45 writes for one point (read in its logs, run with the
+# lines in order, 2026-12-17): nothing when Newton converges.  When it
+# does not, in this order: a "singular matrix" warning for each Newton
+# try that met one (a DC sweep point tries twice before stepping: from
+# the previous point and from the start; an operating point once); then
+# "Starting dynamic gmin stepping" and either "Dynamic gmin stepping
+# completed" or "... failed" followed at once by the next method's
+# "Starting ... stepping" (true gmin, then source stepping), whose Newton
+# tries may warn too; a point no method recovers ends the analysis
+# ("... simulation(s) aborted").  Between two points there is no line of
+# its own, but every other line (an OTIS-SWEEP line of the deck, "Doing
+# analysis", " Reference value" after a point is stored, "No. of Data
+# Rows", a data row) comes between points, never inside one.  So a
+# warning is forgiven only by a "... stepping completed" of a stepping
+# that started after it, with nothing between them but that point's own
+# lines: further warnings (two at most before the stepping starts),
+# stepping notes, blank lines.  A third warning before any stepping, a
+# completion with no start after the warning, a failed method followed
+# by anything but the next method's start, any other line, or the end of
+# the log leaves the warning unrecovered: the run fails there.  What the
+# log cannot show: a point whose first Newton try warned and whose second
+# converged prints nothing more, and if the next point to warn warns once
+# before its stepping, the two warnings read as one point's two.  (A
+# point that does not converge aborts the sweep, so each warning of a
+# sweep that ended is of a point ngspice counted converged.)
 proc ::otis::decks::log_failure {log} {
     set pending ""
-    foreach line [split $log \n] {
-        if {[regexp {Error|error:|aborted|Timestep too small} $line]} {
-            return [string trim $line]
-        }
-        if {[regexp {singular} $line]} {
-            if {$pending eq ""} {set pending [string trim $line]}
+    # idle: no point in trouble; newton: warned, no stepping yet;
+    # stepping: a stepping method running; failed: a method failed, the
+    # next must start now.
+    set state idle
+    set warnings 0
+    # " Reference value : ...\r" has no newline of its own.
+    foreach line [split [string map [list \r \n] $log] \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[regexp {singular matrix|matrix is singular} $line]} {
+            set kind warning
+        } elseif {[regexp {Starting .*stepping} $line]} {
+            set kind start
         } elseif {[regexp {stepping completed} $line]} {
-            set pending ""
+            set kind done
+        } elseif {[regexp {stepping failed} $line]} {
+            set kind failed
+        } elseif {[regexp {gmin step failed|Further gmin increment|One successful (gmin|source) step|Trying gmin|Supplies reduced} $line]} {
+            set kind progress
+        } else {
+            set kind other
+        }
+        set unrecovered "$pending (no stepping recovered that point before the line '$line')"
+        switch -- $state {
+            idle {
+                switch -- $kind {
+                    warning {set pending $line; set warnings 1; set state newton}
+                    start {set state stepping}
+                }
+            }
+            newton {
+                switch -- $kind {
+                    warning {
+                        incr warnings
+                        if {$warnings > 2} {
+                            return "$pending (a third warning before any stepping: the first is an earlier point's, which no stepping recovered)"
+                        }
+                    }
+                    start {set state stepping}
+                    default {return $unrecovered}
+                }
+            }
+            stepping {
+                switch -- $kind {
+                    warning {if {$pending eq ""} {set pending $line}}
+                    done {set pending ""; set state idle; set warnings 0}
+                    failed {set state failed}
+                    start - progress {}
+                    default {
+                        if {$pending ne ""} {return $unrecovered}
+                        set state idle
+                    }
+                }
+            }
+            failed {
+                switch -- $kind {
+                    start {set state stepping}
+                    default {
+                        if {$pending ne ""} {return $unrecovered}
+                        set state idle
+                        set warnings 0
+                        if {$kind eq "warning"} {
+                            set pending $line; set warnings 1; set state newton
+                        }
+                    }
+                }
+            }
+        }
+        if {[regexp {Error|error:|aborted|Timestep too small} $line]} {
+            return $line
         }
     }
-    return $pending
+    if {$pending ne ""} {
+        return "$pending (no stepping recovered that point before the log ended)"
+    }
+    return ""
 }
 
 # Run DECKS, a list of deck texts (each writes out.txt in its folder).
@@ -136,12 +231,15 @@ proc ::otis::decks::run {decks} {
         return $result
     }
     # auto_execok remembers what it found: ask PATH afresh.
-    unset -nocomplain ::auto_execs(ngspice) ::auto_execs(setsid)
+    unset -nocomplain ::auto_execs(ngspice) ::auto_execs(setsid) ::auto_execs(stdbuf)
     if {[auto_execok ngspice] eq ""} {
         ::otis::Error TOOL 102 "ngspice is not on PATH"
     }
     if {[auto_execok setsid] eq ""} {
         ::otis::Error TOOL 102 "setsid (util-linux) is not on PATH; OTIS runs each ngspice in a process group of its own"
+    }
+    if {[auto_execok stdbuf] eq ""} {
+        ::otis::Error TOOL 102 "stdbuf (coreutils) is not on PATH; OTIS runs ngspice with its output line-buffered, so that its log keeps its lines in order"
     }
     set work [file join [run_dir] work]
     set limit [jobs]
@@ -164,8 +262,14 @@ proc ::otis::decks::run {decks} {
             set env_save [array get ::env OMP_NUM_THREADS]
             set ::env(OMP_NUM_THREADS) 1
             # setsid: the run gets a process group of its own, which the
-            # watchdog can end whole.
-            set started [catch {open [list |setsid ngspice -b deck.sp 2>@1] r} chan]
+            # watchdog can end whole.  stdbuf -oL: ngspice's standard
+            # output (the deck's OTIS-SWEEP lines, "Doing analysis", "No.
+            # of Data Rows") is written line by line, not in blocks, so
+            # that in the log it stands in order with the warnings and
+            # notes of its standard error (log_failure reads that order;
+            # block-buffered, every line of standard output came after
+            # them, 2026-12-17).
+            set started [catch {open [list |setsid stdbuf -oL ngspice -b deck.sp 2>@1] r} chan]
             cd $here
             if {$env_save eq ""} {unset ::env(OMP_NUM_THREADS)} else {array set ::env $env_save}
             if {$started} {

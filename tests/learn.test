@@ -3,13 +3,14 @@
 # wrdata reader, the fin check, and physical checks of the learned
 # device tables.
 #
-# The pipeline (S1 session on DFFHQNx1_ASAP7_75t_R at tt) runs first; its
-# ngspice runs are cached in tests/run/cache.  Its cell uses nmos_rvt and
-# pmos_rvt devices of 1, 2 and 3 fins, all l = 20n.  Per model learn runs
-# a fin check, a 1-fin device sweep and one deck for each stack (depth 2
-# and 3, 1 and 15 fins): 2 x (1 + 1 + 4) = 12 decks.  Tables of 2, 3 and
-# 15 fins are the 1-fin table scaled, the fin check being within its
-# bound.  tests/kinds.test learns every device kind of the kit.
+# The pipeline (::otis_test::pipeline in tests/common.tcl: the S1
+# session on the cells CI builds, at tt) runs first; its ngspice runs are
+# cached in $OTIS_CACHE ($OTIS_RUN_DIR/cache unless set).  How many
+# device kinds, decks and tables its learn makes is what the learn-cache
+# cases assert, each in its title.  Where a model's fin check is within
+# its bound, the tables of its other fin counts are the 1-fin table
+# scaled (learn-fin-*).  tests/kinds.test learns every device kind of the
+# kit, and compares the tables' currents with plain-source runs.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -68,11 +69,54 @@ test learn-cache-2 {a second learn -stacks {1 2 3} makes 0 ngspice runs} -body {
         [regexp {36 device kind\(s\) of 6 model\(s\), 60 decks, 0 ngspice run\(s\) made, 60 from the cache, [0-9.]+ s} $out]
 } -result {0 0 60 60 1}
 
-test learn-cache-3 {learn_stats holds what learn returned} -body {
+# learn-cache-3 counts the ngspice processes started through a stand-in
+# first on PATH that writes a line to a log, then runs ngspice itself.
+test learn-cache-3 {learn into an empty cache: the runs and decks it reports equal the ngspice processes started (counted by a stand-in that logs each start) and the cache folders made (counted here); a second learn starts none and makes no folder} -setup {
     ::otis_test::pipeline
-    lassign [::otis_test::capture {otis::learn -stacks {1 2 3}}] s out
-    expr {$s eq $::otis::learn_stats}
-} -result 1
+    set saved [list $::env(PATH) $::env(OTIS_CACHE)]
+    set real [lindex [auto_execok ngspice] 0]
+    set bin [file join $learn_test::dir bin_count]
+    set log [file join $learn_test::dir ngspice_starts.log]
+    set cache [file join $learn_test::dir cache_count]
+    file delete -force $bin $log $cache
+    file mkdir $bin
+    set f [open [file join $bin ngspice] w]
+    puts $f "#!/bin/sh\n# OTIS learn.test: logs each start of ngspice, then runs it\necho start >> '$log'\nexec '$real' \"\$@\""
+    close $f
+    file attributes [file join $bin ngspice] -permissions 0755
+    set ::env(PATH) $bin:$::env(PATH)
+    set ::env(OTIS_CACHE) $cache
+    # Lines in the log; cache folders published (each with its file done).
+    proc ::learn_test::starts {log} {
+        if {![file exists $log]} {return 0}
+        return [llength [split [string trim [::otis_test::slurp $log]] \n]]
+    }
+    proc ::learn_test::folders {cache} {
+        set n 0
+        foreach d [glob -nocomplain -directory $cache -types d *] {
+            if {[file isfile [file join $d done]] && [file isfile [file join $d out.txt]]} {incr n}
+        }
+        return $n
+    }
+} -body {
+    lassign [::otis_test::capture {otis::learn -stacks {1 2 3}}] s1 out1
+    set starts1 [learn_test::starts $log]
+    set folders1 [learn_test::folders $cache]
+    lassign [::otis_test::capture {otis::learn -stacks {1 2 3}}] s2 out2
+    set starts2 [learn_test::starts $log]
+    set folders2 [learn_test::folders $cache]
+    puts "learn-cache-3: first learn: [dict get $s1 decks] decks, [dict get $s1 runs] runs reported, $starts1 ngspice starts logged, $folders1 cache folders; second: [dict get $s2 runs] runs reported, [expr {$starts2 - $starts1}] starts"
+    list [expr {[dict get $s1 runs] == $starts1}] [expr {[dict get $s1 decks] == $folders1}] \
+        [dict get $s1 cached] [expr {$starts1 > 0}] \
+        [dict get $s2 runs] [expr {$starts2 - $starts1}] [expr {$folders2 - $folders1}] \
+        [expr {[dict get $s2 cached] == $folders2}]
+} -cleanup {
+    lassign $saved ::env(PATH) ::env(OTIS_CACHE)
+    unset -nocomplain ::auto_execs(ngspice)
+    # the session's tables again, from the tests' cache
+    ::otis_test::capture {otis::learn -stacks {1 2 3}}
+    file delete -force $bin $log $cache
+} -result {1 1 0 1 0 0 0 1}
 
 test learn-cache-4 {tables: 42 kinds (6 models; the 24 flip-flops' fin counts 1 2 3 6 9 12, and 15 for the stacks) x 2 gate values x 3 cards (the card and 2 copies), and 6 x 4 stacks} -body {
     ::otis_test::pipeline
@@ -248,24 +292,14 @@ test learn-table-2 {Ig of the two frames agree within 1e-3, or within 1e-16 A, a
         }
         if {$n} {lappend bad $key $n}
     }
-    # 16 tables of 57 x 57 points; the n tables with the gate at 0 have
-    # |Ig| above 1e-15 at most points.
+    # Every device table of the session, at every grid point; the n
+    # tables with the gate at 0 have |Ig| above 1e-15 at most points.
     list $bad [expr {$compared > 5000}]
 } -result {{} 1}
 
-test learn-table-3 {the terminal currents of each table sum to zero (Ib closes the sum)} -body {
-    ::otis_test::pipeline
-    set worst 0.0
-    dict for {key t} [learn_test::device_tables] {
-        foreach rd [dict get $t Id] rs [dict get $t Is] rg [dict get $t Ig] rb [dict get $t Ib] {
-            foreach d $rd s $rs g $rg b $rb {
-                set scale [expr {max(abs($d), abs($s), 1e-18)}]
-                set worst [expr {max($worst, abs($d + $s + $g + $b) / $scale)}]
-            }
-        }
-    }
-    expr {$worst < 1e-9}
-} -result 1
+# The tables' Ib is -(Id + Is + Ig), so their sum is zero by construction
+# and no case here sums them.  Ib and Ig are compared with a plain-source
+# .op of the body and of the gate in tests/kinds.test (kinds-plain-3).
 
 # ---- fin count (S2.3): the fin check, scaling, and the sweep of each count --
 
@@ -308,24 +342,25 @@ test learn-fin-3 {scale takes only a 1-fin table} -body {
     ::otis_test::code {otis::learn::scale [dict get $::otis::tables [otis::learn::key nmos_rvt 3 2e-08 0]] 2}
 } -result {OTIS TABLE 119}
 
-# fin_departure on made-up tables: 1-fin currents all 1e-12 A, and the
-# n-fin tables given as departures at one point each.
-proc ::learn_test::fin_tables {departures} {
+# fin_departure on made-up tables of MODEL: 1-fin currents all 1e-12 A
+# (Ib too), and the n-fin tables given as departures at one point each,
+# of the terminal current TERM with the gate at GATE.
+proc ::learn_test::fin_tables {departures {model nmos_rvt} {term Is} {gate 1}} {
     set grid {0.0 0.35 0.7}
     set one [lrepeat 3 [lrepeat 3 1e-12]]
     set out [dict create]
-    foreach gate {0 1} {
-        dict set out 1 $gate [dict create grid $grid Id $one Is $one Ig $one]
+    foreach g {0 1} {
+        dict set out 1 $g [dict create model $model grid $grid Id $one Is $one Ig $one Ib $one]
     }
     foreach {nfin dep} $departures {
-        foreach gate {0 1} {
+        foreach g {0 1} {
             set m [lrepeat 3 [lrepeat 3 [expr {$nfin * 1e-12}]]]
-            set t [dict create grid $grid Id $m Is $m Ig $m]
-            if {$gate == 1} {
+            set t [dict create model $model grid $grid Id $m Is $m Ig $m Ib $m]
+            if {$g == $gate} {
                 lset m 2 1 [expr {$nfin * 1e-12 * (1.0 + $dep)}]
-                dict set t Is $m
+                dict set t $term $m
             }
-            dict set out $nfin $gate $t
+            dict set out $nfin $g $t
         }
     }
     return $out
@@ -360,6 +395,166 @@ test learn-fin-7 {fin_departure: a current below the floor is judged against nfi
 test learn-fin-8 {fin_departure with no fin count but 1 to compare: OTIS TABLE 119} -body {
     ::otis_test::code {otis::learn::fin_departure [learn_test::fin_tables {}]}
 } -result {OTIS TABLE 119}
+
+test learn-fin-10 {fin_departure judges Ib with the gate at the off rail (nmos 0, pmos VDD), not at the on rail; Id, Is and Ig at both} -body {
+    set out {}
+    foreach model {nmos_rvt pmos_rvt} {
+        foreach term {Ib Id Ig} {
+            foreach gate {0 1} {
+                set d [otis::learn::fin_departure [learn_test::fin_tables {2 5e-4} $model $term $gate]]
+                lappend out [format %.3g [dict get $d value]]
+            }
+        }
+    }
+    set out
+} -result {0.0005 0 0.0005 0.0005 0.0005 0.0005 0 0.0005 0.0005 0.0005 0.0005 0.0005}
+
+test learn-fin-11 {fin_departure of a table whose model is neither nmos nor pmos: OTIS TABLE 156} -body {
+    ::otis_test::code {otis::learn::fin_departure [learn_test::fin_tables {2 0.0} xmos_rvt]}
+} -result {OTIS TABLE 156}
+
+# The fin check through learn, on a copy of the tests' cache in which the
+# fin check deck's output of one model (nmos_rvt, the card) is changed:
+# every other folder of the cache is a link to the tests' one.
+namespace eval ::learn_test {
+    # The fin check deck of MODEL with the card.
+    proc check_deck {model} {
+        set cn [expr {$::otis::learn::nstep / $::otis::learn::check_every}]
+        return [otis::learn::device_deck $model 2e-08 $::otis::learn::fin_check $cn]
+    }
+    # Make the copy (for the check deck of MODEL); returns {cache folder
+    # original}: the copy's cache, the check deck's folder in it, and the
+    # text of its out.txt as ngspice wrote it.
+    proc fin_cache {model} {
+        variable dir
+        set src $::env(OTIS_CACHE)
+        set c [file join $dir cache_fin_plant]
+        file delete -force $c
+        file mkdir $c
+        set h [otis::decks::hash [check_deck $model]]
+        if {![file isfile [file join $src $h done]]} {error "no fin check deck of $model in $src"}
+        foreach e [glob -nocomplain -directory $src -tails *] {
+            if {$e ne $h} {file link -symbolic [file join $c $e] [file join $src $e]}
+        }
+        file mkdir [file join $c $h]
+        foreach fn {deck.sp out.txt log done} {
+            file copy [file join $src $h $fn] [file join $c $h $fn]
+        }
+        return [list $c [file join $c $h] [::otis_test::slurp [file join $src $h out.txt]]]
+    }
+    # Write FOLDER's out.txt: ORIGINAL with the source current of the
+    # 2-fin device, gate at GATE, at check grid point (IS, ID) set to 2 x
+    # the 1-fin one there x (1 + DEP); the kept departure (learn's, from
+    # an earlier reading) removed.
+    proc plant_departure {folder original gate is id dep} {
+        set lines [split [string trimright $original \n] \n]
+        set names [lindex $lines 0]
+        set c2 [lsearch -exact $names i(vms_s${gate}f2)]
+        set c1 [lsearch -exact $names i(vms_s${gate}f1)]
+        set n1 [expr {$::otis::learn::nstep / $::otis::learn::check_every + 1}]
+        set k [expr {1 + $is * $n1 + $id}]
+        set row [lindex $lines $k]
+        if {$c1 < 0 || $c2 < 0 || [llength $row] != [llength $names]} {error "check deck out.txt: not of its form"}
+        lset row $c2 [format %.17g [expr {2.0 * [lindex $row $c1] * (1.0 + $dep)}]]
+        lset lines $k " [join $row " "]"
+        ::otis_test::spit [file join $folder out.txt] "[join $lines \n]\n"
+        file delete {*}[glob -nocomplain -directory $folder otis_departure_*]
+    }
+}
+
+test learn-fin-12 {the fin check through learn: nmos_rvt's (the card's) 2-fin source current planted at one point just past the bound 1e-4, either side, makes that model alone sweep each fin count, the other 17 checks (5 models, and the 6 with each card copy) scaling; just inside, all scale} -setup {
+    ::otis_test::pipeline
+    set saved $::env(OTIS_CACHE)
+    lassign [learn_test::fin_cache nmos_rvt] cache folder original
+    set ::env(OTIS_CACHE) $cache
+} -body {
+    set b $otis::learn::fin_bound
+    set out {}
+    # gate at VDD (on), Vs = 0, Vd = VDD: grid point (0, 14)
+    foreach dep [list [expr {1.01 * $b}] [expr {-1.01 * $b}] [expr {0.99 * $b}] [expr {-0.99 * $b}]] {
+        learn_test::plant_departure $folder $original 1 0 14 $dep
+        lassign [::otis_test::capture {otis::learn -stacks {1 2 3}}] s msg
+        set d ""
+        set others 0
+        dict for {k x} [dict get $s fins] {
+            if {[lindex $k 0] eq "nmos_rvt" && [lindex $k 2] eq ""} {
+                set d $x
+            } elseif {[dict get $x scaled]} {
+                incr others
+            }
+        }
+        lappend out [format %.4g [expr {[dict get $d value] / $b}]] [dict get $d scaled] $others \
+            [dict get $d nfin] [dict get $d gate] [dict get $d terminal] \
+            [dict get $::otis::tables [otis::learn::key nmos_rvt 3 2e-08 0] from] \
+            [dict get $::otis::tables [otis::learn::key pmos_rvt 3 2e-08 0] from] \
+            [regexp {fin check nmos_rvt l=2e-08, nfin 1..15 on a 15x15 grid: worst departure from nfin x the 1-fin current ([0-9.e+-]+) \(bound 1e-04\) at nfin=2 gate=1 Is, Vs=0.0000 V, Vd=0.7000 V; ([a-z 1]+)\n} $msg -> printed verdict] $printed $verdict
+        unset -nocomplain printed verdict
+    }
+    set out
+} -cleanup {
+    set ::env(OTIS_CACHE) $saved
+    # the session's tables again, from the tests' cache
+    ::otis_test::capture {otis::learn -stacks {1 2 3}}
+    file delete -force $cache
+} -result {1.01 0 17 2 1 Is swept {scaled from 1 fin} 1 1.01e-04 {each fin count swept} 1.01 0 17 2 1 Is swept {scaled from 1 fin} 1 1.01e-04 {each fin count swept} 0.99 1 17 2 1 Is {scaled from 1 fin} {scaled from 1 fin} 1 9.90e-05 {other fin counts scaled from 1 fin} 0.99 1 17 2 1 Is {scaled from 1 fin} {scaled from 1 fin} 1 9.90e-05 {other fin counts scaled from 1 fin}}
+
+test learn-fin-13 {the fin check deck's output garbled (a word for a number, a row left out, a column renamed) or missing: learn fails with an OTIS error naming the run (RUN 105, 110, 104), not a value} -setup {
+    ::otis_test::pipeline
+    set saved $::env(OTIS_CACHE)
+    lassign [learn_test::fin_cache nmos_rvt] cache folder original
+    set ::env(OTIS_CACHE) $cache
+} -body {
+    set lines [split [string trimright $original \n] \n]
+    set word $lines
+    lset word 5 [lreplace [lindex $word 5] 3 3 abc]
+    set short [lreplace $lines 7 7]
+    # every header line of the sweeps: the column of the 2-fin source
+    # current with the gate at VDD renamed
+    set renamed [split [string map {i(vms_s1f2) i(vmx_s1f2)} [string trimright $original \n]] \n]
+    set out {}
+    foreach {what text} [list word [join $word \n] short [join $short \n] renamed [join $renamed \n] missing ""] {
+        file delete {*}[glob -nocomplain -directory $folder otis_departure_*]
+        if {$what eq "missing"} {
+            file delete [file join $folder out.txt]
+        } else {
+            ::otis_test::spit [file join $folder out.txt] $text\n
+        }
+        set r [catch {::otis_test::capture {otis::learn -stacks {1 2 3}}} msg opts]
+        lappend out $what $r [dict get $opts -errorcode]
+    }
+    set out
+} -cleanup {
+    set ::env(OTIS_CACHE) $saved
+    ::otis_test::capture {otis::learn -stacks {1 2 3}}
+    file delete -force $cache
+} -result {word 1 {OTIS RUN 105} short 1 {OTIS RUN 110} renamed 1 {OTIS RUN 110} missing 1 {OTIS RUN 104}}
+
+test learn-fin-14 {with the gate at the on rail the body current departs from n x the 1-fin one by far more than the bound in every model's fin check deck (the rounding of -(Id + Is + Ig): why fin_departure judges Ib at the off rail only); at the off rail, within it} -body {
+    ::otis_test::pipeline
+    set cn [expr {$otis::learn::nstep / $otis::learn::check_every}]
+    set out {}
+    foreach model {nmos_lvt nmos_rvt nmos_slvt pmos_lvt pmos_rvt pmos_slvt} {
+        set dir [lindex [otis::decks::run [list [learn_test::check_deck $model]]] 0]
+        set T [otis::learn::device_tables $model 2e-08 $otis::learn::fin_check $cn $dir]
+        set off [expr {[string index $model 0] eq "n" ? 0 : 1}]
+        foreach gate [list $off [expr {1 - $off}]] {
+            set w 0.0
+            dict for {nfin bygate} $T {
+                if {$nfin == 1} continue
+                foreach rn [dict get $bygate $gate Ib] r1 [dict get $T 1 $gate Ib] {
+                    foreach x $rn x1 $r1 {
+                        set w [expr {max($w, abs($x - $nfin * $x1) / max(abs($nfin * $x1), $nfin * 1e-15))}]
+                    }
+                }
+            }
+            dict set W $model $gate $w
+        }
+        puts [format "learn-fin-14: %s Ib departure, gate at the off rail %.3g, at the on rail %.3g" \
+            $model [dict get $W $model $off] [dict get $W $model [expr {1 - $off}]]]
+        lappend out [expr {[dict get $W $model $off] <= 1e-4}] [expr {[dict get $W $model [expr {1 - $off}]] > 1e-4}]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 test learn-fin-9 {a fin check past its bound: learn sweeps each fin count (6 models x (a fin check, 7 fin counts, 4 stacks; and with each of the 2 card copies a fin check and 7 fin counts) = 168 decks), and the swept tables agree with the scaled ones within the measured departure} -setup {
     ::otis_test::pipeline
@@ -523,18 +718,49 @@ namespace eval ::learn_test {
     }
 }
 
-test learn-bound-1 {a committed deck that cannot converge: OTIS RUN 103 naming the deck and the point, by count (no watchdog), nothing cached} -body {
+test learn-bound-1 {a committed deck that cannot converge (no DC solution past vin = 0.55 V): OTIS RUN 103 naming the deck and the point that did not converge, by count (no watchdog), nothing cached; the deck's sweep stopped at the point before runs clean, stopped at that point fails there} -body {
     ::otis_test::pipeline
-    lassign [learn_test::bounded [list [learn_test::case_deck noconv.sp]]] code msg secs
-    list $code [regexp {deck 'OTIS test deck \(learn.test\): a node with no DC solution past vin = 0.55 V': no convergence at vin = 0.6 V} $msg] \
-        [regexp {watchdog} $msg] [regexp {deck and log in } $msg]
-} -result {{OTIS RUN 103} 1 0 1}
+    set deck [learn_test::case_deck noconv.sp]
+    # The first point of the grid 0, 0.1, ... 1 V past 0.55 V, where the
+    # drive (vin / 0.55 V) x 1 mA is more than node z can carry.
+    set k 0
+    while {$k * 0.1 <= 0.55} {incr k}
+    lassign [learn_test::bounded [list $deck]] code msg secs
+    set cached [glob -nocomplain -directory [file join $learn_test::dir cache_bound_$learn_test::serial] *]
+    set vin ""
+    regexp {no convergence at vin = (\S+) V \(the point that did not converge\)} $msg -> vin
+    # The same deck swept up to point K - 1, and up to point K.
+    set runs {}
+    foreach last [list [expr {$k - 1}] $k] {
+        set cut [string map [list "dc vin 0 1.05 0.1" "dc vin 0 [expr {$last * 0.1 + 0.05}] 0.1" \
+            "if npt < 11" "if npt < [expr {$last + 1}]"] $deck]
+        if {$cut eq $deck} {error "noconv.sp: the sweep was not cut"}
+        lassign [learn_test::bounded [list $cut]] c m
+        set v ""
+        regexp {no convergence at vin = (\S+) V} $m -> v
+        lappend runs $c $v
+    }
+    list $code [string match "*deck 'OTIS test deck (learn.test): a node with no DC solution past vin = 0.55 V': no convergence at vin = *" $msg] \
+        [expr {[string is double -strict $vin] && abs($vin - $k * 0.1) < 1e-9}] \
+        [regexp {watchdog} $msg] [regexp {deck and log in } $msg] $cached \
+        [lindex $runs 0] [lindex $runs 2] [expr {[string is double -strict [lindex $runs 3]] && abs([lindex $runs 3] - $k * 0.1) < 1e-9}]
+} -result {{OTIS RUN 103} 1 1 0 1 {} {no error} {OTIS RUN 103} 1}
 
-test learn-bound-2 {the device deck as it was (source driven by a VCVS), bounded: ends at once with the point named} -body {
+test learn-bound-2 {the device deck as it was (source driven by a VCVS), bounded: ends at once naming the point that did not converge, Vs = 0 and Vd = 0.6625 V (point 53); the first sweep alone, stopped at point 52, runs clean, stopped at point 53 fails there} -body {
     ::otis_test::pipeline
-    lassign [learn_test::bounded [list [learn_test::case_deck stall_vcvs.sp]]] code msg secs
-    list $code [regexp {no convergence at at Vs = 0 V and Vd = 0.65 V|no convergence at Vs = 0 V and Vd = 0.65 V} $msg] [regexp {watchdog} $msg]
-} -result {{OTIS RUN 103} 1 0}
+    set deck [learn_test::case_deck stall_vcvs.sp]
+    lassign [learn_test::bounded [list $deck]] code msg secs
+    set runs {}
+    foreach last {52 53} {
+        set cut [string map [list "while k <= 56" "while k <= 0" \
+            "dc vvd 0 0.70625 0.0125" "dc vvd 0 [expr {$last * 0.0125 + 0.00625}] 0.0125" \
+            "if npt < 57" "if npt < [expr {$last + 1}]"] $deck]
+        if {$cut eq $deck} {error "stall_vcvs.sp: the sweep was not cut"}
+        lassign [learn_test::bounded [list $cut]] c m
+        lappend runs $c [regexp {no convergence at Vs = 0 V and Vd = 0.6625 V} $m]
+    }
+    list $code [regexp {no convergence at Vs = 0 V and Vd = 0.6625 V \(the point that did not converge\)} $msg] [regexp {watchdog} $msg] {*}$runs
+} -result {{OTIS RUN 103} 1 0 {no error} 0 {OTIS RUN 103} 1}
 
 test learn-bound-3 {a stand-in ngspice that sleeps: the watchdog ends it with an OTIS error, no value} -body {
     ::otis_test::pipeline
@@ -588,7 +814,7 @@ test learn-bound-8 {a watchdog that is not a positive number of seconds: OTIS VA
 
 test learn-bound-9 {every template OTIS renders switches the pseudo-transient operating point off and sets one thread} -body {
     set bad {}
-    foreach t {device.sp stack.sp cell_op.sp transient.sp} {
+    foreach t {device.sp stack.sp cell_op.sp transient.sp gate_sweep.sp} {
         set text [otis::decks::template $t]
         if {![regexp -line {^optran 1 1 1 0 1n 0$} $text]} {lappend bad $t optran}
         if {![regexp -line {^pre_set num_threads=1$} $text]} {lappend bad $t threads}

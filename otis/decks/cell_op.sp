@@ -48,13 +48,14 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 let npt = 0
-echo OTIS-SWEEP state @STATE@: held, then released
+echo OTIS-SWEEP state @STATE@: held then released
 dc vfc 1 0 -1
 let npt = length(v(fc))
-* the sweep's vectors hold the points that converged: the first point
-* that did not is point npt
+* the sweep's vectors hold the points that converged (ngspice 45; none
+* when the first point fails): the point that did not is point npt
 if npt < 2
-  echo OTIS-NOCONV state @STATE@, vfc point $&npt (0 held, 1 released)
+  let vfv = 1 - npt
+  echo OTIS-NOCONV state @STATE@ at vfc = $&vfv V (point $&npt of the sweep: 0 held and 1 released) where it did not converge
   quit 1
 end
 wrdata out.txt @VECTORS@

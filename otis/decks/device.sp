@@ -9,8 +9,12 @@
 * in @NSTEP@ steps of @STEP@ V; for each, one DC sweep of the drain
 * voltage v(dn) over the same grid.  A sweep that stops short (a point
 * that did not converge within the iteration limits) ends ngspice with
-* status 1 and a line naming the point; the line OTIS-SWEEP before each
-* sweep names the row a failure fell in.
+* status 1 and a line OTIS-NOCONV naming that point: the sweep's vectors
+* hold the points that converged (ngspice 45), so the point that did not
+* is point npt, counted from 0; when the first point fails, the sweep
+* leaves no vectors of its own (v(dn) is then the last sweep's, or none)
+* and npt is 0.  The line OTIS-SWEEP before each sweep names the row a
+* failure fell in.
 .include "@CARD@"
 .option temp=@TEMP@ reltol=1e-6 abstol=1e-18 vntol=1e-9 itl1=100 itl2=100
 vvd dn 0 0
@@ -39,12 +43,8 @@ while k <= @NSTEP@
     let npt = 0
   end
   if npt < @NPOINTS@
-    let nok = npt - 1
-    if nok < 0
-      let nok = 0
-    end
-    let vdv = nok * @STEP@
-    echo OTIS-NOCONV at Vs = $&vsv V and Vd = $&vdv V
+    let vdv = npt * @STEP@
+    echo OTIS-NOCONV Vs = $&vsv V and Vd = $&vdv V (the point that did not converge)
     quit 1
   end
   wrdata out.txt v(sn) v(dn) @VECTORS@

@@ -10,8 +10,11 @@
 * source, the nmos_slvt sweep did not converge at Vg = -0.061 V (with
 * these tolerances); the reader checks v(d) at every point.  A sweep
 * that stops short (a point that did not converge within the iteration
-* limits) ends ngspice with status 1 and a line OTIS-NOCONV naming the
-* point.
+* limits) ends ngspice with status 1 and a line OTIS-NOCONV naming that
+* point: the sweep's vectors hold the points that converged (ngspice 45;
+* none when the first point fails), so the point that did not is point
+* npt, counted from 0.  (ngspice's echo ends a line at a semicolon and
+* drops commas: the line has neither.)
 .include "@CARD@"
 .option temp=@TEMP@ reltol=1e-6 abstol=1e-18 vntol=1e-9 itl1=100 itl2=100
 vms s 0 0
@@ -36,7 +39,7 @@ dc vg 0 @VGSTOP@ @VGSTEP@
 let npt = length(v(g))
 if npt < @NPOINTS@
   let vgv = npt * @VGSTEP@
-  echo OTIS-NOCONV Vg = $&vgv V (the first point not reached; Vd = @VD@ V)
+  echo OTIS-NOCONV Vg = $&vgv V at Vd = @VD@ V (the point that did not converge)
   quit 1
 end
 wrdata out.txt v(g) v(d) i(vms)

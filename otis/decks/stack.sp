@@ -11,7 +11,10 @@
 * pseudo-transient operating point), while from the supply each point
 * starts from the last.  A sweep that stops short (a point that did not
 * converge within the iteration limits) ends ngspice with status 1 and a
-* line naming the point.
+* line OTIS-NOCONV naming that point: the sweep's vectors hold the points
+* that converged (ngspice 45), so the point that did not is point npt,
+* counted from 0 (npt is 0 when the first point fails: the sweep then
+* leaves no vectors).
 .include "@CARD@"
 * Tolerances and iteration limits: a floating stack node converges
 * slowly (with reltol 1e-6, abstol 1e-18 or 100 iterations a point, the
@@ -44,12 +47,8 @@ echo OTIS-SWEEP Vtop from @VSTOP@ V to 0
 dc vtop @VSTOP@ @ZEROX@ @MSTEP@
 let npt = length(v(topr))
 if npt < @NPOINTS@
-  let nok = npt - 1
-  if nok < 0
-    let nok = 0
-  end
-  let vtv = @VSTOP@ - nok * @STEP@
-  echo OTIS-NOCONV Vtop = $&vtv V
+  let vtv = @VSTOP@ - npt * @STEP@
+  echo OTIS-NOCONV Vtop = $&vtv V (the point that did not converge)
   quit 1
 end
 wrdata out.txt v(topr) i(vms) v(top) @VECTORS@

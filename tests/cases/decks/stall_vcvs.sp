@@ -10,8 +10,11 @@
 * Vd = 0 it had not ended after 30 s when stopped (issue 5 reports over
 * ten minutes).  Bounded as here (the pseudo-
 * transient operating point switched off), the first such point, at
-* Vs = 0 and Vd = 0.65 V (ngspice 45, 7nm_TT.pm, 25 C), ends the run at
-* once.
+* Vs = 0 and Vd = 0.6625 V (ngspice 45, 7nm_TT.pm, 25 C: the sweep's
+* vectors held the 53 points up to 0.65 V), ends the run at once.  The
+* line OTIS-NOCONV names the point that did not converge, point npt, as
+* the device template does now (up to 2026-12-17 both named point
+* npt - 1, the last that converged).
 .include "@CARD@"
 .option temp=@TEMP@ reltol=1e-6 abstol=1e-18 vntol=1e-9 itl1=100 itl2=100
 vvd dn 0 0
@@ -43,12 +46,8 @@ while k <= 56
     let npt = 0
   end
   if npt < 57
-    let nok = npt - 1
-    if nok < 0
-      let nok = 0
-    end
-    let vdv = nok * 0.0125
-    echo OTIS-NOCONV at Vs = $&vsv V and Vd = $&vdv V
+    let vdv = npt * 0.0125
+    echo OTIS-NOCONV Vs = $&vsv V and Vd = $&vdv V (the point that did not converge)
     quit 1
   end
   wrdata out.txt v(sn) v(dn) i(vmd) i(eg)

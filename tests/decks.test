@@ -1,0 +1,356 @@
+# decks.test -- otis::decks: which "singular matrix" warnings a run's log
+# forgives (log_failure), and the OTIS-NOCONV branch of the real
+# templates run against ngspice (S2.9).
+#
+# A warning is forgiven only when the point that warned is recovered by a
+# stepping that completes, with nothing between but that point's own lines
+# (otis/decks.tcl, log_failure, says what ngspice 45 writes for a point).
+# The made-up logs below are built from the lines ngspice 45 writes; the
+# decks tests/cases/decks/singular_*.sp give the same cases from real
+# runs.
+#
+# The template cases: each of device.sp, stack.sp, gate_sweep.sp and
+# cell_op.sp is rendered as the product renders it, and a copy gets a
+# planted node (decks_test::plant) with no DC solution from a point the
+# test chooses on, by its own arithmetic on the sweep's grid, and a
+# solution at every point before it: the run must end by count with
+# OTIS-103 naming the deck and that point, and leave nothing in the
+# cache.
+#
+# Two planted bugs (tests/cases/decks/*.patch, applied to a copy of the
+# project) show that these cases fail on the faults they are written for.
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
+
+namespace eval ::decks_test {
+    variable dir [file join $::env(OTIS_RUN_DIR) decks_test]
+    file delete -force $dir
+    file mkdir $dir
+    variable serial 0
+    # A cache folder of its own for each run, empty.
+    proc fresh_cache {} {
+        variable dir
+        variable serial
+        incr serial
+        set c [file join $dir cache_$serial]
+        file delete -force $c
+        return $c
+    }
+    # Run DECKS in a fresh cache.  Returns {errorcode message cache}
+    # ("no error" and the result when the run succeeds).
+    proc run_fresh {decks {path ""}} {
+        set saved [list $::env(PATH) $::env(OTIS_CACHE)]
+        set cache [fresh_cache]
+        set ::env(OTIS_CACHE) $cache
+        if {$path ne ""} {set ::env(PATH) $path}
+        try {
+            set r [catch {otis::decks::run $decks} msg opts]
+        } finally {
+            lassign $saved ::env(PATH) ::env(OTIS_CACHE)
+        }
+        if {!$r} {return [list "no error" $msg $cache]}
+        return [list [dict get $opts -errorcode] $msg $cache]
+    }
+    # A deck of tests/cases/decks with the corner's card, temperature
+    # and OSDI model filled in.
+    proc case_deck {name} {
+        set t [::otis_test::slurp [file join $::otis_test::tests cases decks $name]]
+        set c [::otis::kit::corner]
+        return [string map [list @CARD@ [dict get $c models] @TEMP@ [dict get $c temp] \
+            @OSDI@ [::otis::kit::osdi]] $t]
+    }
+    # The title of a deck as decks::run names it: its first line.
+    proc title {deck} {
+        return [string trim [lindex [split $deck \n] 0] "* "]
+    }
+    # DECK with a planted node before its .control line: the voltage
+    # source bzp holds v(otis_z) = DRIVE / 4 + v(otis_z)^2, which has a
+    # real solution only while DRIVE <= 1 (v^2 - v + DRIVE / 4 = 0).
+    # Where DRIVE > 1 there is no DC solution, whatever the shunts of
+    # the deck (cell_op.sp's rshunt gives every node a conductance, so a
+    # current balance would always have one).  The node only reads the
+    # deck's voltages (a B source draws no current from what it reads).
+    proc plant {deck drive what} {
+        set lines [split $deck \n]
+        set at [lsearch -exact $lines .control]
+        if {$at < 0} {error "plant: no .control line in the deck"}
+        set p [list \
+            "* OTIS decks.test: a deliberate test plant.  No DC solution from $what on" \
+            "* (v = d / 4 + v^2 has none for d > 1)." \
+            "bzp otis_z 0 v = 0.25 * ($drive) + v(otis_z) * v(otis_z)"]
+        return [join [linsert $lines $at {*}$p] \n]
+    }
+    # Whether the run's result fits a planted failure: RUN 103, naming
+    # the deck's title, by count (no watchdog), with nothing in the
+    # cache.  Returns the message's point text (after "no convergence
+    # at"), or a word saying what is wrong.
+    proc planted_result {deck result} {
+        lassign $result code msg cache
+        if {$code ne {OTIS RUN 103}} {return "code $code: $msg"}
+        if {[string first "deck '[title $deck]': no convergence at " $msg] < 0} {return "message: $msg"}
+        if {[regexp {watchdog} $msg]} {return "watchdog: $msg"}
+        if {[llength [glob -nocomplain -directory $cache *]]} {return "cached: [glob -directory $cache *]"}
+        # the run's folder named in the message keeps the deck and log
+        if {![regexp {deck and log in (\S+)\)} $msg -> wdir] || ![file isfile [file join $wdir log]]} {
+            return "no folder: $msg"
+        }
+        regexp {no convergence at (.*) \(ngspice status} $msg -> point
+        file delete -force $wdir
+        return $point
+    }
+    # |a - b| <= 1e-9 for each pair of numbers.
+    proc near {as bs} {
+        if {[llength $as] != [llength $bs]} {return 0}
+        foreach a $as b $bs {
+            if {![string is double -strict $a] || abs($a - $b) > 1e-9} {return 0}
+        }
+        return 1
+    }
+}
+
+# ---- log_failure on made-up logs ------------------------------------------------
+# Lines as ngspice 45 writes them (its standard output line-buffered, as
+# decks::run runs it).
+
+namespace eval ::decks_test {
+    variable W "Warning: singular matrix:  check node x1.pd5\n"
+    variable head "OTIS-SWEEP state !CLK !D !QN: held then released\nDoing analysis at TEMP = 25.000000 and TNOM = 27.000000\n\nUsing SPARSE 1.3 as Direct Linear Solver\n"
+    variable tail "\nNo. of Data Rows : 2\nngspice-45 done\n"
+    variable dyn "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+}
+
+test decks-log-1 {made up: a point warns twice (both Newton tries) and its gmin stepping completes: no failure} -body {
+    set t "$decks_test::head$decks_test::W\n$decks_test::W\n$decks_test::dyn$decks_test::tail"
+    otis::decks::log_failure $t
+} -result {}
+
+test decks-log-2 {made up: dynamic and true gmin stepping fail (a warning inside the second) and source stepping completes: the same point recovered, no failure} -body {
+    set t "$decks_test::head[join {
+        {Note: Starting dynamic gmin stepping}
+        {Warning: Dynamic gmin stepping failed}
+        {Note: Starting true gmin stepping}
+        {Warning: singular matrix:  check node x1.pd4}
+        {}
+        {Warning: True gmin stepping failed}
+        {Note: Starting source stepping}
+        {Note: Source stepping completed}} \n]\n$decks_test::tail"
+    otis::decks::log_failure $t
+} -result {}
+
+test decks-log-3 {made up: two points of one sweep each warn and each recovers; and two sweeps, each with a point that recovers: no failure} -body {
+    set one "$decks_test::W\n$decks_test::W\n$decks_test::dyn"
+    list [otis::decks::log_failure "$decks_test::head$one$one$decks_test::tail"] \
+        [otis::decks::log_failure "$decks_test::head$one$decks_test::tail$decks_test::head$one$decks_test::tail"]
+} -result {{} {}}
+
+test decks-log-4 {made up: a point warns, its sweep ends with no stepping, and the next sweep's point warns and recovers: a failure, naming the first warning and the line that ended its point} -body {
+    set w1 "Warning: singular matrix:  check node first\n"
+    set t "$decks_test::head$w1\n$decks_test::tail$decks_test::head$decks_test::W\n$decks_test::W\n$decks_test::dyn$decks_test::tail"
+    otis::decks::log_failure $t
+} -result {Warning: singular matrix:  check node first (no stepping recovered that point before the line 'No. of Data Rows : 2')}
+
+test decks-log-5 {made up: in one sweep a point warns once and prints nothing more, then a later point warns twice and recovers: three warnings before the stepping, a failure naming the first} -body {
+    set w1 "Warning: singular matrix:  check node first\n"
+    set t "$decks_test::head$w1\n$decks_test::W\n$decks_test::W\n$decks_test::dyn$decks_test::tail"
+    otis::decks::log_failure $t
+} -match glob -result {Warning: singular matrix:  check node first (a third warning before any stepping*}
+
+test decks-log-6 {made up: a point whose every stepping fails, then another point that warns and recovers: a failure naming the first point's warning} -body {
+    set w1 "Warning: singular matrix:  check node first\n"
+    set failed [join {
+        {Note: Starting dynamic gmin stepping}
+        {Warning: Dynamic gmin stepping failed}
+        {Note: Starting true gmin stepping}
+        {Warning: True gmin stepping failed}
+        {Note: Starting source stepping}
+        {Warning: source stepping failed}} \n]
+    set t "$decks_test::head$w1\n$w1\n$failed\n$decks_test::W\n$decks_test::W\n$decks_test::dyn$decks_test::tail"
+    otis::decks::log_failure $t
+} -result {Warning: singular matrix:  check node first (no stepping recovered that point before the line 'Warning: singular matrix:  check node x1.pd5')}
+
+test decks-log-7 {made up: a warning with no recovery: the log ends, or the gmin stepping that follows fails and the log ends: a failure each} -body {
+    list [otis::decks::log_failure "$decks_test::head$decks_test::W\n"] \
+        [otis::decks::log_failure "$decks_test::head$decks_test::W\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"] \
+        [otis::decks::log_failure "$decks_test::head$decks_test::W\nNote: Starting dynamic gmin stepping\n"]
+} -result [lrepeat 3 {Warning: singular matrix:  check node x1.pd5 (no stepping recovered that point before the log ended)}]
+
+test decks-log-8 {made up: a completion with no stepping started after the warning; a point stored (" Reference value", ending in a carriage return) between the warning and a stepping: a failure each} -body {
+    set a "$decks_test::head$decks_test::W\nNote: Dynamic gmin stepping completed\n$decks_test::tail"
+    set b "$decks_test::head$decks_test::W\n Reference value :  1.00000e+00\r$decks_test::W\n$decks_test::dyn$decks_test::tail"
+    list [otis::decks::log_failure $a] [otis::decks::log_failure $b]
+} -result {{Warning: singular matrix:  check node x1.pd5 (no stepping recovered that point before the line 'Note: Dynamic gmin stepping completed')} {Warning: singular matrix:  check node x1.pd5 (no stepping recovered that point before the line 'Reference value :  1.00000e+00')}}
+
+test decks-log-9 {made up: a stepping with no warning that completes is no failure; error lines are failures (Error, error:, aborted, Timestep too small), named as they are} -body {
+    set out [list [otis::decks::log_failure "$decks_test::head$decks_test::dyn$decks_test::tail"]]
+    foreach e {{Error: no such vector x} {doAnalyses: error: bad} {dc simulation(s) aborted} {doAnalyses: TRAN:  Timestep too small; time = 1e-10}} {
+        lappend out [otis::decks::log_failure "$decks_test::head$decks_test::dyn$e\n$decks_test::tail"]
+    }
+    set out
+} -result {{} {Error: no such vector x} {doAnalyses: error: bad} {dc simulation(s) aborted} {doAnalyses: TRAN:  Timestep too small; time = 1e-10}}
+
+# ---- log_failure on real ngspice runs -----------------------------------------------
+
+test decks-log-real-1 {singular_recover.sp: two points warn and each recovers by gmin stepping: the run passes (published in the cache); its log has 4 warnings and 2 completions, in order after the sweep's OTIS-SWEEP line} -body {
+    set deck [decks_test::case_deck singular_recover.sp]
+    lassign [decks_test::run_fresh [list $deck]] code res cache
+    set log [::otis_test::slurp [file join [lindex $res 0] log]]
+    set kinds {}
+    foreach line [split $log \n] {
+        if {[regexp {^OTIS-SWEEP} $line]} {lappend kinds sweep}
+        if {[regexp {singular matrix:  check node x} $line]} {lappend kinds W}
+        if {[regexp {Starting dynamic gmin stepping} $line]} {lappend kinds S}
+        if {[regexp {Dynamic gmin stepping completed} $line]} {lappend kinds C}
+    }
+    list $code [file isfile [file join [lindex $res 0] done]] $kinds [otis::decks::log_failure $log]
+} -result {{no error} 1 {sweep W W S C W W S C} {}}
+
+test decks-log-real-2 {singular_other.sp: one point warns and shows no recovery, a later point warns and recovers by gmin stepping: OTIS RUN 103 naming the first warning (node x), nothing cached; the only completion of the log is the later point's (node y)} -body {
+    set deck [decks_test::case_deck singular_other.sp]
+    lassign [decks_test::run_fresh [list $deck]] code msg cache
+    regexp {deck and log in (\S+)\)} $msg -> wdir
+    set kinds {}
+    foreach line [split [::otis_test::slurp [file join $wdir log]] \n] {
+        if {[regexp {singular matrix:  check node (\w+)} $line -> n]} {lappend kinds W$n}
+        if {[regexp {Starting dynamic gmin stepping} $line]} {lappend kinds S}
+        if {[regexp {stepping completed} $line]} {lappend kinds C}
+    }
+    file delete -force $wdir
+    list $code [regexp {ngspice log: Warning: singular matrix:  check node x \(a third warning before any stepping} $msg] \
+        $kinds [llength [glob -nocomplain -directory $cache *]]
+} -result {{OTIS RUN 103} 1 {Wx Wy Wy S C} 0}
+
+test decks-log-real-3 {singular_none.sp: an operating point whose warnings nothing recovers, ngspice ending with status 0 and an out.txt: OTIS RUN 103 naming the warning, nothing cached} -body {
+    set deck [decks_test::case_deck singular_none.sp]
+    lassign [decks_test::run_fresh [list $deck]] code msg cache
+    if {[regexp {deck and log in (\S+)\)} $msg -> wdir]} {file delete -force $wdir}
+    list $code [regexp {ngspice log: Warning: singular matrix:  check node z \(no stepping recovered that point} $msg] \
+        [regexp {ngspice exited} $msg] [llength [glob -nocomplain -directory $cache *]]
+} -result {{OTIS RUN 103} 1 0 0}
+
+test decks-tool-1 {ngspice and setsid on PATH but no stdbuf (which keeps the log in order): OTIS TOOL 102, no run} -body {
+    set bin [file join $decks_test::dir bin_nostdbuf]
+    file delete -force $bin
+    file mkdir $bin
+    foreach tool {ngspice setsid} {
+        file link -symbolic [file join $bin $tool] [auto_execok $tool]
+    }
+    incr decks_test::serial
+    lassign [decks_test::run_fresh [list "* OTIS decks.test: never run $decks_test::serial\n.end\n"] $bin] code msg
+    list $code [regexp {stdbuf} $msg]
+} -result {{OTIS TOOL 102} 1}
+
+# ---- OTIS-NOCONV of the real templates (S2.9) --------------------------------------
+
+test decks-echo-1 {no echo line of a template has a comma or a semicolon (ngspice 45's echo drops a comma and ends the line at a semicolon: the OTIS-NOCONV line of gate_sweep.sp lost its end that way up to 2026-12-17)} -body {
+    set bad {}
+    foreach path [lsort [glob -directory [file join $::otis::home decks] *.sp]] {
+        foreach line [split [::otis_test::slurp $path] \n] {
+            if {[regexp {^\s*echo } $line] && [regexp {[,;]} $line]} {
+                lappend bad [file tail $path] $line
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test decks-noconv-device-1 {device.sp (nmos_rvt, 1 fin), a planted point at Vs index 2, Vd index 5 with no DC solution: OTIS RUN 103 naming the deck and that point, nothing cached} -body {
+    set nstep $otis::learn::nstep
+    set h [expr {0.7 / $nstep}]
+    set n [expr {$nstep + 1}]
+    # points in sweep order: key = i * n + j; the drive passes 1 at the
+    # key of (2, 5) and is below it at every key before
+    set k [expr {2 * $n + 5}]
+    set deck [otis::learn::device_deck nmos_rvt 2e-08 1 $nstep]
+    set deck [decks_test::plant $deck "($n * v(sn) + v(dn)) / ([expr {$k - 0.5}] * $h)" "Vs = 2 x $h, Vd = 5 x $h V"]
+    set point [decks_test::planted_result $deck [decks_test::run_fresh [list $deck]]]
+    list [regexp {^Vs = (\S+) V and Vd = (\S+) V} $point -> vs vd] \
+        [decks_test::near [list $vs $vd] [list [expr {2 * $h}] [expr {5 * $h}]]] $point
+} -match glob -result {1 1 *}
+
+test decks-noconv-device-2 {device.sp, a planted point at the first point of a later sweep (Vs index 1, Vd = 0: that sweep leaves no vectors of its own): OTIS RUN 103 naming that point} -body {
+    set nstep $otis::learn::nstep
+    set h [expr {0.7 / $nstep}]
+    set n [expr {$nstep + 1}]
+    set k [expr {1 * $n + 0}]
+    set deck [otis::learn::device_deck nmos_rvt 2e-08 1 $nstep]
+    set deck [decks_test::plant $deck "($n * v(sn) + v(dn)) / ([expr {$k - 0.5}] * $h)" "Vs = $h V, Vd = 0"]
+    set point [decks_test::planted_result $deck [decks_test::run_fresh [list $deck]]]
+    list [regexp {^Vs = (\S+) V and Vd = (\S+) V} $point -> vs vd] \
+        [decks_test::near [list $vs $vd] [list $h 0.0]] $point
+} -match glob -result {1 1 *}
+
+test decks-noconv-stack-1 {stack.sp, a 2-stack of nmos_rvt and a 3-stack of pmos_rvt (swept from the supply, +0.7 V and -0.7 V, down to 0), a planted point at index 10 of the sweep: OTIS RUN 103 naming that point's Vtop each} -body {
+    set nstep $otis::learn::stack_nstep
+    set out {}
+    foreach {model depth vstop} {nmos_rvt 2 0.7 pmos_rvt 3 -0.7} {
+        set step [expr {$vstop / $nstep}]
+        set deck [otis::learn::stack_deck $model 2e-08 1 $depth]
+        set deck [decks_test::plant $deck "($vstop - v(topr)) / ([expr {10 - 0.5}] * $step)" "Vtop = $vstop - 10 x $step V"]
+        set point [decks_test::planted_result $deck [decks_test::run_fresh [list $deck]]]
+        lappend out [regexp {^Vtop = (\S+) V} $point -> vt] [decks_test::near $vt [expr {$vstop - 10 * $step}]]
+    }
+    set out
+} -result {1 1 1 1}
+
+test decks-noconv-gate-1 {gate_sweep.sp, nmos_rvt and pmos_rvt (|Vds| 0.6 V, gate 0.1 V beyond off), a planted point at index 40 of the gate sweep: OTIS RUN 103 naming that point's Vg and the drain's Vd each} -body {
+    set out {}
+    foreach model {nmos_rvt pmos_rvt} {
+        set deck [otis::slope::sweep_deck $model 2e-08 0.6 0.1]
+        # the gate's step as the deck sweeps it
+        if {![regexp -line {^dc vg 0 (\S+) (\S+)$} $deck -> stop step]} {error "no dc line"}
+        set deck [decks_test::plant $deck "v(g) / ([expr {40 - 0.5}] * $step)" "Vg = 40 x $step V"]
+        set point [decks_test::planted_result $deck [decks_test::run_fresh [list $deck]]]
+        set vd [expr {$model eq "nmos_rvt" ? 0.6 : -0.6}]
+        lappend out [regexp {^Vg = (\S+) V at Vd = (\S+) V} $point -> vg vdn] \
+            [decks_test::near [list $vg $vdn] [list [expr {40 * $step}] $vd]] \
+            [expr {($model eq "nmos_rvt") == ($vg < 0)}]
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+test decks-noconv-cell-1 {cell_op.sp (DFFHQNx1_ASAP7_75t_R, !CLK !D QN), a planted point at the release (vfc = 0, point 1), and at the held point (vfc = 1, point 0): OTIS RUN 103 naming that point each} -setup {
+    otis::cells DFFHQNx1_ASAP7_75t_R
+} -body {
+    set rec [dict get $::otis::cells DFFHQNx1_ASAP7_75t_R]
+    set state {CLK 0 D 0 QN 1}
+    lassign [otis::verify::direct_deck $rec $state [otis::predict::solve_logic $rec $state]] deck0
+    set out {}
+    foreach {drive what vfc pt} {{(1 - v(fc)) / 0.5} {the release, vfc = 0} 0 1 2 {the held point, vfc = 1} 1 0} {
+        set deck [decks_test::plant $deck0 $drive $what]
+        set point [decks_test::planted_result $deck [decks_test::run_fresh [list $deck]]]
+        lappend out [regexp {at vfc = (\S+) V \(point (\d+) of the sweep} $point -> v p] [decks_test::near $v $vfc] [expr {$p == $pt}]
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
+# ---- planted bugs: the cases above fail on a copy of the project with one --------
+
+namespace eval ::decks_test {
+    # Run this file's cases MATCH in a copy of the project with PATCH
+    # (tests/cases/decks/) applied, in a run folder of its own.  Returns
+    # {passed failed} of that run.
+    proc in_copy {patch match} {
+        variable dir
+        set root [::otis_test::copy_project [file join $dir copies] \
+            [file join $::otis_test::tests cases decks $patch]]
+        set out [exec env OTIS_RUN_DIR=[file join $dir copy_run] tclsh \
+            [file join $root tests decks.test] -match $match 2>@1]
+        if {![regexp {decks.test:\s+Total\s+\d+\s+Passed\s+(\d+)\s+Skipped\s+\d+\s+Failed\s+(\d+)} $out -> p f]} {
+            error "no tcltest counts from the copy: $out"
+        }
+        return [list $p $f]
+    }
+}
+
+test decks-planted-1 {noconv_last_converged.patch (the device template names npt - 1, the last point that converged): decks-noconv-device-1 fails in the copy} -body {
+    decks_test::in_copy noconv_last_converged.patch decks-noconv-device-1
+} -result {0 1}
+
+test decks-planted-2 {log_any_completion.patch (a warning waits for any later completion): decks-log-4, decks-log-5 and decks-log-real-2 fail in the copy} -body {
+    decks_test::in_copy log_any_completion.patch {decks-log-4 decks-log-5 decks-log-real-2}
+} -result {0 3}
+
+file delete -force $::decks_test::dir
+cleanupTests
