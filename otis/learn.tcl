@@ -10,7 +10,8 @@
 # Per model (and length) it runs:
 #   - one fin check: devices of every fin count from 1 to 15 on a coarse
 #     grid (every check_every-th point of the table grid), which measures
-#     how far each terminal current departs from nfin x the 1-fin current;
+#     how far the terminal currents depart from nfin x the 1-fin current
+#     (Id, Is, Ig; Ib with the gate at the off rail: fin_departure);
 #   - one device sweep of the 1-fin device on the table grid;
 #   - one stack sweep: off stacks of depth 2 and 3 (as -stacks asks), of
 #     1 and 15 fins, over Vds.
@@ -18,7 +19,8 @@
 # a kind with n fins is n x the 1-fin table; where it is not (or for a fin
 # count outside the check), learn sweeps that fin count on the table grid.
 # The device tables feed predict; the stack sweeps are the stack gate:
-# predict's stack solution from the device tables against the sweep.
+# predict's stack solution from the device tables (the stack current and
+# the middle-node voltages) against the sweep, at Vds = VDD.
 #
 # For each mechanism that the card switches on (gate tunnelling,
 # junction/GIDL: ::otis::kit::mechanisms), learn makes a card copy with
@@ -34,14 +36,30 @@ namespace eval ::otis::learn {
     # The fin check: fin counts, and its grid (every 4th table grid point).
     variable fin_check {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
     variable check_every 4
-    # A model is scaled when every terminal current of every fin count of
-    # the check lies within fin_bound x max(|nfin x I(1 fin)|, nfin x
-    # fin_floor) of nfin x I(1 fin).
+    # A model is scaled when every terminal current that fin_departure
+    # judges (Id, Is, Ig; Ib with the gate at the off rail), of every fin
+    # count of the check, lies within fin_bound x max(|nfin x I(1 fin)|,
+    # nfin x fin_floor) of nfin x I(1 fin).  The bound is the project's.
     variable fin_bound 1e-4
     variable fin_floor 1e-15
-    # Stack gate: |solved - swept| / swept of the stack current at Vds =
-    # VDD, for every stack swept.
+    # Stack gate (the project's bounds; the specification gives none), on
+    # every stack swept, at Vds = VDD: the point a state sets across an
+    # off stack whose ends sit at the two rails.  The stack current:
+    # |solved - swept| / swept at most stack_bound.  The middle nodes:
+    # |solved - swept| at most stack_node_bound (V) at each.  A middle
+    # node is the source of the device above it, whose subthreshold
+    # current changes by 10^(dV / S) for a node off by dV: at the slopes
+    # measured (S4.7, 59.96 to 61.53 mV/decade, tt, learn -kinds kit,
+    # 2026-12-17) 0.75 mV moves it by at most 2.9%, within the current's
+    # bound.  Measured worst at Vds = VDD (tests/kinds.test, tt,
+    # 2026-12-17): current -1.92% (3 x pmos_slvt of 15 fins), node -0.491
+    # mV (x2 of 3 x pmos_slvt of 1 fin).  At lower Vds the solution departs
+    # further (same run, kinds-stack-9: up to +27.7% on the current, 3 x
+    # nmos_slvt at 25 mV, and -9.1 mV on a node, 3 x pmos_slvt at 25 mV;
+    # the 3-stacks are past a bound at every Vds from 25 mV to 0.4 V);
+    # that is not judged.
     variable stack_bound 0.03
+    variable stack_node_bound 0.00075
     variable stack_nfins {1 15}
     # Norton drive of the device and stack decks: shunt (ohm).
     variable rn 1e-6
@@ -149,6 +167,21 @@ proc ::otis::learn::device_tables {model l nfins nstep dir} {
     }
     set col [dict create]
     foreach name $names {dict set col $name [lsearch -exact $names $name]}
+    set want {v(sn) v(dn)}
+    foreach nfin $nfins {
+        foreach gate {0 1} {
+            foreach frame {s d} {
+                set t [tag $frame $gate $nfin]
+                set other [expr {$frame eq "s" ? "d" : "s"}]
+                lappend want i(vm${frame}_$t) i(eg_$t) v(${other}_$t)
+            }
+        }
+    }
+    foreach name $want {
+        if {![dict exists $col $name]} {
+            ::otis::Error RUN 110 "$dir: out.txt has no column $name"
+        }
+    }
     set k 0
     for {set is 0} {$is <= $nstep} {incr is} {
         for {set id 0} {$id <= $nstep} {incr id} {
@@ -219,10 +252,18 @@ proc ::otis::learn::scale {t1 nfin} {
 }
 
 # Departure of fin scaling in TABLES (dict nfin -> gate -> table, from the
-# fin check deck): for each fin count n and each terminal current I(n) at
-# each point, |I(n) - n I(1)| / max(|n I(1)|, n x fin_floor).  Returns
-# dict {worst value nfin n gate g terminal t vs V vd V current A
-# scaled A} of the greatest departure.
+# fin check deck): for each fin count n, each terminal current I(n) at
+# each point, |I(n) - n I(1)| / max(|n I(1)|, n x fin_floor).  The
+# terminal currents judged: Id, Is and Ig at every point, and Ib where
+# the gate is at the device's off rail (nmos: 0, pmos: VDD).  With the
+# gate at the on rail the body current is not judged: the tables' Ib is
+# -(Id + Is + Ig), and there, next to a channel current of up to 1e-4 A,
+# it is the rounding of that sum, where a plain-source .op of the body
+# reads 0 A (tests/kinds.test, kinds-plain-3): in the fin check decks it
+# departs from n x Ib(1 fin) by up to 14 (tests/learn.test, learn-fin-14,
+# tt, 2026-12-17), noise and not fin scaling.  Returns dict {worst value
+# nfin n gate g terminal t vs V vd V current A scaled A} of the greatest
+# departure.
 proc ::otis::learn::fin_departure {tables} {
     variable fin_floor
     set worst [dict create value -1.0]
@@ -231,7 +272,13 @@ proc ::otis::learn::fin_departure {tables} {
         if {$nfin == 1} continue
         dict for {gate t} $bygate {
             set grid [dict get $t grid]
-            foreach term {Id Is Ig} {
+            set type [string index [dict get $t model] 0]
+            if {$type ni {n p}} {
+                ::otis::Error TABLE 156 "fin check: model '[dict get $t model]' is neither nmos nor pmos"
+            }
+            set terms {Id Is Ig}
+            if {$gate == ($type eq "n" ? 0 : 1)} {lappend terms Ib}
+            foreach term $terms {
                 foreach rn [dict get $t $term] r1 [dict get $ref $gate $term] vs $grid {
                     foreach x $rn x1 $r1 vd $grid {
                         set want [expr {$nfin * $x1}]
@@ -557,29 +604,46 @@ proc ::otis::learn::stack_table {model l nfin depth dir} {
 }
 
 # The stack gate: CHECKS is a dict key -> result of predict::stack_check
-# (with err, the relative error of the solved stack current).  Passes when
-# every |err| is at most BOUND.  Returns dict {verdict worst {key value}
-# misses {key ...}}.
-proc ::otis::learn::stack_verdict {checks {bound ""}} {
+# (err, the relative error of the solved stack current; node_err, the
+# middle-node voltage error of greatest magnitude, V; node, that node).
+# Passes when every |err| is at most BOUND and every |node_err| at most
+# NODE_BOUND.  Returns dict {verdict, worst {key err}, worst_node {key
+# node node_err} (the greatest in magnitude, each with its sign), misses
+# {key ...} (the stacks past either bound), bound, node_bound}.
+proc ::otis::learn::stack_verdict {checks {bound ""} {node_bound ""}} {
     variable stack_bound
+    variable stack_node_bound
     if {$bound eq ""} {set bound $stack_bound}
+    if {$node_bound eq ""} {set node_bound $stack_node_bound}
     if {[dict size $checks] == 0} {
         ::otis::Error GATE 107 "stack gate: no stack to judge"
     }
     set misses {}
     set worst [list "" 0.0]
+    set worst_node [list "" "" 0.0]
     dict for {k r} $checks {
-        set e [dict get $r err]
-        if {![::otis::kit::finite $e]} {
-            ::otis::Error GATE 107 "stack gate: error '$e' of $k is not a number"
+        foreach f {err node_err node} {
+            if {![dict exists $r $f]} {
+                ::otis::Error GATE 107 "stack gate: the check of $k has no $f"
+            }
         }
-        if {abs($e) > $bound} {lappend misses $k}
+        set e [dict get $r err]
+        set ne [dict get $r node_err]
+        foreach x [list $e $ne] {
+            if {![::otis::kit::finite $x]} {
+                ::otis::Error GATE 107 "stack gate: error '$x' of $k is not a number"
+            }
+        }
+        if {!(abs($e) <= $bound) || !(abs($ne) <= $node_bound)} {lappend misses $k}
         if {[lindex $worst 0] eq "" || abs($e) > abs([lindex $worst 1])} {
             set worst [list $k $e]
         }
+        if {[lindex $worst_node 0] eq "" || abs($ne) > abs([lindex $worst_node 2])} {
+            set worst_node [list $k [dict get $r node] $ne]
+        }
     }
     return [dict create verdict [expr {[llength $misses] ? "fail" : "pass"}] \
-        worst $worst misses $misses bound $bound]
+        worst $worst worst_node $worst_node misses $misses bound $bound node_bound $node_bound]
 }
 
 otis::Declare learn {
@@ -593,10 +657,13 @@ otis::Declare learn {
 cells (or, with -kinds kit, the kit's sequential cells) use, runs ngspice
 sweeps of the device alone with its gate at either rail (terminal
 currents d, g, s, b over source and drain voltage), a fin check (devices
-of 1 to 15 fins on a coarse grid: how far each current departs from
-nfin x the 1-fin current), and series stacks of 2 and 3 off devices (1
-and 15 fins) over Vds.  A kind with n fins gets n x the 1-fin table where
-the fin check of its model is within the bound, else a sweep of its own.
+of 1 to 15 fins on a coarse grid: how far Id, Is, Ig, and Ib with the
+gate at the off rail, depart from nfin x the 1-fin current), and series
+stacks of 2 and 3 off devices (1 and 15 fins) over Vds.  A kind with n
+fins gets n x the 1-fin table where the fin check of its model is within
+the bound, else a sweep of its own.  The stack gate compares predict's
+solution of each stack (its current and middle-node voltages) with the
+stack sweep at Vds = VDD.
 The fin check and the device sweeps are made again with a card copy for
 each mechanism the card switches on (gate tunnelling, junction/GIDL),
 with that mechanism switched off: explain's split (S2.5).
@@ -777,18 +844,21 @@ fin check per model and the stack gate.}
         set st [dict get $stackt $key]
         set r [::otis::predict::stack_check $st]
         dict set checks $key $r
-        ::otis::Msg 116 [format "learn: stack %d x %s nfin=%d: swept %.4g pA, solved %.4g pA (%+.2f%%), node(s) swept %s V, solved %s V" \
-            [dict get $st depth] [dict get $st model] [dict get $st nfin] \
+        ::otis::Msg 116 [format "learn: stack %d x %s nfin=%d at Vds = %.4g V: swept %.4g pA, solved %.4g pA (%+.2f%%); middle node(s) swept %s V, solved %s V (%s %+.3f mV)" \
+            [dict get $st depth] [dict get $st model] [dict get $st nfin] [dict get $r vds] \
             [expr {[dict get $r swept] * 1e12}] [expr {[dict get $r solved] * 1e12}] \
-            [expr {100.0 * [dict get $r err]}] [dict get $r swept_nodes] [dict get $r solved_nodes]]
+            [expr {100.0 * [dict get $r err]}] [dict get $r swept_nodes] [dict get $r solved_nodes] \
+            [dict get $r node] [expr {1e3 * [dict get $r node_err]}]]
     }
     dict set ::otis::learn_stats stacks $checks
     if {[dict size $checks]} {
         set v [::otis::learn::stack_verdict $checks]
         dict set ::otis::learn_stats stack_verdict $v
-        ::otis::Msg 118 [format "learn: stack gate: %d stack(s), worst %+.2f%% (%s), bound %g%%: %s" \
+        ::otis::Msg 118 [format "learn: stack gate at Vds = VDD: %d stack(s), current worst %+.2f%% (%s), bound %g%%; middle node worst %+.3f mV (%s %s), bound %g mV: %s" \
             [dict size $checks] [expr {100.0 * [lindex [dict get $v worst] 1]}] \
-            [lindex [dict get $v worst] 0] [expr {100.0 * [dict get $v bound]}] [dict get $v verdict]]
+            [lindex [dict get $v worst] 0] [expr {100.0 * [dict get $v bound]}] \
+            [expr {1e3 * [lindex [dict get $v worst_node] 2]}] [lindex [dict get $v worst_node] 0] \
+            [lindex [dict get $v worst_node] 1] [expr {1e3 * [dict get $v node_bound]}] [dict get $v verdict]]
     }
     # S4.7: the subthreshold slope of each model, from its 1-fin off
     # table, printed beside the first reference document's figures.

@@ -856,12 +856,35 @@ proc ::otis::predict::Coupled {devices unknown} {
     return [dict values $sets]
 }
 
-# Check of the stack solution against a stack sweep (used by learn).
-proc ::otis::predict::stack_check {st} {
+# Check of the stack solution against a stack sweep (used by learn's
+# stack gate).  ST is a stack sweep (learn::stack_table); AT the index of
+# the sweep point judged (its Vds in ascending order; end: Vds = VDD).
+# The stack's middle nodes are solved from the device tables, as predict
+# solves the middle nodes of an off stack, with its rail end and its far
+# end at the point's voltages.  Returns dict {vds V, swept A, solved A,
+# err (solved - swept) / swept, node_errs: solved - swept (V) of each
+# middle node, x1 (the one next to the rail end) first, node_err: the
+# one of these greatest in magnitude, node: its node, swept_nodes and
+# solved_nodes: every middle node's voltage (text, 0.1 mV)}.  A sweep
+# with no middle node (depth < 2), or a point with no current across the
+# stack, gives no check: an error.
+proc ::otis::predict::stack_check {st {at end}} {
     set model [dict get $st model]
     set type [string index $model 0]
     set depth [dict get $st depth]
     set vdd [dict get [::otis::kit::corner] vdd]
+    if {$depth < 2} {
+        ::otis::Error GATE 155 "stack check of $model: depth $depth has no middle node"
+    }
+    set vds [lindex [dict get $st vds] $at]
+    set swept [lindex [dict get $st current] $at]
+    set wnodes [lindex [dict get $st nodes] $at]
+    if {$vds eq "" || [llength $wnodes] != $depth - 1} {
+        ::otis::Error GATE 155 "stack check of $depth x $model: no sweep point '$at' with [expr {$depth - 1}] middle node(s)"
+    }
+    if {![::otis::kit::finite $swept] || $swept == 0} {
+        ::otis::Error GATE 155 "stack check of $depth x $model: swept current '$swept' A at Vds = $vds V is not a nonzero number"
+    }
     set devices {}
     set below s0
     set floating {}
@@ -873,7 +896,8 @@ proc ::otis::predict::stack_check {st} {
         set below $above
     }
     set gate [expr {$type eq "n" ? 0 : 1}]
-    set V [dict create s0 [expr {$type eq "n" ? 0.0 : $vdd}] top [expr {$type eq "n" ? $vdd : 0.0}]]
+    set V [dict create s0 [expr {$type eq "n" ? 0.0 : $vdd}] \
+        top [expr {$type eq "n" ? $vds : $vdd - $vds}]]
     set tabled {}
     foreach dev $devices {
         lappend tabled [list $dev [table_of $dev $gate]]
@@ -882,11 +906,21 @@ proc ::otis::predict::stack_check {st} {
     lassign [lindex $tabled 0] dev1 tab1
     set into [terminal_current $tab1 $dev1 $V s]
     set solved [expr {$type eq "n" ? -$into : $into}]
-    set swept [lindex [dict get $st current] end]
+    set node ""
+    set node_err 0.0
+    set node_errs {}
+    foreach x $floating w $wnodes {
+        set e [expr {[dict get $V $x] - $w}]
+        lappend node_errs $e
+        if {$node eq "" || abs($e) > abs($node_err)} {
+            set node $x
+            set node_err $e
+        }
+    }
     set sn [lmap x $floating {format %.4f [dict get $V $x]}]
-    set wn [lmap v [lindex [dict get $st nodes] end] {format %.4f $v}]
-    return [dict create swept $swept solved $solved err [expr {($solved - $swept) / $swept}] \
-        swept_nodes $wn solved_nodes $sn]
+    set wn [lmap v $wnodes {format %.4f $v}]
+    return [dict create vds $vds swept $swept solved $solved err [expr {($solved - $swept) / $swept}] \
+        node_err $node_err node $node node_errs $node_errs swept_nodes $wn solved_nodes $sn]
 }
 
 otis::Declare predict {

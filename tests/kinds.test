@@ -1,12 +1,15 @@
 # kinds.test -- otis::learn -kinds kit: the tables of every device kind of
 # the kit's sequential cells at tt, checked three ways:
-#   - the frames' currents against a plain-source .op read at 0 V, at a
-#     few grid points of slvt devices and of 15-fin devices;
+#   - each terminal's current (d, s, g and b) against a plain-source .op
+#     with that terminal at 0 V, at a few grid points of slvt devices and
+#     of 15-fin devices; planted table values just past the bound, on
+#     either side, are found;
 #   - the fin check of each model within its bound;
-#   - the stack gate: predict's stack solution from the device tables
-#     against the stack sweeps, every 2- and 3-deep stack of each model
-#     with 1 and 15 fins, within the stated bound; planted stacks just past
-#     the bound, on either side, fail.
+#   - the stack gate at Vds = VDD: predict's stack solution from the
+#     device tables against the stack sweeps (the stack current and each
+#     middle-node voltage), every 2- and 3-deep stack of each model with
+#     1 and 15 fins, within the stated bounds; planted stacks just past a
+#     bound, on either side, fail while the others pass.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -69,13 +72,16 @@ test kinds-5 {-kinds other than cells or kit: OTIS VALUE 114} -body {
 
 # ---- the fin check -------------------------------------------------------------
 
-test kinds-fin-1 {every model's fin check, with the card and with each card copy, is within the bound 1e-4 (measured: about 1e-5 at most)} -body {
+test kinds-fin-1 {every model's fin check, with the card and with each card copy, is within the bound 1e-4 (the worst is printed)} -body {
     set out {}
+    set worst [list 0.0 ""]
     dict for {ml d} [dict get $::kinds_test::stats fins] {
         if {!([dict get $d value] <= $otis::learn::fin_bound) || ![dict get $d scaled]} {
             lappend out $ml [dict get $d value]
         }
+        if {[dict get $d value] > [lindex $worst 0]} {set worst [list [dict get $d value] $ml]}
     }
+    puts [format "kinds-fin-1: worst departure %.3g (%s)" {*}$worst]
     list [dict size [dict get $::kinds_test::stats fins]] $out
 } -result {18 {}}
 
@@ -84,22 +90,40 @@ test kinds-fin-1 {every model's fin check, with the card and with each card copy
 # Devices and grid points compared: slvt devices of 1 fin, and 15-fin
 # devices (their tables are 15 x the 1-fin table).  Points on the table
 # grid (12.5 mV), among them Vs = 0.1375 V, Vd = 0, where the earlier
-# VCVS frame stalled.
+# VCVS frame stalled.  At each point every terminal's current is read in
+# a circuit of its own with that terminal at 0 V: d and s (the frames read
+# these), g (the frames read it through the gate's VCVS) and b (the
+# tables' Ib is -(Id + Is + Ig): no frame reads it).
 namespace eval ::kinds_test {
     variable devices {
         {nmos_slvt 1 0} {nmos_slvt 1 1} {pmos_slvt 1 1} {pmos_slvt 1 0}
         {nmos_rvt 15 0} {pmos_lvt 15 1} {nmos_slvt 15 0}
     }
     variable points {{0.1375 0.0} {0.0 0.7} {0.35 0.6125} {0.7 0.0875} {0.7 0.7}}
+    variable terminals {d s g b}
+    # The comparison's bound at a point: |table - plain| <= max(rel x
+    # |plain|, abs), and for Ib also sum_rel x (|Id| + |Is| + |Ig|) (the
+    # plain run's currents at that point): the tables' Ib is -(Id + Is +
+    # Ig), three currents of separate ngspice solves each converged to
+    # reltol 1e-6 (device.sp), so it carries their rounding, which is 1e-6
+    # of their size at most.  Measured (this file's run, tt, 2026-12-17):
+    # where the two differ by more than 1e-19 A, the greatest |Ib table -
+    # Ib plain| / (|Id| + |Is| + |Ig|) is 4.9e-11 (nmos_slvt 1 fin, gate
+    # at VDD, Vs = 0.7 V, Vd = 0.0875 V: the plain run reads 0 A, the
+    # table 4.0e-15 A); every Ib where the plain run reads more than
+    # 1e-15 A agrees within 1e-10 of it.
+    variable rel 1e-4
+    variable abs 1e-19
+    variable sum_rel 1e-6
 }
 
 # One plain-source circuit: MODEL NFIN with its gate at GATE (rail), at
-# (VS, VD) in the rail frame, the terminal T (d or s) at 0 V.
+# (VS, VD) in the rail frame, the terminal T (d, s, g or b) at 0 V.
 proc ::kinds_test::plain_circuit {tag model nfin gate vs vd t} {
     set vdd 0.7
     set vg [expr {$gate ? $vdd : 0.0}]
     set vb [expr {[string index $model 0] eq "n" ? 0.0 : $vdd}]
-    set ref [expr {$t eq "d" ? $vd : $vs}]
+    set ref [dict get [dict create d $vd s $vs g $vg b $vb] $t]
     set lines {}
     foreach {term v} [list d $vd s $vs g $vg b $vb] {
         lappend lines [format "v%s_%s %s_%s 0 %.10g" $term $tag $term $tag [expr {$v - $ref}]]
@@ -108,9 +132,15 @@ proc ::kinds_test::plain_circuit {tag model nfin gate vs vd t} {
     return [join $lines \n]
 }
 
+# The plain-source .op of every device, point and terminal (one deck,
+# cached).  Returns a list of {model nfin gate vs vd t current}, the
+# current into the device's terminal t (A).
 proc ::kinds_test::plain_run {} {
     variable devices
     variable points
+    variable terminals
+    variable plain_rows
+    if {[info exists plain_rows]} {return $plain_rows}
     set f [open [file join $::otis_test::tests cases decks plain_op.sp]]
     set tpl [read $f]
     close $f
@@ -122,7 +152,7 @@ proc ::kinds_test::plain_run {} {
         lassign $dev model nfin gate
         foreach pt $points {
             lassign $pt vs vd
-            foreach t {d s} {
+            foreach t $terminals {
                 set tag c$i
                 incr i
                 lappend circuits [plain_circuit $tag $model $nfin $gate $vs $vd $t]
@@ -140,7 +170,8 @@ proc ::kinds_test::plain_run {} {
     close $f
     set val [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^\s*i\(v([ds])_(c[0-9]+)\)\s*=\s*(\S+)\s*$} $line -> t tag x]} {
+        if {[regexp {^\s*i\(v([dsgb])_(c[0-9]+)\)\s*=\s*(\S+)\s*$} $line -> t tag x]
+            && [string is double -strict $x]} {
             dict set val $tag $x
         } elseif {[string trim $line] ne ""} {
             error "plain_op out.txt: line not understood: '$line'"
@@ -153,95 +184,294 @@ proc ::kinds_test::plain_run {} {
         # current into the device = minus the source's branch current
         lappend out [list $model $nfin $gate $vs $vd $t [expr {-[dict get $val $tag]}]]
     }
+    set plain_rows $out
     return $out
 }
 
-test kinds-plain-1 {the tables' d and s currents agree with a plain-source .op read at 0 V within 1e-4 (or 1e-19 A), at 70 points of slvt and 15-fin devices} -body {
+# Index of the grid point V in GRID (V must be a grid point).
+proc ::kinds_test::grid_index {grid v} {
+    foreach x $grid k [lsearch -all $grid *] {
+        if {abs($x - $v) < 1e-9} {return $k}
+    }
+    error "$v V is not a point of the table grid"
+}
+
+# The bound of the comparison at plain row ROW (plain_run's), with P the
+# plain currents by point (plain_points).
+proc ::kinds_test::bound {P row} {
+    variable rel
+    variable abs
+    variable sum_rel
+    lassign $row model nfin gate vs vd t plain
+    set b [expr {max($rel * abs($plain), $abs)}]
+    if {$t eq "b"} {
+        set at [dict get $P [list $model $nfin $gate $vs $vd]]
+        set b [expr {max($b, $sum_rel * (abs([dict get $at d]) + abs([dict get $at s]) + abs([dict get $at g])))}]
+    }
+    return $b
+}
+
+# The plain currents of ROWS by point: dict {model nfin gate vs vd} -> t
+# -> current.
+proc ::kinds_test::plain_points {rows} {
+    set P [dict create]
+    foreach r $rows {
+        lassign $r model nfin gate vs vd t plain
+        dict set P [list $model $nfin $gate $vs $vd] $t $plain
+    }
+    return $P
+}
+
+# The comparison of kinds-plain-1 and -3: TABLES (key -> device table)
+# against the plain-source ROWS (plain_run's) for the terminals TERMS.
+# Returns {n bad worst}: the points compared, those outside the bound
+# ({model nfin gate vs vd t table plain} each), and the worst relative
+# difference where |plain| > 1e-15 A.
+proc ::kinds_test::compare {tables rows terms} {
+    set P [plain_points $rows]
     set bad {}
     set n 0
     set worst 0.0
-    foreach r [kinds_test::plain_run] {
+    foreach r $rows {
         lassign $r model nfin gate vs vd t plain
-        set tab [dict get $::otis::tables [otis::learn::key $model $nfin 2e-08 $gate]]
+        if {$t ni $terms} continue
+        set tab [dict get $tables [otis::learn::key $model $nfin 2e-08 $gate]]
         set g [dict get $tab grid]
-        set is [lsearch -exact -real $g $vs]
-        set id [lsearch -exact -real $g $vd]
-        if {$is < 0} {foreach x $g {if {abs($x - $vs) < 1e-9} {set is [lsearch -exact $g $x]}}}
-        if {$id < 0} {foreach x $g {if {abs($x - $vd) < 1e-9} {set id [lsearch -exact $g $x]}}}
-        set table [lindex [dict get $tab I$t] $is $id]
+        set table [lindex [dict get $tab I$t] [grid_index $g $vs] [grid_index $g $vd]]
         incr n
         if {abs($plain) > 1e-15} {
             set worst [expr {max($worst, abs($table - $plain) / abs($plain))}]
         }
-        if {abs($table - $plain) > max(1e-4 * abs($plain), 1e-19)} {
+        if {!(abs($table - $plain) <= [bound $P $r])} {
             lappend bad [list $model $nfin $gate $vs $vd $t $table $plain]
         }
     }
+    return [list $n $bad $worst]
+}
+
+# TABLES with the value of terminal T of the kind and gate of plain row
+# ROW, at its point, set to VALUE.
+proc ::kinds_test::plant_table {tables row value} {
+    lassign $row model nfin gate vs vd t plain
+    set key [otis::learn::key $model $nfin 2e-08 $gate]
+    set tab [dict get $tables $key]
+    set g [dict get $tab grid]
+    set m [dict get $tab I$t]
+    lset m [grid_index $g $vs] [grid_index $g $vd] $value
+    dict set tab I$t $m
+    dict set tables $key $tab
+    return $tables
+}
+
+test kinds-plain-1 {the tables' d and s currents agree with a plain-source .op read at 0 V within 1e-4 (or 1e-19 A), at 70 points of slvt and 15-fin devices} -body {
+    lassign [kinds_test::compare $::otis::tables [kinds_test::plain_run] {d s}] n bad worst
     puts [format "kinds-plain-1: %d points, worst relative difference %.2e where |I| > 1e-15 A" $n $worst]
     list $n $bad
 } -result {70 {}}
 
-test kinds-plain-2 {control: the comparison catches a table off by a factor of 2 at one point} -body {
-    # The same comparison as kinds-plain-1, on one point with the table's
-    # value doubled.
-    set r [lindex [kinds_test::plain_run] 0]
-    lassign $r model nfin gate vs vd t plain
-    set table [expr {2.0 * $plain}]
-    expr {abs($table - $plain) > max(1e-4 * abs($plain), 1e-19)}
-} -result 1
+test kinds-plain-3 {the tables' gate current Ig and body current Ib agree with a plain-source .op of the gate and of the body read at 0 V within 1e-4 (or 1e-19 A; Ib also within 1e-6 of |Id| + |Is| + |Ig|), at 70 points of slvt and 15-fin devices} -body {
+    set out {}
+    foreach t {g b} {
+        lassign [kinds_test::compare $::otis::tables [kinds_test::plain_run] $t] n bad worst
+        puts [format "kinds-plain-3: I%s, %d points, worst relative difference %.2e where |I| > 1e-15 A" $t $n $worst]
+        lappend out $t $n $bad
+    }
+    set out
+} -result {g 35 {} b 35 {}}
+
+test kinds-plain-2 {control: the comparison of kinds-plain-1 and -3, given the tables with one value of one table set just past the bound (either side) or off by a factor of 2, finds that point alone; just inside the bound, none} -body {
+    set rows [kinds_test::plain_run]
+    set P [kinds_test::plain_points $rows]
+    set out {}
+    # One point of each terminal, the first whose plain current is
+    # above 1e-15 A; the planted value is the plain current off by 2 or
+    # 1/2, or by 1.01 or 0.99 x the bound there, up or down.
+    foreach t $kinds_test::terminals {
+        set row {}
+        foreach r $rows {
+            if {[lindex $r 5] eq $t && abs([lindex $r 6]) > 1e-15} {set row $r; break}
+        }
+        if {$row eq ""} {error "no plain row of terminal $t above 1e-15 A"}
+        set plain [lindex $row 6]
+        set b [kinds_test::bound $P $row]
+        foreach value [list [expr {2.0 * $plain}] [expr {0.5 * $plain}] \
+                [expr {$plain + 1.01 * $b}] [expr {$plain - 1.01 * $b}] \
+                [expr {$plain + 0.99 * $b}] [expr {$plain - 0.99 * $b}]] {
+            lassign [kinds_test::compare [kinds_test::plant_table $::otis::tables $row $value] $rows $t] n bad
+            lappend out $t [llength $bad] [expr {[llength $bad] == 1 && [lrange [lindex $bad 0] 0 5] eq [lrange $row 0 5]}]
+        }
+    }
+    set out
+} -result {d 1 1 d 1 1 d 1 1 d 1 1 d 0 0 d 0 0 s 1 1 s 1 1 s 1 1 s 1 1 s 0 0 s 0 0 g 1 1 g 1 1 g 1 1 g 1 1 g 0 0 g 0 0 b 1 1 b 1 1 b 1 1 b 1 1 b 0 0 b 0 0}
 
 # ---- the stack gate ---------------------------------------------------------------
 
-test kinds-stack-1 {stack gate: every 2- and 3-deep stack of each model, 1 and 15 fins (24), within the bound 3%} -body {
+test kinds-stack-1 {stack gate: every 2- and 3-deep stack of each model, 1 and 15 fins (24), within the bounds at Vds = VDD: 3% on the current, 0.75 mV on each middle node} -body {
     set checks [dict get $::kinds_test::stats stacks]
     set v [otis::learn::stack_verdict $checks]
     set keys [lsort [lmap k [dict keys $checks] {join [lrange [split $k |] 1 end] |}]]
-    list [dict size $checks] [dict get $v verdict] [dict get $v misses] [dict get $v bound] [llength $keys]
-} -result {24 pass {} 0.03 24}
+    set nodes 0
+    dict for {k r} $checks {incr nodes [llength [dict get $r swept_nodes]]}
+    puts [format "kinds-stack-1: current worst %+.2f%% (%s), middle node worst %+.3f mV (%s %s)" \
+        [expr {100.0 * [lindex [dict get $v worst] 1]}] [lindex [dict get $v worst] 0] \
+        [expr {1e3 * [lindex [dict get $v worst_node] 2]}] {*}[lrange [dict get $v worst_node] 0 1]]
+    list [dict size $checks] [dict get $v verdict] [dict get $v misses] [dict get $v bound] \
+        [dict get $v node_bound] [llength $keys] $nodes
+} -result {24 pass {} 0.03 0.00075 24 36}
 
-test kinds-stack-2 {stack gate: learn prints the verdict} -body {
-    regexp {OTIS-118: learn: stack gate: 24 stack\(s\), worst [-+][0-9.]+% \(stack\|[a-z_]+\|[0-9]+\|2e-08\|[23]\), bound 3%: pass} $::kinds_test::out
+test kinds-stack-2 {stack gate: learn prints the verdict, the current's and the middle nodes' worst} -body {
+    regexp {OTIS-118: learn: stack gate at Vds = VDD: 24 stack\(s\), current worst [-+][0-9.]+% \(stack\|[a-z_]+\|[0-9]+\|2e-08\|[23]\), bound 3%; middle node worst [-+][0-9.]+ mV \(stack\|[a-z_]+\|[0-9]+\|2e-08\|[23] x[12]\), bound 0.75 mV: pass} $::kinds_test::out
 } -result 1
 
-# Plant one stack: the sweep of KEY with its current set so that the
-# solved current departs from it by REL (solved/swept - 1 = REL).
-proc ::kinds_test::plant {key rel} {
+test kinds-stack-7 {stack gate: the swept middle-node voltages it judges are those ngspice wrote in each stack deck's out.txt at Vds = VDD (read here, by this test)} -body {
+    # The swept node voltages of each stack, read here from its deck's
+    # out.txt at Vds = VDD (its first row: the sweep runs from the
+    # supply down), against what the check holds as swept.
+    set bad {}
+    set n 0
+    foreach key [dict keys [dict get $::kinds_test::stats stacks]] {
+        lassign [split $key |] - model nfin l depth
+        set dir [lindex [otis::decks::run [list [otis::learn::stack_deck $model $l $nfin $depth]]] 0]
+        set f [open [file join $dir out.txt]]
+        set lines [split [string trim [read $f]] \n]
+        close $f
+        set names [lindex $lines 0]
+        set row [lindex $lines 1]
+        set r [dict get $::kinds_test::stats stacks $key]
+        foreach x [dict get $r swept_nodes] i [lsearch -all -regexp $names {^v\(x[0-9]\)$}] {
+            set v [lindex $row $i]
+            if {[string index $model 0] eq "p"} {set v [expr {0.7 + $v}]}
+            incr n
+            if {[format %.4f $v] ne $x} {lappend bad $key $x $v}
+        }
+    }
+    list $n $bad
+} -result {36 {}}
+
+# Plant one stack: the sweep of KEY with its current at Vds = VDD set so
+# that the solved current departs from it by REL (solved/swept - 1 =
+# REL), and with its middle node NODE (x1, x2) set so that the solved
+# node departs from it by DV volts (solved - swept = DV).
+proc ::kinds_test::plant {key rel {node ""} {dv 0.0}} {
     set checks [dict get $::kinds_test::stats stacks]
     set st [dict get $::otis::tables $key]
-    set solved [dict get [dict get $checks $key] solved]
+    set r [dict get $checks $key]
     set cur [dict get $st current]
-    lset cur end [expr {$solved / (1.0 + $rel)}]
+    lset cur end [expr {[dict get $r solved] / (1.0 + $rel)}]
     dict set st current $cur
+    if {$node ne ""} {
+        set i [expr {[string range $node 1 end] - 1}]
+        set nodes [dict get $st nodes]
+        # solved = swept + node_errs(i)
+        set solved [expr {[lindex $nodes end $i] + [lindex [dict get $r node_errs] $i]}]
+        lset nodes end $i [expr {$solved - $dv}]
+        dict set st nodes $nodes
+    }
     dict set checks $key [otis::predict::stack_check $st]
     return $checks
 }
 
-test kinds-stack-3 {a planted stack just past the bound, on either side, fails while the 23 others pass; just inside, it passes} -body {
+test kinds-stack-3 {a planted stack current just past the bound, on either side, fails while the 23 others pass; just inside, it passes} -body {
     set b $otis::learn::stack_bound
     set out {}
     foreach key {stack|nmos_rvt|1|2e-08|2 stack|pmos_slvt|15|2e-08|3} {
         foreach rel [list [expr {1.01 * $b}] [expr {-1.01 * $b}] [expr {0.99 * $b}] [expr {-0.99 * $b}]] {
             set v [otis::learn::stack_verdict [kinds_test::plant $key $rel]]
-            lappend out [dict get $v verdict] [llength [dict get $v misses]]
+            lappend out [dict get $v verdict] [dict get $v misses]
         }
     }
     set out
-} -result {fail 1 fail 1 pass 0 pass 0 fail 1 fail 1 pass 0 pass 0}
+} -result {fail stack|nmos_rvt|1|2e-08|2 fail stack|nmos_rvt|1|2e-08|2 pass {} pass {} fail stack|pmos_slvt|15|2e-08|3 fail stack|pmos_slvt|15|2e-08|3 pass {} pass {}}
 
-test kinds-stack-4 {stack gate: the worst is the greatest magnitude, either order, either sign} -body {
+test kinds-stack-8 {a planted middle node just past the bound (0.75 mV), on either side, fails while the 23 other stacks pass; just inside, it passes: x1 of a 2-stack, x1 and x2 of a 3-stack, n and p} -body {
+    set b $otis::learn::stack_node_bound
     set out {}
-    foreach pair {{0.01 -0.02} {-0.02 0.01} {-0.01 0.02} {0.02 -0.01}} {
-        set checks [dict create a [dict create err [lindex $pair 0]] b [dict create err [lindex $pair 1]]]
-        lappend out [lindex [dict get [otis::learn::stack_verdict $checks] worst] 1]
+    foreach {key node} {stack|nmos_rvt|1|2e-08|2 x1 stack|pmos_slvt|15|2e-08|3 x1 stack|pmos_slvt|15|2e-08|3 x2 stack|nmos_lvt|15|2e-08|3 x2} {
+        foreach dv [list [expr {1.01 * $b}] [expr {-1.01 * $b}] [expr {0.99 * $b}] [expr {-0.99 * $b}]] {
+            # the current exactly as solved: only the node departs
+            set checks [kinds_test::plant $key 0.0 $node $dv]
+            set v [otis::learn::stack_verdict $checks]
+            lappend out [dict get $v verdict] [dict get $v misses] [dict get [dict get $checks $key] node] \
+                [format %.4g [expr {[dict get [dict get $checks $key] node_err] / $dv}]]
+        }
     }
     set out
-} -result {-0.02 -0.02 0.02 0.02}
+} -result {fail stack|nmos_rvt|1|2e-08|2 x1 1 fail stack|nmos_rvt|1|2e-08|2 x1 1 pass {} x1 1 pass {} x1 1 fail stack|pmos_slvt|15|2e-08|3 x1 1 fail stack|pmos_slvt|15|2e-08|3 x1 1 pass {} x1 1 pass {} x1 1 fail stack|pmos_slvt|15|2e-08|3 x2 1 fail stack|pmos_slvt|15|2e-08|3 x2 1 pass {} x2 1 pass {} x2 1 fail stack|nmos_lvt|15|2e-08|3 x2 1 fail stack|nmos_lvt|15|2e-08|3 x2 1 pass {} x2 1 pass {} x2 1}
 
-test kinds-stack-5 {stack gate on no stacks, or on an error that is not a number: OTIS GATE 107} -body {
-    list [::otis_test::code {otis::learn::stack_verdict {}}] \
-        [::otis_test::code {otis::learn::stack_verdict [dict create a [dict create err NaN]]}] \
-        [::otis_test::code {otis::learn::stack_verdict [dict create a [dict create err -Inf]]}]
-} -result {{OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107}}
+test kinds-stack-4 {stack gate: the worst current and the worst middle node are the greatest magnitude, either order, either sign} -body {
+    set out {}
+    foreach pair {{0.01 -0.02} {-0.02 0.01} {-0.01 0.02} {0.02 -0.01}} {
+        # the nodes' errors in volts, the other way round from the currents'
+        set checks [dict create \
+            a [dict create err [lindex $pair 0] node_err [expr {-1e-3 * [lindex $pair 1]}] node x1] \
+            b [dict create err [lindex $pair 1] node_err [expr {-1e-3 * [lindex $pair 0]}] node x2]]
+        set v [otis::learn::stack_verdict $checks]
+        lappend out [lindex [dict get $v worst] 1] [format %.3g [lindex [dict get $v worst_node] 2]] \
+            [lindex [dict get $v worst_node] 1]
+    }
+    set out
+} -result {-0.02 2e-05 x1 -0.02 2e-05 x2 0.02 -2e-05 x1 0.02 -2e-05 x2}
+
+test kinds-stack-9 {the stack solution at every point of the sweeps above Vds = 0 (28 a stack, 24 stacks): each solved; the departures are printed, and judged at Vds = VDD only (kinds-stack-1)} -body {
+    set n 0
+    set worst [dict create]
+    dict for {key st} [dict filter $::otis::tables key stack|*] {
+        set depth [dict get $st depth]
+        set npt [llength [dict get $st vds]]
+        for {set i 1} {$i < $npt} {incr i} {
+            set r [otis::predict::stack_check $st $i]
+            incr n
+            set e [dict get $r err]
+            set ne [dict get $r node_err]
+            if {![otis::kit::finite $e] || ![otis::kit::finite $ne]} {error "$key point $i: $e $ne"}
+            foreach {what x} [list current $e node $ne] {
+                set k [list $depth $what]
+                if {![dict exists $worst $k] || abs($x) > abs([lindex [dict get $worst $k] 0])} {
+                    dict set worst $k [list $x $key [dict get $r vds]]
+                }
+            }
+            if {abs($e) > $otis::learn::stack_bound || abs($ne) > $otis::learn::stack_node_bound} {
+                dict lappend past $depth [format %.4g [dict get $r vds]]
+            }
+        }
+    }
+    foreach depth {2 3} {
+        lassign [dict get $worst [list $depth current]] e ek ev
+        lassign [dict get $worst [list $depth node]] ne nk nv
+        set vs [lsort -unique -real [dict get $past $depth]]
+        puts [format "kinds-stack-9: %d-stacks over Vds above 0: current worst %+.2f%% (%s at %.4g V), middle node worst %+.2f mV (%s at %.4g V); past a bound at Vds %s V" \
+            $depth [expr {100.0 * $e}] $ek $ev [expr {1e3 * $ne}] $nk $nv [join $vs ", "]]
+    }
+    set n
+} -result 672
+
+test kinds-stack-5 {stack gate on no stacks, on a current or node error that is not a number, or on a check without a node error: OTIS GATE 107; control: numbers pass} -body {
+    set out [list [::otis_test::code {otis::learn::stack_verdict {}}]]
+    foreach r {
+        {err NaN node_err 0.0 node x1} {err -Inf node_err 0.0 node x1}
+        {err 0.0 node_err NaN node x1} {err 0.0 node_err Inf node x1}
+        {err 0.0} {err 0.0 node_err 0.0}
+        {err 0.01 node_err -0.0001 node x1}
+    } {
+        lappend out [::otis_test::code {otis::learn::stack_verdict [dict create a $r]}]
+    }
+    lset out end [string range [lindex $out end] 0 8]
+    set out
+} -result {{OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {no error:}}
+
+test kinds-stack-10 {stack_check of a sweep with no middle node, no such point, or no current at the point judged: OTIS GATE 155} -body {
+    set st [dict get $::otis::tables stack|nmos_rvt|1|2e-08|2]
+    set one $st
+    dict set one depth 1
+    set zero $st
+    set cur [dict get $zero current]
+    lset cur end 0.0
+    dict set zero current $cur
+    list [::otis_test::code {otis::predict::stack_check $one}] \
+        [::otis_test::code {otis::predict::stack_check $st 99}] \
+        [::otis_test::code {otis::predict::stack_check $zero}] \
+        [dict get [otis::predict::stack_check $st] vds]
+} -result {{OTIS GATE 155} {OTIS GATE 155} {OTIS GATE 155} 0.7}
 
 test kinds-stack-6 {a stack sweep that settled off the rails (a node at -1.7e20 V) is a failed run: OTIS RUN 112} -body {
     # A made-up out.txt of a 2-stack of nmos_rvt, 1 fin, written here: its
