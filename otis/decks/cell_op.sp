@@ -7,8 +7,8 @@
 * Sources.  The deck's 0 V (node 0) is the @GROUND@ rail.  @GROUND@ and
 * the inputs held at it are 0 V sources, and every current OTIS uses is
 * read there: a current read through a terminal at +0.7 V is quantised
-* in steps of about 0.1 pA with this card (README, "How leakage is
-* measured").  @OTHER@ and the inputs held at it have Norton drives: a
+* in steps of about 0.1 pA with this card (docs/measuring.md, "How
+* leakage is measured").  @OTHER@ and the inputs held at it have Norton drives: a
 * current source of @VDD@/@RN@ A into a @RN@ ohm shunt, whose drop is a
 * fraction of a microvolt; no current is read there.  (A V source there
 * gives Newton a branch current it can resolve only to a rounding step:

@@ -23,8 +23,9 @@ BSIM-CMG cards and `bsimcmg.osdi`); OTIS looks for it nowhere else. The shipped 
 comparison values. Both variables must be set; OTIS has no default path
 for either and stops with an error naming the one that is missing. The
 tools needed are ngspice 45, `sta` (OpenSTA), `yosys`, tclsh 8.6 with
-tcllib, and `setsid` (util-linux), which gives each ngspice run a process
-group of its own.
+tcllib, `setsid` (util-linux), which gives each ngspice run a process
+group of its own, and `stdbuf` (coreutils), under which ngspice runs
+with its output line-buffered so that its log keeps its lines in order.
 
 The specification's S1 session, as it stands there, is
 `examples/otis_tt.tcl` (`tests/spec.test` compares both with the

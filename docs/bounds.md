@@ -2,16 +2,31 @@
 
 - By count, in every template: Newton iterations (`itl1`, `itl2`: 100
   in the device decks, 1000 in the stack and cell decks, whose floating
-  nodes converge slowly), one pass of dynamic gmin and of source stepping,
-  and the pseudo-transient operating point switched off (`optran 1 1 1 0
-  1n 0`: a step of 0). A point that cannot converge ends the sweep at
-  once. Each sweep announces itself (`OTIS-SWEEP ...`); one that stops
-  short prints `OTIS-NOCONV` with the point and quits with status 1.
-  `otis::decks::run` then raises OTIS-103 naming the deck (its first
-  line), the point and the folder holding the deck and its log; nothing
-  is cached and no value is kept. `tests/cases/decks/noconv.sp` (no DC
-  solution past 0.55 V) must give that error, at vin = 0.6 V
-  (learn-bound-1).
+  nodes converge slowly), one pass of each of ngspice's stepping methods
+  (dynamic gmin, true gmin, source stepping), and the pseudo-transient
+  operating point switched off (`optran 1 1 1 0 1n 0`: a step of 0). A
+  point that cannot converge ends the sweep at once. Each sweep
+  announces itself (`OTIS-SWEEP ...`); one that stops short prints
+  `OTIS-NOCONV` with the point that did not converge (the sweep's
+  vectors hold the points that converged; the failed point is the one
+  after them) and quits with status 1. `otis::decks::run` then raises
+  OTIS-103 naming the deck (its first line), the point and the folder
+  holding the deck and its log; nothing is cached and no value is kept.
+  `tests/cases/decks/noconv.sp` (no DC solution past vin = 0.55 V) must
+  give that error at vin = 0.6 V, the first grid point past it; the same
+  deck swept only to 0.5 V runs clean (learn-bound-1). Each sweeping
+  template (`device.sp`, `stack.sp`, `gate_sweep.sp`, `cell_op.sp`) is
+  run with a planted point that has no DC solution (a source
+  v(z) = d/4 + v(z)^2, no real root once d > 1, placed by the test's own
+  arithmetic on the grid) and must name that point (`tests/decks.test`,
+  decks-noconv-*). Up to 2026-12-17, `device.sp` and `stack.sp` named
+  the point before it (the last that converged), and the gate sweep's
+  line lost its end at a semicolon (ngspice's `echo` ends a line at `;`
+  and drops commas; decks-echo-1 guards every template).
+- ngspice runs under coreutils `stdbuf -oL`, so that its log keeps its
+  lines in order (its standard output was block-buffered, and the
+  OTIS-SWEEP lines landed after the warnings they came before); without
+  `stdbuf` on PATH a run is OTIS-102 (decks-tool-1).
 - Behind that, a watchdog: each ngspice runs in a process group of its
   own (`setsid`), and a run still going after `::otis::decks::watchdog_s`
   seconds of wall time (600 by default; the runs here take seconds) is

@@ -19,8 +19,9 @@ Two things follow.
   points such as Vs = 0.1375 V, Vd = 0 of nmos_slvt nfin=2, where ngspice
   then ran its pseudo-transient operating point for minutes a point.
   `tests/cases/decks/stall_vcvs.sp` is that deck, bounded:
-  `tests/learn.test` case learn-bound-2 shows it end at once with the
-  first point it cannot converge (Vs = 0, Vd = 0.65 V).
+  `tests/learn.test` case learn-bound-2 shows it end at once naming the
+  first point it cannot converge (Vs = 0, Vd = 0.6625 V; the sweep
+  reached 0.65 V), as two runs cut at 0.65 V and 0.6625 V confirm.
 
 So the decks are written thus:
 
@@ -81,8 +82,19 @@ conductance that Newton can use, and the held point of one state
 stepping; with the shunts every state converged. A shunt passes at most
 0.7 fA and no source that is read carries its current; every direct run,
 with the card as it is too, has them. A "singular matrix" warning that
-gmin or source stepping then recovers (ngspice prints "... stepping
-completed") is not a failure; one that nothing recovers is.
+gmin or source stepping of the same point then recovers (ngspice prints
+"... stepping completed") is not a failure. One that nothing recovers is
+a failure, and so is one followed only by another point's recovery:
+with ngspice's output line-buffered, a warning is forgiven only by the
+completion of a stepping that starts after it, with nothing between but
+that point's own lines (`tests/decks.test`, decks-log-*; real runs of
+`tests/cases/decks/singular_*.sp`, ngspice 45, 2026-12-17). Read in the
+logs of those decks and of the pipeline's runs: ngspice writes nothing
+for a point that converges, one warning a Newton try for one that does
+not, then "Starting ... stepping" and "completed" or "failed"; nothing
+marks where one point ends. So the log cannot show a point whose second
+Newton try converged after its first warned; if the next point to warn
+warns once, the two read as one point's.
 
 The direct reference takes the subckt text from the kit file by its own
 reader, not through the parser that feeds predict. Each run holds the
