@@ -80,7 +80,9 @@ each; the worst is the error of greatest magnitude):
   in 21.9 s (per model a fin check, a 1-fin device sweep and 4 stack
   decks with the card, and a fin check and a 1-fin sweep with each of
   the 2 card copies); every fin check, the copies' too, is within its
-  bound; the stack gate passes on 24 stacks, worst -1.92%.
+  bound; the stack gate passes on 24 stacks at Vds = VDD, worst -1.92%
+  on the current and -0.49 mV on a middle node (that figure from
+  [stack-gate.md](stack-gate.md)'s run).
 - S4.9, explain's split: 384 points (24 cells x 8 states x 2
   mechanisms), 0 misses of the limit max(10%, 1 pW) a state; worst
   error gate tunnelling -0.174 pW (DFFHQNx1_SL, !CLK !D !QN: surrogate
