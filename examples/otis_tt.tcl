@@ -1,7 +1,9 @@
 # The specification's S1 session at tt, as it stands there.
 # Run from the repository root:  TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl
-# It writes otis_tt.lib (and otis_tt.cells/) in the current folder; the
-# run folder (tables, deck cache) is $OTIS_RUN_DIR, by default ./otis_run.
+# It writes otis_tt.lib (and otis_tt.cells/) in the current folder, and
+# beside it one library per flavour of the cells built, otis_tt_R.lib and
+# otis_tt_L.lib, whose paths write_lib prints (OTIS-59); the run folder
+# (tables, deck cache) is $OTIS_RUN_DIR, by default ./otis_run.
 # otis::cells reports each of the eight names whose class is not built
 # yet and leaves it out (UNMET.md); the rest runs on the cells confirmed.
 package require otis

@@ -2,10 +2,10 @@
 # strict small Liberty reader for what OTIS writes and for the leakage
 # groups of the kit's shipped SEQ Liberty (verify compares with those).
 #
-# Units and operating conditions are read from the header of the shipped
-# NLDM Liberty of the cells' flavour and the corner's name; nothing of
-# that header is typed in here.  Numbers 40-58 are errors, 59 the
-# message of a write.
+# Units, thresholds and operating conditions are read from the header of
+# the shipped NLDM Liberty of the cells' flavour and the corner's name;
+# nothing of that header is typed in here.  Numbers 40-58 and 140 are
+# errors, 59 the message of a write.
 
 namespace eval ::otis::liberty {
     # Groups the reader reads, by the group they sit in.  Every other
@@ -18,6 +18,19 @@ namespace eval ::otis::liberty {
     variable unit_attrs {time_unit voltage_unit current_unit
         leakage_power_unit pulling_resistance_unit}
     variable nom_attrs {nom_process nom_temperature nom_voltage}
+    # The delay and slew thresholds (percent of the swing) and the slew
+    # derate: OpenSTA 2.0.17 (Debian 13's opensta) refuses a library
+    # without the eight thresholds ("missing one or more thresholds").
+    variable thr_attrs {input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library}
+    # The flavours a library is written for, one file each (write_lib).
+    variable flavours {R L SL}
+    # dict flavour -> path of each per-flavour library of the last
+    # write_lib.
+    variable flavour_files {}
     # Power units: name -> pW per unit.
     variable power_units {fW 1e-3 pW 1.0 nW 1e3 uW 1e6 mW 1e9 W 1e12}
 }
@@ -200,11 +213,12 @@ proc ::otis::liberty::scale_pW {unit} {
     return [expr {$num * [dict get $power_units $name]}]
 }
 
-# The header of a library node: units, nominal values, voltage maps,
-# operating conditions.
+# The header of a library node: units, nominal values, thresholds,
+# voltage maps, operating conditions.
 proc ::otis::liberty::HeaderOf {root} {
     variable unit_attrs
     variable nom_attrs
+    variable thr_attrs
     set attrs [dict get $root attrs]
     set units {}
     foreach a $unit_attrs {
@@ -213,6 +227,10 @@ proc ::otis::liberty::HeaderOf {root} {
     set nom {}
     foreach a $nom_attrs {
         if {[dict exists $attrs $a]} {dict set nom $a [dict get $attrs $a]}
+    }
+    set thr {}
+    foreach a $thr_attrs {
+        if {[dict exists $attrs $a]} {dict set thr $a [dict get $attrs $a]}
     }
     set vmap {}
     foreach c [dict get $root complex] {
@@ -234,7 +252,7 @@ proc ::otis::liberty::HeaderOf {root} {
         }
     }
     set h [dict create library [dict get $root args] units $units nom $nom \
-        voltage_map $vmap operating_conditions $oc]
+        thresholds $thr voltage_map $vmap operating_conditions $oc]
     if {[dict exists $attrs default_operating_conditions]} {
         dict set h default_operating_conditions [dict get $attrs default_operating_conditions]
     }
@@ -245,8 +263,9 @@ proc ::otis::liberty::HeaderOf {root} {
 }
 
 # otis::liberty::header FILE -> the header dict of FILE (library units
-# nom voltage_map operating_conditions default_operating_conditions
-# scale_pW); reads up to the first cell group.
+# nom thresholds voltage_map operating_conditions
+# default_operating_conditions scale_pW); reads up to the first cell
+# group.
 proc ::otis::liberty::header {path} {
     return [HeaderOf [Tree $path 1]]
 }
@@ -406,6 +425,7 @@ proc ::otis::liberty::Num {v} {
 proc ::otis::liberty::ShippedHeader {flavours corner} {
     variable unit_attrs
     variable nom_attrs
+    variable thr_attrs
     set cname [dict get $corner name]
     set first {}
     set firstpath {}
@@ -423,6 +443,15 @@ proc ::otis::liberty::ShippedHeader {flavours corner} {
         foreach a $nom_attrs {
             if {![dict exists $h nom $a] || ![string is double -strict [dict get $h nom $a]]} {
                 ::otis::Error LIBERTY 54 "shipped header [file tail $path] has no numeric $a"
+            }
+        }
+        # Each threshold and the slew derate: there and a number.
+        foreach a $thr_attrs {
+            if {![dict exists $h thresholds $a]} {
+                ::otis::Error LIBERTY 140 "shipped header [file tail $path] has no $a"
+            }
+            if {![string is double -strict [dict get $h thresholds $a]]} {
+                ::otis::Error LIBERTY 140 "shipped header [file tail $path]: $a is '[dict get $h thresholds $a]', not a number"
             }
         }
         foreach v {VDD VSS} {
@@ -455,7 +484,7 @@ proc ::otis::liberty::ShippedHeader {flavours corner} {
             set first $h
             set firstpath $path
         } else {
-            foreach k {units nom voltage_map operating_conditions default_operating_conditions} {
+            foreach k {units nom thresholds voltage_map operating_conditions default_operating_conditions} {
                 if {[dict get $h $k] ne [dict get $first $k]} {
                     ::otis::Error LIBERTY 54 "shipped headers [file tail $firstpath] and [file tail $path] differ in $k; one merged Liberty cannot hold both"
                 }
@@ -469,7 +498,9 @@ proc ::otis::liberty::ShippedHeader {flavours corner} {
 proc ::otis::liberty::HeaderText {libname h source} {
     variable unit_attrs
     variable nom_attrs
+    variable thr_attrs
     set out "/* Written by OTIS [set ::otis::version]: state-dependent leakage.\n"
+    append out "   Thresholds and slew derate read from [file tail $source].\n"
     append out "   Units and operating conditions read from [file tail $source]. */\n"
     append out "library ($libname) \{\n"
     foreach a $unit_attrs {
@@ -478,6 +509,9 @@ proc ::otis::liberty::HeaderText {libname h source} {
     append out "  capacitive_load_unit ([join [dict get $h units capacitive_load_unit] ,]);\n"
     foreach a $nom_attrs {
         append out "  $a : [dict get $h nom $a];\n"
+    }
+    foreach a $thr_attrs {
+        append out "  $a : [dict get $h thresholds $a];\n"
     }
     dict for {name v} [dict get $h voltage_map] {
         append out "  voltage_map ($name, $v);\n"
@@ -543,18 +577,43 @@ proc ::otis::liberty::CellText {cell fn states} {
     return $out
 }
 
-# The Makefile that merges the per-cell files into ../TAIL.
-proc ::otis::liberty::MakefileText {tail files} {
+# The Makefile that merges the per-cell files into ../TAIL, and the
+# files of each flavour into ../FTAIL.  FLAV: a list of {flavour ftail
+# libname flibname files}: the per-flavour library's file, the library
+# name of the per-cell files and the name the per-flavour library takes.
+# The names are otis_ and a corner's name, a plain word (otis::corner),
+# so that sed reads them as they are.
+proc ::otis::liberty::MakefileText {tail files flav} {
     set out "# Written by OTIS: merges the per-cell Liberty files of this folder\n"
     append out "# into one library: the header of the first file once, then every\n"
-    append out "# cell group, then the closing brace.  Run: make\n"
+    append out "# cell group, then the closing brace.  The cells of each flavour are\n"
+    append out "# merged the same way into a library of that flavour alone, its name\n"
+    append out "# the merged library's with the flavour added.  Run: make\n"
     append out "OUT ?= ../$tail\n"
-    append out "CELLS = [join $files { }]\n\n"
+    foreach fl $flav {
+        lassign $fl f ftail
+        append out "OUT_$f ?= ../$ftail\n"
+    }
+    append out "CELLS = [join $files { }]\n"
+    foreach fl $flav {
+        lassign $fl f ftail lib flib ffiles
+        append out "CELLS_$f = [join $ffiles { }]\n"
+    }
+    append out "\nall: \$(OUT)[join [lmap fl $flav {string cat " \$(OUT_" [lindex $fl 0] ")"}] {}]\n\n"
     append out "\$(OUT): \$(CELLS) Makefile\n"
     append out "\tsed '/^  cell (/,\$\$d' \$(firstword \$(CELLS)) > \$(OUT).part\n"
     append out "\tfor f in \$(CELLS); do sed -n '/^  cell (/,\$\$p' \$\$f | sed '\$\$d' >> \$(OUT).part || exit 1; done\n"
     append out "\techo '\}' >> \$(OUT).part\n"
     append out "\tmv \$(OUT).part \$(OUT)\n"
+    foreach fl $flav {
+        lassign $fl f ftail lib flib ffiles
+        set o "\$(OUT_$f)"
+        append out "\n$o: \$(CELLS_$f) Makefile\n"
+        append out "\tsed -e '/^  cell (/,\$\$d' -e 's/^library ($lib) \{\$\$/library ($flib) \{/' \$(firstword \$(CELLS_$f)) > $o.part\n"
+        append out "\tfor f in \$(CELLS_$f); do sed -n '/^  cell (/,\$\$p' \$\$f | sed '\$\$d' >> $o.part || exit 1; done\n"
+        append out "\techo '\}' >> $o.part\n"
+        append out "\tmv $o.part $o\n"
+    }
     return $out
 }
 
@@ -564,20 +623,40 @@ proc ::otis::liberty::WriteFile {path text} {
     close $f
 }
 
+# The per-flavour library file beside PATH: PATH's rootname + _F.lib.
+proc ::otis::liberty::flavour_path {path f} {
+    return "[file rootname $path]_$f.lib"
+}
+
 # Write the per-cell files and the Makefile into a staging folder beside
-# PATH, run make there into a temporary file, read both back, then swap
-# the staging folder and the merged file in.  On any error the staged
-# files are removed and what was there before is left in place.
-proc ::otis::liberty::Commit {path head texts todo} {
+# PATH, run make there into temporary files (the merged one and one per
+# flavour), read them back, then swap the staging folder and the merged
+# files in.  On any error the staged files are removed and what was there
+# before is left in place.  TEXTS: cell -> {head text}; FLAV: flavour ->
+# {libname cells}.  A per-flavour file of a flavour without cells, left by
+# an earlier write of OTIS (its first line says so), is removed.
+proc ::otis::liberty::Commit {path libname texts todo flav} {
+    variable flavours
     set tail [file tail $path]
     set cellsdir [file rootname $path].cells
     set tag [pid]-[clock clicks]
     set stage $cellsdir.new-$tag
     set tmpout $path.new-$tag
     set old $cellsdir.old-$tag
-    if {[catch {Stage $stage $tmpout $tail $head $texts $todo} msg opts]} {
-        file delete -force $stage $tmpout
+    set tmpf [dict create]
+    dict for {f rec} $flav {
+        dict set tmpf $f [flavour_path $path $f].new-$tag
+    }
+    if {[catch {Stage $stage $tmpout $tail $libname $texts $todo $flav $tmpf $path} msg opts]} {
+        file delete -force $stage $tmpout {*}[dict values $tmpf]
         return -options $opts $msg
+    }
+    set stale {}
+    foreach f $flavours {
+        set fp [flavour_path $path $f]
+        if {![dict exists $flav $f] && [file isfile $fp] && [WrittenByOtis $fp]} {
+            lappend stale $fp
+        }
     }
     if {[catch {
         if {[file exists $cellsdir]} {
@@ -585,34 +664,73 @@ proc ::otis::liberty::Commit {path head texts todo} {
         }
         file rename $stage $cellsdir
         file rename -force $tmpout $path
+        dict for {f tp} $tmpf {
+            file rename -force $tp [flavour_path $path $f]
+        }
     } msg opts]} {
         if {[file exists $old] && ![file exists $cellsdir]} {
             file rename $old $cellsdir
         }
-        file delete -force $stage $tmpout
+        file delete -force $stage $tmpout {*}[dict values $tmpf]
         ::otis::Error TOOL 58 "could not move the new Liberty into place ($msg); the files before are kept"
     }
-    file delete -force $old
+    file delete -force $old {*}$stale
+    return $stale
 }
 
-proc ::otis::liberty::Stage {stage tmpout tail head texts todo} {
+# 1 when the first line of the file PATH is the one OTIS writes.
+proc ::otis::liberty::WrittenByOtis {path} {
+    set f [open $path]
+    set line [gets $f]
+    close $f
+    return [string match "/\* Written by OTIS *" $line]
+}
+
+proc ::otis::liberty::Stage {stage tmpout tail libname texts todo flav tmpf path} {
     file mkdir $stage
     set files {}
-    foreach {cell text} $texts {
+    foreach cell $todo {
+        lassign [dict get $texts $cell] head text
         WriteFile [file join $stage $cell.lib] "$head$text\}\n"
         lappend files $cell.lib
     }
-    WriteFile [file join $stage Makefile] [MakefileText $tail $files]
-    if {[catch {exec make -s -C $stage OUT=$tmpout 2>@1} out]} {
+    set fl {}
+    set vars {}
+    dict for {f rec} $flav {
+        lassign $rec flib fcells
+        lappend fl [list $f [file tail [flavour_path $path $f]] $libname $flib \
+            [lmap c $fcells {string cat $c .lib}]]
+        lappend vars OUT_$f=[dict get $tmpf $f]
+    }
+    WriteFile [file join $stage Makefile] [MakefileText $tail $files $fl]
+    if {[catch {exec make -s -C $stage OUT=$tmpout {*}$vars 2>@1} out]} {
         ::otis::Error TOOL 58 "make in $stage failed: $out"
     }
     if {![file isfile $tmpout]} {
         ::otis::Error TOOL 58 "make did not write $tmpout"
     }
-    # The merged file and each per-cell file must read back.
+    # The merged file, each per-flavour file and each per-cell file must
+    # read back.
     set back [read $tmpout]
     if {[lsort [dict keys [dict get $back cells]]] ne [lsort $todo]} {
         ::otis::Error TOOL 58 "merged Liberty holds cells '[dict keys [dict get $back cells]]', not '$todo'"
+    }
+    if {[dict get $back library] ne $libname} {
+        ::otis::Error TOOL 58 "merged Liberty is library '[dict get $back library]', not '$libname'"
+    }
+    dict for {f rec} $flav {
+        lassign $rec flib fcells
+        set tp [dict get $tmpf $f]
+        if {![file isfile $tp]} {
+            ::otis::Error TOOL 58 "make did not write $tp"
+        }
+        set fb [read $tp]
+        if {[lsort [dict keys [dict get $fb cells]]] ne [lsort $fcells]} {
+            ::otis::Error TOOL 58 "Liberty of flavour $f holds cells '[dict keys [dict get $fb cells]]', not '$fcells'"
+        }
+        if {[dict get $fb library] ne $flib} {
+            ::otis::Error TOOL 58 "Liberty of flavour $f is library '[dict get $fb library]', not '$flib'"
+        }
     }
     foreach f $files {
         read [file join $stage $f]
@@ -630,10 +748,18 @@ with a Makefile there that merges them, and runs make to build FILE.
 Each cell has pg_pin VDD and VSS, one leakage_power group per predicted
 state (when over the state pins, related_pg_pin VDD), cell_leakage_power
 as the mean of those states, pin directions and functions, and its ff or
-latch group.  Units and operating conditions are read from the shipped
-NLDM Liberty of the cells' flavour and the corner; its nom_voltage and
-nom_temperature must equal the corner's.  Nothing written before is lost
-when writing fails.  Returns FILE.}
+latch group.  Units, the delay and slew thresholds, the slew derate and
+the operating conditions are read from the shipped NLDM Liberty of the
+cells' flavour and the corner; its nom_voltage and nom_temperature must
+equal the corner's.  Beside FILE it also writes one library per flavour
+that has cells (R, L, SL, as the kit ships them): FILE's rootname +
+_R.lib, _L.lib, _SL.lib, named after the merged library with the
+flavour added (otis_tt_R), each holding that flavour's cells alone, so
+that a mapping tool given one of them maps onto that flavour only; the
+Makefile builds them too, and a per-flavour file that an earlier write
+left for a flavour without cells now is removed.  The paths are printed
+and kept in otis::liberty::flavour_files (flavour -> path).  Nothing
+written before is lost when writing fails.  Returns FILE.}
 } {
     set corner [::otis::kit::corner]
     if {$::otis::predicted eq "" || [dict size $::otis::predicted] == 0} {
@@ -658,7 +784,13 @@ when writing fails.  Returns FILE.}
     lassign [::otis::liberty::ShippedHeader $flavours $corner] h source
     set scale [dict get $h scale_pW]
     set libname otis_[dict get $corner name]
-    set head [::otis::liberty::HeaderText $libname $h $source]
+    # Each cell's file takes the header of its own flavour's shipped
+    # Liberty (ShippedHeader above found them equal but for the name).
+    set heads [dict create]
+    foreach f $flavours {
+        lassign [::otis::liberty::ShippedHeader [list $f] $corner] hf sf
+        dict set heads $f [::otis::liberty::HeaderText $libname $hf $sf]
+    }
     # Cell texts, checked before anything is written.
     set texts {}
     set nstates 0
@@ -696,14 +828,34 @@ when writing fails.  Returns FILE.}
             lappend rows [list $when [expr {$p / $scale}]]
             incr nstates
         }
-        lappend texts $cell [::otis::liberty::CellText $cell $fn $rows]
+        dict set texts $cell [list [dict get $heads [dict get $::otis::cells $cell flavour]] \
+            [::otis::liberty::CellText $cell $fn $rows]]
+    }
+    # The per-flavour libraries, in the order of the cells.
+    set flav [dict create]
+    foreach f $flavours {
+        set fcells {}
+        foreach cell $todo {
+            if {[dict get $::otis::cells $cell flavour] eq $f} {lappend fcells $cell}
+        }
+        dict set flav $f [list ${libname}_$f $fcells]
     }
     # Stage everything beside FILE, merge there, then swap in.
-    ::otis::liberty::Commit $path $head $texts $todo
+    set stale [::otis::liberty::Commit $path $libname $texts $todo $flav]
     if {![file isfile $path]} {
         ::otis::Error TOOL 58 "$path was not written"
     }
     set ::otis::written $path
+    set ::otis::liberty::flavour_files [dict create]
+    dict for {f rec} $flav {
+        dict set ::otis::liberty::flavour_files $f [::otis::liberty::flavour_path $path $f]
+    }
     ::otis::Msg 59 "wrote $file: [llength $todo] cell(s), $nstates leakage state(s), leakage in [dict get $h units leakage_power_unit] (header of [file tail $source]); per-cell files and Makefile in [file rootname $path].cells"
+    dict for {f fp} $::otis::liberty::flavour_files {
+        ::otis::Msg 59 "wrote $fp: the cells of flavour $f alone, library [lindex [dict get $flav $f] 0], [llength [lindex [dict get $flav $f] 1]] cell(s)"
+    }
+    foreach fp $stale {
+        ::otis::Msg 59 "removed $fp: written by OTIS before, for a flavour that has no cell now"
+    }
     return $file
 }

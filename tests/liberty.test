@@ -52,15 +52,27 @@ proc ::otis_test::lib_t::code {script} {
     return ok
 }
 
+# The threshold attributes of a library header, named here (not taken
+# from otis::liberty).
+namespace eval ::otis_test::lib_t {
+    variable thresholds {input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library}
+}
+
 # Header values of a Liberty text, read by regexp (independently of
-# otis::liberty): simple unit and nominal attributes, capacitive_load_unit,
-# voltage_map lines, operating_conditions groups, default_operating_conditions.
+# otis::liberty): simple unit, nominal and threshold attributes,
+# capacitive_load_unit, voltage_map lines, operating_conditions groups,
+# default_operating_conditions.
 proc ::otis_test::lib_t::header_by_regexp {text} {
+    variable thresholds
     set text [string range $text 0 [string first "cell (" $text]]
     set h {}
-    foreach a {time_unit voltage_unit current_unit leakage_power_unit
-               pulling_resistance_unit nom_process nom_temperature nom_voltage
-               default_operating_conditions} {
+    foreach a [list time_unit voltage_unit current_unit leakage_power_unit \
+               pulling_resistance_unit nom_process nom_temperature nom_voltage \
+               default_operating_conditions {*}$thresholds] {
         if {![regexp "\\n\\s*$a\\s*:\\s*\"?(\[^\";\\n\]+?)\"?\\s*;" $text -> v]} {
             return -code error "no $a in header"
         }
@@ -98,7 +110,7 @@ test liberty-1.1 {write_lib returns FILE, writes it, the per-cell file and the M
         [lsort [glob -tails -directory [file join $lt otis_tt.cells] *]] \
         [expr {$::otis::written eq [file normalize $::otis_test::lib_t::file]}] \
         [lsort [glob -tails -directory $lt *]]
-} -result {1 1 {DFFHQNx1_ASAP7_75t_R.lib Makefile} 1 {otis_tt.cells otis_tt.lib}}
+} -result {1 1 {DFFHQNx1_ASAP7_75t_R.lib Makefile} 1 {otis_tt.cells otis_tt.lib otis_tt_R.lib}}
 
 test liberty-1.2 {the merged file is the per-cell file's header and cell} -body {
     set cellfile [file join $::otis_test::lib_t::dir otis_tt.cells DFFHQNx1_ASAP7_75t_R.lib]
@@ -181,13 +193,13 @@ test liberty-4.1 {header values equal the shipped header's (both read by regexp)
         if {$v ne [dict get $ours $k]} {lappend diff $k $v [dict get $ours $k]}
     }
     list [dict size $shipped] $diff
-} -result {12 {}}
+} -result {21 {}}
 
 test liberty-4.2 {the reader's header of FILE equals that of the shipped Liberty} -body {
     set a [otis::liberty::read $::otis_test::lib_t::file]
     set b [otis::liberty::header [otis::kit::shipped_lib R tt]]
     set diff {}
-    foreach k {units voltage_map operating_conditions default_operating_conditions scale_pW} {
+    foreach k {units thresholds voltage_map operating_conditions default_operating_conditions scale_pW} {
         if {[dict get $a header $k] ne [dict get $b $k]} {lappend diff $k}
     }
     if {[dict get $a header nom] ne [dict get $b nom]} {lappend diff nom}
@@ -207,6 +219,21 @@ test liberty-4.3 {every line of the per-cell file is an attribute, a group or a 
     }
     set bad
 } -result {}
+
+test liberty-4.4 {each threshold and the slew derate written equals the shipped header's (both read by regexp), merged and per-cell file} -body {
+    set shipped [::otis_test::lib_t::header_by_regexp [::otis_test::slurp [otis::kit::shipped_lib R tt]]]
+    set out {}
+    foreach f [list $::otis_test::lib_t::file \
+                   [file join $::otis_test::lib_t::dir otis_tt.cells DFFHQNx1_ASAP7_75t_R.lib]] {
+        set ours [::otis_test::lib_t::header_by_regexp [::otis_test::slurp $f]]
+        foreach a $::otis_test::lib_t::thresholds {
+            if {[dict get $ours $a] ne [dict get $shipped $a]} {
+                lappend out "[file tail $f] $a [dict get $ours $a], shipped [dict get $shipped $a]"
+            }
+        }
+    }
+    list [llength $::otis_test::lib_t::thresholds] [lmap a $::otis_test::lib_t::thresholds {dict get $shipped $a}] $out
+} -result {9 {50 50 50 50 10 10 90 90 1} {}}
 
 # ---- failures keep what was written ---------------------------------
 
@@ -283,15 +310,39 @@ test liberty-5.7 {after the failures a good write replaces the files} -setup {
     set rec [dict get [otis::liberty::read $::otis_test::lib_t::file] cells DFFHQNx1_ASAP7_75t_R]
     list [dict get [lindex [dict get $rec leakage] 0] value] \
         [lsort [glob -tails -directory $::otis_test::lib_t::dir *]]
-} -result {321.5 {otis_tt.cells otis_tt.lib}}
+} -result {321.5 {otis_tt.cells otis_tt.lib otis_tt_R.lib}}
 
 # ---- units: a made-up shipped header in nW, and one in an unknown unit
 
-proc ::otis_test::lib_t::fake_flow {unit} {
+# Made-up thresholds, none equal to the kit's (liberty-4.4).
+namespace eval ::otis_test::lib_t {
+    variable fake_thresholds {
+        input_threshold_pct_rise 48
+        input_threshold_pct_fall 52
+        output_threshold_pct_rise 47
+        output_threshold_pct_fall 53
+        slew_lower_threshold_pct_rise 20
+        slew_lower_threshold_pct_fall 21
+        slew_upper_threshold_pct_rise 80
+        slew_upper_threshold_pct_fall 79
+        slew_derate_from_library 0.5
+    }
+}
+
+# A made-up flow folder whose shipped header has leakage_power_unit UNIT
+# and the made-up thresholds, with CHANGE (attribute -> value; the value
+# "-" leaves the attribute out) applied; TAG names the folder.
+proc ::otis_test::lib_t::fake_flow {unit {change {}} {tag ""}} {
     variable dir
-    set flow [file join $dir flow_$unit]
+    variable fake_thresholds
+    if {$tag eq ""} {set tag $unit}
+    set flow [file join $dir flow_$tag]
     set nldm [file join $flow platforms asap7 lib NLDM]
     file mkdir $nldm
+    set thr ""
+    dict for {a v} [dict merge $fake_thresholds $change] {
+        if {$v ne "-"} {append thr "  $a : $v;\n"}
+    }
     set f [open [file join $nldm asap7sc7p5t_SEQ_RVT_TT_nldm_000000.lib] w]
     puts $f "/* A made-up header for the unit test; not a kit file. */
 library (made_up_header) \{
@@ -301,7 +352,7 @@ library (made_up_header) \{
   pulling_resistance_unit : \"1kohm\";
   time_unit : \"1ps\";
   voltage_unit : \"1V\";
-  voltage_map (VDD, 0.7);
+${thr}  voltage_map (VDD, 0.7);
   voltage_map (VSS, 0);
   nom_process : 1;
   nom_temperature : 25;
@@ -364,6 +415,68 @@ test liberty-6.3 {scale_pW of unit strings} -body {
     }
     set out
 } -result {1.0 1000.0 0.01 100000000.0 1000000000.0 1000000000000.0 {OTIS LIBERTY 45} {OTIS LIBERTY 45} {OTIS LIBERTY 45} {OTIS LIBERTY 45} {OTIS LIBERTY 45} {OTIS LIBERTY 45}}
+
+test liberty-6.4 {the thresholds written are the shipped header's: a made-up header's values, none the kit's, come out in FILE} -setup {
+    set flow $::env(FLOW_HOME)
+    set kitfile [otis::kit::shipped_lib R tt]
+    set ::env(FLOW_HOME) [::otis_test::lib_t::fake_flow 1pW {} thr]
+    ::otis_test::lib_t::setup
+} -body {
+    set out [file join $::otis_test::lib_t::dir thr otis_tt.lib]
+    file mkdir [file dirname $out]
+    ::otis_test::capture {otis::write_lib $out}
+    set ours [::otis_test::lib_t::header_by_regexp [::otis_test::slurp $out]]
+    set kit [::otis_test::lib_t::header_by_regexp [::otis_test::slurp $kitfile]]
+    set out {}
+    dict for {a v} $::otis_test::lib_t::fake_thresholds {
+        lappend out [expr {[dict get $ours $a] == $v}] [expr {[dict get $kit $a] != $v}]
+    }
+    lsort -unique $out
+} -cleanup {
+    set ::env(FLOW_HOME) $flow
+} -result 1
+
+# A header with one threshold left out, or garbled, fails with LIBERTY
+# 140 naming it, and the files before are kept; every other threshold is
+# there and good.
+proc ::otis_test::lib_t::bad_threshold {attr value} {
+    variable dir
+    variable file
+    set flow $::env(FLOW_HOME)
+    set ::env(FLOW_HOME) [fake_flow 1pW [list $attr $value] bad_[incr ::otis_test::lib_t::nbad]]
+    try {
+        setup
+        set before [snapshot]
+        set c [catch {::otis_test::capture {otis::write_lib $file}} msg opts]
+        set code [expr {$c ? [dict get $opts -errorcode] : "no error"}]
+        return [list $code [string match "*$attr*" $msg] [expr {[snapshot] eq $before}]]
+    } finally {
+        set ::env(FLOW_HOME) $flow
+    }
+}
+set ::otis_test::lib_t::nbad 0
+
+test liberty-6.5 {a shipped header missing any one threshold or the slew derate: LIBERTY 140 naming it, old files kept} -body {
+    set out {}
+    foreach a $::otis_test::lib_t::thresholds {
+        lappend out $a {*}[::otis_test::lib_t::bad_threshold $a -]
+    }
+    set out
+} -result [concat {*}[lmap a $::otis_test::lib_t::thresholds {list $a {OTIS LIBERTY 140} 1 1}]]
+
+test liberty-6.6 {a shipped header with a threshold that is not a number: LIBERTY 140 naming it, old files kept} -body {
+    list {*}[::otis_test::lib_t::bad_threshold input_threshold_pct_fall fifty] \
+        {*}[::otis_test::lib_t::bad_threshold slew_upper_threshold_pct_rise 9O] \
+        {*}[::otis_test::lib_t::bad_threshold slew_derate_from_library {""}] \
+        {*}[::otis_test::lib_t::bad_threshold output_threshold_pct_rise 50%]
+} -result [lrepeat 4 {OTIS LIBERTY 140} 1 1]
+
+test liberty-6.7 {the made-up header with every threshold good writes (the contrast to 6.5 and 6.6)} -body {
+    ::otis_test::lib_t::bad_threshold input_threshold_pct_fall 52
+} -cleanup {
+    ::otis_test::lib_t::setup
+    ::otis_test::capture {otis::write_lib $::otis_test::lib_t::file}
+} -result {{no error} 0 0}
 
 # ---- the reader --------------------------------------------------------
 
@@ -575,6 +688,132 @@ test liberty-9.4 {the when strings of a Q-output cell are over CLK D Q, each sta
     }
     list [llength $keys] [llength [lsort -unique $keys]]
 } -result {8 8}
+
+# ---- one library per flavour beside FILE ---------------------------------
+
+# The cell groups of a Liberty text, read by regexp and brace count:
+# dict name -> the group's text.
+proc ::otis_test::lib_t::cell_groups {text} {
+    set out [dict create]
+    foreach {all name} [regexp -all -indices -inline {\n  cell \(([^)]+)\) \{} $text] {
+        set depth 0
+        for {set i [string first "\{" $text [lindex $all 0]]} {$i < [string length $text]} {incr i} {
+            switch -- [string index $text $i] {
+                "\{" {incr depth}
+                "\}" {if {[incr depth -1] == 0} break}
+            }
+        }
+        dict set out [string range $text {*}$name] [string range $text [lindex $all 0] $i]
+    }
+    return $out
+}
+
+test liberty-10.1 {beside many.lib: one file per flavour, each with the cells of that flavour alone, each group as in the merged file, its own library name, the merged file's header} -body {
+    set dir $::otis_test::lib_t::dir
+    set merged [::otis_test::slurp [file join $dir many.lib]]
+    set mgroups [::otis_test::lib_t::cell_groups $merged]
+    set mhead [::otis_test::lib_t::header_by_regexp $merged]
+    set out {}
+    foreach f {R L SL} {
+        set p [file join $dir many_$f.lib]
+        set text [::otis_test::slurp $p]
+        set groups [::otis_test::lib_t::cell_groups $text]
+        set want [lsort [lsearch -all -inline -glob $::otis_test::flops *_ASAP7_75t_$f]]
+        set same 1
+        dict for {c g} $groups {
+            if {![dict exists $mgroups $c] || [dict get $mgroups $c] ne $g} {set same 0}
+        }
+        regexp {\nlibrary \((\S+)\) \{} $text -> name
+        lappend out $f [llength $want] [expr {[lsort [dict keys $groups]] eq $want}] $same $name \
+            [expr {[::otis_test::lib_t::header_by_regexp $text] eq $mhead}] \
+            [string match "*read from asap7sc7p5t_SEQ_[dict get {R RVT L LVT SL SLVT} $f]_TT_nldm_*" $text]
+    }
+    set out
+} -result {R 8 1 1 otis_tt_R 1 1 L 8 1 1 otis_tt_L 1 1 SL 8 1 1 otis_tt_SL 1 1}
+
+test liberty-10.2 {write_lib prints the per-flavour files and keeps their paths in otis::liberty::flavour_files} -body {
+    set file [file join $::otis_test::lib_t::dir many.lib]
+    lassign [::otis_test::capture {::otis_test::lib_t::many $::otis_test::flops $file}] d printed
+    set out {}
+    foreach f {R L SL} {
+        set p [file join [file normalize $::otis_test::lib_t::dir] many_$f.lib]
+        lappend out $f [expr {[dict get $::otis::liberty::flavour_files $f] eq $p}] \
+            [regexp -line "^OTIS-59: wrote [string map {. \\.} $p]: the cells of flavour $f alone, library otis_tt_$f, 8 cell\\(s\\)$" $printed]
+    }
+    list [dict size $::otis::liberty::flavour_files] $out
+} -result {3 {R 1 1 L 1 1 SL 1 1}}
+
+test liberty-10.3 {make in the cells folder rebuilds the per-flavour files the same} -body {
+    set dir $::otis_test::lib_t::dir
+    set before {}
+    foreach f {R L SL} {
+        lappend before [::otis_test::slurp [file join $dir many_$f.lib]]
+        file delete [file join $dir many_$f.lib]
+    }
+    exec make -s -C [file join $dir many.cells]
+    set after [lmap f {R L SL} {::otis_test::slurp [file join $dir many_$f.lib]}]
+    expr {$after eq $before}
+} -result 1
+
+test liberty-10.4 {a write of R cells alone removes the L and SL files an earlier write of OTIS left, and keeps a file of that name OTIS did not write} -body {
+    set dir $::otis_test::lib_t::dir
+    set file [file join $dir many.lib]
+    ::otis_test::capture {::otis_test::lib_t::many $::otis_test::flops $file}
+    set user "/* not written by OTIS */\nlibrary (user) \{\n\}\n"
+    ::otis_test::spit [file join $dir many_SL.lib] $user
+    lassign [::otis_test::capture {::otis_test::lib_t::many {DFFHQNx1_ASAP7_75t_R DFFLQx4_ASAP7_75t_R} $file}] d printed
+    list [lsort [glob -tails -directory $dir many*]] \
+        [expr {[::otis_test::slurp [file join $dir many_SL.lib]] eq $user}] \
+        [lsort [dict keys [::otis_test::lib_t::cell_groups [::otis_test::slurp [file join $dir many_R.lib]]]]] \
+        [dict keys $::otis::liberty::flavour_files] \
+        [regexp -line {^OTIS-59: removed .*many_L\.lib: written by OTIS before} $printed]
+} -cleanup {
+    file delete [file join $::otis_test::lib_t::dir many_SL.lib]
+} -result {{many.cells many.lib many_R.lib many_SL.lib} 1 {DFFHQNx1_ASAP7_75t_R DFFLQx4_ASAP7_75t_R} R 1}
+
+# A make on PATH that runs the real make, then spoils the file it wrote
+# for the make variable VAR (OUT_L: the L file; OUT: the merged file)
+# with the sed expression EXPR.
+proc ::otis_test::lib_t::spoiling_make {tag var expr} {
+    variable dir
+    set bin [file join $dir make_$tag]
+    file mkdir $bin
+    set real [auto_execok make]
+    if {$real eq ""} {error "no make on PATH"}
+    set p [::otis_test::spit [file join $bin make] "#!/bin/sh
+[list {*}$real] \"\$@\" || exit \$?
+for a in \"\$@\"; do
+    case \$a in $var=*) sed -i '$expr' \"\${a#$var=}\" || exit 1 ;; esac
+done
+"]
+    file attributes $p -permissions 0755
+    return $bin
+}
+
+test liberty-10.5 {planted: make leaves the L file with the merged library's name, or with an R cell in it, or the merged file with another library name: TOOL 58, files before kept} -setup {
+    set path $::env(PATH)
+    set dir $::otis_test::lib_t::dir
+    set file [file join $dir many.lib]
+    ::otis_test::capture {::otis_test::lib_t::many $::otis_test::flops $file}
+} -body {
+    set out {}
+    foreach {tag var what expr} [list \
+        name OUT_L "flavour L" "s/^library (otis_tt_L) \{\$/library (otis_tt) \{/" \
+        cell OUT_L "flavour L" {s/cell (DFFLQx4_ASAP7_75t_L)/cell (DFFLQx4_ASAP7_75t_R)/} \
+        merged OUT "merged Liberty is library 'otis_tt_R'" "s/^library (otis_tt) \{\$/library (otis_tt_R) \{/" \
+        none OUT_L - {s/^NO SUCH LINE$//}] {
+        set bin [::otis_test::lib_t::spoiling_make $tag $var $expr]
+        set before [::otis_test::lib_t::snapshot]
+        set ::env(PATH) "$bin:$path"
+        set c [catch {::otis_test::capture {::otis_test::lib_t::many $::otis_test::flops $file}} msg opts]
+        set ::env(PATH) $path
+        lappend out $tag [expr {$c ? [dict get $opts -errorcode] : "no error"}] \
+            [expr {$c ? [string match "*$what*" $msg] : 0}] [expr {[::otis_test::lib_t::snapshot] eq $before}]
+    }
+    set out
+} -cleanup {
+    set ::env(PATH) $path
+} -result {name {OTIS TOOL 58} 1 1 cell {OTIS TOOL 58} 1 1 merged {OTIS TOOL 58} 1 1 none {no error} 0 0}
 
 # kit::area on a made-up LEF (tests/cases/flow): FLOW_HOME points there.
 proc ::otis_test::lib_t::with_flow {script} {
