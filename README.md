@@ -176,6 +176,54 @@ replaces, naming the kit cell and the reason. A name not in the kit
 whose nearest kit cell is of a built class (DFFLQNx9_ASAP7_75t_L, say)
 is replaced by that cell, and the line says so.
 
+## The Liberty in Yosys and OpenSTA
+
+`otis::write_lib FILE` writes FILE, with every cell built, and beside it
+one merged library per flavour, as the kit ships them: `otis_tt_R.lib`,
+`otis_tt_L.lib` and `otis_tt_SL.lib` for FILE `otis_tt.lib` (libraries
+`otis_tt_R` and so on; only flavours with built cells; OTIS-59 prints
+their paths). Units, thresholds, slew derate and operating conditions
+come from the header of the kit's NLDM Liberty of the same corner.
+
+Map a design with one flavour. With all three in one file, `dfflibmap`
+puts a flop on whichever flavour it meets first (a negative-edge flop
+went to DFFLQx4_ASAP7_75t_SL). Yosys 0.69 keeps one `yosys-abc` process
+and talks to it through a pipe, and that dialogue hung where TERM was
+unset and TMPDIR long (`synth` did not end in 20 s; 2026-12-17). So run
+abc through a wrapper, which makes yosys start one `yosys-abc` process
+a call (`abc.sh`: `#!/bin/sh` and `exec yosys-abc "$@"`), with the kit's
+gates decompressed from
+`$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz`
+and the INVBUF file beside it:
+
+    read_verilog design.v
+    read_liberty -lib otis_tt_R.lib
+    read_liberty -lib SIMPLE_RVT_TT.lib
+    read_liberty -lib INVBUF_RVT_TT.lib
+    synth -top TOP -noabc
+    abc -exe ./abc.sh
+    opt -fast
+    dfflibmap -liberty otis_tt_R.lib
+    abc -exe ./abc.sh -liberty SIMPLE_RVT_TT.lib -liberty INVBUF_RVT_TT.lib
+    write_verilog -noexpr mapped.v
+
+`yosys -q -s map_R.ys`, with TERM unset and a long TMPDIR, ended in
+0.36 s and put the six flops of `tests/cases/design/flops.v` on R cells
+(4 DFFHQx4_R, 2 DFFLQx4_R); with `otis_tt_SL.lib`, on SL cells
+(2026-12-17; `tests/s43.test` cases s43-y.* and s43-b.13 run the same).
+
+Reading OTIS's library after the kit's, to report the leakage of a
+design the flow synthesised: with OpenSTA 3.1.0 (the kit's RVT TT SEQ
+Liberty read first, then `otis_tt_R.lib`, on the small design;
+2026-12-17), `report_power` takes each flop's leakage from OTIS,
+weighted by the activities (DFFHQx4_R: 348.8 pW, against 473.7 pW from
+the kit alone), and `report_checks` is the same as with the kit alone
+(slack 122.286 ps). But the flops' internal power and pin capacitance
+read as 0 in that run (the Sequential group's total power 0.28 uW,
+against 16.28 uW with the kit alone), with warnings 1110 and 1111 for
+each cell. Read the Leakage column only (per instance, or the
+Sequential group's); the total and internal power of such a run are
+wrong. Read in the other order, the numbers are the kit's.
 
 ## Figures, in short
 
@@ -214,4 +262,10 @@ reference.
 - Benchmark (`TCLLIBPATH=$PWD tclsh bench/side_by_side.tcl`, 24
   flip-flops at tt, one ngspice job, commit 7eafb05, 2026-12-17): the
   session from an empty deck cache took 41.2 s, 0.825 of the 50.0 s of
-  the direct `.op` of its 192 states; predict 0.66 ms a state.
+  OTIS's own direct runs of its 192 states; predict 0.66 ms a state.
+  Those direct runs (two reads and a DC sweep a state) are not the
+  fastest honest way: a plain `.op` a state with `.nodeset`, written
+  outside the project, took 6.25 s and 20 MiB for the same cells' states,
+  against the session's 44.0 s and 963 MiB (commit 587dd3d, 2026-12-17,
+  the measurement of issue 15). The session is not faster than that
+  (UNMET.md).

@@ -113,7 +113,13 @@ each; the worst is the error of greatest magnitude):
   flops, `tests/cases/design/flops.v`) is mapped in two `dfflibmap`
   runs: the flops on d0, d1 and d4 with the Q-output cells excluded
   (`-dont_use`), then the rest. Each flop's cell is checked by its
-  `clocked_on`, and `report_power` by one flop of each class.
+  `clocked_on`, and `report_power` by one flop of each class. synth
+  runs with `-noabc`, and abc through a wrapper (`abc -exe`: one
+  `yosys-abc` process a call, no pipe dialogue), so that the map ends
+  whatever TERM and TMPDIR are (s43-y.1 to 3). The two activity
+  settings d0.1 and d0.9 give totals 0.264% apart, in sta and in the
+  independent sum alike (s43-c.2, `tclsh tests/s43.test`, 2026-12-17,
+  commit 09d0ef2 with the changes that became 5e2fd59).
 
 ## Benchmark
 
@@ -127,9 +133,8 @@ commit 7eafb05, 2026-12-17; a benchmark, not a test):
 | session again, the same cache (a new tclsh) | 0 | 3.40 | 0.123 | 3.53 |
 | direct `.op` of every state, one run a state | 192 | - | - | 50.0 |
 
-- The session from an empty cache takes 0.825 of the wall time of the
-  direct runs of its 192 states (goal: less than the direct runs): met,
-  with less margin than before the card copies (commit 4a18aa1: 36 runs,
+- The session from an empty cache takes 0.825 of the wall time of
+  OTIS's own direct runs of its 192 states, with less margin than before the card copies (commit 4a18aa1: 36 runs,
   14.4 s, 0.295). The 24 more decks are those of the card copies (a fin
   check and a 1-fin sweep a model and copy), which explain's split needs.
   Run alone, nmos_rvt's 1-fin sweep took 0.38 s with the card and 0.37 s
@@ -145,4 +150,13 @@ commit 7eafb05, 2026-12-17; a benchmark, not a test):
   reads the tables kept beside each deck's output in the cache.
 - The direct run here is the first of the two that `otis::verify` makes
   of a state (read at the high side): 50.0 s / 192, about 0.26 s a
-  state, deck rendering and reading included.
+  state, deck rendering and reading included. It is not the fastest
+  honest way to get the same numbers: a plain `.op` a state with
+  `.nodeset` (the storage and stack nodes set to their logic rails, one
+  process a run), written outside the project, took 6.25 s wall and
+  20 MiB for every state the kit's Liberty lists for the same 24 cells,
+  against 44.0 s (median of 3; 40.3 to 50.6) and 963 MiB for the session
+  from an empty cache (one ngspice job each, commit 587dd3d,
+  2026-12-17: the measurement of issue 15). The session is 7.5 times
+  slower than that and needs 48 times the memory; this stands in
+  UNMET.md until a bench in `bench/` measures both side by side.

@@ -7,6 +7,22 @@ tests. Where a tool is not on PATH it installs the Debian 13 package:
 ngspice 44.2+ds-1, opensta 0~20191111gitc018cb2+dfsg-1.1 (`sta -version`
 2.0.17) or yosys 0.52-2. It then checks that ngspice loads the kit's
 `bsimcmg.osdi`, and stops with a message naming the ngspice version if
-it does not. Debian's ngspice 44.2 loads it. Debian's OpenSTA stops on
-the Liberty OTIS writes ("missing one or more thresholds"), so S4.3
-fails with it (UNMET.md). `bash .ci/run --tools` runs only these checks.
+it does not. Debian's ngspice 44.2 loads it. `bash .ci/run --tools` runs
+only these checks. `.ci/run` unsets TERM before anything runs
+(`tests/kit.test` case kit-ci-12 shows that a tool it runs, started with
+TERM=xterm or dumb, sees none).
+
+Debian's OpenSTA (opensta 0~20191111gitc018cb2, `sta -version` 2.0.17)
+refused the Liberty OTIS wrote up to 2026-12-17 ("missing one or more
+thresholds"); OTIS now writes the thresholds and the slew derate read
+from the shipped header, and it reads every Liberty OTIS writes (merged,
+per flavour, per cell) with no message. `tests/s43.test` fetches that
+package (`apt-get download`, `dpkg -x` into a scratch folder) and runs
+S4.3's sta checks with it too (s43-deb.*). Its `report_power` weighs no
+leakage state: under every activity setting it reports each flop's
+`cell_leakage_power` (s43-deb.c.0), so S4.3 (c) fails with it: 8.29% off
+the sum of P(when) x value on the worst flop, and the d0.1 and d0.9
+settings 0.000% apart (s43-deb.c.1, a known miss; UNMET.md). With
+Debian's sta first on PATH, 41 of the 70 cases of `tests/s43.test` then
+passed (2026-12-17). With this machine's OpenSTA 3.1.0 every case
+passes.
