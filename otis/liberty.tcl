@@ -706,34 +706,30 @@ proc ::otis::liberty::Stage {stage tmpout tail libname texts todo flav tmpf path
     if {[catch {exec make -s -C $stage OUT=$tmpout {*}$vars 2>@1} out]} {
         ::otis::Error TOOL 58 "make in $stage failed: $out"
     }
-    if {![file isfile $tmpout]} {
-        ::otis::Error TOOL 58 "make did not write $tmpout"
-    }
     # The merged file, each per-flavour file and each per-cell file must
     # read back.
-    set back [read $tmpout]
-    if {[lsort [dict keys [dict get $back cells]]] ne [lsort $todo]} {
-        ::otis::Error TOOL 58 "merged Liberty holds cells '[dict keys [dict get $back cells]]', not '$todo'"
-    }
-    if {[dict get $back library] ne $libname} {
-        ::otis::Error TOOL 58 "merged Liberty is library '[dict get $back library]', not '$libname'"
-    }
+    ReadBack $tmpout "merged Liberty" $libname $todo
     dict for {f rec} $flav {
         lassign $rec flib fcells
-        set tp [dict get $tmpf $f]
-        if {![file isfile $tp]} {
-            ::otis::Error TOOL 58 "make did not write $tp"
-        }
-        set fb [read $tp]
-        if {[lsort [dict keys [dict get $fb cells]]] ne [lsort $fcells]} {
-            ::otis::Error TOOL 58 "Liberty of flavour $f holds cells '[dict keys [dict get $fb cells]]', not '$fcells'"
-        }
-        if {[dict get $fb library] ne $flib} {
-            ::otis::Error TOOL 58 "Liberty of flavour $f is library '[dict get $fb library]', not '$flib'"
-        }
+        ReadBack [dict get $tmpf $f] "Liberty of flavour $f" $flib $fcells
     }
     foreach f $files {
         read [file join $stage $f]
+    }
+}
+
+# The library file PATH that make wrote (WHAT names it in a message)
+# must be there, read back, be library LIBNAME and hold exactly CELLS.
+proc ::otis::liberty::ReadBack {path what libname cells} {
+    if {![file isfile $path]} {
+        ::otis::Error TOOL 58 "make did not write $path"
+    }
+    set back [read $path]
+    if {[lsort [dict keys [dict get $back cells]]] ne [lsort $cells]} {
+        ::otis::Error TOOL 58 "$what holds cells '[dict keys [dict get $back cells]]', not '$cells'"
+    }
+    if {[dict get $back library] ne $libname} {
+        ::otis::Error TOOL 58 "$what is library '[dict get $back library]', not '$libname'"
     }
 }
 

@@ -180,15 +180,21 @@ proc ::otis::verify::path_check {points} {
                 ::otis::Error GATE 161 "explain's path ($devs) of [dict get $p cell] ([dict get $p key]): the $who power is not a number"
             }
         }
-        set s [dict get $p surrogate]
-        set d [dict get $p direct]
-        set err [expr {$s - $d}]
-        set limit [expr {max($rel * abs($d), $abs)}]
-        set ok [expr {abs($err) <= $limit}]
-        if {!$ok} {incr misses}
-        lappend out [dict merge $p [dict create err_pW $err limit $limit ok $ok]]
+        set j [Judged $p $rel $abs]
+        if {![dict get $j ok]} {incr misses}
+        lappend out $j
     }
     return [dict create verdict [expr {$misses ? "fail" : "pass"}] points $out misses $misses]
+}
+
+# POINT (a dict with numbers surrogate and direct, in pW) judged within
+# max(REL x |direct|, ABS): POINT with err_pW (surrogate - direct), limit
+# and ok (1 within the limit) added.
+proc ::otis::verify::Judged {p rel abs} {
+    set d [dict get $p direct]
+    set err [expr {[dict get $p surrogate] - $d}]
+    set limit [expr {max($rel * abs($d), $abs)}]
+    return [dict merge $p [dict create err_pW $err limit $limit ok [expr {abs($err) <= $limit}]]]
 }
 
 # The deck of one direct run: CELL (a record of ::otis::cells) at STATE
@@ -705,14 +711,10 @@ proc ::otis::verify::s49 {points} {
                 ::otis::Error GATE 68 "S4.9: the $who share of [dict get $p mech] for [dict get $p cell] ([dict get $p key]) is not a number"
             }
         }
-        set s [dict get $p surrogate]
-        set d [dict get $p direct]
-        set err [expr {$s - $d}]
-        set limit [expr {max($rel * abs($d), $abs)}]
-        set ok [expr {abs($err) <= $limit}]
-        if {!$ok} {incr misses}
-        dict lappend errs [dict get $p mech] $err
-        lappend out [dict merge $p [dict create err_pW $err limit $limit ok $ok]]
+        set j [Judged $p $rel $abs]
+        if {![dict get $j ok]} {incr misses}
+        dict lappend errs [dict get $p mech] [dict get $j err_pW]
+        lappend out $j
     }
     set worst [dict create]
     dict for {mech e} $errs {
