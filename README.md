@@ -232,7 +232,8 @@ Every figure here is given in full, with more detail, in
 each comes from `TCLLIBPATH=$PWD tclsh examples/flops_tt.tcl` (the 24
 flip-flops) with an empty run folder and deck cache, corner tt
 (7nm_TT.pm, 0.7 V, 25 C), ngspice 45, `OTIS_JOBS=8`, run on 2026-12-17
-with the code of commit 7eafb05. Errors are (surrogate - reference) /
+with the code of commit 7eafb05, and again from a clean clone of commit
+7a2da03 with the same figures. Errors are (surrogate - reference) /
 reference.
 
 - S4.1, surrogate against the direct run of each state: 192 states, 0

@@ -12,7 +12,10 @@ Unless a line names another run, every figure below comes from
 `otis::learn` and `otis::verify` output) with an empty run folder and
 deck cache, corner tt (7nm_TT.pm, 0.7 V, 25 C), ngspice 45,
 `OTIS_JOBS=8`, run on 2026-12-17 with the code of commit 7eafb05 (2 min
-17 s of wall time). Parts (S2.8): VDD's and the inputs' held high.
+17 s of wall time), and run again from a clean clone of commit 7a2da03
+(2026-12-17, 2 min 17 s; learn 60 runs in 19.4 s), which printed the
+same figures: each cell's worst S4.1 error below, the S2.8, S4.2, S4.9
+and slope figures, to their printed digits. Parts (S2.8): VDD's and the inputs' held high.
 Errors are (surrogate - reference) / reference.
 
 S4.1, surrogate against the direct run of each state, per cell (8 states
