@@ -167,15 +167,20 @@ proc ::otis::learn::device_tables {model l nfins nstep dir} {
     }
     set col [dict create]
     foreach name $names {dict set col $name [lsearch -exact $names $name]}
-    set want {v(sn) v(dn)}
+    # Each device of the deck: {tag frame other}, other the channel
+    # terminal that is Norton-driven.
+    set devs {}
     foreach nfin $nfins {
         foreach gate {0 1} {
             foreach frame {s d} {
-                set t [tag $frame $gate $nfin]
-                set other [expr {$frame eq "s" ? "d" : "s"}]
-                lappend want i(vm${frame}_$t) i(eg_$t) v(${other}_$t)
+                lappend devs [list [tag $frame $gate $nfin] $frame [expr {$frame eq "s" ? "d" : "s"}]]
             }
         }
+    }
+    set want {v(sn) v(dn)}
+    foreach dev $devs {
+        lassign $dev t frame other
+        lappend want i(vm${frame}_$t) i(eg_$t) v(${other}_$t)
     }
     foreach name $want {
         if {![dict exists $col $name]} {
@@ -191,23 +196,17 @@ proc ::otis::learn::device_tables {model l nfins nstep dir} {
             if {abs($vs - [lindex $grid $is]) > 1e-6 || abs($vd - [lindex $grid $id]) > 1e-6} {
                 ::otis::Error RUN 111 "$dir: sweep point $k at ($vs, $vd), expected ([lindex $grid $is], [lindex $grid $id])"
             }
-            foreach nfin $nfins {
-                foreach gate {0 1} {
-                    foreach frame {s d} {
-                        set t [tag $frame $gate $nfin]
-                        set other [expr {$frame eq "s" ? "d" : "s"}]
-                        set want [expr {$frame eq "s" ? $vd - $vs : $vs - $vd}]
-                        set got [lindex $row [dict get $col v(${other}_$t)]]
-                        if {abs($got - $want) > 1e-6} {
-                            ::otis::Error RUN 111 "$dir: $t: the Norton-driven terminal sits at $got V, not $want V, at Vs = $vs V, Vd = $vd V"
-                        }
-                        # Branch currents flow from the terminal's node
-                        # into the source: the current into the device is
-                        # the negative.
-                        lappend I($t,$is) [expr {-[lindex $row [dict get $col i(vm${frame}_$t)]]}]
-                        lappend G($t,$is) [expr {-[lindex $row [dict get $col i(eg_$t)]]}]
-                    }
+            foreach dev $devs {
+                lassign $dev t frame other
+                set want [expr {$frame eq "s" ? $vd - $vs : $vs - $vd}]
+                set got [lindex $row [dict get $col v(${other}_$t)]]
+                if {abs($got - $want) > 1e-6} {
+                    ::otis::Error RUN 111 "$dir: $t: the Norton-driven terminal sits at $got V, not $want V, at Vs = $vs V, Vd = $vd V"
                 }
+                # Branch currents flow from the terminal's node into the
+                # source: the current into the device is the negative.
+                lappend I($t,$is) [expr {-[lindex $row [dict get $col i(vm${frame}_$t)]]}]
+                lappend G($t,$is) [expr {-[lindex $row [dict get $col i(eg_$t)]]}]
             }
             incr k
         }
