@@ -206,9 +206,15 @@ proc ::otis::decks::log_failure {log} {
 # Run DECKS, a list of deck texts (each writes out.txt in its folder).
 # Returns a list, in the same order, of the cache folders holding each
 # deck's out.txt and log.  Decks already in the cache are not run.
+# RETRY, when given, is a command prefix called with the text of a deck
+# that ended with OTIS-NOCONV: it returns the text of a second deck to
+# run in its place (whose folder is then returned for it), or "" for
+# none.  The second deck is judged as any deck, and is not retried; the
+# first is never cached (a second session runs it again).  Each retry is
+# printed (OTIS-152).
 # A run that fails (non-zero exit, no out.txt, or an error in its log)
 # is an error naming its log; no value is made up for it.
-proc ::otis::decks::run {decks} {
+proc ::otis::decks::run {decks {retry ""}} {
     variable runs
     variable watchdog_s
     if {![string is double -strict $watchdog_s] || $watchdog_s <= 0} {
@@ -218,6 +224,9 @@ proc ::otis::decks::run {decks} {
     file mkdir $cache
     set result {}
     set todo {}
+    # hash of a deck that failed -> hash of the deck run in its place
+    set instead [dict create]
+    set second [dict create]
     foreach text $decks {
         set h [hash $text]
         set dir [file join $cache $h]
@@ -323,6 +332,21 @@ proc ::otis::decks::run {decks} {
                 }
                 set bad "deck '$title': $bad"
             }
+            if {$bad ne "" && $retry ne "" && ![dict exists $second $h]
+                    && [regexp {^deck '[^']*': no convergence} $bad]} {
+                set alt [{*}$retry $pending($h)]
+                if {$alt ne ""} {
+                    set h2 [hash $alt]
+                    dict set instead $h $h2
+                    dict set second $h2 1
+                    ::otis::Msg 152 "$bad; run again in its place: '[string trim [lindex [split $alt \n] 0] "* "]'"
+                    if {![file isfile [file join $cache $h2 done]] && ![info exists pending($h2)]} {
+                        set pending($h2) $alt
+                        lappend queue $h2
+                    }
+                    continue
+                }
+            }
             if {$bad ne ""} {
                 lappend failed "$bad (deck and log in $wdir)"
                 continue
@@ -353,6 +377,12 @@ proc ::otis::decks::run {decks} {
     }
     if {[llength $failed]} {
         ::otis::Error RUN 103 "[llength $failed] ngspice run(s) failed; first: [lindex $failed 0]"
+    }
+    if {[dict size $instead]} {
+        set result [lmap dir $result {
+            set h [file tail $dir]
+            expr {[dict exists $instead $h] ? [file join $cache [dict get $instead $h]] : $dir}
+        }]
     }
     return $result
 }

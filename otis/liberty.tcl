@@ -12,7 +12,7 @@ namespace eval ::otis::liberty {
     # group is skipped by brace count (its text is never interpreted).
     variable reads {
         library {cell operating_conditions}
-        cell    {pg_pin leakage_power pin ff latch}
+        cell    {pg_pin leakage_power pin ff latch statetable}
     }
     # Header attributes write_lib takes from the shipped header.
     variable unit_attrs {time_unit voltage_unit current_unit
@@ -143,9 +143,31 @@ proc ::otis::liberty::Tree {path {header_only 0}} {
                 continue
             }
             if {[string trim $rest] ne ""} {
-                ::otis::Error LIBERTY 44 "$path:$n: cannot read '$t' (text after '\{')"
+                # A group opened and closed on its line, with simple
+                # attributes between (a statetable's table, as OTIS and
+                # the kit write it).
+                # (A statetable's arguments are two quoted lists: kept as written.)
+                set node [dict create type $gtype args [expr {$gtype eq "statetable" ? [string trim $gargs] : [Unquote $gargs]}] line $n attrs {} complex {} groups {}]
+                set body [string trim $rest]
+                if {[string index $body end] ne "\}"} {
+                    ::otis::Error LIBERTY 44 "$path:$n: cannot read '$t' (text after '\{')"
+                }
+                set body [string trim [string range $body 0 end-1]]
+                while {$body ne ""} {
+                    if {![regexp {^(\w+)\s*:\s*("[^"]*"|[^;"]*?)\s*;\s*(.*)$} $body -> name value body]} {
+                        ::otis::Error LIBERTY 44 "$path:$n: cannot read '$t' (text after '\{')"
+                    }
+                    if {[dict exists $node attrs $name]} {
+                        ::otis::Error LIBERTY 44 "$path:$n: attribute $name given twice in group $gtype ([dict get $node args])"
+                    }
+                    dict set node attrs $name [Unquote $value]
+                }
+                set parent [lindex $stack end]
+                dict lappend parent groups $node
+                lset stack end $parent
+                continue
             }
-            lappend stack [dict create type $gtype args [Unquote $gargs] line $n attrs {} complex {} groups {}]
+            lappend stack [dict create type $gtype args [expr {$gtype eq "statetable" ? [string trim $gargs] : [Unquote $gargs]}] line $n attrs {} complex {} groups {}]
             continue
         }
         if {[llength $stack] == 0} {
@@ -328,6 +350,27 @@ proc ::otis::liberty::read {path} {
                     }
                     set seq [dict create kind [dict get $sub type] vars [lmap v $vars {string trim $v}]]
                     dict set rec seq [dict merge $seq $sa]
+                }
+                statetable {
+                    # statetable ("IN1 IN2 ...", "NODE"): inputs, the
+                    # internal node, and the rows of its table as
+                    # {{levels} present next}.
+                    set a [split [dict get $sub args] ,]
+                    if {[llength $a] != 2 || ![dict exists $sa table]} {
+                        ::otis::Error LIBERTY 48 "$where: statetable ([dict get $sub args]) needs \"INPUTS\", \"NODE\" and a table"
+                    }
+                    set ins [regexp -all -inline {\S+} [Unquote [lindex $a 0]]]
+                    set node [Unquote [lindex $a 1]]
+                    set rows {}
+                    foreach row [split [dict get $sa table] ,] {
+                        set parts [lmap x [split $row :] {string trim $x}]
+                        set levels [regexp -all -inline {\S+} [lindex $parts 0]]
+                        if {[llength $parts] != 3 || [llength $levels] != [llength $ins]} {
+                            ::otis::Error LIBERTY 48 "$where: statetable row '[string trim $row]' is not 'LEVELS : PRESENT : NEXT' over [llength $ins] input(s)"
+                        }
+                        lappend rows [list $levels [lindex $parts 1] [lindex $parts 2]]
+                    }
+                    dict set rec seq [dict create kind statetable inputs $ins vars [list $node] table $rows]
                 }
             }
         }
@@ -549,25 +592,55 @@ proc ::otis::liberty::CellText {cell fn states} {
     append out "    cell_leakage_power : [Num [expr {$sum / [llength $states]}]];\n"
     set seq [dict get $fn seq]
     set kind [lindex $seq 0]
-    set vars [lindex $seq 1]
-    append out "    $kind ([join $vars ,]) \{\n"
-    foreach {k v} [lrange $seq 2 end] {
-        if {$k in {clocked_on next_state enable data_in clear preset}} {
-            append out "      $k : \"$v\";\n"
-        } else {
-            append out "      $k : $v;\n"
+    if {$kind eq "statetable"} {
+        # statetable ("CLK ENA SE", "IQ") { table : "L L L : - : L, ..."; }
+        # on one line (the reader takes a group opened and closed on its
+        # line), its internal node a pin of direction internal, and the
+        # output's state_function over the pins and that node.
+        lassign $seq kind ins var opts
+        set rows [lmap row [dict get [lrange $seq 3 end] table] {
+            lassign $row levels present next
+            string cat [join $levels " "] " : " $present " : " $next
+        }]
+        append out "    statetable (\"[join $ins " "]\", \"$var\") \{ table : \"[join $rows ", "]\"; \}\n"
+        set fattr state_function
+    } else {
+        set vars [lindex $seq 1]
+        append out "    $kind ([join $vars ,]) \{\n"
+        foreach {k v} [lrange $seq 2 end] {
+            if {$k in {clocked_on next_state enable data_in clear preset}} {
+                append out "      $k : \"$v\";\n"
+            } else {
+                append out "      $k : $v;\n"
+            }
         }
+        append out "    \}\n"
+        set fattr function
     }
-    append out "    \}\n"
     set outputs [dict get $fn outputs]
-    dict for {pin dir} [dict get $fn pins] {
+    set pattrs [expr {[dict exists $fn pin_attrs] ? [dict get $fn pin_attrs] : {}}]
+    set pins [dict get $fn pins]
+    if {[dict exists $fn internal]} {
+        dict set pins [dict get $fn internal] internal
+    }
+    dict for {pin dir} $pins {
         append out "    pin ($pin) \{\n"
         append out "      direction : $dir;\n"
+        if {$dir eq "internal"} {
+            append out "      internal_node : \"$pin\";\n"
+            append out "    \}\n"
+            continue
+        }
         if {[dict exists $fn clock] && $pin eq [dict get $fn clock]} {
             append out "      clock : true;\n"
         }
+        if {[dict exists $pattrs $pin]} {
+            dict for {k v} [dict get $pattrs $pin] {
+                append out "      $k : $v;\n"
+            }
+        }
         if {[dict exists $outputs $pin]} {
-            append out "      function : \"[dict get $outputs $pin]\";\n"
+            append out "      $fattr : \"[dict get $outputs $pin]\";\n"
         }
         append out "      related_power_pin : VDD;\n"
         append out "      related_ground_pin : VSS;\n"

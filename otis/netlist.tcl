@@ -14,8 +14,16 @@ namespace eval ::otis::netlist {
     #   pins     {name direction ...} (no pg pins)
     #   clock    the clock pin
     #   states   the pins a leakage state is taken over
-    #   seq      ff or latch group: vars, clocked_on, next_state
-    #   outputs  output pin -> function
+    #   seq      the storage group: {ff VARS clocked_on .. next_state ..},
+    #            {latch VARS enable .. data_in ..}, or {statetable
+    #            {INPUTS} VAR table {ROW ...}}, each ROW {{L|H|- ...} - L|H|N}
+    #            (the inputs' levels, the present state, the next state)
+    #   outputs  output pin -> function (a pin with a statetable: state_function)
+    #   internal the statetable's internal node (a pin of direction internal)
+    #   pin_attrs  pin -> {attribute value ...} written in the pin's group
+    #   clock_gating_integrated_cell  the clock gate's Liberty category
+    # Expressions are in Liberty's boolean syntax (!, &, |).  A state over
+    # the state pins is written only if the cell can reach it (reachable).
     variable classes {
         DFFHQN {
             what "positive-edge D flip-flop, QN output"
@@ -48,6 +56,40 @@ namespace eval ::otis::netlist {
             states {CLK D Q}
             seq {ff {IQ IQN} clocked_on !CLK next_state D}
             outputs {Q IQ}
+        }
+        DHL {
+            what "D latch, transparent while CLK is high, Q output"
+            pins {CLK input D input Q output}
+            clock CLK
+            states {CLK D Q}
+            seq {latch {IQ IQN} enable CLK data_in D}
+            outputs {Q IQ}
+        }
+        DLL {
+            what "D latch, transparent while CLK is low, Q output"
+            pins {CLK input D input Q output}
+            clock CLK
+            states {CLK D Q}
+            seq {latch {IQ IQN} enable !CLK data_in D}
+            outputs {Q IQ}
+        }
+        ICG {
+            what "integrated clock gate: a latch transparent while CLK is low holds ENA or SE; GCLK is CLK and the latch"
+            pins {CLK input ENA input SE input GCLK output}
+            clock CLK
+            states {CLK ENA SE GCLK}
+            seq {statetable {CLK ENA SE} IQ table {
+                {{L L L} - L} {{L L H} - H} {{L H L} - H} {{L H H} - H} {{H - -} - N}
+            }}
+            internal IQ
+            outputs {GCLK {CLK & IQ}}
+            pin_attrs {
+                CLK {clock_gate_clock_pin true}
+                ENA {clock_gate_enable_pin true}
+                SE {clock_gate_test_pin true}
+                GCLK {clock_gate_out_pin true}
+            }
+            clock_gating_integrated_cell latch_posedge_precontrol
         }
     }
     # Name patterns of every function class in S1, built or not, used to
@@ -244,6 +286,115 @@ proc ::otis::netlist::function {cell} {
         ::otis::Error CELL 28 "OTIS has no function for '$cell' yet (see UNMET.md)"
     }
     return [dict get $classes $key]
+}
+
+# Value (0 or 1) of EXPR, a boolean expression of a class (Liberty's
+# !, &, * for and, |, + for or, ^, parentheses), with each name's value
+# in ENV.  A name not in ENV, or anything else, is an error.
+proc ::otis::netlist::eval_expr {expr env} {
+    set tcl ""
+    foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&*|+^()]|\S} $expr] {
+        switch -- $tok {
+            & - * {append tcl " && "}
+            | - + {append tcl " || "}
+            ! - ( - ) {append tcl $tok}
+            ^ {append tcl " != "}
+            default {
+                if {![regexp {^[A-Za-z_]} $tok] || ![dict exists $env $tok]} {
+                    ::otis::Error STATE 162 "expression '$expr': cannot evaluate '$tok' (values given: [dict keys $env])"
+                }
+                append tcl [expr {[dict get $env $tok] ? 1 : 0}]
+            }
+        }
+    }
+    if {[catch {expr $tcl} v]} {
+        ::otis::Error STATE 162 "expression '$expr': cannot evaluate it ($v)"
+    }
+    return [expr {$v ? 1 : 0}]
+}
+
+# Can a cell of function FN sit in STATE (pin -> 0/1 over the function's
+# state pins)?  Returns "" when it can, else the reason it cannot.  A
+# state is reachable when some value of the storage variable (IQ, with
+# IQN its complement) makes every output pin of the state equal to its
+# function and, where the storage is transparent, equal to what drives
+# it: a latch whose enable is true holds data_in; a statetable row that
+# matches the inputs and names L or H holds that value (N holds any).  A
+# flip-flop's storage is free under every pin value, so every state over
+# its pins is reachable.
+proc ::otis::netlist::reachable {fn state} {
+    set seq [dict get $fn seq]
+    set kind [lindex $seq 0]
+    set var [lindex [lindex $seq 1] 0]
+    if {$kind eq "statetable"} {set var [lindex $seq 2]}
+    set why {}
+    foreach iq {0 1} {
+        set env [dict merge $state [dict create $var $iq]]
+        if {$kind ne "statetable"} {
+            dict set env [lindex [lindex $seq 1] 1] [expr {!$iq}]
+        }
+        set bad ""
+        switch -- $kind {
+            ff {}
+            latch {
+                set opts [lrange $seq 2 end]
+                if {[eval_expr [dict get $opts enable] $env]} {
+                    set d [eval_expr [dict get $opts data_in] $env]
+                    if {$d != $iq} {
+                        set bad "the latch is transparent (enable [dict get $opts enable]) and holds data_in [dict get $opts data_in] = $d"
+                    }
+                }
+            }
+            statetable {
+                set ins [lindex $seq 1]
+                foreach row [dict get [lrange $seq 3 end] table] {
+                    lassign $row levels present next
+                    set match 1
+                    foreach pin $ins lv $levels {
+                        set v [dict get $env $pin]
+                        if {($lv eq "L" && $v) || ($lv eq "H" && !$v)} {set match 0}
+                    }
+                    if {!$match} continue
+                    if {$next in {L H} && ($next eq "H") != $iq} {
+                        set bad "the statetable row [join $levels] : $present : $next sets $var to [expr {$next eq "H"}]"
+                    }
+                    break
+                }
+            }
+            default {
+                ::otis::Error STATE 163 "unknown storage group '$kind'"
+            }
+        }
+        if {$bad eq ""} {
+            dict for {pin f} [dict get $fn outputs] {
+                if {![dict exists $state $pin]} continue
+                set v [eval_expr $f $env]
+                if {$v != [dict get $state $pin]} {
+                    set bad "$pin = $f = $v"
+                    break
+                }
+            }
+        }
+        if {$bad eq ""} {return ""}
+        lappend why "with $var = $iq: $bad"
+    }
+    return [join $why "; "]
+}
+
+# The states a cell of function FN is characterised in: every state over
+# its state pins (first pin most significant, all 0 to all 1) that it can
+# reach.  With UNREACHABLE set, the others instead, as {state why}.
+proc ::otis::netlist::cell_states {fn {unreachable 0}} {
+    set out {}
+    foreach st [::otis::predict::states [dict get $fn states]] {
+        set why [reachable $fn $st]
+        if {$unreachable} {
+            if {$why ne ""} {lappend out [list $st $why]}
+        } elseif {$why eq ""} {
+            lappend out $st
+        }
+    }
+    return $out
 }
 
 # Nearest kit cell of the same function for a name not in the kit:

@@ -948,7 +948,7 @@ own over the nodes that source reaches through conducting devices.}
         set fn [dict get $rec function]
         set c [::otis::predict::compile $rec]
         set recs {}
-        foreach st [::otis::predict::states [dict get $fn states]] {
+        foreach st [::otis::netlist::cell_states $fn] {
             lappend recs [::otis::predict::state_of $c $st $vdd]
         }
         dict set ::otis::predicted $cell [dict create states $recs]

@@ -132,7 +132,7 @@ proc ::otis::verify::path_points {cell state} {
     }
     set nodes [::otis::predict::solve_logic $rec $state]
     lassign [direct_deck $rec $state $nodes VDD "" $meters] deck watch vectors
-    set dir [lindex [::otis::decks::run [list $deck]] 0]
+    set dir [lindex [::otis::decks::run [list $deck] ::otis::verify::looser] 0]
     # the run's own checks (nodes held, points) first
     direct_result $rec $state $dir $watch $vectors VDD
     set data [::otis::decks::read_wrdata [file join $dir out.txt] [expr {[llength $vectors] + 1}]]
@@ -358,7 +358,7 @@ proc ::otis::verify::direct_runs {runs} {
         lappend decks $deck
         lappend jobs [list $watch $vectors]
     }
-    set dirs [::otis::decks::run $decks]
+    set dirs [::otis::decks::run $decks ::otis::verify::looser]
     set out {}
     foreach run $runs job $jobs dir $dirs {
         lassign $run rec state ground
@@ -366,6 +366,20 @@ proc ::otis::verify::direct_runs {runs} {
         lappend out [direct_result $rec $state $dir $watch $vectors $ground]
     }
     return $out
+}
+
+# The deck to run in place of a direct deck TEXT that did not converge:
+# the same deck at reltol 1e-3 (ngspice's default) instead of 1e-4, its
+# title saying so (otis/decks/cell_op.sp tells where this was needed).
+proc ::otis::verify::looser {text} {
+    set lines [split $text \n]
+    set opt [lsearch -regexp $lines {^\.option .* reltol=1e-4 }]
+    if {$opt < 0 || ![string match {\* OTIS direct reference:*} [lindex $lines 0]]} {
+        return ""
+    }
+    lset lines 0 "[lindex $lines 0], at reltol 1e-3 (it did not converge at 1e-4)"
+    lset lines $opt [string map {" reltol=1e-4 " " reltol=1e-3 "} [lindex $lines $opt]]
+    return [join $lines \n]
 }
 
 # Direct runs of every state of every chosen cell (the CI fixed list at
@@ -378,7 +392,7 @@ proc ::otis::verify::direct_all {{grounds {VDD VSS}}} {
     set runs {}
     set at {}
     dict for {cell rec} $::otis::cells {
-        foreach state [::otis::predict::states [dict get $rec function states]] {
+        foreach state [::otis::netlist::cell_states [dict get $rec function]] {
             lappend at $cell $state
             foreach ground $grounds {
                 lappend runs [list $rec $state $ground ""]
@@ -660,7 +674,7 @@ proc ::otis::verify::mechanism_points {full} {
     set jobs {}
     dict for {mech card} $cards {
         dict for {cell rec} $::otis::cells {
-            foreach state [::otis::predict::states [dict get $rec function states]] {
+            foreach state [::otis::netlist::cell_states [dict get $rec function]] {
                 lappend runs [list $rec $state VDD $card]
                 lappend jobs [list $mech $cell $state]
             }

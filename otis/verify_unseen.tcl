@@ -42,11 +42,11 @@ proc ::otis::verify::unseen_population {} {
         set rec [::otis::netlist::parse [::otis::kit::netlist $f cdl] $cell]
         set fn [::otis::netlist::function $cell]
         ::otis::netlist::check $rec $fn
-        lappend recs $cell [dict get $fn states]
+        lappend recs $cell $fn
     }
     set out {}
-    foreach {cell pins} $recs {
-        foreach state [::otis::predict::states $pins] {
+    foreach {cell fn} $recs {
+        foreach state [::otis::netlist::cell_states $fn] {
             foreach corner $unseen_corners {
                 lappend out [dict create cell $cell state $state corner $corner]
             }

@@ -31,6 +31,14 @@
 * most (a node a rail away from the deck's 0 V), and its current does not
 * flow through any source that is read.  Every direct run has it, with
 * the card as it is too, so a difference of two runs holds none of it.
+* reltol: 1e-4; a deck that does not converge with it is run again at
+* 1e-3, ngspice's default (otis::verify's direct_runs; the title then says
+* so).  The four DC clock gates of the R flavour (ICGx4DC ... ICGx8DC and
+* ICGx2p67DC) in the state !CLK !ENA !SE !GCLK did not converge at 1e-4
+* with gmin or source stepping, with the nodes of their eight off nmos
+* stacks set near VDD/2, or with itl1 = 10000 (2026-12-17); at 1e-3 they
+* did.  On 40 other states of latches and clock gates that converge both
+* ways the two reads differed by at most 2.7e-4 of the total.
 .option temp=@TEMP@ reltol=1e-4 abstol=1e-15 vntol=1e-9 itl1=1000 itl2=1000 rshunt=1e15
 @SUBCKT@
 X1 @PINS@ @CELL@
