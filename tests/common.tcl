@@ -4,9 +4,9 @@
 #   - the constraint knownMiss: a case that fails today, kept and listed
 #     in UNMET.md; it runs only with -constraints knownMiss
 #   - otis_test::copy_project: a copy of the project with a patch applied
-#   - otis_test::pipeline: the session of the built cells (the 24
-#     flip-flops in otis_test::flops), run once into the tests' run
-#     folder (ngspice decks are cached)
+#   - otis_test::pipeline: the session of the built cells (every kit
+#     cell of a built class, in otis_test::built), run once into the
+#     tests' run folder (ngspice decks are cached)
 
 package require tcltest 2.5
 namespace import -force ::tcltest::*
@@ -122,10 +122,10 @@ proc ::otis_test::run_in {root script} {
 }
 
 # The cells CI builds: every kit cell of a built class, in the three
-# flavours (the 24 flip-flops; tests/kit.test case kit-class-2 names
-# them).
+# flavours (the 24 flip-flops, 18 latches and 30 clock gates;
+# tests/kit.test case kit-class-2 names them).
 namespace eval ::otis_test {
-    variable flops [::otis::netlist::kit_built]
+    variable built [::otis::netlist::kit_built]
 }
 
 # The session of the built cells at tt (corner, cells, learn, predict,
@@ -134,12 +134,12 @@ namespace eval ::otis_test {
 # {lib learn verify}.
 proc ::otis_test::pipeline {} {
     variable pipeline
-    variable flops
+    variable built
     if {[info exists pipeline]} {return $pipeline}
     set dir $::env(OTIS_RUN_DIR)
     file mkdir $dir
     otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
-    otis::cells $flops
+    otis::cells $built
     set learn [otis::learn -stacks {1 2 3}]
     otis::predict -states all
     set lib [otis::write_lib [file join $dir otis_tt.lib]]

@@ -23,7 +23,7 @@ proc ::faults::run {name} {
     variable work
     set patch [file join $dir $name.patch]
     set root [::otis_test::copy_project $work $patch]
-    set script [string map [list @RUN@ [list [file join $root tests run]] @CELLS@ [list $::otis_test::flops]] {
+    set script [string map [list @RUN@ [list [file join $root tests run]] @CELLS@ [list $::otis_test::built]] {
         set ::env(OTIS_RUN_DIR) @RUN@
         package require otis
         otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25

@@ -58,7 +58,7 @@ test gates-41.values {the direct value of every state is 0.55 to 0.9 of the kit'
     }
     set bad {}
     set n 0
-    foreach p [otis::verify::kit_pairs [otis::verify::entries [::otis_test::lib] $::otis_test::flops] tt] {
+    foreach p [otis::verify::kit_pairs [otis::verify::entries [::otis_test::lib] $::otis_test::built] tt] {
         set r [expr {[dict get $direct [dict get $p cell] [dict get $p key]] / [dict get $p kit]}]
         incr n
         if {!($r >= 0.55 && $r <= 0.9)} {lappend bad [dict get $p cell] [dict get $p key] $r}

@@ -279,7 +279,7 @@ test kit-class-2 {the kit cells of the built classes (CI's list) are the 24 flip
             if {[otis::netlist::class $c] ne ""} {lappend all $c}
         }
     }
-    list [expr {[otis::netlist::kit_built] eq $want}] [expr {$::otis_test::flops eq $want}] \
+    list [expr {[otis::netlist::kit_built] eq $want}] [expr {$::otis_test::built eq $want}] \
         [expr {[lsort $all] eq [lsort $want]}] [otis::netlist::kit_built SL]
 } -result {1 1 1 {DFFHQNx1_ASAP7_75t_SL DFFHQNx2_ASAP7_75t_SL DFFHQNx3_ASAP7_75t_SL DFFHQx4_ASAP7_75t_SL DFFLQNx1_ASAP7_75t_SL DFFLQNx2_ASAP7_75t_SL DFFLQNx3_ASAP7_75t_SL DFFLQx4_ASAP7_75t_SL}}
 
@@ -377,7 +377,7 @@ test kit-class-6 {every one of the 24 flip-flops is confirmed, with the flavour,
     kit_test::tt
 } -body {
     set read [::kit_test::flops_read]
-    lassign [::otis_test::capture {otis::cells $::otis_test::flops}] confirmed out
+    lassign [::otis_test::capture {otis::cells $::otis_test::built}] confirmed out
     set bad {}
     set edges {}
     dict for {c want} $read {

@@ -643,11 +643,11 @@ proc ::otis_test::lib_t::many {cells file} {
 }
 
 test liberty-9.1 {area of each of the 24 flip-flops: the kit's LEF size, equal to the shipped Liberty's area} -body {
-    set d [::otis_test::lib_t::many $::otis_test::flops [file join $::otis_test::lib_t::dir many.lib]]
+    set d [::otis_test::lib_t::many $::otis_test::built [file join $::otis_test::lib_t::dir many.lib]]
     set bad {}
     foreach f {R L SL} {
         set shipped [::otis_test::slurp [otis::kit::shipped_lib $f tt]]
-        foreach cell $::otis_test::flops {
+        foreach cell $::otis_test::built {
             if {![string match *_$f $cell]} continue
             set a [string first "cell ($cell)" $shipped]
             if {$a < 0 || ![regexp -start $a {area\s*:\s*([0-9.eE+-]+)} $shipped -> want]} {
@@ -718,7 +718,7 @@ test liberty-10.1 {beside many.lib: one file per flavour, each with the cells of
         set p [file join $dir many_$f.lib]
         set text [::otis_test::slurp $p]
         set groups [::otis_test::lib_t::cell_groups $text]
-        set want [lsort [lsearch -all -inline -glob $::otis_test::flops *_ASAP7_75t_$f]]
+        set want [lsort [lsearch -all -inline -glob $::otis_test::built *_ASAP7_75t_$f]]
         set same 1
         dict for {c g} $groups {
             if {![dict exists $mgroups $c] || [dict get $mgroups $c] ne $g} {set same 0}
@@ -733,7 +733,7 @@ test liberty-10.1 {beside many.lib: one file per flavour, each with the cells of
 
 test liberty-10.2 {write_lib prints the per-flavour files and keeps their paths in otis::liberty::flavour_files} -body {
     set file [file join $::otis_test::lib_t::dir many.lib]
-    lassign [::otis_test::capture {::otis_test::lib_t::many $::otis_test::flops $file}] d printed
+    lassign [::otis_test::capture {::otis_test::lib_t::many $::otis_test::built $file}] d printed
     set out {}
     foreach f {R L SL} {
         set p [file join [file normalize $::otis_test::lib_t::dir] many_$f.lib]
@@ -758,7 +758,7 @@ test liberty-10.3 {make in the cells folder rebuilds the per-flavour files the s
 test liberty-10.4 {a write of R cells alone removes the L and SL files an earlier write of OTIS left, and keeps a file of that name OTIS did not write} -body {
     set dir $::otis_test::lib_t::dir
     set file [file join $dir many.lib]
-    ::otis_test::capture {::otis_test::lib_t::many $::otis_test::flops $file}
+    ::otis_test::capture {::otis_test::lib_t::many $::otis_test::built $file}
     set user "/* not written by OTIS */\nlibrary (user) \{\n\}\n"
     ::otis_test::spit [file join $dir many_SL.lib] $user
     lassign [::otis_test::capture {::otis_test::lib_t::many {DFFHQNx1_ASAP7_75t_R DFFLQx4_ASAP7_75t_R} $file}] d printed
@@ -794,7 +794,7 @@ test liberty-10.5 {planted: make leaves the L file with the merged library's nam
     set path $::env(PATH)
     set dir $::otis_test::lib_t::dir
     set file [file join $dir many.lib]
-    ::otis_test::capture {::otis_test::lib_t::many $::otis_test::flops $file}
+    ::otis_test::capture {::otis_test::lib_t::many $::otis_test::built $file}
 } -body {
     set out {}
     foreach {tag var what expr} [list \
@@ -805,7 +805,7 @@ test liberty-10.5 {planted: make leaves the L file with the merged library's nam
         set bin [::otis_test::lib_t::spoiling_make $tag $var $expr]
         set before [::otis_test::lib_t::snapshot]
         set ::env(PATH) "$bin:$path"
-        set c [catch {::otis_test::capture {::otis_test::lib_t::many $::otis_test::flops $file}} msg opts]
+        set c [catch {::otis_test::capture {::otis_test::lib_t::many $::otis_test::built $file}} msg opts]
         set ::env(PATH) $path
         lappend out $tag [expr {$c ? [dict get $opts -errorcode] : "no error"}] \
             [expr {$c ? [string match "*$what*" $msg] : 0}] [expr {[::otis_test::lib_t::snapshot] eq $before}]
