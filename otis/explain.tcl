@@ -52,11 +52,24 @@ proc ::otis::explain::parse_state {rec expr} {
 }
 
 # Storage nodes of the compiled network C: a list of {label nodes}, one
-# per feedback loop, labelled master and slave where there are two,
-# latch where there is one, loop 1, 2, ... otherwise.
+# per feedback loop that stores a bit (Loops), labelled master and slave
+# where there are two, latch where there is one, loop 1, 2, ... otherwise.
 proc ::otis::explain::storage {c fn} {
+    return [dict get [Loops $c $fn] storage]
+}
+
+# The feedback loops of the compiled network C (function FN), split by
+# the rule of the header: a dict {storage {{label nodes} ...} fixed
+# {{nodes {node value ...} why {{node N value V devices {..} to X} ...}}
+# ...}}.  A fixed loop's nodes hold the only values its devices allow;
+# why says, for each node, what the other value would meet.
+proc ::otis::explain::Loops {c fn} {
     set devices [dict get $c devices]
     set pins [dict keys [dict get $fn pins]]
+    set inputs {}
+    dict for {p dir} [dict get $fn pins] {
+        if {$dir eq "input"} {lappend inputs $p}
+    }
     set rails {VDD VSS}
     set gates [lsort -unique [lmap d $devices {dict get $d g}]]
     set logic [lsort -unique [concat [lsearch -all -inline -not -regexp $gates {^(VDD|VSS)$}] \
@@ -87,7 +100,28 @@ proc ::otis::explain::storage {c fn} {
             if {$t ne $g && $t ni [dict get $edges $g]} {dict lappend edges $g $t}
         }
     }
-    set loops [Scc $edges]
+    # Each loop: storage when its devices allow two or more assignments of
+    # its nodes, fixed when they allow one (see the header).
+    set loops {}
+    set fixed {}
+    foreach loop [Scc $edges] {
+        set loop [lsort -dictionary $loop]
+        set h [Holds $devices $loop $inputs]
+        set n [llength [dict get $h ok]]
+        if {$n >= 2} {
+            lappend loops $loop
+        } elseif {$n == 1} {
+            set a [lindex [dict get $h ok] 0]
+            set why {}
+            foreach node $loop {
+                set flip [dict replace $a $node [expr {![dict get $a $node]}]]
+                lappend why [Contradiction $devices $flip $inputs $node]
+            }
+            lappend fixed [dict create nodes $a why $why]
+        } else {
+            ::otis::Error NETLIST 176 "[dict get $c cell]: the feedback loop [join $loop {, }] can hold no values: [join [lmap r [dict get $h rejected] {WhyText [lindex $r 1]}] {; }]"
+        }
+    }
     # Distance from the data pins (inputs other than the clock) through
     # gate edges and channels (a pass device joins its two ends).
     set data {}
@@ -117,7 +151,7 @@ proc ::otis::explain::storage {c fn} {
         foreach n $loop {
             if {[dict exists $dist $n]} {set d [expr {min($d, [dict get $dist $n])}]}
         }
-        lappend keyed [list $d [lsort -dictionary $loop]]
+        lappend keyed [list $d $loop]
     }
     set keyed [lsort -real -index 0 [lsort -dictionary -index 1 $keyed]]
     set labels [switch -- [llength $keyed] {
@@ -133,7 +167,115 @@ proc ::otis::explain::storage {c fn} {
     foreach k $keyed label $labels {
         lappend out [list $label [lindex $k 1]]
     }
-    return $out
+    return [dict create storage $out fixed [lsort -dictionary -index 1 $fixed]]
+}
+
+# The assignments (dict node -> 0/1) of the nodes of LOOP that DEVICES
+# allow with every input pin (INPUTS) and every node outside the loop
+# free: a device whose gate is a loop node or a rail is on or off, any
+# other may be either.  Returns {ok {assignment ...} rejected
+# {{assignment why} ...}}, why as Contradiction gives it.
+proc ::otis::explain::Holds {devices loop inputs} {
+    set k [llength $loop]
+    set ok {}
+    set rejected {}
+    for {set m 0} {$m < (1 << $k)} {incr m} {
+        set a [dict create]
+        set j $k
+        foreach node $loop {
+            incr j -1
+            dict set a $node [expr {($m >> $j) & 1}]
+        }
+        set why [Contradiction $devices $a $inputs]
+        if {[llength $why]} {
+            lappend rejected [list $a $why]
+        } else {
+            lappend ok $a
+        }
+    }
+    return [dict create ok $ok rejected $rejected]
+}
+
+# What the assignment A (loop node -> 0/1) meets, "" when nothing: a
+# loop node at V that devices surely on (gated by a loop node or a rail
+# at their on value) tie to a rail, or to a loop node, at !V; or a loop
+# node at V that no device that could be on ties to a source of V (the
+# rail at V, or an input pin).  The node FIRST is looked at first.
+# Returns {node N value V devices {...} to X}, X the rail or node met,
+# or "" when no source of V can be reached.
+proc ::otis::explain::Contradiction {devices a inputs {first ""}} {
+    set order [dict keys $a]
+    if {$first ne ""} {
+        set order [concat [list $first] [lsearch -all -inline -not -exact $order $first]]
+    }
+    set rail [dict create VDD 1 VSS 0]
+    # per node: {device-index other-end ...}; per device: 1 on, 0 off, "" either
+    set i 0
+    set state {}
+    foreach dev $devices {
+        dict lappend adj [dict get $dev d] $i [dict get $dev s]
+        dict lappend adj [dict get $dev s] $i [dict get $dev d]
+        set g [dict get $dev g]
+        set gv [expr {[dict exists $a $g] ? [dict get $a $g] : ([dict exists $rail $g] ? [dict get $rail $g] : "")}]
+        lappend state [expr {$gv eq "" ? "" : ($gv == ([dict get $dev type] eq "n"))}]
+        incr i
+    }
+    foreach n $order {
+        set v [dict get $a $n]
+        # (i) tied by devices surely on to the other value
+        set seen [dict create $n {}]
+        set todo [list $n]
+        while {[llength $todo]} {
+            set x [lindex $todo 0]
+            set todo [lrange $todo 1 end]
+            if {![dict exists $adj $x]} continue
+            foreach {i y} [dict get $adj $x] {
+                if {[lindex $state $i] ne "1" || [dict exists $seen $y]} continue
+                set chain [concat [dict get $seen $x] [list [dict get [lindex $devices $i] name]]]
+                set yv [expr {[dict exists $rail $y] ? [dict get $rail $y] : ([dict exists $a $y] ? [dict get $a $y] : "")}]
+                if {$yv ne "" && $yv != $v} {
+                    return [dict create node $n value $v devices $chain to $y]
+                }
+                dict set seen $y $chain
+                if {[dict exists $rail $y] || $y in $inputs} continue
+                lappend todo $y
+            }
+        }
+        # (ii) a source of V through devices that could be on
+        set seen [dict create $n 1]
+        set todo [list $n]
+        set found 0
+        while {[llength $todo] && !$found} {
+            set x [lindex $todo 0]
+            set todo [lrange $todo 1 end]
+            if {![dict exists $adj $x]} continue
+            foreach {i y} [dict get $adj $x] {
+                if {[lindex $state $i] eq "0" || [dict exists $seen $y]} continue
+                dict set seen $y 1
+                if {[dict exists $rail $y]} {
+                    if {[dict get $rail $y] == $v} {set found 1; break}
+                    continue
+                }
+                if {$y in $inputs} {set found 1; break}
+                if {[dict exists $a $y] && [dict get $a $y] != $v} continue
+                lappend todo $y
+            }
+        }
+        if {!$found} {
+            return [dict create node $n value $v devices {} to ""]
+        }
+    }
+    return ""
+}
+
+# A contradiction (Contradiction) in words.
+proc ::otis::explain::WhyText {w} {
+    set n [dict get $w node]
+    set v [dict get $w value]
+    if {[dict get $w to] eq ""} {
+        return "$n=$v: no device that could be on ties it to [expr {$v ? "VDD" : "VSS"}] or an input"
+    }
+    return "$n=$v: [join [dict get $w devices] {, }] on tie[expr {[llength [dict get $w devices]] == 1 ? "s" : ""}] it to [dict get $w to]"
 }
 
 # Logic nodes reached from node X through channels (CHANVAR: the
@@ -215,6 +357,151 @@ proc ::otis::explain::Scc {edges} {
         }
     }
     return $out
+}
+
+# How the state R (predict's state record, or explain's dict) drives
+# the nodes of the storage loop LOOP: for each node, the first path of
+# devices on in R from it to a rail or an input pin (INPUTS) that passes
+# no device the loop gates (driven from outside the loop), and the first
+# that passes one (held by the loop).  Returns {mode holding|transparent
+# nodes {node {outside {devices .. source ..} loop {devices .. source
+# ..}} ...}}, a path "" where there is none: transparent when some node
+# is driven from outside the loop, holding when each reaches a source
+# only through a device the loop gates.
+proc ::otis::explain::Drive {devices loop r inputs} {
+    foreach dev $devices {
+        set on [expr {[Value $r [dict get $dev g]] == ([dict get $dev type] eq "n")}]
+        if {!$on} continue
+        dict lappend adj [dict get $dev d] $dev [dict get $dev s]
+        dict lappend adj [dict get $dev s] $dev [dict get $dev d]
+    }
+    set mode holding
+    set out [dict create]
+    foreach n $loop {
+        set found [dict create 0 "" 1 ""]
+        set seen [dict create "$n 0" {}]
+        set todo [list [list $n 0]]
+        while {[llength $todo]} {
+            lassign [lindex $todo 0] x f
+            set todo [lrange $todo 1 end]
+            if {![dict exists $adj $x]} continue
+            foreach {dev y} [dict get $adj $x] {
+                set nf [expr {$f || [dict get $dev g] in $loop}]
+                set chain [concat [dict get $seen "$x $f"] [list [dict get $dev name]]]
+                if {$y in {VDD VSS} || $y in $inputs} {
+                    if {[dict get $found $nf] eq ""} {
+                        dict set found $nf [dict create devices $chain source $y]
+                    }
+                    continue
+                }
+                if {[dict exists $seen "$y $nf"]} continue
+                dict set seen "$y $nf" $chain
+                lappend todo [list $y $nf]
+            }
+        }
+        if {[dict get $found 0] ne ""} {set mode transparent}
+        dict set out $n [dict create outside [dict get $found 0] loop [dict get $found 1]]
+    }
+    return [dict create mode $mode nodes $out]
+}
+
+# The value of the function's storage variable (IQ) in STATE, for a
+# cell of function FN: the one value with which the state is reachable
+# (::otis::netlist::reachable, asked with the variable as an extra
+# output), or "" when both are (or neither).
+proc ::otis::explain::Bit {fn state} {
+    set seq [dict get $fn seq]
+    set var [expr {[lindex $seq 0] eq "statetable" ? [lindex $seq 2] : [lindex [lindex $seq 1] 0]}]
+    set fx [dict replace $fn outputs [dict merge [dict get $fn outputs] [dict create @bit $var]]]
+    set ok {}
+    foreach v {0 1} {
+        if {[::otis::netlist::reachable $fx [dict merge $state [dict create @bit $v]]] eq ""} {
+            lappend ok $v
+        }
+    }
+    return [expr {[llength $ok] == 1 ? $ok : ""}]
+}
+
+# Which nodes of the storage loops LOOPS (lists of nodes) of the compiled
+# network C carry the function's storage variable: dict node -> IQ (the
+# node equals IQ in every reachable state of FN) or IQN (its complement
+# in every one); nodes that follow neither are left out.
+proc ::otis::explain::Carries {c fn loops} {
+    set eq [dict create]
+    set ne [dict create]
+    foreach loop $loops {
+        foreach n $loop {dict set eq $n 1; dict set ne $n 1}
+    }
+    foreach st [::otis::netlist::cell_states $fn] {
+        set bit [Bit $fn $st]
+        if {$bit eq ""} {return {}}
+        set vals [::otis::predict::logic $c $st]
+        dict for {n -} $eq {
+            set v [dict get $vals $n]
+            if {$v ne $bit} {dict set eq $n 0}
+            if {$v ne [expr {!$bit}]} {dict set ne $n 0}
+        }
+    }
+    set out [dict create]
+    dict for {n e} $eq {
+        if {$e} {
+            dict set out $n IQ
+        } elseif {[dict get $ne $n]} {
+            dict set out $n IQN
+        }
+    }
+    return $out
+}
+
+# The paths of PATHS (as paths gives them) that the values of the
+# storage loop LOOP open, in the state R: those with a device that is
+# off, has at least VDD/2 across its channel, and has a node of the loop
+# at its gate or a channel end joined to a node of the loop (directly,
+# or through the channels of the path's devices that are on).  Returns a
+# list of {devices {...} off {the off devices so named} power_pW P}, in
+# the order of PATHS.
+proc ::otis::explain::Opens {rec paths loop r vdd} {
+    set byname [dict create]
+    foreach dev [dict get $rec devices] {dict set byname [dict get $dev name] $dev}
+    set out {}
+    foreach p $paths {
+        set devs [lmap name [dict get $p devices] {dict get $byname $name}]
+        set on [lmap dev $devs {expr {[Value $r [dict get $dev g]] == ([dict get $dev type] eq "n")}}]
+        # the path's nodes joined to the loop through its on devices
+        set joined $loop
+        set grew 1
+        while {$grew} {
+            set grew 0
+            foreach dev $devs o $on {
+                if {!$o} continue
+                set d [dict get $dev d]
+                set s [dict get $dev s]
+                if {($d in $joined) != ($s in $joined)} {
+                    lappend joined [expr {$d in $joined ? $s : $d}]
+                    set grew 1
+                }
+            }
+        }
+        set off {}
+        foreach dev $devs o $on {
+            if {$o} continue
+            if {[dict get $dev g] ni $loop && [dict get $dev d] ni $joined && [dict get $dev s] ni $joined} continue
+            if {abs([Volts $r [dict get $dev d] $vdd] - [Volts $r [dict get $dev s] $vdd]) < 0.5 * $vdd} continue
+            lappend off [dict get $dev name]
+        }
+        if {[llength $off]} {
+            lappend out [dict create devices [dict get $p devices] off $off power_pW [dict get $p power_pW]]
+        }
+    }
+    return $out
+}
+
+# A node's voltage in R: a solved node's own, a rail value's times VDD.
+proc ::otis::explain::Volts {r node vdd} {
+    foreach k {floating weak} {
+        if {[dict exists $r $k $node]} {return [dict get $r $k $node]}
+    }
+    return [expr {[Value $r $node] * $vdd}]
 }
 
 # The leaking paths of a state: REC the cell record, R the state record
@@ -304,6 +591,10 @@ proc ::otis::explain::of {cell state} {
             lappend offm $mech
         }
     }
+    set why [::otis::netlist::reachable $fn $state]
+    if {$why ne ""} {
+        ::otis::Error STATE 175 "otis::explain $cell: state [::otis::liberty::when_of [dict keys $state] $state] cannot be reached: $why"
+    }
     ::otis::predict::begin
     set c [::otis::predict::compile $rec]
     if {[catch {::otis::predict::state_of $c $state $vdd} r opts]} {
@@ -326,19 +617,45 @@ proc ::otis::explain::of {cell state} {
         set sub [expr {$sub - $x}]
     }
     set power [dict merge [dict create subthreshold $sub] $power]
+    set loops [Loops $c $fn]
+    set inputs [dict get $c inputs]
+    set paths [paths $rec $r $off $vdd]
+    set bit [Bit $fn $state]
+    set carries [Carries $c $fn [lmap l [dict get $loops storage] {lindex $l 1}]]
     set stor {}
-    foreach loop [storage $c $fn] {
+    set stored {}
+    foreach loop [dict get $loops storage] {
         lassign $loop label nodes
         set vals [dict create]
         foreach n $nodes {dict set vals $n [Value $r $n]}
         lappend stor $label $vals
+        set drive [Drive [dict get $rec devices] $nodes $r $inputs]
+        set opens [Opens $rec $paths $nodes $r $vdd]
+        set op 0.0
+        foreach p $opens {set op [expr {$op + [dict get $p power_pW]}]}
+        set car [dict create]
+        foreach n $nodes {
+            if {[dict exists $carries $n]} {dict set car $n [dict get $carries $n]}
+        }
+        lappend stored $label [dict create mode [dict get $drive mode] \
+            bit [expr {[dict size $car] ? $bit : ""}] carries $car \
+            drive [dict get $drive nodes] opens $opens opens_pW $op]
+    }
+    set fixed {}
+    foreach f [dict get $loops fixed] {
+        dict for {n v} [dict get $f nodes] {
+            if {[Value $r $n] ne $v} {
+                ::otis::Error STATE 177 "otis::explain $cell: state [::otis::liberty::when_of [dict keys $state] $state] puts $n of the fixed loop [join [dict keys [dict get $f nodes]] {, }] at [Value $r $n], but the loop's devices allow only [join [lmap {a b} [dict get $f nodes] {string cat $a = $b}] {, }]"
+            }
+        }
+        lappend fixed $f
     }
     return [dict create cell $cell state $state \
         when [::otis::liberty::when_of [dict keys $state] $state] \
         corner [dict get $corner name] card [dict get $corner card] vdd $vdd \
-        storage $stor nodes [dict remove [dict get $r nodes] _weak] \
+        storage $stor stored $stored fixed $fixed nodes [dict remove [dict get $r nodes] _weak] \
         weak [dict get $r weak] floating [dict get $r floating] \
-        paths [paths $rec $r $off $vdd] \
+        paths $paths \
         total [dict get $r power] vdd_part [dict get $r vdd] inputs_part [dict get $r inputs] \
         power $power off $offm flags $flags]
 }
@@ -353,8 +670,15 @@ proc ::otis::explain::text {e full} {
     set L {}
     lappend L "[dict get $e cell] at [dict get $e when], corner [dict get $e corner] ([dict get $e card], [format %g $vdd] V); powers in pW"
     lappend L "pins: [join [lmap {p v} [dict get $e state] {string cat $p = $v}] {, }]"
+    set total [dict get $e total]
     foreach {label vals} [dict get $e storage] {
         lappend L [format "%-7s %s" "$label:" [join [lmap {n v} $vals {string cat $n = $v}] {, }]]
+        lappend L {*}[StoredText $e [dict get $e stored $label] $total]
+    }
+    foreach f [dict get $e fixed] {
+        lappend L [format "%-7s %s: not storage, the only values its devices allow with every pin free (%s)" "fixed:" \
+            [join [lmap {n v} [dict get $f nodes] {string cat $n = $v}] {, }] \
+            [join [lmap w [dict get $f why] {WhyText $w}] {; }]]
     }
     set wk [dict get $e weak]
     set fl [dict get $e floating]
@@ -370,7 +694,6 @@ proc ::otis::explain::text {e full} {
     } else {
         lappend L "solved by current balance: none (every node sits at a rail)"
     }
-    set total [dict get $e total]
     lappend L [format "total %.3f pW: VDD part %.3f, inputs part %.3f (S2.8)" \
         $total [dict get $e vdd_part] [dict get $e inputs_part]]
     set mparts {}
@@ -435,6 +758,48 @@ proc ::otis::explain::text {e full} {
     return [join $L \n]
 }
 
+# The two lines of a storage loop S (explain's stored entry): how it is
+# driven and the bit it holds; the paths its values open.
+proc ::otis::explain::StoredText {e s total} {
+    set drive [dict get $s drive]
+    if {[dict get $s mode] eq "transparent"} {
+        set how {}
+        dict for {n d} $drive {
+            set o [dict get $d outside]
+            if {$o eq ""} continue
+            lappend how "$n from [dict get $o source] through [join [dict get $o devices] {, }]"
+        }
+        set line "transparent, driven from outside the loop: [join $how {; }]"
+    } else {
+        set how {}
+        dict for {n d} $drive {
+            set o [dict get $d loop]
+            if {$o eq ""} continue
+            lappend how "$n from [dict get $o source] through [join [dict get $o devices] {, }]"
+        }
+        set line "holding, each node reaches a rail only through a device the loop gates: [join $how {; }]"
+    }
+    if {[dict get $s bit] ne ""} {
+        set car [join [lmap {n w} [dict get $s carries] {expr {$w eq "IQ" ? "$n = IQ" : "$n = !IQ"}}] {, }]
+        set line "stores IQ=[dict get $s bit] ($car); $line"
+    }
+    set opens [dict get $s opens]
+    set op [dict get $s opens_pW]
+    if {[llength $opens]} {
+        set devs {}
+        foreach p $opens {
+            set names [dict get $p off]
+            lappend devs [format "%s %.3f" [join [lmap n $names {DeviceText $e $n}] " + "] [Round [dict get $p power_pW]]]
+        }
+        set line2 [format "its values open %d path%s, %.3f pW (%.1f%%): %s" [llength $opens] \
+            [expr {[llength $opens] == 1 ? "" : "s"}] $op \
+            [expr {$total != 0 ? 100.0 * $op / $total : 0.0}] [join $devs {; }]]
+    } else {
+        set line2 "its values open no path (no off device at its nodes with VDD/2 or more across)"
+    }
+    return [list "        $line" "        $line2"]
+}
+
 # X for printing with 3 decimals: a value that rounds to zero is 0 (no
 # "-0.000").
 proc ::otis::explain::Round {x} {
@@ -456,6 +821,15 @@ proc ::otis::explain::PathText {e p} {
         }
     }
     return [join $out {; }]
+}
+# One device as text: name, on or off (gate), drain-source.
+proc ::otis::explain::DeviceText {e name} {
+    foreach dev [dict get $::otis::cells [dict get $e cell] devices] {
+        if {[dict get $dev name] ne $name} continue
+        set on [expr {[Value $e [dict get $dev g]] == ([dict get $dev type] eq "n")}]
+        return [format "%s %s(%s) %s-%s" $name [expr {$on ? "on" : "off"}] [NodeText $e [dict get $dev g]] \
+            [NodeText $e [dict get $dev d]] [NodeText $e [dict get $dev s]]]
+    }
 }
 proc ::otis::explain::NodeText {e node} {
     if {$node in {VDD VSS}} {return $node}

@@ -886,6 +886,10 @@ written before is lost when writing fails.  Returns FILE.}
                 }
             }
             set when [::otis::liberty::when_of $spins $pins]
+            set why [::otis::netlist::reachable $fn $pins]
+            if {$why ne ""} {
+                ::otis::Error VALUE 57 "$cell: state $when cannot be reached ($why); it is not written"
+            }
             if {$when in $seen} {
                 ::otis::Error VALUE 57 "$cell: state $when predicted twice"
             }

@@ -213,8 +213,16 @@ proc ::otis::verify::fn::Unary {} {
 # ---------------------------------------------------------------------
 
 # The function view of CELL in the Liberty dict LIB (as read by
-# ::otis::liberty::read): dict {kind vars clocked_on next_state
-# inputs {..} output PIN function TEXT}.
+# ::otis::liberty::read), by the kind of its storage group:
+#   ff          {kind ff vars {IQ IQN} clocked_on .. next_state ..
+#                inputs {..} output PIN function TEXT}
+#   latch       {kind latch vars {IQ IQN} enable .. data_in ..
+#                inputs {..} output PIN function TEXT}
+#   statetable  {kind statetable vars {NODE} table_inputs {..} table
+#                {{{L|H|- ..} PRESENT NEXT} ..} inputs {..} output PIN
+#                function TEXT}
+# (a statetable's output has a state_function; its internal node is a
+# pin of direction internal, allowed only as the statetable's node).
 proc ::otis::verify::fn::lib_view {lib cell path} {
     if {![dict exists $lib cells $cell]} {
         ::otis::Error LIBERTY 78 "$path has no cell $cell (it has: [join [dict keys [dict get $lib cells]] {, }])"
@@ -222,25 +230,41 @@ proc ::otis::verify::fn::lib_view {lib cell path} {
     set rec [dict get $lib cells $cell]
     set seq [expr {[dict exists $rec seq] ? [dict get $rec seq] : ""}]
     if {$seq eq "" || ![dict exists $seq kind]} {
-        ::otis::Error LIBERTY 78 "$path: cell $cell has no ff or latch group"
+        ::otis::Error LIBERTY 78 "$path: cell $cell has no ff, latch or statetable group"
     }
     set kind [dict get $seq kind]
-    if {$kind ne "ff"} {
-        ::otis::Error FUNCTION 72 "$path: cell $cell has a $kind group; the function check covers ff groups only (see UNMET.md)"
-    }
-    foreach k {clear preset clear_preset_var1 clear_preset_var2} {
-        if {[dict exists $seq $k]} {
-            ::otis::Error FUNCTION 72 "$path: cell $cell: ff attribute $k is not covered by the function check yet (see UNMET.md)"
-        }
-    }
-    foreach k {clocked_on next_state} {
-        if {![dict exists $seq $k] || [string trim [dict get $seq $k]] eq ""} {
-            ::otis::Error LIBERTY 78 "$path: cell $cell: ff group has no $k"
-        }
-    }
     set vars [dict get $seq vars]
-    if {[llength $vars] != 2} {
-        ::otis::Error LIBERTY 78 "$path: cell $cell: ff group names '$vars', not two variables"
+    switch -- $kind {
+        ff - latch {
+            set need [expr {$kind eq "ff" ? {clocked_on next_state} : {enable data_in}}]
+            foreach k {clear preset clear_preset_var1 clear_preset_var2} {
+                if {[dict exists $seq $k]} {
+                    ::otis::Error FUNCTION 72 "$path: cell $cell: $kind attribute $k is not covered by the function check yet (see UNMET.md)"
+                }
+            }
+            foreach k $need {
+                if {![dict exists $seq $k] || [string trim [dict get $seq $k]] eq ""} {
+                    ::otis::Error LIBERTY 78 "$path: cell $cell: $kind group has no $k"
+                }
+            }
+            if {[llength $vars] != 2} {
+                ::otis::Error LIBERTY 78 "$path: cell $cell: $kind group names '$vars', not two variables"
+            }
+            set fattrs {function}
+        }
+        statetable {
+            if {[llength $vars] != 1} {
+                ::otis::Error FUNCTION 72 "$path: cell $cell: statetable of [llength $vars] internal nodes '$vars'; the function check covers one"
+            }
+            if {[llength [dict get $seq table]] == 0} {
+                ::otis::Error LIBERTY 78 "$path: cell $cell: statetable has no rows"
+            }
+            set need {}
+            set fattrs {state_function function}
+        }
+        default {
+            ::otis::Error FUNCTION 72 "$path: cell $cell has a $kind group; the function check covers ff, latch and statetable groups"
+        }
     }
     set inputs {}
     set outputs {}
@@ -249,10 +273,22 @@ proc ::otis::verify::fn::lib_view {lib cell path} {
         switch -- $dir {
             input {lappend inputs $pin}
             output {
-                if {![dict exists $attrs function] || [string trim [dict get $attrs function]] eq ""} {
-                    ::otis::Error LIBERTY 78 "$path: cell $cell: output pin $pin has no function"
+                set text ""
+                foreach a $fattrs {
+                    if {[dict exists $attrs $a] && [string trim [dict get $attrs $a]] ne ""} {
+                        set text [dict get $attrs $a]
+                        break
+                    }
                 }
-                lappend outputs $pin [dict get $attrs function]
+                if {$text eq ""} {
+                    ::otis::Error LIBERTY 78 "$path: cell $cell: output pin $pin has no [join $fattrs { or }]"
+                }
+                lappend outputs $pin $text
+            }
+            internal {
+                if {$kind ne "statetable" || $pin ni $vars} {
+                    ::otis::Error FUNCTION 72 "$path: cell $cell: internal pin $pin is not the node of a statetable; the function check covers input and output pins"
+                }
             }
             default {
                 ::otis::Error FUNCTION 72 "$path: cell $cell: pin $pin has direction '$dir'; the function check covers input and output pins"
@@ -262,9 +298,27 @@ proc ::otis::verify::fn::lib_view {lib cell path} {
     if {[llength $outputs] != 2} {
         ::otis::Error FUNCTION 72 "$path: cell $cell has [expr {[llength $outputs] / 2}] output pins; the function check covers one"
     }
-    return [dict create kind $kind vars $vars \
-        clocked_on [dict get $seq clocked_on] next_state [dict get $seq next_state] \
-        inputs $inputs output [lindex $outputs 0] function [lindex $outputs 1]]
+    set tail [list inputs $inputs output [lindex $outputs 0] function [lindex $outputs 1]]
+    switch -- $kind {
+        ff {
+            return [dict create kind $kind vars $vars \
+                clocked_on [dict get $seq clocked_on] next_state [dict get $seq next_state] {*}$tail]
+        }
+        latch {
+            return [dict create kind $kind vars $vars \
+                enable [dict get $seq enable] data_in [dict get $seq data_in] {*}$tail]
+        }
+        statetable {
+            set tin [dict get $seq inputs]
+            foreach p $tin {
+                if {$p ni $inputs} {
+                    ::otis::Error LIBERTY 78 "$path: cell $cell: statetable input $p is not an input pin (inputs: [join $inputs {, }])"
+                }
+            }
+            return [dict create kind $kind vars $vars \
+                table_inputs $tin table [dict get $seq table] {*}$tail]
+        }
+    }
 }
 
 # ---------------------------------------------------------------------
@@ -370,6 +424,20 @@ proc ::otis::verify::fn::level {v vdd} {
 # that the columns were read as meant).
 proc ::otis::verify::fn::read_wave {outfile clk data out tstop vdd} {
     variable timing
+    set w [ReadCols $outfile [list $clk $data $out] $tstop]
+    set checks {}
+    foreach e [edges] {
+        set ta [expr {[dict get $e t] + [dict get $timing after]}]
+        lappend checks [list $ta $clk [dict get $e clk_after]] [list $ta $data [dict get $e d]]
+    }
+    CheckInputs $outfile $w $checks $vdd
+    return $w
+}
+
+# The waveform OUTFILE with a column v(PIN) for each of PINS, ending at
+# TSTOP or later: dict {rows ROWS cols {PIN column ...}}; each fault that
+# read_wave names, but the inputs' levels, is an OTIS error 75.
+proc ::otis::verify::fn::ReadCols {outfile pins tstop} {
     if {[catch {::otis::decks::read_wrdata $outfile} w opts]} {
         if {[lindex [dict get $opts -errorcode] 0] eq "OTIS"} {
             ::otis::Error RUN 75 "waveform of the function check cannot be read: $w"
@@ -379,7 +447,7 @@ proc ::otis::verify::fn::read_wave {outfile clk data out tstop vdd} {
     set names [lmap n [dict get $w names] {string tolower $n}]
     set rows [dict get $w rows]
     set cols {}
-    foreach pin [list $clk $data $out] {
+    foreach pin $pins {
         set i [lsearch -exact $names "v([string tolower $pin])"]
         if {$i < 0} {
             ::otis::Error RUN 75 "$outfile: no column v($pin) (columns: [join $names])"
@@ -399,16 +467,21 @@ proc ::otis::verify::fn::read_wave {outfile clk data out tstop vdd} {
     if {[lindex $rows end 0] < $tstop * (1 - 1e-6)} {
         ::otis::Error RUN 75 "$outfile: waveform ends at [lindex $rows end 0] s, before the deck's stop time $tstop s"
     }
-    foreach e [edges] {
-        set ta [expr {[dict get $e t] + [dict get $timing after]}]
-        foreach {pin want} [list $clk [dict get $e clk_after] $data [dict get $e d]] {
-            set got [level [At $rows [dict get $cols $pin] $ta] $vdd]
-            if {$got ne $want} {
-                ::otis::Error RUN 75 "$outfile: input $pin is '$got' at $ta s where the deck drives $want"
-            }
+    return [dict create rows $rows cols $cols]
+}
+
+# Each of CHECKS, {T PIN LEVEL}, must find PIN at LEVEL (0 or 1) at time
+# T in the waveform W (of ReadCols); else an OTIS error 75.
+proc ::otis::verify::fn::CheckInputs {outfile w checks vdd} {
+    set rows [dict get $w rows]
+    set cols [dict get $w cols]
+    foreach c $checks {
+        lassign $c t pin want
+        set got [level [At $rows [dict get $cols $pin] $t] $vdd]
+        if {$got ne $want} {
+            ::otis::Error RUN 75 "$outfile: input $pin is '$got' at $t s where the deck drives $want"
         }
     }
-    return [dict create rows $rows cols $cols]
 }
 
 # ---------------------------------------------------------------------
@@ -486,16 +559,347 @@ proc ::otis::verify::fn::judge {view clk data wave vdd} {
 }
 
 # ---------------------------------------------------------------------
+# Latches and the clock gate: a level-sensitive check
+# ---------------------------------------------------------------------
+# The stimulus is a list of input vectors, each held for `step`; from
+# one vector to the next exactly one input changes (so that no data
+# change races a clock edge: each is a full step from the other), with
+# the same `slew` as the flop check.  The output is sampled once a
+# vector, `settle` after the change that starts it (vector 0: `settle`
+# after time 0, from the operating point).  The Liberty's storage group
+# is evaluated over the same vectors in order (fn::level_expect): a
+# latch stores data_in while enable is 1 and holds while it is 0; a
+# statetable takes the row that matches the inputs and the present
+# state, its next state L, H or N (hold), until the state is stable.
+# The output's function (or state_function) over the inputs and the
+# state gives the expected level at each sample.
+
+namespace eval ::otis::verify::fn {
+    # step: how long each vector is held; settle: from the change to the
+    # sample; scan: the grid on which the output is read between a change
+    # and its sample where the Liberty keeps the output's value (the
+    # fifth term of level_judge).  The measured delays (the header of
+    # otis/decks/transient_level.sp) leave the margin.
+    variable level_timing {
+        step   250e-12
+        settle 200e-12
+        scan   2e-12
+    }
+    # The vectors {CLK D} for a cell with a clock and one data input (the
+    # latches; the same stimulus whatever the enable's sense).  D changes
+    # while CLK is high and while it is low, up and down, with the value
+    # held by a latch closed at that level 0 and 1; CLK rises and falls
+    # with D 0 and 1, and opens each latch onto a held value equal and
+    # opposite to D both ways (counted in tests/function.test,
+    # function-7.1).
+    variable latch_vectors {
+        {0 0} {0 1} {1 1} {1 0} {1 1} {1 0} {0 0} {0 1} {0 0} {1 0} {1 1}
+        {0 1} {0 0} {0 1} {0 0} {1 0} {1 1} {1 0} {0 0} {0 1} {1 1} {1 0}
+    }
+    # The vectors {CLK A B} for a cell with a clock and two more inputs
+    # (the clock gate: A ENA, B SE, in the order of the class's pins).
+    # CLK rises with {A B} at 00, 10, 01, 00, 11 and 00 again, each set
+    # while CLK was low; while CLK is high A and B each rise with the
+    # gate closed (output low) and fall with it open (output high), and
+    # the next rising edge shows the new value; while CLK is low A and B
+    # each rise and fall, and a pulse of each that ends before the edge
+    # (counted in function-7.2).
+    variable gate_vectors {
+        {0 0 0} {1 0 0} {1 1 0} {0 1 0} {1 1 0} {1 0 0} {0 0 0} {1 0 0} {1 0 1}
+        {0 0 1} {1 0 1} {1 0 0} {0 0 0} {1 0 0} {0 0 0} {0 1 0} {0 1 1} {1 1 1}
+        {1 0 1} {1 0 0} {0 0 0} {0 1 0} {0 0 0} {0 0 1} {0 0 0} {1 0 0}
+    }
+}
+
+# The stimulus for a cell with clock CLK and the other inputs OTHERS:
+# dict {pins {CLK ..} vectors {..}}.  One other input: latch_vectors;
+# two: gate_vectors; any other number is not covered (OTIS error 72).
+proc ::otis::verify::fn::level_stimulus {clk others} {
+    variable latch_vectors
+    variable gate_vectors
+    switch -- [llength $others] {
+        1 {set v $latch_vectors}
+        2 {set v $gate_vectors}
+        default {
+            ::otis::Error FUNCTION 72 "inputs other than the clock are '$others'; the level check has a stimulus for one or two"
+        }
+    }
+    return [dict create pins [concat [list $clk] $others] vectors $v]
+}
+
+# Start time of vector K, and the time of its sample.
+proc ::otis::verify::fn::vector_t {k} {
+    variable level_timing
+    return [expr {$k * [dict get $level_timing step]}]
+}
+proc ::otis::verify::fn::sample_t {k} {
+    variable level_timing
+    return [expr {[vector_t $k] + [dict get $level_timing settle]}]
+}
+
+# The environment of the Liberty's expressions: the inputs PINS at LEVELS
+# and the state variables of VIEW at STATE (0, 1 or x; a second
+# variable, as a latch's IQN, is its inverse).
+proc ::otis::verify::fn::Env {view pins levels state} {
+    set env [dict create]
+    foreach p $pins l $levels {dict set env $p $l}
+    set vars [dict get $view vars]
+    dict set env [lindex $vars 0] $state
+    if {[llength $vars] > 1} {dict set env [lindex $vars 1] [Not $state]}
+    return $env
+}
+
+# One step of the Liberty's storage: the next state from STATE under the
+# inputs PINS at LEVELS.
+proc ::otis::verify::fn::Next_state {view pins levels state} {
+    switch -- [dict get $view kind] {
+        latch {
+            set env [Env $view $pins $levels $state]
+            set e [eval_bool [dict get $view enable] $env]
+            set d [eval_bool [dict get $view data_in] $env]
+            if {$e eq "1"} {return $d}
+            if {$e eq "0" || $d eq $state} {return $state}
+            return x
+        }
+        statetable {
+            if {$state eq "x"} {
+                set n0 [Table_next $view $pins $levels 0]
+                set n1 [Table_next $view $pins $levels 1]
+                return [expr {$n0 eq $n1 ? $n0 : "x"}]
+            }
+            return [Table_next $view $pins $levels $state]
+        }
+    }
+    ::otis::Error FUNCTION 72 "the level check covers latch and statetable groups, not [dict get $view kind]"
+}
+
+# The statetable's next state from STATE (0 or 1): the rows that match
+# the inputs (L 0, H 1, - either) and the present state (L, H, -) must
+# exist and agree; next L 0, H 1, N STATE, X or - unknown (x).  A table
+# with no row for the inputs, with rows that disagree, or a symbol
+# outside these is an OTIS error 166.
+proc ::otis::verify::fn::Table_next {view pins levels state} {
+    set ins [dict get $view table_inputs]
+    set vals {}
+    foreach p $ins {
+        set i [lsearch -exact $pins $p]
+        if {$i < 0} {
+            ::otis::Error FUNCTION 166 "statetable input $p is not driven by the stimulus (pins: [join $pins {, }])"
+        }
+        lappend vals [lindex $levels $i]
+    }
+    set found {}
+    foreach row [dict get $view table] {
+        lassign $row lv present next
+        set ok 1
+        foreach l $lv v $vals {
+            switch -- $l {
+                L {if {$v ne "0"} {set ok 0}}
+                H {if {$v ne "1"} {set ok 0}}
+                - {}
+                default {::otis::Error FUNCTION 166 "statetable row '$row': input symbol '$l' is not covered (L, H, -)"}
+            }
+        }
+        switch -- $present {
+            L {if {$state ne "0"} {set ok 0}}
+            H {if {$state ne "1"} {set ok 0}}
+            - {}
+            default {::otis::Error FUNCTION 166 "statetable row '$row': present-state symbol '$present' is not covered (L, H, -)"}
+        }
+        if {!$ok} continue
+        switch -- $next {
+            L {lappend found 0}
+            H {lappend found 1}
+            N {lappend found $state}
+            X - - {lappend found x}
+            default {::otis::Error FUNCTION 166 "statetable row '$row': next-state symbol '$next' is not covered (L, H, N, X, -)"}
+        }
+    }
+    set found [lsort -unique $found]
+    set at [join [lmap p $ins v $vals {string cat $p = $v}] " "]
+    if {[llength $found] == 0} {
+        ::otis::Error FUNCTION 166 "statetable has no row for $at with [lindex [dict get $view vars] 0] = $state"
+    }
+    if {[llength $found] > 1} {
+        ::otis::Error FUNCTION 166 "statetable rows for $at with [lindex [dict get $view vars] 0] = $state disagree: next [join $found { or }]"
+    }
+    return [lindex $found 0]
+}
+
+# The state the storage settles to under the inputs (a latch's data_in
+# or a statetable's row may name the state itself): steps from STATE
+# until it repeats; a state that does not settle in four steps is an
+# OTIS error 166.
+proc ::otis::verify::fn::Settle {view pins levels state} {
+    for {set i 0} {$i < 4} {incr i} {
+        set next [Next_state $view $pins $levels $state]
+        if {$next eq $state} {return $state}
+        set state $next
+    }
+    ::otis::Error FUNCTION 166 "the [dict get $view kind] of the Liberty does not settle for [join [lmap p $pins l $levels {string cat $p = $l}] { }]"
+}
+
+# The Liberty over the vectors VECTORS of the inputs PINS: a list, one
+# per vector, of {state output} (x where the Liberty leaves them
+# unknown: the state before it is first set, and what depends on it).
+proc ::otis::verify::fn::level_expect {view pins vectors} {
+    set state x
+    set out {}
+    foreach v $vectors {
+        set state [Settle $view $pins $v $state]
+        lappend out [list $state [eval_bool [dict get $view function] [Env $view $pins $v $state]]]
+    }
+    return $out
+}
+
+# level_judge VIEW STIM WAVE VDD
+#   VIEW   the Liberty view (lib_view) of a latch or statetable
+#   STIM   the stimulus (level_stimulus): dict {pins vectors}
+#   WAVE   a command prefix: {*}$WAVE T returns the output voltage at T
+#   VDD    the supply
+# Returns dict {verdict pass|fail kind K inputs PINS samples {{t LEVELS..
+# sim lib v} ..} vectors N mismatches N undecided N compared N
+# held_changes N held_changed N}.  The verdict is pass when all of:
+#   - no sample is undecided (outside the rail band, as for the flops);
+#   - no sample where the Liberty defines the output has another level;
+#   - some sample is compared;
+#   - across no change where the Liberty keeps the output's value (its
+#     value before and after the change defined and the same: a latch's
+#     data changing while it is closed, the gate's enables changing
+#     while CLK is high, CLK rising with the gate closed ...) does the
+#     simulated output leave that level, read every `scan` from the
+#     change to the sample after it (held_changed counts them).
+proc ::otis::verify::fn::level_judge {view stim wave vdd} {
+    variable level_timing
+    set pins [dict get $stim pins]
+    set vectors [dict get $stim vectors]
+    set expect [level_expect $view $pins $vectors]
+    set scan [dict get $level_timing scan]
+    set samples {}
+    set mismatches 0
+    set undecided 0
+    set compared 0
+    set held 0
+    set held_changed 0
+    set prev x
+    set k 0
+    foreach v $vectors e $expect {
+        set lib [lindex $e 1]
+        set t [sample_t $k]
+        set volts [{*}$wave $t]
+        set sim [level $volts $vdd]
+        if {$sim eq "x"} {incr undecided}
+        if {$lib ne "x"} {
+            incr compared
+            if {$sim ne $lib} {incr mismatches}
+        }
+        lappend samples [list [format %.4g $t] {*}$v $sim $lib [format %.4f $volts]]
+        if {$k > 0 && $lib ne "x" && $lib eq $prev} {
+            incr held
+            set t0 [vector_t $k]
+            set n [expr {int(round(($t - $t0) / $scan))}]
+            for {set i 0} {$i <= $n} {incr i} {
+                if {[level [{*}$wave [expr {$t0 + $i * $scan}]] $vdd] ne $lib} {
+                    incr held_changed
+                    break
+                }
+            }
+        }
+        set prev $lib
+        incr k
+    }
+    set ok [expr {$compared > 0 && $mismatches == 0 && $undecided == 0 && $held_changed == 0}]
+    return [dict create verdict [expr {$ok ? "pass" : "fail"}] kind [dict get $view kind] \
+        inputs $pins samples $samples vectors [llength $vectors] \
+        mismatches $mismatches undecided $undecided compared $compared \
+        held_changes $held held_changed $held_changed]
+}
+
+# Deck text for the level check of CELL (kit subckt text SUBCKT, its pin
+# order PINS) under the stimulus STIM, output OUT, at corner CORNER:
+# {text tstop}.  The template is otis/decks/transient_level.sp.
+proc ::otis::verify::fn::level_deck {cell subckt pins stim out corner} {
+    variable timing
+    variable level_timing
+    set vdd [dict get $corner vdd]
+    set vectors [dict get $stim vectors]
+    set sources {}
+    set i 0
+    foreach pin [dict get $stim pins] {
+        set steps {}
+        set k 0
+        foreach v $vectors {
+            lappend steps [list [vector_t $k] [lindex $v $i]]
+            incr k
+        }
+        lappend sources [Pwl [string tolower $pin] $pin $steps $vdd]
+        incr i
+    }
+    set tstop [vector_t [llength $vectors]]
+    set cload [format %gf [expr {[dict get $timing cload] * 1e15}]]
+    set map [dict create \
+        CELL $cell CORNER [dict get $corner name] CARD [dict get $corner models] \
+        VDD $vdd TEMP [dict get $corner temp] CLOAD $cload \
+        SUBCKT $subckt SOURCES [join $sources \n] NODES [join $pins] \
+        LOADS "cload_[string tolower $out] $out 0 $cload" \
+        OSDI [::otis::kit::osdi] \
+        TSTEP [format %g [dict get $timing tstep]] TSTOP [format %.6g $tstop] \
+        TMAX [format %g [dict get $timing tmax]] \
+        VECTORS [join [lmap p [concat [dict get $stim pins] [list $out]] {string cat v( $p )}]]]
+    return [list [::otis::decks::render transient_level.sp $map] $tstop]
+}
+
+# Read the level check's waveform OUTFILE (inputs and OUT of STIM, stop
+# time TSTOP): as read_wave, the inputs checked at each sample against
+# the vector the deck drives.
+proc ::otis::verify::fn::read_level_wave {outfile stim out tstop vdd} {
+    set pins [dict get $stim pins]
+    set w [ReadCols $outfile [concat $pins [list $out]] $tstop]
+    set checks {}
+    set k 0
+    foreach v [dict get $stim vectors] {
+        foreach p $pins l $v {
+            lappend checks [list [sample_t $k] $p $l]
+        }
+        incr k
+    }
+    CheckInputs $outfile $w $checks $vdd
+    return $w
+}
+
+# A waveform column as a function of time, for level_judge: the value of
+# column COL of ROWS at T, straight-line between rows (as At, by a
+# bisection: level_judge reads the output some thousands of times).
+proc ::otis::verify::fn::Column {rows col} {
+    return [list ::otis::verify::fn::AtColumn [lmap r $rows {lindex $r 0}] [lmap r $rows {lindex $r $col}]]
+}
+proc ::otis::verify::fn::AtColumn {times values t} {
+    if {$t <= [lindex $times 0]} {return [lindex $values 0]}
+    if {$t >= [lindex $times end]} {return [lindex $values end]}
+    set i [lsearch -bisect -real $times $t]
+    set t0 [lindex $times $i]
+    set t1 [lindex $times $i+1]
+    if {$t1 == $t0} {return [lindex $values $i+1]}
+    set a [lindex $values $i]
+    set b [lindex $values $i+1]
+    return [expr {$a + ($b - $a) * ($t - $t0) / double($t1 - $t0)}]
+}
+
+# ---------------------------------------------------------------------
 # ::otis::verify::function CELL LIBFILE
 # ---------------------------------------------------------------------
 
-# Returns dict {verdict pass|fail samples {{t clk d qn_sim qn_lib qn_v} ..}
-# mismatches N undecided N compared N active_edges N inactive_edges N
-# inactive_changed N output PIN runs N out PATH}.  qn_sim is the
-# simulated level (0, 1, or x when undecided), qn_lib the Liberty's (x
-# before the Liberty's first active edge, not compared), qn_v the
-# simulated voltage.  runs is the number of ngspice runs made (0 when the
-# same deck's result was in the cache).
+# Returns, for a Liberty with an ff group, dict {verdict pass|fail samples
+# {{t clk d qn_sim qn_lib qn_v} ..} mismatches N undecided N compared N
+# active_edges N inactive_edges N inactive_changed N output PIN runs N
+# out PATH}.  qn_sim is the simulated level (0, 1, or x when undecided),
+# qn_lib the Liberty's (x before the Liberty's first active edge, not
+# compared), qn_v the simulated voltage.  For a latch or a statetable
+# (fn::level_judge): dict {verdict samples {{t LEVELS.. sim lib v} ..}
+# mismatches undecided compared kind inputs vectors held_changes
+# held_changed output runs out}, LEVELS the inputs' levels in the order
+# of `inputs`.  runs is the number of ngspice runs made (0 when the same
+# deck's result was in the cache).
 proc ::otis::verify::function {cell libfile} {
     set corner [::otis::kit::corner]
     if {![dict exists $::otis::cells $cell]} {
@@ -520,7 +924,8 @@ proc ::otis::verify::function {cell libfile} {
         ::otis::Error LIBERTY 78 "$libfile: cell $cell has inputs '[dict get $view inputs]' and output '[dict get $view output]'; the kit cell has inputs '$want_in' and outputs '$want_out'"
     }
     set data [lsearch -all -inline -not -exact $want_in $clk]
-    if {[llength $data] != 1} {
+    set edge [expr {[dict get $view kind] eq "ff"}]
+    if {$edge && [llength $data] != 1} {
         ::otis::Error FUNCTION 72 "$cell: inputs other than the clock are '$data'; the function check covers one data pin"
     }
     set out [dict get $view output]
@@ -533,7 +938,12 @@ proc ::otis::verify::function {cell libfile} {
     if {[lsort $pins] ne [lsort $need]} {
         ::otis::Error NETLIST 74 "$cell: kit subckt pins '$pins' are not the cell's pins and supplies '$need'"
     }
-    lassign [fn::deck $cell $subckt $pins $clk $data $out $corner] text tstop
+    if {$edge} {
+        lassign [fn::deck $cell $subckt $pins $clk $data $out $corner] text tstop
+    } else {
+        set stim [fn::level_stimulus $clk $data]
+        lassign [fn::level_deck $cell $subckt $pins $stim $out $corner] text tstop
+    }
 
     # One ngspice run (none when the same deck ran before).
     set before $::otis::decks::runs
@@ -547,14 +957,20 @@ proc ::otis::verify::function {cell libfile} {
     set runs [expr {$::otis::decks::runs - $before}]
     set outfile [file join $dir out.txt]
     set vdd [dict get $corner vdd]
-    set w [fn::read_wave $outfile $clk $data $out $tstop $vdd]
-    set rows [dict get $w rows]
-    set cols [dict get $w cols]
-    set result [fn::judge $view $clk $data \
-        [list ::otis::verify::fn::At $rows [dict get $cols $out]] $vdd]
+    if {$edge} {
+        set w [fn::read_wave $outfile $clk $data $out $tstop $vdd]
+        set result [fn::judge $view $clk $data \
+            [list ::otis::verify::fn::At [dict get $w rows] [dict get $w cols $out]] $vdd]
+        set terms "[dict get $result inactive_changed] of [dict get $result inactive_edges] inactive clock edges changed $out"
+    } else {
+        set w [fn::read_level_wave $outfile $stim $out $tstop $vdd]
+        set result [fn::level_judge $view $stim \
+            [fn::Column [dict get $w rows] [dict get $w cols $out]] $vdd]
+        set terms "$out left its level across [dict get $result held_changed] of [dict get $result held_changes] input changes that keep its Liberty value"
+    }
     dict set result output $out
     dict set result runs $runs
     dict set result out $outfile
-    ::otis::Msg 79 "$cell against [file tail $libfile] (S4.4): [dict get $result verdict]; [llength [dict get $result samples]] samples of $out, [dict get $result compared] compared, [dict get $result mismatches] mismatched, [dict get $result undecided] undecided; [dict get $result inactive_changed] of [dict get $result inactive_edges] inactive clock edges changed $out"
+    ::otis::Msg 79 "$cell against [file tail $libfile] (S4.4): [dict get $result verdict]; [llength [dict get $result samples]] samples of $out, [dict get $result compared] compared, [dict get $result mismatches] mismatched, [dict get $result undecided] undecided; $terms"
     return $result
 }

@@ -325,6 +325,63 @@ test decks-noconv-cell-1 {cell_op.sp (DFFHQNx1_ASAP7_75t_R, !CLK !D QN), a plant
     set out
 } -result {1 1 1 1 1 1}
 
+# ---- a deck run again in its place (run's RETRY) -----------------------------
+
+# The direct deck of ICGx2p67DC_ASAP7_75t_R in the state !CLK !ENA !SE
+# !GCLK, read at VDD, does not converge at reltol 1e-4 (its held point:
+# gmin and source stepping fail) and does at 1e-3 (otis/decks/cell_op.sp
+# tells what else was tried).
+namespace eval ::decks_test {
+    proc icg_dc_deck {} {
+        otis::cells ICGx2p67DC_ASAP7_75t_R
+        set rec [dict get $::otis::cells ICGx2p67DC_ASAP7_75t_R]
+        set state {CLK 0 ENA 0 SE 0 GCLK 0}
+        return [list $rec $state {*}[otis::verify::direct_deck $rec $state [otis::predict::solve_logic $rec $state]]]
+    }
+    # Run DECKS with RETRY in a fresh cache: {errorcode-or-"no error" message-or-dirs printed cache}
+    proc run_retry {decks retry} {
+        set saved $::env(OTIS_CACHE)
+        set cache [fresh_cache]
+        set ::env(OTIS_CACHE) $cache
+        try {
+            set r [catch {::otis_test::capture {otis::decks::run $decks $retry}} msg opts]
+        } finally {
+            set ::env(OTIS_CACHE) $saved
+        }
+        if {!$r} {return [list "no error" {*}$msg $cache]}
+        return [list [dict get $opts -errorcode] $msg "" $cache]
+    }
+}
+
+test decks-retry-1 {a direct deck that does not converge at reltol 1e-4 (ICGx2p67DC_R, !CLK !ENA !SE !GCLK): RUN 103 without a retry; with otis::verify::looser the deck at 1e-3 runs in its place, OTIS-152 says so, the folder returned holds it, and its reading passes direct_result's checks} -body {
+    lassign [decks_test::icg_dc_deck] rec state deck watch vectors
+    lassign [decks_test::run_fresh [list $deck]] code0 msg0
+    lassign [decks_test::run_retry [list $deck] ::otis::verify::looser] code dirs printed cache
+    set dir [lindex $dirs 0]
+    set text [::otis_test::slurp [file join $dir deck.sp]]
+    set r [otis::verify::direct_result $rec $state $dir $watch $vectors VDD]
+    list $code0 [string match "*no convergence at state !CLK !ENA !SE !GCLK at vfc = 1 V*" $msg0] $code \
+        [regexp -line {^OTIS-152: deck 'OTIS direct reference: ICGx2p67DC_ASAP7_75t_R .*read at VDD': no convergence .*; run again in its place: '.*at reltol 1e-3 \(it did not converge at 1e-4\)'$} $printed] \
+        [llength $dirs] [string match "*at reltol 1e-3 (it did not converge at 1e-4)*" [lindex [split $text \n] 0]] \
+        [regexp -line {^\.option .* reltol=1e-3 } $text] [expr {[dict get $r power] > 0}] \
+        [llength [glob -nocomplain -directory $cache -type d *]]
+} -result {{OTIS RUN 103} 1 {no error} 1 1 1 1 1 1}
+
+test decks-retry-2 {a retry is run once: a second deck that fails too is RUN 103 naming the second deck; a retry that returns "" leaves the first deck's failure} -body {
+    lassign [decks_test::icg_dc_deck] rec state deck
+    set bad [decks_test::case_deck noconv.sp]
+    lassign [decks_test::run_retry [list $deck] [list apply {{bad text} {return $bad}} $bad]] code1 msg1
+    lassign [decks_test::run_retry [list $deck] [list apply {{text} {return ""}}]] code2 msg2
+    list $code1 [string match "*deck 'OTIS test deck (learn.test)*no convergence at vin = 0.6 V*" $msg1] \
+        $code2 [string match "*deck 'OTIS direct reference: ICGx2p67DC_ASAP7_75t_R*no convergence*" $msg2]
+} -result {{OTIS RUN 103} 1 {OTIS RUN 103} 1}
+
+test decks-retry-3 {looser: a direct deck at 1e-4 gets 1e-3 and a title that says so; a deck of another kind, or without reltol=1e-4, gets none} -body {
+    set d "* OTIS direct reference: X at state (A), .op\n.option temp=25 reltol=1e-4 abstol=1e-15\n.end\n"
+    list [otis::verify::looser $d] [otis::verify::looser [string map {1e-4 1e-3} $d]] \
+        [otis::verify::looser [string map {"direct reference" "stack sweep"} $d]]
+} -result [list "* OTIS direct reference: X at state (A), .op, at reltol 1e-3 (it did not converge at 1e-4)\n.option temp=25 reltol=1e-3 abstol=1e-15\n.end\n" {} {}]
+
 # ---- planted bugs: the cases above fail on a copy of the project with one --------
 
 namespace eval ::decks_test {

@@ -629,9 +629,8 @@ proc ::otis_test::lib_t::many {cells file} {
     set pred [dict create]
     set k 0
     foreach cell $cells {
-        set spins [dict get $::otis::cells $cell function states]
         set states {}
-        foreach st [otis::predict::states $spins] {
+        foreach st [otis::netlist::cell_states [dict get $::otis::cells $cell function]] {
             set p [expr {200.0 + 7.0 * [incr k]}]
             lappend states [dict create pins $st power $p vdd $p inputs 0.0]
         }
@@ -642,7 +641,11 @@ proc ::otis_test::lib_t::many {cells file} {
     return [otis::liberty::read $file]
 }
 
-test liberty-9.1 {area of each of the 24 flip-flops: the kit's LEF size, equal to the shipped Liberty's area} -body {
+# The kit disagrees with itself on five clock gates: their LEF MACRO is
+# 2.592 x 0.27 um in R, L and SL (0.69984 um^2), the shipped Liberty of R
+# says 0.69984 and those of L and SL 0.70038 (read 2026-12-17).  OTIS
+# writes the LEF's area; the test lists the cells where the two differ.
+test liberty-9.1 {area of each built cell: the kit's LEF size, equal to the shipped Liberty's area but for the DC clock gates of L and SL (shipped 0.70038, LEF 0.69984)} -body {
     set d [::otis_test::lib_t::many $::otis_test::built [file join $::otis_test::lib_t::dir many.lib]]
     set bad {}
     foreach f {R L SL} {
@@ -655,11 +658,12 @@ test liberty-9.1 {area of each of the 24 flip-flops: the kit's LEF size, equal t
                 continue
             }
             set got [dict get $d cells $cell attrs area]
+            if {abs($got - [otis::kit::area $cell]) > 1e-12} {lappend bad "$cell: $got, LEF [otis::kit::area $cell]"}
             if {abs($got - $want) > 1e-9} {lappend bad "$cell: $got, shipped $want"}
         }
     }
     set bad
-} -result {}
+} -result {{ICGx2p67DC_ASAP7_75t_L: 0.69984, shipped 0.70038} {ICGx4DC_ASAP7_75t_L: 0.69984, shipped 0.70038} {ICGx5p33DC_ASAP7_75t_L: 0.69984, shipped 0.70038} {ICGx6p67DC_ASAP7_75t_L: 0.69984, shipped 0.70038} {ICGx8DC_ASAP7_75t_L: 0.69984, shipped 0.70038} {ICGx2p67DC_ASAP7_75t_SL: 0.69984, shipped 0.70038} {ICGx4DC_ASAP7_75t_SL: 0.69984, shipped 0.70038} {ICGx5p33DC_ASAP7_75t_SL: 0.69984, shipped 0.70038} {ICGx6p67DC_ASAP7_75t_SL: 0.69984, shipped 0.70038} {ICGx8DC_ASAP7_75t_SL: 0.69984, shipped 0.70038}}
 
 test liberty-9.2 {area grows with drive within a class (the smallest drive is the smallest cell)} -body {
     set d [otis::liberty::read [file join $::otis_test::lib_t::dir many.lib]]
@@ -688,6 +692,78 @@ test liberty-9.4 {the when strings of a Q-output cell are over CLK D Q, each sta
     }
     list [llength $keys] [llength [lsort -unique $keys]]
 } -result {8 8}
+
+test liberty-9.5 {latch group, output function and clock pin of each latch class as written; 6 when strings, none with Q unlike D while the latch is transparent} -body {
+    set d [otis::liberty::read [file join $::otis_test::lib_t::dir many.lib]]
+    set out {}
+    foreach c {DHLx1_ASAP7_75t_R DLLx3_ASAP7_75t_SL} {
+        set rec [dict get $d cells $c]
+        set whens [lmap g [dict get $rec leakage] {dict get $g when}]
+        lappend out [list $c [dict get $rec seq] [dict get $rec pins Q function] [dict get $rec pins CLK clock] \
+            [llength $whens] [lsearch -all -inline -regexp $whens {^\((!?)CLK \* (!?)D \* (!?)Q\)$}]]
+    }
+    # the transparent states with Q unlike D
+    lmap o $out {
+        lassign $o c seq f clk n whens
+        set en [dict get $seq enable]
+        set bad [lmap w $whens {
+            set st [otis::liberty::when_state $w {CLK D Q}]
+            set open [expr {$en eq "CLK" ? [dict get $st CLK] : ![dict get $st CLK]}]
+            expr {$open && [dict get $st D] != [dict get $st Q] ? $w : [continue]}
+        }]
+        list $c $seq $f $clk $n $bad
+    }
+} -result {{DHLx1_ASAP7_75t_R {kind latch vars {IQ IQN} enable CLK data_in D} IQ true 6 {}} {DLLx3_ASAP7_75t_SL {kind latch vars {IQ IQN} enable !CLK data_in D} IQ true 6 {}}}
+
+test liberty-9.6 {the clock gate as written: clock_gating_integrated_cell, the clock_gate_* pin attributes, IQ internal, GCLK's state_function, 12 when strings with GCLK low while CLK is low} -body {
+    set d [otis::liberty::read [file join $::otis_test::lib_t::dir many.lib]]
+    set rec [dict get $d cells ICGx4DC_ASAP7_75t_L]
+    set pa [lmap p {CLK ENA SE GCLK} {
+        list $p [dict filter [dict get $rec pins $p] key clock_gate_* direction clock state_function]
+    }]
+    set whens [lmap g [dict get $rec leakage] {dict get $g when}]
+    list [dict get $rec attrs clock_gating_integrated_cell] $pa [dict get $rec pins IQ] \
+        [llength $whens] [lsearch -all -inline $whens {(!CLK * * GCLK)}]
+} -result {latch_posedge_precontrol {{CLK {direction input clock true clock_gate_clock_pin true}} {ENA {direction input clock_gate_enable_pin true}} {SE {direction input clock_gate_test_pin true}} {GCLK {direction output clock_gate_out_pin true state_function {CLK & IQ}}}} {direction internal internal_node IQ} 12 {}}
+
+test liberty-9.7 {the clock gate's statetable as written equals the shipped Liberty's, row by row (each flavour's clock gates, read by the same reader)} -body {
+    set d [otis::liberty::read [file join $::otis_test::lib_t::dir many.lib]]
+    set out {}
+    foreach f {R L SL} {
+        set k [otis::liberty::read [otis::kit::shipped_lib $f tt]]
+        foreach c [lsearch -all -inline -glob $::otis_test::built ICG*_$f] {
+            set ours [dict get $d cells $c seq]
+            set kit [dict get $k cells $c seq]
+            if {$ours ne $kit} {lappend out "$c: $ours; shipped $kit"}
+        }
+    }
+    list [dict get $d cells ICGx1_ASAP7_75t_R seq] $out
+} -result {{kind statetable inputs {CLK ENA SE} vars IQ table {{{L L L} - L} {{L L H} - H} {{L H L} - H} {{L H H} - H} {{H - -} - N}}} {}}
+
+test liberty-9.8 {the reader: a statetable without a table, a row of the wrong width, text after a one-line group's last attribute: LIBERTY 48, 48, 44} -body {
+    set out {}
+    foreach {tag line} {
+        notable {    statetable ("CLK ENA SE", "IQ") { }}
+        width   {    statetable ("CLK ENA SE", "IQ") { table : "L L : - : L, H - - : - : N"; }}
+        after   {    statetable ("CLK ENA SE", "IQ") { table : "H - - : - : N"; junk }}
+    } {
+        set p [file join $::otis_test::lib_t::dir st_$tag.lib]
+        ::otis_test::spit $p "library (x) \{\n  leakage_power_unit : \"1pW\";\n  cell (C) \{\n$line\n  \}\n\}\n"
+        lappend out [::otis_test::code {otis::liberty::read $p}]
+    }
+    set out
+} -result {{OTIS LIBERTY 48} {OTIS LIBERTY 48} {OTIS LIBERTY 44}}
+
+test liberty-9.9 {write_lib refuses a predicted state the cell cannot reach (a transparent latch with Q unlike D): VALUE 57 naming it, and nothing is written} -body {
+    set file [file join $::otis_test::lib_t::dir unreach.lib]
+    file delete -force $file
+    otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
+    ::otis_test::capture {otis::cells {DHLx1_ASAP7_75t_R}}
+    set states [list [dict create pins {CLK 1 D 1 Q 0} power 100.0 vdd 100.0 inputs 0.0]]
+    set ::otis::predicted [dict create DHLx1_ASAP7_75t_R [dict create states $states]]
+    set c [catch {otis::write_lib $file} msg opts]
+    list $c [dict get $opts -errorcode] [string match "*(CLK * D * !Q) cannot be reached*" $msg] [file exists $file]
+} -result {1 {OTIS VALUE 57} 1 0}
 
 # ---- one library per flavour beside FILE ---------------------------------
 
@@ -729,7 +805,7 @@ test liberty-10.1 {beside many.lib: one file per flavour, each with the cells of
             [string match "*read from asap7sc7p5t_SEQ_[dict get {R RVT L LVT SL SLVT} $f]_TT_nldm_*" $text]
     }
     set out
-} -result {R 8 1 1 otis_tt_R 1 1 L 8 1 1 otis_tt_L 1 1 SL 8 1 1 otis_tt_SL 1 1}
+} -result {R 24 1 1 otis_tt_R 1 1 L 24 1 1 otis_tt_L 1 1 SL 24 1 1 otis_tt_SL 1 1}
 
 test liberty-10.2 {write_lib prints the per-flavour files and keeps their paths in otis::liberty::flavour_files} -body {
     set file [file join $::otis_test::lib_t::dir many.lib]
@@ -738,7 +814,7 @@ test liberty-10.2 {write_lib prints the per-flavour files and keeps their paths 
     foreach f {R L SL} {
         set p [file join [file normalize $::otis_test::lib_t::dir] many_$f.lib]
         lappend out $f [expr {[dict get $::otis::liberty::flavour_files $f] eq $p}] \
-            [regexp -line "^OTIS-59: wrote [string map {. \\.} $p]: the cells of flavour $f alone, library otis_tt_$f, 8 cell\\(s\\)$" $printed]
+            [regexp -line "^OTIS-59: wrote [string map {. \\.} $p]: the cells of flavour $f alone, library otis_tt_$f, 24 cell\\(s\\)$" $printed]
     }
     list [dict size $::otis::liberty::flavour_files] $out
 } -result {3 {R 1 1 L 1 1 SL 1 1}}
