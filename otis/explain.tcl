@@ -2,13 +2,56 @@
 # and by which mechanism.
 #
 # For one state of a chosen cell, explain
+#   - refuses a state the cell cannot reach (::otis::netlist::reachable
+#     gives the reason: a transparent latch holds its data, a clock
+#     gate's GCLK is CLK & IQ): OTIS STATE 175 naming it;
 #   - solves the state as predict does (storage nodes by propagation,
 #     the nodes of off stacks and the weakly driven nodes by current
 #     balance) and names the storage nodes: the nodes of each feedback
 #     loop (a strongly connected set of the graph "node A drives the gate
 #     of a device whose channel reaches node B", through the middle nodes
-#     of stacks), the loops ordered by how far the data pins are from
-#     them (master, then slave, for a flip-flop);
+#     of stacks) that stores a bit, the loops ordered by how far the data
+#     pins are from them (master, then slave, for a flip-flop; latch
+#     where there is one, as in a latch and a clock gate);
+#   - the rule for a loop that stores a bit: leave every input pin and
+#     every node outside the loop free, so that a device whose gate is
+#     a node of the loop (or a rail) is on or off by that node's value
+#     and any other device may be either; an assignment of values to the
+#     loop's nodes is allowed when no node is tied, through devices
+#     surely on, to a rail or a loop node of the other value, and each
+#     node can be tied, through devices that may be on, to a source of
+#     its value (its rail, or an input pin).  A loop stores a bit when
+#     two or more assignments are allowed.  A loop that allows only one
+#     holds values that the rails and its own devices fix whatever the
+#     pins are: it is no storage, and explain shows it as fixed, saying
+#     what the other value of each node would meet.  These are the
+#     cross-coupled pairs of the ASAP7 clock gates ICGx*DC (net0175 /
+#     net0212 and net0162 / net0207), built around diode-connected
+#     devices: net0175 = 0 would turn on the pmos MM55 whose gate and
+#     drain are net0175, which ties it to VDD, so net0175 is 1 and
+#     net0212 (pulled to VSS by MM57, gated by net0175) is 0 in every
+#     state.  A loop that allows none is an error (OTIS NETLIST 176), and
+#     a state whose solve gives a fixed loop other values is one too
+#     (OTIS STATE 177).  Checked on the 72 built cells (tests/explain.test,
+#     explain-loops-3): the flip-flops' master and slave and the latch of
+#     each latch and clock gate store a bit, and their values differ
+#     between the cell's states; the DC pairs allow one assignment and
+#     keep it in every state;
+#   - for each storage loop and state: whether it holds or is
+#     transparent (holding when every path of devices on from a node of
+#     the loop to a rail or an input pin passes a device that a node of
+#     the loop gates: the keeper holds it; transparent when some node is
+#     driven from outside the loop), with the devices of the path that
+#     drives each node; the bit it stores (IQ, where a node of the loop
+#     equals IQ or !IQ in every reachable state of the cell: the latch of
+#     a latch or a clock gate, the slave of a flip-flop); and the paths
+#     its values open: the paths (below) with a device that is off, has
+#     VDD/2 or more across its channel, and has a node of the loop at its
+#     gate or a channel end joined to the loop through the path's on
+#     devices (for DHLx1 closed and holding Q = 1, MH = 0 and net088 =
+#     1: the feedback inverter's nmos MM6, the clocked inverter's pmos
+#     MM11, the output nmos MM24 and the input stage's pmos MM1, whose
+#     drain is MH);
 #   - splits the cell's devices into leaking paths: devices joined
 #     through nodes that current balance solves (an off stack is one
 #     path), every other device a path of its own; a path's power is VDD
@@ -202,7 +245,8 @@ proc ::otis::explain::Holds {devices loop inputs} {
 # node at V that no device that could be on ties to a source of V (the
 # rail at V, or an input pin).  The node FIRST is looked at first.
 # Returns {node N value V devices {...} to X}, X the rail or node met,
-# or "" when no source of V can be reached.
+# or "" when no source of V can be reached.  The first contradiction
+# found is returned.
 proc ::otis::explain::Contradiction {devices a inputs {first ""}} {
     set order [dict keys $a]
     if {$first ne ""} {
@@ -222,14 +266,21 @@ proc ::otis::explain::Contradiction {devices a inputs {first ""}} {
     }
     foreach n $order {
         set v [dict get $a $n]
-        # (i) tied by devices surely on to the other value
+        # (i) tied by devices surely on to the other value; the devices
+        # that N gates itself are tried first (a diode-connected device
+        # is the reason when there is one)
         set seen [dict create $n {}]
         set todo [list $n]
         while {[llength $todo]} {
             set x [lindex $todo 0]
             set todo [lrange $todo 1 end]
             if {![dict exists $adj $x]} continue
+            set own {}
+            set other {}
             foreach {i y} [dict get $adj $x] {
+                if {[dict get [lindex $devices $i] g] eq $n} {lappend own $i $y} else {lappend other $i $y}
+            }
+            foreach {i y} [concat $own $other] {
                 if {[lindex $state $i] ne "1" || [dict exists $seen $y]} continue
                 set chain [concat [dict get $seen $x] [list [dict get [lindex $devices $i] name]]]
                 set yv [expr {[dict exists $rail $y] ? [dict get $rail $y] : ([dict exists $a $y] ? [dict get $a $y] : "")}]
@@ -457,7 +508,8 @@ proc ::otis::explain::Carries {c fn loops} {
 # storage loop LOOP open, in the state R: those with a device that is
 # off, has at least VDD/2 across its channel, and has a node of the loop
 # at its gate or a channel end joined to a node of the loop (directly,
-# or through the channels of the path's devices that are on).  Returns a
+# or through the channels of the path's devices that are on, never
+# through a rail).  Returns a
 # list of {devices {...} off {the off devices so named} power_pW P}, in
 # the order of PATHS.
 proc ::otis::explain::Opens {rec paths loop r vdd} {
@@ -477,7 +529,9 @@ proc ::otis::explain::Opens {rec paths loop r vdd} {
                 set d [dict get $dev d]
                 set s [dict get $dev s]
                 if {($d in $joined) != ($s in $joined)} {
-                    lappend joined [expr {$d in $joined ? $s : $d}]
+                    set x [expr {$d in $joined ? $s : $d}]
+                    if {$x in {VDD VSS}} continue
+                    lappend joined $x
                     set grew 1
                 }
             }
@@ -845,7 +899,8 @@ otis::Declare explain {
     options {{-full flag 0 "print every leaking path (by default the largest that fit one screen)"}}
     help {Prints, for one state of a chosen cell (STATE in Liberty boolean
 syntax over its state pins: CLK&!D&QN, CLK * !D * QN), the pin values,
-the storage nodes (master and slave of a flip-flop) and the nodes solved
+the storage nodes (master and slave of a flip-flop, latch of a latch or
+a clock gate) and the nodes solved
 by current balance (floating between off devices, or driven weakly)
 with their voltages; the total, split into its VDD and inputs parts
 (S2.8) and into subthreshold (with DIBL), gate tunnelling and
@@ -854,11 +909,21 @@ section 2: a mechanism's power is the power with the card less the power
 with a card copy that switches it off; subthreshold is the rest); the
 card's flags as read from the card (a mechanism the card switches off is
 shown off, with no value); and each leaking path (devices joined through
-solved nodes) with its power, current and split, largest first.  Returns
-a dict: cell state when corner card vdd storage {label {node value ...}
-...} nodes weak floating paths {{devices nodes from to power_pW
-current_A mechanisms} ...} total vdd_part inputs_part power {subthreshold
-pW gate pW junction pW} off {mechanisms off in the card} flags.}
+solved nodes) with its power, current and split, largest first.  For
+each storage loop it prints whether the loop holds (its keeper on) or is
+transparent (driven from outside it), the bit it stores (IQ) where a
+node of it follows IQ, and the paths its values open (off devices at its
+nodes with VDD/2 or more across); a feedback loop whose values the rails
+fix whatever the pins are (one assignment only) is shown as fixed, not
+storage.  A state the cell cannot reach is an error naming why (OTIS
+STATE 175).  Returns a dict: cell state when corner card vdd storage
+{label {node value ...} ...} stored {label {mode holding|transparent bit
+IQ|"" carries {node IQ|IQN ...} drive {node {outside {devices .. source
+..} loop {..}} ...} opens {{devices off power_pW} ...} opens_pW P} ...}
+fixed {{nodes {node value ...} why {{node value devices to} ...}} ...}
+nodes weak floating paths {{devices nodes from to power_pW current_A
+mechanisms} ...} total vdd_part inputs_part power {subthreshold pW gate
+pW junction pW} off {mechanisms off in the card} flags.}
 } {
     ::otis::kit::corner
     if {![dict exists $::otis::cells $cell]} {

@@ -1,38 +1,85 @@
 # verify_function.tcl -- S4.4: the function a Liberty file writes for a
-# sequential cell (its ff group and output function) against a transient
-# ngspice run of the cell's transistor netlist from the kit.
+# sequential cell (its ff group, latch group or statetable, and its
+# output's function or state_function) against a transient ngspice run of
+# the cell's transistor netlist from the kit.
 #
 #   ::otis::verify::function CELL LIBFILE
+#   ::otis::verify::function_prefetch CELLS LIBFILE
 #
-# The deck (otis/decks/transient.sp) drives the cell's clock with a
-# train of rising and falling edges and its data pin with a pattern that
-# changes between edges, in two stretches: in the first every falling
-# edge sees a data value opposite to the one the last rising edge stored
-# (the strong test of a positive-edge flop's inactive edge), in the
-# second every rising edge sees the opposite of what the last falling
-# edge stored (the same for a negative-edge flop); rising and falling
-# edges each see both data values in each stretch (the counts are in the
+# (the second runs the decks of many cells' checks in one batch, at
+# OTIS_JOBS at a time, into the deck cache, and judges nothing; a
+# caller that checks many cells one by one, as otis::verify does, may
+# call it first.)
+#
+# The Liberty's storage group decides the check: an ff group the edge
+# check (flip-flops), a latch group or a statetable the level check
+# (latches, the clock gate).  Either way the expected output at each
+# sample comes from evaluating the Liberty's own expressions over the
+# inputs the deck drives (with the evaluator below, not the writer's
+# code in otis/netlist.tcl), never from the cell's class.
+#
+# Flip-flops (DFFHQN, DFFHQ, DFFLQN, DFFLQ).  The deck
+# (otis/decks/transient.sp) drives the cell's clock with a train of
+# rising and falling edges and its data pin with a pattern that changes
+# between edges, in two stretches: in the first every falling edge sees
+# a data value opposite to the one the last rising edge stored (the
+# strong test of a positive-edge flop's inactive edge), in the second
+# every rising edge sees the opposite of what the last falling edge
+# stored (the same for a negative-edge flop); rising and falling edges
+# each see both data values in each stretch (the counts are in the
 # comment of `data` below).  The output is sampled shortly before and
-# well after each clock edge.  The Liberty's clocked_on, next_state
-# and output function are evaluated over the same inputs to give the
+# well after each clock edge.  The Liberty's clocked_on, next_state and
+# output function are evaluated over the same inputs to give the
 # expected output at each sample.
 #
-# What counts as a failure (never a pass), the four terms of the verdict
-# in fn::judge:
+# Latches (DHL, DLL) and the clock gate (ICG, every drive and the DC
+# variants).  The deck (otis/decks/transient_level.sp) steps the inputs
+# through a list of vectors, one input changing at a time (latch_vectors
+# for a clock and one data pin, gate_vectors for a clock and two; their
+# coverage is in their comments below, counted by tests/function.test,
+# function-7.1 and 7.2), and the output is sampled once a vector after
+# it settles.  A latch group is evaluated level by level (data_in stored
+# while enable is 1, held while it is 0), a statetable by its rows (L, H,
+# - over the inputs and the present state; next L, H, N), and the
+# output's function or state_function over the inputs and the state.  So
+# a latch must follow D at its transparent level and hold at the other
+# (a D change while closed must not reach Q), and the clock gate must
+# pass CLK only when ENA or SE was high before the rising edge, an
+# enable change while CLK is high not reaching GCLK until the next low
+# phase: each as its Liberty says.
+#
+# What counts as a failure (never a pass), the terms of the verdict in
+# fn::judge (edges) and fn::level_judge (levels):
 #   - a sample whose simulated output is not within 10% of VDD of a rail,
 #     on either side of it (at 0.7 V: outside -0.07..0.07 V and
 #     0.63..0.77 V), is undecided;
 #   - a sample whose simulated level differs from the Liberty's, where
 #     the Liberty defines it (an undecided sample there counts here too);
-#   - an edge that the Liberty's clocked_on does not make active (for
-#     clocked_on "CLK": every falling edge) across which the simulated
-#     level changes (an undecided level on one side counts as a change);
+#   - edges: an edge that the Liberty's clocked_on does not make active
+#     (for clocked_on "CLK": every falling edge) across which the
+#     simulated level changes (an undecided level on one side counts as
+#     a change); levels: an input change across which the Liberty keeps
+#     the output's value (defined before and after, the same), after
+#     which the simulated output leaves that level (out of its rail
+#     band) at any point read every 2 ps up to the next sample;
 #   - no sample at which the Liberty defines the output at all.
 # A check that cannot be made (the cell or Liberty lacks what is needed,
+# a statetable has no single next state for a vector the deck drives,
 # ngspice fails, its waveform cannot be read or is cut short) is an OTIS
 # error.
 #
-# Error numbers 70-79.
+# Measured, 2026-12-17 (the runs are told in the decks' headers): the
+# 48 latches and clock gates passed, 48 of 48 in each of three sessions
+# of a script that writes their Liberty by the S1 session and checks
+# each (transient_level.sp); and otis::verify of the 72 built cells at tt
+# (tests/common.tcl's ::otis_test::pipeline, run by tests/function.test
+# with OTIS_JOBS=2) passed this check on all 72, flip-flops included.  Not
+# checked here: the clock_gating_integrated_cell category and the
+# clock_gate_* pin attributes (only the statetable and GCLK's
+# state_function are judged), and clear/preset (no built class has
+# them; an ff or latch group with one is an OTIS error 72).
+#
+# Error numbers 70-79 and 166.
 
 namespace eval ::otis::verify::fn {
     # Stimulus timing, in seconds.  A 7 nm flop at 0.7 V switches its
@@ -901,49 +948,8 @@ proc ::otis::verify::fn::AtColumn {times values t} {
 # of `inputs`.  runs is the number of ngspice runs made (0 when the same
 # deck's result was in the cache).
 proc ::otis::verify::function {cell libfile} {
-    set corner [::otis::kit::corner]
-    if {![dict exists $::otis::cells $cell]} {
-        ::otis::Error ORDER 77 "cell $cell is not among the confirmed cells: call otis::cells first"
-    }
-    set rec [dict get $::otis::cells $cell]
-    set fn [dict get $rec function]
-    set flavour [expr {[dict exists $rec flavour] ? [dict get $rec flavour] : [::otis::kit::flavour $cell]}]
-    if {![dict exists $fn clock]} {
-        ::otis::Error FUNCTION 72 "$cell has no clock pin in its function record"
-    }
-    set clk [dict get $fn clock]
-
-    # The Liberty's view, checked against the cell's pins.
-    set view [fn::lib_view [::otis::liberty::read $libfile] $cell $libfile]
-    set want_in {}
-    set want_out {}
-    dict for {pin dir} [dict get $fn pins] {
-        if {$dir eq "input"} {lappend want_in $pin} else {lappend want_out $pin}
-    }
-    if {[lsort [dict get $view inputs]] ne [lsort $want_in] || [list [dict get $view output]] ne $want_out} {
-        ::otis::Error LIBERTY 78 "$libfile: cell $cell has inputs '[dict get $view inputs]' and output '[dict get $view output]'; the kit cell has inputs '$want_in' and outputs '$want_out'"
-    }
-    set data [lsearch -all -inline -not -exact $want_in $clk]
-    set edge [expr {[dict get $view kind] eq "ff"}]
-    if {$edge && [llength $data] != 1} {
-        ::otis::Error FUNCTION 72 "$cell: inputs other than the clock are '$data'; the function check covers one data pin"
-    }
-    set out [dict get $view output]
-
-    # The kit's netlist, its pin order, the deck.
-    set subckt [::otis::verify::subckt_text $cell $flavour]
-    set first [lindex [split $subckt \n] 0]
-    set pins [lrange [regexp -all -inline {\S+} $first] 2 end]
-    set need [concat $want_in $want_out VDD VSS]
-    if {[lsort $pins] ne [lsort $need]} {
-        ::otis::Error NETLIST 74 "$cell: kit subckt pins '$pins' are not the cell's pins and supplies '$need'"
-    }
-    if {$edge} {
-        lassign [fn::deck $cell $subckt $pins $clk $data $out $corner] text tstop
-    } else {
-        set stim [fn::level_stimulus $clk $data]
-        lassign [fn::level_deck $cell $subckt $pins $stim $out $corner] text tstop
-    }
+    set p [fn::prepare $cell [::otis::liberty::read $libfile] $libfile]
+    dict with p {}
 
     # One ngspice run (none when the same deck ran before).
     set before $::otis::decks::runs
@@ -973,4 +979,79 @@ proc ::otis::verify::function {cell libfile} {
     dict set result out $outfile
     ::otis::Msg 79 "$cell against [file tail $libfile] (S4.4): [dict get $result verdict]; [llength [dict get $result samples]] samples of $out, [dict get $result compared] compared, [dict get $result mismatches] mismatched, [dict get $result undecided] undecided; $terms"
     return $result
+}
+
+# What the check of CELL against the Liberty dict LIB (read from PATH)
+# runs: dict {view clk data out edge stim text tstop corner}, edge 1 for
+# the edge check (an ff group), 0 for the level check (stim its
+# stimulus); text the deck.  Every fault that stops the check before
+# ngspice runs is raised here.
+proc ::otis::verify::fn::prepare {cell lib path} {
+    set corner [::otis::kit::corner]
+    if {![dict exists $::otis::cells $cell]} {
+        ::otis::Error ORDER 77 "cell $cell is not among the confirmed cells: call otis::cells first"
+    }
+    set rec [dict get $::otis::cells $cell]
+    set fn [dict get $rec function]
+    set flavour [expr {[dict exists $rec flavour] ? [dict get $rec flavour] : [::otis::kit::flavour $cell]}]
+    if {![dict exists $fn clock]} {
+        ::otis::Error FUNCTION 72 "$cell has no clock pin in its function record"
+    }
+    set clk [dict get $fn clock]
+
+    # The Liberty's view, checked against the cell's pins.
+    set view [lib_view $lib $cell $path]
+    set want_in {}
+    set want_out {}
+    dict for {pin dir} [dict get $fn pins] {
+        if {$dir eq "input"} {lappend want_in $pin} else {lappend want_out $pin}
+    }
+    if {[lsort [dict get $view inputs]] ne [lsort $want_in] || [list [dict get $view output]] ne $want_out} {
+        ::otis::Error LIBERTY 78 "$path: cell $cell has inputs '[dict get $view inputs]' and output '[dict get $view output]'; the kit cell has inputs '$want_in' and outputs '$want_out'"
+    }
+    set data [lsearch -all -inline -not -exact $want_in $clk]
+    set edge [expr {[dict get $view kind] eq "ff"}]
+    if {$edge && [llength $data] != 1} {
+        ::otis::Error FUNCTION 72 "$cell: inputs other than the clock are '$data'; the function check covers one data pin"
+    }
+    set out [dict get $view output]
+
+    # The kit's netlist, its pin order, the deck.
+    set subckt [::otis::verify::subckt_text $cell $flavour]
+    set first [lindex [split $subckt \n] 0]
+    set pins [lrange [regexp -all -inline {\S+} $first] 2 end]
+    set need [concat $want_in $want_out VDD VSS]
+    if {[lsort $pins] ne [lsort $need]} {
+        ::otis::Error NETLIST 74 "$cell: kit subckt pins '$pins' are not the cell's pins and supplies '$need'"
+    }
+    set stim ""
+    if {$edge} {
+        lassign [deck $cell $subckt $pins $clk $data $out $corner] text tstop
+    } else {
+        set stim [level_stimulus $clk $data]
+        lassign [level_deck $cell $subckt $pins $stim $out $corner] text tstop
+    }
+    return [dict create view $view clk $clk data $data out $out edge $edge \
+        stim $stim text $text tstop $tstop corner $corner]
+}
+
+# ::otis::verify::function_prefetch CELLS LIBFILE
+# Runs the decks of the function checks of CELLS against LIBFILE in one
+# batch (at most OTIS_JOBS ngspice runs at a time), so that the checks
+# that follow, one a cell, find them in the deck cache; returns the
+# number of ngspice runs made.  It judges nothing and raises nothing: a
+# cell whose check cannot be prepared, or a batch in which a run fails,
+# is left to ::otis::verify::function, which raises the error (a run
+# that failed here runs again there).
+proc ::otis::verify::function_prefetch {cells libfile} {
+    if {[catch {::otis::liberty::read $libfile} lib]} {return 0}
+    set texts {}
+    foreach cell $cells {
+        if {![catch {fn::prepare $cell $lib $libfile} p]} {
+            lappend texts [dict get $p text]
+        }
+    }
+    set before $::otis::decks::runs
+    catch {::otis::decks::run $texts}
+    return [expr {$::otis::decks::runs - $before}]
 }

@@ -31,6 +31,24 @@
 * most (a node a rail away from the deck's 0 V), and its current does not
 * flow through any source that is read.  Every direct run has it, with
 * the card as it is too, so a difference of two runs holds none of it.
+* klu: the KLU linear solver in place of ngspice's default, Sparse 1.3
+* (otis::verify checks that the log says "Using KLU").  With Sparse the
+* solution of the clock gates' fill nodes (net0162 of ICGx5p33DC_L, a
+* node tied to VDD by a 6-fin pmos that is on) moved in steps of 7.45e-9
+* V (2^-27) from one sweep point to the next, and the current read at
+* VDD with it by 18 to 38 pA in 10040 pA (the released point repeated
+* three times: 10022, 10016, 10054 pA), enough to miss S4.9's split on
+* that state; with KLU the three read 10040.3 to 10040.5 pA, as at reltol
+* 1e-6 with Sparse (10040.4 pA).  Tried and not kept: a shunt of 1e14 ohm
+* (steady there, but one clock gate's node came out at 7e14 V: ICGx4_R,
+* CLK !ENA SE GCLK), and Sparse with pivrel 1e-2 or 1e-1 (steady there,
+* but DHLx1_SL, CLK !D !Q, read at VSS, then came out 1.8% high, and
+* moved by 2% from one released point to the next).  With KLU that state
+* read as with Sparse's default, within 1e-6.  On 120 direct decks drawn
+* from the latches, clock gates and flip-flops every one converged with
+* KLU as with Sparse, and the reading moved by at most 0.038%
+* (DFFHQNx1_R, !CLK !D QN, whose three released points spread by 0.05%
+* under every setting tried).  2026-12-17.
 * reltol: 1e-4; a deck that does not converge with it is run again at
 * 1e-3, ngspice's default (otis::verify's direct_runs; the title then says
 * so).  The four DC clock gates of the R flavour (ICGx4DC ... ICGx8DC and
@@ -39,7 +57,7 @@
 * stacks set near VDD/2, or with itl1 = 10000 (2026-12-17); at 1e-3 they
 * did.  On 40 other states of latches and clock gates that converge both
 * ways the two reads differed by at most 2.7e-4 of the total.
-.option temp=@TEMP@ reltol=1e-4 abstol=1e-15 vntol=1e-9 itl1=1000 itl2=1000 rshunt=1e15
+.option temp=@TEMP@ reltol=1e-4 abstol=1e-15 vntol=1e-9 itl1=1000 itl2=1000 rshunt=1e15 klu
 @SUBCKT@
 X1 @PINS@ @CELL@
 @SOURCES@

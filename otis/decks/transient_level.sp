@@ -1,46 +1,51 @@
-* OTIS function check (S4.4): transient of @CELL@ at corner @CORNER@
-* (@CARD@, @VDD@ V, @TEMP@ C).  The cell's inputs are driven by PWL
-* sources between 0 and VDD, each output is loaded by @CLOAD@; the
-* waveforms are written to out.txt for sampling around each clock edge.
+* OTIS function check (S4.4) of a latch or clock gate: transient of
+* @CELL@ at corner @CORNER@ (@CARD@, @VDD@ V, @TEMP@ C).  The cell's
+* inputs are driven by PWL sources between 0 and VDD, one input changing
+* at a time, each input vector held for a step (the vectors and the
+* step are in otis/verify_function.tcl: latch_vectors, gate_vectors,
+* level_timing); the output is loaded by @CLOAD@; the waveforms are
+* written to out.txt, where the output is sampled once a vector and read
+* between a change and its sample where the Liberty keeps its value.
 *
-* Step control.  ngspice's truncation-error test bounds each charge's
-* error by reltol x max(|q|, chgtol) / step.  Its default chgtol, 1e-14 C,
-* is larger than every charge in these cells (the 1 fF load at 0.7 V
-* holds 7e-16 C; a 1-fin device that is on holds 2.9e-17 to 3.6e-17 C on
-* its gate and half that on drain and source, .op of the n and p devices
-* in rvt, lvt and slvt), so with it the test never shortens a step: the
-* step grows back to its maximum within a few steps of each input corner
-* and stays there through the output edges, the trapezoidal rule rings
-* (QN alternated in sign from step to step and went 0.04 V past the
-* rails), and Newton fails on a step across an output edge.  After one
-* such failure no shorter step converged: ngspice cut the step down to
-* its floor (1e-11 of the maximum step) and stopped with "Timestep too
-* small".  Measured with a 5 ps maximum step on the 24 flip-flops of the
-* kit (DFFHQN x1-x3, DFFHQ x4, DFFLQN x1-x3, DFFLQ x4 in R, L, SL): 18 of
-* 24 runs stopped so; with chgtol 1e-16 C 12 stopped, 1e-17 C 3, 1e-18 C
-* none; with the default chgtol and a 3 ps maximum step 4 stopped, 2 ps
-* none.  (A likely cause, read in ngspice's source, not measured: its
-* OSDI device load evaluates the devices at the last Newton iterate and
-* has no predictor, so each retry starts where the failed solve stopped.
-* Short steps forced by a breakpoint from the same accepted point went
-* on, until a later long step failed in the same way.)
-* So the deck takes both: chgtol 1e-18 C, under the charge of every
-* device that is on by a factor of 15 or more, makes the test follow the
-* charges, and a 2 ps maximum step (@TMAX@ s, set by the check) keeps a
-* second margin: with both, none of the 24 stopped, nor with the load at
-* 0.5 or 2 fF or the input edges at 10 or 40 ps (chgtol 1e-18 C alone
-* stopped 4 of 24 with 40 ps edges).  The waveform then stays within
-* 0.017 V below 0 V and 0.029 V above VDD, as with a 1 ps maximum step.
-* Those measurements used the earlier 14-edge stimulus (about 4000 time
-* points, 2 to 3 s a run).  With the 22-edge stimulus of today (the
-* check's `data`), rerun on the 24 flip-flops with chgtol 1e-18 C and
-* the 2 ps step: none stopped, the output stayed within 0.017 V below 0 V
-* and 0.029 V above VDD, 6200 to 6400 time points, 2.4 to 4.4 s a run
-* (two sessions of the 24, on a machine shared with other jobs).
+* What the check asks of each class (the Liberty's own latch group or
+* statetable decides the expected level at each sample, not the class):
+*   latch (DHL transparent while CLK is high, DLL while it is low): with
+*     the clock at its transparent level Q follows D up and down; at the
+*     other level a change of D, either way, with 0 or with 1 held, does
+*     not reach Q; the latch closes on D 0 and 1 and opens onto a D equal
+*     to and unlike the held value;
+*   clock gate (ICG, every drive and the DC variants): GCLK rises with
+*     CLK only when ENA or SE (or both) was high before the rising edge;
+*     a change of ENA or SE while CLK is high, either way, does not reach
+*     GCLK (it stays, without a glitch out of the rail band) and shows at
+*     the next rising edge; changes while CLK is low leave GCLK low.
+*
+* Step control as in transient.sp (the flop check's deck, whose header
+* tells the measurements behind it): chgtol 1e-18 C and a @TMAX@ s
+* maximum step; the same options, rerun here on the latches and clock
+* gates.  Measured on the 48 latch and clock-gate cells of the kit (DHL,
+* DLL x1-x3, ICG x1-x5 and the DC variants x2p67, x4, x5p33, x6p67, x8,
+* in R, L, SL), 2026-12-17, by a script (not a test): otis::corner tt,
+* otis::cells of the 48, learn -stacks {1 2 3}, predict -states all,
+* write_lib, then ::otis::verify::function of each against that Liberty,
+* one after the other (OTIS_JOBS=2, a machine shared with other jobs).
+* 48 of 48 passed in each of three sessions (the deck text differing
+* only in this header; the second with a deck cache of its own, so that
+* every deck ran).  None stopped.  The output went at most 0.042 V below
+* 0 V (ICGx2p67DC_R, as CLK rises, just before GCLK rises) and 0.053 V
+* above VDD (ICGx5p33DC_R, as CLK falls, just before GCLK falls), each a
+* smooth swing over some 10 ps in the waveform, not a step-to-step
+* alternation; the output was inside the band of its new rail at most
+* 39.4 ps after the input change (DLLx3_R; the sample is 200 ps after
+* it); across the changes where the Liberty keeps the output it moved
+* at most 0.006 V.  3082 to 3771 time points; where the deck ran, the
+* check took 0.7 to 1.5 s a latch, 1.1 to 3.4 s an ICG x1-x5 and 2.5 to
+* 5.4 s a DC variant (wall time of the call, about 0.2 s of it reading
+* and judging; second and third sessions).
 * reltol, abstol and vntol are ngspice's defaults.  Bounded by count:
-* itl1 Newton iterations for the
-* operating point, itl4 a time point; a run that cannot go on stops with
-* an error in its log, which fails the check.
+* itl1 Newton iterations for the operating point, itl4 a time point; a
+* run that cannot go on stops with an error in its log, which fails the
+* check.
 .include "@CARD@"
 .option temp=@TEMP@ chgtol=1e-18 itl1=100 itl4=10
 @SUBCKT@

@@ -2,15 +2,21 @@
 
 ## What explain prints
 
-`otis::explain CELL STATE` solves the state as predict does and prints,
-on one screen:
+`otis::explain CELL STATE` refuses a state the cell cannot reach, naming
+why (OTIS STATE 175, below), solves the state as predict does and
+prints, on one screen:
 
 - the pin values; the storage nodes: the nodes of each feedback loop (a
   strongly connected set of "node A drives the gate of a device whose
-  channel reaches node B", through the middle nodes of stacks), the loop
-  nearer the data pin first, so master then slave; the nodes solved by
-  current balance (floating between off devices, or driven weakly) with
-  their voltages;
+  channel reaches node B", through the middle nodes of stacks) that
+  stores a bit (below, "Which loops store a bit"), the loop nearer the
+  data pin first, so master then slave, or latch where there is one; under
+  each, whether it holds (its keeper on) or is transparent (driven from
+  outside it) with the devices that drive each node, the bit it stores
+  (IQ) where a node of it follows IQ in every state of the cell, and the
+  paths its values open; a feedback loop whose values the rails fix is
+  shown as fixed, not storage; the nodes solved by current balance
+  (floating between off devices, or driven weakly) with their voltages;
 - the total, its VDD part and its inputs part (S2.8), and its split
   after "Leakage Current in Deep-Submicron CMOS Circuits", section 2:
   gate tunnelling (section 2.3) is the power with the card less the
@@ -39,13 +45,18 @@ on one screen:
 
 The S1 session's state, and one other, of DFFHQNx1_ASAP7_75t_R at tt
 (`TCLLIBPATH=$PWD tclsh` with corner tt, `otis::cells
-DFFHQNx1_ASAP7_75t_R`, learn, predict, then the two explain calls;
-commit c727f83, 2026-12-17):
+DFFHQNx1_ASAP7_75t_R`, learn, predict, then the two explain calls; run
+again with the change of issue 8 that added the lines under each loop,
+2026-12-17; the rest reads as it did at commit c727f83):
 
     DFFHQNx1_ASAP7_75t_R at (CLK * !D * QN), corner tt (7nm_TT.pm, 0.7 V); powers in pW
     pins: CLK=1, D=0, QN=1
     master: MH=1, MS=0
+            holding, each node reaches a rail only through a device the loop gates: MH from VDD through MM10, MM11; MS from VSS through MM6
+            its values open 3 paths, 44.507 pW (30.3%): MM4 off(clkn=0) MH=1-pd1=0.027V 21.137; MM7 off(MH=1) MS=0-VDD 12.546; MM8 off(MS=0) pd3=0.665V-VSS 10.823
     slave:  SH=0, SS=1
+            stores IQ=0 (SH = IQ, SS = !IQ); transparent, driven from outside the loop: SH from VSS through MM12, MM6
+            its values open 3 paths, 50.458 pW (34.3%): MM24 off(SH=0) QN=1-VSS 34.920; MM14 off(SH=0) SS=1-VSS 11.640; MM18 off(clkb=1) SH=0-pd4=0.670V 3.899
     solved by current balance: floating (between off devices) pd1 0.0270 V, pd4 0.6704 V; driven weakly pd3 0.6655 V
     total 147.048 pW: VDD part 146.261, inputs part 0.786 (S2.8)
     by mechanism, after "Leakage Current in Deep-Submicron CMOS Circuits":
@@ -75,7 +86,11 @@ commit c727f83, 2026-12-17):
     DFFHQNx1_ASAP7_75t_R at (!CLK * D * !QN), corner tt (7nm_TT.pm, 0.7 V); powers in pW
     pins: CLK=0, D=1, QN=0
     master: MH=0, MS=1
+            transparent, driven from outside the loop: MH from VSS through MM4, MM5
+            its values open 3 paths, 51.817 pW (29.4%): MM3 off(D=1) pu1=0.030V-VDD 36.279; MM6 off(MH=0) MS=1-VSS 11.640; MM10 off(clkn=1) MH=0-pd2=0.670V 3.899
     slave:  SH=1, SS=0
+            stores IQ=1 (SH = IQ, SS = !IQ); holding, each node reaches a rail only through a device the loop gates: SH from VDD through MM18, MM19; SS from VSS through MM14
+            its values open 3 paths, 61.007 pW (34.7%): MM25 off(SH=1) QN=0-VDD 37.638; MM15 off(SH=1) SS=0-VDD 12.546; MM16 off(SS=0) pd5=0.665V-VSS 10.823
     solved by current balance: floating (between off devices) pd2 0.6704 V; driven weakly pd5 0.6655 V, pu1 0.0295 V
     total 175.950 pW: VDD part 174.772, inputs part 1.178 (S2.8)
     by mechanism, after "Leakage Current in Deep-Submicron CMOS Circuits":
@@ -101,6 +116,27 @@ commit c727f83, 2026-12-17):
           0.772     1.103    0.000    0.772    0.000  MM23 n2 on(clkn=1) clkb=0-VSS
           0.386     0.551    0.000    0.386    0.000  MM14 n1 on(SH=1) SS=0-VSS
           1.196 pW in the other 7 paths
+    OTIS-115: learn: 10 device kind(s) of 2 model(s), 20 decks, 0 ngspice run(s) made, 20 from the cache, 0.6 s; device sweeps with the card and with 2 card copies (gate tunnelling, junction/GIDL switched off)
+    OTIS-117: learn: fin check nmos_rvt l=2e-08, nfin 1..15 on a 15x15 grid: worst departure from nfin x the 1-fin current 4.51e-06 (bound 1e-04) at nfin=15 gate=1 Id, Vs=0.0000 V, Vd=0.0500 V; other fin counts scaled from 1 fin
+    OTIS-117: learn: fin check pmos_rvt l=2e-08, nfin 1..15 on a 15x15 grid: worst departure from nfin x the 1-fin current 3.31e-06 (bound 1e-04) at nfin=15 gate=0 Id, Vs=0.7000 V, Vd=0.6500 V; other fin counts scaled from 1 fin
+    OTIS-117: learn: fin check nmos_rvt l=2e-08 (gate tunnelling off), nfin 1..15 on a 15x15 grid: worst departure from nfin x the 1-fin current 2.99e-05 (bound 1e-04) at nfin=12 gate=1 Id, Vs=0.0500 V, Vd=0.0500 V; other fin counts scaled from 1 fin
+    OTIS-117: learn: fin check pmos_rvt l=2e-08 (gate tunnelling off), nfin 1..15 on a 15x15 grid: worst departure from nfin x the 1-fin current 3.76e-05 (bound 1e-04) at nfin=7 gate=0 Is, Vs=0.7000 V, Vd=0.7000 V; other fin counts scaled from 1 fin
+    OTIS-117: learn: fin check nmos_rvt l=2e-08 (junction/GIDL off), nfin 1..15 on a 15x15 grid: worst departure from nfin x the 1-fin current 4.51e-06 (bound 1e-04) at nfin=15 gate=1 Id, Vs=0.0000 V, Vd=0.0500 V; other fin counts scaled from 1 fin
+    OTIS-117: learn: fin check pmos_rvt l=2e-08 (junction/GIDL off), nfin 1..15 on a 15x15 grid: worst departure from nfin x the 1-fin current 3.31e-06 (bound 1e-04) at nfin=15 gate=0 Id, Vs=0.7000 V, Vd=0.6500 V; other fin counts scaled from 1 fin
+    OTIS-116: learn: stack 2 x nmos_rvt nfin=15 at Vds = 0.7 V: swept 55.15 pA, solved 54.77 pA (-0.69%); middle node(s) swept 0.0268 V, solved 0.0270 V (x1 +0.179 mV)
+    OTIS-116: learn: stack 3 x nmos_rvt nfin=15 at Vds = 0.7 V: swept 33.61 pA, solved 33.23 pA (-1.10%); middle node(s) swept 0.0130 0.0396 V, solved 0.0129 0.0399 V (x2 +0.281 mV)
+    OTIS-116: learn: stack 2 x nmos_rvt nfin=1 at Vds = 0.7 V: swept 3.677 pA, solved 3.651 pA (-0.71%); middle node(s) swept 0.0268 V, solved 0.0270 V (x1 +0.168 mV)
+    OTIS-116: learn: stack 3 x nmos_rvt nfin=1 at Vds = 0.7 V: swept 2.241 pA, solved 2.216 pA (-1.11%); middle node(s) swept 0.0130 0.0397 V, solved 0.0129 0.0399 V (x2 +0.233 mV)
+    OTIS-116: learn: stack 2 x pmos_rvt nfin=15 at Vds = 0.7 V: swept 84.35 pA, solved 83.35 pA (-1.19%); middle node(s) swept 0.6707 V, solved 0.6704 V (x1 -0.304 mV)
+    OTIS-116: learn: stack 3 x pmos_rvt nfin=15 at Vds = 0.7 V: swept 50.44 pA, solved 49.58 pA (-1.70%); middle node(s) swept 0.6868 0.6577 V, solved 0.6868 0.6573 V (x2 -0.432 mV)
+    OTIS-116: learn: stack 2 x pmos_rvt nfin=1 at Vds = 0.7 V: swept 5.623 pA, solved 5.556 pA (-1.19%); middle node(s) swept 0.6707 V, solved 0.6704 V (x1 -0.307 mV)
+    OTIS-116: learn: stack 3 x pmos_rvt nfin=1 at Vds = 0.7 V: swept 3.363 pA, solved 3.305 pA (-1.71%); middle node(s) swept 0.6868 0.6577 V, solved 0.6868 0.6573 V (x2 -0.420 mV)
+    OTIS-118: learn: stack gate at Vds = VDD: 8 stack(s), current worst -1.71% (stack|pmos_rvt|1|2e-08|3), bound 3%; middle node worst -0.432 mV (stack|pmos_rvt|15|2e-08|3 x2), bound 0.75 mV: pass
+    OTIS-99: S4.7 subthreshold slope nmos_rvt: 60.72 mV/decade (the source current Is of the 1-fin table: the drain's carries GIDL too) at |Vds| = 0.6 V over |Vgs| 0..0.1 V beyond off (9 points, 9.449 pA at Vgs = 0); "Leakage Current in Deep-Submicron CMOS Circuits", section 2.2: about 60 mV/decade ideal, 80 to 120 mV/decade typical
+    OTIS-99: S4.7 subthreshold slope pmos_rvt: 59.96 mV/decade (the source current Is of the 1-fin table: the drain's carries GIDL too) at |Vds| = 0.6 V over |Vgs| 0..0.1 V beyond off (9 points, 15.81 pA at Vgs = 0); "Leakage Current in Deep-Submicron CMOS Circuits", section 2.2: about 60 mV/decade ideal, 80 to 120 mV/decade typical
+    OTIS-129: predict: DHLx1_ASAP7_75t_R, 6 states
+    OTIS-129: predict: ICGx1_ASAP7_75t_R, 12 states
+    OTIS-129: predict: ICGx4DC_ASAP7_75t_R, 12 states
 
 ## Reading the two outputs
 
@@ -131,6 +167,218 @@ Reading the two outputs side by side:
   current of the input pin held high: 0.79 pW from CLK (mostly into the
   on nmos MM20) in the first state, 1.18 pW from D (into the on nmos MM5)
   in the second.
+
+
+## Latches and the clock gate
+
+### Which loops store a bit
+
+A feedback loop is a strongly connected set of the graph above.  In a
+flip-flop, a latch and the plain clock gates every loop stores a bit,
+but the ASAP7 clock gates ICGx2p67DC, ICGx4DC, ICGx5p33DC, ICGx6p67DC
+and ICGx8DC hold two more cross-coupled pairs, net0175 / net0212 and
+net0162 / net0207, built around diode-connected devices (from the kit's
+netlist, ICGx4DC_ASAP7_75t_R):
+
+    MM55 net0175 net0175 VDD VDD pmos_rvt ... nfin=6
+    MM54 net0175 net0212 VDD VDD pmos_rvt ... nfin=6
+    MM57 net0212 net0175 VSS VSS nmos_rvt ... nfin=6
+    MM56 net0212 net0212 VSS VSS nmos_rvt ... nfin=6
+
+net0175 at 0 would turn MM55 on, whose gate and drain are net0175, and
+MM55 ties it to VDD: net0175 is 1 whatever the pins are, MM57 then holds
+net0212 at 0, and MM54 keeps net0175 at VDD.  The pair holds no bit:
+its on devices MM54 and MM57 have their gates at the opposite rail, the
+form of a gate-capacitance fill between VDD and VSS.  The rule explain applies, stated in
+otis/explain.tcl's header: leave every input pin and every node outside
+the loop free, so that a device gated by a node of the loop (or a rail)
+is on or off by that value and any other may be either; an assignment
+of values to the loop's nodes is allowed when no node is tied through
+devices surely on to a rail or loop node of the other value, and each
+node can be tied through devices that may be on to a source of its own
+value (its rail or an input pin).  A loop stores a bit when two or more
+assignments are allowed; one that allows one is fixed (its values are
+the rails' doing), and explain prints it as such, with what the other
+value of each node would meet:
+
+    fixed:  net0175=1, net0212=0: not storage, the only values its devices allow with every pin free (net0175=0: MM55 on ties it to VDD; net0212=1: MM56 on ties it to VSS)
+
+A loop that allows none is an error (OTIS NETLIST 176), and a state whose
+solve puts a fixed loop at other values is one too (OTIS STATE 177).
+tests/explain.test checks the rule on the 72 built cells (explain-loops-3):
+master and slave in each of the 24 flip-flops, one latch in each of the
+18 latches and 15 plain clock gates, one latch and two fixed loops in
+each of the 15 DC clock gates, the fixed pairs equal to the diode pairs
+the test reads off each netlist; every storage node takes both values
+over the cell's reachable states and every fixed node one, so the rule
+agrees with the other reading ("a loop whose values differ between
+states").  explain-loops-4 runs it on made-up circuits: two inverters
+cross-coupled store a bit; with a diode-connected pmos beside them the
+loop is fixed; with a diode to each rail at one node it allows nothing.
+
+### Holding, transparent, the bit and the paths it opens
+
+A storage loop holds when every path of devices on from a node of it to
+a rail or an input pin passes a device that a node of the loop gates
+(the keeper), and is transparent when some node is driven from outside
+the loop.  On the 72 built cells, in every reachable state, this reading
+of the circuit agrees with the function (explain-mode-1): a latch is
+transparent while its enable is true, a flip-flop's master while its
+clock is away from the clocked_on level and its slave while at it, a
+clock gate's latch while CLK is low (the statetable rows that set IQ).
+The bit is the function's IQ, named where a node of the loop equals IQ
+(or !IQ) in every reachable state: the latch of a latch or clock gate,
+the slave of a flip-flop (a master follows D while transparent, so no
+node of it follows IQ).  The paths a loop's values open are the leaking
+paths with a device that is off, has VDD/2 or more across its channel,
+and has a node of the loop at its gate or a channel end joined to the
+loop through the path's on devices.  In every holding state of
+DHLx1_R, DLLx1_SL, ICGx1_R and ICGx4DC_R these paths leak at least 5
+times what the same devices do in the state that holds the other value
+with the same inputs (explain-opens-2; the least ratio measured 15.3,
+ICGx4DC_R at CLK !ENA !SE !GCLK, 2026-12-17).
+
+A state the cell cannot reach is refused, naming why (the reason of
+`::otis::netlist::reachable`):
+
+    OTIS-175: otis::explain DHLx1_ASAP7_75t_R: state (CLK * D * !Q) cannot be reached: with IQ = 0: the latch is transparent (enable CLK) and holds data_in D = 1; with IQ = 1: Q = IQ = 1
+    OTIS-175: otis::explain ICGx1_ASAP7_75t_R: state (!CLK * ENA * !SE * GCLK) cannot be reached: with IQ = 0: the statetable row L H L : - : H sets IQ to 1; with IQ = 1: GCLK = CLK & IQ = 0
+
+### DHLx1 and ICGx1 at tt
+
+The same session with `otis::cells {DHLx1_ASAP7_75t_R ICGx1_ASAP7_75t_R
+ICGx4DC_ASAP7_75t_R}` (learn, predict, then explain; 2026-12-17).  A
+closed latch holding Q = 0 (MH = 1, net088 = 0):
+
+    DHLx1_ASAP7_75t_R at (!CLK * D * !Q), corner tt (7nm_TT.pm, 0.7 V); powers in pW
+    pins: CLK=0, D=1, Q=0
+    latch:  MH=1, net088=0
+            stores IQ=0 (MH = !IQ, net088 = IQ); holding, each node reaches a rail only through a device the loop gates: MH from VDD through MM10, MM11; net088 from VSS through MM6
+            its values open 4 paths, 95.927 pW (64.6%): MM25 off(MH=1) Q=0-VDD 37.638; MM4 off(clkb=0) MH=1-pd1=0 34.920; MM7 off(MH=1) net088=0-VDD 12.546; MM8 off(net088=0) pd3=0.665V-VSS 10.823
+    solved by current balance: floating (between off devices) pu1 0.7000 V; driven weakly pd3 0.6655 V
+    total 148.420 pW: VDD part 147.262, inputs part 1.158 (S2.8)
+    by mechanism, after "Leakage Current in Deep-Submicron CMOS Circuits":
+      subthreshold (with DIBL)     118.148   79.6%  (section 2.2)
+      gate tunnelling                5.547    3.7%  (section 2.3)
+      junction/GIDL                 24.724   16.7%  (sections 2.1, 2.5)
+    card flags, read from 7nm_TT.pm (nmos_rvt, pmos_rvt): igcmod 1 on, igbmod 0 off, gidlmod 1 on, iimod 0 off
+      junction parameters (jss ... jtsswgd): none in the card (the model's defaults)
+    leaking paths, largest first (14; all):
+             pW        pA   subthr     gate  jn/GIDL  devices: nodes
+         37.638    53.768   37.616    0.022    0.000  MM25 p3 off(MH=1) Q=0-VDD
+         34.920    49.885   21.529    0.713   12.678  MM4 n3 off(clkb=0) MH=1-pd1=0
+         25.092    35.845   25.077    0.014    0.000  MM13 p2 off(clkn=1) clkb=0-VDD
+         23.280    33.257   14.353    0.475    8.452  MM0 n2 off(CLK=0) clkn=1-VSS
+         12.546    17.923   12.539    0.007    0.000  MM7 p1 off(MH=1) net088=0-VDD
+         10.823    15.462    7.034    0.194    3.595  MM9 n1 on(clkn=1) MH=1-pd3=0.665V; MM8 n1 off(net088=0) pd3=0.665V-VSS
+          1.158     1.654    0.000    1.158    0.000  MM5 n3 on(D=1) pd1=0-VSS
+          1.158     1.654    0.000    1.158    0.000  MM24 n3 on(MH=1) Q=0-VSS
+          0.772     1.103    0.000    0.772    0.000  MM2 n2 on(clkn=1) clkb=0-VSS
+          0.386     0.551    0.000    0.386    0.000  MM6 n1 on(MH=1) net088=0-VSS
+          0.324     0.463    0.000    0.324    0.000  MM12 p2 on(CLK=0) clkn=1-VDD
+          0.162     0.231    0.000    0.162    0.000  MM11 p1 on(net088=0) pd2=1-VDD
+          0.162     0.231    0.000    0.162    0.000  MM10 p1 on(clkb=0) MH=1-pd2=1
+          0.000     0.000    0.000    0.000    0.000  MM1 p3 off(clkn=1) MH=1-pu1=0.700V; MM3 p3 off(D=1) pu1=0.700V-VDD
+
+MH = 1 puts VDD across the output pmos MM25 (Q = 0), the feedback
+inverter's pmos MM7 (net088 = 0) and the input nmos MM4 (its other end
+pd1 at 0 through MM5, on with D = 1); net088 = 0 turns off the clocked
+inverter's nmos MM8, whose middle node pd3 sits near VDD through MM9:
+96 of the 148 pW.  The clock buffer's off devices (MM13, MM0) are the
+clock's, not the stored value's.
+
+The clock gate with CLK high holding 1 (GCLK = 1):
+
+    ICGx1_ASAP7_75t_R at (CLK * !ENA * !SE * GCLK), corner tt (7nm_TT.pm, 0.7 V); powers in pW
+    pins: CLK=1, ENA=0, SE=0, GCLK=1
+    latch:  MH=1, MS=0
+            stores IQ=1 (MH = IQ, MS = !IQ); holding, each node reaches a rail only through a device the loop gates: MH from VDD through MM10, MM11; MS from VSS through MM6
+            its values open 4 paths, 108.472 pW (37.9%): MM0 off(MH=1) gclkn=0-VDD 50.184; MM4 off(clkn=0) MH=1-pd1=0 34.920; MM7 off(MH=1) MS=0-VDD 12.546; MM8 off(MS=0) pd3=0.665V-VSS 10.823
+    solved by current balance: floating (between off devices) pu1 0.7000 V; driven weakly pd3 0.6655 V
+    total 286.564 pW: VDD part 283.038, inputs part 3.526 (S2.8)
+    by mechanism, after "Leakage Current in Deep-Submicron CMOS Circuits":
+      subthreshold (with DIBL)     229.261   80.0%  (section 2.2)
+      gate tunnelling               11.449    4.0%  (section 2.3)
+      junction/GIDL                 45.854   16.0%  (sections 2.1, 2.5)
+    card flags, read from 7nm_TT.pm (nmos_rvt, pmos_rvt): igcmod 1 on, igbmod 0 off, gidlmod 1 on, iimod 0 off
+      junction parameters (jss ... jtsswgd): none in the card (the model's defaults)
+    leaking paths, largest first (22; the first 14, -full for all):
+             pW        pA   subthr     gate  jn/GIDL  devices: nodes
+         50.184    71.691   50.155    0.029    0.000  MM16 p4 off(CLK=1) gclkn=0-VDD
+         50.184    71.691   50.155    0.029    0.000  MM0 p4 off(MH=1) gclkn=0-VDD
+         37.638    53.768   37.616    0.022    0.000  MM21 p3 off(CLK=1) clkn=0-VDD
+         34.920    49.885   21.529    0.713   12.678  MM24 n3 off(gclkn=0) GCLK=1-VSS
+         34.920    49.885   21.529    0.713   12.678  MM4 n3 off(clkn=0) MH=1-pd1=0
+         23.280    33.257   14.353    0.475    8.452  MM27 n2 off(SE=0) net0121=1-VSS
+         23.280    33.257   14.353    0.475    8.452  MM19 n2 off(ENA=0) net0121=1-VSS
+         12.546    17.923   12.539    0.007    0.000  MM7 p1 off(MH=1) MS=0-VDD
+         10.823    15.462    7.034    0.194    3.595  MM9 n1 on(CLK=1) MH=1-pd3=0.665V; MM8 n1 off(MS=0) pd3=0.665V-VSS
+          1.158     1.654    0.000    1.158    0.000  MM2 n3 on(CLK=1) gclkn=0-net0140=0
+          1.158     1.654    0.000    1.158    0.000  MM12 n3 on(MH=1) net0141=0-VSS
+          1.158     1.654    0.000    1.158    0.000  MM14 n3 on(MH=1) net0140=0-VSS
+          1.158     1.654    0.000    1.158    0.000  MM13 n3 on(CLK=1) gclkn=0-net0141=0
+          1.158     1.654    0.000    1.158    0.000  MM5 n3 on(net0121=1) pd1=0-VSS
+          3.001 pW in the other 8 paths
+
+MH = 1 turns off MM0, one of the two pmos of GCLK's nand (the other,
+MM16, is off by CLK): 50 pW; with the feedback inverter's pmos MM7, the
+clocked inverter's nmos MM8 and the input nmos MM4, the held 1 opens 108
+of the 287 pW.  With CLK low the latch is transparent, driven through
+the input stage MM1 and MM3 from ENA | SE:
+
+    ICGx1_ASAP7_75t_R at (!CLK * ENA * !SE * !GCLK), corner tt (7nm_TT.pm, 0.7 V); powers in pW
+    pins: CLK=0, ENA=1, SE=0, GCLK=0
+    latch:  MH=1, MS=0
+            stores IQ=1 (MH = IQ, MS = !IQ); transparent, driven from outside the loop: MH from VDD through MM1, MM3
+            its values open 3 paths, 52.061 pW (23.0%): MM5 off(net0121=0) pd1=0.665V-VSS 32.470; MM7 off(MH=1) MS=0-VDD 12.546; MM9 off(CLK=0) MH=1-pd3=0.027V 7.046
+    solved by current balance: floating (between off devices) pd3 0.0270 V; driven weakly pd1 0.6655 V
+    total 226.773 pW: VDD part 225.986, inputs part 0.786 (S2.8)
+    by mechanism, after "Leakage Current in Deep-Submicron CMOS Circuits":
+      subthreshold (with DIBL)     163.482   72.1%  (section 2.2)
+      gate tunnelling               10.227    4.5%  (section 2.3)
+      junction/GIDL                 53.064   23.4%  (sections 2.1, 2.5)
+    card flags, read from 7nm_TT.pm (nmos_rvt, pmos_rvt): igcmod 1 on, igbmod 0 off, gidlmod 1 on, iimod 0 off
+      junction parameters (jss ... jtsswgd): none in the card (the model's defaults)
+    leaking paths, largest first (22; the first 14, -full for all):
+             pW        pA   subthr     gate  jn/GIDL  devices: nodes
+         37.638    53.768   37.616    0.022    0.000  MM25 p3 off(gclkn=1) GCLK=0-VDD
+         34.920    49.885   21.529    0.713   12.678  MM2 n3 off(CLK=0) gclkn=1-net0140=0
+         34.920    49.885   21.529    0.713   12.678  MM13 n3 off(CLK=0) gclkn=1-net0141=0
+         34.920    49.885   21.529    0.713   12.678  MM20 n3 off(CLK=0) clkn=1-VSS
+         32.470    46.385   21.103    0.581   10.785  MM5 n3 off(net0121=0) pd1=0.665V-VSS; MM4 n3 on(clkn=1) MH=1-pd1=0.665V
+         25.092    35.845   25.077    0.014    0.000  MM26 p2 off(ENA=1) net0121=0-nos1=1
+         12.546    17.923   12.539    0.007    0.000  MM7 p1 off(MH=1) MS=0-VDD
+          7.046    10.065    2.560    0.240    4.246  MM9 n1 off(CLK=0) MH=1-pd3=0.027V; MM8 n1 off(MS=0) pd3=0.027V-VSS
+          1.158     1.654    0.000    1.158    0.000  MM12 n3 on(MH=1) net0141=0-VSS
+          1.158     1.654    0.000    1.158    0.000  MM14 n3 on(MH=1) net0140=0-VSS
+          1.158     1.654    0.000    1.158    0.000  MM24 n3 on(gclkn=1) GCLK=0-VSS
+          0.772     1.103    0.000    0.772    0.000  MM19 n2 on(ENA=1) net0121=0-VSS
+          0.648     0.925    0.000    0.648    0.000  MM16 p4 on(CLK=0) gclkn=1-VDD
+          0.486     0.694    0.000    0.486    0.000  MM1 p3 on(CLK=0) MH=1-pu1=1
+          1.843 pW in the other 8 paths
+
+### Against direct runs
+
+explain-latch-sum-1 and -2 judge every reachable state of DHLx1_R,
+ICGx1_R and ICGx4DC_R as explain-sum-1 and -2 judge the flip-flops: the
+paths' sum and explain's total, VDD part and inputs part against the
+direct run's (S4.1's limit), each mechanism over the paths and as
+explain's total of it against the direct share (the .op with the card
+less the .op with the card copy, S4.9's limit), and every transistor of
+the netlist in exactly one path.  explain-latch-direct-1 runs path_check
+(GATE 160/161, each path against a direct run with an ammeter on each
+terminal predict counts) on DHLx1_R !CLK&D&!Q and ICGx1_R and ICGx4DC_R
+CLK&!ENA&!SE&GCLK.  Measured (a script of the session above with `otis::learn -stacks {1}`, `otis::verify::direct_runs` and `otis::verify::path_points`, 2026-12-17, with the direct deck otis/decks/cell_op.sp of the working tree then (`rshunt=1e15 pivrel=1e-2`); the direct readings move by a few hundredths of a percent with that deck's options):
+
+| cell | paths' sum against the direct total, worst | gate tunnelling share, worst (pW) | junction/GIDL share, worst (pW) | path_check (state): paths, worst (pW) |
+|---|---|---|---|---|
+| DHLx1_ASAP7_75t_R | -0.121% | -0.061 | -0.039 | !CLK&D&!Q: 14, -0.0021 |
+| ICGx1_ASAP7_75t_R | -0.077% | +0.064 | +0.177 | CLK&!ENA&!SE&GCLK: 22, -0.0021 |
+| ICGx4DC_ASAP7_75t_R | -0.047% | -0.317 | +0.443 | CLK&!ENA&!SE&GCLK: 54, -0.0050 |
+
+The inputs part agrees within 0.0003 pW in every state.  The limits are
+max(5%, 1 pW) for the sums and parts, max(10%, 1 pW) for a share and a
+path.
 
 
 ## The `jss` probe

@@ -81,7 +81,23 @@ conductance that Newton can use, and the held point of one state
 (DFFHQNx1_R, !CLK !D !QN) did not converge even by gmin and source
 stepping; with the shunts every state converged. A shunt passes at most
 0.7 fA and no source that is read carries its current; every direct run,
-with the card as it is too, has them. A "singular matrix" warning that
+with the card as it is too, has them. Every direct deck also uses the
+KLU linear solver (`.option klu`; ngspice 45's default is Sparse 1.3),
+and otis::verify refuses a run whose log does not say so: with Sparse,
+the solution of the DC clock gates' fill nodes (nodes tied to a rail
+through a 6-fin device that is on) moved in steps of 2^-27 V from one
+point to the next, and the current read at VDD with it by up to 38 pA in
+10040 pA (ICGx5p33DC_L, CLK ENA !SE GCLK), enough to miss S4.9's split
+there; with KLU the same point read within 0.2 pA three times over
+(`otis/decks/cell_op.sp` has the measurement and what else was tried,
+2026-12-17).
+
+The direct decks run at reltol 1e-4. The R flavour's DC clock gates in
+the state !CLK !ENA !SE !GCLK do not converge at 1e-4 (gmin and source
+stepping fail at the held point); otis::verify runs such a deck again
+at 1e-3, ngspice's default, prints OTIS-152 for it, and the deck's title
+says so. On 40 states that converge both ways the two readings differed
+by at most 2.7e-4 of the total (2026-12-17). A "singular matrix" warning that
 gmin or source stepping of the same point then recovers (ngspice prints
 "... stepping completed") is not a failure. One that nothing recovers is
 a failure, and so is one followed only by another point's recovery:
