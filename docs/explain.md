@@ -365,21 +365,29 @@ paths' sum and explain's total, VDD part and inputs part against the
 direct run's (S4.1's limit), each mechanism over the paths and as
 explain's total of it against the direct share (the .op with the card
 less the .op with the card copy, S4.9's limit), and every transistor of
-the netlist in exactly one path.  explain-latch-direct-1 runs path_check
+the netlist in exactly one path. explain-latch-direct-1 runs path_check
 (GATE 160/161, each path against a direct run with an ammeter on each
 terminal predict counts) on DHLx1_R !CLK&D&!Q and ICGx1_R and ICGx4DC_R
-CLK&!ENA&!SE&GCLK.  Measured (a script of the session above with `otis::learn -stacks {1}`, `otis::verify::direct_runs` and `otis::verify::path_points`, 2026-12-17, with the direct deck otis/decks/cell_op.sp of the working tree then (`rshunt=1e15 pivrel=1e-2`); the direct readings move by a few hundredths of a percent with that deck's options):
+CLK&!ENA&!SE&GCLK. Measured (a script of the session above with
+`otis::learn -stacks {1}`, `otis::verify::direct_runs` and
+`otis::verify::path_points`, 2026-12-17, with the direct deck
+otis/decks/cell_op.sp of the working tree at 17:51 UTC (`rshunt=1e15
+klu`); the direct readings move by a few hundredths of a percent with
+that deck's options (with `pivrel=1e-2` in place of `klu`, at 17:46, the
+worst shares were -0.061 / -0.039, +0.064 / +0.177 and -0.317 / +0.443
+pW)):
 
 | cell | paths' sum against the direct total, worst | gate tunnelling share, worst (pW) | junction/GIDL share, worst (pW) | path_check (state): paths, worst (pW) |
 |---|---|---|---|---|
-| DHLx1_ASAP7_75t_R | -0.121% | -0.061 | -0.039 | !CLK&D&!Q: 14, -0.0021 |
-| ICGx1_ASAP7_75t_R | -0.077% | +0.064 | +0.177 | CLK&!ENA&!SE&GCLK: 22, -0.0021 |
-| ICGx4DC_ASAP7_75t_R | -0.047% | -0.317 | +0.443 | CLK&!ENA&!SE&GCLK: 54, -0.0050 |
+| DHLx1_ASAP7_75t_R | -0.119% | +0.073 | +0.102 | !CLK&D&!Q: 14, -0.0060 |
+| ICGx1_ASAP7_75t_R | -0.075% | +0.052 | +0.104 | CLK&!ENA&!SE&GCLK: 22, -0.0066 |
+| ICGx4DC_ASAP7_75t_R | -0.047% | -0.282 | +0.778 | CLK&!ENA&!SE&GCLK: 54, -0.0126 |
 
-The inputs part agrees within 0.0003 pW in every state.  The limits are
-max(5%, 1 pW) for the sums and parts, max(10%, 1 pW) for a share and a
-path.
-
+The inputs part agrees within 0.0003 pW in every state. The state !CLK
+!ENA !SE !GCLK of ICGx4DC_R did not converge at reltol 1e-4 with the
+card or either copy; verify ran it again at 1e-3 (OTIS-152). The limits
+are max(5%, 1 pW) for the sums and parts, max(10%, 1 pW) for a share and
+a path.
 
 ## The `jss` probe
 
