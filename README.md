@@ -44,17 +44,21 @@ Run it from the repository root; it writes `otis_tt.lib`:
 
     TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl
 
-`otis::cells` confirms three of the eight names (DFFHQNx1_R, DFFHQNx3_R,
-DFFLQNx1_L) and reports each of the other five with one line: four are
-kit cells of classes not built yet, and ASYNC_DFFHx1 is not in the kit
-(the nearest kit cell, DFFASRHQNx1_R, is of a class not built yet); all
-five are left out, and stand in UNMET.md. Every other command runs as
-written (section Cells, S3, has the table).
+`otis::cells` confirms six of the eight names (DFFHQNx1_R, DFFHQNx3_R,
+DFFLQNx1_L, DHLx1_R, DLLx1_SL, ICGx1_R) and reports each of the other
+two with one line: SDFHx1_R is a kit cell of a class not built yet, and
+ASYNC_DFFHx1 is not in the kit (the nearest kit cell, DFFASRHQNx1_R, is
+of a class not built yet); both are left out, and stand in UNMET.md.
+Every other command runs as written (section Cells, S3, has the table).
 
-Characterise every flip-flop of the kit at tt (the 24 cells CI builds)
-and verify them; this writes `otis_flops_tt.lib`:
+Characterise every kit cell of the built classes at tt (the 72 cells CI
+builds: 24 flip-flops, 18 latches, 30 clock gates) and verify them; this
+writes `otis_built_tt.lib` and prints a table of figures by class and
+flavour:
 
-    TCLLIBPATH=$PWD tclsh examples/flops_tt.tcl
+    TCLLIBPATH=$PWD tclsh examples/built_tt.tcl
+
+`examples/flops_tt.tcl` does the same for the 24 flip-flops alone.
 
 Learn the tables of every device kind of the kit's sequential cells
 (33 types in each of R, L and SL; no `otis::cells` needed):
@@ -98,7 +102,7 @@ error has the form `OTIS-<n>: ...`, with `-errorcode {OTIS <KIND> <n>}`.
 `otis::verify` runs CI's fixed list (every state of every chosen cell at
 the corner set); `otis::verify -unseen N ?-seed S?` instead draws N of
 the (cell, state, corner) points that learn never saw (every state of
-every built cell at every built corner: 192 at tt) by a splitmix64
+every built cell at every built corner: 660 at tt) by a splitmix64
 generator written in the package and seeded by S alone (default 1), runs
 learn and predict for the drawn cells and a direct `.op` of each drawn
 state, prints each point, the worst and the S4.1 verdict, and puts the
@@ -110,17 +114,17 @@ decks come from the deck cache.
 | file | step |
 |---|---|
 | `kit.tcl` | the kit on this machine; `otis::corner` (card, VDD, temperature); the card's flags of each leakage mechanism, and card copies with one mechanism switched off |
-| `netlist.tcl` | reads a cell's subckt from the kit's plain netlist; the built classes by function (DFFHQN, DFFHQ, DFFLQN, DFFLQ), each confirmed against a cell's pins; `otis::cells` |
+| `netlist.tcl` | reads a cell's subckt from the kit's plain netlist; the built classes by function (DFFHQN, DFFHQ, DFFLQN, DFFLQ, DHL, DLL, ICG), each confirmed against a cell's pins, and the states each class can reach; `otis::cells` |
 | `decks.tcl`, `decks/*.sp` | SPICE deck templates, rendered by `string map`, cached by the sha256 of their text, run by ngspice in batch mode, one folder and one thread per run, each run bounded ([docs/bounds.md](docs/bounds.md)) |
 | `learn.tcl` | per model: a fin check (1 to 15 fins), a device sweep (terminal currents d, g, s, b with the gate at either rail, over source and drain voltage), fin scaling, and stack sweeps (2 and 3 off devices in series, over Vds) with the stack gate |
 | `learn_slope.tcl`, `decks/gate_sweep.sp` | S4.7: each model's subthreshold slope from its off table; S4.9: the same against an independent gate-voltage sweep |
 | `table.tcl` | the look-up tables and their interpolation (pure helpers) |
 | `predict.tcl` | storage nodes by three-valued switch-level propagation with branching (a count of branches bounds it: OTIS-121), channel-connected groups, nodes of off stacks and weakly driven nodes solved by current balance (Brent's method in 0..VDD), the sum; work kept for one predict (logic per netlist and state, balances, table values) |
-| `explain.tcl` | `otis::explain`: storage nodes (feedback loops), leaking paths, the split by mechanism, the card's flags |
+| `explain.tcl` | `otis::explain`: storage nodes (feedback loops that can hold either value; loops whose values are fixed are named apart), the stored bit and the paths its value opens, leaking paths, the split by mechanism, the card's flags |
 | `liberty.tcl` | `otis::write_lib`: one Liberty file per cell (with `area` from the kit's LEF), merged by `make`; a strict Liberty reader |
 | `verify.tcl` | the direct reference (ngspice `.op` of the full cell netlist per state, with the card or a card copy, with ammeters on chosen terminals) and the gates S4.1, S2.8, S4.2, S4.9 |
 | `verify_unseen.tcl` | `otis::verify -unseen N ?-seed S?` (S2.7): the points, the seeded draw, the flow for the drawn cells, S4.1 |
-| `verify_function.tcl`, `decks/transient.sp` | S4.4: a transient run of the cell netlist against the Liberty's function |
+| `verify_function.tcl`, `decks/transient*.sp` | S4.4: a transient run of the cell netlist against the Liberty's function (ff, latch or the clock gate's statetable) |
 | `stats.tcl` | worst, median, histogram |
 | `bench/side_by_side.tcl` | not a step: a benchmark of the session against direct runs ([docs/figures.md](docs/figures.md)) |
 
@@ -145,18 +149,62 @@ and flavour the kit has; `otis::cells` confirms the class against the
 cell's netlist pins before it characterises it (a name whose pins do
 not fit is OTIS-29, naming the cell, its class and both pin lists).
 
-| class | function (as written in Liberty) | kit cells, each in R, L and SL |
-|---|---|---|
-| DFFHQN | `ff (IQ,IQN)`, `clocked_on : "CLK"`, `next_state : "D"`, QN = `IQN` | DFFHQNx1, x2, x3 |
-| DFFHQ | the same, Q = `IQ` | DFFHQx4 |
-| DFFLQN | `clocked_on : "!CLK"`, QN = `IQN` | DFFLQNx1, x2, x3 |
-| DFFLQ | `clocked_on : "!CLK"`, Q = `IQ` | DFFLQx4 |
+| class | function (as written in Liberty) | kit cells, each in R, L and SL | states written |
+|---|---|---|---|
+| DFFHQN | `ff (IQ,IQN)`, `clocked_on : "CLK"`, `next_state : "D"`, QN = `IQN` | DFFHQNx1, x2, x3 | 8 over CLK D QN |
+| DFFHQ | the same, Q = `IQ` | DFFHQx4 | 8 over CLK D Q |
+| DFFLQN | `clocked_on : "!CLK"`, QN = `IQN` | DFFLQNx1, x2, x3 | 8 over CLK D QN |
+| DFFLQ | `clocked_on : "!CLK"`, Q = `IQ` | DFFLQx4 | 8 over CLK D Q |
+| DHL | `latch (IQ,IQN)`, `enable : "CLK"`, `data_in : "D"`, Q = `IQ` | DHLx1, x2, x3 | 6 over CLK D Q |
+| DLL | `enable : "!CLK"`, Q = `IQ` | DLLx1, x2, x3 | 6 over CLK D Q |
+| ICG | `clock_gating_integrated_cell : latch_posedge_precontrol`; `statetable ("CLK ENA SE", "IQ")`: while CLK is low IQ = ENA or SE, while it is high IQ holds; GCLK `state_function : "CLK & IQ"`; pins CLK, ENA, SE, GCLK with `clock_gate_clock_pin`, `clock_gate_enable_pin`, `clock_gate_test_pin`, `clock_gate_out_pin`; IQ `direction : internal` | ICGx1, x2, x3, x4, x5 and the DC drives x2p67, x4, x5p33, x6p67, x8 | 12 over CLK ENA SE GCLK |
 
-These 24 cells are CI's fixed list: `tests/common.tcl` takes them from
+These 72 cells are CI's fixed list: `tests/common.tcl` takes them from
 `otis::netlist::kit_built` (the kit's cells of the built classes), and
-`tests/kit.test` case kit-class-2 names them; `examples/flops_tt.tcl`
-writes them out. Latches, the clock gate, the scan flops and
+`tests/kit.test` case kit-class-2 names them; `examples/built_tt.tcl`
+writes them out. kit-class-6 and kit-class-7 read each cell's flavour,
+output pin and clock edge or enable sense off its transistors, apart
+from the class table, and each clock gate's GCLK as the NAND of CLK and
+its latch, inverted; kit-class-7 also finds the clock gate's latch
+transparent while CLK is low, as its statetable says. The scan flops and
 the set/reset flop are not built yet (UNMET.md).
+
+Only states a cell can reach are written (`otis::netlist::cell_states`):
+a state over the pins is written when some value of the storage bit
+makes every output equal its function and, where the storage is
+transparent, equal to what drives it. Left out, with the reason:
+
+- latches: Q unlike D while the latch is transparent (DHL: `CLK * D *
+  !Q` and `CLK * !D * Q`; DLL: the same with `!CLK`): a transparent
+  latch passes D to Q;
+- the clock gate: GCLK high while CLK is low (`!CLK * ... * GCLK`, four
+  states): GCLK is CLK and the latch.
+
+The same states are left out by the netlists themselves: kit-states-5
+solves every state of every latch and clock gate (and of one flip-flop
+of each class) by the switch-level logic solve of predict, and finds one
+set of node values for each state written and none for each state left
+out (564 and 156). The clock gate's latch value enters the `when`
+strings through GCLK: while CLK is high GCLK is the latch, while CLK is
+low the latch is ENA or SE (the kit's shipped Liberty writes the same
+twelve states). How OpenSTA weighs them is in the section on OpenSTA
+below.
+
+The DC clock gates hold two cross-coupled pairs besides the latch
+(net0175/net0212 and net0162/net0207 in ICGx2p67DC): diode-connected
+devices whose values no pin changes, filling the cell with gate
+capacitance. No device of a pair has a voltage across its channel; the
+four that are on leak through their gates (`otis::explain
+ICGx4DC_ASAP7_75t_R {CLK&ENA&!SE&GCLK} -full`: 6.6 pW in all, all of it
+gate tunnelling, 2026-12-17). explain names the pairs `fixed`, not
+storage ([docs/explain.md](docs/explain.md)). The
+direct runs of these cells needed the KLU solver, and in one state of
+the R ones a second run at reltol 1e-3 ([docs/measuring.md](docs/measuring.md)).
+
+The kit disagrees with itself on the area of those five DC clock gates
+in L and SL: their LEF MACRO is 2.592 x 0.27 um (0.69984 um^2) in every
+flavour, the shipped Liberty of R says 0.69984 and those of L and SL
+0.70038. OTIS writes the LEF's area (`tests/liberty.test`, liberty-9.1).
 
 The eight names of S1:
 
@@ -165,9 +213,9 @@ The eight names of S1:
 | DFFHQNx1_ASAP7_75t_R | DFFHQNx1_ASAP7_75t_R | yes, tt | in the kit's R netlist; class DFFHQN |
 | DFFHQNx3_ASAP7_75t_R | DFFHQNx3_ASAP7_75t_R | yes, tt | in the kit's R netlist; class DFFHQN |
 | DFFLQNx1_ASAP7_75t_L | DFFLQNx1_ASAP7_75t_L | yes, tt | in the kit's L netlist; class DFFLQN |
-| DHLx1_ASAP7_75t_R | DHLx1_ASAP7_75t_R | no | in the kit; latch class not built yet |
-| DLLx1_ASAP7_75t_SL | DLLx1_ASAP7_75t_SL | no | in the kit; latch class not built yet |
-| ICGx1_ASAP7_75t_R | ICGx1_ASAP7_75t_R | no | in the kit; clock gate class not built yet |
+| DHLx1_ASAP7_75t_R | DHLx1_ASAP7_75t_R | yes, tt | in the kit's R netlist; class DHL |
+| DLLx1_ASAP7_75t_SL | DLLx1_ASAP7_75t_SL | yes, tt | in the kit's SL netlist; class DLL |
+| ICGx1_ASAP7_75t_R | ICGx1_ASAP7_75t_R | yes, tt | in the kit's R netlist; class ICG |
 | SDFHx1_ASAP7_75t_R | SDFHx1_ASAP7_75t_R | no | in the kit; scan flop class not built yet |
 | ASYNC_DFFHx1_ASAP7_75t_R | DFFASRHQNx1_ASAP7_75t_R | no | ASYNC_DFFHx1 is in neither the kit's .cdl nor its .sp; DFFASRHQNx1 is the kit's set/reset flip-flop of the same flavour and the smallest drive; its class is not built yet |
 

@@ -8,21 +8,18 @@ is cut while this list holds a row.
 
 | item | what is missing |
 |---|---|
-| S3 DHLx1_ASAP7_75t_R | not built (latch: S2.6 latch group) |
-| S3 DLLx1_ASAP7_75t_SL | not built (latch, slvt devices) |
-| S3 ICGx1_ASAP7_75t_R | not built (S2.6 clock_gating_integrated_cell, clock_gate_* pin attributes, statetable) |
 | S3 SDFHx1_ASAP7_75t_R | not built (scan flop) |
 | S3 ASYNC_DFFHx1_ASAP7_75t_R | not in the kit; DFFASRHQNx1_ASAP7_75t_R named in its place, not built (S2.6 clear/preset) |
-| S3 classes | built: the four flip-flop classes (DFFHQN x1-x3, DFFHQ x4, DFFLQN x1-x3, DFFLQ x4; 24 cells in R, L, SL). Not built, in any drive or flavour: DHL, DLL, ICG and its DC variants, SDFH, SDFL, DFFASRHQN (25 of the 33 types a flavour) |
+| S3 classes | built: the four flip-flop classes (DFFHQN x1-x3, DFFHQ x4, DFFLQN x1-x3, DFFLQ x4), the latches (DHL, DLL x1-x3) and the clock gate (ICG x1-x5 and the DC drives x2p67, x4, x5p33, x6p67, x8): 72 cells in R, L, SL. Not built, in any drive or flavour: SDFH, SDFL, DFFASRHQN (9 of the 33 types a flavour) |
 
 ## Commands (S1, S2)
 
 | item | what is missing |
 |---|---|
-| S1 session | runs as the specification gives it (examples/otis_tt.tcl), and builds 3 of its 8 cells (DFFHQNx1_R, DFFHQNx3_R, DFFLQNx1_L); the other five are reported and left out, and their rows above stand |
+| S1 session | runs as the specification gives it (examples/otis_tt.tcl), and builds 6 of its 8 cells (DFFHQNx1_R, DFFHQNx3_R, DFFLQNx1_L, DHLx1_R, DLLx1_SL, ICGx1_R); the other two are reported and left out, and their rows above stand |
 | S2.7 corners | `verify -unseen` draws from tt only (`::otis::verify::unseen_corners`); ss and ff join the draw with S5.2 |
 | S2.4 `-states` | only `all` is built |
-| S2.6 latch, clear/preset, clock gating | the writer has no cell of these classes to write (see Cells) |
+| S2.6 clear/preset | the writer has no cell with clear or preset to write (see Cells: DFFASRHQN) |
 
 ## Gates and figures (S4)
 
