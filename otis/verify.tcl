@@ -935,6 +935,9 @@ points drawn by the seed (S2.7).  Returns a dict with the verdicts.}
     set v49s [::otis::slope::check]
     # S4.4: the function written against a transient run of each netlist
     # (verify::function prints its verdict, message 79).
+    # The transients run first in one batch, OTIS_JOBS at a time; the
+    # checks then read them from the deck cache, one a cell.
+    ::otis::verify::function_prefetch $cells $lib
     set v44 [dict create]
     foreach cell $cells {
         dict set v44 $cell [dict get [::otis::verify::function $cell $lib] verdict]

@@ -812,9 +812,19 @@ test learn-bound-8 {a watchdog that is not a positive number of seconds: OTIS VA
     set out
 } -result {{OTIS VALUE 106} {OTIS VALUE 106} {OTIS VALUE 106}}
 
-test learn-bound-9 {every template OTIS renders switches the pseudo-transient operating point off and sets one thread} -body {
+test learn-bound-9 {every template OTIS renders as a deck (each file of otis/decks with a .control section; frame_d.sp and frame_s.sp are parts of device.sp's netlist) switches the pseudo-transient operating point off and sets one thread} -body {
     set bad {}
-    foreach t {device.sp stack.sp cell_op.sp transient.sp gate_sweep.sp} {
+    set decks {}
+    foreach path [lsort [glob -directory [file join $::otis_test::repo otis decks] *.sp]] {
+        set t [file tail $path]
+        if {[regexp -line {^\.control$} [::otis_test::slurp $path]]} {
+            lappend decks $t
+        } elseif {$t ni {frame_d.sp frame_s.sp}} {
+            lappend bad $t "no .control and not a frame"
+        }
+    }
+    if {[llength $decks] < 6} {lappend bad "only [llength $decks] deck templates: $decks"}
+    foreach t $decks {
         set text [otis::decks::template $t]
         if {![regexp -line {^optran 1 1 1 0 1n 0$} $text]} {lappend bad $t optran}
         if {![regexp -line {^pre_set num_threads=1$} $text]} {lappend bad $t threads}
