@@ -1,10 +1,9 @@
 # s43_lib.tcl -- helpers of the S4.3 tests (the tools read what OTIS
-# writes), sourced by tests/s43.test (the flip-flops, the small design
-# tests/cases/design/flops.v) and tests/s43_gating.test (the latches and
-# the clock gate, tests/cases/design/latches.v).  Sourced after
-# common.tcl.  The file that sources it may set ::otis_test::s43::work
-# first: the name of its work folder in the run folder (s43 unless set),
-# emptied here and deleted by that file at its end.
+# writes), sourced by tests/s43.test after common.tcl, and used there by
+# the flip-flops' tests (the small design tests/cases/design/flops.v) and
+# by those of tests/s43_gating.tcl (the latches and the clock gate,
+# tests/cases/design/latches.v).  The work folder, s43 of the run
+# folder, is emptied here; tests/s43.test deletes it at its end.
 #
 # What is here: running sta and yosys under a time bound (run, sta,
 # yosys_run, with Debian's OpenSTA too), reading Liberty text with
@@ -16,12 +15,10 @@
 # garbled_lib) and stand-in tools (standin, with_standin).
 
 namespace eval ::otis_test::s43 {
-    # Work folder in the run folder (named by `work`): the kit's
-    # combinational Liberty is decompressed here at run time; the planted
-    # copies, the tool scripts, the stand-in tools and yosys's scratch
-    # files live here too.
-    if {![info exists ::otis_test::s43::work]} {variable work s43}
-    variable tmp [file join $::env(OTIS_RUN_DIR) $work]
+    # Work folder in the run folder: the kit's combinational Liberty is
+    # decompressed here at run time; the planted copies, the tool scripts,
+    # the stand-in tools and yosys's scratch files live here too.
+    variable tmp [file join $::env(OTIS_RUN_DIR) s43]
     variable design [file join $::otis_test::tests cases design]
     variable limit [dict get $::otis::verify::limits s43_rel]
     # The flip-flop classes, by {edge output}: edge from clocked_on (pos

@@ -313,7 +313,7 @@ namespace eval ::spec_test {
         return [concat [glob -nocomplain -directory [file join $repo otis] *.tcl] \
             [glob -nocomplain -directory [file join $repo otis decks] *] \
             [glob -nocomplain -directory [file join $repo tests cases design] *] \
-            [list [file join $repo tests s43.test]]]
+            [list [file join $repo tests s43.test] [file join $repo tests s43_lib.tcl] [file join $repo tests s43_gating.tcl]]]
     }
 
     # A copy of TEXT with the first match of RE replaced by SUB (an error

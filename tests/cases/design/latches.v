@@ -1,4 +1,5 @@
-// Small latch-and-clock-gate design for S4.3 (tests/s43_gating.test).
+// Small latch-and-clock-gate design for S4.3 (tests/s43_gating.tcl, run
+// by tests/s43.test).
 // Four level latches, each D straight from an input port: l0 and l1
 // transparent while clk is high, l2 and l3 while it is low (yosys 0.69
 // makes $_DLATCH_P_ and $_DLATCH_N_ of them, which dfflibmap maps onto

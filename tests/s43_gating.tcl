@@ -1,6 +1,6 @@
-# s43_gating.test -- S4.3 for the latches and the clock gate: the tools
-# read what OTIS writes (the flip-flops: tests/s43.test; the helpers both
-# use: tests/s43_lib.tcl).  The small design is
+# s43_gating.tcl -- S4.3 for the latches and the clock gate: the tools
+# read what OTIS writes (the flip-flops: tests/s43.test, which sources
+# this file; the helpers both use: tests/s43_lib.tcl).  The small design is
 # tests/cases/design/latches.v, constrained by latches.sdc: four level
 # latches (two transparent while clk is high, two while it is low) and a
 # bank of four flops loaded on the rising edge of clk while en is high.
@@ -37,11 +37,14 @@
 # the other sense (by the netlist or by the Liberty's enable); the clock
 # gate's pins swapped, a flop of the bank off the gated clock; a missing
 # or garbled input; no tool.
-# Run: tclsh tests/s43_gating.test
+# This file is sourced by tests/s43.test, near its end, so that the
+# tests run in that process, on the Liberty of its one pipeline run
+# (::otis_test::pipeline runs once per process: a test file of its own
+# would run it again).  Run: tclsh tests/s43.test -match 's43g-*'
 
-source [file join [file dirname [file normalize [info script]]] common.tcl]
-namespace eval ::otis_test::s43 {variable work s43_gating}
-source [file join $::otis_test::tests s43_lib.tcl]
+if {![llength [info procs ::otis_test::s43::lib]] || ![llength [info procs ::otis_test::s43::sta_power]]} {
+    error "tests/s43_gating.tcl is sourced by tests/s43.test (after tests/s43_lib.tcl), not run alone"
+}
 
 namespace eval ::otis_test::s43 {
     # OpenSTA's duty for an input that no set_power_activity names: its
@@ -609,13 +612,6 @@ proc ::otis_test::s43::move_pin {netlist inst pin net tag} {
     return [::otis_test::spit [file join $tmp $tag.v] [string replace $text {*}$body $b]]
 }
 
-# A Liberty that cannot be had fails every test that needs it, below.
-if {[catch {::otis_test::s43::lib} ::otis_test::s43::msg]} {
-    puts "s43_gating: no Liberty under test: $::otis_test::s43::msg"
-} else {
-    puts "s43_gating: Liberty under test: $::otis_test::s43::msg"
-}
-
 # ---------------------------------------------------------------------
 # The design and its SDC
 # ---------------------------------------------------------------------
@@ -940,5 +936,3 @@ test s43g-c.9 {planted: no sta on PATH makes the power check fail} -setup {
     set ::env(PATH) $path
 } -result {1 {sta exit -1: sta not found on PATH}}
 
-file delete -force $::otis_test::s43::tmp
-cleanupTests
