@@ -209,9 +209,13 @@ proc ::otis::decks::log_failure {log} {
 # RETRY, when given, is a command prefix called with the text of a deck
 # that ended with OTIS-NOCONV: it returns the text of a second deck to
 # run in its place (whose folder is then returned for it), or "" for
-# none.  The second deck is judged as any deck, and is not retried; the
-# first is never cached (a second session runs it again).  Each retry is
-# printed (OTIS-152).
+# none.  The second deck is judged as any deck, and is not retried.  The
+# first gets no value and no `done` in the cache; its cache folder keeps
+# its deck, its log and a file `instead` naming the second deck's hash,
+# so that a later run with the same RETRY goes to the second deck's
+# cached folder without running the first again (where RETRY gives the
+# same second deck, and that deck's folder is done).  Each retry is
+# printed (OTIS-152), from the cache too.
 # A run that fails (non-zero exit, no out.txt, or an error in its log)
 # is an error naming its log; no value is made up for it.
 proc ::otis::decks::run {decks {retry ""}} {
@@ -232,12 +236,27 @@ proc ::otis::decks::run {decks {retry ""}} {
         set dir [file join $cache $h]
         lappend result $dir
         if {[file isfile [file join $dir done]]} continue
+        if {$retry ne "" && [file isfile [file join $dir instead]] && ![dict exists $instead $h]} {
+            set f [open [file join $dir instead]]
+            set h2 [string trim [read $f]]
+            close $f
+            set alt [{*}$retry $text]
+            if {$alt ne "" && [hash $alt] eq $h2 && [file isfile [file join $cache $h2 done]]} {
+                dict set instead $h $h2
+                dict set second $h2 1
+                ::otis::Msg 152 "deck '[string trim [lindex [split $text \n] 0] "* "]' did not converge in an earlier run (its log: [file join $dir log]); from the cache, in its place: '[string trim [lindex [split $alt \n] 0] "* "]'"
+                continue
+            }
+        }
         if {[lsearch -exact $todo $h] >= 0} continue
         lappend todo $h
         set pending($h) $text
     }
     if {[llength $todo] == 0} {
-        return $result
+        return [lmap dir $result {
+            set h [file tail $dir]
+            expr {[dict exists $instead $h] ? [file join $cache [dict get $instead $h]] : $dir}
+        }]
     }
     # auto_execok remembers what it found: ask PATH afresh.
     unset -nocomplain ::auto_execs(ngspice) ::auto_execs(setsid) ::auto_execs(stdbuf)
@@ -339,6 +358,24 @@ proc ::otis::decks::run {decks {retry ""}} {
                     set h2 [hash $alt]
                     dict set instead $h $h2
                     dict set second $h2 1
+                    # The failed deck's folder: its deck, log and the
+                    # hash of the deck run in its place; no `done`.
+                    set fdir [file join $cache $h]
+                    if {![file isfile [file join $fdir done]]} {
+                        set tmp [file join $cache .tmp-[pid]-$h]
+                        file delete -force $tmp
+                        file mkdir $tmp
+                        foreach fn {deck.sp log} {
+                            if {[file isfile [file join $wdir $fn]]} {
+                                file copy -force [file join $wdir $fn] [file join $tmp $fn]
+                            }
+                        }
+                        set f [open [file join $tmp instead] w]
+                        puts $f $h2
+                        close $f
+                        file delete -force $fdir
+                        if {[catch {file rename $tmp $fdir}]} {file delete -force $tmp}
+                    }
                     ::otis::Msg 152 "$bad; run again in its place: '[string trim [lindex [split $alt \n] 0] "* "]'"
                     if {![file isfile [file join $cache $h2 done]] && ![info exists pending($h2)]} {
                         set pending($h2) $alt

@@ -353,7 +353,7 @@ namespace eval ::decks_test {
     }
 }
 
-test decks-retry-1 {a direct deck that does not converge at reltol 1e-4 (ICGx2p67DC_R, !CLK !ENA !SE !GCLK): RUN 103 without a retry; with otis::verify::looser the deck at 1e-3 runs in its place, OTIS-152 says so, the folder returned holds it, and its reading passes direct_result's checks} -body {
+test decks-retry-1 {a direct deck that does not converge at reltol 1e-4 (ICGx2p67DC_R, !CLK !ENA !SE !GCLK): RUN 103 without a retry; with otis::verify::looser the deck at 1e-3 runs in its place, OTIS-152 says so, the folder returned holds it, and its reading passes direct_result's checks; the cache holds that folder and the first deck's (its log and the name of the second, no value)} -body {
     lassign [decks_test::icg_dc_deck] rec state deck watch vectors
     lassign [decks_test::run_fresh [list $deck]] code0 msg0
     lassign [decks_test::run_retry [list $deck] ::otis::verify::looser] code dirs printed cache
@@ -365,7 +365,32 @@ test decks-retry-1 {a direct deck that does not converge at reltol 1e-4 (ICGx2p6
         [llength $dirs] [string match "*at reltol 1e-3 (it did not converge at 1e-4)*" [lindex [split $text \n] 0]] \
         [regexp -line {^\.option .* reltol=1e-3 } $text] [expr {[dict get $r power] > 0}] \
         [llength [glob -nocomplain -directory $cache -type d *]]
-} -result {{OTIS RUN 103} 1 {no error} 1 1 1 1 1 1}
+} -result {{OTIS RUN 103} 1 {no error} 1 1 1 1 1 2}
+
+test decks-retry-4 {the deck that did not converge is remembered in the cache: a second run with the same retry makes no ngspice run, prints OTIS-152 from the cache and returns the second deck's folder; without the retry, or when the second deck's folder is gone, the first deck runs again} -body {
+    lassign [decks_test::icg_dc_deck] rec state deck
+    set saved $::env(OTIS_CACHE)
+    set cache [decks_test::fresh_cache]
+    set ::env(OTIS_CACHE) $cache
+    try {
+        lassign [::otis_test::capture {otis::decks::run [list $deck] ::otis::verify::looser}] dirs1
+        set h [otis::decks::hash $deck]
+        set marker [list [file isfile [file join $cache $h instead]] [file isfile [file join $cache $h done]] \
+            [file isfile [file join $cache $h log]]]
+        set n0 $::otis::decks::runs
+        lassign [::otis_test::capture {otis::decks::run [list $deck] ::otis::verify::looser}] dirs2 printed
+        set runs2 [expr {$::otis::decks::runs - $n0}]
+        set c3 [catch {otis::decks::run [list $deck]} msg3 o3]
+        file delete -force [lindex $dirs1 0]
+        set n0 $::otis::decks::runs
+        lassign [::otis_test::capture {otis::decks::run [list $deck] ::otis::verify::looser}] dirs4
+        set runs4 [expr {$::otis::decks::runs - $n0}]
+    } finally {
+        set ::env(OTIS_CACHE) $saved
+    }
+    list $marker [expr {$dirs1 eq $dirs2}] $runs2 [regexp -line {^OTIS-152: deck '.*' did not converge in an earlier run .*from the cache, in its place: '.*at reltol 1e-3} $printed] \
+        $c3 [dict get $o3 -errorcode] $runs4 [expr {$dirs4 eq $dirs1}]
+} -result {{1 0 1} 1 0 1 1 {OTIS RUN 103} 2 1}
 
 test decks-retry-2 {a retry is run once: a second deck that fails too is RUN 103 naming the second deck; a retry that returns "" leaves the first deck's failure} -body {
     lassign [decks_test::icg_dc_deck] rec state deck
