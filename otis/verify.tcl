@@ -310,13 +310,13 @@ proc ::otis::verify::direct_result {rec state dir watch vectors {ground VDD}} {
     # an ngspice that ran it with another solver gave no reading of ours.
     set lf [file join $dir log]
     if {![file isfile $lf]} {
-        ::otis::Error GATE 63 "[dict get $rec name]: direct run in $dir has no log"
+        ::otis::Error GATE 150 "[dict get $rec name]: direct run in $dir has no log"
     }
     set f [open $lf]
     set ltext [read $f]
     close $f
     if {![regexp -line {^Using KLU as Direct Linear Solver} $ltext]} {
-        ::otis::Error GATE 63 "[dict get $rec name]: the direct run in $dir did not use the KLU solver (its log has no line 'Using KLU as Direct Linear Solver'; an ngspice built without KLU?)"
+        ::otis::Error GATE 150 "[dict get $rec name]: the direct run in $dir did not use the KLU solver (its log has no line 'Using KLU as Direct Linear Solver'; an ngspice built without KLU?)"
     }
     set data [::otis::decks::read_wrdata [file join $dir out.txt] [expr {[llength $vectors] + 1}]]
     set rows [dict get $data rows]

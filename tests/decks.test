@@ -407,7 +407,7 @@ test decks-retry-3 {looser: a direct deck at 1e-4 gets 1e-3 and a title that say
         [otis::verify::looser [string map {"direct reference" "stack sweep"} $d]]
 } -result [list "* OTIS direct reference: X at state (A), .op, at reltol 1e-3 (it did not converge at 1e-4)\n.option temp=25 reltol=1e-3 abstol=1e-15\n.end\n" {} {}]
 
-test decks-klu-1 {a direct run's log must say that ngspice used the KLU solver (cell_op.sp asks for it): the run of decks-retry-1 reads; the same folder with that line taken out of its log, or without a log, is GATE 63} -body {
+test decks-klu-1 {a direct run's log must say that ngspice used the KLU solver (cell_op.sp asks for it): the run of decks-retry-1 reads; the same folder with that line taken out of its log, or without a log, is GATE 150} -body {
     lassign [decks_test::icg_dc_deck] rec state deck watch vectors
     lassign [decks_test::run_retry [list $deck] ::otis::verify::looser] code dirs
     set src [lindex $dirs 0]
@@ -426,7 +426,7 @@ test decks-klu-1 {a direct run's log must say that ngspice used the KLU solver (
         lappend out [::otis_test::code {otis::verify::direct_result $rec $state $d $watch $vectors VDD}]
     }
     set out
-} -result {1 1 {OTIS GATE 63} {OTIS GATE 63}}
+} -result {1 1 {OTIS GATE 150} {OTIS GATE 150}}
 
 # ---- planted bugs: the cases above fail on a copy of the project with one --------
 

@@ -116,7 +116,10 @@ test gates-28.zero {S2.8: where every input is low, the VDD part of the surrogat
     dict for {cell items} [dict get [::otis_test::pipeline] verify direct] {
         foreach item $items {
             lassign $item state r
-            set high [expr {[dict get $state CLK] || [dict get $state D]}]
+            set high 0
+            dict for {pin dir} [dict get $::otis::cells $cell function pins] {
+                if {$dir eq "input" && [dict get $state $pin]} {set high 1}
+            }
             set s ""
             foreach rec [dict get $::otis::predicted $cell states] {
                 if {[dict get $rec pins] eq $state} {set s $rec}
@@ -138,7 +141,7 @@ test gates-28.zero {S2.8: where every input is low, the VDD part of the surrogat
         }
     }
     list $nlow $nhigh $bad
-} -result {48 144 {}}
+} -result {114 546 {}}
 
 test gates-28.print {verify prints, for each state, the surrogate's total and parts beside the direct run's, the error and both verdicts} -setup {
     ::otis_test::pipeline
@@ -231,10 +234,10 @@ test gates-49.print {verify prints one S4.9 line per cell and mechanism with tha
         foreach m {gate junction} got [list $wg $wj] {
             if {abs($got - [dict get $all $m]) > 0.00051} {lappend bad "overall $m printed $got, not [dict get $all $m]"}
         }
-        lappend bad {*}[expr {$miss == 0 && $np == 384 && $verdict eq "pass" ? {} : [list "overall: $miss of $np, $verdict"]}]
+        lappend bad {*}[expr {$miss == 0 && $np == 1320 && $verdict eq "pass" ? {} : [list "overall: $miss of $np, $verdict"]}]
     }
     list $seen $bad
-} -result {48 {}}
+} -result {144 {}}
 
 # A planted copy of the project whose predict doubles one part (the
 # total left as it is): the S2.8 check misses on that part only, by
