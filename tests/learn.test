@@ -55,10 +55,10 @@ test learn-pipeline-0 {the pipeline ran} -body {
 
 # ---- the cache: a second learn makes no ngspice run ---------------------------
 
-test learn-cache-1 {the pipeline's learn: 60 decks for the 24 flip-flops (36 device kinds of 6 models: per model 6 decks with the card and 2 with each of the 2 card copies), runs + cached = decks} -body {
+test learn-cache-1 {the pipeline's learn: 60 decks for the 72 built cells (48 device kinds of 6 models: per model 6 decks with the card and 2 with each of the 2 card copies), runs + cached = decks} -body {
     set s [dict get [::otis_test::pipeline] learn]
     list [dict get $s decks] [expr {[dict get $s runs] + [dict get $s cached]}] [dict get $s kinds]
-} -result {60 60 36}
+} -result {60 60 48}
 
 test learn-cache-2 {a second learn -stacks {1 2 3} makes 0 ngspice runs} -body {
     ::otis_test::pipeline
@@ -66,7 +66,7 @@ test learn-cache-2 {a second learn -stacks {1 2 3} makes 0 ngspice runs} -body {
     lassign [::otis_test::capture {otis::learn -stacks {1 2 3}}] s out
     list [dict get $s runs] [expr {$::otis::decks::runs - $before}] \
         [dict get $s decks] [dict get $s cached] \
-        [regexp {36 device kind\(s\) of 6 model\(s\), 60 decks, 0 ngspice run\(s\) made, 60 from the cache, [0-9.]+ s} $out]
+        [regexp {48 device kind\(s\) of 6 model\(s\), 60 decks, 0 ngspice run\(s\) made, 60 from the cache, [0-9.]+ s} $out]
 } -result {0 0 60 60 1}
 
 # learn-cache-3 counts the ngspice processes started through a stand-in
@@ -118,7 +118,7 @@ test learn-cache-3 {learn into an empty cache: the runs and decks it reports equ
     file delete -force $bin $log $cache
 } -result {1 1 0 1 0 0 0 1}
 
-test learn-cache-4 {tables: 42 kinds (6 models; the 24 flip-flops' fin counts 1 2 3 6 9 12, and 15 for the stacks) x 2 gate values x 3 cards (the card and 2 copies), and 6 x 4 stacks} -body {
+test learn-cache-4 {tables: 48 kinds (6 models; the 72 built cells' fin counts 1 2 3 4 6 9 12, and 15 for the stacks) x 2 gate values x 3 cards (the card and 2 copies), and 6 x 4 stacks} -body {
     ::otis_test::pipeline
     set kinds [lsort -unique -dictionary [lmap k [dict keys [learn_test::device_tables]] {
         join [lrange [split $k |] 0 1] |
@@ -127,7 +127,7 @@ test learn-cache-4 {tables: 42 kinds (6 models; the 24 flip-flops' fin counts 1 
     set fins [lsort -unique -integer [lmap k $kinds {lindex [split $k |] 1}]]
     list [dict size [learn_test::device_tables]] \
         [llength [dict keys $::otis::tables stack|*]] [llength $kinds] $models $fins
-} -result {252 24 42 {nmos_lvt nmos_rvt nmos_slvt pmos_lvt pmos_rvt pmos_slvt} {1 2 3 6 9 12 15}}
+} -result {288 24 48 {nmos_lvt nmos_rvt nmos_slvt pmos_lvt pmos_rvt pmos_slvt} {1 2 3 4 6 9 12 15}}
 
 test learn-cache-5 {a new deck runs once into an empty cache, then comes from it} -setup {
     set oldcache $::env(OTIS_CACHE)
@@ -556,7 +556,7 @@ test learn-fin-14 {with the gate at the on rail the body current departs from n 
     set out
 } -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
-test learn-fin-9 {a fin check past its bound: learn sweeps each fin count (6 models x (a fin check, 7 fin counts, 4 stacks; and with each of the 2 card copies a fin check and 7 fin counts) = 168 decks), and the swept tables agree with the scaled ones within the measured departure} -setup {
+test learn-fin-9 {a fin check past its bound: learn sweeps each fin count (6 models x (a fin check, 8 fin counts, 4 stacks; and with each of the 2 card copies a fin check and 8 fin counts) = 186 decks), and the swept tables agree with the scaled ones within the measured departure} -setup {
     ::otis_test::pipeline
     set scaled [dict get $::otis::tables [otis::learn::key nmos_rvt 3 2e-08 0]]
     set saved $otis::learn::fin_bound
@@ -575,7 +575,7 @@ test learn-fin-9 {a fin check past its bound: learn sweeps each fin count (6 mod
 } -cleanup {
     set otis::learn::fin_bound $saved
     ::otis_test::capture {otis::learn -stacks {1 2 3}}
-} -result {168 swept 1 1 1}
+} -result {186 swept 1 1 1}
 
 test learn-table-6 {pmos, gate at VDD, Vs = VDD, Vd = 0: current into the source is positive, out of the drain} -body {
     ::otis_test::pipeline
