@@ -60,8 +60,14 @@ namespace eval ::unseen_test {
 # subckt of the kit's three plain netlists (read here, R then L then SL,
 # each flavour's names in dictionary order) that is a D flip-flop (a name
 # starting DFF) with the pins CLK, D and one output Q or QN and the two
-# supplies; each cell's states counted here in binary over its pins in
-# the netlist's order (the first pin the most significant), at tt.
+# supplies, a latch (a name starting DHL, transparent while CLK is high,
+# or DLL, while it is low) with the pins CLK, D, Q, or a clock gate (a
+# name starting ICG) with the pins CLK, ENA, GCLK, SE; each cell's states
+# counted here in binary over its pins (a flop's and a latch's in the
+# netlist's order, a clock gate's as CLK ENA SE GCLK; the first pin the
+# most significant), at tt, leaving out the states a cell cannot reach:
+# a transparent latch with Q unlike D, a clock gate with GCLK high while
+# CLK is low.
 proc ::unseen_test::expected_population {} {
     set out {}
     foreach f {R L SL} {
@@ -69,19 +75,34 @@ proc ::unseen_test::expected_population {} {
         set cells [dict create]
         foreach line [split [::otis_test::slurp $path] \n] {
             if {![regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} [string trim $line] -> name pins]} continue
-            if {![string match DFF* $name]} continue
+            if {"VDD" ni $pins || "VSS" ni $pins} continue
             set sig [lsearch -all -inline -not -regexp $pins {^(VDD|VSS)$}]
-            if {[lrange $sig 0 1] ne {CLK D} || [llength $sig] != 3 || [lindex $sig 2] ni {Q QN}
-                    || "VDD" ni $pins || "VSS" ni $pins} continue
+            if {[string match DFF* $name]} {
+                if {[lrange $sig 0 1] ne {CLK D} || [llength $sig] != 3 || [lindex $sig 2] ni {Q QN}} continue
+            } elseif {[regexp {^(DHL|DLL)x} $name]} {
+                if {$sig ne {CLK D Q}} continue
+            } elseif {[string match ICGx* $name]} {
+                if {[lsort $sig] ne {CLK ENA GCLK SE}} continue
+                set sig {CLK ENA SE GCLK}
+            } else {
+                continue
+            }
             dict set cells $name $sig
         }
         foreach name [lsort -dictionary [dict keys $cells]] {
             set sig [dict get $cells $name]
-            for {set k 0} {$k < 8} {incr k} {
+            set n [llength $sig]
+            for {set k 0} {$k < (1 << $n)} {incr k} {
                 set st {}
-                foreach pin $sig bit [list [expr {$k / 4}] [expr {($k / 2) % 2}] [expr {$k % 2}]] {
-                    lappend st "$pin=$bit"
+                set v [dict create]
+                for {set i 0} {$i < $n} {incr i} {
+                    set bit [expr {($k >> ($n - 1 - $i)) & 1}]
+                    lappend st "[lindex $sig $i]=$bit"
+                    dict set v [lindex $sig $i] $bit
                 }
+                if {[string match DHL* $name] && [dict get $v CLK] && [dict get $v D] != [dict get $v Q]} continue
+                if {[string match DLL* $name] && ![dict get $v CLK] && [dict get $v D] != [dict get $v Q]} continue
+                if {[string match ICG* $name] && ![dict get $v CLK] && [dict get $v GCLK]} continue
                 lappend out [list $name [join $st " "] tt]
             }
         }
@@ -89,7 +110,7 @@ proc ::unseen_test::expected_population {} {
     return $out
 }
 
-test unseen-pop-1 {the population is every state of every D flip-flop of the kit's netlists (CLK, D and Q or QN) at tt, in the canonical order, each point once: against an enumeration written here} -body {
+test unseen-pop-1 {the population is every state of every D flip-flop, latch and clock gate of the kit's netlists that the cell can reach, at tt, in the canonical order, each point once: against an enumeration written here} -body {
     set pop $::unseen_test::pop
     set got [lmap p $pop {
         list [dict get $p cell] [join [lmap {pin v} [dict get $p state] {string cat $pin = $v}] " "] [dict get $p corner]
@@ -97,7 +118,7 @@ test unseen-pop-1 {the population is every state of every D flip-flop of the kit
     set want [::unseen_test::expected_population]
     list [llength $want] [expr {$got eq $want}] [llength [lsort -unique $got]] \
         [lindex $got 0] [lindex $got 7] [lindex $got end]
-} -result {192 1 192 {DFFHQNx1_ASAP7_75t_R {CLK=0 D=0 QN=0} tt} {DFFHQNx1_ASAP7_75t_R {CLK=1 D=1 QN=1} tt} {DFFLQx4_ASAP7_75t_SL {CLK=1 D=1 Q=1} tt}}
+} -result {660 1 660 {DFFHQNx1_ASAP7_75t_R {CLK=0 D=0 QN=0} tt} {DFFHQNx1_ASAP7_75t_R {CLK=1 D=1 QN=1} tt} {ICGx8DC_ASAP7_75t_SL {CLK=1 ENA=1 SE=1 GCLK=1} tt}}
 
 # --- the generator ----------------------------------------------------------
 
@@ -153,7 +174,7 @@ test unseen-draw-3 {two seeds give different draws (11 and 12; 1 and -1), as set
 
 test unseen-draw-4 {the default seed's draw of 5 from the real population} -body {
     otis::verify::unseen_draw $::unseen_test::pop 5 ""
-} -result {{cell DFFLQx4_ASAP7_75t_L state {CLK 0 D 0 Q 1} corner tt} {cell DFFLQNx3_ASAP7_75t_R state {CLK 0 D 0 QN 0} corner tt} {cell DFFHQNx1_ASAP7_75t_L state {CLK 0 D 0 QN 0} corner tt} {cell DFFHQNx2_ASAP7_75t_SL state {CLK 1 D 0 QN 1} corner tt} {cell DFFLQNx2_ASAP7_75t_L state {CLK 0 D 1 QN 1} corner tt}}
+} -result {{cell ICGx4_ASAP7_75t_SL state {CLK 0 ENA 0 SE 1 GCLK 0} corner tt} {cell DFFLQNx2_ASAP7_75t_R state {CLK 0 D 0 QN 0} corner tt} {cell DLLx1_ASAP7_75t_R state {CLK 0 D 0 Q 0} corner tt} {cell ICGx6p67DC_ASAP7_75t_SL state {CLK 0 ENA 0 SE 0 GCLK 0} corner tt} {cell ICGx5_ASAP7_75t_L state {CLK 1 ENA 0 SE 1 GCLK 1} corner tt}}
 
 test unseen-draw-5 {N = the population's size draws every point once; N = 40 draws 40 distinct points of it} -body {
     set pop $::unseen_test::pop
@@ -178,7 +199,7 @@ foreach {n seed want} [list \
         -1 1 {OTIS USAGE 85} \
         2.5 1 {OTIS USAGE 85} \
         abc 1 {OTIS USAGE 85} \
-        193 1 {OTIS USAGE 86} \
+        661 1 {OTIS USAGE 86} \
         1 x {OTIS USAGE 87} \
         1 2.5 {OTIS USAGE 87} \
         1 1e3 {OTIS USAGE 87}] {
@@ -194,9 +215,9 @@ test unseen-err-pop {an empty population, a point that is not a {cell state corn
         [::otis_test::code {otis::verify::unseen_draw [list $p [lindex $::unseen_test::pop 1] $p] 1 1}]
 } -result {{OTIS GATE 88} {OTIS GATE 88} {OTIS GATE 88}}
 
-test unseen-err-cmd {through otis::verify: -unseen 0, -unseen 193 (one past the 192 points), -seed abc} -body {
+test unseen-err-cmd {through otis::verify: -unseen 0, -unseen 661 (one past the 660 points), -seed abc} -body {
     list [::otis_test::code {otis::verify -unseen 0}] \
-        [::otis_test::code {otis::verify -unseen 193}] \
+        [::otis_test::code {otis::verify -unseen 661}] \
         [::otis_test::code {otis::verify -unseen 3 -seed abc}]
 } -result {{OTIS USAGE 85} {OTIS USAGE 86} {OTIS USAGE 87}}
 
@@ -299,21 +320,22 @@ test unseen-lines {the printed lines: one a point with ok or MISS, the worst poi
 
 # --- end to end on the real kit --------------------------------------------------
 
-# A small session first; seed 11 draws three points of three flavours,
-# one of them (DFFHQNx2_ASAP7_75t_R, !CLK !D QN) of a cell the session
-# also has: unseen's surrogate for it is the session's prediction.
-test unseen-e2e {otis::verify -unseen 3 -seed 11 after a small session: 3 point lines (the draw of seed 11), the worst, S4.1 pass, seed and N printed; the session as it was} -setup {
+# A small session first; seed 4 draws three points of three classes (a
+# clock gate, a flip-flop, a latch), one of them (DFFHQNx2_ASAP7_75t_R,
+# CLK !D !QN) of a cell the session also has: unseen's surrogate for it
+# is the session's prediction.
+test unseen-e2e {otis::verify -unseen 3 -seed 4 after a small session: 3 point lines (the draw of seed 4), the worst, S4.1 pass, seed and N printed; the session as it was} -setup {
     otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
     otis::cells [list $::unseen_test::D1 $::unseen_test::D2]
     otis::learn -stacks {1 2 3}
     otis::predict -states all
     set before [::unseen_test::session]
 } -body {
-    lassign [::otis_test::capture {otis::verify -unseen 3 -seed 11}] r out
+    lassign [::otis_test::capture {otis::verify -unseen 3 -seed 4}] r out
     set lines [::unseen_test::point_lines $out]
-    set want [otis::verify::unseen_draw $::unseen_test::pop 3 11]
+    set want [otis::verify::unseen_draw $::unseen_test::pop 3 4]
     set same [expr {[lmap l $lines {lrange $l 0 2}] eq [lmap p $want {
-        list [dict get $p cell] [otis::liberty::when_of {CLK D QN} [dict get $p state]] [dict get $p corner]}]}]
+        list [dict get $p cell] [otis::liberty::when_of [dict keys [dict get $p state]] [dict get $p state]] [dict get $p corner]}]}]
     # The session's prediction of the point of D2.
     set mine ""
     foreach p [dict get $r points] {
@@ -327,10 +349,10 @@ test unseen-e2e {otis::verify -unseen 3 -seed 11 after a small session: 3 point 
     list [llength $lines] $same $mine \
         [regexp -line {^S4\.1 worst error [-+][0-9.]+% \(\S+ \([^)]*\) at tt: } $out] \
         [regexp -line {^S4\.1 verdict \(limit max\(5%, 1 pW\) a point\): 0 miss\(es\) of 3 points; verdict: pass$} $out] \
-        [regexp -line {^unseen draw: seed 11, N 3$} $out] \
+        [regexp -line {^unseen draw: seed 4, N 3$} $out] \
         [dict get $r seed] [dict get $r n] [dict get $r verdict] [llength [dict get $r points]] \
         [expr {[::unseen_test::session] eq $before}]
-} -result {3 1 1 1 1 1 11 3 pass 3 1}
+} -result {3 1 1 1 1 1 4 3 pass 3 1}
 
 test unseen-e2e-fail {a flow step that fails (an invalid watchdog: decks::run refuses, OTIS-106) raises its error, and the session is as it was} -setup {
     otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
