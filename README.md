@@ -273,6 +273,62 @@ each cell. Read the Leakage column only (per instance, or the
 Sequential group's); the total and internal power of such a run are
 wrong. Read in the other order, the numbers are the kit's.
 
+### Latches and the clock gate in Yosys and OpenSTA
+
+Yosys 0.69 maps level latches and puts a clock gate in front of an
+enable bank with the OTIS Liberty (`tests/cases/design/latches.v`: two
+latches transparent while `clk` is high, two while it is low, and four
+flops enabled by `en`; same script as above, with `clockgate` before
+`dfflibmap`):
+
+    synth -top latches -noabc
+    abc -exe ./abc.sh
+    opt -fast
+    clockgate -liberty otis_tt.lib
+    dfflibmap -liberty otis_tt.lib
+    abc -exe ./abc.sh -liberty SIMPLE_RVT_TT.lib -liberty INVBUF_RVT_TT.lib
+
+`clockgate` took the four `$_DFFE_PP_` and put ICGx1_R in front of them
+(CLK on `clk`, ENA on `en`, SE tied low, GCLK on the four flops' CLK
+only); `dfflibmap` put `$_DLATCH_P_` on DHLx1 and `$_DLATCH_N_` on
+DLLx1, the smallest of each sense (2026-12-17; `tests/s43_gating.tcl`,
+s43g-b.*). Written as `latch_negedge_precontrol`, the clock gate is not
+used for a rising-edge bank; Yosys takes it by its `clock_gate_*` pins.
+
+What OpenSTA 3.1.0 does with the clock gate's and the latches' `when`
+strings (read with `sta::set_debug power 2` and `get_property PIN
+activity`, 2026-12-17):
+
+- each `when` is weighed with its pins taken as independent, as for the
+  flops; a latch's Q gets P(D), for both senses;
+- GCLK gets P(CLK) x P(ENA) (0.05 with the data duty 0.1, 0.45 with
+  0.9); SE plays no part. That comes from the `clock_gate_*` pin
+  attributes alone: without `clock_gate_out_pin` GCLK gets the default
+  input duty 0.5, and `function` in place of `state_function` changes no
+  number;
+- with the statetable's internal node IQ in the `when` strings in place
+  of GCLK, state pairs that differ only in IQ got the same weight, and
+  under `-global 0` an IQ state weighed 0.5: OpenSTA does not follow IQ.
+  So OTIS writes GCLK, as the kit does.
+
+`report_power` then equals the sum of P(when) x value worked out in the
+test from the same activities within 0.00001%, for the latches, the
+clock gate and the gated flops, under seven settings, two of which move
+each of them by more than S4.3's 0.5% (s43g-c.*). That sum is OpenSTA's
+model, not the cell's: taking GCLK independent of CLK puts weight on
+`!CLK * GCLK`, which is never written, and OpenSTA fills it with
+`cell_leakage_power`. Against a reference that holds the latch at
+P(ENA), ICGx1_R's figure was 0.27% to 0.54% low under the data duties
+0.1, 0.9 and 1, and 1.5% and 5.5% high under `-global 0.5` and `-global
+1`; without GCLK in the `!CLK` states it was exact under `-global` and
+0.4% to 2.1% low under the data duties. No choice of
+`when` strings is exact under both; the GCLK strings are the closer
+under data duties. For the latches, writing the transparent states
+without Q (`CLK * D`, `CLK * !D` for DHL) would make OpenSTA's weights
+exact under its own model (a change of at most 0.31% on DHLx1_R); OTIS
+keeps Q, as the kit's shipped Liberty does, so that S4.2 compares the
+same `when` strings.
+
 ## Figures, in short
 
 Every figure here is given in full, with more detail, in
