@@ -816,21 +816,17 @@ proc ::otis::explain::text {e full} {
 # driven and the bit it holds; the paths its values open.
 proc ::otis::explain::StoredText {e s total} {
     set drive [dict get $s drive]
-    if {[dict get $s mode] eq "transparent"} {
-        set how {}
-        dict for {n d} $drive {
-            set o [dict get $d outside]
-            if {$o eq ""} continue
-            lappend how "$n from [dict get $o source] through [join [dict get $o devices] {, }]"
-        }
+    # transparent: the drive from outside the loop; holding: the loop's own
+    set transparent [expr {[dict get $s mode] eq "transparent"}]
+    set how {}
+    dict for {n d} $drive {
+        set o [dict get $d [expr {$transparent ? "outside" : "loop"}]]
+        if {$o eq ""} continue
+        lappend how "$n from [dict get $o source] through [join [dict get $o devices] {, }]"
+    }
+    if {$transparent} {
         set line "transparent, driven from outside the loop: [join $how {; }]"
     } else {
-        set how {}
-        dict for {n d} $drive {
-            set o [dict get $d loop]
-            if {$o eq ""} continue
-            lappend how "$n from [dict get $o source] through [join [dict get $o devices] {, }]"
-        }
         set line "holding, each node reaches a rail only through a device the loop gates: [join $how {; }]"
     }
     if {[dict get $s bit] ne ""} {

@@ -584,11 +584,18 @@ proc ::otis_test::s43::turned_latches {lib cells tag} {
 
 # A copy of NETLIST with the connections of pins P1 and P2 of instance
 # INST exchanged.
+# The text of NETLIST and the index range of the connection list of
+# instance INST in it.
+proc ::otis_test::s43::inst_body {netlist inst} {
+    set text [::otis_test::slurp $netlist]
+    set re "(\n\\s*\\S+\\s+\\\\?[string map {. \\.} $inst]\\s*\\()(\[^;\]*)\\);"
+    if {![regexp -indices $re $text all head body]} {error "no instance $inst in $netlist"}
+    return [list $text $body]
+}
+
 proc ::otis_test::s43::swap_pins {netlist inst p1 p2 tag} {
     variable tmp
-    set net [::otis_test::slurp $netlist]
-    set re "(\n\\s*\\S+\\s+\\\\?[string map {. \\.} $inst]\\s*\\()(\[^;\]*)\\);"
-    if {![regexp -indices $re $net all head body]} {error "no instance $inst in $netlist"}
+    lassign [inst_body $netlist $inst] net body
     set b [string range $net {*}$body]
     if {![regexp "\\.$p1\\((\[^()\]*)\\)" $b -> n1] || ![regexp "\\.$p2\\((\[^()\]*)\\)" $b -> n2]} {
         error "instance $inst has no pin $p1 or $p2"
@@ -602,9 +609,7 @@ proc ::otis_test::s43::swap_pins {netlist inst p1 p2 tag} {
 # A copy of NETLIST with pin PIN of instance INST connected to NET.
 proc ::otis_test::s43::move_pin {netlist inst pin net tag} {
     variable tmp
-    set text [::otis_test::slurp $netlist]
-    set re "(\n\\s*\\S+\\s+\\\\?[string map {. \\.} $inst]\\s*\\()(\[^;\]*)\\);"
-    if {![regexp -indices $re $text all head body]} {error "no instance $inst in $netlist"}
+    lassign [inst_body $netlist $inst] text body
     set b [string range $text {*}$body]
     if {[regsub "\\.$pin\\(\[^()\]*\\)" $b ".$pin\($net\)" b] != 1} {
         error "instance $inst has no pin $pin"
