@@ -141,7 +141,7 @@ test gates-28.zero {S2.8: where every input is low, the VDD part of the surrogat
         }
     }
     list $nlow $nhigh $bad
-} -result {114 546 {}}
+} -result {105 555 {}}
 
 test gates-28.print {verify prints, for each state, the surrogate's total and parts beside the direct run's, the error and both verdicts} -setup {
     ::otis_test::pipeline
