@@ -333,37 +333,39 @@ same `when` strings.
 
 Every figure here is given in full, with more detail, in
 [docs/figures.md](docs/figures.md). Unless a line names another run,
-each comes from `TCLLIBPATH=$PWD tclsh examples/flops_tt.tcl` (the 24
-flip-flops) with an empty run folder and deck cache, corner tt
-(7nm_TT.pm, 0.7 V, 25 C), ngspice 45, `OTIS_JOBS=8`, run on 2026-12-17
-with the code of commit 7eafb05, and again from a clean clone of commit
-7a2da03 with the same figures. Errors are (surrogate - reference) /
-reference.
+each comes from `TCLLIBPATH=$PWD tclsh examples/built_tt.tcl` (the 72
+built cells: 24 flip-flops, 18 latches, 30 clock gates) in a clean clone
+of commit 64a66d4 with an empty run folder and deck cache, corner tt
+(7nm_TT.pm, 0.7 V, 25 C), ngspice 45, `OTIS_JOBS=8`, 2026-12-17 (4 min
+34 s). Errors are (surrogate - reference) / reference.
 
-- S4.1, surrogate against the direct run of each state: 192 states, 0
-  misses; worst error by flavour R -0.11% (DFFLQNx2_R, !CLK D !QN), L
-  -0.13% (DFFHQNx1_L, CLK D !QN), SL -0.17% (DFFHQNx1_SL, CLK D !QN);
-  the limit is max(5%, 1 pW) a point: pass.
+- S4.1, surrogate against the direct run of each state: 660 states, 0
+  misses; worst error by flavour R -0.13% (DFFLQNx1_R, !CLK D !QN), L
+  -0.14% (DLLx1_L, CLK D Q), SL -0.20% (DLLx1_SL, CLK D Q); by class,
+  flip-flops -0.03% to -0.17%, latches -0.12% to -0.20%, clock gates
+  -0.08% (R), -0.11% (L), -0.16% (SL); the limit is max(5%, 1 pW) a
+  point: pass.
 - S2.8, each part against the direct run's part: worst VDD-part error
-  -28.6 pW (DFFHQx4_SL, CLK D Q: -0.10% of its part), inputs part
-  +0.001 pW: pass.
+  +99.2 pW (ICGx8DC_SL, !CLK ENA !SE !GCLK: +0.15% of its part), inputs
+  part +0.019 pW: pass.
 - S4.2, against the kit's shipped values of the same `when`: median
-  |error| 27.3% (R), 32.6% (L), 32.2% (SL), 29.7% over all; limit 40%:
-  pass. Every state is below the shipped value.
-- S4.4: all 24 cells' functions agree with a transient run: pass.
-- S4.9, explain's split: 384 points (24 cells x 8 states x 2
-  mechanisms), 0 misses of the limit max(10%, 1 pW) a state; worst error
-  gate tunnelling -0.174 pW (DFFHQNx1_SL, !CLK !D !QN), junction/GIDL
-  +0.249 pW (DFFLQNx3_L, !CLK !D QN): pass.
+  |error| 26.8% (R), 31.9% (L), 31.5% (SL), 29.6% over all; by class the
+  latches 27.5% (R), 32.7% (L), 32.3% (SL), the clock gates 26.6%, 31.5%,
+  31.0%; limit 40%: pass. Every state is below the shipped value.
+- S4.4: all 72 cells' functions agree with a transient run: pass.
+- S4.9, explain's split: 1320 points (660 states x 2 mechanisms), 0
+  misses of the limit max(10%, 1 pW) a state; worst error gate
+  tunnelling +0.460 pW, junction/GIDL +1.141 pW: pass.
 - S4.7 and S4.9, the subthreshold slope (1 fin, |Vds| = 0.6 V): 59.958
   (pmos_rvt) to 61.527 (nmos_slvt) mV/decade from the tables, near the
   ideal of "Leakage Current in Deep-Submicron CMOS Circuits", section 2.2
   (about 60; 80 to 120 typical); each within 0.169 mV/decade (nmos_rvt)
   of the independent gate sweep, bound 2: pass.
 - S2.7, `otis::verify -unseen 40` (default seed 1) in the S1 session
-  (`TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl`, commit c727f83,
-  2026-12-17): 40 of the 192 points, worst -0.14% (DFFHQNx2_SL, CLK D
-  !QN), 0 misses: pass.
+  (`TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl`, the same clone of
+  commit 64a66d4 and its run folder, 2026-12-17, 10 s): 40 of the 660
+  points, worst +0.15% (ICGx2p67DC_SL, !CLK !ENA SE !GCLK), 0 misses:
+  pass.
 - Benchmark (`TCLLIBPATH=$PWD tclsh bench/side_by_side.tcl`, 24
   flip-flops at tt, one ngspice job, commit 7eafb05, 2026-12-17): the
   session from an empty deck cache took 41.2 s, 0.825 of the 50.0 s of

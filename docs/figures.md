@@ -5,7 +5,74 @@ check's and the stack gate's measured figures are in [fins.md](fins.md)
 and [stack-gate.md](stack-gate.md), the two explain outputs and the
 `jss` probe in [explain.md](explain.md).
 
-## The 24 flip-flops at tt
+## Every built cell at tt (72 cells)
+
+Every figure of this section comes from `TCLLIBPATH=$PWD tclsh
+examples/built_tt.tcl` (the 24 flip-flops, 18 latches and 30 clock
+gates that CI builds) run in a clean clone of commit 64a66d4 with an
+empty run folder and deck cache, corner tt (7nm_TT.pm, 0.7 V, 25 C),
+ngspice 45 with the KLU solver for the direct runs, `OTIS_JOBS=8`, on
+2026-12-17: 4 min 34 s of wall time; learn 60 ngspice runs in 19.4 s.
+Errors are (surrogate - reference) / reference.
+
+| class | flavour | states | worst S4.1 error (state) | S4.2 median \|error\| |
+|---|---|---|---|---|
+| DFFHQN | R | 24 | -0.11% (DFFHQNx1_R, CLK D !QN) | 27.3% |
+| DFFHQN | L | 24 | -0.13% (DFFHQNx1_L, CLK D !QN) | 32.6% |
+| DFFHQN | SL | 24 | -0.17% (DFFHQNx1_SL, CLK D !QN) | 32.2% |
+| DFFHQ | R | 8 | -0.03% (DFFHQx4_R, CLK D Q) | 27.3% |
+| DFFHQ | L | 8 | -0.06% (DFFHQx4_L, CLK D Q) | 32.7% |
+| DFFHQ | SL | 8 | -0.10% (DFFHQx4_SL, CLK D Q) | 32.3% |
+| DFFLQN | R | 24 | -0.13% (DFFLQNx1_R, !CLK D !QN) | 27.3% |
+| DFFLQN | L | 24 | -0.13% (DFFLQNx1_L, !CLK D !QN) | 32.6% |
+| DFFLQN | SL | 24 | -0.16% (DFFLQNx1_SL, !CLK D !QN) | 32.2% |
+| DFFLQ | R | 8 | -0.05% (DFFLQx4_R, !CLK D Q) | 27.3% |
+| DFFLQ | L | 8 | -0.06% (DFFLQx4_L, !CLK D Q) | 32.7% |
+| DFFLQ | SL | 8 | -0.09% (DFFLQx4_SL, !CLK D Q) | 32.3% |
+| DHL | R | 18 | -0.12% (DHLx1_R, !CLK D Q) | 27.5% |
+| DHL | L | 18 | -0.14% (DHLx1_L, !CLK D Q) | 32.7% |
+| DHL | SL | 18 | -0.19% (DHLx1_SL, !CLK D Q) | 32.3% |
+| DLL | R | 18 | -0.12% (DLLx1_R, CLK D Q) | 27.5% |
+| DLL | L | 18 | -0.14% (DLLx1_L, CLK D Q) | 32.7% |
+| DLL | SL | 18 | -0.20% (DLLx1_SL, CLK D Q) | 32.3% |
+| ICG | R | 120 | -0.08% (ICGx1_R, CLK !ENA !SE !GCLK) | 26.6% |
+| ICG | L | 120 | -0.11% (ICGx2p67DC_L, !CLK !ENA !SE !GCLK) | 31.5% |
+| ICG | SL | 120 | -0.16% (ICGx2p67DC_SL, CLK ENA SE !GCLK) | 31.0% |
+
+- S4.1: 660 states, 0 misses; worst by flavour R -0.13% (DFFLQNx1_R,
+  !CLK D !QN), L -0.14% (DLLx1_L, CLK D Q), SL -0.20% (DLLx1_SL, CLK D
+  Q); limit max(5%, 1 pW) a point: pass.
+- S2.8: worst VDD-part error +99.2 pW (ICGx8DC_SL, !CLK ENA !SE !GCLK:
+  +0.15% of its part), inputs part +0.019 pW: pass.
+- S4.2: median |error| 26.8% (R), 31.9% (L), 31.5% (SL), 29.6% over all;
+  limit 40%: pass. Every state is below the shipped value (the direct
+  values lie at 0.598 to 0.772 of the shipped ones, `tests/gates.test`
+  gates-41.values).
+- S4.4: 72 of 72 cells agree with a transient run: the flip-flops at
+  their clock edges, each latch transparent on its level and holding on
+  the other, each clock gate passing CLK only where ENA or SE was high
+  before the rising edge, with no change of GCLK across the 19 input
+  changes that keep its Liberty value (`decks/transient_level.sp`).
+- S4.9, explain's split: 1320 points, 0 misses of max(10%, 1 pW) a
+  state; worst gate tunnelling +0.460 pW, junction/GIDL +1.141 pW. The
+  slopes as in the section below (the tables and the sweeps did not
+  change).
+- Stack gate at Vds = VDD: 24 stacks, worst current -1.92% (3 x
+  pmos_slvt), worst middle node -0.491 mV: pass.
+- Retries: the direct runs of the five DC clock gates of R in the state
+  !CLK !ENA !SE !GCLK did not converge at reltol 1e-4 (read at VDD, read
+  at VSS, and with the card copies of S4.9); each ran again at 1e-3
+  (OTIS-152; [measuring.md](measuring.md)).
+
+The direct runs of this run use the KLU solver; the section below was
+made with Sparse, before it, and its figures are of that run. Where the
+two are printed alike they differ a little: the worst S4.1 error of the
+R flip-flops is -0.13% here (DFFLQNx1_R, !CLK D !QN), -0.11% there
+(DFFLQNx2_R, !CLK D !QN); the flip-flop classes' S4.2 medians are those
+of the Sparse run to the printed digit (27.3%, 32.6%, 32.2% for
+DFFHQN).
+
+## The 24 flip-flops at tt (before the latches and clock gates, and before KLU)
 
 Unless a line names another run, every figure below comes from
 `TCLLIBPATH=$PWD tclsh examples/flops_tt.tcl` (the 24 flip-flops; the
