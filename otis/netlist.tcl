@@ -73,6 +73,31 @@ namespace eval ::otis::netlist {
             seq {latch {IQ IQN} enable !CLK data_in D}
             outputs {Q IQ}
         }
+        SDFH {
+            what "positive-edge scan D flip-flop: SE high takes SI, low takes D; QN output"
+            pins {CLK input D input SE input SI input QN output}
+            clock CLK
+            states {CLK D SE SI QN}
+            seq {ff {IQ IQN} clocked_on CLK next_state {(D & !SE) | (SI & SE)}}
+            outputs {QN IQN}
+        }
+        SDFL {
+            what "negative-edge scan D flip-flop: SE high takes SI, low takes D; QN output"
+            pins {CLK input D input SE input SI input QN output}
+            clock CLK
+            states {CLK D SE SI QN}
+            seq {ff {IQ IQN} clocked_on !CLK next_state {(D & !SE) | (SI & SE)}}
+            outputs {QN IQN}
+        }
+        DFFASRHQN {
+            what "positive-edge D flip-flop with active-low reset (RESETN) and set (SETN), set winning when both are low; QN output"
+            pins {CLK input D input RESETN input SETN input QN output}
+            netlist_pins {RESETN RESETn SETN SETn}
+            clock CLK
+            states {CLK D RESETN SETN QN}
+            seq {ff {IQ IQN} clocked_on CLK next_state D clear !RESETN preset !SETN clear_preset_var1 H clear_preset_var2 L}
+            outputs {QN IQN}
+        }
         ICG {
             what "integrated clock gate: a latch transparent while CLK is low holds ENA or SE; GCLK is CLK and the latch"
             pins {CLK input ENA input SE input GCLK output}
@@ -319,9 +344,11 @@ proc ::otis::netlist::eval_expr {expr env} {
 # IQN its complement) makes every output pin of the state equal to its
 # function and, where the storage is transparent, equal to what drives
 # it: a latch whose enable is true holds data_in; a statetable row that
-# matches the inputs and names L or H holds that value (N holds any).  A
-# flip-flop's storage is free under every pin value, so every state over
-# its pins is reachable.
+# matches the inputs and names L or H holds that value (N holds any).
+# An active clear holds IQ at 0, an active preset at 1, both at the
+# values clear_preset_var1 and clear_preset_var2 give IQ and IQN,
+# whatever the clock, enable or data.  A flip-flop's storage is free
+# under every other pin value.
 proc ::otis::netlist::reachable {fn state} {
     set seq [dict get $fn seq]
     set kind [lindex $seq 0]
@@ -334,11 +361,22 @@ proc ::otis::netlist::reachable {fn state} {
             dict set env [lindex [lindex $seq 1] 1] [expr {!$iq}]
         }
         set bad ""
+        set held 0
+        if {$kind in {ff latch}} {
+            # clear and preset override the clock, the enable and data
+            lassign [Cleared $seq $env] held want wantn
+            if {$held} {
+                if {$want != $iq} {
+                    set bad "[Active $seq $held] [expr {$held == 3 ? "set" : "sets"}] $var to $want"
+                }
+                dict set env [lindex [lindex $seq 1] 1] $wantn
+            }
+        }
         switch -- $kind {
             ff {}
             latch {
                 set opts [lrange $seq 2 end]
-                if {[eval_expr [dict get $opts enable] $env]} {
+                if {!$held && [eval_expr [dict get $opts enable] $env]} {
                     set d [eval_expr [dict get $opts data_in] $env]
                     if {$d != $iq} {
                         set bad "the latch is transparent (enable [dict get $opts enable]) and holds data_in [dict get $opts data_in] = $d"
@@ -381,6 +419,47 @@ proc ::otis::netlist::reachable {fn state} {
     return [join $why "; "]
 }
 
+# What the clear and preset of the storage group SEQ (ff or latch) do
+# with the pins in ENV: {0 {} {}} when neither is active, else {HOW IQ
+# IQN} with HOW 1 (clear: 0 1), 2 (preset: 1 0) or 3 (both: the values
+# clear_preset_var1 and clear_preset_var2 name, L or H).
+proc ::otis::netlist::Cleared {seq env} {
+    set opts [lrange $seq 2 end]
+    set how 0
+    foreach {k bit} {clear 1 preset 2} {
+        if {[dict exists $opts $k] && [eval_expr [dict get $opts $k] $env]} {
+            incr how $bit
+        }
+    }
+    switch -- $how {
+        0 {return {0 {} {}}}
+        1 {return {1 0 1}}
+        2 {return {2 1 0}}
+    }
+    set out 3
+    foreach k {clear_preset_var1 clear_preset_var2} {
+        if {![dict exists $opts $k]} {
+            ::otis::Error STATE 164 "the storage group has clear and preset but no $k: what it holds with both active is not given"
+        }
+        set v [dict get $opts $k]
+        if {$v ni {L H}} {
+            ::otis::Error STATE 164 "$k '$v': OTIS writes and reads L or H only"
+        }
+        lappend out [expr {$v eq "H"}]
+    }
+    return $out
+}
+
+# The clear or preset of SEQ that HOW (Cleared) names, in words.
+proc ::otis::netlist::Active {seq how} {
+    set opts [lrange $seq 2 end]
+    set out {}
+    foreach {k bit} {clear 1 preset 2} {
+        if {$how & $bit} {lappend out "$k [dict get $opts $k]"}
+    }
+    return [join $out " and "]
+}
+
 # The states a cell of function FN is characterised in: every state over
 # its state pins (first pin most significant, all 0 to all 1) that it can
 # reach.  With UNREACHABLE set, the others instead, as {state why}.
@@ -419,10 +498,18 @@ proc ::otis::netlist::nearest {cell} {
 # Confirm the class of REC (a parsed subckt) against its netlist: its
 # pins are the class's pins and the two supplies, and every device's
 # bulk is on its rail.  A cell whose pins do not fit is an error naming
-# the cell, its class and both pin lists.
+# the cell, its class and both pin lists.  A class whose netlist spells
+# a pin otherwise than the kit's LEF and Liberty (netlist_pins: Liberty
+# name -> netlist name, the set/reset flop's RESETn and SETn) is checked
+# under the netlist's names.  Returns REC with those nets renamed to the
+# Liberty names, the names the rest of OTIS (and Yosys and OpenSTA) use;
+# ngspice reads node names without case, so a deck is the same either way.
 proc ::otis::netlist::check {rec fn} {
     set cell [dict get $rec name]
-    set want [concat [dict keys [dict get $fn pins]] VDD VSS]
+    set map [expr {[dict exists $fn netlist_pins] ? [dict get $fn netlist_pins] : {}}]
+    set want [concat [lmap p [dict keys [dict get $fn pins]] {
+        expr {[dict exists $map $p] ? [dict get $map $p] : $p}
+    }] VDD VSS]
     if {[lsort [dict get $rec pins]] ne [lsort $want]} {
         set what [expr {[dict exists $fn what] ? " ([dict get $fn what])" : ""}]
         ::otis::Error NETLIST 29 "$cell: its name gives class [class $cell]$what with pins '$want', but its netlist's pins are '[dict get $rec pins]'"
@@ -433,6 +520,21 @@ proc ::otis::netlist::check {rec fn} {
             ::otis::Error NETLIST 30 "$cell device [dict get $dev name]: bulk on '[dict get $dev b]', not $want"
         }
     }
+    if {[dict size $map] == 0} {return $rec}
+    set back [lreverse $map]
+    dict set rec pins [lmap p [dict get $rec pins] {
+        expr {[dict exists $back $p] ? [dict get $back $p] : $p}
+    }]
+    dict set rec devices [lmap dev [dict get $rec devices] {
+        foreach t {d g s} {
+            if {[dict exists $back [dict get $dev $t]]} {
+                dict set dev $t [dict get $back [dict get $dev $t]]
+            }
+        }
+        set dev
+    }]
+    dict set rec netlist_pins $map
+    return $rec
 }
 
 # otis::cells LIST
@@ -488,7 +590,7 @@ confirmed against its netlist's pins before it is characterised.}
         }
         set rec [::otis::netlist::parse $cdl $cell]
         set fn [::otis::netlist::function $cell]
-        ::otis::netlist::check $rec $fn
+        set rec [::otis::netlist::check $rec $fn]
         dict set rec function $fn
         dict set rec flavour $f
         dict set ::otis::cells $cell $rec

@@ -460,8 +460,8 @@ proc ::otis::predict::table_of {dev gatebit} {
 proc ::otis::predict::terminal_current {table dev V t} {
     set vs [dict get $V [dict get $dev s]]
     set vd [dict get $V [dict get $dev d]]
-    set grid [dict get $table grid]
-    return [::otis::table::interp2 $grid $grid [dict get $table I$t] $vs $vd]
+    set gi [::otis::table::grid_info [dict get $table grid]]
+    return [lindex [::otis::table::at $gi $gi [list [dict get $table I$t]] $vs $vd 1] 0]
 }
 
 # Solve node voltages by current balance.  FLOATING nodes (tied to no
@@ -490,6 +490,11 @@ proc ::otis::predict::solve_nodes {tabled floating V vdd {weak {}}} {
             }
         }
         if {![dict exists $V $x]} {dict set V $x [expr {$vdd / 2.0}]}
+    }
+    # Nodes joined by a device that is on are one node (Joined).
+    set groups [Joined $tabled $unknown $V $vdd]
+    if {[llength $groups] < [llength $unknown]} {
+        return [solve_joined $tabled $groups $V $vdd]
     }
     for {set sweep 0} {$sweep < $sweeps} {incr sweep} {
         set change 0.0
@@ -532,6 +537,104 @@ proc ::otis::predict::solve_nodes {tabled floating V vdd {weak {}}} {
     ::otis::Error STATE 126 "current balance at [join $unknown {, }] did not settle in $sweeps sweeps"
 }
 
+# The UNKNOWN nodes in groups joined by devices of TABLED that are on
+# (the gate at its on rail in V) and whose drain and source are both
+# unknown: a list of groups, each in the order of UNKNOWN, the groups in
+# the order of their first node.  Such a device passes the leakage of
+# the nodes around it at a drop of microvolts (pA through the channel
+# of a device that is on), while the tables, made for devices in
+# leakage, resolve a device that is on only to their grid: between two
+# grid points they give it microamps at no drain-source voltage at all
+# (2.2 uA in the pmos pair MM27/MM3 of SDFHx1_R between net0141 and
+# net0120, in CLK D !SE !SI !QN, where ngspice put the two nodes 3.5e-8
+# V apart; 2026-12-17).  So the nodes of a group are one node here.
+proc ::otis::predict::Joined {tabled unknown V vdd} {
+    foreach x $unknown {set root($x) $x}
+    foreach item $tabled {
+        set dev [lindex $item 0]
+        set d [dict get $dev d]
+        set s [dict get $dev s]
+        if {$d eq $s || ![info exists root($d)] || ![info exists root($s)]} continue
+        # (a gate with no voltage in V, as in learn's stack check, whose
+        # devices are all off, joins nothing)
+        if {![dict exists $V [dict get $dev g]]} continue
+        set vg [dict get $V [dict get $dev g]]
+        if {[dict get $dev type] eq "n" ? $vg < 0.5 * $vdd : $vg > 0.5 * $vdd} continue
+        while {$root($d) ne $d} {set d $root($d)}
+        while {$root($s) ne $s} {set s $root($s)}
+        if {$d ne $s} {set root($s) $d}
+    }
+    set groups [dict create]
+    foreach x $unknown {
+        set r $x
+        while {$root($r) ne $r} {set r $root($r)}
+        dict lappend groups $r $x
+    }
+    return [dict values $groups]
+}
+
+# solve_nodes where some unknowns are joined (GROUPS, from Joined): each
+# group is one node, its voltage the root of the group's net outflow
+# (JoinedOutflow), by Gauss-Seidel over the groups as solve_nodes does
+# over nodes, the same sweeps and tolerances.
+proc ::otis::predict::solve_joined {tabled groups V vdd} {
+    variable sweeps
+    variable sweep_tol
+    set gi 0
+    foreach grp $groups {
+        foreach x $grp {set of($x) $gi}
+        incr gi
+    }
+    set gterms [lrepeat [llength $groups] {}]
+    foreach item $tabled {
+        lassign $item dev table prep
+        if {$prep eq ""} {set prep [::otis::table::prepare $table]}
+        set d [dict get $dev d]
+        set s [dict get $dev s]
+        set gd [expr {[info exists of($d)] ? $of($d) : -1}]
+        set gs [expr {[info exists of($s)] ? $of($s) : -1}]
+        if {$gd >= 0 && $gd == $gs} {
+            # inside the group: drain and source at its one voltage
+            lset gterms $gd [concat [lindex $gterms $gd] [list diag $prep $d $s]]
+            continue
+        }
+        if {$gd >= 0} {lset gterms $gd [concat [lindex $gterms $gd] [list d $prep $d $s]]}
+        if {$gs >= 0} {lset gterms $gs [concat [lindex $gterms $gs] [list s $prep $d $s]]}
+    }
+    for {set sweep 0} {$sweep < $sweeps} {incr sweep} {
+        set change 0.0
+        foreach grp $groups terms $gterms {
+            set v [Root [list ::otis::predict::JoinedOutflow $terms $grp] $V 0.0 $vdd \
+                "current balance at [join $grp { and }] (joined by devices that are on)"]
+            set change [expr {max($change, abs($v - [dict get $V [lindex $grp 0]]))}]
+            foreach x $grp {dict set V $x $v}
+        }
+        if {$sweep > 0 && $change < $sweep_tol} {return $V}
+    }
+    ::otis::Error STATE 126 "current balance at [join [lmap g $groups {join $g { and }}] {, }] did not settle in $sweeps sweeps"
+}
+
+# Net current out of the group GRP at voltage v, the other nodes at V.
+# TERMS: {how prep d s ...}: how d or s, the current out of the group
+# into that terminal of a device with the other end outside; diag, a
+# device with both ends inside, read on its table's diagonal (drain and
+# source at v: ::otis::table::diag), its drain and source currents.
+proc ::otis::predict::JoinedOutflow {terms grp v V} {
+    foreach x $grp {dict set V $x $v}
+    set sum 0.0
+    foreach {how prep d s} $terms {
+        if {$how eq "diag"} {
+            lassign [::otis::table::diag $prep $v] cd - cs
+            set sum [expr {$sum + $cd + $cs}]
+            continue
+        }
+        set gi [lindex $prep 0]
+        set rows [lindex $prep [expr {$how eq "d" ? 1 : 3}]]
+        set sum [expr {$sum + [lindex [::otis::table::at $gi $gi [list $rows] [dict get $V $s] [dict get $V $d] 1] 0]}]
+    }
+    return $sum
+}
+
 # Net current out of node X into the terminals TERMS (flat {gridinfo
 # rows s d ...}, as solve_nodes makes them) with X at v and the other
 # nodes at their voltages in V.
@@ -540,26 +643,29 @@ proc ::otis::predict::Outflow {terms x v V} {
     foreach {gi rows s d} $terms {
         set vs [expr {$s eq $x ? $v : [dict get $V $s]}]
         set vd [expr {$d eq $x ? $v : [dict get $V $d]}]
-        set sum [expr {$sum + [lindex [::otis::table::at $gi $gi [list $rows] $vs $vd] 0]}]
+        set sum [expr {$sum + [lindex [::otis::table::at $gi $gi [list $rows] $vs $vd 1] 0]}]
     }
     return $sum
 }
 
 # The voltage of node X in 0..VDD at which the current out of it into
-# TERMS is 0, the other nodes held at V.  A node whose outflow is already
-# >= 0 at 0 V sits at 0 V; one whose outflow is still <= 0 at VDD sits at
-# VDD.  Otherwise the root lies inside the bracket and Brent's method
-# (after Numerical Recipes' zbrent: inverse quadratic and secant steps,
-# bisection where they would not shrink the bracket enough) narrows it
-# to root_tol; more than root_steps evaluations is an error.
+# TERMS is 0, the other nodes held at V (Root).
 proc ::otis::predict::Balance {x terms V vdd} {
+    return [Root [list ::otis::predict::Outflow $terms $x] $V 0.0 $vdd "current balance at $x"]
+}
+
+# The value v in A..B at which {*}F v V is 0, F increasing in v.  Where
+# F is already >= 0 at A the root is A; where it is still <= 0 at B, B.
+# Otherwise the root lies inside the bracket and Brent's method (after
+# Numerical Recipes' zbrent: inverse quadratic and secant steps,
+# bisection where they would not shrink the bracket enough) narrows it
+# to root_tol; more than root_steps evaluations is an error naming WHAT.
+proc ::otis::predict::Root {f V a b what} {
     variable root_steps
     variable root_tol
-    set a 0.0
-    set b $vdd
-    set fa [Outflow $terms $x $a $V]
+    set fa [{*}$f $a $V]
     if {$fa >= 0} {return $a}
-    set fb [Outflow $terms $x $b $V]
+    set fb [{*}$f $b $V]
     if {$fb <= 0} {return $b}
     set c $b
     set fc $fb
@@ -610,9 +716,9 @@ proc ::otis::predict::Balance {x terms V vdd} {
         set a $b
         set fa $fb
         set b [expr {abs($d) > $tol1 ? $b + $d : ($xm > 0 ? $b + $tol1 : $b - $tol1)}]
-        set fb [Outflow $terms $x $b $V]
+        set fb [{*}$f $b $V]
     }
-    ::otis::Error STATE 126 "current balance at $x: no root within $root_steps evaluations"
+    ::otis::Error STATE 126 "$what: no root within $root_steps evaluations"
 }
 
 # Id of a network's text (compile's topo): cells whose networks read
@@ -796,7 +902,14 @@ proc ::otis::predict::state_of {c state vdd {mech ""}} {
         if {![info exists memo($ck)]} {
             set p $memo(P,$key)
             set gi [lindex $p 0]
-            lassign [::otis::table::at $gi $gi [lrange $p 1 4] $vs $vd] cd cg cs cb
+            if {$vs == $vd} {
+                # drain and source at one voltage (a device inside a
+                # group of joined nodes, or between two equal rails):
+                # the table's diagonal, equal to `at` on the grid
+                lassign [::otis::table::diag $p $vs] cd cg cs cb
+            } else {
+                lassign [::otis::table::at $gi $gi [lrange $p 1 4] $vs $vd 1] cd cg cs cb
+            }
             set memo($ck) [dict create d $cd g $cg s $cs b $cb]
         }
         set cur $memo($ck)

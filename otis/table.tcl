@@ -107,7 +107,21 @@ proc ::otis::table::index {gi x} {
 # all on the grids GX and GY from grid_info) at (x, y): a list, in the
 # order of TABLES.  A row read that has not one value for each point of
 # GY is an error.
-proc ::otis::table::at {gx gy tables x y} {
+#
+# DEVICE (1: the tables are a device's, on one grid of source (x) and
+# drain (y) voltages): in a cell within one grid step of the diagonal
+# (|i - j| <= 1: the drain within two steps of the source) every step is
+# linear.  There the channel current passes through 0 at source = drain,
+# and what the diagonal holds is the gate and junction currents alone,
+# of either sign; a geometric mix with such a corner follows that sign
+# and size, not the channel current (which grows as 1 - exp(-Vds/vT),
+# "Leakage Current in Deep-Submicron CMOS Circuits", section 2.2, about
+# linearly over the first steps).  Measured, 2026-12-17: SDFHx1_SL in CLK
+# !D !SE !SI QN, whose mux nodes net0167 and net0118 sit 8 and 20 mV
+# above VSS, came out 5 mV apart between the card and the card without
+# gate tunnelling with the geometric mix (ngspice: the same within 0.1
+# mV), 15 pW of S4.9's split.
+proc ::otis::table::at {gx gy tables x y {device 0}} {
     set i [index $gx $x]
     set j [index $gy $y]
     set gridx [lindex $gx 5]
@@ -120,11 +134,18 @@ proc ::otis::table::at {gx gy tables x y} {
     set j1 [expr {$j + 1}]
     set ny [lindex $gy 0]
     set out {}
+    set lin [expr {$device && abs($i - $j) <= 1}]
     foreach values $tables {
         set r0 [lindex $values $i]
         set r1 [lindex $values $i1]
         if {[llength $r0] != $ny || [llength $r1] != $ny} {
             ::otis::Error TABLE 92 "table row has [llength [expr {[llength $r0] != $ny ? $r0 : $r1}]] values for $ny grid points"
+        }
+        if {$lin} {
+            set v0 [expr {(1.0 - $ty) * [lindex $r0 $j] + $ty * [lindex $r0 $j1]}]
+            set v1 [expr {(1.0 - $ty) * [lindex $r1 $j] + $ty * [lindex $r1 $j1]}]
+            lappend out [expr {(1.0 - $tx) * $v0 + $tx * $v1}]
+            continue
         }
         set a [lindex $r0 $j]
         set b [lindex $r0 $j1]
@@ -139,6 +160,32 @@ proc ::otis::table::at {gx gy tables x y} {
         lappend out [expr {$v0 > 0 && $v1 > 0 ? exp((1.0 - $tx) * log($v0) + $tx * log($v1))
             : ($v0 < 0 && $v1 < 0 ? -exp((1.0 - $tx) * log(-$v0) + $tx * log(-$v1))
             : (1.0 - $tx) * $v0 + $tx * $v1)}]
+    }
+    return $out
+}
+
+# The terminal currents {d g s b} of a table made ready by prepare with
+# source and drain both at V: interpolated along the table's diagonal
+# (each terminal's values at source = drain = a grid point), with mix.
+# On the grid it equals `at`; between grid points `at` mixes in the
+# points beside the diagonal, where a device that is on carries its
+# channel current (a device inside a group of joined nodes, predict's
+# Joined).
+proc ::otis::table::diag {prep v} {
+    set gi [lindex $prep 0]
+    set i [index $gi $v]
+    set grid [lindex $gi 5]
+    set x0 [lindex $grid $i]
+    set t [expr {($v - $x0) / double([lindex $grid $i+1] - $x0)}]
+    set i1 [expr {$i + 1}]
+    set out {}
+    foreach values [lrange $prep 1 4] {
+        set a [lindex $values $i $i]
+        set b [lindex $values $i1 $i1]
+        if {$a eq "" || $b eq ""} {
+            ::otis::Error TABLE 92 "table has no diagonal value at grid point $i or $i1"
+        }
+        lappend out [mix $a $b $t]
     }
     return $out
 }

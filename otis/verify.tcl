@@ -372,10 +372,37 @@ proc ::otis::verify::direct_runs {runs} {
     }
     set dirs [::otis::decks::run $decks ::otis::verify::looser]
     set out {}
-    foreach run $runs job $jobs dir $dirs {
+    set redo {}
+    foreach run $runs job $jobs dir $dirs deck $decks {
         lassign $run rec state ground
         lassign $job watch vectors
-        lappend out [direct_result $rec $state $dir $watch $vectors $ground]
+        if {[catch {direct_result $rec $state $dir $watch $vectors $ground} r opts]} {
+            # A run that converged with a storage node away from its
+            # rail (OTIS-63) is run again at reltol 1e-3 (looser), as one
+            # that did not converge: at 1e-4 Newton can run out of
+            # iterations at the released point, and the gmin stepping
+            # that ngspice then falls back on starts the storage loop
+            # afresh (SDFHx1_R, !CLK !D SE !SI QN, with the card's
+            # junction currents switched off, came out in the other
+            # stable state; at 1e-3 in its own, 2026-12-17).
+            set alt [looser $deck]
+            if {[lrange [dict get $opts -errorcode] 0 2] ne {OTIS STATE 63} || $alt eq ""} {
+                return -options $opts $r
+            }
+            ::otis::Msg 152 "deck '[string trim [lindex [split $deck \n] 0] "* "]': $r (deck and log in $dir); run again in its place: '[string trim [lindex [split $alt \n] 0] "* "]'"
+            lappend redo [llength $out] $alt
+            lappend out {}
+            continue
+        }
+        lappend out $r
+    }
+    if {[llength $redo]} {
+        set dirs [::otis::decks::run [dict values $redo]]
+        foreach {i alt} $redo dir $dirs {
+            lassign [lindex $runs $i] rec state ground
+            lassign [lindex $jobs $i] watch vectors
+            lset out $i [direct_result $rec $state $dir $watch $vectors $ground]
+        }
     }
     return $out
 }

@@ -41,7 +41,7 @@ proc ::otis::verify::unseen_population {} {
         set f [::otis::kit::flavour $cell]
         set rec [::otis::netlist::parse [::otis::kit::netlist $f cdl] $cell]
         set fn [::otis::netlist::function $cell]
-        ::otis::netlist::check $rec $fn
+        set rec [::otis::netlist::check $rec $fn]
         lappend recs $cell $fn
     }
     set out {}

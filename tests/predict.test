@@ -106,7 +106,9 @@ namespace eval ::predict_test {
     proc kit_cell {cell} {
         regexp {_(R|L|SL)$} $cell -> flavour
         set rec [otis::netlist::parse [otis::kit::netlist $flavour cdl] $cell]
-        dict set rec function [otis::netlist::function $cell]
+        set fn [otis::netlist::function $cell]
+        set rec [otis::netlist::check $rec $fn]
+        dict set rec function $fn
         return $rec
     }
     # OTISFIX_SHIFT3 with its function.
@@ -411,6 +413,15 @@ test predict-brute-3 {DFFLQNx1_ASAP7_75t_L (negative edge, lvt): the same in all
     set rec [predict_test::kit_cell DFFLQNx1_ASAP7_75t_L]
     predict_test::disagree $rec [otis::predict::states [dict get $rec function states]]
 } -result {}
+
+test predict-brute-6 {the scan flops SDFHx1_R and SDFLx1_L (32 states each) and the set/reset flop DFFASRHQNx1_R (every one of its 32 pin states, reachable or not): solve_logic gives the brute force's node values and weak nodes, or the same error} -body {
+    set out {}
+    foreach cell {SDFHx1_ASAP7_75t_R SDFLx1_ASAP7_75t_L DFFASRHQNx1_ASAP7_75t_R} {
+        set rec [predict_test::kit_cell $cell]
+        lappend out $cell [predict_test::disagree $rec [otis::predict::states [dict get $rec function states]]]
+    }
+    set out
+} -result {SDFHx1_ASAP7_75t_R {} SDFLx1_ASAP7_75t_L {} DFFASRHQNx1_ASAP7_75t_R {}}
 
 test predict-brute-4 {the made-up cells: the same node values or the same error in every state, and in states that leave a pin out} -body {
     set out {}
@@ -756,6 +767,37 @@ namespace eval ::predict_test {
         return [expr {($lo + $hi) / 2.0}]
     }
 }
+
+# ---- nodes joined by a device that is on ---------------------------------------
+
+test predict-joined-1 {Joined: unknown nodes joined by a device that is on (n with its gate at VDD, p at 0) are one group; an off device, one to a known node, or one whose gate has no voltage joins nothing} -body {
+    set dev [list apply {{name type d g s} {dict create name $name type $type d $d g $g s $s}}]
+    set tabled [list \
+        [list [{*}$dev M1 n A G1 B] {} {}] \
+        [list [{*}$dev M2 p B G0 C] {} {}] \
+        [list [{*}$dev M3 n C G0 D] {} {}] \
+        [list [{*}$dev M4 p D G1 E] {} {}] \
+        [list [{*}$dev M5 n E G1 VSS] {} {}] \
+        [list [{*}$dev M6 n E X F] {} {}]]
+    set V {G1 0.7 G0 0.0 VSS 0.0}
+    list [otis::predict::Joined $tabled {A B C D E F} $V 0.7] \
+        [otis::predict::Joined $tabled {D C B A} $V 0.7]
+} -result {{{A B C} D E F} {D {C B A}}}
+
+test predict-joined-2 {SDFHx1_R in CLK D !SE !SI !QN: net0120 and net0141, joined by the two p devices of SI and SE that are on, come out at one voltage within 2 mV of ngspice's .op of the full netlist (read here from a copy of the direct deck that writes them too), which puts them less than 1 mV apart} -body {
+    set rec [dict get $::otis::cells SDFHx1_ASAP7_75t_R]
+    set st {CLK 1 D 1 SE 0 SI 0 QN 0}
+    set r [otis::predict::state $rec $st 0.7]
+    set fl [dict get $r floating]
+    lassign [otis::verify::direct_deck $rec $st [otis::predict::solve_logic $rec $st] VSS] deck watch vectors
+    set deck [regsub -line {^wrdata out.txt (.*)$} $deck {wrdata out.txt \1 v(x1.net0120) v(x1.net0141)}]
+    set dir [lindex [otis::decks::run [list $deck]] 0]
+    set rows [dict get [otis::decks::read_wrdata [file join $dir out.txt] [expr {[llength $vectors] + 3}]] rows]
+    lassign [lrange [lindex $rows end] end-1 end] d0120 d0141
+    list [expr {[dict get $fl net0120] == [dict get $fl net0141]}] \
+        [expr {abs([dict get $fl net0120] - $d0120) < 2e-3}] [expr {abs($d0120 - $d0141) < 1e-3}] \
+        [expr {$d0120 > 0.6}]
+} -result {1 1 1 1}
 
 test predict-root-1 {a floating stack node: Brent's root within 1e-12 V of 60 bisection steps on the same tables, inside 0..VDD} -body {
     lassign [predict_test::stack2] tabled V

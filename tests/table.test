@@ -391,6 +391,106 @@ test table-fast-7 {prepare: the four terminal tables in the order d g s b with t
         [::otis_test::code {otis::table::prepare $bad}]
 } -result {{3 0 0.7} {6 15 -6 -15} {OTIS TABLE 92}}
 
+# ---- diag: a device with drain and source at one voltage ------------------
+# A square made-up table (grid {0 0.1 0.3 0.7} on both axes) whose Id is
+# that of a device that is on: microamps beside the diagonal, picoamps on
+# it; every diagonal value differs, and so does each terminal's.
+#   Id diagonal  1e-12   4e-12   16e-12  -2e-12
+#   Ig diagonal  2e-15   8e-15   32e-15  128e-15
+#   Is diagonal -1e-12  -4e-12  -16e-12   2e-12
+#   Ib diagonal -3e-15  -3e-15  -12e-15 -48e-15
+namespace eval ::table_test {
+    proc on_table {} {
+        set g {0 0.1 0.3 0.7}
+        set Id {{1e-12 5e-6 6e-6 7e-6} {-5e-6 4e-12 5e-6 6e-6} {-6e-6 -5e-6 16e-12 5e-6} {-7e-6 -6e-6 -5e-6 -2e-12}}
+        set Ig {{2e-15 1e-15 1e-15 1e-15} {1e-15 8e-15 1e-15 1e-15} {1e-15 1e-15 32e-15 1e-15} {1e-15 1e-15 1e-15 128e-15}}
+        set Is {{-1e-12 -5e-6 -6e-6 -7e-6} {5e-6 -4e-12 -5e-6 -6e-6} {6e-6 5e-6 -16e-12 -5e-6} {7e-6 6e-6 5e-6 2e-12}}
+        set Ib {{-3e-15 -1e-15 -1e-15 -1e-15} {-1e-15 -3e-15 -1e-15 -1e-15} {-1e-15 -1e-15 -12e-15 -1e-15} {-1e-15 -1e-15 -1e-15 -48e-15}}
+        return [otis::table::prepare [dict create grid $g Id $Id Ig $Ig Is $Is Ib $Ib]]
+    }
+}
+
+test table-diag-1 {diag on each grid point: each terminal's diagonal value there, in the order d g s b, and at's value there (within rounding)} -body {
+    set p [table_test::on_table]
+    set gi [lindex $p 0]
+    set out {}
+    foreach v {0 0.1 0.3 0.7} {
+        set d [otis::table::diag $p $v]
+        set a [otis::table::at $gi $gi [lrange $p 1 4] $v $v]
+        lappend out {*}$d {*}$a
+    }
+    set out
+} -match tol -result {{1e-12 2e-15 -1e-12 -3e-15 1e-12 2e-15 -1e-12 -3e-15
+    4e-12 8e-15 -4e-12 -3e-15 4e-12 8e-15 -4e-12 -3e-15
+    16e-12 32e-15 -16e-12 -12e-15 16e-12 32e-15 -16e-12 -12e-15
+    -2e-12 128e-15 2e-12 -48e-15 -2e-12 128e-15 2e-12 -48e-15} 1e-12}
+
+# First interval, t = 0.5 (v = 0.05): geometric where the two diagonal
+# values share a sign: Id sqrt(1e-12 * 4e-12) = 2e-12, Ig sqrt(2e-15 *
+# 8e-15) = 4e-15, Is -2e-12, Ib -3e-15.  Middle interval, t = 0.25 (v =
+# 0.15): Id 4e-12 * 4^0.25 = 5.65685e-12, Ig 8e-15 * 4^0.25 = 11.3137e-15,
+# Is -5.65685e-12, Ib -3e-15 * 4^0.25 = -4.24264e-15.
+# Last interval, t = 0.25 (v = 0.4): Id and Is change sign there, so
+# linear: Id 0.75 * 16e-12 + 0.25 * -2e-12 = 11.5e-12, Is -11.5e-12; Ig
+# 32e-15 * 4^0.25 = 45.2548e-15, Ib -12e-15 * 4^0.25 = -16.9706e-15.
+test table-diag-2 {diag off the grid: first, middle and last interval, geometric where the two diagonal values share a sign, linear where they do not} -body {
+    set p [table_test::on_table]
+    concat [otis::table::diag $p 0.05] [otis::table::diag $p 0.15] [otis::table::diag $p 0.4]
+} -match tol -result {{2e-12 4e-15 -2e-12 -3e-15 5.656854e-12 11.313708e-15 -5.656854e-12 -4.242641e-15 11.5e-12 45.254834e-15 -11.5e-12 -16.970563e-15} 1e-6}
+
+test table-diag-3 {at the same point off the grid, at mixes in the points beside the diagonal: microamps for a device that is on, where diag gives its picoamps (why predict reads a device inside joined nodes with diag)} -body {
+    set p [table_test::on_table]
+    set gi [lindex $p 0]
+    set a [lindex [otis::table::at $gi $gi [list [lindex $p 1]] 0.05 0.05] 0]
+    set d [lindex [otis::table::diag $p 0.05] 0]
+    list [expr {abs($a) > 1e-7}] [format %.3g $d]
+} -result {1 2e-12}
+
+# at with DEVICE 1 (a device table: one grid of source (x) and drain (y)
+# voltages): a cell within one grid step of the diagonal (|i - j| <= 1)
+# is mixed linearly in every step; farther cells as with DEVICE 0.  On
+# the square table above (Id), worked out here:
+#   (vs 0.05, vd 0.2): cell (0,1), tx = ty = 0.5: rows s=0 {5e-6 6e-6}
+#     -> 5.5e-6, s=0.1 {4e-12 5e-6} -> 2.500002e-6; 4.000001e-6 (the
+#     geometric mix would give 1.565085e-7, led by the diagonal's 4e-12)
+#   (vs 0.2, vd 0.05): cell (1,0), the other side, tx = ty = 0.5:
+#     {-5e-6 4e-12} -> -2.499998e-6, {-6e-6 -5e-6} -> -5.5e-6; -3.999999e-6
+#   (vs 0.4, vd 0.6): cell (2,2), the last interval of both axes, tx =
+#     0.25, ty = 0.75: {16e-12 5e-6} -> 3.750004e-6, {-5e-6 -2e-12} ->
+#     -1.2500015e-6; 2.500002625e-6
+#   (vs 0.05, vd 0.5): cell (0,2), two steps away, tx = ty = 0.5:
+#     geometric: sqrt(sqrt(6e-6 7e-6) sqrt(5e-6 6e-6)) = 5.957892e-6
+test table-device-1 {at of a device table: linear within one step of the diagonal (both sides, the last interval of both axes), geometric farther off, as worked out above} -body {
+    set p [table_test::on_table]
+    set gi [lindex $p 0]
+    set Id [list [lindex $p 1]]
+    list [otis::table::at $gi $gi $Id 0.05 0.2 1] [otis::table::at $gi $gi $Id 0.2 0.05 1] \
+        [otis::table::at $gi $gi $Id 0.4 0.6 1] [otis::table::at $gi $gi $Id 0.05 0.5 1] \
+        [otis::table::at $gi $gi $Id 0.05 0.2]
+} -match tol -result {{4.000001e-6 -3.999999e-6 2.500002625e-6 5.957892e-6 1.565085e-7} 1e-6}
+
+test table-device-2 {at of a device table two steps off the diagonal, and on every grid point: the same as at of any table (the device rule changes only the cells beside the diagonal)} -body {
+    set p [table_test::on_table]
+    set gi [lindex $p 0]
+    set bad {}
+    foreach {x y} {0.05 0.5 0.04 0.65 0 0.3 0.1 0.7 0.3 0 0.7 0.1 0.65 0.05} {
+        set a [otis::table::at $gi $gi [lrange $p 1 4] $x $y 1]
+        set b [otis::table::at $gi $gi [lrange $p 1 4] $x $y]
+        foreach u $a v $b {
+            if {abs($u - $v) > 1e-12 * abs($v)} {lappend bad "$x $y: $a / $b"; break}
+        }
+    }
+    set bad
+} -result {}
+
+test table-diag-4 {diag outside the grid, below and above, is OTIS TABLE 91; a table with a diagonal value missing is TABLE 92} -body {
+    set p [table_test::on_table]
+    set short $p
+    lset short 1 3 {-7e-6 -6e-6 -5e-6}
+    list [::otis_test::code {otis::table::diag $p -0.01}] [::otis_test::code {otis::table::diag $p 0.71}] \
+        [::otis_test::code {otis::table::diag $short 0.5}]
+} -result {{OTIS TABLE 91} {OTIS TABLE 91} {OTIS TABLE 92}}
+
 # ---- learn's kept tables ----------------------------------------------------
 # learn keeps each device table it reads from a deck's output beside that
 # output (a file of doubles and the table's save text), under a signature
