@@ -11,7 +11,8 @@
 #     loop (a strongly connected set of the graph "node A drives the gate
 #     of a device whose channel reaches node B", through the middle nodes
 #     of stacks) that stores a bit, the loops ordered by how far the data
-#     pins are from them (master, then slave, for a flip-flop; latch
+#     pins (those the function stores: DataPins; not the clear and
+#     preset) are from them (master, then slave, for a flip-flop; latch
 #     where there is one, as in a latch and a clock gate);
 #   - the rule for a loop that stores a bit: leave every input pin and
 #     every node outside the loop free, so that a device whose gate is
@@ -32,19 +33,36 @@
 #     net0212 (pulled to VSS by MM57, gated by net0175) is 0 in every
 #     state.  A loop that allows none is an error (OTIS NETLIST 176), and
 #     a state whose solve gives a fixed loop other values is one too
-#     (OTIS STATE 177).  Checked on the 72 built cells (tests/explain.test,
+#     (OTIS STATE 177).  Checked on the 99 built cells (tests/explain.test,
 #     explain-loops-3): the flip-flops' master and slave and the latch of
 #     each latch and clock gate store a bit, and their values differ
 #     between the cell's states; the DC pairs allow one assignment and
 #     keep it in every state;
-#   - for each storage loop and state: whether it holds or is
-#     transparent (holding when every path of devices on from a node of
-#     the loop to a rail or an input pin passes a device that a node of
-#     the loop gates: the keeper holds it; transparent when some node is
-#     driven from outside the loop), with the devices of the path that
-#     drives each node; the bit it stores (IQ, where a node of the loop
-#     equals IQ or !IQ in every reachable state of the cell: the latch of
-#     a latch or a clock gate, the slave of a flip-flop); and the paths
+#   - for each storage loop and state (Reading): whether it is forced,
+#     holds or is transparent (forced when a node of it is tied to its
+#     rail through devices on whose gates are made of the clock and the
+#     clear and preset pins only, one of them a clear or preset pin: the
+#     set/reset flop DFFASRHQNx1, RESETN and SETN, named with the
+#     Liberty's attribute, clear "!RESETN" or preset "!SETN"; holding
+#     when every path of devices on from a node of the loop to a rail or
+#     an input pin passes a device that a node of the loop gates: the
+#     keeper holds it; transparent when some node is driven from outside
+#     the loop), with the devices of the path that drives each node, and
+#     for a node driven from outside what it follows (the pins of the
+#     devices every conducting path from it passes, less the clock's and
+#     those that select a branch: the scan flops' master follows D or
+#     SI, SE selecting; a slave follows the master); the bit it stores
+#     (IQ, where a node of the loop equals IQ or !IQ in every reachable
+#     state of the cell but those with clear and preset both active: the
+#     latch of a latch or a clock gate, the slave of a flip-flop), and,
+#     with both active, the values the loop's nodes take (DFFASRHQNx1's
+#     SH and SS both at 1) beside what the Liberty's clear_preset_var1
+#     and clear_preset_var2 say the cell holds; that the circuit's
+#     reading and the function's agree (Agree: a clear or preset the
+#     circuit forces through is active, an active one forces the loop
+#     that stores IQ to the Liberty's value, OTIS STATE 178; a
+#     transparent loop follows pins the function stores or another
+#     loop, OTIS STATE 179); and the paths
 #     its values open: the paths (below) with a device that is off, has
 #     VDD/2 or more across its channel, and has a node of the loop at its
 #     gate or a channel end joined to the loop through the path's on
@@ -70,6 +88,10 @@
 namespace eval ::otis::explain {
     # Paths printed without -full: the largest, up to this count.
     variable screen_paths 14
+    # The loops and carriers of a network and function (they depend on
+    # nothing else: cells of one structure in several drives and
+    # flavours share them): {topo function} -> {loops carries}.
+    variable memo [dict create]
 }
 
 # The state dict (pin -> 0/1, in the order of the function's state pins)
@@ -165,11 +187,16 @@ proc ::otis::explain::Loops {c fn} {
             ::otis::Error NETLIST 176 "[dict get $c cell]: the feedback loop [join $loop {, }] can hold no values: [join [lmap r [dict get $h rejected] {WhyText [lindex $r 1]}] {; }]"
         }
     }
-    # Distance from the data pins (inputs other than the clock) through
-    # gate edges and channels (a pass device joins its two ends).
-    set data {}
-    dict for {p dir} [dict get $fn pins] {
-        if {$dir eq "input" && $p ne [dict get $fn clock]} {lappend data $p}
+    # Distance from the data pins (the pins the function stores:
+    # DataPins; inputs other than the clock where it names none) through
+    # gate edges and channels (a pass device joins its two ends).  The
+    # clear and preset pins are not data: RESETN and SETN of DFFASRHQNx1
+    # gate devices of both loops, as near to the one as to the other.
+    set data [DataPins $fn]
+    if {![llength $data]} {
+        dict for {p dir} [dict get $fn pins] {
+            if {$dir eq "input" && $p ne [dict get $fn clock]} {lappend data $p}
+        }
     }
     set dist [dict create]
     foreach p $data {dict set dist $p 0}
@@ -456,6 +483,472 @@ proc ::otis::explain::Drive {devices loop r inputs} {
     return [dict create mode $mode nodes $out]
 }
 
+# The input pins whose values the storage of the function FN takes when
+# it is transparent, as the function names them: the pins of a
+# flip-flop's next_state, of a latch's data_in, a statetable's inputs
+# other than the clock.  {} when FN has no storage group.
+proc ::otis::explain::DataPins {fn} {
+    if {![dict exists $fn seq]} {return {}}
+    set seq [dict get $fn seq]
+    switch -- [lindex $seq 0] {
+        ff {set e [dict get [lrange $seq 2 end] next_state]}
+        latch {set e [dict get [lrange $seq 2 end] data_in]}
+        statetable {set e [join [lindex $seq 1] " "]}
+        default {return {}}
+    }
+    set out {}
+    foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] {
+        if {[dict exists $fn pins $tok] && [dict get $fn pins $tok] eq "input"
+                && $tok ne [dict get $fn clock] && $tok ni $out} {
+            lappend out $tok
+        }
+    }
+    return $out
+}
+
+# The clear and preset of the function FN's storage group (ff or latch)
+# as the Liberty names them: a list of {attr clear|preset expr EXPR pins
+# {pin ...}}, the pins being those of FN that EXPR names; {} where the
+# group has neither (DFFASRHQN: clear "!RESETN", preset "!SETN").
+proc ::otis::explain::Forcing {fn} {
+    if {![dict exists $fn seq]} {return {}}
+    set seq [dict get $fn seq]
+    if {[lindex $seq 0] ni {ff latch}} {return {}}
+    set opts [lrange $seq 2 end]
+    set out {}
+    foreach k {clear preset} {
+        if {![dict exists $opts $k]} continue
+        set e [dict get $opts $k]
+        set pins {}
+        foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] {
+            if {[dict exists $fn pins $tok] && $tok ni $pins} {lappend pins $tok}
+        }
+        lappend out [dict create attr $k expr $e pins $pins]
+    }
+    return $out
+}
+
+# What each node's value is made of, read off the circuit: dict node ->
+# {pins {...} loops {...}}, the input pins and the storage loops (their
+# labels) whose values reach the node through the gates of the devices of
+# its channel-connected group (joined through middle nodes: nodes that
+# are no gate, pin or rail) and through the other ends of that group's
+# channels (a pass device).  An input pin is made of itself, a node of a
+# storage loop of its loop, a rail and a node of a fixed loop of
+# nothing; SEn of the scan flops (an inverter of SE) of SE, clkn and
+# clkb of CLK.  DEVICES: the cell's devices; LOGIC: its gates and output
+# pins; STORAGE: {label {node ...} ...}; FIXED: the fixed loops' nodes.
+proc ::otis::explain::Cones {devices inputs logic storage fixed} {
+    set rails {VDD VSS}
+    foreach dev $devices {
+        lappend chan([dict get $dev d]) [dict get $dev g] [dict get $dev s]
+        lappend chan([dict get $dev s]) [dict get $dev g] [dict get $dev d]
+    }
+    set cone [dict create]
+    set base [dict create]
+    foreach p $inputs {dict set base $p [dict create pins [list $p] loops {}]}
+    foreach {label nodes} $storage {
+        foreach n $nodes {dict set base $n [dict create pins {} loops [list $label]]}
+    }
+    foreach n $fixed {dict set base $n [dict create pins {} loops {}]}
+    # per logic node not in base: the gates and the ends its group reaches
+    set from [dict create]
+    foreach x $logic {
+        if {$x in $rails} continue
+        if {[dict exists $base $x]} {
+            dict set cone $x [dict get $base $x]
+            continue
+        }
+        dict set cone $x [dict create pins {} loops {}]
+        set seen [list $x]
+        set todo [list $x]
+        set src {}
+        while {[llength $todo]} {
+            set n [lindex $todo 0]
+            set todo [lrange $todo 1 end]
+            if {![info exists chan($n)]} continue
+            foreach {g m} $chan($n) {
+                if {$g ni $src} {lappend src $g}
+                if {$m in $seen} continue
+                lappend seen $m
+                if {$m in $rails} continue
+                if {$m in $logic || $m in $inputs} {
+                    if {$m ni $src} {lappend src $m}
+                    continue
+                }
+                lappend todo $m
+            }
+        }
+        dict set from $x [lsearch -all -inline -not -exact $src $x]
+    }
+    foreach p $inputs {dict set cone $p [dict get $base $p]}
+    # a fixed point: each node takes the union of what its sources are made of
+    set grew 1
+    while {$grew} {
+        set grew 0
+        dict for {x srcs} $from {
+            set c [dict get $cone $x]
+            foreach y $srcs {
+                if {![dict exists $cone $y]} continue
+                foreach k {pins loops} {
+                    foreach v [dict get $cone $y $k] {
+                        if {$v ni [dict get $c $k]} {
+                            dict lappend c $k $v
+                            set grew 1
+                        }
+                    }
+                }
+            }
+            dict set cone $x $c
+        }
+    }
+    return $cone
+}
+
+# The circuit's reading of the storage loop LABEL (nodes LOOP) in the
+# state R (predict's state record, or a dict with its nodes): how each
+# node is driven, whether a clear or preset forces it, and what it
+# follows when transparent.  CTX: {clock PIN cones (Cones) forcing
+# (Forcing) others {node label ...} (the nodes of the other storage
+# loops)}.  Returns Drive's dict {mode nodes} with mode forced,
+# transparent or holding, and
+#   forced {node {devices {...} source RAIL pins {...}} ...}: a node tied
+#       to the rail of its value through devices that are on, that no
+#       node of the loop gates and whose gates are made of (Cones) the
+#       clock and the clear and preset pins only, one of them gated by a
+#       clear or preset pin (pins: those so passed; each pin searched on
+#       its own).  A loop with such a node is forced: whatever the data
+#       and the loop's own values, the path holds it.  Through a pass
+#       device into another loop's node the path goes on (the slave of
+#       DFFASRHQNx1 with CLK high and SETN low: SH from VDD through the
+#       pass pair's MM12 and MS's MM47);
+#   follows {node {pins {...} loops {...} selects {...} via {...}} ...}:
+#       for each node driven from outside the loop and not forced, what
+#       it follows, read off the devices that conduct from it (those on
+#       and not gated by the loop) to a source (a rail, an input pin, or
+#       a node of another storage loop, where the search stops): the
+#       devices every conducting path passes (removing one leaves no
+#       source reached) and the pins their gates are made of, with the
+#       clock's left out, and the input pins and other loops reached
+#       (via: the other loops' nodes reached).  A pin that gates (through
+#       what its nodes are made of) a conducting device and also an off
+#       device of the same type in the node's channel-connected group
+#       selects between branches and is not followed: selects.  In the
+#       scan flops' master (MH: MM4 in series with the AOI's branches
+#       {D, SEn} and {SI, SE} to VSS, MM1 with {SI || SE} and {D || SEn}
+#       to VDD), SE is such a pin, and MH follows D where SE is 0 and
+#       SI where it is 1.
+proc ::otis::explain::Reading {devices loop r inputs ctx} {
+    set drive [Drive $devices $loop $r $inputs]
+    set clock [dict get $ctx clock]
+    set cones [dict get $ctx cones]
+    set others [dict get $ctx others]
+    set fpins {}
+    foreach f [dict get $ctx forcing] {lappend fpins {*}[dict get $f pins]}
+    set allowed [concat [list $clock] $fpins]
+    set rail [dict create VDD 1 VSS 0]
+    # devices on, not gated by the loop
+    set on {}
+    set i 0
+    foreach dev $devices {
+        set g [dict get $dev g]
+        if {$g ni $loop && [Value $r $g] == ([dict get $dev type] eq "n")} {lappend on $i}
+        incr i
+    }
+    set forced [dict create]
+    set follows [dict create]
+    foreach n $loop {
+        set v [Value $r $n]
+        # forced: one search per clear/preset pin
+        set fp {}
+        set fpath ""
+        foreach p $fpins {
+            set seen [dict create "$n 0" {}]
+            set todo [list [list $n 0]]
+            set hit ""
+            while {[llength $todo] && $hit eq ""} {
+                lassign [lindex $todo 0] x f
+                set todo [lrange $todo 1 end]
+                foreach i $on {
+                    set dev [lindex $devices $i]
+                    set d [dict get $dev d]
+                    set s [dict get $dev s]
+                    if {$d eq $x} {set y $s} elseif {$s eq $x} {set y $d} else continue
+                    set g [dict get $dev g]
+                    set c [expr {[dict exists $cones $g] ? [dict get $cones $g] : {pins {} loops {}}}]
+                    if {[llength [dict get $c loops]]} continue
+                    set ok 1
+                    foreach q [dict get $c pins] {if {$q ni $allowed} {set ok 0}}
+                    if {!$ok} continue
+                    set nf [expr {$f || $p in [dict get $c pins]}]
+                    set chain [concat [dict get $seen "$x $f"] [list [dict get $dev name]]]
+                    if {[dict exists $rail $y]} {
+                        if {$nf && [dict get $rail $y] == $v} {
+                            set hit [dict create devices $chain source $y]
+                            break
+                        }
+                        continue
+                    }
+                    if {$y in $inputs || [dict exists $seen "$y $nf"]} continue
+                    dict set seen "$y $nf" $chain
+                    lappend todo [list $y $nf]
+                }
+            }
+            if {$hit ne ""} {
+                lappend fp $p
+                if {$fpath eq ""} {set fpath $hit}
+            }
+        }
+        if {[llength $fp]} {
+            dict set forced $n [dict merge $fpath [dict create pins $fp]]
+            continue
+        }
+        if {[dict get $drive nodes $n outside] eq ""} continue
+        # follows: the conducting devices from N to a source
+        set sub {}
+        set srcs {}
+        set seen [list $n]
+        set todo [list $n]
+        while {[llength $todo]} {
+            set x [lindex $todo 0]
+            set todo [lrange $todo 1 end]
+            foreach i $on {
+                set dev [lindex $devices $i]
+                set d [dict get $dev d]
+                set s [dict get $dev s]
+                if {$d eq $x} {set y $s} elseif {$s eq $x} {set y $d} else continue
+                if {$i ni $sub} {lappend sub $i}
+                if {$y in $seen} continue
+                lappend seen $y
+                if {[dict exists $rail $y] || $y in $inputs || [dict exists $others $y]} {
+                    lappend srcs $y
+                    continue
+                }
+                lappend todo $y
+            }
+        }
+        set essential {}
+        foreach e $sub {
+            if {![Reaches $devices [lsearch -all -inline -not -exact $sub $e] $n $inputs $others]} {
+                lappend essential $e
+            }
+        }
+        # the channel-connected group of N through middle nodes
+        set group {}
+        set gseen [list $n]
+        set gtodo [list $n]
+        while {[llength $gtodo]} {
+            set x [lindex $gtodo 0]
+            set gtodo [lrange $gtodo 1 end]
+            set i 0
+            foreach dev $devices {
+                set d [dict get $dev d]
+                set s [dict get $dev s]
+                if {$d eq $x} {set y $s} elseif {$s eq $x} {set y $d} else {incr i; continue}
+                if {$i ni $group} {lappend group $i}
+                incr i
+                if {$y in $gseen} continue
+                lappend gseen $y
+                if {[dict exists $rail $y] || $y in $inputs || [dict exists $cones $y]} continue
+                lappend gtodo $y
+            }
+        }
+        set pins {}
+        set loops {}
+        set via {}
+        foreach y $srcs {
+            if {$y in $inputs && $y ni $pins} {lappend pins $y}
+            if {[dict exists $others $y]} {
+                if {[dict get $others $y] ni $loops} {lappend loops [dict get $others $y]}
+                if {$y ni $via} {lappend via $y}
+            }
+        }
+        foreach e $essential {
+            set c [Cone $cones [dict get [lindex $devices $e] g]]
+            foreach q [dict get $c pins] {if {$q ni $pins} {lappend pins $q}}
+            foreach l [dict get $c loops] {if {$l ni $loops} {lappend loops $l}}
+        }
+        set pins [lsearch -all -inline -not -exact $pins $clock]
+        # pins that select: they gate a conducting device and an off
+        # device of the same type in the group
+        set selects {}
+        set cand {}
+        foreach e $sub {
+            foreach q [dict get [Cone $cones [dict get [lindex $devices $e] g]] pins] {
+                if {$q ne $clock} {lappend cand [list $q [dict get [lindex $devices $e] type]]}
+            }
+        }
+        foreach qt [lsort -unique $cand] {
+            lassign $qt q t
+            foreach i $group {
+                if {$i in $on} continue
+                set dev [lindex $devices $i]
+                if {[dict get $dev type] ne $t || [dict get $dev g] in $loop} continue
+                if {$q in [dict get [Cone $cones [dict get $dev g]] pins]} {
+                    if {$q ni $selects} {lappend selects $q}
+                    break
+                }
+            }
+        }
+        set pins [lmap q $pins {expr {$q in $selects ? [continue] : $q}}]
+        dict set follows $n [dict create pins $pins loops $loops selects $selects via $via]
+    }
+    set mode [dict get $drive mode]
+    if {[dict size $forced]} {set mode forced}
+    return [dict merge $drive [dict create mode $mode forced $forced follows $follows]]
+}
+
+# What node X is made of (Cones), nothing for a rail or a node not in it.
+proc ::otis::explain::Cone {cones x} {
+    return [expr {[dict exists $cones $x] ? [dict get $cones $x] : {pins {} loops {}}}]
+}
+
+# Does node N reach a source (a rail, an input pin of INPUTS, a node of
+# OTHERS) through the devices (indices into DEVICES) of SUB?
+proc ::otis::explain::Reaches {devices sub n inputs others} {
+    set seen [list $n]
+    set todo [list $n]
+    while {[llength $todo]} {
+        set x [lindex $todo 0]
+        set todo [lrange $todo 1 end]
+        foreach i $sub {
+            set dev [lindex $devices $i]
+            set d [dict get $dev d]
+            set s [dict get $dev s]
+            if {$d eq $x} {set y $s} elseif {$s eq $x} {set y $d} else continue
+            if {$y in $seen} continue
+            if {$y in {VDD VSS} || $y in $inputs || [dict exists $others $y]} {return 1}
+            lappend seen $y
+            lappend todo $y
+        }
+    }
+    return 0
+}
+
+# The readings of every storage loop of the compiled network C (function
+# FN, loops LOOPS as Loops gives them) in the state R: a dict label ->
+# Reading's dict.  CONES: Cones of C (made here when not given).
+proc ::otis::explain::Readings {c fn loops r {cones ""}} {
+    set devices [dict get $c devices]
+    set inputs [dict get $c inputs]
+    set storage {}
+    foreach l [dict get $loops storage] {lappend storage {*}$l}
+    if {$cones eq ""} {
+        set fixed {}
+        foreach f [dict get $loops fixed] {lappend fixed {*}[dict keys [dict get $f nodes]]}
+        set logic [lsort -unique [concat [lsearch -all -inline -not -regexp \
+            [lmap d $devices {dict get $d g}] {^(VDD|VSS)$}] [dict get $c outputs]]]
+        set cones [Cones $devices $inputs $logic $storage $fixed]
+    }
+    set out [dict create]
+    foreach {label nodes} $storage {
+        set others [dict create]
+        foreach {l2 n2} $storage {
+            if {$l2 eq $label} continue
+            foreach x $n2 {dict set others $x $l2}
+        }
+        set ctx [dict create clock [dict get $fn clock] cones $cones \
+            forcing [Forcing $fn] others $others]
+        dict set out $label [Reading $devices $nodes $r $inputs $ctx]
+    }
+    return $out
+}
+
+# The function's reading of the clear and preset in STATE (FN's
+# Forcing): {active {attr ...} iq IQ iqn IQN} with IQ and IQN what the
+# Liberty says the storage holds (clear: 0 1; preset: 1 0; both: the
+# values of clear_preset_var1 and clear_preset_var2), "" where neither
+# is active.
+proc ::otis::explain::Liberty_forcing {fn state} {
+    set active {}
+    foreach f [Forcing $fn] {
+        if {[::otis::netlist::eval_expr [dict get $f expr] $state]} {lappend active [dict get $f attr]}
+    }
+    if {![llength $active]} {return [dict create active {} iq "" iqn ""]}
+    lassign [::otis::netlist::Cleared [dict get $fn seq] $state] how iq iqn
+    return [dict create active $active iq $iq iqn $iqn]
+}
+
+# Check that the circuit's readings READ (Readings) of the state STATE
+# agree with the function FN: the clear and preset (OTIS STATE 178) and
+# what a transparent loop follows (OTIS STATE 179).  LOOPS: Loops's
+# storage list; CARRIES: node -> IQ|IQN (Carries); BIT: IQ in the state
+# (Bit); VALS: the state's node values (a dict with key nodes, as
+# Value reads).  WHAT: the words that name the state in a message.
+#   - a loop the circuit forces through a pin must be forced by a clear
+#     or preset that names the pin and is active in the state;
+#   - each clear or preset active in the state must force the loop that
+#     carries IQ, through one of its pins, and that loop's carriers hold
+#     the values the Liberty gives (clear IQ=0, preset IQ=1, both the
+#     values of clear_preset_var1 and clear_preset_var2), the carrier of
+#     IQ at IQ (a carrier of IQN may sit elsewhere only with both
+#     active: Carries leaves those states out);
+#   - a transparent loop that is not forced follows input pins the
+#     function stores (DataPins) or another storage loop, and something.
+proc ::otis::explain::Agree {fn state loops read carries bit vals what} {
+    set forcing [Forcing $fn]
+    set lib [Liberty_forcing $fn $state]
+    set active [dict get $lib active]
+    set attr [dict create]
+    foreach f $forcing {
+        foreach p [dict get $f pins] {dict lappend attr $p [dict get $f attr]}
+    }
+    set exprs [dict create]
+    foreach f $forcing {dict set exprs [dict get $f attr] [dict get $f expr]}
+    set iqloop ""
+    foreach l $loops {
+        lassign $l label nodes
+        foreach n $nodes {
+            if {[dict exists $carries $n] && [dict get $carries $n] eq "IQ"} {set iqloop $label}
+        }
+    }
+    set data [DataPins $fn]
+    foreach l $loops {
+        lassign $l label nodes
+        set rd [dict get $read $label]
+        set by {}
+        dict for {n f} [dict get $rd forced] {
+            foreach p [dict get $f pins] {
+                set ok 0
+                foreach a [dict get $attr $p] {if {$a in $active} {set ok 1}}
+                if {!$ok} {
+                    ::otis::Error STATE 178 "$what: the circuit forces the $label ($n from [dict get $f source] through [join [dict get $f devices] {, }]) through $p=[dict get $state $p], but the Liberty's [join [lmap a [dict get $attr $p] {string cat $a " \"" [dict get $exprs $a] "\""}] { and }] [expr {[llength [dict get $attr $p]] > 1 ? "are" : "is"}] false there"
+                }
+                foreach a [dict get $attr $p] {if {$a ni $by} {lappend by $a}}
+            }
+        }
+        if {$label eq $iqloop} {
+            foreach a $active {
+                if {$a ni $by} {
+                    ::otis::Error STATE 178 "$what: the Liberty's $a \"[dict get $exprs $a]\" is true there, but nothing in the circuit forces the $label, which stores IQ, through [join [lmap f $forcing {expr {[dict get $f attr] eq $a ? [join [dict get $f pins] {, }] : [continue]}}] {, }]"
+                }
+            }
+            if {[llength $active]} {
+                foreach n $nodes {
+                    if {![dict exists $carries $n]} continue
+                    set want [expr {[dict get $carries $n] eq "IQ" ? [dict get $lib iq] : ([llength $active] > 1 ? "" : [dict get $lib iqn])}]
+                    if {$want eq ""} continue
+                    if {[Value $vals $n] ne $want || ([dict get $carries $n] eq "IQ" && $bit ne $want)} {
+                        ::otis::Error STATE 178 "$what: with [join [lmap a $active {string cat $a " \"" [dict get $exprs $a] "\""}] { and }] active the Liberty gives IQ=[dict get $lib iq], IQN=[dict get $lib iqn], but the circuit puts $n ([expr {[dict get $carries $n] eq "IQ" ? "IQ" : "!IQ"}]) of the $label at [Value $vals $n][expr {$bit ne "" && $bit ne [dict get $lib iq] ? " (and the state's outputs give IQ=$bit)" : ""}]"
+                    }
+                }
+            }
+        }
+        if {[dict get $rd mode] ne "transparent"} continue
+        set pins {}
+        set others {}
+        dict for {n f} [dict get $rd follows] {
+            lappend pins {*}[dict get $f pins]
+            lappend others {*}[dict get $f loops]
+        }
+        set pins [lsort -unique $pins]
+        set bad [lmap p $pins {expr {$p in $data ? [continue] : $p}}]
+        if {[llength $bad] || (![llength $pins] && ![llength $others])} {
+            ::otis::Error STATE 179 "$what: the $label is transparent and follows [expr {[llength $pins] || [llength $others] ? [join [concat $pins [lmap o [lsort -unique $others] {string cat "the " $o}]] {, }] : "nothing"}], but the function stores [expr {[llength $data] ? [join $data {, }] : "no pin"}][expr {[llength $bad] ? " ([join $bad {, }] not among them)" : ""}]"
+        }
+    }
+}
+
 # The value of the function's storage variable (IQ) in STATE, for a
 # cell of function FN: the one value with which the state is reachable
 # (::otis::netlist::reachable, asked with the variable as an extra
@@ -476,14 +969,21 @@ proc ::otis::explain::Bit {fn state} {
 # Which nodes of the storage loops LOOPS (lists of nodes) of the compiled
 # network C carry the function's storage variable: dict node -> IQ (the
 # node equals IQ in every reachable state of FN) or IQN (its complement
-# in every one); nodes that follow neither are left out.
+# in every one); nodes that follow neither are left out.  The states
+# with clear and preset both active are left out: there the Liberty's
+# IQ and IQN are the values clear_preset_var1 and clear_preset_var2
+# name, not one the complement of the other, and the circuit's nodes
+# need not be complements either (DFFASRHQNx1's SS, !IQ elsewhere, sits
+# at 1 beside SH = IQ = 1: SS = NAND(SH, RESETN) with RESETN low).
 proc ::otis::explain::Carries {c fn loops} {
     set eq [dict create]
     set ne [dict create]
     foreach loop $loops {
         foreach n $loop {dict set eq $n 1; dict set ne $n 1}
     }
+    set both [llength [Forcing $fn]]
     foreach st [::otis::netlist::cell_states $fn] {
+        if {$both == 2 && [llength [dict get [Liberty_forcing $fn $st] active]] == 2} continue
         set bit [Bit $fn $st]
         if {$bit eq ""} {return {}}
         set vals [::otis::predict::logic $c $st]
@@ -671,11 +1171,18 @@ proc ::otis::explain::of {cell state} {
         set sub [expr {$sub - $x}]
     }
     set power [dict merge [dict create subthreshold $sub] $power]
-    set loops [Loops $c $fn]
+    variable memo
+    set mk [list [dict get $c topo] $fn]
+    if {![dict exists $memo $mk]} {
+        set loops [Loops $c $fn]
+        dict set memo $mk [list $loops [Carries $c $fn [lmap l [dict get $loops storage] {lindex $l 1}]]]
+    }
+    lassign [dict get $memo $mk] loops carries
     set inputs [dict get $c inputs]
     set paths [paths $rec $r $off $vdd]
     set bit [Bit $fn $state]
-    set carries [Carries $c $fn [lmap l [dict get $loops storage] {lindex $l 1}]]
+    set read [Readings $c $fn $loops $r]
+    set lib [Liberty_forcing $fn $state]
     set stor {}
     set stored {}
     foreach loop [dict get $loops storage] {
@@ -683,27 +1190,48 @@ proc ::otis::explain::of {cell state} {
         set vals [dict create]
         foreach n $nodes {dict set vals $n [Value $r $n]}
         lappend stor $label $vals
-        set drive [Drive [dict get $rec devices] $nodes $r $inputs]
+        set drive [dict get $read $label]
         set opens [Opens $rec $paths $nodes $r $vdd]
         set op 0.0
         foreach p $opens {set op [expr {$op + [dict get $p power_pW]}]}
         set car [dict create]
+        set departs [dict create]
         foreach n $nodes {
-            if {[dict exists $carries $n]} {dict set car $n [dict get $carries $n]}
+            if {![dict exists $carries $n]} continue
+            dict set car $n [dict get $carries $n]
+            set want [expr {[dict get $carries $n] eq "IQ" ? $bit : ($bit eq "" ? "" : !$bit)}]
+            if {$want ne "" && [Value $r $n] ne $want} {dict set departs $n [Value $r $n]}
+        }
+        set both ""
+        if {[llength [dict get $lib active]] == 2 && [dict size $car]} {
+            set opts [lrange [dict get $fn seq] 2 end]
+            set vars [lindex [dict get $fn seq] 1]
+            set env [dict merge $state [dict create [lindex $vars 0] [dict get $lib iq] [lindex $vars 1] [dict get $lib iqn]]]
+            set outs [dict create]
+            dict for {pin e} [dict get $fn outputs] {
+                dict set outs $pin [::otis::netlist::eval_expr $e $env]
+            }
+            set both [dict create clear_preset_var1 [dict get $opts clear_preset_var1] \
+                clear_preset_var2 [dict get $opts clear_preset_var2] \
+                iq [dict get $lib iq] iqn [dict get $lib iqn] outputs $outs]
         }
         lappend stored $label [dict create mode [dict get $drive mode] \
-            bit [expr {[dict size $car] ? $bit : ""}] carries $car \
-            drive [dict get $drive nodes] opens $opens opens_pW $op]
+            bit [expr {[dict size $car] ? $bit : ""}] carries $car departs $departs \
+            drive [dict get $drive nodes] forced [dict get $drive forced] \
+            follows [dict get $drive follows] both $both \
+            opens $opens opens_pW $op]
     }
+    set when [::otis::liberty::when_of [dict keys $state] $state]
     set fixed {}
     foreach f [dict get $loops fixed] {
         dict for {n v} [dict get $f nodes] {
             if {[Value $r $n] ne $v} {
-                ::otis::Error STATE 177 "otis::explain $cell: state [::otis::liberty::when_of [dict keys $state] $state] puts $n of the fixed loop [join [dict keys [dict get $f nodes]] {, }] at [Value $r $n], but the loop's devices allow only [join [lmap {a b} [dict get $f nodes] {string cat $a = $b}] {, }]"
+                ::otis::Error STATE 177 "otis::explain $cell: state $when puts $n of the fixed loop [join [dict keys [dict get $f nodes]] {, }] at [Value $r $n], but the loop's devices allow only [join [lmap {a b} [dict get $f nodes] {string cat $a = $b}] {, }]"
             }
         }
         lappend fixed $f
     }
+    Agree $fn $state [dict get $loops storage] $read $carries $bit $r "otis::explain $cell: state $when"
     return [dict create cell $cell state $state \
         when [::otis::liberty::when_of [dict keys $state] $state] \
         corner [dict get $corner name] card [dict get $corner card] vdd $vdd \
@@ -816,22 +1344,65 @@ proc ::otis::explain::text {e full} {
 # driven and the bit it holds; the paths its values open.
 proc ::otis::explain::StoredText {e s total} {
     set drive [dict get $s drive]
-    # transparent: the drive from outside the loop; holding: the loop's own
-    set transparent [expr {[dict get $s mode] eq "transparent"}]
+    set mode [dict get $s mode]
+    set forced [dict get $s forced]
+    set follows [dict get $s follows]
+    set fn [dict get $::otis::cells [dict get $e cell] function]
+    # transparent: the drive from outside the loop, and what it follows;
+    # holding: the loop's own; forced: the path of the clear or preset,
+    # then each other node as it is driven
     set how {}
-    dict for {n d} $drive {
-        set o [dict get $d [expr {$transparent ? "outside" : "loop"}]]
-        if {$o eq ""} continue
-        lappend how "$n from [dict get $o source] through [join [dict get $o devices] {, }]"
+    set rest {}
+    dict for {n f} $forced {
+        lappend how "$n from [dict get $f source] through [join [dict get $f devices] {, }] ([join [lmap p [dict get $f pins] {string cat $p = [dict get $e state $p]}] {, }])"
     }
-    if {$transparent} {
-        set line "transparent, driven from outside the loop: [join $how {; }]"
-    } else {
-        set line "holding, each node reaches a rail only through a device the loop gates: [join $how {; }]"
+    dict for {n d} $drive {
+        if {[dict exists $forced $n]} continue
+        set out [dict get $d outside]
+        set o [dict get $d [expr {$mode eq "holding" || ($mode eq "forced" && $out eq "") ? "loop" : "outside"}]]
+        if {$o eq ""} continue
+        set t "from [dict get $o source] through [join [dict get $o devices] {, }]"
+        if {$out ne "" && [dict exists $follows $n]} {
+            append t ", " [FollowText $e $n [dict get $follows $n]]
+        }
+        if {$mode eq "forced"} {
+            lappend rest "$n [expr {$out ne "" ? "driven from outside the loop" : "held by the loop"}], $t"
+        } else {
+            lappend how "$n $t"
+        }
+    }
+    switch -- $mode {
+        transparent {set line "transparent, driven from outside the loop: [join $how {; }]"}
+        holding {set line "holding, each node reaches a rail only through a device the loop gates: [join $how {; }]"}
+        forced {
+            set by {}
+            dict for {n f} $forced {
+                foreach p [dict get $f pins] {
+                    foreach x [Forcing $fn] {
+                        if {$p ni [dict get $x pins]} continue
+                        set w "the [dict get $x attr] ($p=[dict get $e state $p]: the Liberty's [dict get $x attr] \"[dict get $x expr]\")"
+                        if {$w ni $by} {lappend by $w}
+                    }
+                }
+            }
+            set line "forced by [join $by { and }]: [join $how {; }], whatever the data and the loop's own values[expr {[llength $rest] ? "; [join $rest {; }]" : ""}]"
+        }
     }
     if {[dict get $s bit] ne ""} {
-        set car [join [lmap {n w} [dict get $s carries] {expr {$w eq "IQ" ? "$n = IQ" : "$n = !IQ"}}] {, }]
+        set departs [dict get $s departs]
+        set car [join [lmap {n w} [dict get $s carries] {
+            set x [expr {$w eq "IQ" ? "$n = IQ" : "$n = !IQ"}]
+            if {[dict exists $departs $n]} {append x " but with clear and preset both active, here $n=[dict get $departs $n]"}
+            set x
+        }] {, }]
         set line "stores IQ=[dict get $s bit] ($car); $line"
+    }
+    set lines [list "        $line"]
+    set both [dict get $s both]
+    if {$both ne ""} {
+        set vals [lmap {n v} [dict get $drive] {string cat $n = [Value $e $n]}]
+        set same [lsort -unique [lmap {n v} [dict get $drive] {Value $e $n}]]
+        lappend lines "        clear and preset both active: [join $vals {, }][expr {[llength $same] == 1 ? " ([expr {[dict size $drive] == 2 ? "both" : "all"} ] nodes at $same)" : ""}]; the Liberty's clear_preset_var1 [dict get $both clear_preset_var1] and clear_preset_var2 [dict get $both clear_preset_var2]: IQ=[dict get $both iq], IQN=[dict get $both iqn], so [join [lmap {p v} [dict get $both outputs] {string cat $p = $v}] {, }]"
     }
     set opens [dict get $s opens]
     set op [dict get $s opens_pW]
@@ -847,7 +1418,32 @@ proc ::otis::explain::StoredText {e s total} {
     } else {
         set line2 "its values open no path (no off device at its nodes with VDD/2 or more across)"
     }
-    return [list "        $line" "        $line2"]
+    lappend lines "        $line2"
+    return $lines
+}
+
+# What the node N follows (F, Reading's follows entry), in words:
+# "follows SI (MH = !SI; SE=1 selects it)", "follows the master (SH =
+# MS)".
+proc ::otis::explain::FollowText {e n f} {
+    set v [Value $e $n]
+    set what [dict get $f pins]
+    set rel {}
+    if {[llength $what] == 1} {
+        set p [lindex $what 0]
+        lappend rel [expr {$v == [dict get $e state $p] ? "$n = $p" : "$n = !$p"}]
+    }
+    foreach l [dict get $f loops] {lappend what "the $l"}
+    if {![llength [dict get $f pins]] && [llength [dict get $f via]] == 1} {
+        set x [lindex [dict get $f via] 0]
+        lappend rel [expr {$v == [Value $e $x] ? "$n = $x" : "$n = !$x"}]
+    }
+    set sel [dict get $f selects]
+    if {[llength $sel]} {
+        lappend rel "[join [lmap q $sel {string cat $q = [dict get $e state $q]}] {, }] selects [expr {[llength [dict get $f pins]] == 1 ? "it" : "them"}]"
+    }
+    if {![llength $what]} {return "follows no pin"}
+    return "follows [join $what {, }][expr {[llength $rel] ? " ([join $rel {; }])" : ""}]"
 }
 
 # X for printing with 3 decimals: a value that rounds to zero is 0 (no
@@ -906,17 +1502,27 @@ with a card copy that switches it off; subthreshold is the rest); the
 card's flags as read from the card (a mechanism the card switches off is
 shown off, with no value); and each leaking path (devices joined through
 solved nodes) with its power, current and split, largest first.  For
-each storage loop it prints whether the loop holds (its keeper on) or is
-transparent (driven from outside it), the bit it stores (IQ) where a
-node of it follows IQ, and the paths its values open (off devices at its
-nodes with VDD/2 or more across); a feedback loop whose values the rails
-fix whatever the pins are (one assignment only) is shown as fixed, not
-storage.  A state the cell cannot reach is an error naming why (OTIS
-STATE 175).  Returns a dict: cell state when corner card vdd storage
-{label {node value ...} ...} stored {label {mode holding|transparent bit
-IQ|"" carries {node IQ|IQN ...} drive {node {outside {devices .. source
-..} loop {..}} ...} opens {{devices off power_pW} ...} opens_pW P} ...}
-fixed {{nodes {node value ...} why {{node value devices to} ...}} ...}
+each storage loop it prints whether the loop is forced by the clear or
+the preset (a node tied to its rail through a device a clear or preset
+pin gates, whatever the data: the pin and its Liberty attribute named),
+holds (its keeper on) or is transparent (driven from outside it, and
+what each such node follows: D or SI in the scan flops' master, SE
+selecting; the master in a slave), the bit it stores (IQ) where a node
+of it follows IQ, with clear and preset both active the values its
+nodes take beside what clear_preset_var1/2 say, and the paths its values
+open (off devices at its nodes with VDD/2 or more across); a feedback
+loop whose values the rails fix whatever the pins are (one assignment
+only) is shown as fixed, not storage.  A state the cell cannot reach is
+an error naming why (OTIS STATE 175); a circuit whose forcing or whose
+transparent storage disagrees with the function's clear, preset or
+stored pins is one too (OTIS STATE 178, 179).  Returns a dict: cell
+state when corner card vdd storage {label {node value ...} ...} stored
+{label {mode forced|holding|transparent bit IQ|"" carries {node IQ|IQN
+...} departs {node value ...} drive {node {outside {devices .. source
+..} loop {..}} ...} forced {node {devices .. source .. pins ..} ...}
+follows {node {pins .. loops .. selects .. via ..} ...} both
+{clear_preset_var1 .. clear_preset_var2 .. iq .. iqn .. outputs {pin v
+...}}|"" opens {{devices off power_pW} ...} opens_pW P} ...} fixed {{nodes {node value ...} why {{node value devices to} ...}} ...}
 nodes weak floating paths {{devices nodes from to power_pW current_A
 mechanisms} ...} total vdd_part inputs_part power {subthreshold pW gate
 pW junction pW} off {mechanisms off in the card} flags.}

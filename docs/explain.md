@@ -11,10 +11,12 @@ prints, on one screen:
   channel reaches node B", through the middle nodes of stacks) that
   stores a bit (below, "Which loops store a bit"), the loop nearer the
   data pin first, so master then slave, or latch where there is one; under
-  each, whether it holds (its keeper on) or is transparent (driven from
-  outside it) with the devices that drive each node, the bit it stores
-  (IQ) where a node of it follows IQ in every state of the cell, and the
-  paths its values open; a feedback loop whose values the rails fix is
+  each, whether it is forced by the clear or the preset, holds (its
+  keeper on) or is transparent (driven from outside it) with the devices
+  that drive each node and what a node driven from outside follows
+  (below, "The scan and set/reset flops"), the bit it stores (IQ) where
+  a node of it follows IQ in every state of the cell, and the paths its
+  values open; a feedback loop whose values the rails fix is
   shown as fixed, not storage; the nodes solved by current balance
   (floating between off devices, or driven weakly) with their voltages;
 - the total, its VDD part and its inputs part (S2.8), and its split
@@ -47,7 +49,9 @@ The S1 session's state, and one other, of DFFHQNx1_ASAP7_75t_R at tt
 (`TCLLIBPATH=$PWD tclsh` with corner tt, `otis::cells
 DFFHQNx1_ASAP7_75t_R`, learn, predict, then the two explain calls; run
 again with the change of issue 8 that added the lines under each loop,
-2026-12-17; the rest reads as it did at commit c727f83):
+2026-12-17, and again with issue 9's, which added what a transparent
+node follows, 2026-12-17: only those words changed; the rest reads as it
+did at commit c727f83):
 
     DFFHQNx1_ASAP7_75t_R at (CLK * !D * QN), corner tt (7nm_TT.pm, 0.7 V); powers in pW
     pins: CLK=1, D=0, QN=1
@@ -55,7 +59,7 @@ again with the change of issue 8 that added the lines under each loop,
             holding, each node reaches a rail only through a device the loop gates: MH from VDD through MM10, MM11; MS from VSS through MM6
             its values open 3 paths, 44.507 pW (30.3%): MM4 off(clkn=0) MH=1-pd1=0.027V 21.137; MM7 off(MH=1) MS=0-VDD 12.546; MM8 off(MS=0) pd3=0.665V-VSS 10.823
     slave:  SH=0, SS=1
-            stores IQ=0 (SH = IQ, SS = !IQ); transparent, driven from outside the loop: SH from VSS through MM12, MM6
+            stores IQ=0 (SH = IQ, SS = !IQ); transparent, driven from outside the loop: SH from VSS through MM12, MM6, follows the master (SH = MS)
             its values open 3 paths, 50.458 pW (34.3%): MM24 off(SH=0) QN=1-VSS 34.920; MM14 off(SH=0) SS=1-VSS 11.640; MM18 off(clkb=1) SH=0-pd4=0.670V 3.899
     solved by current balance: floating (between off devices) pd1 0.0270 V, pd4 0.6704 V; driven weakly pd3 0.6655 V
     total 147.048 pW: VDD part 146.261, inputs part 0.786 (S2.8)
@@ -86,7 +90,7 @@ again with the change of issue 8 that added the lines under each loop,
     DFFHQNx1_ASAP7_75t_R at (!CLK * D * !QN), corner tt (7nm_TT.pm, 0.7 V); powers in pW
     pins: CLK=0, D=1, QN=0
     master: MH=0, MS=1
-            transparent, driven from outside the loop: MH from VSS through MM4, MM5
+            transparent, driven from outside the loop: MH from VSS through MM4, MM5, follows D (MH = !D)
             its values open 3 paths, 51.817 pW (29.4%): MM3 off(D=1) pu1=0.030V-VDD 36.279; MM6 off(MH=0) MS=1-VSS 11.640; MM10 off(clkn=1) MH=0-pd2=0.670V 3.899
     slave:  SH=1, SS=0
             stores IQ=1 (SH = IQ, SS = !IQ); holding, each node reaches a rail only through a device the loop gates: SH from VDD through MM18, MM19; SS from VSS through MM14
@@ -205,8 +209,9 @@ value of each node would meet:
 
 A loop that allows none is an error (OTIS NETLIST 176), and a state whose
 solve puts a fixed loop at other values is one too (OTIS STATE 177).
-tests/explain.test checks the rule on the 72 built cells (explain-loops-3):
-master and slave in each of the 24 flip-flops, one latch in each of the
+tests/explain.test checks the rule on the 99 built cells (explain-loops-3):
+master and slave in each of the 24 flip-flops and the 27 scan and
+set/reset flops (issue 9), one latch in each of the
 18 latches and 15 plain clock gates, one latch and two fixed loops in
 each of the 15 DC clock gates, the fixed pairs equal to the diode pairs
 the test reads off each netlist; every storage node takes both values
@@ -221,7 +226,9 @@ loop is fixed; with a diode to each rail at one node it allows nothing.
 A storage loop holds when every path of devices on from a node of it to
 a rail or an input pin passes a device that a node of the loop gates
 (the keeper), and is transparent when some node is driven from outside
-the loop.  On the 72 built cells, in every reachable state, this reading
+the loop.  On the 72 cells built before issue 9 (and, with the loops the
+clear or preset forces, on the 99: below, "The scan and set/reset
+flops"), in every reachable state, this reading
 of the circuit agrees with the function (explain-mode-1): a latch is
 transparent while its enable is true, a flip-flop's master while its
 clock is away from the clocked_on level and its slave while at it, a
@@ -247,7 +254,9 @@ A state the cell cannot reach is refused, naming why (the reason of
 ### DHLx1 and ICGx1 at tt
 
 The same session with `otis::cells {DHLx1_ASAP7_75t_R ICGx1_ASAP7_75t_R
-ICGx4DC_ASAP7_75t_R}` (learn, predict, then explain; 2026-12-17).  A
+ICGx4DC_ASAP7_75t_R}` (learn, predict, then explain; 2026-12-17; run
+again with issue 9's change, 2026-12-17, which added ", follows ENA, SE"
+to the transparent clock gate's line and changed nothing else).  A
 closed latch holding Q = 0 (MH = 1, net088 = 0):
 
     DHLx1_ASAP7_75t_R at (!CLK * D * !Q), corner tt (7nm_TT.pm, 0.7 V); powers in pW
@@ -329,7 +338,7 @@ the input stage MM1 and MM3 from ENA | SE:
     ICGx1_ASAP7_75t_R at (!CLK * ENA * !SE * !GCLK), corner tt (7nm_TT.pm, 0.7 V); powers in pW
     pins: CLK=0, ENA=1, SE=0, GCLK=0
     latch:  MH=1, MS=0
-            stores IQ=1 (MH = IQ, MS = !IQ); transparent, driven from outside the loop: MH from VDD through MM1, MM3
+            stores IQ=1 (MH = IQ, MS = !IQ); transparent, driven from outside the loop: MH from VDD through MM1, MM3, follows ENA, SE
             its values open 3 paths, 52.061 pW (23.0%): MM5 off(net0121=0) pd1=0.665V-VSS 32.470; MM7 off(MH=1) MS=0-VDD 12.546; MM9 off(CLK=0) MH=1-pd3=0.027V 7.046
     solved by current balance: floating (between off devices) pd3 0.0270 V; driven weakly pd1 0.6655 V
     total 226.773 pW: VDD part 225.986, inputs part 0.786 (S2.8)
@@ -388,6 +397,249 @@ The inputs part agrees within 0.0003 pW in every state. The state !CLK
 card or either copy; verify ran it again at 1e-3 (OTIS-152). The limits
 are max(5%, 1 pW) for the sums and parts, max(10%, 1 pW) for a share and
 a path.
+
+## The scan and set/reset flops (issue 9)
+
+### What explain adds for them
+
+Under each storage loop explain now says one of three things, read off
+the circuit in the state (`otis::explain::Reading`):
+
+- **forced** by the clear or the preset: a node of the loop is tied to
+  the rail of its value through devices that are on, that no node of the
+  loop gates, and whose gates are made of the clock and the clear and
+  preset pins only (what a gate is made of is read off the circuit:
+  `Cones`, the pins and loops that reach it through the gates of the
+  devices that drive it; SEn is made of SE, clkn and clkb of CLK), one of
+  them gated by a clear or preset pin.  Whatever the data and the loop's
+  own values, that path holds the node.  explain names the pin with its
+  value and which Liberty attribute it is, read from the function's
+  `ff` group (`::otis::netlist::function CELL`, its `seq`): for
+  DFFASRHQNx1, clear "!RESETN" and preset "!SETN".  The path may pass
+  into another loop's node through a pass device: with CLK high and
+  SETN low the slave's SH is tied to VDD through the pass pair (explain
+  names its nmos MM12, the first it finds; the pmos MM13 is on too) and
+  the master's MM47;
+- **transparent**, driven from outside the loop, and now what each such
+  node **follows**: the devices that every conducting path from the node
+  to a source (a rail, an input pin, or a node of another storage loop,
+  where the search stops) passes, and the pins their gates are made of,
+  the clock's left out.  A pin that gates a conducting device and also
+  an off device of the same type in the node's channel-connected group
+  selects between branches, and is named as selecting, not followed;
+- **holding**, as before.
+
+In the scan flops the master's input is a clocked AOI mux: MH goes to
+VSS through MM4 (clkn) and one of the branches {MM29 (D), MM28 (SEn)}
+and {MM5 (SI), MM0 (SE)}, and to VDD through MM1 (clkb), {MM27 (SI) ||
+MM3 (SE)} and {MM26 (D) || MM2 (SEn)} (SDFHx1_R; SDFL the same with the
+clock phases swapped).  With SE high the branch of SI conducts and SE
+gates its conducting device MM0 and, through SEn, the off MM28 beside
+it: explain says MH follows SI, SE=1 selecting it; with SE low, D.
+
+The set/reset flop DFFASRHQNx1 (the kit's netlist, its RESETn and SETn
+renamed to the Liberty's RESETN and SETN by `::otis::netlist::check`):
+the master's MS is NAND(MH, SETN) always (MM47, a pmos from VDD gated by
+SETN, in parallel with MM6), MH is NAND(MS, RESETN) while the master
+holds (CLK high: MM10, gated by clkb, and MM11, gated by RESETN, from
+VDD); the slave's SS is NAND(SH, RESETN) always (MM26), SH is NAND(SS,
+SETN) while the slave holds (CLK low: MM29 and MM16).  So, read off the
+circuit in each reachable state:
+
+| CLK | RESETN | SETN | master | slave (stores IQ) | QN |
+|---|---|---|---|---|---|
+| 0 | 0 | 1 | transparent, follows D | forced by the clear (SS through MM26) | 1 |
+| 0 | 1 | 0 | forced by the preset (MS through MM47), MH follows D | forced by the preset (SH through MM29, MM16) | 0 |
+| 0 | 0 | 0 | forced by the preset (MS), MH follows D | forced by both: SH=1, SS=1 | 0 |
+| 1 | 0 | 1 | forced by the clear (MH through MM10, MM11) | forced by the clear (SS), SH follows the master | 1 |
+| 1 | 1 | 0 | forced by the preset (MS through MM47) | forced by the preset (SH through MM12, MM47) | 0 |
+| 1 | 0 | 0 | forced by both (MH through MM10, MM11; MS through MM47) | forced by both: SH=1, SS=1 | 0 |
+
+With the clear and the preset both active, both slave nodes sit at 1
+(SS = NAND(SH, RESETN) is 1 with RESETN low, SH = NAND(SS, SETN) is 1
+with SETN low), so SS, !IQ in every other state, is not !IQ there;
+explain says so, and prints what the Liberty's clear_preset_var1 and
+clear_preset_var2 say the cell holds (H and L: IQ=1, IQN=0, so QN=0).
+The carriers of IQ (`Carries`) are read over the states where both are
+not active, for that reason.  These are readings of the logic solve; the
+direct `.op` runs of explain-new-direct-1 (below) hold every node at the
+solve's value, release it and check that it stays at its rail (OTIS-63,
+otis/verify.tcl): in DFFASRHQNx1_SL's four states with both active, SH
+and SS stayed at 1.
+
+### The two readings agree, or explain stops
+
+explain checks, in every state, the circuit's reading against the
+function's (`otis::explain::Agree`):
+
+- a loop forced through a pin must be forced by a clear or preset that
+  names the pin and is true in the state; each clear or preset true in
+  the state must force the loop that stores IQ (the slave) through one
+  of its pins; and that loop's carrier of IQ must sit at the value the
+  Liberty gives (clear 0, preset 1, both clear_preset_var1).  Otherwise
+  OTIS STATE 178, naming the loop, the path and the attribute;
+- a transparent loop that is not forced must follow input pins that the
+  function stores (next_state's, data_in's, the statetable's inputs) or
+  another storage loop.  Otherwise OTIS STATE 179.
+
+tests/explain.test checks both readings on every reachable state of the
+99 built cells (1488 states), without a session (the loops and the
+logic solve use the netlists only):
+
+- explain-mode-1: each storage loop forced, holding or transparent as
+  read off the circuit against the function: a slave or a latch forced
+  by exactly the clear and preset pins the function makes active; a
+  master by those the netlist's devices give (the test reads them: a
+  pmos gated by the pin from VDD to a master node, MM47, or from VDD to
+  a node a clocked pmos that is on joins to one, MM11 then MM10); any
+  other by the latch enable, the flip-flop clock, the clock gate
+  statetable (2508 loop-states, 66 forced);
+- explain-follows-1: each transparent loop: the master or latch follows
+  what the function stores in the state (for the scan flops the pin of
+  next_state's mux that SE selects, the test splitting next_state on
+  the one pin whose two cofactors are single pins, SE as the select
+  from both readings); the slave follows the master; and a node relates
+  to the pin it follows the same way (here always the complement) in
+  every state of the cell;
+- explain-asr-1: DFFASRHQNx1 in R, L and SL: the values of SH and SS
+  under the clear, the preset, both and neither, and the Liberty names;
+- explain-agree-1 to -5: Agree raises nothing on the 1488 states; and
+  planted functions and readings (given in the test): clear_preset_var1
+  L fails the 4 states of DFFASRHQNx1_R with both active (178), the
+  other 16 pass; the preset's sense inverted fails all 20 (178); one
+  state's reading with the slave's forced path taken out fails that
+  state alone (178); SDFHx1_R with next_state "D" fails the 8 states
+  with CLK low and SE high (179), with "SI" the 8 with SE low.
+
+### Examples at tt
+
+A session as S1's with `otis::cells {SDFHx1_ASAP7_75t_R
+DFFASRHQNx1_ASAP7_75t_R}` (`TCLLIBPATH=$PWD tclsh`: corner tt, cells,
+`otis::learn -stacks {1 2 3}`, `otis::predict -states all`, then
+`otis::explain SDFHx1_ASAP7_75t_R {!CLK&!D&SE&SI&!QN}` and
+`otis::explain DFFASRHQNx1_ASAP7_75t_R {!CLK&D&!RESETN&!SETN&!QN}`;
+2026-12-17).  The scan flop with its master transparent on SI:
+
+    SDFHx1_ASAP7_75t_R at (!CLK * !D * SE * SI * !QN), corner tt (7nm_TT.pm, 0.7 V); powers in pW
+    pins: CLK=0, D=0, SE=1, SI=1, QN=0
+    master: MH=0, MS=1
+            transparent, driven from outside the loop: MH from VSS through MM4, MM5, MM0, follows SI (MH = !SI; SE=1 selects it)
+            its values open 3 paths, 86.919 pW (38.4%): MM27 off(SI=1) net0120=0.043V-net0141=1 + MM3 off(SE=1) net0120=0.043V-net0141=1 71.381; MM6 off(MH=0) MS=1-VSS 11.640; MM10 off(clkn=1) MH=0-pd2=0.670V 3.899
+    slave:  SH=1, SS=0
+            stores IQ=1 (SH = IQ, SS = !IQ); holding, each node reaches a rail only through a device the loop gates: SH from VDD through MM18, MM19; SS from VSS through MM14
+            its values open 3 paths, 61.007 pW (27.0%): MM25 off(SH=1) QN=0-VDD 37.638; MM15 off(SH=1) SS=0-VDD 12.546; MM16 off(SS=0) pd5=0.665V-VSS 10.823
+    solved by current balance: floating (between off devices) net0166 0.0000 V, pd2 0.6704 V; driven weakly pd5 0.6655 V, net0120 0.0427 V
+    total 226.114 pW: VDD part 223.365, inputs part 2.748 (S2.8)
+    by mechanism, after "Leakage Current in Deep-Submicron CMOS Circuits":
+      subthreshold (with DIBL)     191.566   84.7%  (section 2.2)
+      gate tunnelling                9.823    4.3%  (section 2.3)
+      junction/GIDL                 24.724   10.9%  (sections 2.1, 2.5)
+    card flags, read from 7nm_TT.pm (nmos_rvt, pmos_rvt): igcmod 1 on, igbmod 0 off, gidlmod 1 on, iimod 0 off
+      junction parameters (jss ... jtsswgd): none in the card (the model's defaults)
+    leaking paths, largest first (27; the first 14, -full for all):
+             pW        pA   subthr     gate  jn/GIDL  devices: nodes
+         71.381   101.972   71.342    0.038    0.000  MM27 p3 off(SI=1) net0120=0.043V-net0141=1; MM3 p3 off(SE=1) net0120=0.043V-net0141=1; MM1 p3 on(clkb=0) MH=0-net0120=0.043V
+         37.638    53.768   37.616    0.022    0.000  MM25 p3 off(SH=1) QN=0-VDD
+         25.092    35.845   25.077    0.014    0.000  MM22 p2 off(clkn=1) clkb=0-VDD
+         23.280    33.257   14.353    0.475    8.452  MM20 n2 off(CLK=0) clkn=1-VSS
+         12.546    17.923   12.539    0.007    0.000  MM31 p1 off(SE=1) SEn=0-VDD
+         12.546    17.923   12.539    0.007    0.000  MM15 p1 off(SH=1) SS=0-VDD
+         11.640    16.628    7.176    0.238    4.226  MM6 n1 off(MH=0) MS=1-VSS
+         10.823    15.462    7.034    0.194    3.595  MM16 n1 off(SS=0) pd5=0.665V-VSS; MM17 n1 on(clkn=1) SH=1-pd5=0.665V
+          8.927    12.753    0.000    0.475    8.452  MM12 n1 off(clkb=0) MS=1-SH=1
+          3.899     5.569    3.890    0.009    0.000  MM10 p1 off(clkn=1) MH=0-pd2=0.670V; MM11 p1 off(MS=1) pd2=0.670V-VDD
+          1.158     1.654    0.000    1.158    0.000  MM0 n3 on(SE=1) net0167=0-VSS
+          1.158     1.654    0.000    1.158    0.000  MM24 n3 on(SH=1) QN=0-VSS
+          1.158     1.654    0.000    1.158    0.000  MM4 n3 on(clkn=1) MH=0-net0118=0
+          1.158     1.654    0.000    1.158    0.000  MM5 n3 on(SI=1) net0118=0-net0167=0
+          3.711 pW in the other 13 paths
+
+The same with SE low (`{!CLK&D&!SE&!SI&!QN}`), the master's lines:
+
+    SDFHx1_ASAP7_75t_R at (!CLK * D * !SE * !SI * !QN), corner tt (7nm_TT.pm, 0.7 V); powers in pW
+    pins: CLK=0, D=1, SE=0, SI=0, QN=0
+    master: MH=0, MS=1
+            transparent, driven from outside the loop: MH from VSS through MM4, MM29, MM28, follows D (MH = !D; SE=0 selects it)
+
+The set/reset flop with the clear and the preset both active and CLK
+low:
+
+    DFFASRHQNx1_ASAP7_75t_R at (!CLK * D * !RESETN * !SETN * !QN), corner tt (7nm_TT.pm, 0.7 V); powers in pW
+    pins: CLK=0, D=1, RESETN=0, SETN=0, QN=0
+    master: MH=0, MS=1
+            forced by the preset (SETN=0: the Liberty's preset "!SETN"): MS from VDD through MM47 (SETN=0), whatever the data and the loop's own values; MH driven from outside the loop, from VSS through MM4, MM5, follows D (MH = !D)
+            its values open 3 paths, 75.462 pW (34.3%): MM3 off(D=1) pu1=0.030V-VDD 36.279; MM10 off(clkb=1) MH=0-net19=1 25.092; MM7 off(MH=0) net55=0.027V-MS=1 14.092
+    slave:  SH=1, SS=1
+            stores IQ=1 (SH = IQ, SS = !IQ but with clear and preset both active, here SS=1); forced by the preset (SETN=0: the Liberty's preset "!SETN") and the clear (RESETN=0: the Liberty's clear "!RESETN"): SH from VDD through MM29, MM16 (SETN=0); SS from VDD through MM26 (RESETN=0), whatever the data and the loop's own values
+            clear and preset both active: SH=1, SS=1 (both nodes at 1); the Liberty's clear_preset_var1 H and clear_preset_var2 L: IQ=1, IQN=0, so QN=0
+            its values open 3 paths, 80.931 pW (36.7%): MM25 off(SH=1) QN=0-VDD 37.638; MM14 off(SETN=0) VSS-net56=0.665V 21.647; MM27 off(RESETN=0) VSS-net54=0.665V 21.647
+    solved by current balance: floating (between off devices) net55 0.0270 V, net59 0.0016 V, net58 0.0016 V; driven weakly net54 0.6655 V, net57 0.6655 V, net56 0.6655 V, pu1 0.0295 V
+    total 220.263 pW: VDD part 219.085, inputs part 1.178 (S2.8)
+    by mechanism, after "Leakage Current in Deep-Submicron CMOS Circuits":
+      subthreshold (with DIBL)     171.639   77.9%  (section 2.2)
+      gate tunnelling                8.847    4.0%  (section 2.3)
+      junction/GIDL                 39.776   18.1%  (sections 2.1, 2.5)
+    card flags, read from 7nm_TT.pm (nmos_rvt, pmos_rvt): igcmod 1 on, igbmod 0 off, gidlmod 1 on, iimod 0 off
+      junction parameters (jss ... jtsswgd): none in the card (the model's defaults)
+    leaking paths, largest first (25; the first 14, -full for all):
+             pW        pA   subthr     gate  jn/GIDL  devices: nodes
+         37.638    53.768   37.616    0.022    0.000  MM25 p3 off(SH=1) QN=0-VDD
+         36.279    51.827   36.259    0.020    0.000  MM3 p3 off(D=1) pu1=0.030V-VDD; MM1 p3 on(clkn=0) MH=0-pu1=0.030V
+         25.092    35.845   25.077    0.014    0.000  MM22 p2 off(clkb=1) clkn=0-VDD
+         25.092    35.845   25.077    0.014    0.000  MM10 p2 off(clkb=1) MH=0-net19=1
+         23.280    33.257   14.353    0.475    8.452  MM20 n2 off(CLK=0) clkb=1-VSS
+         21.647    30.924   14.069    0.388    7.190  MM28 n2 on(clkb=1) SH=1-net57=0.665V; MM18 n2 on(SS=1) net56=0.665V-net57=0.665V; MM14 n2 off(SETN=0) VSS-net56=0.665V
+         21.647    30.924   14.069    0.388    7.190  MM15 n2 on(SH=1) net54=0.665V-SS=1; MM27 n2 off(RESETN=0) VSS-net54=0.665V
+         14.092    20.131    5.120    0.480    8.492  MM7 n2 off(MH=0) net55=0.027V-MS=1; MM46 n2 off(SETN=0) VSS-net55=0.027V
+          8.927    12.753    0.000    0.475    8.452  MM12 n1 off(clkn=0) MS=1-SH=1
+          1.158     1.654    0.000    1.158    0.000  MM24 n3 on(SH=1) QN=0-VSS
+          1.158     1.654    0.000    1.158    0.000  MM4 n3 on(clkb=1) MH=0-pd1=0
+          1.158     1.654    0.000    1.158    0.000  MM5 n3 on(D=1) pd1=0-VSS
+          0.772     1.103    0.000    0.772    0.000  MM23 n2 on(clkb=1) clkn=0-VSS
+          0.382     0.546    0.000    0.382    0.000  MM9 n1 off(clkn=0) MH=0-net59=0.002V; MM0 n1 on(MS=1) net58=0.002V-net59=0.002V; MM2 n1 off(RESETN=0) VSS-net58=0.002V
+          1.943 pW in the other 11 paths
+
+SETN low ties MS to VDD through MM47 and SH to VDD through MM29 (on
+with CLK low) and MM16; RESETN low ties SS to VDD through MM26: both
+slave nodes at 1.  The off devices the forcing leaves behind leak:
+MM14 and MM27, the nmos of the two slave nands gated by SETN and
+RESETN, 21.6 pW each, their drains (net56, net54) at 0.665 V.  With RESETN low
+alone and CLK high (`{CLK&D&!RESETN&SETN&QN}`), the loops' lines:
+
+    DFFASRHQNx1_ASAP7_75t_R at (CLK * D * !RESETN * SETN * QN), corner tt (7nm_TT.pm, 0.7 V); powers in pW
+    pins: CLK=1, D=1, RESETN=0, SETN=1, QN=1
+    master: MH=1, MS=0
+            forced by the clear (RESETN=0: the Liberty's clear "!RESETN"): MH from VDD through MM10, MM11 (RESETN=0), whatever the data and the loop's own values; MS held by the loop, from VSS through MM7, MM46
+            its values open 4 paths, 79.122 pW (40.7%): MM4 off(clkb=0) MH=1-pd1=0 34.920; MM47 off(SETN=1) VDD-MS=0 25.092; MM6 off(MH=1) VDD-MS=0 12.546; MM0 off(MS=0) net58=0.027V-net59=0.675V 6.565
+    slave:  SH=0, SS=1
+            stores IQ=0 (SH = IQ, SS = !IQ); forced by the clear (RESETN=0: the Liberty's clear "!RESETN"): SS from VDD through MM26 (RESETN=0), whatever the data and the loop's own values; SH driven from outside the loop, from VSS through MM12, MM7, MM46, follows the master (SH = MS)
+            its values open 3 paths, 59.171 pW (30.5%): MM24 off(SH=0) QN=1-VSS 34.920; MM15 off(SH=0) net54=0.027V-SS=1 14.092; MM29 off(clkn=1) SH=0-net37=0.677V 10.160
+
+### Against direct runs and predict
+
+explain-new-sum-1 runs explain on every reachable state of the 27 new
+cells (828 states, a session of its own with `otis::learn -stacks
+{1}`): the paths add up to the total otis::predict stored for the state,
+as does explain's total; each path's mechanisms to its power, each
+mechanism over the paths to explain's, the split to the total, all
+within 1e-6 pW; every transistor of the netlist in exactly one path.
+explain-new-sum-2 plants the limit: one path off by 1e-6 pW x (1 +
+1e-3) either way fails, x (1 - 1e-3) passes, a path dropped or given
+twice fails.  explain-new-direct-1 judges every state of SDFHx1_R,
+SDFLx1_L and DFFASRHQNx1_SL against direct runs as explain-sum-1 does
+the flops.  Measured (a script of that session with
+`otis::verify::direct_runs`, the card and its two copies; 2026-12-17;
+the direct decks came from the deck cache copied from the lead's run
+folder; SDFHx1_R !CLK !D SE !SI QN ran at reltol 1e-3, OTIS-152):
+
+| cell | states | paths' sum against the direct total, worst | gate tunnelling share, worst (pW) | junction/GIDL share, worst (pW) | inputs part, worst (pW) |
+|---|---|---|---|---|---|
+| SDFHx1_ASAP7_75t_R | 32 | +0.550% | +0.072 | +0.437 | -0.0034 |
+| SDFLx1_ASAP7_75t_L | 32 | +0.580% | -0.165 | +0.928 | -0.0069 |
+| DFFASRHQNx1_ASAP7_75t_SL | 20 | -0.185% | -0.189 | +0.527 | +0.0017 |
+
+The limits are S4.1's, max(5%, 1 pW), for the sums and parts, and
+S4.9's, max(10%, 1 pW), for a share.
 
 ## The `jss` probe
 
