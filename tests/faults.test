@@ -4,14 +4,17 @@
 # asserted.  The patches are tests/cases/faults/s46_*.patch; each says in
 # its first line that it is a deliberate test bug.  Each copy runs the
 # session of the tests' pipeline on the same cells (every built cell,
-# ::otis_test::built: 24 flip-flops, 18 latches, 30 clock gates) at tt:
-# learn, predict, write_lib, then the S4.1 judgement of verify (entries
-# read back from the written Liberty against the direct value of every
-# state, verify::s41) and S4.2's comparison with the shipped values.  The
-# four faults of the specification touch DFFHQNx1_ASAP7_75t_R (a, d) or
-# every cell (b, c); (a) is planted again on DFFLQNx1_ASAP7_75t_L and on
-# two latches (Q and D swapped: DHLx3_ASAP7_75t_SL, DLLx3_ASAP7_75t_L),
-# (d) on DFFHQNx2_ASAP7_75t_SL; (c) is asserted on the clock gates too.
+# ::otis_test::built: 24 flip-flops, 18 latches, 30 clock gates, 24 scan
+# flops and 3 set/reset flops, 99 cells, 1488 states) at tt: learn,
+# predict, write_lib, then the S4.1 judgement of verify (entries read back
+# from the written Liberty against the direct value of every state,
+# verify::s41) and S4.2's comparison with the shipped values.  The four
+# faults of the specification touch DFFHQNx1_ASAP7_75t_R (a, d) or every
+# cell (b, c); (a) is planted again on DFFLQNx1_ASAP7_75t_L, on two latches
+# (Q and D swapped: DHLx3_ASAP7_75t_SL, DLLx3_ASAP7_75t_L) and on a scan
+# flop of each edge (SDFHx1_ASAP7_75t_R, SDFLx1_ASAP7_75t_SL), (d) on
+# DFFHQNx2_ASAP7_75t_SL and on the set/reset flop DFFASRHQNx1_ASAP7_75t_R;
+# (c) is asserted on the clock gates too.
 #
 # The direct values are the pipeline's (faults-0.2's session of the
 # unpatched project), used by a copy only when every direct deck it would
@@ -31,7 +34,11 @@
 # (commit 37eee7e), the eight copies 89 and 88 s of it; with otis::verify
 # whole in each copy and its own direct runs (this file at commit
 # 2fa8dc4, six patches, before 3b8e6ce kept a failed deck's retry in the
-# cache) 11 min 33 s at OTIS_JOBS=2.
+# cache) 11 min 33 s at OTIS_JOBS=2.  With the 99 cells and eleven
+# patches (the working tree over commit 9f24414, 2026-12-17, OTIS_JOBS=2):
+# 4 min 7 s with every deck in the cache, the eleven copies 165 s of it
+# (13 to 18 s each); 12 min 37 s on the run before, whose cache (a copy
+# of another run folder's) lacked some of the pipeline's decks.
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::faults {
@@ -180,7 +187,7 @@ test faults-0.1 {each S4.6 patch says in its first line that it is a deliberate 
         if {![string match "DELIBERATE TEST BUG*" $first]} {lappend bad [file tail $f]}
     }
     list [llength [glob -directory $::faults::dir s46_*.patch]] $bad
-} -result {8 {}}
+} -result {11 {}}
 
 # The unpatched project passes S4.1 (the contrast to each fault below).
 test faults-0.2 {the unpatched project passes S4.1} -body {
@@ -209,7 +216,7 @@ test faults-0.4 {the copies' deck comparison: none between the same decks; a cha
     dict set garbled {nocell {A=1}} "* not a deck"
     list [dict size $ref] [::faults::deck_diff $ref [::faults::deck_texts]] \
         [expr {[lsort [::faults::deck_diff $ref $garbled]] eq [lsort [list $k1 $k2 {nocell {A=1}}]]}]
-} -result {660 {} 1}
+} -result {1488 {} 1}
 
 test faults-a {(a) QN and D swapped in one when of DFFHQNx1_R: S4.1 misses on that entry alone, by value} -body {
     set r [::faults::run s46_a_when_swap]
@@ -247,6 +254,7 @@ test faults-a-lqn-l {(a) on DFFLQNx1_L (negative edge, L): S4.1 misses on that e
 # when) alone, by value; the state (D, !Q) is then missing from the file.
 # The two latches and their pairs are chosen where the two values differ
 # beyond the S4.1 limit (the patches' headers give the values measured).
+# The same check serves the scan flops below (QN and D swapped).
 proc ::faults::a_check {name cell when} {
     set r [::faults::run $name]
     set hit {}
@@ -271,6 +279,20 @@ test faults-a-latch-dll-l {(a) Q and D swapped in one when of DLLx3_L (transpare
     ::faults::a_check s46_a_latch_dllx3_l DLLx3_ASAP7_75t_L "(CLK * Q * !D)"
 } -result {fail {{CLK=1 D=0 Q=1}} {} {DLLx3_ASAP7_75t_L {CLK=1 D=1 Q=0}}}
 
+# (a) on the scan flops: QN and D swapped in the when string of the state
+# (D, SE, !SI, !QN), scan selected with SI low, which is then written as
+# (!D, SE, !SI, QN) with the value of (D, SE, !SI, !QN); the clock is at
+# its level between active edges (low for SDFH, high for SDFL).  The pairs
+# were chosen, over the predicted values of the 24 scan flops, where the
+# swapped entry lies beyond max(5%, 1 pW) of the direct value of the state
+# its when names; the patches' headers give the values measured.
+test faults-a-scan-sdfh-r {(a) QN and D swapped in one when of SDFHx1_R (scan selected): S4.1 misses on that entry alone, by value} -body {
+    ::faults::a_check s46_a_scan_sdfhx1_r SDFHx1_ASAP7_75t_R "(!CLK * QN * SE * !SI * !D)"
+} -result {fail {{CLK=0 D=0 SE=1 SI=0 QN=1}} {} {SDFHx1_ASAP7_75t_R {CLK=0 D=1 SE=1 SI=0 QN=0}}}
+test faults-a-scan-sdfl-sl {(a) QN and D swapped in one when of SDFLx1_SL (negative edge, scan selected): S4.1 misses on that entry alone, by value} -body {
+    ::faults::a_check s46_a_scan_sdflx1_sl SDFLx1_ASAP7_75t_SL "(CLK * QN * SE * !SI * !D)"
+} -result {fail {{CLK=1 D=0 SE=1 SI=0 QN=1}} {} {SDFLx1_ASAP7_75t_SL {CLK=1 D=1 SE=1 SI=0 QN=0}}}
+
 test faults-b {(b) pW written as nW: S4.1 misses on every entry, by a factor near 1000} -body {
     set r [::faults::run s46_b_pw_as_nw]
     set far 0
@@ -278,7 +300,7 @@ test faults-b {(b) pW written as nW: S4.1 misses on every entry, by a factor nea
         if {[lindex $m 3] > 900 && [lindex $m 3] < 1100} {incr far}
     }
     list [dict get $r s41 verdict] [llength [dict get $r s41 points]] $far [dict get $r s42]
-} -result {fail 660 660 fail}
+} -result {fail 1488 1488 fail}
 
 # (c): the patch changes the solution of floating nodes only, so a miss
 # must lie on a state in which predict solved at least one floating node
@@ -344,5 +366,22 @@ test faults-d {(d) MM24 of DFFHQNx1_R twice as long in what predict reads: S4.1 
 test faults-d-sl {(d) MM24 of DFFHQNx2_SL twice as long in what predict reads: S4.1 misses by value on its QN=1 states only, too low} -body {
     ::faults::d_check s46_d_long_sl DFFHQNx2_ASAP7_75t_SL
 } -result {fail 1 {}}
+
+# (d) on the set/reset flop.  MM24 of DFFASRHQNx1_ASAP7_75t_R (nmos, 3
+# fins, drain QN, gate SH, source VSS) is QN's pull-down; SH, the slave's
+# node, is Q.  In each of the cell's 8 states with QN=1 (the 4 held by
+# reset, RESETN=0 SETN=1, and the 4 with both inactive and QN=1) SH is low:
+# MM24 is off with the whole VDD across it and no off device in series,
+# its subthreshold current a path of its own from VDD (MM25 on) to VSS.
+# Twice as long, it leaks less in what predict reads: each of those 8
+# entries must miss, too low, and no other.  In the 12 QN=0 states (set
+# alone, set and reset both low, or the flop holding Q=1) MM24 is on with
+# no voltage across it; there each entry rose by 0.75 pW in the run the
+# patch's header gives, within its limit.
+test faults-d-asr {(d) MM24 of DFFASRHQNx1_R (the set/reset flop) twice as long in what predict reads: S4.1 misses by value on each of its 8 QN=1 states and no other, too low} -body {
+    set v [::faults::d_check s46_d_long_asr DFFASRHQNx1_ASAP7_75t_R]
+    set keys [lsort [lmap x [::faults::misses [::faults::run s46_d_long_asr]] {lindex $x 1}]]
+    list {*}$v $keys
+} -result {fail 1 {} {{CLK=0 D=0 RESETN=0 SETN=1 QN=1} {CLK=0 D=0 RESETN=1 SETN=1 QN=1} {CLK=0 D=1 RESETN=0 SETN=1 QN=1} {CLK=0 D=1 RESETN=1 SETN=1 QN=1} {CLK=1 D=0 RESETN=0 SETN=1 QN=1} {CLK=1 D=0 RESETN=1 SETN=1 QN=1} {CLK=1 D=1 RESETN=0 SETN=1 QN=1} {CLK=1 D=1 RESETN=1 SETN=1 QN=1}}}
 
 cleanupTests
