@@ -11,12 +11,14 @@
 # caller that checks many cells one by one, as otis::verify does, may
 # call it first.)
 #
-# The Liberty's storage group decides the check: an ff group the edge
-# check (flip-flops), a latch group or a statetable the level check
-# (latches, the clock gate).  Either way the expected output at each
-# sample comes from evaluating the Liberty's own expressions over the
-# inputs the deck drives (with the evaluator below, not the writer's
-# code in otis/netlist.tcl), never from the cell's class.
+# The Liberty's storage group decides the check: an ff group over the
+# clock and one data pin, without clear or preset, the edge check (the
+# D flip-flops); any other ff group (the scan flops, the set/reset
+# flop), a latch group or a statetable the level check (by input
+# vectors).  Either way the expected output at each sample comes from
+# evaluating the Liberty's own expressions over the inputs the deck
+# drives (with the evaluator below, not the writer's code in
+# otis/netlist.tcl), never from the cell's class.
 #
 # Flip-flops (DFFHQN, DFFHQ, DFFLQN, DFFLQ).  The deck
 # (otis/decks/transient.sp) drives the cell's clock with a train of
@@ -48,6 +50,27 @@
 # enable change while CLK is high not reaching GCLK until the next low
 # phase: each as its Liberty says.
 #
+# Scan flops (SDFH, SDFL) and the set/reset flop (DFFASRHQN), every drive.
+# The level check again, with seq_vectors for a clock and three more
+# inputs (deck otis/decks/transient_seq.sp): a walk that makes every
+# single-input change from every one of the 16 vectors once, then a D
+# flop's edge stimulus with the second and third inputs high (coverage
+# in its comment, counted by function-7.21 and 7.22).  The ff group is
+# evaluated vector by vector (fn::store_expect): an active edge
+# (clocked_on false before, true after) stores next_state; clear alone
+# gives IQ 0, preset alone IQ 1, both what clear_preset_var1/2 give IQ
+# and IQN; clear and preset override the clock, and after a release the
+# storage holds until the next active edge; a release of both at one
+# instant leaves it unknown (x, not judged) until the next active edge
+# (the Liberty says nothing of it; the stimulus changes one input at a
+# time, so it does not happen there).  So a scan flop must take D with
+# SE low and SI with SE high at each of the 8 values of D, SE, SI at its
+# active edge, D unlike SI among them, and hold across its inactive
+# edges; the set/reset flop must be cleared and set at both clock levels
+# and across an active edge with D unlike the forced value, give with
+# both active what the Liberty writes (QN = IQN = clear_preset_var2),
+# and keep the value of the one released last.
+#
 # What counts as a failure (never a pass), the terms of the verdict in
 # fn::judge (edges) and fn::level_judge (levels):
 #   - a sample whose simulated output is not within 10% of VDD of a rail,
@@ -62,24 +85,43 @@
 #     the output's value (defined before and after, the same), after
 #     which the simulated output leaves that level (out of its rail
 #     band) at any point read every 2 ps up to the next sample;
-#   - no sample at which the Liberty defines the output at all.
+#   - no sample at which the Liberty defines the output at all;
+#   - levels, an ff group: no sample compared at an active edge; with a
+#     clear, none compared with clear alone active; with a preset, none
+#     with preset alone; with both, none with both active (a
+#     clear_preset_var X, or none written, leaves the output undefined
+#     there: what both active do is then not written, a fail).
 # A check that cannot be made (the cell or Liberty lacks what is needed,
 # a statetable has no single next state for a vector the deck drives,
-# ngspice fails, its waveform cannot be read or is cut short) is an OTIS
-# error.
+# a clear_preset_var outside L H N T X, ngspice fails, its waveform
+# cannot be read or is cut short) is an OTIS error.
 #
 # Measured, 2026-12-17 (the runs are told in the decks' headers): the
 # 48 latches and clock gates passed, 48 of 48 in each of three sessions
 # of a script that writes their Liberty by the S1 session and checks
 # each (transient_level.sp); and otis::verify of the 72 built cells at tt
 # (tests/common.tcl's ::otis_test::pipeline, run by tests/function.test
-# with OTIS_JOBS=2) passed this check on all 72, flip-flops included.  Not
-# checked here: the clock_gating_integrated_cell category and the
+# with OTIS_JOBS=2) passed this check on all 72, flip-flops included;
+# since the 27 below were built, of the 99 (the same, a whole run of
+# tests/function.test), 99 of 99.
+# The 27 scan and set/reset flops (SDFH, SDFL x1-x4, DFFASRHQN x1, in R,
+# L, SL) passed, 27 of 27 in each of two sessions of a script that
+# writes their Liberty by the S1 session, runs
+# ::otis::verify::function_prefetch of the 27 and checks each
+# (transient_seq.sp; the deck text of the first differing only in its
+# header); the second, every deck run anew, took 59 s for the 27 runs
+# (OTIS_JOBS=2, a machine shared with other jobs) and 8 s for the 27
+# checks.  The same script over all 99 built cells (::otis::netlist::
+# kit_built), decks from the cache: 99 of 99 passed, the checks 12 s.
+# Not checked here: the clock_gating_integrated_cell category and the
 # clock_gate_* pin attributes (only the statetable and GCLK's
-# state_function are judged), and clear/preset (no built class has
-# them; an ff or latch group with one is an OTIS error 72).
+# state_function are judged); a clear or preset on a latch group is
+# evaluated (store_expect) but no built class has one, so none has been
+# run against a netlist; releasing clear and preset at one instant (see
+# above); setup, hold, recovery and removal times (every input change
+# is 250 ps from the next).
 #
-# Error numbers 70-79 and 166.
+# Error numbers 70-79, 165 and 166.
 
 namespace eval ::otis::verify::fn {
     # Stimulus timing, in seconds.  A 7 nm flop at 0.7 V switches its
@@ -265,6 +307,10 @@ proc ::otis::verify::fn::Unary {} {
 #                inputs {..} output PIN function TEXT}
 #   latch       {kind latch vars {IQ IQN} enable .. data_in ..
 #                inputs {..} output PIN function TEXT}
+# (an ff or latch group's clear, preset, clear_preset_var1 and
+# clear_preset_var2, where the Liberty writes them, are in its view under
+# those names; a clear_preset_var is one of L, H, N, T, X, and is written
+# only beside both a clear and a preset: else an OTIS error 165)
 #   statetable  {kind statetable vars {NODE} table_inputs {..} table
 #                {{{L|H|- ..} PRESENT NEXT} ..} inputs {..} output PIN
 #                function TEXT}
@@ -284,10 +330,25 @@ proc ::otis::verify::fn::lib_view {lib cell path} {
     switch -- $kind {
         ff - latch {
             set need [expr {$kind eq "ff" ? {clocked_on next_state} : {enable data_in}}]
-            foreach k {clear preset clear_preset_var1 clear_preset_var2} {
+            set cp {}
+            foreach k {clear preset} {
                 if {[dict exists $seq $k]} {
-                    ::otis::Error FUNCTION 72 "$path: cell $cell: $kind attribute $k is not covered by the function check yet (see UNMET.md)"
+                    if {[string trim [dict get $seq $k]] eq ""} {
+                        ::otis::Error LIBERTY 78 "$path: cell $cell: $kind group has an empty $k"
+                    }
+                    lappend cp $k [dict get $seq $k]
                 }
+            }
+            foreach k {clear_preset_var1 clear_preset_var2} {
+                if {![dict exists $seq $k]} continue
+                set v [string trim [dict get $seq $k] "\" "]
+                if {$v ni {L H N T X}} {
+                    ::otis::Error LIBERTY 165 "$path: cell $cell: $kind attribute $k is '$v', not one of L, H, N, T, X"
+                }
+                if {![dict exists $cp clear] || ![dict exists $cp preset]} {
+                    ::otis::Error LIBERTY 165 "$path: cell $cell: $kind group has $k without both a clear and a preset"
+                }
+                lappend cp $k $v
             }
             foreach k $need {
                 if {![dict exists $seq $k] || [string trim [dict get $seq $k]] eq ""} {
@@ -349,11 +410,11 @@ proc ::otis::verify::fn::lib_view {lib cell path} {
     switch -- $kind {
         ff {
             return [dict create kind $kind vars $vars \
-                clocked_on [dict get $seq clocked_on] next_state [dict get $seq next_state] {*}$tail]
+                clocked_on [dict get $seq clocked_on] next_state [dict get $seq next_state] {*}$cp {*}$tail]
         }
         latch {
             return [dict create kind $kind vars $vars \
-                enable [dict get $seq enable] data_in [dict get $seq data_in] {*}$tail]
+                enable [dict get $seq enable] data_in [dict get $seq data_in] {*}$cp {*}$tail]
         }
         statetable {
             set tin [dict get $seq inputs]
@@ -522,9 +583,18 @@ proc ::otis::verify::fn::ReadCols {outfile pins tstop} {
 proc ::otis::verify::fn::CheckInputs {outfile w checks vdd} {
     set rows [dict get $w rows]
     set cols [dict get $w cols]
+    # Each input's column as a function of time (Column: a bisection, not
+    # a pass over every row for each check).
+    set wave [dict create]
+    foreach c $checks {
+        set pin [lindex $c 1]
+        if {![dict exists $wave $pin]} {
+            dict set wave $pin [Column $rows [dict get $cols $pin]]
+        }
+    }
     foreach c $checks {
         lassign $c t pin want
-        set got [level [At $rows [dict get $cols $pin] $t] $vdd]
+        set got [level [{*}[dict get $wave $pin] $t] $vdd]
         if {$got ne $want} {
             ::otis::Error RUN 75 "$outfile: input $pin is '$got' at $t s where the deck drives $want"
         }
@@ -658,20 +728,73 @@ namespace eval ::otis::verify::fn {
     }
 }
 
+namespace eval ::otis::verify::fn {
+    # The vectors {CLK A B C} for a cell with a clock and three more
+    # inputs (the scan flops: A D, B SE, C SI; the set/reset flop: A D,
+    # B RESETN, C SETN; in the order of the class's pins), 86 in all, one
+    # input changing at a time.  Vectors 0-64: a walk over the 16 vectors
+    # that makes each of the 64 single-input changes from each vector
+    # exactly once (an Euler circuit of the 4-cube, each edge taken both
+    # ways), from and back to all 0.  So the clock rises and falls once
+    # with each of the 8 values of {A B C}, and each of A, B, C rises and
+    # falls once under each of the 8 values of the clock and the other
+    # two.
+    # Vectors 65-85: B and C rise (65, 66), then with both high the clock
+    # and A alone (67-85), as a D flop's edge stimulus: A changes while
+    # the clock is high and while it is low, the clock rises with A equal
+    # to and unlike the value stored, and falls with A unlike it (for
+    # the set/reset flop these are its only edges free of clear and
+    # preset but two of the walk's; for the scan flops, SE high, A is D
+    # changing where SI alone is stored).
+    # Among the many Euler circuits this one was picked (by a seeded
+    # search over random circuits, a script not kept in the project,
+    # 2026-12-17) for what the stored value makes of them; counted in
+    # tests/function.test (function-7.21, 7.22):
+    #   a flop that stores SE ? SI : D at its active edge (rising or
+    #     falling) sees all 8 values of {D SE SI} at its active edges, and
+    #     of its inactive edges 6 (rising active) or 7 (falling active)
+    #     see a value of SE ? SI : D opposite to the stored one, with the
+    #     stored value 0 and 1 and SE 0 and 1 among them;
+    #   the set/reset flop (clear !RESETN, preset !SETN): clear alone
+    #     asserted with 1 stored at both clock levels, preset alone with
+    #     0 stored at both clock levels, each active across a rising
+    #     clock edge with D 0 and 1, both active at both clock levels, and
+    #     each released first from both; free of both, 9 rising edges
+    #     (setting 0 to 1 three times, 1 to 0 four times, keeping 0 and 1
+    #     once each) and 9 falling edges, 5 of them with D unlike the
+    #     stored value.
+    variable seq_vectors {
+        {0 0 0 0} {1 0 0 0} {1 1 0 0} {0 1 0 0} {0 1 1 0} {0 0 1 0} {1 0 1 0} {1 1 1 0} {1 1 0 0} {1 1 0 1}
+        {1 1 1 1} {0 1 1 1} {1 1 1 1} {1 1 1 0} {0 1 1 0} {0 1 0 0} {1 1 0 0} {1 1 1 0} {1 0 1 0} {0 0 1 0}
+        {0 1 1 0} {0 1 1 1} {0 0 1 1} {1 0 1 1} {1 1 1 1} {1 0 1 1} {0 0 1 1} {0 0 0 1} {1 0 0 1} {1 1 0 1}
+        {0 1 0 1} {0 1 0 0} {0 1 0 1} {0 1 1 1} {0 1 1 0} {1 1 1 0} {1 1 1 1} {1 1 0 1} {1 1 0 0} {1 0 0 0}
+        {1 0 1 0} {1 0 1 1} {1 0 0 1} {1 0 0 0} {1 0 0 1} {1 0 1 1} {1 0 1 0} {1 0 0 0} {0 0 0 0} {0 0 1 0}
+        {0 0 0 0} {0 0 0 1} {0 1 0 1} {0 0 0 1} {0 0 1 1} {0 0 1 0} {0 0 1 1} {0 1 1 1} {0 1 0 1} {1 1 0 1}
+        {1 0 0 1} {0 0 0 1} {0 0 0 0} {0 1 0 0} {0 0 0 0} {0 0 1 0} {0 0 1 1} {1 0 1 1} {0 0 1 1} {0 1 1 1}
+        {1 1 1 1} {1 0 1 1} {0 0 1 1} {1 0 1 1} {1 1 1 1} {0 1 1 1} {1 1 1 1} {0 1 1 1} {1 1 1 1} {1 0 1 1}
+        {0 0 1 1} {1 0 1 1} {0 0 1 1} {1 0 1 1} {1 1 1 1} {0 1 1 1}
+    }
+}
+
 # The stimulus for a cell with clock CLK and the other inputs OTHERS:
-# dict {pins {CLK ..} vectors {..}}.  One other input: latch_vectors;
-# two: gate_vectors; any other number is not covered (OTIS error 72).
+# dict {pins {CLK ..} vectors {..} deck TEMPLATE}.  One other input:
+# latch_vectors; two: gate_vectors (both in the deck template
+# transient_level.sp); three: seq_vectors (transient_seq.sp); any other
+# number is not covered (OTIS error 72).
 proc ::otis::verify::fn::level_stimulus {clk others} {
     variable latch_vectors
     variable gate_vectors
+    variable seq_vectors
+    set deck transient_level.sp
     switch -- [llength $others] {
         1 {set v $latch_vectors}
         2 {set v $gate_vectors}
+        3 {set v $seq_vectors; set deck transient_seq.sp}
         default {
-            ::otis::Error FUNCTION 72 "inputs other than the clock are '$others'; the level check has a stimulus for one or two"
+            ::otis::Error FUNCTION 72 "inputs other than the clock are '$others'; the level check has a stimulus for one, two or three"
         }
     }
-    return [dict create pins [concat [list $clk] $others] vectors $v]
+    return [dict create pins [concat [list $clk] $others] vectors $v deck $deck]
 }
 
 # Start time of vector K, and the time of its sample.
@@ -789,7 +912,12 @@ proc ::otis::verify::fn::Settle {view pins levels state} {
 # The Liberty over the vectors VECTORS of the inputs PINS: a list, one
 # per vector, of {state output} (x where the Liberty leaves them
 # unknown: the state before it is first set, and what depends on it).
+# An ff group, and a latch group with a clear or preset, go to
+# store_expect (whose rows carry a third item).
 proc ::otis::verify::fn::level_expect {view pins vectors} {
+    if {[dict get $view kind] eq "ff" || [dict exists $view clear] || [dict exists $view preset]} {
+        return [store_expect $view $pins $vectors]
+    }
     set state x
     set out {}
     foreach v $vectors {
@@ -799,9 +927,127 @@ proc ::otis::verify::fn::level_expect {view pins vectors} {
     return $out
 }
 
+# The environment of the Liberty's expressions with the two variables
+# of an ff or latch group at IQ and IQN (0, 1 or x each: with both clear
+# and preset active they need not be each other's inverse).
+proc ::otis::verify::fn::Env2 {view pins levels iq iqn} {
+    set env [dict create]
+    foreach p $pins l $levels {dict set env $p $l}
+    lassign [dict get $view vars] v1 v2
+    dict set env $v1 $iq
+    dict set env $v2 $iqn
+    return $env
+}
+
+# What a clear_preset_var (L, H, N, T, X) gives its variable, whose value
+# before is OLD.
+proc ::otis::verify::fn::Cp_var {v old} {
+    switch -- $v {
+        L {return 0}
+        H {return 1}
+        N {return $old}
+        T {return [Not $old]}
+        X {return x}
+    }
+    ::otis::Error LIBERTY 165 "clear_preset_var '$v' is not one of L, H, N, T, X"
+}
+
+# The Liberty's ff group, or a latch group with a clear or preset, over
+# the vectors VECTORS of the inputs PINS: a list, one per vector, of
+# {{IQ IQN} output what}, x where the Liberty leaves a value unknown.
+# WHAT names what set the storage at that vector: edge (an active edge
+# of an ff: clocked_on false at the vector before, true at this one;
+# the storage takes next_state over this vector's inputs, which one
+# input changing at a time leaves the same as at the edge but for the
+# clock), clear (clear alone active: IQ 0, IQN 1), preset (preset alone:
+# IQ 1, IQN 0), both (each variable what its clear_preset_var gives:
+# L 0, H 1, N kept, T inverted, X unknown; with no clear_preset_var
+# written, unknown), released (see below), or "" (the storage holds, or
+# a latch group's enable makes it take data_in as level_expect does).
+# Clear and preset override the clock: an active edge while either is
+# active stores nothing (the storage is what they give), and after
+# their release the storage holds their value until the next active
+# edge.  Releasing both at the same vector (both active at the vector
+# before, neither at this one) leaves the stored value undefined: in a
+# real circuit it is whichever way the storage falls, and the Liberty
+# says nothing of it.  So the storage is x there (released) and the
+# output is not judged until an active edge, or a clear or preset,
+# sets it again.  (The stimuli of this file change one input at a time,
+# so with clear and preset on two pins this does not happen in them.)
+# A clocked_on, clear or preset that is unknown (x) over the pins
+# driven is an OTIS error 73.
+proc ::otis::verify::fn::store_expect {view pins vectors} {
+    set kind [dict get $view kind]
+    set iq x
+    set iqn x
+    set prev ""
+    set prev_cp {0 0}
+    set out {}
+    foreach v $vectors {
+        set env [Env2 $view $pins $v $iq $iqn]
+        set cp {}
+        foreach k {clear preset} {
+            if {[dict exists $view $k]} {
+                set a [eval_bool [dict get $view $k] $env]
+                if {$a eq "x"} {
+                    ::otis::Error FUNCTION 73 "$k '[dict get $view $k]' does not depend on the pins alone"
+                }
+                lappend cp $a
+            } else {
+                lappend cp 0
+            }
+        }
+        set what ""
+        switch -- [join $cp ""] {
+            11 {
+                set what both
+                set n1 x
+                set n2 x
+                if {[dict exists $view clear_preset_var1]} {set n1 [Cp_var [dict get $view clear_preset_var1] $iq]}
+                if {[dict exists $view clear_preset_var2]} {set n2 [Cp_var [dict get $view clear_preset_var2] $iqn]}
+                set iq $n1
+                set iqn $n2
+            }
+            10 {set what clear; set iq 0; set iqn 1}
+            01 {set what preset; set iq 1; set iqn 0}
+            default {
+                if {$prev_cp eq {1 1}} {
+                    set what released
+                    set iq x
+                    set iqn x
+                } elseif {$kind eq "ff"} {
+                    if {$prev ne ""} {
+                        set co [lmap l [list $prev $v] {
+                            eval_bool [dict get $view clocked_on] [Env2 $view $pins $l $iq $iqn]
+                        }]
+                        if {"x" in $co} {
+                            ::otis::Error FUNCTION 73 "clocked_on '[dict get $view clocked_on]' does not depend on the pins alone"
+                        }
+                        if {$co eq {0 1}} {
+                            set what edge
+                            set iq [eval_bool [dict get $view next_state] $env]
+                            set iqn [Not $iq]
+                        }
+                    }
+                } else {
+                    # A latch: its enable and data_in, as level_expect.
+                    set iq [Settle $view $pins $v $iq]
+                    set iqn [Not $iq]
+                }
+            }
+        }
+        set f [eval_bool [dict get $view function] [Env2 $view $pins $v $iq $iqn]]
+        lappend out [list [list $iq $iqn] $f $what]
+        set prev $v
+        set prev_cp $cp
+    }
+    return $out
+}
+
 # level_judge VIEW STIM WAVE VDD
-#   VIEW   the Liberty view (lib_view) of a latch or statetable
-#   STIM   the stimulus (level_stimulus): dict {pins vectors}
+#   VIEW   the Liberty view (lib_view) of a latch, a statetable, or an
+#          ff group that the edge check does not take
+#   STIM   the stimulus (level_stimulus): dict {pins vectors ..}
 #   WAVE   a command prefix: {*}$WAVE T returns the output voltage at T
 #   VDD    the supply
 # Returns dict {verdict pass|fail kind K inputs PINS samples {{t LEVELS..
@@ -816,6 +1062,18 @@ proc ::otis::verify::fn::level_expect {view pins vectors} {
 #     while CLK is high, CLK rising with the gate closed ...) does the
 #     simulated output leave that level, read every `scan` from the
 #     change to the sample after it (held_changed counts them).
+# For an ff group, or a group with a clear or preset (store_expect), the
+# result also holds active_edges N edge_compared N clear_compared N
+# preset_compared N both_compared N: the vectors at which the Liberty
+# makes an edge active, and the samples compared (the Liberty defining
+# the output) at an active edge, with clear alone, preset alone, and
+# both active.  The verdict then also asks, as the terms above, that
+#   - some sample at an active edge is compared (an ff group);
+#   - some sample with clear alone active is compared, where the group
+#     has a clear; some with preset alone, where it has a preset; and
+#     some with both, where it has both (a clear_preset_var of X, or
+#     none written, leaves the output undefined with both active: a
+#     fail, since what both active do is then not written).
 proc ::otis::verify::fn::level_judge {view stim wave vdd} {
     variable level_timing
     set pins [dict get $stim pins]
@@ -828,10 +1086,17 @@ proc ::otis::verify::fn::level_judge {view stim wave vdd} {
     set compared 0
     set held 0
     set held_changed 0
+    set store [expr {[dict get $view kind] eq "ff" || [dict exists $view clear] || [dict exists $view preset]}]
+    set cover [dict create active_edges 0 edge_compared 0 clear_compared 0 preset_compared 0 both_compared 0]
     set prev x
     set k 0
     foreach v $vectors e $expect {
         set lib [lindex $e 1]
+        if {$store} {
+            set what [lindex $e 2]
+            if {$what eq "edge"} {dict incr cover active_edges}
+            if {$lib ne "x" && $what in {edge clear preset both}} {dict incr cover ${what}_compared}
+        }
         set t [sample_t $k]
         set volts [{*}$wave $t]
         set sim [level $volts $vdd]
@@ -856,10 +1121,25 @@ proc ::otis::verify::fn::level_judge {view stim wave vdd} {
         incr k
     }
     set ok [expr {$compared > 0 && $mismatches == 0 && $undecided == 0 && $held_changed == 0}]
-    return [dict create verdict [expr {$ok ? "pass" : "fail"}] kind [dict get $view kind] \
+    if {$store} {
+        set need {}
+        if {[dict get $view kind] eq "ff"} {lappend need edge}
+        foreach k {clear preset} {
+            if {[dict exists $view $k]} {lappend need $k}
+        }
+        if {[dict exists $view clear] && [dict exists $view preset]} {lappend need both}
+        foreach k $need {
+            if {[dict get $cover ${k}_compared] == 0} {set ok 0}
+        }
+    }
+    set result [dict create verdict [expr {$ok ? "pass" : "fail"}] kind [dict get $view kind] \
         inputs $pins samples $samples vectors [llength $vectors] \
         mismatches $mismatches undecided $undecided compared $compared \
         held_changes $held held_changed $held_changed]
+    if {$store} {
+        set result [dict merge $result $cover]
+    }
+    return $result
 }
 
 # Deck text for the level check of CELL (kit subckt text SUBCKT, its pin
@@ -893,7 +1173,9 @@ proc ::otis::verify::fn::level_deck {cell subckt pins stim out corner} {
         TSTEP [format %g [dict get $timing tstep]] TSTOP [format %.6g $tstop] \
         TMAX [format %g [dict get $timing tmax]] \
         VECTORS [join [lmap p [concat [dict get $stim pins] [list $out]] {string cat v( $p )}]]]
-    return [list [::otis::decks::render transient_level.sp $map] $tstop]
+    set template transient_level.sp
+    if {[dict exists $stim deck]} {set template [dict get $stim deck]}
+    return [list [::otis::decks::render $template $map] $tstop]
 }
 
 # Read the level check's waveform OUTFILE (inputs and OUT of STIM, stop
@@ -945,10 +1227,13 @@ proc ::otis::verify::fn::AtColumn {times values t} {
 # (fn::level_judge): dict {verdict samples {{t LEVELS.. sim lib v} ..}
 # mismatches undecided compared kind inputs vectors held_changes
 # held_changed output runs out}, LEVELS the inputs' levels in the order
-# of `inputs`.  runs is the number of ngspice runs made (0 when the same
-# deck's result was in the cache).
+# of `inputs`; the same for an ff group that the edge check does not
+# take (more than one input beside the clock, or a clear or preset),
+# with active_edges edge_compared clear_compared preset_compared
+# both_compared as well (fn::level_judge).  runs is the number of
+# ngspice runs made (0 when the same deck's result was in the cache).
 proc ::otis::verify::function {cell libfile} {
-    set p [fn::prepare $cell [::otis::liberty::read $libfile] $libfile]
+    set p [fn::prepare $cell [fn::read_lib $libfile] $libfile]
     dict with p {}
 
     # One ngspice run (none when the same deck ran before).
@@ -966,19 +1251,47 @@ proc ::otis::verify::function {cell libfile} {
     if {$edge} {
         set w [fn::read_wave $outfile $clk $data $out $tstop $vdd]
         set result [fn::judge $view $clk $data \
-            [list ::otis::verify::fn::At [dict get $w rows] [dict get $w cols $out]] $vdd]
+            [fn::Column [dict get $w rows] [dict get $w cols $out]] $vdd]
         set terms "[dict get $result inactive_changed] of [dict get $result inactive_edges] inactive clock edges changed $out"
     } else {
         set w [fn::read_level_wave $outfile $stim $out $tstop $vdd]
         set result [fn::level_judge $view $stim \
             [fn::Column [dict get $w rows] [dict get $w cols $out]] $vdd]
         set terms "$out left its level across [dict get $result held_changed] of [dict get $result held_changes] input changes that keep its Liberty value"
+        if {[dict exists $result active_edges]} {
+            append terms [format "; compared at %d of %d active edges, with clear alone %d, preset alone %d, both %d times" \
+                [dict get $result edge_compared] [dict get $result active_edges] [dict get $result clear_compared] \
+                [dict get $result preset_compared] [dict get $result both_compared]]
+        }
     }
     dict set result output $out
     dict set result runs $runs
     dict set result out $outfile
     ::otis::Msg 79 "$cell against [file tail $libfile] (S4.4): [dict get $result verdict]; [llength [dict get $result samples]] samples of $out, [dict get $result compared] compared, [dict get $result mismatches] mismatched, [dict get $result undecided] undecided; $terms"
     return $result
+}
+
+# The Liberty file PATH as ::otis::liberty::read reads it.  The file
+# read last is kept with its text: a file of the same text (read anew
+# each time, so a file rewritten in place is read again) is not parsed
+# again, which spares otis::verify a parse of the whole library for each
+# cell it checks.
+proc ::otis::verify::fn::read_lib {path} {
+    variable last_lib
+    if {[catch {
+        set f [open $path rb]
+        set text [::read $f]
+        close $f
+    }]} {
+        # Let the reader raise its own error.
+        return [::otis::liberty::read $path]
+    }
+    if {[info exists last_lib] && [dict get $last_lib text] eq $text} {
+        return [dict get $last_lib lib]
+    }
+    set lib [::otis::liberty::read $path]
+    set last_lib [dict create text $text lib $lib]
+    return $lib
 }
 
 # What the check of CELL against the Liberty dict LIB (read from PATH)
@@ -1010,10 +1323,12 @@ proc ::otis::verify::fn::prepare {cell lib path} {
         ::otis::Error LIBERTY 78 "$path: cell $cell has inputs '[dict get $view inputs]' and output '[dict get $view output]'; the kit cell has inputs '$want_in' and outputs '$want_out'"
     }
     set data [lsearch -all -inline -not -exact $want_in $clk]
-    set edge [expr {[dict get $view kind] eq "ff"}]
-    if {$edge && [llength $data] != 1} {
-        ::otis::Error FUNCTION 72 "$cell: inputs other than the clock are '$data'; the function check covers one data pin"
-    }
+    # The edge check: an ff group over the clock and one data pin,
+    # without clear or preset; any other ff group (the scan flops, the
+    # set/reset flop) and every latch group or statetable: the level
+    # check, its stimulus by the number of inputs.
+    set edge [expr {[dict get $view kind] eq "ff" && [llength $data] == 1
+        && ![dict exists $view clear] && ![dict exists $view preset]}]
     set out [dict get $view output]
 
     # The kit's netlist, its pin order, the deck.
@@ -1021,7 +1336,11 @@ proc ::otis::verify::fn::prepare {cell lib path} {
     set first [lindex [split $subckt \n] 0]
     set pins [lrange [regexp -all -inline {\S+} $first] 2 end]
     set need [concat $want_in $want_out VDD VSS]
-    if {[lsort $pins] ne [lsort $need]} {
+    # Compared without case: the kit's netlist spells some pins otherwise
+    # than its Liberty (RESETn, SETn for RESETN, SETN), and ngspice reads
+    # node names without case, so the deck's sources on RESETN reach the
+    # subckt's RESETn.
+    if {[lsort [string tolower $pins]] ne [lsort [string tolower $need]]} {
         ::otis::Error NETLIST 74 "$cell: kit subckt pins '$pins' are not the cell's pins and supplies '$need'"
     }
     set stim ""
@@ -1044,7 +1363,7 @@ proc ::otis::verify::fn::prepare {cell lib path} {
 # is left to ::otis::verify::function, which raises the error (a run
 # that failed here runs again there).
 proc ::otis::verify::function_prefetch {cells libfile} {
-    if {[catch {::otis::liberty::read $libfile} lib]} {return 0}
+    if {[catch {fn::read_lib $libfile} lib]} {return 0}
     set texts {}
     foreach cell $cells {
         if {![catch {fn::prepare $cell $lib $libfile} p]} {

@@ -36,8 +36,9 @@
   one exiting 3, and one writing nothing each end in OTIS-103
   (learn-bound-3 to 7).
 - The transient decks of S4.4 (`decks/transient.sp` for the flip-flops,
-  `decks/transient_level.sp` for the latches and the clock gate, with the
-  same options): `itl1` 100 for its
+  `decks/transient_level.sp` for the latches and the clock gate,
+  `decks/transient_seq.sp` for the scan flops and the set/reset flop,
+  with the same options): `itl1` 100 for its
   operating point and `itl4` 10 a time point, with `chgtol` 1e-18 C and a
   2 ps maximum step. ngspice's default `chgtol` (1e-14 C) is larger than
   every charge in these cells, so its step control never shortened a
