@@ -1,7 +1,9 @@
 # Every kit cell of a class OTIS builds, at tt: the 24 flip-flops
-# (DFFHQN x1-x3, DFFHQ x4, DFFLQN x1-x3, DFFLQ x4), the 18 latches (DHL
-# and DLL x1-x3) and the 30 clock gates (ICG x1-x5 and the DC drives
-# x2p67, x4, x5p33, x6p67, x8), each in R, L and SL: CI's fixed list.
+# (DFFHQN x1-x3, DFFHQ x4, DFFLQN x1-x3, DFFLQ x4), the 24 scan flops
+# (SDFH and SDFL x1-x4), the set/reset flop DFFASRHQN x1, the 18 latches
+# (DHL and DLL x1-x3) and the 30 clock gates (ICG x1-x5 and the DC drives
+# x2p67, x4, x5p33, x6p67, x8), each in R, L and SL: 99 cells, CI's fixed
+# list.
 # Run from the repository root:  TCLLIBPATH=$PWD tclsh examples/built_tt.tcl
 # It writes otis_built_tt.lib (and otis_built_tt.cells/) in the current
 # folder, and beside it one library per flavour, otis_built_tt_R.lib,
@@ -36,7 +38,7 @@ foreach p [otis::verify::kit_pairs [otis::verify::entries otis_built_tt.lib [dic
         [expr {abs([otis::stats::relerr [dict get $p ours] [dict get $p kit]])}]
 }
 puts [format "%-7s %-3s %6s  %-52s %s" class fl states "worst S4.1 error (state)" "S4.2 median |error|"]
-foreach class {DFFHQN DFFHQ DFFLQN DFFLQ DHL DLL ICG} {
+foreach class {DFFHQN DFFHQ DFFLQN DFFLQ SDFH SDFL DFFASRHQN DHL DLL ICG} {
     foreach fl {R L SL} {
         set k [list $class $fl]
         if {![dict exists $worst $k]} continue

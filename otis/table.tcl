@@ -109,18 +109,23 @@ proc ::otis::table::index {gi x} {
 # GY is an error.
 #
 # DEVICE (1: the tables are a device's, on one grid of source (x) and
-# drain (y) voltages): in a cell within one grid step of the diagonal
-# (|i - j| <= 1: the drain within two steps of the source) every step is
-# linear.  There the channel current passes through 0 at source = drain,
-# and what the diagonal holds is the gate and junction currents alone,
-# of either sign; a geometric mix with such a corner follows that sign
-# and size, not the channel current (which grows as 1 - exp(-Vds/vT),
-# "Leakage Current in Deep-Submicron CMOS Circuits", section 2.2, about
-# linearly over the first steps).  Measured, 2026-12-17: SDFHx1_SL in CLK
-# !D !SE !SI QN, whose mux nodes net0167 and net0118 sit 8 and 20 mV
-# above VSS, came out 5 mV apart between the card and the card without
-# gate tunnelling with the geometric mix (ngspice: the same within 0.1
-# mV), 15 pW of S4.9's split.
+# drain (y) voltages, step h on average): within one step of the
+# diagonal (|y - x| <= h) every step is linear, from two steps out
+# (|y - x| >= 2h) every step is as above, and in between the two results
+# are blended, by weight (2h - |y - x|) / h on the linear one, so that
+# the value is continuous everywhere (a rule that switched from one mix
+# to the other at a cell's edge made the stack solve of 3 x nmos_rvt at
+# Vds = 0.575 V cycle between two points 7 uV apart, its nodes on two
+# grid lines).  Near the diagonal the channel current passes through 0
+# at source = drain, and what the diagonal holds is the gate and
+# junction currents alone, of either sign; a geometric mix with such a
+# value follows that sign and size, not the channel current (which grows
+# as 1 - exp(-Vds/vT), "Leakage Current in Deep-Submicron CMOS
+# Circuits", section 2.2, about linearly over the first steps).
+# Measured, 2026-12-17: SDFHx1_SL in CLK !D !SE !SI QN, whose mux nodes
+# net0167 and net0118 sit 8 and 20 mV above VSS, came out 5 mV apart
+# between the card and the card without gate tunnelling with the mix
+# above alone (ngspice: the same within 0.1 mV), 15 pW of S4.9's split.
 proc ::otis::table::at {gx gy tables x y {device 0}} {
     set i [index $gx $x]
     set j [index $gy $y]
@@ -134,18 +139,26 @@ proc ::otis::table::at {gx gy tables x y {device 0}} {
     set j1 [expr {$j + 1}]
     set ny [lindex $gy 0]
     set out {}
-    set lin [expr {$device && abs($i - $j) <= 1}]
+    # w: the linear result's weight (DEVICE above); 0 for any other table
+    set w 0.0
+    if {$device} {
+        set h [lindex $gx 4]
+        set w [expr {min(1.0, max(0.0, (2.0 * $h - abs($y - $x)) / $h))}]
+    }
     foreach values $tables {
         set r0 [lindex $values $i]
         set r1 [lindex $values $i1]
         if {[llength $r0] != $ny || [llength $r1] != $ny} {
             ::otis::Error TABLE 92 "table row has [llength [expr {[llength $r0] != $ny ? $r0 : $r1}]] values for $ny grid points"
         }
-        if {$lin} {
+        if {$w > 0} {
             set v0 [expr {(1.0 - $ty) * [lindex $r0 $j] + $ty * [lindex $r0 $j1]}]
             set v1 [expr {(1.0 - $ty) * [lindex $r1 $j] + $ty * [lindex $r1 $j1]}]
-            lappend out [expr {(1.0 - $tx) * $v0 + $tx * $v1}]
-            continue
+            set lin [expr {(1.0 - $tx) * $v0 + $tx * $v1}]
+            if {$w >= 1.0} {
+                lappend out $lin
+                continue
+            }
         }
         set a [lindex $r0 $j]
         set b [lindex $r0 $j1]
@@ -157,9 +170,10 @@ proc ::otis::table::at {gx gy tables x y {device 0}} {
         set v1 [expr {$a > 0 && $b > 0 ? exp((1.0 - $ty) * log($a) + $ty * log($b))
             : ($a < 0 && $b < 0 ? -exp((1.0 - $ty) * log(-$a) + $ty * log(-$b))
             : (1.0 - $ty) * $a + $ty * $b)}]
-        lappend out [expr {$v0 > 0 && $v1 > 0 ? exp((1.0 - $tx) * log($v0) + $tx * log($v1))
+        set g [expr {$v0 > 0 && $v1 > 0 ? exp((1.0 - $tx) * log($v0) + $tx * log($v1))
             : ($v0 < 0 && $v1 < 0 ? -exp((1.0 - $tx) * log(-$v0) + $tx * log(-$v1))
             : (1.0 - $tx) * $v0 + $tx * $v1)}]
+        lappend out [expr {$w > 0 ? $w * $lin + (1.0 - $w) * $g : $g}]
     }
     return $out
 }

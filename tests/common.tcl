@@ -122,8 +122,9 @@ proc ::otis_test::run_in {root script} {
 }
 
 # The cells CI builds: every kit cell of a built class, in the three
-# flavours (the 24 flip-flops, 18 latches and 30 clock gates;
-# tests/kit.test case kit-class-2 names them).
+# flavours (the 24 flip-flops, 24 scan flops, 3 set/reset flops, 18
+# latches and 30 clock gates: 99; tests/kit.test case kit-class-2 names
+# them).
 namespace eval ::otis_test {
     variable built [::otis::netlist::kit_built]
 }

@@ -28,13 +28,13 @@ proc ::gates_printed {} {
 test gates-41.real {S4.1 on the written Liberty against the direct runs passes} -body {
     set v [dict get [::otis_test::pipeline] verify s41]
     list [dict get $v verdict] [llength [dict get $v points]] [dict get $v missing]
-} -result {pass 660 {}}
+} -result {pass 1488 {}}
 
-test gates-49.real {S4.9 (the split by mechanism against direct runs with the card copies) through otis::verify passes on every state of the 72 built cells, both mechanisms} -body {
+test gates-49.real {S4.9 (the split by mechanism against direct runs with the card copies) through otis::verify passes on every state of the 99 built cells, both mechanisms} -body {
     set v [dict get [::otis_test::pipeline] verify s49]
     list [dict get $v verdict] [llength [dict get $v points]] [dict get $v misses] \
         [lsort [dict keys [dict get $v worst]]]
-} -result {pass 1320 0 {gate junction}}
+} -result {pass 2976 0 {gate junction}}
 
 test gates-49.slope {S4.9's slope check through otis::verify passes on the six models of the built cells} -body {
     set v [dict get [::otis_test::pipeline] verify s49_slope]
@@ -47,9 +47,11 @@ test gates-42.real {S4.2 median against the shipped values passes, per flavour a
 } -result {pass {L R SL all}}
 
 # The kit's shipped values are an independent reference of the scale:
-# the direct values of the 660 states of the 72 built cells lie at 0.598
-# to 0.772 of them (tt, 2026-12-17), inside 0.55 to 0.9; a direct value a
-# factor 2 or 1000 off falls outside.
+# the direct values of the 1488 states of the 99 built cells lie at
+# 0.593 (SDFLx3_L, !CLK D !SE !SI QN) to 0.786 (DFFASRHQNx1_R, !CLK D
+# RESETN !SETN !QN) of them (tt, 2026-12-17; the 660 of the 72 cells
+# before the scan and set/reset flops: 0.598 to 0.772), inside 0.55 to
+# 0.9; a direct value a factor 2 or 1000 off falls outside.
 test gates-41.values {the direct value of every state is 0.55 to 0.9 of the kit's shipped value of that state (a factor 2 or 1000 off fails)} -body {
     ::otis_test::pipeline
     set direct [dict create]
@@ -64,7 +66,7 @@ test gates-41.values {the direct value of every state is 0.55 to 0.9 of the kit'
         if {!($r >= 0.55 && $r <= 0.9)} {lappend bad [dict get $p cell] [dict get $p key] $r}
     }
     list $n $bad
-} -result {660 {}}
+} -result {1488 {}}
 
 # The worst S4.1 error of each flavour, worked out here from the points
 # (greatest magnitude, signed; spelled out, not through stats::worst),
@@ -98,7 +100,7 @@ test gates-28.real {S2.8: each part of every state (VDD's, the inputs') against 
     set parts {}
     foreach p [dict get $v points] {dict incr parts [dict get $p part]}
     list [dict get $v verdict] $parts [dict get $v misses] [dict get $v missing]
-} -result {pass {vdd 660 inputs 660} 0 {}}
+} -result {pass {vdd 1488 inputs 1488} 0 {}}
 
 # Where every input is low the inputs part is S2.8's empty sum (no
 # input held high), 0 in the surrogate and in the direct run by that
@@ -141,7 +143,7 @@ test gates-28.zero {S2.8: where every input is low, the VDD part of the surrogat
         }
     }
     list $nlow $nhigh $bad
-} -result {105 555 {}}
+} -result {156 1332 {}}
 
 test gates-28.print {verify prints, for each state, the surrogate's total and parts beside the direct run's, the error and both verdicts} -setup {
     ::otis_test::pipeline
@@ -186,7 +188,7 @@ test gates-28.print {verify prints, for each state, the surrogate's total and pa
         if {abs($got - $w) > 0.00051} {lappend bad "S2.8 worst $part printed $got, not $w"}
     }
     list $n $bad [regexp -line {^S2\.8 parts .*verdict: pass$} $out]
-} -result {660 {} 1}
+} -result {1488 {} 1}
 
 # What verify prints for S4.9, against the points it returned: each
 # cell and mechanism's worst worked out here (the error of greatest
@@ -234,10 +236,10 @@ test gates-49.print {verify prints one S4.9 line per cell and mechanism with tha
         foreach m {gate junction} got [list $wg $wj] {
             if {abs($got - [dict get $all $m]) > 0.00051} {lappend bad "overall $m printed $got, not [dict get $all $m]"}
         }
-        lappend bad {*}[expr {$miss == 0 && $np == 1320 && $verdict eq "pass" ? {} : [list "overall: $miss of $np, $verdict"]}]
+        lappend bad {*}[expr {$miss == 0 && $np == 2976 && $verdict eq "pass" ? {} : [list "overall: $miss of $np, $verdict"]}]
     }
     list $seen $bad
-} -result {144 {}}
+} -result {198 {}}
 
 # A planted copy of the project whose predict doubles one part (the
 # total left as it is): the S2.8 check misses on that part only, by
@@ -284,10 +286,12 @@ test gates-28.fault-first-line {each S2.8 patch says in its first line that it i
 } -result {2 {}}
 
 # Each state is run twice, read at the high side (the power and its
-# parts) and at the low side; over the 72 built cells the two reads
-# differ by at most 0.20 pW on R cells, 1.29 pW on L cells and 139 pW
-# (0.17%, ICGx8DC_SL, CLK ENA !SE GCLK) on SL cells (tt, KLU solver,
-# 2026-12-17; the 24 flip-flops alone with Sparse: 0.11, 0.19 and 12.6 pW).
+# parts) and at the low side; over the 99 built cells the two reads
+# differ by at most 0.22 pW on R cells (SDFHx1_R, CLK D !SE !SI !QN), 1.29
+# pW on L cells and 139 pW (0.17%, ICGx8DC_SL, CLK ENA !SE GCLK) on SL
+# cells (tt, KLU solver, 2026-12-17; the 72 cells before the scan and
+# set/reset flops: 0.20, 1.29 and 139 pW; the 24 flip-flops alone with
+# Sparse: 0.11, 0.19 and 12.6 pW).
 test gates-res {the power read at the low side differs from the high side's by under a tenth of the S4.1 limit, in every state} -body {
     set bad {}
     set n 0
@@ -301,7 +305,7 @@ test gates-res {the power read at the low side differs from the high side's by u
         }
     }
     list $n $bad
-} -result {660 {}}
+} -result {1488 {}}
 
 test gates-clp {each cell's cell_leakage_power is the mean of its direct values within the S4.1 limit} -body {
     set v [dict get [::otis_test::pipeline] verify s41]
@@ -317,7 +321,7 @@ test gates-clp {each cell's cell_leakage_power is the mean of its direct values 
         if {!(abs($clp - $mean) <= [dict get $::L s41_rel] * $mean)} {lappend bad $cell}
     }
     list [dict size $sums] $bad
-} -result {72 {}}
+} -result {99 {}}
 
 test gates-noshipped {S4.2 without the shipped Liberty (FLOW_HOME elsewhere): an error} -setup {
     ::otis_test::pipeline

@@ -415,6 +415,7 @@ test kinds-stack-4 {stack gate: the worst current and the worst middle node are 
 test kinds-stack-9 {the stack solution at every point of the sweeps above Vds = 0 (28 a stack, 24 stacks): each solved; the departures are printed, and judged at Vds = VDD only (kinds-stack-1)} -body {
     set n 0
     set worst [dict create]
+    set past [dict create]
     dict for {key st} [dict filter $::otis::tables key stack|*] {
         set depth [dict get $st depth]
         set npt [llength [dict get $st vds]]
@@ -438,9 +439,9 @@ test kinds-stack-9 {the stack solution at every point of the sweeps above Vds = 
     foreach depth {2 3} {
         lassign [dict get $worst [list $depth current]] e ek ev
         lassign [dict get $worst [list $depth node]] ne nk nv
-        set vs [lsort -unique -real [dict get $past $depth]]
-        puts [format "kinds-stack-9: %d-stacks over Vds above 0: current worst %+.2f%% (%s at %.4g V), middle node worst %+.2f mV (%s at %.4g V); past a bound at Vds %s V" \
-            $depth [expr {100.0 * $e}] $ek $ev [expr {1e3 * $ne}] $nk $nv [join $vs ", "]]
+        set vs [expr {[dict exists $past $depth] ? "at Vds [join [lsort -unique -real [dict get $past $depth]] {, }] V" : "at no point"}]
+        puts [format "kinds-stack-9: %d-stacks over Vds above 0: current worst %+.2f%% (%s at %.4g V), middle node worst %+.2f mV (%s at %.4g V); past a bound %s" \
+            $depth [expr {100.0 * $e}] $ek $ev [expr {1e3 * $ne}] $nk $nv $vs]
     }
     set n
 } -result 672

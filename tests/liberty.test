@@ -684,6 +684,92 @@ test liberty-9.3 {ff group and output function of each class as written} -body {
     set out
 } -result {{DFFHQNx1_ASAP7_75t_L CLK D QN IQN true} {DFFHQx4_ASAP7_75t_SL CLK D Q IQ true} {DFFLQNx2_ASAP7_75t_R !CLK D QN IQN true} {DFFLQx4_ASAP7_75t_L !CLK D Q IQ true}}
 
+# A Liberty boolean expression's value, worked out here (not through
+# otis::netlist::eval_expr): ! & * | + and parentheses, names from ENV.
+proc ::otis_test::lib_t::bool {expr env} {
+    set t [string map {& " && " * " && " | " || " + " || "} $expr]
+    set t [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $t {[dict get $env &]}]
+    return [expr [subst -nobackslashes -novariables $t] ? 1 : 0]
+}
+
+# What an ff group SEQ (as the reader returns it) makes its output
+# function FN give at the pins IN: the async part where clear or preset
+# is active (clear_preset_var1/2 where both are), else the next state
+# after an active edge (next_state).  Returns the output's value.
+proc ::otis_test::lib_t::ff_out {seq fn in} {
+    lassign [dict get $seq vars] v1 v2
+    set clr [expr {[dict exists $seq clear] && [bool [dict get $seq clear] $in]}]
+    set pre [expr {[dict exists $seq preset] && [bool [dict get $seq preset] $in]}]
+    if {$clr && $pre} {
+        set a [expr {[dict get $seq clear_preset_var1] eq "H"}]
+        set b [expr {[dict get $seq clear_preset_var2] eq "H"}]
+    } elseif {$clr} {
+        lassign {0 1} a b
+    } elseif {$pre} {
+        lassign {1 0} a b
+    } else {
+        set a [bool [dict get $seq next_state] $in]
+        set b [expr {!$a}]
+    }
+    return [bool $fn [dict merge $in [dict create $v1 $a $v2 $b]]]
+}
+
+test liberty-9.10 {the scan flops and the set/reset flop as written: the ff group (next_state with SE selecting SI; clear, preset and what both hold), QN's function, the clock pin; 32 when strings of a scan flop, 20 of the set/reset flop, none with QN against an active clear or preset} -body {
+    set d [otis::liberty::read [file join $::otis_test::lib_t::dir many.lib]]
+    set out {}
+    foreach c {SDFHx2_ASAP7_75t_R SDFLx4_ASAP7_75t_SL DFFASRHQNx1_ASAP7_75t_L} {
+        set rec [dict get $d cells $c]
+        set whens [lmap g [dict get $rec leakage] {dict get $g when}]
+        set pins [lsort [dict keys [dict get $rec pins]]]
+        set against {}
+        if {[string match DFFASR* $c]} {
+            foreach w $whens {
+                set st [otis::liberty::when_state $w {CLK D RESETN SETN QN}]
+                if {(![dict get $st SETN] && [dict get $st QN]) || (![dict get $st RESETN] && [dict get $st SETN] && ![dict get $st QN])} {
+                    lappend against $w
+                }
+            }
+        }
+        lappend out [list $c [dict get $rec seq] [dict get $rec pins QN function] [dict get $rec pins CLK clock] \
+            $pins [llength $whens] [llength [lsort -unique $whens]] $against]
+    }
+    set out
+} -result {{SDFHx2_ASAP7_75t_R {kind ff vars {IQ IQN} clocked_on CLK next_state {(D & !SE) | (SI & SE)}} IQN true {CLK D QN SE SI} 32 32 {}} {SDFLx4_ASAP7_75t_SL {kind ff vars {IQ IQN} clocked_on !CLK next_state {(D & !SE) | (SI & SE)}} IQN true {CLK D QN SE SI} 32 32 {}} {DFFASRHQNx1_ASAP7_75t_L {kind ff vars {IQ IQN} clocked_on CLK next_state D clear !RESETN preset !SETN clear_preset_var1 H clear_preset_var2 L} IQN true {CLK D QN RESETN SETN} 20 20 {}}}
+
+test liberty-9.11 {the scan flops' and the set/reset flop's ff groups as written give QN what the shipped Liberty's give (written over IQN there, with next_state, clear and preset of IQN), for every value of their inputs: the next state after the edge, clear alone, preset alone, and both (each flavour, read by the same reader, evaluated here); with D and SI, or clear and preset, swapped they would not} -body {
+    set d [otis::liberty::read [file join $::otis_test::lib_t::dir many.lib]]
+    set bad {}
+    set n 0
+    set n_async 0
+    set caught 0
+    foreach f {R L SL} {
+        set k [otis::liberty::read [otis::kit::shipped_lib $f tt]]
+        foreach c [lsearch -all -inline -regexp $::otis_test::built "^(SDF|DFFASR).*_$f\$"] {
+            set ours [dict get $d cells $c]
+            set kit [dict get $k cells $c]
+            set ins [lmap {p a} [dict get $ours pins] {
+                expr {[dict get $a direction] eq "input" && $p ne "CLK" ? $p : [continue]}
+            }]
+            foreach st [otis::predict::states $ins] {
+                set seq [dict get $ours seq]
+                set a [::otis_test::lib_t::ff_out $seq [dict get $ours pins QN function] $st]
+                set b [::otis_test::lib_t::ff_out [dict get $kit seq] [dict get $kit pins QN function] $st]
+                incr n
+                if {[dict exists $ours seq clear] && (![dict get $st RESETN] || ![dict get $st SETN])} {incr n_async}
+                if {$a != $b} {lappend bad "$c $st: QN $a, shipped $b"}
+                # the contrast: D and SI swapped, or clear and preset
+                if {[dict exists $seq clear]} {
+                    set swapped [dict merge $seq [dict create clear [dict get $seq preset] preset [dict get $seq clear]]]
+                } else {
+                    set swapped [dict merge $seq [dict create next_state [string map {D SI SI D} [dict get $seq next_state]]]]
+                }
+                if {[::otis_test::lib_t::ff_out $swapped [dict get $ours pins QN function] $st] != $b} {incr caught}
+            }
+        }
+    }
+    list $n $n_async $bad [expr {$caught > 0}]
+} -result {216 18 {} 1}
+
 test liberty-9.4 {the when strings of a Q-output cell are over CLK D Q, each state once} -body {
     set d [otis::liberty::read [file join $::otis_test::lib_t::dir many.lib]]
     set keys {}
@@ -805,7 +891,7 @@ test liberty-10.1 {beside many.lib: one file per flavour, each with the cells of
             [string match "*read from asap7sc7p5t_SEQ_[dict get {R RVT L LVT SL SLVT} $f]_TT_nldm_*" $text]
     }
     set out
-} -result {R 24 1 1 otis_tt_R 1 1 L 24 1 1 otis_tt_L 1 1 SL 24 1 1 otis_tt_SL 1 1}
+} -result {R 33 1 1 otis_tt_R 1 1 L 33 1 1 otis_tt_L 1 1 SL 33 1 1 otis_tt_SL 1 1}
 
 test liberty-10.2 {write_lib prints the per-flavour files and keeps their paths in otis::liberty::flavour_files} -body {
     set file [file join $::otis_test::lib_t::dir many.lib]
@@ -814,7 +900,7 @@ test liberty-10.2 {write_lib prints the per-flavour files and keeps their paths 
     foreach f {R L SL} {
         set p [file join [file normalize $::otis_test::lib_t::dir] many_$f.lib]
         lappend out $f [expr {[dict get $::otis::liberty::flavour_files $f] eq $p}] \
-            [regexp -line "^OTIS-59: wrote [string map {. \\.} $p]: the cells of flavour $f alone, library otis_tt_$f, 24 cell\\(s\\)$" $printed]
+            [regexp -line "^OTIS-59: wrote [string map {. \\.} $p]: the cells of flavour $f alone, library otis_tt_$f, 33 cell\\(s\\)$" $printed]
     }
     list [dict size $::otis::liberty::flavour_files] $out
 } -result {3 {R 1 1 L 1 1 SL 1 1}}

@@ -447,33 +447,57 @@ test table-diag-3 {at the same point off the grid, at mixes in the points beside
 } -result {1 2e-12}
 
 # at with DEVICE 1 (a device table: one grid of source (x) and drain (y)
-# voltages): a cell within one grid step of the diagonal (|i - j| <= 1)
-# is mixed linearly in every step; farther cells as with DEVICE 0.  On
-# the square table above (Id), worked out here:
-#   (vs 0.05, vd 0.2): cell (0,1), tx = ty = 0.5: rows s=0 {5e-6 6e-6}
-#     -> 5.5e-6, s=0.1 {4e-12 5e-6} -> 2.500002e-6; 4.000001e-6 (the
-#     geometric mix would give 1.565085e-7, led by the diagonal's 4e-12)
-#   (vs 0.2, vd 0.05): cell (1,0), the other side, tx = ty = 0.5:
+# voltages, mean step h = 0.7/3 = 0.2333 here): within h of the diagonal
+# (|y - x| <= h) every step is linear, from 2h out as with DEVICE 0, and
+# in between the two blended, weight (2h - |y - x|) / h on the linear.
+# On the square table above (Id), worked out here:
+#   (vs 0.05, vd 0.2): |y - x| = 0.15 <= h, cell (0,1), tx = ty = 0.5:
+#     rows s=0 {5e-6 6e-6} -> 5.5e-6, s=0.1 {4e-12 5e-6} -> 2.500002e-6;
+#     4.000001e-6 (the geometric mix would give 1.565085e-7, led by the
+#     diagonal's 4e-12)
+#   (vs 0.2, vd 0.05): the other side, cell (1,0), tx = ty = 0.5:
 #     {-5e-6 4e-12} -> -2.499998e-6, {-6e-6 -5e-6} -> -5.5e-6; -3.999999e-6
 #   (vs 0.4, vd 0.6): cell (2,2), the last interval of both axes, tx =
 #     0.25, ty = 0.75: {16e-12 5e-6} -> 3.750004e-6, {-5e-6 -2e-12} ->
 #     -1.2500015e-6; 2.500002625e-6
-#   (vs 0.05, vd 0.5): cell (0,2), two steps away, tx = ty = 0.5:
-#     geometric: sqrt(sqrt(6e-6 7e-6) sqrt(5e-6 6e-6)) = 5.957892e-6
-test table-device-1 {at of a device table: linear within one step of the diagonal (both sides, the last interval of both axes), geometric farther off, as worked out above} -body {
+#   (vs 0.05, vd 0.65): |y - x| = 0.6 >= 2h, cell (0,2), tx = 0.5, ty =
+#     0.875: geometric: rows 6e-6 (7/6)^0.875 and 5e-6 1.2^0.875, then
+#     their geometric mean: 6.345877e-6
+#   (vs 0.05, vd 0.5): |y - x| = 0.45, w = (0.4667 - 0.45) / 0.2333 =
+#     0.0714286: linear 6e-6 (rows 6.5e-6 and 5.5e-6), geometric
+#     5.957892e-6 (rows sqrt(42e-12), sqrt(30e-12)); blended 5.960900e-6
+test table-device-1 {at of a device table: linear within a step of the diagonal (both sides, the last interval of both axes), geometric from two steps out, blended in between, as worked out above} -body {
     set p [table_test::on_table]
     set gi [lindex $p 0]
     set Id [list [lindex $p 1]]
     list [otis::table::at $gi $gi $Id 0.05 0.2 1] [otis::table::at $gi $gi $Id 0.2 0.05 1] \
-        [otis::table::at $gi $gi $Id 0.4 0.6 1] [otis::table::at $gi $gi $Id 0.05 0.5 1] \
-        [otis::table::at $gi $gi $Id 0.05 0.2]
-} -match tol -result {{4.000001e-6 -3.999999e-6 2.500002625e-6 5.957892e-6 1.565085e-7} 1e-6}
+        [otis::table::at $gi $gi $Id 0.4 0.6 1] [otis::table::at $gi $gi $Id 0.05 0.65 1] \
+        [otis::table::at $gi $gi $Id 0.05 0.5 1] [otis::table::at $gi $gi $Id 0.05 0.2]
+} -match tol -result {{4.000001e-6 -3.999999e-6 2.500002625e-6 6.345877e-6 5.960900e-6 1.565085e-7} 1e-6}
+
+test table-device-3 {at of a device table is continuous across the cells' edges and where the blend starts and ends: beside each grid line and each of |y - x| = h and 2h, the values a nanovolt either side differ by under 1e-5 of their size} -body {
+    set p [table_test::on_table]
+    set gi [lindex $p 0]
+    set h [expr {0.7 / 3.0}]
+    set bad {}
+    foreach {x y} [list 0.05 0.1 0.1 0.25 0.2 0.3 0.05 0.3 0.05 [expr {0.05 + $h}] 0.05 [expr {0.05 + 2 * $h}] \
+            0.3 [expr {0.3 + $h}] [expr {0.6 - $h}] 0.6 0.55 [expr {0.55 - 2 * $h}]] {
+        foreach {dx dy} {1e-9 0 0 1e-9} {
+            set a [otis::table::at $gi $gi [lrange $p 1 4] [expr {$x - $dx}] [expr {$y - $dy}] 1]
+            set b [otis::table::at $gi $gi [lrange $p 1 4] [expr {$x + $dx}] [expr {$y + $dy}] 1]
+            foreach u $a v $b {
+                if {abs($u - $v) > 1e-5 * max(abs($u), abs($v), 1e-15)} {lappend bad "$x $y ($dx $dy): $u / $v"}
+            }
+        }
+    }
+    set bad
+} -result {}
 
 test table-device-2 {at of a device table two steps off the diagonal, and on every grid point: the same as at of any table (the device rule changes only the cells beside the diagonal)} -body {
     set p [table_test::on_table]
     set gi [lindex $p 0]
     set bad {}
-    foreach {x y} {0.05 0.5 0.04 0.65 0 0.3 0.1 0.7 0.3 0 0.7 0.1 0.65 0.05} {
+    foreach {x y} {0.04 0.65 0.05 0.65 0 0.3 0.1 0.7 0.3 0 0.7 0.1 0.65 0.05} {
         set a [otis::table::at $gi $gi [lrange $p 1 4] $x $y 1]
         set b [otis::table::at $gi $gi [lrange $p 1 4] $x $y]
         foreach u $a v $b {

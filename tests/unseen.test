@@ -61,13 +61,18 @@ namespace eval ::unseen_test {
 # each flavour's names in dictionary order) that is a D flip-flop (a name
 # starting DFF) with the pins CLK, D and one output Q or QN and the two
 # supplies, a latch (a name starting DHL, transparent while CLK is high,
-# or DLL, while it is low) with the pins CLK, D, Q, or a clock gate (a
-# name starting ICG) with the pins CLK, ENA, GCLK, SE; each cell's states
-# counted here in binary over its pins (a flop's and a latch's in the
-# netlist's order, a clock gate's as CLK ENA SE GCLK; the first pin the
-# most significant), at tt, leaving out the states a cell cannot reach:
-# a transparent latch with Q unlike D, a clock gate with GCLK high while
-# CLK is low.
+# or DLL, while it is low) with the pins CLK, D, Q, a clock gate (a name
+# starting ICG) with the pins CLK, ENA, GCLK, SE, a scan flop (a name
+# starting SDF) with the pins CLK, D, QN, SE, SI, or the set/reset flop
+# (a name starting DFFASR) with the pins CLK, D, QN, RESETn, SETn; each
+# cell's states counted here in binary over its pins (a flop's and a
+# latch's in the netlist's order, a clock gate's as CLK ENA SE GCLK, a
+# scan flop's as CLK D SE SI QN, the set/reset flop's as CLK D RESETN
+# SETN QN, the names of the kit's LEF; the first pin the most
+# significant), at tt, leaving out the states a cell cannot reach: a
+# transparent latch with Q unlike D, a clock gate with GCLK high while
+# CLK is low, the set/reset flop with QN high while SETN is low or QN low
+# while RESETN alone is low.
 proc ::unseen_test::expected_population {} {
     set out {}
     foreach f {R L SL} {
@@ -77,7 +82,13 @@ proc ::unseen_test::expected_population {} {
             if {![regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} [string trim $line] -> name pins]} continue
             if {"VDD" ni $pins || "VSS" ni $pins} continue
             set sig [lsearch -all -inline -not -regexp $pins {^(VDD|VSS)$}]
-            if {[string match DFF* $name]} {
+            if {[string match DFFASR* $name]} {
+                if {[lsort $sig] ne {CLK D QN RESETn SETn}} continue
+                set sig {CLK D RESETN SETN QN}
+            } elseif {[string match SDF* $name]} {
+                if {[lsort $sig] ne {CLK D QN SE SI}} continue
+                set sig {CLK D SE SI QN}
+            } elseif {[string match DFF* $name]} {
                 if {[lrange $sig 0 1] ne {CLK D} || [llength $sig] != 3 || [lindex $sig 2] ni {Q QN}} continue
             } elseif {[regexp {^(DHL|DLL)x} $name]} {
                 if {$sig ne {CLK D Q}} continue
@@ -103,6 +114,8 @@ proc ::unseen_test::expected_population {} {
                 if {[string match DHL* $name] && [dict get $v CLK] && [dict get $v D] != [dict get $v Q]} continue
                 if {[string match DLL* $name] && ![dict get $v CLK] && [dict get $v D] != [dict get $v Q]} continue
                 if {[string match ICG* $name] && ![dict get $v CLK] && [dict get $v GCLK]} continue
+                if {[string match DFFASR* $name] && ((![dict get $v SETN] && [dict get $v QN])
+                        || (![dict get $v RESETN] && [dict get $v SETN] && ![dict get $v QN]))} continue
                 lappend out [list $name [join $st " "] tt]
             }
         }
@@ -110,7 +123,7 @@ proc ::unseen_test::expected_population {} {
     return $out
 }
 
-test unseen-pop-1 {the population is every state of every D flip-flop, latch and clock gate of the kit's netlists that the cell can reach, at tt, in the canonical order, each point once: against an enumeration written here} -body {
+test unseen-pop-1 {the population is every state of every D flip-flop, scan flop, set/reset flop, latch and clock gate of the kit's netlists that the cell can reach, at tt, in the canonical order, each point once: against an enumeration written here} -body {
     set pop $::unseen_test::pop
     set got [lmap p $pop {
         list [dict get $p cell] [join [lmap {pin v} [dict get $p state] {string cat $pin = $v}] " "] [dict get $p corner]
@@ -118,7 +131,7 @@ test unseen-pop-1 {the population is every state of every D flip-flop, latch and
     set want [::unseen_test::expected_population]
     list [llength $want] [expr {$got eq $want}] [llength [lsort -unique $got]] \
         [lindex $got 0] [lindex $got 7] [lindex $got end]
-} -result {660 1 660 {DFFHQNx1_ASAP7_75t_R {CLK=0 D=0 QN=0} tt} {DFFHQNx1_ASAP7_75t_R {CLK=1 D=1 QN=1} tt} {ICGx8DC_ASAP7_75t_SL {CLK=1 ENA=1 SE=1 GCLK=1} tt}}
+} -result {1488 1 1488 {DFFASRHQNx1_ASAP7_75t_R {CLK=0 D=0 RESETN=0 SETN=0 QN=0} tt} {DFFASRHQNx1_ASAP7_75t_R {CLK=0 D=1 RESETN=1 SETN=0 QN=0} tt} {SDFLx4_ASAP7_75t_SL {CLK=1 D=1 SE=1 SI=1 QN=1} tt}}
 
 # --- the generator ----------------------------------------------------------
 
@@ -174,7 +187,7 @@ test unseen-draw-3 {two seeds give different draws (11 and 12; 1 and -1), as set
 
 test unseen-draw-4 {the default seed's draw of 5 from the real population} -body {
     otis::verify::unseen_draw $::unseen_test::pop 5 ""
-} -result {{cell ICGx4_ASAP7_75t_SL state {CLK 0 ENA 0 SE 1 GCLK 0} corner tt} {cell DFFLQNx2_ASAP7_75t_R state {CLK 0 D 0 QN 0} corner tt} {cell DLLx1_ASAP7_75t_R state {CLK 0 D 0 Q 0} corner tt} {cell ICGx6p67DC_ASAP7_75t_SL state {CLK 0 ENA 0 SE 0 GCLK 0} corner tt} {cell ICGx5_ASAP7_75t_L state {CLK 1 ENA 0 SE 1 GCLK 1} corner tt}}
+} -result {{cell SDFLx2_ASAP7_75t_R state {CLK 0 D 1 SE 0 SI 0 QN 1} corner tt} {cell DHLx3_ASAP7_75t_R state {CLK 1 D 0 Q 0} corner tt} {cell SDFHx1_ASAP7_75t_R state {CLK 0 D 0 SE 0 SI 1 QN 0} corner tt} {cell DHLx1_ASAP7_75t_R state {CLK 0 D 1 Q 1} corner tt} {cell SDFHx3_ASAP7_75t_SL state {CLK 1 D 0 SE 0 SI 1 QN 1} corner tt}}
 
 test unseen-draw-5 {N = the population's size draws every point once; N = 40 draws 40 distinct points of it} -body {
     set pop $::unseen_test::pop
@@ -199,7 +212,7 @@ foreach {n seed want} [list \
         -1 1 {OTIS USAGE 85} \
         2.5 1 {OTIS USAGE 85} \
         abc 1 {OTIS USAGE 85} \
-        661 1 {OTIS USAGE 86} \
+        1489 1 {OTIS USAGE 86} \
         1 x {OTIS USAGE 87} \
         1 2.5 {OTIS USAGE 87} \
         1 1e3 {OTIS USAGE 87}] {
@@ -215,9 +228,9 @@ test unseen-err-pop {an empty population, a point that is not a {cell state corn
         [::otis_test::code {otis::verify::unseen_draw [list $p [lindex $::unseen_test::pop 1] $p] 1 1}]
 } -result {{OTIS GATE 88} {OTIS GATE 88} {OTIS GATE 88}}
 
-test unseen-err-cmd {through otis::verify: -unseen 0, -unseen 661 (one past the 660 points), -seed abc} -body {
+test unseen-err-cmd {through otis::verify: -unseen 0, -unseen 1489 (one past the 1488 points), -seed abc} -body {
     list [::otis_test::code {otis::verify -unseen 0}] \
-        [::otis_test::code {otis::verify -unseen 661}] \
+        [::otis_test::code {otis::verify -unseen 1489}] \
         [::otis_test::code {otis::verify -unseen 3 -seed abc}]
 } -result {{OTIS USAGE 85} {OTIS USAGE 86} {OTIS USAGE 87}}
 
@@ -320,20 +333,22 @@ test unseen-lines {the printed lines: one a point with ok or MISS, the worst poi
 
 # --- end to end on the real kit --------------------------------------------------
 
-# A small session first; seed 4 draws three points of three classes (a
-# clock gate, a flip-flop, a latch), one of them (DFFHQNx2_ASAP7_75t_R,
-# CLK !D !QN) of a cell the session also has: unseen's surrogate for it
-# is the session's prediction.
-test unseen-e2e {otis::verify -unseen 3 -seed 4 after a small session: 3 point lines (the draw of seed 4), the worst, S4.1 pass, seed and N printed; the session as it was} -setup {
+# A small session first; seed 360 draws three points of three classes (a
+# flip-flop, a latch, a scan flop), one of them (DFFHQNx2_ASAP7_75t_R,
+# CLK !D QN) of a cell the session also has: unseen's surrogate for it is
+# the session's prediction.  (Seed 4 did so over the 660 points of the 72
+# cells before the scan and set/reset flops; over the 1488 points of the
+# 99 cells, of the seeds 1 to 399 only 360 draws such three, 2026-12-17.)
+test unseen-e2e {otis::verify -unseen 3 -seed 360 after a small session: 3 point lines (the draw of seed 360), the worst, S4.1 pass, seed and N printed; the session as it was} -setup {
     otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
     otis::cells [list $::unseen_test::D1 $::unseen_test::D2]
     otis::learn -stacks {1 2 3}
     otis::predict -states all
     set before [::unseen_test::session]
 } -body {
-    lassign [::otis_test::capture {otis::verify -unseen 3 -seed 4}] r out
+    lassign [::otis_test::capture {otis::verify -unseen 3 -seed 360}] r out
     set lines [::unseen_test::point_lines $out]
-    set want [otis::verify::unseen_draw $::unseen_test::pop 3 4]
+    set want [otis::verify::unseen_draw $::unseen_test::pop 3 360]
     set same [expr {[lmap l $lines {lrange $l 0 2}] eq [lmap p $want {
         list [dict get $p cell] [otis::liberty::when_of [dict keys [dict get $p state]] [dict get $p state]] [dict get $p corner]}]}]
     # The session's prediction of the point of D2.
@@ -349,10 +364,10 @@ test unseen-e2e {otis::verify -unseen 3 -seed 4 after a small session: 3 point l
     list [llength $lines] $same $mine \
         [regexp -line {^S4\.1 worst error [-+][0-9.]+% \(\S+ \([^)]*\) at tt: } $out] \
         [regexp -line {^S4\.1 verdict \(limit max\(5%, 1 pW\) a point\): 0 miss\(es\) of 3 points; verdict: pass$} $out] \
-        [regexp -line {^unseen draw: seed 4, N 3$} $out] \
+        [regexp -line {^unseen draw: seed 360, N 3$} $out] \
         [dict get $r seed] [dict get $r n] [dict get $r verdict] [llength [dict get $r points]] \
         [expr {[::unseen_test::session] eq $before}]
-} -result {3 1 1 1 1 1 4 3 pass 3 1}
+} -result {3 1 1 1 1 1 360 3 pass 3 1}
 
 test unseen-e2e-fail {a flow step that fails (an invalid watchdog: decks::run refuses, OTIS-106) raises its error, and the session is as it was} -setup {
     otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25

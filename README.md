@@ -118,9 +118,9 @@ decks come from the deck cache.
 | `decks.tcl`, `decks/*.sp` | SPICE deck templates, rendered by `string map`, cached by the sha256 of their text, run by ngspice in batch mode, one folder and one thread per run, each run bounded ([docs/bounds.md](docs/bounds.md)) |
 | `learn.tcl` | per model: a fin check (1 to 15 fins), a device sweep (terminal currents d, g, s, b with the gate at either rail, over source and drain voltage), fin scaling, and stack sweeps (2 and 3 off devices in series, over Vds) with the stack gate |
 | `learn_slope.tcl`, `decks/gate_sweep.sp` | S4.7: each model's subthreshold slope from its off table; S4.9: the same against an independent gate-voltage sweep |
-| `table.tcl` | the look-up tables and their interpolation (pure helpers) |
-| `predict.tcl` | storage nodes by three-valued switch-level propagation with branching (a count of branches bounds it: OTIS-121), channel-connected groups, nodes of off stacks and weakly driven nodes solved by current balance (Brent's method in 0..VDD), the sum; work kept for one predict (logic per netlist and state, balances, table values) |
-| `explain.tcl` | `otis::explain`: storage nodes (feedback loops that can hold either value; loops whose values are fixed are named apart), the stored bit and the paths its value opens, leaking paths, the split by mechanism, the card's flags |
+| `table.tcl` | the look-up tables and their interpolation (pure helpers): geometric between values of one sign, linear otherwise and, in a device table, within a grid step of the diagonal; a device read on its diagonal |
+| `predict.tcl` | storage nodes by three-valued switch-level propagation with branching (a count of branches bounds it: OTIS-121), channel-connected groups, nodes of off stacks and weakly driven nodes solved by current balance (Brent's method in 0..VDD; nodes joined by a device that is on solved as one), the sum; work kept for one predict (logic per netlist and state, balances, table values) |
+| `explain.tcl` | `otis::explain`: storage nodes (feedback loops that can hold either value; loops whose values are fixed are named apart), each holding, transparent (and the pin it follows: D, or SI where SE selects it) or forced by the clear or the preset, the stored bit and the paths its value opens, leaking paths, the split by mechanism, the card's flags |
 | `liberty.tcl` | `otis::write_lib`: one Liberty file per cell (with `area` from the kit's LEF), merged by `make`; a strict Liberty reader |
 | `verify.tcl` | the direct reference (ngspice `.op` of the full cell netlist per state, with the card or a card copy, with ammeters on chosen terminals) and the gates S4.1, S2.8, S4.2, S4.9 |
 | `verify_unseen.tcl` | `otis::verify -unseen N ?-seed S?` (S2.7): the points, the seeded draw, the flow for the drawn cells, S4.1 |
@@ -132,11 +132,11 @@ decks come from the deck cache.
 
 | file | subject |
 |---|---|
-| [docs/measuring.md](docs/measuring.md) | how leakage is measured: why every current is read at a terminal held at 0 V, the device, stack and direct decks and why they are written so, weakly driven nodes, `rshunt`, the direct reference |
+| [docs/measuring.md](docs/measuring.md) | how leakage is measured: why every current is read at a terminal held at 0 V, the device, stack and direct decks and why they are written so, weakly driven nodes, nodes joined by a device that is on, the mixing beside a table's diagonal, `rshunt`, the direct reference |
 | [docs/bounds.md](docs/bounds.md) | what bounds a run (S2.9): iteration counts, OTIS-NOCONV and OTIS-103, the watchdog, the transient deck, the tools' time-outs in the tests |
 | [docs/fins.md](docs/fins.md) | the fin check (S2.3) and its measured departures |
 | [docs/stack-gate.md](docs/stack-gate.md) | the stack gate of learn and its measured errors |
-| [docs/explain.md](docs/explain.md) | reading `otis::explain` (S2.5): what it prints, two states of DFFHQNx1_R and how to read them, the `jss` probe |
+| [docs/explain.md](docs/explain.md) | reading `otis::explain` (S2.5): what it prints, two states of DFFHQNx1_R and how to read them, the latches and the clock gate, the scan and set/reset flops (forced loops, what the master follows), the `jss` probe |
 | [docs/checks.md](docs/checks.md) | how the split, the paths and the slope are checked (S4.9, S4.7) |
 | [docs/figures.md](docs/figures.md) | every figure with its run: per-cell S4.1, S2.8, S4.2 histograms, S4.4, learn's counts, S4.9, the slopes, S2.7, S4.3, the benchmark |
 | [docs/tools.md](docs/tools.md) | tools and versions, what `.ci/run` installs and checks |
@@ -155,19 +155,42 @@ not fit is OTIS-29, naming the cell, its class and both pin lists).
 | DFFHQ | the same, Q = `IQ` | DFFHQx4 | 8 over CLK D Q |
 | DFFLQN | `clocked_on : "!CLK"`, QN = `IQN` | DFFLQNx1, x2, x3 | 8 over CLK D QN |
 | DFFLQ | `clocked_on : "!CLK"`, Q = `IQ` | DFFLQx4 | 8 over CLK D Q |
+| SDFH | scan flop: `ff (IQ,IQN)`, `clocked_on : "CLK"`, `next_state : "(D & !SE) \| (SI & SE)"` (SE high takes SI), QN = `IQN` | SDFHx1, x2, x3, x4 | 32 over CLK D SE SI QN |
+| SDFL | the same, `clocked_on : "!CLK"` | SDFLx1, x2, x3, x4 | 32 over CLK D SE SI QN |
+| DFFASRHQN | set/reset flop: `ff (IQ,IQN)`, `clocked_on : "CLK"`, `next_state : "D"`, `clear : "!RESETN"`, `preset : "!SETN"`, `clear_preset_var1 : H`, `clear_preset_var2 : L` (both low: the set wins, QN = 0), QN = `IQN` | DFFASRHQNx1 | 20 over CLK D RESETN SETN QN |
 | DHL | `latch (IQ,IQN)`, `enable : "CLK"`, `data_in : "D"`, Q = `IQ` | DHLx1, x2, x3 | 6 over CLK D Q |
 | DLL | `enable : "!CLK"`, Q = `IQ` | DLLx1, x2, x3 | 6 over CLK D Q |
 | ICG | `clock_gating_integrated_cell : latch_posedge_precontrol`; `statetable ("CLK ENA SE", "IQ")`: while CLK is low IQ = ENA or SE, while it is high IQ holds; GCLK `state_function : "CLK & IQ"`; pins CLK, ENA, SE, GCLK with `clock_gate_clock_pin`, `clock_gate_enable_pin`, `clock_gate_test_pin`, `clock_gate_out_pin`; IQ `direction : internal` | ICGx1, x2, x3, x4, x5 and the DC drives x2p67, x4, x5p33, x6p67, x8 | 12 over CLK ENA SE GCLK |
 
-These 72 cells are CI's fixed list: `tests/common.tcl` takes them from
-`otis::netlist::kit_built` (the kit's cells of the built classes), and
-`tests/kit.test` case kit-class-2 names them; `examples/built_tt.tcl`
-writes them out. kit-class-6 and kit-class-7 read each cell's flavour,
-output pin and clock edge or enable sense off its transistors, apart
-from the class table, and each clock gate's GCLK as the NAND of CLK and
-its latch, inverted; kit-class-7 also finds the clock gate's latch
-transparent while CLK is low, as its statetable says. The scan flops and
-the set/reset flop are not built yet (UNMET.md).
+These 99 cells (33 types a flavour, S3) are CI's fixed list:
+`tests/common.tcl` takes them from `otis::netlist::kit_built` (the kit's
+cells of the built classes), and `tests/kit.test` case kit-class-2 names
+them; `examples/built_tt.tcl` writes them out. kit-class-6, 7 and 8 read
+each cell's flavour, output pin and clock edge or enable sense off its
+transistors, apart from the class table, and each clock gate's GCLK as
+the NAND of CLK and its latch, inverted; kit-class-7 also finds the
+clock gate's latch transparent while CLK is low, as its statetable says.
+kit-class-8 finds in each scan flop the master's input node pulled low
+by two chains, D with SE's inverse and SI with SE, and in the set/reset
+flop two inputs that pull a storage node high through p devices while
+low (active low).
+
+Pin names. The kit's plain netlists spell the set/reset flop's reset and
+set `RESETn` and `SETn`; its LEF and its shipped Liberty spell them
+`RESETN` and `SETN`, and those are the names Yosys and OpenSTA see.
+OTIS writes the LEF's names. The class records the map
+(`netlist_pins {RESETN RESETn SETN SETn}`); `otis::cells` confirms the
+netlist's pins under the netlist's spelling and renames the nets to the
+LEF's in the record that predict and explain read. The decks instantiate
+the kit's subckt text as it is: ngspice reads node names without case,
+so `RESETN` in a deck reaches `RESETn` in the subckt. Every other pin of
+the 99 cells is spelt the same in the netlist, the LEF and the shipped
+Liberty (kit-class-9 reads each MACRO's pins from the LEF).
+
+| Liberty and LEF | kit netlist (`asap7sc7p5t_28_*.cdl`) | cell |
+|---|---|---|
+| RESETN | RESETn | DFFASRHQNx1 (R, L, SL) |
+| SETN | SETn | DFFASRHQNx1 (R, L, SL) |
 
 Only states a cell can reach are written (`otis::netlist::cell_states`):
 a state over the pins is written when some value of the storage bit
@@ -178,13 +201,24 @@ transparent, equal to what drives it. Left out, with the reason:
   !Q` and `CLK * !D * Q`; DLL: the same with `!CLK`): a transparent
   latch passes D to Q;
 - the clock gate: GCLK high while CLK is low (`!CLK * ... * GCLK`, four
-  states): GCLK is CLK and the latch.
+  states): GCLK is CLK and the latch;
+- the set/reset flop: QN against an active clear or preset, 12 of its 32
+  pin states: QN high with SETN low (the set holds QN low, with RESETN
+  low too: the set wins), and QN low with RESETN low and SETN high. It
+  writes the other 20, the same 20 that the kit's shipped Liberty lists
+  (kit-states-6). Why the set wins, from the netlist: with both low,
+  SETn holds the master's MS and, through the slave's NAND (SH = NAND(SS,
+  SETn) while CLK is low, SH = MS while it is high), the slave's SH high
+  whatever CLK and D, so QN = !SH is low; RESETn only forces MH and SS
+  high, which the NANDs with SETn low do not pass on. OTIS writes that as
+  `clear_preset_var1 : H` and `clear_preset_var2 : L` (IQ high, IQN and
+  QN low).
 
 The same states are left out by the netlists themselves: kit-states-5
-solves every state of every latch and clock gate (and of one flip-flop
-of each class) by the switch-level logic solve of predict, and finds one
-set of node values for each state written and none for each state left
-out (564 and 156). The clock gate's latch value enters the `when`
+solves every state of every latch, clock gate and set/reset flop (and of
+the x1 or x4 of each flip-flop and scan flop class) by the switch-level
+logic solve of predict, and finds one set of node values for each state
+written and none for each state left out (816 and 192). The clock gate's latch value enters the `when`
 strings through GCLK: while CLK is high GCLK is the latch, while CLK is
 low the latch is ENA or SE (the kit's shipped Liberty writes the same
 twelve states). How OpenSTA weighs them is in the section on OpenSTA
@@ -216,11 +250,12 @@ The eight names of S1:
 | DHLx1_ASAP7_75t_R | DHLx1_ASAP7_75t_R | yes, tt | in the kit's R netlist; class DHL |
 | DLLx1_ASAP7_75t_SL | DLLx1_ASAP7_75t_SL | yes, tt | in the kit's SL netlist; class DLL |
 | ICGx1_ASAP7_75t_R | ICGx1_ASAP7_75t_R | yes, tt | in the kit's R netlist; class ICG |
-| SDFHx1_ASAP7_75t_R | SDFHx1_ASAP7_75t_R | no | in the kit; scan flop class not built yet |
-| ASYNC_DFFHx1_ASAP7_75t_R | DFFASRHQNx1_ASAP7_75t_R | no | ASYNC_DFFHx1 is in neither the kit's .cdl nor its .sp; DFFASRHQNx1 is the kit's set/reset flip-flop of the same flavour and the smallest drive; its class is not built yet |
+| SDFHx1_ASAP7_75t_R | SDFHx1_ASAP7_75t_R | yes, tt | in the kit's R netlist; class SDFH |
+| ASYNC_DFFHx1_ASAP7_75t_R | DFFASRHQNx1_ASAP7_75t_R | yes, tt | ASYNC_DFFHx1 is in neither the kit's .cdl nor its .sp; DFFASRHQNx1 is the kit's set/reset flip-flop (active-low RESETN and SETN) of the same flavour and the smallest drive; class DFFASRHQN |
 
 `otis::cells` prints one line for each name that it leaves out or
-replaces, naming the kit cell and the reason. A name not in the kit
+replaces, naming the kit cell and the reason; for the S1 list that is
+the one line of ASYNC_DFFHx1 (OTIS-33). A name not in the kit
 whose nearest kit cell is of a built class (DFFLQNx9_ASAP7_75t_L, say)
 is replaced by that cell, and the line says so.
 

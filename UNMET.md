@@ -4,28 +4,18 @@ The one list of unmet figures and of items of the specification that are
 not built yet. Each row cites the item of the specification. No release
 is cut while this list holds a row.
 
-## Cells (S1, S3)
-
-| item | what is missing |
-|---|---|
-| S3 SDFHx1_ASAP7_75t_R | not built (scan flop) |
-| S3 ASYNC_DFFHx1_ASAP7_75t_R | not in the kit; DFFASRHQNx1_ASAP7_75t_R named in its place, not built (S2.6 clear/preset) |
-| S3 classes | built: the four flip-flop classes (DFFHQN x1-x3, DFFHQ x4, DFFLQN x1-x3, DFFLQ x4), the latches (DHL, DLL x1-x3) and the clock gate (ICG x1-x5 and the DC drives x2p67, x4, x5p33, x6p67, x8): 72 cells in R, L, SL. Not built, in any drive or flavour: SDFH, SDFL, DFFASRHQN (9 of the 33 types a flavour) |
-
 ## Commands (S1, S2)
 
 | item | what is missing |
 |---|---|
-| S1 session | runs as the specification gives it (examples/otis_tt.tcl), and builds 6 of its 8 cells (DFFHQNx1_R, DFFHQNx3_R, DFFLQNx1_L, DHLx1_R, DLLx1_SL, ICGx1_R); the other two are reported and left out, and their rows above stand |
 | S2.7 corners | `verify -unseen` draws from tt only (`::otis::verify::unseen_corners`); ss and ff join the draw with S5.2 |
 | S2.4 `-states` | only `all` is built |
-| S2.6 clear/preset | the writer has no cell with clear or preset to write (see Cells: DFFASRHQN) |
 
 ## Gates and figures (S4)
 
 | item | what is missing |
 |---|---|
-| S4.4 | built for the flip-flops, the latches and the clock gate (all 72 built cells are checked by otis::verify); clear/preset not checked (no cell with them is built); the clock gate's `clock_gating_integrated_cell` value and `clock_gate_*` pin attributes are not checked by the transient (Yosys's clockgate reads them, S4.3) |
+| S4.4 | the clock gate's `clock_gating_integrated_cell` value and `clock_gate_*` pin attributes are not checked by the transient (Yosys's clockgate reads them, S4.3); the rest of S4.4 is built for all 99 built cells |
 | S4.5 | whole design against a ngspice `.op` of the design's transistor netlist: not built |
 | S4.3 with Debian's OpenSTA | Where `sta` is missing, `.ci/run` installs Debian 13's opensta 0~20191111gitc018cb2 (`sta -version` 2.0.17). It reads every Liberty OTIS writes with no message (thresholds are written since 2026-12-17), but its `report_power` weighs no leakage state: under every activity setting it reports each flop's `cell_leakage_power` (`tests/s43.test` s43-deb.c.0). S4.3 (c) fails with it: worst flop 8.29% off the sum of P(when) x value, d0.1 and d0.9 0.000% apart; s43-deb.c.1 is that case, under knownMiss. With Debian's sta first on PATH, 41 of the 70 cases of `tests/s43.test` passed (2026-12-17). With `sta` 3.1.0 of this machine they pass. |
 | Benchmark: session against a plain `.op` a state | Measured outside the project (commit 587dd3d, 2026-12-17, one ngspice job each, 3 pairs): the 24-flop session from an empty cache took 44.0 s wall and 963 MiB, a plain `.op` a state with `.nodeset` 6.25 s and 20 MiB: 7.5 times the wall time, 48 times the memory. `bench/side_by_side.tcl` compares with OTIS's own direct runs (about ten times slower than a plain `.op`), not with that baseline (issue 15). |

@@ -8,11 +8,11 @@ title and section; they lie in the project's shared folder.
 
 | file | subject |
 |---|---|
-| [measuring.md](measuring.md) | how leakage is measured: why every current is read at a terminal held at 0 V, the device, stack and direct decks and why they are written so, weakly driven nodes, `rshunt`, the direct reference |
+| [measuring.md](measuring.md) | how leakage is measured: why every current is read at a terminal held at 0 V, the device, stack and direct decks and why they are written so, weakly driven nodes, nodes joined by a device that is on, the mixing beside a table's diagonal, `rshunt`, the direct reference |
 | [bounds.md](bounds.md) | what bounds a run (S2.9): iteration counts, OTIS-NOCONV and OTIS-103, the watchdog, the transient deck, the tools' time-outs in the tests |
 | [fins.md](fins.md) | the fin check (S2.3) and its measured departures |
 | [stack-gate.md](stack-gate.md) | the stack gate of learn and its measured errors |
-| [explain.md](explain.md) | reading `otis::explain` (S2.5): what it prints, two states of DFFHQNx1_R and how to read them, the `jss` probe |
+| [explain.md](explain.md) | reading `otis::explain` (S2.5): what it prints, two states of DFFHQNx1_R and how to read them, the latches and the clock gate, the scan and set/reset flops (forced loops, what the master follows), the `jss` probe |
 | [checks.md](checks.md) | how the split, the paths and the slope are checked (S4.9, S4.7) |
 | [figures.md](figures.md) | every figure with its run: per-cell S4.1, S2.8, S4.2 histograms, S4.4, learn's counts, S4.9, the slopes, S2.7, S4.3, the benchmark |
 | [tools.md](tools.md) | tools and versions, what `.ci/run` installs and checks |

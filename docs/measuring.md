@@ -74,6 +74,54 @@ device) is driven weakly: in DFFHQNx1 with CLK low and D low, node pd1
 predict solves such nodes by current balance, like the middle of an off
 stack; treating them as rails put the CLK-low states 1% to 1.8% high.
 
+Two things about those balances came out of the scan flops, whose input
+is a clocked AOI mux (two chains of two devices each way, D with SE's
+inverse and SI with SE), 2026-12-17:
+
+- Nodes joined by a device that is on. In SDFHx1_R, state CLK D !SE !SI
+  !QN, the mux nodes net0141 and net0120 float between off devices and
+  are joined by the two p devices of SI and SE, both on; ngspice puts
+  them 3.5e-8 V apart, at 0.681 V. The device tables are made for
+  devices in leakage: between two grid points (12.5 mV apart) they give
+  a device that is on microamps at no drain-source voltage at all (2.2
+  uA there), and the node-by-node balance did not settle (OTIS-126, 200
+  sweeps) in 16 states of the scan flops with the card's gate
+  tunnelling switched off. predict now takes unknown nodes joined by a
+  device that is on as one node (`otis::predict::Joined`): one voltage,
+  the root of the group's net current, with the devices inside the
+  group read on the diagonal of their tables (source = drain,
+  `otis::table::diag`). predict-joined-2 puts the pair at one voltage
+  within 2 mV of ngspice's. No state of the 72 cells built before has
+  such a pair: their predicted powers came out the same to the last
+  digit (1980 state and card pairs compared).
+- Mixing beside the diagonal. A device table is interpolated
+  geometrically between two values of one sign (subthreshold current
+  grows exponentially with voltage) and linearly otherwise. Near the
+  diagonal (drain near the source) the channel current passes through
+  0, and what the diagonal holds is the gate and junction currents
+  alone, of either sign: a geometric mix there followed their sign and
+  size, not the channel current. In SDFHx1_SL, CLK !D !SE !SI QN, the mux
+  nodes net0167 and net0118 (8 and 20 mV above VSS in ngspice, with the
+  card and without its gate tunnelling alike) came out 5 mV apart
+  between the card and the card copy, 15 pW of S4.9's split, a miss in
+  16 states of the SL scan flops. A device table is now mixed linearly
+  within one grid step h of the diagonal (|Vd - Vs| <= h, 12.5 mV), as
+  before from 2h out, and the two results blended in between (weight
+  (2h - |Vd - Vs|) / h on the linear one) so that the value stays
+  continuous (`otis::table::at` with its device flag; the channel
+  current grows as 1 - exp(-Vds/vT), "Leakage Current in Deep-Submicron
+  CMOS Circuits", section 2.2, about linearly over the first steps). A
+  first version switched from one mix to the other at the cells' edges;
+  the stack solve of 3 x nmos_rvt at Vds = 0.575 V then cycled between
+  two points 7 uV apart, its two nodes on two grid lines (OTIS-126,
+  `tests/kinds.test` kinds-stack-9); `tests/table.test` table-device-3
+  checks the continuity. With the blend the S4.9 split of the 99 cells
+  passes, the worst S4.1 error of the 99 went from -1.40% to +0.64%, the
+  stack gate's worst current from -1.92% to -1.52%, and the worst S4.1
+  error of each class and flavour of the 72 cells before stayed as it
+  was to the printed digit (examples/built_tt.tcl, its deck cache from
+  a run before the change, 2026-12-17).
+
 Every direct deck sets ngspice's `rshunt` to 1e15 ohm (a resistor from
 each node to the deck's 0 V). With the card's gate tunnelling switched
 off (a card copy, S4.9), the middle node of an off pmos stack has no
@@ -96,7 +144,15 @@ The direct decks run at reltol 1e-4. The R flavour's DC clock gates in
 the state !CLK !ENA !SE !GCLK do not converge at 1e-4 (gmin and source
 stepping fail at the held point); otis::verify runs such a deck again
 at 1e-3, ngspice's default, prints OTIS-152 for it, and the deck's title
-says so. On 40 states that converge both ways the two readings differed
+says so. So do 12 states of DFFASRHQNx1_R (with RESETN or SETN low). A
+run that converges with a storage node away from its rail (OTIS-63) is
+run again the same way: in SDFHx1_R, !CLK !D SE !SI QN, with the card's
+junction currents switched off, Newton ran out of its 1000 iterations at
+the released point, and the gmin stepping that ngspice then falls back
+on started the slave's loop afresh and ended in the other stable state;
+at 1e-3 it stayed in its own. Raising itl2 to 10000 mended that deck too
+(it needed between 1500 and 2000), but made each deck that does not
+converge at 1e-4 take about 36 s instead of 4 before its second run. On 40 states that converge both ways the two readings differed
 by at most 2.7e-4 of the total (2026-12-17). A "singular matrix" warning that
 gmin or source stepping of the same point then recovers (ngspice prints
 "... stepping completed") is not a failure. One that nothing recovers is

@@ -11,10 +11,12 @@ measured subthreshold slopes (59.96 to 61.53 mV/decade, see
 [checks.md](checks.md)), a node 0.75 mV off changes the current of the
 device above it by at most 2.9%.
 
-Measured, tt (`otis::learn -stacks {1 2 3} -kinds kit`, OTIS_JOBS=4,
-commit 74697ad, 2026-12-17): all 24 stacks pass; current -0.45% to
--1.92% (the worst, 3 x pmos_slvt of 15 fins), middle nodes +0.119 mV to
--0.491 mV (the worst, x2 of 3 x pmos_slvt). `tests/kinds.test` asserts
+Measured, tt (`otis::learn -stacks {1 2 3} -kinds kit`, 2026-12-17,
+with the device tables mixed linearly beside their diagonal,
+[measuring.md](measuring.md)): all 24 stacks pass; current worst -1.52%
+(3 x pmos_slvt of 15 fins), middle node worst -0.389 mV (x2 of 3 x
+pmos_slvt, 1 fin); before that mixing (commit 74697ad) the worst were
+-1.92% and -0.491 mV. `tests/kinds.test` asserts
 both bounds and plants, alone among the real stacks, a current 1% past
 and 1% inside the bound on each side (kinds-stack-3) and a node at 1.01
 and 0.99 of its bound on each side, on x1 of a 2-stack and x1 and x2 of
@@ -27,13 +29,18 @@ the 24 stacks and prints them without judging them (tt, 2026-12-17):
 
 | | current worst | node worst | past a bound at |
 |---|---|---|---|
-| 2-stacks | -22.5% (2 x pmos_rvt, 15 fins, 25 mV) | -2.73 mV | 25 and 75 mV |
-| 3-stacks | +27.7% (3 x nmos_slvt, 15 fins, 25 mV) | -9.11 mV (3 x pmos_slvt, 25 mV) | every point from 25 mV to 0.4 V |
+| 2-stacks | -2.30% (2 x pmos_rvt, 1 fin, 0.175 V) | -0.58 mV (2 x pmos_slvt, 15 fins, 0.175 V) | no point |
+| 3-stacks | -2.43% (3 x pmos_rvt, 1 fin, 0.225 V) | -0.76 mV (3 x pmos_rvt, 1 fin, 25 mV) | 25 mV (the node, 0.76 mV against 0.75) |
 
-Which Vds the off stacks of the flip-flops' states span was not
-measured here; S4.1 holds on every state of the 24 flip-flops against
-the direct runs (worst -0.17%, [figures.md](figures.md)), so where
-they meet such points it does not show in a state's total. A cell class
-whose states put a stack across a small Vds (a latch's pass device with
-both ends near one rail, say) would meet these errors: that is to be
-measured when such a class is built.
+Before the device tables were mixed linearly beside their diagonal the
+2-stacks were worst at -22.5% (2 x pmos_rvt, 15 fins, 25 mV) and the
+3-stacks at +27.7% (3 x nmos_slvt, 15 fins, 25 mV), past a bound at 25
+and 75 mV and at every point from 25 mV to 0.4 V: the geometric mix
+from the diagonal's gate and junction currents was the cause.
+
+Which Vds the off stacks of the cells' states span was not measured
+here; S4.1 holds on every state of the 99 built cells against the
+direct runs ([figures.md](figures.md)), so where they meet such points
+it does not show in a state's total. The scan flops' mux (two chains of
+two devices between nodes a few mV apart) is where the old mixing
+showed: in S4.9's split, not in S4.1 ([measuring.md](measuring.md)).

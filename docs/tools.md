@@ -7,7 +7,12 @@ tests. Where a tool is not on PATH it installs the Debian 13 package:
 ngspice 44.2+ds-1, opensta 0~20191111gitc018cb2+dfsg-1.1 (`sta -version`
 2.0.17) or yosys 0.52-2. It then checks that ngspice loads the kit's
 `bsimcmg.osdi`, and stops with a message naming the ngspice version if
-it does not. Debian's ngspice 44.2 loads it. `bash .ci/run --tools` runs
+it does not. It also installs tcllib-critcl (Debian 13: 2.0+dfsg-4),
+tcllib's compiled accelerators, where tclsh lacks them: tcllib's
+`sha256` loads them by itself, and the deck cache's keys (the sha256 of
+each deck's text) then take about 0.07 ms a deck instead of 21 ms
+(`time {sha2::sha256 -hex $text}` on a 6 kB text, 2026-12-17). The keys
+are the same either way. Debian's ngspice 44.2 loads it. `bash .ci/run --tools` runs
 only these checks. `.ci/run` unsets TERM before anything runs
 (`tests/kit.test` case kit-ci-12 shows that a tool it runs, started with
 TERM=xterm or dumb, sees none).
