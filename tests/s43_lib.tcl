@@ -2,12 +2,15 @@
 # writes), sourced by tests/s43.test after common.tcl, and used there by
 # the flip-flops' tests (the small design tests/cases/design/flops.v) and
 # by those of tests/s43_gating.tcl (the latches and the clock gate,
-# tests/cases/design/latches.v).  The work folder, s43 of the run
-# folder, is emptied here; tests/s43.test deletes it at its end.
+# tests/cases/design/latches.v) and tests/s43_scan.tcl (the scan and
+# set/reset flops, tests/cases/design/scan_sr.v).  The work folder, s43
+# of the run folder, is emptied here; tests/s43.test deletes it at its
+# end.
 #
 # What is here: running sta and yosys under a time bound (run, sta,
 # yosys_run, with Debian's OpenSTA too), reading Liberty text with
-# regexps (group_span, group_info, cell_info, lib_cells), Yosys netlists
+# regexps (group_span, group_info, cell_info, lib_cells), Liberty
+# boolean functions (fn_pins, fn_eval, p_fn, scan_roles), Yosys netlists
 # (instances, retype), the leakage OpenSTA is to report from the pin
 # probabilities (p_when, leakage), OpenSTA's report_power per instance
 # under activity settings (sta_power), the S4.3 verdict over rows
@@ -34,6 +37,20 @@ namespace eval ::otis_test::s43 {
     variable latch_classes {
         pos DHL
         neg DLL
+    }
+    # The scan flip-flop classes, by {edge output}, for an ff group whose
+    # next_state is a selector: one pin (select) that takes one pin
+    # (data) while low and another (scan) while high, read from the
+    # function's truth table (scan_roles).
+    variable scan_classes {
+        {pos IQN} SDFH
+        {neg IQN} SDFL
+    }
+    # The set/reset flip-flop classes, by {edge output}, for an ff group
+    # with a plain next_state pin and both clear and preset, each one
+    # pin active low ("!PIN").
+    variable sr_classes {
+        {pos IQN} DFFASRHQN
     }
     variable cache [dict create]
     # Each sta or yosys run is ended by coreutils timeout: TERM after
@@ -326,7 +343,17 @@ proc ::otis_test::s43::group_span {text a} {
 #   sense   of a latch group: pos (enable "PIN", transparent while PIN is
 #           high) or neg (enable "!PIN"), "" otherwise
 #   clock   the clocked_on pin, or the latch group's enable pin
-#   data    the next_state or data_in pin ("" unless one plain pin)
+#   data    the next_state or data_in pin ("" unless one plain pin); of
+#           a scan ff, the pin its next_state takes while select is low
+#   next_state  of an ff group, its next_state function as written
+#   select, scan  of an ff group whose next_state is a selector
+#           (scan_roles): the select pin and the pin taken while it is
+#           high ("" otherwise)
+#   clear, preset  of an ff group: {pin active} of its clear and preset,
+#           each written "PIN" (active 1) or "!PIN" (active 0); "" when
+#           absent or not one pin
+#   cpv     of an ff group: {clear_preset_var1 clear_preset_var2} as
+#           written ("" each when absent)
 #   out     IQ or IQN: the ff or latch variable the one output pin's
 #           function names exactly ("" otherwise)
 #   output  that output pin
@@ -334,15 +361,23 @@ proc ::otis_test::s43::group_span {text a} {
 #   gate    of a clock gate: role -> pin, for each pin whose group sets
 #           clock_gate_ROLE_pin true (ROLE clock, enable, test, out)
 #   category  of a clock gate: its clock_gating_integrated_cell value
-#   class   DFFHQN, DFFHQ, DFFLQN or DFFLQ by edge and out; DHL or DLL by
-#           sense, with out IQ; ICG for a clock gate with one pin of each
-#           role, a statetable and no other pin than those and internal
-#           ones ("" otherwise)
+#   class   DFFHQN, DFFHQ, DFFLQN or DFFLQ by edge and out, for an ff
+#           with a plain next_state pin and no clear or preset; SDFH or
+#           SDFL (scan_classes) by edge and out, for an ff whose
+#           next_state is a selector, without clear or preset; DFFASRHQN
+#           (sr_classes) by edge and out, for an ff with a plain
+#           next_state pin and both clear and preset active low; DHL or
+#           DLL by sense, with out IQ; ICG for a clock gate with one pin
+#           of each role, a statetable and no other pin than those and
+#           internal ones ("" otherwise)
 proc ::otis_test::s43::group_info {group} {
     variable classes
     variable latch_classes
+    variable scan_classes
+    variable sr_classes
     set info [dict create kind "" edge "" sense "" clock "" data "" out "" output "" \
-        pins {} gate {} category "" class ""]
+        pins {} gate {} category "" class "" next_state "" select "" scan "" \
+        clear "" preset "" cpv {"" ""}]
     set vars {}
     if {[regexp {\n\s*ff\s*\(\s*"?(\w+)"?\s*,\s*"?(\w+)"?\s*\)\s*\{([^{}]*)\}} $group -> v1 v2 body]} {
         dict set info kind ff
@@ -351,9 +386,29 @@ proc ::otis_test::s43::group_info {group} {
             dict set info edge [expr {$neg eq "!" ? "neg" : "pos"}]
             dict set info clock $clk
         }
-        if {[regexp {\mnext_state\s*:\s*"\s*(\w+)\s*"\s*;} $body -> d]} {
-            dict set info data $d
+        if {[regexp {\mnext_state\s*:\s*"([^"]*)"\s*;} $body -> ns]} {
+            dict set info next_state [string trim $ns]
+            if {[regexp {^\s*(\w+)\s*$} $ns -> d]} {
+                dict set info data $d
+            } elseif {![catch {scan_roles $ns} roles] && [llength $roles] == 3} {
+                lassign $roles sel d sc
+                dict set info select $sel
+                dict set info data $d
+                dict set info scan $sc
+            }
         }
+        foreach key {clear preset} {
+            if {[regexp "\\m$key\\s*:\\s*\"\\s*(!?)\\s*(\\w+)\\s*\"\\s*;" $body -> neg pin]} {
+                dict set info $key [list $pin [expr {$neg eq "!" ? 0 : 1}]]
+            }
+        }
+        set cpv {}
+        foreach key {clear_preset_var1 clear_preset_var2} {
+            set v ""
+            regexp "\\m$key\\s*:\\s*\"?(\\w+)\"?\\s*;" $body -> v
+            lappend cpv $v
+        }
+        dict set info cpv $cpv
     } elseif {[regexp {\n\s*latch\s*\(\s*"?(\w+)"?\s*,\s*"?(\w+)"?\s*\)\s*\{([^{}]*)\}} $group -> v1 v2 body]} {
         dict set info kind latch
         set vars [list $v1 $v2]
@@ -402,10 +457,20 @@ proc ::otis_test::s43::group_info {group} {
         if {[dict get $info out] eq "IQ" && [dict exists $latch_classes [dict get $info sense]]} {
             dict set info class [dict get $latch_classes [dict get $info sense]]
         }
-    } else {
+    } elseif {[dict get $info kind] eq "ff" && [dict get $info data] ne ""} {
         set key [list [dict get $info edge] [dict get $info out]]
-        if {[dict exists $classes $key]} {
-            dict set info class [dict get $classes $key]
+        set cl [dict get $info clear]
+        set pr [dict get $info preset]
+        set table ""
+        if {[dict get $info select] ne ""} {
+            if {$cl eq "" && $pr eq ""} {set table $scan_classes}
+        } elseif {$cl eq "" && $pr eq ""} {
+            set table $classes
+        } elseif {[lindex $cl 1] eq "0" && [lindex $pr 1] eq "0" && [lindex $cl 0] ne [lindex $pr 0]} {
+            set table $sr_classes
+        }
+        if {[dict exists $table $key]} {
+            dict set info class [dict get $table $key]
         }
     }
     return $info
@@ -547,6 +612,94 @@ proc ::otis_test::s43::p_when {when prob} {
         set p [expr {$p * ($neg eq "!" ? 1.0 - $q : $q)}]
     }
     return $p
+}
+
+# The pins a Liberty function FN names, in order of first use.
+proc ::otis_test::s43::fn_pins {fn} {
+    set out {}
+    foreach p [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $fn] {
+        if {$p ni $out} {lappend out $p}
+    }
+    return $out
+}
+
+# The value (0 or 1) of the Liberty boolean function FN (pins, 0, 1, !,
+# * or &, + or |, ^, parentheses) with pin values VALUES (dict pin -> 0
+# or 1).  Any other token, or a pin VALUES lacks, is an error.
+proc ::otis_test::s43::fn_eval {fn values} {
+    set e ""
+    foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!*&+|^()]|\S} $fn] {
+        switch -regexp -- $tok {
+            {^[A-Za-z_]} {
+                if {![dict exists $values $tok]} {error "no value for pin $tok of '$fn'"}
+                append e " [expr {[dict get $values $tok] ? 1 : 0}]"
+            }
+            {^[01]$}     {append e " $tok"}
+            {^[*&]$}     {append e " &&"}
+            {^[+|]$}     {append e " ||"}
+            {^[!^()]$}   {append e " $tok"}
+            default      {error "function '$fn': token '$tok' not understood"}
+        }
+    }
+    if {[string trim $e] eq ""} {error "empty function"}
+    return [expr "($e) ? 1 : 0"]
+}
+
+# P(FN true) with each pin independent, of probability PROB (dict pin
+# -> probability): the sum over the assignments of FN's pins that make
+# it true of the product of their probabilities.  Over independent pins
+# this is what a BDD of FN gives, as OpenSTA evaluates a when string or a
+# next_state (power/Power.cc, evalBddDuty: each node duty0 (1 - p) +
+# duty1 p).
+proc ::otis_test::s43::p_fn {fn prob} {
+    set pins [fn_pins $fn]
+    set n [llength $pins]
+    set total 0.0
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set values [dict create]
+        set p 1.0
+        for {set i 0} {$i < $n} {incr i} {
+            set pin [lindex $pins $i]
+            if {![dict exists $prob $pin]} {error "no probability for pin $pin of '$fn'"}
+            set v [expr {($k >> $i) & 1}]
+            dict set values $pin $v
+            set q [dict get $prob $pin]
+            set p [expr {$p * ($v ? $q : 1.0 - $q)}]
+        }
+        if {[fn_eval $fn $values]} {set total [expr {$total + $p}]}
+    }
+    return $total
+}
+
+# The roles of a selector function FN (a scan flop's next_state), read
+# from its truth table: {select data scan}, where FN equals pin data
+# whenever pin select is 0 and pin scan whenever select is 1 (data, scan
+# and select three distinct pins).  FN not of that form: an error.
+proc ::otis_test::s43::scan_roles {fn} {
+    set pins [fn_pins $fn]
+    set n [llength $pins]
+    set found {}
+    foreach sel $pins {
+        foreach d $pins {
+            foreach sc $pins {
+                if {[llength [lsort -unique [list $sel $d $sc]]] != 3} continue
+                set ok 1
+                for {set k 0} {$k < (1 << $n) && $ok} {incr k} {
+                    set values [dict create]
+                    for {set i 0} {$i < $n} {incr i} {
+                        dict set values [lindex $pins $i] [expr {($k >> $i) & 1}]
+                    }
+                    set want [dict get $values [expr {[dict get $values $sel] ? $sc : $d}]]
+                    if {[fn_eval $fn $values] != $want} {set ok 0}
+                }
+                if {$ok} {lappend found [list $sel $d $sc]}
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "'$fn' is not a selector of one pin between two others ([llength $found] readings)"
+    }
+    return [lindex $found 0]
 }
 
 # Leakage (pW) of CELL's record under pin probabilities PROB, the way
@@ -762,20 +915,21 @@ proc ::otis_test::s43::plant_flop {lib netlist inst tag valmap {clpmap ""}} {
 # by TARGET (a signed fraction) under every setting: a copy of its cell
 # with every value, cell_leakage_power included, times 1 + TARGET, put in
 # a copy of LIB and in place of INST in a copy of NETLIST (plant_flop).
-# CHECK (power_check or gating_power) judges the planted Liberty against
-# the sum computed from LIB; WHAT names INST in the printed title.
+# CHECK (power_check, gating_power or scan_power) judges the planted
+# Liberty against the sum computed from LIB; WHAT names INST in the
+# printed title; PAIR the two settings that must be apart (judge).
 # Returns a dict: verdict, past (the instances of the rows past the
 # limit, judge), npast, the distinct shifts of INST's rows (mine) and of
 # the other rows (others) in percent (3 decimals), nrows, worst (the
 # instance of the worst row).
-proc ::otis_test::s43::inst_case {lib netlist check what inst target tag} {
+proc ::otis_test::s43::inst_case {lib netlist check what inst target tag {pair {d0.1 d0.9}}} {
     lassign [plant_flop $lib $netlist $inst $tag \
         [list {v} "expr {\$v * [expr {1.0 + $target}]}"]] plib pnet ptype cell
     set types [dict create]
     foreach c [lib_cells $lib] {dict set types $c $c}
     dict set types $ptype $cell
     set c [$check $plib $lib $pnet [corner_of $lib] "" $types]
-    show "planted [format %+.3f%% [expr {100 * $target}]] on $what (every value of its cell copy $ptype)" $c
+    show "planted [format %+.3f%% [expr {100 * $target}]] on $what (every value of its cell copy $ptype)" $c $pair
     set mine {}
     set others {}
     foreach row [dict get $c rows] {
@@ -784,7 +938,7 @@ proc ::otis_test::s43::inst_case {lib netlist check what inst target tag} {
         if {$pct eq "-0.000"} {set pct 0.000}
         if {$i eq $inst} {lappend mine $pct} else {lappend others $pct}
     }
-    set j [judge $c]
+    set j [judge $c $pair]
     return [dict create verdict [dict get $j verdict] \
         past [lsort -unique [lmap p [dict get $j past] {lindex $p 1}]] npast [llength [dict get $j past]] \
         mine [lsort -unique $mine] others [lsort -unique $others] \
@@ -929,8 +1083,12 @@ proc ::otis_test::s43::yosys_run {exe tag steps calls out envset} {
 # SDC) with STALIB and the kit's combinational Liberty of CORNER: for
 # each of SETTINGS (the list `settings` holds), kind d sets each port of
 # PORTS with `set_power_activity -input_port PORT -activity 0.1 -duty D`,
+# kind pins (its value a dict INST/PIN -> duty) sets each pin named with
+# `set_power_activity -pins [get_pins INST/PIN] -activity 0.1 -duty D`,
 # kind global sets `set_power_activity -global -activity 0.1 -duty G`
-# (after which a kind d setting would be overridden: an error); then the
+# (after which a kind d or pins setting would be overridden: an error;
+# a pin's activity stays set until set again, so a kind pins setting
+# that leaves out a pin an earlier one named is an error too); then the
 # line "S43-SETTING NAME" is printed and the sta commands EACH run.
 # Returns sta's output.  No STALIB, an sta that fails, any warning or
 # error not about the kit's combinational Liberty: an error.
@@ -942,6 +1100,7 @@ proc ::otis_test::s43::sta_session {stalib corner netlist top sdc ports settings
     set text "read_liberty [list $stalib]\nread_liberty [list $simple]\nread_liberty [list $invbuf]\n"
     append text "read_verilog [list $netlist]\nlink_design $top\nread_sdc [list $sdc]\n"
     set seen_global 0
+    set pinned {}
     foreach s $settings {
         lassign $s name kind value
         if {$kind eq "d"} {
@@ -949,9 +1108,20 @@ proc ::otis_test::s43::sta_session {stalib corner netlist top sdc ports settings
             foreach port $ports {
                 append text "set_power_activity -input_port $port -activity 0.1 -duty $value\n"
             }
-        } else {
+        } elseif {$kind eq "pins"} {
+            if {$seen_global} {error "kind pins after global: -global would override it"}
+            foreach p $pinned {
+                if {![dict exists $value $p]} {error "setting $name leaves out pin $p, which an earlier setting set"}
+            }
+            dict for {p duty} $value {
+                append text "set_power_activity -pins \[get_pins [list $p]\] -activity 0.1 -duty $duty\n"
+                if {$p ni $pinned} {lappend pinned $p}
+            }
+        } elseif {$kind eq "global"} {
             set seen_global 1
             append text "set_power_activity -global -activity 0.1 -duty $value\n"
+        } else {
+            error "setting $name: kind '$kind' is not d, pins or global"
         }
         append text "puts {S43-SETTING $name}\n$each\n"
     }
