@@ -364,6 +364,33 @@ exact under its own model (a change of at most 0.31% on DHLx1_R); OTIS
 keeps Q, as the kit's shipped Liberty does, so that S4.2 compares the
 same `when` strings.
 
+### Scan and set/reset flops in Yosys and OpenSTA
+
+Measured with `tclsh tests/s43.test -match 's43s-*'` (sta 3.1.0, yosys
+0.69, 2026-12-17). dfflibmap never picks a scan flop (each input pin of
+a cell it picks must be a clock, data, clear or preset), so the small
+design `tests/cases/design/scan_sr.v` instantiates SDFHx1 and SDFLx1 by
+name. dfflibmap maps `$_DFFSR_PNN_` onto DFFASRHQNx1 (SETN as the set,
+RESETN as the reset, an inverter after QN) and reads no
+`clear_preset_var1/2`: it writes the same netlist with them H/L, L/H,
+X/X or absent. For a flop whose set wins, Yosys's proc gates the reset
+off while the set is low (RESETN = rn | !sn, a NAND2), so the cell never
+sees both active. A flop with an asynchronous reset alone lands on the
+same cell with SETN tied high.
+
+OpenSTA weighs each five-pin `when` string as a product of independent
+pin probabilities, with QN's taken as 1 - P(next_state): for a scan flop
+P(next_state) = P(D)(1 - P(SE)) + P(SI)P(SE); for the set/reset flop it
+is P(D), as it leaves clear and preset out. The probability of the 12
+pin states the set/reset flop cannot reach goes to `cell_leakage_power`.
+report_power matched the sum of P(when) x value computed from the same
+activities within 1.8e-5 % on SDFHx1, SDFLx1 and DFFASRHQNx1 under eight
+activity settings (S4.3's tolerance is 0.5%); the rest is OpenSTA's
+single-precision arithmetic, which a copy of the sum rounded the same
+way reproduces to 1e-9 (s43s-c.1.2). The project's own bound of 1e-7,
+met by the latches and the clock gate, is missed by 1.8e-7 there
+(s43s-c.1.1, a known miss, UNMET.md).
+
 ## Figures, in short
 
 Every figure here is given in full, with more detail, in
