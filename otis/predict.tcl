@@ -549,28 +549,17 @@ proc ::otis::predict::solve_nodes {tabled floating V vdd {weak {}}} {
 # net0120, in CLK D !SE !SI !QN, where ngspice put the two nodes 3.5e-8
 # V apart; 2026-12-17).  So the nodes of a group are one node here.
 proc ::otis::predict::Joined {tabled unknown V vdd} {
-    foreach x $unknown {set root($x) $x}
+    set on {}
     foreach item $tabled {
         set dev [lindex $item 0]
-        set d [dict get $dev d]
-        set s [dict get $dev s]
-        if {$d eq $s || ![info exists root($d)] || ![info exists root($s)]} continue
         # (a gate with no voltage in V, as in learn's stack check, whose
         # devices are all off, joins nothing)
         if {![dict exists $V [dict get $dev g]]} continue
         set vg [dict get $V [dict get $dev g]]
         if {[dict get $dev type] eq "n" ? $vg < 0.5 * $vdd : $vg > 0.5 * $vdd} continue
-        while {$root($d) ne $d} {set d $root($d)}
-        while {$root($s) ne $s} {set s $root($s)}
-        if {$d ne $s} {set root($s) $d}
+        lappend on $dev
     }
-    set groups [dict create]
-    foreach x $unknown {
-        set r $x
-        while {$root($r) ne $r} {set r $root($r)}
-        dict lappend groups $r $x
-    }
-    return [dict values $groups]
+    return [Coupled $on $unknown]
 }
 
 # solve_nodes where some unknowns are joined (GROUPS, from Joined): each
