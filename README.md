@@ -44,17 +44,17 @@ Run it from the repository root; it writes `otis_tt.lib`:
 
     TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl
 
-`otis::cells` confirms six of the eight names (DFFHQNx1_R, DFFHQNx3_R,
-DFFLQNx1_L, DHLx1_R, DLLx1_SL, ICGx1_R) and reports each of the other
-two with one line: SDFHx1_R is a kit cell of a class not built yet, and
-ASYNC_DFFHx1 is not in the kit (the nearest kit cell, DFFASRHQNx1_R, is
-of a class not built yet); both are left out, and stand in UNMET.md.
-Every other command runs as written (section Cells, S3, has the table).
+All eight names are built. `otis::cells` confirms seven as they are
+(DFFHQNx1_R, DFFHQNx3_R, DFFLQNx1_L, DHLx1_R, DLLx1_SL, ICGx1_R,
+SDFHx1_R) and prints one line for the eighth: ASYNC_DFFHx1 is not in the
+kit, and the kit's set/reset flop DFFASRHQNx1_R is characterised in its
+place (OTIS-33). Every other command runs as written (section Cells, S3,
+has the table).
 
-Characterise every kit cell of the built classes at tt (the 72 cells CI
-builds: 24 flip-flops, 18 latches, 30 clock gates) and verify them; this
-writes `otis_built_tt.lib` and prints a table of figures by class and
-flavour:
+Characterise every kit cell of the built classes at tt (the 99 cells CI
+builds: 24 flip-flops, 24 scan flops, 3 set/reset flops, 18 latches, 30
+clock gates) and verify them; this writes `otis_built_tt.lib` and prints
+a table of figures by class and flavour:
 
     TCLLIBPATH=$PWD tclsh examples/built_tt.tcl
 
@@ -395,27 +395,27 @@ met by the latches and the clock gate, is missed by 1.8e-7 there
 
 Every figure here is given in full, with more detail, in
 [docs/figures.md](docs/figures.md). Unless a line names another run,
-each comes from `TCLLIBPATH=$PWD tclsh examples/built_tt.tcl` (the 72
-built cells: 24 flip-flops, 18 latches, 30 clock gates) in a clean clone
-of commit 64a66d4 with an empty run folder and deck cache, corner tt
-(7nm_TT.pm, 0.7 V, 25 C), ngspice 45, `OTIS_JOBS=8`, 2026-12-17 (4 min
-34 s). Errors are (surrogate - reference) / reference.
+each comes from `TCLLIBPATH=$PWD tclsh examples/built_tt.tcl` (the 99
+built cells: 24 flip-flops, 24 scan flops, 3 set/reset flops, 18
+latches, 30 clock gates) in a clean clone of commit 0389cc5 with an
+empty run folder and deck cache, corner tt (7nm_TT.pm, 0.7 V, 25 C),
+ngspice 45, `OTIS_JOBS=6`, 2026-12-17 (8 min 45 s). Errors are
+(surrogate - reference) / reference.
 
-- S4.1, surrogate against the direct run of each state: 660 states, 0
-  misses; worst error by flavour R -0.13% (DFFLQNx1_R, !CLK D !QN), L
-  -0.14% (DLLx1_L, CLK D Q), SL -0.20% (DLLx1_SL, CLK D Q); by class,
-  flip-flops -0.03% to -0.17%, latches -0.12% to -0.20%, clock gates
-  -0.08% (R), -0.11% (L), -0.16% (SL); the limit is max(5%, 1 pW) a
-  point: pass.
+- S4.1, surrogate against the direct run of each state: 1488 states, 0
+  misses; worst error by flavour R +0.55%, L +0.63%, SL +0.64% (each
+  SDFHx1, !CLK D !SE SI !QN); by class, flip-flops -0.03% to -0.17%,
+  scan flops +0.50% to +0.64%, the set/reset flop +0.32% (R), -0.20%
+  (L, SL), latches -0.12% to -0.20%, clock gates -0.08% (R), -0.11%
+  (L), -0.16% (SL); the limit is max(5%, 1 pW) a point: pass.
 - S2.8, each part against the direct run's part: worst VDD-part error
-  +99.2 pW (ICGx8DC_SL, !CLK ENA !SE !GCLK: +0.15% of its part), inputs
-  part +0.019 pW: pass.
+  +133.5 pW, inputs part +0.019 pW: pass.
 - S4.2, against the kit's shipped values of the same `when`: median
-  |error| 26.8% (R), 31.9% (L), 31.5% (SL), 29.6% over all; by class the
-  latches 27.5% (R), 32.7% (L), 32.3% (SL), the clock gates 26.6%, 31.5%,
-  31.0%; limit 40%: pass. Every state is below the shipped value.
-- S4.4: all 72 cells' functions agree with a transient run: pass.
-- S4.9, explain's split: 1320 points (660 states x 2 mechanisms), 0
+  |error| 26.8% (R), 32.0% (L), 31.6% (SL), 29.5% over all; by class the
+  scan flops 26.8% to 32.4%, the set/reset flop 26.5% (R), 32.9% (L),
+  32.5% (SL); limit 40%: pass. Every state is below the shipped value.
+- S4.4: all 99 cells' functions agree with a transient run: pass.
+- S4.9, explain's split: 2976 points (1488 states x 2 mechanisms), 0
   misses of the limit max(10%, 1 pW) a state; worst error gate
   tunnelling +0.460 pW, junction/GIDL +1.141 pW: pass.
 - S4.7 and S4.9, the subthreshold slope (1 fin, |Vds| = 0.6 V): 59.958
@@ -425,9 +425,8 @@ of commit 64a66d4 with an empty run folder and deck cache, corner tt
   of the independent gate sweep, bound 2: pass.
 - S2.7, `otis::verify -unseen 40` (default seed 1) in the S1 session
   (`TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl`, the same clone of
-  commit 64a66d4 and its run folder, 2026-12-17, 10 s): 40 of the 660
-  points, worst +0.15% (ICGx2p67DC_SL, !CLK !ENA SE !GCLK), 0 misses:
-  pass.
+  commit 0389cc5 and its run folder, 2026-12-17, 8.9 s): 40 of the 1488
+  points, worst +0.32% (SDFHx1_SL, !CLK D !SE !SI QN), 0 misses: pass.
 - Benchmark (`TCLLIBPATH=$PWD tclsh bench/side_by_side.tcl`, 24
   flip-flops at tt, one ngspice job, commit 7eafb05, 2026-12-17): the
   session from an empty deck cache took 41.2 s, 0.825 of the 50.0 s of

@@ -5,7 +5,90 @@ check's and the stack gate's measured figures are in [fins.md](fins.md)
 and [stack-gate.md](stack-gate.md), the two explain outputs and the
 `jss` probe in [explain.md](explain.md).
 
-## Every built cell at tt (72 cells)
+## Every built cell at tt (99 cells)
+
+Every figure of this section comes from `TCLLIBPATH=$PWD tclsh
+examples/built_tt.tcl` (the 24 flip-flops, 24 scan flops, 3 set/reset
+flops, 18 latches and 30 clock gates that CI builds) run in a clean
+clone of commit 0389cc5 with an empty run folder and deck cache, corner
+tt (7nm_TT.pm, 0.7 V, 25 C), ngspice 45 with the KLU solver for the
+direct runs, `OTIS_JOBS=6`, on 2026-12-17: 8 min 45 s of wall time, 1.25
+GB peak memory (`/usr/bin/time -v`); learn 60 ngspice runs in 20.9 s.
+Errors are (surrogate - reference) / reference.
+
+| class | flavour | states | worst S4.1 error (state) | S4.2 median \|error\| |
+|---|---|---|---|---|
+| DFFHQN | R | 24 | -0.11% (DFFHQNx1_R, CLK D !QN) | 27.3% |
+| DFFHQN | L | 24 | -0.13% (DFFHQNx1_L, CLK D !QN) | 32.6% |
+| DFFHQN | SL | 24 | -0.17% (DFFHQNx1_SL, CLK D !QN) | 32.2% |
+| DFFHQ | R | 8 | -0.03% (DFFHQx4_R, CLK D Q) | 27.3% |
+| DFFHQ | L | 8 | -0.06% (DFFHQx4_L, CLK D Q) | 32.7% |
+| DFFHQ | SL | 8 | -0.10% (DFFHQx4_SL, CLK D Q) | 32.3% |
+| DFFLQN | R | 24 | -0.13% (DFFLQNx1_R, !CLK D !QN) | 27.3% |
+| DFFLQN | L | 24 | -0.13% (DFFLQNx1_L, !CLK D !QN) | 32.6% |
+| DFFLQN | SL | 24 | -0.16% (DFFLQNx1_SL, !CLK D !QN) | 32.2% |
+| DFFLQ | R | 8 | -0.05% (DFFLQx4_R, !CLK D Q) | 27.3% |
+| DFFLQ | L | 8 | -0.06% (DFFLQx4_L, !CLK D Q) | 32.7% |
+| DFFLQ | SL | 8 | -0.09% (DFFLQx4_SL, !CLK D Q) | 32.3% |
+| SDFH | R | 128 | +0.55% (SDFHx1_R, !CLK D !SE SI !QN) | 26.8% |
+| SDFH | L | 128 | +0.63% (SDFHx1_L, !CLK D !SE SI !QN) | 32.2% |
+| SDFH | SL | 128 | +0.64% (SDFHx1_SL, !CLK D !SE SI !QN) | 31.8% |
+| SDFL | R | 128 | +0.50% (SDFLx1_R, CLK D !SE SI !QN) | 27.1% |
+| SDFL | L | 128 | +0.58% (SDFLx1_L, CLK D !SE SI !QN) | 32.4% |
+| SDFL | SL | 128 | +0.59% (SDFLx1_SL, CLK D !SE SI !QN) | 32.0% |
+| DFFASRHQN | R | 20 | +0.32% (DFFASRHQNx1_R, !CLK !D !RESETN !SETN !QN) | 26.5% |
+| DFFASRHQN | L | 20 | -0.20% (DFFASRHQNx1_L, !CLK D RESETN !SETN !QN) | 32.9% |
+| DFFASRHQN | SL | 20 | -0.20% (DFFASRHQNx1_SL, !CLK D RESETN !SETN !QN) | 32.5% |
+| DHL | R | 18 | -0.12% (DHLx1_R, !CLK D Q) | 27.5% |
+| DHL | L | 18 | -0.14% (DHLx1_L, !CLK D Q) | 32.7% |
+| DHL | SL | 18 | -0.19% (DHLx1_SL, !CLK D Q) | 32.3% |
+| DLL | R | 18 | -0.12% (DLLx1_R, CLK D Q) | 27.5% |
+| DLL | L | 18 | -0.14% (DLLx1_L, CLK D Q) | 32.7% |
+| DLL | SL | 18 | -0.20% (DLLx1_SL, CLK D Q) | 32.3% |
+| ICG | R | 120 | -0.08% (ICGx1_R, CLK !ENA !SE !GCLK) | 26.6% |
+| ICG | L | 120 | -0.11% (ICGx2p67DC_L, !CLK !ENA !SE !GCLK) | 31.5% |
+| ICG | SL | 120 | -0.16% (ICGx2p67DC_SL, CLK ENA SE !GCLK) | 31.0% |
+
+- S4.1: 1488 states, 0 misses; worst by flavour R +0.55% (SDFHx1_R,
+  !CLK D !SE SI !QN), L +0.63% (SDFHx1_L, the same state), SL +0.64%
+  (SDFHx1_SL, the same state); limit max(5%, 1 pW) a point: pass. The
+  worst of the scan flops lie where the master follows D while SI is
+  high and SE low: the mux nodes between the two chains.
+- S2.8: worst VDD-part error +133.5 pW, inputs part +0.019 pW: pass.
+- S4.2: median |error| 26.8% (R), 32.0% (L), 31.6% (SL), 29.5% over
+  all; limit 40%: pass. Every state is below the shipped value (the
+  direct values lie at 0.593 to 0.786 of the shipped ones,
+  `tests/gates.test` gates-41.values); 19 states lie 40% to 60% below
+  (12 L, 7 SL), the rest 20% to 40%.
+- S4.4: 99 of 99 cells agree with a transient run; the scan flops and
+  the set/reset flop by the vector check of `decks/transient_seq.sp`
+  (86 vectors: scan select at both values of SE with D unlike SI, clear
+  and preset at both clock levels and across an active edge, both
+  active, released one at a time).
+- S4.9, explain's split: 2976 points, 0 misses of max(10%, 1 pW) a
+  state; worst gate tunnelling +0.460 pW, junction/GIDL +1.141 pW. The
+  slopes as in the section below.
+- Stack gate at Vds = VDD: 24 stacks, worst current -1.52% (3 x
+  pmos_slvt), worst middle node -0.389 mV: pass.
+- Retries at reltol 1e-3 (OTIS-152, [measuring.md](measuring.md)): the
+  five DC clock gates of R in !CLK !ENA !SE !GCLK, as before; 7 states of
+  DFFASRHQNx1_R with RESETN or SETN low that did not converge at 1e-4;
+  and two scan flop states that converged in the other stable state
+  (SDFHx1_R, !CLK !D SE !SI QN, and SDFLx1_R, CLK !D SE !SI QN, each with
+  a card copy of S4.9).
+- The S1 session (`TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl`, the same
+  clone and run folder, 8.9 s): all eight names built (DFFASRHQNx1_R in
+  place of ASYNC_DFFHx1_R, OTIS-33); `otis::verify -unseen 40` (seed 1)
+  drew 40 of the 1488 points, worst +0.32% (SDFHx1_SL, !CLK D !SE !SI
+  QN), 0 misses: pass.
+
+The classes built before keep the worst S4.1 error and the S4.2 median
+of each flavour of the section below to the printed digit, through the
+predict changes of this issue (nodes joined by a device that is on, the
+blend beside a table's diagonal); the S4.1, S2.8 and S4.2 lines of that
+section are of those 72 cells alone.
+
+## The 72 cells at tt (before the scan and set/reset flops)
 
 Every figure of this section comes from `TCLLIBPATH=$PWD tclsh
 examples/built_tt.tcl` (the 24 flip-flops, 18 latches and 30 clock

@@ -144,9 +144,11 @@ The direct decks run at reltol 1e-4. The R flavour's DC clock gates in
 the state !CLK !ENA !SE !GCLK do not converge at 1e-4 (gmin and source
 stepping fail at the held point); otis::verify runs such a deck again
 at 1e-3, ngspice's default, prints OTIS-152 for it, and the deck's title
-says so. So do 12 states of DFFASRHQNx1_R (with RESETN or SETN low). A
-run that converges with a storage node away from its rail (OTIS-63) is
-run again the same way: in SDFHx1_R, !CLK !D SE !SI QN, with the card's
+says so. So do 7 states of DFFASRHQNx1_R (RESETN or SETN low), with
+the card or one of its copies (examples/built_tt.tcl on a clean clone,
+2026-12-17). A run that converges with a storage node away from its
+rail (OTIS-63) is run again the same way (SDFHx1_R, !CLK !D SE !SI QN,
+and SDFLx1_R, CLK !D SE !SI QN, in that run): in the first, with the card's
 junction currents switched off, Newton ran out of its 1000 iterations at
 the released point, and the gmin stepping that ngspice then falls back
 on started the slave's loop afresh and ended in the other stable state;
