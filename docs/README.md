@@ -14,5 +14,6 @@ title and section; they lie in the project's shared folder.
 | [stack-gate.md](stack-gate.md) | the stack gate of learn and its measured errors |
 | [explain.md](explain.md) | reading `otis::explain` (S2.5): what it prints, two states of DFFHQNx1_R and how to read them, the latches and the clock gate, the scan and set/reset flops (forced loops, what the master follows), the `jss` probe |
 | [checks.md](checks.md) | how the split, the paths and the slope are checked (S4.9, S4.7) |
+| [flow.md](flow.md) | the latches, the clock gate, the scan and set/reset flops in Yosys and OpenSTA: what dfflibmap and clockgate map them to, how OpenSTA weighs their `when` strings (S4.3) |
 | [figures.md](figures.md) | every figure with its run: per-cell S4.1, S2.8, S4.2 histograms, S4.4, learn's counts, S4.9, the slopes, S2.7, S4.3, the benchmark |
 | [tools.md](tools.md) | tools and versions, what `.ci/run` installs and checks |
