@@ -139,13 +139,7 @@ proc ::otis::explain::Loops {c fn} {
     set gates [lsort -unique [lmap d $devices {dict get $d g}]]
     set logic [lsort -unique [concat [lsearch -all -inline -not -regexp $gates {^(VDD|VSS)$}] \
         [lmap {p dir} [dict get $fn pins] {expr {$dir eq "output" ? $p : [continue]}}]]]
-    # Channel neighbours of each node.
-    foreach dev $devices {
-        set d [dict get $dev d]
-        set s [dict get $dev s]
-        lappend chan($d) $s
-        lappend chan($s) $d
-    }
+    set chan [Channels $devices]
     # Edges: the gate of a device to the logic nodes its channel reaches.
     set edges [dict create]
     foreach n $logic {dict set edges $n {}}
@@ -158,7 +152,7 @@ proc ::otis::explain::Loops {c fn} {
             if {$end in $logic} {
                 lappend to $end
             } elseif {$end ni $pins} {
-                lappend to {*}[Reach $end $logic $pins $rails chan]
+                lappend to {*}[Reach $end $logic $pins $rails $chan]
             }
         }
         foreach t $to {
@@ -205,7 +199,7 @@ proc ::otis::explain::Loops {c fn} {
         set next {}
         foreach n $front {
             set nb [expr {[dict exists $edges $n] ? [dict get $edges $n] : {}}]
-            foreach m [Reach $n $logic $pins $rails chan] {lappend nb $m}
+            foreach m [Reach $n $logic $pins $rails $chan] {lappend nb $m}
             foreach m $nb {
                 if {![dict exists $dist $m]} {
                     dict set dist $m [expr {[dict get $dist $n] + 1}]
@@ -280,64 +274,54 @@ proc ::otis::explain::Contradiction {devices a inputs {first ""}} {
         set order [concat [list $first] [lsearch -all -inline -not -exact $order $first]]
     }
     set rail [dict create VDD 1 VSS 0]
-    # per node: {device-index other-end ...}; per device: 1 on, 0 off, "" either
+    # the devices surely on (gate at the on value) and those that could
+    # be on (gate at the on value or free), by index
     set i 0
-    set state {}
+    set sure {}
+    set could {}
     foreach dev $devices {
-        dict lappend adj [dict get $dev d] $i [dict get $dev s]
-        dict lappend adj [dict get $dev s] $i [dict get $dev d]
         set g [dict get $dev g]
         set gv [expr {[dict exists $a $g] ? [dict get $a $g] : ([dict exists $rail $g] ? [dict get $rail $g] : "")}]
-        lappend state [expr {$gv eq "" ? "" : ($gv == ([dict get $dev type] eq "n"))}]
+        if {$gv eq "" || $gv == ([dict get $dev type] eq "n")} {
+            lappend could $i
+            if {$gv ne ""} {lappend sure $i}
+        }
         incr i
     }
+    set maybe [Channels $devices $could]
     foreach n $order {
         set v [dict get $a $n]
         # (i) tied by devices surely on to the other value; the devices
         # that N gates itself are tried first (a diode-connected device
         # is the reason when there is one)
+        set own {}
+        set other {}
+        foreach i $sure {
+            if {[dict get [lindex $devices $i] g] eq $n} {lappend own $i} else {lappend other $i}
+        }
         set seen [dict create $n {}]
-        set todo [list $n]
-        while {[llength $todo]} {
-            set x [lindex $todo 0]
-            set todo [lrange $todo 1 end]
-            if {![dict exists $adj $x]} continue
-            set own {}
-            set other {}
-            foreach {i y} [dict get $adj $x] {
-                if {[dict get [lindex $devices $i] g] eq $n} {lappend own $i $y} else {lappend other $i $y}
+        Walk [Channels $devices [concat $own $other]] [list $n] {x i y} {
+            if {[dict exists $seen $y]} continue
+            set chain [concat [dict get $seen $x] [list [dict get [lindex $devices $i] name]]]
+            set yv [expr {[dict exists $rail $y] ? [dict get $rail $y] : ([dict exists $a $y] ? [dict get $a $y] : "")}]
+            if {$yv ne "" && $yv != $v} {
+                return [dict create node $n value $v devices $chain to $y]
             }
-            foreach {i y} [concat $own $other] {
-                if {[lindex $state $i] ne "1" || [dict exists $seen $y]} continue
-                set chain [concat [dict get $seen $x] [list [dict get [lindex $devices $i] name]]]
-                set yv [expr {[dict exists $rail $y] ? [dict get $rail $y] : ([dict exists $a $y] ? [dict get $a $y] : "")}]
-                if {$yv ne "" && $yv != $v} {
-                    return [dict create node $n value $v devices $chain to $y]
-                }
-                dict set seen $y $chain
-                if {[dict exists $rail $y] || $y in $inputs} continue
-                lappend todo $y
-            }
+            dict set seen $y $chain
+            if {[dict exists $rail $y] || $y in $inputs} continue
         }
         # (ii) a source of V through devices that could be on
         set seen [dict create $n 1]
-        set todo [list $n]
         set found 0
-        while {[llength $todo] && !$found} {
-            set x [lindex $todo 0]
-            set todo [lrange $todo 1 end]
-            if {![dict exists $adj $x]} continue
-            foreach {i y} [dict get $adj $x] {
-                if {[lindex $state $i] eq "0" || [dict exists $seen $y]} continue
-                dict set seen $y 1
-                if {[dict exists $rail $y]} {
-                    if {[dict get $rail $y] == $v} {set found 1; break}
-                    continue
-                }
-                if {$y in $inputs} {set found 1; break}
-                if {[dict exists $a $y] && [dict get $a $y] != $v} continue
-                lappend todo $y
+        Walk $maybe [list $n] {x i y} {
+            if {[dict exists $seen $y]} continue
+            dict set seen $y 1
+            if {[dict exists $rail $y]} {
+                if {[dict get $rail $y] == $v} {set found 1; break}
+                continue
             }
+            if {$y in $inputs} {set found 1; break}
+            if {[dict exists $a $y] && [dict get $a $y] != $v} continue
         }
         if {!$found} {
             return [dict create node $n value $v devices {} to ""]
@@ -356,27 +340,83 @@ proc ::otis::explain::WhyText {w} {
     return "$n=$v: [join [dict get $w devices] {, }] on tie[expr {[llength [dict get $w devices]] == 1 ? "s" : ""}] it to [dict get $w to]"
 }
 
-# Logic nodes reached from node X through channels (CHANVAR: the
-# caller's array node -> channel neighbours), crossing only middle nodes
-# (neither LOGIC, PINS nor RAILS).
-proc ::otis::explain::Reach {x logic pins rails chanvar} {
-    upvar 1 $chanvar chan
-    set out {}
-    set seen [list $x]
-    set todo [list $x]
-    while {[llength $todo]} {
-        set n [lindex $todo 0]
-        set todo [lrange $todo 1 end]
-        if {![info exists chan($n)]} continue
-        foreach m $chan($n) {
-            if {$m in $seen} continue
-            lappend seen $m
-            if {$m in $logic} {
-                lappend out $m
-            } elseif {$m ni $rails && $m ni $pins} {
-                lappend todo $m
+# The channel graph of the devices of SUB (indices into DEVICES, in
+# that order; all of them when not given), as Walk takes it: dict node
+# -> {index end ...}, for each device with a channel end at the node its
+# index and other end (once for a device whose two ends are the node).
+proc ::otis::explain::Channels {devices {sub all}} {
+    if {$sub eq "all"} {
+        set sub {}
+        for {set i 0} {$i < [llength $devices]} {incr i} {lappend sub $i}
+    }
+    set chan [dict create]
+    foreach i $sub {
+        set dev [lindex $devices $i]
+        set d [dict get $dev d]
+        set s [dict get $dev s]
+        dict lappend chan $d $i $s
+        if {$s ne $d} {dict lappend chan $s $i $d}
+    }
+    return $chan
+}
+
+# The walk over the channel graph that the searches of this file share:
+# breadth-first over CHAN (Channels) from the items of START.  An item
+# is a node, or a list whose first element is the node (a walk that
+# carries more along, such as whether its path has passed a device the
+# loop gates).  For each item, in the order queued, and each device with
+# a channel end at the item's node, in CHAN's order, BODY runs in the
+# caller with the caller's variables named by VARS {item index end
+# ?next?} set to the item, the device's index and its other channel end.
+# BODY ends
+#   normally: the walk goes on from the end: it queues the end, or the
+#       value BODY left in the fourth variable of VARS (set to the end
+#       before BODY runs);
+#   with continue: the walk does not go on from the end;
+#   with break: the walk is over;
+#   with return or an error: as in the caller.
+# The walk keeps no record of what it has reached: BODY does, and
+# continues at what it has met before.
+proc ::otis::explain::Walk {chan start vars body} {
+    lassign $vars itemvar ivar yvar nextvar
+    upvar 1 $itemvar item $ivar i $yvar y
+    if {$nextvar ne ""} {upvar 1 $nextvar next}
+    set todo $start
+    for {set t 0} {$t < [llength $todo]} {incr t} {
+        set x [lindex $todo $t 0]
+        if {![dict exists $chan $x]} continue
+        foreach {k e} [dict get $chan $x] {
+            set item [lindex $todo $t]
+            set i $k
+            set y $e
+            set next $e
+            switch -- [catch {uplevel 1 $body} res opts] {
+                0 {lappend todo $next}
+                3 {return}
+                4 {}
+                default {
+                    dict incr opts -level
+                    return -options $opts $res
+                }
             }
         }
+    }
+    return
+}
+
+# Logic nodes reached from node X through the channels of CHAN
+# (Channels), crossing only middle nodes (neither LOGIC, PINS nor RAILS).
+proc ::otis::explain::Reach {x logic pins rails chan} {
+    set out {}
+    set seen [list $x]
+    Walk $chan [list $x] {n i m} {
+        if {$m in $seen} continue
+        lappend seen $m
+        if {$m in $logic} {
+            lappend out $m
+            continue
+        }
+        if {$m in $rails || $m in $pins} continue
     }
     return $out
 }
@@ -447,35 +487,32 @@ proc ::otis::explain::Scc {edges} {
 # is driven from outside the loop, holding when each reaches a source
 # only through a device the loop gates.
 proc ::otis::explain::Drive {devices loop r inputs} {
+    set on {}
+    set i 0
     foreach dev $devices {
-        set on [expr {[Value $r [dict get $dev g]] == ([dict get $dev type] eq "n")}]
-        if {!$on} continue
-        dict lappend adj [dict get $dev d] $dev [dict get $dev s]
-        dict lappend adj [dict get $dev s] $dev [dict get $dev d]
+        if {[Value $r [dict get $dev g]] == ([dict get $dev type] eq "n")} {lappend on $i}
+        incr i
     }
+    set chan [Channels $devices $on]
     set mode holding
     set out [dict create]
     foreach n $loop {
         set found [dict create 0 "" 1 ""]
         set seen [dict create "$n 0" {}]
-        set todo [list [list $n 0]]
-        while {[llength $todo]} {
-            lassign [lindex $todo 0] x f
-            set todo [lrange $todo 1 end]
-            if {![dict exists $adj $x]} continue
-            foreach {dev y} [dict get $adj $x] {
-                set nf [expr {$f || [dict get $dev g] in $loop}]
-                set chain [concat [dict get $seen "$x $f"] [list [dict get $dev name]]]
-                if {$y in {VDD VSS} || $y in $inputs} {
-                    if {[dict get $found $nf] eq ""} {
-                        dict set found $nf [dict create devices $chain source $y]
-                    }
-                    continue
+        Walk $chan [list [list $n 0]] {item i y next} {
+            lassign $item x f
+            set dev [lindex $devices $i]
+            set nf [expr {$f || [dict get $dev g] in $loop}]
+            set chain [concat [dict get $seen "$x $f"] [list [dict get $dev name]]]
+            if {$y in {VDD VSS} || $y in $inputs} {
+                if {[dict get $found $nf] eq ""} {
+                    dict set found $nf [dict create devices $chain source $y]
                 }
-                if {[dict exists $seen "$y $nf"]} continue
-                dict set seen "$y $nf" $chain
-                lappend todo [list $y $nf]
+                continue
             }
+            if {[dict exists $seen "$y $nf"]} continue
+            dict set seen "$y $nf" $chain
+            set next [list $y $nf]
         }
         if {[dict get $found 0] ne ""} {set mode transparent}
         dict set out $n [dict create outside [dict get $found 0] loop [dict get $found 1]]
@@ -540,10 +577,7 @@ proc ::otis::explain::Forcing {fn} {
 # pins; STORAGE: {label {node ...} ...}; FIXED: the fixed loops' nodes.
 proc ::otis::explain::Cones {devices inputs logic storage fixed} {
     set rails {VDD VSS}
-    foreach dev $devices {
-        lappend chan([dict get $dev d]) [dict get $dev g] [dict get $dev s]
-        lappend chan([dict get $dev s]) [dict get $dev g] [dict get $dev d]
-    }
+    set chan [Channels $devices]
     set cone [dict create]
     set base [dict create]
     foreach p $inputs {dict set base $p [dict create pins [list $p] loops {}]}
@@ -561,22 +595,16 @@ proc ::otis::explain::Cones {devices inputs logic storage fixed} {
         }
         dict set cone $x [dict create pins {} loops {}]
         set seen [list $x]
-        set todo [list $x]
         set src {}
-        while {[llength $todo]} {
-            set n [lindex $todo 0]
-            set todo [lrange $todo 1 end]
-            if {![info exists chan($n)]} continue
-            foreach {g m} $chan($n) {
-                if {$g ni $src} {lappend src $g}
-                if {$m in $seen} continue
-                lappend seen $m
-                if {$m in $rails} continue
-                if {$m in $logic || $m in $inputs} {
-                    if {$m ni $src} {lappend src $m}
-                    continue
-                }
-                lappend todo $m
+        Walk $chan [list $x] {n i m} {
+            set g [dict get [lindex $devices $i] g]
+            if {$g ni $src} {lappend src $g}
+            if {$m in $seen} continue
+            lappend seen $m
+            if {$m in $rails} continue
+            if {$m in $logic || $m in $inputs} {
+                if {$m ni $src} {lappend src $m}
+                continue
             }
         }
         dict set from $x [lsearch -all -inline -not -exact $src $x]
@@ -655,6 +683,11 @@ proc ::otis::explain::Reading {devices loop r inputs ctx} {
         if {$g ni $loop && [Value $r $g] == ([dict get $dev type] eq "n")} {lappend on $i}
         incr i
     }
+    set conducting [Channels $devices $on]
+    set chan [Channels $devices]
+    # the rails and input pins: where a walk from a node stops
+    set sources $rail
+    foreach p $inputs {dict set sources $p 1}
     set forced [dict create]
     set follows [dict create]
     foreach n $loop {
@@ -664,35 +697,27 @@ proc ::otis::explain::Reading {devices loop r inputs ctx} {
         set fpath ""
         foreach p $fpins {
             set seen [dict create "$n 0" {}]
-            set todo [list [list $n 0]]
             set hit ""
-            while {[llength $todo] && $hit eq ""} {
-                lassign [lindex $todo 0] x f
-                set todo [lrange $todo 1 end]
-                foreach i $on {
-                    set dev [lindex $devices $i]
-                    set d [dict get $dev d]
-                    set s [dict get $dev s]
-                    if {$d eq $x} {set y $s} elseif {$s eq $x} {set y $d} else continue
-                    set g [dict get $dev g]
-                    set c [expr {[dict exists $cones $g] ? [dict get $cones $g] : {pins {} loops {}}}]
-                    if {[llength [dict get $c loops]]} continue
-                    set ok 1
-                    foreach q [dict get $c pins] {if {$q ni $allowed} {set ok 0}}
-                    if {!$ok} continue
-                    set nf [expr {$f || $p in [dict get $c pins]}]
-                    set chain [concat [dict get $seen "$x $f"] [list [dict get $dev name]]]
-                    if {[dict exists $rail $y]} {
-                        if {$nf && [dict get $rail $y] == $v} {
-                            set hit [dict create devices $chain source $y]
-                            break
-                        }
-                        continue
+            Walk $conducting [list [list $n 0]] {item i y next} {
+                lassign $item x f
+                set dev [lindex $devices $i]
+                set c [Cone $cones [dict get $dev g]]
+                if {[llength [dict get $c loops]]} continue
+                set ok 1
+                foreach q [dict get $c pins] {if {$q ni $allowed} {set ok 0}}
+                if {!$ok} continue
+                set nf [expr {$f || $p in [dict get $c pins]}]
+                set chain [concat [dict get $seen "$x $f"] [list [dict get $dev name]]]
+                if {[dict exists $rail $y]} {
+                    if {$nf && [dict get $rail $y] == $v} {
+                        set hit [dict create devices $chain source $y]
+                        break
                     }
-                    if {$y in $inputs || [dict exists $seen "$y $nf"]} continue
-                    dict set seen "$y $nf" $chain
-                    lappend todo [list $y $nf]
+                    continue
                 }
+                if {$y in $inputs || [dict exists $seen "$y $nf"]} continue
+                dict set seen "$y $nf" $chain
+                set next [list $y $nf]
             }
             if {$hit ne ""} {
                 lappend fp $p
@@ -705,28 +730,7 @@ proc ::otis::explain::Reading {devices loop r inputs ctx} {
         }
         if {[dict get $drive nodes $n outside] eq ""} continue
         # follows: the conducting devices from N to a source
-        set sub {}
-        set srcs {}
-        set seen [list $n]
-        set todo [list $n]
-        while {[llength $todo]} {
-            set x [lindex $todo 0]
-            set todo [lrange $todo 1 end]
-            foreach i $on {
-                set dev [lindex $devices $i]
-                set d [dict get $dev d]
-                set s [dict get $dev s]
-                if {$d eq $x} {set y $s} elseif {$s eq $x} {set y $d} else continue
-                if {$i ni $sub} {lappend sub $i}
-                if {$y in $seen} continue
-                lappend seen $y
-                if {[dict exists $rail $y] || $y in $inputs || [dict exists $others $y]} {
-                    lappend srcs $y
-                    continue
-                }
-                lappend todo $y
-            }
-        }
+        lassign [Spread $conducting $n [dict merge $sources $others]] sub srcs
         set essential {}
         foreach e $sub {
             if {![Reaches $devices [lsearch -all -inline -not -exact $sub $e] $n $inputs $others]} {
@@ -734,25 +738,7 @@ proc ::otis::explain::Reading {devices loop r inputs ctx} {
             }
         }
         # the channel-connected group of N through middle nodes
-        set group {}
-        set gseen [list $n]
-        set gtodo [list $n]
-        while {[llength $gtodo]} {
-            set x [lindex $gtodo 0]
-            set gtodo [lrange $gtodo 1 end]
-            set i 0
-            foreach dev $devices {
-                set d [dict get $dev d]
-                set s [dict get $dev s]
-                if {$d eq $x} {set y $s} elseif {$s eq $x} {set y $d} else {incr i; continue}
-                if {$i ni $group} {lappend group $i}
-                incr i
-                if {$y in $gseen} continue
-                lappend gseen $y
-                if {[dict exists $rail $y] || $y in $inputs || [dict exists $cones $y]} continue
-                lappend gtodo $y
-            }
-        }
+        set group [lindex [Spread $chan $n [dict merge $sources $cones]] 0]
         set pins {}
         set loops {}
         set via {}
@@ -803,24 +789,34 @@ proc ::otis::explain::Cone {cones x} {
     return [expr {[dict exists $cones $x] ? [dict get $cones $x] : {pins {} loops {}}}]
 }
 
+# The walk over CHAN (Channels) from node N that stops at the nodes of
+# STOP (a dict node -> anything): {devices ends}, the indices of the
+# devices it passes and the nodes of STOP it reaches, each in the order
+# first met.
+proc ::otis::explain::Spread {chan n stop} {
+    set devices {}
+    set ends {}
+    set seen [list $n]
+    Walk $chan [list $n] {x i y} {
+        if {$i ni $devices} {lappend devices $i}
+        if {$y in $seen} continue
+        lappend seen $y
+        if {[dict exists $stop $y]} {
+            lappend ends $y
+            continue
+        }
+    }
+    return [list $devices $ends]
+}
+
 # Does node N reach a source (a rail, an input pin of INPUTS, a node of
 # OTHERS) through the devices (indices into DEVICES) of SUB?
 proc ::otis::explain::Reaches {devices sub n inputs others} {
     set seen [list $n]
-    set todo [list $n]
-    while {[llength $todo]} {
-        set x [lindex $todo 0]
-        set todo [lrange $todo 1 end]
-        foreach i $sub {
-            set dev [lindex $devices $i]
-            set d [dict get $dev d]
-            set s [dict get $dev s]
-            if {$d eq $x} {set y $s} elseif {$s eq $x} {set y $d} else continue
-            if {$y in $seen} continue
-            if {$y in {VDD VSS} || $y in $inputs || [dict exists $others $y]} {return 1}
-            lappend seen $y
-            lappend todo $y
-        }
+    Walk [Channels $devices $sub] [list $n] {x i y} {
+        if {$y in $seen} continue
+        if {$y in {VDD VSS} || $y in $inputs || [dict exists $others $y]} {return 1}
+        lappend seen $y
     }
     return 0
 }
@@ -1013,28 +1009,23 @@ proc ::otis::explain::Carries {c fn loops} {
 # list of {devices {...} off {the off devices so named} power_pW P}, in
 # the order of PATHS.
 proc ::otis::explain::Opens {rec paths loop r vdd} {
+    set devices [dict get $rec devices]
     set byname [dict create]
-    foreach dev [dict get $rec devices] {dict set byname [dict get $dev name] $dev}
+    set i 0
+    foreach dev $devices {
+        dict set byname [dict get $dev name] $i
+        incr i
+    }
     set out {}
     foreach p $paths {
-        set devs [lmap name [dict get $p devices] {dict get $byname $name}]
+        set idxs [lmap name [dict get $p devices] {dict get $byname $name}]
+        set devs [lmap i $idxs {lindex $devices $i}]
         set on [lmap dev $devs {expr {[Value $r [dict get $dev g]] == ([dict get $dev type] eq "n")}}]
         # the path's nodes joined to the loop through its on devices
         set joined $loop
-        set grew 1
-        while {$grew} {
-            set grew 0
-            foreach dev $devs o $on {
-                if {!$o} continue
-                set d [dict get $dev d]
-                set s [dict get $dev s]
-                if {($d in $joined) != ($s in $joined)} {
-                    set x [expr {$d in $joined ? $s : $d}]
-                    if {$x in {VDD VSS}} continue
-                    lappend joined $x
-                    set grew 1
-                }
-            }
+        Walk [Channels $devices [lmap i $idxs o $on {expr {$o ? $i : [continue]}}]] $loop {x i y} {
+            if {$y in $joined || $y in {VDD VSS}} continue
+            lappend joined $y
         }
         set off {}
         foreach dev $devs o $on {

@@ -69,15 +69,10 @@ namespace eval ::otis_test::s43 {
 # latch or no bank: an error.
 proc ::otis_test::s43::design_gating {{path ""}} {
     variable design
-    variable cache
-    set default [expr {$path eq ""}]
-    if {$default && [dict exists $cache gating_design]} {
-        return [dict get $cache gating_design]
+    if {$path eq ""} {
+        return [memo gating_design {design_gating [file join $design latches.v]}]
     }
-    if {$default} {set path [file join $design latches.v]}
-    set text [::otis_test::slurp $path]
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {//[^\n]*} $text "" text
+    set text [verilog_text $path]
     set n [regexp -all {\malways\M} $text]
     set latches [regexp -all -inline \
         {\malways\s*@\s*\*\s*if\s*\(\s*(!?)\s*clk\s*\)\s*(\w+)\s*=\s*(\w+)\s*;} $text]
@@ -101,7 +96,6 @@ proc ::otis_test::s43::design_gating {{path ""}} {
         lappend used $port
         dict set out bank $port $reg
     }
-    if {$default} {dict set cache gating_design $out}
     return $out
 }
 
@@ -114,38 +108,13 @@ proc ::otis_test::s43::gating_ports {} {
 
 # (b) Yosys maps the design with LIB (the latches with dfflibmap, the
 # bank's enable with `clockgate -liberty LIB`, the flops with dfflibmap)
-# and the kit's combinational Liberty of CORNER for the gates; the abc
-# steps as in the flops' map (yosys_map of tests/s43.test): `synth
-# -noabc`, `abc -exe WRAPPER`, `opt -fast`, ..., `abc -exe WRAPPER
-# -liberty ...`.  clockgate runs before dfflibmap: it takes the enable
-# flops ($_DFFE_PP_) that synth leaves.  ENVSET: the environment of the
-# yosys run (yosys_run).  Returns the netlist.
+# and the kit's combinational Liberty of CORNER for the gates, the abc
+# steps as in the flops' map (map_design).  clockgate runs before
+# dfflibmap: it takes the enable flops ($_DFFE_PP_) that synth leaves.
+# ENVSET: the environment of the yosys run (yosys_run).  Returns the
+# netlist.
 proc ::otis_test::s43::gating_map {lib corner tag {envset {}}} {
-    variable tmp
-    variable design
-    set exe [which yosys]
-    if {$exe eq ""} {
-        error "yosys not found on PATH"
-    }
-    if {![file isfile $lib]} {
-        error "no Liberty $lib"
-    }
-    lassign [abc_wrapper $tag] wrapper calls
-    lassign [comb_libs $corner] simple invbuf
-    set out [file join $tmp mapped_$tag.v]
-    set steps [list \
-        "read_verilog [file join $design latches.v]" \
-        "read_liberty -lib $lib" \
-        "read_liberty -lib $simple" \
-        "read_liberty -lib $invbuf" \
-        "synth -top latches -noabc" \
-        "abc -exe $wrapper" \
-        "opt -fast" \
-        "clockgate -liberty $lib" \
-        "dfflibmap -liberty $lib" \
-        "abc -exe $wrapper -liberty $simple -liberty $invbuf" \
-        "write_verilog -noexpr $out"]
-    return [yosys_run $exe $tag $steps $calls $out $envset]
+    return [map_design latches.v latches $lib $corner $tag [list "clockgate -liberty $lib"] $envset]
 }
 
 # A net the yosys netlist ties to a constant (1'h0, 1'b1, ...): its value,
@@ -198,19 +167,8 @@ proc ::otis_test::s43::gating_check {lib netlist corner} {
     foreach inst $insts {
         lassign $inst type name conns
         set name [string trimleft $name \\]
-        if {![dict exists $info $type]} {
-            if {[string match {*$*} $type] || $type ni $comb
-                || [regexp {DFF|SDF|DHL|DLL|ICG|LATCH} $type]} {
-                lappend problems "$name: $type is neither a cell of the OTIS Liberty nor a kit gate"
-            }
-            continue
-        }
-        set i [dict get $info $type]
-        foreach pin [dict keys $conns] {
-            if {$pin ni [dict get $i pins]} {
-                lappend problems "$name: $type has no pin $pin"
-            }
-        }
+        set i [inst_info $info $comb $name $type $conns problems]
+        if {$i eq ""} continue
         set class [dict get $i class]
         if {$class in [dict values $latch_classes]} {
             set dnet [net_of $conns [dict get $i data]]
@@ -445,40 +403,6 @@ proc ::otis_test::s43::gating_power {stalib reflib netlist corner {settings ""} 
     return [dict merge $r [dict create flops $itype]]
 }
 
-# (c) The pin probabilities sta takes: for every pin of INSTS (dict inst
-# -> {cell conns}, cell a record of REF) but internal ones, the duty of
-# `get_property [get_pins INST/PIN] activity` under each setting
-# (sta_session).  Returns dict setting -> INST/PIN -> duty.  A pin with
-# no activity line: an error.
-proc ::otis_test::s43::sta_activity {stalib corner netlist ref insts settings} {
-    variable design
-    set pins {}
-    dict for {inst ic} $insts {
-        foreach {pin attrs} [dict get $ref cells [lindex $ic 0] pins] {
-            if {[dict get $attrs direction] ne "internal"} {lappend pins $inst/$pin}
-        }
-    }
-    set each "foreach p [list $pins] {puts \"S43-ACT \$p \[get_property \[get_pins \$p\] activity\]\"}"
-    set out [sta_session $stalib $corner $netlist latches [file join $design latches.sdc] \
-        [gating_ports] $settings $each]
-    set got [dict create]
-    set cur ""
-    foreach line [split $out \n] {
-        if {[regexp {^S43-SETTING (\S+)$} $line -> cur]} continue
-        if {[regexp {^S43-ACT (\S+) (\S+) (\S+) (\S+)$} $line -> p density duty origin]} {
-            dict set got $cur $p [list $duty $origin]
-        }
-    }
-    foreach s $settings {
-        foreach p $pins {
-            if {![dict exists $got [lindex $s 0] $p]} {
-                error "no activity of $p under [lindex $s 0]"
-            }
-        }
-    }
-    return $got
-}
-
 # The pins whose duty GOT (sta_activity) and WANT (setting -> INST/PIN ->
 # probability) differ by more than TOL: {setting pin got want} each.
 proc ::otis_test::s43::activity_problems {got want tol} {
@@ -496,30 +420,17 @@ proc ::otis_test::s43::activity_problems {got want tol} {
 
 # Cached: the mapped netlist, its map check and its power check.
 proc ::otis_test::s43::gnetlist {} {
-    variable cache
-    if {![dict exists $cache gnetlist]} {
-        set lib [lib]
-        dict set cache gnetlist [gating_map $lib [corner_of $lib] gating]
-    }
-    return [dict get $cache gnetlist]
+    memo gnetlist {gating_map [lib] [corner_of [lib]] gating}
 }
 proc ::otis_test::s43::gmap {} {
-    variable cache
-    if {![dict exists $cache gmap]} {
-        set lib [lib]
-        dict set cache gmap [gating_check $lib [gnetlist] [corner_of $lib]]
-    }
-    return [dict get $cache gmap]
+    memo gmap {gating_check [lib] [gnetlist] [corner_of [lib]]}
 }
 proc ::otis_test::s43::gcheck {} {
-    variable cache
-    if {![dict exists $cache gcheck]} {
-        set lib [lib]
-        set c [gating_power $lib $lib [gnetlist] [corner_of $lib]]
+    memo gcheck {
+        set c [gating_power [lib] [lib] [gnetlist] [corner_of [lib]]]
         show "S4.3 report_power of the latches, the clock gate and the gated flops against the computed sum" $c {d0.1 d0.9} 1
-        dict set cache gcheck $c
+        set c
     }
-    return [dict get $cache gcheck]
 }
 
 # The instances of the mapped design the plants below take: the first
@@ -534,32 +445,13 @@ proc ::otis_test::s43::gating_targets {} {
     return $out
 }
 
-# One instance of the mapped design alone off by TARGET (inst_case,
-# with gating_power).
-proc ::otis_test::s43::gating_case {inst target tag} {
-    return [inst_case [lib] [gnetlist] gating_power $inst $inst $target $tag]
-}
-
-# Each of gating_targets planted by FACTOR x the limit: {inst verdict
-# alone npast mine others worst-is-inst} each, alone 1 when the rows
-# past the limit are INST's alone.
+# Each of gating_targets alone off by FACTOR x the limit (inst_plants,
+# with gating_power), and what that gives when the check holds.
 proc ::otis_test::s43::gating_plants {factor tag} {
-    variable limit
-    set out {}
-    foreach inst [gating_targets] {
-        set r [gating_case $inst [expr {$factor * $limit}] ${tag}_$inst]
-        lappend out [list [dict get $r verdict] [expr {[dict get $r past] eq [list $inst]}] \
-            [dict get $r npast] [dict get $r mine] [dict get $r others] \
-            [expr {[dict get $r worst] eq $inst}]]
-    }
-    return $out
+    inst_plants [gating_targets] [gnetlist] gating_power {d0.1 d0.9} $factor $tag
 }
 proc ::otis_test::s43::gating_expect {factor} {
-    variable limit
-    variable settings
-    set fail [expr {abs($factor) > 1}]
-    lrepeat 3 [list [expr {$fail ? "fail" : "pass"}] $fail [expr {$fail ? [llength $settings] : 0}] \
-        [format %.3f [expr {100 * $factor * $limit}]] 0.000 1]
+    plants_expect $factor 3 $::otis_test::s43::settings
 }
 
 # A copy of LIB in which the enable of each latch cell of CELLS has its
@@ -634,44 +526,14 @@ test s43g-0.2 {planted: an always block the reader does not know (a latch enable
     list $n1 [catch {::otis_test::s43::design_gating $p1} m1] $m1 $n2 [catch {::otis_test::s43::design_gating $p2} m2] $m2
 } -match glob -result {1 1 {*4 of 5 always block(s) read as*} 1 1 {*4 of 5 always block(s) read as*}}
 
-# The SDC is judged by tests/spec.test's own checks: its namespace
-# ::spec_test (the specification's reader, check_sdc, check_derates) is
-# read from that file and evaluated here, without its tests.
-proc ::otis_test::s43::spec_checks {} {
-    if {[namespace exists ::spec_test] && [llength [info procs ::spec_test::check_sdc]]} return
-    set text [::otis_test::slurp [file join $::otis_test::tests spec.test]]
-    set a [string first "\nnamespace eval ::spec_test \{" $text]
-    if {$a < 0} {error "no namespace eval ::spec_test in tests/spec.test"}
-    lassign [group_span $text [incr a]] a b
-    uplevel #0 [string range $text $a $b]
-    foreach p {text spec_sdc check_sdc check_derates plant} {
-        if {![llength [info procs ::spec_test::$p]]} {error "tests/spec.test has no ::spec_test::$p"}
-    }
-}
-
+# The SDC is judged by tests/spec.test's own checks (sdc_check and
+# sdc_plants of tests/s43_lib.tcl).
 test s43g-sdc.1 {latches.sdc: one clock, its name, period, input and output delays as in the specification, no other constraint, no timing derates (tests/spec.test's checks)} -body {
-    ::otis_test::s43::spec_checks
-    set sdc [::otis_test::slurp [file join $::otis_test::s43::design latches.sdc]]
-    list [spec_test::spec_sdc [spec_test::text]] [spec_test::check_sdc [spec_test::text] $sdc] \
-        [spec_test::check_derates [spec_test::text] $sdc]
+    ::otis_test::s43::sdc_check latches.sdc
 } -result {{clock clk period 500 input_delay 50 output_delay 50} {} {}}
 
 test s43g-sdc.2 {planted: latches.sdc with one value changed (clock name, period, an input delay, an output delay), a second clock, an added constraint or a derate: each fails} -body {
-    ::otis_test::s43::spec_checks
-    set spec [spec_test::text]
-    set sdc [::otis_test::slurp [file join $::otis_test::s43::design latches.sdc]]
-    set out {}
-    foreach {what re sub} {
-        name   {-name clk -period}          {-name clk2 -period}
-        period {-period 500 }               {-period 501 }
-        input  {set_input_delay 50 }        {set_input_delay 49 }
-        output {set_output_delay 50 }       {set_output_delay 51 }
-    } {
-        lappend out $what [llength [spec_test::check_sdc $spec [spec_test::plant $sdc $re $sub]]]
-    }
-    lappend out second [llength [spec_test::check_sdc $spec "$sdc\ncreate_clock -name clk -period 500 \[get_ports clk\]\n"]] \
-        added [llength [spec_test::check_sdc $spec "$sdc\nset_case_analysis 0 \[get_ports en\]\n"]] \
-        derate [llength [spec_test::check_derates $spec "$sdc\nset_timing_derate -late 1.05\n"]]
+    ::otis_test::s43::sdc_plants latches.sdc en
 } -result {name 1 period 1 input 1 output 1 second 1 added 1 derate 1}
 
 # ---------------------------------------------------------------------
@@ -844,7 +706,8 @@ test s43g-c.0 {pin probabilities: every pin of the latches, the clock gate and t
             dict set insts [string trimleft [lindex $i 1] \\] [list [lindex $i 0] [lindex $i 2]]
         }
     }
-    set got [::otis_test::s43::sta_activity $lib [::otis_test::s43::corner_of $lib] $net $ref $insts \
+    set got [::otis_test::s43::sta_activity $lib [::otis_test::s43::corner_of $lib] $net latches \
+        [file join $::otis_test::s43::design latches.sdc] [::otis_test::s43::gating_ports] $ref $insts \
         $::otis_test::s43::settings]
     set ctx [::otis_test::s43::gating_ctx $lib $net]
     set want [dict create]
@@ -886,15 +749,7 @@ test s43g-c.1 {report_power of each latch, the clock gate and each gated flop eq
 } -result [list [expr {9 * [llength $::otis_test::s43::settings]}] pass {DFFHQ DHL DLL ICG}]
 
 test s43g-c.2 {the two D duty settings: each instance's results apart by more than the limit, sta's and the computed} -body {
-    set c [::otis_test::s43::gcheck]
-    set lim $::otis_test::s43::limit
-    set j [::otis_test::s43::judge $c {d0.1 d0.9}]
-    dict for {inst d} [dict get $j apart] {
-        puts [format "S4.3 settings d0.1 and d0.9, %s (%s): apart %.3f%% (sta), %.3f%% (computed), limit %.3f%%" \
-            $inst [dict get $c flops $inst] [expr {100 * [dict get $d sta]}] [expr {100 * [dict get $d calc]}] [expr {100 * $lim}]]
-    }
-    list [dict size [dict get $j apart]] [expr {[dict get $j least sta] > $lim}] \
-        [expr {[dict get $j least calc] > $lim}] [dict get $j close] [dict get $j reasons]
+    ::otis_test::s43::apart_summary [::otis_test::s43::gcheck] {d0.1 d0.9}
 } -result {9 1 1 {} {}}
 
 # One instance alone off: the first latch of each sense and the clock
@@ -929,15 +784,7 @@ test s43g-c.8 {planted: a garbled when makes the power check fail (sta error)} -
         [::otis_test::s43::gnetlist] [::otis_test::s43::corner_of $lib]} msg] $msg
 } -match glob -result {1 {sta exit *Error: 1131 *when syntax error*}}
 
-test s43g-c.9 {planted: no sta on PATH makes the power check fail} -setup {
-    set path $::env(PATH)
-} -body {
-    set lib [::otis_test::s43::lib]
-    set net [::otis_test::s43::gnetlist]
-    ::otis_test::s43::comb_libs [::otis_test::s43::corner_of $lib]
-    set ::env(PATH) [file join $::otis_test::s43::tmp no_bin]
-    list [catch {::otis_test::s43::gating_power $lib $lib $net [::otis_test::s43::corner_of $lib]} msg] $msg
-} -cleanup {
-    set ::env(PATH) $path
+test s43g-c.9 {planted: no sta on PATH makes the power check fail} -body {
+    ::otis_test::s43::check_without_sta gating_power [::otis_test::s43::gnetlist]
 } -result {1 {sta exit -1: sta not found on PATH}}
 

@@ -8,14 +8,19 @@
 # end.
 #
 # What is here: running sta and yosys under a time bound (run, sta,
-# yosys_run, with Debian's OpenSTA too), reading Liberty text with
-# regexps (group_span, group_info, cell_info, lib_cells), Liberty
-# boolean functions (fn_pins, fn_eval, p_fn, scan_roles), Yosys netlists
-# (instances, retype), the leakage OpenSTA is to report from the pin
-# probabilities (p_when, leakage), OpenSTA's report_power per instance
-# under activity settings (sta_power), the S4.3 verdict over rows
-# (judge, show), planted Liberty copies (plant_value, plant_flop,
-# garbled_lib) and stand-in tools (standin, with_standin).
+# yosys_run, with Debian's OpenSTA too), the map of a design (map_design)
+# and the first look at its instances (inst_info), reading Liberty text
+# with regexps (group_span, group_info, cell_info, lib_cells), Liberty
+# boolean functions (fn_pins, fn_eval, p_fn, scan_roles), Verilog
+# without comments (verilog_text), Yosys netlists (instances, retype),
+# the leakage OpenSTA is to report from the pin probabilities (p_when,
+# leakage), OpenSTA's report_power per instance and its pin
+# probabilities under activity settings (sta_power, sta_activity), the
+# S4.3 verdict over rows (judge, show, apart_summary), planted Liberty
+# copies (plant_value, plant_flop, inst_case, inst_plants, garbled_lib),
+# stand-in tools (standin, with_standin), the SDC judged by
+# tests/spec.test's checks (sdc_check, sdc_plants) and the values made
+# once (memo).
 
 namespace eval ::otis_test::s43 {
     # Work folder in the run folder: the kit's combinational Liberty is
@@ -495,7 +500,7 @@ proc ::otis_test::s43::cell_info {lib} {
 # WRAPPER` starts WRAPPER once per call with `-s -f SCRIPT` and reads its
 # output when it ends: no dialogue through a pipe.  (Without -exe, yosys
 # 0.69 keeps one yosys-abc and talks to it through a pipe; that dialogue
-# hung: see yosys_map.)  Returns {wrapper log}.
+# hung: see map_design.)  Returns {wrapper log}.
 proc ::otis_test::s43::abc_wrapper {tag} {
     variable tmp
     set abc [which yosys-abc]
@@ -584,6 +589,39 @@ proc ::otis_test::s43::retype {netlist inst old new tag} {
         error "no instance $inst of $old in $netlist"
     }
     return [::otis_test::spit [file join $tmp $tag.v] $net]
+}
+
+# The text of the Verilog file PATH with its comments set aside.
+proc ::otis_test::s43::verilog_text {path} {
+    set text [::otis_test::slurp $path]
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {//[^\n]*} $text "" text
+    return $text
+}
+
+# The first look at an instance of a mapped netlist in a check of (b):
+# NAME, of TYPE, with connections CONNS.  Returns its record in INFO
+# (cell_info of the Liberty under test), or "" for an instance of no
+# cell of it; appends to the caller's list PROBLEMS a line for an
+# instance that is neither a cell of INFO nor a kit gate (one of KIT,
+# the kit's combinational cells; a Yosys-internal cell, or one named
+# like a storage cell, is none), and one for each pin the cell lacks.
+proc ::otis_test::s43::inst_info {info kit name type conns problemsvar} {
+    upvar 1 $problemsvar problems
+    if {![dict exists $info $type]} {
+        if {[string match {*$*} $type] || $type ni $kit
+            || [regexp {DFF|SDF|DHL|DLL|ICG|LATCH} $type]} {
+            lappend problems "$name: $type is neither a cell of the OTIS Liberty nor a kit gate"
+        }
+        return ""
+    }
+    set i [dict get $info $type]
+    foreach pin [dict keys $conns] {
+        if {$pin ni [dict get $i pins]} {
+            lappend problems "$name: $type has no pin $pin"
+        }
+    }
+    return $i
 }
 
 # The clock's high time / period, read from the SDC.
@@ -945,13 +983,81 @@ proc ::otis_test::s43::inst_case {lib netlist check what inst target tag {pair {
         nrows [llength [dict get $c rows]] worst [lindex [dict get $c worst] 2]]
 }
 
+# The value of SCRIPT, run in the caller, kept in the cache under KEY
+# (a dict key path) the first time it is asked for and returned from
+# there after.  A script that fails leaves nothing kept.
+proc ::otis_test::s43::memo {key script} {
+    variable cache
+    if {![dict exists $cache {*}$key]} {
+        dict set cache {*}$key [uplevel 1 $script]
+    }
+    return [dict get $cache {*}$key]
+}
+
+# Each instance of TARGETS (of NETLIST, the mapped netlist) alone off by
+# FACTOR x the limit (inst_case with the power check CHECK; PAIR the two
+# settings that must be apart): {verdict alone npast mine others
+# worst-is-inst} each, alone 1 when the rows past the limit are that
+# instance's alone.
+proc ::otis_test::s43::inst_plants {targets netlist check pair factor tag} {
+    variable limit
+    set out {}
+    foreach inst $targets {
+        set r [inst_case [lib] $netlist $check $inst $inst [expr {$factor * $limit}] ${tag}_$inst $pair]
+        lappend out [list [dict get $r verdict] [expr {[dict get $r past] eq [list $inst]}] \
+            [dict get $r npast] [dict get $r mine] [dict get $r others] \
+            [expr {[dict get $r worst] eq $inst}]]
+    }
+    return $out
+}
+
+# What inst_plants gives for N targets checked under SETTINGS when the
+# check holds: past the limit (FACTOR beyond 1 either way) each fails on
+# its own rows alone, one a setting, within it each passes; its rows
+# shifted by FACTOR x the limit, the others' not at all.
+proc ::otis_test::s43::plants_expect {factor n settings} {
+    variable limit
+    set fail [expr {abs($factor) > 1}]
+    lrepeat $n [list [expr {$fail ? "fail" : "pass"}] $fail [expr {$fail ? [llength $settings] : 0}] \
+        [format %.3f [expr {100 * $factor * $limit}]] 0.000 1]
+}
+
+# How far apart the results of CHECK (a power check whose instances'
+# types are its key flops) are under the settings of PAIR (judge),
+# printed per instance: {instances each-apart-sta each-apart-computed
+# close reasons}, each-apart-* 1 when every instance's results are apart
+# by more than the limit.
+proc ::otis_test::s43::apart_summary {check pair} {
+    variable limit
+    set j [judge $check $pair]
+    dict for {inst d} [dict get $j apart] {
+        puts [format "S4.3 settings %s and %s, %s (%s): apart %.3f%% (sta), %.3f%% (computed), limit %.3f%%" \
+            {*}$pair $inst [dict get $check flops $inst] [expr {100 * [dict get $d sta]}] \
+            [expr {100 * [dict get $d calc]}] [expr {100 * $limit}]]
+    }
+    list [dict size [dict get $j apart]] [expr {[dict get $j least sta] > $limit}] \
+        [expr {[dict get $j least calc] > $limit}] [dict get $j close] [dict get $j reasons]
+}
+
+# The power check CHECK of NETLIST, the Liberty under test on both sides,
+# with no sta on PATH (the kit's combinational Liberty made first):
+# {1 MESSAGE} when it fails, as it must, {0 RESULT} when it does not.
+proc ::otis_test::s43::check_without_sta {check netlist} {
+    variable tmp
+    set lib [lib]
+    comb_libs [corner_of $lib]
+    set path $::env(PATH)
+    set ::env(PATH) [file join $tmp no_bin]
+    try {
+        list [catch {$check $lib $lib $netlist [corner_of $lib]} msg] $msg
+    } finally {
+        set ::env(PATH) $path
+    }
+}
+
 # Cached: the Liberty under test (the pipeline's, ::otis_test::lib).
 proc ::otis_test::s43::lib {} {
-    variable cache
-    if {![dict exists $cache lib]} {
-        dict set cache lib [::otis_test::lib]
-    }
-    return [dict get $cache lib]
+    memo lib {::otis_test::lib}
 }
 
 # The planted Liberty with a garbled when: the Liberty under test with
@@ -1079,6 +1185,51 @@ proc ::otis_test::s43::yosys_run {exe tag steps calls out envset} {
     return $out
 }
 
+# The yosys found on PATH, once LIB is known to be a file: the checks of
+# a map before it reads LIB.  No yosys, no LIB: an error.
+proc ::otis_test::s43::yosys_exe {lib} {
+    set exe [which yosys]
+    if {$exe eq ""} {
+        error "yosys not found on PATH"
+    }
+    if {![file isfile $lib]} {
+        error "no Liberty $lib"
+    }
+    return $exe
+}
+
+# (b) Yosys maps the design VERILOG (a file of the design folder, top
+# module TOP) with LIB for the storage cells and the kit's combinational
+# Liberty of CORNER for the gates: `synth -noabc`, then `abc -exe
+# WRAPPER` and `opt -fast` for synth's own abc step (yosys 0.69's `help
+# synth`: "abc (unless -noabc)", "opt -fast (unless -noabc)"), the steps
+# EXTRA, `dfflibmap -liberty LIB`, and the gates mapped with `abc -exe
+# WRAPPER -liberty ...`, so that every abc call is a process of its own
+# (abc_wrapper); the calls logged must be one a call, each `-s -f FILE`
+# (abc_problems), or the map fails.  ENVSET: the environment of the
+# yosys run (yosys_run).  Returns the netlist.
+proc ::otis_test::s43::map_design {verilog top lib corner tag extra envset} {
+    variable tmp
+    variable design
+    set exe [yosys_exe $lib]
+    lassign [abc_wrapper $tag] wrapper calls
+    lassign [comb_libs $corner] simple invbuf
+    set out [file join $tmp mapped_$tag.v]
+    set steps [list \
+        "read_verilog [file join $design $verilog]" \
+        "read_liberty -lib $lib" \
+        "read_liberty -lib $simple" \
+        "read_liberty -lib $invbuf" \
+        "synth -top $top -noabc" \
+        "abc -exe $wrapper" \
+        "opt -fast" \
+        {*}$extra \
+        "dfflibmap -liberty $lib" \
+        "abc -exe $wrapper -liberty $simple -liberty $invbuf" \
+        "write_verilog -noexpr $out"]
+    return [yosys_run $exe $tag $steps $calls $out $envset]
+}
+
 # An sta run on NETLIST (its top module TOP, constrained by the SDC file
 # SDC) with STALIB and the kit's combinational Liberty of CORNER: for
 # each of SETTINGS (the list `settings` holds), kind d sets each port of
@@ -1173,6 +1324,39 @@ proc ::otis_test::s43::sta_power {stalib corner netlist top sdc ports insts sett
     return $got
 }
 
+# (c) The pin probabilities sta takes for every pin of INSTS (dict inst
+# -> {cell conns}, cell a record of REF) but internal ones: the duty and
+# origin of `get_property [get_pins INST/PIN] activity` under each of
+# SETTINGS (sta_session, whose arguments the others are).  Returns dict
+# setting -> INST/PIN -> {duty origin}.  A pin with no activity line: an
+# error.
+proc ::otis_test::s43::sta_activity {stalib corner netlist top sdc ports ref insts settings} {
+    set pins {}
+    dict for {inst ic} $insts {
+        foreach {pin attrs} [dict get $ref cells [lindex $ic 0] pins] {
+            if {[dict get $attrs direction] ne "internal"} {lappend pins $inst/$pin}
+        }
+    }
+    set each "foreach p [list $pins] {puts \"S43-ACT \$p \[get_property \[get_pins \$p\] activity\]\"}"
+    set out [sta_session $stalib $corner $netlist $top $sdc $ports $settings $each]
+    set got [dict create]
+    set cur ""
+    foreach line [split $out \n] {
+        if {[regexp {^S43-SETTING (\S+)$} $line -> cur]} continue
+        if {[regexp {^S43-ACT (\S+) (\S+) (\S+) (\S+)$} $line -> p density duty origin]} {
+            dict set got $cur $p [list $duty $origin]
+        }
+    }
+    foreach s $settings {
+        foreach p $pins {
+            if {![dict exists $got [lindex $s 0] $p]} {
+                error "no activity of $p under [lindex $s 0]"
+            }
+        }
+    }
+    return $got
+}
+
 # The instances of NETLIST whose type is in TYPES (dict type -> the cell
 # of REF, the otis::liberty::read of REFLIB, whose record gives the
 # computed sum; "" for every cell of REF, each its own).  Returns
@@ -1232,4 +1416,55 @@ proc ::otis_test::s43::power_rows {ref got settings insts probs} {
         dict set totals $name [list $tsta $tcalc]
     }
     return [dict create rows $rows worst $worst totals $totals]
+}
+
+# The SDC of a design is judged by tests/spec.test's own checks: its
+# namespace ::spec_test (the specification's reader, check_sdc,
+# check_derates) is read from that file and evaluated here, without its
+# tests.
+proc ::otis_test::s43::spec_checks {} {
+    if {[namespace exists ::spec_test] && [llength [info procs ::spec_test::check_sdc]]} return
+    set text [::otis_test::slurp [file join $::otis_test::tests spec.test]]
+    set a [string first "\nnamespace eval ::spec_test \{" $text]
+    if {$a < 0} {error "no namespace eval ::spec_test in tests/spec.test"}
+    lassign [group_span $text [incr a]] a b
+    uplevel #0 [string range $text $a $b]
+    foreach p {text spec_sdc check_sdc check_derates plant} {
+        if {![llength [info procs ::spec_test::$p]]} {error "tests/spec.test has no ::spec_test::$p"}
+    }
+}
+
+# (sdc) The SDC file NAME of the design folder against the
+# specification: {the specification's SDC values, the problems
+# check_sdc finds, those check_derates finds}.
+proc ::otis_test::s43::sdc_check {name} {
+    variable design
+    spec_checks
+    set sdc [::otis_test::slurp [file join $design $name]]
+    list [::spec_test::spec_sdc [::spec_test::text]] [::spec_test::check_sdc [::spec_test::text] $sdc] \
+        [::spec_test::check_derates [::spec_test::text] $sdc]
+}
+
+# (sdc) Planted copies of the SDC file NAME, each judged as sdc_check
+# does: one value changed (the clock's name, its period, the input
+# delay, the output delay), a second clock, a constraint added (a case
+# analysis on the input port PORT), a derate.  Returns {what count ...},
+# count the problems found in each.
+proc ::otis_test::s43::sdc_plants {name port} {
+    variable design
+    spec_checks
+    set spec [::spec_test::text]
+    set sdc [::otis_test::slurp [file join $design $name]]
+    set out {}
+    foreach {what re sub} {
+        name   {-name clk -period}          {-name clk2 -period}
+        period {-period 500 }               {-period 501 }
+        input  {set_input_delay 50 }        {set_input_delay 49 }
+        output {set_output_delay 50 }       {set_output_delay 51 }
+    } {
+        lappend out $what [llength [::spec_test::check_sdc $spec [::spec_test::plant $sdc $re $sub]]]
+    }
+    lappend out second [llength [::spec_test::check_sdc $spec "$sdc\ncreate_clock -name clk -period 500 \[get_ports clk\]\n"]] \
+        added [llength [::spec_test::check_sdc $spec "$sdc\nset_case_analysis 0 \[get_ports $port\]\n"]] \
+        derate [llength [::spec_test::check_derates $spec "$sdc\nset_timing_derate -late 1.05\n"]]
 }

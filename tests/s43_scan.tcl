@@ -123,15 +123,10 @@ namespace eval ::otis_test::s43 {
 # scan cell or no flop: an error.
 proc ::otis_test::s43::design_scan {{path ""}} {
     variable design
-    variable cache
-    set default [expr {$path eq ""}]
-    if {$default && [dict exists $cache scan_design]} {
-        return [dict get $cache scan_design]
+    if {$path eq ""} {
+        return [memo scan_design {design_scan [file join $design scan_sr.v]}]
     }
-    if {$default} {set path [file join $design scan_sr.v]}
-    set text [::otis_test::slurp $path]
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {//[^\n]*} $text "" text
+    set text [verilog_text $path]
     set cells [dict create]
     foreach {all cell inst body} [regexp -all -inline \
             {\m(\w+_ASAP7_75t_\w+)\s+(\w+)\s*\(((?:\s*\.\w+\s*\(\s*\w+\s*\)\s*,?)+)\s*\)\s*;} $text] {
@@ -174,9 +169,7 @@ proc ::otis_test::s43::design_scan {{path ""}} {
     if {![dict size $cells] || ![dict size $flops]} {
         error "$path: [dict size $cells] scan cell(s) and [dict size $flops] flop(s); the design needs both"
     }
-    set out [dict create cells $cells flops $flops]
-    if {$default} {dict set cache scan_design $out}
-    return $out
+    return [dict create cells $cells flops $flops]
 }
 
 # The data ports of the design: every input port but the clock, from the
@@ -199,34 +192,11 @@ proc ::otis_test::s43::scan_ports {} {
 
 # (b) Yosys maps the design with LIB (dfflibmap for the flops; the scan
 # cells are the design's own instances) and the kit's combinational
-# Liberty of CORNER for the gates; the abc steps as in the flops' map
-# (yosys_map of tests/s43.test).  ENVSET: the environment of the yosys
-# run (yosys_run).  Returns the netlist.
+# Liberty of CORNER for the gates, the abc steps as in the flops' map
+# (map_design, no step of its own).  ENVSET: the environment of the
+# yosys run (yosys_run).  Returns the netlist.
 proc ::otis_test::s43::scan_map {lib corner tag {envset {}}} {
-    variable tmp
-    variable design
-    set exe [which yosys]
-    if {$exe eq ""} {
-        error "yosys not found on PATH"
-    }
-    if {![file isfile $lib]} {
-        error "no Liberty $lib"
-    }
-    lassign [abc_wrapper $tag] wrapper calls
-    lassign [comb_libs $corner] simple invbuf
-    set out [file join $tmp mapped_$tag.v]
-    set steps [list \
-        "read_verilog [file join $design scan_sr.v]" \
-        "read_liberty -lib $lib" \
-        "read_liberty -lib $simple" \
-        "read_liberty -lib $invbuf" \
-        "synth -top scan_sr -noabc" \
-        "abc -exe $wrapper" \
-        "opt -fast" \
-        "dfflibmap -liberty $lib" \
-        "abc -exe $wrapper -liberty $simple -liberty $invbuf" \
-        "write_verilog -noexpr $out"]
-    return [yosys_run $exe $tag $steps $calls $out $envset]
+    return [map_design scan_sr.v scan_sr $lib $corner $tag {} $envset]
 }
 
 # The output functions of the kit's combinational cells of CORNER (the
@@ -413,19 +383,8 @@ proc ::otis_test::s43::scan_check {lib netlist corner} {
     foreach inst [instances $netlist] {
         lassign $inst type name conns
         set name [string trimleft $name \\]
-        if {![dict exists $info $type]} {
-            if {[string match {*$*} $type] || ![dict exists $comb $type]
-                || [regexp {DFF|SDF|DHL|DLL|ICG|LATCH} $type]} {
-                lappend problems "$name: $type is neither a cell of the OTIS Liberty nor a kit gate"
-            }
-            continue
-        }
-        set i [dict get $info $type]
-        foreach pin [dict keys $conns] {
-            if {$pin ni [dict get $i pins]} {
-                lappend problems "$name: $type has no pin $pin"
-            }
-        }
+        set i [inst_info $info [dict keys $comb] $name $type $conns problems]
+        if {$i eq ""} continue
         set class [dict get $i class]
         if {$class in [dict values $scan_classes]} {
             if {![dict exists $want cells $name]} {
@@ -681,67 +640,20 @@ proc ::otis_test::s43::scan_power {stalib reflib netlist corner {settings ""} {t
     return [dict merge $r [dict create flops $itype]]
 }
 
-# (c) The pin probabilities sta takes for every pin of INSTS (dict inst
-# -> {cell conns}, cell a record of REF) but internal ones: the duty and
-# origin of `get_property [get_pins INST/PIN] activity` under each of
-# SETTINGS (concrete, pin_settings).  Returns dict setting -> INST/PIN ->
-# {duty origin}.
-proc ::otis_test::s43::scan_activity {stalib corner netlist ref insts settings} {
-    variable design
-    set pins {}
-    dict for {inst ic} $insts {
-        foreach {pin attrs} [dict get $ref cells [lindex $ic 0] pins] {
-            if {[dict get $attrs direction] ne "internal"} {lappend pins $inst/$pin}
-        }
-    }
-    set each "foreach p [list $pins] {puts \"S43-ACT \$p \[get_property \[get_pins \$p\] activity\]\"}"
-    set out [sta_session $stalib $corner $netlist scan_sr [file join $design scan_sr.sdc] \
-        [scan_ports] $settings $each]
-    set got [dict create]
-    set cur ""
-    foreach line [split $out \n] {
-        if {[regexp {^S43-SETTING (\S+)$} $line -> cur]} continue
-        if {[regexp {^S43-ACT (\S+) (\S+) (\S+) (\S+)$} $line -> p density duty origin]} {
-            dict set got $cur $p [list $duty $origin]
-        }
-    }
-    foreach s $settings {
-        foreach p $pins {
-            if {![dict exists $got [lindex $s 0] $p]} {
-                error "no activity of $p under [lindex $s 0]"
-            }
-        }
-    }
-    return $got
-}
-
 # Cached: the mapped netlist, its map check and its power check.
 proc ::otis_test::s43::snetlist {} {
-    variable cache
-    if {![dict exists $cache snetlist]} {
-        set lib [lib]
-        dict set cache snetlist [scan_map $lib [corner_of $lib] scan]
-    }
-    return [dict get $cache snetlist]
+    memo snetlist {scan_map [lib] [corner_of [lib]] scan}
 }
 proc ::otis_test::s43::smap {} {
-    variable cache
-    if {![dict exists $cache smap]} {
-        set lib [lib]
-        dict set cache smap [scan_check $lib [snetlist] [corner_of $lib]]
-    }
-    return [dict get $cache smap]
+    memo smap {scan_check [lib] [snetlist] [corner_of [lib]]}
 }
 proc ::otis_test::s43::scheck {} {
-    variable cache
-    variable scan_pair
-    if {![dict exists $cache scheck]} {
-        set lib [lib]
-        set c [scan_power $lib $lib [snetlist] [corner_of $lib]]
-        show "S4.3 report_power of the scan and set/reset flops against the computed sum" $c $scan_pair 1
-        dict set cache scheck $c
+    memo scheck {
+        set c [scan_power [lib] [lib] [snetlist] [corner_of [lib]]]
+        show "S4.3 report_power of the scan and set/reset flops against the computed sum" $c \
+            $::otis_test::s43::scan_pair 1
+        set c
     }
-    return [dict get $cache scheck]
 }
 
 # The instance of the mapped design of each scan and set/reset class
@@ -756,28 +668,13 @@ proc ::otis_test::s43::scan_targets {} {
     return $out
 }
 
-# Each of scan_targets alone off by FACTOR x the limit (inst_case, with
-# scan_power): {verdict alone npast mine others worst-is-inst} each,
-# alone 1 when the rows past the limit are that instance's alone.
+# Each of scan_targets alone off by FACTOR x the limit (inst_plants,
+# with scan_power), and what that gives when the check holds.
 proc ::otis_test::s43::scan_plants {factor tag} {
-    variable limit
-    variable scan_pair
-    set out {}
-    foreach inst [scan_targets] {
-        set r [inst_case [lib] [snetlist] scan_power $inst $inst [expr {$factor * $limit}] \
-            ${tag}_$inst $scan_pair]
-        lappend out [list [dict get $r verdict] [expr {[dict get $r past] eq [list $inst]}] \
-            [dict get $r npast] [dict get $r mine] [dict get $r others] \
-            [expr {[dict get $r worst] eq $inst}]]
-    }
-    return $out
+    inst_plants [scan_targets] [snetlist] scan_power $::otis_test::s43::scan_pair $factor $tag
 }
 proc ::otis_test::s43::scan_expect {factor} {
-    variable limit
-    variable scan_settings
-    set fail [expr {abs($factor) > 1}]
-    lrepeat 3 [list [expr {$fail ? "fail" : "pass"}] $fail [expr {$fail ? [llength $scan_settings] : 0}] \
-        [format %.3f [expr {100 * $factor * $limit}]] 0.000 1]
+    plants_expect $factor 3 $::otis_test::s43::scan_settings
 }
 
 # A copy of LIB with the text of the cell groups of CELLS (every cell
@@ -847,28 +744,11 @@ test s43s-0.2 {planted: an always block the reader does not know (a reset tested
 } -match glob -result {1 1 {*q3 tests rn, which its sensitivity list does not give that edge} 1 1 {*1 of 2 always block(s) read as*}}
 
 test s43s-sdc.1 {scan_sr.sdc: one clock, its name, period, input and output delays as in the specification, no other constraint, no timing derates (tests/spec.test's checks)} -body {
-    ::otis_test::s43::spec_checks
-    set sdc [::otis_test::slurp [file join $::otis_test::s43::design scan_sr.sdc]]
-    list [spec_test::spec_sdc [spec_test::text]] [spec_test::check_sdc [spec_test::text] $sdc] \
-        [spec_test::check_derates [spec_test::text] $sdc]
+    ::otis_test::s43::sdc_check scan_sr.sdc
 } -result {{clock clk period 500 input_delay 50 output_delay 50} {} {}}
 
 test s43s-sdc.2 {planted: scan_sr.sdc with one value changed (clock name, period, an input delay, an output delay), a second clock, an added constraint or a derate: each fails} -body {
-    ::otis_test::s43::spec_checks
-    set spec [spec_test::text]
-    set sdc [::otis_test::slurp [file join $::otis_test::s43::design scan_sr.sdc]]
-    set out {}
-    foreach {what re sub} {
-        name   {-name clk -period}          {-name clk2 -period}
-        period {-period 500 }               {-period 501 }
-        input  {set_input_delay 50 }        {set_input_delay 49 }
-        output {set_output_delay 50 }       {set_output_delay 51 }
-    } {
-        lappend out $what [llength [spec_test::check_sdc $spec [spec_test::plant $sdc $re $sub]]]
-    }
-    lappend out second [llength [spec_test::check_sdc $spec "$sdc\ncreate_clock -name clk -period 500 \[get_ports clk\]\n"]] \
-        added [llength [spec_test::check_sdc $spec "$sdc\nset_case_analysis 0 \[get_ports se\]\n"]] \
-        derate [llength [spec_test::check_derates $spec "$sdc\nset_timing_derate -late 1.05\n"]]
+    ::otis_test::s43::sdc_plants scan_sr.sdc se
 } -result {name 1 period 1 input 1 output 1 second 1 added 1 derate 1}
 
 # ---------------------------------------------------------------------
@@ -1054,7 +934,8 @@ test s43s-c.0 {pin probabilities: every pin of the scan and set/reset cells as s
     set ref [otis::liberty::read $lib]
     lassign [::otis_test::s43::insts_of $ref $lib $net "" "OTIS cell"] insts
     set concrete [::otis_test::s43::pin_settings $::otis_test::s43::scan_settings $ref $insts]
-    set got [::otis_test::s43::scan_activity $lib [::otis_test::s43::corner_of $lib] $net $ref $insts $concrete]
+    set got [::otis_test::s43::sta_activity $lib [::otis_test::s43::corner_of $lib] $net scan_sr \
+        [file join $::otis_test::s43::design scan_sr.sdc] [::otis_test::s43::scan_ports] $ref $insts $concrete]
     set clkduty [::otis_test::s43::clock_duty [file join $::otis_test::s43::design scan_sr.sdc]]
     set want [dict create]
     foreach s $concrete {
@@ -1134,15 +1015,7 @@ test s43s-c.1.2 {under the global settings (every P(when) exact in single precis
 } -result {12 {} 1}
 
 test s43s-c.2 {settings p1 and p2: each instance's results apart by more than the limit, sta's and the computed} -body {
-    set c [::otis_test::s43::scheck]
-    set lim $::otis_test::s43::limit
-    set j [::otis_test::s43::judge $c $::otis_test::s43::scan_pair]
-    dict for {inst d} [dict get $j apart] {
-        puts [format "S4.3 settings p1 and p2, %s (%s): apart %.3f%% (sta), %.3f%% (computed), limit %.3f%%" \
-            $inst [dict get $c flops $inst] [expr {100 * [dict get $d sta]}] [expr {100 * [dict get $d calc]}] [expr {100 * $lim}]]
-    }
-    list [dict size [dict get $j apart]] [expr {[dict get $j least sta] > $lim}] \
-        [expr {[dict get $j least calc] > $lim}] [dict get $j close] [dict get $j reasons]
+    ::otis_test::s43::apart_summary [::otis_test::s43::scheck] $::otis_test::s43::scan_pair
 } -result {4 1 1 {} {}}
 
 # One instance alone off: s0 (SDFH), s1 (SDFL) and q2's cell
@@ -1219,16 +1092,8 @@ test s43s-c.9 {the fill term: P left out of the when strings is 0 for the scan f
         [expr {[dict get $rest DFFASRHQN] > 0.1}] [lsort [dict keys $missed]]
 } -result {1 1 1 DFFASRHQN}
 
-test s43s-c.10 {planted: no sta on PATH makes the power check fail} -setup {
-    set path $::env(PATH)
-} -body {
-    set lib [::otis_test::s43::lib]
-    set net [::otis_test::s43::snetlist]
-    ::otis_test::s43::comb_libs [::otis_test::s43::corner_of $lib]
-    set ::env(PATH) [file join $::otis_test::s43::tmp no_bin]
-    list [catch {::otis_test::s43::scan_power $lib $lib $net [::otis_test::s43::corner_of $lib]} msg] $msg
-} -cleanup {
-    set ::env(PATH) $path
+test s43s-c.10 {planted: no sta on PATH makes the power check fail} -body {
+    ::otis_test::s43::check_without_sta scan_power [::otis_test::s43::snetlist]
 } -result {1 {sta exit -1: sta not found on PATH}}
 
 test s43s-c.11 {planted: a pins setting that names no duty for an input of a checked cell (RESETN), or that leaves out a pin an earlier one set (QN), or a pins setting after a global one: each an error} -body {
