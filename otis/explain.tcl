@@ -79,7 +79,8 @@
 #     "Leakage Current in Deep-Submicron CMOS Circuits", section 2: gate
 #     tunnelling (section 2.3) and junction/GIDL (sections 2.1 and 2.5)
 #     are each the power with the card less the power with the tables of
-#     the card copy that switches that mechanism off (learn sweeps both);
+#     the card copy that switches that mechanism off (learn sweeps the
+#     card, ::otis::learn::copies the copy, when explain first asks);
 #     subthreshold (section 2.2, with DIBL) is the rest.  A mechanism the
 #     card does not switch on is shown off, with no value.  otis::verify
 #     checks the split against direct runs of the full cell with the same
@@ -1123,7 +1124,7 @@ proc ::otis::explain::of {cell state} {
     set fn [dict get $rec function]
     set models [lsort -unique [lmap d [dict get $rec devices] {dict get $d model}]]
     set flags [::otis::kit::card_flags [dict get $corner models] $models]
-    set cards [expr {[dict exists $::otis::learn_stats cards] ? [dict get $::otis::learn_stats cards] : {}}]
+    set cards [expr {[dict exists $::otis::learn_stats models] ? [::otis::learn::copies [list $cell]] : {}}]
     set on {}
     set offm {}
     dict for {mech m} [dict get $flags mechanisms] {

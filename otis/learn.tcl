@@ -23,11 +23,15 @@
 # the middle-node voltages) against the sweep, at Vds = VDD.
 #
 # For each mechanism that the card switches on (gate tunnelling,
-# junction/GIDL: ::otis::kit::mechanisms), learn makes a card copy with
-# it switched off (::otis::kit::card_copy, in the run folder) and runs
-# the fin check and the device sweeps again with that copy; its tables
-# have keys ending in |no-MECH.  explain's share of a mechanism is
-# predict's power with the card's tables less that with the copy's.
+# junction/GIDL: ::otis::kit::mechanisms), ::otis::learn::copies makes a
+# card copy with it switched off (::otis::kit::card_copy, in the run
+# folder) and runs the fin check and the device sweeps again with that
+# copy; its tables have keys ending in |no-MECH.  explain's share of a
+# mechanism is predict's power with the card's tables less that with the
+# copy's.  learn itself sweeps with the card alone: explain and verify's
+# S4.9 call copies for the cells they ask about (issue 15: the 24
+# flip-flops' learn ran 60 decks, 24 of them with the copies, which
+# neither predict nor write_lib reads).
 
 namespace eval ::otis::learn {
     # Grid steps over 0..VDD of the device tables, and of the stack sweeps.
@@ -52,12 +56,13 @@ namespace eval ::otis::learn {
     # measured (S4.7, 59.96 to 61.53 mV/decade, tt, learn -kinds kit,
     # 2026-12-17) 0.75 mV moves it by at most 2.9%, within the current's
     # bound.  Measured worst at Vds = VDD (tests/kinds.test, tt,
-    # 2026-12-17): current -1.92% (3 x pmos_slvt of 15 fins), node -0.491
-    # mV (x2 of 3 x pmos_slvt of 1 fin).  At lower Vds the solution departs
-    # further (same run, kinds-stack-9: up to +27.7% on the current, 3 x
-    # nmos_slvt at 25 mV, and -9.1 mV on a node, 3 x pmos_slvt at 25 mV;
-    # the 3-stacks are past a bound at every Vds from 25 mV to 0.4 V);
-    # that is not judged.
+    # 2026-12-17, the device tables blended to linear beside their
+    # diagonal, docs/measuring.md): current -1.52% (3 x pmos_slvt of 15
+    # fins), node -0.389 mV (x2 of 3 x pmos_slvt of 1 fin).  At lower Vds
+    # (same run, kinds-stack-9): up to -2.43% on the current (3 x pmos_rvt
+    # at 0.225 V) and -0.76 mV on a node (3 x pmos_rvt at 25 mV, the one
+    # point past a bound); that is not judged.  (Before that blend: -1.92%
+    # and -0.491 mV at VDD, and up to +27.7% and -9.1 mV below it.)
     variable stack_bound 0.03
     variable stack_node_bound 0.00075
     variable stack_nfins {1 15}
@@ -645,6 +650,216 @@ proc ::otis::learn::stack_verdict {checks {bound ""} {node_bound ""}} {
         worst $worst worst_node $worst_node misses $misses bound $bound node_bound $node_bound]
 }
 
+# The sweeps of MODELS (dict {model l} -> fin counts wanted) with each
+# card of CARDS (dict mech -> card path; "" the corner's card), and the
+# stacks of DEPTHS with the corner's card: per card and model the fin
+# check and the 1-fin sweep, per model the stacks; then each fin count
+# that is not scaled from 1 fin swept on its own.  Returns dict {tables
+# fins stackt saved ndecks}: tables key -> table, fins {model l mech} ->
+# the fin check, stackt the stack sweeps, saved key -> the path of a
+# table's kept save text, ndecks the decks asked for.
+proc ::otis::learn::Sweep {models cards depths} {
+    variable fin_check
+    variable check_every
+    variable nstep
+    variable fin_bound
+    variable stack_nfins
+    set ndecks 0
+    set decks {}
+    set jobs {}
+    set check_nstep [expr {$nstep / $check_every}]
+    dict for {mech card} $cards {
+        dict for {ml nfins} $models {
+            lassign $ml model l
+            lappend decks [device_deck $model $l $fin_check $check_nstep $card]
+            lappend jobs [list check $model $l $fin_check $check_nstep $mech]
+            lappend decks [device_deck $model $l 1 $nstep $card]
+            lappend jobs [list device $model $l 1 $nstep $mech]
+            if {$mech ne ""} continue
+            foreach nfin $stack_nfins {
+                foreach depth $depths {
+                    lappend decks [stack_deck $model $l $nfin $depth]
+                    lappend jobs [list stack $model $l $nfin $depth ""]
+                }
+            }
+        }
+    }
+    set dirs [::otis::decks::run $decks]
+    incr ndecks [llength $decks]
+    set tables [dict create]
+    set fins [dict create]
+    set stackt [dict create]
+    set devdir [dict create]
+    # key -> the path of the kept save text of that device table (a copy
+    # of it is the table's file beside the run)
+    set saved [dict create]
+    foreach job $jobs dir $dirs {
+        lassign $job what model l nf x mech
+        switch -- $what {
+            check {
+                set d [read_departure $model $l $nf $x $dir]
+                dict set d scaled [expr {[dict get $d value] <= $fin_bound}]
+                dict set fins [list $model $l $mech] $d
+            }
+            device {
+                dict set devdir [list $model $l $mech] $dir
+                dict for {nfin bygate} [read_tables $model $l $nf $x $dir tbl] {
+                    dict for {gate t} $bygate {
+                        set key [key $model $nfin $l $gate $mech]
+                        dict set tables $key $t
+                        dict set saved $key [dict get $tbl $nfin $gate]
+                    }
+                }
+            }
+            stack {
+                dict set stackt [stack_key $model $nf $l $x] [stack_table $model $l $nf $x $dir]
+            }
+        }
+    }
+    # Second batch: the fin counts that are not scaled (the model's fin
+    # check missed its bound, or the count lies outside the check), each
+    # swept on the table grid.  The stacks' fin counts are needed too.
+    set decks {}
+    set jobs {}
+    dict for {mech card} $cards {
+        dict for {ml nfins} $models {
+            lassign $ml model l
+            set scaled [dict get $fins [list $model $l $mech] scaled]
+            set need [lsort -unique -integer [concat $nfins [expr {[llength $depths] ? $stack_nfins : {}}]]]
+            foreach nfin $need {
+                if {$nfin == 1} continue
+                if {$scaled && $nfin in $fin_check} {
+                    dict for {gate t} [read_scaled $model $l $nstep $nfin [dict get $devdir [list $model $l $mech]] tbl] {
+                        set key [key $model $nfin $l $gate $mech]
+                        dict set tables $key $t
+                        dict set saved $key [dict get $tbl $gate]
+                    }
+                } else {
+                    lappend decks [device_deck $model $l $nfin $nstep $card]
+                    lappend jobs [list $model $l $nfin $mech]
+                }
+            }
+        }
+    }
+    if {[llength $decks]} {
+        set dirs [::otis::decks::run $decks]
+        incr ndecks [llength $decks]
+        foreach job $jobs dir $dirs {
+            lassign $job model l nfin mech
+            dict for {nf bygate} [read_tables $model $l $nfin $nstep $dir tbl] {
+                dict for {gate t} $bygate {
+                    set key [key $model $nf $l $gate $mech]
+                    dict set tables $key $t
+                    dict set saved $key [dict get $tbl $nf $gate]
+                }
+            }
+        }
+    }
+    return [dict create tables $tables fins $fins stackt $stackt saved $saved ndecks $ndecks]
+}
+
+# Save TABLES (key -> table) beside the run: a copy of the kept save text
+# where SAVED has one (key -> path), else the table's save text.
+proc ::otis::learn::Save {tables saved} {
+    set corner [::otis::kit::corner]
+    set tdir [file join [::otis::decks::run_dir] [dict get $corner name] tables]
+    dict for {key t} $tables {
+        set path [file join $tdir [string map {| _} $key].tbl]
+        if {[dict exists $saved $key]} {
+            file mkdir $tdir
+            file copy -force [dict get $saved $key] $path
+        } else {
+            ::otis::table::save $t $path
+        }
+    }
+}
+
+# OTIS-117, the fin check of each model and card in FINS.
+proc ::otis::learn::FinMessages {fins} {
+    variable fin_check
+    variable fin_bound
+    variable nstep
+    variable check_every
+    set check_nstep [expr {$nstep / $check_every}]
+    dict for {mml d} $fins {
+        lassign $mml model l mech
+        set which [expr {$mech eq "" ? "" : " ([dict get $::otis::kit::mechanisms $mech label] off)"}]
+        ::otis::Msg 117 [format "learn: fin check %s l=%s%s, nfin %d..%d on a %dx%d grid: worst departure from nfin x the 1-fin current %.2e (bound %.0e) at nfin=%d gate=%d %s, Vs=%.4f V, Vd=%.4f V; %s" \
+            $model [format %.4g $l] $which [lindex $fin_check 0] [lindex $fin_check end] \
+            [expr {$check_nstep + 1}] [expr {$check_nstep + 1}] [dict get $d value] $fin_bound \
+            [dict get $d nfin] [dict get $d gate] [dict get $d terminal] [dict get $d vs] [dict get $d vd] \
+            [expr {[dict get $d scaled] ? "other fin counts scaled from 1 fin" : "each fin count swept"}]]
+    }
+}
+
+# The card copies of explain's split (S2.5, S4.9), learned when asked:
+# for each mechanism the corner's card switches on, a copy of the card
+# with it switched off (::otis::kit::card_copy, in the run folder), and
+# with that copy the fin check and the device sweeps of the models of
+# CELLS (names of ::otis::cells; all of them when empty) that have no
+# such tables yet, their fin counts as learn took them.  The tables join
+# ::otis::tables (keys ending |no-MECH), the copies learn_stats's cards,
+# their fin checks its fins.  Returns the cards (dict mech -> card path,
+# "" the corner's).  Before learn: ORDER 131.
+proc ::otis::learn::copies {{cells {}}} {
+    if {![dict exists $::otis::learn_stats models]} {
+        ::otis::Error ORDER 131 "no tables to split by mechanism: call otis::learn first"
+    }
+    set corner [::otis::kit::corner]
+    set all [dict get $::otis::learn_stats models]
+    if {[llength $cells] == 0} {
+        set models $all
+    } else {
+        set used {}
+        foreach cell $cells {
+            foreach dev [dict get $::otis::cells $cell devices] {
+                set k [list [dict get $dev model] [dict get $dev l]]
+                if {$k ni $used} {lappend used $k}
+            }
+        }
+        set models [dict filter $all script {ml nfins} {expr {$ml in $used}}]
+    }
+    set flags [dict get $::otis::learn_stats flags]
+    set cards [dict get $::otis::learn_stats cards]
+    set want [dict create]
+    set need [dict create]
+    dict for {mech m} [dict get $flags mechanisms] {
+        if {![dict get $m on]} continue
+        if {![dict exists $cards $mech]} {
+            dict set cards $mech [::otis::kit::card_copy [dict get $corner models] $mech]
+        }
+        dict for {ml nfins} $models {
+            if {![dict exists $::otis::learn_stats fins [list {*}$ml $mech]]} {
+                dict lappend need $mech $ml $nfins
+            }
+        }
+    }
+    dict set ::otis::learn_stats cards $cards
+    if {[dict size $need] == 0} {return $cards}
+    set t0 [clock milliseconds]
+    set runs0 $::otis::decks::runs
+    set ndecks 0
+    set tables [dict create]
+    set fins [dict create]
+    set saved [dict create]
+    dict for {mech mls} $need {
+        set r [Sweep $mls [dict create $mech [dict get $cards $mech]] {}]
+        incr ndecks [dict get $r ndecks]
+        set tables [dict merge $tables [dict get $r tables]]
+        set fins [dict merge $fins [dict get $r fins]]
+        set saved [dict merge $saved [dict get $r saved]]
+    }
+    Save $tables $saved
+    set ::otis::tables [dict merge $::otis::tables $tables]
+    dict set ::otis::learn_stats fins [dict merge [dict get $::otis::learn_stats fins] $fins]
+    set made [expr {$::otis::decks::runs - $runs0}]
+    set labels [lmap mech [dict keys $need] {dict get $::otis::kit::mechanisms $mech label}]
+    set nmodels [llength [lsort -unique [concat {*}[lmap {mech mls} $need {dict keys $mls}]]]]
+    ::otis::Msg 115 "learn: card copies ([join $labels {, }] switched off) for $nmodels model(s), $ndecks decks, $made ngspice run(s) made, [expr {$ndecks - $made}] from the cache, [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
+    FinMessages $fins
+    return $cards
+}
+
 otis::Declare learn {
     synopsis {otis::learn -stacks {1 2 3} ?-kinds cells|kit?}
     args {}
@@ -663,18 +878,15 @@ fins gets n x the 1-fin table where the fin check of its model is within
 the bound, else a sweep of its own.  The stack gate compares predict's
 solution of each stack (its current and middle-node voltages) with the
 stack sweep at Vds = VDD.
-The fin check and the device sweeps are made again with a card copy for
-each mechanism the card switches on (gate tunnelling, junction/GIDL),
-with that mechanism switched off: explain's split (S2.5).
+The card copies of explain's split (S2.5), a copy of the card for each
+mechanism it switches on (gate tunnelling, junction/GIDL) with that
+mechanism switched off, and their fin checks and device sweeps, are
+learned when otis::explain or otis::verify (S4.9) asks for them, for the
+models of the cells it asks about.
 Decks are cached by the sha256 of their text: a second learn with the
 same decks makes no ngspice run.  Reports the runs, decks, wall time, the
 fin check per model and the stack gate.}
 } {
-    variable ::otis::learn::fin_check
-    variable ::otis::learn::check_every
-    variable ::otis::learn::nstep
-    variable ::otis::learn::fin_bound
-    variable ::otis::learn::stack_nfins
     set corner [::otis::kit::corner]
     foreach d $stacks {
         if {$d ni {1 2 3}} {
@@ -696,147 +908,32 @@ fin check per model and the stack gate.}
     set depths [lsort -unique [lsearch -all -inline -not $stacks 1]]
     set t0 [clock milliseconds]
     set runs0 $::otis::decks::runs
-    set ndecks 0
     # Models (with their length) and the fin counts wanted of each.
     set models [dict create]
     foreach k $want {
         lassign $k model nfin l
         dict lappend models [list $model $l] $nfin
     }
-    # The cards: the corner's (variant ""), and a card copy for each
-    # mechanism that the card switches on (explain's split, S2.5, S4.9).
+    # The corner's card only: the card copies of explain's split (S2.5,
+    # S4.9) are learned when explain or verify asks for them
+    # (::otis::learn::copies).
     set mlist [lsort -unique [lmap ml [dict keys $models] {lindex $ml 0}]]
     set flags [::otis::kit::card_flags [dict get $corner models] $mlist]
-    set cards [dict create "" ""]
-    dict for {mech m} [dict get $flags mechanisms] {
-        if {[dict get $m on]} {
-            dict set cards $mech [::otis::kit::card_copy [dict get $corner models] $mech]
-        }
-    }
-    # First batch: per card and model, the fin check and the 1-fin sweep;
-    # per model (the corner's card), the stacks.
-    set decks {}
-    set jobs {}
-    set check_nstep [expr {$nstep / $check_every}]
-    dict for {mech card} $cards {
-        dict for {ml nfins} $models {
-            lassign $ml model l
-            lappend decks [::otis::learn::device_deck $model $l $fin_check $check_nstep $card]
-            lappend jobs [list check $model $l $fin_check $check_nstep $mech]
-            lappend decks [::otis::learn::device_deck $model $l 1 $nstep $card]
-            lappend jobs [list device $model $l 1 $nstep $mech]
-            if {$mech ne ""} continue
-            foreach nfin $stack_nfins {
-                foreach depth $depths {
-                    lappend decks [::otis::learn::stack_deck $model $l $nfin $depth]
-                    lappend jobs [list stack $model $l $nfin $depth ""]
-                }
-            }
-        }
-    }
-    set dirs [::otis::decks::run $decks]
-    incr ndecks [llength $decks]
-    set tables [dict create]
-    set fins [dict create]
-    set stackt [dict create]
-    set devdir [dict create]
-    # key -> the path of the kept save text of that device table (a copy
-    # of it is the table's file beside the run)
-    set saved [dict create]
-    foreach job $jobs dir $dirs {
-        lassign $job what model l nf x mech
-        switch -- $what {
-            check {
-                set d [::otis::learn::read_departure $model $l $nf $x $dir]
-                dict set d scaled [expr {[dict get $d value] <= $fin_bound}]
-                dict set fins [list $model $l $mech] $d
-            }
-            device {
-                dict set devdir [list $model $l $mech] $dir
-                dict for {nfin bygate} [::otis::learn::read_tables $model $l $nf $x $dir tbl] {
-                    dict for {gate t} $bygate {
-                        set key [::otis::learn::key $model $nfin $l $gate $mech]
-                        dict set tables $key $t
-                        dict set saved $key [dict get $tbl $nfin $gate]
-                    }
-                }
-            }
-            stack {
-                dict set stackt [::otis::learn::stack_key $model $nf $l $x] \
-                    [::otis::learn::stack_table $model $l $nf $x $dir]
-            }
-        }
-    }
-    # Second batch: the fin counts that are not scaled (the model's fin
-    # check missed its bound, or the count lies outside the check), each
-    # swept on the table grid.  The stacks' fin counts are needed too.
-    set decks {}
-    set jobs {}
-    dict for {mech card} $cards {
-        dict for {ml nfins} $models {
-            lassign $ml model l
-            set scaled [dict get $fins [list $model $l $mech] scaled]
-            set need [lsort -unique -integer [concat $nfins [expr {[llength $depths] ? $stack_nfins : {}}]]]
-            foreach nfin $need {
-                if {$nfin == 1} continue
-                if {$scaled && $nfin in $fin_check} {
-                    dict for {gate t} [::otis::learn::read_scaled $model $l $nstep $nfin [dict get $devdir [list $model $l $mech]] tbl] {
-                        set key [::otis::learn::key $model $nfin $l $gate $mech]
-                        dict set tables $key $t
-                        dict set saved $key [dict get $tbl $gate]
-                    }
-                } else {
-                    lappend decks [::otis::learn::device_deck $model $l $nfin $nstep $card]
-                    lappend jobs [list $model $l $nfin $mech]
-                }
-            }
-        }
-    }
-    if {[llength $decks]} {
-        set dirs [::otis::decks::run $decks]
-        incr ndecks [llength $decks]
-        foreach job $jobs dir $dirs {
-            lassign $job model l nfin mech
-            dict for {nf bygate} [::otis::learn::read_tables $model $l $nfin $nstep $dir tbl] {
-                dict for {gate t} $bygate {
-                    set key [::otis::learn::key $model $nf $l $gate $mech]
-                    dict set tables $key $t
-                    dict set saved $key [dict get $tbl $nf $gate]
-                }
-            }
-        }
-    }
+    set r [::otis::learn::Sweep $models [dict create "" ""] $depths]
+    set tables [dict get $r tables]
+    set fins [dict get $r fins]
+    set stackt [dict get $r stackt]
+    set ndecks [dict get $r ndecks]
     set made [expr {$::otis::decks::runs - $runs0}]
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
-    # Save the tables beside the run.
-    set tdir [file join [::otis::decks::run_dir] [dict get $corner name] tables]
-    dict for {key t} [dict merge $tables $stackt] {
-        set path [file join $tdir [string map {| _} $key].tbl]
-        if {[dict exists $saved $key]} {
-            file mkdir $tdir
-            file copy -force [dict get $saved $key] $path
-        } else {
-            ::otis::table::save $t $path
-        }
-    }
+    ::otis::learn::Save [dict merge $tables $stackt] [dict get $r saved]
     set ::otis::tables [dict merge $tables $stackt]
     set nkinds [llength $want]
     set ::otis::learn_stats [dict create kinds $nkinds decks $ndecks runs $made \
-        cached [expr {$ndecks - $made}] wall_s $wall fins $fins flags $flags cards $cards]
-    set copies [lmap mech [dict keys $cards] {
-        if {$mech eq ""} continue
-        dict get $::otis::kit::mechanisms $mech label
-    }]
-    ::otis::Msg 115 "learn: $nkinds device kind(s) of [dict size $models] model(s), $ndecks decks, $made ngspice run(s) made, [expr {$ndecks - $made}] from the cache, [format %.1f $wall] s; device sweeps with the card and with [llength $copies] card cop[expr {[llength $copies] == 1 ? "y" : "ies"}] ([expr {[llength $copies] ? "[join $copies {, }] switched off" : "no mechanism is on in the card"}])"
-    dict for {mml d} $fins {
-        lassign $mml model l mech
-        set which [expr {$mech eq "" ? "" : " ([dict get $::otis::kit::mechanisms $mech label] off)"}]
-        ::otis::Msg 117 [format "learn: fin check %s l=%s%s, nfin %d..%d on a %dx%d grid: worst departure from nfin x the 1-fin current %.2e (bound %.0e) at nfin=%d gate=%d %s, Vs=%.4f V, Vd=%.4f V; %s" \
-            $model [format %.4g $l] $which [lindex $fin_check 0] [lindex $fin_check end] \
-            [expr {$check_nstep + 1}] [expr {$check_nstep + 1}] [dict get $d value] $fin_bound \
-            [dict get $d nfin] [dict get $d gate] [dict get $d terminal] [dict get $d vs] [dict get $d vd] \
-            [expr {[dict get $d scaled] ? "other fin counts scaled from 1 fin" : "each fin count swept"}]]
-    }
+        cached [expr {$ndecks - $made}] wall_s $wall fins $fins flags $flags cards [dict create "" ""] \
+        models $models]
+    ::otis::Msg 115 "learn: $nkinds device kind(s) of [dict size $models] model(s), $ndecks decks, $made ngspice run(s) made, [expr {$ndecks - $made}] from the cache, [format %.1f $wall] s; device sweeps with the card (its copies with a mechanism switched off are learned when explain or verify asks for them)"
+    ::otis::learn::FinMessages $fins
     # The stack gate: predict's stack solution against the stack sweeps.
     set checks [dict create]
     foreach key [lsort [dict keys $stackt]] {

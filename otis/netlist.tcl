@@ -217,16 +217,19 @@ proc ::otis::netlist::lines {path} {
     return $out
 }
 
-# Names of all subckts in a netlist file (read once a session).
+# Names of all subckts in a netlist file (read once a session), found in
+# the file's text; its lines are not kept (the kit's extracted .sp files
+# are 7.4 MB each: kept as lines, the three took about 140 MiB, 2026-12-17).
 proc ::otis::netlist::subckts {path} {
     variable subckt_names
     if {[info exists subckt_names($path)]} {return $subckt_names($path)}
-    set names {}
-    foreach line [lines $path] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
-            lappend names $name
-        }
+    if {![file isfile $path]} {
+        ::otis::Error NETLIST 21 "netlist '$path' not found"
     }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set names [lmap {- name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {set name}]
     set subckt_names($path) $names
     return $names
 }

@@ -691,10 +691,11 @@ proc ::otis::verify::s42 {pairs} {
 }
 
 # S4.9, its first sentence: explain's split against direct runs.  For
-# each mechanism that the card switches on (learn made a card copy with
-# it off) and each state of each chosen cell, the surrogate's share is
-# predict's power with the card's tables less predict's power with the
-# card copy's tables; the direct share is the power of a direct .op of
+# each mechanism that the card switches on (::otis::learn::copies makes a
+# card copy with it off and sweeps the cells' models with it, where
+# learn has not) and each state of each chosen cell, the surrogate's
+# share is predict's power with the card's tables less predict's power
+# with the card copy's tables; the direct share is the power of a direct .op of
 # the full cell with the card (FULL: dict cell -> state key -> pW, the
 # runs read at VDD's side that verify makes anyway) less that of a
 # direct .op with the card copy (made here, read the same way: the power
@@ -705,7 +706,7 @@ proc ::otis::verify::mechanism_points {full} {
     if {![dict exists $::otis::learn_stats cards]} {
         ::otis::Error ORDER 131 "S4.9: no card copies: call otis::learn first"
     }
-    set cards [dict remove [dict get $::otis::learn_stats cards] ""]
+    set cards [dict remove [::otis::learn::copies [dict keys $::otis::cells]] ""]
     if {[dict size $cards] == 0} {
         ::otis::Error GATE 132 "S4.9: the card switches no mechanism on (learn made no card copy): nothing to judge"
     }

@@ -20,6 +20,10 @@ if {[catch {
     otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
     lassign [::otis_test::capture {otis::learn -stacks {1 2 3} -kinds kit}] ::kinds_test::stats ::kinds_test::out
     puts $::kinds_test::out
+    # the card copies of explain's split, as explain and verify ask for
+    # them (all the models learn took)
+    lassign [::otis_test::capture {otis::learn::copies}] ::kinds_test::cards ::kinds_test::copies_out
+    puts $::kinds_test::copies_out
 } msg]} {
     set ::kinds_test::error $msg
 }
@@ -40,7 +44,7 @@ test kinds-1 {the kit's sequential cells: 33 types a flavour, 48 device kinds (n
     list $types [llength $kinds] $models $fins $ls
 } -result {{33 33 33} 48 {nmos_lvt nmos_rvt nmos_slvt pmos_lvt pmos_rvt pmos_slvt} {1 2 3 4 6 9 12 15} 2e-8}
 
-test kinds-2 {learn -kinds kit: 48 kinds of 6 models; per model a fin check, a 1-fin sweep and 4 stack decks, and a fin check and a 1-fin sweep with each of the 2 card copies (60 decks); a table for every kind, gate and card} -body {
+test kinds-2 {learn -kinds kit: 48 kinds of 6 models; per model a fin check, a 1-fin sweep and 4 stack decks (36 decks); then the card copies: per model a fin check and a 1-fin sweep with each of the 2 (24 decks); a table for every kind, gate and card} -body {
     set s $::kinds_test::stats
     set missing {}
     foreach k [otis::netlist::kit_kinds] {
@@ -53,18 +57,20 @@ test kinds-2 {learn -kinds kit: 48 kinds of 6 models; per model a fin check, a 1
             }
         }
     }
-    list [dict get $s kinds] [dict get $s decks] [expr {[dict get $s runs] + [dict get $s cached]}] $missing
-} -result {48 60 60 {}}
+    list [dict get $s kinds] [dict get $s decks] [expr {[dict get $s runs] + [dict get $s cached]}] $missing \
+        [regexp {OTIS-115: learn: card copies \(gate tunnelling, junction/GIDL switched off\) for 6 model\(s\), 24 decks, [0-9]+ ngspice run\(s\) made, [0-9]+ from the cache, [0-9.]+ s} $::kinds_test::copies_out] \
+        [lsort [dict keys $::kinds_test::cards]]
+} -result {48 36 36 {} 1 {{} gate junction}}
 
 test kinds-3 {learn prints the kinds, decks, runs and wall time} -body {
-    regexp {OTIS-115: learn: 48 device kind\(s\) of 6 model\(s\), 60 decks, [0-9]+ ngspice run\(s\) made, [0-9]+ from the cache, [0-9.]+ s; device sweeps with the card and with 2 card copies \(gate tunnelling, junction/GIDL switched off\)} $::kinds_test::out
+    regexp {OTIS-115: learn: 48 device kind\(s\) of 6 model\(s\), 36 decks, [0-9]+ ngspice run\(s\) made, [0-9]+ from the cache, [0-9.]+ s; device sweeps with the card \(its copies with a mechanism switched off are learned when explain or verify asks for them\)} $::kinds_test::out
 } -result 1
 
 test kinds-4 {a second learn -kinds kit makes no ngspice run} -body {
     set r0 $::otis::decks::runs
     lassign [::otis_test::capture {otis::learn -stacks {1 2 3} -kinds kit}] s out
     list [dict get $s runs] [expr {$::otis::decks::runs - $r0}] [dict get $s cached]
-} -result {0 0 60}
+} -result {0 0 36}
 
 test kinds-5 {-kinds other than cells or kit: OTIS VALUE 114} -body {
     ::otis_test::code {otis::learn -kinds nokit}
@@ -73,16 +79,18 @@ test kinds-5 {-kinds other than cells or kit: OTIS VALUE 114} -body {
 # ---- the fin check -------------------------------------------------------------
 
 test kinds-fin-1 {every model's fin check, with the card and with each card copy, is within the bound 1e-4 (the worst is printed)} -body {
+    # the copies again (a learn since has left the card's alone)
+    ::otis_test::capture {otis::learn::copies}
     set out {}
     set worst [list 0.0 ""]
-    dict for {ml d} [dict get $::kinds_test::stats fins] {
+    dict for {ml d} [dict get $::otis::learn_stats fins] {
         if {!([dict get $d value] <= $otis::learn::fin_bound) || ![dict get $d scaled]} {
             lappend out $ml [dict get $d value]
         }
         if {[dict get $d value] > [lindex $worst 0]} {set worst [list [dict get $d value] $ml]}
     }
     puts [format "kinds-fin-1: worst departure %.3g (%s)" {*}$worst]
-    list [dict size [dict get $::kinds_test::stats fins]] $out
+    list [dict size [dict get $::otis::learn_stats fins]] $out
 } -result {18 {}}
 
 # ---- the frames against plain-source .op read at 0 V ----------------------------

@@ -55,10 +55,10 @@ test learn-pipeline-0 {the pipeline ran} -body {
 
 # ---- the cache: a second learn makes no ngspice run ---------------------------
 
-test learn-cache-1 {the pipeline's learn: 60 decks for the 72 built cells (48 device kinds of 6 models: per model 6 decks with the card and 2 with each of the 2 card copies), runs + cached = decks} -body {
+test learn-cache-1 {the pipeline's learn: 36 decks for the 99 built cells (48 device kinds of 6 models: per model 6 decks with the card; the card copies come later, when verify's S4.9 asks), runs + cached = decks} -body {
     set s [dict get [::otis_test::pipeline] learn]
     list [dict get $s decks] [expr {[dict get $s runs] + [dict get $s cached]}] [dict get $s kinds]
-} -result {60 60 48}
+} -result {36 36 48}
 
 test learn-cache-2 {a second learn -stacks {1 2 3} makes 0 ngspice runs} -body {
     ::otis_test::pipeline
@@ -66,8 +66,8 @@ test learn-cache-2 {a second learn -stacks {1 2 3} makes 0 ngspice runs} -body {
     lassign [::otis_test::capture {otis::learn -stacks {1 2 3}}] s out
     list [dict get $s runs] [expr {$::otis::decks::runs - $before}] \
         [dict get $s decks] [dict get $s cached] \
-        [regexp {48 device kind\(s\) of 6 model\(s\), 60 decks, 0 ngspice run\(s\) made, 60 from the cache, [0-9.]+ s} $out]
-} -result {0 0 60 60 1}
+        [regexp {48 device kind\(s\) of 6 model\(s\), 36 decks, 0 ngspice run\(s\) made, 36 from the cache, [0-9.]+ s} $out]
+} -result {0 0 36 36 1}
 
 # learn-cache-3 counts the ngspice processes started through a stand-in
 # first on PATH that writes a line to a log, then runs ngspice itself.
@@ -118,16 +118,19 @@ test learn-cache-3 {learn into an empty cache: the runs and decks it reports equ
     file delete -force $bin $log $cache
 } -result {1 1 0 1 0 0 0 1}
 
-test learn-cache-4 {tables: 48 kinds (6 models; the 72 built cells' fin counts 1 2 3 4 6 9 12, and 15 for the stacks) x 2 gate values x 3 cards (the card and 2 copies), and 6 x 4 stacks} -body {
+test learn-cache-4 {tables: 48 kinds (6 models; the 99 built cells' fin counts 1 2 3 4 6 9 12, and 15 for the stacks) x 2 gate values with the card after learn; x 3 cards (the card and 2 copies) once the copies are asked for; and 6 x 4 stacks} -body {
     ::otis_test::pipeline
+    ::otis_test::capture {otis::learn -stacks {1 2 3}}
+    set before [dict size [learn_test::device_tables]]
+    ::otis_test::capture {otis::learn::copies}
     set kinds [lsort -unique -dictionary [lmap k [dict keys [learn_test::device_tables]] {
         join [lrange [split $k |] 0 1] |
     }]]
     set models [lsort -unique [lmap k $kinds {lindex [split $k |] 0}]]
     set fins [lsort -unique -integer [lmap k $kinds {lindex [split $k |] 1}]]
-    list [dict size [learn_test::device_tables]] \
+    list $before [dict size [learn_test::device_tables]] \
         [llength [dict keys $::otis::tables stack|*]] [llength $kinds] $models $fins
-} -result {288 24 48 {nmos_lvt nmos_rvt nmos_slvt pmos_lvt pmos_rvt pmos_slvt} {1 2 3 4 6 9 12 15}}
+} -result {96 288 24 48 {nmos_lvt nmos_rvt nmos_slvt pmos_lvt pmos_rvt pmos_slvt} {1 2 3 4 6 9 12 15}}
 
 test learn-cache-5 {a new deck runs once into an empty cache, then comes from it} -setup {
     set oldcache $::env(OTIS_CACHE)
@@ -303,8 +306,10 @@ test learn-table-2 {Ig of the two frames agree within 1e-3, or within 1e-16 A, a
 
 # ---- fin count (S2.3): the fin check, scaling, and the sweep of each count --
 
-test learn-fin-1 {the pipeline's fin check: each model, with the card and with each card copy, within the stated bound 1e-4, so 2, 3 and 15 fins are scaled} -body {
-    set s [dict get [::otis_test::pipeline] learn]
+test learn-fin-1 {the pipeline's fin check: each model, with the card and with each card copy (learned when asked), within the stated bound 1e-4, so 2, 3 and 15 fins are scaled} -body {
+    ::otis_test::pipeline
+    ::otis_test::capture {otis::learn::copies}
+    set s $::otis::learn_stats
     set out {}
     dict for {mlm d} [dict get $s fins] {
         lassign $mlm model l mech
@@ -462,7 +467,7 @@ namespace eval ::learn_test {
     }
 }
 
-test learn-fin-12 {the fin check through learn: nmos_rvt's (the card's) 2-fin source current planted at one point just past the bound 1e-4, either side, makes that model alone sweep each fin count, the other 17 checks (5 models, and the 6 with each card copy) scaling; just inside, all scale} -setup {
+test learn-fin-12 {the fin check through learn: nmos_rvt's (the card's) 2-fin source current planted at one point just past the bound 1e-4, either side, makes that model alone sweep each fin count, the other 5 models' checks scaling; just inside, all scale} -setup {
     ::otis_test::pipeline
     set saved $::env(OTIS_CACHE)
     lassign [learn_test::fin_cache nmos_rvt] cache folder original
@@ -496,7 +501,7 @@ test learn-fin-12 {the fin check through learn: nmos_rvt's (the card's) 2-fin so
     # the session's tables again, from the tests' cache
     ::otis_test::capture {otis::learn -stacks {1 2 3}}
     file delete -force $cache
-} -result {1.01 0 17 2 1 Is swept {scaled from 1 fin} 1 1.01e-04 {each fin count swept} 1.01 0 17 2 1 Is swept {scaled from 1 fin} 1 1.01e-04 {each fin count swept} 0.99 1 17 2 1 Is {scaled from 1 fin} {scaled from 1 fin} 1 9.90e-05 {other fin counts scaled from 1 fin} 0.99 1 17 2 1 Is {scaled from 1 fin} {scaled from 1 fin} 1 9.90e-05 {other fin counts scaled from 1 fin}}
+} -result {1.01 0 5 2 1 Is swept {scaled from 1 fin} 1 1.01e-04 {each fin count swept} 1.01 0 5 2 1 Is swept {scaled from 1 fin} 1 1.01e-04 {each fin count swept} 0.99 1 5 2 1 Is {scaled from 1 fin} {scaled from 1 fin} 1 9.90e-05 {other fin counts scaled from 1 fin} 0.99 1 5 2 1 Is {scaled from 1 fin} {scaled from 1 fin} 1 9.90e-05 {other fin counts scaled from 1 fin}}
 
 test learn-fin-13 {the fin check deck's output garbled (a word for a number, a row left out, a column renamed) or missing: learn fails with an OTIS error naming the run (RUN 105, 110, 104), not a value} -setup {
     ::otis_test::pipeline
@@ -556,7 +561,7 @@ test learn-fin-14 {with the gate at the on rail the body current departs from n 
     set out
 } -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
-test learn-fin-9 {a fin check past its bound: learn sweeps each fin count (6 models x (a fin check, 8 fin counts, 4 stacks; and with each of the 2 card copies a fin check and 8 fin counts) = 186 decks), and the swept tables agree with the scaled ones within the measured departure} -setup {
+test learn-fin-9 {a fin check past its bound: learn sweeps each fin count (6 models x (a fin check, 8 fin counts, 4 stacks) = 78 decks, with the card), and the swept tables agree with the scaled ones within the measured departure} -setup {
     ::otis_test::pipeline
     set scaled [dict get $::otis::tables [otis::learn::key nmos_rvt 3 2e-08 0]]
     set saved $otis::learn::fin_bound
@@ -575,7 +580,7 @@ test learn-fin-9 {a fin check past its bound: learn sweeps each fin count (6 mod
 } -cleanup {
     set otis::learn::fin_bound $saved
     ::otis_test::capture {otis::learn -stacks {1 2 3}}
-} -result {186 swept 1 1 1}
+} -result {78 swept 1 1 1}
 
 test learn-table-6 {pmos, gate at VDD, Vs = VDD, Vd = 0: current into the source is positive, out of the drain} -body {
     ::otis_test::pipeline

@@ -1,7 +1,9 @@
 # Checks of the split, the paths and the slope (S4.9, S4.7)
 
-- S4.9, the split: `otis::verify` runs each state of each chosen cell
-  directly with the card and with each card copy; a mechanism's direct
+- S4.9, the split: `otis::verify` learns the sweeps of the chosen cells'
+  models with each card copy where learn has not (`otis::learn::copies`),
+  and runs each state of each chosen cell directly with the card and
+  with each card copy; a mechanism's direct
   share is the difference of the two runs, against the surrogate's
   within max(10%, 1 pW) a state. It is a gate (it fails CI on a miss):
   `tests/gates.test` judges the 24 flip-flops, `tests/explain.test`
