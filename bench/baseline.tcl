@@ -65,7 +65,7 @@
 #     failed, and dynamic gmin stepping, after 400 s of ngspice, left
 #     DFFHQNx1_ASAP7_75t_R (!CLK !D !QN) in its other state; with
 #     floating nodes at VDD, Newton and every stepping method failed in
-#     one run, and a second run was ended by hand after 441 s, still
+#     one run, and a second run was stopped after 441 s, still
 #     stepping.  Kept: a cell a deck.
 #   - runner: "thin" (Thin below: at most JOBS ngspice at a time, each
 #     deck written while earlier ones run; no cache) against "otis"
@@ -478,18 +478,7 @@ proc ::bench::baseline::Thin {n produce jobs} {
 proc ::bench::baseline::ThinRead {chan i} {
     append ::bench::baseline::thin_log($i) [read $chan]
     if {![eof $chan]} return
-    fconfigure $chan -blocking 1
-    set status 0
-    if {[catch {close $chan} msg opts]} {
-        set code [dict get $opts -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {set status [lindex $code 2]}
-            CHILDKILLED {set status "signal [lindex $code 2]"}
-            NONE {}
-            default {set status "error: $msg"}
-        }
-    }
-    lappend ::bench::baseline::thin_done [list $i $status]
+    lappend ::bench::baseline::thin_done [list $i [::otis::decks::close_status $chan]]
 }
 
 # Characterise CELLS (chosen in this session at the set corner) by

@@ -433,6 +433,13 @@ proc ::otis::decks::_reap {chan h wdir} {
     puts -nonewline $f $::otis::decks::_log($h)
     close $f
     unset ::otis::decks::_log($h)
+    lappend ::otis::decks::_done [list $h [close_status $chan]]
+}
+
+# Close CHAN, the pipe of a finished process, and return its status: 0,
+# its exit code, "signal NAME" where a signal ended it, or "error: ..."
+# for any other failure of the close.
+proc ::otis::decks::close_status {chan} {
     fconfigure $chan -blocking 1
     set status 0
     if {[catch {close $chan} msg opts]} {
@@ -444,7 +451,7 @@ proc ::otis::decks::_reap {chan h wdir} {
             default {set status "error: $msg"}
         }
     }
-    lappend ::otis::decks::_done [list $h $status]
+    return $status
 }
 
 # The watchdog of one run: end its process group (setsid made it) and

@@ -126,7 +126,7 @@ decks come from the deck cache.
 | `verify_unseen.tcl` | `otis::verify -unseen N ?-seed S?` (S2.7): the points, the seeded draw, the flow for the drawn cells, S4.1 |
 | `verify_function.tcl`, `decks/transient*.sp` | S4.4: a transient run of the cell netlist against the Liberty's function (ff, latch or the clock gate's statetable) |
 | `stats.tcl` | worst, median, histogram |
-| `bench/side_by_side.tcl` | not a step: a benchmark of the session against direct runs ([docs/figures.md](docs/figures.md)) |
+| `bench/side_by_side.tcl`, `bench/baseline.tcl` | not a step: a benchmark of the session against a plain `.op` a state ([docs/figures.md](docs/figures.md)) |
 
 ## How OTIS measures and checks (`docs/`)
 
@@ -350,13 +350,26 @@ ngspice 45, `OTIS_JOBS=6`, 2026-12-17 (8 min 45 s). Errors are
   (`TCLLIBPATH=$PWD tclsh examples/otis_tt.tcl`, the same clone of
   commit 0389cc5 and its run folder, 2026-12-17, 8.9 s): 40 of the 1488
   points, worst +0.32% (SDFHx1_SL, !CLK D !SE !SI QN), 0 misses: pass.
-- Benchmark (`TCLLIBPATH=$PWD tclsh bench/side_by_side.tcl`, 24
-  flip-flops at tt, one ngspice job, commit 7eafb05, 2026-12-17): the
-  session from an empty deck cache took 41.2 s, 0.825 of the 50.0 s of
-  OTIS's own direct runs of its 192 states; predict 0.66 ms a state.
-  Those direct runs (two reads and a DC sweep a state) are not the
-  fastest honest way: a plain `.op` a state with `.nodeset`, written
-  outside the project, took 6.25 s and 20 MiB for the same cells' states,
-  against the session's 44.0 s and 963 MiB (commit 587dd3d, 2026-12-17,
-  the measurement of issue 15). The session is not faster than that
-  (UNMET.md).
+- Benchmark (`OTIS_RUN_DIR=... TCLLIBPATH=$PWD tclsh
+  bench/side_by_side.tcl`, the 24 flip-flops at tt, 192 states, commit
+  fd21acc, 2026-12-17; a benchmark, not a test): the session (corner,
+  cells, learn, predict, write_lib) against the baseline of
+  `bench/baseline.tcl`, a plain ngspice `.op` of every state (a deck a
+  cell, an instance a state with its nodesets, its powers within
+  max(5%, 1 pW) of the direct runs), each a process of its own under
+  `/usr/bin/time -v`:
+
+  | jobs | | ngspice runs | wall s | peak MiB |
+  |---|---|---|---|---|
+  | 1 | session, empty deck cache | 36 | 9.92 | 335.6 |
+  | 1 | session, cache full | 0 | 1.69 | 138.5 |
+  | 1 | baseline | 24 | 1.26 | 45.7 |
+  | 8 | session, empty deck cache | 36 | 5.47 | 335.2 |
+  | 8 | session, cache full | 0 | 1.68 | 138.6 |
+  | 8 | baseline | 24 | 0.60 | 45.6 |
+
+  The session from an empty cache takes 7.9 times the baseline's wall
+  time with one job each (9.0 times at 8) and 7.3 times its memory; with
+  the cache full, 1.3 times. Learn with the cache full takes 0.26 s.
+  Issue 15's goals: below the baseline's wall time, at most 200 MiB:
+  not met (UNMET.md); learn with the cache full at most 1 s: met.

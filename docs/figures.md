@@ -276,40 +276,56 @@ each; the worst is the error of greatest magnitude):
 
 ## Benchmark
 
-Learn and predict against direct runs, side by side, one ngspice job
-(`TCLLIBPATH=$PWD tclsh bench/side_by_side.tcl`, 24 flip-flops at tt,
-commit 7eafb05, 2026-12-17; a benchmark, not a test):
+The session against the fastest honest way to get the same numbers, side
+by side in one run (`OTIS_RUN_DIR=<a warm run folder> TCLLIBPATH=$PWD
+tclsh bench/side_by_side.tcl`, the 24 flip-flops at tt, 192 states,
+commit fd21acc, 2026-12-17, 8 processors; a benchmark, not a test). Each
+row is a process of its own under `/usr/bin/time -v` (wall time; the
+peak resident memory of the largest single process of its tree):
 
-| | ngspice runs | learn s | predict s | total s |
-|---|---|---|---|---|
-| session, empty deck cache | 60 | 41.1 | 0.127 | 41.2 |
-| session again, the same cache (a new tclsh) | 0 | 3.40 | 0.123 | 3.53 |
-| direct `.op` of every state, one run a state | 192 | - | - | 50.0 |
+| jobs | | ngspice runs | wall s | peak MiB | learn s | predict s |
+|---|---|---|---|---|---|---|
+| 1 | a. session, empty deck cache | 36 | 9.92 | 335.6 | 8.45 | 0.06 |
+| 1 | b. session, the cache full | 0 | 1.69 | 138.5 | 0.26 | 0.06 |
+| 1 | c. baseline, a plain `.op` of every state | 24 | 1.26 | 45.7 | - | - |
+| 8 | a. session, empty deck cache | 36 | 5.47 | 335.2 | 4.02 | 0.06 |
+| 8 | b. session, the cache full | 0 | 1.68 | 138.6 | 0.26 | 0.06 |
+| 8 | c. baseline | 24 | 0.60 | 45.6 | - | - |
 
-- The session from an empty cache takes 0.825 of the wall time of
-  OTIS's own direct runs of its 192 states, with less margin than before the card copies (commit 4a18aa1: 36 runs,
-  14.4 s, 0.295). The 24 more decks are those of the card copies (a fin
-  check and a 1-fin sweep a model and copy), which explain's split needs.
-  Run alone, nmos_rvt's 1-fin sweep took 0.38 s with the card and 0.37 s
-  with either copy, its fin check 0.83 s and 0.81 to 0.82 s: the copies'
-  decks are not slower. A profile of the same learn (empty cache,
-  OTIS_JOBS=1, commit 3e14a15, 2026-12-17) spent 24.0 s of its 39.7 s in
-  the 60 ngspice runs and the other 15.7 s in Tcl, reading the runs'
-  output into tables (each kept in the cache, so that a second learn
-  reads it back: 3.4 s above) and checking them.
-- predict: 0.66 ms a state (0.64 ms with the cache full); goal at most
-  1 ms a state: met.
-- A second session with the cache full makes no ngspice run; its learn
-  reads the tables kept beside each deck's output in the cache.
-- The direct run here is the first of the two that `otis::verify` makes
-  of a state (read at the high side): 50.0 s / 192, about 0.26 s a
-  state, deck rendering and reading included. It is not the fastest
-  honest way to get the same numbers: a plain `.op` a state with
-  `.nodeset` (the storage and stack nodes set to their logic rails, one
-  process a run), written outside the project, took 6.25 s wall and
-  20 MiB for every state the kit's Liberty lists for the same 24 cells,
-  against 44.0 s (median of 3; 40.3 to 50.6) and 963 MiB for the session
-  from an empty cache (one ngspice job each, commit 587dd3d,
-  2026-12-17: the measurement of issue 15). The session is 7.5 times
-  slower than that and needs 48 times the memory; this stands in
-  UNMET.md until a bench in `bench/` measures both side by side.
+- Ratios, session / baseline: wall 7.87 (one job), 9.04 (8 jobs); peak
+  memory 7.3; with the cache full, wall 1.34 and 2.78.
+- Issue 15's goals: the session from an empty cache in less wall time
+  than the baseline with one job each: not met (7.87); its peak memory
+  at most 200 MiB: not met (335.6 MiB); learn with the cache full at
+  most 1 s: met (0.26 s). The two not met stand in UNMET.md.
+- The baseline (`bench/baseline.tcl`, its header has every measurement
+  behind its choices): one deck a cell, one instance of the kit's
+  subckt a state with its own VDD and input sources and `.nodeset`s
+  from predict's logic solve (floating nodes at 0 V: at VDD/2, 8 of the
+  192 states, all SL, settled in their other stable state), ngspice's
+  default tolerances, KLU, its own thin runner; 1.254 s at one job and
+  0.610 s at 8 (medians of 3), against 2.598 s and 0.798 s for one
+  `.op` a state in a process of its own. It checks every state against
+  `otis::verify`'s direct runs within max(5%, 1 pW): worst -0.74%
+  (DFFHQNx1_R, !CLK !D QN), 0.148 of its limit. Of its 1.25 s, 0.38 to
+  0.41 s is the tclsh with `package require otis`, the corner and the
+  cells.
+- What issue 15 changed in the session so far: learn sweeps with the
+  card alone (36 decks; the card copies of explain's split come when
+  explain or S4.9 asks, `otis::learn::copies`), the deck cache's keys
+  are hashed by tcllib's compiled sha256, and `otis::cells` no longer
+  keeps the kit's extracted netlists as lines. Measured with the same
+  24 cells, one job, empty cache (2026-12-17): learn 25.4 s and 60
+  decks before, 8.7 s and 36 after; peak memory 988 MiB before, 292 MiB
+  after learn (the tables; 31 MiB after `otis::cells`, 154 MiB before).
+  A profile of the 8.7 s learn: 5.5 s in the 36 ngspice runs (the fin
+  check of 15 fin counts 0.56 s a model, the 1-fin sweep 0.26 s), about
+  1 s reading their output, 1.4 s keeping the tables (the save text of
+  each, and of each fin count scaled from 1 fin), 0.7 s the fin check's
+  departures.
+
+The section this replaces compared the session with OTIS's own direct
+runs (two reads and a DC sweep a state, about 0.26 s each: 50.0 s for
+the 192 states against the session's 41.2 s with 60 decks, commit
+7eafb05), about ten times slower than the baseline above; that
+comparison flattered the surrogate.
