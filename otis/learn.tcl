@@ -450,9 +450,27 @@ proc ::otis::learn::read_tables {model l nfins nstep dir {tblvar ""}} {
             set path [file join $dir otis_table_[sig_tag $sig]_f${nfin}_g$gate]
             keep_table $path $sig $t
             dict set tbl $nfin $gate $path.tbl
+            # the table read back (bit for bit the same), without the
+            # text that writing it left with each of its numbers
+            dict set out $nfin $gate [Fresh $path $sig]
         }
     }
     return $out
+}
+
+# The table kept at PATH under SIG, read back: the same numbers, bit for
+# bit, as new objects.  keep_table writes a table's save text, and that
+# text stays with each number of the table for as long as it lives
+# (about 2 MiB a table): a cold learn of the 24 flip-flops, which kept
+# the tables it had written, peaked at 292 MiB, one that read its tables
+# back from the cache at 92 MiB (2026-12-17).  A table just kept is read
+# back so; one that cannot be is an error.
+proc ::otis::learn::Fresh {path sig} {
+    set t [kept_table $path $sig]
+    if {$t eq ""} {
+        ::otis::Error TABLE 94 "table $path: kept just now, but not read back"
+    }
+    return $t
 }
 
 # The tables of NFIN fins (dict gate -> table) scaled from the 1-fin
@@ -470,6 +488,7 @@ proc ::otis::learn::read_scaled {model l nstep nfin dir {tblvar ""}} {
         if {$t eq ""} {
             set t [scale [dict get [read_tables $model $l 1 $nstep $dir] 1 $gate] $nfin]
             keep_table $path $sig $t
+            set t [Fresh $path $sig]
         }
         dict set out $gate $t
         dict set tbl $gate $path.tbl
