@@ -352,7 +352,7 @@ ngspice 45, `OTIS_JOBS=6`, 2026-12-17 (8 min 45 s). Errors are
   points, worst +0.32% (SDFHx1_SL, !CLK D !SE !SI QN), 0 misses: pass.
 - Benchmark (`OTIS_RUN_DIR=... TCLLIBPATH=$PWD tclsh
   bench/side_by_side.tcl`, the 24 flip-flops at tt, 192 states, commit
-  fd21acc, 2026-12-17; a benchmark, not a test): the session (corner,
+  5fb90ef, 2026-12-17; a benchmark, not a test): the session (corner,
   cells, learn, predict, write_lib) against the baseline of
   `bench/baseline.tcl`, a plain ngspice `.op` of every state (a deck a
   cell, an instance a state with its nodesets, its powers within
@@ -361,15 +361,16 @@ ngspice 45, `OTIS_JOBS=6`, 2026-12-17 (8 min 45 s). Errors are
 
   | jobs | | ngspice runs | wall s | peak MiB |
   |---|---|---|---|---|
-  | 1 | session, empty deck cache | 36 | 9.92 | 335.6 |
-  | 1 | session, cache full | 0 | 1.69 | 138.5 |
-  | 1 | baseline | 24 | 1.26 | 45.7 |
-  | 8 | session, empty deck cache | 36 | 5.47 | 335.2 |
-  | 8 | session, cache full | 0 | 1.68 | 138.6 |
-  | 8 | baseline | 24 | 0.60 | 45.6 |
+  | 1 | session, empty deck cache | 36 | 10.55 | 140.2 |
+  | 1 | session, cache full | 0 | 1.85 | 138.5 |
+  | 1 | baseline | 24 | 1.55 | 45.7 |
+  | 8 | session, empty deck cache | 36 | 6.50 | 140.1 |
+  | 8 | session, cache full | 0 | 1.80 | 138.5 |
+  | 8 | baseline | 24 | 0.68 | 45.7 |
 
-  The session from an empty cache takes 7.9 times the baseline's wall
-  time with one job each (9.0 times at 8) and 7.3 times its memory; with
-  the cache full, 1.3 times. Learn with the cache full takes 0.26 s.
-  Issue 15's goals: below the baseline's wall time, at most 200 MiB:
-  not met (UNMET.md); learn with the cache full at most 1 s: met.
+  The session from an empty cache takes 6.8 times the baseline's wall
+  time with one job each (9.5 times at 8) and 3.1 times its memory; with
+  the cache full, 1.2 times its wall time. Learn with the cache full
+  takes 0.28 s. Issue 15's goals: the session's peak memory at most 200
+  MiB, met; learn with the cache full at most 1 s, met; below the
+  baseline's wall time with one job each, not met (UNMET.md).

@@ -18,7 +18,7 @@ is cut while this list holds a row.
 | S4.4 | the clock gate's `clock_gating_integrated_cell` value and `clock_gate_*` pin attributes are not checked by the transient (Yosys's clockgate reads them, S4.3); the rest of S4.4 is built for all 99 built cells |
 | S4.5 | whole design against a ngspice `.op` of the design's transistor netlist: not built |
 | S4.3 with Debian's OpenSTA | Where `sta` is missing, `.ci/run` installs Debian 13's opensta 0~20191111gitc018cb2 (`sta -version` 2.0.17). It reads every Liberty OTIS writes with no message (thresholds are written since 2026-12-17), but its `report_power` weighs no leakage state: under every activity setting it reports each flop's `cell_leakage_power` (`tests/s43.test` s43-deb.c.0). S4.3 (c) fails with it: worst flop 8.29% off the sum of P(when) x value, d0.1 and d0.9 0.000% apart; s43-deb.c.1 is that case, under knownMiss. With Debian's sta first on PATH, 41 of the 70 cases of `tests/s43.test` passed (2026-12-17). With `sta` 3.1.0 of this machine they pass. |
-| Benchmark: the session against a plain `.op` a state (issue 15) | `bench/side_by_side.tcl` (the 24 flip-flops at tt, commit fd21acc, 2026-12-17): the session from an empty deck cache took 9.92 s wall against the baseline's 1.26 s with one ngspice job each (7.87 times; 5.47 s against 0.60 s at 8 jobs, 9.04 times), and its peak memory was 335.6 MiB against a goal of at most 200 MiB (the baseline 45.7 MiB). Learn with the cache full took 0.26 s (goal at most 1 s: met). Of the session's 9.9 s, learn's 36 ngspice runs took about 5.5 s and reading their output into tables, keeping them and the checks about 3 s (a profile of learn, 2026-12-17). |
+| Benchmark: the session against a plain `.op` a state (issue 15) | `bench/side_by_side.tcl` (the 24 flip-flops at tt, commit 5fb90ef, 2026-12-17): the session from an empty deck cache took 10.55 s wall against the baseline's 1.55 s with one ngspice job each (6.81 times; 6.50 s against 0.68 s at 8 jobs, 9.50 times). Goal: less than the baseline's, not met. (Its other two goals are met in the same run: peak memory 140.2 MiB, at most 200; learn with the cache full 0.28 s, at most 1 s.) Of a cold learn's 8.7 s (one job, a profile of learn, 2026-12-17), its 36 ngspice runs took about 5.5 s (the fin check of 15 fin counts 0.56 s a model, the 1-fin sweep 0.26 s), reading their output about 1 s, keeping the tables 1.4 s. |
 | S4.3 report_power to 1e-7 | The project's own bound, tighter than S4.3's 0.5%: report_power against the sum of P(when) x value within 1e-7 of the sum. The scan flops and the set/reset flop miss it by up to 1.8e-7 (`tests/s43_scan.tcl` s43s-c.1.1, under knownMiss, 2026-12-17): OpenSTA 3.1.0 adds in single precision; a copy of the sum rounded to single precision the same way agrees to 1e-9 (s43s-c.1.2, passes), and S4.3's 0.5% holds. |
 | `.ci/run` tool checks | A version command that hangs is cut off by `timeout 60`, but no test plants one (it would add 60 s or more to the suite). With Debian's ngspice 44.2 only the OSDI load was checked; the suite was not run with it. The install of tcllib-critcl (tcllib's compiled sha256) where tclsh lacks it is not planted by a test (the stand-ins of `tests/kit.test` run this machine's tclsh, which has it). |
 

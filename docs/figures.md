@@ -279,33 +279,37 @@ each; the worst is the error of greatest magnitude):
 The session against the fastest honest way to get the same numbers, side
 by side in one run (`OTIS_RUN_DIR=<a warm run folder> TCLLIBPATH=$PWD
 tclsh bench/side_by_side.tcl`, the 24 flip-flops at tt, 192 states,
-commit fd21acc, 2026-12-17, 8 processors; a benchmark, not a test). Each
-row is a process of its own under `/usr/bin/time -v` (wall time; the
-peak resident memory of the largest single process of its tree):
+commit 5fb90ef, 2026-12-17, 8 processors, no other work running; a
+benchmark, not a test). Each row is a process of its own under
+`/usr/bin/time -v` (wall time; the peak resident memory of the largest
+single process of its tree):
 
 | jobs | | ngspice runs | wall s | peak MiB | learn s | predict s |
 |---|---|---|---|---|---|---|
-| 1 | a. session, empty deck cache | 36 | 9.92 | 335.6 | 8.45 | 0.06 |
-| 1 | b. session, the cache full | 0 | 1.69 | 138.5 | 0.26 | 0.06 |
-| 1 | c. baseline, a plain `.op` of every state | 24 | 1.26 | 45.7 | - | - |
-| 8 | a. session, empty deck cache | 36 | 5.47 | 335.2 | 4.02 | 0.06 |
-| 8 | b. session, the cache full | 0 | 1.68 | 138.6 | 0.26 | 0.06 |
-| 8 | c. baseline | 24 | 0.60 | 45.6 | - | - |
+| 1 | a. session, empty deck cache | 36 | 10.55 | 140.2 | 8.99 | 0.061 |
+| 1 | b. session, the cache full | 0 | 1.85 | 138.5 | 0.28 | 0.061 |
+| 1 | c. baseline, a plain `.op` of every state | 24 | 1.55 | 45.7 | - | - |
+| 8 | a. session, empty deck cache | 36 | 6.50 | 140.1 | 4.92 | 0.065 |
+| 8 | b. session, the cache full | 0 | 1.80 | 138.5 | 0.26 | 0.062 |
+| 8 | c. baseline | 24 | 0.68 | 45.7 | - | - |
 
-- Ratios, session / baseline: wall 7.87 (one job), 9.04 (8 jobs); peak
-  memory 7.3; with the cache full, wall 1.34 and 2.78.
+- Ratios, session / baseline: wall 6.81 (one job), 9.50 (8 jobs); peak
+  memory 3.1; with the cache full, wall 1.19 and 2.63.
 - Issue 15's goals: the session from an empty cache in less wall time
-  than the baseline with one job each: not met (7.87); its peak memory
-  at most 200 MiB: not met (335.6 MiB); learn with the cache full at
-  most 1 s: met (0.26 s). The two not met stand in UNMET.md.
+  than the baseline with one job each: not met (6.81; UNMET.md); its
+  peak memory at most 200 MiB: met (140.2 MiB); learn with the cache
+  full at most 1 s: met (0.28 s). The same bench on commit fd21acc,
+  before a learned table was read back fresh (below), gave 335.6 MiB,
+  and 9.92 s against 1.26 s (7.87 times).
 - The baseline (`bench/baseline.tcl`, its header has every measurement
   behind its choices): one deck a cell, one instance of the kit's
   subckt a state with its own VDD and input sources and `.nodeset`s
   from predict's logic solve (floating nodes at 0 V: at VDD/2, 8 of the
   192 states, all SL, settled in their other stable state), ngspice's
-  default tolerances, KLU, its own thin runner; 1.254 s at one job and
-  0.610 s at 8 (medians of 3), against 2.598 s and 0.798 s for one
-  `.op` a state in a process of its own. It checks every state against
+  default tolerances, KLU, its own thin runner; in `tclsh
+  bench/baseline.tcl`'s own run (medians of 3, 2026-12-17) 1.254 s at
+  one job and 0.610 s at 8, against 2.598 s and 0.798 s for one `.op` a
+  state in a process of its own. It checks every state against
   `otis::verify`'s direct runs within max(5%, 1 pW): worst -0.74%
   (DFFHQNx1_R, !CLK !D QN), 0.148 of its limit. Of its 1.25 s, 0.38 to
   0.41 s is the tclsh with `package require otis`, the corner and the
@@ -317,7 +321,10 @@ peak resident memory of the largest single process of its tree):
   keeps the kit's extracted netlists as lines. Measured with the same
   24 cells, one job, empty cache (2026-12-17): learn 25.4 s and 60
   decks before, 8.7 s and 36 after; peak memory 988 MiB before, 292 MiB
-  after learn (the tables; 31 MiB after `otis::cells`, 154 MiB before).
+  after learn (the tables; 31 MiB after `otis::cells`, 154 MiB before),
+  and about 100 MiB once a table just kept is read back from its binary
+  copy (the save text that writing it left with each of its numbers had
+  stayed for the table's life).
   A profile of the 8.7 s learn: 5.5 s in the 36 ngspice runs (the fin
   check of 15 fin counts 0.56 s a model, the 1-fin sweep 0.26 s), about
   1 s reading their output, 1.4 s keeping the tables (the save text of
