@@ -81,12 +81,74 @@ proc ::otis::decks::render {name map} {
     return $text
 }
 
-# The hash of a deck's text.  The path of the run folder, where a deck
-# may name a file OTIS made there (a card copy, named by its own hash), is
-# hashed as the token @RUN_DIR@: the same deck from another run folder
-# finds its cached run.
+# The hash of a deck: of its text and of the content of every file the
+# deck reads (::otis::decks::inputs: the card it includes, the OSDI model
+# it loads).  A deck names its card by path, and a card changed in place
+# keeps its path: hashed by the text alone, such a deck found the old
+# card's run in the cache (a learn made no run and kept the old card's
+# tables; a verify judged against the old card's direct runs).  Each
+# file read is hashed once a batch of runs (::otis::decks::run clears
+# what it knows when it starts and when it ends); outside a batch, each
+# time.  The path of the run folder, where a deck may name a file OTIS
+# made there (a card copy, named by its own hash), is hashed as the
+# token @RUN_DIR@: the same deck from another run folder finds its
+# cached run.  A file the deck reads that is not there or cannot be read
+# is an error naming the deck and the file, before any run.
+namespace eval ::otis::decks {
+    # path -> sha256 of its content, kept while a batch runs (in_batch)
+    variable file_hashes [dict create]
+    variable in_batch 0
+}
 proc ::otis::decks::hash {text} {
-    return [::sha2::sha256 -hex [string map [list [run_dir] @RUN_DIR@] $text]]
+    set key [string map [list [run_dir] @RUN_DIR@] $text]
+    foreach path [inputs $text] {
+        append key "\n* OTIS input [string map [list [run_dir] @RUN_DIR@] $path] sha256 [file_hash $path $text]"
+    }
+    return [::sha2::sha256 -hex $key]
+}
+
+# The files a deck's text reads, in order: the paths of its .include,
+# .inc and .lib lines and of its pre_osdi (or osdi) commands.
+proc ::otis::decks::inputs {text} {
+    set out {}
+    foreach {all p} [regexp -all -inline -line -nocase \
+            {^[ \t]*(?:\.include|\.inc|\.lib|pre_osdi|osdi)[ \t]+("[^"\n]*"|'[^'\n]*'|[^ \t\n]+)} $text] {
+        set p [string trim $p {"'}]
+        if {$p ni $out} {lappend out $p}
+    }
+    return $out
+}
+
+# The sha256 of the content of PATH, a file the deck TEXT reads.
+proc ::otis::decks::file_hash {path text} {
+    variable file_hashes
+    variable in_batch
+    if {$in_batch && [dict exists $file_hashes $path]} {return [dict get $file_hashes $path]}
+    set title [string trim [lindex [split $text \n] 0] "* "]
+    if {[file pathtype $path] ne "absolute"} {
+        ::otis::Error DECK 109 "deck '$title' reads '$path', a relative path (it runs in a folder of its own; OTIS names a deck's files by absolute path)"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        ::otis::Error DECK 109 "deck '$title' reads '$path', which is not a readable file"
+    }
+    # coreutils' sha256sum where it is on PATH (OTIS runs ngspice under
+    # coreutils' stdbuf): tcllib's sha256 in Tcl takes seconds for the
+    # OSDI model (745 kB) where its compiled form (tcllibc) is missing.
+    unset -nocomplain ::auto_execs(sha256sum)
+    if {[auto_execok sha256sum] ne ""} {
+        if {[catch {exec sha256sum -b -- $path} out] || ![regexp {^([0-9a-f]{64}) } $out -> h]} {
+            ::otis::Error DECK 109 "deck '$title' reads '$path': sha256sum failed: $out"
+        }
+    } else {
+        if {[catch {open $path rb} f]} {
+            ::otis::Error DECK 109 "deck '$title' reads '$path', which cannot be opened: $f"
+        }
+        set data [read $f]
+        close $f
+        set h [::sha2::sha256 -hex $data]
+    }
+    if {$in_batch} {dict set file_hashes $path $h}
+    return $h
 }
 
 # The first line of a run's log LOG that makes the run a failure, or ""
@@ -219,6 +281,18 @@ proc ::otis::decks::log_failure {log} {
 # A run that fails (non-zero exit, no out.txt, or an error in its log)
 # is an error naming its log; no value is made up for it.
 proc ::otis::decks::run {decks {retry ""}} {
+    variable file_hashes
+    variable in_batch
+    set file_hashes [dict create]
+    set in_batch 1
+    try {
+        return [Run $decks $retry]
+    } finally {
+        set in_batch 0
+        set file_hashes [dict create]
+    }
+}
+proc ::otis::decks::Run {decks retry} {
     variable runs
     variable watchdog_s
     if {![string is double -strict $watchdog_s] || $watchdog_s <= 0} {

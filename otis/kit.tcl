@@ -30,12 +30,17 @@ proc ::otis::kit::osdi {} {
 }
 
 # Resolve a model card: a name of the kit's models/ngspice, or a path.
+# A bare name that the kit has is the kit's card, whatever file of that
+# name the current folder holds; any other name is taken as a path.
 proc ::otis::kit::card {name} {
     set root [require]
+    set path [file join $root models ngspice $name]
+    if {[file tail $name] eq $name && [file isfile $path]} {
+        return [file normalize $path]
+    }
     if {[file exists $name] && [file isfile $name]} {
         return [file normalize $name]
     }
-    set path [file join $root models ngspice $name]
     if {![file isfile $path]} {
         set known [lsort [glob -nocomplain -tails -directory [file join $root models ngspice] *.pm]]
         ::otis::Error CARD 11 "unknown model card '$name' (the kit's models/ngspice has: [join $known {, }])"
@@ -338,8 +343,14 @@ otis::Declare corner {
         {-temp required {} "temperature in C, -55 to 150"}
     }
     help {Sets the corner that learn, predict, write_lib and verify use. The
-card is checked on the kit; the matching shipped NLDM header must agree
-with VDD and temperature when write_lib reads it.}
+card is checked on the kit. The names tt, ss and ff (in any case) are the
+specification's corners, each with its card of the kit, VDD and
+temperature (tt: 7nm_TT.pm, 0.7 V, 25 C; ss: 7nm_SS.pm, 0.63 V, 100 C;
+ff: 7nm_FF.pm, 0.77 V, 0 C); one of them given with another card (a
+path to a file other than the kit's own card too), VDD or temperature is
+an error naming both. Any other name is a point of the user's own, for
+any card, VDD and temperature: learn, predict, explain run there;
+write_lib and verify's fixed list do not (S5.2, UNMET.md).}
 } {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         ::otis::Error USAGE 15 "corner name '$name' is not a plain word"
@@ -351,10 +362,12 @@ with VDD and temperature when write_lib reads it.}
         ::otis::Error VALUE 17 "temperature '$temp' is outside -55..150 C"
     }
     set card [::otis::kit::card $models]
+    ::otis::kit::named_corner $name $models $card $vdd $temp
     set ::otis::corner [dict create name $name models $card \
         card [file tail $card] vdd [expr {double($vdd)}] temp [expr {double($temp)}]]
     set ::otis::tables {}
     set ::otis::predicted {}
+    set ::otis::left_out {}
     return $::otis::corner
 }
 
@@ -373,12 +386,66 @@ proc ::otis::kit::corner {} {
     return $::otis::corner
 }
 
-# The specification's corners (S4 values list): card, VDD, temperature.
-# tt is built; ss and ff are S5.2 and stand in UNMET.md.
+# The specification's corners (S2.1, and S4's list of values): card,
+# VDD, temperature.  tests/spec.test compares them with the
+# specification's text.
 namespace eval ::otis::kit {
     variable corners {
         tt {models 7nm_TT.pm vdd 0.7 temp 25}
         ss {models 7nm_SS.pm vdd 0.63 temp 100}
         ff {models 7nm_FF.pm vdd 0.77 temp 0}
+    }
+}
+
+# The specification's corner of NAME (tt, ss or ff, in any case: the
+# shipped Liberty is looked up by the name in upper case, so TT is tt),
+# or "" for a name of the user's own.
+proc ::otis::kit::spec_corner {name} {
+    variable corners
+    set key [string tolower $name]
+    if {[dict exists $corners $key]} {return $key}
+    return ""
+}
+
+# The specification's corner of the corner that is set, for WHAT (a
+# command that needs one: a shipped Liberty of that corner to read), or
+# an error before anything is run or written: at a point of the user's
+# own the kit ships no Liberty, and a library there (its header taken
+# from the card's corner, with the point's own nom_voltage,
+# nom_temperature, voltage_map and operating_conditions) is S5.2, not
+# built (UNMET.md).
+proc ::otis::kit::require_spec_corner {what} {
+    set c [corner]
+    set key [spec_corner [dict get $c name]]
+    if {$key eq ""} {
+        ::otis::Error CORNER 141 "$what: corner [dict get $c name] ([dict get $c card], [dict get $c vdd] V, [dict get $c temp] C) is a point of the user's own, and $what needs the kit's shipped Liberty of the corner, which the kit has for tt, ss and ff only; a library at another point is S5.2, not built (UNMET.md); learn, predict and explain run there"
+    }
+    return $key
+}
+
+# S2.1: a name of the specification's corners binds its card, VDD and
+# temperature.  MODELS is the card as given, CARD the path it resolved
+# to; VDD and TEMP are numbers already checked.  The card must be the
+# kit's own file of that name (a copy elsewhere, edited or not, is
+# another card); VDD and the temperature must equal the specification's
+# values as numbers (0.70 is 0.7).  An error names the value given and
+# the value the specification binds.
+proc ::otis::kit::named_corner {name models card vdd temp} {
+    variable corners
+    set key [spec_corner $name]
+    if {$key eq ""} return
+    set want [dict get $corners $key]
+    set wcard [dict get $want models]
+    set kitcard [file normalize [file join [require] models ngspice $wcard]]
+    set what "but $name is the specification's corner $key: the kit's $wcard, [dict get $want vdd] V, [dict get $want temp] C (S2.1); a point with other values needs a name of its own"
+    if {$card ne $kitcard} {
+        set given [expr {$models eq $wcard ? "'$models' ($card)" : "'$models'"}]
+        ::otis::Error CORNER 19 "corner $name: card $given given, $what"
+    }
+    if {double($vdd) != double([dict get $want vdd])} {
+        ::otis::Error CORNER 19 "corner $name: VDD '$vdd' V given, $what"
+    }
+    if {double($temp) != double([dict get $want temp])} {
+        ::otis::Error CORNER 19 "corner $name: temperature '$temp' C given, $what"
     }
 }

@@ -50,21 +50,15 @@ namespace eval ::otis::learn {
     # every stack swept, at Vds = VDD: the point a state sets across an
     # off stack whose ends sit at the two rails.  The stack current:
     # |solved - swept| / swept at most stack_bound.  The middle nodes:
-    # |solved - swept| at most stack_node_bound (V) at each.  A middle
-    # node is the source of the device above it, whose subthreshold
-    # current changes by 10^(dV / S) for a node off by dV: at the slopes
-    # measured (S4.7, 59.96 to 61.53 mV/decade, tt, learn -kinds kit,
-    # 2026-12-17) 0.75 mV moves it by at most 2.9%, within the current's
-    # bound.  Measured worst at Vds = VDD (tests/kinds.test, tt,
-    # 2026-12-17, the device tables blended to linear beside their
-    # diagonal, docs/measuring.md): current -1.52% (3 x pmos_slvt of 15
-    # fins), node -0.389 mV (x2 of 3 x pmos_slvt of 1 fin).  At lower Vds
-    # (same run, kinds-stack-9): up to -2.43% on the current (3 x pmos_rvt
-    # at 0.225 V) and -0.76 mV on a node (3 x pmos_rvt at 25 mV, the one
-    # point past a bound); that is not judged.  (Before that blend: -1.92%
-    # and -0.491 mV at VDD, and up to +27.7% and -9.1 mV below it.)
+    # |solved - swept| at most node_bound of the model's slope at the
+    # corner (S4.7): a middle node is the source of the device above it,
+    # whose subthreshold current changes by 10^(dV / S) for a node off by
+    # dV, so the node's bound is the dV that moves it by stack_bound,
+    # S x log10(1 + stack_bound): 0.770 to 0.790 mV at tt (slopes 59.96 to
+    # 61.53 mV/decade).  A miss stops what depends on it: predict leaves
+    # out every cell with a device of that model and says why
+    # (docs/stack-gate.md).  Measured worsts: docs/stack-gate.md.
     variable stack_bound 0.03
-    variable stack_node_bound 0.00075
     variable stack_nfins {1 15}
     # Norton drive of the device and stack decks: shunt (ohm).
     variable rn 1e-6
@@ -540,7 +534,8 @@ proc ::otis::learn::exact_number {x} {
 
 # One stack deck: DEPTH off devices of MODEL with NFIN fins in series.
 # One stack a deck: stacks that shared a deck did not converge together
-# (each one alone did).
+# (each one alone did).  Each device in a frame whose 0 V is its source,
+# Kirchhoff's law at the middle nodes held by CCCSs (stack.sp says why).
 proc ::otis::learn::stack_deck {model l nfin depth} {
     variable stack_nstep
     variable rn
@@ -550,24 +545,44 @@ proc ::otis::learn::stack_deck {model l nfin depth} {
     set vstop [expr {$n ? $vdd : -$vdd}]
     set step [expr {$vstop / $stack_nstep}]
     set guess 0.02
+    set gn [format %.10g [expr {1.0 / $rn}]]
     set lines {}
     set vectors {}
     set nodeset {}
-    set below s0
     for {set i 1} {$i <= $depth} {incr i} {
-        set above [expr {$i == $depth ? "top" : "x$i"}]
-        lappend lines "N$i $above g $below b $model l=[format %.4g $l] nfin=$nfin"
+        # below: the middle node under device i (0 for the rail end);
+        # above: the node over it (topr, the swept supply, for the top)
+        set below [expr {$i == 1 ? "0" : "x[expr {$i - 1}]"}]
+        set above [expr {$i == $depth ? "topr" : "x$i"}]
+        if {$i == 1} {
+            set s s0
+            lappend lines "* device 1 (the rail end): source, gate and body at 0 V behind ammeters" \
+                "vms s0 0 0" "vg1 g1 0 0" "vb1 b1 0 0"
+            set out {vms vg1 vb1}
+        } else {
+            set s s$i
+            lappend lines "* device $i: source at 0 V behind an ammeter, gate and body at -v($below)" \
+                "vs$i s$i 0 0" "eg$i ge$i 0 0 $below 1" "vg$i g$i ge$i 0" \
+                "eb$i be$i 0 0 $below 1" "vb$i b$i be$i 0"
+            # Kirchhoff at the node below: out of this device's source
+            # (into that node) = into the drain of the device under it
+            lappend lines "f${i}s 0 $below vs$i 1" \
+                {*}[lmap v $out {string cat "f${i}$v $below 0 $v 1"}]
+            set out [list vs$i vg$i vb$i]
+        }
+        set vctl [expr {$below eq "0" ? "$above 0" : "$above $below"}]
+        lappend lines "gd$i 0 d$i $vctl $gn" "rd$i d$i 0 $rn" \
+            "N$i d$i g$i $s b$i $model l=[format %.4g $l] nfin=$nfin"
         if {$i < $depth} {
             lappend vectors v(x$i)
             lappend nodeset "v(x$i)=[format %.4g [expr {($n ? 1 : -1) * $guess * $i}]]"
         }
-        set below $above
     }
     dict set f MODEL $model
     dict set f L [format %.4g $l]
     dict set f NFIN $nfin
     dict set f DEPTH $depth
-    dict set f GN [format %.10g [expr {1.0 / $rn}]]
+    dict set f GN $gn
     dict set f RN $rn
     dict set f VSTOP [format %.10g $vstop]
     dict set f ZEROX [format %.10g [expr {-$step / 2}]]
@@ -576,6 +591,7 @@ proc ::otis::learn::stack_deck {model l nfin depth} {
     dict set f NPOINTS [expr {$stack_nstep + 1}]
     dict set f STEP [format %.10g $step]
     dict set f DEVICES [join $lines \n]
+    dict set f TOP "v(d$depth) + v(x[expr {$depth - 1}])"
     dict set f GUESS $guess
     dict set f NODESET [join $nodeset " "]
     dict set f VECTORS [join $vectors " "]
@@ -597,7 +613,8 @@ proc ::otis::learn::stack_table {model l nfin depth dir} {
     set vds {}
     set cur {}
     set nodes {}
-    # Columns: sweep, v(topr), i(vms), v(top), v(x1) ...  The sweep runs
+    # Columns: sweep, v(topr), i(vms), top (v(top) up to 2026-12-18),
+    # v(x1) ...  The sweep runs
     # from the supply down to 0: read in reverse, for ascending Vds.
     foreach row [lreverse $rows] {
         lassign $row - topr i top
@@ -628,28 +645,43 @@ proc ::otis::learn::stack_table {model l nfin depth dir} {
 
 # The stack gate: CHECKS is a dict key -> result of predict::stack_check
 # (err, the relative error of the solved stack current; node_err, the
-# middle-node voltage error of greatest magnitude, V; node, that node).
-# Passes when every |err| is at most BOUND and every |node_err| at most
-# NODE_BOUND.  Returns dict {verdict, worst {key err}, worst_node {key
-# node node_err} (the greatest in magnitude, each with its sign), misses
-# {key ...} (the stacks past either bound), bound, node_bound}.
+# middle-node voltage error of greatest magnitude, V; node, that node),
+# each with node_bound, the bound of its middle nodes (V; learn sets it
+# from the slope of the stack's model: node_bound).  Passes when every
+# |err| is at most BOUND and every |node_err| at most its node_bound
+# (NODE_BOUND, where given, for a check that carries none).  Returns
+# dict {verdict, worst {key err}, worst_node {key node node_err
+# node_bound} (the greatest in magnitude, each with its sign), misses
+# {key ...} (the stacks past either bound), bound, node_bounds {key
+# bound ...}}.
 proc ::otis::learn::stack_verdict {checks {bound ""} {node_bound ""}} {
     variable stack_bound
-    variable stack_node_bound
     if {$bound eq ""} {set bound $stack_bound}
-    if {$node_bound eq ""} {set node_bound $stack_node_bound}
     if {[dict size $checks] == 0} {
         ::otis::Error GATE 107 "stack gate: no stack to judge"
     }
     set misses {}
     set worst [list "" 0.0]
-    set worst_node [list "" "" 0.0]
+    set worst_node [list "" "" 0.0 ""]
+    set bounds [dict create]
     dict for {k r} $checks {
         foreach f {err node_err node} {
             if {![dict exists $r $f]} {
                 ::otis::Error GATE 107 "stack gate: the check of $k has no $f"
             }
         }
+        if {[dict exists $r node_bound]} {
+            set nb [dict get $r node_bound]
+        } else {
+            set nb $node_bound
+        }
+        if {$nb eq ""} {
+            ::otis::Error GATE 107 "stack gate: the check of $k has no node_bound"
+        }
+        if {![::otis::kit::finite $nb] || $nb <= 0} {
+            ::otis::Error GATE 107 "stack gate: node bound '$nb' of $k is not a positive number"
+        }
+        dict set bounds $k $nb
         set e [dict get $r err]
         set ne [dict get $r node_err]
         foreach x [list $e $ne] {
@@ -657,16 +689,70 @@ proc ::otis::learn::stack_verdict {checks {bound ""} {node_bound ""}} {
                 ::otis::Error GATE 107 "stack gate: error '$x' of $k is not a number"
             }
         }
-        if {!(abs($e) <= $bound) || !(abs($ne) <= $node_bound)} {lappend misses $k}
+        if {!(abs($e) <= $bound) || !(abs($ne) <= $nb)} {lappend misses $k}
         if {[lindex $worst 0] eq "" || abs($e) > abs([lindex $worst 1])} {
             set worst [list $k $e]
         }
         if {[lindex $worst_node 0] eq "" || abs($ne) > abs([lindex $worst_node 2])} {
-            set worst_node [list $k [dict get $r node] $ne]
+            set worst_node [list $k [dict get $r node] $ne $nb]
         }
     }
     return [dict create verdict [expr {[llength $misses] ? "fail" : "pass"}] \
-        worst $worst worst_node $worst_node misses $misses bound $bound node_bound $node_bound]
+        worst $worst worst_node $worst_node misses $misses bound $bound node_bounds $bounds]
+}
+
+# The middle-node bound (V) of the stacks of a model whose subthreshold
+# slope is SLOPE mV/decade: the shift of a device's source that changes
+# its subthreshold current by stack_bound, SLOPE x log10(1 + stack_bound).
+# A middle node is the source of the device above it; the slope grows
+# with the temperature (kT/q), so one fixed number in volts would be
+# looser than the current's bound at a cold point and tighter at a hot
+# one.
+proc ::otis::learn::node_bound {slope} {
+    variable stack_bound
+    if {![::otis::kit::finite $slope] || $slope <= 0} {
+        ::otis::Error GATE 107 "stack gate: slope '$slope' mV/decade is not a positive number"
+    }
+    return [expr {1e-3 * $slope * log10(1.0 + $stack_bound)}]
+}
+
+# The models {model l} that the stack gate of the last learn judged and
+# passed (DEPTHS: the depths it must have judged for each), as dict
+# {model l} -> "" for a pass, or the reason a cell with that model is
+# left out: the stacks missed with their errors and bounds, or no stack
+# judged.  MODELS: the {model l} pairs asked about.
+proc ::otis::learn::gate_of {models {depths {2 3}}} {
+    set out [dict create]
+    set checks [expr {[dict exists $::otis::learn_stats stacks] ? [dict get $::otis::learn_stats stacks] : {}}]
+    set misses [expr {[dict size $checks] ? [dict get [stack_verdict $checks] misses] : {}}]
+    foreach ml $models {
+        lassign $ml model l
+        set judged {}
+        set missed {}
+        dict for {k r} $checks {
+            lassign [split $k |] - m nfin kl depth
+            if {$m ne $model || abs($kl - $l) > 1e-15} continue
+            lappend judged $depth
+            if {$k in $misses} {
+                lappend missed [format "%d x %s of %d fin(s) at Vds = %.4g V: current %+.2f%% (bound %g%%), middle node %s %+.3f mV (bound %.3f mV)" \
+                    $depth $model $nfin [dict get $r vds] [expr {100.0 * [dict get $r err]}] \
+                    [expr {100.0 * $::otis::learn::stack_bound}] [dict get $r node] \
+                    [expr {1e3 * [dict get $r node_err]}] [expr {1e3 * [dict get $r node_bound]}]]
+            }
+        }
+        set absent {}
+        foreach d $depths {
+            if {$d ni $judged} {lappend absent $d}
+        }
+        if {[llength $missed]} {
+            dict set out $ml "the stack gate missed on [join $missed {; }]"
+        } elseif {[llength $absent]} {
+            dict set out $ml "the stack gate judged no [join $absent { or }]-stack of $model l=[format %.4g $l] (learn -stacks {1 2 3} sweeps them)"
+        } else {
+            dict set out $ml ""
+        }
+    }
+    return $out
 }
 
 # The sweeps of MODELS (dict {model l} -> fin counts wanted) with each
@@ -953,30 +1039,55 @@ fin check per model and the stack gate.}
         models $models]
     ::otis::Msg 115 "learn: $nkinds device kind(s) of [dict size $models] model(s), $ndecks decks, $made ngspice run(s) made, [expr {$ndecks - $made}] from the cache, [format %.1f $wall] s; device sweeps with the card (its copies with a mechanism switched off are learned when explain or verify asks for them)"
     ::otis::learn::FinMessages $fins
+    # S4.7: the subthreshold slope of each model, from its 1-fin off
+    # table, printed beside the first reference document's figures; the
+    # stack gate's node bound of each model follows from it.
+    if {[catch {::otis::slope::report} slopes opts]} {
+        if {[lindex [dict get $opts -errorcode] 0] ne "OTIS"} {return -options $opts $slopes}
+        regsub {^OTIS-[0-9]+: } $slopes {} why
+        ::otis::Error {*}[lrange [dict get $opts -errorcode] 1 2] "learn at corner [dict get $corner name] ([dict get $corner card], [dict get $corner vdd] V, [dict get $corner temp] C): the subthreshold slope (S4.7), from which the stack gate's node bound follows, cannot be read: $why (learn at cold points stops here; UNMET.md lists the points tried)"
+    }
+    dict set ::otis::learn_stats slopes $slopes
     # The stack gate: predict's stack solution against the stack sweeps.
     set checks [dict create]
+    set nbs [dict create]
     foreach key [lsort [dict keys $stackt]] {
         set st [dict get $stackt $key]
+        set ml [list [dict get $st model] [dict get $st l]]
+        if {![dict exists $nbs $ml]} {
+            set off [expr {[string index [dict get $st model] 0] eq "n" ? 0 : 1}]
+            set t [dict get $tables [::otis::learn::key [lindex $ml 0] 1 [lindex $ml 1] $off]]
+            dict set nbs $ml [::otis::learn::node_bound [dict get [::otis::slope::from_table $t] slope_mV_dec]]
+        }
         set r [::otis::predict::stack_check $st]
+        dict set r node_bound [dict get $nbs $ml]
         dict set checks $key $r
-        ::otis::Msg 116 [format "learn: stack %d x %s nfin=%d at Vds = %.4g V: swept %.4g pA, solved %.4g pA (%+.2f%%); middle node(s) swept %s V, solved %s V (%s %+.3f mV)" \
+        ::otis::Msg 116 [format "learn: stack %d x %s nfin=%d at Vds = %.4g V: swept %.4g pA, solved %.4g pA (%+.2f%%); middle node(s) swept %s V, solved %s V (%s %+.3f mV, bound %.3f mV)" \
             [dict get $st depth] [dict get $st model] [dict get $st nfin] [dict get $r vds] \
             [expr {[dict get $r swept] * 1e12}] [expr {[dict get $r solved] * 1e12}] \
             [expr {100.0 * [dict get $r err]}] [dict get $r swept_nodes] [dict get $r solved_nodes] \
-            [dict get $r node] [expr {1e3 * [dict get $r node_err]}]]
+            [dict get $r node] [expr {1e3 * [dict get $r node_err]}] [expr {1e3 * [dict get $r node_bound]}]]
     }
     dict set ::otis::learn_stats stacks $checks
     if {[dict size $checks]} {
         set v [::otis::learn::stack_verdict $checks]
         dict set ::otis::learn_stats stack_verdict $v
-        ::otis::Msg 118 [format "learn: stack gate at Vds = VDD: %d stack(s), current worst %+.2f%% (%s), bound %g%%; middle node worst %+.3f mV (%s %s), bound %g mV: %s" \
+        set nbv [dict values [dict get $v node_bounds]]
+        set nbr [format "%.3f to %.3f mV" [expr {1e3 * [tcl::mathfunc::min {*}$nbv]}] [expr {1e3 * [tcl::mathfunc::max {*}$nbv]}]]
+        ::otis::Msg 118 [format "learn: stack gate at Vds = VDD: %d stack(s), current worst %+.2f%% (%s), bound %g%%; middle node worst %+.3f mV (%s %s), bound %.3f mV (each model's: its slope x log10(1 + %g), %s): %s" \
             [dict size $checks] [expr {100.0 * [lindex [dict get $v worst] 1]}] \
             [lindex [dict get $v worst] 0] [expr {100.0 * [dict get $v bound]}] \
             [expr {1e3 * [lindex [dict get $v worst_node] 2]}] [lindex [dict get $v worst_node] 0] \
-            [lindex [dict get $v worst_node] 1] [expr {1e3 * [dict get $v node_bound]}] [dict get $v verdict]]
+            [lindex [dict get $v worst_node] 1] [expr {1e3 * [lindex [dict get $v worst_node] 3]}] \
+            [dict get $v bound] $nbr [dict get $v verdict]]
+        # Each model the gate missed: predict leaves its cells out.
+        set mls [lsort -unique [lmap k [dict get $v misses] {
+            lassign [split $k |] - m - l -
+            list $m $l
+        }]]
+        dict for {ml why} [::otis::learn::gate_of $mls] {
+            ::otis::Msg 142 "learn: $why; predict leaves out the chosen cells with a [lindex $ml 0] l=[format %.4g [lindex $ml 1]] device"
+        }
     }
-    # S4.7: the subthreshold slope of each model, from its 1-fin off
-    # table, printed beside the first reference document's figures.
-    dict set ::otis::learn_stats slopes [::otis::slope::report]
     return $::otis::learn_stats
 }

@@ -831,6 +831,7 @@ and kept in otis::liberty::flavour_files (flavour -> path).  Nothing
 written before is lost when writing fails.  Returns FILE.}
 } {
     set corner [::otis::kit::corner]
+    ::otis::kit::require_spec_corner otis::write_lib
     if {$::otis::predicted eq "" || [dict size $::otis::predicted] == 0} {
         ::otis::Error ORDER 56 "nothing predicted: call otis::predict first"
     }
@@ -929,6 +930,11 @@ written before is lost when writing fails.  Returns FILE.}
     }
     foreach fp $stale {
         ::otis::Msg 59 "removed $fp: written by OTIS before, for a flavour that has no cell now"
+    }
+    dict for {cell why} $::otis::left_out {
+        if {[dict exists $::otis::cells $cell]} {
+            ::otis::Msg 59 "not in $file: $cell, left out by predict: $why"
+        }
     }
     return $file
 }

@@ -559,6 +559,7 @@ confirmed against its netlist's pins before it is characterised.}
     }
     set ::otis::cells [dict create]
     set ::otis::predicted {}
+    set ::otis::left_out {}
     set confirmed {}
     set asked {}
     foreach cell $names {

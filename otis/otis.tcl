@@ -21,6 +21,7 @@ namespace eval ::otis {
     variable cells {}         ;# dict cell -> parsed cell record
     variable tables {}        ;# dict key -> table record, set by learn
     variable predicted {}     ;# dict cell -> list of state records
+    variable left_out {}      ;# dict cell -> why predict left it out
     variable written {}       ;# path of the last merged Liberty
     variable learn_stats {}   ;# dict runs cached wall
     namespace export corner cells learn predict explain write_lib verify help

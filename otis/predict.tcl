@@ -1045,8 +1045,39 @@ own over the nodes that source reaches through conducting devices.}
     }
     set vdd [dict get $corner vdd]
     set ::otis::predicted [dict create]
+    set ::otis::left_out [dict create]
     ::otis::predict::begin
+    # The stack gate of learn: a cell with a device of a model that the
+    # gate missed, or did not judge on a 2- and a 3-stack, is left out
+    # (its off stacks are solved as the gate's stacks are).
+    set used [dict create]
     dict for {cell rec} $::otis::cells {
+        foreach dev [dict get $rec devices] {
+            dict set used [list [dict get $dev model] [dict get $dev l]] 1
+        }
+    }
+    set gate [::otis::learn::gate_of [lsort [dict keys $used]]]
+    dict for {cell rec} $::otis::cells {
+        set why {}
+        set mls {}
+        foreach dev [dict get $rec devices] {
+            set ml [list [dict get $dev model] [dict get $dev l]]
+            if {$ml in $mls} continue
+            lappend mls $ml
+            if {[dict get $gate $ml] ne ""} {
+                lappend why "[lindex $ml 0] l=[format %.4g [lindex $ml 1]]: [dict get $gate $ml]"
+            }
+        }
+        if {[llength $why]} {
+            dict set ::otis::left_out $cell [join $why "; "]
+            ::otis::Msg 143 "predict: $cell left out (not predicted, not written): [join $why {; }]"
+        }
+    }
+    if {[dict size $::otis::left_out] == [dict size $::otis::cells]} {
+        ::otis::Error GATE 144 "predict: every chosen cell is left out by learn's stack gate (OTIS-143 names each): [dict keys $::otis::left_out]"
+    }
+    dict for {cell rec} $::otis::cells {
+        if {[dict exists $::otis::left_out $cell]} continue
         set fn [dict get $rec function]
         set c [::otis::predict::compile $rec]
         set recs {}

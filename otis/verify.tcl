@@ -482,7 +482,8 @@ proc ::otis::verify::entries {lib cells} {
     set out {}
     foreach cell $cells {
         if {![dict exists $L cells $cell]} {
-            ::otis::Error GATE 64 "$lib has no cell $cell"
+            set why [expr {[dict exists $::otis::left_out $cell] ? " (predict left it out: [dict get $::otis::left_out $cell])" : ""}]
+            ::otis::Error GATE 64 "$lib has no cell $cell$why"
         }
         set groups [vdd_groups $L $cell [dict get $::otis::cells $cell function states]]
         if {[llength $groups] == 0} {
@@ -851,6 +852,7 @@ points drawn by the seed (S2.7).  Returns a dict with the verdicts.}
         ::otis::Error USAGE 70 "otis::verify: -seed is the seed of the -unseen draw; give -unseen N with it"
     }
     set corner [::otis::kit::corner]
+    ::otis::kit::require_spec_corner "otis::verify (CI's fixed list)"
     if {$lib eq ""} {set lib $::otis::written}
     if {$lib eq ""} {
         ::otis::Error ORDER 71 "no Liberty to judge: call otis::write_lib first or give -lib"

@@ -198,8 +198,9 @@ proc ::otis::verify::unseen_judge {results} {
 # used and the population's SIZE (pure).
 proc ::otis::verify::unseen_lines {judged seed n size} {
     variable limits
+    variable unseen_corners
     set lines {}
-    lappend lines "otis::verify -unseen (S2.7): $n of $size (cell, state, corner) points, every state of every built cell at every built corner, none of which learn saw; powers in pW; surrogate = this OTIS (predict), direct = ngspice .op of the full netlist"
+    lappend lines "otis::verify -unseen (S2.7): $n of $size (cell, state, corner) points, every state of every built cell at the corner(s) of the draw ([join $unseen_corners {, }]), none of which learn saw; powers in pW; surrogate = this OTIS (predict), direct = ngspice .op of the full netlist"
     lappend lines [format "%-22s %-20s %-6s %10s %10s %9s %s" cell state corner surrogate direct err S4.1]
     foreach p [dict get $judged points] {
         lappend lines [format "%-22s %-20s %-6s %10.3f %10.3f %+8.2f%% %s" \
@@ -249,7 +250,7 @@ proc ::otis::verify::unseen {n seed} {
             ::otis::Error GATE 89 "otis::verify -unseen: drawn corner '$c' is not a built corner ($unseen_corners)"
         }
     }
-    set session {corner cells tables predicted learn_stats written}
+    set session {corner cells tables predicted left_out learn_stats written}
     foreach v $session {set saved($v) [set ::otis::$v]}
     set envs {OTIS_RUN_DIR OTIS_CACHE}
     foreach e $envs {
@@ -285,6 +286,9 @@ proc ::otis::verify::unseen {n seed} {
                 set state [dict get $p state]
                 if {![dict exists $::otis::cells $cell]} {
                     ::otis::Error GATE 89 "otis::verify -unseen: drawn cell $cell was not confirmed by otis::cells"
+                }
+                if {[dict exists $::otis::left_out $cell]} {
+                    ::otis::Error GATE 89 "otis::verify -unseen: drawn cell $cell at $c was left out by predict: [dict get $::otis::left_out $cell]"
                 }
                 set rec [dict get $::otis::cells $cell]
                 set k [key $state]

@@ -447,6 +447,128 @@ namespace eval ::decks_test {
     }
 }
 
+# ---- what a deck reads: its card and OSDI model are part of its hash (S2.3) -------
+# A deck names its card by path; a card changed in place keeps the path.
+# The hash is of the deck's text and of the content of each file it
+# .includes, .lib's or loads with pre_osdi, so a deck whose card changed
+# is run again.
+
+test decks-inputs-1 {the files a deck reads: .include, .inc and .lib (quoted either way or bare), pre_osdi and osdi, in order, each once; a commented line is not read} -body {
+    otis::decks::inputs [join {
+        {* OTIS decks.test: inputs}
+        {* .include "/not/read.pm"}
+        {.include "/a/card one.pm"}
+        {.INC '/b/two.pm'}
+        {.lib /c/three.lib tt}
+        {  .include "/a/card one.pm"}
+        {.control}
+        {pre_osdi /d/model.osdi}
+        {osdi /e/other.osdi}
+        {.endc}
+    } \n]
+} -result {{/a/card one.pm} /b/two.pm /c/three.lib /d/model.osdi /e/other.osdi}
+
+namespace eval ::decks_test {
+    # A deck that includes the file INC (a resistor r1 between a and 0)
+    # and writes the current of a 1 V source.
+    proc inc_deck {inc} {
+        return "* OTIS decks.test: a deck that includes [file tail $inc]\n.include \"$inc\"\nv1 a 0 1\n.control\npre_set num_threads=1\noptran 1 1 1 0 1n 0\nset wr_vecnames\nset wr_singlescale\ndc v1 1 1 1\nwrdata out.txt i(v1)\nquit\n.endc\n.end\n"
+    }
+    proc current {dir} {
+        return [lindex [dict get [otis::decks::read_wrdata [file join $dir out.txt] 2] rows] 0 1]
+    }
+}
+
+test decks-inputs-2 {a deck's hash changes when a file it reads changes in place (one digit, same size), for an .include and for a pre_osdi file, and comes back with the content; the text alone the same} -setup {
+    set inc [::otis_test::spit [file join $::decks_test::dir card_a.inc] "r1 a 0 1k\n"]
+    set osdi [::otis_test::spit [file join $::decks_test::dir fake.osdi] "model 1\n"]
+} -body {
+    set deck "[decks_test::inc_deck $inc].control\npre_osdi $osdi\n.endc\n"
+    set h0 [otis::decks::hash $deck]
+    ::otis_test::spit $inc "r1 a 0 2k\n"
+    set h1 [otis::decks::hash $deck]
+    ::otis_test::spit $osdi "model 2\n"
+    set h2 [otis::decks::hash $deck]
+    ::otis_test::spit $inc "r1 a 0 1k\n"
+    ::otis_test::spit $osdi "model 1\n"
+    set h3 [otis::decks::hash $deck]
+    list [expr {$h0 ne $h1}] [expr {$h1 ne $h2}] [expr {$h0 ne $h2}] [expr {$h3 eq $h0}]
+} -result {1 1 1 1}
+
+test decks-inputs-3 {a card changed in place after a run: the same deck text runs ngspice again and gives the new card's value; unchanged, it comes from the cache} -setup {
+    set inc [::otis_test::spit [file join $::decks_test::dir card_b.inc] "r1 a 0 1k\n"]
+    set saved $::env(OTIS_CACHE)
+    set ::env(OTIS_CACHE) [decks_test::fresh_cache]
+} -body {
+    set deck [decks_test::inc_deck $inc]
+    set n0 $::otis::decks::runs
+    set i1 [decks_test::current [lindex [otis::decks::run [list $deck]] 0]]
+    set i1b [decks_test::current [lindex [otis::decks::run [list $deck]] 0]]
+    set n1 [expr {$::otis::decks::runs - $n0}]
+    ::otis_test::spit $inc "r1 a 0 2k\n"
+    set i2 [decks_test::current [lindex [otis::decks::run [list $deck]] 0]]
+    set n2 [expr {$::otis::decks::runs - $n0}]
+    list $n1 $n2 [format %.3g $i1] [format %.3g $i1b] [format %.3g $i2]
+} -cleanup {
+    set ::env(OTIS_CACHE) $saved
+} -result {1 2 -0.001 -0.001 -0.0005}
+
+test decks-inputs-4 {a file a deck reads that is missing, or named by a relative path: OTIS DECK 109 naming the deck and the file, before any run} -body {
+    set n0 $::otis::decks::runs
+    set a [decks_test::run_fresh [list [decks_test::inc_deck [file join $::decks_test::dir no_such.inc]]]]
+    set b [decks_test::run_fresh [list [string map [list [file join $::decks_test::dir no_such.inc] no_such.inc] [decks_test::inc_deck [file join $::decks_test::dir no_such.inc]]]]]
+    list [lindex $a 0] [string match "*a deck that includes no_such.inc*no_such.inc*not a readable file*" [lindex $a 1]] \
+        [lindex $b 0] [string match "*'no_such.inc', a relative path*" [lindex $b 1]] [expr {$::otis::decks::runs - $n0}]
+} -result {{OTIS DECK 109} 1 {OTIS DECK 109} 1 0}
+
+test decks-planted-3 {hash_text_only.patch (a deck hashed by its text alone, as before issue 23): decks-inputs-2 and decks-inputs-3 fail in the copy} -body {
+    decks_test::in_copy hash_text_only.patch {decks-inputs-2 decks-inputs-3}
+} -result {0 2}
+
+# ---- points off tt that learn's decks must run at (issue 24) -----------------------
+# Up to 2026-12-18 the device decks at VDD 0.55 V stopped on a false
+# OTIS-NOCONV (the source set with six digits), and stack decks at 0.63 V
+# and 25 C, and at -55 C, did not converge (the middle nodes wired in
+# series, docs/measuring.md).  The device deck and the 2- and 3-stacks of
+# 1 and 15 fins of nmos_rvt and pmos_rvt at three points of the user's
+# own with the kit's TT card: each must run clean.  (Run against commit
+# 2880991 this case failed 2, 4 and 1 of the 10 decks of the three
+# points.)
+
+proc ::decks_test::points_run {} {
+    set out {}
+    foreach {name vdd temp} {low 0.55 25 cold 0.7 -55 mid 0.63 25} {
+        otis::corner $name -models 7nm_TT.pm -vdd $vdd -temp $temp
+        set decks {}
+        foreach m {nmos_rvt pmos_rvt} {
+            lappend decks [otis::learn::device_deck $m 2e-08 1 $otis::learn::nstep]
+            foreach nfin {1 15} {
+                foreach d {2 3} {lappend decks [otis::learn::stack_deck $m 2e-08 $nfin $d]}
+            }
+        }
+        set bad {}
+        foreach d $decks {
+            if {[catch {otis::decks::run [list $d]} msg]} {lappend bad [string range $msg 0 200]}
+        }
+        lappend out $name [llength $decks] [llength $bad]
+        foreach b $bad {puts "decks-points-1: $name: $b"}
+    }
+    otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
+    return $out
+}
+
+test decks-points-1 {learn's device and stack decks of nmos_rvt and pmos_rvt run clean at 7nm_TT.pm 0.55 V 25 C, 0.7 V -55 C and 0.63 V 25 C} -body {
+    decks_test::points_run
+} -result {low 10 0 cold 10 0 mid 10 0}
+
+test decks-planted-4 {device_vs_six_digits.patch (device.sp sets the source with $&vsv, six digits): decks-points-1 fails in the copy} -body {
+    decks_test::in_copy device_vs_six_digits.patch decks-points-1
+} -result {0 1}
+
+test decks-planted-5 {stack_series_wiring.patch (the stack deck with its devices wired in series, as up to 2026-12-18): decks-points-1 fails in the copy} -body {
+    decks_test::in_copy stack_series_wiring.patch decks-points-1
+} -result {0 1}
+
 test decks-planted-1 {noconv_last_converged.patch (the device template names npt - 1, the last point that converged): decks-noconv-device-1 fails in the copy} -body {
     decks_test::in_copy noconv_last_converged.patch decks-noconv-device-1
 } -result {0 1}

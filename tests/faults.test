@@ -14,7 +14,13 @@
 # (Q and D swapped: DHLx3_ASAP7_75t_SL, DLLx3_ASAP7_75t_L) and on a scan
 # flop of each edge (SDFHx1_ASAP7_75t_R, SDFLx1_ASAP7_75t_SL), (d) on
 # DFFHQNx2_ASAP7_75t_SL and on the set/reset flop DFFASRHQNx1_ASAP7_75t_R;
-# (c) is asserted on the clock gates too.
+# (c) is asserted on the clock gates too.  Learn's stack gate solves its
+# stacks with predict's own solver, so (c) is caught there first, by
+# value (every stack's current and middle nodes far outside their
+# bounds), and predict leaves out every cell (OTIS-144, issue 25); the
+# copy then makes what predict would have written with the procs predict
+# calls (test code in the copy's session, not a switch of the product),
+# so that S4.1 still judges the entries the fault touches.
 #
 # The direct values are the pipeline's (faults-0.2's session of the
 # unpatched project), used by a copy only when every direct deck it would
@@ -125,8 +131,30 @@ proc ::faults::run {name} {
         @PROCS@
         otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
         otis::cells @CELLS@
-        otis::learn -stacks {1 2 3}
-        otis::predict -states all
+        set learned [otis::learn -stacks {1 2 3}]
+        set gate [dict get $learned stack_verdict]
+        set perr ""
+        if {[catch {otis::predict -states all} msg popts]} {
+            # Learn's stack gate missed on every model and predict left
+            # every cell out (OTIS-144).  What predict would have written
+            # without its gate, made here by the procs it calls, cell by
+            # cell (test code, not a switch of the product), so that S4.1
+            # judges the entries the fault touches.
+            set perr [dict get $popts -errorcode]
+            if {$perr ne {OTIS GATE 144}} {return -options $popts $msg}
+            set ::otis::predicted [dict create]
+            set ::otis::left_out [dict create]
+            ::otis::predict::begin
+            set vdd [dict get [::otis::kit::corner] vdd]
+            dict for {cell rec} $::otis::cells {
+                set c [::otis::predict::compile $rec]
+                set recs {}
+                foreach st [::otis::netlist::cell_states [dict get $rec function]] {
+                    lappend recs [::otis::predict::state_of $c $st $vdd]
+                }
+                dict set ::otis::predicted $cell [dict create states $recs]
+            }
+        }
         set lib [otis::write_lib [file join $::env(OTIS_RUN_DIR) otis_tt.lib]]
         set entries [::otis::verify::entries $lib [dict keys $::otis::cells]]
         set f [open @REF@]
@@ -157,7 +185,8 @@ proc ::faults::run {name} {
             }
         }
         puts [list s41 $v41 s42 [dict get $v42 verdict] s42med [dict get $v42 medians] floating $floating \
-            direct_from $from deck_diff $diff]
+            direct_from $from deck_diff $diff gate [dict get $gate verdict] gate_misses [dict get $gate misses] \
+            gate_worst [dict get $gate worst] predict_error $perr]
     }]
     set t0 [clock milliseconds]
     set out [::otis_test::run_in $root $script]
@@ -305,16 +334,17 @@ test faults-b {(b) pW written as nW: S4.1 misses on every entry, by a factor nea
 # (c): the patch changes the solution of floating nodes only, so a miss
 # must lie on a state in which predict solved at least one floating node
 # (the others are as unpatched, and pass in faults-0.2).
-test faults-c {(c) stack factor dropped: S4.1 misses by value, every miss too high, each on a state with a floating node} -body {
+test faults-c {(c) stack factor dropped: learn's stack gate misses on every stack by value (its stack solution is predict's) and predict stops (OTIS-144); what predict would write misses S4.1 by value, every miss too high, each on a state with a floating node} -body {
     set r [::faults::run s46_c_no_stack]
     set m [::faults::misses $r]
-    puts "misses: [llength $m]"
+    puts "misses: [llength $m]; stack gate: [dict get $r gate], [llength [dict get $r gate_misses]] stack(s) missed, current worst [dict get $r gate_worst]"
     set low [lmap x $m {expr {[lindex $x 3] <= 0.05 ? $x : [continue]}}]
     set fl [dict create]
     foreach {cell key} [dict get $r floating] {dict set fl $cell $key 1}
     set untouched [lmap x $m {expr {[dict exists $fl [lindex $x 0] [lindex $x 1]] ? [continue] : $x}}]
-    list [dict get $r s41 verdict] [expr {[llength $m] > 0}] $low $untouched
-} -result {fail 1 {} {}}
+    list [dict get $r gate] [llength [dict get $r gate_misses]] [expr {abs([lindex [dict get $r gate_worst] 1]) > 0.5}] \
+        [dict get $r predict_error] [dict get $r s41 verdict] [expr {[llength $m] > 0}] $low $untouched
+} -result {fail 24 1 {OTIS GATE 144} fail 1 {} {}}
 
 # (c) on the clock gates.  In the state (!CLK * !ENA * !SE * !GCLK) the
 # NAND that makes GCLK's inverse has both inputs low (CLK, and the

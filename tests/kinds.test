@@ -314,22 +314,41 @@ test kinds-plain-2 {control: the comparison of kinds-plain-1 and -3, given the t
 
 # ---- the stack gate ---------------------------------------------------------------
 
-test kinds-stack-1 {stack gate: every 2- and 3-deep stack of each model, 1 and 15 fins (24), within the bounds at Vds = VDD: 3% on the current, 0.75 mV on each middle node} -body {
+test kinds-stack-1 {stack gate: every 2- and 3-deep stack of each model, 1 and 15 fins (24), within the bounds at Vds = VDD: 3% on the current; on each middle node, its model's slope (S4.7, from the table read here) x log10(1.03)} -body {
     set checks [dict get $::kinds_test::stats stacks]
     set v [otis::learn::stack_verdict $checks]
     set keys [lsort [lmap k [dict keys $checks] {join [lrange [split $k |] 1 end] |}]]
     set nodes 0
-    dict for {k r} $checks {incr nodes [llength [dict get $r swept_nodes]]}
-    puts [format "kinds-stack-1: current worst %+.2f%% (%s), middle node worst %+.3f mV (%s %s)" \
+    set badbound {}
+    dict for {k r} $checks {
+        incr nodes [llength [dict get $r swept_nodes]]
+        # the node bound of the check against the slope of its model's
+        # 1-fin off table, computed here
+        lassign [split $k |] - model - l -
+        set off [expr {[string index $model 0] eq "n" ? 0 : 1}]
+        set t [dict get $::otis::tables [otis::learn::key $model 1 $l $off]]
+        set want [expr {1e-3 * [dict get [otis::slope::from_table $t] slope_mV_dec] * log10(1.03)}]
+        if {abs([dict get $r node_bound] - $want) > 1e-12} {lappend badbound $k [dict get $r node_bound] $want}
+        if {!([dict get $r node_bound] > 0.00076 && [dict get $r node_bound] < 0.00080)} {lappend badbound $k [dict get $r node_bound] tt}
+    }
+    puts [format "kinds-stack-1: current worst %+.2f%% (%s), middle node worst %+.3f mV (%s %s, bound %.3f mV)" \
         [expr {100.0 * [lindex [dict get $v worst] 1]}] [lindex [dict get $v worst] 0] \
-        [expr {1e3 * [lindex [dict get $v worst_node] 2]}] {*}[lrange [dict get $v worst_node] 0 1]]
+        [expr {1e3 * [lindex [dict get $v worst_node] 2]}] {*}[lrange [dict get $v worst_node] 0 1] \
+        [expr {1e3 * [lindex [dict get $v worst_node] 3]}]]
     list [dict size $checks] [dict get $v verdict] [dict get $v misses] [dict get $v bound] \
-        [dict get $v node_bound] [llength $keys] $nodes
-} -result {24 pass {} 0.03 0.00075 24 36}
+        $badbound [llength $keys] $nodes
+} -result {24 pass {} 0.03 {} 24 36}
 
-test kinds-stack-2 {stack gate: learn prints the verdict, the current's and the middle nodes' worst} -body {
-    regexp {OTIS-118: learn: stack gate at Vds = VDD: 24 stack\(s\), current worst [-+][0-9.]+% \(stack\|[a-z_]+\|[0-9]+\|2e-08\|[23]\), bound 3%; middle node worst [-+][0-9.]+ mV \(stack\|[a-z_]+\|[0-9]+\|2e-08\|[23] x[12]\), bound 0.75 mV: pass} $::kinds_test::out
+test kinds-stack-2 {stack gate: learn prints the verdict, the current's and the middle nodes' worst, with the node's bound} -body {
+    regexp {OTIS-118: learn: stack gate at Vds = VDD: 24 stack\(s\), current worst [-+][0-9.]+% \(stack\|[a-z_]+\|[0-9]+\|2e-08\|[23]\), bound 3%; middle node worst [-+][0-9.]+ mV \(stack\|[a-z_]+\|[0-9]+\|2e-08\|[23] x[12]\), bound 0\.7[6-9][0-9] mV \(each model's: its slope x log10\(1 \+ 0.03\), 0\.7[6-9][0-9] to 0\.7[6-9][0-9] mV\): pass} $::kinds_test::out
 } -result 1
+
+test kinds-stack-1b {the node bound: a slope of S mV/decade gives S x log10(1.03) mV; a slope that is not a positive number is an error} -body {
+    list [format %.6f [expr {1e3 * [otis::learn::node_bound 60.0]}]] \
+        [format %.6f [expr {1e3 * [otis::learn::node_bound 75.0]}]] \
+        [::otis_test::code {otis::learn::node_bound 0}] [::otis_test::code {otis::learn::node_bound -60}] \
+        [::otis_test::code {otis::learn::node_bound NaN}]
+} -result {0.770233 0.962792 {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107}}
 
 test kinds-stack-7 {stack gate: the swept middle-node voltages it judges are those ngspice wrote in each stack deck's out.txt at Vds = VDD (read here, by this test)} -body {
     # The swept node voltages of each stack, read here from its deck's
@@ -375,7 +394,9 @@ proc ::kinds_test::plant {key rel {node ""} {dv 0.0}} {
         lset nodes end $i [expr {$solved - $dv}]
         dict set st nodes $nodes
     }
-    dict set checks $key [otis::predict::stack_check $st]
+    set c [otis::predict::stack_check $st]
+    dict set c node_bound [dict get $r node_bound]
+    dict set checks $key $c
     return $checks
 }
 
@@ -391,10 +412,10 @@ test kinds-stack-3 {a planted stack current just past the bound, on either side,
     set out
 } -result {fail stack|nmos_rvt|1|2e-08|2 fail stack|nmos_rvt|1|2e-08|2 pass {} pass {} fail stack|pmos_slvt|15|2e-08|3 fail stack|pmos_slvt|15|2e-08|3 pass {} pass {}}
 
-test kinds-stack-8 {a planted middle node just past the bound (0.75 mV), on either side, fails while the 23 other stacks pass; just inside, it passes: x1 of a 2-stack, x1 and x2 of a 3-stack, n and p} -body {
-    set b $otis::learn::stack_node_bound
+test kinds-stack-8 {a planted middle node just past its model's bound, on either side, fails while the 23 other stacks pass; just inside, it passes: x1 of a 2-stack, x1 and x2 of a 3-stack, n and p} -body {
     set out {}
     foreach {key node} {stack|nmos_rvt|1|2e-08|2 x1 stack|pmos_slvt|15|2e-08|3 x1 stack|pmos_slvt|15|2e-08|3 x2 stack|nmos_lvt|15|2e-08|3 x2} {
+        set b [dict get $::kinds_test::stats stacks $key node_bound]
         foreach dv [list [expr {1.01 * $b}] [expr {-1.01 * $b}] [expr {0.99 * $b}] [expr {-0.99 * $b}]] {
             # the current exactly as solved: only the node departs
             set checks [kinds_test::plant $key 0.0 $node $dv]
@@ -411,8 +432,8 @@ test kinds-stack-4 {stack gate: the worst current and the worst middle node are 
     foreach pair {{0.01 -0.02} {-0.02 0.01} {-0.01 0.02} {0.02 -0.01}} {
         # the nodes' errors in volts, the other way round from the currents'
         set checks [dict create \
-            a [dict create err [lindex $pair 0] node_err [expr {-1e-3 * [lindex $pair 1]}] node x1] \
-            b [dict create err [lindex $pair 1] node_err [expr {-1e-3 * [lindex $pair 0]}] node x2]]
+            a [dict create err [lindex $pair 0] node_err [expr {-1e-3 * [lindex $pair 1]}] node x1 node_bound 0.00075] \
+            b [dict create err [lindex $pair 1] node_err [expr {-1e-3 * [lindex $pair 0]}] node x2 node_bound 0.00075]]
         set v [otis::learn::stack_verdict $checks]
         lappend out [lindex [dict get $v worst] 1] [format %.3g [lindex [dict get $v worst_node] 2]] \
             [lindex [dict get $v worst_node] 1]
@@ -439,7 +460,7 @@ test kinds-stack-9 {the stack solution at every point of the sweeps above Vds = 
                     dict set worst $k [list $x $key [dict get $r vds]]
                 }
             }
-            if {abs($e) > $otis::learn::stack_bound || abs($ne) > $otis::learn::stack_node_bound} {
+            if {abs($e) > $otis::learn::stack_bound || abs($ne) > [dict get $::kinds_test::stats stacks $key node_bound]} {
                 dict lappend past $depth [format %.4g [dict get $r vds]]
             }
         }
@@ -454,19 +475,21 @@ test kinds-stack-9 {the stack solution at every point of the sweeps above Vds = 
     set n
 } -result 672
 
-test kinds-stack-5 {stack gate on no stacks, on a current or node error that is not a number, or on a check without a node error: OTIS GATE 107; control: numbers pass} -body {
+test kinds-stack-5 {stack gate on no stacks, on a current or node error that is not a number, on a check without a node error, or without a node bound or with one that is not a positive number: OTIS GATE 107; control: numbers pass} -body {
     set out [list [::otis_test::code {otis::learn::stack_verdict {}}]]
     foreach r {
-        {err NaN node_err 0.0 node x1} {err -Inf node_err 0.0 node x1}
-        {err 0.0 node_err NaN node x1} {err 0.0 node_err Inf node x1}
-        {err 0.0} {err 0.0 node_err 0.0}
-        {err 0.01 node_err -0.0001 node x1}
+        {err NaN node_err 0.0 node x1 node_bound 0.00075} {err -Inf node_err 0.0 node x1 node_bound 0.00075}
+        {err 0.0 node_err NaN node x1 node_bound 0.00075} {err 0.0 node_err Inf node x1 node_bound 0.00075}
+        {err 0.0 node_bound 0.00075} {err 0.0 node_err 0.0 node_bound 0.00075}
+        {err 0.0 node_err 0.0 node x1} {err 0.0 node_err 0.0 node x1 node_bound 0}
+        {err 0.0 node_err 0.0 node x1 node_bound -0.00075} {err 0.0 node_err 0.0 node x1 node_bound NaN}
+        {err 0.01 node_err -0.0001 node x1 node_bound 0.00075}
     } {
         lappend out [::otis_test::code {otis::learn::stack_verdict [dict create a $r]}]
     }
     lset out end [string range [lindex $out end] 0 8]
     set out
-} -result {{OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {no error:}}
+} -result {{OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {OTIS GATE 107} {no error:}}
 
 test kinds-stack-10 {stack_check of a sweep with no middle node, no such point, or no current at the point judged: OTIS GATE 155} -body {
     set st [dict get $::otis::tables stack|nmos_rvt|1|2e-08|2]
@@ -497,5 +520,111 @@ test kinds-stack-6 {a stack sweep that settled off the rails (a node at -1.7e20 
     close $f
     ::otis_test::code {otis::learn::stack_table nmos_rvt 2e-08 1 2 $dir}
 } -result {OTIS RUN 112}
+
+# ---- the stack gate acts: a model it misses leaves its cells out -------------------
+# (issue 25: the gate printed "fail" and the library was written from the
+# stacks that missed.)  A miss of any stack of a model leaves out of
+# predict, and so of the library, every chosen cell with a device of that
+# model, each named with the stack, the point and the errors (OTIS-142 in
+# learn, OTIS-143 in predict, OTIS-59 in write_lib); verify names why a
+# cell it asks for is not in the Liberty.  Three flops, one a flavour, so
+# that one model's miss leaves one cell out and the other two are
+# written.
+
+namespace eval ::kinds_test {
+    variable gate_cells {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_SL}
+    variable gate_dir [file join $::env(OTIS_RUN_DIR) kinds_gate]
+    file delete -force $gate_dir
+    # The session of the three flops in ROOT (the project, or a copy with
+    # a patch), in a tclsh of its own; prints a dict of what came out.
+    proc gate_session {root} {
+        variable gate_cells
+        variable gate_dir
+        set script [string map [list @RUN@ [list [file join $gate_dir [file tail $root] run]] \
+                @CACHE@ [list $::env(OTIS_CACHE)] @CELLS@ [list $gate_cells]] {
+            set ::env(OTIS_RUN_DIR) @RUN@
+            set ::env(OTIS_CACHE) @CACHE@
+            file mkdir @RUN@
+            package require otis
+            set log ""
+            proc ::otis::Msg {n text} {append ::log "OTIS-$n: $text\n"}
+            otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
+            otis::cells @CELLS@
+            set learn [otis::learn -stacks {1 2 3}]
+            set predicted [otis::predict -states all]
+            set lib [otis::write_lib [file join @RUN@ gate.lib]]
+            set L [otis::liberty::read $lib]
+            set e [catch {otis::verify::entries $lib @CELLS@} emsg eopts]
+            puts [list verdict [dict get $learn stack_verdict verdict] \
+                misses [dict get $learn stack_verdict misses] predicted $predicted \
+                left_out $::otis::left_out written [dict keys [dict get $L cells]] \
+                m142 [regexp -all -line {^OTIS-142: } $::log] \
+                m143 [regexp -all -line -inline {^OTIS-143: .*$} $::log] \
+                m59 [regexp -all -line -inline {^OTIS-59: not in .*$} $::log] \
+                verify [expr {$e ? [list [dict get $eopts -errorcode] $emsg] : "no error"}]]
+        }]
+        return [::otis_test::run_in $root $script]
+    }
+    proc gate_copy {patch} {
+        variable gate_dir
+        set root [::otis_test::copy_project [file join $gate_dir copies] \
+            [file join $::otis_test::tests cases faults $patch]]
+        return [gate_session $root]
+    }
+}
+
+test kinds-gate-1 {control: the three flops at tt, the gate passing, are all predicted and written} -body {
+    set r [kinds_test::gate_session $::otis_test::repo]
+    list [dict get $r verdict] [dict get $r predicted] [dict get $r left_out] [dict get $r written] \
+        [dict get $r m142] [dict get $r m143] [dict get $r m59] [dict get $r verify]
+} -result {pass {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_SL} {} {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_SL} 0 {} {} {no error}}
+
+test kinds-gate-2 {stack_gate_current_pmos_slvt.patch (the current term missed on the pmos_slvt stacks alone): learn names the miss, predict and write_lib leave out the SL flop alone, naming the stack and its current error; verify names why it is not in the Liberty} -body {
+    set r [kinds_test::gate_copy stack_gate_current_pmos_slvt.patch]
+    set lo [dict get $r left_out]
+    list [dict get $r verdict] [lsort -unique [lmap k [dict get $r misses] {lindex [split $k |] 1}]] \
+        [dict get $r predicted] [dict keys $lo] [dict get $r written] [dict get $r m142] \
+        [llength [dict get $r m143]] [regexp {pmos_slvt .*current -[3-9]\.[0-9]+% \(bound 3%\)} [dict get $lo DFFHQNx1_ASAP7_75t_SL]] \
+        [string match "*not in *: DFFHQNx1_ASAP7_75t_SL, left out by predict: pmos_slvt*" [dict get $r m59]] \
+        [lindex [dict get $r verify] 0] [string match "*no cell DFFHQNx1_ASAP7_75t_SL (predict left it out: pmos_slvt*" [lindex [dict get $r verify] 1]]
+} -result {fail pmos_slvt {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_L} DFFHQNx1_ASAP7_75t_SL {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_L} 1 1 1 1 {OTIS GATE 64} 1}
+
+test kinds-gate-3 {stack_gate_node_nmos_rvt.patch (the middle-node term missed on the nmos_rvt stacks alone): learn names the miss, predict and write_lib leave out the R flop alone, naming the stack and its node error} -body {
+    set r [kinds_test::gate_copy stack_gate_node_nmos_rvt.patch]
+    set lo [dict get $r left_out]
+    list [dict get $r verdict] [lsort -unique [lmap k [dict get $r misses] {lindex [split $k |] 1}]] \
+        [dict get $r predicted] [dict keys $lo] [dict get $r written] [dict get $r m142] \
+        [llength [dict get $r m143]] [regexp {nmos_rvt.*middle node x[12] -[01]\.[0-9]+ mV \(bound 0\.7[0-9]+ mV\)} [dict get $lo DFFHQNx1_ASAP7_75t_R]] \
+        [lindex [dict get $r verify] 0]
+} -result {fail nmos_rvt {DFFHQNx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_SL} DFFHQNx1_ASAP7_75t_R {DFFHQNx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_SL} 1 1 1 {OTIS GATE 64}}
+
+test kinds-gate-4 {a learn that swept no 2- and 3-stacks (-stacks {1}): the gate judged nothing, so predict leaves out every chosen cell, naming each, and stops with OTIS GATE 144} -body {
+    otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
+    otis::cells $::kinds_test::gate_cells
+    ::otis_test::capture {otis::learn -stacks {1}}
+    set c [catch {::otis_test::capture {otis::predict -states all}} msg opts]
+    list $c [dict get $opts -errorcode] [dict size $::otis::left_out] \
+        [string match "*judged no 2 or 3-stack of nmos_rvt*" [dict get $::otis::left_out DFFHQNx1_ASAP7_75t_R]] \
+        [dict size $::otis::predicted]
+} -result {1 {OTIS GATE 144} 3 1 0}
+
+test kinds-gate-5 {gate_of: per model, "" where the gate judged a 2- and a 3-stack and passed; the stacks missed with their errors; no stack judged} -body {
+    set saved $::otis::learn_stats
+    try {
+        set ::otis::learn_stats [dict create stacks [dict create \
+            stack|nmos_rvt|1|2e-08|2 {err 0.01 node_err 0.0001 node x1 node_bound 0.00078 vds 0.7} \
+            stack|nmos_rvt|1|2e-08|3 {err -0.0299 node_err 0.00077 node x2 node_bound 0.00078 vds 0.7} \
+            stack|pmos_rvt|1|2e-08|2 {err 0.0301 node_err 0.0 node x1 node_bound 0.00078 vds 0.7} \
+            stack|pmos_rvt|1|2e-08|3 {err 0.0 node_err -0.00079 node x2 node_bound 0.00078 vds 0.7} \
+            stack|nmos_lvt|1|2e-08|2 {err 0.0 node_err 0.0 node x1 node_bound 0.00078 vds 0.7}]]
+        set g [otis::learn::gate_of {{nmos_rvt 2e-08} {pmos_rvt 2e-08} {nmos_lvt 2e-08} {pmos_lvt 2e-08}}]
+    } finally {
+        set ::otis::learn_stats $saved
+    }
+    list [dict get $g {nmos_rvt 2e-08}] \
+        [regexp {^the stack gate missed on 2 x pmos_rvt .*current \+3\.01% \(bound 3%\).*; 3 x pmos_rvt .*middle node x2 -0\.790 mV \(bound 0\.780 mV\)$} [dict get $g {pmos_rvt 2e-08}]] \
+        [string match "*judged no 3-stack of nmos_lvt*" [dict get $g {nmos_lvt 2e-08}]] \
+        [string match "*judged no 2 or 3-stack of pmos_lvt*" [dict get $g {pmos_lvt 2e-08}]]
+} -result {{} 1 1 1}
 
 cleanupTests

@@ -200,11 +200,74 @@ test learn-render-1 {a field left unfilled is an error} -body {
     ::otis_test::code {otis::decks::render device.sp {MODEL nmos_rvt}}
 } -result {OTIS DECK 101}
 
+# ---- a card changed in place (issue 23) --------------------------------------------
+# A card given by path, changed in place between two learns into the same
+# run folder: every deck that reads it is a new deck (its hash covers the
+# card's content), so learn runs ngspice again; the model changed gets new
+# tables, the model left alone the same ones; a direct deck of verify
+# that reads the card is a new deck too.
+
+# The two learns of learn-card-edit-1, in a proc of their own (its
+# names stay out of the tests' global scope) and with the session put
+# back as it was after (the pipeline's tables are read by later cases).
+proc ::learn_test::card_edit {card} {
+    set cell DFFHQNx1_ASAP7_75t_R
+    set saved [dict create]
+    foreach v {corner cells tables predicted left_out learn_stats written} {
+        dict set saved $v [set ::otis::$v]
+    }
+    try {
+        foreach round {before after} {
+            if {$round eq "after"} {
+                set t [::otis_test::slurp $card]
+                set n [regsub {(\.model pmos_rvt .*?phig\s*=\s*)4\.8108} $t {\14.7608} t]
+                if {$n != 1} {error "the card copy has no pmos_rvt phig 4.8108"}
+                ::otis_test::spit $card $t
+            }
+            ::otis_test::capture {
+                otis::corner mine -models $card -vdd 0.7 -temp 25
+                otis::cells [list $cell]
+                set r [otis::learn -stacks {1 2 3}]
+            }
+            set runs($round) [dict get $r runs]
+            foreach model {nmos_rvt pmos_rvt} gate {0 1} {
+                # the off table's source current at Vs = 0, Vd = VDD
+                set tab [dict get $::otis::tables [otis::learn::key $model 1 2e-08 $gate]]
+                set is($round,$model) [lindex [dict get $tab Is] 0 end]
+            }
+            set rec [dict get $::otis::cells $cell]
+            set st [lindex [otis::netlist::cell_states [dict get $rec function]] 0]
+            set deck($round) [lindex [otis::verify::direct_deck $rec $st [otis::predict::solve_logic $rec $st] VDD] 0]
+            set hash($round) [otis::decks::hash $deck($round)]
+        }
+    } finally {
+        dict for {v x} $saved {set ::otis::$v $x}
+        ::otis::predict::begin
+    }
+    set dp [expr {abs($is(after,pmos_rvt) / $is(before,pmos_rvt) - 1.0)}]
+    set dn [expr {abs($is(after,nmos_rvt) / $is(before,nmos_rvt) - 1.0)}]
+    puts [format "learn-card-edit-1: pmos_rvt off Is at Vds = VDD %+.1f%%, nmos_rvt %.2e; runs %d then %d" \
+        [expr {100.0 * ($is(after,pmos_rvt) / $is(before,pmos_rvt) - 1.0)}] $dn $runs(before) $runs(after)]
+    return [list [expr {$runs(after) > 0}] [expr {$dp > 0.2}] [expr {$dn < 1e-9}] \
+        [expr {$deck(before) eq $deck(after)}] [expr {$hash(before) ne $hash(after)}]]
+}
+
+test learn-card-edit-1 {pmos_rvt's phig changed in a card copy between two learns (same path, same run folder): the second learn runs ngspice for its decks, pmos_rvt's off table moves by more than 20%, nmos_rvt's stays within 1e-9; verify's direct deck of a state, the same text, has a new hash} -setup {
+    set cdir [file join $learn_test::dir card_edit]
+    file delete -force $cdir
+    file mkdir $cdir
+    file copy [file join $::env(PDK_ROOT) asap7 models ngspice 7nm_TT.pm] [file join $cdir edited.pm]
+} -body {
+    learn_test::card_edit [file join $cdir edited.pm]
+} -cleanup {
+    file delete -force $cdir
+} -result {1 1 1 1 1}
+
 # ---- a failing ngspice run -------------------------------------------------------
 
-test learn-run-1 {a deck that .includes a missing card: OTIS RUN 103, nothing cached} -body {
+test learn-run-1 {a deck that ngspice cannot run (an instance of a subckt it does not have): OTIS RUN 103, nothing cached, run again the second time} -body {
     ::otis_test::pipeline
-    set deck "* OTIS learn.test: include of a missing card, run twice\n.include \"[file join $learn_test::dir no such folder 7nm_TT.pm]\"\nv1 a 0 1\nr1 a 0 1k\n.control\npre_set num_threads=1\noptran 1 1 1 0 1n 0\ndc v1 0 1 0.5\nwrdata out.txt v(a)\nquit\n.endc\n.end\n"
+    set deck "* OTIS learn.test: an unknown subckt, run twice\nv1 a 0 1\nx1 a 0 otis_no_such_subckt\n.control\npre_set num_threads=1\noptran 1 1 1 0 1n 0\ndc v1 0 1 0.5\nwrdata out.txt v(a)\nquit\n.endc\n.end\n"
     set h [otis::decks::hash $deck]
     set r0 $::otis::decks::runs
     set first [::otis_test::code {otis::decks::run [list $deck]}]
@@ -215,11 +278,21 @@ test learn-run-1 {a deck that .includes a missing card: OTIS RUN 103, nothing ca
 
 test learn-run-2 {the failure message names the deck's folder} -body {
     ::otis_test::pipeline
-    set deck "* OTIS learn.test: include of a missing card\n.include \"[file join $learn_test::dir no such folder card.pm]\"\nv1 a 0 1\nr1 a 0 1k\n.control\npre_set num_threads=1\noptran 1 1 1 0 1n 0\ndc v1 0 1 0.5\nwrdata out.txt v(a)\nquit\n.endc\n.end\n"
+    set deck "* OTIS learn.test: an unknown subckt\nv1 a 0 1\nx1 a 0 otis_no_such_subckt\n.control\npre_set num_threads=1\noptran 1 1 1 0 1n 0\ndc v1 0 1 0.5\nwrdata out.txt v(a)\nquit\n.endc\n.end\n"
     catch {otis::decks::run [list $deck]} msg
     list [string match *[otis::decks::hash $deck]* $msg] \
         [file exists [file join [otis::decks::cache_dir] [otis::decks::hash $deck]]]
 } -result {1 0}
+
+test learn-run-3 {a deck that .includes a missing card: OTIS DECK 109 naming the deck and the file, before any run, nothing cached} -body {
+    ::otis_test::pipeline
+    set missing [file join $learn_test::dir no such folder 7nm_TT.pm]
+    set deck "* OTIS learn.test: include of a missing card\n.include \"$missing\"\nv1 a 0 1\nr1 a 0 1k\n.control\npre_set num_threads=1\noptran 1 1 1 0 1n 0\ndc v1 0 1 0.5\nwrdata out.txt v(a)\nquit\n.endc\n.end\n"
+    set r0 $::otis::decks::runs
+    set c [catch {otis::decks::run [list $deck]} msg opts]
+    list $c [dict get $opts -errorcode] [string match "*include of a missing card*$missing*" $msg] \
+        [expr {$::otis::decks::runs - $r0}] [llength [glob -nocomplain -directory [otis::decks::cache_dir] -type d .tmp*]]
+} -result {1 {OTIS DECK 109} 1 0 0}
 
 # ---- read_wrdata on garbled files --------------------------------------------
 

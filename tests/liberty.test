@@ -250,19 +250,37 @@ proc ::otis_test::lib_t::snapshot {} {
     return $out
 }
 
-test liberty-5.1 {a corner whose VDD differs from the header fails, old files kept} -body {
+# otis::corner refuses tt with another VDD or temperature (OTIS-19), so
+# the header check of write_lib is reached here by setting the session's
+# corner record itself: a record that no longer matches the shipped
+# header (the header check stands behind the corner check).
+test liberty-5.1 {a corner record whose VDD differs from the header fails, old files kept} -body {
     set before [::otis_test::lib_t::snapshot]
-    ::otis_test::lib_t::setup 0.75 25
+    ::otis_test::lib_t::setup
+    dict set ::otis::corner vdd 0.75
     set c [::otis_test::lib_t::code {otis::write_lib $::otis_test::lib_t::file}]
     list $c [expr {[::otis_test::lib_t::snapshot] eq $before}]
 } -result {{OTIS CORNER 55} 1}
 
-test liberty-5.2 {a corner whose temperature differs from the header fails, old files kept} -body {
+test liberty-5.2 {a corner record whose temperature differs from the header fails, old files kept} -body {
     set before [::otis_test::lib_t::snapshot]
-    ::otis_test::lib_t::setup 0.7 100
+    ::otis_test::lib_t::setup
+    dict set ::otis::corner temp 100.0
     set c [::otis_test::lib_t::code {otis::write_lib $::otis_test::lib_t::file}]
     list $c [expr {[::otis_test::lib_t::snapshot] eq $before}]
 } -result {{OTIS CORNER 55} 1}
+
+test liberty-5.2b {at a point of the user's own (its name none of tt, ss, ff) write_lib stops before writing, naming the point and S5.2; old files kept} -body {
+    set before [::otis_test::lib_t::snapshot]
+    ::otis_test::lib_t::setup
+    set states [dict get $::otis::predicted $::otis_test::lib_t::cell states]
+    otis::corner hot -models 7nm_TT.pm -vdd 0.7 -temp 100
+    otis::cells [list $::otis_test::lib_t::cell]
+    set ::otis::predicted [dict create $::otis_test::lib_t::cell [dict create states $states]]
+    set c [catch {otis::write_lib $::otis_test::lib_t::file} msg opts]
+    list $c [dict get $opts -errorcode] [string match "*corner hot (7nm_TT.pm, 0.7 V, 100.0 C)*S5.2*" $msg] \
+        [expr {[::otis_test::lib_t::snapshot] eq $before}]
+} -result {1 {OTIS CORNER 141} 1 1}
 
 test liberty-5.3 {make missing: write_lib fails, old FILE and cells kept, nothing staged left} -setup {
     set path $::env(PATH)

@@ -417,6 +417,47 @@ test spec-corners-3 {planted: a corner missing on either side is a mismatch} -bo
     list $a $b
 } -result {{{corner ss: in the specification, not in the project}} {{corner ss: not found in the specification} {corner ss: in the project, not in the specification}}}
 
+test spec-corners-4 {what otis::corner does with each corner as the specification's text gives it (S2.1): its own card, VDD and temperature accepted; each other corner's card, VDD 0.01 V either side, temperature 1 C either side refused with an OTIS error naming the value given and the value bound; every one of them accepted under a name of the user's own} -body {
+    set want [spec_test::spec_corners [spec_test::text]]
+    set out {}
+    set n 0
+    dict for {name c} $want {
+        lassign [list [dict get $c models] [dict get $c vdd] [dict get $c temp]] card vdd temp
+        if {[catch {otis::corner $name -models $card -vdd $vdd -temp $temp} msg]} {
+            lappend out "$name with its own values refused: $msg"
+        }
+        set tries {}
+        dict for {other oc} $want {
+            if {[dict get $oc models] ne $card} {
+                lappend tries [list -models [dict get $oc models] -vdd $vdd -temp $temp] [dict get $oc models] $card
+            }
+        }
+        foreach dv {0.01 -0.01} {
+            set v [format %.2f [expr {$vdd + $dv}]]
+            lappend tries [list -models $card -vdd $v -temp $temp] $v $vdd
+        }
+        foreach dt {1 -1} {
+            set t [expr {$temp + $dt}]
+            lappend tries [list -models $card -vdd $vdd -temp $t] $t $temp
+        }
+        foreach {opts given bound} $tries {
+            incr n
+            if {![catch {otis::corner $name {*}$opts} msg o]} {
+                lappend out "$name $opts accepted"
+            } elseif {[lindex [dict get $o -errorcode] 0] ne "OTIS" || [string first '$given' $msg] < 0
+                      || ![regexp "\\m[string map {. \\.} $bound]\\M" $msg]} {
+                lappend out "$name $opts: $msg"
+            }
+            if {[catch {otis::corner mine -models {*}[lrange $opts 1 end]} msg]} {
+                lappend out "mine $opts refused: $msg"
+            }
+        }
+    }
+    list [dict size $want] $n $out
+} -cleanup {
+    otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
+} -result {3 18 {}}
+
 # ---- the small design's SDC -------------------------------------------------
 
 test spec-sdc-1 {the specification's SDC values as read: clk, 500 ps, 50 ps in, 50 ps out} -body {
@@ -594,5 +635,66 @@ test spec-s1-3 {planted: a script with one S1 line changed, one left out or one 
     list [llength [spec_test::check_s1 $lines $changed]] [llength [spec_test::check_s1 $lines $short]] \
         [llength [spec_test::check_s1 $lines $long]] [llength $lines]
 } -result {1 1 1 8}
+
+# ---- the README's counts of what the product does ---------------------------
+# Counts that say what the product does now (not a figure of a run,
+# which names its run) must be what it does: the built cells CI takes,
+# the types a flavour.  The README's Commands section gave the
+# population of verify -unseen as 660 points after the product drew from
+# 1488 (issue 26); it now gives none, and this test finds any such count
+# of the population there.
+
+namespace eval ::spec_test {
+    # The README's statements of counts, as {what number} pairs, each
+    # read by its pattern; a pattern that finds nothing is reported.
+    proc readme_counts {text} {
+        set out {}
+        foreach {what re} {
+            built {the (\d+) cells CI\s+builds}
+            built {These (\d+) cells \(\d+ types a flavour}
+            types {These \d+ cells \((\d+) types a flavour}
+        } {
+            set hits [regexp -all -inline $re $text]
+            if {[llength $hits] == 0} {
+                lappend out $what "not found: $re"
+            }
+            foreach {all n} $hits {lappend out $what $n}
+        }
+        # A population of the -unseen draw stated in the Commands
+        # section, with no run named: a count that goes stale.
+        set cmds ""
+        regexp {## Commands\n(.*?)\n## } $text -> cmds
+        foreach {all n} [regexp -all -inline {(\d+) (?:points )?at tt\)} $cmds] {
+            lappend out population $n
+        }
+        return $out
+    }
+    proc check_counts {counts} {
+        set built [llength [otis::netlist::kit_built]]
+        set types [expr {$built / 3}]
+        set out {}
+        foreach {what n} $counts {
+            switch -- $what {
+                built {if {$n ne $built} {lappend out "built cells: README $n, the product $built"}}
+                types {if {$n ne $types} {lappend out "types a flavour: README $n, the product $types"}}
+                population {lappend out "a population of verify -unseen stated in Commands without its run: $n"}
+            }
+            if {![string is integer -strict $n]} {lappend out "$what: $n"}
+        }
+        return $out
+    }
+}
+
+test spec-readme-1 {the README's counts of the cells CI builds and of the types a flavour are the product's (otis::netlist::kit_built); its Commands section states no population of verify -unseen} -body {
+    spec_test::check_counts [spec_test::readme_counts [::otis_test::slurp [file join $spec_test::repo README.md]]]
+} -result {}
+
+test spec-readme-2 {planted: the Commands section of issue 26 (660 at tt), and a count of built cells one off, are each found} -body {
+    set t [::otis_test::slurp [file join $spec_test::repo README.md]]
+    set a [string map {{(section Cells) at every} {(section Cells) at every (660 points at tt)}} $t]
+    regsub {the (\d+) cells CI} $t {the 98 cells CI} b
+    list [llength [spec_test::check_counts [spec_test::readme_counts $a]]] \
+        [llength [spec_test::check_counts [spec_test::readme_counts $b]]]
+} -result {1 1}
 
 cleanupTests

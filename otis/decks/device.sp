@@ -14,7 +14,11 @@
 * is point npt, counted from 0; when the first point fails, the sweep
 * leaves no vectors of its own (v(dn) is then the last sweep's, or none)
 * and npt is 0.  The line OTIS-SWEEP before each sweep names the row a
-* failure fell in.
+* failure fell in.  The source is set by `alter vvs dc = vsv`, the
+* vector itself: `$&vsv` (up to 2026-12-18) wrote it with six significant
+* digits, and where VDD / @NSTEP@ is not a short decimal (VDD 0.5, 0.55,
+* 0.85, 0.9 V) the check of v(sn) below found it about 1e-8 V off and
+* named as not converged a point whose sweep had converged.
 .include "@CARD@"
 .option temp=@TEMP@ reltol=1e-6 abstol=1e-18 vntol=1e-9 itl1=100 itl2=100
 vvd dn 0 0
@@ -33,7 +37,7 @@ set numdgt=12
 let k = 0
 while k <= @NSTEP@
   let vsv = k * @STEP@
-  alter vvs dc = $&vsv
+  alter vvs dc = vsv
   let npt = 0
   echo OTIS-SWEEP at Vs = $&vsv V with Vd from 0 to @VDD@ V
   dc vvd 0 @VDDSTOP@ @STEP@

@@ -71,6 +71,11 @@ Run the tests (what `.ci/run` calls):
 
     tclsh tests/all.tcl
 
+`.ci/run` then runs the cases that issues hand over, from the project's
+shared folder beside the checkout (`../shared/cases`: c-corner-names,
+c-card-edit, c-off-tt), through `.ci/cases`; a case that fails or is
+missing fails CI.
+
 Both use `$OTIS_RUN_DIR` as the run folder, which holds the tables, the
 per-worker ngspice folders, and the deck cache `$OTIS_CACHE`. The session
 defaults to `./otis_run`; the tests default to `tests/run`. Both are
@@ -97,12 +102,27 @@ error has the form `OTIS-<n>: ...`, with `-errorcode {OTIS <KIND> <n>}`.
     otis::write_lib FILE
     otis::verify ?-lib FILE? ?-unseen N? ?-seed S?
 
+`otis::corner`: the names tt, ss and ff (in any case) are the
+specification's corners, each bound to the kit's card, VDD and
+temperature of S2.1 (tt 7nm_TT.pm, 0.7 V, 25 C; ss 7nm_SS.pm, 0.63 V,
+100 C; ff 7nm_FF.pm, 0.77 V, 0 C); one of them given another card (a copy
+of the kit's card elsewhere too), VDD or temperature is OTIS-19, naming
+the value given and the value bound. Any other name is a point of your
+own, for any card (a name of the kit's `models/ngspice`, or a path), VDD
+and temperature: learn, predict and explain run there; write_lib and
+verify's fixed list need the kit's shipped Liberty of the corner, which
+exists for tt, ss and ff only, and stop with OTIS-141 before anything is
+written (a library at another point is S5.2, in UNMET.md). What CI
+judges off tt: [docs/figures.md](docs/figures.md), section ss.
+
 `otis::explain CELL STATE` prints why one state of a chosen cell leaks
 ([docs/explain.md](docs/explain.md)) and returns the same content as a dict.
 `otis::verify` runs CI's fixed list (every state of every chosen cell at
 the corner set); `otis::verify -unseen N ?-seed S?` instead draws N of
-the (cell, state, corner) points that learn never saw (every state of
-every built cell at every built corner: 660 at tt) by a splitmix64
+the (cell, state, corner) points that learn never saw: every state
+written of every kit cell of a built class (section Cells) at every
+corner the draw takes (tt alone so far, UNMET.md); its first line
+prints how many points that is. It draws by a splitmix64
 generator written in the package and seeded by S alone (default 1), runs
 learn and predict for the drawn cells and a direct `.op` of each drawn
 state, prints each point, the worst and the S4.1 verdict, and puts the
@@ -115,8 +135,8 @@ decks come from the deck cache.
 |---|---|
 | `kit.tcl` | the kit on this machine; `otis::corner` (card, VDD, temperature); the card's flags of each leakage mechanism, and card copies with one mechanism switched off |
 | `netlist.tcl` | reads a cell's subckt from the kit's plain netlist; the built classes by function (DFFHQN, DFFHQ, DFFLQN, DFFLQ, DHL, DLL, ICG), each confirmed against a cell's pins, and the states each class can reach; `otis::cells` |
-| `decks.tcl`, `decks/*.sp` | SPICE deck templates, rendered by `string map`, cached by the sha256 of their text, run by ngspice in batch mode, one folder and one thread per run, each run bounded ([docs/bounds.md](docs/bounds.md)) |
-| `learn.tcl` | per model: a fin check (1 to 15 fins), a device sweep (terminal currents d, g, s, b with the gate at either rail, over source and drain voltage), fin scaling, and stack sweeps (2 and 3 off devices in series, over Vds) with the stack gate |
+| `decks.tcl`, `decks/*.sp` | SPICE deck templates, rendered by `string map`, cached by the sha256 of their text and of the content of each file they read (the card, the OSDI model: a card changed in place is a new deck), run by ngspice in batch mode, one folder and one thread per run, each run bounded ([docs/bounds.md](docs/bounds.md)) |
+| `learn.tcl` | per model: a fin check (1 to 15 fins), a device sweep (terminal currents d, g, s, b with the gate at either rail, over source and drain voltage), fin scaling, and stack sweeps (2 and 3 off devices in series, over Vds) with the stack gate (a model it misses, or does not judge, has its cells left out of predict and the library, each named with the reason) |
 | `learn_slope.tcl`, `decks/gate_sweep.sp` | S4.7: each model's subthreshold slope from its off table; S4.9: the same against an independent gate-voltage sweep |
 | `table.tcl` | the look-up tables and their interpolation (pure helpers): geometric between values of one sign, linear otherwise and, in a device table, within a grid step of the diagonal; a device read on its diagonal |
 | `predict.tcl` | storage nodes by three-valued switch-level propagation with branching (a count of branches bounds it: OTIS-121), channel-connected groups, nodes of off stacks and weakly driven nodes solved by current balance (Brent's method in 0..VDD; nodes joined by a device that is on solved as one), the sum; work kept for one predict (logic per netlist and state, balances, table values) |
@@ -135,7 +155,7 @@ decks come from the deck cache.
 | [docs/measuring.md](docs/measuring.md) | how leakage is measured: why every current is read at a terminal held at 0 V, the device, stack and direct decks and why they are written so, weakly driven nodes, nodes joined by a device that is on, the mixing beside a table's diagonal, `rshunt`, the direct reference |
 | [docs/bounds.md](docs/bounds.md) | what bounds a run (S2.9): iteration counts, OTIS-NOCONV and OTIS-103, the watchdog, the transient deck, the tools' time-outs in the tests |
 | [docs/fins.md](docs/fins.md) | the fin check (S2.3) and its measured departures |
-| [docs/stack-gate.md](docs/stack-gate.md) | the stack gate of learn and its measured errors |
+| [docs/stack-gate.md](docs/stack-gate.md) | the stack gate of learn: its bounds, what a miss stops, its measured errors at tt and ss |
 | [docs/explain.md](docs/explain.md) | reading `otis::explain` (S2.5): what it prints, two states of DFFHQNx1_R and how to read them, the latches and the clock gate, the scan and set/reset flops (forced loops, what the master follows), the `jss` probe |
 | [docs/checks.md](docs/checks.md) | how the split, the paths and the slope are checked (S4.9, S4.7) |
 | [docs/flow.md](docs/flow.md) | the latches, the clock gate, the scan and set/reset flops in Yosys and OpenSTA: what dfflibmap and clockgate map them to, how OpenSTA weighs their `when` strings (S4.3) |

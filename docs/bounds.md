@@ -23,6 +23,17 @@
   the point before it (the last that converged), and the gate sweep's
   line lost its end at a semicolon (ngspice's `echo` ends a line at `;`
   and drops commas; decks-echo-1 guards every template).
+- A deck whose card or OSDI model (a file it `.include`s or loads with
+  `pre_osdi`) is missing, or named by a relative path, is OTIS-109,
+  naming the deck and the file, before any run (the deck cache's key
+  covers each such file's content, so the file is read first;
+  `tests/decks.test` decks-inputs-4, `tests/learn.test` learn-run-3).
+- `device.sp` sets each source voltage with `alter vvs dc = vsv` (the
+  vector itself). Up to 2026-12-18 it wrote `$&vsv`, six significant
+  digits, and at VDD 0.5, 0.55, 0.85 and 0.9 V (where VDD / 56 is not a
+  short decimal) its own check of v(sn) found the source about 1e-8 V
+  off and printed OTIS-NOCONV for a sweep that had converged: learn
+  stopped with OTIS-103 at every card and temperature there.
 - ngspice runs under coreutils `stdbuf -oL`, so that its log keeps its
   lines in order (its standard output was block-buffered, and the
   OTIS-SWEEP lines landed after the warnings they came before); without

@@ -123,7 +123,7 @@ did at commit c727f83):
           0.386     0.551    0.000    0.386    0.000  MM14 n1 on(SH=1) SS=0-VSS
           1.196 pW in the other 7 paths
     OTIS-115: learn: 10 device kind(s) of 2 model(s), 20 decks, 0 ngspice run(s) made, 20 from the cache, 0.6 s; device sweeps with the card and with 2 card copies (gate tunnelling, junction/GIDL switched off)
-    (the learn of this run, before issue 15: learn now sweeps with the card alone, 12 decks here, and the first explain learns the copies, 8 decks)
+    (the learn of this run, before issue 15: learn now sweeps with the card alone, 12 decks here, and the first explain learns the copies, 8 decks; and before issue 25: the stack decks were wired in series, the node bound was a fixed 0.75 mV where it is now each model's slope x log10(1.03), 0.770 and 0.779 mV here, and learn now prints the slopes before the stack lines)
     OTIS-117: learn: fin check nmos_rvt l=2e-08, nfin 1..15 on a 15x15 grid: worst departure from nfin x the 1-fin current 4.51e-06 (bound 1e-04) at nfin=15 gate=1 Id, Vs=0.0000 V, Vd=0.0500 V; other fin counts scaled from 1 fin
     OTIS-117: learn: fin check pmos_rvt l=2e-08, nfin 1..15 on a 15x15 grid: worst departure from nfin x the 1-fin current 3.31e-06 (bound 1e-04) at nfin=15 gate=0 Id, Vs=0.7000 V, Vd=0.6500 V; other fin counts scaled from 1 fin
     OTIS-117: learn: fin check nmos_rvt l=2e-08 (gate tunnelling off), nfin 1..15 on a 15x15 grid: worst departure from nfin x the 1-fin current 2.99e-05 (bound 1e-04) at nfin=12 gate=1 Id, Vs=0.0500 V, Vd=0.0500 V; other fin counts scaled from 1 fin

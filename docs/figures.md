@@ -88,6 +88,50 @@ predict changes of this issue (nodes joined by a device that is on, the
 blend beside a table's diagonal); the S4.1, S2.8 and S4.2 lines of that
 section are of those 72 cells alone.
 
+## ss: CI's check off tt (the eight cells of S1)
+
+Every other figure here is at tt. `tests/corners.test` runs the whole
+session at the specification's corner ss (7nm_SS.pm, 0.63 V, 100 C:
+the card, the VDD and the temperature each differ from tt's) on the
+eight cells of S1 (DFFASRHQNx1_R in place of ASYNC_DFFHx1), 100 states;
+the figures below are that file's, in `tclsh tests/all.tcl` on the
+working tree of issues 22 to 26 over commit 2880991, empty deck cache,
+`OTIS_JOBS=5`, 2026-12-18. Errors are (surrogate - reference) /
+reference.
+
+- learn: 21 device kinds of 6 models, 39 decks, 11.6 s; the stack gate
+  passes (current worst -2.41%, node -0.787 mV against 0.987 mV,
+  [stack-gate.md](stack-gate.md)); the card copies of S4.9, 28 decks.
+- S4.1: 100 states, 0 misses; worst -0.83% (DLLx1_SL, CLK D !Q); by
+  flavour R +0.65% (SDFHx1_R, !CLK D !SE SI QN; 86 states), L -0.18%
+  (DFFLQNx1_L, !CLK !D QN), SL -0.83%: pass.
+- S2.8: worst VDD-part error -777.8 pW (within 5% of its state), inputs
+  part +0.004 pW: pass. The two reads of a direct run (at the VDD side
+  and at the VSS side) differ by at most 100.3 pW, 0.14% of a state.
+- S4.2 against the kit's SS Liberty (`asap7sc7p5t_SEQ_*VT_SS_nldm_220123`):
+  median |error| R 23.7%, L 25.0%, SL 25.2%, all 24.1%: pass (limit
+  40%); at tt, over the 99 cells, R 26.8%, L 32.0%, SL 31.6%
+  (section above).
+- S4.9: 200 points, worst gate tunnelling -0.167 pW, junction/GIDL
+  +0.391 pW, 0 misses; slopes 75.22 (pmos_rvt) to 76.91 (pmos_slvt)
+  mV/decade, each within 0.021 mV/decade of the gate sweep: pass.
+- S4.4: the eight cells' functions agree with transient runs at ss:
+  pass.
+- Planted, each in a copy, on DFFHQNx1_R at ss (tests/corners.test
+  corners-fault-*): learn's decks at 25 C whatever the corner, S4.1
+  worst -96.7%, 8 of 8 states missed; learn's decks with 7nm_TT.pm where
+  the corner names 7nm_SS.pm, +48.9%, 8 of 8; the direct reference at
+  0.7 V whatever the corner, -15.3%, 8 of 8. None of the three changes a
+  value at tt, where every other test file runs.
+
+The cases of issues 22 to 24 (`.ci/run` runs them after the tests):
+c-corner-names 0 failed of 19 calls; c-card-edit 147.05 pW with the card
+as shipped (expected 146.9) and 101.00 pW after nmos_rvt's phig is
+changed in place (expected 100.8); c-off-tt, DFFHQNx1_R at 7nm_TT.pm,
+0.7 V, 100 C and at 7nm_SS.pm, 0.63 V, 100 C, every state within -0.14%
+of the values made outside the project (working tree over 2880991,
+2026-12-18).
+
 ## The 72 cells at tt (before the scan and set/reset flops)
 
 Every figure of this section comes from `TCLLIBPATH=$PWD tclsh

@@ -38,15 +38,36 @@ So the decks are written thus:
   tables with a plain-source `.op` read at 0 V at 70 grid points of slvt
   and 15-fin devices (among them Vs = 0.1375 V, Vd = 0): worst relative
   difference 4.6e-7 where |I| > 1e-15 A (tt, 2026-12-17).
-- Stack sweeps (`decks/stack.sp`): the stack's rail end
-  at 0 V behind an ammeter, the far end Norton-driven, swept from the
-  supply down to 0. From a cold start the floating stack nodes do not
-  converge by Newton, gmin or source stepping (the earlier sweep upwards
-  from 0 reached its first point only through the pseudo-transient
-  operating point); stacks that shared a deck did not converge together,
-  so each stack has a deck of its own; and a `.nodeset` guess keeps the
-  3-stack of one-fin pmos_rvt off a false solution (a node at -1.7e20 V
-  with no current), which the reader now rejects as a failed run.
+- Stack sweeps (`decks/stack.sp`): the stack's rail end at 0 V behind
+  an ammeter, the far end Norton-driven, swept from the supply down to
+  0. Each device sits in a frame whose 0 V is its own source (as in the
+  device decks): its source at 0 V behind an ammeter, its gate and body
+  at minus the middle node below it (a VCVS behind an ammeter), its
+  drain Norton-driven to the middle node above less the one below. The
+  middle nodes carry only CCCSs that hold Kirchhoff's law: the current
+  out of a device's source equals what the device below it gives out at
+  its source, gate and body. These are the equations of the devices
+  wired in series, with every current read at 0 V. Wired in series (up
+  to 2026-12-18), the card's source and drain resistances (clamped to 1
+  mohm, 1000 S) made Newton sum a middle node's current from terms of
+  1000 S x v, each rounded to about 2.2e-16 of itself (2e-15 A at 20
+  mV, against 1.2e-14 A through 2 x nmos_rvt of 1 fin at -55 C): the
+  node wandered by that over its conductance and met reltol only by
+  chance. Learn stopped with OTIS-103 on some stack deck at 31 of 93
+  points (card, VDD, temperature) tried, 7nm_TT.pm at 0.63 V and 25 C
+  among them, and at tt the sweeps broke Kirchhoff's law by up to
+  4.3e-3 of the stack current (measured by feeding each sweep's nodes to
+  single-device runs). In frames none of the 2,232 stack decks of those
+  points failed, the law holds within 1.7e-4 over a sweep and 4.5e-6 at
+  Vds = VDD, and the tt sweeps moved by at most 1.8e-3 of the current
+  (2.2e-4 at Vds = VDD) and 83 uV on a node (2026-12-18, `learn -kinds
+  kit` at each point, the working tree over commit 2880991). From a
+  cold start the middle nodes do not converge by Newton, gmin or source
+  stepping, so each sweep starts at the supply; stacks that shared a
+  deck did not converge together, so each stack has a deck of its own;
+  and a `.nodeset` guess keeps the 3-stack of one-fin pmos_rvt off a
+  false solution (a node at -1.7e20 V with no current), which the
+  reader rejects as a failed run.
 - The direct reference (`decks/cell_op.sp`): every current is read at a
   0 V source, so each state is run twice. In the first run the deck's
   0 V is the VDD rail: VDD and the inputs held high are 0 V sources, and

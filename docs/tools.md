@@ -12,7 +12,16 @@ tcllib's compiled accelerators, where tclsh lacks them: tcllib's
 `sha256` loads them by itself, and the deck cache's keys (the sha256 of
 each deck's text) then take about 0.07 ms a deck instead of 21 ms
 (`time {sha2::sha256 -hex $text}` on a 6 kB text, 2026-12-17). The keys
-are the same either way. Debian's ngspice 44.2 loads it. `bash .ci/run --tools` runs
+are the same either way. A key also covers the content of each file the
+deck reads (its card, the OSDI model), hashed once a batch of runs by
+coreutils' `sha256sum` (tcllib's sha256 in Tcl took about 4.9 s for 800
+kB, 2026-12-18; the OSDI model is 745 kB), or by tcllib's where
+`sha256sum` is missing. Debian's ngspice 44.2 loads it. After the tests, `.ci/run` runs the cases that issues 22 to 24 hand over
+(`../shared/cases/c-corner-names`, `c-card-edit`, `c-off-tt`) through
+`.ci/cases`, each in a folder of its own with the package of the
+checkout, bounded by what is left of the 60 minutes; one that fails, is
+cut off or is missing fails CI (`tests/kit.test` kit-cases-1 to -4 run
+`.ci/cases` on stand-in cases). `bash .ci/run --tools` runs
 only these checks. `.ci/run` unsets TERM before anything runs
 (`tests/kit.test` case kit-ci-12 shows that a tool it runs, started with
 TERM=xterm or dumb, sees none).
