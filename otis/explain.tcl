@@ -1507,7 +1507,9 @@ loop whose values the rails fix whatever the pins are (one assignment
 only) is shown as fixed, not storage.  A state the cell cannot reach is
 an error naming why (OTIS STATE 175); a circuit whose forcing or whose
 transparent storage disagrees with the function's clear, preset or
-stored pins is one too (OTIS STATE 178, 179).  Returns a dict: cell
+stored pins is one too (OTIS STATE 178, 179); a cell that learn's stack
+gate leaves out (a model it missed, or did not judge) is not explained
+(OTIS GATE 145).  Returns a dict: cell
 state when corner card vdd storage {label {node value ...} ...} stored
 {label {mode forced|holding|transparent bit IQ|"" carries {node IQ|IQN
 ...} departs {node value ...} drive {node {outside {devices .. source
@@ -1529,6 +1531,12 @@ pW junction pW} off {mechanisms off in the card} flags.}
     }
     set rec [dict get $::otis::cells $cell]
     set st [::otis::explain::parse_state $rec $state]
+    # Its paths, nodes and split rest on the stack solution that learn's
+    # stack gate judges: a cell the gate leaves out is not explained.
+    set why [::otis::learn::cell_gate $rec]
+    if {$why ne ""} {
+        ::otis::Error GATE 145 "otis::explain: $cell is left out by learn's stack gate: $why"
+    }
     set e [::otis::explain::of $cell $st]
     puts [::otis::explain::text $e $full]
     return $e

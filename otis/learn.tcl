@@ -755,6 +755,26 @@ proc ::otis::learn::gate_of {models {depths {2 3}}} {
     return $out
 }
 
+# Why the stack gate leaves out the cell of record REC: "" when the gate
+# of the last learn judged and passed every model (and length) of its
+# devices, else the reasons, model by model.  GATE: what gate_of gave
+# for those models (made here when empty).
+proc ::otis::learn::cell_gate {rec {gate ""}} {
+    set mls {}
+    foreach dev [dict get $rec devices] {
+        set ml [list [dict get $dev model] [dict get $dev l]]
+        if {$ml ni $mls} {lappend mls $ml}
+    }
+    if {$gate eq ""} {set gate [gate_of $mls]}
+    set why {}
+    foreach ml $mls {
+        if {[dict get $gate $ml] ne ""} {
+            lappend why "[lindex $ml 0] l=[format %.4g [lindex $ml 1]]: [dict get $gate $ml]"
+        }
+    }
+    return [join $why "; "]
+}
+
 # The sweeps of MODELS (dict {model l} -> fin counts wanted) with each
 # card of CARDS (dict mech -> card path; "" the corner's card), and the
 # stacks of DEPTHS with the corner's card: per card and model the fin
@@ -982,7 +1002,9 @@ stacks of 2 and 3 off devices (1 and 15 fins) over Vds.  A kind with n
 fins gets n x the 1-fin table where the fin check of its model is within
 the bound, else a sweep of its own.  The stack gate compares predict's
 solution of each stack (its current and middle-node voltages) with the
-stack sweep at Vds = VDD.
+stack sweep at Vds = VDD: the current within 3%, each middle node within
+its model's slope x log10(1.03); a model it misses (OTIS-142) has its
+cells left out by predict, write_lib and explain.
 The card copies of explain's split (S2.5), a copy of the card for each
 mechanism it switches on (gate tunnelling, junction/GIDL) with that
 mechanism switched off, and their fin checks and device sweeps, are

@@ -1034,7 +1034,11 @@ propagating the pin values, solves the nodes of off stacks by current
 balance from the learned tables, and sums the terminal currents into
 high nodes: the power delivered by VDD and by the input pins held high.
 Each of its two parts (S2.8), VDD's and the inputs', is summed on its
-own over the nodes that source reaches through conducting devices.}
+own over the nodes that source reaches through conducting devices.  A
+cell with a device of a model that learn's stack gate missed, or did
+not judge on a 2- and a 3-stack, is left out, named with the reason
+(OTIS-143; otis::left_out), and is not written; where that is every
+chosen cell, predict stops (OTIS-144).}
 } {
     set corner [::otis::kit::corner]
     if {$states ne "all"} {
@@ -1058,19 +1062,10 @@ own over the nodes that source reaches through conducting devices.}
     }
     set gate [::otis::learn::gate_of [lsort [dict keys $used]]]
     dict for {cell rec} $::otis::cells {
-        set why {}
-        set mls {}
-        foreach dev [dict get $rec devices] {
-            set ml [list [dict get $dev model] [dict get $dev l]]
-            if {$ml in $mls} continue
-            lappend mls $ml
-            if {[dict get $gate $ml] ne ""} {
-                lappend why "[lindex $ml 0] l=[format %.4g [lindex $ml 1]]: [dict get $gate $ml]"
-            }
-        }
-        if {[llength $why]} {
-            dict set ::otis::left_out $cell [join $why "; "]
-            ::otis::Msg 143 "predict: $cell left out (not predicted, not written): [join $why {; }]"
+        set why [::otis::learn::cell_gate $rec $gate]
+        if {$why ne ""} {
+            dict set ::otis::left_out $cell $why
+            ::otis::Msg 143 "predict: $cell left out (not predicted, not written): $why"
         }
     }
     if {[dict size $::otis::left_out] == [dict size $::otis::cells]} {

@@ -546,12 +546,16 @@ proc ::decks_test::points_run {} {
                 foreach d {2 3} {lappend decks [otis::learn::stack_deck $m 2e-08 $nfin $d]}
             }
         }
-        set bad {}
-        foreach d $decks {
-            if {[catch {otis::decks::run [list $d]} msg]} {lappend bad [string range $msg 0 200]}
+        # one batch a point (OTIS_JOBS at a time); a batch with failed
+        # runs is OTIS-103 counting them
+        set nbad 0
+        if {[catch {otis::decks::run $decks} msg opts]} {
+            if {![regexp {^OTIS-103: ([0-9]+) ngspice run\(s\) failed} $msg -> nbad]} {
+                return -options $opts $msg
+            }
+            puts "decks-points-1: $name: [string range $msg 0 300]"
         }
-        lappend out $name [llength $decks] [llength $bad]
-        foreach b $bad {puts "decks-points-1: $name: $b"}
+        lappend out $name [llength $decks] $nbad
     }
     otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25
     return $out

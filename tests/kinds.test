@@ -555,13 +555,22 @@ namespace eval ::kinds_test {
             set lib [otis::write_lib [file join @RUN@ gate.lib]]
             set L [otis::liberty::read $lib]
             set e [catch {otis::verify::entries $lib @CELLS@} emsg eopts]
+            set explained {}
+            foreach cell @CELLS@ {
+                if {[catch {otis::explain $cell {CLK&!D&QN}} xmsg xopts]} {
+                    lappend explained $cell [dict get $xopts -errorcode]
+                } else {
+                    lappend explained $cell ok
+                }
+            }
             puts [list verdict [dict get $learn stack_verdict verdict] \
                 misses [dict get $learn stack_verdict misses] predicted $predicted \
                 left_out $::otis::left_out written [dict keys [dict get $L cells]] \
                 m142 [regexp -all -line {^OTIS-142: } $::log] \
                 m143 [regexp -all -line -inline {^OTIS-143: .*$} $::log] \
                 m59 [regexp -all -line -inline {^OTIS-59: not in .*$} $::log] \
-                verify [expr {$e ? [list [dict get $eopts -errorcode] $emsg] : "no error"}]]
+                verify [expr {$e ? [list [dict get $eopts -errorcode] $emsg] : "no error"}] \
+                explained $explained]
         }]
         return [::otis_test::run_in $root $script]
     }
@@ -576,27 +585,28 @@ namespace eval ::kinds_test {
 test kinds-gate-1 {control: the three flops at tt, the gate passing, are all predicted and written} -body {
     set r [kinds_test::gate_session $::otis_test::repo]
     list [dict get $r verdict] [dict get $r predicted] [dict get $r left_out] [dict get $r written] \
-        [dict get $r m142] [dict get $r m143] [dict get $r m59] [dict get $r verify]
-} -result {pass {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_SL} {} {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_SL} 0 {} {} {no error}}
+        [dict get $r m142] [dict get $r m143] [dict get $r m59] [dict get $r verify] [dict get $r explained]
+} -result {pass {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_SL} {} {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_SL} 0 {} {} {no error} {DFFHQNx1_ASAP7_75t_R ok DFFHQNx1_ASAP7_75t_L ok DFFHQNx1_ASAP7_75t_SL ok}}
 
-test kinds-gate-2 {stack_gate_current_pmos_slvt.patch (the current term missed on the pmos_slvt stacks alone): learn names the miss, predict and write_lib leave out the SL flop alone, naming the stack and its current error; verify names why it is not in the Liberty} -body {
+test kinds-gate-2 {stack_gate_current_pmos_slvt.patch (the current term missed on the pmos_slvt stacks alone): learn names the miss, predict and write_lib leave out the SL flop alone, naming the stack and its current error; verify names why it is not in the Liberty; explain refuses it alone} -body {
     set r [kinds_test::gate_copy stack_gate_current_pmos_slvt.patch]
     set lo [dict get $r left_out]
     list [dict get $r verdict] [lsort -unique [lmap k [dict get $r misses] {lindex [split $k |] 1}]] \
         [dict get $r predicted] [dict keys $lo] [dict get $r written] [dict get $r m142] \
         [llength [dict get $r m143]] [regexp {pmos_slvt .*current -[3-9]\.[0-9]+% \(bound 3%\)} [dict get $lo DFFHQNx1_ASAP7_75t_SL]] \
         [string match "*not in *: DFFHQNx1_ASAP7_75t_SL, left out by predict: pmos_slvt*" [dict get $r m59]] \
-        [lindex [dict get $r verify] 0] [string match "*no cell DFFHQNx1_ASAP7_75t_SL (predict left it out: pmos_slvt*" [lindex [dict get $r verify] 1]]
-} -result {fail pmos_slvt {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_L} DFFHQNx1_ASAP7_75t_SL {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_L} 1 1 1 1 {OTIS GATE 64} 1}
+        [lindex [dict get $r verify] 0] [string match "*no cell DFFHQNx1_ASAP7_75t_SL (predict left it out: pmos_slvt*" [lindex [dict get $r verify] 1]] \
+        [dict get $r explained]
+} -result {fail pmos_slvt {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_L} DFFHQNx1_ASAP7_75t_SL {DFFHQNx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_L} 1 1 1 1 {OTIS GATE 64} 1 {DFFHQNx1_ASAP7_75t_R ok DFFHQNx1_ASAP7_75t_L ok DFFHQNx1_ASAP7_75t_SL {OTIS GATE 145}}}
 
-test kinds-gate-3 {stack_gate_node_nmos_rvt.patch (the middle-node term missed on the nmos_rvt stacks alone): learn names the miss, predict and write_lib leave out the R flop alone, naming the stack and its node error} -body {
+test kinds-gate-3 {stack_gate_node_nmos_rvt.patch (the middle-node term missed on the nmos_rvt stacks alone): learn names the miss, predict and write_lib leave out the R flop alone, naming the stack and its node error; explain refuses it alone} -body {
     set r [kinds_test::gate_copy stack_gate_node_nmos_rvt.patch]
     set lo [dict get $r left_out]
     list [dict get $r verdict] [lsort -unique [lmap k [dict get $r misses] {lindex [split $k |] 1}]] \
         [dict get $r predicted] [dict keys $lo] [dict get $r written] [dict get $r m142] \
         [llength [dict get $r m143]] [regexp {nmos_rvt.*middle node x[12] -[01]\.[0-9]+ mV \(bound 0\.7[0-9]+ mV\)} [dict get $lo DFFHQNx1_ASAP7_75t_R]] \
-        [lindex [dict get $r verify] 0]
-} -result {fail nmos_rvt {DFFHQNx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_SL} DFFHQNx1_ASAP7_75t_R {DFFHQNx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_SL} 1 1 1 {OTIS GATE 64}}
+        [lindex [dict get $r verify] 0] [dict get $r explained]
+} -result {fail nmos_rvt {DFFHQNx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_SL} DFFHQNx1_ASAP7_75t_R {DFFHQNx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_SL} 1 1 1 {OTIS GATE 64} {DFFHQNx1_ASAP7_75t_R {OTIS GATE 145} DFFHQNx1_ASAP7_75t_L ok DFFHQNx1_ASAP7_75t_SL ok}}
 
 test kinds-gate-4 {a learn that swept no 2- and 3-stacks (-stacks {1}): the gate judged nothing, so predict leaves out every chosen cell, naming each, and stops with OTIS GATE 144} -body {
     otis::corner tt -models 7nm_TT.pm -vdd 0.7 -temp 25

@@ -239,6 +239,11 @@ proc ::learn_test::card_edit {card} {
             set st [lindex [otis::netlist::cell_states [dict get $rec function]] 0]
             set deck($round) [lindex [otis::verify::direct_deck $rec $st [otis::predict::solve_logic $rec $st] VDD] 0]
             set hash($round) [otis::decks::hash $deck($round)]
+            # a deck of learn: the same text, its run in the cache under
+            # the hash of this round's card
+            set ldeck($round) [otis::learn::device_deck nmos_rvt 2e-08 1 $otis::learn::nstep]
+            set lhash($round) [otis::decks::hash $ldeck($round)]
+            set ldone($round) [file isfile [file join [otis::decks::cache_dir] $lhash($round) done]]
         }
     } finally {
         dict for {v x} $saved {set ::otis::$v $x}
@@ -248,11 +253,12 @@ proc ::learn_test::card_edit {card} {
     set dn [expr {abs($is(after,nmos_rvt) / $is(before,nmos_rvt) - 1.0)}]
     puts [format "learn-card-edit-1: pmos_rvt off Is at Vds = VDD %+.1f%%, nmos_rvt %.2e; runs %d then %d" \
         [expr {100.0 * ($is(after,pmos_rvt) / $is(before,pmos_rvt) - 1.0)}] $dn $runs(before) $runs(after)]
-    return [list [expr {$runs(after) > 0}] [expr {$dp > 0.2}] [expr {$dn < 1e-9}] \
+    return [list [expr {$ldeck(before) eq $ldeck(after)}] [expr {$lhash(before) ne $lhash(after)}] \
+        $ldone(before) $ldone(after) [expr {$dp > 0.2}] [expr {$dn < 1e-9}] \
         [expr {$deck(before) eq $deck(after)}] [expr {$hash(before) ne $hash(after)}]]
 }
 
-test learn-card-edit-1 {pmos_rvt's phig changed in a card copy between two learns (same path, same run folder): the second learn runs ngspice for its decks, pmos_rvt's off table moves by more than 20%, nmos_rvt's stays within 1e-9; verify's direct deck of a state, the same text, has a new hash} -setup {
+test learn-card-edit-1 {pmos_rvt's phig changed in a card copy between two learns (same path, same run folder): learn's decks, the same text, have new hashes and their runs are in the cache under them (run then, or by an earlier run of the same card); pmos_rvt's off table moves by more than 20%, nmos_rvt's stays within 1e-9; verify's direct deck of a state, the same text, has a new hash} -setup {
     set cdir [file join $learn_test::dir card_edit]
     file delete -force $cdir
     file mkdir $cdir
@@ -261,7 +267,7 @@ test learn-card-edit-1 {pmos_rvt's phig changed in a card copy between two learn
     learn_test::card_edit [file join $cdir edited.pm]
 } -cleanup {
     file delete -force $cdir
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 # ---- a failing ngspice run -------------------------------------------------------
 

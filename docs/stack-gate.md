@@ -30,7 +30,9 @@ the gate missed, or did not judge on a 2- and a 3-stack (a learn with
 `otis::left_out` holds them); where that is every chosen cell it stops
 (OTIS-144). write_lib writes the cells predicted and prints a line for
 each cell left out; `otis::verify` asked about a cell left out stops
-with OTIS-64, naming why the cell is not in the Liberty. Up to
+with OTIS-64, naming why the cell is not in the Liberty; `otis::explain`
+of such a cell stops with OTIS-145 (its paths and split rest on the same
+stack solution). Up to
 2026-12-18 the verdict was printed and nothing read it (issue 25):
 at ss it printed "fail" (a middle node 0.787 mV off, against 0.75) and
 the library was written from those stacks all the same.
@@ -51,7 +53,8 @@ the library was written from those stacks all the same.
   passing all three are written; in a copy whose learn reads the
   pmos_slvt stacks' current 4% high (the current term alone) the SL
   flop alone is left out of predict and the Liberty, named with the
-  stack and its current error, and verify names why; in a copy whose
+  stack and its current error, verify names why and explain refuses it
+  (the other two are explained); in a copy whose
   learn reads the nmos_rvt stacks' middle nodes 1.2 mV high (the node
   term alone) the R flop alone; a learn with `-stacks {1}` leaves every
   cell out and predict stops; `gate_of` on planted checks.
