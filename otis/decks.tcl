@@ -83,7 +83,8 @@ proc ::otis::decks::render {name map} {
 
 # The hash of a deck: of its text and of the content of every file the
 # deck reads (::otis::decks::inputs: the card it includes, the OSDI model
-# it loads).  A deck names its card by path, and a card changed in place
+# it loads; and, for a card, the files that it reads in turn, to any
+# depth).  A deck names its card by path, and a card changed in place
 # keeps its path: hashed by the text alone, such a deck found the old
 # card's run in the cache (a learn made no run and kept the old card's
 # tables; a verify judged against the old card's direct runs).  Each
@@ -101,8 +102,8 @@ namespace eval ::otis::decks {
 }
 proc ::otis::decks::hash {text} {
     set key [string map [list [run_dir] @RUN_DIR@] $text]
-    foreach path [inputs $text] {
-        append key "\n* OTIS input [string map [list [run_dir] @RUN_DIR@] $path] sha256 [file_hash $path $text]"
+    foreach {kind path} [Reads $text] {
+        append key "\n* OTIS input [string map [list [run_dir] @RUN_DIR@] $path] sha256 [file_hash $path $text $kind]"
     }
     return [::sha2::sha256 -hex $key]
 }
@@ -111,41 +112,95 @@ proc ::otis::decks::hash {text} {
 # .inc and .lib lines and of its pre_osdi (or osdi) commands.
 proc ::otis::decks::inputs {text} {
     set out {}
-    foreach {all p} [regexp -all -inline -line -nocase \
-            {^[ \t]*(?:\.include|\.inc|\.lib|pre_osdi|osdi)[ \t]+("[^"\n]*"|'[^'\n]*'|[^ \t\n]+)} $text] {
+    foreach {kind path} [Reads $text] {lappend out $path}
+    return $out
+}
+# The same as a list of KIND PATH: KIND is text (a netlist file, a card,
+# which may read files of its own) or osdi (a compiled model).
+proc ::otis::decks::Reads {text} {
+    set out {}
+    set seen {}
+    foreach {all cmd p} [regexp -all -inline -line -nocase \
+            {^[ \t]*(\.include|\.inc|\.lib|pre_osdi|osdi)[ \t]+("[^"\n]*"|'[^'\n]*'|[^ \t\n]+)} $text] {
         set p [string trim $p {"'}]
-        if {$p ni $out} {lappend out $p}
+        if {$p in $seen} continue
+        lappend seen $p
+        lappend out [expr {[string match -nocase *osdi $cmd] ? "osdi" : "text"}] $p
     }
     return $out
 }
 
-# The sha256 of the content of PATH, a file the deck TEXT reads.
-proc ::otis::decks::file_hash {path text} {
+# The files that the netlist file PATH (a card), of content DATA, reads
+# in turn, as ngspice reads them: its .include and .inc lines, and its
+# .lib lines that name a file and a section (".lib NAME" alone opens a
+# section of PATH itself); a relative path is taken in PATH's folder.
+# In order, each once.
+proc ::otis::decks::nested {path data} {
+    set out {}
+    foreach line [split $data \n] {
+        if {[regexp -nocase {^[ \t]*\.(?:include|inc)[ \t]+("[^"]*"|'[^']*'|[^ \t\r]+)} $line -> p]
+            || [regexp -nocase {^[ \t]*\.lib[ \t]+("[^"]*"|'[^']*'|[^ \t\r]+)[ \t]+[^ \t\r]} $line -> p]} {
+            set p [string trim $p {"'}]
+            if {[file pathtype $p] ne "absolute"} {
+                set p [file join [file dirname $path] $p]
+            }
+            set p [file normalize $p]
+            if {$p ni $out} {lappend out $p}
+        }
+    }
+    return $out
+}
+
+# The sha256 of the content of PATH, a file of KIND (text or osdi) that
+# the deck TEXT reads.  A text file's hash takes in the hash of each file
+# it reads in turn (::otis::decks::nested, to any depth; a file read
+# twice on one chain is an error): a card that includes another file is
+# the same card only while both are.  VIA is the chain of files that led
+# here, for the messages.
+proc ::otis::decks::file_hash {path text {kind text} {via {}}} {
     variable file_hashes
     variable in_batch
     if {$in_batch && [dict exists $file_hashes $path]} {return [dict get $file_hashes $path]}
     set title [string trim [lindex [split $text \n] 0] "* "]
+    set from [expr {[llength $via] ? " (through [join $via { -> }])" : ""}]
     if {[file pathtype $path] ne "absolute"} {
-        ::otis::Error DECK 109 "deck '$title' reads '$path', a relative path (it runs in a folder of its own; OTIS names a deck's files by absolute path)"
+        ::otis::Error DECK 109 "deck '$title' reads '$path'$from, a relative path (it runs in a folder of its own; OTIS names a deck's files by absolute path)"
+    }
+    if {[file normalize $path] in $via} {
+        ::otis::Error DECK 109 "deck '$title' reads '$path'$from, a file that reads itself"
     }
     if {![file isfile $path] || ![file readable $path]} {
-        ::otis::Error DECK 109 "deck '$title' reads '$path', which is not a readable file"
+        ::otis::Error DECK 109 "deck '$title' reads '$path'$from, which is not a readable file"
     }
     # coreutils' sha256sum where it is on PATH (OTIS runs ngspice under
     # coreutils' stdbuf): tcllib's sha256 in Tcl takes seconds for the
     # OSDI model (745 kB) where its compiled form (tcllibc) is missing.
     unset -nocomplain ::auto_execs(sha256sum)
-    if {[auto_execok sha256sum] ne ""} {
-        if {[catch {exec sha256sum -b -- $path} out] || ![regexp {^([0-9a-f]{64}) } $out -> h]} {
-            ::otis::Error DECK 109 "deck '$title' reads '$path': sha256sum failed: $out"
-        }
-    } else {
+    set data ""
+    if {$kind eq "text" || [auto_execok sha256sum] eq ""} {
         if {[catch {open $path rb} f]} {
-            ::otis::Error DECK 109 "deck '$title' reads '$path', which cannot be opened: $f"
+            ::otis::Error DECK 109 "deck '$title' reads '$path'$from, which cannot be opened: $f"
         }
         set data [read $f]
         close $f
+    }
+    if {[auto_execok sha256sum] ne ""} {
+        if {[catch {exec sha256sum -b -- $path} out] || ![regexp {^([0-9a-f]{64}) } $out -> h]} {
+            ::otis::Error DECK 109 "deck '$title' reads '$path'$from: sha256sum failed: $out"
+        }
+    } else {
         set h [::sha2::sha256 -hex $data]
+    }
+    if {$kind eq "text"} {
+        set more ""
+        foreach p [nested $path $data] {
+            append more "\n* OTIS input $p sha256 [file_hash $p $text text [concat $via [list [file normalize $path]]]]"
+        }
+        # A file that reads no other keeps the hash of its content alone
+        # (the kit's cards read none: their decks' cached runs stand).
+        if {$more ne ""} {
+            set h [::sha2::sha256 -hex "$h$more"]
+        }
     }
     if {$in_batch} {dict set file_hashes $path $h}
     return $h

@@ -521,9 +521,56 @@ test decks-inputs-4 {a file a deck reads that is missing, or named by a relative
         [lindex $b 0] [string match "*'no_such.inc', a relative path*" [lindex $b 1]] [expr {$::otis::decks::runs - $n0}]
 } -result {{OTIS DECK 109} 1 {OTIS DECK 109} 1 0}
 
-test decks-planted-3 {hash_text_only.patch (a deck hashed by its text alone, as before issue 23): decks-inputs-2 and decks-inputs-3 fail in the copy} -body {
-    decks_test::in_copy hash_text_only.patch {decks-inputs-2 decks-inputs-3}
-} -result {0 2}
+test decks-inputs-5 {a card that reads a file of its own (a relative .include, a .lib with a section): a change in that file changes the deck's hash and runs ngspice again with the new value; ".lib NAME" alone (a section's start in the file read) reads no file; the kit's cards read none} -setup {
+    file mkdir [file join $::decks_test::dir nest]
+    set inner [::otis_test::spit [file join $::decks_test::dir nest inner.inc] "r1 a 0 1k\n"]
+    set inner2 [::otis_test::spit [file join $::decks_test::dir nest inner2.lib] ".lib low\nr2 a 0 1meg\n.endl low\n"]
+    set outer [::otis_test::spit [file join $::decks_test::dir nest outer.pm] "* a card that reads two files\n.include inner.inc\n.lib 'inner2.lib' low\n"]
+    set saved $::env(OTIS_CACHE)
+    set ::env(OTIS_CACHE) [decks_test::fresh_cache]
+} -body {
+    set deck [decks_test::inc_deck $outer]
+    set n0 $::otis::decks::runs
+    set read [otis::decks::nested $outer [::otis_test::slurp $outer]]
+    set i1 [decks_test::current [lindex [otis::decks::run [list $deck]] 0]]
+    set h1 [otis::decks::hash $deck]
+    ::otis_test::spit $inner "r1 a 0 2k\n"
+    set h2 [otis::decks::hash $deck]
+    set i2 [decks_test::current [lindex [otis::decks::run [list $deck]] 0]]
+    ::otis_test::spit $inner2 ".lib low\nr2 a 0 2k\n.endl low\n"
+    set h3 [otis::decks::hash $deck]
+    set kit {}
+    foreach c {7nm_TT.pm 7nm_SS.pm 7nm_FF.pm} {
+        set p [otis::kit::card $c]
+        lappend kit [llength [otis::decks::nested $p [::otis_test::slurp $p]]]
+    }
+    list [expr {$read eq [list $inner $inner2]}] [expr {$h1 ne $h2}] [expr {$h2 ne $h3}] \
+        [expr {$::otis::decks::runs - $n0}] [format %.4g $i1] [format %.4g $i2] $kit
+} -cleanup {
+    set ::env(OTIS_CACHE) $saved
+} -result {1 1 1 2 -0.001001 -0.000501 {0 0 0}}
+
+test decks-inputs-6 {a file that a card reads that is missing, or that reads itself: OTIS DECK 109 naming the deck, the file and the card it was read through, before any run} -setup {
+    file mkdir [file join $::decks_test::dir nest2]
+    set outer [file join $::decks_test::dir nest2 outer.pm]
+} -body {
+    set n0 $::otis::decks::runs
+    ::otis_test::spit $outer "* card\n.include gone.inc\n"
+    set a [decks_test::run_fresh [list [decks_test::inc_deck $outer]]]
+    ::otis_test::spit $outer "* card\n.inc \"./outer.pm\"\n"
+    set b [decks_test::run_fresh [list [decks_test::inc_deck $outer]]]
+    list [lindex $a 0] [string match "*a deck that includes outer.pm*gone.inc' (through $outer), which is not a readable file*" [lindex $a 1]] \
+        [lindex $b 0] [string match "*outer.pm' (through $outer), a file that reads itself*" [lindex $b 1]] \
+        [expr {$::otis::decks::runs - $n0}]
+} -result {{OTIS DECK 109} 1 {OTIS DECK 109} 1 0}
+
+test decks-planted-3 {hash_text_only.patch (a deck hashed by its text alone, as before issue 23): decks-inputs-2, decks-inputs-3 and decks-inputs-5 fail in the copy} -body {
+    decks_test::in_copy hash_text_only.patch {decks-inputs-2 decks-inputs-3 decks-inputs-5}
+} -result {0 3}
+
+test decks-planted-6 {card_reads_not_hashed.patch (the files a card reads in turn left out of the hash): decks-inputs-5 fails in the copy, decks-inputs-2 and decks-inputs-3 pass} -body {
+    decks_test::in_copy card_reads_not_hashed.patch {decks-inputs-2 decks-inputs-3 decks-inputs-5}
+} -result {2 1}
 
 # ---- points off tt that learn's decks must run at (issue 24) -----------------------
 # Up to 2026-12-18 the device decks at VDD 0.55 V stopped on a false

@@ -135,7 +135,7 @@ decks come from the deck cache.
 |---|---|
 | `kit.tcl` | the kit on this machine; `otis::corner` (card, VDD, temperature); the card's flags of each leakage mechanism, and card copies with one mechanism switched off |
 | `netlist.tcl` | reads a cell's subckt from the kit's plain netlist; the built classes by function (DFFHQN, DFFHQ, DFFLQN, DFFLQ, DHL, DLL, ICG), each confirmed against a cell's pins, and the states each class can reach; `otis::cells` |
-| `decks.tcl`, `decks/*.sp` | SPICE deck templates, rendered by `string map`, cached by the sha256 of their text and of the content of each file they read (the card, the OSDI model: a card changed in place is a new deck), run by ngspice in batch mode, one folder and one thread per run, each run bounded ([docs/bounds.md](docs/bounds.md)) |
+| `decks.tcl`, `decks/*.sp` | SPICE deck templates, rendered by `string map`, cached by the sha256 of their text and of the content of each file they read (the card and any file the card reads in turn, the OSDI model: a card changed in place is a new deck), run by ngspice in batch mode, one folder and one thread per run, each run bounded ([docs/bounds.md](docs/bounds.md)) |
 | `learn.tcl` | per model: a fin check (1 to 15 fins), a device sweep (terminal currents d, g, s, b with the gate at either rail, over source and drain voltage), fin scaling, and stack sweeps (2 and 3 off devices in series, over Vds) with the stack gate (a model it misses, or does not judge, has its cells left out of predict and the library, each named with the reason) |
 | `learn_slope.tcl`, `decks/gate_sweep.sp` | S4.7: each model's subthreshold slope from its off table; S4.9: the same against an independent gate-voltage sweep |
 | `table.tcl` | the look-up tables and their interpolation (pure helpers): geometric between values of one sign, linear otherwise and, in a device table, within a grid step of the diagonal; a device read on its diagonal |

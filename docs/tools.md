@@ -13,7 +13,9 @@ tcllib's compiled accelerators, where tclsh lacks them: tcllib's
 each deck's text) then take about 0.07 ms a deck instead of 21 ms
 (`time {sha2::sha256 -hex $text}` on a 6 kB text, 2026-12-17). The keys
 are the same either way. A key also covers the content of each file the
-deck reads (its card, the OSDI model), hashed once a batch of runs by
+deck reads (its card and, to any depth, the files the card reads by
+`.include`, `.inc` or `.lib FILE SECTION`, a relative path taken in the
+card's folder; the OSDI model), hashed once a batch of runs by
 coreutils' `sha256sum` (tcllib's sha256 in Tcl took about 4.9 s for 800
 kB, 2026-12-18; the OSDI model is 745 kB), or by tcllib's where
 `sha256sum` is missing. Debian's ngspice 44.2 loads it. After the tests, `.ci/run` runs the cases that issues 22 to 24 hand over
