@@ -115,14 +115,22 @@ proc ::otis::decks::inputs {text} {
     foreach {kind path} [Reads $text] {lappend out $path}
     return $out
 }
-# The same as a list of KIND PATH: KIND is text (a netlist file, a card,
-# which may read files of its own) or osdi (a compiled model).
-proc ::otis::decks::Reads {text} {
+# The files that TEXT (a deck, or with DIR a file in folder DIR that a
+# deck reads, such as a card) reads, as ngspice reads them, in order and
+# each once, as a list of KIND PATH: its .include and .inc lines, its
+# .lib lines that name a file and a section (".lib NAME" alone opens a
+# section of TEXT itself), KIND text; its pre_osdi and osdi commands,
+# KIND osdi.  With DIR a relative path is taken in DIR (a deck names its
+# files by absolute path: file_hash refuses a relative one).
+proc ::otis::decks::Reads {text {dir ""}} {
     set out {}
     set seen {}
     foreach {all cmd p} [regexp -all -inline -line -nocase \
-            {^[ \t]*(\.include|\.inc|\.lib|pre_osdi|osdi)[ \t]+("[^"\n]*"|'[^'\n]*'|[^ \t\n]+)} $text] {
+            {^[ \t]*(\.include|\.inc|\.lib(?=[ \t]+(?:"[^"\n]*"|'[^'\n]*'|[^ \t\r\n]+)[ \t]+[^ \t\r\n])|pre_osdi|osdi)[ \t]+("[^"\n]*"|'[^'\n]*'|[^ \t\r\n]+)} $text] {
         set p [string trim $p {"'}]
+        if {$dir ne "" && [file pathtype $p] ne "absolute"} {
+            set p [file normalize [file join $dir $p]]
+        }
         if {$p in $seen} continue
         lappend seen $p
         lappend out [expr {[string match -nocase *osdi $cmd] ? "osdi" : "text"}] $p
@@ -130,31 +138,10 @@ proc ::otis::decks::Reads {text} {
     return $out
 }
 
-# The files that the netlist file PATH (a card), of content DATA, reads
-# in turn, as ngspice reads them: its .include and .inc lines, and its
-# .lib lines that name a file and a section (".lib NAME" alone opens a
-# section of PATH itself); a relative path is taken in PATH's folder.
-# In order, each once.
-proc ::otis::decks::nested {path data} {
-    set out {}
-    foreach line [split $data \n] {
-        if {[regexp -nocase {^[ \t]*\.(?:include|inc)[ \t]+("[^"]*"|'[^']*'|[^ \t\r]+)} $line -> p]
-            || [regexp -nocase {^[ \t]*\.lib[ \t]+("[^"]*"|'[^']*'|[^ \t\r]+)[ \t]+[^ \t\r]} $line -> p]} {
-            set p [string trim $p {"'}]
-            if {[file pathtype $p] ne "absolute"} {
-                set p [file join [file dirname $path] $p]
-            }
-            set p [file normalize $p]
-            if {$p ni $out} {lappend out $p}
-        }
-    }
-    return $out
-}
-
 # The sha256 of the content of PATH, a file of KIND (text or osdi) that
 # the deck TEXT reads.  A text file's hash takes in the hash of each file
-# it reads in turn (::otis::decks::nested, to any depth; a file read
-# twice on one chain is an error): a card that includes another file is
+# it reads in turn (::otis::decks::Reads with the file's folder, to any
+# depth; a file read twice on one chain is an error): a card that includes another file is
 # the same card only while both are.  VIA is the chain of files that led
 # here, for the messages.
 proc ::otis::decks::file_hash {path text {kind text} {via {}}} {
@@ -172,29 +159,27 @@ proc ::otis::decks::file_hash {path text {kind text} {via {}}} {
     if {![file isfile $path] || ![file readable $path]} {
         ::otis::Error DECK 109 "deck '$title' reads '$path'$from, which is not a readable file"
     }
-    # coreutils' sha256sum where it is on PATH (OTIS runs ngspice under
-    # coreutils' stdbuf): tcllib's sha256 in Tcl takes seconds for the
-    # OSDI model (745 kB) where its compiled form (tcllibc) is missing.
+    # A text file is read (the files it reads are looked for in it) and
+    # hashed by tcllib's sha256 (compiled, tcllibc, where .ci/run installs
+    # it); a compiled model by coreutils' sha256sum where it is on PATH
+    # (OTIS runs ngspice under coreutils' stdbuf): tcllib's sha256 in Tcl
+    # takes seconds for the OSDI model (745 kB) where tcllibc is missing.
     unset -nocomplain ::auto_execs(sha256sum)
-    set data ""
     if {$kind eq "text" || [auto_execok sha256sum] eq ""} {
         if {[catch {open $path rb} f]} {
             ::otis::Error DECK 109 "deck '$title' reads '$path'$from, which cannot be opened: $f"
         }
         set data [read $f]
         close $f
-    }
-    if {[auto_execok sha256sum] ne ""} {
-        if {[catch {exec sha256sum -b -- $path} out] || ![regexp {^([0-9a-f]{64}) } $out -> h]} {
-            ::otis::Error DECK 109 "deck '$title' reads '$path'$from: sha256sum failed: $out"
-        }
-    } else {
         set h [::sha2::sha256 -hex $data]
+    } elseif {[catch {exec sha256sum -b -- $path} out] || ![regexp {^([0-9a-f]{64}) } $out -> h]} {
+        ::otis::Error DECK 109 "deck '$title' reads '$path'$from: sha256sum failed: $out"
     }
     if {$kind eq "text"} {
         set more ""
-        foreach p [nested $path $data] {
-            append more "\n* OTIS input $p sha256 [file_hash $p $text text [concat $via [list [file normalize $path]]]]"
+        set chain [concat $via [list [file normalize $path]]]
+        foreach {k p} [Reads $data [file dirname [file normalize $path]]] {
+            append more "\n* OTIS input $p sha256 [file_hash $p $text $k $chain]"
         }
         # A file that reads no other keeps the hash of its content alone
         # (the kit's cards read none: their decks' cached runs stand).

@@ -453,13 +453,14 @@ namespace eval ::decks_test {
 # .includes, .lib's or loads with pre_osdi, so a deck whose card changed
 # is run again.
 
-test decks-inputs-1 {the files a deck reads: .include, .inc and .lib (quoted either way or bare), pre_osdi and osdi, in order, each once; a commented line is not read} -body {
+test decks-inputs-1 {the files a deck reads: .include, .inc and .lib FILE SECTION (quoted either way or bare), pre_osdi and osdi, in order, each once; a commented line and a .lib NAME alone (a section's start) are not read} -body {
     otis::decks::inputs [join {
         {* OTIS decks.test: inputs}
         {* .include "/not/read.pm"}
         {.include "/a/card one.pm"}
         {.INC '/b/two.pm'}
         {.lib /c/three.lib tt}
+        {.lib section_start}
         {  .include "/a/card one.pm"}
         {.control}
         {pre_osdi /d/model.osdi}
@@ -531,7 +532,7 @@ test decks-inputs-5 {a card that reads a file of its own (a relative .include, a
 } -body {
     set deck [decks_test::inc_deck $outer]
     set n0 $::otis::decks::runs
-    set read [otis::decks::nested $outer [::otis_test::slurp $outer]]
+    set read [otis::decks::Reads [::otis_test::slurp $outer] [file dirname $outer]]
     set i1 [decks_test::current [lindex [otis::decks::run [list $deck]] 0]]
     set h1 [otis::decks::hash $deck]
     ::otis_test::spit $inner "r1 a 0 2k\n"
@@ -542,9 +543,9 @@ test decks-inputs-5 {a card that reads a file of its own (a relative .include, a
     set kit {}
     foreach c {7nm_TT.pm 7nm_SS.pm 7nm_FF.pm} {
         set p [otis::kit::card $c]
-        lappend kit [llength [otis::decks::nested $p [::otis_test::slurp $p]]]
+        lappend kit [llength [otis::decks::Reads [::otis_test::slurp $p] [file dirname $p]]]
     }
-    list [expr {$read eq [list $inner $inner2]}] [expr {$h1 ne $h2}] [expr {$h2 ne $h3}] \
+    list [expr {$read eq [list text $inner text $inner2]}] [expr {$h1 ne $h2}] [expr {$h2 ne $h3}] \
         [expr {$::otis::decks::runs - $n0}] [format %.4g $i1] [format %.4g $i2] $kit
 } -cleanup {
     set ::env(OTIS_CACHE) $saved
