@@ -122,11 +122,17 @@ proc ::otis::decks::inputs {text} {
 # section of TEXT itself), KIND text; its pre_osdi and osdi commands,
 # KIND osdi.  With DIR a relative path is taken in DIR (a deck names its
 # files by absolute path: file_hash refuses a relative one).
+namespace eval ::otis::decks {
+    # A line that reads a file, as ngspice reads it: its command and the
+    # path (quoted either way, or bare).  ".lib" counts only with a file
+    # and a section.
+    variable read_re {^[ \t]*(\.include|\.inc|\.lib(?=[ \t]+(?:"[^"\n]*"|'[^'\n]*'|[^ \t\r\n]+)[ \t]+[^ \t\r\n])|pre_osdi|osdi)[ \t]+("[^"\n]*"|'[^'\n]*'|[^ \t\r\n]+)}
+}
 proc ::otis::decks::Reads {text {dir ""}} {
+    variable read_re
     set out {}
     set seen {}
-    foreach {all cmd p} [regexp -all -inline -line -nocase \
-            {^[ \t]*(\.include|\.inc|\.lib(?=[ \t]+(?:"[^"\n]*"|'[^'\n]*'|[^ \t\r\n]+)[ \t]+[^ \t\r\n])|pre_osdi|osdi)[ \t]+("[^"\n]*"|'[^'\n]*'|[^ \t\r\n]+)} $text] {
+    foreach {all cmd p} [regexp -all -inline -line -nocase $read_re $text] {
         set p [string trim $p {"'}]
         if {$dir ne "" && [file pathtype $p] ne "absolute"} {
             set p [file normalize [file join $dir $p]]
@@ -136,6 +142,31 @@ proc ::otis::decks::Reads {text {dir ""}} {
         lappend out [expr {[string match -nocase *osdi $cmd] ? "osdi" : "text"}] $p
     }
     return $out
+}
+
+# TEXT, a file in folder DIR that a deck reads (a card), with each file
+# it reads (the lines that Reads finds) named by its absolute path, taken
+# in DIR where TEXT names it by a relative one; the rest of TEXT as it
+# is.  A copy of a card written in another folder (a card copy, in the
+# run folder) then reads the same files as the card: ngspice takes a
+# relative path in the folder of the file that names it.
+proc ::otis::decks::Absolute {text dir} {
+    variable read_re
+    set paths {}
+    foreach {all cmd p} [regexp -all -inline -indices -line -nocase $read_re $text] {
+        lappend paths $p
+    }
+    # from the last to the first, so that each span still holds
+    foreach span [lreverse $paths] {
+        set path [string range $text {*}$span]
+        set q [string index $path 0]
+        set bare [string trim $path {"'}]
+        if {[file pathtype $bare] eq "absolute"} continue
+        set abs [file normalize [file join $dir $bare]]
+        if {$q ni {\" '}} {set q [expr {[regexp {\s} $abs] ? "\"" : ""}]}
+        set text [string replace $text {*}$span $q$abs$q]
+    }
+    return $text
 }
 
 # The sha256 of the content of PATH, a file of KIND (text or osdi) that

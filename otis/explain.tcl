@@ -82,9 +82,11 @@
 #     the card copy that switches that mechanism off (learn sweeps the
 #     card, ::otis::learn::copies the copy, when explain first asks);
 #     subthreshold (section 2.2, with DIBL) is the rest.  A mechanism the
-#     card does not switch on is shown off, with no value.  otis::verify
-#     checks the split against direct runs of the full cell with the same
-#     card copies (S4.9).
+#     card does not switch on is shown off, with no value; a part below
+#     -1 pW is OTIS-180.  Each copy is checked against the card when it
+#     is made (::otis::kit::copy_check); otis::verify checks the copies
+#     again and the split against direct runs of the full cell with the
+#     same card copies (S4.9).
 
 namespace eval ::otis::explain {
     # Paths printed without -full: the largest, up to this count.
@@ -1163,6 +1165,22 @@ proc ::otis::explain::of {cell state} {
         set sub [expr {$sub - $x}]
     }
     set power [dict merge [dict create subthreshold $sub] $power]
+    # A part is a power drawn: below zero by more than S4.9's absolute
+    # term (1 pW; the least part that predict gave over every state of
+    # the 99 cells at tt, ss and ff was +4.47 pW, gate tunnelling of
+    # DLLx1_R at tt: a script over predict's split, 2026-12-18) it is not noise but
+    # a split that is wrong (a card copy that is not the card with one
+    # mechanism off, or tables that do not match it): an error, not a
+    # value.
+    set floor [dict get $::otis::verify::limits s49_abs_pW]
+    dict for {part x} $power {
+        if {$x < -$floor} {
+            set label [expr {$part eq "subthreshold" ? "subthreshold (the rest)" : [dict get $::otis::kit::mechanisms $part label]}]
+            ::otis::Error SPLIT 180 [format "otis::explain %s: state %s: the %s part is %.3f pW of a total of %.3f pW, below zero by more than %g pW (S4.9's absolute term): the split is wrong (the card copies: %s)" \
+                $cell [::otis::liberty::when_of [dict keys $state] $state] $label $x [dict get $r power] $floor \
+                [join [lmap {m p} $cards {expr {$m eq "" ? [continue] : "$m $p"}}] {, }]]
+        }
+    }
     variable memo
     set mk [list [dict get $c topo] $fn]
     if {![dict exists $memo $mk]} {
@@ -1490,7 +1508,10 @@ with their voltages; the total, split into its VDD and inputs parts
 (S2.8) and into subthreshold (with DIBL), gate tunnelling and
 junction/GIDL (after "Leakage Current in Deep-Submicron CMOS Circuits",
 section 2: a mechanism's power is the power with the card less the power
-with a card copy that switches it off; subthreshold is the rest); the
+with a card copy that switches it off, the copy checked against the card
+(the same models, parameters and files read, but the mechanism's
+parameters, 0); subthreshold is the rest; a part below -1 pW is an error,
+OTIS-180, not a value); the
 card's flags as read from the card (a mechanism the card switches off is
 shown off, with no value); and each leaking path (devices joined through
 solved nodes) with its power, current and split, largest first.  For

@@ -131,32 +131,42 @@ proc ::otis::kit::area {cell} {
     return [expr {double($w) * double($h)}]
 }
 
+# The models that the text of a card sets, as written in it: a dict
+# lower-case model name -> {name NAME type TYPE params {param value ...}}
+# (each parameter of its .model line and of the "+" lines that follow it,
+# up to the next .model line; parameter names in lower case, values as
+# written), in the order of the card.
+proc ::otis::kit::card_models {text} {
+    set models [dict create]
+    set in ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.model\s+(\S+)\s+(\S+)(.*)$} $line -> name type rest]} {
+            set in [string tolower $name]
+            dict set models $in [dict create name $name type $type params [dict create]]
+            set line "+$rest"
+        }
+        if {$in ne "" && [string match +* [string trim $line]]} {
+            foreach {all k v} [regexp -all -inline {(\w+)\s*=\s*([^\s=]+)} $line] {
+                dict set models $in params [string tolower $k] $v
+            }
+        }
+    }
+    return $models
+}
+
 # Read the BSIM-CMG flags of a card's model (S2.5): a dict
-# {igcmod 1 igbmod 0 gidlmod 1 iimod 0 ...} for the named model.
+# {_type nmos igcmod 1 igbmod 0 gidlmod 1 iimod 0 ...} for the named
+# model (its parameters as card_models reads them).
 proc ::otis::kit::card_params {card model} {
     set f [open $card]
     set text [read $f]
     close $f
-    set params [dict create]
-    set in 0
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.model\s+(\S+)\s+(\S+)(.*)$} $line -> name type rest]} {
-            set in [string equal -nocase $name $model]
-            if {$in} {
-                dict set params _type $type
-                set line "+$rest"
-            }
-        }
-        if {$in && [string match +* [string trim $line]]} {
-            foreach {all k v} [regexp -all -inline {(\w+)\s*=\s*([^\s=]+)} $line] {
-                dict set params [string tolower $k] $v
-            }
-        }
-    }
-    if {![dict exists $params _type]} {
+    set models [card_models $text]
+    set k [string tolower $model]
+    if {![dict exists $models $k]} {
         ::otis::Error CARD 14 "model '$model' not found in card $card"
     }
-    return $params
+    return [dict merge [dict create _type [dict get $models $k type]] [dict get $models $k params]]
 }
 
 # The leakage mechanisms that OTIS splits (S2.5, S4.9), after "Leakage
@@ -257,11 +267,15 @@ proc ::otis::kit::card_flags {card models} {
 # A copy of CARD with mechanism MECH switched off in every model (its
 # flags and current densities set to 0: a parameter the model sets is
 # given the value 0 where it stands, one it does not set is added on a
-# line of its own after the .model line).  The copy is made in the run
-# folder, under cards/, named by the card, the mechanism and the hash of
-# its text (so a deck that names it names its content); it is never
-# committed.  The copy is read back: each of its models must set every
-# parameter of MECH to 0, else the copy is an error.  Returns its path.
+# line of its own after the .model line).  A file that the card reads
+# by a relative path (.include, .inc, .lib FILE SECTION) is named in the
+# copy by its absolute path in the card's folder, so that the copy reads
+# the same files as the card (::otis::decks::Absolute).  The copy is
+# made in the run folder, under cards/, named by the card, the mechanism
+# and the hash of its text (so a deck that names it names its content);
+# it is never committed.  The copy is read back and judged against the
+# card (copy_check): it must be the card with MECH switched off and
+# nothing else changed, else the copy is an error.  Returns its path.
 proc ::otis::kit::card_copy {card mech} {
     variable mechanisms
     if {![dict exists $mechanisms $mech]} {
@@ -269,11 +283,8 @@ proc ::otis::kit::card_copy {card mech} {
     }
     set m [dict get $mechanisms $mech]
     set params [concat [dict get $m flags] [dict get $m densities]]
-    if {[catch {open $card} f]} {
-        ::otis::Error CARD 38 "card $card cannot be read: $f"
-    }
-    set text [read $f]
-    close $f
+    set text [Card_text $card]
+    set text [::otis::decks::Absolute $text [file dirname [file normalize $card]]]
     set out {}
     set models {}
     set lines [split $text \n]
@@ -322,15 +333,118 @@ proc ::otis::kit::card_copy {card mech} {
         close $f
         file rename -force $tmp $path
     }
-    foreach model $models {
-        set p [card_params $path $model]
-        foreach k $params {
-            if {![dict exists $p $k] || [dict get $p $k] != 0} {
-                ::otis::Error CARD 39 "card copy $path: model $model has [expr {[dict exists $p $k] ? "$k = [dict get $p $k]" : "no $k"}], not 0"
+    copy_check $card $path $mech
+    return $path
+}
+
+# The text of a card file, or CARD 38.
+proc ::otis::kit::Card_text {card} {
+    if {[catch {open $card} f]} {
+        ::otis::Error CARD 38 "card $card cannot be read: $f"
+    }
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# Judges COPY as a card copy of CARD with mechanism MECH switched off
+# (S2.5, S4.9), from the two files as they are, read anew: the same
+# models of the same types; in each, every parameter of MECH 0 in the
+# copy (set or added), and every other parameter set in both to the same
+# value as written, none added or left out; the same files read (each
+# path taken in the folder of the file that names it: a copy names the
+# card's files by absolute path); and the same lines besides (comments,
+# blank lines and the lines that read a file aside).  A copy made from
+# another card, or with anything else changed, is CARD 39 naming the
+# first differences.  Returns {models N params N switched {param ...}}:
+# the models and the parameters compared, and those of MECH.
+proc ::otis::kit::copy_check {card copy mech} {
+    variable mechanisms
+    if {![dict exists $mechanisms $mech]} {
+        ::otis::Error CARD 38 "no mechanism '$mech' (OTIS splits: [join [dict keys $mechanisms] {, }])"
+    }
+    set m [dict get $mechanisms $mech]
+    set off [concat [dict get $m flags] [dict get $m densities]]
+    set parts {}
+    foreach path [list $card $copy] {
+        set text [Card_text $path]
+        set reads {}
+        foreach {kind p} [::otis::decks::Reads $text [file dirname [file normalize $path]]] {
+            lappend reads $p
+        }
+        set rest {}
+        set in 0
+        foreach line [split $text \n] {
+            set t [string trim $line]
+            if {[regexp -nocase {^\.model\s} $t]} {set in 1; continue}
+            if {$t eq "" || [string index $t 0] eq "*"} continue
+            if {$in && [string index $t 0] eq "+"} continue
+            if {[regexp -nocase -line $::otis::decks::read_re $line]} continue
+            lappend rest $t
+        }
+        lappend parts [dict create models [card_models $text] reads $reads rest $rest]
+    }
+    lassign $parts a b
+    set diffs {}
+    set nparams 0
+    dict for {k ma} [dict get $a models] {
+        set name [dict get $ma name]
+        if {![dict exists $b models $k]} {
+            lappend diffs "model $name is not in the copy"
+            continue
+        }
+        set mb [dict get $b models $k]
+        if {![string equal -nocase [dict get $ma type] [dict get $mb type]]} {
+            lappend diffs "model $name is [dict get $mb type] in the copy, [dict get $ma type] in the card"
+        }
+        set pa [dict get $ma params]
+        set pb [dict get $mb params]
+        dict for {p v} $pa {
+            if {$p in $off} continue
+            incr nparams
+            if {![dict exists $pb $p]} {
+                lappend diffs "$name: $p = $v in the card, not set in the copy"
+            } elseif {[dict get $pb $p] ne $v} {
+                lappend diffs "$name: $p = [dict get $pb $p] in the copy, $v in the card"
+            }
+        }
+        dict for {p v} $pb {
+            if {$p ni $off && ![dict exists $pa $p]} {
+                lappend diffs "$name: $p = $v in the copy, not set in the card"
+            }
+        }
+        foreach p $off {
+            if {![dict exists $pb $p]} {
+                lappend diffs "$name: $p not set in the copy, not 0"
+            } elseif {![finite [dict get $pb $p]] || [dict get $pb $p] != 0} {
+                lappend diffs "$name: $p = [dict get $pb $p] in the copy, not 0"
             }
         }
     }
-    return $path
+    dict for {k mb} [dict get $b models] {
+        if {![dict exists $a models $k]} {
+            lappend diffs "model [dict get $mb name] is in the copy, not in the card"
+        }
+    }
+    if {[dict get $a reads] ne [dict get $b reads]} {
+        lappend diffs "the copy reads {[join [dict get $b reads] {, }]}, the card {[join [dict get $a reads] {, }]}"
+    }
+    if {[dict get $a rest] ne [dict get $b rest]} {
+        set ra [dict get $a rest]
+        set rb [dict get $b rest]
+        for {set i 0} {$i < max([llength $ra], [llength $rb])} {incr i} {
+            if {[lindex $ra $i] ne [lindex $rb $i]} break
+        }
+        lappend diffs "line '[lindex $rb $i]' of the copy is '[lindex $ra $i]' in the card"
+    }
+    if {[dict size [dict get $a models]] == 0} {
+        lappend diffs "the card has no .model line"
+    }
+    if {[llength $diffs]} {
+        set more [expr {[llength $diffs] > 4 ? " ([llength $diffs] differences in all)" : ""}]
+        ::otis::Error CARD 39 "card copy $copy is not card $card with [dict get $m label] switched off: [join [lrange $diffs 0 3] {; }]$more"
+    }
+    return [dict create models [dict size [dict get $a models]] params $nparams switched $off]
 }
 
 # otis::corner NAME -models CARD -vdd V -temp T
@@ -349,8 +463,11 @@ temperature (tt: 7nm_TT.pm, 0.7 V, 25 C; ss: 7nm_SS.pm, 0.63 V, 100 C;
 ff: 7nm_FF.pm, 0.77 V, 0 C); one of them given with another card (a
 path to a file other than the kit's own card too), VDD or temperature is
 an error naming both. Any other name is a point of the user's own, for
-any card, VDD and temperature: learn, predict, explain run there;
-write_lib and verify's fixed list do not (S5.2, UNMET.md).}
+any card, VDD and temperature: learn, predict, explain run there (learn
+stops with OTIS-95 at cold points where a model's slope cannot be read:
+at 0.7 V from -20 C with 7nm_TT.pm, -15 C with 7nm_SS.pm, -24 C with
+7nm_FF.pm, UNMET.md); write_lib and verify's fixed list do not (S5.2,
+UNMET.md).}
 } {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         ::otis::Error USAGE 15 "corner name '$name' is not a plain word"

@@ -1010,8 +1010,11 @@ mechanism it switches on (gate tunnelling, junction/GIDL) with that
 mechanism switched off, and their fin checks and device sweeps, are
 learned when otis::explain or otis::verify (S4.9) asks for them, for the
 models of the cells it asks about.
-Decks are cached by the sha256 of their text: a second learn with the
-same decks makes no ngspice run.  Reports the runs, decks, wall time, the
+Decks are cached by the sha256 of their text and of the content of each
+file they read (the card, any file the card reads in turn by .include,
+.inc or .lib, to any depth, and the OSDI model): a second learn with the
+same decks and the same files makes no ngspice run; a card or a file it
+reads changed in place is a new deck and runs again.  Reports the runs, decks, wall time, the
 fin check per model and the stack gate.}
 } {
     set corner [::otis::kit::corner]

@@ -252,6 +252,16 @@ proc ::otis::verify::direct_deck {rec state nodes {ground VDD} {card ""} {meters
     set holds {}
     set watch {}
     set gates {}
+    # Where each held node, output and Norton-driven pin is meant to be,
+    # against the deck's 0 V (the ground rail): the .nodeset of the deck
+    # run in place of this one where it does not converge (looser).
+    set at [dict create 1 [expr {$ground eq "VDD" ? 0 : $vdd}] 0 [expr {$ground eq "VDD" ? -$vdd : 0}]]
+    set nodeset [list "v($other)=[dict get $at [expr {$other eq "VDD"}]]"]
+    foreach {pin dir} [dict get $fn pins] {
+        if {$dir eq "input" && [dict get $state $pin] != $readhigh} {
+            lappend nodeset "v($pin)=[dict get $at [dict get $state $pin]]"
+        }
+    }
     foreach dev [dict get $rec devices] {lappend gates [dict get $dev g]}
     dict for {node val} $nodes {
         if {$node in {VDD VSS _weak} || $val eq "F"} continue
@@ -264,6 +274,7 @@ proc ::otis::verify::direct_deck {rec state nodes {ground VDD} {card ""} {meters
             # released at the second.
             set vname "v(x1.$node)"
             lappend holds "shold_$node x1.$node [expr {$val ? "VDD" : "VSS"}] fc 0 otis_hold"
+            lappend nodeset "v(x1.$node)=[dict get $at $val]"
         }
         # Only logic nodes (the gate of a device) and outputs are checked
         # after release; a node inside a stack settles where current
@@ -276,6 +287,7 @@ proc ::otis::verify::direct_deck {rec state nodes {ground VDD} {card ""} {meters
     foreach {pin dir} [dict get $fn pins] {
         if {$dir eq "output"} {
             lappend holds "shold_$pin $pin [expr {[dict get $state $pin] ? "VDD" : "VSS"}] fc 0 otis_hold"
+            lappend nodeset "v($pin)=[dict get $at [dict get $state $pin]]"
         }
     }
     foreach m $meters {
@@ -288,7 +300,8 @@ proc ::otis::verify::direct_deck {rec state nodes {ground VDD} {card ""} {meters
         SUBCKT [metered_subckt [subckt_text $cell [dict get $rec flavour]] $meters] \
         PINS [dict get $rec pins] VDD $vdd RN $rn \
         SOURCES [join $sources \n] \
-        HOLDS [join $holds \n] OSDI [::otis::kit::osdi] VECTORS [join $vectors " "]]]
+        HOLDS [join $holds \n] NODESET ".nodeset [join $nodeset { }]" \
+        OSDI [::otis::kit::osdi] VECTORS [join $vectors " "]]]
     return [list $deck $watch $vectors]
 }
 
@@ -408,16 +421,21 @@ proc ::otis::verify::direct_runs {runs} {
 }
 
 # The deck to run in place of a direct deck TEXT that did not converge:
-# the same deck at reltol 1e-3 (ngspice's default) instead of 1e-4, its
-# title saying so (otis/decks/cell_op.sp tells where this was needed).
+# the same deck at reltol 1e-3 (ngspice's default) instead of 1e-4, with
+# Newton started at the held point from the intended rails (its
+# ".nodeset" line, written in TEXT as a comment "* OTIS retry: ...";
+# direct_deck), its title saying so (otis/decks/cell_op.sp tells where
+# each was needed).
 proc ::otis::verify::looser {text} {
     set lines [split $text \n]
     set opt [lsearch -regexp $lines {^\.option .* reltol=1e-4 }]
-    if {$opt < 0 || ![string match {\* OTIS direct reference:*} [lindex $lines 0]]} {
+    set ns [lsearch -regexp $lines {^\* OTIS retry: \.nodeset }]
+    if {$opt < 0 || $ns < 0 || ![string match {\* OTIS direct reference:*} [lindex $lines 0]]} {
         return ""
     }
-    lset lines 0 "[lindex $lines 0], at reltol 1e-3 (it did not converge at 1e-4)"
+    lset lines 0 "[lindex $lines 0], at reltol 1e-3 from the held rails (it did not converge at 1e-4)"
     lset lines $opt [string map {" reltol=1e-4 " " reltol=1e-3 "} [lindex $lines $opt]]
+    lset lines $ns [string range [lindex $lines $ns] [string length "* OTIS retry: "] end]
     return [join $lines \n]
 }
 
@@ -745,12 +763,44 @@ proc ::otis::verify::mechanism_points {full} {
     return $out
 }
 
+# S4.9's card copies, judged themselves: each copy that learn made (a
+# mechanism switched off) against the corner's card, read anew from both
+# files (::otis::kit::copy_check: the same models and parameters but the
+# mechanism's, which are 0, and the same files read).  A copy made from
+# another card, or with anything else changed, passes the split's own
+# comparison, since the direct runs use the same copy.  Returns a dict
+# mech -> {copy PATH ok 1|0 why TEXT models N params N switched {...}}.
+proc ::otis::verify::s49_copies {} {
+    if {![dict exists $::otis::learn_stats cards]} {
+        ::otis::Error ORDER 131 "S4.9: no card copies: call otis::learn first"
+    }
+    set card [dict get [::otis::kit::corner] models]
+    set out [dict create]
+    dict for {mech copy} [dict remove [dict get $::otis::learn_stats cards] ""] {
+        if {[catch {::otis::kit::copy_check $card $copy $mech} r opts]} {
+            set code [dict get $opts -errorcode]
+            if {[lrange $code 0 1] ne {OTIS CARD}} {return -options $opts $r}
+            dict set out $mech [dict create copy $copy ok 0 why $r]
+        } else {
+            dict set out $mech [dict merge [dict create copy $copy ok 1 why ""] $r]
+        }
+    }
+    return $out
+}
+
 # S4.9 verdict on POINTS (from mechanism_points): each surrogate share
-# against its direct share within max(s49_rel x |direct|, s49_abs_pW).
-# Returns dict {verdict pass|fail points {... err_pW limit ok} misses N
-# worst {mech {value index} ...}}: per mechanism, the error in pW of
-# greatest magnitude (signed), index counting that mechanism's points.
-proc ::otis::verify::s49 {points} {
+# against its direct share within max(s49_rel x |direct|, s49_abs_pW);
+# and each share, surrogate and direct, not below -s49_abs_pW (a
+# mechanism's power is drawn, not given back: a share below zero by more
+# than S4.9's absolute term is a wrong split, not noise; the least share
+# over the 99 cells at tt, ss and ff was +4.47 pW, 2026-12-18).  COPIES,
+# when given (from s49_copies), is the judgement of each card copy: a
+# copy that is not the card with its mechanism off fails the verdict.
+# Returns dict {verdict pass|fail points {... err_pW limit ok below_zero
+# {surrogate|direct ...}} misses N negatives N copies COPIES worst {mech
+# {value index} ...}}: per mechanism, the error in pW of greatest
+# magnitude (signed), index counting that mechanism's points.
+proc ::otis::verify::s49 {points {copies {}}} {
     variable limits
     set rel [dict get $limits s49_rel]
     set abs [dict get $limits s49_abs_pW]
@@ -759,15 +809,20 @@ proc ::otis::verify::s49 {points} {
     }
     set out {}
     set misses 0
+    set negatives 0
     set errs [dict create]
     foreach p $points {
+        set below {}
         foreach who {surrogate direct} {
             if {![dict exists $p $who] || ![::otis::stats::Finite [dict get $p $who]]} {
                 ::otis::Error GATE 68 "S4.9: the $who share of [dict get $p mech] for [dict get $p cell] ([dict get $p key]) is not a number"
             }
+            if {[dict get $p $who] < -$abs} {lappend below $who}
         }
         set j [Judged $p $rel $abs]
+        dict set j below_zero $below
         if {![dict get $j ok]} {incr misses}
+        if {[llength $below]} {incr negatives}
         dict lappend errs [dict get $p mech] [dict get $j err_pW]
         lappend out $j
     }
@@ -775,8 +830,12 @@ proc ::otis::verify::s49 {points} {
     dict for {mech e} $errs {
         dict set worst $mech [::otis::stats::worst $e]
     }
-    return [dict create verdict [expr {$misses ? "fail" : "pass"}] points $out \
-        misses $misses worst $worst]
+    set bad_copies 0
+    dict for {mech c} $copies {
+        if {![dict get $c ok]} {incr bad_copies}
+    }
+    return [dict create verdict [expr {$misses || $negatives || $bad_copies ? "fail" : "pass"}] points $out \
+        misses $misses negatives $negatives copies $copies worst $worst]
 }
 
 # The lines otis::verify prints for the S4.9 verdict V49 (from s49): a
@@ -813,7 +872,23 @@ proc ::otis::verify::s49_lines {v49} {
         if {![dict exists $v49 worst $mech]} continue
         lappend ws [format "%s %+.3f pW" [dict get $labels $mech] [dict get $v49 worst $mech value]]
     }
-    lappend lines "S4.9 split: worst error [join $ws {, }]; [dict get $v49 misses] miss(es) of [llength [dict get $v49 points]]; verdict: [dict get $v49 verdict]"
+    dict for {mech c} [dict get $v49 copies] {
+        if {[dict get $c ok]} {
+            lappend lines [format "S4.9 card copy, %s off: %s is the card with %s 0 and the rest the same (%d models, %d parameters, the files it reads): ok" \
+                [dict get $labels $mech] [dict get $c copy] [join [dict get $c switched] {, }] [dict get $c models] [dict get $c params]]
+        } else {
+            lappend lines "S4.9 card copy, [dict get $labels $mech] off: [dict get $c copy] is NOT the card with that mechanism off: [dict get $c why]"
+        }
+    }
+    foreach p [dict get $v49 points] {
+        foreach who [dict get $p below_zero] {
+            lappend lines [format "  %-22s %-16s %s: the %s share is %.3f pW, below -%g pW" \
+                [dict get $p cell] [dict get $labels [dict get $p mech]] [dict get $p key] $who [dict get $p $who] \
+                [dict get $limits s49_abs_pW]]
+        }
+    }
+    set nbad [llength [lsearch -all [lmap c [dict values [dict get $v49 copies]] {dict get $c ok}] 0]]
+    lappend lines "S4.9 split: worst error [join $ws {, }]; [dict get $v49 misses] miss(es) of [llength [dict get $v49 points]]; [dict get $v49 negatives] state(s) with a share below -[format %g [dict get $limits s49_abs_pW]] pW; [dict size [dict get $v49 copies]] card cop(ies) judged, $nbad not the card with its mechanism off; verdict: [dict get $v49 verdict]"
     return $lines
 }
 
@@ -837,7 +912,9 @@ for the same when strings (median |error| per flavour and over all, with
 a histogram); then S4.9: explain's split by mechanism (predict with the
 card less predict with each card copy) against direct runs of the full
 cell with the card and with each card copy, every state of each chosen
-cell, and each model's subthreshold slope from the tables against an
+cell (each share not below -1 pW; each card copy judged against the card:
+the same models, parameters and files read, but the mechanism's
+parameters, which are 0), and each model's subthreshold slope from the tables against an
 independent gate-voltage sweep; then the S4.4 check of each cell's function against a transient
 run of its netlist.  With -unseen N, instead, N (cell, state, corner)
 points drawn by the seed (S2.7).  Returns a dict with the verdicts.}
@@ -957,7 +1034,7 @@ points drawn by the seed (S2.7).  Returns a dict with the verdicts.}
     lappend lines "S4.2 verdict: [dict get $v42 verdict]"
     # S4.9: explain's split by mechanism against direct runs with the
     # card copies, every state of every chosen cell.
-    set v49 [::otis::verify::s49 [::otis::verify::mechanism_points $direct]]
+    set v49 [::otis::verify::s49 [::otis::verify::mechanism_points $direct] [::otis::verify::s49_copies]]
     lappend lines {*}[::otis::verify::s49_lines $v49]
     puts [join $lines \n]
     # S4.9, its second sentence: the tables' subthreshold slope against an

@@ -361,11 +361,11 @@ test decks-retry-1 {a direct deck that does not converge at reltol 1e-4 (ICGx2p6
     set text [::otis_test::slurp [file join $dir deck.sp]]
     set r [otis::verify::direct_result $rec $state $dir $watch $vectors VDD]
     list $code0 [string match "*no convergence at state !CLK !ENA !SE !GCLK at vfc = 1 V*" $msg0] $code \
-        [regexp -line {^OTIS-152: deck 'OTIS direct reference: ICGx2p67DC_ASAP7_75t_R .*read at VDD': no convergence .*; run again in its place: '.*at reltol 1e-3 \(it did not converge at 1e-4\)'$} $printed] \
-        [llength $dirs] [string match "*at reltol 1e-3 (it did not converge at 1e-4)*" [lindex [split $text \n] 0]] \
-        [regexp -line {^\.option .* reltol=1e-3 } $text] [expr {[dict get $r power] > 0}] \
+        [regexp -line {^OTIS-152: deck 'OTIS direct reference: ICGx2p67DC_ASAP7_75t_R .*read at VDD': no convergence .*; run again in its place: '.*at reltol 1e-3 from the held rails \(it did not converge at 1e-4\)'$} $printed] \
+        [llength $dirs] [string match "*at reltol 1e-3 from the held rails (it did not converge at 1e-4)*" [lindex [split $text \n] 0]] \
+        [regexp -line {^\.option .* reltol=1e-3 } $text] [regexp -line {^\.nodeset v\(VSS\)=-0\.7 } $text] [expr {[dict get $r power] > 0}] \
         [llength [glob -nocomplain -directory $cache -type d *]]
-} -result {{OTIS RUN 103} 1 {no error} 1 1 1 1 1 2}
+} -result {{OTIS RUN 103} 1 {no error} 1 1 1 1 1 1 2}
 
 test decks-retry-4 {the deck that did not converge is remembered in the cache: a second run with the same retry makes no ngspice run, prints OTIS-152 from the cache and returns the second deck's folder; without the retry, or when the second deck's folder is gone, the first deck runs again} -body {
     lassign [decks_test::icg_dc_deck] rec state deck
@@ -401,11 +401,40 @@ test decks-retry-2 {a retry is run once: a second deck that fails too is RUN 103
         $code2 [string match "*deck 'OTIS direct reference: ICGx2p67DC_ASAP7_75t_R*no convergence*" $msg2]
 } -result {{OTIS RUN 103} 1 {OTIS RUN 103} 1}
 
-test decks-retry-3 {looser: a direct deck at 1e-4 gets 1e-3 and a title that says so; a deck of another kind, or without reltol=1e-4, gets none} -body {
-    set d "* OTIS direct reference: X at state (A), .op\n.option temp=25 reltol=1e-4 abstol=1e-15\n.end\n"
+test decks-retry-3 {looser: a direct deck at 1e-4 gets 1e-3, its commented .nodeset line made a line of the deck, and a title that says so; a deck of another kind, without reltol=1e-4, or without the commented .nodeset, gets none} -body {
+    set d "* OTIS direct reference: X at state (A), .op\n.option temp=25 reltol=1e-4 abstol=1e-15\n* OTIS retry: .nodeset v(VSS)=-0.7 v(x1.n)=0\n.end\n"
     list [otis::verify::looser $d] [otis::verify::looser [string map {1e-4 1e-3} $d]] \
-        [otis::verify::looser [string map {"direct reference" "stack sweep"} $d]]
-} -result [list "* OTIS direct reference: X at state (A), .op, at reltol 1e-3 (it did not converge at 1e-4)\n.option temp=25 reltol=1e-3 abstol=1e-15\n.end\n" {} {}]
+        [otis::verify::looser [string map {"direct reference" "stack sweep"} $d]] \
+        [otis::verify::looser [string map {"* OTIS retry: " "* "} $d]]
+} -result [list "* OTIS direct reference: X at state (A), .op, at reltol 1e-3 from the held rails (it did not converge at 1e-4)\n.option temp=25 reltol=1e-3 abstol=1e-15\n.nodeset v(VSS)=-0.7 v(x1.n)=0\n.end\n" {} {} {}]
+
+# At ff (0 C) the direct deck of DFFASRHQNx1_R in the state CLK !D RESETN
+# !SETN !QN with the FF card's junction/GIDL copy (S4.9), read at VDD,
+# converges neither at 1e-4 nor at 1e-3 from ngspice's own start (its
+# held point: gmin and source stepping fail); at 1e-3 from the held rails
+# (.nodeset) it does (2026-12-18).
+test decks-retry-5 {at ff, DFFASRHQNx1_R CLK !D RESETN !SETN !QN with the junction/GIDL copy of the FF card, read at VDD: its direct deck's .nodeset puts each held node, the output, VSS and the inputs held low at their rails (VDD at 0 V, VSS at -0.77 V); the deck at 1e-4 does not converge; looser's deck does, and its reading passes direct_result's checks; the same deck at 1e-3 without the .nodeset does not converge} -setup {
+    set saved_state [lmap v {corner tables predicted left_out cells learn_stats} {set ::otis::$v}]
+    otis::corner ff -models 7nm_FF.pm -vdd 0.77 -temp 0
+    otis::cells DFFASRHQNx1_ASAP7_75t_R
+} -body {
+    set rec [dict get $::otis::cells DFFASRHQNx1_ASAP7_75t_R]
+    set state {CLK 1 D 0 RESETN 1 SETN 0 QN 0}
+    set copy [otis::kit::card_copy [otis::kit::card 7nm_FF.pm] junction]
+    lassign [otis::verify::direct_deck $rec $state [otis::predict::solve_logic $rec $state] VDD $copy] deck watch vectors
+    regexp -line {^\* OTIS retry: (\.nodeset .*)$} $deck -> ns
+    set alt [otis::verify::looser $deck]
+    set bare [join [lsearch -all -inline -not -regexp [split $alt \n] {^\.nodeset }] \n]
+    lassign [decks_test::run_fresh [list $deck]] c0
+    lassign [decks_test::run_retry [list $deck] ::otis::verify::looser] c1 dirs
+    set r [otis::verify::direct_result $rec $state [lindex $dirs 0] $watch $vectors VDD]
+    lassign [decks_test::run_fresh [list $bare]] c2
+    list [regexp {v\(VSS\)=-0\.77\M} $ns] [regexp {v\(SETN\)=-0\.77\M} $ns] [regexp {v\(D\)=-0\.77\M} $ns] \
+        [regexp {v\(QN\)=-0\.77\M} $ns] [regexp {v\(x1\.MS\)=0\M} $ns] [regexp {v\(CLK\)} $ns] \
+        $c0 $c1 [expr {[dict get $r power] > 0}] $c2
+} -cleanup {
+    foreach v {corner tables predicted left_out cells learn_stats} x $saved_state {set ::otis::$v $x}
+} -result {1 1 1 1 1 0 {OTIS RUN 103} {no error} 1 {OTIS RUN 103}}
 
 test decks-klu-1 {a direct run's log must say that ngspice used the KLU solver (cell_op.sp asks for it): the run of decks-retry-1 reads; the same folder with that line taken out of its log, or without a log, is GATE 150} -body {
     lassign [decks_test::icg_dc_deck] rec state deck watch vectors
@@ -564,6 +593,14 @@ test decks-inputs-6 {a file that a card reads that is missing, or that reads its
         [lindex $b 0] [string match "*outer.pm' (through $outer), a file that reads itself*" [lindex $b 1]] \
         [expr {$::otis::decks::runs - $n0}]
 } -result {{OTIS DECK 109} 1 {OTIS DECK 109} 1 0}
+
+test decks-inputs-7 {learn's help says what a deck's key covers, as decks::hash does: the text and the content of each file the deck reads, the card's own reads (.include, .inc, .lib) and the OSDI model; not "the sha256 of their text" alone (issue 33)} -body {
+    lassign [::otis_test::capture {otis::help learn}] res out
+    set t [string map {\n " "} "$res $out"]
+    list [regexp {cached by the sha256 of their text and of the content of each file they read} $t] \
+        [regexp {\.include, \.inc or \.lib} $t] [regexp {OSDI model} $t] \
+        [regexp {sha256 of their text: } $t]
+} -result {1 1 1 0}
 
 test decks-planted-3 {hash_text_only.patch (a deck hashed by its text alone, as before issue 23): decks-inputs-2, decks-inputs-3 and decks-inputs-5 fail in the copy} -body {
     decks_test::in_copy hash_text_only.patch {decks-inputs-2 decks-inputs-3 decks-inputs-5}

@@ -196,7 +196,7 @@ test gates-28.print {verify prints, for each state, the surrogate's total and pa
 # with its state and shares, and the overall worst of each mechanism.
 # The planted points (both signs, both orders) are in tests/explain.test
 # (s49-print-1, s49-print-2).
-test gates-49.print {verify prints one S4.9 line per cell and mechanism with that pair's worst error, signed, its state and shares, and the overall line with each mechanism's worst} -setup {
+test gates-49.print {verify prints one S4.9 line per cell and mechanism with that pair's worst error, signed, its state and shares, and the overall line with each mechanism's worst, no share below -1 pW and the two card copies judged the card with their mechanism off (a line each)} -setup {
     ::otis_test::pipeline
 } -body {
     set out [::gates_printed]
@@ -230,13 +230,16 @@ test gates-49.print {verify prints one S4.9 line per cell and mechanism with tha
             lappend bad "$cm: printed $w at $key ($sv, $dv; $k of $nn), not [dict get $p err_pW] at [dict get $p key]"
         }
     }
-    if {![regexp -line {^S4\.9 split: worst error gate tunnelling (\S+) pW, junction/GIDL (\S+) pW; (\d+) miss\(es\) of (\d+); verdict: (\S+)$} $out -> wg wj miss np verdict]} {
+    if {![regexp -line {^S4\.9 split: worst error gate tunnelling (\S+) pW, junction/GIDL (\S+) pW; (\d+) miss\(es\) of (\d+); (\d+) state\(s\) with a share below -1 pW; (\d+) card cop\(ies\) judged, (\d+) not the card with its mechanism off; verdict: (\S+)$} $out -> wg wj miss np neg ncopies badcopies verdict]} {
         lappend bad "no overall line"
     } else {
         foreach m {gate junction} got [list $wg $wj] {
             if {abs($got - [dict get $all $m]) > 0.00051} {lappend bad "overall $m printed $got, not [dict get $all $m]"}
         }
-        lappend bad {*}[expr {$miss == 0 && $np == 2976 && $verdict eq "pass" ? {} : [list "overall: $miss of $np, $verdict"]}]
+        lappend bad {*}[expr {$miss == 0 && $np == 2976 && $neg == 0 && $ncopies == 2 && $badcopies == 0 && $verdict eq "pass" ? {} : [list "overall: $miss of $np, $neg below -1 pW, $badcopies of $ncopies copies not the card, $verdict"]}]
+        # each copy's own line, and what the verdict holds of it
+        set ok [llength [regexp -all -line -inline {^S4\.9 card copy, (?:gate tunnelling|junction/GIDL) off: .* is the card with .* 0 and the rest the same \(8 models, \d+ parameters, the files it reads\): ok$} $out]]
+        lappend bad {*}[expr {$ok == 2 && [lsort -unique [lmap c [dict values [dict get $v copies]] {dict get $c ok}]] eq "1" ? {} : [list "copies: $ok lines ok"]}]
     }
     list $seen $bad
 } -result {198 {}}

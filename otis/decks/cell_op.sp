@@ -64,6 +64,15 @@ X1 @PINS@ @CELL@
 vfc fc 0 1
 .model otis_hold sw vt=0.5 vh=0.1 ron=1e3 roff=1e18
 @HOLDS@
+* The deck run in place of this one where it does not converge (reltol
+* 1e-3, otis::verify's direct_runs) also starts Newton at the held point
+* from each held node, output and Norton-driven pin at its intended
+* rail: the line below, there without its "* OTIS retry: ".  At ff (0 C)
+* two states of DFFASRHQNx1_R (CLK, RESETN high, SETN low, QN low, D
+* either way) read at VDD converged neither at 1e-4 nor at 1e-3 without
+* it (gmin and source stepping failed); at 1e-3 with it they did
+* (2026-12-18).  A deck that converges at 1e-4 never runs it.
+* OTIS retry: @NODESET@
 .control
 pre_set num_threads=1
 pre_osdi @OSDI@

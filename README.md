@@ -73,8 +73,8 @@ Run the tests (what `.ci/run` calls):
 
 `.ci/run` then runs the cases that issues hand over, from the project's
 shared folder beside the checkout (`../shared/cases`: c-corner-names,
-c-card-edit, c-off-tt), through `.ci/cases`; a case that fails or is
-missing fails CI.
+c-card-edit, c-off-tt, c-split-ss, c-ff, c-card-include), through
+`.ci/cases`; a case that fails or is missing fails CI.
 
 Both use `$OTIS_RUN_DIR` as the run folder, which holds the tables, the
 per-worker ngspice folders, and the deck cache `$OTIS_CACHE`. The session
@@ -109,11 +109,13 @@ temperature of S2.1 (tt 7nm_TT.pm, 0.7 V, 25 C; ss 7nm_SS.pm, 0.63 V,
 of the kit's card elsewhere too), VDD or temperature is OTIS-19, naming
 the value given and the value bound. Any other name is a point of your
 own, for any card (a name of the kit's `models/ngspice`, or a path), VDD
-and temperature: learn, predict and explain run there; write_lib and
+and temperature: learn, predict and explain run there (but learn stops
+with OTIS-95 at cold points: at 0.7 V from -20 C with 7nm_TT.pm, -15 C
+with 7nm_SS.pm and -24 C with 7nm_FF.pm, UNMET.md); write_lib and
 verify's fixed list need the kit's shipped Liberty of the corner, which
 exists for tt, ss and ff only, and stop with OTIS-141 before anything is
 written (a library at another point is S5.2, in UNMET.md). What CI
-judges off tt: [docs/figures.md](docs/figures.md), section ss.
+judges off tt: [docs/figures.md](docs/figures.md), sections ss and ff.
 
 `otis::explain CELL STATE` prints why one state of a chosen cell leaks
 ([docs/explain.md](docs/explain.md)) and returns the same content as a dict.
@@ -133,7 +135,7 @@ decks come from the deck cache.
 
 | file | step |
 |---|---|
-| `kit.tcl` | the kit on this machine; `otis::corner` (card, VDD, temperature); the card's flags of each leakage mechanism, and card copies with one mechanism switched off |
+| `kit.tcl` | the kit on this machine; `otis::corner` (card, VDD, temperature); the card's flags of each leakage mechanism, and card copies with one mechanism switched off, each checked against the card (the same models, parameters and files read, but that mechanism's) |
 | `netlist.tcl` | reads a cell's subckt from the kit's plain netlist; the built classes by function (DFFHQN, DFFHQ, DFFLQN, DFFLQ, DHL, DLL, ICG), each confirmed against a cell's pins, and the states each class can reach; `otis::cells` |
 | `decks.tcl`, `decks/*.sp` | SPICE deck templates, rendered by `string map`, cached by the sha256 of their text and of the content of each file they read (the card and any file the card reads in turn, the OSDI model: a card changed in place is a new deck), run by ngspice in batch mode, one folder and one thread per run, each run bounded ([docs/bounds.md](docs/bounds.md)) |
 | `learn.tcl` | per model: a fin check (1 to 15 fins), a device sweep (terminal currents d, g, s, b with the gate at either rail, over source and drain voltage), fin scaling, and stack sweeps (2 and 3 off devices in series, over Vds) with the stack gate (a model it misses, or does not judge, has its cells left out of predict and the library, each named with the reason) |

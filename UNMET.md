@@ -10,7 +10,7 @@ is cut while this list holds a row.
 |---|---|
 | S2.7 corners | `verify -unseen` draws from tt only (`::otis::verify::unseen_corners`); ss and ff join the draw with S5.2 |
 | S2.4 `-states` | only `all` is built |
-| S2.1 points of the user's own: learn at cold points | `otis::corner` accepts -55 to 150 C (S2.1), but learn stops with OTIS-95 at -20 C and below with the kit's 7nm_TT.pm and 7nm_SS.pm, and at -40 C and below with 7nm_FF.pm (0.7 V; and at -55 and -40 C at every VDD tried, 0.5 to 0.9 V; 2026-12-18): the 1-fin nmos_rvt off table's source current, read for the subthreshold slope (S4.7) from which the stack gate's node bound follows, turns positive within 0.1 V beyond off (junction/GIDL current outweighs the channel's there). -10 C and above ran at every card (docs/stack-gate.md, section Points of the user's own). Had learn gone on at -55 and -40 C, the stack gate missed there on the current too (up to -5.9%, 3 x pmos_rvt), and predict would leave those cells out. |
+| S2.1 points of the user's own: learn at cold points | `otis::corner` accepts -55 to 150 C (S2.1), but learn stops with OTIS-95 at cold points. Scanned at 0.7 V in steps of 1 C from -10 C down to -55 C on DFFHQNx1 R, L and SL (their six models; a script, the working tree of issues 30 to 33 over commit 95cc3a2, 2026-12-18): with 7nm_TT.pm learn ran from -10 to -19 C and stopped at -20 C and at every temperature tried below it; with 7nm_SS.pm it ran to -14 C and stopped from -15 C; with 7nm_FF.pm it ran to -23 C and stopped from -24 C. Each stop names nmos_rvt: its 1-fin off table's source current, read for the subthreshold slope (S4.7) from which the stack gate's node bound follows, turns positive within 0.1 V beyond off (junction/GIDL current outweighs the channel's there). The first temperature that stops depends on VDD: scanned the same way from -5 C down to -30 C at 0.63 V and 0.77 V, 7nm_TT.pm at 0.63 V ran to -17 C and stopped from -18 C, 7nm_SS.pm at 0.63 V ran to -12 C and stopped from -13 C, 7nm_FF.pm at 0.77 V ran to -27 C and stopped from -28 C (nmos_rvt each time). Other VDDs were tried only at -55 and -40 C (0.5 to 0.9 V, an earlier run of 2026-12-18: learn stopped at each). Had learn gone on at -55 and -40 C, the stack gate missed there on the current too (up to -5.9%, 3 x pmos_rvt), and predict would leave those cells out. |
 | S2.1 points of the user's own: VDD 0.9 V at 25 C | The stack gate misses on the 3-stacks of nmos_lvt, nmos_rvt and nmos_slvt (1 and 15 fins) at each card, on both bounds: current -3.07% to -3.41% (bound 3%), middle node 0.84 to 0.91 mV (bounds 0.786 to 0.794 mV); predict leaves out every cell with an nmos device of those models, that is every cell, and stops (OTIS-144). The same tables with the gate skipped (`compile` and `state_of`, a script, not the product) gave DFFHQNx1 R, L and SL within -0.20% of direct runs at each card, 0 misses of S4.1: the gate is tighter than S4.1 needs there; it stands (no bound is widened to pass). At 0.85 V 25 C and at 0.9 V 100 C it passes (2026-12-18). |
 | S2.1 points of the user's own: write_lib and verify | At a name other than tt, ss and ff, write_lib and verify's fixed list stop with OTIS-141 before writing anything: the kit ships Liberty for TT, SS and FF only, and a library at another point (S5.2: the header of its card's corner with the point's own nom_voltage, nom_temperature, voltage_map and operating_conditions) is not built. learn, predict and explain run there. |
 
@@ -30,5 +30,5 @@ is cut while this list holds a row.
 | item | what is missing |
 |---|---|
 | S5.1 | first release (S1 to S4 at tt): not cut; the rows above stand |
-| S5.2 | `otis::scale` (VDD and temperature fit, -40 to 125 C): not built. A library at a point off tt, ss and ff: not built (OTIS-141, above). The SS and FF cards: CI's fixed list at ss is the eight cells of S1 only (`tests/corners.test`: S4.1, S2.8, S4.2, S4.9 and S4.4 at ss, all pass), not the 99 built cells; at ff CI judges nothing (`c-off-tt`, run by `.ci/run`, judges two points of the user's own, TT and SS cards at 100 C, against direct runs made outside the project). |
+| S5.2 | `otis::scale` (VDD and temperature fit, -40 to 125 C): not built. A library at a point off tt, ss and ff: not built (OTIS-141, above). The SS and FF cards: CI's fixed list at ss and at ff is the eight cells of S1 only (`tests/corners.test`, at each corner: S4.1, S2.8, S4.2, S4.9 with the card copies judged, S4.4, OpenSTA reading each Liberty written and Yosys mapping two flops onto it; and every state of DFFHQNx1_R against an independent reference at ss, at ff and at a cold point of the user's own), not the 99 built cells. |
 | S5.3 | hidden (internal) power for the clock gate and the latches: not built |

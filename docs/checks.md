@@ -10,6 +10,33 @@
   DFFHQNx1_R, DFFLQNx1_L and DFFHQx4_SL, with planted points just past
   the limit and two planted patches (the card copies not used by learn,
   or not by the direct runs), which it catches.
+- S4.9, the card copies themselves. The direct share uses the same copy
+  as the surrogate's, so a copy made from the wrong card, or with more
+  than the mechanism changed, passes the split's own comparison (issue
+  30: copies of the SS card made from the TT card gave a gate-tunnelling
+  part of -1156 pW at ss, and the split passed). So each copy is judged
+  against the card it claims to be a copy of, from the two files as they
+  are (`otis::kit::copy_check`): the same models of the same types; in
+  each, the mechanism's flags and current densities 0, every other
+  parameter the same as written, none added or left out; the same files
+  read (a copy names the card's files by absolute path, so a card that
+  reads a file by a relative path reads it from its copy too, issue 32);
+  the same lines besides. `card_copy` runs it on each copy it makes
+  (OTIS-39), and `otis::verify` again on each copy learn used, as a term
+  of S4.9's verdict. A share, surrogate or direct, below -1 pW (S4.9's
+  absolute term) fails S4.9 as well, and explain stops with OTIS-180 on
+  a part below -1 pW: a mechanism's power is drawn, and the least part
+  that predict gave over every state of the 99 cells at tt, ss and ff
+  was +4.47 pW (gate tunnelling, DLLx1_R at tt; a script over predict's
+  split, working tree of issues 30 to 33, 2026-12-18). Tests:
+  `tests/explain.test` explain-card-7 to 9 (one difference planted at a
+  time in a copy), s49-plant-3 (a share just past -1 pW, each side,
+  each mechanism, surrogate and direct), s49-copies-1;
+  `tests/corners.test` corners-fault-5 and 6 (the copies of the SS card
+  made from the TT card, with and without card_copy's own check), and
+  corners-ref-ss-split, which judges explain's split at ss against an
+  independent reference run with copies of the SS card made by the test
+  itself.
 - Each path of every state of those three flops against a direct run
   with an ammeter on each terminal that predict counts (`tests/explain.test`
   case explain-direct-1, within max(10%, 1 pW) a path). That limit is

@@ -114,7 +114,11 @@ reference.
   (section above).
 - S4.9: 200 points, worst gate tunnelling -0.167 pW, junction/GIDL
   +0.391 pW, 0 misses; slopes 75.22 (pmos_rvt) to 76.91 (pmos_slvt)
-  mV/decade, each within 0.021 mV/decade of the gate sweep: pass.
+  mV/decade, each within 0.021 mV/decade of the gate sweep: pass. Since
+  issue 30 the card copies themselves are judged too (each the SS card
+  with its mechanism's parameters 0 and the rest the same: 8 models,
+  1064 and 1072 parameters compared), and no share is below -1 pW (the
+  working tree of issues 30 to 33, the same figures, 2026-12-18).
 - S4.4: the eight cells' functions agree with transient runs at ss:
   pass.
 - Planted, each in a copy, on DFFHQNx1_R at ss (tests/corners.test
@@ -123,6 +127,60 @@ reference.
   the corner names 7nm_SS.pm, +48.9%, 8 of 8; the direct reference at
   0.7 V whatever the corner, -15.3%, 8 of 8. None of the three changes a
   value at tt, where every other test file runs.
+
+## ff: CI's check at the corner ff (the eight cells of S1)
+
+`tests/corners.test` runs the same session at ff (7nm_FF.pm, 0.77 V,
+0 C) on the same eight cells, 100 states (issue 31). Figures of
+`tclsh tests/corners.test -match "corners-ss-* corners-ff-* ..."` on the
+working tree of issues 30 to 33 over commit 95cc3a2, empty deck cache,
+`OTIS_JOBS=4`, 2026-12-18:
+
+- learn: 21 device kinds of 6 models, 36 decks, 8.3 s; the stack gate
+  passes (current worst -2.40%, node +0.584 mV against 0.725 mV); the
+  card copies of S4.9, 24 decks.
+- S4.1: 100 states, 0 misses; worst +0.56% (DFFASRHQNx1_R, !CLK D
+  !RESETN !SETN !QN); by flavour R +0.56% (86 states), L -0.10%
+  (DFFLQNx1_L, !CLK D !QN), SL -0.13% (DLLx1_SL, CLK !D !Q): pass.
+- S2.8: worst VDD-part error -9.083 pW, inputs part -0.007 pW: pass.
+  The two reads of a direct run differ by at most 1.347 pW, 0.29% of a
+  state.
+- S4.2 against the kit's FF Liberty (`asap7sc7p5t_SEQ_*VT_FF_nldm_220123`):
+  median |error| R 19.8%, L 35.9%, SL 36.6%, all 20.0%: pass (limit
+  40%).
+- S4.9: 200 points, worst gate tunnelling -0.243 pW, junction/GIDL
+  +0.819 pW, 0 misses, no share below -1 pW; both card copies are the FF
+  card with their mechanism off (1065 and 1073 parameters compared);
+  slopes 54.66 (pmos_rvt) to 56.44 (nmos_slvt) mV/decade, worst against
+  the gate sweep -0.522 mV/decade (nmos_rvt): pass.
+- S4.4: the eight cells' functions agree with transient runs at ff:
+  pass.
+- S4.3 at ss and at ff: OpenSTA 3.1.0 reads each of the 12 Liberty files
+  written at each corner (merged, one a flavour, one a cell) with no
+  message; Yosys maps tests/cases/design/two_flops.v onto the R Liberty
+  written at each (both flops on DFFHQNx1_R).
+- Against the independent reference (`tests/cases/corners/reference.tcl`:
+  its own decks, the state written by a transient, then `.op` read at
+  each rail; no code of the project), every state of DFFHQNx1_R, the
+  full `tclsh tests/corners.test`, `OTIS_JOBS=3`, 2026-12-18: at ss worst
+  -3.28 pW (-0.13%), explain's split at ss (the reference with the SS
+  card less the reference with the test's own copy of it) gate
+  tunnelling +0.057 pW, junction/GIDL +0.136 pW; at ff -0.045 pW
+  (-0.05%); at the cold point of the user's own (7nm_FF.pm, 0.7 V,
+  -10 C) -0.019 pW (-0.03%). The reference took 0.5 to 1.4 s a state.
+- Planted at ff (corners-fault-4): every deck rendered at 27 C where the
+  corner says 0 C. S4.1 against the project's own direct runs passes
+  under it (worst -0.1%: both sides moved); against the reference 8 of 8
+  states miss, worst +181.8%. Planted at ss (corners-fault-5 and 6): the
+  SS card's copies made from the TT card stop explain and S4.9 with
+  OTIS-39; with card_copy's own check taken out too, S4.9's split still
+  passes against its own direct runs (0 misses) but S4.9 fails on the
+  two copies and on 16 shares below -1 pW, and explain stops with
+  OTIS-180 (gate tunnelling -1156.0 pW of 2806.5 pW).
+- Direct runs at 0 C: 91 decks of the card or its copies did not
+  converge at reltol 1e-4 and ran again at 1e-3 (OTIS-152); two of
+  DFFASRHQNx1_R with the junction/GIDL copy converged only once the
+  retry started from the held rails ([measuring.md](measuring.md)).
 
 The cases of issues 22 to 24 (`.ci/run` runs them after the tests):
 c-corner-names 0 failed of 19 calls; c-card-edit 147.05 pW with the card

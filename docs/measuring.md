@@ -176,7 +176,17 @@ on started the slave's loop afresh and ended in the other stable state;
 at 1e-3 it stayed in its own. Raising itl2 to 10000 mended that deck too
 (it needed between 1500 and 2000), but made each deck that does not
 converge at 1e-4 take about 36 s instead of 4 before its second run. On 40 states that converge both ways the two readings differed
-by at most 2.7e-4 of the total (2026-12-17). A "singular matrix" warning that
+by at most 2.7e-4 of the total (2026-12-17). Since 2026-12-18 the deck
+run again also starts Newton at the held point from the intended rails
+(a `.nodeset` of each held node, the output, the Norton-driven rail and
+the inputs at it; the first deck carries that line as a comment, "*
+OTIS retry: ..."): at ff (7nm_FF.pm, 0.77 V, 0 C) two states of
+DFFASRHQNx1_R (CLK and RESETN high, SETN and QN low, D either way) with
+the junction/GIDL card copy, read at VDD, converged neither at 1e-4 nor
+at 1e-3 from ngspice's own start (gmin and source stepping failed), and
+at 1e-3 from the rails they did (`tests/decks.test` decks-retry-5). A
+deck that converges at 1e-4 never runs the retry, so its reading is as
+before. A "singular matrix" warning that
 gmin or source stepping of the same point then recovers (ngspice prints
 "... stepping completed") is not a failure. One that nothing recovers is
 a failure, and so is one followed only by another point's recovery:

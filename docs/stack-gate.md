@@ -129,9 +129,25 @@ two points at a time, OTIS_JOBS=2 each):
   runs on all 24 states at each card: there the gate is tighter than
   S4.1 needs. It stands (UNMET.md);
 - at -20 C and below with the TT and SS cards, and -40 C and below with
-  FF, learn stops with OTIS-95: the 1-fin nmos_rvt off table's source
+  FF (the temperatures of this grid; a scan in 1 C steps, below, finds
+  the first that stops), learn stops with OTIS-95: the 1-fin nmos_rvt off table's source
   current, read for the slope, turns positive within 0.1 V beyond off
   (junction/GIDL current outweighs the channel's), so no node bound can
   be had (UNMET.md). At -55 C and -40 C the stack currents also missed
   their bound, by up to -5.9% (3 x pmos_rvt, measured before the
   slope-derived node bound, with the same current bound).
+
+The cold limit scanned in steps of 1 C (`otis::learn -stacks {1 2 3}`
+on DFFHQNx1 R, L and SL, each point under a name of its own; a script,
+the working tree of issues 30 to 33 over commit 95cc3a2, 2026-12-18).
+Each stop is OTIS-95 on nmos_rvt, and every temperature tried below the
+first stop stopped too:
+
+| card | VDD | tried | runs down to | stops from |
+|---|---|---|---|---|
+| 7nm_TT.pm | 0.7 V | -10 to -55 C | -19 C | -20 C |
+| 7nm_SS.pm | 0.7 V | -10 to -55 C | -14 C | -15 C |
+| 7nm_FF.pm | 0.7 V | -10 to -55 C | -23 C | -24 C |
+| 7nm_TT.pm | 0.63 V | -5 to -30 C | -17 C | -18 C |
+| 7nm_SS.pm | 0.63 V | -5 to -30 C | -12 C | -13 C |
+| 7nm_FF.pm | 0.77 V | -5 to -30 C | -27 C | -28 C |

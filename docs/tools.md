@@ -9,8 +9,8 @@ ngspice 44.2+ds-1, opensta 0~20191111gitc018cb2+dfsg-1.1 (`sta -version`
 `bsimcmg.osdi`, and stops with a message naming the ngspice version if
 it does not. It also installs tcllib-critcl (Debian 13: 2.0+dfsg-4),
 tcllib's compiled accelerators, where tclsh lacks them: tcllib's
-`sha256` loads them by itself, and the deck cache's keys (the sha256 of
-each deck's text) then take about 0.07 ms a deck instead of 21 ms
+`sha256` loads them by itself, and the sha256 of each deck's text (a
+part of its key in the deck cache) then takes about 0.07 ms a deck instead of 21 ms
 (`time {sha2::sha256 -hex $text}` on a 6 kB text, 2026-12-17). The keys
 are the same either way. A key also covers the content of each file the
 deck reads (its card and, to any depth, the files the card reads by
