@@ -131,6 +131,16 @@ proc ::otis::kit::area {cell} {
     return [expr {double($w) * double($h)}]
 }
 
+# The text of a card file, or CARD 38.
+proc ::otis::kit::Card_text {card} {
+    if {[catch {open $card} f]} {
+        ::otis::Error CARD 38 "card $card cannot be read: $f"
+    }
+    set text [read $f]
+    close $f
+    return $text
+}
+
 # The models that the text of a card sets, as written in it: a dict
 # lower-case model name -> {name NAME type TYPE params {param value ...}}
 # (each parameter of its .model line and of the "+" lines that follow it,
@@ -156,12 +166,13 @@ proc ::otis::kit::card_models {text} {
 
 # Read the BSIM-CMG flags of a card's model (S2.5): a dict
 # {_type nmos igcmod 1 igbmod 0 gidlmod 1 iimod 0 ...} for the named
-# model (its parameters as card_models reads them).
-proc ::otis::kit::card_params {card model} {
-    set f [open $card]
-    set text [read $f]
-    close $f
-    set models [card_models $text]
+# model (its parameters as card_models reads them).  MODELS, when given,
+# is card_models of CARD's text, read once by a caller that asks for
+# several models.
+proc ::otis::kit::card_params {card model {models ""}} {
+    if {$models eq ""} {
+        set models [card_models [Card_text $card]]
+    }
     set k [string tolower $model]
     if {![dict exists $models $k]} {
         ::otis::Error CARD 14 "model '$model' not found in card $card"
@@ -213,8 +224,9 @@ proc ::otis::kit::card_flags {card models} {
     variable mechanisms
     variable other_flags
     set out [dict create models [dict create] mechanisms [dict create] other [dict create]]
+    set read [card_models [Card_text $card]]
     foreach model $models {
-        set p [card_params $card $model]
+        set p [card_params $card $model $read]
         set mine [dict create]
         dict for {mech m} $mechanisms {
             foreach k [concat [dict get $m flags] [dict get $m densities]] {
@@ -335,16 +347,6 @@ proc ::otis::kit::card_copy {card mech} {
     }
     copy_check $card $path $mech
     return $path
-}
-
-# The text of a card file, or CARD 38.
-proc ::otis::kit::Card_text {card} {
-    if {[catch {open $card} f]} {
-        ::otis::Error CARD 38 "card $card cannot be read: $f"
-    }
-    set text [read $f]
-    close $f
-    return $text
 }
 
 # Judges COPY as a card copy of CARD with mechanism MECH switched off

@@ -208,14 +208,6 @@ proc ::corners_test::own_copy {card mech} {
     return [::otis_test::spit [file join $dir own_copies [file rootname [file tail $card]].no-$mech.pm] [join $out \n]]
 }
 
-# ---- ss ----------------------------------------------------------------------
-
-corners_test::session ss
-
-test corners-ss-0 {the session at ss ran: corner, cells, learn, predict, write_lib, verify} -body {
-    dict get $::corners_test::sessions ss error
-} -result {}
-
 # The decks of learn and verify at the corner set, as the product renders
 # them: the card, the temperature and VDD of the corner.
 proc ::corners_test::deck_terms {cardre tempre vdd} {
@@ -233,43 +225,6 @@ proc ::corners_test::deck_terms {cardre tempre vdd} {
     }
     return $out
 }
-
-test corners-ss-1 {the point judged is ss and not tt in each of its terms: the corner record, and the text of the decks that learn and verify ran (card 7nm_SS.pm, temp=100, VDD 0.63 V)} -body {
-    set c $::otis::corner
-    list [dict get $c name] [dict get $c card] [dict get $c vdd] [dict get $c temp] \
-        {*}[corners_test::deck_terms {7nm_SS\.pm} {100\.0} {0\.63}]
-} -result {ss 7nm_SS.pm 0.63 100.0 1 1 1 1 1 1 1 1}
-
-test corners-ss-2 {S4.1 at ss: every state of the eight cells (100), the Liberty written at ss against the direct runs at ss, within max(5%, 1 pW) a point} -body {
-    set v [dict get $::corners_test::sessions ss verify s41]
-    set w [dict get $v worst]
-    set p [lindex [dict get $v points] [dict get $w index]]
-    puts [format "corners-ss-2: S4.1 at ss worst %+.2f%% (%s %s)" [expr {100 * [dict get $w value]}] \
-        [dict get $p cell] [dict get $p when]]
-    list [dict get $v verdict] [llength [dict get $v points]] [dict get $v misses] [dict get $v missing]
-} -result {pass 100 0 {}}
-
-test corners-ss-3 {S2.8 at ss: VDD's part and the inputs' part of each state against the direct run's} -body {
-    set v [dict get $::corners_test::sessions ss verify s28]
-    list [dict get $v verdict] [dict get $v misses] [dict get $v missing]
-} -result {pass 0 {}}
-
-test corners-ss-4 {at ss: S4.2 against the kit's SS Liberty (median per flavour and over all), S4.9 (the split, each share not below -1 pW, both card copies judged the card with their mechanism off; and the slopes) and S4.4 (each cell's function against a transient run)} -body {
-    set v [dict get $::corners_test::sessions ss verify]
-    dict for {fl m} [dict get $v s42 medians] {
-        puts [format "corners-ss-4: S4.2 at ss %s median |error| %.1f%%" $fl [expr {100 * $m}]]
-    }
-    list [dict get $v s42 verdict] [dict get $v s49 verdict] [dict get $v s49 negatives] \
-        [lsort [dict keys [dict get $v s49 copies]]] [lsort -unique [lmap c [dict values [dict get $v s49 copies]] {dict get $c ok}]] \
-        [dict get $v s49_slope verdict] \
-        [lsort -unique [dict values [dict get $v s44]]] [dict size [dict get $v s44]]
-} -result {pass pass 0 {gate junction} 1 pass pass 8}
-
-test corners-ss-5 {the Liberty written at ss carries ss's header: nom_voltage 0.63, nom_temperature 100, from the kit's SS Liberty} -body {
-    set t [::otis_test::slurp [file join $::corners_test::dir otis_ss.lib]]
-    list [regexp -line {^\s*nom_voltage : 0\.63;} $t] [regexp -line {^\s*nom_temperature : 100;} $t] \
-        [regexp {SEQ_RVT_SS_nldm} $t]
-} -result {1 1 1}
 
 # Each Liberty file write_lib wrote at CORNER (the merged file, one a
 # flavour, one a cell), read by OpenSTA alone: dict {files N problems
@@ -320,20 +275,6 @@ proc ::corners_test::yosys_map {corner} {
     return [dict create flops $flops problems $problems]
 }
 
-test corners-ss-6 {S4.3 at ss: OpenSTA reads every Liberty written at ss (merged, per flavour, per cell: 12 files) with no warning or error; Yosys maps two rising-edge flops onto the R Liberty written at ss} -body {
-    set r [corners_test::sta_reads ss]
-    set m [corners_test::yosys_map ss]
-    puts "corners-ss-6: yosys at ss: [dict get $m flops]"
-    list [dict get $r files] [dict get $r problems] [llength [dict get $m flops]] [dict get $m problems]
-} -result {12 {} 2 {}}
-
-test corners-ref-ss {at ss, independent reference: predict's value of every state of DFFHQNx1_R against tests/cases/corners/reference.tcl (its own decks, no code of the project), within S4.1's max(5%, 1 pW)} -body {
-    set want [corners_test::reference ss $::corners_test::ref_cell]
-    set j [corners_test::judge [corners_test::predicted $::corners_test::ref_cell] $want 0.05 1.0]
-    puts "corners-ref-ss: $j"
-    list [dict get $j n] [dict get $j misses] [dict get $j missing]
-} -result {8 0 {}}
-
 # explain's split at ss against the reference: each part (gate tunnelling,
 # junction/GIDL) against the reference with the card less the reference
 # with this file's own copy of the SS card (own_copy), S4.9's limit
@@ -356,75 +297,97 @@ proc ::corners_test::split_judged {parts} {
     return $out
 }
 
-test corners-ref-ss-split {at ss, independent reference: explain's split of every state of DFFHQNx1_R (gate tunnelling, junction/GIDL) against the reference with the SS card less the reference with a copy of it made by this file, within S4.9's max(10%, 1 pW)} -body {
-    set parts [dict create]
-    foreach rec [dict get $::otis::predicted $::corners_test::ref_cell states] {
-        set st [dict get $rec pins]
-        dict set parts [::corners_test::when $st] [dict get [otis::explain::of $::corners_test::ref_cell $st] power]
+# Predict's value of every state of the reference cell at POINT (the
+# session set there) against the independent reference, S4.1's limit:
+# judge's result, printed under NAME.
+proc ::corners_test::ref_judged {point name} {
+    variable ref_cell
+    set j [judge [predicted $ref_cell] [reference $point $ref_cell] 0.05 1.0]
+    puts "$name: $j"
+    return $j
+}
+
+# ---- ss and ff: the same checks at each -----------------------------------------
+# Each corner's session runs, then its tests (corners-CORNER-0 to 6 and
+# corners-ref-CORNER) while it is the corner set; at ss also explain's
+# split against the reference.  @C@ is the corner, @CARDRE@, @TEMPRE@,
+# @VDDRE@ its card, temperature and VDD as the decks write them, @CARD@,
+# @VDD@, @TEMP@ and @TEMPF@ as given and as the corner record keeps them.
+
+foreach ::corners_test::c {ss ff} {
+    set c $::corners_test::c
+    corners_test::session $c
+    lassign [dict get $::corners_test::points $c] card vdd temp
+    set m [list @C@ $c @UC@ [string toupper $c] @CARD@ $card @VDD@ $vdd @TEMP@ $temp \
+        @TEMPF@ [format %.1f $temp] @CARDRE@ [string map {. \\.} $card] \
+        @TEMPRE@ [string map {. \\.} [format %.1f $temp]] @VDDRE@ [string map {. \\.} $vdd]]
+
+    test corners-$c-0 "the session at $c ran: corner, cells, learn, predict, write_lib, verify" -body [string map $m {
+        dict get $::corners_test::sessions @C@ error
+    }] -result {}
+
+    test corners-$c-1 "the point judged is $c and not tt in each of its terms: the corner record, and the text of the decks that learn and verify ran (card $card, temp=$temp, VDD $vdd V)" -body [string map $m {
+        set cr $::otis::corner
+        list [dict get $cr name] [dict get $cr card] [dict get $cr vdd] [dict get $cr temp] \
+            {*}[corners_test::deck_terms {@CARDRE@} {@TEMPRE@} {@VDDRE@}]
+    }] -result [string map $m {@C@ @CARD@ @VDD@ @TEMPF@ 1 1 1 1 1 1 1 1}]
+
+    test corners-$c-2 "S4.1 at $c: every state of the eight cells (100), the Liberty written at $c against the direct runs at $c, within max(5%, 1 pW) a point" -body [string map $m {
+        set v [dict get $::corners_test::sessions @C@ verify s41]
+        set w [dict get $v worst]
+        set p [lindex [dict get $v points] [dict get $w index]]
+        puts [format "corners-@C@-2: S4.1 at @C@ worst %+.2f%% (%s %s)" [expr {100 * [dict get $w value]}] \
+            [dict get $p cell] [dict get $p when]]
+        list [dict get $v verdict] [llength [dict get $v points]] [dict get $v misses] [dict get $v missing]
+    }] -result {pass 100 0 {}}
+
+    test corners-$c-3 "S2.8 at $c: VDD's part and the inputs' part of each state against the direct run's" -body [string map $m {
+        set v [dict get $::corners_test::sessions @C@ verify s28]
+        list [dict get $v verdict] [dict get $v misses] [dict get $v missing]
+    }] -result {pass 0 {}}
+
+    test corners-$c-4 "at $c: S4.2 against the kit's [string toupper $c] Liberty (median per flavour and over all), S4.9 (the split, each share not below -1 pW, both card copies judged the card with their mechanism off; and the slopes) and S4.4 (each cell's function against a transient run)" -body [string map $m {
+        set v [dict get $::corners_test::sessions @C@ verify]
+        dict for {fl med} [dict get $v s42 medians] {
+            puts [format "corners-@C@-4: S4.2 at @C@ %s median |error| %.1f%%" $fl [expr {100 * $med}]]
+        }
+        list [dict get $v s42 verdict] [dict get $v s49 verdict] [dict get $v s49 negatives] \
+            [lsort [dict keys [dict get $v s49 copies]]] [lsort -unique [lmap cp [dict values [dict get $v s49 copies]] {dict get $cp ok}]] \
+            [dict get $v s49_slope verdict] \
+            [lsort -unique [dict values [dict get $v s44]]] [dict size [dict get $v s44]]
+    }] -result {pass pass 0 {gate junction} 1 pass pass 8}
+
+    test corners-$c-5 "the Liberty written at $c carries $c's header: nom_voltage $vdd, nom_temperature $temp, from the kit's [string toupper $c] Liberty" -body [string map $m {
+        set t [::otis_test::slurp [file join $::corners_test::dir otis_@C@.lib]]
+        list [regexp -line {^\s*nom_voltage : @VDDRE@;} $t] [regexp -line {^\s*nom_temperature : @TEMP@;} $t] \
+            [regexp {SEQ_RVT_@UC@_nldm} $t]
+    }] -result {1 1 1}
+
+    test corners-$c-6 "S4.3 at $c: OpenSTA reads every Liberty written at $c (merged, per flavour, per cell: 12 files) with no warning or error; Yosys maps two rising-edge flops onto the R Liberty written at $c" -body [string map $m {
+        set r [corners_test::sta_reads @C@]
+        set y [corners_test::yosys_map @C@]
+        puts "corners-@C@-6: yosys at @C@: [dict get $y flops]"
+        list [dict get $r files] [dict get $r problems] [llength [dict get $y flops]] [dict get $y problems]
+    }] -result {12 {} 2 {}}
+
+    test corners-ref-$c "at $c, independent reference: predict's value of every state of DFFHQNx1_R against tests/cases/corners/reference.tcl (its own decks, no code of the project), within S4.1's max(5%, 1 pW)" -body [string map $m {
+        set j [corners_test::ref_judged @C@ corners-ref-@C@]
+        list [dict get $j n] [dict get $j misses] [dict get $j missing]
+    }] -result {8 0 {}}
+
+    if {$c eq "ss"} {
+        test corners-ref-ss-split {at ss, independent reference: explain's split of every state of DFFHQNx1_R (gate tunnelling, junction/GIDL) against the reference with the SS card less the reference with a copy of it made by this file, within S4.9's max(10%, 1 pW)} -body {
+            set parts [dict create]
+            foreach rec [dict get $::otis::predicted $::corners_test::ref_cell states] {
+                set st [dict get $rec pins]
+                dict set parts [::corners_test::when $st] [dict get [otis::explain::of $::corners_test::ref_cell $st] power]
+            }
+            set r [corners_test::split_judged $parts]
+            puts "corners-ref-ss-split: $r"
+            lmap mech {gate junction} {list [dict get $r $mech n] [dict get $r $mech misses]}
+        } -result {{8 0} {8 0}}
     }
-    set r [corners_test::split_judged $parts]
-    puts "corners-ref-ss-split: $r"
-    lmap mech {gate junction} {list [dict get $r $mech n] [dict get $r $mech misses]}
-} -result {{8 0} {8 0}}
-
-# ---- ff ----------------------------------------------------------------------
-
-corners_test::session ff
-
-test corners-ff-0 {the session at ff ran: corner, cells, learn, predict, write_lib, verify} -body {
-    dict get $::corners_test::sessions ff error
-} -result {}
-
-test corners-ff-1 {the point judged is ff and not tt in each of its terms: the corner record, and the text of the decks that learn and verify ran (card 7nm_FF.pm, temp=0, VDD 0.77 V)} -body {
-    set c $::otis::corner
-    list [dict get $c name] [dict get $c card] [dict get $c vdd] [dict get $c temp] \
-        {*}[corners_test::deck_terms {7nm_FF\.pm} {0\.0} {0\.77}]
-} -result {ff 7nm_FF.pm 0.77 0.0 1 1 1 1 1 1 1 1}
-
-test corners-ff-2 {S4.1 at ff: every state of the eight cells (100), the Liberty written at ff against the direct runs at ff, within max(5%, 1 pW) a point} -body {
-    set v [dict get $::corners_test::sessions ff verify s41]
-    set w [dict get $v worst]
-    set p [lindex [dict get $v points] [dict get $w index]]
-    puts [format "corners-ff-2: S4.1 at ff worst %+.2f%% (%s %s)" [expr {100 * [dict get $w value]}] \
-        [dict get $p cell] [dict get $p when]]
-    list [dict get $v verdict] [llength [dict get $v points]] [dict get $v misses] [dict get $v missing]
-} -result {pass 100 0 {}}
-
-test corners-ff-3 {S2.8 at ff: VDD's part and the inputs' part of each state against the direct run's} -body {
-    set v [dict get $::corners_test::sessions ff verify s28]
-    list [dict get $v verdict] [dict get $v misses] [dict get $v missing]
-} -result {pass 0 {}}
-
-test corners-ff-4 {at ff: S4.2 against the kit's FF Liberty (median per flavour and over all), S4.9 (the split, each share not below -1 pW, both card copies judged; and the slopes) and S4.4} -body {
-    set v [dict get $::corners_test::sessions ff verify]
-    dict for {fl m} [dict get $v s42 medians] {
-        puts [format "corners-ff-4: S4.2 at ff %s median |error| %.1f%%" $fl [expr {100 * $m}]]
-    }
-    list [dict get $v s42 verdict] [dict get $v s49 verdict] [dict get $v s49 negatives] \
-        [lsort [dict keys [dict get $v s49 copies]]] [lsort -unique [lmap c [dict values [dict get $v s49 copies]] {dict get $c ok}]] \
-        [dict get $v s49_slope verdict] \
-        [lsort -unique [dict values [dict get $v s44]]] [dict size [dict get $v s44]]
-} -result {pass pass 0 {gate junction} 1 pass pass 8}
-
-test corners-ff-5 {the Liberty written at ff carries ff's header: nom_voltage 0.77, nom_temperature 0, from the kit's FF Liberty} -body {
-    set t [::otis_test::slurp [file join $::corners_test::dir otis_ff.lib]]
-    list [regexp -line {^\s*nom_voltage : 0\.77;} $t] [regexp -line {^\s*nom_temperature : 0;} $t] \
-        [regexp {SEQ_RVT_FF_nldm} $t]
-} -result {1 1 1}
-
-test corners-ff-6 {S4.3 at ff: OpenSTA reads every Liberty written at ff (12 files) with no warning or error; Yosys maps two rising-edge flops onto the R Liberty written at ff} -body {
-    set r [corners_test::sta_reads ff]
-    set m [corners_test::yosys_map ff]
-    puts "corners-ff-6: yosys at ff: [dict get $m flops]"
-    list [dict get $r files] [dict get $r problems] [llength [dict get $m flops]] [dict get $m problems]
-} -result {12 {} 2 {}}
-
-test corners-ref-ff {at ff, independent reference: predict's value of every state of DFFHQNx1_R against tests/cases/corners/reference.tcl, within S4.1's max(5%, 1 pW)} -body {
-    set want [corners_test::reference ff $::corners_test::ref_cell]
-    set j [corners_test::judge [corners_test::predicted $::corners_test::ref_cell] $want 0.05 1.0]
-    puts "corners-ref-ff: $j"
-    list [dict get $j n] [dict get $j misses] [dict get $j missing]
-} -result {8 0 {}}
+}
 
 # ---- a cold point of the user's own -------------------------------------------
 
@@ -436,9 +399,7 @@ test corners-ref-cold {at a cold point of the user's own (7nm_FF.pm, 0.7 V, -10 
         otis::learn -stacks {1 2 3}
         otis::predict -states all
     }} $card $vdd $temp $::corners_test::ref_cell]
-    set want [corners_test::reference cold $::corners_test::ref_cell]
-    set j [corners_test::judge [corners_test::predicted $::corners_test::ref_cell] $want 0.05 1.0]
-    puts "corners-ref-cold: $j"
+    set j [corners_test::ref_judged cold corners-ref-cold]
     list [dict get $::otis::corner temp] [dict get $j n] [dict get $j misses] [dict get $j missing]
 } -result {-10.0 8 0 {}}
 
